@@ -5,23 +5,23 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/diode.sym} 0 0 0 0 {name=D1
-model=diode_pw2nd_05v5
-area=50
-perim=104
+model=diode_pw2nd_05v5_esd
+area=35
+perim=74
 spiceprefix=X
 }
 C {lab_pin.sym} 0 -30 0 0 {name=l1 lab=pad}
 C {lab_pin.sym} 0 30 0 0 {name=l2 lab=VSS}
-T {to vss, 50 um2 fits 200 ff pad} 40 -10 0 0 0.2 0.2 {}
+T {esd model, 35 um2 keeps 88 ff} 40 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/diode.sym} 0 -150 0 0 {name=D2
-model=diode_pd2nw_05v5
-area=50
-perim=104
+model=diode_pd2nw_05v5_esd
+area=35
+perim=74
 spiceprefix=X
 }
 C {lab_pin.sym} 0 -180 0 0 {name=l3 lab=VDDQ}
 C {lab_pin.sym} 0 -120 0 0 {name=l4 lab=pad}
-T {to vddq, 50 um2 fits 200 ff pad} 40 -160 0 0 0.2 0.2 {}
+T {esd model, 35 um2 keeps 88 ff} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_generic_m2.sym} 300 -80 0 0 {name=R1
 W=6
 L=24
