@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 
-set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/bench/review/legs.tcl
 
 set failures 0
