@@ -20,3 +20,60 @@ Skew set by phase delay
 
 ESD diode stops the transient
    With plain ``diode_pd2nw_05v5`` devices of 50 um2 on the pad, every transient that drove the pad towards 1.8 V stopped with "timestep too small" near 1.4 V. Smaller areas ran, so the fault lay in the plain diode model at that size. The pad now uses the kit's ESD diode subcircuits (``diode_pw2nd_05v5_esd`` and ``diode_pd2nw_05v5_esd``, 35 um2 each, with their own 1.1 Ohm series resistance), which run cleanly and give 88 fF at 1.26 V, so the channel's pad metal is unchanged.
+
+Receiver front end
+------------------
+
+Bias core stalls when cold
+   With ``pfet_01v8`` mirrors (threshold near 1.0 V) the beta multiplier settled at 2 uA instead of 20 uA at -40 C, short of headroom. The mirrors are now ``pfet_01v8_lvt``.
+
+Preamp output common mode moves with temperature
+   Fed from the beta multiplier, whose current rises about 27 % when hot, the preamp's output common mode was 1.31 V at tt, 1.04 V at ss and 1.47 V at ff, which leaves the next tail too little headroom at ss. The preamp currents (``ib_pre_dq``, ``ib_pre_dqs``) now come from a branch referred to VDDQ through the same xhigh poly as the preamp loads, so the load drop tracks the resistor. The common mode is now 1.322, 1.287 and 1.356 V at tt, ss and ff. The line currents stay on the beta multiplier.
+
+Preamp duty-cycle distortion
+   With a single-ended POD input the rising pad edge is faster through the preamp than the falling one. At a 400 uA tail the distortion was 39 ps, and source degeneration did not help. Doubling the tail to 800 uA brought it to 20 ps at tt (24 ps ss, 16 ps ff), still above the 10 ps line of the timing budget. This stays open.
+
+Slow Vref settling
+   The first transmission-gate tree took 920 ns to settle after a code change. Wider gates bring it to 750 ns for the largest step.
+
+Driver and termination
+----------------------
+
+Slow pad edges
+   The first legs used wide, long poly on the pad side, and the pad edges took 150 ps with a long settling tail from the resistor's distributed capacitance. The legs now use 0.35 um wide ``res_high_po`` in shorter pieces.
+
+False operating point with xhigh poly
+   A trial with short ``res_xhigh_po`` legs found an operating point near +-170 V with 1.3 A of supply current. The kit's voltage term for that resistor turns negative at large voltage on short lengths, and the solver settled on that false solution. The legs went back to ``res_high_po``, which has no voltage term.
+
+Mobility fault on multi-finger NMOS
+   NMOS devices with two or three fingers of 1.68 to 2.64 um stopped the simulator with "u0 not positive" in one of the kit's model bins, at ff and -40 C and also at tt. Every finger in the driver now has nf=1, with ``mult`` and widths checked at all three corners.
+
+Trapezoidal integration stalls
+   The driver transient stopped with "timestep too small" at 6.4 ns. The driver decks use gear integration.
+
+Larger output devices made slower edges
+   Enlarging the slow side's output devices slowed the pad edges further, because the din buffer inside drv_pre was the real limit. That buffer was strengthened, and din still loads the serialiser with 35 fF.
+
+Transmit clocks and serialiser
+------------------------------
+
+Divider stuck after reset
+   After a reset release with the master latch open, both rails of the divide-by-2 sat high and the divider stopped. The reset gates sat inside the loop, which also made it slow (over 250 ps) and gave up to 150 ps of duty-cycle distortion on I, and the clocked keepers were too weak to resolve a half-switched latch. The latches now cross-connect directly, reset acts through sized transistors on the latch nodes, and the keepers are 0.65/1.3 um.
+
+Little margin in the half-rate stage
+   Capturing the 2:1 stage's inputs on the falling clock edge left about 150 ps, because they settle 340 to 410 ps after the rising edge. They are captured on the rising edge, which leaves 340 and 590 ps.
+
+Duty-cycle distortion in the clock-select mux
+   Stacked PMOS pull-ups in the first clock-select mux took 165 ps rising against 211 ps falling, and the strobe's high time was 544 ps. P/N ratios of 3.3 in the latch and divider, 3.0 in mux2 and 2.5 in the first output inverter bring it to 492.5 ps at tt.
+
+Bench clock duty cycle
+   The kit's buf_4 has unequal rise and fall delays, so a 50 % source gave a 57 % clock. Both clock rails now come from identical 187 ps pulses 250 ps apart, which leaves 250 ps high after the buffer.
+
+Kit model fault on a two-finger NMOS
+   ``nfet_01v8`` with W=6 and nf=2 stops the ff run at -40 C with "u0 not positive" in model bin 16. The device is drawn with nf=1.
+
+Redirection inside a control block
+   ``shell cmd > file`` inside a ``.control`` block left the file empty, because ngspice takes the ``>`` as its own redirection. The Tcl scripts write their output files themselves.
+
+Open at the slow corner
+   At ss the I-to-Q spacing is 240.9 ps (9.1 ps of quadrature error against a 5 ps target) and the strobe carries about 60 ps of duty-cycle distortion at ``out``. Both stay open until the corners are closed.
