@@ -77,3 +77,21 @@ Redirection inside a control block
 
 Open at the slow corner
    At ss the I-to-Q spacing is 240.9 ps (9.1 ps of quadrature error against a 5 ps target) and the strobe carries about 60 ps of duty-cycle distortion at ``out``. Both stay open until the corners are closed.
+
+Samplers and strobe distribution
+--------------------------------
+
+Kit models without their compatibility mode
+   Decks run without ``set ngbehavior=hsa`` stopped with "u0 not positive" on some NMOS sizes and gave other device figures than under signoff. Every deck now runs in the kit's compatibility mode, from the project's ``.spiceinit`` or its own run folder's.
+
+Byte strobe tree too slow to simulate
+   With eight full deser8 instances as dummy loads the tree held about 2,500 devices and took over two minutes for 7 ns. The seven dummy DQ now carry deser8's clock-input stages, which present the same load.
+
+Word capture raced the shift chain
+   ck250 arrived 519 ps after clk while the chain shifted on clkb, leaving about 80 ps, and the divider's three output inverters inverted ck250. The chain now shifts on clk with the even bit retimed on clkb first, so capture sits mid-window, and the divider's output has two inverters.
+
+StrongARM decides late
+   The first StrongARM placed its flip point 58 ps after its clock's 50 % crossing, with 88 ps clock edges. A larger tail and input pair, minimum precharge devices and a larger clkbuf bring the flip point to 43 ps at tt (70 ps at ss, 31 ps at ff). The rest stays: the deskew codes are chosen on delays measured to the StrongARM decision, and the late reach this uses is tracked with the deskew rows.
+
+Stray files from control lines
+   A ``>`` in an ngspice control line is taken as output redirection and left files named ``0`` and ``half`` in the project root. The decks compare with ``gt``, ``lt`` and ``eq``.
