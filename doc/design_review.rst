@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before design work began. The table keeps each failing case found, its severity, the fix taken and the run or pending row that covers it. Cases S1 to S4 come from a second reading of the plan and the specification, made without simulation. Runs named here are make targets or decks in ``bench/review``; a pending row is a line of ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The strobe's mid code sat off the centre of the deskew range, leaving 50 to 65 ps on one side against 60 ps of skew and 15 ps of path offset. The lane ran only late skew, and databuf and clkbuf were sized alike without equal loads.
+     - high
+     - The strobe line is tied at coarse 1, fine 63. databuf carries a dummy load equal to clkbuf's per-DQ share. The lane runs the DQ 60 ps late in one run and 60 ps early in the other.
+     - ``make lane`` (both runs); ``bench/review/path_offset`` prints data and strobe delays to the StrongARM decision; deskew rows pending until the delay bench exists
+   * - R2
+     - With a fixed poly load the fine stage's swing and slew both scale with current, so four stages tuned only 4 to 21 ps.
+     - high
+     - A fixed tail current slews the load and the tail DAC sets the swing through a replica, so delay rises with code.
+     - ``bench/review/deskew_line`` at tt prints fine range, largest step and reversals
+   * - R3
+     - PRBS7 at all 256 codes could not finish inside a run's time limit.
+     - high
+     - Delay against code from one settled edge pair a code in one session. Every bench prints its simulated bits and CPU time.
+     - lane log prints ``bits_simulated`` and ``cpu_s``; the README gives the CI wall time; delay bench pending
+   * - R4
+     - The coarse buffer slows about 2.2 times from fast to slow and a poly RC stage about 1.5 times, so a fine range of 1.2 steps at fast became 0.8 at slow.
+     - high
+     - The fine range is sized at the slow corner, with a coarse-step window of 40 to 55 ps at fast and 110 ps or less at slow.
+     - ``bench/review/deskew_line`` at ff and ss prints coarse step, fine range and their ratio against the windows
+   * - R5
+     - The data StrongARM as the ZQ comparator had 2.2 to 3.3 % offset a sigma, trim steps of 3.9 to 5.9 % and truncating search, and a saturated search fell back to mid code.
+     - medium
+     - zq_cal gets its own chopped comparator with large inputs, a final half-step decision, trim steps of 2.5 % or less, and a saturated search keeps its end code with a status.
+     - pending: ``zq_cmp``, ``zq_cal`` and the impedance rows
+   * - R6
+     - A phase_sel change from a 125 MHz flop could leave a 0 to 250 ps strobe pulse, which could slip the deserialiser's divider.
+     - medium
+     - phase_sel and strobe_en are retimed in the 1 GHz domain and the phase changes only while the strobe is parked.
+     - ``bench/review/strobe_ser`` prints the narrowest strobe pulse across a phase change; the logic's cases with an added or dropped edge are pending
+   * - R7
+     - Training on 1010 centres the wrong eye, by 17 to 22 ps.
+     - low
+     - Edge-aligned training votes on every transition of PRBS7.
+     - pending: training logic
+   * - R8
+     - Sequential training of 256 codes a DQ takes 131 us for the byte.
+     - low
+     - All eight DQ train in parallel, picking the tap and binary-searching the fine code.
+     - pending: ``training_time``
+   * - R9
+     - The timing budget's items summed to 218 ps while the plan stated a smaller eye.
+     - low
+     - The budget now states the sum and the eye it leaves.
+     - pending: the model bench prints the breakdown
+   * - R10
+     - Unequal loads on I and Q spaced them 181 to 203 ps apart instead of 250 ps, an error training cannot remove.
+     - medium
+     - I and Q are buffered and loaded alike, with dummy loads.
+     - ``bench/review/clkdiv_iq`` prints the I-to-Q spacing with the real next stages
+   * - R11
+     - No bench measured data path against strobe path through to the sampler, so the twin could not know the offset.
+     - medium
+     - The twin's delay table is the data path's delay less the strobe path's, both to the StrongARM decision.
+     - ``bench/review/path_offset``; the twin is pending
+   * - R12
+     - deser8 and rx_gear, and tx_gear and the serialiser, launch and capture on the same ck250 edge.
+     - low
+     - Each hand-off launches and captures on opposite edges, and the analog clock-to-output and setup times go into the flow's constraints.
+     - pending: logic and flow rows
+   * - R13
+     - An NMOS switch in the Vref tree did not pass 0.94 to 1.63 V, and the preamp's output common mode left the next tail 0.24 V at slow.
+     - low
+     - The Vref tree uses transmission gates. The preamp's bias tracks its load resistor, holding its output common mode at 1.29 V at ss.
+     - ``bench/review/vref_dac`` and ``bench/review/preamp`` at ss
+   * - S1
+     - Realigning words in edge-aligned mode removes the early or late reference: a DQ 60 ps early and one 60 ps late both slip to clean PRBS7 and both read as early.
+     - high
+     - The strobe and divider restart at a fixed word phase, each DQ's bit slip from the centred step is carried into the edge-aligned step, words are realigned only in centred mode, and the twin returns serial bits.
+     - pending: ``case_edge_aligned_realign``, with the training logic
+   * - S2
+     - The shared strobe path was matched and simulated with one DQ's load, while in the byte it drives 16 samplers, eight deserialisers and the wire between them.
+     - high
+     - The byte's strobe distribution is defined in ``strobe_tree``, which carries the other seven DQ's sampler and deserialiser loads and estimated wire, and databuf is sized to match its insertion delay.
+     - ``make lane`` runs with the loaded tree; ``bench/review/path_offset`` prints the offset
+   * - S3
+     - Voting on swapped comparator samples does not cancel an offset larger than the true difference, so every even vote ties and the code can be off by the offset.
+     - medium
+     - The complete search runs once in each swap state and the two end codes are averaged. The twin returns raw decisions with offset and swap.
+     - pending: ``case_zq_offset``, with ``zq_cal`` and the logic
+   * - S4
+     - The lane's bit count was summed over two runs of 143 bits, neither of which could check a full PRBS7 period.
+     - medium
+     - ``bits_checked`` is the smaller of the two runs' counts, and each run goes on until at least 127 bits after the preamble have left the deserialiser.
+     - rows ``prbs_bits_typical`` and ``prbs_bits``; the measurement's own tests in ``tests/test_measure.tcl``
