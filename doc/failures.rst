@@ -95,3 +95,33 @@ StrongARM decides late
 
 Stray files from control lines
    A ``>`` in an ngspice control line is taken as output redirection and left files named ``0`` and ``half`` in the project root. The decks compare with ``gt``, ``lt`` and ``eq``.
+
+Deskew line
+-----------
+
+False operating point with xhigh poly loads
+   ``res_xhigh_po`` loads in the fine stage gave a converged operating point with nodes at 17 V. The loads are ``res_high_po``.
+
+Slow settling with a PMOS load
+   A plain PMOS load saturated at large swing, so the fine stage's edges were slow and rose and fell unequally. The load is an lvt PMOS in triode in parallel with a kit poly resistor.
+
+Replica loop clipped at high codes
+   The swing replica's amplifier could not drive its output high enough at the top codes. lvt level shifters were added and the replica's load and resistor resized.
+
+Restore too slow
+   Source followers into a self-biased amplifier took 180 to 300 ps, because the common mode reaching the amplifier was too low. The restore is now a CML stage with lvt followers and two mirrored amplifiers closed by cross-coupled inverters.
+
+Unequal mux taps
+   An AOI22 and NAND2 mux gave 121 ps on one tap and 77 ps on another. A tristate mux evened the taps but gave 67 ps of rise and fall error at ss. Each input now has a small inverter and a tristate.
+
+Coarse step too long
+   The coarse step was 67 ps at ff against a 40 to 55 ps window. coarse_buf was resized and the mux input lightened, giving 51.3 ps.
+
+Measurements left stale
+   A failed ``meas`` keeps its previous value, and vector names clashed with node and subcircuit names (``b4``, ``sw``, ``line``). Every value is preset to -1 and checked after the run, and the names were changed.
+
+Edges not settled
+   Overlapping the rising and falling edges of successive codes to save CPU moved the fine range by 3 ps. The sweep uses fully settled edges again.
+
+Open: restore duty-cycle error
+   The restore's rise-fall difference is 5.5 ps at ss and 8.4 ps at ff against a 5 ps target, and 15 to 22 ps through the whole line with the real preamp, whose own distortion is 16 to 24 ps.

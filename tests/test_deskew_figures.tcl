@@ -79,5 +79,5 @@ fails short_line {deskew::parse_points "point 0 1 5e-10"} "*garbled*"
 fails garbled_code {deskew::parse_points "point 0 x 5e-10 5e-10"} "*garbled*"
 fails missing_code {deskew::fine_figures [deskew::delays [deskew::parse_points "point 0 0 5e-10 5e-10"]] 0} "*no point*"
 
-puts "passed $passed, failed $failed"
+puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]
