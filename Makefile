@@ -29,14 +29,42 @@ build/hdr/%.spice: bench/corner.tcl
 
 test:
 	tclsh tests/test_measure.tcl
+	tclsh tests/test_lane.tcl
+	tclsh tests/test_legs.tcl
+	tclsh tests/test_deskew_figures.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
-	$(PYTHON) model/check_ladder.py --header build/hdr/tt.spice
-	$(PYTHON) model/channel.py --plot doc/img/channel_loss.png
+	@mkdir -p build/img
+	$(PYTHON) model/check_ladder.py
+	$(PYTHON) model/channel.py --plot build/img/channel_loss.png --corner tt
 
-review: netlists headers
-	tclsh bench/review/run.tcl $(CORNER)
+# short decks of the design review, typical corner unless named
+REVIEW_DECKS := esd_pad_cap bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset
+REVIEW_LOGS := $(REVIEW_DECKS:%=build/review/%.log) build/review/legs.log \
+	build/review/deskew_tt.log build/review/deskew_ff.log build/review/deskew_ss.log
+
+review: $(REVIEW_LOGS)
+
+build/review/%.log: bench/review/%.sp netlists headers
+	@mkdir -p build/review
+	ngspice -b $< > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
+	@mv $@.run $@
+	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/$*: /'
+
+build/review/legs.log: bench/review/legs.tcl netlists headers
+	@mkdir -p build/review
+	tclsh bench/review/legs.tcl build/hdr/tt.spice > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
+	@mv $@.run $@
+	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/legs: /'
+
+build/review/deskew_tt.log: SWEEP = tap0
+build/review/deskew_ff.log build/review/deskew_ss.log: SWEEP = ends
+build/review/deskew_%.log: bench/review/deskew_line.tcl netlists headers
+	@mkdir -p build/review
+	tclsh bench/review/deskew_line.tcl $* -sweep $(SWEEP) > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
+	@mv $@.run $@
+	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/deskew_line $*: /'
 
 lane: netlists headers
 	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
@@ -44,7 +72,9 @@ lane: netlists headers
 signoff: netlists
 	signoff run signoff/runslew.toml
 
-check: netlists headers test channel review signoff
+# signoff's lane is the long pole, so the review decks run beside it
+check: netlists headers
+	$(MAKE) -j8 test channel review signoff
 
 clean:
 	rm -rf build

@@ -1,0 +1,1067 @@
+#!/usr/bin/env tclsh
+# usage: tclsh bench/lane.tcl ?--corner tt? ?--plot PNG? ?--dir DIR? ?--header FILE --netlist FILE? ?--standin "NAME ..."? ?--resume 1?
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root bench lib]
+package require measure
+source [file join $root bench review legs.tcl]
+
+namespace eval lane {
+    variable root $::root
+    variable clock_period 500e-12
+    variable edge 40e-12
+    variable preamble {1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0}
+    variable prbs_bits 136
+    variable seed_dq 0x7f
+    variable seed_nb1 0x35
+    variable seed_nb2 0x5a
+    variable skew 60e-12
+
+    # ser8 takes its word on ck250 rising and needs it 420 ps ahead; the
+    # hold side covers the 60 ps that the edge moves with data activity
+    variable ser8_setup 450e-12
+    variable ser8_hold 100e-12
+
+    variable levels {
+        ser8 strobe_ser drv6 odt deskew_line strobe_delay data_buf_pair strobe_tree
+        channel tx_dq tx_dqs rx_dq rx_dqs lane
+    }
+    variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_4}
+    variable groups {clk txdq txdqs rxdq rxdqs nb}
+    variable resume 0
+}
+
+proc lane::fail {message} {
+    puts stderr "lane: $message"
+    exit 1
+}
+
+proc lane::slurp {path} {
+    if {![file readable $path]} {error "cannot read $path"}
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+proc lane::spit {path text} {
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+# netlist assembly
+
+proc lane::logical_lines {text} {
+    set result {}
+    foreach line [split $text \n] {
+        set line [regsub {\s\$\s.*$} $line {}]
+        if {[string match {\**} [string trimleft $line]]} continue
+        if {[string match {+*} $line] && [llength $result]} {
+            lset result end "[lindex $result end] [string range $line 1 end]"
+        } else {
+            lappend result $line
+        }
+    }
+    return $result
+}
+
+proc lane::definitions {text} {
+    set names {}
+    foreach line [logical_lines $text] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {lappend names [string tolower $name]}
+    }
+    return $names
+}
+
+proc lane::references {text} {
+    set names {}
+    foreach line [logical_lines $text] {
+        if {![regexp -nocase {^\s*x} $line]} continue
+        set tokens [regexp -all -inline {\S+} [regsub -all {\{[^\}]*\}} $line {}]]
+        set cell {}
+        foreach token [lrange $tokens 1 end] {
+            if {[string first = $token] >= 0} break
+            if {$token eq "params:"} break
+            set cell $token
+        }
+        lappend names [string tolower $cell]
+    }
+    return [lsort -unique $names]
+}
+
+proc lane::drop_subckts {text names} {
+    set result {}
+    set skipping 0
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set skipping [expr {[string tolower $name] in $names}]
+        }
+        if {!$skipping} {lappend result $line}
+        if {$skipping && [regexp -nocase {^\s*\.ends} $line]} {set skipping 0}
+    }
+    return [join $result \n]
+}
+
+# the library is read from the run folder, so includes become absolute
+proc lane::absolute_includes {text folder} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)(.*)$} $line -> head path tail]} {
+            set path [string trim $path {"'}]
+            set line "$head[file normalize [file join $folder $path]]$tail"
+        }
+        lappend result $line
+    }
+    return [join $result \n]
+}
+
+proc lane::stdcell_text {} {
+    variable stdcells
+    set path [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+    set text [slurp $path]
+    set result {}
+    foreach cell $stdcells {
+        if {![regexp -nocase "\n(\\.subckt $cell .*?\n\\.ends)" $text -> body]} {
+            error "no $cell in $path"
+        }
+        lappend result $body
+    }
+    return [join $result \n\n]\n
+}
+
+# leaf netlist less the stood-in blocks, levels, stand-ins, bench cells
+proc lane::library {dir netlist standins} {
+    variable root
+    variable levels
+    set parts [list "* leaf cells" [drop_subckts [slurp $netlist] $standins]]
+    set used {}
+    foreach level $levels {
+        if {$level in $standins} {
+            lappend used $level
+            lappend parts "* $level stand-in" [slurp [file join $root tests standins $level.sp]]
+        } else {
+            set path [file join $root spice $level.sp]
+            if {![file exists $path]} {error "missing spice level $path"}
+            lappend parts "* $level" [absolute_includes [slurp $path] [file dirname $path]]
+        }
+    }
+    foreach name $standins {
+        if {$name in $levels} continue
+        set path [file join $root tests standins $name.sp]
+        if {![file exists $path]} {error "no stand-in for $name"}
+        lappend used $name
+        lappend parts "* $name stand-in" [slurp $path]
+    }
+    lappend parts "* bench drivers" [stdcell_text]
+    set text [join $parts \n]\n
+    set defined [definitions $text]
+    set missing {}
+    foreach name [references $text] {
+        if {$name ni $defined && ![string match sky130_fd_pr__* $name]} {lappend missing $name}
+    }
+    if {[llength $missing]} {error "undefined subcircuits: [join $missing {, }]"}
+    spit [file join $dir library.spice] $text
+    return [lsort $used]
+}
+
+# stimuli
+
+proc lane::bits_msb {value width} {
+    set result {}
+    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {lappend result [expr {($value >> $k) & 1}]}
+    return $result
+}
+
+proc lane::pwl {vdd initial changes} {
+    variable edge
+    set points [list 0 [expr {$initial * $vdd}]]
+    set level $initial
+    set last 0.0
+    foreach {time value} $changes {
+        if {$value == $level} continue
+        set t1 [expr {$time - $edge / 2}]
+        if {$t1 <= $last} {error "pwl: change at $time overlaps the previous one"}
+        lappend points [format %.5e $t1] [expr {$level * $vdd}]
+        lappend points [format %.5e [expr {$time + $edge / 2}]] [expr {$value * $vdd}]
+        set level $value
+        set last [expr {$time + $edge / 2}]
+    }
+    return "pwl([join $points { }])"
+}
+
+proc lane::clock_changes {start stop phase} {
+    variable clock_period
+    set changes {}
+    set level $phase
+    for {set t $start} {$t < $stop} {set t [expr {$t + $clock_period / 2}]} {
+        set level [expr {1 - $level}]
+        lappend changes $t $level
+    }
+    return $changes
+}
+
+proc lane::deck {dir name library header vdd codes stimulus skew} {
+    variable clock_period
+    variable groups
+    set tstop [dict get $stimulus tstop]
+    set lines [list "lane $name" ".include $header" ".include $library"]
+
+    lappend lines "" "* supplies"
+    foreach group $groups {lappend lines "v$group vddq_$group 0 {vdd}"}
+    lappend lines "vbench vbench 0 {vdd}"
+
+    lappend lines "" "* bench drivers"
+    set clock_start 0.25e-9
+    set changes [clock_changes $clock_start $tstop 0]
+    lappend lines "vs_ckp s_ckp 0 [pwl $vdd 0 $changes]"
+    lappend lines "vs_ckn s_ckn 0 [pwl $vdd 1 [concat {*}[lmap {t v} $changes {list $t [expr {1 - $v}]}]]]"
+    lappend lines "vs_txrst s_txrst 0 [pwl $vdd 0 [list [dict get $stimulus tx_reset] 1]]"
+    lappend lines "vs_rxrst s_rxrst 0 [pwl $vdd 0 [list [dict get $stimulus rx_reset] 1]]"
+    for {set k 0} {$k < 8} {incr k} {
+        set changes {}
+        foreach {time word} [dict get $stimulus words] {lappend changes $time [expr {($word >> $k) & 1}]}
+        lappend lines "vs_d$k s_d$k 0 [pwl $vdd [expr {([dict get $stimulus word0] >> $k) & 1}] $changes]"
+    }
+    foreach nb {nb1 nb2} {
+        lappend lines "vs_$nb s_$nb 0 [pwl $vdd [dict get $stimulus ${nb}_initial] [dict get $stimulus $nb]]"
+    }
+    lappend lines "xb_ckp s_ckp 0 0 vbench vbench ck2g_p sky130_fd_sc_hd__clkbuf_4"
+    lappend lines "xb_ckn s_ckn 0 0 vbench vbench ck2g_n sky130_fd_sc_hd__clkbuf_4"
+    lappend lines "xb_txrst s_txrst 0 0 vbench vbench tx_rst_n sky130_fd_sc_hd__buf_2"
+    lappend lines "xb_rxrst s_rxrst 0 0 vbench vbench rx_rst_n sky130_fd_sc_hd__buf_2"
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "xb_d$k s_d$k 0 0 vbench vbench d$k sky130_fd_sc_hd__buf_2"
+    }
+    lappend lines "xb_nb1 s_nb1 0 0 vbench vbench nb1_din sky130_fd_sc_hd__buf_4"
+    lappend lines "xb_nb2 s_nb2 0 0 vbench vbench nb2_din sky130_fd_sc_hd__buf_4"
+
+    lappend lines "" "* lane"
+    set tie [dict create 1 vddq_txdq 0 0]
+    set rxtie [dict create 1 vddq_rxdq 0 0]
+    set pu [lmap b [bits_msb [dict get $codes pu] 5] {dict get $tie $b}]
+    set pd [lmap b [bits_msb [dict get $codes pd] 5] {dict get $tie $b}]
+    set odt [lmap b [bits_msb [dict get $codes odt] 5] {dict get $rxtie $b}]
+    set vref [lmap b [bits_msb [dict get $codes vref] 5] {dict get $rxtie $b}]
+    set fine [lmap b [bits_msb [dict get $codes fine] 6] {dict get $rxtie $b}]
+    set coarse [lmap b [bits_msb [dict get $codes coarse] 2] {dict get $rxtie $b}]
+    set ports [list ck2g_p ck2g_n tx_rst_n d7 d6 d5 d4 d3 d2 d1 d0 tx_ck250 0 vddq_txdqs {*}$pu {*}$pd \
+        vddq_rxdq {*}$odt {*}$vref {*}$fine {*}$coarse 0 rx_rst_n q7 q6 q5 q4 q3 q2 q1 q0 rx_ck250 \
+        nb1_din nb2_din vddq_clk vddq_txdq vddq_txdqs vddq_rxdq vddq_rxdqs vddq_nb 0]
+    lappend lines "xlane $ports lane dq_extra_ps=[format %.1f [expr {$skew * 1e12}]]"
+
+    set probes [list v(tx_ck250) v(rx_ck250) v(xlane.dq_tx) v(xlane.dq_rx) v(xlane.xrxdq.vref) \
+        v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) v(xlane.nb1_tx) v(s_nb1)]
+    for {set k 0} {$k < 8} {incr k} {lappend probes v(d$k) v(q$k)}
+    set charges {}
+    foreach group $groups {lappend charges q_$group}
+
+    # only the probes are kept, a full lane otherwise holds every node in memory
+    lappend lines "" ".save [join $probes] [join [lmap group $groups {set group i(v$group)}]]"
+    lappend lines ".option method=gear klu" ".tran 2p [format %.4e $tstop] 0 10p" ".control" "set num_threads=1" "run"
+    foreach group $groups {lappend lines "let q_$group = integ(i(v$group))"}
+    lappend lines "linearize [join $probes] [join $charges]"
+    lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    lappend lines "wrdata [file join $dir $name.txt] [join $probes] [join $charges]"
+    lappend lines "echo lane_deck_done" ".endc" ".end"
+    set path [file join $dir $name.sp]
+    spit $path [join $lines \n]\n
+    return $path
+}
+
+# simulation
+
+proc lane::start {dir name} {
+    variable resume
+    set deck [file join $dir $name.sp]
+    set library [file join $dir library.spice]
+    if {$resume && [file exists $deck.done] && "[slurp $deck][slurp $library]" eq [slurp $deck.done]} {
+        return [list {} $name]
+    }
+    file delete -force $deck.done
+    set log [file join $dir $name.log]
+    set cpu [file join $dir $name.cpu]
+    file delete -force $log $cpu [file join $dir $name.txt]
+
+    # the kit's multi-finger models need the hsa behaviour that signoff sets
+    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set here [pwd]
+    cd $dir
+    set fd [open "|/usr/bin/time -f {%U %S} -o $cpu ngspice -b $deck -o $log 2>@1" r]
+    cd $here
+    return [list $fd $name]
+}
+
+proc lane::finish {dir job} {
+    lassign $job fd name
+    if {$fd eq ""} {
+        puts "$name: reusing the finished run in $dir"
+    } else {
+        read $fd
+        if {[catch {close $fd} message]} {
+            fail "$name: ngspice exited with an error ($message), see [file join $dir $name.log]"
+        }
+    }
+    set log [slurp [file join $dir $name.log]]
+    if {![string match *lane_deck_done* $log]} {
+        fail "$name: the deck did not finish, see [file join $dir $name.log]"
+    }
+    foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*doAnalyses: *} {*Error:*} {*error:*}} {
+        if {[string match $pattern $log]} {
+            fail "$name: ngspice reported [string trim $pattern *], see [file join $dir $name.log]"
+        }
+    }
+    set cpu [slurp [file join $dir $name.cpu]]
+    if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)} $cpu -> user system]} {
+        fail "$name: no CPU time in [file join $dir $name.cpu]"
+    }
+    spit [file join $dir $name.sp.done] "[slurp [file join $dir $name.sp]][slurp [file join $dir library.spice]]"
+    return [expr {$user + $system}]
+}
+
+proc lane::run_all {dir names} {
+    set jobs [lmap name $names {start $dir $name}]
+    set result {}
+    foreach job $jobs {dict set result [lindex $job 1] [finish $dir $job]}
+    return $result
+}
+
+proc lane::load {dir name tstop} {
+    set table [measure read_wrdata [file join $dir $name.txt]]
+    set last [lindex [measure column $table time] end]
+    if {$last < $tstop - 5e-12} {
+        error "$name: waveform ends at $last s, before $tstop s"
+    }
+    return $table
+}
+
+proc lane::vector {table name} {
+    return [measure column $table $name]
+}
+
+proc lane::difference_crossings {table a b direction} {
+    set times [vector $table time]
+    set values [lmap x [vector $table $a] y [vector $table $b] {expr {$x - $y}}]
+    return [measure crossings $times $values 0.0 $direction]
+}
+
+proc lane::mean {values} {
+    if {![llength $values]} {error "mean of nothing"}
+    return [expr {[tcl::mathop::+ {*}$values] / double([llength $values])}]
+}
+
+# codes
+
+proc lane::leg_codes {header netlist standins} {
+    if {"drv6" in $standins && "odt" in $standins} {
+        return [dict create pu 16 pd 16 odt 16 pu_ohm 240.0 pd_ohm 240.0 source stand-in]
+    }
+    lassign [legs::run $header [list $netlist]] vout table
+    set pu {}
+    set pd {}
+    for {set code 0} {$code < 32} {incr code} {
+        lassign [dict get $table $code] r_pu r_pd
+        lappend pu $r_pu
+        lappend pd $r_pd
+    }
+    set pu_code [legs::nearest $pu 240.0]
+    set pd_code [legs::nearest $pd 240.0]
+    return [dict create pu $pu_code pd $pd_code odt $pu_code \
+        pu_ohm [lindex $pu $pu_code] pd_ohm [lindex $pd $pd_code] source legs]
+}
+
+# receive pad levels at dc
+proc lane::levels_deck {dir library header codes} {
+    set tie [dict create 1 vddq 0 0]
+    set pu [lmap b [bits_msb [dict get $codes pu] 5] {dict get $tie $b}]
+    set pd [lmap b [bits_msb [dict get $codes pd] 5] {dict get $tie $b}]
+    set odt [lmap b [bits_msb [dict get $codes odt] 5] {dict get $tie $b}]
+    set lines [list "lane pad levels" ".include $header" ".include $library"]
+    lappend lines "vddq vddq 0 {vdd}" ".param level=0" "vdin din 0 {level*vdd}"
+    lappend lines "xdrv din $pu $pd core_tx vddq 0 drv6"
+    lappend lines "xpad_tx pad_tx core_tx vddq 0 esd_pad"
+    lappend lines "xline 0 pad_tx 0 0 pad_rx 0 0 dq_bundle"
+    lappend lines "xpad_rx pad_rx core_rx vddq 0 esd_pad"
+    lappend lines "xodt vddq $odt core_rx vddq 0 odt"
+    lappend lines ".control" "set num_threads=1" "op" "echo level_low = \$&v(core_rx)"
+    lappend lines "alterparam level=1" "reset" "op" "echo level_high = \$&v(core_rx)"
+    lappend lines "echo lane_deck_done" ".endc" ".end"
+    spit [file join $dir levels.sp] [join $lines \n]\n
+}
+
+proc lane::vref_code {dir vdd} {
+    set log [slurp [file join $dir levels.log]]
+    foreach name {low high} {
+        if {![regexp "level_$name = (\\S+)" $log -> value] || ![string is double -strict $value]
+                || [regexp -nocase {nan|inf} $value]} {
+            error "no level_$name in [file join $dir levels.log]"
+        }
+        set $name $value
+    }
+    if {$high - $low < 0.2 * $vdd} {error "pad levels $low and $high V barely differ"}
+    set code [expr {round((($low + $high) / 2 / $vdd - 0.55) / 0.01)}]
+    if {$code < 0 || $code > 31} {error "pad levels $low and $high V put Vref outside the DAC"}
+    return [list $code $low $high]
+}
+
+# receive path delays against deskew code, then the sampler's flip point
+proc lane::paths_deck {dir library header vdd codes sweep} {
+    set lines [list "lane receive paths" ".include $header" ".include $library"]
+    lappend lines "vrxdq vddq_rxdq 0 {vdd}" "vrxdqs vddq_rxdqs 0 {vdd}"
+    foreach k {0 1 2 3 4 5} {lappend lines ".param f$k=0"}
+    foreach k {0 1} {lappend lines ".param c$k=0"}
+    foreach k {0 1 2 3 4 5} {lappend lines "vf$k fine$k 0 {f$k*vdd}"}
+    foreach k {0 1} {lappend lines "vc$k coarse$k 0 {c$k*vdd}"}
+
+    # strobe rising edges at the pads every 1 ns from 0.5 ns, data edges against those at 3.5 and 5.5 ns
+    # a 50 ohm source against the 60 ohm termination, with its low level
+    # set so that the pad sits at the lane's receive low
+    set high $vdd
+    set low [format %.4f [expr {([dict get $codes pad_low] * 110.0 - $vdd * 50.0) / 60.0}]]
+    set tstop 7.5e-9
+    lappend lines ".param rise_shift=-400p fall_shift=-400p"
+    lappend lines "vdata sdata 0 pwl(0 $low {3.45n+rise_shift} $low {3.55n+rise_shift} $high\
+        {5.45n+fall_shift} $high {5.55n+fall_shift} $low)"
+    lappend lines "rdata sdata dq_rx 50"
+    lappend lines "vdqst sdqst 0 pulse($low $high 0.45n 100p 100p 400p 1n)"
+    lappend lines "vdqsc sdqsc 0 pulse($high $low 0.45n 100p 100p 400p 1n)"
+    lappend lines "rdqst sdqst dqs_t_rx 50" "rdqsc sdqsc dqs_c_rx 50"
+    lappend lines "vrst srst 0 pwl(0 0 1.0e-9 0 1.04e-9 $vdd)"
+    lappend lines "vbench vbench 0 {vdd}"
+    lappend lines "xb_rst srst 0 0 vbench vbench rx_rst_n sky130_fd_sc_hd__buf_2"
+
+    set tie [dict create 1 vddq_rxdq 0 0]
+    set odt [lmap b [bits_msb [dict get $codes odt] 5] {dict get $tie $b}]
+    set vref [lmap b [bits_msb [dict get $codes vref] 5] {dict get $tie $b}]
+    lappend lines "xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq_rxdqs 0 bias_gen"
+    lappend lines "xrxdq dq_rx vddq_rxdq $odt $vref fine5 fine4 fine3 fine2 fine1 fine0 coarse1 coarse0\
+        ib_pre_dq ib_line_dq clk clkb ck250 rx_rst_n q7 q6 q5 q4 q3 q2 q1 q0 vddq_rxdq 0 rx_dq"
+    lappend lines "xrxdqs dqs_t_rx dqs_c_rx vddq_rxdqs $odt ib_pre_dqs ib_line_dqs rx_rst_n clk clkb ck250\
+        vddq_rxdqs 0 rx_dqs"
+
+    set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
+    lappend lines ".save [join $probes] v(xrxdq.even_p)"
+    lappend lines ".option method=gear klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    set index 0
+    foreach code [concat $sweep [list {1 63}]] {
+        lassign $code coarse fine
+        foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
+        foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
+        lappend lines "reset" "run" "linearize [join $probes]"
+        lappend lines "wrdata [file join $dir paths_$index.txt] [join $probes]"
+        incr index
+    }
+
+    # Each data edge moves against its strobe edge until the even sampler
+    # just takes it.  Later runs start new plots, so the search keeps its
+    # state in shell variables.
+    lappend lines \
+        "meas tran strobe_fourth when v(xrxdqs.core_t)=v(xrxdqs.core_c) rise=4" \
+        "meas tran clock_fourth when v(clk)=[expr {$vdd / 2}] rise=4" \
+        "let take_rise = 3.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
+        "let take_fall = 5.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
+        "set take_rise = \"\$&take_rise\"" "set take_fall = \"\$&take_fall\"" \
+        "set rise_low = -400e-12" "set rise_high = 300e-12" \
+        "set fall_low = -400e-12" "set fall_high = 300e-12" \
+        "repeat 9" \
+        "let rise_mid = (\$rise_low + \$rise_high) / 2" \
+        "let fall_mid = (\$fall_low + \$fall_high) / 2" \
+        "set rise_mid = \"\$&rise_mid\"" "set fall_mid = \"\$&fall_mid\"" \
+        "alterparam rise_shift = \$rise_mid" "alterparam fall_shift = \$fall_mid" \
+        "reset" "run" \
+        "meas tran took_rise find v(xrxdq.even_p) at=\$take_rise" \
+        "meas tran took_fall find v(xrxdq.even_p) at=\$take_fall" \
+        "if took_rise > [expr {$vdd / 2}]" "set rise_low = \"\$rise_mid\"" "else" "set rise_high = \"\$rise_mid\"" "end" \
+        "if took_fall < [expr {$vdd / 2}]" "set fall_low = \"\$fall_mid\"" "else" "set fall_high = \"\$fall_mid\"" "end" \
+        "end" \
+        "echo flip_rise_low = \$rise_low" "echo flip_rise_high = \$rise_high" \
+        "echo flip_fall_low = \$fall_low" "echo flip_fall_high = \$fall_high"
+    lappend lines "echo lane_deck_done" ".endc" ".end"
+    spit [file join $dir paths.sp] [join $lines \n]\n
+    return [list $tstop [expr {[llength $sweep] + 1 + 9}]]
+}
+
+proc lane::pwl_points {changes initial transition} {
+    set points {}
+    set level $initial
+    foreach {time value} $changes {
+        lappend points [format %.5e [expr {$time - $transition / 2}]] $level
+        lappend points [format %.5e [expr {$time + $transition / 2}]] $value
+        set level $value
+    }
+    return [join $points { }]
+}
+
+# Data runs from the pad crossing at vref to the sampler input crossing,
+# the strobe from its fourth pair crossing to the fourth sampler clock edge
+# (clk is parked low before the first).
+proc lane::path_delays {table vdd} {
+    set pad [difference_crossings $table v(xrxdq.core) v(xrxdq.vref) both]
+    set pin [difference_crossings $table v(xrxdq.data_p) v(xrxdq.data_n) both]
+    set data {}
+    foreach edge {3.1e-9 5.1e-9} {
+        set from [nearest_after $pad [expr {$edge - 200e-12}]]
+        set to [nearest_after $pin $from]
+        lappend data [expr {$to - $from}]
+    }
+    set strobe_pad [difference_crossings $table v(xrxdqs.core_t) v(xrxdqs.core_c) rise]
+    set clk [measure crossings [vector $table time] [vector $table v(clk)] [expr {$vdd / 2}] rise]
+    if {[llength $strobe_pad] < 4 || [llength $clk] < 4} {error "fewer than four strobe edges"}
+    set strobe [expr {[lindex $clk 3] - [lindex $strobe_pad 3]}]
+    return [list [mean $data] $strobe]
+}
+
+# Lead of a data edge over its strobe edge at the pads at which the even
+# sampler just takes it, from the bisection in the paths log.
+proc lane::flip_lead {dir} {
+    set log [slurp [file join $dir paths.log]]
+    set sum 0.0
+    foreach name {rise_low rise_high fall_low fall_high} {
+        if {![regexp "flip_$name = (\\S+)" $log -> value] || ![string is double -strict $value]
+                || [regexp -nocase {nan|inf} $value]} {
+            error "no flip_$name in [file join $dir paths.log]"
+        }
+        set sum [expr {$sum + $value}]
+    }
+    return [expr {-$sum / 4}]
+}
+
+proc lane::nearest_after {times start} {
+    foreach t $times {
+        if {$t >= $start} {return $t}
+    }
+    error "no crossing after $start"
+}
+
+# The tap that holds the target nearest its middle wins.
+proc lane::pick_code {table target} {
+    set best {}
+    foreach coarse {0 1 2 3} {
+        set points [lsort -integer -index 0 [lmap {code delay} $table {
+            if {[lindex $code 0] != $coarse} continue
+            list [lindex $code 1] $delay
+        }]]
+        set low [lindex $points 0 1]
+        set high [lindex $points end 1]
+        if {$target < $low || $target > $high} continue
+        foreach a [lrange $points 0 end-1] b [lrange $points 1 end] {
+            lassign $a fa da
+            lassign $b fb db
+            if {$target >= $da && $target <= $db && $db > $da} {
+                set fine [expr {round($fa + ($target - $da) * ($fb - $fa) / ($db - $da))}]
+                set margin [expr {min($fine, 63 - $fine)}]
+                if {$best eq "" || $margin > [dict get $best margin]} {
+                    set best [dict create coarse $coarse fine $fine margin $margin]
+                }
+                break
+            }
+        }
+    }
+    if {$best ne ""} {return $best}
+
+    # out of reach: the end code nearest the target, as the training logic would keep
+    set ends [lmap {code delay} $table {
+        if {[lindex $code 1] ni {0 63}} continue
+        list $code [expr {abs($delay - $target)}]
+    }]
+    lassign [lindex [lsort -real -index 1 $ends] 0] code
+    return [dict create coarse [lindex $code 0] fine [lindex $code 1] margin -1]
+}
+
+# timing from the short run
+
+proc lane::pad_threshold {times values after} {
+    set low inf
+    set high -inf
+    foreach t $times v $values {
+        if {$t < $after} continue
+        set low [expr {min($low, $v)}]
+        set high [expr {max($high, $v)}]
+    }
+    return [expr {($low + $high) / 2}]
+}
+
+# capture grid, latency, neighbour delay and strobe offset
+proc lane::timing {table stimulus vdd} {
+    variable clock_period
+    variable ser8_setup
+    set times [vector $table time]
+    set half [expr {$vdd / 2}]
+    set captures [measure crossings $times [vector $table v(tx_ck250)] $half rise]
+    if {[llength $captures] < 4} {error "tx ck250 shows [llength $captures] rising edges"}
+
+    # ck250 divides the bench clock by 8, so the grid keeps that period and
+    # takes its phase from the later edges (the first one after reset can be late)
+    set measured [expr {([lindex $captures end] - [lindex $captures 1]) / ([llength $captures] - 2)}]
+    set period [expr {8 * $clock_period}]
+    if {abs($measured - $period) > 0.01 * $period} {
+        error "tx ck250 period is [format %.4g $measured] s, not $period s"
+    }
+    set count [llength $captures]
+    set anchor [expr {[lindex $captures end] - ($count - 1) * $period}]
+    set deviations {}
+    for {set k 1} {$k < $count} {incr k} {
+        lappend deviations [expr {[lindex $captures $k] - $anchor - $k * $period}]
+    }
+    set capture0 [expr {$anchor + [mean $deviations]}]
+
+    # the marker bits change half a word apart, so one of them is clear of the capture window
+    set markers {}
+    foreach bit {1 2} {
+        set change [lindex [measure crossings $times [vector $table v(d$bit)] $half rise] 0]
+        set next [nearest_after $captures $change]
+        set previous [expr {$next - $period}]
+        set clearance [expr {min($next - $change, $change - $previous)}]
+        lappend markers [list $bit $change $next $clearance]
+    }
+    set marker [lindex [lsort -real -decreasing -index 3 $markers] 0]
+    lassign $marker bit change capture clearance
+
+    set pad [vector $table v(xlane.dq_tx)]
+    set threshold [pad_threshold $times $pad [dict get $stimulus tx_reset]]
+    set rises [measure crossings $times $pad $threshold rise]
+    set falls [measure crossings $times $pad $threshold fall]
+    set start {}
+    foreach rise $rises {
+        if {$rise < $capture} continue
+        set fall [nearest_after $falls $rise]
+        set width [expr {round(($fall - $rise) / $clock_period)}]
+        if {$width >= $bit + 1} {set start $rise; break}
+    }
+    if {$start eq ""} {error "marker bit d$bit never reached the transmit pad"}
+    set latency [expr {$start - $capture}]
+
+    set nb_pad [vector $table v(xlane.nb1_tx)]
+    set nb_threshold [pad_threshold $times $nb_pad [dict get $stimulus tx_reset]]
+    set delays {}
+    foreach {time level} [dict get $stimulus nb1] direction {rise fall} {
+        lappend delays [expr {[nearest_after [measure crossings $times $nb_pad $nb_threshold $direction] $time] - $time}]
+    }
+
+    set vref [mean [lrange [vector $table v(xlane.xrxdq.vref)] end-100 end]]
+    set dq [measure crossings $times [vector $table v(xlane.dq_rx)] $vref both]
+    set strobe [difference_crossings $table v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) both]
+    set offsets {}
+    foreach t $dq {
+        if {$t < [dict get $stimulus rx_reset] || $t > [lindex $strobe end]} continue
+        set s [nearest_after $strobe $t]
+        set e [expr {$s - $t - $clock_period / 2}]
+        set e [expr {$e - $clock_period * round($e / $clock_period)}]
+        lappend offsets $e
+    }
+    return [dict create capture0 $capture0 period $period latency $latency \
+        marker_clearance $clearance nb_delay [mean $delays] strobe_offset [mean $offsets]]
+}
+
+# bits and schedules
+
+proc lane::bits {seed count} {
+    return [measure prbs7 $seed $count]
+}
+
+# word w is captured at edge first + w
+proc lane::schedule {timing first count} {
+    variable clock_period
+    set capture0 [dict get $timing capture0]
+    set period [dict get $timing period]
+    set launches {}
+    set pad_start {}
+    for {set w 0} {$w < $count} {incr w} {
+        set capture [expr {$capture0 + ($first + $w) * $period}]
+        lappend launches [expr {$capture - $period / 2}]
+        lappend pad_start [expr {$capture + [dict get $timing latency]}]
+    }
+    return [list $launches $pad_start]
+}
+
+proc lane::bit_changes {bits starts} {
+    variable clock_period
+    set changes {}
+    set k 0
+    foreach bit $bits {
+        set word [expr {$k / 8}]
+        lappend changes [expr {[lindex $starts $word] + ($k % 8) * $clock_period}] $bit
+        incr k
+    }
+    return $changes
+}
+
+# results
+
+# q is read on the ck250 edge farther from its changes, opposite its launch
+proc lane::read_words {table vdd} {
+    set times [vector $table time]
+    set half [expr {$vdd / 2}]
+    set changes {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend changes {*}[measure crossings $times [vector $table v(q$k)] $half both]
+    }
+    set changes [lsort -real $changes]
+    if {![llength $changes]} {error "q never changes"}
+    set best {}
+    foreach direction {rise fall} {
+        set edges [measure crossings $times [vector $table v(rx_ck250)] $half $direction]
+        set edges [lmap edge $edges {if {$edge < [lindex $changes 0]} continue; set edge}]
+        if {[llength $edges] < 4} {error "rx ck250 shows [llength $edges] $direction edges after q starts"}
+        set clearance inf
+        foreach edge $edges {
+            foreach change $changes {
+                set clearance [expr {min($clearance, abs($change - $edge))}]
+            }
+        }
+        if {$best eq "" || $clearance > [dict get $best clearance]} {
+            set best [dict create direction $direction edges $edges clearance $clearance]
+        }
+    }
+    if {[dict get $best clearance] < 0.5e-9} {
+        error "q changes within [format %.0f [expr {[dict get $best clearance] * 1e12}]] ps of every rx ck250 edge"
+    }
+    set edges [dict get $best edges]
+    set columns {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend columns [measure sample $times [vector $table v(q$k)] $edges]
+    }
+    set bits {}
+    for {set w 0} {$w < [llength $edges]} {incr w} {
+        for {set k 0} {$k < 8} {incr k} {
+            set v [lindex $columns $k $w]
+            if {abs($v - $half) < 0.25 * $vdd} {
+                error "q$k reads [format %.3f $v] V at [lindex $edges $w] s, not a logic level"
+            }
+            lappend bits [expr {$v > $half}]
+        }
+    }
+    return [list [dict get $best direction] $edges $bits]
+}
+
+proc lane::capture_check {table vdd name} {
+    variable ser8_setup
+    variable ser8_hold
+    set times [vector $table time]
+    set half [expr {$vdd / 2}]
+    set edges [measure crossings $times [vector $table v(tx_ck250)] $half rise]
+    set transitions {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend transitions {*}[measure crossings $times [vector $table v(d$k)] $half both]
+    }
+    set violations [measure window_violations $edges $transitions $ser8_setup $ser8_hold]
+    if {[llength $violations]} {
+        error "$name: [llength $violations] word changes inside the ser8 capture window, first [lindex $violations 0]"
+    }
+    return [llength $transitions]
+}
+
+proc lane::eye_image {path table sent indices t0 delay vdd title} {
+    variable clock_period
+    set width 640
+    set height 360
+    set vlow 0.3
+    set vhigh [expr {$vdd + 0.2}]
+    set times [vector $table time]
+    set values [vector $table v(xlane.dq_rx)]
+    for {set n 0} {$n < $width * $height} {incr n} {set count($n) 0}
+    set first [expr {$t0 + [lindex $indices 0] * $clock_period + $delay - $clock_period}]
+    set last [expr {$t0 + [lindex $indices end] * $clock_period + $delay + $clock_period}]
+    set samples [expr {int(($last - $first) / 1e-12)}]
+    set grid {}
+    for {set n 0} {$n <= $samples} {incr n} {lappend grid [expr {$first + $n * 1e-12}]}
+    set wave [measure sample $times $values $grid]
+
+    # crossings at a quarter and three quarters of the window
+    set threshold [expr {([tcl::mathfunc::max {*}$wave] + [tcl::mathfunc::min {*}$wave]) / 2}]
+    set crossings [measure crossings $grid $wave $threshold both]
+    set reference [lindex $crossings 0]
+    set x 0.0
+    set y 0.0
+    set pi [expr {acos(-1)}]
+    foreach c $crossings {
+        set angle [expr {2 * $pi * ($c - $reference) / $clock_period}]
+        set x [expr {$x + cos($angle)}]
+        set y [expr {$y + sin($angle)}]
+    }
+    set origin [expr {$reference + atan2($y, $x) / (2 * $pi) * $clock_period - $clock_period / 2}]
+    foreach t $grid v $wave {
+        set phase [expr {fmod($t - $origin + 4 * $clock_period, 2 * $clock_period) / (2 * $clock_period)}]
+        set x [expr {int($phase * $width)}]
+        set y [expr {int(($vhigh - $v) / ($vhigh - $vlow) * $height)}]
+        if {$x >= 0 && $x < $width && $y >= 0 && $y < $height} {incr count([expr {$y * $width + $x}])}
+    }
+    set peak 1
+    foreach {key value} [array get count] {if {$value > $peak} {set peak $value}}
+    set pixels {}
+    for {set n 0} {$n < $width * $height} {incr n} {
+        set shade [expr {$count($n) ? 255 - int(40 + 215 * sqrt($count($n) / double($peak))) : 255}]
+        lappend pixels [expr {max(0, $shade)}]
+    }
+    set pgm [file rootname $path].pgm
+    set fd [open $pgm wb]
+    puts -nonewline $fd "P5\n$width $height\n255\n"
+    puts -nonewline $fd [binary format c* $pixels]
+    close $fd
+    exec magick $pgm -bordercolor white -border 0x24 -gravity north -font DejaVu-Sans -pointsize 12 \
+        -annotate +0+4 $title -gravity south -pointsize 11 \
+        -annotate +0+4 "2 UI window, [format %.1f $vlow] to [format %.1f $vhigh] V" -strip \
+        -define png:compression-level=9 $path
+    file delete $pgm
+}
+
+# main
+
+proc lane::main {argv} {
+    variable root
+    variable clock_period
+    variable preamble
+    variable prbs_bits
+    variable seed_dq
+    variable seed_nb1
+    variable seed_nb2
+    variable skew
+    variable groups
+
+    set options [dict create -dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build run lane]}] \
+        -header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
+        -netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
+        -corner "" -plot "" -standin {} -resume 0]
+    foreach {key value} $argv {
+        regsub {^--} $key - key
+        if {$key eq "-eye"} {set key -plot}
+        if {![dict exists $options $key]} {fail "unknown option $key"}
+        dict set options $key $value
+    }
+    set dir [file normalize [dict get $options -dir]]
+    variable resume [dict get $options -resume]
+    file mkdir $dir
+    set header [dict get $options -header]
+    set netlist [dict get $options -netlist]
+    set corner [dict get $options -corner]
+
+    # standalone: the corner's header and the project's leaf netlists
+    if {$header eq "" && $corner ne ""} {set header [file join $root build hdr $corner.spice]}
+    if {$netlist eq "" && $corner ne ""} {
+        set leaves [lsort [glob -nocomplain [file join $root build xschem *.spice]]]
+        if {![llength $leaves]} {fail "no leaf netlists in build/xschem"}
+        set netlist [file join $dir netlist.spice]
+        spit $netlist [join [lmap leaf $leaves {slurp $leaf}] \n]
+    }
+    if {$header eq "" || $netlist eq ""} {
+        fail "no model header or netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, -corner, or -header and -netlist)"
+    }
+    set header [file normalize $header]
+    set netlist [file normalize $netlist]
+    if {[info exists ::env(SIGNOFF_CORNER)]} {
+        set corner $::env(SIGNOFF_CORNER)
+    } elseif {$corner eq ""} {
+        set corner [file rootname [file tail $header]]
+    }
+    set eye_path [dict get $options -plot]
+    if {$eye_path eq ""} {set eye_path [file join $dir lane_eye_$corner.png]}
+
+    if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [slurp $header] -> vdd]} {fail "no vdd in $header"}
+    if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
+
+    set standins [lsort [dict get $options -standin]]
+    if {[catch {library $dir $netlist $standins} used]} {fail $used}
+    set library [file join $dir library.spice]
+    if {[llength $used]} {
+        puts "stand-ins in this lane: [join $used {, }]"
+    } else {
+        puts "every block of the lane is transistor level"
+    }
+
+    # codes from the leg table
+    if {[catch {leg_codes $header $netlist $standins} legs]} {fail "leg table: $legs"}
+    set codes [dict create pu [dict get $legs pu] pd [dict get $legs pd] odt [dict get $legs odt] \
+        vref 15 coarse 1 fine 63]
+    levels_deck $dir $library $header $codes
+    set cpu [dict create]
+    dict set cpu levels [dict get [run_all $dir levels] levels]
+    if {[catch {vref_code $dir $vdd} result]} {fail "pad levels: $result"}
+    lassign $result vref pad_low pad_high
+    dict set codes vref $vref
+    puts "codes below come from this bench's own search on transistor tables at $corner, not from trained logic"
+    puts "pu_code = [dict get $codes pu]"
+    puts "pd_code = [dict get $codes pd]"
+    puts "odt_code = [dict get $codes odt]"
+    puts "pad_low_v = [format %.3f $pad_low]"
+    puts "pad_high_v = [format %.3f $pad_high]"
+    puts "vref_code = [dict get $codes vref]"
+
+    # short runs for timing, one per channel
+    set tx_reset 2.1e-9
+    set rx_reset 6.1e-9
+    set short_stop 24e-9
+    set short [dict create tstop $short_stop tx_reset $tx_reset rx_reset $rx_reset word0 1 \
+        words [list 8.0e-9 3 10.0e-9 7] nb1_initial 0 nb1 [list 5.0e-9 1 7.0e-9 0] nb2_initial 0 nb2 {}]
+    set bits_simulated 0
+    foreach run {1 2} sign {1 -1} {
+        deck $dir timing$run $library $header $vdd $codes $short [expr {$sign * $skew}]
+    }
+    set sweep {}
+    foreach coarse {0 1 2 3} {foreach fine {0 63} {lappend sweep [list $coarse $fine]}}
+    lassign [paths_deck $dir $library $header $vdd [dict merge $codes [dict create pad_low $pad_low]] $sweep] \
+        paths_stop paths_runs
+    set times [run_all $dir {timing1 timing2 paths}]
+    dict for {name seconds} $times {dict set cpu $name $seconds}
+    set bits_simulated [expr {$bits_simulated + 2 * round($short_stop / $clock_period) \
+        + $paths_runs * round($paths_stop / $clock_period)}]
+
+    set delays {}
+    set strobe_delays {}
+    set index 0
+    foreach code [concat $sweep [list {1 63}]] {
+        if {[catch {
+            set table [measure read_wrdata [file join $dir paths_$index.txt]]
+            path_delays $table $vdd
+        } result]} {fail "paths code $code: $result"}
+        lassign $result data strobe
+        if {$index < [llength $sweep]} {lappend delays $code $data}
+        lappend strobe_delays $strobe
+        set data_mid $data
+        incr index
+    }
+    if {[catch {flip_lead $dir} lead]} {fail $lead}
+    set strobe_path [mean $strobe_delays]
+    set flip [expr {$data_mid - $strobe_path - $lead}]
+    puts "strobe_path_ps = [format %.1f [expr {$strobe_path * 1e12}]]"
+    puts "data_path_mid_ps = [format %.1f [expr {$data_mid * 1e12}]]"
+    puts "sampler_flip_ps = [format %.1f [expr {$flip * 1e12}]]"
+    puts "path_offset_ps = [format %.1f [expr {($data_mid - $flip - $strobe_path) * 1e12}]]"
+
+    set timing {}
+    set run_codes {}
+    foreach run {1 2} {
+        if {[catch {
+            set table [load $dir timing$run $short_stop]
+            timing $table $short $vdd
+        } result]} {fail "timing$run: $result"}
+        dict set timing $run $result
+        set target [expr {[dict get $result strobe_offset] + $strobe_path + $flip}]
+        if {[catch {pick_code $delays $target} pick]} {fail "run $run: $pick"}
+        dict set run_codes $run [dict merge $codes [dict create coarse [dict get $pick coarse] fine [dict get $pick fine]]]
+        puts "run${run}_strobe_offset_ps = [format %.1f [expr {[dict get $result strobe_offset] * 1e12}]]"
+        if {[dict get $pick margin] < 0} {
+            puts "run $run: no deskew code reaches [format %.1f [expr {$target * 1e12}]] ps, end code kept"
+        }
+        puts "run${run}_deskew_saturated = [expr {[dict get $pick margin] < 0}]"
+        puts "run${run}_coarse = [dict get $pick coarse]"
+        puts "run${run}_fine = [dict get $pick fine]"
+    }
+
+    # full runs
+    set words_needed [expr {[llength $preamble] / 8 + ($prbs_bits + 7) / 8}]
+    set schedules {}
+    foreach run {1 2} sign {1 -1} {
+        set t [dict get $timing $run]
+        set first [expr {int(ceil(($tx_reset + 2e-9 - [dict get $t capture0]) / [dict get $t period]))}]
+        set count $words_needed
+        lassign [schedule $t $first $count] launches starts
+        set sent [concat $preamble [bits $seed_dq [expr {$count * 8 - [llength $preamble]}]]]
+        set words [measure bits_to_words $sent]
+        set changes {}
+        foreach launch $launches word $words {lappend changes $launch $word}
+        set nb_starts [lmap s $starts {expr {$s - [dict get $t nb_delay]}}]
+        if {$run == 1} {
+            set nb1 [bit_changes [bits $seed_nb1 [llength $sent]] $nb_starts]
+            set nb2 [bit_changes [bits $seed_nb2 [llength $sent]] $nb_starts]
+        } else {
+            set inverse [lmap b $sent {expr {1 - $b}}]
+            set nb1 [bit_changes $inverse $nb_starts]
+            set nb2 $nb1
+        }
+        set tstop [expr {[lindex $starts end] + 8 * $clock_period + 10e-9}]
+        set stimulus [dict create tstop $tstop tx_reset $tx_reset rx_reset $rx_reset word0 0 \
+            words $changes nb1_initial [lindex $nb1 1] nb1 [lrange $nb1 2 end] \
+            nb2_initial [lindex $nb2 1] nb2 [lrange $nb2 2 end]]
+        deck $dir run$run $library $header $vdd [dict get $run_codes $run] $stimulus [expr {$sign * $skew}]
+        dict set schedules $run [dict create sent $sent starts $starts tstop $tstop]
+        set bits_simulated [expr {$bits_simulated + round($tstop / $clock_period)}]
+        dict set schedules $run bits [expr {round($tstop / $clock_period)}]
+    }
+    set times [run_all $dir {run1 run2}]
+    dict for {name seconds} $times {dict set cpu $name $seconds}
+
+    set errors 0
+    set counts {}
+    set rates {}
+    set energies {}
+    foreach run {1 2} {
+        set schedule [dict get $schedules $run]
+        set sent [dict get $schedule sent]
+        set starts [dict get $schedule starts]
+        if {[catch {
+            set table [load $dir run$run [dict get $schedule tstop]]
+            capture_check $table $vdd run$run
+            lassign [read_words $table $vdd] direction edges received
+            set result [measure align $sent $received [llength $preamble] \
+                -[llength $received] [llength $sent] 96]
+        } message]} {fail "run $run: $message"}
+        set checked [dict get $result checked]
+        incr errors [dict get $result errors]
+        lappend counts $checked
+        puts "run${run}_bit_errors = [dict get $result errors]"
+        puts "run${run}_bits_checked = $checked"
+        puts "run $run: q read on rx ck250 [expr {$direction eq {rise} ? {rising} : {falling}}] edges"
+
+        # compared bits by their sent index
+        set first [expr {[dict get $result first_received] + [dict get $result offset]}]
+        set indices {}
+        for {set k $first} {$k < $first + $checked} {incr k} {lappend indices $k}
+        set t0 [lindex $starts 0]
+        set times [vector $table time]
+        set pad [vector $table v(xlane.dq_rx)]
+        set window_start [expr {$t0 + [lindex $indices 0] * $clock_period}]
+        set window_stop [expr {$t0 + ([lindex $indices end] + 1) * $clock_period}]
+        if {[catch {
+            set crossings {}
+            set threshold [pad_threshold $times $pad $window_start]
+            foreach c [measure crossings $times $pad $threshold both] {
+                if {$c > $window_start && $c < $window_stop + 1e-9} {lappend crossings $c}
+            }
+            lappend rates [expr {1e-9 / [measure bit_period $crossings $clock_period]}]
+            set energy 0.0
+            foreach group $groups {
+                set share [expr {$group in {txdq rxdq} ? 1.0 : $group eq "nb" ? 0.0 : 0.125}]
+                set charge [vector $table q_$group]
+                lassign [measure sample $times $charge [list $window_start $window_stop]] q1 q2
+                set energy [expr {$energy - $share * $vdd * ($q2 - $q1)}]
+            }
+            lappend energies [expr {$energy / $checked * 1e12}]
+        } message]} {fail "run $run: $message"}
+        puts "run${run}_energy_pj_per_bit = [format %.3f [lindex $energies end]]"
+
+        if {$run == 2} {
+            set eye [measure eye_height $times $pad $t0 $clock_period $sent $indices 0 3e-9 2e-12]
+            set delay [dict get $eye delay]
+            set eye [measure eye_height $times $pad $t0 $clock_period $sent $indices \
+                [expr {$delay - 4e-12}] [expr {$delay + 4e-12}] 0.5e-12]
+            set eye_mv [expr {[dict get $eye height] * 1e3}]
+            if {[catch {eye_image $eye_path $table $sent $indices $t0 [dict get $eye delay] $vdd \
+                    "receiver DQ pad, run 2 (antiphase neighbours, DQ 60 ps early), $corner, schematic"} message]} {
+                fail "eye plot: $message"
+            }
+        }
+    }
+
+    set cpu_total [tcl::mathop::+ {*}[dict values $cpu]]
+    puts "bit_errors = $errors"
+    puts "bits_checked = [measure smaller {*}$counts]"
+    puts "rate_gbps = [format %.3f [tcl::mathfunc::min {*}$rates]]"
+    puts "pad_eye_height_mv = [format %.1f $eye_mv]"
+    puts "energy_pj_per_bit = [format %.3f [tcl::mathfunc::max {*}$energies]]"
+    puts "bits_simulated = $bits_simulated"
+    dict for {name seconds} $cpu {puts "cpu_${name}_s = [format %.1f $seconds]"}
+    puts "cpu_s = [format %.1f $cpu_total]"
+    puts "cpu_s_per_bit = [format %.3f [expr {$cpu_total / $bits_simulated}]]"
+    set lane_bits [expr {[dict get $schedules 1 bits] + [dict get $schedules 2 bits]}]
+    puts "lane_bits_simulated = $lane_bits"
+    puts "lane_cpu_s_per_bit = [format %.3f [expr {([dict get $cpu run1] + [dict get $cpu run2]) / $lane_bits}]]"
+    puts "eye plot: $eye_path"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[file normalize [pwd]] ne $root} {
+        puts stderr "lane: run from the project root"
+        exit 2
+    }
+    lane::main $argv
+}
