@@ -74,7 +74,7 @@ signoff: netlists
 
 # signoff's lane is the long pole, so the review decks run beside it
 check: netlists headers
-	$(MAKE) -j8 test channel review signoff
+	$(MAKE) -j4 test channel review signoff
 
 clean:
 	rm -rf build

@@ -821,13 +821,21 @@ proc lane::main {argv} {
     set options [dict create -dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build run lane]}] \
         -header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
         -netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        -corner "" -plot "" -standin {} -resume 0]
+        -corner "" -plot "" -standin {} -resume 0 -only ""]
     foreach {key value} $argv {
         regsub {^--} $key - key
         if {$key eq "-eye"} {set key -plot}
         if {![dict exists $options $key]} {fail "unknown option $key"}
         dict set options $key $value
     }
+    # a run costs about 18 CPU-s a bit and 3.9 GB a deck, so CI runs the
+    # lane at the corners named here and the others as make targets
+    set only [dict get $options -only]
+    if {$only ne "" && [info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ni $only} {
+        puts stderr "lane: not run at $::env(SIGNOFF_CORNER) in this configuration (--only $only); run it with make lane CORNER=..."
+        exit 3
+    }
+
     set dir [file normalize [dict get $options -dir]]
     variable resume [dict get $options -resume]
     file mkdir $dir
