@@ -125,3 +125,27 @@ Edges not settled
 
 Open: restore duty-cycle error
    The restore's rise-fall difference is 5.5 ps at ss and 8.4 ps at ff against a 5 ps target, and 15 to 22 ps through the whole line with the real preamp, whose own distortion is 16 to 24 ps.
+
+Lane
+----
+
+Transient crawl without the kit's compatibility mode
+   With the real drivers in, the operating point failed gmin and source stepping and 0.3 ns of transient took over five minutes. ngspice ran in folders without the hsa behaviour that the kit's multi-finger models need. The bench writes a ``.spiceinit`` with that behaviour, one thread and no model check into its run folder and runs ngspice there.
+
+Memory of a full lane
+   A lane deck that kept every node reached 5 GB in two CPU-minutes. Every deck now saves only its probes and supply currents. Even so, each lane deck holds about 3.9 GB from its start, because the kit's models are expanded for every device instance (one drv6 alone takes 380 MB). Five drivers, the strobe tree with the other seven DQ's sampler loads, two deskew lines and the Vref string make up most of it. Three corners with three decks each do not fit in 24 GB: one such run was stopped by the kernel's out-of-memory killer.
+
+Pad low level set wrong in the path deck
+   The bench's 50 Ohm pad source into the 60 Ohm termination put the pad's low level at 1.32 V, only 40 mV under Vref, which gave a false 132 ps rise and fall split. The source's low level is now set so that the pad sits at 0.917 V, as the transistor driver and channel give it.
+
+Strobe delay ambiguous by a period
+   The strobe path delay is close to one strobe period, so a steady clock edge could not be paired with its pad edge. With clk parked low, the bench pairs the fourth pad edge with the fourth clk edge. The first edge is 17 ps slow and is not used.
+
+Sampler decides after its clock
+   The StrongARM takes data up to 43 ps after its clock's 50 % crossing at tt. The bench finds this flip point by bisection and includes it in the deskew target. Data path less strobe path at the decision is -25.2 ps at mid code, outside the plan's +-15 ps, with the flip point the larger part. This stays open.
+
+Rate read as 1.9999 Gb/s
+   The word schedule used a fitted ck250 period, whose small error from jitter came out in the rate. The schedule uses 8 x 500 ps, and the rate is read from the bit period at the receive pad, printed to three decimals.
+
+Cost per bit
+   A lane run costs about 18 CPU-s a bit at tt (3421 CPU-s for run 2, 186 bit times, without KLU), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU saves about a third and is now used. Because of this cost and the memory above, CI runs the lane at tt only and the rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
