@@ -72,9 +72,9 @@ lane: netlists headers
 signoff: netlists
 	signoff run signoff/runslew.toml
 
-# signoff's lane is the long pole, so the review decks run beside it
+# signoff first: its lane is the long pole, and the review decks run beside it
 check: netlists headers
-	$(MAKE) -j4 test channel review signoff
+	$(MAKE) -j4 signoff test channel review
 
 clean:
 	rm -rf build
