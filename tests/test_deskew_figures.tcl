@@ -2,28 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench review deskew_figures.tcl]
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    if {$ok} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {name got want tolerance} {
-    set ok [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}]
-    report $name $ok "got $got, want $want within $tolerance"
-}
-
-proc fails {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    report $name [expr {$code == 1 && [string match $pattern $message]}] \
-        "expected an error matching '$pattern', got code $code: $message"
-}
+source [file join $root tests check.tcl]
 
 # ngspice log lines for a line with 50 ps taps and 2 ps fine steps, rise 1 ps late
 proc log_text {coarse_steps fine_step skew {bend {}}} {
@@ -79,5 +58,4 @@ fails short_line {deskew::parse_points "point 0 1 5e-10"} "*garbled*"
 fails garbled_code {deskew::parse_points "point 0 x 5e-10 5e-10"} "*garbled*"
 fails missing_code {deskew::fine_figures [deskew::delays [deskew::parse_points "point 0 0 5e-10 5e-10"]] 0} "*no point*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

@@ -3,32 +3,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root bench lane.tcl]
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    if {$ok} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc same {name got want} {
-    report $name [expr {$got eq $want}] "got '$got', want '$want'"
-}
-
-proc near {name got want tolerance} {
-    set ok [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}]
-    report $name $ok "got $got, want $want within $tolerance"
-}
-
-proc fails {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    report $name [expr {$code == 1 && [string match $pattern $message]}] \
-        "expected an error matching '$pattern', got code $code: $message"
-}
+source [file join $root tests check.tcl]
 
 # deskew code choice
 
@@ -74,5 +49,4 @@ same code_bits [lane::bits_msb 14 5] {0 1 1 1 0}
 same pwl_levels [lane::pwl 1.8 0 {1e-9 1 2e-9 0}] "pwl(0 0.0 9.80000e-10 0.0 1.02000e-09 1.8 1.98000e-09 1.8 2.02000e-09 0.0)"
 fails pwl_overlap {lane::pwl 1.8 0 {1e-9 1 1.02e-9 0}} "*overlaps*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary

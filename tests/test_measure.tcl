@@ -4,32 +4,7 @@ lappend auto_path [file join $root bench lib]
 package require measure
 set cases [file join $root tests cases]
 
-set passed 0
-set failed 0
-
-proc report {name ok detail} {
-    if {$ok} {
-        incr ::passed
-    } else {
-        incr ::failed
-        puts "FAIL $name: $detail"
-    }
-}
-
-proc near {name got want tolerance} {
-    set ok [expr {[string is double -strict $got] && abs($got - $want) <= $tolerance}]
-    report $name $ok "got $got, want $want within $tolerance"
-}
-
-proc same {name got want} {
-    report $name [expr {$got eq $want}] "got '$got', want '$want'"
-}
-
-proc fails {name script pattern} {
-    set code [catch {uplevel 1 $script} message]
-    report $name [expr {$code == 1 && [string match $pattern $message]}] \
-        "expected an error matching '$pattern', got code $code: $message"
-}
+source [file join $root tests check.tcl]
 
 # prbs7
 
@@ -168,5 +143,4 @@ same smaller_first [measure smaller 131 140] 131
 same smaller_second [measure smaller 140 131] 131
 fails smaller_text {measure smaller 140 {}} "*not a number*"
 
-puts "$passed passed, $failed failed"
-exit [expr {$failed > 0}]
+summary
