@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/corner.tcl tt|ss|ff > header.spice
-# Model header for the project's own short decks, run outside signoff.  The
-# corners are those of the locked limits: ss is 1.71 V, 105 C with resistors
-# and capacitors high, ff is 1.89 V, -40 C with them low.
+# the same sections as signoff's own header, so that short decks run outside
+# signoff see the models that the benches see
 
 set corners {
     tt {process tt vdd 1.80 temp 25  rescap res_typical__cap_typical}
