@@ -828,7 +828,7 @@ proc lane::main {argv} {
         if {![dict exists $options $key]} {fail "unknown option $key"}
         dict set options $key $value
     }
-    # a run costs about 18 CPU-s a bit and 3.9 GB a deck, so CI runs the
+    # a run costs about 11 CPU-s a bit and 3.9 GB a deck, so CI runs the
     # lane at the corners named here and the others as make targets
     set only [dict get $options -only]
     if {$only ne "" && [info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ni $only} {

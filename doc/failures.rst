@@ -148,4 +148,4 @@ Rate read as 1.9999 Gb/s
    The word schedule used a fitted ck250 period, whose small error from jitter came out in the rate. The schedule uses 8 x 500 ps, and the rate is read from the bit period at the receive pad, printed to three decimals.
 
 Cost per bit
-   A lane run costs about 18 CPU-s a bit at tt (3421 CPU-s for run 2, 186 bit times, without KLU), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU saves about a third and is now used. Because of this cost and the memory above, CI runs the lane at tt only and the rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
+   A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU is now used, and in the clean-clone CI run of 2026-12-20 the two full runs took 2049 and 2002 CPU-s for 372 bit times, about 11 CPU-s a bit, and the whole bench 5875 CPU-s. Because of this cost and the memory above, CI runs the lane at tt only and its rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
