@@ -75,7 +75,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - R13
      - An NMOS switch in the Vref tree did not pass 0.94 to 1.63 V, and the preamp's output common mode left the next tail 0.24 V at slow.
      - low
-     - The Vref tree uses transmission gates. The preamp's bias tracks its load resistor, holding its output common mode at 1.29 V at ss.
+     - The Vref tree uses transmission gates. The preamp's bias tracks its load resistor, holding its output common mode at 1.29 V at ss (``bench/review/preamp.sp``, schematic).
      - ``bench/review/vref_dac`` and ``bench/review/preamp`` at ss
    * - S1
      - Realigning words in edge-aligned mode removes the early or late reference: a DQ 60 ps early and one 60 ps late both slip to clean PRBS7 and both read as early.

@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry gives what was seen, its cause and the fix. Figures are from the schematic at the typical corner unless stated.
+Each entry gives what was seen, its cause and the fix. Figures are from the schematic at the typical corner unless stated, from the block's deck in ``bench/review`` or, for the lane, from ``bench/lane.tcl``.
 
 Channel and pad
 ---------------
