@@ -46,25 +46,24 @@ REVIEW_LOGS := $(REVIEW_DECKS:%=build/review/%.log) build/review/legs.log \
 
 review: $(REVIEW_LOGS)
 
-build/review/%.log: bench/review/%.sp netlists headers
+# run a review deck into $@, show its tail on failure, then its figures under a label
+define review_run
 	@mkdir -p build/review
-	ngspice -b $< > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
+	$(1) > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
 	@mv $@.run $@
-	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/$*: /'
+	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/$(2): /'
+endef
+
+build/review/%.log: bench/review/%.sp netlists headers
+	$(call review_run,ngspice -b $<,$*)
 
 build/review/legs.log: bench/review/legs.tcl netlists headers
-	@mkdir -p build/review
-	tclsh bench/review/legs.tcl build/hdr/tt.spice > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
-	@mv $@.run $@
-	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/legs: /'
+	$(call review_run,tclsh bench/review/legs.tcl build/hdr/tt.spice,legs)
 
 build/review/deskew_tt.log: SWEEP = tap0
 build/review/deskew_ff.log build/review/deskew_ss.log: SWEEP = ends
 build/review/deskew_%.log: bench/review/deskew_line.tcl netlists headers
-	@mkdir -p build/review
-	tclsh bench/review/deskew_line.tcl $* -sweep $(SWEEP) > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
-	@mv $@.run $@
-	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/deskew_line $*: /'
+	$(call review_run,tclsh bench/review/deskew_line.tcl $* -sweep $(SWEEP),deskew_line $*)
 
 lane: netlists headers
 	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png

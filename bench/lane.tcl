@@ -584,7 +584,6 @@ proc lane::pad_threshold {times values after} {
 # capture grid, latency, neighbour delay and strobe offset
 proc lane::timing {table stimulus vdd} {
     variable clock_period
-    variable ser8_setup
     set times [vector $table time]
     set half [expr {$vdd / 2}]
     set captures [measure crossings $times [vector $table v(tx_ck250)] $half rise]
