@@ -75,9 +75,10 @@ module dq_train #(
     // edge-aligned votes: on a transition the sampler reads the new bit when the data is early
     logic [15:0] transitions, agree;
     logic [4:0]  vote_early, vote_total, word_errors;
+    assign transitions = expected ^ {expected[14:0], expected_before};
+    assign agree = ~(shifted ^ expected);
+
     always_comb begin
-        transitions = expected ^ {expected[14:0], expected_before};
-        agree = ~(shifted ^ expected);
         vote_early = '0;
         vote_total = '0;
         word_errors = '0;

@@ -16,21 +16,25 @@ module prbs_chk (
     logic [16:0] sum;
 
     // self-synchronising: each bit is predicted from the bits received before it
-    always_comb begin
+    function automatic logic [46:0] predict(input logic [30:0] start, input logic [15:0] bits,
+                                            input logic [1:0] select);
         logic [30:0] shift;
+        logic [15:0] wrong;
         logic predicted;
-        shift = history;
+        shift = start;
         for (int i = 0; i < 16; i++) begin
-            case (mode)
+            case (select)
                 2'd0:    predicted = shift[6] ^ shift[5];
                 2'd1:    predicted = shift[14] ^ shift[13];
                 default: predicted = shift[30] ^ shift[27];
             endcase
-            mismatch[i] = predicted ^ word[i];
-            shift = {shift[29:0], word[i]};
+            wrong[i] = predicted ^ bits[i];
+            shift = {shift[29:0], bits[i]};
         end
-        history_next = shift;
-    end
+        return {shift, wrong};
+    endfunction
+
+    assign {history_next, mismatch} = predict(history, word, mode);
 
     always_comb begin
         count = '0;

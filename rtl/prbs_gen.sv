@@ -12,21 +12,24 @@ module prbs_gen #(
     logic [15:0] word_next;
 
     // history[0] is the newest bit; words go out lsb first
-    always_comb begin
+    function automatic logic [46:0] advance(input logic [30:0] start, input logic [1:0] select);
         logic [30:0] shift;
+        logic [15:0] bits;
         logic bit_next;
-        shift = history;
+        shift = start;
         for (int i = 0; i < 16; i++) begin
-            case (mode)
+            case (select)
                 2'd0:    bit_next = shift[6] ^ shift[5];
                 2'd1:    bit_next = shift[14] ^ shift[13];
                 default: bit_next = shift[30] ^ shift[27];
             endcase
-            word_next[i] = bit_next;
+            bits[i] = bit_next;
             shift = {shift[29:0], bit_next};
         end
-        history_next = shift;
-    end
+        return {shift, bits};
+    endfunction
+
+    assign {history_next, word_next} = advance(history, mode);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin

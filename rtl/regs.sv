@@ -87,9 +87,14 @@ module regs (
         end
     end
 
+    logic [2:0] k;
+    logic [2:0] page;
+    logic       unaligned;
+    assign k = paddr[4:2];
+    assign page = paddr[7:5];
+    assign unaligned = paddr[1:0] != 2'b00;
+
     always_comb begin
-        logic [2:0] k;
-        k = paddr[4:2];
         prdata = '0;
         known = 1'b1;
         case (paddr)
@@ -102,8 +107,8 @@ module regs (
             8'h18: prdata = cycles;
             8'h1c: prdata = {8'd0, dq_status};
             default: begin
-                if (paddr[1:0] != 2'b00) known = 1'b0;
-                else case (paddr[7:5])
+                if (unaligned) known = 1'b0;
+                else case (page)
                     3'b001: prdata = {9'd0, offsets[7*k +: 7], 2'd0, fine[6*k +: 6], 6'd0, coarse[2*k +: 2]};
                     3'b010: prdata = {10'd0, fine_override[6*k +: 6], 6'd0, coarse_override[2*k +: 2],
                                       7'd0, dq_override[k]};

@@ -330,6 +330,7 @@ module tb_byte;
             default: $fatal(1, "bench: unknown case %s", case_name);
         endcase
 
+        $display("bit_times = %0d", 8 * ($time / 500));
         $display("case_failures = %0d", failures);
         $finish;
     end

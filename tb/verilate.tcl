@@ -1,0 +1,21 @@
+# builds the Verilator bench into WORK/obj and returns the binary; every caller
+# gives its own WORK, since corners build at once
+proc verilate_bench {root work} {
+    set objdir [file join [file normalize $work] obj]
+    file mkdir $objdir
+    set sources [list [file join $root tb tb_byte.sv] [file join $root tb analog_twin.sv]]
+    lappend sources {*}[lsort [glob -directory [file join $root rtl] *.sv]]
+    set log [file join [file normalize $work] verilate.log]
+    set command [list verilator --binary --timing -j 2 --timescale 1ps/1ps -Wno-lint -Wno-style \
+        --top-module tb_byte -Mdir $objdir -o tb_byte {*}$sources]
+    if {[catch {exec {*}$command >& $log}]} {
+        set fd [open $log r]
+        set lines [split [read $fd] \n]
+        close $fd
+        puts stderr [join [lrange $lines end-20 end] \n]
+        error "verilator build failed, see $log"
+    }
+    set binary [file join $objdir tb_byte]
+    if {![file executable $binary]} {error "verilator left no $binary"}
+    return $binary
+}
