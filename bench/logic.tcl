@@ -28,30 +28,35 @@ if {[info exists env(SIGNOFF_DIR)]} {
 file mkdir $work
 set work [file normalize $work]
 
-set cpu 0.0
-set memory 0
-
-# run a command under /usr/bin/time, adding its CPU seconds and peak memory
-proc timed {log args} {
-    global cpu memory work
-    set usage [file join $work usage.txt]
-    set code [catch {exec /usr/bin/time -f "%U %S %M" -o $usage {*}$args >& $log}]
-    set fd [open $usage r]
-    set text [lindex [split [string trim [read $fd]] \n] end]
-    close $fd
-    if {![regexp {^([0-9.]+) ([0-9.]+) ([0-9]+)$} $text -> user system peak]} {
-        fail "cannot read the usage of $args: $text"
-    }
-    set cpu [expr {$cpu + $user + $system}]
-    set memory [expr {max($memory, $peak)}]
-    return $code
-}
-
 proc slurp {path} {
     set fd [open $path r]
     set text [read $fd]
     close $fd
     return $text
+}
+
+set cpu 0.0
+set memory 0
+
+# CPU seconds and peak memory of every tool run, from /usr/bin/time
+set usage [file join $work usage.txt]
+set timer [list /usr/bin/time -f "%U %S %M" -o $usage]
+
+proc account {what} {
+    global cpu memory usage
+    set text [lindex [split [string trim [slurp $usage]] \n] end]
+    if {![regexp {^([0-9.]+) ([0-9.]+) ([0-9]+)$} $text -> user system peak]} {
+        fail "cannot read the usage of $what: $text"
+    }
+    set cpu [expr {$cpu + $user + $system}]
+    set memory [expr {max($memory, $peak)}]
+}
+
+proc timed {log args} {
+    global timer
+    set code [catch {exec {*}$timer {*}$args >& $log}]
+    account [lindex $args 0]
+    return $code
 }
 
 set failures 0
@@ -68,7 +73,8 @@ if {[timed $log verilator --lint-only -Wall --top-module runslew_byte {*}$source
 }
 
 # verilator bench
-if {[catch {verilate_bench $root $work} binary]} {fail $binary}
+if {[catch {verilate_bench $root $work $timer} binary]} {fail $binary}
+account verilator
 
 set tt [file join $root tests cases twin_tt]
 set ss [file join $root tests cases twin_ss]
@@ -78,6 +84,7 @@ set cases [list \
     train_ss     $ss normal       {} \
     train_ff     $ff normal       {} \
     zq_range     $tt zq_range     {} \
+    zq_sweep     $ff zq_sweep     {} \
     zq_mute      $tt zq_mute      {+mute} \
     skew_range   $tt skew_range   {+skew2=200 +skew5=-200} \
     glitch_add   $tt glitch_add   {+glitch_add} \

@@ -307,6 +307,18 @@ module tb_byte;
                 check("pu_high", finished && pu == 31 && pu_state == 2,
                       $sformatf("%0.0f ohm: code %0d status %0d", twin.rzq_ohm, pu, pu_state));
             end
+            // targets across the trim range, each a little below one code's leg
+            "zq_sweep": begin
+                int targets [8] = '{3, 7, 10, 13, 19, 22, 25, 28};
+                foreach (targets[i]) begin
+                    twin.rzq_ohm = 0.995 * twin.r_pu[targets[i]];
+                    command(32'h2, finished);
+                    read_zq();
+                    print_zq();
+                    check("finished", finished, $sformatf("%0.1f ohm", twin.rzq_ohm));
+                    check_zq(0);
+                end
+            end
             "zq_mute": begin
                 command(32'h1, finished);
                 read_zq();

@@ -1,6 +1,7 @@
 # builds the Verilator bench into WORK/obj and returns the binary; every caller
-# gives its own WORK, since corners build at once
-proc verilate_bench {root work} {
+# gives its own WORK, since corners build at once. PREFIX goes ahead of the
+# command, for example a timer.
+proc verilate_bench {root work {prefix {}}} {
     set objdir [file join [file normalize $work] obj]
     file mkdir $objdir
     set sources [list [file join $root tb tb_byte.sv] [file join $root tb analog_twin.sv]]
@@ -8,7 +9,7 @@ proc verilate_bench {root work} {
     set log [file join [file normalize $work] verilate.log]
     set command [list verilator --binary --timing -j 2 --timescale 1ps/1ps -Wno-lint -Wno-style \
         --top-module tb_byte -Mdir $objdir -o tb_byte {*}$sources]
-    if {[catch {exec {*}$command >& $log}]} {
+    if {[catch {exec {*}$prefix {*}$command >& $log}]} {
         set fd [open $log r]
         set lines [split [read $fd] \n]
         close $fd
