@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane signoff check clean
+.PHONY: all netlists headers test review channel lane logic twin_tables signoff check clean
 
 all: netlists headers
 
@@ -67,6 +67,14 @@ build/review/deskew_%.log: bench/review/deskew_line.tcl netlists headers
 
 lane: netlists headers
 	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
+
+# lint, then the Verilator bench around the twin and the Icarus reset test in build/logic
+logic:
+	verilator --lint-only -Wall --top-module runslew_byte rtl/*.sv
+	tclsh bench/logic.tcl
+
+twin_tables:
+	tclsh tests/cases/twin_gen.tcl
 
 signoff: netlists
 	signoff run signoff/runslew.toml

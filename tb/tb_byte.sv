@@ -307,16 +307,20 @@ module tb_byte;
                 check("pu_high", finished && pu == 31 && pu_state == 2,
                       $sformatf("%0.0f ohm: code %0d status %0d", twin.rzq_ohm, pu, pu_state));
             end
-            // targets across the trim range, each a little below one code's leg
+            // targets across the trim range, a tenth and nine tenths of the way from
+            // one code's leg to the next, so the search must round both ways
             "zq_sweep": begin
-                int targets [8] = '{3, 7, 10, 13, 19, 22, 25, 28};
-                foreach (targets[i]) begin
-                    twin.rzq_ohm = 0.995 * twin.r_pu[targets[i]];
-                    command(32'h2, finished);
-                    read_zq();
-                    print_zq();
-                    check("finished", finished, $sformatf("%0.1f ohm", twin.rzq_ohm));
-                    check_zq(0);
+                int codes [8] = '{3, 7, 10, 13, 19, 22, 25, 28};
+                foreach (codes[i]) begin
+                    for (int tenth = 1; tenth <= 9; tenth += 8) begin
+                        twin.rzq_ohm = twin.r_pu[codes[i]]
+                                     - 0.1 * tenth * (twin.r_pu[codes[i]] - twin.r_pu[codes[i] + 1]);
+                        command(32'h2, finished);
+                        read_zq();
+                        print_zq();
+                        check("finished", finished, $sformatf("%0.1f ohm", twin.rzq_ohm));
+                        check_zq(0);
+                    end
                 end
             end
             "zq_mute": begin
