@@ -140,6 +140,7 @@ module tb_byte;
     task automatic print_dq();
         for (int k = 0; k < 8; k++)
             $display("dq%0d_coarse = %0d, dq%0d_fine = %0d, dq%0d_status = %0d", k, dq_c[k], k, dq_f[k], k, dq_s[k]);
+        for (int k = 0; k < 8; k++) $display("dq%0d_offset = %0d", k, dq_offset[k]);
         $display("training_cycles = %0d, training_us = %0.3f", cycles, cycles * 0.008);
     endtask
 
