@@ -36,22 +36,22 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The data StrongARM as the ZQ comparator had 2.2 to 3.3 % offset a sigma, trim steps of 3.9 to 5.9 % and truncating search, and a saturated search fell back to mid code.
      - medium
      - zq_cal gets its own chopped comparator with large inputs, a final half-step decision, trim steps of 2.5 % or less, and a saturated search keeps its end code with a status.
-     - pending: ``zq_cmp``, ``zq_cal`` and the impedance rows
+     - the logic's search and statuses: cases zq_range, zq_sweep and zq_mute of ``make logic``; pending: ``zq_cmp``, ``zq_cal`` and the impedance rows
    * - R6
      - A phase_sel change from a 125 MHz flop could leave a 0 to 250 ps strobe pulse, which could slip the deserialiser's divider.
      - medium
      - phase_sel and strobe_en are retimed in the 1 GHz domain and the phase changes only while the strobe is parked.
-     - ``bench/review/strobe_ser`` prints the narrowest strobe pulse across a phase change; the logic's cases with an added or dropped edge are pending
+     - ``bench/review/strobe_ser`` prints the narrowest strobe pulse across a phase change; cases glitch_add and glitch_drop of ``make logic``
    * - R7
      - Training on 1010 centres the wrong eye, by 17 to 22 ps.
      - low
      - Edge-aligned training votes on every transition of PRBS7.
-     - pending: training logic
+     - the logic's votes: training cases of ``make logic``; the eye at the trained codes: pending model
    * - R8
      - Sequential training of 256 codes a DQ takes 131 us for the byte.
      - low
      - All eight DQ train in parallel, picking the tap and binary-searching the fine code.
-     - pending: ``training_time``
+     - ``make logic`` prints ``training_cycles`` on the twin with generated tables; row ``training_time`` pending with the model
    * - R9
      - The timing budget's items summed to 218 ps while the plan stated a smaller eye.
      - low
@@ -66,12 +66,12 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - No bench measured data path against strobe path through to the sampler, so the twin could not know the offset.
      - medium
      - The twin's delay table is the data path's delay less the strobe path's, both to the StrongARM decision.
-     - ``bench/review/path_offset``; the twin is pending
+     - ``bench/review/path_offset``; ``tb/analog_twin.sv`` reads the table, which the model has yet to write
    * - R12
      - deser8 and rx_gear, and tx_gear and the serialiser, launch and capture on the same ck250 edge.
      - low
      - Each hand-off launches and captures on opposite edges, and the analog clock-to-output and setup times go into the flow's constraints.
-     - pending: logic and flow rows
+     - the logic's opposite edges: ``rtl/tx_gear.sv`` and ``rtl/rx_gear.sv`` under ``make logic``; pending: flow rows
    * - R13
      - An NMOS switch in the Vref tree did not pass 0.94 to 1.63 V, and the preamp's output common mode left the next tail 0.24 V at slow.
      - low
@@ -81,7 +81,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - Realigning words in edge-aligned mode removes the early or late reference: a DQ 60 ps early and one 60 ps late both slip to clean PRBS7 and both read as early.
      - high
      - The strobe and divider restart at a fixed word phase, each DQ's bit slip from the centred step is carried into the edge-aligned step, words are realigned only in centred mode, and the twin returns serial bits.
-     - pending: ``case_edge_aligned_realign``, with the training logic
+     - case edge_realign of ``make logic``, and the check ``bit_slip_held`` in every training case
    * - S2
      - The shared strobe path was matched and simulated with one DQ's load, while in the byte it drives 16 samplers, eight deserialisers and the wire between them.
      - high
@@ -91,7 +91,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - Voting on swapped comparator samples does not cancel an offset larger than the true difference, so every even vote ties and the code can be off by the offset.
      - medium
      - The complete search runs once in each swap state and the two end codes are averaged. The twin returns raw decisions with offset and swap.
-     - pending: ``case_zq_offset``, with ``zq_cal`` and the logic
+     - cases zq_offset_tt and zq_offset_ss of ``make logic``; ``zq_cal`` pending
    * - S4
      - The lane's bit count was summed over two runs of 143 bits, neither of which could check a full PRBS7 period.
      - medium
