@@ -81,15 +81,15 @@ set ss [file join $root tests cases twin_ss]
 set ff [file join $root tests cases twin_ff]
 set cases [list \
     train_tt     $tt normal       {} \
-    train_ss     $ss normal       {} \
-    train_ff     $ff normal       {} \
+    train_ss     $ss normal       {+strobe_lag=5} \
+    train_ff     $ff normal       {+strobe_lag=11} \
     zq_range     $tt zq_range     {} \
     zq_sweep     $ff zq_sweep     {} \
     zq_mute      $tt zq_mute      {+mute} \
     skew_range   $tt skew_range   {+skew2=200 +skew5=-200} \
-    glitch_add   $tt glitch_add   {+glitch_add} \
-    glitch_drop  $tt glitch_drop  {+glitch_drop} \
-    edge_realign $tt edge_realign {+skew0=60 +skew1=58 +skew2=56 +skew3=54 +skew4=52 +skew5=50 +skew6=-60 +skew7=-58} \
+    glitch_add   $tt glitch_add   {+glitch_add +strobe_lag=3} \
+    glitch_drop  $tt glitch_drop  {+glitch_drop +strobe_lag=3} \
+    edge_realign $tt edge_realign {+strobe_lag=7 +skew0=60 +skew1=58 +skew2=56 +skew3=54 +skew4=52 +skew5=50 +skew6=-60 +skew7=-58} \
     zq_offset_tt $tt zq_offset    {+cmp_offset=25} \
     zq_offset_ss $ss zq_offset    {+cmp_offset=-25} \
 ]

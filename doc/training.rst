@@ -252,7 +252,7 @@ Registers are 32 bits wide at byte addresses on the APB port, which runs on the 
 Twin and testbench
 ------------------
 
-``tb/analog_twin.sv`` stands for clkdiv_iq and clkdiv2, ser8, the strobe path, the samplers, deser8 and zq_cal. It reads ``params.txt``, ``legs.txt`` and ``delay.txt`` from a table folder and stops with an error on a missing file, a missing parameter, a short table or a line it cannot parse. The samplers return bits taken from the transmitted stream at the strobe edge, less the data's lateness (skew, table delay at the DQ's code and sampler offset) with seeded Gaussian jitter, so a late DQ in edge-aligned mode reads the previous bit. The Q edges sit half a UI plus ``iq_error_ps`` after the I edges.
+``tb/analog_twin.sv`` stands for clkdiv_iq and clkdiv2, ser8, the strobe path, the samplers, deser8 and zq_cal. It reads ``params.txt``, ``legs.txt`` and ``delay.txt`` from a table folder and stops with an error on a missing file, a missing parameter, a short table or a line it cannot parse. The samplers return bits taken from the transmitted stream at the strobe edge, less the data's lateness (skew, table delay at the DQ's code and sampler offset) with seeded Gaussian jitter, so a late DQ in edge-aligned mode reads the previous bit. The Q edges sit half a UI plus ``iq_error_ps`` after the I edges. A start lag in whole bits (``+strobe_lag``) moves the strobe's first edge against the transmit words, so cases train with bit slips other than zero.
 
 ``tclsh tb/train.tcl --tables DIR --work DIR ?--case train|zq?`` builds the Verilator bench in its own work folder, runs the chosen command on the twin and prints the codes, statuses and training time. ``make logic`` runs the lint and ``bench/logic.tcl``, which runs the cases below, then the reset test in Icarus, and prints ``failures`` and ``reset_unknown_outputs``.
 
@@ -263,7 +263,7 @@ Twin and testbench
      - tables
      - checks
    * - train_tt, train_ss, train_ff
-     - generated tt, ss, ff
+     - generated tt, ss and ff, strobe lag 0, 5 and 11 bits
      - nearest ZQ codes, each DQ within one fine code of its best code in the chosen tap and within 8 ps of the flip, no check errors, bit slip unchanged in edge-aligned mode, FIFO flags, core data through the byte, PRBS7, 15 and 31
    * - zq_range
      - tt, resistor twice the code-0 leg and half the code-31 leg
@@ -278,10 +278,10 @@ Twin and testbench
      - tt, DQ2 at +200 ps and DQ5 at -200 ps
      - status 1 at coarse 0, fine 0 and status 2 at coarse 3, fine 63; the other DQ train
    * - glitch_add, glitch_drop
-     - tt, one strobe edge added or lost at every phase change
+     - tt, one strobe edge added or lost at every phase change, strobe lag 3 bits
      - as train_tt
    * - edge_realign
-     - tt, six DQ 50 to 60 ps late, two 58 to 60 ps early
+     - tt, six DQ 50 to 60 ps late, two 58 to 60 ps early, strobe lag 7 bits
      - as train_tt
    * - zq_offset_tt, zq_offset_ss
      - tt with +25 mV, ss with -25 mV comparator offset

@@ -36,6 +36,7 @@ module analog_twin (
     // case controls
     bit  mute;
     int  glitch;
+    int  strobe_lag;
 
     function automatic string strip(input string text);
         int first, last;
@@ -178,6 +179,7 @@ module analog_twin (
             if ($value$plusargs(key, value)) skew_ps[k] = value;
         end
         mute = $test$plusargs("mute");
+        if (!$value$plusargs("strobe_lag=%d", strobe_lag)) strobe_lag = 0;
         glitch = 0;
         if ($test$plusargs("glitch_add")) glitch = 1;
         if ($test$plusargs("glitch_drop")) glitch = -1;
@@ -288,13 +290,14 @@ module analog_twin (
         if (tick % 32 == 0) clk = 1;
         if (tick % 32 == 16) clk = 0;
 
-        // ser8 takes its word and the retimed strobe controls on the rising edge of ck250
+        // ser8 takes its word and the retimed strobe controls on the rising edge of
+        // ck250; strobe_lag moves the strobe's start by whole bits against the words
         if (tick % 16 == 0) begin
             word = tick / 16;
             for (int i = 0; i < 8; i++) begin
                 slot = 8 * (word + 1) + i;
-                strobe_on[slot % HISTORY] = strobe_en;
-                strobe_i[slot % HISTORY] = strobe_edge;
+                strobe_on[(slot + strobe_lag) % HISTORY] = strobe_en;
+                strobe_i[(slot + strobe_lag) % HISTORY] = strobe_edge;
                 for (int k = 0; k < 8; k++) tx_bits[k][slot % HISTORY] = ser_word[8*k + i];
             end
         end
