@@ -32,6 +32,7 @@ test:
 	tclsh tests/test_lane.tcl
 	tclsh tests/test_legs.tcl
 	tclsh tests/test_deskew_figures.tcl
+	tclsh tests/test_twin.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers

@@ -1,0 +1,73 @@
+#!/usr/bin/env tclsh
+# the twin's table reader on good, missing, short and garbled tables
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root tests check.tcl]
+source [file join $root tb verilate.tcl]
+
+set work [file join $root build test_twin]
+file delete -force [file join $work cases]
+file mkdir [file join $work cases]
+set binary [verilate_bench $root $work]
+set good [file join $root tests cases twin_tt]
+
+proc slurp {path} {
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# a copy of the tt tables with one file changed by SCRIPT (applied to its lines)
+proc variant {name file script} {
+    global good work
+    set folder [file join $work cases $name]
+    file copy $good $folder
+    set path [file join $folder $file]
+    set lines [split [string trimright [slurp $path] \n] \n]
+    set lines [apply [list lines $script] $lines]
+    if {$lines eq "delete"} {
+        file delete $path
+    } else {
+        set fd [open $path w]
+        puts $fd [join $lines \n]
+        close $fd
+    }
+    return $folder
+}
+
+proc run {folder} {
+    global binary
+    set code [catch {exec $binary +tables=$folder +case=zq 2>@1} output]
+    return [list $code $output]
+}
+
+proc refused {name folder pattern} {
+    lassign [run $folder] code output
+    report $name [expr {$code != 0 && [string match $pattern $output]}] \
+        "expected a failure matching '$pattern', got code $code: [string range $output 0 300]"
+}
+
+# good tables give codes
+lassign [run $good] code output
+report good_tables [expr {$code == 0 && [regexp -line {^pu_code = [0-9]+$} $output]}] $output
+
+refused missing_params [variant missing_params params.txt {return delete}] "*cannot open*params.txt*"
+refused missing_legs [variant missing_legs legs.txt {return delete}] "*cannot open*legs.txt*"
+refused missing_delay [variant missing_delay delay.txt {return delete}] "*cannot open*delay.txt*"
+refused short_legs [variant short_legs legs.txt {lrange $lines 0 end-1}] "*legs.txt ends at code 31*"
+refused short_delay [variant short_delay delay.txt {lrange $lines 0 end-64}] "*delay.txt ends at record 192*"
+refused long_legs [variant long_legs legs.txt {concat $lines [list [lindex $lines end]]}] "*more than 32*"
+refused garbled_legs [variant garbled_legs legs.txt {lreplace $lines 10 10 "8 abc 240"}] "*cannot parse*"
+refused swapped_legs [variant swapped_legs legs.txt {
+    set a [lindex $lines 5]
+    lreplace $lines 5 6 [lindex $lines 6] $a
+}] "*cannot parse*as code 3*"
+refused garbled_delay [variant garbled_delay delay.txt {lreplace $lines 40 40 "0 38"}] "*cannot parse*"
+refused garbled_params [variant garbled_params params.txt {lreplace $lines 4 4 "rzq_ohm"}] "*cannot parse*"
+refused no_seed [variant no_seed params.txt {lsearch -all -inline -not -glob $lines "seed *"}] "*no seed*"
+refused no_skew [variant no_skew params.txt {lsearch -all -inline -not -glob $lines "skew_ps_6 *"}] "*skew_ps_4 to skew_ps_7*"
+refused wrong_ui [variant wrong_ui params.txt {
+    lmap line $lines {expr {[string match "ui_ps *" $line] ? "ui_ps 400" : $line}}
+}] "*ui_ps 400.0*"
+
+summary
