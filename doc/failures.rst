@@ -149,3 +149,12 @@ Rate read as 1.9999 Gb/s
 
 Cost per bit
    A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU is now used, and in the clean-clone CI run of 2026-12-20 the two full runs took 2049 and 2002 CPU-s for 372 bit times, about 11 CPU-s a bit, and the whole bench 5875 CPU-s. Because of this cost and the memory above, CI runs the lane at tt only and its rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
+
+Logic
+-----
+
+ZQ sweep too coarse to catch a short search
+   A copy of the logic whose ZQ search stops one bit early (``tests/faults/zq_search_short.patch``) passed the first ZQ sweep, which set the bench resistor a quarter and three quarters of the way between two codes' legs. The check accepts either neighbouring code when the target lies within three comparator sigmas plus the offset of the half-step point, 1.2 ohm at ff, and both quarter points fell inside that band. The sweep now sets the resistor a tenth and nine tenths of the way, and the copy fails five checks (``tclsh bench/logic.tcl``).
+
+Bit slip never exercised
+   Every training case found a bit slip of zero, because the twin started the strobe exactly on a transmit word boundary, so the slip multiplexer was never tested away from zero. The twin now takes a start lag in whole bits, and the ss, ff, glitch and edge-aligned cases train with lags of 5, 11, 3 and 7 bits.
