@@ -184,7 +184,7 @@ In step 4 each DQ is realigned in centred mode and compares 64 words with the kn
 Training time
 -------------
 
-Training takes 1,572 core cycles, 12.58 us at 125 MHz, at all three generated table sets (tt, ss and ff). Every loop has a fixed number of tests, so the count does not change with the tables. The count is from ``tclsh bench/logic.tcl`` on the twin with the generated tables in ``tests/cases``, not from the model.
+Training takes 1,572 core cycles (12.58 us at 125 MHz) on the generated tt and ss tables and 1,601 cycles (12.81 us) on the generated ff tables, from ``tclsh tb/train.tcl`` on the twin, not from the model. The two ZQ loops take 992 cycles when no run ends at code 0 or 31. Alignment takes 7 cycles plus one for each offset step, so it follows the word latency. Deskew takes 29 cycles a test, and the DQ with the most tests sets its length. The ff tables need one tap test more than tt and ss on their slowest DQ. The steps at tt are listed below.
 
 .. list-table::
    :header-rows: 1
