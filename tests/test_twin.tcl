@@ -1,5 +1,4 @@
 #!/usr/bin/env tclsh
-# the twin's table reader on good, missing, short and garbled tables
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root tests check.tcl]
 source [file join $root tb verilate.tcl]

@@ -1,8 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh tests/cases/twin_gen.tcl
-# Writes the twin's tables for tt, ss and ff into tests/cases/twin_CORNER. The
-# values are plausible test inputs; the model writes the real tables from the
-# transistors at each corner.
+# the values are plausible test inputs; the real tables come from the model
 set here [file dirname [file normalize [info script]]]
 
 set corners {
