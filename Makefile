@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane signoff check clean
+.PHONY: all netlists headers test review channel lane impedance signoff check clean
 
 all: netlists headers
 
@@ -32,6 +32,7 @@ test:
 	tclsh tests/test_lane.tcl
 	tclsh tests/test_legs.tcl
 	tclsh tests/test_deskew_figures.tcl
+	tclsh tests/test_impedance.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -67,6 +68,17 @@ build/review/deskew_%.log: bench/review/deskew_line.tcl netlists headers
 
 lane: netlists headers
 	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
+
+# the impedance bench outside signoff, on the nominal models of the corner
+IMPEDANCE_CELLS := $(patsubst %,build/xschem/%.spice,drv_pre pu_leg pd_leg zq_cmp)
+
+build/impedance/cells.spice: $(IMPEDANCE_CELLS)
+	@mkdir -p build/impedance
+	cat $^ > $@
+
+impedance: build/impedance/cells.spice headers
+	tclsh bench/impedance.tcl --header build/hdr/$(CORNER).spice \
+	  --netlist build/impedance/cells.spice --dir build/run/impedance_$(CORNER)
 
 signoff: netlists
 	signoff run signoff/runslew.toml

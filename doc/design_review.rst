@@ -36,7 +36,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The data StrongARM as the ZQ comparator had 2.2 to 3.3 % offset a sigma, trim steps of 3.9 to 5.9 % and truncating search, and a saturated search fell back to mid code.
      - medium
      - zq_cal gets its own chopped comparator with large inputs, a final half-step decision, trim steps of 2.5 % or less, and a saturated search keeps its end code with a status.
-     - pending: ``zq_cmp``, ``zq_cal`` and the impedance rows
+     - bench ``impedance`` (``bench/impedance.tcl``): replica tables and the comparator's offset at each corner and mismatch sample, the logic's ZQ search on the twin, then drv6 and odt at the codes found; it prints ``pullup_ohm``, ``pulldown_ohm``, ``odt_ohm`` and the replicas' largest trim step
    * - R6
      - A phase_sel change from a 125 MHz flop could leave a 0 to 250 ps strobe pulse, which could slip the deserialiser's divider.
      - medium

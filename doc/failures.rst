@@ -126,6 +126,21 @@ Edges not settled
 Open: restore duty-cycle error
    The restore's rise-fall difference is 5.5 ps at ss and 8.4 ps at ff against a 5 ps target, and 15 to 22 ps through the whole line with the real preamp, whose own distortion is 16 to 24 ps.
 
+ZQ calibration
+--------------
+
+Comparator latch too slow
+   With the cross-coupled pair of zq_cmp at L=0.5 um, both latch nodes still sat at 0.54 and 1.04 V 1 ns into the evaluation, in a transient of zq_cmp alone at tt. The latch devices are now at L=0.15 um, and a decision settles about 1.2 ns after the clock edge. The latch's own offset is divided by the gain of the 4 um2 input pair, and the swap removes the rest.
+
+Comparator hysteresis from the SR latch
+   With the NAND SR latch on the latch nodes, the comparator read +2 mV and -2 mV alike and flipped only near -7 mV, and a second decision followed the first. The NAND gates loaded the two latch nodes with a gate capacitance that depended on the stored state. Each latch node now drives a small inverter, and the inverters set a NOR latch, so the load on both nodes is the same in either state. The threshold is now within 0.5 mV of zero without mismatch.
+
+Kickback on the VDDQ/2 divider
+   With 200 fF on a shared poly divider, the evaluation edge of both comparators pulled VDDQ/2 down by 17 mV, while the zq pin, held by the bench resistor and the replica, hardly moved. The comparator read a pin 16 mV below VDDQ/2 as high in both swap states, so the swap could not remove it. Each comparator now has its own divider with 2 pF, and each replica node reaches its comparator through a kit poly resistor equal to the divider's source resistance and an equal 2 pF cap, so the kickback moves both inputs alike (3.3 and 3.0 mV).
+
+Offset search slowed by the driver
+   With drv6 and odt in the same deck as zq_cal, one comparator decision took 37 CPU-s, because every driver device is evaluated at every time step of the transient. The bench now runs the replica tables and the offset search in a deck that holds zq_cal alone, and measures the driver in a second deck that holds zq_cal first and then the driver. signoff seeds every run of a sample with the same ``.option seed``, and with zq_cal placed first it draws the same mismatch in both decks: on sample 1 at tt the replica and divider nodes agreed to every printed digit. The bench checks this on every run: the replica node at the calibrated code must agree between the two decks within 1 uV. A run then costs about 60 CPU-s.
+
 Lane
 ----
 

@@ -1,0 +1,102 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root bench impedance.tcl]
+source [file join $root tests check.tcl]
+set cases [file join $root tests cases]
+
+proc slurp {path} {
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+# resistance from the pad current
+near pullup_40 [impedance::resistance pullup 1.8 0.9 0.0225] 40.0 1e-9
+near pullup_80 [impedance::resistance pullup 1.8 0.9 0.01125] 80.0 1e-9
+near pulldown_40 [impedance::resistance pulldown 1.8 0.9 -0.0225] 40.0 1e-9
+near pulldown_low_pad [impedance::resistance pulldown 1.8 0.45 -0.0225] 20.0 1e-9
+near pullup_low_pad [impedance::resistance pullup 1.8 0.45 0.0225] 60.0 1e-9
+fails pullup_sign {impedance::resistance pullup 1.8 0.9 -0.0225} {*wrong sign*}
+fails pulldown_sign {impedance::resistance pulldown 1.8 0.9 0.0225} {*wrong sign*}
+fails current_garbled {impedance::resistance pullup 1.8 0.9 2.2e-2x} {*bad number*}
+fails current_missing {impedance::resistance pullup 1.8 0.9 {}} {*bad number*}
+fails current_nan {impedance::resistance pullup 1.8 0.9 NaN} {*bad number*}
+fails side_unknown {impedance::resistance odt 1.8 0.9 0.0225} {*unknown side*}
+fails pad_above_supply {impedance::resistance pullup 1.8 1.9 0.0225} {*not positive*}
+
+# twin resistances from replica nodes
+set node [expr {1.8 * 240 / (240 + 200.0)}]
+near node_pullup [impedance::pullup_from_node 1.8 240 $node] 200.0 1e-9
+set node [expr {1.8 * 220 / (240 + 220.0)}]
+near node_pulldown [impedance::pulldown_from_node 1.8 240 $node] 220.0 1e-9
+near node_pulldown_half [impedance::pulldown_from_node 1.8 240 0.9] 240.0 1e-9
+fails node_pullup_rail {impedance::pullup_from_node 1.8 240 1.8} {*outside the rails*}
+fails node_pulldown_negative {impedance::pulldown_from_node 1.8 240 -0.1} {*outside the rails*}
+
+# threshold search on decisions with a known threshold
+proc step_at {threshold level} {expr {$level > $threshold ? 1 : 0}}
+lassign [impedance::search {step_at 0.9123} 0.88 0.92 1e-4] low high
+report search_bracket [expr {$low <= 0.9123 && 0.9123 <= $high && $high - $low <= 1e-4}] "bracket $low $high"
+lassign [impedance::search {step_at 0.8871} 0.88 0.92 1e-4] low high
+report search_bracket_low [expr {$low <= 0.8871 && 0.8871 <= $high && $high - $low <= 1e-4}] "bracket $low $high"
+fails search_high_everywhere {impedance::search {step_at 0.5} 0.88 0.92 1e-4} {*already high*}
+fails search_low_everywhere {impedance::search {step_at 1.5} 0.88 0.92 1e-4} {*still low*}
+fails search_window {impedance::search {step_at 0.9} 0.92 0.88 1e-4} {*bad search window*}
+proc garbled {level} {expr {$level < 0.89 ? 0 : $level > 0.91 ? 1 : "x"}}
+fails search_garbled {impedance::search garbled 0.88 0.92 1e-4} {*neither 0 nor 1*}
+
+# offset and common part, thresholds in both orders
+lassign [impedance::offset 0.897 0.905 0.9] offset common
+near offset_value $offset 0.004 1e-12
+near offset_common $common 0.001 1e-12
+lassign [impedance::offset 0.905 0.897 0.9] offset common
+near offset_sign $offset -0.004 1e-12
+near offset_sign_common $common 0.001 1e-12
+
+# tables
+set params [dict create ui_ps 500 vddq_mv 1800 rzq_ohm 240 cmp_offset_mv -1.25 cmp_sigma_mv 0.5 seed 3]
+set pullup {}
+set pulldown {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend pullup [expr {320.0 / (1 + 0.0175 * $code)}]
+    lappend pulldown [expr {310.0 / (1 + 0.0175 * $code)}]
+}
+set dir [file join $root build test_impedance]
+file delete -force $dir
+impedance::write_tables $dir $params $pullup $pulldown
+set legs [split [string trim [slurp [file join $dir legs.txt]]] \n]
+same legs_lines [llength $legs] 32
+same legs_first [lindex $legs 0] "0 320.0000 310.0000"
+set last [lindex $legs end]
+same legs_last_code [lindex $last 0] 31
+near legs_last_pullup [lindex $last 1] [expr {320.0 / (1 + 0.0175 * 31)}] 1e-4
+near legs_last_pulldown [lindex $last 2] [expr {310.0 / (1 + 0.0175 * 31)}] 1e-4
+set written [dict create]
+foreach line [split [string trim [slurp [file join $dir params.txt]]] \n] {dict set written {*}$line}
+same params_offset [dict get $written cmp_offset_mv] -1.25
+same params_rzq [dict get $written rzq_ohm] 240
+fails table_short {impedance::write_tables $dir $params [lrange $pullup 1 end] $pulldown} {*31 and 32 codes*}
+fails table_nan {impedance::write_tables $dir $params [lreplace $pullup 5 5 NaN] $pulldown} {*not a number*}
+fails table_garbled {impedance::write_tables $dir $params $pullup [lreplace $pulldown 7 7 2x0]} {*not a number*}
+fails table_negative {impedance::write_tables $dir $params [lreplace $pullup 9 9 -240] $pulldown} {*not positive*}
+fails params_missing {impedance::write_tables $dir [dict remove $params cmp_offset_mv] $pullup $pulldown} {*no cmp_offset_mv*}
+fails params_garbled {impedance::write_tables $dir [dict replace $params vddq_mv 1.8k] $pullup $pulldown} {*not a number*}
+
+# the runner's answer
+set answer [impedance::read_twin [slurp [file join $cases twin_zq.txt]]]
+same twin_pu [dict get $answer pu_code] 14
+same twin_pd [dict get $answer pd_code] 13
+same twin_status [dict get $answer zq_status] 0
+fails twin_missing {impedance::read_twin [slurp [file join $cases twin_zq_no_pd.txt]]} {*no pd_code*}
+fails twin_garbled {impedance::read_twin [slurp [file join $cases twin_zq_garbled.txt]]} {*not an integer*}
+fails twin_twice {impedance::read_twin [slurp [file join $cases twin_zq_twice.txt]]} {*twice*}
+fails twin_range {impedance::read_twin [slurp [file join $cases twin_zq_range.txt]]} {*out of range*}
+fails twin_empty {impedance::read_twin ""} {*no pu_code*}
+
+# values echoed by the session
+near echo_value [impedance::value {{ngspice 7 -> echo zq $&v(zq)} {zq 0.8975}} zq] 0.8975 1e-12
+fails echo_missing {impedance::value {{ngspice 7 -> echo zq $&v(zq)}} zq} {*0 values of zq*}
+fails echo_garbled {impedance::value {{zq 0.89.75}} zq} {*not a number*}
+
+summary
