@@ -17,7 +17,7 @@ namespace eval impedance {
     variable decision_time 5e-9
 
     # offset search window about vref and its resolution, volts
-    variable search_span 0.02
+    variable search_span 0.03
     variable search_resolution 1e-4
 
     # estimate of the comparator's input noise, rms
@@ -347,18 +347,20 @@ proc impedance::pullup_nodes {} {
     return $nodes
 }
 
-# pull-down nodes less their own divider's error
+# pull-down nodes, and the same less their own divider's error
 proc impedance::pulldown_nodes {pu_code} {
     variable codes
     variable vdd
     set_code pu $pu_code
     set nodes {}
+    set shifted {}
     for {set code 0} {$code < $codes} {incr code} {
         set_code pd $code
         lassign [operating_point {xcal.npd xcal.vref_pd}] node vref
-        lappend nodes [expr {$node - ($vref - $vdd / 2)}]
+        lappend nodes $node
+        lappend shifted [expr {$node - ($vref - $vdd / 2)}]
     }
-    return $nodes
+    return [list $nodes $shifted]
 }
 
 proc impedance::nearest_node {nodes target} {
@@ -453,9 +455,9 @@ proc impedance::main {argv} {
     set twin_cpu 0.0
     set twin_peak 0.0
     for {set pass 1} {$pass <= 2} {incr pass} {
-        set pulldown_nodes [pulldown_nodes $pu_code]
+        lassign [pulldown_nodes $pu_code] pulldown_nodes pulldown_shifted
         set r_pu [lindex $pullup $pu_code]
-        set pulldown [lmap node $pulldown_nodes {pulldown_from_node $vdd $r_pu $node}]
+        set pulldown [lmap node $pulldown_shifted {pulldown_from_node $vdd $r_pu $node}]
         set tables [file join $dir tables]
         write_tables $tables $params $pullup $pulldown
         lassign [twin $tables [file join $dir twin]] answer cpu peak
@@ -466,6 +468,11 @@ proc impedance::main {argv} {
         set pu_code [dict get $answer pu_code]
     }
     set pd_code [dict get $answer pd_code]
+
+    # the replicas themselves, at their own nodes; the pull-down is referred
+    # to the first pull-up replica, since the second one is not reachable
+    set replica_pu [lmap node $pullup_nodes {pullup_from_node $vdd $rzq $node}]
+    set replica_pd [lmap node $pulldown_nodes {pulldown_from_node $vdd [lindex $replica_pu $pu_code] $node}]
 
     lassign [usage] cpu peak
     close_session
@@ -501,10 +508,10 @@ proc impedance::main {argv} {
         zq_status [dict get $answer zq_status] \
         cmp_offset_mv [format %.3f [expr {1000 * $cmp_offset}]] \
         cmp_common_mv [format %.3f [expr {1000 * $cmp_common}]] \
-        replica_pu_ohm [format %.3f [lindex $pullup $pu_code]] \
-        replica_pd_ohm [format %.3f [lindex $pulldown $pd_code]] \
-        replica_pu_step_max_pct [format %.3f [legs::step_max $pullup]] \
-        replica_pd_step_max_pct [format %.3f [legs::step_max $pulldown]] \
+        replica_pu_ohm [format %.3f [lindex $replica_pu $pu_code]] \
+        replica_pd_ohm [format %.3f [lindex $replica_pd $pd_code]] \
+        replica_pu_step_max_pct [format %.3f [legs::step_max $replica_pu]] \
+        replica_pd_step_max_pct [format %.3f [legs::step_max $replica_pd]] \
         cpu_s [format %.2f $cpu] \
         peak_mem_mb [format %.1f $peak] \
         twin_cpu_s [format %.2f $twin_cpu] \

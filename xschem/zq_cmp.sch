@@ -35,41 +35,41 @@ N 300 200 380 200 {}
 N 300 500 380 500 {}
 N 300 700 380 700 {}
 N 300 -400 2550 -400 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCN0 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCN0 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 0 0 0 {name=l7 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 1 {name=MCP0 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 0 0 1 {name=MCP0 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 0 0 0 {name=l8 lab=VDDQ}
 C {lab_pin.sym} 560 0 0 0 {name=l9 lab=swap}
 N 420 -30 520 -30 {}
 N 420 30 520 30 {}
 C {lab_pin.sym} 420 -30 0 0 {name=l10 lab=inp}
-T {chopper switches, all four alike} 600 -40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MCP1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+T {chopper switches, all four alike and wide, so the input pair's gates stay held through the kickback} 600 -40 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 200 0 0 {name=MCP1 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 200 0 0 {name=l11 lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 1 {name=MCN1 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 200 0 1 {name=MCN1 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 200 0 0 {name=l12 lab=VSS}
 C {lab_pin.sym} 560 200 0 0 {name=l13 lab=swap}
 N 420 170 520 170 {}
 N 420 230 520 230 {}
 C {lab_pin.sym} 420 170 0 0 {name=l14 lab=inn}
-C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MCN2 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 400 500 0 0 {name=MCN2 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 500 0 0 {name=l15 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 1 {name=MCP2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 540 500 0 1 {name=MCP2 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 500 0 0 {name=l16 lab=VDDQ}
 C {lab_pin.sym} 560 500 0 0 {name=l17 lab=swap}
 N 420 470 520 470 {}
 N 420 530 520 530 {}
 C {lab_pin.sym} 420 470 0 0 {name=l18 lab=inn}
-C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MCP3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 400 700 0 0 {name=MCP3 W=16 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 700 0 0 {name=l19 lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 540 700 0 1 {name=MCN3 W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 540 700 0 1 {name=MCN3 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 520 700 0 0 {name=l20 lab=VSS}
 C {lab_pin.sym} 560 700 0 0 {name=l21 lab=swap}
