@@ -20,7 +20,7 @@ namespace eval impedance {
     variable search_span 0.03
     variable search_resolution 1e-4
 
-    # estimate of the comparator's input noise, rms
+    # the comparator's input noise, rms, is an estimate and not simulated
     variable cmp_sigma_mv 0.5
     variable marker @@impedance@@
 }
