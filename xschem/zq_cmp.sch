@@ -141,7 +141,7 @@ N 1220 225 1220 270 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=M7 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 720 0 0 0 {name=l34 lab=VDDQ}
-T {precharge} 580 -60 0 0 0.2 0.2 {}
+T {minimum precharge} 580 -60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 720 -30 0 0 {name=l35 lab=VDDQ}
 C {lab_pin.sym} 680 0 0 0 {name=l36 lab=ck}
 N 720 30 920 30 {}
@@ -178,7 +178,7 @@ T {wire to the sr latch, alike on both sides} 1480 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=IAP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 -200 0 0 {name=l48 lab=VDDQ}
-T {buffers keep the load on om and op alike in either state} 1840 -310 0 0 0.2 0.2 {}
+T {buffers keep the load on both latch nodes alike in either state} 1840 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -230 0 0 {name=l49 lab=VDDQ}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=IAN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
