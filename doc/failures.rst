@@ -142,7 +142,7 @@ Weak chopper switches
    With the chopper's switches at 1 um (NMOS) and 2 um (PMOS), the comparator's threshold on eight mismatch samples at tt spread from -50 to +43 mV, and the part that the swap did not cancel reached 36 mV. At 0.9 V the switches barely conduct, so the input pair's gates float through the evaluation, and the kickback and the mismatch of the switches, which differ between the two swap states, set the decision. At 8 um and 16 um the thresholds of a standalone comparator on the same eight sample seeds spread from -5.0 to +4.8 mV, and the part left after the swap stayed within 1.2 mV.
 
 Offset search slowed by the driver
-   With drv6 and odt in the same deck as zq_cal, one comparator decision took 37 CPU-s, because every driver device is evaluated at every time step of the transient. The bench now runs the replica tables and the offset search in a deck that holds zq_cal alone, and measures the driver in a second deck that holds zq_cal first and then the driver. signoff seeds every run of a sample with the same ``.option seed``, and with zq_cal placed first it draws the same mismatch in both decks: on sample 1 at tt the replica and divider nodes agreed to every printed digit. The bench checks this on every run: the replica node at the calibrated code must agree between the two decks within 1 uV. A run then costs about 60 CPU-s.
+   With drv6 and odt in the same deck as zq_cal, one comparator decision took 37 CPU-s, because every driver device is evaluated at every time step of the transient. The bench now runs the replica tables and the offset search in a deck that holds zq_cal alone, and measures the driver in a second deck that holds zq_cal first and then the driver. signoff seeds every run of a sample with the same ``.option seed``, and with zq_cal placed first it draws the same mismatch in both decks: on sample 1 at tt the replica and divider nodes agreed to every printed digit. The bench checks this on every run: the replica node at the calibrated code must agree between the two decks within 1 uV. A run then costs 65 to 89 CPU-s at the three corners and on eight samples.
 
 Lane
 ----
