@@ -409,6 +409,8 @@ proc impedance::main {argv} {
         if {![file readable $path]} {error "impedance: cannot read $path"}
     }
     check_netlist $netlist
+    set runner [file join $root tb train.tcl]
+    if {![file readable $runner]} {error "impedance: no logic runner at $runner"}
     # the twin's own draws follow the sample, and take 0 at a corner without one
     set seed 0
     if {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""} {
