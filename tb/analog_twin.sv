@@ -170,7 +170,8 @@ module analog_twin (
         if (!$value$plusargs("tables=%s", folder)) $fatal(1, "twin: no +tables=FOLDER");
         read_params(folder);
         read_legs(folder);
-        read_delay(folder);
+        // a ZQ-only run comes from the impedance bench, which has no delay table
+        if (!$test$plusargs("case=zq")) read_delay(folder);
         if ($value$plusargs("rzq=%f", value)) rzq_ohm = value;
         if ($value$plusargs("cmp_offset=%f", value)) cmp_offset_mv = value;
         for (int k = 0; k < 8; k++) begin

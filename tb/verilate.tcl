@@ -7,7 +7,10 @@ proc verilate_bench {root work {prefix {}}} {
     set sources [list [file join $root tb tb_byte.sv] [file join $root tb analog_twin.sv]]
     lappend sources {*}[lsort [glob -directory [file join $root rtl] *.sv]]
     set log [file join [file normalize $work] verilate.log]
+    # the C++ is built unoptimised: a run takes under a second, while -O2
+    # tripled the build, which every corner and sample repeats
     set command [list verilator --binary --timing -j 2 --timescale 1ps/1ps -Wno-lint -Wno-style \
+        -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
         --top-module tb_byte -Mdir $objdir -o tb_byte {*}$sources]
     if {[catch {exec {*}$prefix {*}$command >& $log}]} {
         set fd [open $log r]
