@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane signoff check clean
+.PHONY: all netlists headers test review review-corners channel lane signoff check clean
 
 all: netlists headers
 
@@ -56,6 +56,18 @@ endef
 
 build/review/%.log: bench/review/%.sp netlists headers
 	$(call review_run,ngspice -b $<,$*)
+
+# decks that take their corner from the generated header
+CORNER_DECKS := preamp clkdiv_iq strobe_ser path_offset
+CORNER_LOGS := $(foreach corner,ss ff,$(CORNER_DECKS:%=build/review/$(corner)/%.log))
+
+review-corners: $(CORNER_LOGS)
+
+build/review/ss/%.log: bench/review/%.sp netlists headers
+	$(call review_run,ngspice -b -D corner=ss $<,$* ss)
+
+build/review/ff/%.log: bench/review/%.sp netlists headers
+	$(call review_run,ngspice -b -D corner=ff $<,$* ff)
 
 build/review/legs.log: bench/review/legs.tcl netlists headers
 	$(call review_run,tclsh bench/review/legs.tcl build/hdr/tt.spice,legs)

@@ -1,80 +1,80 @@
-* preamp gain, bandwidth, output common mode and POD transient against the vref DAC
-.include build/hdr/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include build/xschem/bias_gen.spice
-.include build/xschem/vref_dac.spice
-.include build/xschem/preamp.spice
-
-.param pod=0
-.param low={0.7*vdd-pod*0.3*vdd} high={0.7*vdd+pod*0.3*vdd}
-vddq vddq 0 {vdd}
-
-* vref at code 15
-xcode0 0 0 0 vddq vddq code0 sky130_fd_sc_hd__inv_1
-xcode1 0 0 0 vddq vddq code1 sky130_fd_sc_hd__inv_1
-xcode2 0 0 0 vddq vddq code2 sky130_fd_sc_hd__inv_1
-xcode3 0 0 0 vddq vddq code3 sky130_fd_sc_hd__inv_1
-xcode4 vddq 0 0 vddq vddq code4 sky130_fd_sc_hd__inv_1
-xdac code4 code3 code2 code1 code0 vref vddq 0 vref_dac
-
-vpd pd 0 0
-xbias pd ib_pre ib_pre_dqs ib_line ib_line_dqs vddq 0 bias_gen
-xdiode1 ib_pre_dqs ib_pre_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5
-xdiode2 ib_line ib_line 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5
-xdiode3 ib_line_dqs ib_line_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5
-
-* POD pad: 40 ohm driver against 60 ohm termination, 200 fF at the pad
-* the esd_pad diodes are left out here because they stop this transient with a time step too small
-vdrive drive 0 pwl(0 {low} 2500p {low} 2560p {high} 3000p {high} 3060p {low} 3500p {low} 3560p {high}
-+ 4500p {high} 4560p {low} 5500p {low} 5560p {high} 7000p {high} 7060p {low} 8500p {low} 8560p {high}
-+ 9000p {high} 9060p {low} 10000p {low} 10060p {high} 12500p {high} 12560p {low})
-vac drive ac_in dc 0 ac 1
-rdrive ac_in pad 24
-cw_pad pad 0 200f
-vmeter vddq vddq_pre 0
-xpre pad vref ib_pre outp outn vddq_pre 0 preamp
-cw_outp outp 0 20f
-cw_outn outn 0 20f
-
+* preamp gain, bandwidth, output common mode and duty-cycle distortion from the pad
 .control
 set num_threads=1
+if $?corner
+else
+  set corner = tt
+end
+set ext = .spice
+shell tclsh bench/stdcells.tcl build/review/preamp/sc_hd.spice inv_1
+circbyline * preamp at $corner
+circbyline .include build/hdr/$corner$ext
+circbyline .include build/review/preamp/sc_hd.spice
+circbyline .include bench/review/preamp_tb.cir
+circbyline .end
+echo corner = $corner
+
 op
 let vth = v(vref)
 set threshold = "$&vth"
-let v1 = (v(outp) + v(outn)) / 2
-echo "out_cm_v = $&v1"
-let v1 = i(vmeter) * 1e6
-echo "supply_ua = $&v1"
+let out_cm_v = (v(outp) + v(outn)) / 2
+let supply_ua = i(vmeter) * 1e6
+echo "out_cm_v = $&out_cm_v"
+echo "supply_ua = $&supply_ua"
+
 ac dec 40 1e6 2e10
 let gain = db(mag(v(outp) - v(outn)))
+let gain_db = -1
+let bw = -1
 meas ac gain_db find gain at=1e6
-let corner = gain_db - 3
-meas ac bw find frequency when gain=corner fall=1
-let v1 = bw / 1e9
+let corner_db = gain_db - 3
+meas ac bw find frequency when gain=corner_db fall=1
+if gain_db lt 0 | bw lt 0
+  echo preamp: gain or bandwidth measurement failed
+  quit 1
+end
+let gain_vv = 10^(gain_db / 20)
+let bw_ghz = bw / 1e9
+echo "gain = $&gain_vv"
 echo "gain_db = $&gain_db"
-echo "bw_ghz = $&v1"
+echo "bw_ghz = $&bw_ghz"
 
+* pad edges 2 to 5 each way, past the first bits
 alterparam pod=1
 reset
-tran 2p 14n
+tran 1p 14n
 let diff = v(outp) - v(outn)
+let rise_sum = 0
+let fall_sum = 0
+foreach n 2 3 4 5
+  let pad_rise = -1
+  let out_rise = -1
+  let pad_fall = -1
+  let out_fall = -1
+  meas tran pad_rise when v(pad)=$threshold rise=$n
+  meas tran out_rise when diff=0 rise=$n
+  meas tran pad_fall when v(pad)=$threshold fall=$n
+  meas tran out_fall when diff=0 fall=$n
+  if pad_rise lt 0 | out_rise lt 0 | pad_fall lt 0 | out_fall lt 0
+    echo preamp: edge $n missing at the pad or the output
+    quit 1
+  end
+  let rise_sum = rise_sum + out_rise - pad_rise
+  let fall_sum = fall_sum + out_fall - pad_fall
+end
+let delay_rise_ps = rise_sum / 4 * 1e12
+let delay_fall_ps = fall_sum / 4 * 1e12
+let dcd_ps = delay_fall_ps - delay_rise_ps
+let diff_max = -1
+let diff_min = 1
 meas tran diff_max max diff from=3n to=14n
 meas tran diff_min min diff from=3n to=14n
-meas tran pad_rise when v(pad)=$threshold rise=3
-meas tran out_rise when diff=0 rise=3
-meas tran pad_fall when v(pad)=$threshold fall=3
-meas tran out_fall when diff=0 fall=3
-meas tran vref_min min v(vref) from=3n to=14n
-meas tran vref_max max v(vref) from=3n to=14n
-let v1 = diff_max - diff_min
-echo "swing_pp_v = $&v1"
-let rise = (out_rise - pad_rise) * 1e12
-let fall = (out_fall - pad_fall) * 1e12
-echo "delay_rise_ps = $&rise"
-echo "delay_fall_ps = $&fall"
-let v1 = fall - rise
-echo "dcd_ps = $&v1"
-let v1 = (vref_max - vref_min) * 1000
-echo "vref_ripple_mv = $&v1"
+let swing_pp_v = diff_max - diff_min
+echo "swing_pp_v = $&swing_pp_v"
+echo "delay_rise_ps = $&delay_rise_ps"
+echo "delay_fall_ps = $&delay_fall_ps"
+echo "dcd_ps = $&dcd_ps"
+shell tclsh bench/cpu.tcl
+quit 0
 .endc
 .end
