@@ -32,6 +32,8 @@ test:
 	tclsh tests/test_lane.tcl
 	tclsh tests/test_legs.tcl
 	tclsh tests/test_deskew_figures.tcl
+	tclsh tests/test_offset.tcl
+	tclsh tests/test_tie_code.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -48,7 +50,7 @@ review: $(REVIEW_LOGS)
 
 # run a review deck into $@, show its tail on failure, then its figures under a label
 define review_run
-	@mkdir -p build/review
+	@mkdir -p $(@D)
 	$(1) > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
 	@mv $@.run $@
 	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/$(2): /'

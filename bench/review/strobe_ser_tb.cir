@@ -1,5 +1,4 @@
 * strobe_ser across a phase change, clkdiv_iq and ser8 as in use
-.include build/hdr/tt.spice
 .include build/review/strobe_ser/sc_hd.spice
 .include build/xschem/clkdiv_iq.spice
 .include build/xschem/clkdiv2.spice
@@ -11,12 +10,12 @@
 vdd VDDQ 0 {vdd}
 vss VSS 0 0
 
-* 2 GHz clock pair, each rail through its own buffer
-* pulse width set so that ck2g_p is high for 250 ps after buf_4
-vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)
-vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 187p 500p)
-xbuf_p clock_p VSS VSS VDDQ VDDQ ck2g_p sky130_fd_sc_hd__buf_4
-xbuf_n clock_n VSS VSS VDDQ VDDQ ck2g_n sky130_fd_sc_hd__buf_4
+* 2 GHz clock pair, 50 % duty cycle at every corner, 50 ohm sources
+* a kit buffer in the clock path moves the duty cycle with the corner, which reads as quadrature error
+vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 220p 500p)
+vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 220p 500p)
+rclock_p clock_p ck2g_p 50
+rclock_n clock_n ck2g_n 50
 
 * reset released while ck2g_p is low
 vreset reset 0 pwl(0 0 1400p 0 1430p {vdd})
