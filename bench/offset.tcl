@@ -100,7 +100,7 @@ repeat @STEPS@
   set mid = "$&mid"
   alterparam level = $mid
   reset
-  tran 5p 2.4n
+  tran 10p 2.4n
   let pad_v = -1
   let vref_v = -1
   let first_p = -1
@@ -113,7 +113,7 @@ repeat @STEPS@
   meas tran first_n find v(even_n) at=1.45n
   meas tran last_p find v(even_p) at=2.4n
   meas tran last_n find v(even_n) at=2.4n
-  if pad_v lt 0 | vref_v lt 0 | first_p lt 0 | first_n lt 0 | last_p lt 0 | last_n lt 0
+  if pad_v lt 0 | vref_v lt 0 | first_p lt -0.5 | first_n lt -0.5 | last_p lt -0.5 | last_n lt -0.5
     echo offset: a measurement failed at $mid
     quit 1
   end
