@@ -25,8 +25,8 @@ proc spit {path text} {
     close $fh
 }
 
-# search window about 0.7 vdd and its steps, 0.16 mV at the end
-set span 0.08
+# search window in mV about 0.7 vdd and its steps, 0.16 mV at the end
+set span 80
 set steps 10
 
 # models, cells and run folder
@@ -48,8 +48,8 @@ foreach path [list $header $netlist] {
 }
 if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [slurp $header] -> vdd]} {fail "no vdd in $header"}
 if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
-set low [expr {0.7 * $vdd - $span}]
-set high [expr {0.7 * $vdd + $span}]
+set low [expr {-$span}]
+set high $span
 
 # pad through esd_pad, preamp against vref code 15, line at its mid code,
 # data buffers and both samplers; the even sampler's decision is read
@@ -60,9 +60,9 @@ set deck [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file nor
 .include @ROOT@/spice/deskew_line.sp
 .include @ROOT@/spice/data_buf_pair.sp
 
-.param level={0.7*vdd}
+.param shift=0
 vddq VDDQ 0 {vdd}
-vsource source 0 {level}
+vsource source 0 {0.7*vdd + shift/1000}
 rsource source pad 40
 xpad pad core VDDQ 0 esd_pad
 
@@ -98,7 +98,7 @@ set high = @HIGH@
 repeat @STEPS@
   let mid = ($low + $high) / 2
   set mid = "$&mid"
-  alterparam level = $mid
+  alterparam shift = $mid
   reset
   tran 10p 2.4n
   let pad_v = -1
