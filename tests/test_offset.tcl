@@ -58,6 +58,12 @@ set flipped [lreplace $trials 3 3 [lreplace [lindex $trials 3] 3 3 [expr {1 - [l
 fails replay_wrong_path {threshold::replay 1.18 1.34 10 $flipped} "*the deck tried*"
 set edge [threshold::parse_trials [log_of 1.18 1.34 10 1.50 1.26]]
 fails replay_onto_bound {threshold::replay 1.18 1.34 10 $edge} "*converged onto a bound*"
+# levels rounded to six digits, as ngspice logs them, still replay; a level
+# off by a quarter step does not
+set rounded [threshold::parse_trials [string map {1.2968750e+01 1.29688e+01} [log_of -80 80 10 12.9 0]]]
+same replay_rounded [llength [threshold::replay -80 80 10 $rounded]] 2
+set shifted [threshold::parse_trials [string map {1.2968750e+01 1.3007810e+01} [log_of -80 80 10 12.9 0]]]
+fails replay_off_level {threshold::replay -80 80 10 $shifted} "*the deck tried*"
 fails offset_not_number {threshold::pad_referred_mv none 1.26} "*not a number*"
 
 summary

@@ -53,14 +53,16 @@ proc threshold::parse_trials {text} {
     return $trials
 }
 
-# the logged search must be the bisection that its own decisions give;
-# returns the threshold at the pad and the mean vref, both in volts
+# the logged search must be the bisection that its own decisions give, to a
+# sixteenth of its last step because the log rounds its levels; returns the
+# threshold at the pad and the mean vref, both in volts
 
 proc threshold::replay {low high steps trials} {
     if {[llength $trials] != $steps} {
         error "replay: [llength $trials] trials logged, $steps expected"
     }
     set ::threshold::queue $trials
+    set ::threshold::tolerance [expr {($high - $low) / 2.0 ** $steps / 16.0}]
     set result [bisect $low $high $steps ::threshold::logged]
     set levels [dict get $result levels]
     set ends {}
@@ -78,7 +80,7 @@ proc threshold::replay {low high steps trials} {
 proc threshold::logged {level} {
     set ::threshold::queue [lassign $::threshold::queue trial]
     lassign $trial logged pad vref decision
-    if {abs($logged - $level) > 1e-5} {
+    if {abs($logged - $level) > $::threshold::tolerance} {
         error "replay: the deck tried $logged where the bisection asks for $level"
     }
     return $decision
