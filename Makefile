@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review review-corners channel lane signoff check clean
+.PHONY: all netlists headers test review review-corners tie-code channel lane signoff check clean
 
 all: netlists headers
 
@@ -70,6 +70,19 @@ build/review/ss/%.log: bench/review/%.sp netlists headers
 
 build/review/ff/%.log: bench/review/%.sp netlists headers
 	$(call review_run,ngspice -b -D corner=ff $<,$* ff)
+
+# strobe tie code from the path deck and the line's delay ends at each corner
+TIE_INPUTS := $(foreach corner,tt ss ff,build/review/$(corner)/path_offset.log build/review/$(corner)/deskew_table.txt)
+
+tie-code: $(TIE_INPUTS)
+	tclsh bench/review/tie_code.tcl $(foreach corner,tt ss ff,$(corner) build/review/$(corner)/path_offset.log build/review/$(corner)/deskew_table.txt)
+
+build/review/tt/path_offset.log: bench/review/path_offset.sp netlists headers
+	$(call review_run,ngspice -b -D corner=tt $<,path_offset tt)
+
+build/review/%/deskew_table.txt: bench/review/deskew_line.tcl netlists headers
+	@mkdir -p $(@D)
+	tclsh bench/review/deskew_line.tcl $* -sweep ends -table $@ -dir build/run/deskew/tie_$* > $(@D)/deskew_ends.log
 
 build/review/legs.log: bench/review/legs.tcl netlists headers
 	$(call review_run,tclsh bench/review/legs.tcl build/hdr/tt.spice,legs)

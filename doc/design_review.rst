@@ -97,3 +97,13 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - medium
      - ``bits_checked`` is the smaller of the two runs' counts, and each run goes on until at least 127 bits after the preamble have left the deserialiser.
      - rows ``prbs_bits_typical`` and ``prbs_bits``; the measurement's own tests in ``tests/test_measure.tcl``
+   * - L4
+     - The preamp's falling pad edge came through 9.5 to 12.4 ps later than the rising one, because the common source of the pair, loaded by the tail mirror's drain, slewed on the tail current alone.
+     - medium
+     - A 16/0.15 um pair and a cascoded tail that keeps the mirror's drain off the common source. Distortion 5.8, 7.0 and 5.5 ps at tt, ss and ff, gain 3.6, 3.3 and 3.7, bandwidth 5.4, 5.0 and 6.0 GHz, output common mode 1.38, 1.29 and 1.50 V (schematic).
+     - ``bench/review/preamp.sp`` at each corner (``make review review-corners``)
+   * - L7
+     - About 60 ps of duty-cycle distortion at strobe_ser's output and 9.1 ps of quadrature error at ss.
+     - medium
+     - Both strobe rails are launched through identical paths from complementary clocks, and the bench clock is 50 % at every corner. The pair's distortion is -0.8, -4.5 and -1.9 ps and the I-to-Q error on the I and Q pairs 0.04, 3.2 and 0.01 ps at tt, ss and ff (schematic). A single rail still carries up to 66 ps of distortion and 5.0 ps of I-to-Q error at ss, which the pair's crossings do not see.
+     - ``bench/review/strobe_ser.sp`` and ``bench/review/clkdiv_iq.sp`` at each corner

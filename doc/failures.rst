@@ -31,7 +31,10 @@ Preamp output common mode moves with temperature
    Fed from the beta multiplier, whose current rises about 27 % when hot, the preamp's output common mode was 1.31 V at tt, 1.04 V at ss and 1.47 V at ff, which leaves the next tail too little headroom at ss. The preamp currents (``ib_pre_dq``, ``ib_pre_dqs``) now come from a branch referred to VDDQ through the same xhigh poly as the preamp loads, so the load drop tracks the resistor. The common mode is now 1.322, 1.287 and 1.356 V at tt, ss and ff. The line currents stay on the beta multiplier.
 
 Preamp duty-cycle distortion
-   With a single-ended POD input the rising pad edge is faster through the preamp than the falling one. At a 400 uA tail the distortion was 39 ps, and source degeneration did not help. Doubling the tail to 800 uA brought it to 20 ps at tt (24 ps ss, 16 ps ff), still above the 10 ps line of the timing budget. This stays open.
+   With a single-ended POD input the falling pad edge reached the preamp's output 19 ps later than the rising one at tt (23 ps at ss, 15 ps at ff, ``bench/review/preamp.sp``). On a falling pad the input device cuts off, and the common source must fall by about half the pad swing before the Vref device takes the tail current. That node carried two 32 um lvt sources and the 80 um drain of the tail mirror, and only the tail current discharged it. An ideal tail source in the same deck gave 5.7 ps, and 40 fF added to the common source cost about 7 ps at ss, so the mirror's drain was the larger part. The pair is now 16/0.15 um, and a cascode of 46 times a 0.42/0.25 um device, biased by a weak device above the mirror's unit, keeps the mirror's drain off the common source while the common source falls to 0.3 V at ss. The distortion is 5.8, 7.0 and 5.5 ps at tt, ss and ff.
+
+Cascode without headroom
+   A first cascode used a reference device weaker than the mirror's unit, which set the mirror's drain at 50 mV and left the cascode itself in triode at ss. The tail current then fell from 880 to 610 uA as the common source fell, which moves the output's crossing as much as the slewing did (9.6 ps at ss). A short-channel mirror of 0.15 um with no cascode had little capacitance but lost current the same way (8.5 to 10.1 ps). The cascode is now sized for 46 times the reference current at the same density, with the load resistors widened so that the output common mode stays at 1.29 V at ss.
 
 Slow Vref settling
    The first transmission-gate tree took 920 ns to settle after a code change. Wider gates bring it to 750 ns for the largest step.
@@ -75,8 +78,11 @@ Kit model fault on a two-finger NMOS
 Redirection inside a control block
    ``shell cmd > file`` inside a ``.control`` block left the file empty, because ngspice takes the ``>`` as its own redirection. The Tcl scripts write their output files themselves.
 
-Open at the slow corner
-   At ss the I-to-Q spacing is 240.9 ps (9.1 ps of quadrature error against a 5 ps target) and the strobe carries about 60 ps of duty-cycle distortion at ``out``. Both stay open until the corners are closed.
+Bench clock duty cycle moved with the corner
+   The 2 GHz bench clock came through the kit's buf_4 with pulses trimmed for 50 % at tt. At ss the buffer's rise and fall delays differ, and the clock's duty error read as quadrature error of clkdiv_iq (9.1 ps at ss). Both clock rails now come from 50 Ohm sources with 30 ps edges and 250 ps high, so the clock is 50 % at every corner as the plan requires.
+
+Strobe duty cycle read on one rail
+   strobe_ser's ``out`` alone is high 66 ps short of half a period at ss (the P and N paths of each buffer slow differently when hot), which was read as about 60 ps of strobe distortion. The receiver compares DQS_t with DQS_c. Both rails are launched through identical paths from the complementary clocks, so each crossing of the pair is made by one rising and one falling edge of the same two chains, and the crossing stays at mid period. The strobe_ser deck now prints the distortion of the pair's crossing (-0.8, -4.5 and -1.9 ps at tt, ss and ff) beside the single rail's (-4.8, -65.8 and 17.4 ps), leaving out the first cycle after each enable, which the enable retiming shortens. clkdiv_iq's I-to-Q spacing is read the same way on the I and Q pairs: the worst error over two cycles and both edges is 0.04, 3.2 and 0.01 ps at tt, ss and ff, against 0.43, 5.02 and 0.10 ps on the single rails.
 
 Samplers and strobe distribution
 --------------------------------
