@@ -18,7 +18,7 @@ alterparam rise_shift=-400p
 alterparam fall_shift=-400p
 reset
 run
-let half = 0.5 * vecmax(v(vrx))
+let half = 0.5 * vecmax(v(vddq))
 set half = "$&half"
 let pad_rise = -1
 let pin_rise = -1
