@@ -36,6 +36,14 @@ same tie_code_positive $late_code 147
 lassign [tie::choose [list [list tt 20 $table] [list ss 30 $table]]] late_code
 same tie_code_order $late_code 147
 
+# equal misses in taps 1 and 2 (fine 51 or 52, and 21 or 22): fine 22 lies nearer mid range
+set twins [dict create]
+for {set code 0} {$code < 256} {incr code} {
+    dict set twins $code [expr {500 + 60 * ($code / 64) + 2 * ($code % 64)}]
+}
+lassign [tie::choose [list [list tt 10 $twins]]] twin
+same tie_code_twin $twin 150
+
 # bad inputs
 fails offset_missing {tie::read_offset "data_path_ps = 1"} "*one path_offset_ps*"
 fails offset_twice {tie::read_offset "path_offset_ps = 1\npath_offset_ps = 2"} "*one path_offset_ps*"

@@ -102,6 +102,7 @@ echo "path_offset_ps = $&path_offset_ps"
 echo "sampler_flip_ps = $&flip_ps"
 echo "rise_fall_difference_ps = $&rise_fall_ps"
 echo "bits_simulated = 150"
+echo
 shell tclsh bench/cpu.tcl
 quit 0
 .endc

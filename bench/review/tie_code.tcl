@@ -43,13 +43,16 @@ proc tie::read_table {text} {
 }
 
 # corners: list of {name offset_ps table}; the code whose delay above the
-# middle of the range, averaged over corners, is nearest the mean offset
+# middle of the range, averaged over corners, is nearest the mean offset.
+# Overlapping taps give near twins, and within 1 ps the code nearer the
+# middle of its fine range is taken, because the fine stage's swing is
+# smallest at its ends.
 proc tie::choose {corners} {
     if {![llength $corners]} {error "choose: no corners"}
     set mean 0.0
     foreach corner $corners {set mean [expr {$mean + [lindex $corner 1]}]}
     set mean [expr {$mean / [llength $corners]}]
-    set best ""
+    set misses {}
     for {set code 0} {$code < 256} {incr code} {
         set above 0.0
         foreach corner $corners {
@@ -58,10 +61,16 @@ proc tie::choose {corners} {
             set middle [expr {([tcl::mathfunc::min {*}$delays] + [tcl::mathfunc::max {*}$delays]) / 2.0}]
             set above [expr {$above + [dict get $table $code] - $middle}]
         }
-        set miss [expr {abs($above / [llength $corners] - $mean)}]
-        if {$best eq "" || $miss < $best_miss} {
+        lappend misses [expr {abs($above / [llength $corners] - $mean)}]
+    }
+    set least [tcl::mathfunc::min {*}$misses]
+    set best ""
+    for {set code 0} {$code < 256} {incr code} {
+        if {[lindex $misses $code] > $least + 1.0} continue
+        set spread [expr {abs($code % 64 - 31.5)}]
+        if {$best eq "" || $spread < $best_spread} {
             set best $code
-            set best_miss $miss
+            set best_spread $spread
         }
     }
     return [list $best $mean]
