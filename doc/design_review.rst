@@ -107,3 +107,8 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - medium
      - Both strobe rails are launched through identical paths from complementary clocks, and the bench clock is 50 % at every corner. The pair's distortion is -0.8, -4.5 and -1.9 ps and the I-to-Q error on the I and Q pairs 0.04, 3.2 and 0.01 ps at tt, ss and ff (schematic). A single rail still carries up to 66 ps of distortion and 5.0 ps of I-to-Q error at ss, which the pair's crossings do not see.
      - ``bench/review/strobe_ser.sp`` and ``bench/review/clkdiv_iq.sp`` at each corner
+   * - L5
+     - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.
+     - medium
+     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the present line it is coarse 1, fine 42 (mean of -21.8 ps at tt and -14.9 ps at ss), leaving 143.9/169.3 ps of early/late reach at tt and 158.3/205.0 ps at ss against needs of 38.2/81.8 and 45.1/74.9 ps (schematic). The ff path offset is not yet measured.
+     - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``)

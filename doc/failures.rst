@@ -148,7 +148,7 @@ Strobe delay ambiguous by a period
    The strobe path delay is close to one strobe period, so a steady clock edge could not be paired with its pad edge. With clk parked low, the bench pairs the fourth pad edge with the fourth clk edge. The first edge is 17 ps slow and is not used.
 
 Sampler decides after its clock
-   The StrongARM takes data up to 43 ps after its clock's 50 % crossing at tt. The bench finds this flip point by bisection and includes it in the deskew target. Data path less strobe path at the decision is -25.2 ps at mid code, outside the plan's +-15 ps, with the flip point the larger part. This stays open.
+   The StrongARM takes data up to 43 ps after its clock's 50 % crossing at tt (51 ps at ss). The path deck (``bench/review/path_offset.sp``) finds this flip point by bisection, and the data path less the strobe path to the decision, with both lines at the same code, is -21.8 ps at tt and -14.9 ps at ss (schematic). The strobe's tie code is no longer the line's mid code but the code whose delay above the middle of the range, averaged over the corners, equals the mean offset (``bench/review/tie_code.tcl``, ``make tie-code``). With the present line this is coarse 1, fine 42, which leaves 143.9 and 169.3 ps of early and late reach at tt against 38.2 and 81.8 ps needed, and 158.3 and 205.0 ps at ss against 45.1 and 74.9 ps. The deck at ff did not finish in time, because each of its ten runs repeats an operating point that fails gmin stepping at -40 C. From the ff delay table alone the tie code leaves 133.6 and 143.7 ps. The path deck's data line carries the same tie code, so the script's inputs stay at equal codes when it is rerun on a new line.
 
 Rate read as 1.9999 Gb/s
    The word schedule used a fitted ck250 period, whose small error from jitter came out in the rate. The schedule uses 8 x 500 ps, and the rate is read from the bit period at the receive pad, printed to three decimals.
