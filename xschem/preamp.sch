@@ -36,7 +36,7 @@ T {matches M1} 520 -120 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 330 -30 0 0 {name=Mcas W=19.32 L=0.25 nf=4 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 350 -30 0 1 {name=l9 lab=VSS}
-T {46 times Mrc; keeps the mirror's drain off the common source} 370 -60 0 0 0.2 0.2 {}
+T {46 times Mrc, keeps the mirror's drain off the common source} 370 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 330 70 0 0 {name=M4 W=2 L=0.5 nf=1 mult=46 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 350 70 0 1 {name=l10 lab=VSS}
