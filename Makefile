@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane logic twin_tables impedance signoff check clean
+.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code signoff check clean
 
 all: netlists headers
 
@@ -34,6 +34,8 @@ test:
 	tclsh tests/test_deskew_figures.tcl
 	tclsh tests/test_twin.tcl
 	tclsh tests/test_impedance.tcl
+	tclsh tests/test_offset.tcl
+	tclsh tests/test_tie_code.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -50,7 +52,7 @@ review: $(REVIEW_LOGS)
 
 # run a review deck into $@, show its tail on failure, then its figures under a label
 define review_run
-	@mkdir -p build/review
+	@mkdir -p $(@D)
 	$(1) > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
 	@mv $@.run $@
 	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/$(2): /'
@@ -58,6 +60,31 @@ endef
 
 build/review/%.log: bench/review/%.sp netlists headers
 	$(call review_run,ngspice -b $<,$*)
+
+# decks that take their corner from the generated header
+CORNER_DECKS := preamp clkdiv_iq strobe_ser path_offset
+CORNER_LOGS := $(foreach corner,ss ff,$(CORNER_DECKS:%=build/review/$(corner)/%.log))
+
+review-corners: $(CORNER_LOGS)
+
+build/review/ss/%.log: bench/review/%.sp netlists headers
+	$(call review_run,ngspice -b -D corner=ss $<,$* ss)
+
+build/review/ff/%.log: bench/review/%.sp netlists headers
+	$(call review_run,ngspice -b -D corner=ff $<,$* ff)
+
+# strobe tie code from the path deck and the line's delay ends at each corner
+TIE_INPUTS := $(foreach corner,tt ss ff,build/review/$(corner)/path_offset.log build/review/$(corner)/deskew_table.txt)
+
+tie-code: $(TIE_INPUTS)
+	tclsh bench/review/tie_code.tcl $(foreach corner,tt ss ff,$(corner) build/review/$(corner)/path_offset.log build/review/$(corner)/deskew_table.txt)
+
+build/review/tt/path_offset.log: bench/review/path_offset.sp netlists headers
+	$(call review_run,ngspice -b -D corner=tt $<,path_offset tt)
+
+build/review/%/deskew_table.txt: bench/review/deskew_line.tcl netlists headers
+	@mkdir -p $(@D)
+	tclsh bench/review/deskew_line.tcl $* -sweep ends -table $@ -dir build/run/deskew/tie_$* > $(@D)/deskew_ends.log
 
 build/review/legs.log: bench/review/legs.tcl netlists headers
 	$(call review_run,tclsh bench/review/legs.tcl build/hdr/tt.spice,legs)
