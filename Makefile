@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane signoff check clean
+.PHONY: all netlists headers test review channel lane model signoff check clean
 
 all: netlists headers
 
@@ -32,6 +32,7 @@ test:
 	tclsh tests/test_lane.tcl
 	tclsh tests/test_legs.tcl
 	tclsh tests/test_deskew_figures.tcl
+	tclsh tests/test_model.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -67,6 +68,9 @@ build/review/deskew_%.log: bench/review/deskew_line.tcl netlists headers
 
 lane: netlists headers
 	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
+
+model: netlists headers
+	tclsh bench/model.tcl --corner $(CORNER)
 
 signoff: netlists
 	signoff run signoff/runslew.toml

@@ -149,3 +149,12 @@ Rate read as 1.9999 Gb/s
 
 Cost per bit
    A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU is now used, and in the clean-clone CI run of 2026-12-20 the two full runs took 2049 and 2002 CPU-s for 372 bit times, about 11 CPU-s a bit, and the whole bench 5875 CPU-s. Because of this cost and the memory above, CI runs the lane at tt only and its rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
+
+Model
+-----
+
+Flip search outside its bracket
+   The first flip deck bisected the data edge's lead over plus and minus 24 ps about an estimate that put the data at the sampler input on the clock node's midway crossing. Every step came back taken, and the search ended on its late bound at tt, because the StrongARM still takes data that arrives 30 to 70 ps after that crossing. The bracket now runs from 20 ps early to 100 ps late of the estimate, and a search that ends on either bound fails the bench.
+
+Eye closed by the choice of its window
+   The statistical eye is computed over one UI of sampling instants and treated as periodic. With the window centred on the pulse's peak, a flat-topped test pulse put the window's edge inside the eye, and the known 1 UI opening came out as 0.6 UI. The window is now centred half a UI after the mean crossing, so its edges fall on the crossings.

@@ -1,0 +1,617 @@
+package require Tcl 8.6
+package provide model 1.0
+
+namespace eval model {
+    variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    variable levels {deskew_line strobe_delay data_buf_pair strobe_tree rx_dq rx_dqs drv6 odt channel ser8 strobe_ser}
+    variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+    variable ui 500e-12
+    variable coarse_codes {0 1 2 3}
+    variable fine_codes {0 21 42 63}
+    variable mid {1 63}
+    variable skews_ps {-60 -43 -26 -9 9 26 43 60}
+    variable flip_early 20e-12
+    variable flip_late 100e-12
+    variable flip_steps 7
+    variable term_ohm 60.0
+    variable children {}
+    variable simulated 0.0
+}
+
+source [file join $model::root bench review legs.tcl]
+
+proc model::slurp {path} {
+    if {![file readable $path]} {error "cannot read $path"}
+    set fd [open $path r]
+    set text [read $fd]
+    close $fd
+    return $text
+}
+
+proc model::spit {path text} {
+    set fd [open $path w]
+    puts -nonewline $fd $text
+    close $fd
+}
+
+proc model::bits_msb {value width} {
+    set result {}
+    for {set k [expr {$width - 1}]} {$k >= 0} {incr k -1} {lappend result [expr {($value >> $k) & 1}]}
+    return $result
+}
+
+proc model::tie {value width high} {
+    return [lmap b [bits_msb $value $width] {expr {$b ? $high : 0}}]
+}
+
+# library: leaf netlist, spice levels, bench cells
+
+proc model::absolute_includes {text folder} {
+    set result {}
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^(\s*\.include\s+)(\S+)(.*)$} $line -> head path tail]} {
+            set path [string trim $path {"'}]
+            set line "$head[file normalize [file join $folder $path]]$tail"
+        }
+        lappend result $line
+    }
+    return [join $result \n]
+}
+
+proc model::library {dir netlist} {
+    variable root
+    variable levels
+    variable stdcells
+    set parts [list "* leaf cells" [slurp $netlist]]
+    foreach level $levels {
+        set path [file join $root spice $level.sp]
+        lappend parts "* $level" [absolute_includes [slurp $path] [file dirname $path]]
+    }
+    set cells [slurp [file join $::env(PDK_ROOT) sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]]
+    foreach cell $stdcells {
+        if {![regexp -nocase "\n(\\.subckt $cell .*?\n\\.ends)" $cells -> body]} {error "no $cell in the kit"}
+        lappend parts $body
+    }
+    set path [file join $dir library.spice]
+    spit $path [join $parts \n]\n
+    return $path
+}
+
+# child processes, timed
+
+# Runs a command under /usr/bin/time in dir and keeps its CPU seconds and
+# peak memory; a non-zero exit raises with the tail of its output.
+proc model::run_child {dir name command} {
+    variable children
+    set usage [file join $dir $name.usage]
+    set log [file join $dir $name.log]
+    file delete -force $usage $log
+    set here [pwd]
+    cd $dir
+    set status [catch {exec /usr/bin/time -f "%U %S %M" -o $usage {*}$command > $log 2>@1} message]
+    cd $here
+    if {![file exists $usage] || ![regexp {(\S+)\s+(\S+)\s+(\d+)\s*$} [slurp $usage] -> user system peak]} {
+        error "$name: no usage figures in $usage"
+    }
+    lappend children [list $name [expr {$user + $system}] $peak]
+    if {$status} {
+        set text [expr {[file exists $log] ? [slurp $log] : ""}]
+        error "$name failed, see $log\n[join [lrange [split [string trim $text] \n] end-15 end] \n]"
+    }
+    return [slurp $log]
+}
+
+proc model::ngspice {dir name} {
+    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set log [run_child $dir $name [list ngspice -b $name.sp]]
+    if {![string match "*${name}_deck_done*" $log]} {error "$name: the deck did not finish, see [file join $dir $name.log]"}
+    foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*doAnalyses: *} {*Error:*} {*error:*}} {
+        if {[string match $pattern $log]} {
+            error "$name: ngspice reported [string trim $pattern *], see [file join $dir $name.log]"
+        }
+    }
+    return $log
+}
+
+proc model::echoed {log name} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> value] || ![string is double -strict $value]
+            || [regexp -nocase {nan|inf} $value]} {
+        error "no number for $name in the simulator output"
+    }
+    return $value
+}
+
+# replica legs at VDDQ/2
+
+proc model::legs_table {dir header netlist} {
+    set text [legs::deck $header [list $netlist]]
+    set text [string map [list ".endc" "echo legs_deck_done\n.endc"] $text]
+    spit [file join $dir legs.sp] $text
+    set table [legs::parse [ngspice $dir legs]]
+    set rows {}
+    for {set code 0} {$code < 32} {incr code} {lappend rows [list $code {*}[dict get $table $code]]}
+    return $rows
+}
+
+# drv6 into the termination: impedance at its levels and 10-90 edges
+
+proc model::driver_deck {dir header library pu pd} {
+    variable term_ohm
+    set lines [list "driver into the termination" ".include $header" ".include $library"]
+    lappend lines "vddq vddq 0 {vdd}" "vbench vbench 0 {vdd}"
+    lappend lines "vs s 0 pwl(0 0 1n 0 1.04n {vdd} 4n {vdd} 4.04n 0)"
+    lappend lines "xb s 0 0 vbench vbench din sky130_fd_sc_hd__buf_2"
+    set codes "[tie $pu 5 vddq] [tie $pd 5 vddq]"
+    lappend lines "xlow din $codes pad_low vddq 0 drv6"
+    lappend lines "rlow pad_low vddq $term_ohm"
+    lappend lines "xhigh din $codes pad_high vddq 0 drv6"
+    lappend lines "rhigh pad_high 0 $term_ohm"
+    lappend lines ".option method=gear" ".tran 1p 7n 0 5p" ".control" "set num_threads=1" "run"
+    lappend lines "let v_low = v(pad_low)\[0\]" "echo v_low = \$&v_low"
+    lappend lines "meas tran v_high find v(pad_high) at=3.9n" "echo v_high = \$&v_high"
+    lappend lines "meas tran v_top find v(pad_low) at=3.9n" "echo v_top = \$&v_top"
+    lappend lines "meas tran v_bottom find v(pad_low) at=6.9n" "echo v_bottom = \$&v_bottom"
+    lappend lines "let lo = v_low + 0.1 * (v_top - v_low)" "let hi = v_low + 0.9 * (v_top - v_low)"
+    lappend lines "meas tran t_r1 when v(pad_low)=lo rise=1" "meas tran t_r2 when v(pad_low)=hi rise=1"
+    lappend lines "meas tran t_f1 when v(pad_low)=hi fall=1" "meas tran t_f2 when v(pad_low)=lo fall=1"
+    lappend lines "let rise = t_r2 - t_r1" "let fall = t_f2 - t_f1" "echo rise = \$&rise" "echo fall = \$&fall"
+    lappend lines "echo driver_deck_done" ".endc" ".end"
+    spit [file join $dir driver.sp] [join $lines \n]\n
+}
+
+proc model::driver_figures {log vdd} {
+    variable term_ohm
+    foreach name {v_low v_high v_top v_bottom rise fall} {set $name [echoed $log $name]}
+    if {$v_low <= 0.05 * $vdd || $v_low >= 0.95 * $vdd || $v_high <= 0.05 * $vdd || $v_high >= 0.95 * $vdd} {
+        error "driver levels $v_low and $v_high V out of range"
+    }
+    if {abs($v_bottom - $v_low) > 0.01 * $vdd || abs($v_top - $vdd) > 0.02 * $vdd} {
+        error "driver did not settle (low $v_low then $v_bottom V, high $v_top V)"
+    }
+    if {$rise <= 0 || $fall <= 0} {error "driver edges $rise and $fall s"}
+    return [dict create r_pd_ohm [expr {$term_ohm * $v_low / ($vdd - $v_low)}] \
+        r_pu_ohm [expr {$term_ohm * ($vdd - $v_high) / $v_high}] \
+        rise_ps [expr {$rise * 1e12}] fall_ps [expr {$fall * 1e12}]]
+}
+
+# I-to-Q spacing of clkdiv_iq loaded by ser8 and strobe_ser, each clock
+# rail through its own buffer; positive when Q comes late
+proc model::iq_deck {dir header library vdd} {
+    set lines [list "clkdiv_iq spacing" ".include $header" ".include $library"]
+    lappend lines "vddq vddq 0 {vdd}"
+    lappend lines "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)"
+    lappend lines "vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 187p 500p)"
+    lappend lines "xbuf_p clock_p 0 0 vddq vddq ck2g_p sky130_fd_sc_hd__buf_4"
+    lappend lines "xbuf_n clock_n 0 0 vddq vddq ck2g_n sky130_fd_sc_hd__buf_4"
+    lappend lines "vreset reset 0 pwl(0 0 1400p 0 1430p {vdd})"
+    lappend lines "xbuf_r reset 0 0 vddq vddq rst_n sky130_fd_sc_hd__buf_4"
+    lappend lines "vlow low 0 0" "vhigh high 0 {vdd}"
+    lappend lines "xbuf_d low 0 0 vddq vddq data sky130_fd_sc_hd__buf_4"
+    lappend lines "xbuf_ph low 0 0 vddq vddq phase_sel sky130_fd_sc_hd__buf_4"
+    lappend lines "xbuf_en high 0 0 vddq vddq strobe_en sky130_fd_sc_hd__buf_4"
+    lappend lines "xdiv ck2g_p ck2g_n rst_n i ib q qb vddq 0 clkdiv_iq"
+    lappend lines "xser data data data data data data data data i ib q qb rst_n ck250 dq vddq 0 ser8"
+    lappend lines "xstrobe i ib q qb phase_sel strobe_en dqs dqs_b vddq 0 strobe_ser"
+
+    # drv6 pre-driver inputs and the logic clock tree
+    lappend lines "cw_dq dq 0 60f" "cw_dqs dqs 0 60f" "cw_dqs_b dqs_b 0 60f" "cw_ck250 ck250 0 10f"
+    lappend lines ".save v(i) v(q)" ".option klu" ".tran 2p 7n" ".control" "set num_threads=1" "run"
+    set half [expr {$vdd / 2}]
+    foreach {name edge} {rise3 rise=3 rise4 rise=4 fall3 fall=3 fall4 fall=4} {
+        lappend lines "meas tran spacing_$name trig v(i) val=$half $edge targ v(q) val=$half $edge"
+    }
+    lappend lines "let iq_error = 1e12 * (spacing_rise3 + spacing_rise4 + spacing_fall3 + spacing_fall4) / 4 - 250"
+    lappend lines "let iq_rise_fall = 1e12 * (spacing_rise3 + spacing_rise4 - spacing_fall3 - spacing_fall4) / 2"
+    lappend lines "echo iq_error = \$&iq_error" "echo iq_rise_fall = \$&iq_rise_fall"
+    lappend lines "echo iq_deck_done" ".endc" ".end"
+    spit [file join $dir iq.sp] [join $lines \n]\n
+}
+
+# receive data path against code: rx_dq alone, sampler clocks parked
+
+# The pad is driven from 50 ohm against the 60 ohm termination, with its low
+# level set so that the pad sits at the receive low.
+proc model::pad_source {vdd pad_low} {
+    return [list [format %.4f [expr {($pad_low * 110.0 - $vdd * 50.0) / 60.0}]] $vdd]
+}
+
+proc model::rx_dq_line {codes} {
+    set odt [tie [dict get $codes odt] 5 vddq]
+    set vref [tie [dict get $codes vref] 5 vddq]
+    return "xrxdq dq_rx vddq $odt $vref fine5 fine4 fine3 fine2 fine1 fine0 coarse1 coarse0\
+        ib_pre_dq ib_line_dq clk clkb ck250 rst_n q7 q6 q5 q4 q3 q2 q1 q0 vddq 0 rx_dq"
+}
+
+proc model::code_params {} {
+    set lines {}
+    foreach k {0 1 2 3 4 5} {lappend lines ".param f$k=0" "vf$k fine$k 0 {f$k*vdd}"}
+    foreach k {0 1} {lappend lines ".param c$k=0" "vc$k coarse$k 0 {c$k*vdd}"}
+    return $lines
+}
+
+proc model::set_code {coarse fine} {
+    set lines {}
+    foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
+    foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
+    return $lines
+}
+
+proc model::sweep_codes {} {
+    variable coarse_codes
+    variable fine_codes
+    set codes {}
+    foreach coarse $coarse_codes {foreach fine $fine_codes {lappend codes [list $coarse $fine]}}
+    return $codes
+}
+
+proc model::data_deck {dir header library vdd codes} {
+    lassign [pad_source $vdd [dict get $codes pad_low]] low high
+    set lines [list "receive data path against code" ".include $header" ".include $library"]
+    lappend lines "vddq vddq 0 {vdd}" {*}[code_params]
+    lappend lines "vdata sdata 0 pwl(0 $low 0.75n $low 0.85n $high 1.95n $high 2.05n $low)"
+    lappend lines "rdata sdata dq_rx 50"
+    lappend lines "vclk clk 0 0" "vclkb clkb 0 0" "vck250 ck250 0 0" "vrst rst_n 0 0"
+    lappend lines "xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq 0 bias_gen"
+    lappend lines [rx_dq_line $codes]
+    set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n)}
+    lappend lines ".save [join $probes]"
+    lappend lines ".option method=gear klu" ".tran 2p 3.8n 0 10p" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    set index 0
+    foreach code [sweep_codes] {
+        lappend lines {*}[set_code {*}$code] "reset" "run" "linearize [join $probes]"
+        lappend lines "wrdata [file join $dir data_$index.txt] [join $probes]"
+        incr index
+    }
+    lappend lines "echo data_deck_done" ".endc" ".end"
+    spit [file join $dir data.sp] [join $lines \n]\n
+}
+
+# strobe path and the sampler's flip at the mid code, rx_dq and rx_dqs
+
+# Strobe rising edges at the pads every 1 ns from 0.5 ns, data edges near
+# 3.5 and 5.5 ns.  The first run times both paths with the data well ahead;
+# each later run moves the data edges against their strobe edges to bisect
+# the lead at which the even sampler just takes them.
+proc model::flip_deck {dir header library vdd codes} {
+    variable mid
+    variable flip_steps
+    lassign [pad_source $vdd [dict get $codes pad_low]] low high
+    set lines [list "receive paths at the mid code" ".include $header" ".include $library"]
+    lappend lines "vddq vddq 0 {vdd}" "vbench vbench 0 {vdd}" {*}[code_params]
+    lappend lines ".param rise_shift=-400p fall_shift=-400p"
+    lappend lines "vdata sdata 0 pwl(0 $low {3.45n+rise_shift} $low {3.55n+rise_shift} $high\
+        {5.45n+fall_shift} $high {5.55n+fall_shift} $low)"
+    lappend lines "rdata sdata dq_rx 50"
+    lappend lines "vdqst sdqst 0 pulse($low $high 0.45n 100p 100p 400p 1n)"
+    lappend lines "vdqsc sdqsc 0 pulse($high $low 0.45n 100p 100p 400p 1n)"
+    lappend lines "rdqst sdqst dqs_t_rx 50" "rdqsc sdqsc dqs_c_rx 50"
+    lappend lines "vrst srst 0 pwl(0 0 1.0n 0 1.04n {vdd})"
+    lappend lines "xb_rst srst 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2"
+    lappend lines "xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq 0 bias_gen"
+    lappend lines [rx_dq_line $codes]
+    set odt [tie [dict get $codes odt] 5 vddq]
+    lappend lines "xrxdqs dqs_t_rx dqs_c_rx vddq $odt ib_pre_dqs ib_line_dqs rst_n clk clkb ck250 vddq 0 rx_dqs"
+    set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
+    lappend lines ".save [join $probes] v(xrxdq.even_p)"
+    lappend lines ".option method=gear klu" ".tran 2p 8n 0 10p" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    lappend lines {*}[set_code {*}$mid] "reset" "run" "linearize [join $probes]"
+    lappend lines "wrdata [file join $dir flip_paths.txt] [join $probes]"
+
+    set half [expr {$vdd / 2}]
+    lappend lines \
+        "meas tran strobe_fourth when v(xrxdqs.core_t)=v(xrxdqs.core_c) rise=4" \
+        "meas tran clock_fourth when v(clk)=$half rise=4" \
+        "meas tran pad_rise when v(xrxdq.core)=v(xrxdq.vref) rise=1" \
+        "meas tran pin_rise when v(xrxdq.data_p)=v(xrxdq.data_n) rise=1" \
+        "meas tran pad_fall when v(xrxdq.core)=v(xrxdq.vref) fall=1" \
+        "meas tran pin_fall when v(xrxdq.data_p)=v(xrxdq.data_n) fall=1" \
+        "let path = (pin_rise - pad_rise + pin_fall - pad_fall) / 2" \
+        "let strobe = clock_fourth - strobe_fourth" \
+        "let centre = strobe - path" \
+        "echo estimate_shift = \$&centre" \
+        "let take_rise = 3.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
+        "let take_fall = 5.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
+        "set take_rise = \"\$&take_rise\"" "set take_fall = \"\$&take_fall\""
+
+    # The StrongARM still takes data that reaches its input 30 to 70 ps after
+    # its clock node crosses midway, so the bracket leans late of the estimate.
+    variable flip_early
+    variable flip_late
+    lappend lines \
+        "let low0 = centre - $flip_early" "let high0 = centre + $flip_late" \
+        "set bracket_low = \"\$&low0\"" "set bracket_high = \"\$&high0\"" \
+        "set rise_low = \"\$&low0\"" "set rise_high = \"\$&high0\"" \
+        "set fall_low = \"\$&low0\"" "set fall_high = \"\$&high0\"" \
+        "repeat $flip_steps" \
+        "let rise_mid = (\$rise_low + \$rise_high) / 2" \
+        "let fall_mid = (\$fall_low + \$fall_high) / 2" \
+        "set rise_mid = \"\$&rise_mid\"" "set fall_mid = \"\$&fall_mid\"" \
+        "alterparam rise_shift = \$rise_mid" "alterparam fall_shift = \$fall_mid" \
+        "reset" "run" \
+        "meas tran took_rise find v(xrxdq.even_p) at=\$take_rise" \
+        "meas tran took_fall find v(xrxdq.even_p) at=\$take_fall" \
+        "if took_rise > $half" "set rise_low = \"\$rise_mid\"" "else" "set rise_high = \"\$rise_mid\"" "end" \
+        "if took_fall < $half" "set fall_low = \"\$fall_mid\"" "else" "set fall_high = \"\$fall_mid\"" "end" \
+        "end" \
+        "echo flip_bracket = \$bracket_low \$bracket_high" \
+        "echo flip_rise_low = \$rise_low" "echo flip_rise_high = \$rise_high" \
+        "echo flip_fall_low = \$fall_low" "echo flip_fall_high = \$fall_high"
+    lappend lines "echo flip_deck_done" ".endc" ".end"
+    spit [file join $dir flip.sp] [join $lines \n]\n
+}
+
+# the line's data-dependent jitter at one code: PRBS7's extremes, isolated
+# bits and runs of seven, from a sharp pad edge
+proc model::ddj_pattern {} {
+    return {0 0 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 1 1 0 0 1 0 1 1 0 1 0 0}
+}
+
+proc model::ddj_deck {dir header library vdd codes code} {
+    variable ui
+    lassign [pad_source $vdd [dict get $codes pad_low]] low high
+    set start 0.5e-9
+    set points [list 0 $low]
+    set level 0
+    set index 0
+    foreach bit [ddj_pattern] {
+        if {$bit != $level} {
+            set t [expr {$start + $index * $ui}]
+            lappend points [format %.4e [expr {$t - 50e-12}]] [expr {$level ? $high : $low}]
+            lappend points [format %.4e [expr {$t + 50e-12}]] [expr {$bit ? $high : $low}]
+            set level $bit
+        }
+        incr index
+    }
+    set tstop [expr {$start + ([llength [ddj_pattern]] + 3) * $ui}]
+    set lines [list "receive data path, data-dependent jitter" ".include $header" ".include $library"]
+    lappend lines "vddq vddq 0 {vdd}" {*}[code_params]
+    lappend lines "vdata sdata 0 pwl([join $points])" "rdata sdata dq_rx 50"
+    lappend lines "vclk clk 0 0" "vclkb clkb 0 0" "vck250 ck250 0 0" "vrst rst_n 0 0"
+    lappend lines "xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq 0 bias_gen"
+    lappend lines [rx_dq_line $codes]
+    set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n)}
+    lappend lines ".save [join $probes]"
+    lappend lines ".option method=gear klu" ".tran 2p [format %.4e $tstop] 0 10p" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
+    lappend lines {*}[set_code {*}$code] "reset" "run" "linearize [join $probes]"
+    lappend lines "wrdata [file join $dir ddj.txt] [join $probes]"
+    lappend lines "echo ddj_deck_done" ".endc" ".end"
+    spit [file join $dir ddj.sp] [join $lines \n]\n
+    return [list $start $tstop]
+}
+
+# python
+
+proc model::python {dir name script args} {
+    variable root
+    set ::env(OMP_NUM_THREADS) 1
+    set ::env(OPENBLAS_NUM_THREADS) 1
+    set ::env(MKL_NUM_THREADS) 1
+    return [run_child $dir $name [list python3 [file join $root model $script] {*}$args]]
+}
+
+proc model::figures_from {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^([a-z_0-9]+) = (\S+)$} [string trim $line] -> name value]} {dict set result $name $value}
+    }
+    return $result
+}
+
+proc model::need {figures names what} {
+    foreach name $names {
+        if {![dict exists $figures $name] || ![string is double -strict [dict get $figures $name]]} {
+            error "$what printed no $name"
+        }
+    }
+}
+
+proc model::write_pairs {path pairs {comment ""}} {
+    set lines {}
+    if {$comment ne ""} {lappend lines "# $comment"}
+    dict for {name value} $pairs {lappend lines "$name $value"}
+    spit $path [join $lines \n]\n
+}
+
+# training on the twin
+
+# The runner prints `name = value` items, several to a line with commas.
+proc model::parse_training {text} {
+    set result [dict create]
+    foreach line [split $text \n] {
+        foreach item [split $line ,] {
+            if {[regexp {^\s*([a-z_0-9]+) = (\S+)\s*$} $item -> name value]} {dict set result $name $value}
+        }
+    }
+    set names {pu_code pd_code zq_status training_cycles training_us}
+    for {set k 0} {$k < 8} {incr k} {lappend names dq${k}_coarse dq${k}_fine dq${k}_status}
+    foreach name $names {
+        if {![dict exists $result $name] || ![string is double -strict [dict get $result $name]]} {
+            error "training printed no $name"
+        }
+    }
+    foreach {name top} {pu_code 31 pd_code 31} {
+        set value [dict get $result $name]
+        if {![string is integer -strict $value] || $value < 0 || $value > $top} {error "training gave $name = $value"}
+    }
+    for {set k 0} {$k < 8} {incr k} {
+        foreach {part top} {coarse 3 fine 63} {
+            set value [dict get $result dq${k}_$part]
+            if {![string is integer -strict $value] || $value < 0 || $value > $top} {
+                error "training gave dq${k}_$part = $value"
+            }
+        }
+    }
+    return $result
+}
+
+proc model::train {dir tables} {
+    variable root
+    set runner [file join $root tb train.tcl]
+    if {![file exists $runner]} {error "no training runner at $runner"}
+    set work [file join $dir train]
+    file mkdir $work
+    return [parse_training [run_child $dir train [list tclsh $runner --tables $tables --work $work --case train]]]
+}
+
+# entry: block figures, tables, training and the model's byte eye at one corner
+#
+# Returns a dict: figures (name value, as printed by the model bench), codes
+# (pu pd odt vref, and dq as eight {coarse fine} pairs), tables (folder),
+# blocks (the model's figures file, for model::compare), cpu_s and peak_kb.
+proc model::run {dir header netlist vdd} {
+    variable children {}
+    variable simulated 0.0
+    variable flip_steps
+    variable skews_ps
+    variable ui
+    file mkdir $dir
+    set tables [file join $dir tables]
+    file mkdir $tables
+    set library [library $dir $netlist]
+
+    # replica legs
+    set legs [legs_table $dir $header $netlist]
+    set lines [list "# code r_pu_ohm r_pd_ohm, one leg at VDDQ/2"]
+    foreach row $legs {lappend lines [format "%d %.3f %.3f" {*}$row]}
+    spit [file join $tables legs.txt] [join $lines \n]\n
+    set pu_legs [lmap row $legs {lindex $row 1}]
+    set pd_legs [lmap row $legs {lindex $row 2}]
+    set pu [legs::nearest $pu_legs 240.0]
+    set pd [legs::nearest $pd_legs 240.0]
+
+    # quadrature of the transmit clocks
+    iq_deck $dir $header $library $vdd
+    set log [ngspice $dir iq]
+    set simulated [expr {$simulated + 7e-9}]
+    set iq_error [format %.2f [echoed $log iq_error]]
+    set iq_rise_fall [format %.2f [echoed $log iq_rise_fall]]
+
+    # driver at the nearest codes, the pad levels and Vref
+    set driver [driver_at $dir $header $library $vdd $pu $pd]
+    set blocks [file join $dir blocks.txt]
+    set assumed [dict create jitter_data_ps 3 jitter_strobe_ps 3 noise_mv 2 offset_mv 30 ber 1e-12 \
+        aperture_ps 15 iq_error_ps $iq_error]
+    set odt_ohm [expr {[lindex $pu_legs $pu] / 4.0}]
+    write_pairs $blocks [dict merge $assumed [dict remove $driver codes] [dict create vdd_v $vdd ui_ps [ui_ps] \
+        odt_ohm $odt_ohm ddj_pp_ps 0 dcd_ps 0]] "block figures at this corner"
+    set levels [figures_from [python $dir levels eye.py levels --figures $blocks]]
+    need $levels {pad_low_v vref_code} "the model's levels"
+    set codes [dict create odt $pu vref [dict get $levels vref_code] pad_low [dict get $levels pad_low_v]]
+
+    # receive paths against code, then the line's data-dependent jitter
+    data_deck $dir $header $library $vdd $codes
+    ngspice $dir data
+    flip_deck $dir $header $library $vdd $codes
+    ngspice $dir flip
+    set simulated [expr {$simulated + [llength [sweep_codes]] * 3.8e-9 + (1 + $flip_steps) * 8e-9}]
+    set lines {}
+    set index 0
+    foreach code [sweep_codes] {lappend lines "$index $code"; incr index}
+    spit [file join $dir codes.txt] [join $lines \n]\n
+    set paths [figures_from [python $dir paths blocks.py paths --run $dir --codes [file join $dir codes.txt] \
+        --vdd $vdd --delay [file join $tables delay.txt]]]
+    need $paths {path_offset_ps strobe_path_ps data_dcd_mid_ps delay_min_ps delay_max_ps} "the path figures"
+    set ddj_code {0 63}
+    lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code] ddj_start ddj_stop
+    ngspice $dir ddj
+    set simulated [expr {$simulated + $ddj_stop}]
+    set ddj [figures_from [python $dir jitter blocks.py jitter --wave [file join $dir ddj.txt] \
+        --start $ddj_start --bits [ddj_pattern]]]
+    need $ddj {ddj_pp_ps} "the jitter figures"
+
+    # tables for the twin
+    set params [dict create ui_ps [ui_ps] vddq_mv [format %.0f [expr {$vdd * 1e3}]] rzq_ohm 240 \
+        cmp_offset_mv 0 cmp_sigma_mv 1.0 jitter_rms_ps [format %.3f [expr {hypot(3, 3)}]] \
+        sampler_offset_ps 0 iq_error_ps [dict get $assumed iq_error_ps] seed 1]
+    set k 0
+    foreach skew $skews_ps {dict set params skew_ps_$k $skew; incr k}
+    write_pairs [file join $tables params.txt] $params "twin parameters at this corner"
+
+    # training, then the driver and termination at the trained codes
+    set trained [train $dir $tables]
+    set pu [dict get $trained pu_code]
+    set pd [dict get $trained pd_code]
+    if {$pu != [lindex [dict get $driver codes] 0] || $pd != [lindex [dict get $driver codes] 1]} {
+        set driver [driver_at $dir $header $library $vdd $pu $pd]
+    }
+    set odt_ohm [expr {[lindex $pu_legs $pu] / 4.0}]
+    write_pairs $blocks [dict merge $assumed [dict remove $driver codes] [dict create vdd_v $vdd ui_ps [ui_ps] \
+        odt_ohm $odt_ohm ddj_pp_ps [dict get $ddj ddj_pp_ps] \
+        dcd_ps [expr {abs([dict get $paths data_dcd_mid_ps])}]]] "block figures at this corner"
+    set lines {}
+    set dq {}
+    for {set k 0} {$k < 8} {incr k} {
+        lappend lines "dq${k}_coarse [dict get $trained dq${k}_coarse]" "dq${k}_fine [dict get $trained dq${k}_fine]"
+        lappend dq [list [dict get $trained dq${k}_coarse] [dict get $trained dq${k}_fine]]
+    }
+    spit [file join $dir trained.txt] [join $lines \n]\n
+
+    # the byte eye
+    set eye [figures_from [python $dir eye eye.py byte --figures $blocks --tables $tables \
+        --codes [file join $dir trained.txt]]]
+    need $eye {eye_width_ui eye_height_mv vref_code timing_sum_ps} "the model"
+
+    set figures [dict create]
+    foreach name {eye_width_ui eye_height_mv} {dict set figures $name [dict get $eye $name]}
+    dict set figures training_us [dict get $trained training_us]
+    dict set figures training_cycles [dict get $trained training_cycles]
+    dict set figures zq_status [dict get $trained zq_status]
+    for {set k 0} {$k < 8} {incr k} {dict set figures dq${k}_status [dict get $trained dq${k}_status]}
+    foreach name {r_pu_ohm r_pd_ohm rise_ps fall_ps} {dict set figures driver_$name [format %.2f [dict get $driver $name]]}
+    dict set figures odt_ohm [format %.2f $odt_ohm]
+    dict set figures iq_error_ps $iq_error
+    dict set figures iq_rise_fall_ps $iq_rise_fall
+    dict for {name value} $paths {dict set figures $name $value}
+    dict for {name value} $ddj {dict set figures $name $value}
+    dict for {name value} $eye {if {$name ni {eye_width_ui eye_height_mv}} {dict set figures $name $value}}
+
+    set cpu 0.0
+    set peak 0
+    foreach child $children {
+        lassign $child name seconds kb
+        set cpu [expr {$cpu + $seconds}]
+        set peak [expr {max($peak, $kb)}]
+    }
+    return [dict create figures $figures tables $tables blocks $blocks cpu_s $cpu peak_kb $peak \
+        bit_times [expr {round($simulated / $ui)}] \
+        codes [dict create pu $pu pd $pd odt $pu vref [dict get $eye vref_code] dq $dq]]
+}
+
+proc model::ui_ps {} {
+    variable ui
+    return [format %.1f [expr {$ui * 1e12}]]
+}
+
+proc model::driver_at {dir header library vdd pu pd} {
+    variable simulated
+    driver_deck $dir $header $library $pu $pd
+    set simulated [expr {$simulated + 7e-9}]
+    set driver [driver_figures [ngspice $dir driver] $vdd]
+    dict set driver codes [list $pu $pd]
+    return $driver
+}
+
+# the model's pad eye on a lane run's bits, against the lane's own figures
+#
+# dq, nb1 and nb2 are the bits sent from the first bit on, compared the
+# indices of dq that the lane compared.
+proc model::compare {dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui} {
+    if {[llength $dq] != [llength $nb1] || [llength $dq] != [llength $nb2]} {
+        error "compare: [llength $dq], [llength $nb1] and [llength $nb2] bits"
+    }
+    set lines [list "# index dq nb1 nb2 compared"]
+    set index 0
+    foreach a $dq b $nb1 c $nb2 {
+        lappend lines "$index $a $b $c [expr {$index in $compared}]"
+        incr index
+    }
+    set bits [file join $dir $name.bits]
+    spit $bits [join $lines \n]\n
+    set result [figures_from [python $dir $name eye.py compare --figures $blocks --bits $bits \
+        --extra-ps $extra_ps --height-mv $height_mv --width-ui $width_ui]]
+    need $result {model_height_error_pct model_width_error_pct} "the comparison"
+    return $result
+}

@@ -1,0 +1,66 @@
+#!/usr/bin/env tclsh
+# usage: tclsh bench/model.tcl ?--corner tt? ?--dir DIR?
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root bench lib]
+package require model
+
+proc fail {message} {
+    puts stderr "model: $message"
+    exit 1
+}
+
+proc main {argv} {
+    global root env
+    set options [dict create -corner "" -dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]]
+    foreach {key value} $argv {
+        regsub {^--} $key - key
+        if {![dict exists $options $key]} {fail "unknown option $key"}
+        dict set options $key $value
+    }
+    set corner [dict get $options -corner]
+    set dir [dict get $options -dir]
+    if {$dir eq ""} {set dir [file join $root build run model $corner]}
+    set dir [file normalize $dir]
+    file mkdir $dir
+
+    # signoff's header and netlist, or the corner's header and the leaf netlists
+    if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
+        set header $env(SIGNOFF_HEADER)
+        set netlist $env(SIGNOFF_NETLIST)
+    } elseif {$corner ne ""} {
+        set header [file join $root build hdr $corner.spice]
+        set leaves [lsort [glob -nocomplain [file join $root build xschem *.spice]]]
+        if {![llength $leaves]} {fail "no leaf netlists in build/xschem"}
+        set netlist [file join $dir netlist.spice]
+        model::spit $netlist [join [lmap leaf $leaves {model::slurp $leaf}] \n]
+    } else {
+        fail "no model header or netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, or --corner)"
+    }
+    set header [file normalize $header]
+    set netlist [file normalize $netlist]
+    if {[catch {model::slurp $header} text]} {fail $text}
+    if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $text -> vdd]} {fail "no vdd in $header"}
+    if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
+
+    if {[catch {model::run $dir $header $netlist $vdd} result]} {fail $result}
+    puts "figures below are from the model, fed by schematic block decks at this corner"
+    dict for {name value} [dict get $result figures] {puts "$name = $value"}
+    set codes [dict get $result codes]
+    foreach name {pu pd odt vref} {puts "${name}_code = [dict get $codes $name]"}
+    set k 0
+    foreach code [dict get $codes dq] {
+        puts "dq${k}_coarse = [lindex $code 0]"
+        puts "dq${k}_fine = [lindex $code 1]"
+        incr k
+    }
+    puts "bit_times_simulated = [dict get $result bit_times]"
+    puts "cpu_s = [format %.1f [dict get $result cpu_s]]"
+    puts "peak_memory_mb = [format %.0f [expr {[dict get $result peak_kb] / 1024.0}]]"
+    puts "tables: [dict get $result tables]"
+}
+
+if {[file normalize [pwd]] ne $root} {
+    puts stderr "model: run from the project root"
+    exit 2
+}
+main $argv

@@ -1,0 +1,105 @@
+Statistical eye model
+=====================
+
+The model estimates the trained byte eye at the receive pad at a bit error rate of 1e-12. It is NumPy and scikit-rf code in ``model/``, fed with block figures that short schematic decks measure at the same corner, and with the deskew codes that the logic's training finds on the twin. Every figure it prints is a model estimate and carries the assumptions listed below.
+
+Pulse and crosstalk responses
+-----------------------------
+
+The channel is the per-length RLGC table of ``spice/channel.param``, the same one the SPICE ladder uses, turned into the six-port Y matrix of the DQ bundle by ``model/channel.py``. Each end carries its 200 fF of pad and ESD capacitance. The driver is a linear source, 0 to VDDQ behind the measured pull-down impedance, with a linear edge whose 10 to 90 % time is the mean of the measured rise and fall. The far ends are loaded by the ODT, whose resistance is a quarter of the replica pull-up leg at the ODT code. Both are AC ground, so the levels come out as VDDQ and the divider of pull-down and line resistance against the termination.
+
+The victim's pulse response and the far-end crosstalk from each neighbour are computed on a 1 ps grid by FFT, as in the ladder check.
+
+Statistical eye
+---------------
+
+For each sampling instant over one UI the interference of every other bit of the victim and of both neighbours is folded as independent equiprobable bits on a 0.5 mV grid, then convolved with Gaussian noise. The error rate against threshold is the mean of the two conditional tails. Timing jitter is folded along the time axis: random jitter of data and strobe together (their root sum of squares), the delay line's data-dependent jitter and the data path's duty-cycle distortion, each of the last two as a dual Dirac.
+
+The sampler offset is the specification's 3-sigma bound, taken as a fixed shift of the threshold either way. The eye height is twice the smaller margin about the Vref level, less twice the offset. The eye width is the horizontal opening over which the whole band of Vref plus and minus the offset stays below the target rate. Vref is the DAC code nearest the middle of the pad levels, so its step error is in the height.
+
+Byte eye
+--------
+
+Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The mean crossing is that of a transition with every other bit random. Each DQ has a package skew from the table below and the code that training found, and its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it.
+
+==========  ===  ===  ===  ==  ==  ==  ==  ==
+DQ          0    1    2    3   4   5   6   7
+skew (ps)   -60  -43  -26  -9  9   26  43  60
+==========  ===  ===  ===  ==  ==  ==  ==  ==
+
+Assumptions
+-----------
+
+=========================  ==================  =====================================
+quantity                   value               source
+=========================  ==================  =====================================
+bit error rate             1e-12               specification
+random jitter              3 ps rms each       specification, data and strobe
+noise                      2 mV rms            specification
+sampler offset             30 mV               specification's offset row, 3 sigma
+delay line DDJ             measured            ``ddj`` deck, tap 0 fine 63
+data path DCD              measured            ``flip`` deck, mid code
+I-to-Q spacing error       measured            ``iq`` deck, mean of rise and fall
+sampler aperture           15 ps               plan's allowance, printed only
+=========================  ==================  =====================================
+
+The aperture allowance is printed in the timing budget but is not folded into the eye.
+
+Block decks
+-----------
+
+``bench/lib/model.tcl`` runs these decks in the corner's run folder, one ngspice process at a time, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``.
+
+==========  =======================================================================
+deck        measures
+==========  =======================================================================
+legs        pu_leg and pd_leg at VDDQ/2 for codes 0 to 31 (one operating point)
+iq          clkdiv_iq loaded by ser8 and strobe_ser: I-to-Q spacing less 250 ps
+driver      drv6 into 60 ohm to VDDQ and to VSS: both impedances and the 10-90 edges
+data        rx_dq with parked sampler clocks: pad to sampler input, coarse 0 to 3 at fine 0, 21, 42 and 63
+flip        rx_dq and rx_dqs at the mid code: strobe path, and a bisection of the data edge's lead at which the even sampler just takes it
+ddj         rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bits and runs of seven
+==========  =======================================================================
+
+The delay table is the lead at the mid code plus the data path's change from the mid code, linear between the measured fine codes. A flip search that ends on either end of its bracket fails the bench.
+
+Twin's tables
+-------------
+
+The bench writes ``params.txt``, ``legs.txt`` and ``delay.txt`` in the format the logic's twin reads, into ``tables/`` of the run folder. The ZQ comparator's offset is written as 0, because a corner run draws no mismatch, and its noise as 1 mV rms, because zq_cmp has no bench yet.
+
+Bench ``model``
+---------------
+
+``bench/model.tcl`` prints the figures below, then the trained codes, the bit times simulated, the CPU seconds of every child process and the peak memory of the largest.
+
+==============================  ==========================================================
+figure                          meaning
+==============================  ==========================================================
+eye_width_ui                    byte eye width at 1e-12, about the strobe's instant
+eye_height_mv                   byte eye height at 1e-12 at that instant, less the offset
+training_us                     training time on the twin, from the logic's runner
+dqK_residual_ps                 skew plus trained code's delay of each DQ
+timing_*                        timing budget items, their sum and the eye it leaves
+path_offset_ps                  data path less strobe path at the mid code
+ddj_pp_ps                       the line's data-dependent jitter, peak to peak
+==============================  ==========================================================
+
+Entry procedure
+---------------
+
+``model::run dir header netlist vdd`` runs the whole sequence and returns a dict.
+
+============  ==================================================================
+key           value
+============  ==================================================================
+figures       name and value of every printed figure
+codes         ``pu``, ``pd``, ``odt``, ``vref``, and ``dq``: eight ``{coarse fine}``
+tables        the folder of the twin's tables
+blocks        the block figures file, for ``model::compare``
+cpu_s         CPU seconds of every child process
+peak_kb       peak memory of the largest child
+bit_times     bit times simulated by the block decks
+============  ==================================================================
+
+``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and returns the model's pad eye on exactly those bits with ``model_height_error_pct`` and ``model_width_error_pct``, the magnitudes of the model's error against the lane's figures. The model's pad eye height is the vertical opening at the best instant over the compared bits. Its width is the horizontal opening, in 1 ps steps, at that eye's vertical centre, where every compared one lies above and every compared zero below the threshold.

@@ -1,0 +1,379 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+import blocks  # noqa: E402
+import eye  # noqa: E402
+
+UI = 500
+FIGURES = {
+    "vdd_v": 1.8, "ui_ps": 500.0, "r_pu_ohm": 40.0, "r_pd_ohm": 40.0, "odt_ohm": 60.0,
+    "rise_ps": 80.0, "fall_ps": 80.0, "jitter_data_ps": 3.0, "jitter_strobe_ps": 3.0,
+    "noise_mv": 2.0, "offset_mv": 30.0, "ber": 1e-12, "ddj_pp_ps": 0.0, "dcd_ps": 0.0,
+    "iq_error_ps": 0.0, "aperture_ps": 15.0,
+}
+
+
+def figures(**changes):
+    return dict(FIGURES, **changes)
+
+
+def synthetic(pulse, swing=None, low=0.7):
+    """Response set of a victim alone, its pulse starting at the model's START."""
+    wave = np.zeros(eye.POINTS)
+    start = int(round(eye.START / eye.DT))
+    wave[start:start + len(pulse)] = pulse
+    quiet = np.zeros(eye.POINTS)
+    return {"time": np.arange(eye.POINTS) * eye.DT, "pulse": wave, "xtalk": (quiet, quiet),
+            "swing": swing, "low": low}
+
+
+def single_pole(amplitude, tau_ui, bits=12):
+    """Single-pole response to one UI of a step of the given height."""
+    t = np.arange(bits * UI) / UI
+    rise = amplitude * (1 - np.exp(-np.minimum(t, 1) / tau_ui))
+    return np.where(t < 1, rise, rise * np.exp(-(t - 1) / tau_ui))
+
+
+def trapezoid(amplitude, edge):
+    t = np.arange(4 * UI)
+    rise = np.clip(t / edge, 0, 1)
+    fall = np.clip((t - UI) / edge, 0, 1)
+    return amplitude * (rise - fall)
+
+
+# statistical eye
+
+def test_q_at_1e12():
+    assert eye.q_of_ber(1e-12) == pytest.approx(7.034, abs=0.001)
+
+
+def test_single_pole_opening_is_main_less_isi():
+    """No noise or jitter: the 1e-12 opening at a phase is the main cursor less every post-cursor."""
+    amplitude, tau = 1.0, 0.5
+    pulse = single_pole(amplitude, tau)
+    resp = synthetic(pulse, amplitude)
+    result = eye.ber_map(resp, figures(), 1.2, with_noise=False, with_jitter=False)
+    start = int(round(eye.START / eye.DT))
+    row = int(np.nonzero(result["times"] == (start + UI - 1) * eye.DT)[0][0])
+    main = pulse[UI - 1]
+    post = sum(pulse[UI - 1 + k * UI] for k in range(1, 12))
+    expected = main - post
+    assert main == pytest.approx(1 - math.exp(-2), rel=1e-3)
+    vref = 0.7 + (main + post) / 2
+    _, span, _ = eye.opening(result["ber"], result["levels"], row, vref, 0.0, 1e-12)
+    assert span == pytest.approx(expected, abs=4e-3)
+
+
+@pytest.mark.parametrize("sigma_mv", [2.0, 4.0])
+def test_noise_closes_by_two_q_sigma(sigma_mv):
+    amplitude = 0.8
+    resp = synthetic(trapezoid(amplitude, 100), amplitude)
+    result = eye.ber_map(resp, figures(noise_mv=sigma_mv), 0.7 + amplitude / 2, with_jitter=False)
+    row = int(np.argmax(result["main"]))
+    _, span, _ = eye.opening(result["ber"], result["levels"], row, 0.7 + amplitude / 2, 0.0, 1e-12)
+    expected = amplitude - 2 * eye.q_of_ber(1e-12) * sigma_mv * 1e-3
+    assert span == pytest.approx(expected, abs=1.5e-3)
+
+
+def test_jitter_closes_the_width():
+    """A trapezoid with 100 ps edges is open 1 UI at its 50 % line; Gaussian jitter removes 2 Q sigma."""
+    amplitude = 0.8
+    resp = synthetic(trapezoid(amplitude, 100), amplitude)
+    vref = 0.7 + amplitude / 2
+    quiet = eye.ber_map(resp, figures(), vref, with_noise=False, with_jitter=False)
+    noisy = eye.ber_map(resp, figures(), vref, with_noise=False)
+    row = int(np.argmax(quiet["main"]))
+    assert eye.horizontal(quiet["ber"], quiet["levels"], row, vref, 0.0, 1e-12) == pytest.approx(UI, abs=2)
+    closed = UI - eye.horizontal(noisy["ber"], noisy["levels"], row, vref, 0.0, 1e-12)
+    assert closed == pytest.approx(2 * eye.q_of_ber(1e-12) * math.hypot(3, 3), abs=2)
+
+
+def test_dual_dirac_jitter_adds_its_span():
+    amplitude = 0.8
+    resp = synthetic(trapezoid(amplitude, 100), amplitude)
+    vref = 0.7 + amplitude / 2
+    base = eye.ber_map(resp, figures(), vref, with_noise=False)
+    ddj = eye.ber_map(resp, figures(ddj_pp_ps=20.0), vref, with_noise=False)
+    row = int(np.argmax(base["main"]))
+    narrower = (eye.horizontal(base["ber"], base["levels"], row, vref, 0.0, 1e-12)
+                - eye.horizontal(ddj["ber"], ddj["levels"], row, vref, 0.0, 1e-12))
+    assert narrower == pytest.approx(20, abs=2)
+
+
+@pytest.mark.parametrize("residuals", [[0.0, 40e-12], [40e-12, 0.0]])
+def test_byte_eye_takes_the_worse_dq_in_either_order(residuals):
+    amplitude = 0.8
+    resp = synthetic(trapezoid(amplitude, 100), amplitude)
+    vref = 0.7 + amplitude / 2
+    quiet = figures(noise_mv=0.0, jitter_data_ps=0.0, jitter_strobe_ps=0.0, offset_mv=0.0)
+    alone = eye.byte_eye(resp, quiet, [0.0], vref)
+    pair = eye.byte_eye(resp, quiet, residuals, vref)
+    assert alone["eye_width"] == pytest.approx(1.0, abs=0.005)
+    assert pair["eye_width"] == pytest.approx(1.0 - 40 / UI, abs=0.005)
+    assert sorted(pair["per_dq_width"]) == pytest.approx([1.0, 1.0], abs=0.005)
+
+
+def test_offset_is_taken_from_both_sides():
+    amplitude = 0.8
+    resp = synthetic(trapezoid(amplitude, 100), amplitude)
+    vref = 0.7 + amplitude / 2
+    quiet = figures(noise_mv=0.0, jitter_data_ps=0.0, jitter_strobe_ps=0.0, offset_mv=0.0)
+    none = eye.byte_eye(resp, quiet, [0.0], vref)
+    offset = eye.byte_eye(resp, dict(quiet, offset_mv=30.0), [0.0], vref)
+    assert none["eye_height"] - offset["eye_height"] == pytest.approx(0.060, abs=1e-3)
+
+
+def test_vref_off_centre_costs_twice_its_error():
+    amplitude = 0.8
+    resp = synthetic(trapezoid(amplitude, 100), amplitude)
+    quiet = figures(noise_mv=0.0, jitter_data_ps=0.0, jitter_strobe_ps=0.0, offset_mv=0.0)
+    centred = eye.byte_eye(resp, quiet, [0.0], 0.7 + amplitude / 2)
+    high = eye.byte_eye(resp, quiet, [0.0], 0.7 + amplitude / 2 + 0.05)
+    assert centred["eye_height"] - high["eye_height"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_timing_budget_adds_up():
+    items = eye.timing_budget(figures(ddj_pp_ps=20, dcd_ps=10, iq_error_ps=-5), [-3e-12, 4e-12], 100.0)
+    assert items["timing_deskew_ps"] == pytest.approx(7.0)
+    assert items["timing_quadrature_ps"] == pytest.approx(5.0)
+    assert items["timing_random_jitter_ps"] == pytest.approx(59.69, abs=0.01)
+    parts = sum(value for name, value in items.items() if name not in ("timing_sum_ps", "timing_eye_ui"))
+    assert items["timing_sum_ps"] == pytest.approx(parts)
+    assert items["timing_eye_ui"] == pytest.approx(1 - parts / 500)
+
+
+# deterministic eye on given bits
+
+def triangle(amplitude):
+    """Base of three UI: cursors A/3 either side, so isolated ones clear 5A/6 for half a UI."""
+    t = np.arange(3 * UI)
+    return amplitude * (1 - np.abs(t - 1.5 * UI) / (1.5 * UI))
+
+
+def test_compare_eye_known_isi():
+    amplitude = 0.6
+    resp = synthetic(triangle(amplitude), low=0.0)
+    rng = np.random.default_rng(1)
+    dq = np.concatenate([[0, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0], rng.integers(0, 2, 60)])
+    zero = np.zeros(len(dq), dtype=int)
+    compared = np.arange(2, len(dq) - 2)
+    result = eye.compare_eye(resp, {"dq": dq, "nb1": zero, "nb2": zero}, compared, UI)
+    assert result["height"] == pytest.approx(amplitude / 3, abs=1e-3)
+    assert result["threshold"] == pytest.approx(5 * amplitude / 6, abs=1e-3)
+    assert result["width"] == pytest.approx(0.5, abs=0.005)
+
+
+def test_compare_eye_counts_crosstalk():
+    amplitude = 0.6
+    resp = synthetic(triangle(amplitude), low=0.0)
+    glitch = np.zeros(eye.POINTS)
+    start = int(round(eye.START / eye.DT))
+    glitch[start:start + 3 * UI] = -0.05
+    resp["xtalk"] = (glitch, np.zeros(eye.POINTS))
+    dq = np.array([0, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0])
+    nb1 = np.array([1] * len(dq))
+    quiet = np.zeros(len(dq), dtype=int)
+    compared = np.arange(2, len(dq) - 2)
+    clean = eye.compare_eye(resp, {"dq": dq, "nb1": quiet, "nb2": quiet}, compared, UI)
+    shifted = eye.compare_eye(resp, {"dq": dq, "nb1": nb1, "nb2": quiet}, compared, UI)
+    assert shifted["height"] == pytest.approx(clean["height"], abs=1e-3)
+    assert shifted["threshold"] == pytest.approx(clean["threshold"] - 0.15, abs=1e-3)
+
+
+def test_error_pct_sign_and_size():
+    assert eye.error_pct(90.0, 100.0) == pytest.approx(-10.0)
+    assert eye.error_pct(120.0, 100.0) == pytest.approx(20.0)
+    with pytest.raises(eye.ModelError):
+        eye.error_pct(1.0, 0.0)
+
+
+# files
+
+def write(path, text):
+    path.write_text(text)
+    return path
+
+
+def figures_text(**changes):
+    values = figures(**changes)
+    return "".join(f"{name} {value}\n" for name, value in values.items())
+
+
+def test_figures_round_trip(tmp_path):
+    assert eye.read_figures(write(tmp_path / "f.txt", figures_text())) == figures()
+
+
+@pytest.mark.parametrize("text", [
+    figures_text().replace("noise_mv 2.0\n", ""),
+    figures_text().replace("noise_mv 2.0", "noise_mv two"),
+    figures_text().replace("noise_mv 2.0", "noise_mv 2.0 mV"),
+    figures_text().replace("noise_mv 2.0", "noise_mv nan"),
+    figures_text() + "noise_mv 4\n",
+    figures_text().replace("r_pd_ohm 40.0", "r_pd_ohm 0"),
+])
+def test_figures_garbled(tmp_path, text):
+    with pytest.raises(eye.ModelError):
+        eye.read_figures(write(tmp_path / "f.txt", text))
+
+
+def test_missing_files_fail(tmp_path):
+    for reader in (eye.read_figures, eye.read_delay, eye.read_bits):
+        with pytest.raises(eye.ModelError):
+            reader(tmp_path / "nothing.txt")
+
+
+def delay_text(rows=256):
+    lines = [f"{c} {f} {c * 50 + f * 2 - 100}" for c in range(4) for f in range(64)]
+    return "\n".join(lines[:rows]) + "\n"
+
+
+def test_delay_table_read(tmp_path):
+    table = eye.read_delay(write(tmp_path / "delay.txt", delay_text()))
+    assert table[(1, 63)] == pytest.approx(76e-12)
+
+
+@pytest.mark.parametrize("text", [
+    delay_text(255),
+    delay_text().replace("3 63 176", "3 63 fast"),
+    delay_text().replace("3 63 176", "3 64 176"),
+    delay_text().replace("3 63 176", "3 62 176"),
+    delay_text().replace("3 63 176", "3 63"),
+])
+def test_delay_table_garbled(tmp_path, text):
+    with pytest.raises(eye.ModelError):
+        eye.read_delay(write(tmp_path / "delay.txt", text))
+
+
+@pytest.mark.parametrize("text", [
+    "# index dq nb1 nb2 compared\n0 1 0 0 1\n1 2 0 0 1\n",
+    "0 1 0 0 1\n2 0 0 0 1\n",
+    "0 1 0 0 0\n1 0 0 0 0\n",
+    "0 1 0 0 1\n1 0 0 1\n",
+    "",
+])
+def test_bits_garbled(tmp_path, text):
+    with pytest.raises(eye.ModelError):
+        eye.read_bits(write(tmp_path / "bits.txt", text))
+
+
+def test_residuals_follow_codes(tmp_path):
+    tables = tmp_path / "tables"
+    tables.mkdir()
+    write(tables / "delay.txt", delay_text())
+    write(tables / "params.txt", "".join(f"skew_ps_{k} {10 * k - 40}\n" for k in range(8)))
+    codes = "".join(f"dq{k}_coarse 1\ndq{k}_fine {k}\n" for k in range(8))
+    residuals = eye.residuals_from(tables, write(tmp_path / "codes.txt", codes))
+    assert [r * 1e12 for r in residuals] == pytest.approx([10 * k - 40 + 50 + 2 * k - 100 for k in range(8)])
+    write(tmp_path / "short.txt", codes.replace("dq7_fine 7\n", ""))
+    with pytest.raises(eye.ModelError):
+        eye.residuals_from(tables, tmp_path / "short.txt")
+
+
+def test_command_fails_on_missing_input(tmp_path):
+    assert eye.main(["byte", "--figures", str(tmp_path / "f.txt"), "--tables", str(tmp_path),
+                     "--codes", str(tmp_path / "c.txt")]) != 0
+
+
+# block figures
+
+def edge_waves(delays, levels=(0.7, 1.8), vref=1.25, start=0.5e-9, bits=(0, 1, 0, 1, 1, 0)):
+    """Pad steps at each bit edge and sampler input steps after them, both sharp ramps."""
+    time = np.arange(0, start + (len(bits) + 2) * 500e-12, 1e-12)
+    pad = np.full(len(time), levels[0])
+    pin = np.full(len(time), -1.0)
+    k = 0
+    for index in range(1, len(bits)):
+        if bits[index] == bits[index - 1]:
+            continue
+        edge = start + index * 500e-12
+        up = bits[index] == 1
+        pad_step = np.clip((time - edge + 10e-12) / 20e-12, 0, 1)
+        pin_step = np.clip((time - edge - delays[k] + 10e-12) / 20e-12, 0, 1)
+        span = levels[1] - levels[0]
+        pad += span * pad_step if up else -span * pad_step
+        pin += 2 * pin_step if up else -2 * pin_step
+        k += 1
+    return {"time": time, "v(xrxdq.core)": pad, "v(xrxdq.vref)": np.full(len(time), vref),
+            "v(xrxdq.data_p)": pin / 2, "v(xrxdq.data_n)": -pin / 2}
+
+
+def test_edge_delays_known():
+    waves = edge_waves([100e-12, 130e-12, 105e-12, 120e-12])
+    delays = blocks.edge_delays(waves, 0.5e-9, [0, 1, 0, 1, 1, 0])
+    assert delays["rise"] * 1e12 == pytest.approx([100, 105], abs=0.1)
+    assert delays["fall"] * 1e12 == pytest.approx([130, 120], abs=0.1)
+
+
+def test_edge_delays_longer_than_a_ui():
+    delays_ps = [930, 921, 934, 918, 940, 925]
+    bits = (0, 1, 0, 1, 1, 0, 0, 1, 1, 1, 0)
+    waves = edge_waves([d * 1e-12 for d in delays_ps], bits=bits)
+    delays = blocks.edge_delays(waves, 0.5e-9, list(bits))
+    assert delays["rise"] * 1e12 == pytest.approx([930, 934, 940], abs=0.1)
+    assert delays["fall"] * 1e12 == pytest.approx([921, 918, 925], abs=0.1)
+
+
+def test_data_path_known_rise_and_fall():
+    waves = edge_waves([100e-12, 130e-12], bits=(0, 1, 0))
+    delays = blocks.data_path(waves)
+    assert delays["rise"] * 1e12 == pytest.approx(100, abs=0.1)
+    assert delays["fall"] * 1e12 == pytest.approx(130, abs=0.1)
+
+
+def test_edge_delays_missing_edge_fails():
+    waves = edge_waves([100e-12, 130e-12, 105e-12, 120e-12])
+    with pytest.raises(blocks.BlockError):
+        blocks.edge_delays(waves, 0.5e-9, [0, 1, 0, 1, 0, 1, 1, 0])
+
+
+def test_delay_table_from_sweep():
+    measured = {(c, f): 1e-9 + c * 50e-12 + f * 2e-12 for c in range(4) for f in (0, 21, 42, 63)}
+    table = blocks.delay_table(measured, -20e-12)
+    assert table[(1, 63)] == pytest.approx(-20e-12)
+    assert table[(0, 10)] == pytest.approx(-20e-12 - 50e-12 - 53 * 2e-12)
+    assert len(table) == 256
+    del measured[(2, 63)]
+    with pytest.raises(blocks.BlockError):
+        blocks.delay_table(measured, 0.0)
+
+
+FLIP_LOG = """flip_bracket = -5.0e-11 1.0e-11
+flip_rise_low = -2.0e-11
+flip_rise_high = -1.9e-11
+flip_fall_low = -3.0e-11
+flip_fall_high = -2.9e-11
+"""
+
+
+def test_flip_lead_known():
+    assert blocks.flip_lead(FLIP_LOG) == pytest.approx(24.5e-12)
+
+
+@pytest.mark.parametrize("log", [
+    FLIP_LOG.replace("flip_fall_low = -3.0e-11", "flip_fall_low = -5.0e-11"),
+    FLIP_LOG.replace("flip_rise_high = -1.9e-11", "flip_rise_high = 1.0e-11"),
+    FLIP_LOG.replace("flip_rise_high = -1.9e-11\n", ""),
+    FLIP_LOG.replace("flip_bracket = -5.0e-11 1.0e-11\n", ""),
+    FLIP_LOG.replace("-2.0e-11", "nan"),
+])
+def test_flip_lead_bad(log):
+    with pytest.raises(blocks.BlockError):
+        blocks.flip_lead(log)
+
+
+def test_wrdata_garbled(tmp_path):
+    path = write(tmp_path / "w.txt", "time v(xrxdq.core)\n0 1\n1e-12 oops\n2e-12 1\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_wrdata(path, ["v(xrxdq.core)"])
+    path = write(tmp_path / "w.txt", "time v(xrxdq.core)\n0 1\n1e-12 1\n2e-12 1\n")
+    with pytest.raises(blocks.BlockError, match="missing"):
+        blocks.read_wrdata(path, ["v(xrxdq.vref)"])
+    with pytest.raises(blocks.BlockError):
+        blocks.read_wrdata(tmp_path / "none.txt", [])
