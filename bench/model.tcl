@@ -43,7 +43,9 @@ proc main {argv} {
     if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
 
     if {[catch {model::run $dir $header $netlist $vdd} result]} {fail $result}
-    puts "figures below are from the model, fed by schematic block decks at this corner"
+    puts "figures below are model estimates fed by schematic block decks at this corner: BER 1e-12,\
+        3 ps rms jitter on data and on strobe, 2 mV rms noise, 30 mV 3-sigma offset either way,\
+        the line's measured DDJ and the data path's DCD as dual Diracs, the sampler aperture not modelled"
     dict for {name value} [dict get $result figures] {puts "$name = $value"}
     set codes [dict get $result codes]
     foreach name {pu pd odt vref} {puts "${name}_code = [dict get $codes $name]"}

@@ -421,7 +421,7 @@ def compare_eye(resp, bits, compared, ui_samples, window_ui=6):
 
 
 def read_bits(path):
-    rows = read_rows_any(path, 5)
+    rows = read_integer_rows(path, 5)
     bits = {name: rows[:, k].astype(int) for k, name in enumerate(("dq", "nb1", "nb2"), 1)}
     if not np.array_equal(rows[:, 0], np.arange(len(rows))):
         raise ModelError(f"{path}: bit indices must run 0, 1, 2, ...")
@@ -433,7 +433,7 @@ def read_bits(path):
     return bits, compared
 
 
-def read_rows_any(path, columns):
+def read_integer_rows(path, columns):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")

@@ -511,7 +511,7 @@ proc model::run {dir header netlist vdd} {
     set index 0
     foreach code [sweep_codes] {lappend lines "$index $code"; incr index}
     spit [file join $dir codes.txt] [join $lines \n]\n
-    set paths [figures_from [python $dir paths blocks.py paths --run $dir --codes [file join $dir codes.txt] \
+    set paths [figures_from [python $dir delays blocks.py paths --run $dir --codes [file join $dir codes.txt] \
         --vdd $vdd --delay [file join $tables delay.txt]]]
     need $paths {path_offset_ps strobe_path_ps data_dcd_mid_ps delay_min_ps delay_max_ps} "the path figures"
     set ddj_code {0 63}
