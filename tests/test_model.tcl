@@ -59,4 +59,11 @@ fails figures_needed {model::need $printed {eye_width_ui training_us} "the model
 same tie_code [model::tie 13 5 vddq] {0 vddq vddq 0 vddq}
 same sweep_ends [lrange [model::sweep_codes] 0 3] {{0 0} {0 21} {0 42} {0 63}}
 
+# comparison input
+set folder [file join [pwd] build test_model]
+file mkdir $folder
+fails compare_lengths {model::compare $folder blocks.txt run2 {0 1 0} {1 0} {1 0 1} {1} -60 700 0.9} "*bits*"
+fails compare_missing_figures {model::compare $folder [file join $folder none.txt] run2 {0 1 0 1} {1 0 1 0} {1 0 1 0} {1 2} -60 700 0.9} "*run2 failed*"
+file delete -force $folder
+
 summary

@@ -447,10 +447,15 @@ proc model::parse_training {text} {
     return $result
 }
 
-proc model::train {dir tables} {
+proc model::runner {} {
     variable root
     set runner [file join $root tb train.tcl]
     if {![file exists $runner]} {error "no training runner at $runner"}
+    return $runner
+}
+
+proc model::train {dir tables} {
+    set runner [runner]
     set work [file join $dir train]
     file mkdir $work
     return [parse_training [run_child $dir train [list tclsh $runner --tables $tables --work $work --case train]]]
@@ -467,6 +472,7 @@ proc model::run {dir header netlist vdd} {
     variable flip_steps
     variable skews_ps
     variable ui
+    runner
     file mkdir $dir
     set tables [file join $dir tables]
     file mkdir $tables
