@@ -15,12 +15,12 @@ Statistical eye
 
 For each sampling instant over one UI the interference of every other bit of the victim and of both neighbours is folded as independent equiprobable bits on a 0.5 mV grid, then convolved with Gaussian noise. The error rate against threshold is the mean of the two conditional tails. Timing jitter is folded along the time axis: random jitter of data and strobe together (their root sum of squares), the delay line's data-dependent jitter and the data path's duty-cycle distortion, each of the last two as a dual Dirac.
 
-The sampler offset is the specification's 3-sigma bound, taken as a fixed shift of the threshold either way. The eye height is twice the smaller margin about the Vref level, less twice the offset. The eye width is the horizontal opening over which the whole band of Vref plus and minus the offset stays below the target rate. Vref is the DAC code nearest the middle of the pad levels, so its step error is in the height.
+The sampler offset is the specification's 3-sigma bound, taken as a fixed shift of the threshold either way. The eye height is twice the smaller margin about the Vref level, less twice the offset. The horizontal opening is where the whole band of Vref plus and minus the offset stays below the target rate. Vref is the DAC code nearest the middle of the pad levels, so its step error is in the height.
 
 Byte eye
 --------
 
-Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The mean crossing is that of a transition with every other bit random. Each DQ has a package skew from the table below and the code that training found, and its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it.
+Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The even sampler takes the Q clock's rising edges and the odd sampler its falling edges, so each DQ is sampled at two instants, half the difference of the rising and falling I-to-Q spacings either side of the mean. The mean crossing is that of a transition with every other bit random. Each DQ has a package skew from the table below and the code that training found, and its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ and both samplers, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it. The eye width is twice the smaller margin either side of the sampling instant, as the height is twice the smaller margin about Vref, and the whole common opening is printed beside it.
 
 ==========  ===  ===  ===  ==  ==  ==  ==  ==
 DQ          0    1    2    3   4   5   6   7
@@ -39,7 +39,7 @@ noise                      2 mV rms            specification
 sampler offset             30 mV               specification's offset row, 3 sigma
 delay line DDJ             measured            ``ddj`` deck, tap 0 fine 63
 data path DCD              measured            ``flip`` deck, mid code
-I-to-Q spacing error       measured            ``iq`` deck, mean of rise and fall
+I-to-Q spacing error       measured            ``iq`` deck, rising and falling edges
 sampler aperture           15 ps               plan's allowance, printed only
 =========================  ==================  =====================================
 

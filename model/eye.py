@@ -19,7 +19,7 @@ DV = 0.5e-3
 FIGURES = (
     "vdd_v", "ui_ps", "r_pu_ohm", "r_pd_ohm", "odt_ohm", "rise_ps", "fall_ps",
     "jitter_data_ps", "jitter_strobe_ps", "noise_mv", "offset_mv", "ber",
-    "ddj_pp_ps", "dcd_ps", "iq_error_ps", "aperture_ps",
+    "ddj_pp_ps", "dcd_ps", "iq_error_ps", "iq_rise_fall_ps", "aperture_ps",
 )
 
 
@@ -306,46 +306,61 @@ def opening(ber, levels, row, vref, band, target):
     return margin, levels[top] - levels[bottom], band_open
 
 
-def horizontal(ber, levels, centre_row, vref, band, target):
-    """Rows, taken cyclically about centre_row, over which the band about vref stays open."""
+def sides(ber, levels, centre_row, vref, band, target):
+    """Open rows after and before centre_row, taken cyclically, over which the band about vref stays open."""
     rows = ber.shape[0]
     if not opening(ber, levels, centre_row % rows, vref, band, target)[2]:
-        return 0
-    width = 1
+        return None
+    counts = []
     for direction in (1, -1):
         k = 1
         while k < rows and opening(ber, levels, (centre_row + direction * k) % rows, vref, band, target)[2]:
             k += 1
-        width += k - 1
-    return min(width, rows)
+        counts.append(k - 1)
+    return counts
+
+
+def horizontal(ber, levels, centre_row, vref, band, target):
+    """Whole opening in rows through centre_row."""
+    counts = sides(ber, levels, centre_row, vref, band, target)
+    return 0 if counts is None else min(1 + sum(counts), ber.shape[0])
 
 
 def byte_eye(resp, figures, residuals, vref):
-    """Common opening of the DQ about the strobe's sampling instant, each DQ moved by its residual."""
+    """Common opening of the DQ about the strobe's sampling instant, each DQ moved by its residual.
+
+    The even and odd samplers take the Q clock's rising and falling edges, so each DQ is
+    sampled at both, half the I-to-Q rise and fall difference either side of the mean.
+    The width is twice the smaller margin either side of the instant, as the height is
+    twice the smaller margin about Vref.
+    """
     ui = figures["ui_ps"] * 1e-12
     eye = ber_map(resp, figures, vref)
     ber, levels, times = eye["ber"], eye["levels"], eye["times"]
-    rows = ber.shape[0]
     crossing = mean_crossing(resp, vref, ui)
     shifts = []
     common = np.zeros_like(ber)
     for residual in residuals:
-        instant = crossing + ui / 2 + figures["iq_error_ps"] * 1e-12 - residual
-        shift = int(round((instant - times[0]) / DT))
-        shifts.append(shift)
-        common = np.maximum(common, np.roll(ber, -shift, axis=0))
+        for half in (0.5, -0.5):
+            quadrature = (figures["iq_error_ps"] + half * figures["iq_rise_fall_ps"]) * 1e-12
+            instant = crossing + ui / 2 + quadrature - residual
+            shift = int(round((instant - times[0]) / DT))
+            shifts.append(shift)
+            common = np.maximum(common, np.roll(ber, -shift, axis=0))
     target = figures["ber"]
     offset = figures["offset_mv"] * 1e-3
     margin, span, _ = opening(common, levels, 0, vref, 0.0, target)
-    width = horizontal(common, levels, 0, vref, offset, target)
+    counts = sides(common, levels, 0, vref, offset, target)
+    width = 0 if counts is None else 1 + 2 * min(counts)
     return {
         "eye_height": max(0.0, 2 * margin - 2 * offset),
         "eye_height_statistical": span,
         "eye_width": width * DT / ui,
+        "eye_opening": horizontal(common, levels, 0, vref, offset, target) * DT / ui,
         "crossing": crossing,
         "shifts": shifts,
         "per_dq_width": [horizontal(np.roll(ber, -s, axis=0), levels, 0, vref, offset, target) * DT / ui
-                         for s in shifts],
+                         for s in shifts[::2]],
     }
 
 
@@ -368,7 +383,7 @@ def timing_budget(figures, residuals, isi_ps):
         "timing_dcd_ps": figures["dcd_ps"],
         "timing_aperture_ps": figures["aperture_ps"],
         "timing_deskew_ps": (max(residuals) - min(residuals)) * 1e12,
-        "timing_quadrature_ps": abs(figures["iq_error_ps"]),
+        "timing_quadrature_ps": abs(figures["iq_error_ps"]) + abs(figures["iq_rise_fall_ps"]) / 2,
     }
     items["timing_sum_ps"] = sum(items.values())
     items["timing_eye_ui"] = 1 - items["timing_sum_ps"] / figures["ui_ps"]
@@ -503,6 +518,7 @@ def command_byte(args):
     budget = timing_budget(figures, residuals, isi_closure(resp, figures, vref) * 1e12)
     print(f"eye_width_ui = {eye['eye_width']:.4f}")
     print(f"eye_height_mv = {eye['eye_height'] * 1e3:.1f}")
+    print(f"eye_opening_ui = {eye['eye_opening']:.4f}")
     print(f"eye_height_statistical_mv = {eye['eye_height_statistical'] * 1e3:.1f}")
     print(f"offset_deducted_mv = {2 * figures['offset_mv']:.1f}")
     print(f"pad_low_v = {resp['low']:.4f}")

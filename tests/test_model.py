@@ -16,7 +16,7 @@ FIGURES = {
     "vdd_v": 1.8, "ui_ps": 500.0, "r_pu_ohm": 40.0, "r_pd_ohm": 40.0, "odt_ohm": 60.0,
     "rise_ps": 80.0, "fall_ps": 80.0, "jitter_data_ps": 3.0, "jitter_strobe_ps": 3.0,
     "noise_mv": 2.0, "offset_mv": 30.0, "ber": 1e-12, "ddj_pp_ps": 0.0, "dcd_ps": 0.0,
-    "iq_error_ps": 0.0, "aperture_ps": 15.0,
+    "iq_error_ps": 0.0, "iq_rise_fall_ps": 0.0, "aperture_ps": 15.0,
 }
 
 
@@ -116,8 +116,22 @@ def test_byte_eye_takes_the_worse_dq_in_either_order(residuals):
     alone = eye.byte_eye(resp, quiet, [0.0], vref)
     pair = eye.byte_eye(resp, quiet, residuals, vref)
     assert alone["eye_width"] == pytest.approx(1.0, abs=0.005)
-    assert pair["eye_width"] == pytest.approx(1.0 - 40 / UI, abs=0.005)
+    assert pair["eye_opening"] == pytest.approx(1.0 - 40 / UI, abs=0.005)
+    assert pair["eye_width"] == pytest.approx(1.0 - 80 / UI, abs=0.005)
     assert sorted(pair["per_dq_width"]) == pytest.approx([1.0, 1.0], abs=0.005)
+
+
+@pytest.mark.parametrize("split", [30.0, -30.0])
+def test_even_and_odd_samplers_both_count(split):
+    amplitude = 0.8
+    resp = synthetic(trapezoid(amplitude, 100), amplitude)
+    vref = 0.7 + amplitude / 2
+    quiet = figures(noise_mv=0.0, jitter_data_ps=0.0, jitter_strobe_ps=0.0, offset_mv=0.0, iq_rise_fall_ps=split)
+    result = eye.byte_eye(resp, quiet, [0.0], vref)
+    assert result["eye_opening"] == pytest.approx(1.0 - 30 / UI, abs=0.005)
+    assert result["eye_width"] == pytest.approx(1.0 - 30 / UI, abs=0.005)
+    shifted = eye.byte_eye(resp, dict(quiet, iq_error_ps=10.0), [0.0], vref)
+    assert shifted["eye_width"] == pytest.approx(1.0 - 50 / UI, abs=0.005)
 
 
 def test_offset_is_taken_from_both_sides():
@@ -140,9 +154,10 @@ def test_vref_off_centre_costs_twice_its_error():
 
 
 def test_timing_budget_adds_up():
-    items = eye.timing_budget(figures(ddj_pp_ps=20, dcd_ps=10, iq_error_ps=-5), [-3e-12, 4e-12], 100.0)
+    items = eye.timing_budget(figures(ddj_pp_ps=20, dcd_ps=10, iq_error_ps=-5, iq_rise_fall_ps=-8),
+                              [-3e-12, 4e-12], 100.0)
     assert items["timing_deskew_ps"] == pytest.approx(7.0)
-    assert items["timing_quadrature_ps"] == pytest.approx(5.0)
+    assert items["timing_quadrature_ps"] == pytest.approx(9.0)
     assert items["timing_random_jitter_ps"] == pytest.approx(59.69, abs=0.01)
     parts = sum(value for name, value in items.items() if name not in ("timing_sum_ps", "timing_eye_ui"))
     assert items["timing_sum_ps"] == pytest.approx(parts)

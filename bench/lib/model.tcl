@@ -499,7 +499,7 @@ proc model::run {dir header netlist vdd} {
     set driver [driver_at $dir $header $library $vdd $pu $pd]
     set blocks [file join $dir blocks.txt]
     set assumed [dict create jitter_data_ps 3 jitter_strobe_ps 3 noise_mv 2 offset_mv 30 ber 1e-12 \
-        aperture_ps 15 iq_error_ps $iq_error]
+        aperture_ps 15 iq_error_ps $iq_error iq_rise_fall_ps $iq_rise_fall]
     set odt_ohm [expr {[lindex $pu_legs $pu] / 4.0}]
     write_pairs $blocks [dict merge $assumed [dict remove $driver codes] [dict create vdd_v $vdd ui_ps [ui_ps] \
         odt_ohm $odt_ohm ddj_pp_ps 0 dcd_ps 0]] "block figures at this corner"
