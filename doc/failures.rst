@@ -158,3 +158,9 @@ Flip search outside its bracket
 
 Eye closed by the choice of its window
    The statistical eye is computed over one UI of sampling instants and treated as periodic. With the window centred on the pulse's peak, a flat-topped test pulse put the window's edge inside the eye, and the known 1 UI opening came out as 0.6 UI. The window is now centred half a UI after the mean crossing, so its edges fall on the crossings.
+
+Data-dependent jitter of 525 ps
+   The first jitter measure paired each pad edge with the next crossing at the sampler input and reported 525 ps peak to peak. The data path is about two UI long, so the next crossing belonged to an earlier edge. The k-th crossing at the sampler input is now paired with the k-th pad edge, and the two counts must agree.
+
+Bracket lost between runs
+   The flip deck kept its bisection bracket in vectors, which the next run's new plot hid, so the bracket printed empty. The bracket is now kept in shell variables, as the bounds already were.
