@@ -164,3 +164,6 @@ Data-dependent jitter of 525 ps
 
 Bracket lost between runs
    The flip deck kept its bisection bracket in vectors, which the next run's new plot hid, so the bracket printed empty. The bracket is now kept in shell variables, as the bounds already were.
+
+Model bench past its time limit at ff
+   At ff the data deck took 589 CPU-s for its 16 codes against about 180 at tt, and the flip deck about 20 minutes, so signoff stopped the bench at 30 minutes. The bench's limit is now an hour. Its cost stays open: fewer fine codes a tap and a shorter flip search would cut it.
