@@ -40,7 +40,7 @@ sampler offset             30 mV               specification's offset row, 3 sig
 delay line DDJ             measured            ``ddj`` deck, tap 0 fine 63
 data path DCD              measured            ``flip`` deck, mid code
 I-to-Q spacing error       measured            ``iq`` deck, rising and falling edges
-sampler aperture           15 ps               plan's allowance, printed only
+sampler aperture           15 ps               budget allowance, printed only
 =========================  ==================  =====================================
 
 The aperture allowance is printed in the timing budget but is not folded into the eye.
