@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code signoff check clean
+.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code model signoff check clean
 
 all: netlists headers
 
@@ -36,6 +36,7 @@ test:
 	tclsh tests/test_impedance.tcl
 	tclsh tests/test_offset.tcl
 	tclsh tests/test_tie_code.tcl
+	tclsh tests/test_model.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -115,6 +116,8 @@ build/impedance/cells.spice: $(IMPEDANCE_CELLS)
 impedance: build/impedance/cells.spice headers
 	tclsh bench/impedance.tcl --header build/hdr/$(CORNER).spice \
 	  --netlist build/impedance/cells.spice --dir build/run/impedance_$(CORNER)
+model: netlists headers
+	tclsh bench/model.tcl --corner $(CORNER)
 
 signoff: netlists
 	signoff run signoff/runslew.toml

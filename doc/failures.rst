@@ -182,3 +182,20 @@ ZQ sweep too coarse to catch a short search
 
 Bit slip never exercised
    Every training case found a bit slip of zero, because the twin started the strobe exactly on a transmit word boundary, so the slip multiplexer was never tested away from zero. The twin now takes a start lag in whole bits, and the ss, ff, glitch and edge-aligned cases train with lags of 5, 11, 3 and 7 bits.
+Model
+-----
+
+Flip search outside its bracket
+   The first flip deck bisected the data edge's lead over plus and minus 24 ps about an estimate that put the data at the sampler input on the clock node's midway crossing. Every step came back taken, and the search ended on its late bound at tt, because the StrongARM still takes data that arrives 30 to 70 ps after that crossing. The bracket now runs from 20 ps early to 100 ps late of the estimate, and a search that ends on either bound fails the bench.
+
+Eye closed by the choice of its window
+   The statistical eye is computed over one UI of sampling instants and treated as periodic. With the window centred on the pulse's peak, a flat-topped test pulse put the window's edge inside the eye, and the known 1 UI opening came out as 0.6 UI. The window is now centred half a UI after the mean crossing, so its edges fall on the crossings.
+
+Data-dependent jitter of 525 ps
+   The first jitter measure paired each pad edge with the next crossing at the sampler input and reported 525 ps peak to peak. The data path is about two UI long, so the next crossing belonged to an earlier edge. The k-th crossing at the sampler input is now paired with the k-th pad edge, and the two counts must agree.
+
+Bracket lost between runs
+   The flip deck kept its bisection bracket in vectors, which the next run's new plot hid, so the bracket printed empty. The bracket is now kept in shell variables, as the bounds already were.
+
+Model bench past its time limit at ff
+   At ff the data deck took 589 CPU-s for its 16 codes against about 180 at tt, and the flip deck about 20 minutes, so signoff stopped the bench at 30 minutes. The bench's limit is now an hour. Its cost stays open: fewer fine codes a tap and a shorter flip search would cut it.
