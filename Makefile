@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane signoff check clean
+.PHONY: all netlists headers test review channel lane delay schematics signoff check clean
 
 all: netlists headers
 
@@ -32,6 +32,7 @@ test:
 	tclsh tests/test_lane.tcl
 	tclsh tests/test_legs.tcl
 	tclsh tests/test_deskew_figures.tcl
+	tclsh tests/test_edges.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -40,7 +41,7 @@ channel: headers
 	$(PYTHON) model/channel.py --plot build/img/channel_loss.png --corner tt
 
 # short decks of the design review, typical corner unless named
-REVIEW_DECKS := esd_pad_cap bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset
+REVIEW_DECKS := esd_pad_cap bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset fine_swing
 REVIEW_LOGS := $(REVIEW_DECKS:%=build/review/%.log) build/review/legs.log \
 	build/review/deskew_tt.log build/review/deskew_ff.log build/review/deskew_ss.log
 
@@ -67,6 +68,15 @@ build/review/deskew_%.log: bench/review/deskew_line.tcl netlists headers
 
 lane: netlists headers
 	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
+
+# the delay bench outside signoff, into build/run/delay/$(CORNER)
+delay: netlists headers
+	tclsh bench/delay.tcl -corner $(CORNER)
+
+# schematics drawn from their descriptions in xschem/src
+DRAWN := fine_stage tail_dac restore coarse_buf mux4
+schematics:
+	for cell in $(DRAWN); do tclsh xschem/draw.tcl $$cell || exit 1; done
 
 signoff: netlists
 	signoff run signoff/runslew.toml

@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 set root [file dirname [file dirname [file normalize [info script]]]]
-source [file join $root bench review deskew_figures.tcl]
+lappend auto_path [file join $root bench lib]
+package require deskew_figures
 
 source [file join $root tests check.tcl]
 

@@ -5,222 +5,320 @@ V {}
 S {}
 E {}
 C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rcp W=1 L=11 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l1 lab=VDDQ}
-C {lab_pin.sym} 300 30 0 0 {name=l2 lab=cp}
-C {lab_pin.sym} 280 0 0 0 {name=l3 lab=VSS}
-T {about 0.35 v swing, keeps the shifters high} 340 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 620 0 0 0 {name=Rcn W=1 L=11 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 620 -30 0 0 {name=l4 lab=VDDQ}
-C {lab_pin.sym} 620 30 0 0 {name=l5 lab=cn}
-C {lab_pin.sym} 600 0 0 0 {name=l6 lab=VSS}
-T {about 0.35 v swing, keeps the shifters high} 660 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 0 0 0 {name=Mcip W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 300 -30 0 0 {name=l_Rcp_P sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 280 0 0 0 {name=l_Rcp_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 440 0 0 0 {name=Rcn W=1 L=11 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 440 -30 0 0 {name=l_Rcn_P sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 420 0 0 0 {name=l_Rcn_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=Mcip W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 0 0 0 {name=l7 lab=inp}
-C {lab_pin.sym} 960 -30 0 0 {name=l8 lab=cn}
-C {lab_pin.sym} 960 30 0 0 {name=l9 lab=ctail}
-C {lab_pin.sym} 960 0 0 0 {name=l10 lab=VSS}
-T {same load as a fine stage} 980 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1260 0 0 0 {name=Mcin W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 600 0 0 0 {name=l_Mcip_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=Mcin W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1240 0 0 0 {name=l11 lab=inn}
-C {lab_pin.sym} 1280 -30 0 0 {name=l12 lab=cp}
-C {lab_pin.sym} 1280 30 0 0 {name=l13 lab=ctail}
-C {lab_pin.sym} 1280 0 0 0 {name=l14 lab=VSS}
-T {same load as a fine stage} 1300 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 0 0 0 {name=Mctail W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 740 0 0 0 {name=l_Mcin_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=Mctail W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1560 0 0 0 {name=l15 lab=bias}
-C {lab_pin.sym} 1600 -30 0 0 {name=l16 lab=ctail}
-C {lab_pin.sym} 1600 30 0 0 {name=l17 lab=VSS}
-C {lab_pin.sym} 1600 0 0 0 {name=l18 lab=VSS}
-T {100 ua, as a fine stage} 1620 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1900 0 0 0 {name=Mfp W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 880 30 0 0 {name=l_Mctail_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 880 0 0 0 {name=l_Mctail_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=Mfp W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1880 0 0 0 {name=l19 lab=cp}
-C {lab_pin.sym} 1920 -30 0 0 {name=l20 lab=VDDQ}
-C {lab_pin.sym} 1920 30 0 0 {name=l21 lab=fp}
-C {lab_pin.sym} 1920 0 0 0 {name=l22 lab=VSS}
-T {wide follower, small shift} 1940 40 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 300 260 0 0 {name=Mfn W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1020 -30 0 0 {name=l_Mfp_D sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1020 0 0 0 {name=l_Mfp_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 0 0 0 {name=Mfn W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 260 0 0 {name=l23 lab=cn}
-C {lab_pin.sym} 320 230 0 0 {name=l24 lab=VDDQ}
-C {lab_pin.sym} 320 290 0 0 {name=l25 lab=fn}
-C {lab_pin.sym} 320 260 0 0 {name=l26 lab=VSS}
-T {wide follower, small shift} 340 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 260 0 0 {name=Msp W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1160 -30 0 0 {name=l_Mfn_D sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1160 0 0 0 {name=l_Mfn_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=Msp W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 600 260 0 0 {name=l27 lab=bias}
-C {lab_pin.sym} 640 230 0 0 {name=l28 lab=fp}
-C {lab_pin.sym} 640 290 0 0 {name=l29 lab=VSS}
-C {lab_pin.sym} 640 260 0 0 {name=l30 lab=VSS}
-T {100 ua, fast falling edge} 660 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 260 0 0 {name=Msn W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1300 30 0 0 {name=l_Msp_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1300 0 0 0 {name=l_Msp_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1420 0 0 0 {name=Msn W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 260 0 0 {name=l31 lab=bias}
-C {lab_pin.sym} 960 230 0 0 {name=l32 lab=fn}
-C {lab_pin.sym} 960 290 0 0 {name=l33 lab=VSS}
-C {lab_pin.sym} 960 260 0 0 {name=l34 lab=VSS}
-T {100 ua, fast falling edge} 980 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 260 0 0 {name=Map W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1440 30 0 0 {name=l_Msn_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1440 0 0 0 {name=l_Msn_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=Map W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1240 260 0 0 {name=l35 lab=fp}
-C {lab_pin.sym} 1280 230 0 0 {name=l36 lab=amir}
-C {lab_pin.sym} 1280 290 0 0 {name=l37 lab=atail}
-C {lab_pin.sym} 1280 260 0 0 {name=l38 lab=VSS}
-T {low threshold, low common mode} 1300 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1580 260 0 0 {name=Man W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1580 0 0 0 {name=l_Map_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=Man W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1560 260 0 0 {name=l39 lab=fn}
-C {lab_pin.sym} 1600 230 0 0 {name=l40 lab=ya}
-C {lab_pin.sym} 1600 290 0 0 {name=l41 lab=atail}
-C {lab_pin.sym} 1600 260 0 0 {name=l42 lab=VSS}
-T {low threshold, low common mode} 1620 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 260 0 0 {name=Mamd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1720 0 0 0 {name=l_Man_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1840 0 0 0 {name=Mamd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1880 260 0 0 {name=l43 lab=amir}
-C {lab_pin.sym} 1920 230 0 0 {name=l44 lab=VDDQ}
-C {lab_pin.sym} 1920 290 0 0 {name=l45 lab=amir}
-C {lab_pin.sym} 1920 260 0 0 {name=l46 lab=VDDQ}
-T {mirror, fast enough for 1 ghz} 1940 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 300 520 0 0 {name=Mamo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1860 -30 0 0 {name=l_Mamd_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1860 0 0 0 {name=l_Mamd_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/pfet_01v8.sym} 1980 0 0 0 {name=Mamo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 520 0 0 {name=l47 lab=amir}
-C {lab_pin.sym} 320 490 0 0 {name=l48 lab=VDDQ}
-C {lab_pin.sym} 320 550 0 0 {name=l49 lab=ya}
-C {lab_pin.sym} 320 520 0 0 {name=l50 lab=VDDQ}
-T {mirror, fast enough for 1 ghz} 340 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 620 520 0 0 {name=Matail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2000 -30 0 0 {name=l_Mamo_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 2000 0 0 0 {name=l_Mamo_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 2120 0 0 0 {name=Matail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 600 520 0 0 {name=l51 lab=bias}
-C {lab_pin.sym} 640 490 0 0 {name=l52 lab=atail}
-C {lab_pin.sym} 640 550 0 0 {name=l53 lab=VSS}
-C {lab_pin.sym} 640 520 0 0 {name=l54 lab=VSS}
-T {150 ua amplifier tail} 660 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 940 520 0 0 {name=Mbp W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 2140 30 0 0 {name=l_Matail_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2140 0 0 0 {name=l_Matail_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2260 0 0 0 {name=Mbp W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 520 0 0 {name=l55 lab=fn}
-C {lab_pin.sym} 960 490 0 0 {name=l56 lab=bmir}
-C {lab_pin.sym} 960 550 0 0 {name=l57 lab=btail}
-C {lab_pin.sym} 960 520 0 0 {name=l58 lab=VSS}
-T {twin of the other amplifier} 980 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1260 520 0 0 {name=Mbn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 2280 0 0 0 {name=l_Mbp_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2400 0 0 0 {name=Mbn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1240 520 0 0 {name=l59 lab=fp}
-C {lab_pin.sym} 1280 490 0 0 {name=l60 lab=yb}
-C {lab_pin.sym} 1280 550 0 0 {name=l61 lab=btail}
-C {lab_pin.sym} 1280 520 0 0 {name=l62 lab=VSS}
-T {twin of the other amplifier} 1300 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1580 520 0 0 {name=Mbmd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2420 0 0 0 {name=l_Mbn_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2540 0 0 0 {name=Mbmd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1560 520 0 0 {name=l63 lab=bmir}
-C {lab_pin.sym} 1600 490 0 0 {name=l64 lab=VDDQ}
-C {lab_pin.sym} 1600 550 0 0 {name=l65 lab=bmir}
-C {lab_pin.sym} 1600 520 0 0 {name=l66 lab=VDDQ}
-T {twin of the other amplifier} 1620 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 520 0 0 {name=Mbmo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2560 -30 0 0 {name=l_Mbmd_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 2560 0 0 0 {name=l_Mbmd_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/pfet_01v8.sym} 2680 0 0 0 {name=Mbmo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1880 520 0 0 {name=l67 lab=bmir}
-C {lab_pin.sym} 1920 490 0 0 {name=l68 lab=VDDQ}
-C {lab_pin.sym} 1920 550 0 0 {name=l69 lab=yb}
-C {lab_pin.sym} 1920 520 0 0 {name=l70 lab=VDDQ}
-T {twin of the other amplifier} 1940 560 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 780 0 0 {name=Mbtail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2700 -30 0 0 {name=l_Mbmo_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 2700 0 0 0 {name=l_Mbmo_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 2820 0 0 0 {name=Mbtail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 780 0 0 {name=l71 lab=bias}
-C {lab_pin.sym} 320 750 0 0 {name=l72 lab=btail}
-C {lab_pin.sym} 320 810 0 0 {name=l73 lab=VSS}
-C {lab_pin.sym} 320 780 0 0 {name=l74 lab=VSS}
-T {twin of the other amplifier} 340 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 780 0 0 {name=Mzap W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2840 30 0 0 {name=l_Mbtail_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 2840 0 0 0 {name=l_Mbtail_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 2960 0 0 0 {name=Mzap W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 600 780 0 0 {name=l75 lab=ya}
-C {lab_pin.sym} 640 750 0 0 {name=l76 lab=VDDQ}
-C {lab_pin.sym} 640 810 0 0 {name=l77 lab=za}
-C {lab_pin.sym} 640 780 0 0 {name=l78 lab=VDDQ}
-T {balanced rise and fall} 660 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 780 0 0 {name=Mzan W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 2980 -30 0 0 {name=l_Mzap_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 2980 0 0 0 {name=l_Mzap_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=Mzan W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 780 0 0 {name=l79 lab=ya}
-C {lab_pin.sym} 960 750 0 0 {name=l80 lab=za}
-C {lab_pin.sym} 960 810 0 0 {name=l81 lab=VSS}
-C {lab_pin.sym} 960 780 0 0 {name=l82 lab=VSS}
-T {balanced rise and fall} 980 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 780 0 0 {name=Mzbp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 3120 30 0 0 {name=l_Mzan_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3120 0 0 0 {name=l_Mzan_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3240 0 0 0 {name=Mzbp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1240 780 0 0 {name=l83 lab=yb}
-C {lab_pin.sym} 1280 750 0 0 {name=l84 lab=VDDQ}
-C {lab_pin.sym} 1280 810 0 0 {name=l85 lab=zb}
-C {lab_pin.sym} 1280 780 0 0 {name=l86 lab=VDDQ}
-T {balanced rise and fall} 1300 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 780 0 0 {name=Mzbn W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 3260 -30 0 0 {name=l_Mzbp_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 3260 0 0 0 {name=l_Mzbp_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 3380 0 0 0 {name=Mzbn W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1560 780 0 0 {name=l87 lab=yb}
-C {lab_pin.sym} 1600 750 0 0 {name=l88 lab=zb}
-C {lab_pin.sym} 1600 810 0 0 {name=l89 lab=VSS}
-C {lab_pin.sym} 1600 780 0 0 {name=l90 lab=VSS}
-T {balanced rise and fall} 1620 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 780 0 0 {name=Mkap W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 3400 30 0 0 {name=l_Mzbn_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3400 0 0 0 {name=l_Mzbn_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3520 0 0 0 {name=Mkap W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1880 780 0 0 {name=l91 lab=za}
-C {lab_pin.sym} 1920 750 0 0 {name=l92 lab=VDDQ}
-C {lab_pin.sym} 1920 810 0 0 {name=l93 lab=zb}
-C {lab_pin.sym} 1920 780 0 0 {name=l94 lab=VDDQ}
-T {weak cross coupling, aligns edges} 1940 820 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1040 0 0 {name=Mkan W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 3540 -30 0 0 {name=l_Mkap_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 3540 0 0 0 {name=l_Mkap_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 3660 0 0 0 {name=Mkan W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 1040 0 0 {name=l95 lab=za}
-C {lab_pin.sym} 320 1010 0 0 {name=l96 lab=zb}
-C {lab_pin.sym} 320 1070 0 0 {name=l97 lab=VSS}
-C {lab_pin.sym} 320 1040 0 0 {name=l98 lab=VSS}
-T {weak cross coupling, aligns edges} 340 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 620 1040 0 0 {name=Mkbp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 3680 30 0 0 {name=l_Mkan_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3680 0 0 0 {name=l_Mkan_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=Mkbp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 600 1040 0 0 {name=l99 lab=zb}
-C {lab_pin.sym} 640 1010 0 0 {name=l100 lab=VDDQ}
-C {lab_pin.sym} 640 1070 0 0 {name=l101 lab=za}
-C {lab_pin.sym} 640 1040 0 0 {name=l102 lab=VDDQ}
-T {weak cross coupling, aligns edges} 660 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 940 1040 0 0 {name=Mkbn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 3820 -30 0 0 {name=l_Mkbp_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 3820 0 0 0 {name=l_Mkbp_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 3940 0 0 0 {name=Mkbn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 920 1040 0 0 {name=l103 lab=zb}
-C {lab_pin.sym} 960 1010 0 0 {name=l104 lab=za}
-C {lab_pin.sym} 960 1070 0 0 {name=l105 lab=VSS}
-C {lab_pin.sym} 960 1040 0 0 {name=l106 lab=VSS}
-T {weak cross coupling, aligns edges} 980 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1260 1040 0 0 {name=Moutpp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 3960 30 0 0 {name=l_Mkbn_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3960 0 0 0 {name=l_Mkbn_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4080 0 0 0 {name=Moutpp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1240 1040 0 0 {name=l107 lab=za}
-C {lab_pin.sym} 1280 1010 0 0 {name=l108 lab=VDDQ}
-C {lab_pin.sym} 1280 1070 0 0 {name=l109 lab=outp}
-C {lab_pin.sym} 1280 1040 0 0 {name=l110 lab=VDDQ}
-T {drives a tap and a buffer} 1300 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1580 1040 0 0 {name=Moutpn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4100 -30 0 0 {name=l_Moutpp_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 4100 0 0 0 {name=l_Moutpp_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 4220 0 0 0 {name=Moutpn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1560 1040 0 0 {name=l111 lab=za}
-C {lab_pin.sym} 1600 1010 0 0 {name=l112 lab=outp}
-C {lab_pin.sym} 1600 1070 0 0 {name=l113 lab=VSS}
-C {lab_pin.sym} 1600 1040 0 0 {name=l114 lab=VSS}
-T {drives a tap and a buffer} 1620 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1900 1040 0 0 {name=Moutnp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4240 30 0 0 {name=l_Moutpn_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4240 0 0 0 {name=l_Moutpn_B sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 4360 0 0 0 {name=Moutnp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1880 1040 0 0 {name=l115 lab=zb}
-C {lab_pin.sym} 1920 1010 0 0 {name=l116 lab=VDDQ}
-C {lab_pin.sym} 1920 1070 0 0 {name=l117 lab=outn}
-C {lab_pin.sym} 1920 1040 0 0 {name=l118 lab=VDDQ}
-T {drives a tap and a buffer} 1940 1080 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 1300 0 0 {name=Moutnn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 4380 -30 0 0 {name=l_Moutnp_S sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 4380 0 0 0 {name=l_Moutnp_B sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 4500 0 0 0 {name=Moutnn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 280 1300 0 0 {name=l119 lab=zb}
-C {lab_pin.sym} 320 1270 0 0 {name=l120 lab=outn}
-C {lab_pin.sym} 320 1330 0 0 {name=l121 lab=VSS}
-C {lab_pin.sym} 320 1300 0 0 {name=l122 lab=VSS}
-T {drives a tap and a buffer} 340 1340 0 0 0.2 0.2 {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 40 0 0 {name=p2 lab=inn}
-C {ipin.sym} -200 80 0 0 {name=p3 lab=bias}
-C {opin.sym} -200 120 0 0 {name=p4 lab=outp}
-C {opin.sym} -200 160 0 0 {name=p5 lab=outn}
-C {iopin.sym} -200 200 0 0 {name=p6 lab=VDDQ}
-C {iopin.sym} -200 240 0 0 {name=p7 lab=VSS}
+C {lab_pin.sym} 4520 30 0 0 {name=l_Moutnn_S sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 4520 0 0 0 {name=l_Moutnn_B sig_type=std_logic lab=VSS}
+C {capa.sym} 4640 0 0 0 {name=cw_cp m=1 value=2f}
+C {lab_pin.sym} 4640 30 0 0 {name=l_cw_cp_m sig_type=std_logic lab=VSS}
+C {capa.sym} 4780 0 0 0 {name=cw_cn m=1 value=2f}
+C {lab_pin.sym} 4780 30 0 0 {name=l_cw_cn_m sig_type=std_logic lab=VSS}
+C {capa.sym} 4920 0 0 0 {name=cw_fp m=1 value=2f}
+C {lab_pin.sym} 4920 30 0 0 {name=l_cw_fp_m sig_type=std_logic lab=VSS}
+C {capa.sym} 5060 0 0 0 {name=cw_fn m=1 value=2f}
+C {lab_pin.sym} 5060 30 0 0 {name=l_cw_fn_m sig_type=std_logic lab=VSS}
+C {capa.sym} 5200 0 0 0 {name=cw_ya m=1 value=1f}
+C {lab_pin.sym} 5200 30 0 0 {name=l_cw_ya_m sig_type=std_logic lab=VSS}
+C {capa.sym} 5340 0 0 0 {name=cw_yb m=1 value=1f}
+C {lab_pin.sym} 5340 30 0 0 {name=l_cw_yb_m sig_type=std_logic lab=VSS}
+C {capa.sym} 5480 0 0 0 {name=cw_outp m=1 value=2f}
+C {lab_pin.sym} 5480 30 0 0 {name=l_cw_outp_m sig_type=std_logic lab=VSS}
+C {capa.sym} 5620 0 0 0 {name=cw_outn m=1 value=2f}
+C {lab_pin.sym} 5620 30 0 0 {name=l_cw_outn_m sig_type=std_logic lab=VSS}
+N 1580 -30 1580 -80 {}
+N 1820 0 1820 -80 {}
+N 1960 0 1960 -80 {}
+N 1860 30 1860 80 {}
+N 200 -80 200 80 {}
+N 200 -80 1580 -80 {}
+N 1580 -80 1820 -80 {}
+N 1820 -80 1960 -80 {}
+N 200 80 1860 80 {}
+N 2140 -30 2140 -100 {}
+N 1580 30 1580 100 {}
+N 1720 30 1720 100 {}
+N 180 -100 180 100 {}
+N 180 -100 2140 -100 {}
+N 180 100 1580 100 {}
+N 1580 100 1720 100 {}
+N 840 0 840 -120 {}
+N 1260 0 1260 -120 {}
+N 1400 0 1400 -120 {}
+N 2100 0 2100 -120 {}
+N 2800 0 2800 -120 {}
+C {ipin.sym} -1080 -120 0 0 {name=p1 lab=bias}
+N -1080 -120 840 -120 {}
+N 840 -120 1260 -120 {}
+N 1260 -120 1400 -120 {}
+N 1400 -120 2100 -120 {}
+N 2100 -120 2800 -120 {}
+N 2280 -30 2280 -140 {}
+N 2520 0 2520 -140 {}
+N 2660 0 2660 -140 {}
+N 2560 30 2560 120 {}
+N 160 -140 160 120 {}
+N 160 -140 2280 -140 {}
+N 2280 -140 2520 -140 {}
+N 2520 -140 2660 -140 {}
+N 160 120 2560 120 {}
+N 2840 -30 2840 -160 {}
+N 2280 30 2280 140 {}
+N 2420 30 2420 140 {}
+N 140 -160 140 140 {}
+N 140 -160 2840 -160 {}
+N 140 140 2280 140 {}
+N 2280 140 2420 140 {}
+N 600 -30 600 -180 {}
+N 1120 0 1120 -180 {}
+N 4780 -30 4780 -180 {}
+N 440 30 440 160 {}
+N 120 -180 120 160 {}
+N 120 -180 600 -180 {}
+N 600 -180 1120 -180 {}
+N 1120 -180 4780 -180 {}
+N 120 160 440 160 {}
+N 740 -30 740 -200 {}
+N 980 0 980 -200 {}
+N 4640 -30 4640 -200 {}
+N 300 30 300 180 {}
+N 100 -200 100 180 {}
+N 100 -200 740 -200 {}
+N 740 -200 980 -200 {}
+N 980 -200 4640 -200 {}
+N 100 180 300 180 {}
+N 880 -30 880 -220 {}
+N 600 30 600 200 {}
+N 740 30 740 200 {}
+N 80 -220 80 200 {}
+N 80 -220 880 -220 {}
+N 80 200 600 200 {}
+N 600 200 740 200 {}
+N 1440 -30 1440 -240 {}
+N 1680 0 1680 -240 {}
+N 2240 0 2240 -240 {}
+N 5060 -30 5060 -240 {}
+N 1160 30 1160 220 {}
+N 60 -240 60 220 {}
+N 60 -240 1440 -240 {}
+N 1440 -240 1680 -240 {}
+N 1680 -240 2240 -240 {}
+N 2240 -240 5060 -240 {}
+N 60 220 1160 220 {}
+N 1300 -30 1300 -260 {}
+N 1540 0 1540 -260 {}
+N 2380 0 2380 -260 {}
+N 4920 -30 4920 -260 {}
+N 1020 30 1020 240 {}
+N 40 -260 40 240 {}
+N 40 -260 1300 -260 {}
+N 1300 -260 1540 -260 {}
+N 1540 -260 2380 -260 {}
+N 2380 -260 4920 -260 {}
+N 40 240 1020 240 {}
+N 700 0 700 -280 {}
+C {ipin.sym} -1040 -280 0 0 {name=p2 lab=inn}
+N -1040 -280 700 -280 {}
+N 560 0 560 -300 {}
+C {ipin.sym} -1000 -300 0 0 {name=p3 lab=inp}
+N -1000 -300 560 -300 {}
+N 4520 -30 4520 -320 {}
+N 5620 -30 5620 -320 {}
+N 4380 30 4380 260 {}
+N 20 -320 20 260 {}
+C {opin.sym} -1160 -320 0 0 {name=p4 lab=outn}
+N -1160 -320 20 -320 {}
+N 20 -320 4520 -320 {}
+N 4520 -320 5620 -320 {}
+N 20 260 4380 260 {}
+N 4240 -30 4240 -340 {}
+N 5480 -30 5480 -340 {}
+N 4100 30 4100 280 {}
+N 0 -340 0 280 {}
+C {opin.sym} -1120 -340 0 0 {name=p5 lab=outp}
+N -1120 -340 0 -340 {}
+N 0 -340 4240 -340 {}
+N 4240 -340 5480 -340 {}
+N 0 280 4100 280 {}
+N 1720 -30 1720 -360 {}
+N 2940 0 2940 -360 {}
+N 3080 0 3080 -360 {}
+N 5200 -30 5200 -360 {}
+N 2000 30 2000 300 {}
+N -20 -360 -20 300 {}
+N -20 -360 1720 -360 {}
+N 1720 -360 2940 -360 {}
+N 2940 -360 3080 -360 {}
+N 3080 -360 5200 -360 {}
+N -20 300 2000 300 {}
+N 2420 -30 2420 -380 {}
+N 3220 0 3220 -380 {}
+N 3360 0 3360 -380 {}
+N 5340 -30 5340 -380 {}
+N 2700 30 2700 320 {}
+N -40 -380 -40 320 {}
+N -40 -380 2420 -380 {}
+N 2420 -380 3220 -380 {}
+N 3220 -380 3360 -380 {}
+N 3360 -380 5340 -380 {}
+N -40 320 2700 320 {}
+N 3120 -30 3120 -400 {}
+N 3500 0 3500 -400 {}
+N 3640 0 3640 -400 {}
+N 3960 -30 3960 -400 {}
+N 4060 0 4060 -400 {}
+N 4200 0 4200 -400 {}
+N 2980 30 2980 340 {}
+N 3820 30 3820 340 {}
+N -60 -400 -60 340 {}
+N -60 -400 3120 -400 {}
+N 3120 -400 3500 -400 {}
+N 3500 -400 3640 -400 {}
+N 3640 -400 3960 -400 {}
+N 3960 -400 4060 -400 {}
+N 4060 -400 4200 -400 {}
+N -60 340 2980 340 {}
+N 2980 340 3820 340 {}
+N 3400 -30 3400 -420 {}
+N 3680 -30 3680 -420 {}
+N 3780 0 3780 -420 {}
+N 3920 0 3920 -420 {}
+N 4340 0 4340 -420 {}
+N 4480 0 4480 -420 {}
+N 3260 30 3260 360 {}
+N 3540 30 3540 360 {}
+N -80 -420 -80 360 {}
+N -80 -420 3400 -420 {}
+N 3400 -420 3680 -420 {}
+N 3680 -420 3780 -420 {}
+N 3780 -420 3920 -420 {}
+N 3920 -420 4340 -420 {}
+N 4340 -420 4480 -420 {}
+N -80 360 3260 360 {}
+N 3260 360 3540 360 {}
+C {iopin.sym} -1200 400 0 0 {name=p6 lab=VDDQ}
+C {iopin.sym} -1240 400 0 0 {name=p7 lab=VSS}
+T {Rcp: about 0.35 v swing, keeps the shifters high} 300 440 0 0 0.25 0.25 {}
+T {Mcip, Mcin: matched input pair} 300 470 0 0 0.25 0.25 {}
+T {Mctail: input tail from the line bias} 300 500 0 0 0.25 0.25 {}
+T {Mfp, Mfn: wide followers, small shift} 300 530 0 0 0.25 0.25 {}
+T {Msp, Msn: follower sinks, fast falling edge} 300 560 0 0 0.25 0.25 {}
+T {Map: low threshold, low common mode} 300 590 0 0 0.25 0.25 {}
+T {Mamd: mirror, fast enough for 1 ghz} 300 620 0 0 0.25 0.25 {}
+T {Matail: 150 ua amplifier tail} 300 650 0 0 0.25 0.25 {}
+T {Mbp: twin of the other amplifier} 300 680 0 0 0.25 0.25 {}
+T {Mzap: balanced rise and fall} 300 710 0 0 0.25 0.25 {}
+T {Mkap: weak cross coupling, aligns edges} 300 740 0 0 0.25 0.25 {}
+T {Moutpp: drives a tap and a buffer} 300 770 0 0 0.25 0.25 {}
+T {cw_cp, cw_cn, cw_fp, cw_fn, cw_ya, cw_yb, cw_outp, cw_outn: estimated wire on each internal and output net} 300 800 0 0 0.25 0.25 {}
+T {drawn by xschem/draw.tcl from xschem/src/restore.tcl} 300 -500 0 0 0.25 0.25 {}

@@ -3,7 +3,8 @@
 # The table has one "code delay_ps" line for each code run, code = 64 * coarse + fine.
 
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-source [file join $root bench review deskew_figures.tcl]
+lappend auto_path [file join $root bench lib]
+package require deskew_figures
 
 set corner [lindex $argv 0]
 if {$corner ni {tt ss ff}} {

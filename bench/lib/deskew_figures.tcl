@@ -1,6 +1,7 @@
-# Figures of the deskew line from a table of measured points.
-# A point is {tap fine rise_s fall_s}, delays from the line input crossing
-# to the outp crossing at VDDQ/2.
+package require Tcl 8.6
+package provide deskew_figures 1.0
+
+# Figures of the deskew line from a table of delays, keyed {tap fine}.
 
 namespace eval deskew {}
 
@@ -88,4 +89,20 @@ proc deskew::coarse_window {corner} {
         ss {return {0 110e-12}}
         default {return {0 Inf}}
     }
+}
+
+# fine figures over every tap: reversals summed, the largest step, and the
+# largest step over the smallest mean step
+proc deskew::fine_worst {table} {
+    set reversals 0
+    set largest -Inf
+    set mean Inf
+    for {set tap 0} {$tap < 4} {incr tap} {
+        set fine [fine_figures $table $tap]
+        incr reversals [dict get $fine reversals]
+        set largest [expr {max($largest, [dict get $fine largest])}]
+        set mean [expr {min($mean, [dict get $fine mean])}]
+    }
+    if {$mean <= 0} {error "fine range not positive"}
+    return [dict create reversals $reversals largest $largest ratio [expr {$largest / $mean}]]
 }

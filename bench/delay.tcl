@@ -1,0 +1,226 @@
+#!/usr/bin/env tclsh
+# usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|ends? ?-pattern all|ends|none?
+# Under signoff the header, netlist, folder and corner come from SIGNOFF_*.
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root bench lib]
+package require edges
+package require deskew_figures
+
+proc fail {message} {
+    puts stderr "delay: $message"
+    exit 1
+}
+
+proc slurp {path} {
+    set fh [open $path]
+    set text [read $fh]
+    close $fh
+    return $text
+}
+
+proc spit {path text} {
+    set fh [open $path w]
+    puts $fh $text
+    close $fh
+}
+
+set options [dict create -corner "" -dir "" -sweep all -pattern all]
+foreach {key value} $argv {
+    if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
+    dict set options $key $value
+}
+if {[dict get $options -sweep] ni {all ends} || [dict get $options -pattern] ni {all ends none}} {
+    fail "-sweep is all or ends, -pattern is all, ends or none"
+}
+
+# header, netlist and folder
+set corner [dict get $options -corner]
+if {[info exists ::env(SIGNOFF_HEADER)]} {
+    set header $::env(SIGNOFF_HEADER)
+    set netlist $::env(SIGNOFF_NETLIST)
+    set dir $::env(SIGNOFF_DIR)
+    set corner $::env(SIGNOFF_CORNER)
+} elseif {$corner in {tt ss ff}} {
+    set header [file join $root build hdr $corner.spice]
+    set dir [file join $root build run delay $corner]
+    file mkdir $dir
+    set netlist [file join $dir netlist.spice]
+    set leaves {bias_gen preamp tail_dac fine_stage restore coarse_buf mux4 databuf}
+    spit $netlist [join [lmap leaf $leaves {slurp [file join $root build xschem $leaf.spice]}] \n]
+} else {
+    fail "no SIGNOFF_HEADER, and -corner is not tt, ss or ff"
+}
+if {[dict get $options -dir] ne ""} {set dir [dict get $options -dir]}
+foreach path [list $header $netlist] {
+    if {![file readable $path]} {fail "cannot read $path"}
+}
+set dir [file normalize $dir]
+file mkdir $dir
+if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [slurp $header] -> vdd]} {fail "no vdd in $header"}
+if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
+
+# a mismatch sample runs the edge sweep alone
+set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
+
+# line driven by a preamp from a 50 ohm pad, loaded by databuf
+set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
+proc bench_lines {title} {
+    global header netlist root vdd
+    set lines [list $title ".include [file normalize $header]" ".include [file normalize $netlist]" \
+        ".include [file join $root spice deskew_line.sp]"]
+    lappend lines \
+        "vddq VDDQ 0 {vdd}" \
+        ".param fine=0 tap=0" \
+        "vpd pd 0 0" \
+        "xbias pd ib_pre ib_pre_dqs ib_line ib_line_dqs VDDQ 0 bias_gen" \
+        "xdiode1 ib_pre_dqs ib_pre_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5" \
+        "xdiode2 ib_line_dqs ib_line_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5" \
+        "rpad drive pad 24" \
+        "cw_pad pad 0 200f" \
+        "vref ref 0 {0.7*vdd}" \
+        "rref ref vref 50" \
+        "xpre pad vref ib_pre dp dn VDDQ 0 preamp"
+    for {set k 0} {$k < 6} {incr k} {
+        lappend lines "vfine$k fine\[$k\] 0 {vdd*(floor(fine/[expr {1 << $k}])-2*floor(fine/[expr {2 << $k}]))}"
+    }
+    lappend lines "vcoarse0 coarse\[0\] 0 {vdd*(tap-2*floor(tap/2))}" "vcoarse1 coarse\[1\] 0 {vdd*floor(tap/2)}" \
+        "xline dp dn fine\[5\] fine\[4\] fine\[3\] fine\[2\] fine\[1\] fine\[0\] coarse\[1\] coarse\[0\] ib_line outp outn VDDQ 0 deskew_line" \
+        "xloadp outp yp VDDQ 0 databuf" "xloadn outn yn VDDQ 0 databuf" "cw_yp yp 0 10f" "cw_yn yn 0 10f"
+    return $lines
+}
+
+proc run_deck {name lines} {
+    global dir
+    set deck [file join $dir $name.sp]
+    spit $deck [join [concat $lines [list "echo ${name}_done" ".endc" ".end"]] \n]
+    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
+    set log [file join $dir $name.log]
+    set usage [file join $dir $name.time]
+    set here [pwd]
+    cd $dir
+    set code [catch {exec /usr/bin/time -f "%U %S %M" -o $usage ngspice -b $deck > $log 2>@1} message]
+    cd $here
+    if {$code} {fail "$name: ngspice failed ($message), see $log"}
+    set text [slurp $log]
+    if {![string match "*${name}_done*" $text]} {fail "$name: the deck did not finish, see $log"}
+    foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*Error:*} {*error:*}} {
+        if {[string match $pattern $text]} {fail "$name: ngspice reported [string trim $pattern *], see $log"}
+    }
+    lassign [slurp $usage] user system peak
+    return [list $text [expr {$user + $system}] $peak]
+}
+
+# edge sweep, one transient a code; the fall follows once every stage has
+# settled, and each tap's run stops once its output has
+set rise 0.1e-9
+set fall [expr {$rise + 0.8e-9 * $speed}]
+set low [expr {0.4 * $vdd}]
+set settings {}
+set labels {}
+set fines [expr {[dict get $options -sweep] eq "all" ? [lsearch -all [lrepeat 64 x] x] : {0 63}}]
+set lines [bench_lines "deskew line edge sweep at $corner"]
+lappend lines "vpad drive 0 pwl(0 $low [expr {$rise - 40e-12}] $low [expr {$rise + 40e-12}] {vdd} [expr {$fall - 40e-12}] {vdd} [expr {$fall + 40e-12}] $low)"
+lappend lines ".control" "option klu"
+for {set tap 0} {$tap < 4} {incr tap} {
+    set settings {}
+    foreach fine $fines {
+        lappend settings [list $tap:$fine [list fine $fine tap $tap]]
+        lappend labels $tap:$fine
+    }
+    set stop [expr {$fall + (1.05e-9 + 0.11e-9 * $tap) * $speed}]
+    set lines [concat $lines [edges::pair_lines $settings -input {dp dn} -output {outp outn} \
+        -rise $rise -fall $fall -stop $stop -step 1e-12 -threshold [expr {0.8 * $vdd}]]]
+}
+set settings $labels
+lassign [run_deck sweep $lines] text cpu peak
+if {[catch {
+    set pairs [edges::parse_pairs $text $labels]
+    set points {}
+    dict for {label delays} $pairs {
+        lassign [split $label :] tap fine
+        lappend points [list $tap $fine {*}$delays]
+    }
+    set table [deskew::delays $points]
+    set coarse [deskew::coarse_figures $table]
+    if {[dict get $options -sweep] eq "all"} {
+        set fine_worst [deskew::fine_worst $table]
+    }
+} message]} {
+    fail "edge sweep: $message"
+}
+set bits [expr {2 * [llength $settings]}]
+proc ps {seconds} {format %.2f [expr {$seconds * 1e12}]}
+
+puts "corner = $corner"
+puts "mismatch_sample = $sample"
+puts "range_ps = [ps [dict get $coarse range]]"
+puts "fine_coarse_ratio = [format %.3f [expr {[dict get $coarse fine_smallest] / [dict get $coarse largest]}]]"
+puts "fine_range_min_ps = [ps [dict get $coarse fine_smallest]]"
+puts "fine_range_max_ps = [ps [dict get $coarse fine_largest]]"
+if {[dict get $options -sweep] eq "all"} {
+    puts "fine_step_max_ps = [ps [dict get $fine_worst largest]]"
+    puts "fine_step_ratio = [format %.2f [dict get $fine_worst ratio]]"
+    puts "fine_reversals = [dict get $fine_worst reversals]"
+}
+puts "coarse_step_max_ps = [ps [dict get $coarse largest]]"
+puts "coarse_step_min_ps = [ps [dict get $coarse smallest]]"
+for {set tap 0} {$tap < 3} {incr tap} {
+    puts "coarse_step_${tap}_ps = [ps [expr {[deskew::delay $table [expr {$tap + 1}] 0] - [deskew::delay $table $tap 0]}]]"
+}
+puts "delay_min_ps = [ps [deskew::delay $table 0 0]]"
+puts "delay_tie_ps = [ps [deskew::delay $table 1 63]]"
+puts "duty_error_max_ps = [ps [deskew::duty_error $points]]"
+puts "sweep_cpu_s = [format %.1f $cpu]"
+set cpu_total $cpu
+set peak_total $peak
+
+# data-dependent jitter
+if {$pattern} {
+    set period 500e-12
+    set word {1 1 1 1 1 1 1 0 1 0 0 0 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0}
+    set lead 1.5e-9
+    set bits_pattern [concat {0 0} $word]
+    set settings {}
+    set labels {}
+    set fines [expr {[dict get $options -pattern] eq "all" ? [lsearch -all [lrepeat 64 x] x] : {0 63}}]
+    foreach fine $fines {lappend settings [list 0:$fine [list fine $fine tap 0]]; lappend labels 0:$fine}
+    foreach tap {1 2 3} {
+        foreach fine {0 63} {lappend settings [list $tap:$fine [list fine $fine tap $tap]]; lappend labels $tap:$fine}
+    }
+    set lines [bench_lines "deskew line data-dependent jitter at $corner"]
+    lappend lines [edges::pattern_source vpad drive 0 $low $vdd $bits_pattern $period 80e-12 $lead]
+    set pattern_stop [expr {$lead + [llength $bits_pattern] * $period + 1.2e-9 * $speed}]
+    lappend lines ".control" "option klu"
+    set lines [concat $lines [edges::pattern_lines $settings $bits_pattern -input {dp dn} -output {outp outn} \
+        -stop $pattern_stop -step 2e-12]]
+    lassign [run_deck pattern $lines] text cpu peak
+    if {[catch {
+        set crossings [edges::parse_pattern $text $labels $bits_pattern]
+        set worst 0.0
+        set worst_all 0.0
+        set worst_label ""
+        dict for {label delays} $crossings {
+            lassign [edges::pattern_jitter $delays] pp pp_all
+            if {$pp > $worst} {
+                set worst $pp
+                set worst_label $label
+            }
+            set worst_all [expr {max($worst_all, $pp_all)}]
+        }
+    } message]} {
+        fail "pattern: $message"
+    }
+    puts "ddj_max_pp_ps = [ps $worst]"
+    puts "ddj_worst_code = [string map {: { }} $worst_label]"
+    puts "ddj_with_duty_max_pp_ps = [ps $worst_all]"
+    puts "pattern_cpu_s = [format %.1f $cpu]"
+    set bits [expr {$bits + [llength $settings] * [llength $bits_pattern]}]
+    set cpu_total [expr {$cpu_total + $cpu}]
+    set peak_total [expr {max($peak_total, $peak)}]
+}
+
+puts "bits_simulated = $bits"
+puts "cpu_s = [format %.1f $cpu_total]"
+puts "peak_memory_mb = [format %.0f [expr {$peak_total / 1024.0}]]"

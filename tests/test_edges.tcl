@@ -1,0 +1,99 @@
+#!/usr/bin/env tclsh
+set root [file dirname [file dirname [file normalize [info script]]]]
+lappend auto_path [file join $root bench lib]
+package require edges
+package require deskew_figures
+
+source [file join $root tests check.tcl]
+
+# edge pairs: rise 200 ps, fall 220 ps
+
+set good "edge 0:5 1.0e-10 3.0e-10 1.4e-09 1.62e-09 1\nedge 1:0 1.0e-10 3.5e-10 1.4e-09 1.65e-09 1"
+set pairs [edges::parse_pairs $good {0:5 1:0}]
+near rise_delay [lindex [dict get $pairs 0:5] 0] 200e-12 1e-16
+near fall_delay [lindex [dict get $pairs 0:5] 1] 220e-12 1e-16
+near second_setting [lindex [dict get $pairs 1:0] 0] 250e-12 1e-16
+
+fails swapped_edge {edges::parse_pairs "edge 0:5 3.0e-10 1.0e-10 1.4e-09 1.62e-09 1" {0:5}} "*output before input*"
+fails not_settled {edges::parse_pairs "edge 0:5 1.0e-10 3.0e-10 1.4e-09 1.62e-09 0" {0:5}} "*not settled*"
+fails failed_crossing {edges::parse_pairs "edge 0:5 -1 3.0e-10 1.4e-09 1.62e-09 1" {0:5}} "*failed crossing*"
+fails garbled_number {edges::parse_pairs "edge 0:5 1.0e-10 abc 1.4e-09 1.62e-09 1" {0:5}} "*garbled*"
+fails short_line {edges::parse_pairs "edge 0:5 1.0e-10 3.0e-10 1.4e-09 1" {0:5}} "*garbled*"
+fails missing_setting {edges::parse_pairs $good {0:5 1:0 2:0}} "*no edge pair at 2:0*"
+fails repeated_setting {edges::parse_pairs "$good\n$good" {0:5}} "*repeated*"
+fails empty_log {edges::parse_pairs "" {0:5}} "*no edge pair*"
+fails no_rise_time {edges::pair_lines {{0:0 {fine 0}}} -fall 1e-9 -stop 2e-9} "*-rise is required*"
+
+# control lines carry the settings and a settle check
+
+set lines [edges::pair_lines {{2:7 {fine 7 tap 2}}} -input {a b} -output {y z} -rise 1e-10 -fall 1e-9 -stop 2e-9 -threshold 1.4]
+same alter_fine [lindex $lines 0] "alterparam fine=7"
+same alter_tap [lindex $lines 1] "alterparam tap=2"
+same output_crossing [lsearch -inline $lines "meas tran tout_r *"] "meas tran tout_r when v(y)=v(z) rise=1"
+same settle_check [lsearch -inline $lines "if *"] "if ((0 - before) gt 1.4) and (middle gt 1.4) and ((0 - after) gt 1.4)"
+
+# pattern source: 0 1 1 0 at 500 ps with 100 ps edges after a 1 ns lead
+
+same pattern_pwl [edges::pattern_source vpad d 0 0.72 1.8 {0 1 1 0} 500e-12 100e-12 1e-9] \
+    "vpad d 0 pwl(0 0.72 1.45e-09 0.72 1.55e-09 1.8 2.45e-09 1.8 2.55e-09 0.72)"
+same edge_counts [edges::edge_counts {0 1 1 0 1 0 0}] {rise 2 fall 2}
+
+# pattern crossings and jitter
+
+set bits {0 1 0 1 1 0}
+proc crossing_log {rises falls} {
+    set lines {}
+    set k 0
+    foreach delay $rises {
+        incr k
+        lappend lines "crossing 0:63 rise $k [expr {$k * 1e-9}] [expr {$k * 1e-9 + $delay}]"
+    }
+    set k 0
+    foreach delay $falls {
+        incr k
+        lappend lines "crossing 0:63 fall $k [expr {$k * 1e-9 + 0.5e-9}] [expr {$k * 1e-9 + 0.5e-9 + $delay}]"
+    }
+    return [join $lines \n]
+}
+set crossings [edges::parse_pattern [crossing_log {300e-12 310e-12} {330e-12 326e-12}] {0:63} $bits]
+near rise_delays [lindex [dict get $crossings 0:63 rise] 1] 310e-12 1e-16
+lassign [edges::pattern_jitter [dict get $crossings 0:63]] pp pp_all
+near pp_rise_larger $pp 10e-12 1e-16
+near pp_all_edges $pp_all 30e-12 1e-16
+lassign [edges::pattern_jitter {rise {300e-12 302e-12} fall {330e-12 318e-12}}] pp
+near pp_fall_larger $pp 12e-12 1e-16
+lassign [edges::pattern_jitter {rise {302e-12 300e-12} fall {318e-12 330e-12}}] pp
+near pp_fall_larger_reversed $pp 12e-12 1e-16
+
+fails pattern_edge_missing {edges::parse_pattern [crossing_log {300e-12} {330e-12 326e-12}] {0:63} $bits} "*1 rise crossings, expected 2*"
+fails pattern_setting_missing {edges::parse_pattern [crossing_log {300e-12 310e-12} {330e-12 326e-12}] {0:63 1:0} $bits} "*no pattern crossings at 1:0*"
+fails pattern_garbled {edges::parse_pattern "crossing 0:63 rise 1 1e-9 x" {0:63} $bits} "*garbled*"
+fails pattern_direction {edges::parse_pattern "crossing 0:63 up 1 1e-9 2e-9" {0:63} $bits} "*garbled*"
+fails pattern_failed_crossing {edges::parse_pattern "crossing 0:63 rise 1 -1 2e-9" {0:63} $bits} "*failed crossing*"
+fails pattern_no_edges {edges::pattern_jitter {rise {} fall {1e-10}}} "*no rise edges*"
+
+# fine figures over taps, the worst tap first and last
+
+proc table_with_step {tap_with_bump} {
+    set table [dict create]
+    for {set tap 0} {$tap < 4} {incr tap} {
+        for {set fine 0} {$fine < 64} {incr fine} {
+            set delay [expr {500e-12 + 100e-12 * $tap + 2e-12 * $fine}]
+            if {$tap == $tap_with_bump && $fine >= 40} {set delay [expr {$delay + 3e-12}]}
+            dict set table [list $tap $fine] $delay
+        }
+    }
+    return $table
+}
+foreach tap {0 3} {
+    set worst [deskew::fine_worst [table_with_step $tap]]
+    near worst_step_tap$tap [dict get $worst largest] 5e-12 1e-16
+    near worst_reversals_tap$tap [dict get $worst reversals] 0 0
+}
+set table [table_with_step 9]
+dict set table {2 30} [expr {[dict get $table {2 30}] - 3e-12}]
+near reversal_summed [dict get [deskew::fine_worst $table] reversals] 1 0
+dict set table {1 63} [dict get $table {1 0}]
+fails flat_tap {deskew::fine_worst [dict map {key value} $table {expr {[lindex $key 0] == 1 ? 5e-10 : $value}}]} "*not positive*"
+
+summary
