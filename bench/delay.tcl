@@ -1,5 +1,7 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|ends? ?-pattern all|ends|none?
+# usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|ends|CODES? ?-pattern all|ends|none?
+# A list of fine codes as -sweep runs those codes at every tap, and -taps a
+# shorter list of taps, for design work.
 # Under signoff the header, netlist, folder and corner come from SIGNOFF_*.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -25,13 +27,30 @@ proc spit {path text} {
     close $fh
 }
 
-set options [dict create -corner "" -dir "" -sweep all -pattern all]
+set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3}]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
     dict set options $key $value
 }
-if {[dict get $options -sweep] ni {all ends} || [dict get $options -pattern] ni {all ends none}} {
-    fail "-sweep is all or ends, -pattern is all, ends or none"
+set sweep [dict get $options -sweep]
+if {$sweep eq "all"} {
+    set fines [lsearch -all [lrepeat 64 x] x]
+} elseif {$sweep eq "ends"} {
+    set fines {0 63}
+} else {
+    foreach fine $sweep {
+        if {![string is integer -strict $fine] || $fine < 0 || $fine > 63} {fail "fine codes run from 0 to 63: $sweep"}
+    }
+    set fines [lsort -integer -unique $sweep]
+    if {[lindex $fines 0] != 0 || [lindex $fines end] != 63} {fail "a list of fine codes must hold 0 and 63"}
+}
+set taps [dict get $options -taps]
+foreach tap $taps {
+    if {$tap ni {0 1 2 3}} {fail "taps run from 0 to 3: $taps"}
+}
+set every_tap [expr {[lsort -unique $taps] eq {0 1 2 3}}]
+if {[dict get $options -pattern] ni {all ends none}} {
+    fail "-pattern is all, ends or none"
 }
 
 # header, netlist and folder
@@ -65,7 +84,10 @@ set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "
 set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 
 # line driven by a preamp from a 50 ohm pad, loaded by databuf
+# rough top-code delay of tap 0 and coarse step, to size the windows
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
+set reach [expr {[string match ss* $corner] ? 1.0e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
+set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
 proc bench_lines {title} {
     global header netlist root vdd
     set lines [list $title ".include [file normalize $header]" ".include [file normalize $netlist]" \
@@ -119,17 +141,16 @@ set fall [expr {$rise + 0.8e-9 * $speed}]
 set low [expr {0.4 * $vdd}]
 set settings {}
 set labels {}
-set fines [expr {[dict get $options -sweep] eq "all" ? [lsearch -all [lrepeat 64 x] x] : {0 63}}]
 set lines [bench_lines "deskew line edge sweep at $corner"]
 lappend lines "vpad drive 0 pwl(0 $low [expr {$rise - 40e-12}] $low [expr {$rise + 40e-12}] {vdd} [expr {$fall - 40e-12}] {vdd} [expr {$fall + 40e-12}] $low)"
 lappend lines ".control" "option klu"
-for {set tap 0} {$tap < 4} {incr tap} {
+foreach tap $taps {
     set settings {}
     foreach fine $fines {
         lappend settings [list $tap:$fine [list fine $fine tap $tap]]
         lappend labels $tap:$fine
     }
-    set stop [expr {$fall + (1.05e-9 + 0.11e-9 * $tap) * $speed}]
+    set stop [expr {$fall + $reach + $tap * $step + 0.25e-9}]
     set lines [concat $lines [edges::pair_lines $settings -input {dp dn} -output {outp outn} \
         -rise $rise -fall $fall -stop $stop -step 1e-12 -threshold [expr {0.8 * $vdd}]]]
 }
@@ -143,15 +164,45 @@ if {[catch {
         lappend points [list $tap $fine {*}$delays]
     }
     set table [deskew::delays $points]
-    set coarse [deskew::coarse_figures $table]
-    if {[dict get $options -sweep] eq "all"} {
+    if {!$every_tap} {
+        foreach tap $taps {
+            if {$sweep eq "all"} {dict set tap_figures $tap [deskew::fine_figures $table $tap]}
+        }
+    } elseif {$sweep eq "all"} {
         set fine_worst [deskew::fine_worst $table]
+    } elseif {$sweep ne "ends"} {
+        set reversals 0
+        for {set tap 0} {$tap < 4} {incr tap} {
+            foreach a [lrange $fines 0 end-1] b [lrange $fines 1 end] {
+                if {[deskew::delay $table $tap $b] <= [deskew::delay $table $tap $a]} {incr reversals}
+            }
+        }
     }
+    if {$every_tap} {set coarse [deskew::coarse_figures $table]}
 } message]} {
     fail "edge sweep: $message"
 }
 set bits [expr {2 * [llength $settings]}]
 proc ps {seconds} {format %.2f [expr {$seconds * 1e12}]}
+
+# some taps only: fine figures of each
+if {!$every_tap} {
+    puts "corner = $corner"
+    foreach tap $taps {
+        puts "tap${tap}_fine_range_ps = [ps [expr {[deskew::delay $table $tap 63] - [deskew::delay $table $tap 0]}]]"
+        if {[info exists tap_figures] && [dict exists $tap_figures $tap]} {
+            set figures [dict get $tap_figures $tap]
+            puts "tap${tap}_fine_step_max_ps = [ps [dict get $figures largest]]"
+            puts "tap${tap}_fine_step_ratio = [format %.2f [expr {[dict get $figures largest] / [dict get $figures mean]}]]"
+            puts "tap${tap}_fine_reversals = [dict get $figures reversals]"
+        }
+    }
+    puts "duty_error_max_ps = [ps [deskew::duty_error $points]]"
+    puts "sweep_cpu_s = [format %.1f $cpu]"
+    puts "bits_simulated = $bits"
+    puts "peak_memory_mb = [format %.0f [expr {$peak / 1024.0}]]"
+    exit 0
+}
 
 puts "corner = $corner"
 puts "mismatch_sample = $sample"
@@ -159,10 +210,12 @@ puts "range_ps = [ps [dict get $coarse range]]"
 puts "fine_coarse_ratio = [format %.3f [expr {[dict get $coarse fine_smallest] / [dict get $coarse largest]}]]"
 puts "fine_range_min_ps = [ps [dict get $coarse fine_smallest]]"
 puts "fine_range_max_ps = [ps [dict get $coarse fine_largest]]"
-if {[dict get $options -sweep] eq "all"} {
+if {$sweep eq "all"} {
     puts "fine_step_max_ps = [ps [dict get $fine_worst largest]]"
     puts "fine_step_ratio = [format %.2f [dict get $fine_worst ratio]]"
     puts "fine_reversals = [dict get $fine_worst reversals]"
+} elseif {$sweep ne "ends"} {
+    puts "listed_code_reversals = $reversals"
 }
 puts "coarse_step_max_ps = [ps [dict get $coarse largest]]"
 puts "coarse_step_min_ps = [ps [dict get $coarse smallest]]"
@@ -194,7 +247,7 @@ if {$pattern} {
     set pattern_stop [expr {$lead + [llength $bits_pattern] * $period + 1.2e-9 * $speed}]
     lappend lines ".control" "option klu"
     set lines [concat $lines [edges::pattern_lines $settings $bits_pattern -input {dp dn} -output {outp outn} \
-        -stop $pattern_stop -step 2e-12]]
+        -stop $pattern_stop -step 4e-12]]
     lassign [run_deck pattern $lines] text cpu peak
     if {[catch {
         set crossings [edges::parse_pattern $text $labels $bits_pattern]

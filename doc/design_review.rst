@@ -97,3 +97,18 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - medium
      - ``bits_checked`` is the smaller of the two runs' counts, and each run goes on until at least 127 bits after the preamble have left the deserialiser.
      - rows ``prbs_bits_typical`` and ``prbs_bits``; the measurement's own tests in ``tests/test_measure.tcl``
+   * - L2
+     - At tap 0, fine 63 the deskew line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss, because one stage took 83 to 89 ps at ss and did not settle within a bit.
+     - high
+     - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The jitter that remains comes mostly from the restore and the mux.
+     - bench ``delay`` prints ``ddj_max_pp_ps`` at every fine code of tap 0 and both fine ends of every tap; ``make delay CORNER=...``
+   * - L3
+     - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.
+     - high
+     - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff is 1.54 times the pair's full-switching voltage.
+     - ``bench/review/fine_swing.sp`` (``make review``) prints the code-0 and code-63 swings against the full-switching voltage at ff
+   * - L6
+     - No ``cw_*`` wire load stood on the fine-stage outputs, the taps, the mux inputs or the bias and swing lines.
+     - medium
+     - Estimated wire loads are placed in fine_stage, restore, coarse_buf, mux4 and tail_dac, and on the taps and the bias and swing lines in ``spice/deskew_line.sp``. coarse_buf was resized to keep the coarse step in its window with them.
+     - bench ``delay`` at three corners; the loads come out when the line is extracted

@@ -123,8 +123,32 @@ Measurements left stale
 Edges not settled
    Overlapping the rising and falling edges of successive codes to save CPU moved the fine range by 3 ps. The sweep uses fully settled edges again.
 
-Open: restore duty-cycle error
-   The restore's rise-fall difference is 5.5 ps at ss and 8.4 ps at ff against a 5 ps target, and 15 to 22 ps through the whole line with the real preamp, whose own distortion is 16 to 24 ps.
+Swing followed the bias core
+   The first stage's static swing at fine 0 was 0.345 V at ss, 0.245 V at tt and 0.185 V at ff, so at ff the pairs stayed in their linear region and the line split rise from fall. The DAC's unit current came from the beta multiplier, whose current falls as the poly resistance and mobility rise. The unit current is now VDDQ/2 across a ``res_high_po`` of the loads' width inside ``tail_dac``, and the reference resistor, the replica load and the fine-stage loads are the same poly, so the swing depends on resistor ratios and VDDQ. The fine stage's tails come from the same current. ``bench/review/fine_swing.sp`` (schematic, ff) gives a code-0 swing of 0.334 V against a full-switching voltage of 0.216 V (98 % of the tail on one side), a ratio of 1.54.
+
+Top-code edges did not settle within a bit
+   At tap 0, fine 63 the line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss. At the top code the load was 9 kOhm of poly beside a PMOS driven into saturation, with a MIM capacitor, so one stage took 83 to 89 ps and its tail outlasted a bit. The load poly (13 squares) now sets the top-code resistance with the PMOS nearly off, the MIM capacitors are gone and the delay comes from the next pair's gate, and five stages share the range. A stage takes 50 to 57 ps at fine 0 and about 82 ps at fine 63 at ss.
+
+Restore delay fell with swing
+   The first trial of the five-stage line gave a fine range of -55 ps at ss. The restore took 300 to 400 ps and ran faster with a larger input, which outweighed the fine stages. A sixth stage with its load PMOS held off (``xlevel``) now hands the restore a fixed swing set by the load poly alone.
+
+Replica amplifier output range
+   With a wider load PMOS the replica amplifier, a PMOS pair behind the level shifters, held vswing under about 1.0 V, so at ss and ff the top codes saturated the loop. The amplifier is now an NMOS pair behind the level shifters with a PMOS mirror, whose output reaches from about 0.5 V to within a saturation voltage of VDDQ.
+
+Wire loads lengthened the coarse step
+   With 8 fF of estimated wire on each tap the coarse step at ff was 67 ps against the 40 to 55 ps window, and doubling the output inverter alone moved it by 1 ps. The tap estimate is now 6 fF (a 20 to 40 um run to the mux), the first inverter is larger, the output PMOS has two fingers and the NMOS devices are ``nfet_01v8_lvt``. The ``pfet_01v8_lvt`` model has no bin at L=0.15, so the PMOS devices stay standard. The step at ff is now 50.4 ps.
+
+Expression in a measure
+   ``meas tran ... max v(outp)-v(outn)`` failed with "no such vector". The edge library now makes the difference a vector with ``let`` before measuring it.
+
+Open: data-dependent jitter in the restore and mux
+   At ss, fine 0, the rising edge after seven zeros lags the one after a single zero by 0.5 ps at the first stage, 3.3 ps at the fifth, 4.3 ps after the level stage, 8.4 ps at the restore output and 18.2 ps at the mux output. The restore and the mux, whose edges are CMOS, add most of it, and the cause inside them is not found yet.
+
+Open: duty-cycle error
+   Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.
+
+Cost of the delay bench
+   One settled edge pair a code with a 1 ps step costs 11 to 15 CPU-s a code on this machine, so the 256-code sweep takes 45 to 60 CPU-minutes a corner and each mismatch sample as long. The 32-bit pattern costs about 50 CPU-s a code with a 2 ps step and about half that with 4 ps. The plan's budget of 5 CPU-minutes a corner assumed about 0.05 CPU-s a bit, against the 1.5 CPU-s a bit measured here.
 
 Lane
 ----

@@ -400,77 +400,73 @@ N 2520 -420 2800 -420 {}
 N 2800 -420 3360 -420 {}
 N 3360 -420 3640 -420 {}
 N -140 420 600 420 {}
+N 4660 -30 4660 -440 {}
 N 4940 -30 4940 -440 {}
+N 4520 30 4520 440 {}
 N 4800 30 4800 440 {}
 N -160 -440 -160 440 {}
-N -160 -440 4940 -440 {}
-N -160 440 4800 440 {}
+N -160 -440 4660 -440 {}
+N 4660 -440 4940 -440 {}
+N -160 440 4520 440 {}
+N 4520 440 4800 440 {}
+N 5500 -30 5500 -460 {}
 N 5780 -30 5780 -460 {}
+N 5360 30 5360 460 {}
 N 5640 30 5640 460 {}
 N -180 -460 -180 460 {}
-N -180 -460 5780 -460 {}
-N -180 460 5640 460 {}
+N -180 -460 5500 -460 {}
+N 5500 -460 5780 -460 {}
+N -180 460 5360 460 {}
+N 5360 460 5640 460 {}
+N 6340 -30 6340 -480 {}
 N 6620 -30 6620 -480 {}
+N 6200 30 6200 480 {}
 N 6480 30 6480 480 {}
 N -200 -480 -200 480 {}
-N -200 -480 6620 -480 {}
-N -200 480 6480 480 {}
+N -200 -480 6340 -480 {}
+N 6340 -480 6620 -480 {}
+N -200 480 6200 480 {}
+N 6200 480 6480 480 {}
+N 7180 -30 7180 -500 {}
 N 7460 -30 7460 -500 {}
+N 7040 30 7040 500 {}
 N 7320 30 7320 500 {}
 N -220 -500 -220 500 {}
-N -220 -500 7460 -500 {}
-N -220 500 7320 500 {}
-N 4660 -30 4660 -520 {}
-N 4520 30 4520 520 {}
+N -220 -500 7180 -500 {}
+N 7180 -500 7460 -500 {}
+N -220 500 7040 500 {}
+N 7040 500 7320 500 {}
+N 4800 -30 4800 -520 {}
+N 5640 -30 5640 -520 {}
+N 6480 -30 6480 -520 {}
+N 7320 -30 7320 -520 {}
+N 7580 -30 7580 -520 {}
+N 4660 30 4660 520 {}
+N 5500 30 5500 520 {}
+N 6340 30 6340 520 {}
+N 7180 30 7180 520 {}
 N -240 -520 -240 520 {}
-N -240 -520 4660 -520 {}
-N -240 520 4520 520 {}
-N 5500 -30 5500 -540 {}
-N 5360 30 5360 540 {}
-N -260 -540 -260 540 {}
-N -260 -540 5500 -540 {}
-N -260 540 5360 540 {}
-N 6340 -30 6340 -560 {}
-N 6200 30 6200 560 {}
-N -280 -560 -280 560 {}
-N -280 -560 6340 -560 {}
-N -280 560 6200 560 {}
-N 7180 -30 7180 -580 {}
-N 7040 30 7040 580 {}
-N -300 -580 -300 580 {}
-N -300 -580 7180 -580 {}
-N -300 580 7040 580 {}
-N 4800 -30 4800 -600 {}
-N 5640 -30 5640 -600 {}
-N 6480 -30 6480 -600 {}
-N 7320 -30 7320 -600 {}
-N 7580 -30 7580 -600 {}
-N 4660 30 4660 600 {}
-N 5500 30 5500 600 {}
-N 6340 30 6340 600 {}
-N 7180 30 7180 600 {}
-N -320 -600 -320 600 {}
-C {opin.sym} -1080 -600 0 0 {name=p1 lab=y}
-N -1080 -600 -320 -600 {}
-N -320 -600 4800 -600 {}
-N 4800 -600 5640 -600 {}
-N 5640 -600 6480 -600 {}
-N 6480 -600 7320 -600 {}
-N 7320 -600 7580 -600 {}
-N -320 600 4660 600 {}
-N 4660 600 5500 600 {}
-N 5500 600 6340 600 {}
-N 6340 600 7180 600 {}
-C {ipin.sym} -1000 640 0 0 {name=p2 lab=a[3:0]}
-C {ipin.sym} -1040 640 0 0 {name=p3 lab=s[1:0]}
-C {iopin.sym} -1120 640 0 0 {name=p4 lab=VDDQ}
-C {iopin.sym} -1160 640 0 0 {name=p5 lab=VSS}
-T {Ms0bp, Ms0bn, Ms1bp, Ms1bn: static select inverters, minimum} 300 680 0 0 0.25 0.25 {}
-T {Md0pa, Md0pb, Md0na, Md0nb, Md3pa, Md3pb, Md3na, Md3nb: static decode of each tap, minimum} 300 710 0 0 0.25 0.25 {}
-T {Me0p, Me0n, Me3p, Me3n: static enable inverters, minimum} 300 740 0 0 0.25 0.25 {}
-T {Mb0p, Mb0n, Mb3p, Mb3n: light tap load, same every tap} 300 770 0 0 0.25 0.25 {}
-T {Mt0pa, Mt0pe, Mt3pa, Mt3pe: stacked pull-up of each tristate drives the output} 300 800 0 0 0.25 0.25 {}
-T {Mt0ne, Mt0na, Mt3ne, Mt3na: stacked pull-down of each tristate} 300 830 0 0 0.25 0.25 {}
-T {cw_y: estimated wire joining the four tristates} 300 860 0 0 0.25 0.25 {}
-T {cw_en0, cw_en1, cw_en2, cw_en3: estimated enable wires} 300 890 0 0 0.25 0.25 {}
-T {drawn by xschem/draw.tcl from xschem/src/mux4.tcl} 300 -680 0 0 0.25 0.25 {}
+C {opin.sym} -1080 -520 0 0 {name=p1 lab=y}
+N -1080 -520 -240 -520 {}
+N -240 -520 4800 -520 {}
+N 4800 -520 5640 -520 {}
+N 5640 -520 6480 -520 {}
+N 6480 -520 7320 -520 {}
+N 7320 -520 7580 -520 {}
+N -240 520 4660 520 {}
+N 4660 520 5500 520 {}
+N 5500 520 6340 520 {}
+N 6340 520 7180 520 {}
+C {ipin.sym} -1000 560 0 0 {name=p2 lab=a[3:0]}
+C {ipin.sym} -1040 560 0 0 {name=p3 lab=s[1:0]}
+C {iopin.sym} -1120 560 0 0 {name=p4 lab=VDDQ}
+C {iopin.sym} -1160 560 0 0 {name=p5 lab=VSS}
+T {Ms0bp, Ms0bn, Ms1bp, Ms1bn: static select inverters, minimum} 300 600 0 0 0.25 0.25 {}
+T {Md0pa, Md0pb, Md0na, Md0nb, Md3pa, Md3pb, Md3na, Md3nb: static decode of each tap, minimum} 300 630 0 0 0.25 0.25 {}
+T {Me0p, Me0n, Me3p, Me3n: static enable inverters, minimum} 300 660 0 0 0.25 0.25 {}
+T {Mb0p, Mb0n, Mb3p, Mb3n: light tap load, same every tap} 300 690 0 0 0.25 0.25 {}
+T {Mt0pa, Mt0na, Mt3pa, Mt3na: inverter of each tap into its gate} 300 720 0 0 0.25 0.25 {}
+T {Mt0pe, Mt0ne, Mt3pe, Mt3ne: transmission gate to the output, so no node between the devices floats} 300 750 0 0 0.25 0.25 {}
+T {cw_y: estimated wire joining the four tristates} 300 780 0 0 0.25 0.25 {}
+T {cw_en0, cw_en1, cw_en2, cw_en3: estimated enable wires} 300 810 0 0 0.25 0.25 {}
+T {drawn by xschem/draw.tcl from xschem/src/mux4.tcl} 300 -600 0 0 0.25 0.25 {}

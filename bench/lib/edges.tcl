@@ -1,10 +1,6 @@
 package require Tcl 8.6
 package provide edges 1.0
 
-# One settled edge pair a setting, every setting in one ngspice session, and
-# the crossings of a bit pattern. The decks echo one line per measurement and
-# these procedures turn the log back into delays, failing on anything missing.
-
 namespace eval edges {
     namespace export pair_lines parse_pairs pattern_source pattern_lines parse_pattern \
         pattern_jitter

@@ -35,35 +35,35 @@ pmos Me3p {S VDDQ G en3 D enb3 B VDDQ} {W 1 L 0.15}
 nmos Me3n {D enb3 G en3 S VSS B VSS} {W 0.42 L 0.15}
 pmos Mb0p {S VDDQ G a\[0\] D ab0 B VDDQ} {W 2.2 L 0.15}
 nmos Mb0n {D ab0 G a\[0\] S VSS B VSS} {W 0.65 L 0.15}
-pmos Mt0pa {S VDDQ G ab0 D tp0 B VDDQ} {W 4.5 L 0.15}
-pmos Mt0pe {S tp0 G enb0 D y B VDDQ} {W 4.5 L 0.15}
-nmos Mt0ne {D y G en0 S tn0 B VSS} {W 1.3 L 0.15}
-nmos Mt0na {D tn0 G ab0 S VSS B VSS} {W 1.3 L 0.15}
+pmos Mt0pa {S VDDQ G ab0 D td0 B VDDQ} {W 4.5 L 0.15}
+pmos Mt0pe {S td0 G enb0 D y B VDDQ} {W 4.5 L 0.15}
+nmos Mt0ne {D y G en0 S td0 B VSS} {W 1.3 L 0.15}
+nmos Mt0na {D td0 G ab0 S VSS B VSS} {W 1.3 L 0.15}
 pmos Mb1p {S VDDQ G a\[1\] D ab1 B VDDQ} {W 2.2 L 0.15}
 nmos Mb1n {D ab1 G a\[1\] S VSS B VSS} {W 0.65 L 0.15}
-pmos Mt1pa {S VDDQ G ab1 D tp1 B VDDQ} {W 4.5 L 0.15}
-pmos Mt1pe {S tp1 G enb1 D y B VDDQ} {W 4.5 L 0.15}
-nmos Mt1ne {D y G en1 S tn1 B VSS} {W 1.3 L 0.15}
-nmos Mt1na {D tn1 G ab1 S VSS B VSS} {W 1.3 L 0.15}
+pmos Mt1pa {S VDDQ G ab1 D td1 B VDDQ} {W 4.5 L 0.15}
+pmos Mt1pe {S td1 G enb1 D y B VDDQ} {W 4.5 L 0.15}
+nmos Mt1ne {D y G en1 S td1 B VSS} {W 1.3 L 0.15}
+nmos Mt1na {D td1 G ab1 S VSS B VSS} {W 1.3 L 0.15}
 pmos Mb2p {S VDDQ G a\[2\] D ab2 B VDDQ} {W 2.2 L 0.15}
 nmos Mb2n {D ab2 G a\[2\] S VSS B VSS} {W 0.65 L 0.15}
-pmos Mt2pa {S VDDQ G ab2 D tp2 B VDDQ} {W 4.5 L 0.15}
-pmos Mt2pe {S tp2 G enb2 D y B VDDQ} {W 4.5 L 0.15}
-nmos Mt2ne {D y G en2 S tn2 B VSS} {W 1.3 L 0.15}
-nmos Mt2na {D tn2 G ab2 S VSS B VSS} {W 1.3 L 0.15}
+pmos Mt2pa {S VDDQ G ab2 D td2 B VDDQ} {W 4.5 L 0.15}
+pmos Mt2pe {S td2 G enb2 D y B VDDQ} {W 4.5 L 0.15}
+nmos Mt2ne {D y G en2 S td2 B VSS} {W 1.3 L 0.15}
+nmos Mt2na {D td2 G ab2 S VSS B VSS} {W 1.3 L 0.15}
 pmos Mb3p {S VDDQ G a\[3\] D ab3 B VDDQ} {W 2.2 L 0.15}
 nmos Mb3n {D ab3 G a\[3\] S VSS B VSS} {W 0.65 L 0.15}
-pmos Mt3pa {S VDDQ G ab3 D tp3 B VDDQ} {W 4.5 L 0.15}
-pmos Mt3pe {S tp3 G enb3 D y B VDDQ} {W 4.5 L 0.15}
-nmos Mt3ne {D y G en3 S tn3 B VSS} {W 1.3 L 0.15}
-nmos Mt3na {D tn3 G ab3 S VSS B VSS} {W 1.3 L 0.15}
+pmos Mt3pa {S VDDQ G ab3 D td3 B VDDQ} {W 4.5 L 0.15}
+pmos Mt3pe {S td3 G enb3 D y B VDDQ} {W 4.5 L 0.15}
+nmos Mt3ne {D y G en3 S td3 B VSS} {W 1.3 L 0.15}
+nmos Mt3na {D td3 G ab3 S VSS B VSS} {W 1.3 L 0.15}
 
 note {Ms0bp Ms0bn Ms1bp Ms1bn} "static select inverters, minimum"
 note {Md0pa Md0pb Md0na Md0nb Md3pa Md3pb Md3na Md3nb} "static decode of each tap, minimum"
 note {Me0p Me0n Me3p Me3n} "static enable inverters, minimum"
 note {Mb0p Mb0n Mb3p Mb3n} "light tap load, same every tap"
-note {Mt0pa Mt0pe Mt3pa Mt3pe} "stacked pull-up of each tristate drives the output"
-note {Mt0ne Mt0na Mt3ne Mt3na} "stacked pull-down of each tristate"
+note {Mt0pa Mt0na Mt3pa Mt3na} "inverter of each tap into its gate"
+note {Mt0pe Mt0ne Mt3pe Mt3ne} "transmission gate to the output, so no node between the devices floats"
 wire_cap cw_y {p y m VSS} 4f
 note {cw_y} "estimated wire joining the four tristates"
 wire_cap cw_en0 {p en0 m VSS} 1f

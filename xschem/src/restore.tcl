@@ -28,6 +28,8 @@ pmos Mamd {S VDDQ G amir D amir B VDDQ} {W 3 L 0.15}
 note {Mamd} "mirror, fast enough for 1 ghz"
 pmos Mamo {S VDDQ G amir D ya B VDDQ} {W 3 L 0.15}
 nmos Matail {D atail G bias S VSS B VSS} {W 12 L 1}
+nmos Mabd {D amir G bias S VSS B VSS} {W 1.6 L 1}
+nmos Mabo {D ya G bias S VSS B VSS} {W 1.6 L 1}
 note {Matail} "150 ua amplifier tail"
 nmos Mbp {D bmir G fn S btail B VSS} {model nfet_01v8_lvt W 4 L 0.15}
 note {Mbp} "twin of the other amplifier"
@@ -35,6 +37,8 @@ nmos Mbn {D yb G fp S btail B VSS} {model nfet_01v8_lvt W 4 L 0.15}
 pmos Mbmd {S VDDQ G bmir D bmir B VDDQ} {W 3 L 0.15}
 pmos Mbmo {S VDDQ G bmir D yb B VDDQ} {W 3 L 0.15}
 nmos Mbtail {D btail G bias S VSS B VSS} {W 12 L 1}
+nmos Mbbd {D bmir G bias S VSS B VSS} {W 1.6 L 1}
+nmos Mbbo {D yb G bias S VSS B VSS} {W 1.6 L 1}
 pmos Mzap {S VDDQ G ya D za B VDDQ} {W 4 L 0.15}
 note {Mzap} "balanced rise and fall"
 nmos Mzan {D za G ya S VSS B VSS} {W 1.2 L 0.15}
@@ -59,3 +63,4 @@ wire_cap cw_yb {p yb m VSS} 1f
 wire_cap cw_outp {p outp m VSS} 2f
 wire_cap cw_outn {p outn m VSS} 2f
 note {cw_cp cw_cn cw_fp cw_fn cw_ya cw_yb cw_outp cw_outn} "estimated wire on each internal and output net"
+note {Mabd Mabo Mbbd Mbbo} "bleed that keeps each mirror diode on when its pair steers fully, with its twin at the output"
