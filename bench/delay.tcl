@@ -83,11 +83,11 @@ if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 
-# line driven by a preamp from a 50 ohm pad, loaded by databuf
 # rough top-code delay of tap 0 and coarse step, to size the windows
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
 set reach [expr {[string match ss* $corner] ? 1.0e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
+# line driven by a preamp from the pad's 24 ohm Thevenin source, loaded by databuf
 proc bench_lines {title} {
     global header netlist root vdd
     set lines [list $title ".include [file normalize $header]" ".include [file normalize $netlist]" \

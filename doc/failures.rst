@@ -141,8 +141,8 @@ Wire loads lengthened the coarse step
 Expression in a measure
    ``meas tran ... max v(outp)-v(outn)`` failed with "no such vector". The edge library now makes the difference a vector with ``let`` before measuring it.
 
-Open: data-dependent jitter in the restore and mux
-   At ss, fine 0, the rising edge after seven zeros lags the one after a single zero by 0.5 ps at the first stage, 3.3 ps at the fifth, 4.3 ps after the level stage, 8.4 ps at the restore output and 18.2 ps at the mux output. The restore and the mux, whose edges are CMOS, add most of it, and the cause inside them is not found yet.
+Data-dependent jitter in the mux and restore
+   At ss, fine 0, the rising edge after seven zeros lagged the one after a single zero by 3.3 ps at the fifth stage, 8.4 ps at the restore output and 18.2 ps at the mux output (schematic, a pattern deck beside the delay bench). At tt the mux alone added 4.6 ps, with or without the databuf load. The selected tristate's inner node floated while the output was low and sank towards a threshold above ground at a rate set by the run length, so the next rising edge started from a level that depended on the bits before. Putting the enable devices at the output side instead made it 6.9 ps, from charge sharing with the unselected inputs. Each input is now an inverter and a transmission gate, whose inner node is always driven, and the mux adds 0.0 ps at tt. In the restore each mirror diode of the two amplifiers lost its current when its pair steered fully. A small bleed from the bias line into each diode, with a twin at the amplifier output, took the restore's share at tt from 2.0 to 1.2 ps.
 
 Open: duty-cycle error
    Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.
