@@ -24,8 +24,8 @@ C {capa.sym} 860 0 0 0 {name=cw_mid m=1 value=1f}
 C {lab_pin.sym} 860 30 0 0 {name=l_cw_mid_m sig_type=std_logic lab=VSS}
 N 280 0 280 -80 {}
 N 420 0 420 -80 {}
-C {ipin.sym} -1000 -80 0 0 {name=p1 lab=a}
-N -1000 -80 280 -80 {}
+C {ipin.sym} 100 -80 0 0 {name=p1 lab=a}
+N 100 -80 280 -80 {}
 N 280 -80 420 -80 {}
 N 460 -30 460 -100 {}
 N 560 0 560 -100 {}
@@ -41,12 +41,12 @@ N 200 80 320 80 {}
 N 740 -30 740 -120 {}
 N 600 30 600 100 {}
 N 180 -120 180 100 {}
-C {opin.sym} -1040 -120 0 0 {name=p2 lab=y}
-N -1040 -120 180 -120 {}
+C {opin.sym} 60 -120 0 0 {name=p2 lab=y}
+N 60 -120 180 -120 {}
 N 180 -120 740 -120 {}
 N 180 100 600 100 {}
-C {iopin.sym} -1080 140 0 0 {name=p3 lab=VDDQ}
-C {iopin.sym} -1120 140 0 0 {name=p4 lab=VSS}
+C {iopin.sym} 20 140 0 0 {name=p3 lab=VDDQ}
+C {iopin.sym} -20 140 0 0 {name=p4 lab=VSS}
 T {M1p: sets the coarse step with M2} 300 180 0 0 0.25 0.25 {}
 T {M2p: drives the next buffer and a mux input} 300 210 0 0 0.25 0.25 {}
 T {cw_mid: estimated wire between the inverters} 300 240 0 0 0.25 0.25 {}

@@ -113,7 +113,11 @@ proc draw {cellname} {
     set top -80
     set bottom 80
     set left 200
-    set portx -1000
+    set joined 0
+    foreach net $nets {
+        if {[dict exists $up $net] && [dict exists $down $net]} {incr joined}
+    }
+    set portx [expr {$left - 20 * $joined - 60}]
     foreach net $nets {
         set count 0
         foreach side [list $up $down] {

@@ -33,21 +33,21 @@ C {lab_pin.sym} 1280 30 0 0 {name=l_cw_outp_m sig_type=std_logic lab=VSS}
 C {capa.sym} 1420 0 0 0 {name=cw_outn m=1 value=4f}
 C {lab_pin.sym} 1420 30 0 0 {name=l_cw_outn_m sig_type=std_logic lab=VSS}
 N 560 0 560 -80 {}
-C {ipin.sym} -1080 -80 0 0 {name=p1 lab=bias}
-N -1080 -80 560 -80 {}
+C {ipin.sym} 0 -80 0 0 {name=p1 lab=bias}
+N 0 -80 560 -80 {}
 N 420 0 420 -100 {}
-C {ipin.sym} -1040 -100 0 0 {name=p2 lab=inn}
-N -1040 -100 420 -100 {}
+C {ipin.sym} 40 -100 0 0 {name=p2 lab=inn}
+N 40 -100 420 -100 {}
 N 280 0 280 -120 {}
-C {ipin.sym} -1000 -120 0 0 {name=p3 lab=inp}
-N -1000 -120 280 -120 {}
+C {ipin.sym} 80 -120 0 0 {name=p3 lab=inp}
+N 80 -120 280 -120 {}
 N 320 -30 320 -140 {}
 N 1420 -30 1420 -140 {}
 N 880 30 880 80 {}
 N 1140 30 1140 80 {}
 N 200 -140 200 80 {}
-C {opin.sym} -1200 -140 0 0 {name=p4 lab=outn}
-N -1200 -140 200 -140 {}
+C {opin.sym} -120 -140 0 0 {name=p4 lab=outn}
+N -120 -140 200 -140 {}
 N 200 -140 320 -140 {}
 N 320 -140 1420 -140 {}
 N 200 80 880 80 {}
@@ -57,8 +57,8 @@ N 1280 -30 1280 -160 {}
 N 740 30 740 100 {}
 N 1000 30 1000 100 {}
 N 180 -160 180 100 {}
-C {opin.sym} -1160 -160 0 0 {name=p5 lab=outp}
-N -1160 -160 180 -160 {}
+C {opin.sym} -80 -160 0 0 {name=p5 lab=outp}
+N -80 -160 180 -160 {}
 N 180 -160 460 -160 {}
 N 460 -160 1280 -160 {}
 N 180 100 740 100 {}
@@ -72,11 +72,11 @@ N 160 120 320 120 {}
 N 320 120 460 120 {}
 N 700 0 700 -200 {}
 N 840 0 840 -200 {}
-C {ipin.sym} -1120 -200 0 0 {name=p6 lab=vswing}
-N -1120 -200 700 -200 {}
+C {ipin.sym} -40 -200 0 0 {name=p6 lab=vswing}
+N -40 -200 700 -200 {}
 N 700 -200 840 -200 {}
-C {iopin.sym} -1240 160 0 0 {name=p7 lab=VDDQ}
-C {iopin.sym} -1280 160 0 0 {name=p8 lab=VSS}
+C {iopin.sym} -160 160 0 0 {name=p7 lab=VDDQ}
+C {iopin.sym} -200 160 0 0 {name=p8 lab=VSS}
 T {Mip, Min: wide enough to switch the tail fully on the code-0 swing at ff} 300 200 0 0 0.25 0.25 {}
 T {Mtail: fixed slew current, six times the bias diode} 300 230 0 0 0.25 0.25 {}
 T {Mlp, Mln: triode trim of the load, set by the replica; nearly off at the top code} 300 260 0 0 0.25 0.25 {}

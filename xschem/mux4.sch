@@ -446,8 +446,8 @@ N 5500 30 5500 520 {}
 N 6340 30 6340 520 {}
 N 7180 30 7180 520 {}
 N -240 -520 -240 520 {}
-C {opin.sym} -1080 -520 0 0 {name=p1 lab=y}
-N -1080 -520 -240 -520 {}
+C {opin.sym} -400 -520 0 0 {name=p1 lab=y}
+N -400 -520 -240 -520 {}
 N -240 -520 4800 -520 {}
 N 4800 -520 5640 -520 {}
 N 5640 -520 6480 -520 {}
@@ -457,10 +457,10 @@ N -240 520 4660 520 {}
 N 4660 520 5500 520 {}
 N 5500 520 6340 520 {}
 N 6340 520 7180 520 {}
-C {ipin.sym} -1000 560 0 0 {name=p2 lab=a[3:0]}
-C {ipin.sym} -1040 560 0 0 {name=p3 lab=s[1:0]}
-C {iopin.sym} -1120 560 0 0 {name=p4 lab=VDDQ}
-C {iopin.sym} -1160 560 0 0 {name=p5 lab=VSS}
+C {ipin.sym} -320 560 0 0 {name=p2 lab=a[3:0]}
+C {ipin.sym} -360 560 0 0 {name=p3 lab=s[1:0]}
+C {iopin.sym} -440 560 0 0 {name=p4 lab=VDDQ}
+C {iopin.sym} -480 560 0 0 {name=p5 lab=VSS}
 T {Ms0bp, Ms0bn, Ms1bp, Ms1bn: static select inverters, minimum} 300 600 0 0 0.25 0.25 {}
 T {Md0pa, Md0pb, Md0na, Md0nb, Md3pa, Md3pb, Md3na, Md3nb: static decode of each tap, minimum} 300 630 0 0 0.25 0.25 {}
 T {Me0p, Me0n, Me3p, Me3n: static enable inverters, minimum} 300 660 0 0 0.25 0.25 {}

@@ -179,8 +179,8 @@ N 2380 0 2380 -120 {}
 N 3080 0 3080 -120 {}
 N 3220 0 3220 -120 {}
 N 3360 0 3360 -120 {}
-C {ipin.sym} -1080 -120 0 0 {name=p1 lab=bias}
-N -1080 -120 840 -120 {}
+C {ipin.sym} -240 -120 0 0 {name=p1 lab=bias}
+N -240 -120 840 -120 {}
 N 840 -120 1260 -120 {}
 N 1260 -120 1400 -120 {}
 N 1400 -120 2100 -120 {}
@@ -255,17 +255,17 @@ N 1540 -260 2660 -260 {}
 N 2660 -260 5480 -260 {}
 N 40 240 1020 240 {}
 N 700 0 700 -280 {}
-C {ipin.sym} -1040 -280 0 0 {name=p2 lab=inn}
-N -1040 -280 700 -280 {}
+C {ipin.sym} -200 -280 0 0 {name=p2 lab=inn}
+N -200 -280 700 -280 {}
 N 560 0 560 -300 {}
-C {ipin.sym} -1000 -300 0 0 {name=p3 lab=inp}
-N -1000 -300 560 -300 {}
+C {ipin.sym} -160 -300 0 0 {name=p3 lab=inp}
+N -160 -300 560 -300 {}
 N 5080 -30 5080 -320 {}
 N 6180 -30 6180 -320 {}
 N 4940 30 4940 260 {}
 N 20 -320 20 260 {}
-C {opin.sym} -1160 -320 0 0 {name=p4 lab=outn}
-N -1160 -320 20 -320 {}
+C {opin.sym} -320 -320 0 0 {name=p4 lab=outn}
+N -320 -320 20 -320 {}
 N 20 -320 5080 -320 {}
 N 5080 -320 6180 -320 {}
 N 20 260 4940 260 {}
@@ -273,8 +273,8 @@ N 4800 -30 4800 -340 {}
 N 6040 -30 6040 -340 {}
 N 4660 30 4660 280 {}
 N 0 -340 0 280 {}
-C {opin.sym} -1120 -340 0 0 {name=p5 lab=outp}
-N -1120 -340 0 -340 {}
+C {opin.sym} -280 -340 0 0 {name=p5 lab=outp}
+N -280 -340 0 -340 {}
 N 0 -340 4800 -340 {}
 N 4800 -340 6040 -340 {}
 N 0 280 4660 280 {}
@@ -338,8 +338,8 @@ N 4480 -420 4900 -420 {}
 N 4900 -420 5040 -420 {}
 N -80 360 3820 360 {}
 N 3820 360 4100 360 {}
-C {iopin.sym} -1200 400 0 0 {name=p6 lab=VDDQ}
-C {iopin.sym} -1240 400 0 0 {name=p7 lab=VSS}
+C {iopin.sym} -360 400 0 0 {name=p6 lab=VDDQ}
+C {iopin.sym} -400 400 0 0 {name=p7 lab=VSS}
 T {Rcp: about 0.35 v swing, keeps the shifters high} 300 440 0 0 0.25 0.25 {}
 T {Mcip, Mcin: matched input pair} 300 470 0 0 0.25 0.25 {}
 T {Mctail: input tail from the line bias} 300 500 0 0 0.25 0.25 {}

@@ -256,8 +256,8 @@ N 7840 0 7840 -80 {}
 N 7980 0 7980 -80 {}
 N 1860 30 1860 80 {}
 N 200 -80 200 80 {}
-C {opin.sym} -1120 -80 0 0 {name=p1 lab=bias}
-N -1120 -80 200 -80 {}
+C {opin.sym} -520 -80 0 0 {name=p1 lab=bias}
+N -520 -80 200 -80 {}
 N 200 -80 6860 -80 {}
 N 6860 -80 6900 -80 {}
 N 6900 -80 7420 -80 {}
@@ -317,8 +317,8 @@ N 740 -30 740 -240 {}
 N 700 0 700 -240 {}
 N 840 0 840 -240 {}
 N 8120 0 8120 -240 {}
-C {iopin.sym} -1040 -240 0 0 {name=p2 lab=ib}
-N -1040 -240 700 -240 {}
+C {iopin.sym} -440 -240 0 0 {name=p2 lab=ib}
+N -440 -240 700 -240 {}
 N 700 -240 740 -240 {}
 N 740 -240 840 -240 {}
 N 840 -240 8120 -240 {}
@@ -333,8 +333,8 @@ N 6740 -30 6740 -260 {}
 N 7700 0 7700 -260 {}
 N 6600 30 6600 240 {}
 N 40 -260 40 240 {}
-C {opin.sym} -1080 -260 0 0 {name=p3 lab=iswing}
-N -1080 -260 40 -260 {}
+C {opin.sym} -480 -260 0 0 {name=p3 lab=iswing}
+N -480 -260 40 -260 {}
 N 40 -260 2280 -260 {}
 N 2280 -260 3260 -260 {}
 N 3260 -260 3820 -260 {}
@@ -486,8 +486,8 @@ N 8440 -30 8440 -600 {}
 N 8840 -30 8840 -600 {}
 N 8720 30 8720 580 {}
 N -300 -600 -300 580 {}
-C {opin.sym} -1160 -600 0 0 {name=p4 lab=vswing}
-N -1160 -600 -300 -600 {}
+C {opin.sym} -560 -600 0 0 {name=p4 lab=vswing}
+N -560 -600 -300 -600 {}
 N -300 -600 7000 -600 {}
 N 7000 -600 8440 -600 {}
 N 8440 -600 8840 -600 {}
@@ -499,9 +499,9 @@ N -320 -620 -320 600 {}
 N -320 -620 880 -620 {}
 N -320 600 1020 600 {}
 N 1020 600 1160 600 {}
-C {ipin.sym} -1000 640 0 0 {name=p5 lab=code[5:0]}
-C {iopin.sym} -1200 640 0 0 {name=p6 lab=VDDQ}
-C {iopin.sym} -1240 640 0 0 {name=p7 lab=VSS}
+C {ipin.sym} -400 640 0 0 {name=p5 lab=code[5:0]}
+C {iopin.sym} -600 640 0 0 {name=p6 lab=VDDQ}
+C {iopin.sym} -640 640 0 0 {name=p7 lab=VSS}
 T {Rtop, Rbot: half of VDDQ; ratio only} 300 680 0 0 0.25 0.25 {}
 T {Rvr: the loads' poly, so the unit current is VDDQ/2 over it} 300 710 0 0 0.25 0.25 {}
 T {Mib, Mvt: ib diode and the amplifier's tail} 300 740 0 0 0.25 0.25 {}
