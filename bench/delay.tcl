@@ -187,7 +187,7 @@ proc ps {seconds} {format %.2f [expr {$seconds * 1e12}]}
 
 # some taps only: fine figures of each
 if {!$every_tap} {
-    puts "corner = $corner"
+    puts "delay bench at $corner"
     foreach tap $taps {
         puts "tap${tap}_fine_range_ps = [ps [expr {[deskew::delay $table $tap 63] - [deskew::delay $table $tap 0]}]]"
         if {[info exists tap_figures] && [dict exists $tap_figures $tap]} {
@@ -204,7 +204,7 @@ if {!$every_tap} {
     exit 0
 }
 
-puts "corner = $corner"
+puts "delay bench at $corner"
 puts "mismatch_sample = $sample"
 puts "range_ps = [ps [dict get $coarse range]]"
 puts "fine_coarse_ratio = [format %.3f [expr {[dict get $coarse fine_smallest] / [dict get $coarse largest]}]]"
@@ -266,7 +266,9 @@ if {$pattern} {
         fail "pattern: $message"
     }
     puts "ddj_max_pp_ps = [ps $worst]"
-    puts "ddj_worst_code = [string map {: { }} $worst_label]"
+    lassign [split $worst_label :] worst_tap worst_fine
+    puts "ddj_worst_tap = $worst_tap"
+    puts "ddj_worst_fine = $worst_fine"
     puts "ddj_with_duty_max_pp_ps = [ps $worst_all]"
     puts "pattern_cpu_s = [format %.1f $cpu]"
     set bits [expr {$bits + [llength $settings] * [llength $bits_pattern]}]
