@@ -1,9 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh xschem/draw.tcl CELL
-# Writes xschem/CELL.sch from the cell's description in xschem/src/CELL.tcl.
-# Devices sit in one row. Each signal net gets its own trunk in the channel
-# above or below the row, joined by a vertical at the left when it needs
-# both; rails are labelled at the device pins and ports sit on their trunks.
+# xschem joins any pin or wire end that lies on a wire, so every net gets its
+# own trunk row and every drop its own column; a wire never crosses a pin.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
