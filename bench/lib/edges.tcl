@@ -41,7 +41,8 @@ proc edges::pair_lines {settings args} {
             "let settled=0" \
             "if ((0 - before) gt $level) and (middle gt $level) and ((0 - after) gt $level)" \
             "let settled=1" "end" \
-            "echo edge $label \$&tin_r \$&tout_r \$&tin_f \$&tout_f \$&settled"
+            "echo edge $label \$&tin_r \$&tout_r \$&tin_f \$&tout_f \$&settled" \
+            "destroy all"
     }
     return $lines
 }
@@ -86,6 +87,7 @@ proc edges::pattern_lines {settings bits args} {
                     "echo crossing $label $direction $k \$&tin \$&tout"
             }
         }
+        lappend lines "destroy all"
     }
     return $lines
 }
