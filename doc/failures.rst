@@ -148,7 +148,7 @@ Open: duty-cycle error
    Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.
 
 Cost of the delay bench
-   One settled edge pair a code with a 1 ps step costs 10 to 14 CPU-s a code on this machine, so the 256-code sweep takes 45 to 60 CPU-minutes a corner and each mismatch sample as long. The 32-bit pattern costs about 50 CPU-s a code with a 2 ps step and 28 to 30 CPU-s with the 4 ps step now used, so its 70 codes take about 35 CPU-minutes. A whole corner is about 85 CPU-minutes, against the plan's 5 (which assumed about 0.05 CPU-s a bit, where 1.5 was measured).
+   One settled edge pair a code with a 1 ps step costs 10 to 14 CPU-s a code on this machine, so the 256-code sweep takes 45 to 60 CPU-minutes a corner and each mismatch sample as long. The 32-bit pattern costs about 50 CPU-s a code with a 2 ps step and 28 to 30 CPU-s with the 4 ps step now used, so its 70 codes take about 35 CPU-minutes. ngspice kept every code's vectors, and a 64-code sweep reached 1.1 GB, so each code's vectors are now destroyed once measured. A whole corner is about 85 CPU-minutes, against the plan's 5 (which assumed about 0.05 CPU-s a bit, where 1.5 was measured).
 
 Lane
 ----
