@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code model signoff check clean
+.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code model delay schematics signoff check clean
 
 all: netlists headers
 
@@ -37,6 +37,7 @@ test:
 	tclsh tests/test_offset.tcl
 	tclsh tests/test_tie_code.tcl
 	tclsh tests/test_model.tcl
+	tclsh tests/test_edges.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -45,7 +46,7 @@ channel: headers
 	$(PYTHON) model/channel.py --plot build/img/channel_loss.png --corner tt
 
 # short decks of the design review, typical corner unless named
-REVIEW_DECKS := esd_pad_cap bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset
+REVIEW_DECKS := esd_pad_cap bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset fine_swing
 REVIEW_LOGS := $(REVIEW_DECKS:%=build/review/%.log) build/review/legs.log \
 	build/review/deskew_tt.log build/review/deskew_ff.log build/review/deskew_ss.log
 
@@ -118,6 +119,15 @@ impedance: build/impedance/cells.spice headers
 	  --netlist build/impedance/cells.spice --dir build/run/impedance_$(CORNER)
 model: netlists headers
 	tclsh bench/model.tcl --corner $(CORNER)
+
+# the delay bench outside signoff, into build/run/delay/$(CORNER)
+delay: netlists headers
+	tclsh bench/delay.tcl -corner $(CORNER)
+
+# schematics drawn from their descriptions in xschem/src
+DRAWN := fine_stage tail_dac restore coarse_buf mux4
+schematics:
+	for cell in $(DRAWN); do tclsh xschem/draw.tcl $$cell || exit 1; done
 
 signoff: netlists
 	signoff run signoff/runslew.toml

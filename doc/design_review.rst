@@ -112,3 +112,18 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - medium
      - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the present line it is coarse 1, fine 42 (mean of -21.8 ps at tt and -14.9 ps at ss), leaving 143.9/169.3 ps of early/late reach at tt and 158.3/205.0 ps at ss against needs of 38.2/81.8 and 45.1/74.9 ps (schematic). The ff path offset is not yet measured.
      - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``)
+   * - L2
+     - At tap 0, fine 63 the deskew line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss, because one stage took 83 to 89 ps at ss and did not settle within a bit.
+     - high
+     - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The mux inputs are inverters and transmission gates, and the restore's mirror diodes carry a bleed. At both fine ends of every tap the line adds 12.0, 15.6 and 12.8 ps at tt, ss and ff for edges of one direction, and 23.1, 26.2 and 25.1 ps with the rise and fall difference counted (schematic, ``bench/delay.tcl -sweep ends -pattern ends``).
+     - bench ``delay`` prints ``ddj_max_pp_ps`` at every fine code of tap 0 and both fine ends of every tap; ``make delay CORNER=...``; the full pattern run is pending
+   * - L3
+     - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.
+     - high
+     - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff is 1.54 times the pair's full-switching voltage.
+     - ``bench/review/fine_swing.sp`` (``make review``) prints the code-0 and code-63 swings against the full-switching voltage at ff
+   * - L6
+     - No ``cw_*`` wire load stood on the fine-stage outputs, the taps, the mux inputs or the bias and swing lines.
+     - medium
+     - Estimated wire loads are placed in fine_stage, restore, coarse_buf, mux4 and tail_dac, and on the taps and the bias and swing lines in ``spice/deskew_line.sp``. coarse_buf was resized to keep the coarse step in its window with them.
+     - bench ``delay`` at three corners; the loads come out when the line is extracted

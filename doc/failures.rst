@@ -129,8 +129,32 @@ Measurements left stale
 Edges not settled
    Overlapping the rising and falling edges of successive codes to save CPU moved the fine range by 3 ps. The sweep uses fully settled edges again.
 
-Open: restore duty-cycle error
-   The restore's rise-fall difference is 5.5 ps at ss and 8.4 ps at ff against a 5 ps target, and 15 to 22 ps through the whole line with the real preamp, whose own distortion is 16 to 24 ps.
+Swing followed the bias core
+   The first stage's static swing at fine 0 was 0.345 V at ss, 0.245 V at tt and 0.185 V at ff, so at ff the pairs stayed in their linear region and the line split rise from fall. The DAC's unit current came from the beta multiplier, whose current falls as the poly resistance and mobility rise. The unit current is now VDDQ/2 across a ``res_high_po`` of the loads' width inside ``tail_dac``, and the reference resistor, the replica load and the fine-stage loads are the same poly, so the swing depends on resistor ratios and VDDQ. The fine stage's tails come from the same current. ``bench/review/fine_swing.sp`` (schematic, ff) gives a code-0 swing of 0.334 V against a full-switching voltage of 0.216 V (98 % of the tail on one side), a ratio of 1.54.
+
+Top-code edges did not settle within a bit
+   At tap 0, fine 63 the line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss. At the top code the load was 9 kOhm of poly beside a PMOS driven into saturation, with a MIM capacitor, so one stage took 83 to 89 ps and its tail outlasted a bit. The load poly (13 squares) now sets the top-code resistance with the PMOS nearly off, the MIM capacitors are gone and the delay comes from the next pair's gate, and five stages share the range. A stage takes 50 to 57 ps at fine 0 and about 82 ps at fine 63 at ss.
+
+Restore delay fell with swing
+   The first trial of the five-stage line gave a fine range of -55 ps at ss. The restore took 300 to 400 ps and ran faster with a larger input, which outweighed the fine stages. A sixth stage with its load PMOS held off (``xlevel``) now hands the restore a fixed swing set by the load poly alone.
+
+Replica amplifier output range
+   With a wider load PMOS the replica amplifier, a PMOS pair behind the level shifters, held vswing under about 1.0 V, so at ss and ff the top codes saturated the loop. The amplifier is now an NMOS pair behind the level shifters with a PMOS mirror, whose output reaches from about 0.5 V to within a saturation voltage of VDDQ.
+
+Wire loads lengthened the coarse step
+   With 8 fF of estimated wire on each tap the coarse step at ff was 67 ps against the 40 to 55 ps window, and doubling the output inverter alone moved it by 1 ps. The tap estimate is now 6 fF (a 20 to 40 um run to the mux), the first inverter is larger, the output PMOS has two fingers and the NMOS devices are ``nfet_01v8_lvt``. The ``pfet_01v8_lvt`` model has no bin at L=0.15, so the PMOS devices stay standard. The step at ff is now 50.4 ps.
+
+Expression in a measure
+   ``meas tran ... max v(outp)-v(outn)`` failed with "no such vector". The edge library now makes the difference a vector with ``let`` before measuring it.
+
+Data-dependent jitter in the mux and restore
+   At ss, fine 0, the rising edge after seven zeros lagged the one after a single zero by 3.3 ps at the fifth stage, 8.4 ps at the restore output and 18.2 ps at the mux output (schematic, a pattern deck beside the delay bench). At tt the mux alone added 4.6 ps, with or without the databuf load. The selected tristate's inner node floated while the output was low and sank towards a threshold above ground at a rate set by the run length, so the next rising edge started from a level that depended on the bits before. Putting the enable devices at the output side instead made it 6.9 ps, from charge sharing with the unselected inputs. Each input is now an inverter and a transmission gate, whose inner node is always driven, and the mux adds 0.0 ps at tt. In the restore each mirror diode of the two amplifiers lost its current when its pair steered fully. A small bleed from the bias line into each diode, with a twin at the amplifier output, took the restore's share at tt from 2.0 to 1.2 ps.
+
+Open: duty-cycle error
+   Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.
+
+Cost of the delay bench
+   One settled edge pair a code with a 1 ps step costs 10 to 14 CPU-s a code on this machine, so the 256-code sweep takes 45 to 60 CPU-minutes a corner and each mismatch sample as long. The 32-bit pattern costs about 50 CPU-s a code with a 2 ps step and 28 to 30 CPU-s with the 4 ps step now used, so its 70 codes take about 35 CPU-minutes. ngspice kept every code's vectors, and a 64-code sweep reached 1.1 GB, so each code's vectors are now destroyed once measured. A whole corner is about 85 CPU-minutes, against the plan's 5 (which assumed about 0.05 CPU-s a bit, where 1.5 was measured).
 
 ZQ calibration
 --------------

@@ -1,3 +1,5 @@
 package ifneeded measure 1.0 [list source [file join $dir measure.tcl]]
 package ifneeded threshold 1.0 [list source [file join $dir threshold.tcl]]
 package ifneeded model 1.0 [list source [file join $dir model.tcl]]
+package ifneeded edges 1.0 [list source [file join $dir edges.tcl]]
+package ifneeded deskew_figures 1.0 [list source [file join $dir deskew_figures.tcl]]
