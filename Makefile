@@ -30,6 +30,7 @@ build/hdr/%.spice: bench/corner.tcl
 test:
 	tclsh tests/test_measure.tcl
 	tclsh tests/test_lane.tcl
+	tclsh tests/test_header.tcl
 	tclsh tests/test_legs.tcl
 	tclsh tests/test_deskew_figures.tcl
 	$(PYTHON) -m pytest -q tests

@@ -3,6 +3,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
 package require measure
+package require header
 source [file join $root bench review legs.tcl]
 
 namespace eval lane {
@@ -853,8 +854,9 @@ proc lane::main {argv} {
     if {$header eq "" || $netlist eq ""} {
         fail "no model header or netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, -corner, or -header and -netlist)"
     }
-    set header [file normalize $header]
     set netlist [file normalize $netlist]
+    if {[catch {header derive $header $dir} derived]} {fail $derived}
+    set header $derived
     if {[info exists ::env(SIGNOFF_CORNER)]} {
         set corner $::env(SIGNOFF_CORNER)
     } elseif {$corner eq ""} {
