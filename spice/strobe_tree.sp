@@ -6,14 +6,14 @@ xroot_c ab c_c VDDQ VSS clkbuf $ twin of the true root
 xdiv t_c c_c rst_n ck250 VDDQ VSS strobe_div4 $ one divider for the byte
 
 * true spine
-rw_t_r1 t_c t_dq4 sky130_fd_pr__res_generic_m3 w=1u l=30u $ met3 spine, 1 um wide
-rw_t_r2 t_dq4 t_dq5 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_t_r3 t_dq5 t_dq6 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_t_r4 t_dq6 clk sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_t_l1 t_c t_dq3 sky130_fd_pr__res_generic_m3 w=1u l=30u $ met3 spine, 1 um wide
-rw_t_l2 t_dq3 t_dq2 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_t_l3 t_dq2 t_dq1 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_t_l4 t_dq1 t_dq0 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
+rw_t_r1 t_c t_dq4 sky130_fd_pr__res_generic_m3 w=1 l=30 $ met3 spine, 1 um wide
+rw_t_r2 t_dq4 t_dq5 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_t_r3 t_dq5 t_dq6 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_t_r4 t_dq6 clk sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_t_l1 t_c t_dq3 sky130_fd_pr__res_generic_m3 w=1 l=30 $ met3 spine, 1 um wide
+rw_t_l2 t_dq3 t_dq2 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_t_l3 t_dq2 t_dq1 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_t_l4 t_dq1 t_dq0 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
 cw_t_c t_c VSS 10f $ half of first segments, divider drop
 cw_t_dq4 t_dq4 VSS 13f $ half of next segments, 20 um drop
 cw_t_dq5 t_dq5 VSS 16f $ half of next segments, 20 um drop
@@ -25,14 +25,14 @@ cw_t_dq1 t_dq1 VSS 16f $ half of next segments, 20 um drop
 cw_t_dq0 t_dq0 VSS 10f $ half of next segments, 20 um drop
 
 * complement spine
-rw_c_r1 c_c c_dq4 sky130_fd_pr__res_generic_m3 w=1u l=30u $ met3 spine, 1 um wide
-rw_c_r2 c_dq4 c_dq5 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_c_r3 c_dq5 c_dq6 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_c_r4 c_dq6 clkb sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_c_l1 c_c c_dq3 sky130_fd_pr__res_generic_m3 w=1u l=30u $ met3 spine, 1 um wide
-rw_c_l2 c_dq3 c_dq2 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_c_l3 c_dq2 c_dq1 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
-rw_c_l4 c_dq1 c_dq0 sky130_fd_pr__res_generic_m3 w=1u l=60u $ met3 spine, 1 um wide
+rw_c_r1 c_c c_dq4 sky130_fd_pr__res_generic_m3 w=1 l=30 $ met3 spine, 1 um wide
+rw_c_r2 c_dq4 c_dq5 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_c_r3 c_dq5 c_dq6 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_c_r4 c_dq6 clkb sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_c_l1 c_c c_dq3 sky130_fd_pr__res_generic_m3 w=1 l=30 $ met3 spine, 1 um wide
+rw_c_l2 c_dq3 c_dq2 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_c_l3 c_dq2 c_dq1 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
+rw_c_l4 c_dq1 c_dq0 sky130_fd_pr__res_generic_m3 w=1 l=60 $ met3 spine, 1 um wide
 cw_c_c c_c VSS 10f $ half of first segments, divider drop
 cw_c_dq4 c_dq4 VSS 13f $ half of next segments, 20 um drop
 cw_c_dq5 c_dq5 VSS 16f $ half of next segments, 20 um drop

@@ -35,6 +35,8 @@ fails vref_no_log {lane::vref_code [file join $cases absent] 1.8} "*cannot read*
 
 near flip_lead [lane::flip_lead [file join $cases lane_flip]] 4e-12 1e-18
 fails flip_missing {lane::flip_lead [file join $cases lane_flip_bad]} "*flip_fall_high*"
+fails flip_at_bound {lane::flip_lead [file join $cases lane_flip_bound]} "*rise edge ended on its bound*"
+fails flip_reversed {lane::flip_lead [file join $cases lane_flip_reversed]} "*fall edge ends reversed*"
 
 # netlist reading
 
@@ -46,7 +48,201 @@ same drop_subckt [string trim [lane::drop_subckts ".subckt a x\nr1 x 0 1\n.ends\
 # stimuli
 
 same code_bits [lane::bits_msb 14 5] {0 1 1 1 0}
-same pwl_levels [lane::pwl 1.8 0 {1e-9 1 2e-9 0}] "pwl(0 0.0 9.80000e-10 0.0 1.02000e-09 1.8 1.98000e-09 1.8 2.02000e-09 0.0)"
+same pwl_levels [lane::pwl 1.8 0 {1e-9 1 2e-9 0}] "v = pwl(time, 0, 0.0, 9.80000e-10, 0.0, 1.02000e-09, 1.8, 1.98000e-09, 1.8, 2.02000e-09, 0.0)"
+same pwl_constant [lane::pwl 1.8 1 {1e-9 1}] "v = 1.8"
 fails pwl_overlap {lane::pwl 1.8 0 {1e-9 1 1.02e-9 0}} "*overlaps*"
+
+# stand-ins are assembled here, never by the product bench
+
+source [file join $root tests standins assemble.tcl]
+set work [file join $root build test_lane]
+file mkdir $work
+set leaves [file join $work leaves.spice]
+lane::spit $leaves ".subckt drv_pre a y\nr1 a y 1\n.ends\n.subckt esd_pad pad core vddq vss\nr1 pad core 1\n.ends\n"
+set names {bias_gen clkbuf clkdiv_iq databuf deser8 deskew_line drv6 esd_pad odt preamp ser8 strobe_delay strobe_div4 strobe_ser strongarm vref_dac}
+set library [standins::library $work $leaves $names]
+set text [lane::slurp $library]
+same standin_drv6 [regexp {\* drv6 stand-in} $text] 1
+same standin_dropped_leaf [regexp -nocase {\.subckt esd_pad pad core vddq vss\nr1} $text] 0
+fails standin_unknown {standins::library $work $leaves {nosuchblock}} "*no stand-in for nosuchblock*"
+set code [catch {exec tclsh [file join $root bench lane.tcl] --standin drv6 2>@1} message]
+report bench_refuses_standins [expr {$code == 1 && [string match "*takes no stand-ins*" $message]}] $message
+
+# strobe tree spine resistors in plain microns simulate as met3 of that size
+
+set tree [lane::slurp [file join $root spice strobe_tree.sp]]
+set sizes [lsort -unique [regexp -all -inline {res_generic_m3 w=\S+ l=\S+} $tree]]
+same spine_plain_microns [lmap size $sizes {regexp {w=[0-9.]+ l=[0-9.]+$} $size}] [lmap size $sizes {expr 1}]
+lane::spit [file join $work kit.spice] [exec tclsh [file join $root bench corner.tcl] tt]
+package require header
+set kit [header derive [file join $work kit.spice] [file join $work kit]]
+lane::spit [file join $work .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\n"
+set lines [list "spine resistors" ".include $kit" ".temp 30"]
+set k 0
+foreach size $sizes {
+    lappend lines "v$k n$k 0 1" "r$k n$k 0 sky130_fd_pr__$size"
+    incr k
+}
+lappend lines ".control" "op"
+for {set n 0} {$n < $k} {incr n} {lappend lines "let r$n = -1 / i(v$n)" "echo spine_$n = \$&r$n"}
+lappend lines ".endc" ".end"
+lane::spit [file join $work spine.sp] [join $lines \n]\n
+set here [pwd]
+cd $work
+catch {exec ngspice -b [file join $work spine.sp] 2>@1} log
+cd $here
+set n 0
+foreach size $sizes {
+    regexp {w=([0-9.]+) l=([0-9.]+)} $size -> w l
+    set got [expr {[regexp "spine_$n = (\\S+)" $log -> value] ? $value : "none"}]
+    near spine_$n $got [expr {0.046 * $l / $w}] [expr {0.05 * 0.046 * $l / $w}]
+    incr n
+}
+
+# synthetic waveforms on a 10 ps grid, each a list of time and level pairs
+# joined by straight lines
+
+proc waves {stop columns} {
+    set times {}
+    set count [expr {int(round($stop / 10e-12))}]
+    for {set n 0} {$n <= $count} {incr n} {lappend times [expr {$n * 10e-12}]}
+    set table [dict create time $times]
+    foreach {name points} $columns {
+        set values {}
+        foreach t $times {
+            set value [lindex $points 1]
+            foreach {ta va} [lrange $points 0 end-2] {tb vb} [lrange $points 2 end] {
+                if {$t >= $ta && $t <= $tb} {set value [expr {$va + ($vb - $va) * ($t - $ta) / ($tb - $ta)}]; break}
+                if {$t > $tb} {set value $vb}
+            }
+            lappend values $value
+        }
+        dict set table $name $values
+    }
+    return $table
+}
+
+proc square {first period high low stop} {
+    set points [list 0 $low]
+    for {set t $first} {$t < $stop} {set t [expr {$t + $period}]} {
+        lappend points [expr {$t - 10e-12}] $low [expr {$t + 10e-12}] $high
+        lappend points [expr {$t + $period / 2 - 10e-12}] $high [expr {$t + $period / 2 + 10e-12}] $low
+    }
+    return $points
+}
+
+proc steps {initial changes} {
+    set points [list 0 $initial]
+    set level $initial
+    foreach {t v} $changes {
+        lappend points [expr {$t - 10e-12}] $level [expr {$t + 10e-12}] $v
+        set level $v
+    }
+    return $points
+}
+
+# word reader: q changes 300 ps after each rising ck250 edge, so it is read on falling edges
+
+set words {0x5a 0xc3 0x01 0xfe 0x81}
+set columns [list v(rx_ck250) [square 2e-9 4e-9 1.8 0 24e-9]]
+for {set k 0} {$k < 8} {incr k} {
+    set changes {}
+    set w 0
+    foreach word $words {
+        lappend changes [expr {2.3e-9 + $w * 4e-9}] [expr {(($word >> $k) & 1) * 1.8}]
+        incr w
+    }
+    lappend columns v(q$k) [steps 0 $changes]
+}
+set table [waves 24e-9 $columns]
+lassign [lane::read_words $table 1.8] direction edges bits
+same words_falling $direction fall
+same words_known [lrange [measure bits_to_words $bits] 0 4] {90 195 1 254 129}
+near words_first_edge [lindex $edges 0] 4e-9 1e-13
+
+set early [list v(rx_ck250) [square 4e-9 4e-9 1.8 0 24e-9]]
+foreach {name points} [lrange $columns 2 end] {lappend early $name $points}
+lassign [lane::read_words [waves 24e-9 $early] 1.8] direction
+same words_rising $direction rise
+
+set garbled $columns
+lset garbled 3 [steps 0 {2.3e-9 0.9}]
+fails words_mid_level {lane::read_words [waves 24e-9 $garbled] 1.8} "*not a logic level*"
+set quiet [list v(rx_ck250) [square 2e-9 4e-9 1.8 0 24e-9]]
+for {set k 0} {$k < 8} {incr k} {lappend quiet v(q$k) {0 0 24e-9 0}}
+fails words_never_change {lane::read_words [waves 24e-9 $quiet] 1.8} "*never changes*"
+fails words_missing_vector {lane::read_words [dict remove $table v(q3)] 1.8} "*no vector*"
+
+# pad threshold after a start time
+
+set pad [waves 4e-9 [list v(pad) [steps 1.8 {0.5e-9 0 2e-9 0.9 3e-9 1.7}]]]
+near threshold_after [lane::pad_threshold [dict get $pad time] [dict get $pad v(pad)] 1e-9] 0.85 1e-9
+near threshold_all [lane::pad_threshold [dict get $pad time] [dict get $pad v(pad)] 0] 0.9 1e-9
+
+# capture check: a word change 200 ps before a rising tx ck250 edge falls inside the 450 ps setup
+
+set clean [list v(tx_ck250) [square 1e-9 4e-9 1.8 0 12e-9]]
+for {set k 0} {$k < 8} {incr k} {lappend clean v(d$k) [steps 0 {3e-9 1.8 7e-9 0}]}
+same capture_clear [lane::capture_check [waves 12e-9 $clean] 1.8 clean] 16
+set late $clean
+lset late 5 [steps 0 {3e-9 1.8 4.8e-9 0}]
+fails capture_setup {lane::capture_check [waves 12e-9 $late] 1.8 late} "*inside the ser8 capture window*"
+set after $clean
+lset after 5 [steps 0 {5.05e-9 1.8}]
+fails capture_hold {lane::capture_check [waves 12e-9 $after] 1.8 after} "*inside the ser8 capture window*"
+
+# path delays: data pad at 3.1 and 5.1 ns reaches the sampler 600 and 640 ps later,
+# the fourth strobe pad edge at 3.5 ns its clock 1000 ps later
+
+set columns [list v(xrxdq.vref) {0 1.35 8e-9 1.35} \
+    v(xrxdq.core) [steps 0.9 {3.1e-9 1.8 5.1e-9 0.9}] \
+    v(xrxdq.data_p) [steps 0 {3.7e-9 1.8 5.74e-9 0}] v(xrxdq.data_n) [steps 1.8 {3.7e-9 0 5.74e-9 1.8}] \
+    v(xrxdqs.core_t) [square 0.5e-9 1e-9 1.8 0.9 8e-9] v(xrxdqs.core_c) [square 0.5e-9 1e-9 0.9 1.8 8e-9] \
+    v(clk) [concat {0 0} [lrange [square 1.5e-9 1e-9 1.8 0 8e-9] 2 end]]]
+set table [waves 7.5e-9 $columns]
+lassign [lane::path_delays $table 1.8] data strobe
+near path_data [expr {$data * 1e12}] 620 0.5
+near path_strobe [expr {$strobe * 1e12}] 1000 0.5
+set swapped $columns
+lset swapped 5 [steps 1.8 {3.7e-9 0 5.74e-9 1.8}]
+lset swapped 7 [steps 0 {3.7e-9 1.8 5.74e-9 0}]
+lassign [lane::path_delays [waves 7.5e-9 $swapped] 1.8] data_swapped
+near path_polarity_free [expr {$data_swapped * 1e12}] 620 0.5
+set few $columns
+lset few 13 {0 0 8e-9 0}
+fails path_no_clock {lane::path_delays [waves 7.5e-9 $few] 1.8} "*fewer than four strobe edges*"
+
+# energy: the DQ's supplies whole, an eighth of clock and strobe, no neighbour
+
+set energy_columns {}
+foreach group {clk txdq txdqs rxdq rxdqs nb} charge {-8e-12 -2e-12 -8e-12 -1e-12 -16e-12 -50e-12} {
+    lappend energy_columns q_$group [list 0 0 10e-9 $charge]
+}
+set table [waves 10e-9 $energy_columns]
+near energy_known [lane::energy_per_bit $table 1.8 0 10e-9 10] [expr {1.8 * (2 + 1 + (8 + 8 + 16) / 8.0) / 10}] 1e-9
+near energy_window [lane::energy_per_bit $table 1.8 5e-9 10e-9 5] [expr {1.8 * (2 + 1 + (8 + 8 + 16) / 8.0) / 10}] 1e-9
+fails energy_no_bits {lane::energy_per_bit $table 1.8 0 10e-9 0} "*over 0 bits*"
+fails energy_missing_group {lane::energy_per_bit [dict remove $table q_rxdqs] 1.8 0 10e-9 10} "*no vector*"
+
+# reset releases
+
+set columns [list v(ck2g_p) [square 0.25e-9 500e-12 1.8 0 6e-9] v(tx_rst_n) [steps 0 {2.16e-9 1.8}] \
+    v(xlane.clk) [square 1.3e-9 1e-9 1.8 0 12e-9] v(rx_rst_n) [steps 0 {6.2e-9 1.8}]]
+set table [waves 12e-9 $columns]
+lassign [lane::release $table v(tx_rst_n) v(ck2g_p) 1.8] released clearance
+near release_time $released 2.16e-9 1e-13
+near release_clearance $clearance 90e-12 1e-13
+near rx_release_moved [lane::rx_release_time $table 1.8 6.1e-9] 6.45e-9 1e-13
+set twice $columns
+lset twice 3 [steps 0 {2.16e-9 1.8 3e-9 0 4e-9 1.8}]
+fails release_twice {lane::release [waves 12e-9 $twice] v(tx_rst_n) v(ck2g_p) 1.8} "*rises 2 times*"
+
+# transistor count of a flattened deck
+
+set text ".subckt inv a y vdd vss\nxn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15\nxp y a vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15\n.ends\n"
+append text ".subckt pair a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv m=6\nrw m vss sky130_fd_pr__res_generic_m1 w=1 l=2\n.ends\n"
+append text "xtop in out vdd 0 pair\nxone in out2 vdd 0 inv\n"
+same transistors_known [lane::transistors $text] 6
+fails transistors_undefined {lane::transistors "xtop a b c 0 missing_cell\n"} "*no subcircuit missing_cell*"
 
 summary

@@ -121,6 +121,31 @@ set closed [measure eye_height $wave_times $wave_values 0 $ui $flipped [lrange [
 report eye_inverted_closed [expr {[dict get $closed height] < 0}] "height [dict get $closed height]"
 fails eye_one_level {measure eye_height $wave_times $wave_values 0 $ui {1 1 1} {0 1 2} 0 1e-9 1e-12} "*one level*"
 
+# eye width
+
+set ui 500e-12
+set crossings [list [expr {1e-9 - 10e-12}] [expr {1.5e-9 + 12e-12}] [expr {3e-9 + 4e-12}] [expr {4.5e-9 - 3e-12}]]
+near eye_width_spread [measure eye_width $crossings 0 $ui 250e-12] 478e-12 1e-15
+near eye_width_order [measure eye_width [lreverse $crossings] 0 $ui 250e-12] 478e-12 1e-15
+near eye_width_half_ui_shift [measure eye_width $crossings 0 $ui -250e-12] 478e-12 1e-15
+fails eye_width_centre_crossing {measure eye_width [concat $crossings 2.2e-9] 0 $ui 250e-12} "*from its bit boundary*"
+fails eye_width_one {measure eye_width {1e-9} 0 $ui 250e-12} "*need 2*"
+
+# word clock rate
+
+set edges {}
+for {set k 0} {$k < 18} {incr k} {lappend edges [expr {5e-9 + $k * 4e-9 + ($k in {4 13} ? 3e-12 : 0)}]}
+near word_rate_known [measure word_rate $edges 8] 2.0 1e-9
+set slow {}
+for {set k 0} {$k < 18} {incr k} {lappend slow [expr {5e-9 + $k * 4.0008e-9}]}
+near word_rate_slow [measure word_rate $slow 8] 1.9996 1e-5
+near word_rate_sixteen [measure word_rate $edges 16] 4.0 2e-9
+set slipped [lreplace $edges 9 9 [expr {[lindex $edges 9] + 500e-12}]]
+fails word_rate_slipped {measure word_rate $slipped 8} "*not its period*"
+fails word_rate_missing {measure word_rate [lreplace $edges 9 9] 8} "*not its period*"
+fails word_rate_extra {measure word_rate [lsort -real [concat $edges 20.5e-9]] 8} "*not its period*"
+fails word_rate_few {measure word_rate {1e-9 5e-9} 8} "*need 3*"
+
 # energy
 
 near integral_window [measure integrate $times $values 1e-9 3e-9] 2.7e-9 1e-18

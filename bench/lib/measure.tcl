@@ -3,7 +3,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export prbs7 bits_to_words words_to_bits read_wrdata column \
-        crossings sample bit_period align eye_height integrate energy \
+        crossings sample bit_period align eye_height eye_width word_rate integrate energy \
         window_violations smaller
     namespace ensemble create
 }
@@ -294,6 +294,52 @@ proc measure::eye_height {times values t0 ui bits indices low high step} {
         }
     }
     return $best
+}
+
+# Horizontal opening at a level: the crossings of that level, each taken
+# against the boundary of bits nearest it (bit k centred on t0 + k ui +
+# delay), leave ui less their spread.  Fewer than two crossings fail.
+proc measure::eye_width {crossings t0 ui delay} {
+    if {[llength $crossings] < 2} {error "eye_width: [llength $crossings] crossings, need 2 or more"}
+    set early inf
+    set late -inf
+    foreach c $crossings {
+        set boundary [expr {$t0 + $delay - $ui / 2}]
+        set offset [expr {$c - $boundary - $ui * round(($c - $boundary) / $ui)}]
+        if {abs($offset) > $ui / 4} {
+            error "eye_width: a crossing at $c s lies [format %.0f [expr {abs($offset) * 1e12}]] ps from its bit boundary"
+        }
+        set early [expr {min($early, $offset)}]
+        set late [expr {max($late, $offset)}]
+    }
+    return [expr {$ui - ($late - $early)}]
+}
+
+# word clock
+
+# Rate in Gb/s of a word clock's edges carrying bits bits a word, from the
+# least-squares period.  Every interval must be one period within 5 %, so a
+# slipped, missing or extra edge fails.
+proc measure::word_rate {edges bits} {
+    set count [llength $edges]
+    if {$count < 3} {error "word_rate: $count word clock edges, need 3 or more"}
+    set sn 0.0; set st 0.0; set snn 0.0; set snt 0.0
+    set n 0
+    foreach t $edges {
+        set sn [expr {$sn + $n}]
+        set st [expr {$st + $t}]
+        set snn [expr {$snn + $n * $n}]
+        set snt [expr {$snt + $n * $t}]
+        incr n
+    }
+    set period [expr {($count * $snt - $sn * $st) / ($count * $snn - $sn * $sn)}]
+    if {$period <= 0} {error "word_rate: edges do not ascend"}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {abs(($b - $a) - $period) > 0.05 * $period} {
+            error "word_rate: word clock interval [format %.4g [expr {$b - $a}]] s at $a s is not its period [format %.4g $period] s"
+        }
+    }
+    return [expr {$bits / $period * 1e-9}]
 }
 
 # energy
