@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/lane.tcl ?--corner tt? ?--plot PNG? ?--dir DIR? ?--header FILE --netlist FILE? ?--standin "NAME ..."? ?--resume 1?
+# usage: tclsh bench/lane.tcl ?--corner tt? ?--plot PNG? ?--dir DIR? ?--header FILE --netlist FILE?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
 package require measure
@@ -28,7 +28,14 @@ namespace eval lane {
     }
     variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_4}
     variable groups {clk txdq txdqs rxdq rxdqs nb}
-    variable resume 0
+    variable integration "method=trap chgtol=1e-12"
+
+    # a reset release closer than this to a clock edge it races fails the run
+    variable reset_clearance 60e-12
+
+    # the flip search's span each side of its centre and its steps
+    variable flip_span 100e-12
+    variable flip_steps 7
 }
 
 proc lane::fail {message} {
@@ -90,6 +97,52 @@ proc lane::references {text} {
     return [lsort -unique $names]
 }
 
+proc lane::instance_cell {line} {
+    set tokens [regexp -all -inline {\S+} [regsub -all {\{[^\}]*\}} $line {}]]
+    set cell {}
+    foreach token [lrange $tokens 1 end] {
+        if {[string first = $token] >= 0} break
+        if {$token eq "params:"} break
+        set cell $token
+    }
+    return [string tolower $cell]
+}
+
+# Transistor instances of the flattened deck, each kit MOSFET counted once
+# whatever its m, as ngspice's expansion makes them.
+proc lane::transistors {text} {
+    set cells [dict create {} {}]
+    set current {}
+    foreach line [logical_lines $text] {
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
+            set current [string tolower $name]
+            dict set cells $current {}
+        } elseif {[regexp -nocase {^\s*\.ends} $line]} {
+            set current {}
+        } elseif {[regexp -nocase {^\s*x} $line]} {
+            dict lappend cells $current [instance_cell $line]
+        } elseif {[regexp -nocase {^\s*m} $line]} {
+            dict lappend cells $current sky130_fd_pr__mosfet
+        }
+    }
+    return [count_transistors $cells {} {}]
+}
+
+proc lane::count_transistors {cells cell path} {
+    if {$cell in $path} {error "subcircuit $cell instantiates itself"}
+    set total 0
+    foreach child [dict get $cells $cell] {
+        if {[regexp {^sky130_fd_pr__[np]fet|^sky130_fd_pr__mosfet$} $child]} {
+            incr total
+        } elseif {[dict exists $cells $child]} {
+            incr total [count_transistors $cells $child [concat $path [list $cell]]]
+        } elseif {![string match sky130_fd_pr__* $child]} {
+            error "no subcircuit $child"
+        }
+    }
+    return $total
+}
+
 proc lane::drop_subckts {text names} {
     set result {}
     set skipping 0
@@ -130,28 +183,15 @@ proc lane::stdcell_text {} {
     return [join $result \n\n]\n
 }
 
-# leaf netlist less the stood-in blocks, levels, stand-ins, bench cells
-proc lane::library {dir netlist standins} {
+# leaf netlist, levels and bench cells
+proc lane::library {dir netlist} {
     variable root
     variable levels
-    set parts [list "* leaf cells" [drop_subckts [slurp $netlist] $standins]]
-    set used {}
+    set parts [list "* leaf cells" [slurp $netlist]]
     foreach level $levels {
-        if {$level in $standins} {
-            lappend used $level
-            lappend parts "* $level stand-in" [slurp [file join $root tests standins $level.sp]]
-        } else {
-            set path [file join $root spice $level.sp]
-            if {![file exists $path]} {error "missing spice level $path"}
-            lappend parts "* $level" [absolute_includes [slurp $path] [file dirname $path]]
-        }
-    }
-    foreach name $standins {
-        if {$name in $levels} continue
-        set path [file join $root tests standins $name.sp]
-        if {![file exists $path]} {error "no stand-in for $name"}
-        lappend used $name
-        lappend parts "* $name stand-in" [slurp $path]
+        set path [file join $root spice $level.sp]
+        if {![file exists $path]} {error "missing spice level $path"}
+        lappend parts "* $level" [absolute_includes [slurp $path] [file dirname $path]]
     }
     lappend parts "* bench drivers" [stdcell_text]
     set text [join $parts \n]\n
@@ -162,7 +202,6 @@ proc lane::library {dir netlist standins} {
     }
     if {[llength $missing]} {error "undefined subcircuits: [join $missing {, }]"}
     spit [file join $dir library.spice] $text
-    return [lsort $used]
 }
 
 # stimuli
@@ -173,6 +212,9 @@ proc lane::bits_msb {value width} {
     return $result
 }
 
+# A voltage source's pwl puts a breakpoint at every corner and cuts the step
+# tenfold there, about seven times a bit, so the bench drives its standard
+# cells from behavioural sources whose pwl is a plain function of time.
 proc lane::pwl {vdd initial changes} {
     variable edge
     set points [list 0 [expr {$initial * $vdd}]]
@@ -187,7 +229,8 @@ proc lane::pwl {vdd initial changes} {
         set level $value
         set last [expr {$time + $edge / 2}]
     }
-    return "pwl([join $points { }])"
+    if {[llength $points] == 2} {return "v = [lindex $points 1]"}
+    return "v = pwl(time, [join $points {, }])"
 }
 
 proc lane::clock_changes {start stop phase} {
@@ -214,17 +257,17 @@ proc lane::deck {dir name library header vdd codes stimulus skew} {
     lappend lines "" "* bench drivers"
     set clock_start 0.25e-9
     set changes [clock_changes $clock_start $tstop 0]
-    lappend lines "vs_ckp s_ckp 0 [pwl $vdd 0 $changes]"
-    lappend lines "vs_ckn s_ckn 0 [pwl $vdd 1 [concat {*}[lmap {t v} $changes {list $t [expr {1 - $v}]}]]]"
-    lappend lines "vs_txrst s_txrst 0 [pwl $vdd 0 [list [dict get $stimulus tx_reset] 1]]"
-    lappend lines "vs_rxrst s_rxrst 0 [pwl $vdd 0 [list [dict get $stimulus rx_reset] 1]]"
+    lappend lines "bs_ckp s_ckp 0 [pwl $vdd 0 $changes]"
+    lappend lines "bs_ckn s_ckn 0 [pwl $vdd 1 [concat {*}[lmap {t v} $changes {list $t [expr {1 - $v}]}]]]"
+    lappend lines "bs_txrst s_txrst 0 [pwl $vdd 0 [list [dict get $stimulus tx_reset] 1]]"
+    lappend lines "bs_rxrst s_rxrst 0 [pwl $vdd 0 [list [dict get $stimulus rx_reset] 1]]"
     for {set k 0} {$k < 8} {incr k} {
         set changes {}
         foreach {time word} [dict get $stimulus words] {lappend changes $time [expr {($word >> $k) & 1}]}
-        lappend lines "vs_d$k s_d$k 0 [pwl $vdd [expr {([dict get $stimulus word0] >> $k) & 1}] $changes]"
+        lappend lines "bs_d$k s_d$k 0 [pwl $vdd [expr {([dict get $stimulus word0] >> $k) & 1}] $changes]"
     }
     foreach nb {nb1 nb2} {
-        lappend lines "vs_$nb s_$nb 0 [pwl $vdd [dict get $stimulus ${nb}_initial] [dict get $stimulus $nb]]"
+        lappend lines "bs_$nb s_$nb 0 [pwl $vdd [dict get $stimulus ${nb}_initial] [dict get $stimulus $nb]]"
     }
     lappend lines "xb_ckp s_ckp 0 0 vbench vbench ck2g_p sky130_fd_sc_hd__clkbuf_4"
     lappend lines "xb_ckn s_ckn 0 0 vbench vbench ck2g_n sky130_fd_sc_hd__clkbuf_4"
@@ -251,14 +294,15 @@ proc lane::deck {dir name library header vdd codes stimulus skew} {
     lappend lines "xlane $ports lane dq_extra_ps=[format %.1f [expr {$skew * 1e12}]]"
 
     set probes [list v(tx_ck250) v(rx_ck250) v(xlane.dq_tx) v(xlane.dq_rx) v(xlane.xrxdq.vref) \
-        v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) v(xlane.nb1_tx) v(s_nb1)]
+        v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) v(xlane.nb1_tx) v(s_nb1) v(ck2g_p) v(tx_rst_n) v(rx_rst_n) v(xlane.clk)]
     for {set k 0} {$k < 8} {incr k} {lappend probes v(d$k) v(q$k)}
     set charges {}
     foreach group $groups {lappend charges q_$group}
 
     # only the probes are kept, a full lane otherwise holds every node in memory
     lappend lines "" ".save [join $probes] [join [lmap group $groups {set group i(v$group)}]]"
-    lappend lines ".option method=gear klu" ".tran 2p [format %.4e $tstop] 0 10p" ".control" "set num_threads=1" "run"
+    variable integration
+    lappend lines ".option $integration klu" ".tran 2p [format %.4e $tstop] 0 10p" ".control" "set num_threads=1" "run" "rusage all"
     foreach group $groups {lappend lines "let q_$group = integ(i(v$group))"}
     lappend lines "linearize [join $probes] [join $charges]"
     lappend lines "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
@@ -272,51 +316,52 @@ proc lane::deck {dir name library header vdd codes stimulus skew} {
 # simulation
 
 proc lane::start {dir name} {
-    variable resume
     set deck [file join $dir $name.sp]
-    set library [file join $dir library.spice]
-    if {$resume && [file exists $deck.done] && "[slurp $deck][slurp $library]" eq [slurp $deck.done]} {
-        return [list {} $name]
-    }
-    file delete -force $deck.done
     set log [file join $dir $name.log]
-    set cpu [file join $dir $name.cpu]
-    file delete -force $log $cpu [file join $dir $name.txt]
-
-    # the kit's multi-finger models need the hsa behaviour that signoff sets
-    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    set usage [file join $dir $name.time]
+    file delete -force $log $usage [file join $dir $name.txt]
     set here [pwd]
     cd $dir
-    set fd [open "|/usr/bin/time -f {%U %S} -o $cpu ngspice -b $deck -o $log 2>@1" r]
+    set fd [open "|/usr/bin/time -f {%U %S %M} -o $usage ngspice -b $deck -o $log 2>@1" r]
     cd $here
     return [list $fd $name]
 }
 
+# CPU seconds, peak memory in MB and solver iterations of a finished deck
 proc lane::finish {dir job} {
     lassign $job fd name
-    if {$fd eq ""} {
-        puts "$name: reusing the finished run in $dir"
-    } else {
-        read $fd
-        if {[catch {close $fd} message]} {
-            fail "$name: ngspice exited with an error ($message), see [file join $dir $name.log]"
-        }
+    read $fd
+    if {[catch {close $fd} message]} {
+        fail "$name: ngspice exited with an error ($message), see [file join $dir $name.log]"
     }
     set log [slurp [file join $dir $name.log]]
     if {![string match *lane_deck_done* $log]} {
         fail "$name: the deck did not finish, see [file join $dir $name.log]"
+    }
+    if {![string match "*Compatibility modes selected: hs a*" $log]} {
+        fail "$name: ngspice ran without the kit's hsa compatibility mode, see [file join $dir $name.log]"
     }
     foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*doAnalyses: *} {*Error:*} {*error:*}} {
         if {[string match $pattern $log]} {
             fail "$name: ngspice reported [string trim $pattern *], see [file join $dir $name.log]"
         }
     }
-    set cpu [slurp [file join $dir $name.cpu]]
-    if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)} $cpu -> user system]} {
-        fail "$name: no CPU time in [file join $dir $name.cpu]"
+    if {[catch {usage [slurp [file join $dir $name.time]] $log} result]} {fail "$name: $result"}
+    return $result
+}
+
+proc lane::usage {time log} {
+    if {![regexp {^\s*([0-9.]+)\s+([0-9.]+)\s+([0-9]+)\s*$} $time -> user system memory]} {
+        error "no CPU time and peak memory from /usr/bin/time"
     }
-    spit [file join $dir $name.sp.done] "[slurp [file join $dir $name.sp]][slurp [file join $dir library.spice]]"
-    return [expr {$user + $system}]
+    set iterations 0
+    set count 0
+    foreach {-> value} [regexp -all -inline {Total iterations\s*=\s*(\d+)} $log] {
+        incr iterations $value
+        incr count
+    }
+    if {!$count} {error "no iteration count (rusage) in the log"}
+    return [dict create cpu [expr {$user + $system}] memory_mb [expr {$memory / 1024.0}] iterations $iterations]
 }
 
 proc lane::run_all {dir names} {
@@ -352,22 +397,28 @@ proc lane::mean {values} {
 
 # codes
 
-proc lane::leg_codes {header netlist standins} {
-    if {"drv6" in $standins && "odt" in $standins} {
-        return [dict create pu 16 pd 16 odt 16 pu_ohm 240.0 pd_ohm 240.0 source stand-in]
-    }
-    lassign [legs::run $header [list $netlist]] vout table
+# The bench's own choice of trim, Vref and deskew codes, which the trained
+# codes will replace.  Without timing it returns the trim and Vref codes
+# from the leg table and the pad levels and the mid deskew code; with the
+# short run's timing and the path figures it adds the deskew code that puts
+# the sampler's flip point at the data's centre.
+proc lane::select_codes {legs levels {timing {}} {paths {}}} {
     set pu {}
     set pd {}
     for {set code 0} {$code < 32} {incr code} {
-        lassign [dict get $table $code] r_pu r_pd
+        lassign [dict get $legs $code] r_pu r_pd
         lappend pu $r_pu
         lappend pd $r_pd
     }
     set pu_code [legs::nearest $pu 240.0]
     set pd_code [legs::nearest $pd 240.0]
-    return [dict create pu $pu_code pd $pd_code odt $pu_code \
-        pu_ohm [lindex $pu $pu_code] pd_ohm [lindex $pd $pd_code] source legs]
+    set codes [dict create pu $pu_code pd $pd_code odt $pu_code vref [dict get $levels vref] coarse 1 fine 63]
+    if {$timing eq ""} {return $codes}
+
+    set target [expr {[dict get $timing strobe_offset] + [dict get $paths strobe_path] + [dict get $paths flip]}]
+    set pick [pick_code [dict get $paths delays] $target]
+    return [dict merge $codes [dict create coarse [dict get $pick coarse] fine [dict get $pick fine] \
+        margin [dict get $pick margin] target $target]]
 }
 
 # receive pad levels at dc
@@ -383,8 +434,8 @@ proc lane::levels_deck {dir library header codes} {
     lappend lines "xline 0 pad_tx 0 0 pad_rx 0 0 dq_bundle"
     lappend lines "xpad_rx pad_rx core_rx vddq 0 esd_pad"
     lappend lines "xodt vddq $odt core_rx vddq 0 odt"
-    lappend lines ".control" "set num_threads=1" "op" "echo level_low = \$&v(core_rx)"
-    lappend lines "alterparam level=1" "reset" "op" "echo level_high = \$&v(core_rx)"
+    lappend lines ".control" "set num_threads=1" "op" "rusage all" "echo level_low = \$&v(core_rx)"
+    lappend lines "alterparam level=1" "reset" "op" "rusage all" "echo level_high = \$&v(core_rx)"
     lappend lines "echo lane_deck_done" ".endc" ".end"
     spit [file join $dir levels.sp] [join $lines \n]\n
 }
@@ -404,8 +455,22 @@ proc lane::vref_code {dir vdd} {
     return [list $code $low $high]
 }
 
-# receive path delays against deskew code, then the sampler's flip point
-proc lane::paths_deck {dir library header vdd codes sweep} {
+# Receive path delays and the sampler's flip point.  Everything that
+# measures them sits in receive_paths_deck and path_figures, so another
+# method can replace the pair.
+
+# The deskew codes of the sweep run first with the mid code last, and the
+# bisection then stays on the mid code.  Each data edge moves against its
+# strobe edge until the even sampler just takes it; the search is centred
+# where the mid code's data would meet its clock with a 40 ps flip point.
+proc lane::receive_paths_deck {dir library header vdd codes} {
+    variable integration
+    variable flip_steps
+    variable flip_span
+    set sweep {}
+    foreach coarse {0 1 2 3} {foreach fine {0 63} {lappend sweep [list $coarse $fine]}}
+    set sweep [concat [lsearch -all -inline -not -exact $sweep {1 63}] [list {1 63}]]
+
     set lines [list "lane receive paths" ".include $header" ".include $library"]
     lappend lines "vrxdq vddq_rxdq 0 {vdd}" "vrxdqs vddq_rxdqs 0 {vdd}"
     foreach k {0 1 2 3 4 5} {lappend lines ".param f$k=0"}
@@ -413,20 +478,30 @@ proc lane::paths_deck {dir library header vdd codes sweep} {
     foreach k {0 1 2 3 4 5} {lappend lines "vf$k fine$k 0 {f$k*vdd}"}
     foreach k {0 1} {lappend lines "vc$k coarse$k 0 {c$k*vdd}"}
 
-    # strobe rising edges at the pads every 1 ns from 0.5 ns, data edges against those at 3.5 and 5.5 ns
+    # strobe rising edges at the pads every 1 ns from 0.5 ns, data edges
+    # against those at 3.5 and 5.5 ns, all from breakpoint-free sources;
     # a 50 ohm source against the 60 ohm termination, with its low level
     # set so that the pad sits at the lane's receive low
     set high $vdd
     set low [format %.4f [expr {([dict get $codes pad_low] * 110.0 - $vdd * 50.0) / 60.0}]]
     set tstop 7.5e-9
     lappend lines ".param rise_shift=-400p fall_shift=-400p"
-    lappend lines "vdata sdata 0 pwl(0 $low {3.45n+rise_shift} $low {3.55n+rise_shift} $high\
-        {5.45n+fall_shift} $high {5.55n+fall_shift} $low)"
+    lappend lines "bdata sdata 0 v = pwl(time, 0, $low, {3.45n+rise_shift}, $low, {3.55n+rise_shift}, $high,\
+        {5.45n+fall_shift}, $high, {5.55n+fall_shift}, $low)"
     lappend lines "rdata sdata dq_rx 50"
-    lappend lines "vdqst sdqst 0 pulse($low $high 0.45n 100p 100p 400p 1n)"
-    lappend lines "vdqsc sdqsc 0 pulse($high $low 0.45n 100p 100p 400p 1n)"
+    set true [list 0 $low]
+    set complement [list 0 $high]
+    for {set k 0} {$k < 8} {incr k} {
+        foreach {t0 t1 a b} [list [expr {0.45 + $k}] [expr {0.55 + $k}] $low $high \
+                [expr {0.95 + $k}] [expr {1.05 + $k}] $high $low] {
+            lappend true ${t0}n $a ${t1}n $b
+            lappend complement ${t0}n $b ${t1}n $a
+        }
+    }
+    lappend lines "bdqst sdqst 0 v = pwl(time, [join $true {, }])"
+    lappend lines "bdqsc sdqsc 0 v = pwl(time, [join $complement {, }])"
     lappend lines "rdqst sdqst dqs_t_rx 50" "rdqsc sdqsc dqs_c_rx 50"
-    lappend lines "vrst srst 0 pwl(0 0 1.0e-9 0 1.04e-9 $vdd)"
+    lappend lines "brst srst 0 v = pwl(time, 0, 0, 1.0n, 0, 1.04n, $vdd)"
     lappend lines "vbench vbench 0 {vdd}"
     lappend lines "xb_rst srst 0 0 vbench vbench rx_rst_n sky130_fd_sc_hd__buf_2"
 
@@ -441,56 +516,74 @@ proc lane::paths_deck {dir library header vdd codes sweep} {
 
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
     lappend lines ".save [join $probes] v(xrxdq.even_p)"
-    lappend lines ".option method=gear klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
+    lappend lines ".option $integration klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     set index 0
-    foreach code [concat $sweep [list {1 63}]] {
+    foreach code $sweep {
         lassign $code coarse fine
         foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
         foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
-        lappend lines "reset" "run" "linearize [join $probes]"
+        lappend lines "reset" "run" "rusage all" "linearize [join $probes]"
         lappend lines "wrdata [file join $dir paths_$index.txt] [join $probes]"
         incr index
     }
 
-    # Each data edge moves against its strobe edge until the even sampler
-    # just takes it.  Later runs start new plots, so the search keeps its
-    # state in shell variables.
+    # the mid code's edges were sent 400 ps early
+    set half [expr {$vdd / 2}]
     lappend lines \
         "meas tran strobe_fourth when v(xrxdqs.core_t)=v(xrxdqs.core_c) rise=4" \
-        "meas tran clock_fourth when v(clk)=[expr {$vdd / 2}] rise=4" \
+        "meas tran clock_fourth when v(clk)=$half rise=4" \
+        "meas tran pin_first when v(xrxdq.data_p)=v(xrxdq.data_n) cross=1 td=2.9n" \
+        "let centre = clock_fourth - pin_first - 400e-12 + 40e-12" \
+        "let bound_low = centre - [format %.4e $flip_span]" \
+        "let bound_high = centre + [format %.4e $flip_span]" \
         "let take_rise = 3.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
         "let take_fall = 5.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
         "set take_rise = \"\$&take_rise\"" "set take_fall = \"\$&take_fall\"" \
-        "set rise_low = -400e-12" "set rise_high = 300e-12" \
-        "set fall_low = -400e-12" "set fall_high = 300e-12" \
-        "repeat 9" \
+        "set rise_low = \"\$&bound_low\"" "set rise_high = \"\$&bound_high\"" \
+        "set fall_low = \"\$&bound_low\"" "set fall_high = \"\$&bound_high\"" \
+        "echo flip_bound_low = \$&bound_low" "echo flip_bound_high = \$&bound_high" \
+        "repeat $flip_steps" \
         "let rise_mid = (\$rise_low + \$rise_high) / 2" \
         "let fall_mid = (\$fall_low + \$fall_high) / 2" \
         "set rise_mid = \"\$&rise_mid\"" "set fall_mid = \"\$&fall_mid\"" \
         "alterparam rise_shift = \$rise_mid" "alterparam fall_shift = \$fall_mid" \
-        "reset" "run" \
+        "reset" "run" "rusage all" \
         "meas tran took_rise find v(xrxdq.even_p) at=\$take_rise" \
         "meas tran took_fall find v(xrxdq.even_p) at=\$take_fall" \
-        "if took_rise > [expr {$vdd / 2}]" "set rise_low = \"\$rise_mid\"" "else" "set rise_high = \"\$rise_mid\"" "end" \
-        "if took_fall < [expr {$vdd / 2}]" "set fall_low = \"\$fall_mid\"" "else" "set fall_high = \"\$fall_mid\"" "end" \
+        "if took_rise > $half" "set rise_low = \"\$rise_mid\"" "else" "set rise_high = \"\$rise_mid\"" "end" \
+        "if took_fall < $half" "set fall_low = \"\$fall_mid\"" "else" "set fall_high = \"\$fall_mid\"" "end" \
         "end" \
         "echo flip_rise_low = \$rise_low" "echo flip_rise_high = \$rise_high" \
         "echo flip_fall_low = \$fall_low" "echo flip_fall_high = \$fall_high"
     lappend lines "echo lane_deck_done" ".endc" ".end"
+    foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
     spit [file join $dir paths.sp] [join $lines \n]\n
-    return [list $tstop [expr {[llength $sweep] + 1 + 9}]]
+    return [dict create sweep $sweep tstop $tstop runs [expr {[llength $sweep] + $flip_steps}]]
 }
 
-proc lane::pwl_points {changes initial transition} {
-    set points {}
-    set level $initial
-    foreach {time value} $changes {
-        lappend points [format %.5e [expr {$time - $transition / 2}]] $level
-        lappend points [format %.5e [expr {$time + $transition / 2}]] $value
-        set level $value
+# Data path delay of every swept code, the strobe path, the mid code's data
+# path and the sampler's flip point after its clock.
+proc lane::path_figures {dir vdd sweep} {
+    set delays {}
+    set strobe_delays {}
+    set index 0
+    foreach code $sweep {
+        if {[catch {
+            set table [measure read_wrdata [file join $dir paths_$index.txt]]
+            path_delays $table $vdd
+        } result]} {error "paths code $code: $result"}
+        lassign $result data strobe
+        lappend delays $code $data
+        lappend strobe_delays $strobe
+        if {$code eq {1 63}} {set data_mid $data}
+        incr index
     }
-    return [join $points { }]
+    if {![info exists data_mid]} {error "paths: the sweep holds no mid code 1 63"}
+    set lead [flip_lead $dir]
+    set strobe_path [mean $strobe_delays]
+    return [dict create delays $delays strobe_path $strobe_path data_mid $data_mid \
+        flip [expr {$data_mid - $strobe_path - $lead}]]
 }
 
 # Data runs from the pad crossing at vref to the sampler input crossing,
@@ -513,18 +606,27 @@ proc lane::path_delays {table vdd} {
 }
 
 # Lead of a data edge over its strobe edge at the pads at which the even
-# sampler just takes it, from the bisection in the paths log.
+# sampler just takes it, from the bisection in the paths log.  A search that
+# never left one of its bounds found no flip inside them and fails.
 proc lane::flip_lead {dir} {
     set log [slurp [file join $dir paths.log]]
-    set sum 0.0
-    foreach name {rise_low rise_high fall_low fall_high} {
+    foreach name {bound_low bound_high rise_low rise_high fall_low fall_high} {
         if {![regexp "flip_$name = (\\S+)" $log -> value] || ![string is double -strict $value]
                 || [regexp -nocase {nan|inf} $value]} {
             error "no flip_$name in [file join $dir paths.log]"
         }
-        set sum [expr {$sum + $value}]
+        set $name $value
     }
-    return [expr {-$sum / 4}]
+    foreach edge {rise fall} {
+        set low [set ${edge}_low]
+        set high [set ${edge}_high]
+        if {$low >= $high} {error "flip search for the $edge edge ends reversed, $low to $high"}
+        if {abs($low - $bound_low) < 1e-15 || abs($high - $bound_high) < 1e-15} {
+            error "flip search for the $edge edge ended on its bound ([format %.1f [expr {$bound_low * 1e12}]]\
+                to [format %.1f [expr {$bound_high * 1e12}]] ps)"
+        }
+    }
+    return [expr {-($rise_low + $rise_high + $fall_low + $fall_high) / 4}]
 }
 
 proc lane::nearest_after {times start} {
@@ -807,6 +909,72 @@ proc lane::eye_image {path table sent indices t0 delay vdd title} {
 
 # main
 
+# Energy a compared bit in pJ: the DQ's own supplies whole, an eighth of
+# the clock and strobe supplies, none of the neighbours'.  A source's charge
+# integrates negative while it delivers power.
+proc lane::energy_per_bit {table vdd start stop bits} {
+    variable groups
+    if {$bits <= 0} {error "energy over $bits bits"}
+    set times [vector $table time]
+    set energy 0.0
+    foreach group $groups {
+        set share [expr {$group in {txdq rxdq} ? 1.0 : $group eq "nb" ? 0.0 : 0.125}]
+        lassign [measure sample $times [vector $table q_$group] [list $start $stop]] q1 q2
+        set energy [expr {$energy - $share * $vdd * ($q2 - $q1)}]
+    }
+    return [expr {$energy / $bits * 1e12}]
+}
+
+# reset releases
+
+# Time of a reset's release and its distance from the nearest edge, either
+# way, of the clock that it races.
+proc lane::release {table reset clock vdd} {
+    set times [vector $table time]
+    set half [expr {$vdd / 2}]
+    set rises [measure crossings $times [vector $table $reset] $half rise]
+    if {[llength $rises] != 1} {error "$reset rises [llength $rises] times"}
+    set edges [measure crossings $times [vector $table $clock] $half both]
+    if {![llength $edges]} {error "$clock never switches"}
+    set clearance inf
+    foreach edge $edges {set clearance [expr {min($clearance, abs($edge - [lindex $rises 0]))}]}
+    return [list [lindex $rises 0] $clearance]
+}
+
+# The receive divider's reset source is moved so that rx_rst_n rises
+# midway between two strobe clock edges of the short run, the first pair
+# after the nominal release; the strobe runs the same way in every run.
+proc lane::rx_release_time {table vdd nominal} {
+    lassign [release $table v(rx_rst_n) v(xlane.clk) $vdd] released
+    set delay [expr {$released - $nominal}]
+    set edges [measure crossings [vector $table time] [vector $table v(xlane.clk)] [expr {$vdd / 2}] both]
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {$a >= $released} {return [expr {($a + $b) / 2 - $delay}]}
+    }
+    error "no strobe clock edges after the receive reset"
+}
+
+# files for the model
+
+proc lane::write_bits {path starts sent nb1 nb2} {
+    set lines [list "# bit start_s dq nb1 nb2, start at the transmit pad"]
+    set k 0
+    foreach bit $sent a $nb1 b $nb2 {
+        set start [expr {[lindex $starts [expr {$k / 8}]] + ($k % 8) * 500e-12}]
+        lappend lines [format "%d %.6e %d %d %d" $k $start $bit $a $b]
+        incr k
+    }
+    spit $path [join $lines \n]\n
+}
+
+proc lane::write_pad {path times values} {
+    set lines [list "time v(dq_rx)"]
+    foreach t $times v $values {lappend lines [format "%.6e %.6e" $t $v]}
+    spit $path [join $lines \n]\n
+}
+
+# main
+
 proc lane::main {argv} {
     variable root
     variable clock_period
@@ -817,27 +985,21 @@ proc lane::main {argv} {
     variable seed_nb2
     variable skew
     variable groups
+    variable reset_clearance
 
     set options [dict create -dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build run lane]}] \
         -header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
         -netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        -corner "" -plot "" -standin {} -resume 0 -only ""]
+        -corner "" -plot ""]
     foreach {key value} $argv {
         regsub {^--} $key - key
         if {$key eq "-eye"} {set key -plot}
+        if {$key eq "-standin"} {fail "the product bench takes no stand-ins; tests/standins/assemble.tcl builds such lanes"}
         if {![dict exists $options $key]} {fail "unknown option $key"}
         dict set options $key $value
     }
-    # a run costs about 11 CPU-s a bit and 3.9 GB a deck, so CI runs the
-    # lane at the corners named here and the others as make targets
-    set only [dict get $options -only]
-    if {$only ne "" && [info exists ::env(SIGNOFF_CORNER)] && $::env(SIGNOFF_CORNER) ni $only} {
-        puts stderr "lane: not run at $::env(SIGNOFF_CORNER) in this configuration (--only $only); run it with make lane CORNER=..."
-        exit 3
-    }
 
     set dir [file normalize [dict get $options -dir]]
-    variable resume [dict get $options -resume]
     file mkdir $dir
     set header [dict get $options -header]
     set netlist [dict get $options -netlist]
@@ -868,25 +1030,29 @@ proc lane::main {argv} {
     if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [slurp $header] -> vdd]} {fail "no vdd in $header"}
     if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
-    set standins [lsort [dict get $options -standin]]
-    if {[catch {library $dir $netlist $standins} used]} {fail $used}
-    set library [file join $dir library.spice]
-    if {[llength $used]} {
-        puts "stand-ins in this lane: [join $used {, }]"
-    } else {
-        puts "every block of the lane is transistor level"
+    # stale results of an earlier run in this folder
+    foreach pattern {*.log *.time *.txt *.done *.cpu run*_bits.txt run*_pad.txt} {
+        foreach name [glob -nocomplain -directory $dir $pattern] {file delete $name}
     }
 
-    # codes from the leg table
-    if {[catch {leg_codes $header $netlist $standins} legs]} {fail "leg table: $legs"}
-    set codes [dict create pu [dict get $legs pu] pd [dict get $legs pd] odt [dict get $legs odt] \
-        vref 15 coarse 1 fine 63]
+    # The kit's multi-finger models need the hsa behaviour that signoff sets.
+    # The file is written once, before any deck starts: rewriting it for each
+    # deck let a deck starting beside another read it empty.
+    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+
+    if {[catch {library $dir $netlist} message]} {fail $message}
+    set library [file join $dir library.spice]
+    set library_text [slurp $library]
+    puts "every block of the lane is transistor level"
+
+    # trim and Vref codes
+    if {[catch {legs::run $header [list $netlist]} legs]} {fail "leg table: $legs"}
+    set codes [select_codes [lindex $legs 1] {vref 15}]
     levels_deck $dir $library $header $codes
-    set cpu [dict create]
-    dict set cpu levels [dict get [run_all $dir levels] levels]
+    set usage [run_all $dir levels]
     if {[catch {vref_code $dir $vdd} result]} {fail "pad levels: $result"}
     lassign $result vref pad_low pad_high
-    dict set codes vref $vref
+    set codes [select_codes [lindex $legs 1] [dict create vref $vref]]
     puts "codes below come from this bench's own search on transistor tables at $corner, not from trained logic"
     puts "pu_code = [dict get $codes pu]"
     puts "pd_code = [dict get $codes pd]"
@@ -895,65 +1061,51 @@ proc lane::main {argv} {
     puts "pad_high_v = [format %.3f $pad_high]"
     puts "vref_code = [dict get $codes vref]"
 
-    # short runs for timing, one per channel
-    set tx_reset 2.1e-9
+    # short runs for timing, one per channel, beside the receive paths
+    set tx_reset 2.125e-9
     set rx_reset 6.1e-9
     set short_stop 24e-9
     set short [dict create tstop $short_stop tx_reset $tx_reset rx_reset $rx_reset word0 1 \
         words [list 8.0e-9 3 10.0e-9 7] nb1_initial 0 nb1 [list 5.0e-9 1 7.0e-9 0] nb2_initial 0 nb2 {}]
-    set bits_simulated 0
+    set bits [dict create levels 0]
     foreach run {1 2} sign {1 -1} {
         deck $dir timing$run $library $header $vdd $codes $short [expr {$sign * $skew}]
+        dict set bits timing$run [expr {round($short_stop / $clock_period)}]
     }
-    set sweep {}
-    foreach coarse {0 1 2 3} {foreach fine {0 63} {lappend sweep [list $coarse $fine]}}
-    lassign [paths_deck $dir $library $header $vdd [dict merge $codes [dict create pad_low $pad_low]] $sweep] \
-        paths_stop paths_runs
-    set times [run_all $dir {timing1 timing2 paths}]
-    dict for {name seconds} $times {dict set cpu $name $seconds}
-    set bits_simulated [expr {$bits_simulated + 2 * round($short_stop / $clock_period) \
-        + $paths_runs * round($paths_stop / $clock_period)}]
+    set paths [receive_paths_deck $dir $library $header $vdd [dict merge $codes [dict create pad_low $pad_low]]]
+    dict set bits paths [expr {[dict get $paths runs] * round([dict get $paths tstop] / $clock_period)}]
+    set usage [dict merge $usage [run_all $dir {timing1 timing2 paths}]]
 
-    set delays {}
-    set strobe_delays {}
-    set index 0
-    foreach code [concat $sweep [list {1 63}]] {
-        if {[catch {
-            set table [measure read_wrdata [file join $dir paths_$index.txt]]
-            path_delays $table $vdd
-        } result]} {fail "paths code $code: $result"}
-        lassign $result data strobe
-        if {$index < [llength $sweep]} {lappend delays $code $data}
-        lappend strobe_delays $strobe
-        set data_mid $data
-        incr index
-    }
-    if {[catch {flip_lead $dir} lead]} {fail $lead}
-    set strobe_path [mean $strobe_delays]
-    set flip [expr {$data_mid - $strobe_path - $lead}]
-    puts "strobe_path_ps = [format %.1f [expr {$strobe_path * 1e12}]]"
-    puts "data_path_mid_ps = [format %.1f [expr {$data_mid * 1e12}]]"
-    puts "sampler_flip_ps = [format %.1f [expr {$flip * 1e12}]]"
-    puts "path_offset_ps = [format %.1f [expr {($data_mid - $flip - $strobe_path) * 1e12}]]"
+    if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
+    puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"
+    puts "data_path_mid_ps = [format %.1f [expr {[dict get $figures data_mid] * 1e12}]]"
+    puts "sampler_flip_ps = [format %.1f [expr {[dict get $figures flip] * 1e12}]]"
+    puts "path_offset_ps = [format %.1f [expr {([dict get $figures data_mid] - [dict get $figures flip] \
+        - [dict get $figures strobe_path]) * 1e12}]]"
 
     set timing {}
     set run_codes {}
     foreach run {1 2} {
         if {[catch {
             set table [load $dir timing$run $short_stop]
-            timing $table $short $vdd
+            set result [timing $table $short $vdd]
+            lassign [release $table v(tx_rst_n) v(ck2g_p) $vdd] -> tx_clearance
+            if {$run == 1} {set run_rx_reset [rx_release_time $table $vdd $rx_reset]}
         } result]} {fail "timing$run: $result"}
-        dict set timing $run $result
-        set target [expr {[dict get $result strobe_offset] + $strobe_path + $flip}]
-        if {[catch {pick_code $delays $target} pick]} {fail "run $run: $pick"}
-        dict set run_codes $run [dict merge $codes [dict create coarse [dict get $pick coarse] fine [dict get $pick fine]]]
-        puts "run${run}_strobe_offset_ps = [format %.1f [expr {[dict get $result strobe_offset] * 1e12}]]"
-        if {[dict get $pick margin] < 0} {
-            puts "run $run: no deskew code reaches [format %.1f [expr {$target * 1e12}]] ps, end code kept"
+        puts "timing${run}_tx_reset_clearance_ps = [format %.1f [expr {$tx_clearance * 1e12}]]"
+        if {$tx_clearance < $reset_clearance} {
+            fail "timing$run: tx_rst_n rises [format %.1f [expr {$tx_clearance * 1e12}]] ps from a ck2g edge"
         }
-        puts "run${run}_deskew_saturated = [expr {[dict get $pick margin] < 0}]"
-        puts "run${run}_coarse = [dict get $pick coarse]"
-        puts "run${run}_fine = [dict get $pick fine]"
+        dict set timing $run $result
+        set picked [select_codes [lindex $legs 1] [dict create vref $vref] $result $figures]
+        dict set run_codes $run $picked
+        puts "run${run}_strobe_offset_ps = [format %.1f [expr {[dict get $result strobe_offset] * 1e12}]]"
+        if {[dict get $picked margin] < 0} {
+            puts "run $run: no deskew code reaches [format %.1f [expr {[dict get $picked target] * 1e12}]] ps, end code kept"
+        }
+        puts "run${run}_deskew_saturated = [expr {[dict get $picked margin] < 0}]"
+        puts "run${run}_coarse = [dict get $picked coarse]"
+        puts "run${run}_fine = [dict get $picked fine]"
     }
 
     # full runs
@@ -970,24 +1122,26 @@ proc lane::main {argv} {
         foreach launch $launches word $words {lappend changes $launch $word}
         set nb_starts [lmap s $starts {expr {$s - [dict get $t nb_delay]}}]
         if {$run == 1} {
-            set nb1 [bit_changes [bits $seed_nb1 [llength $sent]] $nb_starts]
-            set nb2 [bit_changes [bits $seed_nb2 [llength $sent]] $nb_starts]
+            set nb1_bits [bits $seed_nb1 [llength $sent]]
+            set nb2_bits [bits $seed_nb2 [llength $sent]]
         } else {
-            set inverse [lmap b $sent {expr {1 - $b}}]
-            set nb1 [bit_changes $inverse $nb_starts]
-            set nb2 $nb1
+            set nb1_bits [lmap b $sent {expr {1 - $b}}]
+            set nb2_bits $nb1_bits
         }
+        set nb1 [bit_changes $nb1_bits $nb_starts]
+        set nb2 [bit_changes $nb2_bits $nb_starts]
+        write_bits [file join $dir run${run}_bits.txt] $starts $sent $nb1_bits $nb2_bits
+
+        # the receive chain's latency to the last word
         set tstop [expr {[lindex $starts end] + 8 * $clock_period + 10e-9}]
-        set stimulus [dict create tstop $tstop tx_reset $tx_reset rx_reset $rx_reset word0 0 \
+        set stimulus [dict create tstop $tstop tx_reset $tx_reset rx_reset $run_rx_reset word0 0 \
             words $changes nb1_initial [lindex $nb1 1] nb1 [lrange $nb1 2 end] \
             nb2_initial [lindex $nb2 1] nb2 [lrange $nb2 2 end]]
         deck $dir run$run $library $header $vdd [dict get $run_codes $run] $stimulus [expr {$sign * $skew}]
         dict set schedules $run [dict create sent $sent starts $starts tstop $tstop]
-        set bits_simulated [expr {$bits_simulated + round($tstop / $clock_period)}]
-        dict set schedules $run bits [expr {round($tstop / $clock_period)}]
+        dict set bits run$run [expr {round($tstop / $clock_period)}]
     }
-    set times [run_all $dir {run1 run2}]
-    dict for {name seconds} $times {dict set cpu $name $seconds}
+    set usage [dict merge $usage [run_all $dir {run1 run2}]]
 
     set errors 0
     set counts {}
@@ -999,6 +1153,13 @@ proc lane::main {argv} {
         set starts [dict get $schedule starts]
         if {[catch {
             set table [load $dir run$run [dict get $schedule tstop]]
+            foreach {reset clock} {tx v(ck2g_p) rx v(xlane.clk)} {
+                lassign [release $table v(${reset}_rst_n) $clock $vdd] -> clearance
+                puts "run${run}_${reset}_reset_clearance_ps = [format %.1f [expr {$clearance * 1e12}]]"
+                if {$clearance < $reset_clearance} {
+                    error "${reset}_rst_n rises [format %.1f [expr {$clearance * 1e12}]] ps from a clock edge it races"
+                }
+            }
             capture_check $table $vdd run$run
             lassign [read_words $table $vdd] direction edges received
             set result [measure align $sent $received [llength $preamble] \
@@ -1018,31 +1179,31 @@ proc lane::main {argv} {
         set t0 [lindex $starts 0]
         set times [vector $table time]
         set pad [vector $table v(xlane.dq_rx)]
+        write_pad [file join $dir run${run}_pad.txt] $times $pad
         set window_start [expr {$t0 + [lindex $indices 0] * $clock_period}]
         set window_stop [expr {$t0 + ([lindex $indices end] + 1) * $clock_period}]
         if {[catch {
-            set crossings {}
-            set threshold [pad_threshold $times $pad $window_start]
-            foreach c [measure crossings $times $pad $threshold both] {
-                if {$c > $window_start && $c < $window_stop + 1e-9} {lappend crossings $c}
-            }
-            lappend rates [expr {1e-9 / [measure bit_period $crossings $clock_period]}]
-            set energy 0.0
-            foreach group $groups {
-                set share [expr {$group in {txdq rxdq} ? 1.0 : $group eq "nb" ? 0.0 : 0.125}]
-                set charge [vector $table q_$group]
-                lassign [measure sample $times $charge [list $window_start $window_stop]] q1 q2
-                set energy [expr {$energy - $share * $vdd * ($q2 - $q1)}]
-            }
-            lappend energies [expr {$energy / $checked * 1e12}]
+            set first_word [expr {[dict get $result first_received] / 8}]
+            set last_word [expr {([dict get $result first_received] + $checked - 1) / 8}]
+            lappend rates [measure word_rate [lrange $edges $first_word $last_word] 8]
+            lappend energies [energy_per_bit $table $vdd $window_start $window_stop $checked]
         } message]} {fail "run $run: $message"}
+        puts "run${run}_rate_gbps = [format %.5g [lindex $rates end]]"
         puts "run${run}_energy_pj_per_bit = [format %.3f [lindex $energies end]]"
 
         if {$run == 2} {
-            set eye [measure eye_height $times $pad $t0 $clock_period $sent $indices 0 3e-9 2e-12]
-            set delay [dict get $eye delay]
-            set eye [measure eye_height $times $pad $t0 $clock_period $sent $indices \
-                [expr {$delay - 4e-12}] [expr {$delay + 4e-12}] 0.5e-12]
+            if {[catch {
+                set eye [measure eye_height $times $pad $t0 $clock_period $sent $indices 0 3e-9 2e-12]
+                set delay [dict get $eye delay]
+                set eye [measure eye_height $times $pad $t0 $clock_period $sent $indices \
+                    [expr {$delay - 4e-12}] [expr {$delay + 4e-12}] 0.5e-12]
+                set level [expr {([dict get $eye top] + [dict get $eye bottom]) / 2}]
+                set crossings {}
+                foreach c [measure crossings $times $pad $level both] {
+                    if {$c > $window_start && $c < $window_stop} {lappend crossings $c}
+                }
+                set width [measure eye_width $crossings $t0 $clock_period [dict get $eye delay]]
+            } message]} {fail "run 2 eye: $message"}
             set eye_mv [expr {[dict get $eye height] * 1e3}]
             if {[catch {eye_image $eye_path $table $sent $indices $t0 [dict get $eye delay] $vdd \
                     "receiver DQ pad, run 2 (antiphase neighbours, DQ 60 ps early), $corner, schematic"} message]} {
@@ -1051,19 +1212,46 @@ proc lane::main {argv} {
         }
     }
 
-    set cpu_total [tcl::mathop::+ {*}[dict values $cpu]]
     puts "bit_errors = $errors"
     puts "bits_checked = [measure smaller {*}$counts]"
-    puts "rate_gbps = [format %.3f [tcl::mathfunc::min {*}$rates]]"
+    puts "rate_gbps = [format %.5g [tcl::mathfunc::min {*}$rates]]"
     puts "pad_eye_height_mv = [format %.1f $eye_mv]"
+    puts "pad_eye_width_ps = [format %.1f [expr {$width * 1e12}]]"
+    puts "pad_eye_width_ui = [format %.3f [expr {$width / $clock_period}]]"
     puts "energy_pj_per_bit = [format %.3f [tcl::mathfunc::max {*}$energies]]"
+
+    # cost of each deck and the largest over the lane decks
+    set worst [dict create iterations_per_bit 0 transistors 0 peak_memory_mb 0 cpu_s_per_bit 0]
+    set cpu_total 0.0
+    set bits_simulated 0
+    dict for {name figures} $usage {
+        set cpu [dict get $figures cpu]
+        set cpu_total [expr {$cpu_total + $cpu}]
+        set count [transistors "[slurp [file join $dir $name.sp]]\n$library_text"]
+        puts "${name}_cpu_s = [format %.1f $cpu]"
+        puts "${name}_peak_memory_mb = [format %.0f [dict get $figures memory_mb]]"
+        puts "${name}_iterations = [dict get $figures iterations]"
+        puts "${name}_transistors = $count"
+        set deck [dict create transistors $count peak_memory_mb [dict get $figures memory_mb]]
+        set deck_bits [dict get $bits $name]
+        if {$deck_bits > 0} {
+            incr bits_simulated $deck_bits
+            dict set deck iterations_per_bit [expr {[dict get $figures iterations] / double($deck_bits)}]
+            dict set deck cpu_s_per_bit [expr {$cpu / $deck_bits}]
+            puts "${name}_bits_simulated = $deck_bits"
+            puts "${name}_iterations_per_bit = [format %.1f [dict get $deck iterations_per_bit]]"
+            puts "${name}_cpu_s_per_bit = [format %.3f [dict get $deck cpu_s_per_bit]]"
+        }
+        dict for {key value} $deck {
+            if {$value > [dict get $worst $key]} {dict set worst $key $value}
+        }
+    }
+    puts "iterations_per_bit = [format %.1f [dict get $worst iterations_per_bit]]"
+    puts "transistors = [dict get $worst transistors]"
+    puts "peak_memory_mb = [format %.0f [dict get $worst peak_memory_mb]]"
+    puts "cpu_s_per_bit = [format %.3f [dict get $worst cpu_s_per_bit]]"
     puts "bits_simulated = $bits_simulated"
-    dict for {name seconds} $cpu {puts "cpu_${name}_s = [format %.1f $seconds]"}
     puts "cpu_s = [format %.1f $cpu_total]"
-    puts "cpu_s_per_bit = [format %.3f [expr {$cpu_total / $bits_simulated}]]"
-    set lane_bits [expr {[dict get $schedules 1 bits] + [dict get $schedules 2 bits]}]
-    puts "lane_bits_simulated = $lane_bits"
-    puts "lane_cpu_s_per_bit = [format %.3f [expr {([dict get $cpu run1] + [dict get $cpu run2]) / $lane_bits}]]"
     puts "eye plot: $eye_path"
 }
 
