@@ -230,6 +230,9 @@ proc lane::pwl {vdd initial changes} {
         set last [expr {$time + $edge / 2}]
     }
     if {[llength $points] == 2} {return "v = [lindex $points 1]"}
+
+    # past its last point a behavioural pwl continues the last slope, so it ends on a flat second
+    lappend points 1 [expr {$level * $vdd}]
     return "v = pwl(time, [join $points {, }])"
 }
 
@@ -487,7 +490,7 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
     set tstop 7.5e-9
     lappend lines ".param rise_shift=-400p fall_shift=-400p"
     lappend lines "bdata sdata 0 v = pwl(time, 0, $low, {3.45n+rise_shift}, $low, {3.55n+rise_shift}, $high,\
-        {5.45n+fall_shift}, $high, {5.55n+fall_shift}, $low)"
+        {5.45n+fall_shift}, $high, {5.55n+fall_shift}, $low, 1, $low)"
     lappend lines "rdata sdata dq_rx 50"
     set true [list 0 $low]
     set complement [list 0 $high]
@@ -498,10 +501,12 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
             lappend complement ${t0}n $b ${t1}n $a
         }
     }
+    lappend true 1 $low
+    lappend complement 1 $high
     lappend lines "bdqst sdqst 0 v = pwl(time, [join $true {, }])"
     lappend lines "bdqsc sdqsc 0 v = pwl(time, [join $complement {, }])"
     lappend lines "rdqst sdqst dqs_t_rx 50" "rdqsc sdqsc dqs_c_rx 50"
-    lappend lines "brst srst 0 v = pwl(time, 0, 0, 1.0n, 0, 1.04n, $vdd)"
+    lappend lines "brst srst 0 v = pwl(time, 0, 0, 1.0n, 0, 1.04n, $vdd, 1, $vdd)"
     lappend lines "vbench vbench 0 {vdd}"
     lappend lines "xb_rst srst 0 0 vbench vbench rx_rst_n sky130_fd_sc_hd__buf_2"
 

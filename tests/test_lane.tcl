@@ -48,7 +48,7 @@ same drop_subckt [string trim [lane::drop_subckts ".subckt a x\nr1 x 0 1\n.ends\
 # stimuli
 
 same code_bits [lane::bits_msb 14 5] {0 1 1 1 0}
-same pwl_levels [lane::pwl 1.8 0 {1e-9 1 2e-9 0}] "v = pwl(time, 0, 0.0, 9.80000e-10, 0.0, 1.02000e-09, 1.8, 1.98000e-09, 1.8, 2.02000e-09, 0.0)"
+same pwl_levels [lane::pwl 1.8 0 {1e-9 1 2e-9 0}] "v = pwl(time, 0, 0.0, 9.80000e-10, 0.0, 1.02000e-09, 1.8, 1.98000e-09, 1.8, 2.02000e-09, 0.0, 1, 0.0)"
 same pwl_constant [lane::pwl 1.8 1 {1e-9 1}] "v = 1.8"
 fails pwl_overlap {lane::pwl 1.8 0 {1e-9 1 1.02e-9 0}} "*overlaps*"
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/review/integration.tcl CORNER ?FOLDER? ?JOBS?
+# usage: tclsh bench/review/integration.tcl CORNER ?FOLDER? ?PARALLEL?
 # The lane's transmit driver, channel and receive front end on 40 bits of
 # prbs7, run with the landed gear, with trap and against converged references
 # (reltol 1e-4, gear and trap).  Prints how far each moves the crossings at
@@ -9,10 +9,10 @@ lappend auto_path [file join $root bench lib]
 package require measure
 package require header
 
-lassign $argv corner folder jobs
-if {$jobs eq ""} {set jobs 3}
+lassign $argv corner folder parallel
+if {$parallel eq ""} {set parallel 3}
 if {$corner ni {tt ss ff}} {
-    puts stderr "usage: tclsh bench/review/integration.tcl tt|ss|ff ?FOLDER? ?JOBS?"
+    puts stderr "usage: tclsh bench/review/integration.tcl tt|ss|ff ?FOLDER? ?PARALLEL?"
     exit 2
 }
 if {$folder eq ""} {set folder [file join $root build review integration_$corner]}
@@ -41,6 +41,9 @@ foreach bit [measure prbs7 0x7f 40] {
     incr k
 }
 set tstop 25e-9
+
+# a behavioural pwl continues its last slope past its last point
+lappend points 1 $level
 
 set settings {
     gear {method=gear}
@@ -75,7 +78,7 @@ foreach {name options} $settings {
     lappend jobs $name $deck
 }
 
-# at most jobs at a time
+# at most parallel at a time
 proc run {folder name deck} {
     cd $folder
     set fd [open "|/usr/bin/time -f %M ngspice -b $deck 2>@1" r]
@@ -84,7 +87,7 @@ proc run {folder name deck} {
 set pending $jobs
 set running {}
 while {[llength $pending] || [llength $running]} {
-    while {[llength $running] < $jobs && [llength $pending]} {
+    while {[llength $running] / 2 < $parallel && [llength $pending]} {
         set pending [lassign $pending name deck]
         lappend running $name [run $folder $name $deck]
     }
