@@ -1067,7 +1067,10 @@ proc lane::main {argv} {
     puts "vref_code = [dict get $codes vref]"
 
     # short runs for timing, one per channel, beside the receive paths
-    set tx_reset 2.125e-9
+    # tx_rst_n lands about 190 ps after its source at tt (buf_2 into the whole
+    # transmit reset net) and ck2g about 85 ps after its own, so 2.28 ns puts
+    # the release midway between the ck2g edges at 2.33 and 2.60 ns
+    set tx_reset 2.28e-9
     set rx_reset 6.1e-9
     set short_stop 24e-9
     set short [dict create tstop $short_stop tx_reset $tx_reset rx_reset $rx_reset word0 1 \
