@@ -224,6 +224,39 @@ near energy_window [lane::energy_per_bit $table 1.8 5e-9 10e-9 5] [expr {1.8 * (
 fails energy_no_bits {lane::energy_per_bit $table 1.8 0 10e-9 0} "*over 0 bits*"
 fails energy_missing_group {lane::energy_per_bit [dict remove $table q_rxdqs] 1.8 0 10e-9 10} "*no vector*"
 
+# timing from the short run: ck250 captures every 4 ns from 2 ns, the d1
+# marker word leaves the pad 1.5 ns after its capture, the neighbour lags its
+# source by 300 and 350 ps, and the strobe sits 100 ps off the data's centre
+
+proc timing_table {captures pad} {
+    set strobe_true [list 0 0]
+    set strobe_complement [list 0 1.8]
+    for {set k 0} {$k < 46} {incr k} {
+        set t [expr {0.35e-9 + $k * 0.5e-9}]
+        set level [expr {$k % 2 ? 0 : 1.8}]
+        lappend strobe_true [expr {$t - 10e-12}] [expr {1.8 - $level}] [expr {$t + 10e-12}] $level
+        lappend strobe_complement [expr {$t - 10e-12}] $level [expr {$t + 10e-12}] [expr {1.8 - $level}]
+    }
+    set ck {0 0}
+    foreach c $captures {lappend ck [expr {$c - 10e-12}] 0 [expr {$c + 10e-12}] 1.8 [expr {$c + 2e-9 - 10e-12}] 1.8 [expr {$c + 2e-9 + 10e-12}] 0}
+    return [waves 24e-9 [list v(tx_ck250) $ck v(d1) [steps 0 {8e-9 1.8}] v(d2) [steps 0 {10e-9 1.8}] \
+        v(xlane.dq_tx) $pad v(xlane.nb1_tx) [steps 0.9 {5.3e-9 1.8 7.35e-9 0.9}] \
+        v(xlane.xrxdq.vref) {0 1.35 24e-9 1.35} v(xlane.dq_rx) [steps 0.9 {12e-9 1.8 13e-9 0.9}] \
+        v(xlane.dqs_t_rx) $strobe_true v(xlane.dqs_c_rx) $strobe_complement]]
+}
+set short [dict create tx_reset 2.1e-9 rx_reset 6.1e-9 nb1 {5.0e-9 1 7.0e-9 0}]
+set pad [steps 0.9 {3.5e-9 1.8 4e-9 0.9 7.5e-9 1.8 8e-9 0.9 11.5e-9 1.8 12.5e-9 0.9 15.5e-9 1.8 17e-9 0.9}]
+set captures {2e-9 6e-9 10e-9 14e-9 18e-9 22e-9}
+set result [lane::timing [timing_table $captures $pad] $short 1.8]
+near timing_capture0 [dict get $result capture0] 2e-9 1e-13
+near timing_latency [dict get $result latency] 1.5e-9 1e-13
+near timing_neighbour [dict get $result nb_delay] 325e-12 1e-13
+near timing_strobe_offset [dict get $result strobe_offset] 100e-12 1e-13
+near timing_marker_clearance [dict get $result marker_clearance] 2e-9 1e-13
+fails timing_few_captures {lane::timing [timing_table {2e-9 6e-9 10e-9} $pad] $short 1.8} "*3 rising edges*"
+fails timing_wrong_period {lane::timing [timing_table {2e-9 6.5e-9 11e-9 15.5e-9 20e-9} $pad] $short 1.8} "*period is 4.5e-09 s*"
+fails timing_no_marker {lane::timing [timing_table $captures [steps 0.9 {3.5e-9 1.8 4e-9 0.9}]] $short 1.8} "*never reached*"
+
 # reset releases
 
 set columns [list v(ck2g_p) [square 0.25e-9 500e-12 1.8 0 6e-9] v(tx_rst_n) [steps 0 {2.16e-9 1.8}] \
