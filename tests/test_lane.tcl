@@ -257,6 +257,16 @@ fails timing_few_captures {lane::timing [timing_table {2e-9 6e-9 10e-9} $pad] $s
 fails timing_wrong_period {lane::timing [timing_table {2e-9 6.5e-9 11e-9 15.5e-9 20e-9} $pad] $short 1.8} "*period is 4.5e-09 s*"
 fails timing_no_marker {lane::timing [timing_table $captures [steps 0.9 {3.5e-9 1.8 4e-9 0.9}]] $short 1.8} "*never reached*"
 
+# a paths file of an earlier run never reaches the new one
+
+set stale [file join $work stale]
+file mkdir $stale
+lane::spit [file join $stale paths_0.txt] "time v(a)\n0 0\n1 1\n2 2\n"
+set paths [lane::receive_paths_deck $stale library.spice header.spice 1.8 [dict create odt 14 vref 20 pad_low 0.917]]
+same stale_paths_removed [file exists [file join $stale paths_0.txt]] 0
+same paths_mid_code_last [lindex [dict get $paths sweep] end] {1 63}
+same paths_runs [dict get $paths runs] 15
+
 # reset releases
 
 set columns [list v(ck2g_p) [square 0.25e-9 500e-12 1.8 0 6e-9] v(tx_rst_n) [steps 0 {2.16e-9 1.8}] \
