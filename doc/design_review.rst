@@ -97,3 +97,28 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - medium
      - ``bits_checked`` is the smaller of the two runs' counts, and each run goes on until at least 127 bits after the preamble have left the deserialiser.
      - rows ``prbs_bits_typical`` and ``prbs_bits``; the measurement's own tests in ``tests/test_measure.tcl``
+   * - L1
+     - The lane cost 11.9 CPU-s a bit and 3.9 GB a deck, so it ran at tt only.
+     - high
+     - A derived header drops the zero-valued process-variation terms, drv6's segments and odt's legs are single instances with ``m``, every lane deck runs trap with ``chgtol=1e-12``, the bench's sources are breakpoint-free, the path deck has 15 runs, and both reset releases are placed clear of their clocks.
+     - the lane prints ``iterations_per_bit``, ``transistors``, ``peak_memory_mb`` and ``cpu_s_per_bit`` at every corner; ``tests/test_header.tcl``; ``bench/review/drv6_fold.tcl`` and ``bench/review/integration.tcl`` at tt, ss and ff
+   * - L9
+     - The lane's rate restated the bench clock and printed three decimals.
+     - medium
+     - ``rate_gbps`` is the least-squares rate of the deserialised word clock over the compared words, to five significant digits, and a slipped, missing or extra word clock edge fails the run.
+     - row ``prbs_rate``; ``word_rate`` cases in ``tests/test_measure.tcl``
+   * - L11
+     - The lane's readers had no known-answer or bad-input tests, the flip bisection could end on its bounds silently, and a stale paths file could be read.
+     - medium
+     - Known-answer and bad-input tests of the word reader, timing, path delays, pad threshold, capture check, energy sum, reset releases and transistor count. The flip search fails on a bound and stale files are removed before a run.
+     - ``tests/test_lane.tcl`` and ``tests/test_measure.tcl``
+   * - L12
+     - The product bench accepted stand-ins and then returned fixed trim codes.
+     - low
+     - Stand-in assembly lives in ``tests/standins/assemble.tcl`` and ``bench/lane.tcl`` refuses ``--standin``.
+     - ``tests/test_lane.tcl``
+   * - L13
+     - strobe_tree wrote its met3 resistors as ``w=1u l=30u`` under the kit's scale of 1u.
+     - low
+     - The spine resistors are in plain microns and simulate as 1.43 and 2.86 Ohm at 30 C, where they were -0.1 mOhm.
+     - ``tests/test_lane.tcl`` simulates each spine size
