@@ -1035,10 +1035,11 @@ proc lane::main {argv} {
     if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [slurp $header] -> vdd]} {fail "no vdd in $header"}
     if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
-    # stale results of an earlier run in this folder
-    foreach pattern {*.log *.time *.txt *.done *.cpu run*_bits.txt run*_pad.txt} {
-        foreach name [glob -nocomplain -directory $dir $pattern] {file delete $name}
+    # stale results of an earlier run in this folder, which signoff shares
+    foreach deck {levels timing1 timing2 paths run1 run2} {
+        foreach suffix {.log .time .txt .sp.done .cpu _bits.txt _pad.txt} {file delete [file join $dir $deck$suffix]}
     }
+    foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
 
     # The kit's multi-finger models need the hsa behaviour that signoff sets.
     # The file is written once, before any deck starts: rewriting it for each
