@@ -1022,13 +1022,13 @@ proc lane::main {argv} {
         fail "no model header or netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, -corner, or -header and -netlist)"
     }
     set netlist [file normalize $netlist]
-    if {[catch {header derive $header $dir} derived]} {fail $derived}
-    set header $derived
     if {[info exists ::env(SIGNOFF_CORNER)]} {
         set corner $::env(SIGNOFF_CORNER)
     } elseif {$corner eq ""} {
         set corner [file rootname [file tail $header]]
     }
+    if {[catch {header derive $header $dir} derived]} {fail $derived}
+    set header $derived
     set eye_path [dict get $options -plot]
     if {$eye_path eq ""} {set eye_path [file join $dir lane_eye_$corner.png]}
 
@@ -1100,7 +1100,7 @@ proc lane::main {argv} {
             set result [timing $table $short $vdd]
             lassign [release $table v(tx_rst_n) v(ck2g_p) $vdd] -> tx_clearance
             if {$run == 1} {set run_rx_reset [rx_release_time $table $vdd $rx_reset]}
-        } result]} {fail "timing$run: $result"}
+        } message]} {fail "timing$run: $message"}
         puts "timing${run}_tx_reset_clearance_ps = [format %.1f [expr {$tx_clearance * 1e12}]]"
         if {$tx_clearance < $reset_clearance} {
             fail "timing$run: tx_rst_n rises [format %.1f [expr {$tx_clearance * 1e12}]] ps from a ck2g edge"
