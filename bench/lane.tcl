@@ -367,10 +367,19 @@ proc lane::usage {time log} {
     return [dict create cpu [expr {$user + $system}] memory_mb [expr {$memory / 1024.0}] iterations $iterations]
 }
 
-proc lane::run_all {dir names} {
-    set jobs [lmap name $names {start $dir $name}]
+# at most three decks at a time, each next one started as the oldest ends
+proc lane::run_all {dir names {parallel 3}} {
+    set pending $names
+    set running {}
     set result {}
-    foreach job $jobs {dict set result [lindex $job 1] [finish $dir $job]}
+    while {[llength $pending] || [llength $running]} {
+        while {[llength $running] < $parallel && [llength $pending]} {
+            set pending [lassign $pending name]
+            lappend running [start $dir $name]
+        }
+        set running [lassign $running job]
+        dict set result [lindex $job 1] [finish $dir $job]
+    }
     return $result
 }
 
@@ -469,7 +478,6 @@ proc lane::vref_code {dir vdd} {
 proc lane::receive_paths_deck {dir library header vdd codes} {
     variable integration
     variable flip_steps
-    variable flip_span
     set sweep {}
     foreach coarse {0 1 2 3} {foreach fine {0 63} {lappend sweep [list $coarse $fine]}}
     set sweep [concat [lsearch -all -inline -not -exact $sweep {1 63}] [list {1 63}]]
@@ -521,21 +529,43 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
 
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
     lappend lines ".save [join $probes] v(xrxdq.even_p)"
-    lappend lines ".option $integration klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
-        "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    set index 0
-    foreach code $sweep {
-        lassign $code coarse fine
-        foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
-        foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
-        lappend lines "reset" "run" "rusage all" "linearize [join $probes]"
-        lappend lines "wrdata [file join $dir paths_$index.txt] [join $probes]"
-        incr index
-    }
+    set head [join $lines \n]
+    set control [list ".option $integration klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
+        "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
 
-    # the mid code's edges were sent 400 ps early
+    # three decks run side by side: the mid code with the flip search, and
+    # the other codes in two groups
+    set groups [list paths_flip [lrange $sweep end end] paths_low [lrange $sweep 0 2] paths_high [lrange $sweep 3 end-1]]
+    set decks {}
+    foreach {deck codes} $groups {
+        set lines $control
+        foreach code $codes {
+            set index [lsearch -exact $sweep $code]
+            lassign $code coarse fine
+            foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
+            foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
+            lappend lines "reset" "run" "rusage all" "linearize [join $probes]"
+            lappend lines "wrdata [file join $dir paths_$index.txt] [join $probes]"
+        }
+        set runs [llength $codes]
+        if {$deck eq "paths_flip"} {
+            lappend lines {*}[flip_search $vdd]
+            incr runs $flip_steps
+        }
+        lappend lines "echo lane_deck_done" ".endc" ".end"
+        spit [file join $dir $deck.sp] "$head\n[join $lines \n]\n"
+        lappend decks $deck $runs
+    }
+    foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
+    return [dict create sweep $sweep tstop $tstop decks $decks]
+}
+
+# control lines of the flip search on the mid code, whose edges were sent 400 ps early
+proc lane::flip_search {vdd} {
+    variable flip_steps
+    variable flip_span
     set half [expr {$vdd / 2}]
-    lappend lines \
+    return [list \
         "meas tran strobe_fourth when v(xrxdqs.core_t)=v(xrxdqs.core_c) rise=4" \
         "meas tran clock_fourth when v(clk)=$half rise=4" \
         "meas tran pin_first when v(xrxdq.data_p)=v(xrxdq.data_n) cross=1 td=2.9n" \
@@ -560,11 +590,7 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
         "if took_fall < $half" "set fall_low = \"\$fall_mid\"" "else" "set fall_high = \"\$fall_mid\"" "end" \
         "end" \
         "echo flip_rise_low = \$rise_low" "echo flip_rise_high = \$rise_high" \
-        "echo flip_fall_low = \$fall_low" "echo flip_fall_high = \$fall_high"
-    lappend lines "echo lane_deck_done" ".endc" ".end"
-    foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
-    spit [file join $dir paths.sp] [join $lines \n]\n
-    return [dict create sweep $sweep tstop $tstop runs [expr {[llength $sweep] + $flip_steps}]]
+        "echo flip_fall_low = \$fall_low" "echo flip_fall_high = \$fall_high"]
 }
 
 # Data path delay of every swept code, the strobe path, the mid code's data
@@ -611,14 +637,14 @@ proc lane::path_delays {table vdd} {
 }
 
 # Lead of a data edge over its strobe edge at the pads at which the even
-# sampler just takes it, from the bisection in the paths log.  A search that
+# sampler just takes it, from the bisection in the flip deck's log.  A search that
 # never left one of its bounds found no flip inside them and fails.
 proc lane::flip_lead {dir} {
-    set log [slurp [file join $dir paths.log]]
+    set log [slurp [file join $dir paths_flip.log]]
     foreach name {bound_low bound_high rise_low rise_high fall_low fall_high} {
         if {![regexp "flip_$name = (\\S+)" $log -> value] || ![string is double -strict $value]
                 || [regexp -nocase {nan|inf} $value]} {
-            error "no flip_$name in [file join $dir paths.log]"
+            error "no flip_$name in [file join $dir paths_flip.log]"
         }
         set $name $value
     }
@@ -1036,7 +1062,7 @@ proc lane::main {argv} {
     if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
     # stale results of an earlier run in this folder, which signoff shares
-    foreach deck {levels timing1 timing2 paths run1 run2} {
+    foreach deck {levels timing1 timing2 paths_flip paths_low paths_high run1 run2} {
         foreach suffix {.log .time .txt .sp.done .cpu _bits.txt _pad.txt} {file delete [file join $dir $deck$suffix]}
     }
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
@@ -1082,8 +1108,10 @@ proc lane::main {argv} {
         dict set bits timing$run [expr {round($short_stop / $clock_period)}]
     }
     set paths [receive_paths_deck $dir $library $header $vdd [dict merge $codes [dict create pad_low $pad_low]]]
-    dict set bits paths [expr {[dict get $paths runs] * round([dict get $paths tstop] / $clock_period)}]
-    set usage [dict merge $usage [run_all $dir {timing1 timing2 paths}]]
+    dict for {deck runs} [dict get $paths decks] {
+        dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
+    }
+    set usage [dict merge $usage [run_all $dir [concat {timing1 timing2} [dict keys [dict get $paths decks]]]]]
 
     if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
     puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"

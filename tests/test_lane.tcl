@@ -265,7 +265,8 @@ lane::spit [file join $stale paths_0.txt] "time v(a)\n0 0\n1 1\n2 2\n"
 set paths [lane::receive_paths_deck $stale library.spice header.spice 1.8 [dict create odt 14 vref 20 pad_low 0.917]]
 same stale_paths_removed [file exists [file join $stale paths_0.txt]] 0
 same paths_mid_code_last [lindex [dict get $paths sweep] end] {1 63}
-same paths_runs [dict get $paths runs] 15
+same paths_runs [tcl::mathop::+ {*}[dict values [dict get $paths decks]]] 15
+same paths_decks [dict keys [dict get $paths decks]] {paths_flip paths_low paths_high}
 
 # reset releases
 
