@@ -1225,7 +1225,7 @@ proc lane::main {argv} {
             lappend rates [measure word_rate [lrange $edges $first_word $last_word] 8]
             lappend energies [energy_per_bit $table $vdd $window_start $window_stop $checked]
         } message]} {fail "run $run: $message"}
-        puts "run${run}_rate_gbps = [format %.5g [lindex $rates end]]"
+        puts "run${run}_rate_gbps = [format %.4f [lindex $rates end]]"
         puts "run${run}_energy_pj_per_bit = [format %.3f [lindex $energies end]]"
 
         if {$run == 2} {
@@ -1239,7 +1239,7 @@ proc lane::main {argv} {
                 foreach c [measure crossings $times $pad $level both] {
                     if {$c > $window_start && $c < $window_stop} {lappend crossings $c}
                 }
-                set width [measure eye_width $crossings $t0 $clock_period [dict get $eye delay]]
+                set width [measure eye_width $crossings $clock_period]
             } message]} {fail "run 2 eye: $message"}
             set eye_mv [expr {[dict get $eye height] * 1e3}]
             if {[catch {eye_image $eye_path $table $sent $indices $t0 [dict get $eye delay] $vdd \
@@ -1251,7 +1251,7 @@ proc lane::main {argv} {
 
     puts "bit_errors = $errors"
     puts "bits_checked = [measure smaller {*}$counts]"
-    puts "rate_gbps = [format %.5g [tcl::mathfunc::min {*}$rates]]"
+    puts "rate_gbps = [format %.4f [tcl::mathfunc::min {*}$rates]]"
     puts "pad_eye_height_mv = [format %.1f $eye_mv]"
     puts "pad_eye_width_ps = [format %.1f [expr {$width * 1e12}]]"
     puts "pad_eye_width_ui = [format %.3f [expr {$width / $clock_period}]]"

@@ -125,11 +125,13 @@ fails eye_one_level {measure eye_height $wave_times $wave_values 0 $ui {1 1 1} {
 
 set ui 500e-12
 set crossings [list [expr {1e-9 - 10e-12}] [expr {1.5e-9 + 12e-12}] [expr {3e-9 + 4e-12}] [expr {4.5e-9 - 3e-12}]]
-near eye_width_spread [measure eye_width $crossings 0 $ui 250e-12] 478e-12 1e-15
-near eye_width_order [measure eye_width [lreverse $crossings] 0 $ui 250e-12] 478e-12 1e-15
-near eye_width_half_ui_shift [measure eye_width $crossings 0 $ui -250e-12] 478e-12 1e-15
-fails eye_width_centre_crossing {measure eye_width [concat $crossings 2.2e-9] 0 $ui 250e-12} "*from its bit boundary*"
-fails eye_width_one {measure eye_width {1e-9} 0 $ui 250e-12} "*need 2*"
+near eye_width_spread [measure eye_width $crossings $ui] 478e-12 1e-15
+near eye_width_order [measure eye_width [lreverse $crossings] $ui] 478e-12 1e-15
+near eye_width_shifted [measure eye_width [lmap c $crossings {expr {$c + 230e-12}}] $ui] 478e-12 1e-15
+near eye_width_wrapped [measure eye_width [lmap c $crossings {expr {$c + 250e-12}}] $ui] 478e-12 1e-15
+set closed [measure eye_width [concat $crossings 2.25e-9] $ui]
+report eye_width_centre_crossing [expr {$closed < 250e-12}] "width $closed with a crossing mid-bit"
+fails eye_width_one {measure eye_width {1e-9} $ui} "*need 2*"
 
 # word clock rate
 

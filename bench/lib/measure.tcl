@@ -296,19 +296,23 @@ proc measure::eye_height {times values t0 ui bits indices low high step} {
     return $best
 }
 
-# Horizontal opening at a level: the crossings of that level, each taken
-# against the boundary of bits nearest it (bit k centred on t0 + k ui +
-# delay), leave ui less their spread.  Fewer than two crossings fail.
-proc measure::eye_width {crossings t0 ui delay} {
+# Horizontal opening at a level: the crossings of that level, folded onto
+# one ui about their circular mean, leave ui less their spread.  Fewer than
+# two crossings fail.
+proc measure::eye_width {crossings ui} {
     if {[llength $crossings] < 2} {error "eye_width: [llength $crossings] crossings, need 2 or more"}
+    set pi [expr {acos(-1)}]
+    set x 0.0
+    set y 0.0
+    foreach c $crossings {
+        set x [expr {$x + cos(2 * $pi * $c / $ui)}]
+        set y [expr {$y + sin(2 * $pi * $c / $ui)}]
+    }
+    set mean [expr {atan2($y, $x) / (2 * $pi) * $ui}]
     set early inf
     set late -inf
     foreach c $crossings {
-        set boundary [expr {$t0 + $delay - $ui / 2}]
-        set offset [expr {$c - $boundary - $ui * round(($c - $boundary) / $ui)}]
-        if {abs($offset) > $ui / 4} {
-            error "eye_width: a crossing at $c s lies [format %.0f [expr {abs($offset) * 1e12}]] ps from its bit boundary"
-        }
+        set offset [expr {$c - $mean - $ui * round(($c - $mean) / $ui)}]
         set early [expr {min($early, $offset)}]
         set late [expr {max($late, $offset)}]
     }
