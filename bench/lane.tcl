@@ -113,7 +113,11 @@ proc lane::instance_cell {line} {
 proc lane::transistors {text} {
     set cells [dict create {} {}]
     set current {}
+    set control 0
     foreach line [logical_lines $text] {
+        if {[regexp -nocase {^\s*\.control} $line]} {set control 1}
+        if {[regexp -nocase {^\s*\.endc} $line]} {set control 0}
+        if {$control} continue
         if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> name]} {
             set current [string tolower $name]
             dict set cells $current {}

@@ -287,6 +287,7 @@ set text ".subckt inv a y vdd vss\nxn y a vss vss sky130_fd_pr__nfet_01v8 w=1 l=
 append text ".subckt pair a y vdd vss\nx1 a m vdd vss inv\nx2 m y vdd vss inv m=6\nrw m vss sky130_fd_pr__res_generic_m1 w=1 l=2\n.ends\n"
 append text "xtop in out vdd 0 pair\nxone in out2 vdd 0 inv\n"
 same transistors_known [lane::transistors $text] 6
+same transistors_not_control [lane::transistors "$text.control\nmeas tran a when v(x)=1\n.endc\n"] 6
 fails transistors_undefined {lane::transistors "xtop a b c 0 missing_cell\n"} "*no subcircuit missing_cell*"
 
 summary
