@@ -133,7 +133,7 @@ Transient crawl without the kit's compatibility mode
    With the real drivers in, the operating point failed gmin and source stepping and 0.3 ns of transient took over five minutes. ngspice ran in folders without the hsa behaviour that the kit's multi-finger models need. The bench writes a ``.spiceinit`` with that behaviour, one thread and no model check into its run folder and runs ngspice there.
 
 Memory of a full lane
-   A lane deck that kept every node reached 5 GB in two CPU-minutes. Every deck now saves only its probes and supply currents. Even so, each lane deck holds about 3.9 GB from its start, because the kit's models are expanded for every device instance (one drv6 alone takes 380 MB). Five drivers, the strobe tree with the other seven DQ's sampler loads, two deskew lines and the Vref string make up most of it. Three corners with three decks each do not fit in 24 GB: one such run was stopped by the kernel's out-of-memory killer.
+   A lane deck that kept every node reached 5 GB in two CPU-minutes, so every deck saves only its probes and supply currents. Even so, each lane deck held about 3.9 GB from its start (one drv6 alone took 380 MB). The cause was not the expansion of the kit's models, since ngspice keeps only the model bin that a device uses. The kit's process-variation parameters carry terms such as ``process_mc_factor*MC_PR_SWITCH*AGAUSS(0,1.5e-09,1)``. ngspice turns each such parameter into a function, rewrites every model line that uses it and keeps the old line as a comment, and subcircuit expansion copies those comments into every transistor instance, about 800 KB each. With the switch at 0 the terms are zero, so the bench's header package (``bench/lib/header.tcl``) includes copies of the ``parameters_fet``, ``parameters_res`` and ``parameters_cap`` files without them and leaves the mismatch terms in the model files untouched. An inverter chain gives byte-identical waveforms with either header (``tests/test_header.tcl``). A lane deck now peaks at 152 MB at tt.
 
 Pad low level set wrong in the path deck
    The bench's 50 Ohm pad source into the 60 Ohm termination put the pad's low level at 1.32 V, only 40 mV under Vref, which gave a false 132 ps rise and fall split. The source's low level is now set so that the pad sits at 0.917 V, as the transistor driver and channel give it.
@@ -145,7 +145,63 @@ Sampler decides after its clock
    The StrongARM takes data up to 43 ps after its clock's 50 % crossing at tt. The bench finds this flip point by bisection and includes it in the deskew target. Data path less strobe path at the decision is -25.2 ps at mid code, outside the plan's +-15 ps, with the flip point the larger part. This stays open.
 
 Rate read as 1.9999 Gb/s
-   The word schedule used a fitted ck250 period, whose small error from jitter came out in the rate. The schedule uses 8 x 500 ps, and the rate is read from the bit period at the receive pad, printed to three decimals.
+   The word schedule used a fitted ck250 period, whose small error from jitter came out in the rate. The schedule uses 8 x 500 ps. The rate first restated the bench's clock, because the bench checked that pad crossings sat on an 8 x 500 ps grid and printed three decimals. It is now measured at the receiver from the least-squares period of the deserialised word clock over the compared words and printed to five significant digits, and a word clock interval more than 5 % off its period (a slipped, missing or extra edge) fails the run.
 
 Cost per bit
-   A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU is now used, and in the clean-clone CI run of 2026-12-20 the two full runs took 2049 and 2002 CPU-s for 372 bit times, about 11 CPU-s a bit, and the whole bench 5875 CPU-s. Because of this cost and the memory above, CI runs the lane at tt only and its rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
+   A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s, and about 11 CPU-s a bit with KLU in the clean-clone CI run of 2026-12-20 (2049 and 2002 CPU-s for 372 bit times, 5875 CPU-s for the bench). An earlier note here said that a 20 ps maximum step saved 10 %. That was measured before KLU. With KLU a 20 ps maximum step is slower and puts the receive pad 5 to 10 ps off a converged reference, so the decks keep 10 ps. The time goes into device evaluation at every solver iteration, so the cost follows iterations times transistors. The lane now loses it in five places: the derived header above, drv6's six segments and odt's four legs as single instances with ``m`` (0.000 ps moved at every pad crossing of ``bench/review/drv6_fold.tcl`` at tt, ss and ff, and the lane's transistors fall from 4,830 to 2,890), trap with ``chgtol=1e-12`` in place of gear (see the next entry), breakpoint-free sources, and a path deck of 15 runs instead of 18 with the flip search centred on the mid code's own timing. The figures below are the lane bench's own, the largest over its lane decks, from ``signoff sim signoff/runslew.toml lane`` at each corner on the schematic.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Iterations a bit
+        - Transistors
+        - Peak memory
+        - CPU-s a bit (full runs)
+        - Bench CPU-s, bits simulated
+      * - tt
+        - 243.7
+        - 2,890
+        - 152 MB
+        - 6.26 (5.17)
+        - 3,324, 695
+{COSTROWS}
+   The tt run of 2026-12-21 stopped in its eye-width reader after every deck had finished, and its figures come from the same decks read again by the corrected bench.
+
+Integration method
+   The driver decks once stalled with trap (see "Trapezoidal integration stalls"), so the lane landed on gear. On a short deck of the folded driver, the channel and the receive front end with 40 bits of PRBS7 (``bench/review/integration.tcl``), run against converged references, trap with ``chgtol=1e-12`` ran at all three corners and came closer to every reference than the landed gear:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Gear from trap at reltol 1e-5 (pad, line output)
+        - Trap from trap at reltol 1e-5
+        - Gear from gear at reltol 1e-4
+        - Trap from gear at reltol 1e-4
+      * - tt
+        - 4.29, 7.33 ps
+        - 0.42, 1.26 ps
+        - 3.31, 5.46 ps
+        - 2.06, 2.38 ps
+      * - ss
+        - 3.45, 5.82 ps
+        - 0.49, 0.60 ps
+        - 2.79, 3.50 ps
+        - 2.00, 3.31 ps
+      * - ff
+        - 5.36, 8.41 ps
+        - 0.74, 1.88 ps
+        - 4.41, 6.84 ps
+        - 1.32, 1.68 ps
+
+   The two references themselves differ by 1.4 to 2.4 ps at the pad, and trap at default tolerance stays within 0.8 ps of the trap references. Gear and trap take the same iterations within 1 %. Every lane deck now uses trap with ``chgtol=1e-12`` and a 10 ps maximum step. Bypass is not used, because with trap it drifted the receive divider by 50 to 360 ps in a full run and then stalled it. A behavioural ``pwl`` continues its last slope past its last point, which drove the first trial's reset sources to hundreds of volts, so every such source now ends on a flat segment.
+
+Start-up file read empty
+   In the first trial of the new bench one of three decks started together ran without the kit's compatibility mode, with no scale option, 864 MB and 173 s of subcircuit expansion. The bench rewrote the run folder's ``.spiceinit`` as it started each deck, so a deck starting beside another could read it truncated. The file is now written once before any deck starts, and a deck whose log does not show the hsa mode fails.
+
+Reset releases raced their clocks
+   The transmit start-up and the receive divider's phase after reset changed with the solver tolerance alone. The transmit reset was released 100 ps before a bench clock edge at the source, and the receive reset at a fixed time against a strobe that arrives with the channel's and the receive path's delay. The transmit release now sits midway between two bench clock edges (2.125 ns at the source), and the receive release is placed midway between two strobe clock edges that the short run measured at the divider. Each lane deck prints the distance of both releases from the nearest edge of the clock they race and fails below 60 ps. At tt the transmit release lands 130.7 ps from the nearest ck2g edge and the receive release 229.9 and 242.6 ps from the nearest strobe clock edge in the two full runs{RESETROWS}. Word alignment would absorb any bit offset of the receive divider, but not a start-up that differs between the short run, whose timing the full run's schedule reuses, and the full run, so both releases are made deterministic.
+
+Spine resistors near zero
+   The strobe tree's met3 spine was written as ``w=1u l=30u``. Under the kit's scale of 1u that is a width of 1e-12 m, against which the model's width correction dominates, and each segment simulated as -0.1 mOhm. The resistors are now written in plain microns (``w=1 l=30``) and simulate as 1.43 and 2.86 Ohm at 30 C, checked by ``tests/test_lane.tcl``.
