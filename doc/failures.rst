@@ -165,7 +165,18 @@ Cost per bit
         - 152 MB
         - 6.26 (5.17)
         - 3,324, 695
-{COSTROWS}
+      * - ss
+        - 222.7 (short runs)
+        - 2,890
+        - 126 MB
+        - 5.76 (short runs)
+        - stopped after the path decks
+      * - ff
+        - 319.2 (short runs)
+        - 2,890
+        - 126 MB
+        - 7.48 (short runs)
+        - stopped in the path decks
    The tt run of 2026-12-21 stopped in its eye-width reader after every deck had finished, and its figures come from the same decks read again by the corrected bench.
 
 Integration method
@@ -201,7 +212,14 @@ Start-up file read empty
    In the first trial of the new bench one of three decks started together ran without the kit's compatibility mode, with no scale option, 864 MB and 173 s of subcircuit expansion. The bench rewrote the run folder's ``.spiceinit`` as it started each deck, so a deck starting beside another could read it truncated. The file is now written once before any deck starts, and a deck whose log does not show the hsa mode fails.
 
 Reset releases raced their clocks
-   The transmit start-up and the receive divider's phase after reset changed with the solver tolerance alone. The transmit reset was released 100 ps before a bench clock edge at the source, and the receive reset at a fixed time against a strobe that arrives with the channel's and the receive path's delay. The transmit release now sits midway between two bench clock edges (2.125 ns at the source), and the receive release is placed midway between two strobe clock edges that the short run measured at the divider. Each lane deck prints the distance of both releases from the nearest edge of the clock they race and fails below 60 ps. At tt the transmit release lands 130.7 ps from the nearest ck2g edge and the receive release 229.9 and 242.6 ps from the nearest strobe clock edge in the two full runs{RESETROWS}. Word alignment would absorb any bit offset of the receive divider, but not a start-up that differs between the short run, whose timing the full run's schedule reuses, and the full run, so both releases are made deterministic.
+   The transmit start-up and the receive divider's phase after reset changed with the solver tolerance alone. The transmit reset was released 100 ps before a bench clock edge at the source, and the receive reset at a fixed time against a strobe that arrives with the channel's and the receive path's delay. The transmit release now sits midway between two bench clock edges (2.125 ns at the source), and the receive release is placed midway between two strobe clock edges that the short run measured at the divider. Each lane deck prints the distance of both releases from the nearest edge of the clock they race and fails below 60 ps. At tt the transmit release lands 130.7 ps from the nearest ck2g edge and the receive release 229.9 and 242.6 ps from the nearest strobe clock edge in the two full runs, and at ss and ff the transmit release lands 107.6 and 136.2 ps from the nearest ck2g edge. Word alignment would absorb any bit offset of the receive divider, but not a start-up that differs between the short run, whose timing the full run's schedule reuses, and the full run, so both releases are made deterministic.
 
 Spine resistors near zero
    The strobe tree's met3 spine was written as ``w=1u l=30u``. Under the kit's scale of 1u that is a width of 1e-12 m, against which the model's width correction dominates, and each segment simulated as -0.1 mOhm. The resistors are now written in plain microns (``w=1 l=30``) and simulate as 1.43 and 2.86 Ohm at 30 C, checked by ``tests/test_lane.tcl``.
+
+Transmit clocks divide wrongly at ss
+   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns, and the strobe clock at the receiver missed edges. clkdiv_iq's I output rose 1.0 to 1.5 ns apart instead of every 1.0 ns after reset, so the 2 GHz divider misses bench clock edges at that corner. The same deck cut to 9 ns gives the same I edges with gear (``build/run/ss_diag``), so the integration method is not the cause. The fix belongs to clkdiv_iq, which is being redesigned, and the lane's rows at ss stay open until it lands.
+
+Slow operating points at ff
+   At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, so the ff bench did not reach its full runs in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.
+
