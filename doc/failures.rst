@@ -218,7 +218,7 @@ Spine resistors near zero
    The strobe tree's met3 spine was written as ``w=1u l=30u``. Under the kit's scale of 1u that is a width of 1e-12 m, against which the model's width correction dominates, and each segment simulated as -0.1 mOhm. The resistors are now written in plain microns (``w=1 l=30``) and simulate as 1.43 and 2.86 Ohm at 30 C, checked by ``tests/test_lane.tcl``.
 
 Transmit clocks divide wrongly at ss
-   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns, and the strobe clock at the receiver missed edges. clkdiv_iq's I output rose 1.0 to 1.5 ns apart instead of every 1.0 ns after reset, so the 2 GHz divider misses bench clock edges at that corner. The same deck cut to 9 ns gives the same I edges with gear (``build/run/ss_diag``), so the integration method is not the cause. The fix belongs to clkdiv_iq, which is being redesigned, and the lane's rows at ss stay open until it lands.
+   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns, and the strobe clock at the receiver missed edges. clkdiv_iq's I output rose 1.0 to 1.5 ns apart instead of every 1.0 ns after reset, so the 2 GHz divider misses bench clock edges at that corner. The same deck cut to 9 ns misses edges with gear as well (I rising at 3.13, 4.23, 5.18, 6.18 and 7.68 ns), and with trap its I edges come 1.10 ns apart and then settle, so the divider works at the edge of its speed at that corner whatever the integration method. The fix belongs to clkdiv_iq, which is being redesigned, and the lane's rows at ss stay open until it lands.
 
 Slow operating points at ff
    At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, so the ff bench did not reach its full runs in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.
