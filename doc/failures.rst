@@ -176,7 +176,7 @@ Cost per bit
         - 2,890
         - 126 MB
         - 7.48 (short runs)
-        - stopped in the path decks
+        - full runs not finished
    The tt run of 2026-12-21 stopped in its eye-width reader after every deck had finished, and its figures come from the same decks read again by the corrected bench.
 
 Integration method
@@ -221,5 +221,5 @@ Transmit clocks divide wrongly at ss
    At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns, and the strobe clock at the receiver missed edges. clkdiv_iq's I output rose 1.0 to 1.5 ns apart instead of every 1.0 ns after reset, so the 2 GHz divider misses bench clock edges at that corner. The same deck cut to 9 ns misses edges with gear as well (I rising at 3.13, 4.23, 5.18, 6.18 and 7.68 ns), and with trap its I edges come 1.10 ns apart and then settle, so the divider works at the edge of its speed at that corner whatever the integration method. The fix belongs to clkdiv_iq, which is being redesigned, and the lane's rows at ss stay open until it lands.
 
 Slow operating points at ff
-   At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, so the ff bench did not reach its full runs in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.
+   At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, which put the path decks at 868 to 962 iterations a simulated bit and the ff bench's path stage at about 30 minutes. Its path figures were complete (strobe 758.8 ps, data at mid code 763.6 ps, flip point 31.0 ps), but its full runs did not finish in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.
 
