@@ -148,7 +148,7 @@ Rate read as 1.9999 Gb/s
    The word schedule used a fitted ck250 period, whose small error from jitter came out in the rate. The schedule uses 8 x 500 ps. The rate first restated the bench's clock, because the bench checked that pad crossings sat on an 8 x 500 ps grid and printed three decimals. It is now measured at the receiver from the least-squares period of the deserialised word clock over the compared words and printed to five significant digits, and a word clock interval more than 5 % off its period (a slipped, missing or extra edge) fails the run.
 
 Cost per bit
-   A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s, and about 11 CPU-s a bit with KLU in the clean-clone CI run of 2026-12-20 (2049 and 2002 CPU-s for 372 bit times, 5875 CPU-s for the bench). An earlier note here said that a 20 ps maximum step saved 10 %. That was measured before KLU. With KLU a 20 ps maximum step is slower and puts the receive pad 5 to 10 ps off a converged reference, so the decks keep 10 ps. The time goes into device evaluation at every solver iteration, so the cost follows iterations times transistors. The lane now loses it in five places: the derived header above, drv6's six segments and odt's four legs as single instances with ``m`` (0.000 ps moved at every pad crossing of ``bench/review/drv6_fold.tcl`` at tt, ss and ff, and the lane's transistors fall from 4,830 to 2,890), trap with ``chgtol=1e-12`` in place of gear (see the next entry), breakpoint-free sources, and a path deck of 15 runs instead of 18 with the flip search centred on the mid code's own timing. The figures below are the lane bench's own, the largest over its lane decks, from ``signoff sim signoff/runslew.toml lane`` at each corner on the schematic.
+   A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s, and about 11 CPU-s a bit with KLU in the clean-clone CI run of 2026-12-20 (2049 and 2002 CPU-s for 372 bit times, 5875 CPU-s for the bench). An earlier note here said that a 20 ps maximum step saved 10 %. That was measured before KLU. With KLU a 20 ps maximum step is slower and puts the receive pad 5 to 10 ps off a converged reference, so the decks keep 10 ps. The time goes into device evaluation at every solver iteration, so the cost follows iterations times transistors. Five changes cut it: the derived header above, drv6's six segments and odt's four legs as single instances with ``m`` (0.000 ps moved at every pad crossing of ``bench/review/drv6_fold.tcl`` at tt, ss and ff, and the lane's transistors fall from 4,830 to 2,890), trap with ``chgtol=1e-12`` in place of gear (see the next entry), breakpoint-free sources, and a path deck of 15 runs instead of 18 with the flip search centred on the mid code's own timing. The figures below are the lane bench's own, the largest over its lane decks, from ``signoff sim signoff/runslew.toml lane`` at each corner on the schematic.
 
    .. list-table::
       :header-rows: 1
@@ -177,6 +177,7 @@ Cost per bit
         - 126 MB
         - 7.48 (short runs)
         - full runs not finished
+
    The tt run of 2026-12-21 stopped in its eye-width reader after every deck had finished, and its figures come from the same decks read again by the corrected bench.
 
 Integration method
