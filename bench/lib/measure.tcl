@@ -3,7 +3,7 @@ package provide measure 1.0
 
 namespace eval measure {
     namespace export prbs7 bits_to_words words_to_bits read_wrdata column \
-        crossings sample bit_period align eye_height integrate energy \
+        crossings sample bit_period align eye_height eye_width word_rate integrate energy \
         window_violations smaller
     namespace ensemble create
 }
@@ -294,6 +294,56 @@ proc measure::eye_height {times values t0 ui bits indices low high step} {
         }
     }
     return $best
+}
+
+# Horizontal opening at a level: the crossings of that level, folded onto
+# one ui about their circular mean, leave ui less their spread.  Fewer than
+# two crossings fail.
+proc measure::eye_width {crossings ui} {
+    if {[llength $crossings] < 2} {error "eye_width: [llength $crossings] crossings, need 2 or more"}
+    set pi [expr {acos(-1)}]
+    set x 0.0
+    set y 0.0
+    foreach c $crossings {
+        set x [expr {$x + cos(2 * $pi * $c / $ui)}]
+        set y [expr {$y + sin(2 * $pi * $c / $ui)}]
+    }
+    set mean [expr {atan2($y, $x) / (2 * $pi) * $ui}]
+    set early inf
+    set late -inf
+    foreach c $crossings {
+        set offset [expr {$c - $mean - $ui * round(($c - $mean) / $ui)}]
+        set early [expr {min($early, $offset)}]
+        set late [expr {max($late, $offset)}]
+    }
+    return [expr {$ui - ($late - $early)}]
+}
+
+# word clock
+
+# Rate in Gb/s of a word clock's edges carrying bits bits a word, from the
+# least-squares period.  Every interval must be one period within 5 %, so a
+# slipped, missing or extra edge fails.
+proc measure::word_rate {edges bits} {
+    set count [llength $edges]
+    if {$count < 3} {error "word_rate: $count word clock edges, need 3 or more"}
+    set sn 0.0; set st 0.0; set snn 0.0; set snt 0.0
+    set n 0
+    foreach t $edges {
+        set sn [expr {$sn + $n}]
+        set st [expr {$st + $t}]
+        set snn [expr {$snn + $n * $n}]
+        set snt [expr {$snt + $n * $t}]
+        incr n
+    }
+    set period [expr {($count * $snt - $sn * $st) / ($count * $snn - $sn * $sn)}]
+    if {$period <= 0} {error "word_rate: edges do not ascend"}
+    foreach a [lrange $edges 0 end-1] b [lrange $edges 1 end] {
+        if {abs(($b - $a) - $period) > 0.05 * $period} {
+            error "word_rate: word clock interval [format %.4g [expr {$b - $a}]] s at $a s is not its period [format %.4g $period] s"
+        }
+    }
+    return [expr {$bits / $period * 1e-9}]
 }
 
 # energy
