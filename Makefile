@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code model delay schematics signoff check clean
+.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code model delay schematics crossed results signoff check clean
 
 all: netlists headers
 
@@ -129,6 +129,14 @@ delay: netlists headers
 DRAWN := fine_stage tail_dac restore coarse_buf mux4
 schematics:
 	for cell in $(DRAWN); do tclsh xschem/draw.tcl $$cell || exit 1; done
+
+# each block's shortest bench at the crossed corners, outside CI; writes doc/crossed.rst
+crossed: netlists
+	tclsh bench/crossed.tcl -jobs 3
+
+# the figures of the last signoff run into doc/results, one file a bench
+results:
+	tclsh bench/results.tcl
 
 signoff: netlists
 	signoff run signoff/runslew.toml
