@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The table keeps each failing case found, its severity, the fix taken and the run or pending row that covers it. Cases S1 to S4 come from a second reading of the plan and the specification, made without simulation. Runs named here are make targets or decks in ``bench/review``; a pending row is a line of ``signoff/pending``.
+The plan was reviewed before design work began. The table keeps each failing case found, its severity, the fix taken and the run or pending row that covers it. Cases S1 to S4 come from a second reading of the plan and the specification, made without simulation. Cases L1 to L14 come from the review of the first transistor lane at typical, made by reading its netlists, benches and measurement code and by short decks beside it. Runs named here are make targets or decks in ``bench/review``; a pending row is a line of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,7 +56,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The timing budget's items summed to 218 ps while the plan stated a smaller eye.
      - low
      - The budget now states the sum and the eye it leaves.
-     - pending: the model bench prints the breakdown
+     - bench ``model`` prints every ``timing_*`` item, their sum and the eye they leave at every corner
    * - R10
      - Unequal loads on I and Q spaced them 181 to 203 ps apart instead of 250 ps, an error training cannot remove.
      - medium
@@ -66,7 +66,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - No bench measured data path against strobe path through to the sampler, so the twin could not know the offset.
      - medium
      - The twin's delay table is the data path's delay less the strobe path's, both to the StrongARM decision.
-     - ``bench/review/path_offset``; ``tb/analog_twin.sv`` reads the table, which the model has yet to write
+     - bench ``model``: its data and flip decks write ``delay.txt`` at every corner, which ``tb/analog_twin.sv`` reads; ``bench/review/path_offset.sp``
    * - R12
      - deser8 and rx_gear, and tx_gear and the serialiser, launch and capture on the same ck250 edge.
      - low
@@ -97,46 +97,56 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - medium
      - ``bits_checked`` is the smaller of the two runs' counts, and each run goes on until at least 127 bits after the preamble have left the deserialiser.
      - rows ``prbs_bits_typical`` and ``prbs_bits``; the measurement's own tests in ``tests/test_measure.tcl``
-   * - L4
-     - The preamp's falling pad edge came through 9.5 to 12.4 ps later than the rising one, because the common source of the pair, loaded by the tail mirror's drain, slewed on the tail current alone.
-     - medium
-     - A 16/0.15 um pair and a cascoded tail that keeps the mirror's drain off the common source. Distortion 5.8, 7.0 and 5.5 ps at tt, ss and ff, gain 3.6, 3.3 and 3.7, bandwidth 5.4, 5.0 and 6.0 GHz, output common mode 1.38, 1.29 and 1.50 V (schematic).
-     - ``bench/review/preamp.sp`` at each corner (``make review review-corners``)
-   * - L7
-     - About 60 ps of duty-cycle distortion at strobe_ser's output and 9.1 ps of quadrature error at ss.
-     - medium
-     - Both strobe rails are launched through identical paths from complementary clocks, and the bench clock is 50 % at every corner. The pair's distortion is -0.8, -4.5 and -1.9 ps and the I-to-Q error on the I and Q pairs 0.04, 3.2 and 0.01 ps at tt, ss and ff (schematic). A single rail still carries up to 66 ps of distortion and 5.0 ps of I-to-Q error at ss, which the pair's crossings do not see.
-     - ``bench/review/strobe_ser.sp`` and ``bench/review/clkdiv_iq.sp`` at each corner
-   * - L5
-     - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.
-     - medium
-     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the present line it is coarse 1, fine 42 (mean of -21.8 ps at tt and -14.9 ps at ss), leaving 143.9/169.3 ps of early/late reach at tt and 158.3/205.0 ps at ss against needs of 38.2/81.8 and 45.1/74.9 ps (schematic). The ff path offset is not yet measured.
-     - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``)
+   * - L1
+     - The lane cost 11.9 CPU-s a bit and 3.9 GB a deck, so it ran at tt only.
+     - high
+     - A derived header drops the zero-valued process-variation terms, drv6's segments and odt's legs are single instances with ``m``, every lane deck runs trap with ``chgtol=1e-12``, the bench's sources are breakpoint-free, the path deck has 15 runs, and both reset releases are placed clear of their clocks.
+     - the lane prints ``iterations_per_bit``, ``transistors``, ``peak_memory_mb`` and ``cpu_s_per_bit`` at every corner it runs (tt in CI, ss and ff pending); ``tests/test_header.tcl``; ``bench/review/drv6_fold.tcl`` and ``bench/review/integration.tcl`` at tt, ss and ff
    * - L2
      - At tap 0, fine 63 the deskew line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss, because one stage took 83 to 89 ps at ss and did not settle within a bit.
      - high
      - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The mux inputs are inverters and transmission gates, and the restore's mirror diodes carry a bleed. At both fine ends of every tap the line adds 12.0, 15.6 and 12.8 ps at tt, ss and ff for edges of one direction, and 23.1, 26.2 and 25.1 ps with the rise and fall difference counted (schematic, ``bench/delay.tcl -sweep ends -pattern ends``).
-     - bench ``delay`` prints ``ddj_max_pp_ps`` at every fine code of tap 0 and both fine ends of every tap; ``make delay CORNER=...``; the full pattern run is pending
+     - bench ``delay`` prints ``ddj_max_pp_ps`` at both fine ends of every tap in CI; ``make delay CORNER=...`` adds every fine code of tap 0
    * - L3
      - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.
      - high
      - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff is 1.54 times the pair's full-switching voltage.
      - ``bench/review/fine_swing.sp`` (``make review``) prints the code-0 and code-63 swings against the full-switching voltage at ff
+   * - L4
+     - The preamp's falling pad edge came through 9.5 to 12.4 ps later than the rising one, because the common source of the pair, loaded by the tail mirror's drain, slewed on the tail current alone.
+     - medium
+     - A 16/0.15 um pair and a cascoded tail that keeps the mirror's drain off the common source. Distortion 5.8, 7.0 and 5.5 ps at tt, ss and ff, gain 3.6, 3.3 and 3.7, bandwidth 5.4, 5.0 and 6.0 GHz, output common mode 1.38, 1.29 and 1.50 V (schematic).
+     - ``bench/review/preamp.sp`` at each corner (``make review review-corners``)
+   * - L5
+     - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.
+     - medium
+     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the present line it is coarse 1, fine 42 (mean of -21.8 ps at tt and -14.9 ps at ss), leaving 143.9/169.3 ps of early/late reach at tt and 158.3/205.0 ps at ss against needs of 38.2/81.8 and 45.1/74.9 ps (schematic). The ff path offset is not yet measured.
+     - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``)
    * - L6
      - No ``cw_*`` wire load stood on the fine-stage outputs, the taps, the mux inputs or the bias and swing lines.
      - medium
      - Estimated wire loads are placed in fine_stage, restore, coarse_buf, mux4 and tail_dac, and on the taps and the bias and swing lines in ``spice/deskew_line.sp``. coarse_buf was resized to keep the coarse step in its window with them.
      - bench ``delay`` at three corners; the loads come out when the line is extracted
-   * - L1
-     - The lane cost 11.9 CPU-s a bit and 3.9 GB a deck, so it ran at tt only.
-     - high
-     - A derived header drops the zero-valued process-variation terms, drv6's segments and odt's legs are single instances with ``m``, every lane deck runs trap with ``chgtol=1e-12``, the bench's sources are breakpoint-free, the path deck has 15 runs, and both reset releases are placed clear of their clocks.
-     - the lane prints ``iterations_per_bit``, ``transistors``, ``peak_memory_mb`` and ``cpu_s_per_bit`` at every corner; ``tests/test_header.tcl``; ``bench/review/drv6_fold.tcl`` and ``bench/review/integration.tcl`` at tt, ss and ff
+   * - L7
+     - About 60 ps of duty-cycle distortion at strobe_ser's output and 9.1 ps of quadrature error at ss.
+     - medium
+     - Both strobe rails are launched through identical paths from complementary clocks, and the bench clock is 50 % at every corner. The pair's distortion is -0.8, -4.5 and -1.9 ps and the I-to-Q error on the I and Q pairs 0.04, 3.2 and 0.01 ps at tt, ss and ff (schematic). A single rail still carries up to 66 ps of distortion and 5.0 ps of I-to-Q error at ss, which the pair's crossings do not see.
+     - ``bench/review/strobe_ser.sp`` and ``bench/review/clkdiv_iq.sp`` at each corner
+   * - L8
+     - Only about 0.5 Ohm of metal lay between the pad diodes and the preamp's thin-oxide gates, and the IP had no rail clamp.
+     - low
+     - None yet. A secondary stage of kit poly and small diodes and a VDDQ to VSS clamp are planned with the line's layout, and their delay will enter the timing budget.
+     - not covered; listed as ``esd_secondary`` in ``signoff/pending``
    * - L9
      - The lane's rate restated the bench clock and printed three decimals.
      - medium
      - ``rate_gbps`` is the least-squares rate of the deserialised word clock over the compared words, to five significant digits, and a slipped, missing or extra word clock edge fails the run.
      - row ``prbs_rate``; ``word_rate`` cases in ``tests/test_measure.tcl``
+   * - L10
+     - No file held the lane's figures, and the eye plot came from a separate run.
+     - medium
+     - ``bench/results.tcl`` writes the figures that each bench printed in a signoff run into ``doc/results``, with the date, commit and command of that run. The README's figures and every plot name their run.
+     - ``make results`` after ``make signoff``; ``doc/results``
    * - L11
      - The lane's readers had no known-answer or bad-input tests, the flip bisection could end on its bounds silently, and a stale paths file could be read.
      - medium
@@ -152,3 +162,8 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - low
      - The spine resistors are in plain microns and simulate as 1.43 and 2.86 Ohm at 30 C, where they were -0.1 mOhm.
      - ``tests/test_lane.tcl`` simulates each spine size
+   * - L14
+     - Every leaf schematic was a row of devices joined by labels, deser8 was flat, and one reason was repeated beside dozens of devices.
+     - low
+     - The redesigned cells (preamp, fine_stage, tail_dac, restore, coarse_buf, mux4, zq_cmp) are drawn with wires and labels only on ports and rails, with one reason a group of repeated devices. deser8 is still flat, and the other leaf cells keep their labelled form until they are redesigned or laid out.
+     - reading the schematics; ``deser8_level`` in ``signoff/pending``
