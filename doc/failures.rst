@@ -196,33 +196,6 @@ Rate read as 1.9999 Gb/s
    The word schedule used a fitted ck250 period, whose small error from jitter came out in the rate. The schedule uses 8 x 500 ps. The rate first restated the bench's clock, because the bench checked that pad crossings sat on an 8 x 500 ps grid and printed three decimals. It is now measured at the receiver from the least-squares period of the deserialised word clock over the compared words and printed to five significant digits, and a word clock interval more than 5 % off its period (a slipped, missing or extra edge) fails the run.
 
 Cost per bit
-   A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU is now used, and in the clean-clone CI run of 2026-12-20 the two full runs took 2049 and 2002 CPU-s for 372 bit times, about 11 CPU-s a bit, and the whole bench 5875 CPU-s. Because of this cost and the memory above, CI runs the lane at tt only and its rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
-
-Logic
------
-
-ZQ sweep too coarse to catch a short search
-   A copy of the logic whose ZQ search stops one bit early (``tests/faults/zq_search_short.patch``) passed the first ZQ sweep, which set the bench resistor a quarter and three quarters of the way between two codes' legs. The check accepts either neighbouring code when the target lies within three comparator sigmas plus the offset of the half-step point, 1.2 ohm at ff, and both quarter points fell inside that band. The sweep now sets the resistor a tenth and nine tenths of the way, and the copy fails five checks (``tclsh bench/logic.tcl``).
-
-Bit slip never exercised
-   Every training case found a bit slip of zero, because the twin started the strobe exactly on a transmit word boundary, so the slip multiplexer was never tested away from zero. The twin now takes a start lag in whole bits, and the ss, ff, glitch and edge-aligned cases train with lags of 5, 11, 3 and 7 bits.
-Model
------
-
-Flip search outside its bracket
-   The first flip deck bisected the data edge's lead over plus and minus 24 ps about an estimate that put the data at the sampler input on the clock node's midway crossing. Every step came back taken, and the search ended on its late bound at tt, because the StrongARM still takes data that arrives 30 to 70 ps after that crossing. The bracket now runs from 20 ps early to 100 ps late of the estimate, and a search that ends on either bound fails the bench.
-
-Eye closed by the choice of its window
-   The statistical eye is computed over one UI of sampling instants and treated as periodic. With the window centred on the pulse's peak, a flat-topped test pulse put the window's edge inside the eye, and the known 1 UI opening came out as 0.6 UI. The window is now centred half a UI after the mean crossing, so its edges fall on the crossings.
-
-Data-dependent jitter of 525 ps
-   The first jitter measure paired each pad edge with the next crossing at the sampler input and reported 525 ps peak to peak. The data path is about two UI long, so the next crossing belonged to an earlier edge. The k-th crossing at the sampler input is now paired with the k-th pad edge, and the two counts must agree.
-
-Bracket lost between runs
-   The flip deck kept its bisection bracket in vectors, which the next run's new plot hid, so the bracket printed empty. The bracket is now kept in shell variables, as the bounds already were.
-
-Model bench past its time limit at ff
-   At ff the data deck took 589 CPU-s for its 16 codes against about 180 at tt, and the flip deck about 20 minutes, so signoff stopped the bench at 30 minutes. The bench's limit is now an hour. Its cost stays open: fewer fine codes a tap and a shorter flip search would cut it.
    A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s, and about 11 CPU-s a bit with KLU in the clean-clone CI run of 2026-12-20 (2049 and 2002 CPU-s for 372 bit times, 5875 CPU-s for the bench). An earlier note here said that a 20 ps maximum step saved 10 %. That was measured before KLU. With KLU a 20 ps maximum step is slower and puts the receive pad 5 to 10 ps off a converged reference, so the decks keep 10 ps. The time goes into device evaluation at every solver iteration, so the cost follows iterations times transistors. Five changes cut it: the derived header above, drv6's six segments and odt's four legs as single instances with ``m`` (0.000 ps moved at every pad crossing of ``bench/review/drv6_fold.tcl`` at tt, ss and ff, and the lane's transistors fall from 4,830 to 2,890), trap with ``chgtol=1e-12`` in place of gear (see the next entry), breakpoint-free sources, and a path deck of 15 runs instead of 18 with the flip search centred on the mid code's own timing. The figures below are the lane bench's own, the largest over its lane decks, from ``signoff sim signoff/runslew.toml lane`` at each corner on the schematic.
 
    .. list-table::
@@ -299,3 +272,41 @@ Transmit clocks divide wrongly at ss
 Slow operating points at ff
    At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, which put the path decks at 868 to 962 iterations a simulated bit and the ff bench's path stage at about 30 minutes. Its path figures were complete (strobe 758.8 ps, data at mid code 763.6 ps, flip point 31.0 ps), but its full runs did not finish in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.
 
+Logic
+-----
+
+ZQ sweep too coarse to catch a short search
+   A copy of the logic whose ZQ search stops one bit early (``tests/faults/zq_search_short.patch``) passed the first ZQ sweep, which set the bench resistor a quarter and three quarters of the way between two codes' legs. The check accepts either neighbouring code when the target lies within three comparator sigmas plus the offset of the half-step point, 1.2 ohm at ff, and both quarter points fell inside that band. The sweep now sets the resistor a tenth and nine tenths of the way, and the copy fails five checks (``tclsh bench/logic.tcl``).
+
+Bit slip never exercised
+   Every training case found a bit slip of zero, because the twin started the strobe exactly on a transmit word boundary, so the slip multiplexer was never tested away from zero. The twin now takes a start lag in whole bits, and the ss, ff, glitch and edge-aligned cases train with lags of 5, 11, 3 and 7 bits.
+
+Model
+-----
+
+Flip search outside its bracket
+   The first flip deck bisected the data edge's lead over plus and minus 24 ps about an estimate that put the data at the sampler input on the clock node's midway crossing. Every step came back taken, and the search ended on its late bound at tt, because the StrongARM still takes data that arrives 30 to 70 ps after that crossing. The bracket now runs from 20 ps early to 100 ps late of the estimate, and a search that ends on either bound fails the bench.
+
+Eye closed by the choice of its window
+   The statistical eye is computed over one UI of sampling instants and treated as periodic. With the window centred on the pulse's peak, a flat-topped test pulse put the window's edge inside the eye, and the known 1 UI opening came out as 0.6 UI. The window is now centred half a UI after the mean crossing, so its edges fall on the crossings.
+
+Data-dependent jitter of 525 ps
+   The first jitter measure paired each pad edge with the next crossing at the sampler input and reported 525 ps peak to peak. The data path is about two UI long, so the next crossing belonged to an earlier edge. The k-th crossing at the sampler input is now paired with the k-th pad edge, and the two counts must agree.
+
+Bracket lost between runs
+   The flip deck kept its bisection bracket in vectors, which the next run's new plot hid, so the bracket printed empty. The bracket is now kept in shell variables, as the bounds already were.
+
+Model bench past its time limit at ff
+   At ff the data deck took 589 CPU-s for its 16 codes against about 180 at tt, and the flip deck about 20 minutes, so signoff stopped the bench at 30 minutes. The bench's limit is now an hour. Its cost stays open: fewer fine codes a tap and a shorter flip search would cut it.
+
+Benches
+-------
+
+Short decks on nominal poly at ss and ff
+   The generated headers for short decks at ss and ff included the kit's nominal resistor and capacitor parameter files, while signoff's headers take the high and low ones, so every review deck run outside signoff at ss or ff saw typical poly sheet resistance (325 against 370 Ohm a square for ``res_high_po`` at ss). ``bench/corner.tcl`` now includes the corner's own ``parameters_res`` and ``parameters_cap`` files, and its ss header equals signoff's line for line apart from the seed. Figures of review decks at ss and ff from before this change are from nominal poly.
+
+Passive corners through signoff
+   ``signoff sim --at res=high`` at the fast corner accepted the option and labelled its run ``res=high``, but the run's header still included the low resistor and capacitor sections. The crossings of poly and capacitors against the transistors therefore run on the project's own headers from ``bench/corner.tcl`` (``make crossed``), and the fault is listed in ``signoff/pending``.
+
+Twin's bench build
+   The Verilator build of the logic's bench took about 150 CPU-s with its default optimisation, and every impedance, model and logic run builds its own copy. The C++ is now built at -O0 (about 56 CPU-s), and a training run still takes under a second.
