@@ -134,7 +134,7 @@ proc command_line {kind bench corner dir} {
             set environment [list SIGNOFF_HEADER=[header $corner] SIGNOFF_NETLIST=[file normalize $cells] \
                 SIGNOFF_DIR=[file normalize $run] SIGNOFF_CORNER=$corner SIGNOFF_VDD=$vdd \
                 SIGNOFF_TEMP=$temp SIGNOFF_PROCESS=$process SIGNOFF_RES=$res SIGNOFF_CAP=$res SIGNOFF_SEED=]
-            return [concat env $environment sh -c [list $command]].
+            return [concat env $environment sh -c [list $command]]
         }
     }
     error "unknown bench kind $kind"
