@@ -109,6 +109,15 @@ proc command_line {kind bench corner dir} {
                 return [list /usr/bin/time -f "peak_memory_kb = %M" ngspice -b -D corner=$corner $deck]
             }
             set count [regsub -all {build/hdr/tt\.spice} $text [header $corner] text]
+
+            # a deck that sources its testbench gets a copy with the header swapped
+            foreach {line source} [regexp -all -inline {source (bench/review/\S+_tb\.cir)} $text] {
+                set copy [file join $dir [file tail $source]]
+                set inner [slurp $source]
+                incr count [regsub -all {build/hdr/tt\.spice} $inner [header $corner] inner]
+                spit $copy $inner
+                set text [string map [list "source $source" "source $copy"] $text]
+            }
             if {$count == 0} {error "$bench.sp names no header that a corner can replace"}
             spit [file join $dir $bench.sp] $text
             return [list /usr/bin/time -f "peak_memory_kb = %M" ngspice -b [file join $dir $bench.sp]]
