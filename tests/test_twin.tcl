@@ -34,9 +34,9 @@ proc variant {name file script} {
     return $folder
 }
 
-proc run {folder} {
+proc run {folder {case train}} {
     global binary
-    set code [catch {exec $binary +tables=$folder +case=zq 2>@1} output]
+    set code [catch {exec $binary +tables=$folder +case=$case 2>@1} output]
     return [list $code $output]
 }
 
@@ -53,6 +53,11 @@ report good_tables [expr {$code == 0 && [regexp -line {^pu_code = [0-9]+$} $outp
 refused missing_params [variant missing_params params.txt {return delete}] "*cannot open*params.txt*"
 refused missing_legs [variant missing_legs legs.txt {return delete}] "*cannot open*legs.txt*"
 refused missing_delay [variant missing_delay delay.txt {return delete}] "*cannot open*delay.txt*"
+
+# the impedance bench's ZQ-only run has no delay table
+lassign [run [variant zq_only delay.txt {return delete}] zq] code output
+report zq_without_delay [expr {$code == 0 && [string match "*pu_code = *" $output]}] \
+    "expected codes from a ZQ-only run without delay.txt, got code $code: [string range $output 0 300]"
 refused short_legs [variant short_legs legs.txt {lrange $lines 0 end-1}] "*legs.txt ends at code 31*"
 refused short_delay [variant short_delay delay.txt {lrange $lines 0 end-64}] "*delay.txt ends at record 192*"
 refused long_legs [variant long_legs legs.txt {concat $lines [list [lindex $lines end]]}] "*more than 32*"
