@@ -152,3 +152,8 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - low
      - The spine resistors are in plain microns and simulate as 1.43 and 2.86 Ohm at 30 C, where they were -0.1 mOhm.
      - ``tests/test_lane.tcl`` simulates each spine size
+   * - L15
+     - clkdiv_iq divides wrongly at ss when ck2g_p and ck2g_n come from two kit clkbuf_4 cells, whose edges leave pb and nb low together for 18 to 20 ps. From 50 Ohm sources it divides, also with 13 ps of overlap in the pair.
+     - medium
+     - The lane bench drives the pair from 50 Ohm sources as the clkdiv_iq review deck does. The divider is unchanged, and its margin against a real clock buffer is not yet designed in.
+     - ``bench/review/clkdiv_iq.sp``; no deck yet drives the divider from a buffer
