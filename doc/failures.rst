@@ -199,7 +199,7 @@ Cost per bit
    A lane run cost about 18 CPU-s a bit at tt without KLU (3421 CPU-s for run 2, 186 bit times), against the plan's 1 CPU-s. The time goes into device evaluation at every time step, not into step count: raising the maximum step from 10 to 20 ps saved 10 %, and 40 ps was slower. KLU is now used, and in the clean-clone CI run of 2026-12-20 the two full runs took 2049 and 2002 CPU-s for 372 bit times, about 11 CPU-s a bit, and the whole bench 5875 CPU-s. Because of this cost and the memory above, CI runs the lane at tt only and its rows at ss and ff stand in ``signoff/pending``. The drivers' pre-driver gates and the dummy sampler loads are the places to cut.
 
 Transmit clocks divide wrongly at ss
-   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns. In a 9 ns cut of the short run, clkdiv_iq's I output rose at 3.13, 4.23, 5.18, 6.18 and 7.68 ns instead of every 1.0 ns. The bench drove ck2g_p and ck2g_n through two kit clkbuf_4 cells. At ss their rising output leads their falling one by 12 ps, so both rails were high together for 13 ps at every crossing, and inside clkdiv_iq the P-side clocks of master and slave (pb and nb) were low together for 18 to 20 ps. While both are low the pull-up halves of both latches conduct. The same cut with both rails from 50 Ohm sources with 40 ps edges leaves pb and nb low together for 7 to 9 ps and divides correctly (I rising at 5.18, 6.18, 7.19 and 8.19 ns). The clkdiv_iq review deck at ss fails the same way when its pair comes through clkbuf_4 cells, and still divides when its 50 Ohm pulses are widened to the same 13 ps overlap (quadrature error 8.3 ps against 3.2 ps), so the buffers' slower edges count as much as the overlap. The lane bench now drives the pair from 50 Ohm sources as the review deck does, with ck2g edges at 2.36 and 2.61 ns around the transmit reset release. With this drive the lane passes at ss on the schematic (signoff sim of the lane bench at ss_105C_1v71): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 707.1 mV and 410.5 ps, and a transmit reset release 86.8 ps from the nearest ck2g edge. The divider's tolerance of the edges of a real clock buffer is design review case L15.
+   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns. In a 9 ns cut of the short run, clkdiv_iq's I output rose at 3.13, 4.23, 5.18, 6.18 and 7.68 ns instead of every 1.0 ns. The bench drove ck2g_p and ck2g_n through two kit clkbuf_4 cells. At ss their rising output leads their falling one by 12 ps, so both rails were high together for 13 ps at every crossing, and inside clkdiv_iq the P-side clocks of master and slave (pb and nb) were low together for 18 to 20 ps. While both are low the pull-up halves of both latches conduct. The same cut with both rails from 50 Ohm sources with 30 ps edges leaves pb and nb low together for 7 to 9 ps and divides correctly (I rising at 5.18, 6.18, 7.19 and 8.19 ns). The clkdiv_iq review deck at ss fails the same way when its pair comes through clkbuf_4 cells, and still divides when its 50 Ohm pulses are widened to the same 13 ps overlap (quadrature error 8.3 ps against 3.2 ps), so the buffers' slower edges count as much as the overlap. The lane bench now drives the pair from 50 Ohm sources as the review deck does, with ck2g edges at 2.36 and 2.61 ns around the transmit reset release. With this drive the lane passes at ss on the schematic (signoff sim of the lane bench at ss_105C_1v71): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 707.1 mV and 410.5 ps, and a transmit reset release 86.8 ps from the nearest ck2g edge. The divider's tolerance of the edges of a real clock buffer is design review case L15.
 
 Logic
 -----
