@@ -167,3 +167,8 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - low
      - The redesigned cells (preamp, fine_stage, tail_dac, restore, coarse_buf, mux4, zq_cmp) are drawn with wires and labels only on ports and rails, with one reason a group of repeated devices. deser8 is still flat, and the other leaf cells keep their labelled form until they are redesigned or laid out.
      - reading the schematics; ``deser8_level`` in ``signoff/pending``
+   * - L15
+     - clkdiv_iq divides wrongly at ss when ck2g_p and ck2g_n come from two kit clkbuf_4 cells, whose edges leave pb and nb low together for 18 to 20 ps. From 50 Ohm sources it divides, also with 13 ps of overlap in the pair.
+     - medium
+     - The lane bench drives the pair from 50 Ohm sources as the clkdiv_iq review deck does. The divider is unchanged, and its margin against a real clock buffer is not yet designed in.
+     - ``bench/review/clkdiv_iq.sp``; no deck yet drives the divider from a buffer
