@@ -305,6 +305,9 @@ Benches
 Short decks on nominal poly at ss and ff
    The generated headers for short decks at ss and ff included the kit's nominal resistor and capacitor parameter files, while signoff's headers take the high and low ones, so every review deck run outside signoff at ss or ff saw typical poly sheet resistance (325 against 370 Ohm a square for ``res_high_po`` at ss). ``bench/corner.tcl`` now includes the corner's own ``parameters_res`` and ``parameters_cap`` files, and its ss header equals signoff's line for line apart from the seed. Figures of review decks at ss and ff from before this change are from nominal poly.
 
+Blocks that fail at the crossed corners
+   ``make crossed`` ran each block's shortest bench once at ss and -40 C, ff at 1.71 V and 105 C, and each process corner with the opposite poly and capacitor corner. Five runs failed, all on slow transistors. The preamp found a false operating point at ss and -40 C, with its output common mode at 11.3 V and 195 mA of supply current, which is the kit's xhigh poly voltage term turning negative at large voltage, as once seen on short driver legs. clkdiv_iq lost its phase there (130.6 ps of quadrature error), and strobe_ser, driven by it, dropped a strobe cycle. The drv6 deck's transient stopped with a time step too small at ss and -40 C and at ss with low poly, after its figures were measured. None of these is mended yet. Each stands in ``signoff/pending``, and ``doc/crossed.rst`` holds every run.
+
 Passive corners through signoff
    ``signoff sim --at res=high`` at the fast corner accepted the option and labelled its run ``res=high``, but the run's header still included the low resistor and capacitor sections. The crossings of poly and capacitors against the transistors therefore run on the project's own headers from ``bench/corner.tcl`` (``make crossed``), and the fault is listed in ``signoff/pending``.
 
