@@ -26,12 +26,9 @@ namespace eval lane {
         ser8 strobe_ser drv6 odt deskew_line strobe_delay data_buf_pair strobe_tree
         channel tx_dq tx_dqs rx_dq rx_dqs lane
     }
-    variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
+    variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_4}
     variable groups {clk txdq txdqs rxdq rxdqs nb}
     variable integration "method=trap chgtol=1e-12"
-
-    # decks run side by side, --jobs on a shared machine
-    variable jobs 3
 
     # a reset release closer than this to a clock edge it races fails the run
     variable reset_clearance 60e-12
@@ -265,13 +262,10 @@ proc lane::deck {dir name library header vdd codes stimulus skew} {
     lappend lines "vbench vbench 0 {vdd}"
 
     lappend lines "" "* bench drivers"
-    # the 2 GHz pair comes from 50 ohm sources: fed from two clkbuf_4 cells,
-    # clkdiv_iq slipped its i edges by up to 0.5 ns at ss
-    set clock_start 0.36e-9
+    set clock_start 0.25e-9
     set changes [clock_changes $clock_start $tstop 0]
     lappend lines "bs_ckp s_ckp 0 [pwl $vdd 0 $changes]"
     lappend lines "bs_ckn s_ckn 0 [pwl $vdd 1 [concat {*}[lmap {t v} $changes {list $t [expr {1 - $v}]}]]]"
-    lappend lines "rs_ckp s_ckp ck2g_p 50" "rs_ckn s_ckn ck2g_n 50"
     lappend lines "bs_txrst s_txrst 0 [pwl $vdd 0 [list [dict get $stimulus tx_reset] 1]]"
     lappend lines "bs_rxrst s_rxrst 0 [pwl $vdd 0 [list [dict get $stimulus rx_reset] 1]]"
     for {set k 0} {$k < 8} {incr k} {
@@ -282,6 +276,8 @@ proc lane::deck {dir name library header vdd codes stimulus skew} {
     foreach nb {nb1 nb2} {
         lappend lines "bs_$nb s_$nb 0 [pwl $vdd [dict get $stimulus ${nb}_initial] [dict get $stimulus $nb]]"
     }
+    lappend lines "xb_ckp s_ckp 0 0 vbench vbench ck2g_p sky130_fd_sc_hd__clkbuf_4"
+    lappend lines "xb_ckn s_ckn 0 0 vbench vbench ck2g_n sky130_fd_sc_hd__clkbuf_4"
     lappend lines "xb_txrst s_txrst 0 0 vbench vbench tx_rst_n sky130_fd_sc_hd__buf_2"
     lappend lines "xb_rxrst s_rxrst 0 0 vbench vbench rx_rst_n sky130_fd_sc_hd__buf_2"
     for {set k 0} {$k < 8} {incr k} {
@@ -375,10 +371,8 @@ proc lane::usage {time log} {
     return [dict create cpu [expr {$user + $system}] memory_mb [expr {$memory / 1024.0}] iterations $iterations]
 }
 
-# a set number of decks at a time, each next one started as the oldest ends
-proc lane::run_all {dir names} {
-    variable jobs
-    set parallel $jobs
+# at most three decks at a time, each next one started as the oldest ends
+proc lane::run_all {dir names {parallel 3}} {
     set pending $names
     set running {}
     set result {}
@@ -1027,12 +1021,11 @@ proc lane::main {argv} {
     variable skew
     variable groups
     variable reset_clearance
-    variable jobs
 
     set options [dict create -dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build run lane]}] \
         -header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
         -netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        -corner "" -plot "" -only "" -jobs 3]
+        -corner "" -plot "" -only ""]
     foreach {key value} $argv {
         regsub {^--} $key - key
         if {$key eq "-eye"} {set key -plot}
@@ -1040,9 +1033,6 @@ proc lane::main {argv} {
         if {![dict exists $options $key]} {fail "unknown option $key"}
         dict set options $key $value
     }
-
-    set jobs [dict get $options -jobs]
-    if {![string is integer -strict $jobs] || $jobs < 1} {fail "--jobs takes a positive count, not '$jobs'"}
 
     # CI runs the lane at the corners named here until it passes at the others
     set only [dict get $options -only]
@@ -1115,9 +1105,9 @@ proc lane::main {argv} {
     puts "vref_code = [dict get $codes vref]"
 
     # short runs for timing, one per channel, beside the receive paths
-    # tx_rst_n lands about 190 ps after its source at tt and 245 ps at ss
-    # (buf_2 into the whole transmit reset net), so 2.28 ns puts the release
-    # near the middle of the ck2g edges at 2.36 and 2.61 ns
+    # tx_rst_n lands about 190 ps after its source at tt (buf_2 into the whole
+    # transmit reset net) and ck2g about 85 ps after its own, so 2.28 ns puts
+    # the release midway between the ck2g edges at 2.33 and 2.60 ns
     set tx_reset 2.28e-9
     set rx_reset 6.1e-9
     set short_stop 24e-9

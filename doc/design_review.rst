@@ -170,5 +170,5 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L15
      - clkdiv_iq divides wrongly at ss when ck2g_p and ck2g_n come from two kit clkbuf_4 cells, whose edges leave pb and nb low together for 18 to 20 ps. From 50 Ohm sources it divides, also with 13 ps of overlap in the pair.
      - medium
-     - The lane bench drives the pair from 50 Ohm sources as the clkdiv_iq review deck does. The divider is unchanged, and its margin against a real clock buffer is not yet designed in.
-     - ``bench/review/clkdiv_iq.sp``; no deck yet drives the divider from a buffer
+     - None yet. Driving the lane's pair from 50 Ohm sources passed the lane at ss but left tx ck250 without a rising edge at tt, so the bench keeps the buffers and the lane runs at tt only. The divider's margin against a real clock buffer is not yet designed in.
+     - pending rows ``prbs_errors`` to ``pad_eye_height`` at ss; no deck yet drives the divider from a buffer

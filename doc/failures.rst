@@ -267,7 +267,7 @@ Spine resistors near zero
    The strobe tree's met3 spine was written as ``w=1u l=30u``. Under the kit's scale of 1u that is a width of 1e-12 m, against which the model's width correction dominates, and each segment simulated as -0.1 mOhm. The resistors are now written in plain microns (``w=1 l=30``) and simulate as 1.43 and 2.86 Ohm at 30 C, checked by ``tests/test_lane.tcl``.
 
 Transmit clocks divide wrongly at ss
-   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns. In a 9 ns cut of the short run, clkdiv_iq's I output rose at 3.13, 4.23, 5.18, 6.18 and 7.68 ns instead of every 1.0 ns. The bench drove ck2g_p and ck2g_n through two kit clkbuf_4 cells. At ss their rising output leads their falling one by 12 ps, so both rails were high together for 13 ps at every crossing, and inside clkdiv_iq the P-side clocks of master and slave (pb and nb) were low together for 18 to 20 ps. While both are low the pull-up halves of both latches conduct. The same cut with both rails from 50 Ohm sources with 30 ps edges leaves pb and nb low together for 7 to 9 ps and divides correctly (I rising at 5.18, 6.18, 7.19 and 8.19 ns). The clkdiv_iq review deck at ss fails the same way when its pair comes through clkbuf_4 cells, and still divides when its 50 Ohm pulses are widened to the same 13 ps overlap (quadrature error 8.3 ps against 3.2 ps), so the buffers' slower edges count as much as the overlap. The lane bench now drives the pair from 50 Ohm sources as the review deck does, with ck2g edges at 2.36 and 2.61 ns around the transmit reset release. With this drive the lane passes at ss on the schematic (signoff sim of the lane bench at ss_105C_1v71): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 707.1 mV and 410.5 ps, and a transmit reset release 86.8 ps from the nearest ck2g edge. The divider's tolerance of the edges of a real clock buffer is design review case L15.
+   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns. In a 9 ns cut of the short run, clkdiv_iq's I output rose at 3.13, 4.23, 5.18, 6.18 and 7.68 ns instead of every 1.0 ns. The bench drove ck2g_p and ck2g_n through two kit clkbuf_4 cells. At ss their rising output leads their falling one by 12 ps, so both rails were high together for 13 ps at every crossing, and inside clkdiv_iq the P-side clocks of master and slave (pb and nb) were low together for 18 to 20 ps. While both are low the pull-up halves of both latches conduct. The same cut with both rails from 50 Ohm sources with 30 ps edges leaves pb and nb low together for 7 to 9 ps and divides correctly (I rising at 5.18, 6.18, 7.19 and 8.19 ns). The clkdiv_iq review deck at ss fails the same way when its pair comes through clkbuf_4 cells, and still divides when its 50 Ohm pulses are widened to the same 13 ps overlap (quadrature error 8.3 ps against 3.2 ps), so the buffers' slower edges count as much as the overlap. Driven from 50 Ohm sources, with ck2g edges at 2.36 and 2.61 ns around the transmit reset release, the lane passed at ss on the schematic (signoff sim of the lane bench at ss_105C_1v71): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 707.1 mV and 410.5 ps, and a transmit reset release 86.8 ps from the nearest ck2g edge. The divider's tolerance of the edges of a real clock buffer is design review case L15. In a clean-clone run of the whole sign-off the same drive left tx ck250 without a single rising edge at tt ("timing1: tx ck250 shows 0 rising edges"), so the bench went back to the clkbuf_4 drive, which passes at tt, and the lane runs at tt only until the divider works behind a real clock buffer at every corner.
 
 Slow operating points at ff
    At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, which put the path decks at 868 to 962 iterations a simulated bit and the ff bench's path stage at about 30 minutes. Its path figures were complete (strobe 758.8 ps, data at mid code 763.6 ps, flip point 31.0 ps), but its full runs did not finish in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.
