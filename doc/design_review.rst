@@ -146,7 +146,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - No file held the lane's figures, and the eye plot came from a separate run.
      - medium
      - ``bench/results.tcl`` writes the figures that each bench printed in a signoff run into ``doc/results``, with the date, commit and command of that run. The README's figures and every plot name their run.
-     - ``make results`` after ``make signoff``; ``doc/results``
+     - ``make results`` after ``make signoff``; no results file is committed yet, because no whole sign-off run of the final tree has finished
    * - L11
      - The lane's readers had no known-answer or bad-input tests, the flip bisection could end on its bounds silently, and a stale paths file could be read.
      - medium
