@@ -52,7 +52,7 @@ All figures are from the schematic (no block is laid out yet) unless marked as t
 
 The lane figures are from `signoff sim signoff/runslew.toml lane --corner tt_25C_1v80` on the final circuits (the bench at ss and ff is described under "What is open"). The model, impedance, delay, offset and logic figures are from one clean-clone run of the whole `signoff run` on 2026-12-21, whose circuits, model and logic are those of this tree. The delay figures are from both fine ends of every tap. "not run" at ss for the delay bench means that its edge sweep stopped there (see `signoff/pending`).
 
-The lane simulated 695 bit times at tt, of which 372 are in the two full runs, and compared 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
+The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from the same `signoff sim` run of the lane on the schematic. The lane simulated 695 bit times at tt, of which 372 are in the two full runs, and compared 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
 The lane's trim, Vref and deskew codes come from the bench's own search on transistor tables at the corner. The logic's training on the model's twin (bench `model`) finds the same trim codes at every corner, but the lane does not yet take its codes from it, and it does not yet print the model's error against its own eye. A trial by hand of `model::compare` on the bits of run 2 at tt, with bits 16 to 151 taken as the compared ones, gave a model pad eye 3.3 % higher and 7.0 % wider than the transistors'. These rows stand in `signoff/pending`.
 
