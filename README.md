@@ -36,9 +36,9 @@ All figures are from the schematic (no block is laid out yet) unless marked as t
 | lane solver iterations a simulated bit, largest deck | 244.4 / fails at ss / not run at ff | at most 250 | lane | schematic |
 | lane transistors / peak memory of a deck (MB) | 2934 / 154 | 3,200 / 1,000 | lane at tt | schematic |
 | lane CPU-s a simulated bit | 5.973 / fails at ss / not run at ff |  | lane | schematic |
-| modelled byte eye width at 1e-12 (UI) | 0.7540 / 0.6340 / not run | at least 0.35 | model | model |
-| modelled byte eye height at 1e-12, pad-referred (mV) | 545.4 / 482.9 / not run | at least 150 | model | model |
-| byte training on the twin (us) | 12.576 / 12.576 / not run | under 100 (stretch) | model | model and logic |
+| modelled byte eye width at 1e-12 (UI) | 0.7540 / 0.6340 / 0.7620 | at least 0.35 | model | model |
+| modelled byte eye height at 1e-12, pad-referred (mV) | 545.4 / 482.9 / 579.9 | at least 150 | model | model |
+| byte training on the twin (us) | 12.576 / 12.576 / 12.808 | under 100 (stretch) | model | model and logic |
 | driver pull-up after ZQ (Ohm) | 40.112 / 40.042 / 39.937 | 36 to 44 | impedance | schematic |
 | driver pull-down after ZQ (Ohm) | 40.141 / 40.244 / 39.856 | 36 to 44 | impedance | schematic |
 | ODT after ZQ (Ohm) | 60.168 / 60.063 / 59.905 | 54 to 66 | impedance | schematic |
@@ -87,7 +87,7 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make results` | the figures of the last `make signoff` into `doc/results` |
 | `make channel` | the ladder against the scikit-rf model, and the loss plot |
 
-`.ci/run` installs what CI needs and runs `make check`. The lane at tt (about 3,300 CPU-s in three decks side by side) and the model bench at ff (its flip deck's operating points need gmin stepping at -40 C) are the long poles, so `make check` takes longer than the 30 minutes aimed at; a clean-clone run on 8 cores on 2026-12-21 had not finished its model bench at ff after 50 minutes.
+`.ci/run` installs what CI needs and runs `make check`. The lane at tt (about 3,300 CPU-s in three decks side by side) and the model bench at ff (its flip deck's operating points need gmin stepping at -40 C) are the long poles, so `make check` takes longer than the 30 minutes aimed at; a clean-clone run of `.ci/run` on 8 cores on 2026-12-21 took 3,682 s (61 minutes), and its model bench at ff finished last.
 
 ## Layout of the repository
 
