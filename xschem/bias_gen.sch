@@ -65,7 +65,7 @@ C {lab_pin.sym} 2200 0 0 0 {name=l29 lab=pd}
 C {lab_pin.sym} 2240 -30 0 0 {name=l30 lab=VDDQ}
 C {lab_pin.sym} 2240 0 0 0 {name=l31 lab=VDDQ}
 T {series switch, small drop} 2250 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_xhigh_po.sym} 400 200 0 0 {name=R2 W=1.41 L=31.4 model=res_xhigh_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 400 200 0 0 {name=R2 W=1.41 L=200 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 170 0 0 {name=l32 lab=rtop}
 C {lab_pin.sym} 400 230 0 0 {name=l33 lab=nsup}
 C {lab_pin.sym} 380 200 0 0 {name=l34 lab=VSS}
