@@ -75,7 +75,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - R13
      - An NMOS switch in the Vref tree did not pass 0.94 to 1.63 V, and the preamp's output common mode left the next tail 0.24 V at slow.
      - low
-     - The Vref tree uses transmission gates. The preamp's bias tracks its load resistor, holding its output common mode at 1.29 V at ss (``bench/review/preamp.sp``, schematic).
+     - The Vref tree uses transmission gates. The preamp's bias tracks its load resistor, holding its output common mode at 1.27 V at ss (``bench/review/preamp.sp``, schematic).
      - ``bench/review/vref_dac`` and ``bench/review/preamp`` at ss
    * - S1
      - Realigning words in edge-aligned mode removes the early or late reference: a DQ 60 ps early and one 60 ps late both slip to clean PRBS7 and both read as early.
@@ -115,7 +115,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L4
      - The preamp's falling pad edge came through 9.5 to 12.4 ps later than the rising one, because the common source of the pair, loaded by the tail mirror's drain, slewed on the tail current alone.
      - medium
-     - A 16/0.15 um pair and a cascoded tail that keeps the mirror's drain off the common source. Distortion 5.8, 7.0 and 5.5 ps at tt, ss and ff, gain 3.6, 3.3 and 3.7, bandwidth 5.4, 5.0 and 6.0 GHz, output common mode 1.38, 1.29 and 1.50 V (schematic).
+     - A 16/0.15 um pair and a cascoded tail that keeps the mirror's drain off the common source. With ``res_high_po`` loads and the corner's own poly, distortion 5.8, 8.9 and 3.5 ps at tt, ss and ff, gain 3.6, 3.6 and 3.5, bandwidth 5.4, 4.3 and 7.0 GHz, output common mode 1.39, 1.27 and 1.50 V (schematic).
      - ``bench/review/preamp.sp`` at each corner (``make review review-corners``)
    * - L5
      - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.

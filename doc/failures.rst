@@ -316,3 +316,66 @@ Sign-off longer than 30 minutes
 
 Twin's bench build
    The Verilator build of the logic's bench took about 150 CPU-s with its default optimisation, and every impedance, model and logic run builds its own copy. The C++ is now built at -O0 (about 56 CPU-s), and a training run still takes under a second.
+
+Crossed corners
+---------------
+
+False operating point of the preamp at ss and -40 C
+   At ss, 1.71 V and -40 C with high poly the preamp deck's operating point settled with outn at 20.9 V and outp at VDDQ (common mode 11.3 V) and 195 mA of supply current. Each load was a 6.4 by 3.45 um ``res_xhigh_po``. The kit's voltage term for that resistor makes its body negative above about 27 V across it, and the solver found the point where R1's body held 29.6 V (-98.7 Ohm with its heads) and its current left through M1's drain junction. Any length of ``res_xhigh_po`` has such a point, only further out, so a longer one was not taken. The loads are now ``res_high_po`` of 2.85 by 8.5 um, which has no voltage term, so no node of the pair can sit above VDDQ at DC. R2 of bias_gen, the branch that sets the preamp's current from VDDQ, is the same poly (1.41 by 200 um), so the load drop still tracks the resistor. At tt the load is 1,110 Ohm against 1,116 and R2 46.3 kOhm against 46.4, so their ratio moved by 0.2 %. The new loads carry about as much poly (3.2 fF to the substrate against 3.7) and, by the kit's mismatch coefficients, 0.54 % of random mismatch a resistor against 0.95 %. The deck now settles at every corner (``bench/review/preamp.sp``, schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Output common mode (V)
+        - Supply (uA)
+        - Gain
+        - Bandwidth (GHz)
+        - Duty-cycle distortion (ps)
+      * - tt
+        - 1.386
+        - 746
+        - 3.62
+        - 5.43
+        - 5.8
+      * - ss
+        - 1.273
+        - 666
+        - 3.61
+        - 4.28
+        - 8.9
+      * - ff
+        - 1.502
+        - 835
+        - 3.48
+        - 6.97
+        - 3.5
+      * - ss_cold
+        - 1.278
+        - 704
+        - 4.30
+        - 4.77
+        - 7.7
+      * - ss_rc_low
+        - 1.308
+        - 814
+        - 3.12
+        - 5.54
+        - 5.8
+      * - ff_hot_low
+        - 1.381
+        - 662
+        - 2.74
+        - 6.09
+        - 4.5
+      * - ff_rc_high
+        - 1.498
+        - 634
+        - 3.85
+        - 5.49
+        - 6.8
+
+   Against the xhigh loads, the common mode moved by at most 4 mV at tt, ss and ff, the gain by at most 0.06 and the distortion by at most 0.3 ps (8.6 to 8.9 ps at ss). The xhigh body, whose resistance ngspice takes from an expression, showed no temperature coefficient in these runs (1,276 Ohm at ss and 105 C against 1,281 Ohm at -40 C), while ``res_high_po`` rises about 0.05 % a kelvin, so the tail current at ss is now 2 % lower than before. The gain at ff_hot_low (1.71 V, 105 C, low poly) is under the plan's 3, as it was with the xhigh loads (2.69).
+
+Transient of the drv6 deck stopped at slow corners
+   The drv6 deck's transient stopped with a time step too small at 27.0 ns at ss and -40 C and at 21.5 ns at ss with low poly, in both cases while the pad had been steady for over a nanosecond. The trouble node was the ground source's branch, and the step was cut from 2 ps to 2.5e-24 s without one Newton solution converging. Tying VSS to ground moved the stop at ss with low poly onto the pattern source's branch, a 50 Ohm source resistance moved it to tt and ss, a breakpoint-free pattern source stopped at 9.0 ns at tt away from any corner of the pattern, and a looser abstol moved the trouble node into drv_pre's din buffer at the same time. Trap with ``chgtol=1e-12`` ran at ss and -40 C, but trap at reltol 1e-4 stopped as well. Every stop came with ngspice's lossless line (``tline``, 150 ps) between the two pads, and none without it, so the deck is at fault and not the driver or gear. The line is now 20 LC sections of 7.5 ps, and the deck runs at all seven corners with gear and fails if its transient ends before 30 ns. Where the lossless line ran (tt, ss, ff, ff_hot_low and ff_rc_high), the ladder moves every pad crossing by 0.18 ps or less and the rise and fall times by 0.24 ps or less, and it takes 26 % fewer iterations. Gear at the deck's tolerance stays within 0.07 ps of trap at reltol 1e-4 at every pad crossing at tt, ss_cold and ss_rc_low, and trap at the default tolerance within 0.07 ps of gear at reltol 1e-4, so the deck keeps gear.

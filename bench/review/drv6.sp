@@ -28,8 +28,34 @@ xsrc2 pat_n VSS VSS VSTD VSTD din sky130_fd_sc_hd__inv_4
 xdut din VSS VDDQ VDDQ VDDQ VSS VSS VDDQ VDDQ VSS VDDQ pad VDDQ VSS drv6
 
 * pads of 200 fF at both ends of a 50 ohm line, 60 ohm termination to VDDQ
+* the 150 ps line is 20 lc sections, because ngspice's lossless line stopped
+* this transient with a time step too small at ss, -40 C and at ss with low poly
+.subckt line_section a b
+ca a 0 75f
+l1 a b 0.375n
+cb b 0 75f
+.ends line_section
 cpad pad 0 200f
-tline pad 0 far 0 z0=50 td=150p
+xline1 pad line1 line_section
+xline2 line1 line2 line_section
+xline3 line2 line3 line_section
+xline4 line3 line4 line_section
+xline5 line4 line5 line_section
+xline6 line5 line6 line_section
+xline7 line6 line7 line_section
+xline8 line7 line8 line_section
+xline9 line8 line9 line_section
+xline10 line9 line10 line_section
+xline11 line10 line11 line_section
+xline12 line11 line12 line_section
+xline13 line12 line13 line_section
+xline14 line13 line14 line_section
+xline15 line14 line15 line_section
+xline16 line15 line16 line_section
+xline17 line16 line17 line_section
+xline18 line17 line18 line_section
+xline19 line18 line19 line_section
+xline20 line19 far line_section
 cfar far 0 200f
 rterm far VTT 60
 
@@ -39,6 +65,11 @@ rterm far VTT 60
 .control
 set num_threads=1
 run
+let tend = time[length(time) - 1]
+if tend lt 29.9e-9
+  echo drv6: transient stopped before 30 ns
+  quit 1
+end
 let vsupply = v(VDDQ)[0]
 let lo = 0.4 * vsupply
 let sw = 0.6 * vsupply
