@@ -88,11 +88,12 @@ N 120 160 880 160 {}
 N 880 160 1020 160 {}
 C {iopin.sym} -160 200 0 0 {name=p6 lab=VDDQ}
 C {iopin.sym} -200 200 0 0 {name=p7 lab=VSS}
-T {R1, R2: res_high_po has no voltage term, so no false operating point; 1.1 kohm sets gain and common mode, same poly as the bias branch} 300 240 0 0 0.25 0.25 {}
-T {cw_outn, cw_outp: route to the next stage} 300 270 0 0 0.25 0.25 {}
-T {M1, M2: small and short, so the common source follows a falling pad} 300 300 0 0 0.25 0.25 {}
-T {Mcas: 46 times Mrc, keeps the mirror's drain off the common source} 300 330 0 0 0.25 0.25 {}
-T {M4: 46 units of M3 give the tail current} 300 360 0 0 0.25 0.25 {}
-T {Mrc: weak top device holds M3 near the edge of triode, so M4 works with the tail as low as 0.3 V} 300 390 0 0 0.25 0.25 {}
-T {M3: unit of the tail mirror} 300 420 0 0 0.25 0.25 {}
+T {R1, R2: 1.1 kohm sets gain and common mode with the tail, same poly as bias_gen R2} 300 240 0 0 0.25 0.25 {}
+T {R1, R2: res_high_po has no voltage term, so no false operating point at large voltage} 300 270 0 0 0.25 0.25 {}
+T {cw_outn, cw_outp: route to the next stage} 300 300 0 0 0.25 0.25 {}
+T {M1, M2: small and short, so the common source follows a falling pad} 300 330 0 0 0.25 0.25 {}
+T {Mcas: 46 times Mrc, keeps the mirror's drain off the common source} 300 360 0 0 0.25 0.25 {}
+T {M4: 46 units of M3 give the tail current} 300 390 0 0 0.25 0.25 {}
+T {Mrc: weak top device holds M3 near the edge of triode, so M4 works with the tail as low as 0.3 V} 300 420 0 0 0.25 0.25 {}
+T {M3: unit of the tail mirror} 300 450 0 0 0.25 0.25 {}
 T {drawn by xschem/draw.tcl from xschem/src/preamp.tcl} 300 -300 0 0 0.25 0.25 {}

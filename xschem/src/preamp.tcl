@@ -10,7 +10,8 @@ rail VDDQ VSS
 # loads
 res R1 {P VDDQ M outn B VSS} {W 2.85 L 8.5}
 res R2 {P VDDQ M outp B VSS} {W 2.85 L 8.5}
-note {R1 R2} "res_high_po has no voltage term, so no false operating point; 1.1 kohm sets gain and common mode, same poly as the bias branch"
+note {R1 R2} "1.1 kohm sets gain and common mode with the tail, same poly as bias_gen R2"
+note {R1 R2} "res_high_po has no voltage term, so no false operating point at large voltage"
 wire_cap cw_outn {p outn m VSS} 5f
 wire_cap cw_outp {p outp m VSS} 5f
 note {cw_outn cw_outp} "route to the next stage"
