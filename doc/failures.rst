@@ -375,9 +375,9 @@ False operating point of the preamp at ss and -40 C
         - 5.49
         - 6.8
 
-   Against the xhigh loads, the common mode moved by at most 4 mV at tt, ss and ff, the gain by at most 0.06 and the distortion by at most 0.3 ps (8.6 to 8.9 ps at ss). The xhigh body, whose resistance ngspice takes from an expression, showed no temperature coefficient in these runs (1,276 Ohm at ss and 105 C against 1,281 Ohm at -40 C), while ``res_high_po`` rises about 0.05 % a kelvin, so the tail current at ss is now 2 % lower than before. The gain at ff_hot_low (1.71 V, 105 C, low poly) is under the plan's 3, as it was with the xhigh loads (2.69).
+   Against the xhigh loads, the common mode moved by at most 4 mV at tt, ss and ff, the gain by at most 0.06 and the distortion by at most 0.3 ps (8.6 to 8.9 ps at ss). The xhigh body showed almost no temperature dependence in these runs (1,276 Ohm at ss and 105 C against 1,281 Ohm at -40 C), while ``res_high_po`` rises about 0.05 % a kelvin, so the tail current at ss is now 2 % lower than before. The gain at ff_hot_low (1.71 V, 105 C, low poly) is under the plan's 3, as it was with the xhigh loads (2.69).
 
-   The offset bench at tt (``signoff sim``, 16 samples, schematic) gave a mean of -0.7 mV and 16.5 mV at 3 sigma, and 0.1 and 17.9 mV with a second seed set (``--seed 2``), against 1.2 and 10.4 mV and -0.8 and 15.4 mV for the xhigh loads under the same seeds. The two netlists draw different mismatch from the same seed, so the spread moves by chance between runs. At the preamp's own outputs, over 60 seeds of an operating point of the same deck, the load mismatch was 0.64 % against 1.23 % and the output offset 15.8 mV against 20.8 mV at one standard deviation.
+   The offset bench at tt (``signoff sim``, 16 samples, schematic) gave a mean of -0.7 mV and 16.5 mV at 3 sigma, and 0.1 and 17.9 mV with a second seed set (``--seed 2``), against 1.2 and 10.4 mV and -0.8 and 15.4 mV for the xhigh loads under the same seeds. The two netlists draw different mismatch from the same seed, so the spread moves by chance between runs. At the preamp's own outputs, over 60 seeds of an operating point of the same deck, the difference of the two loads was 0.64 % against 1.23 % and the output offset 15.8 mV against 20.8 mV at one standard deviation.
 
 Transient of the drv6 deck stopped at slow corners
-   The drv6 deck's transient stopped with a time step too small at 27.0 ns at ss and -40 C and at 21.5 ns at ss with low poly, in both cases while the pad had been steady for over a nanosecond. The trouble node was the ground source's branch, and the step was cut from 2 ps to 2.5e-24 s without one Newton solution converging. Tying VSS to ground moved the stop at ss with low poly onto the pattern source's branch, a 50 Ohm source resistance moved it to tt and ss, a breakpoint-free pattern source stopped at 9.0 ns at tt away from any corner of the pattern, and a looser abstol moved the trouble node into drv_pre's din buffer at the same time. Trap with ``chgtol=1e-12`` ran at ss and -40 C, but trap at reltol 1e-4 stopped as well. Every stop came with ngspice's lossless line (``tline``, 150 ps) between the two pads, and none without it, so the deck is at fault and not the driver or gear. The line is now 20 LC sections of 7.5 ps, and the deck runs at all seven corners with gear and fails if its transient ends before 30 ns. Where the lossless line ran (tt, ss, ff, ff_hot_low and ff_rc_high), the ladder moves every pad crossing by 0.18 ps or less and the rise and fall times by 0.24 ps or less, and it takes 26 % fewer iterations. Gear at the deck's tolerance stays within 0.07 ps of trap at reltol 1e-4 at every pad crossing at tt, ss_cold and ss_rc_low, and trap at the default tolerance within 0.07 ps of gear at reltol 1e-4, so the deck keeps gear.
+   The drv6 deck's transient stopped with a time step too small at 27.0 ns at ss and -40 C and at 21.5 ns at ss with low poly. At both times the pad had been steady for over a nanosecond. The trouble node was the ground source's branch, and the step was cut to 2.5e-24 s without a converged Newton solution. The stop moved whenever the time points moved. With VSS tied to ground the deck ran at ss and -40 C but stopped at ss with low poly on the pattern source's branch. A 50 Ohm source resistance on the pattern let both slow corners run and stopped tt and ss instead. A breakpoint-free pattern source stopped at 9.0 ns at tt, away from any corner of the pattern, and a looser abstol only moved the trouble node into drv_pre's din buffer. Trap with ``chgtol=1e-12`` ran at ss and -40 C, but at reltol 1e-4 it stopped at ss with low poly. Every stop came with ngspice's lossless line (``tline``, 150 ps) between the two pads and none without it, so the fault lay in the deck and not in the driver or in gear. The line is now 20 LC sections of 7.5 ps, and the deck runs at all seven corners with gear and fails if its transient ends before 30 ns. Where the lossless line ran (tt, ss, ff, ff_hot_low and ff_rc_high) the ladder moves every pad crossing by 0.18 ps or less and the rise and fall times by 0.24 ps or less, with 26 % fewer iterations. Gear at the deck's tolerance stays within 0.07 ps of trap at reltol 1e-4 at every pad crossing at tt, ss_cold and ss_rc_low, and trap within 0.07 ps of gear at reltol 1e-4, so the deck keeps gear.
