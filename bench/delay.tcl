@@ -84,8 +84,10 @@ set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne "
 set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 
 # rough top-code delay of tap 0 and coarse step, to size the windows
+# the ss reach is 1.15 ns because tap 0 at fine 63 takes 1.08 ns there with
+# the corner's high poly, and the output needs another 140 ps to settle
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
-set reach [expr {[string match ss* $corner] ? 1.0e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
+set reach [expr {[string match ss* $corner] ? 1.15e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
 # line driven by a preamp from the pad's 24 ohm Thevenin source, loaded by databuf
 proc bench_lines {title} {

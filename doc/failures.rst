@@ -150,6 +150,9 @@ Expression in a measure
 Data-dependent jitter in the mux and restore
    At ss, fine 0, the rising edge after seven zeros lagged the one after a single zero by 3.3 ps at the fifth stage, 8.4 ps at the restore output and 18.2 ps at the mux output (schematic, a pattern deck beside the delay bench). At tt the mux alone added 4.6 ps, with or without the databuf load. The selected tristate's inner node floated while the output was low and sank towards a threshold above ground at a rate set by the run length, so the next rising edge started from a level that depended on the bits before. Putting the enable devices at the output side instead made it 6.9 ps, from charge sharing with the unselected inputs. Each input is now an inverter and a transmission gate, whose inner node is always driven, and the mux adds 0.0 ps at tt. In the restore each mirror diode of the two amplifiers lost its current when its pair steered fully. A small bleed from the bias line into each diode, with a twin at the amplifier output, took the restore's share at tt from 2.0 to 1.2 ps.
 
+Sweep window short at ss
+   In a clean-clone run of the whole sign-off the delay bench stopped at ss with "edges not settled at 0:63". The sweep's window was sized for a top-code delay of 1.0 ns at ss, but with the corner's high poly tap 0 at fine 63 takes 1.08 ns from the preamp output to the line's output crossing, so the window closed 138 ps after the falling crossing, and the output needs 140 ps to come within 10 % of its rails. The edge itself is not slow: the output takes 151 and 152 ps from its crossing to 90 % of its differential swing at fine 0 and fine 63, and only the latency differs (a settle deck beside the delay bench, schematic, ss). The fine stages settle more slowly at the top code, the first one reaching 2 % of its final level 508 ps after its crossing against 229 ps at fine 0, and the 32-bit pattern at tap 0, fine 63 measures what this costs: 24.5 ps of data-dependent jitter against the 30 ps limit. The ss window now assumes 1.15 ns. The line then gives a range of 398.1 ps, a fine range of 1.87 coarse steps and 24.5 ps of data-dependent jitter at ss (``signoff sim`` of the delay bench at ss_105C_1v71, schematic), and all four mismatch samples settle there too.
+
 Open: duty-cycle error
    Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.
 
