@@ -105,7 +105,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L2
      - At tap 0, fine 63 the deskew line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss, because one stage took 83 to 89 ps at ss and did not settle within a bit.
      - high
-     - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The mux inputs are inverters and transmission gates, and the restore's mirror diodes carry a bleed. At both fine ends of every tap the line adds 12.0, 15.6 and 12.8 ps at tt, ss and ff for edges of one direction, and 23.1, 26.2 and 25.1 ps with the rise and fall difference counted (schematic, ``bench/delay.tcl -sweep ends -pattern ends``).
+     - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The mux inputs are inverters and transmission gates, and the restore's mirror diodes carry a bleed. At both fine ends of every tap the line adds 10.1, 24.5 and 2.9 ps at tt, ss and ff for edges of one direction, and 11.8, 28.4 and 3.8 ps with the rise and fall difference counted, the worst at tap 0, fine 63 at tt and ss (schematic, ``signoff sim`` of the delay bench, ``bench/delay.tcl -sweep ends -pattern ends``, at each corner).
      - bench ``delay`` prints ``ddj_max_pp_ps`` at both fine ends of every tap in CI; ``make delay CORNER=...`` adds every fine code of tap 0
    * - L3
      - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.
