@@ -1,9 +1,11 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/lane.tcl ?--corner tt? ?--plot PNG? ?--dir DIR? ?--header FILE --netlist FILE?
+#        ?--jobs N? ?--deskew trained|search?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
 package require measure
 package require header
+package require model
 source [file join $root bench review legs.tcl]
 
 namespace eval lane {
@@ -371,7 +373,7 @@ proc lane::usage {time log} {
     return [dict create cpu [expr {$user + $system}] memory_mb [expr {$memory / 1024.0}] iterations $iterations]
 }
 
-# at most three decks at a time, each next one started as the oldest ends
+# at most parallel decks at a time, each next one started as the oldest ends
 proc lane::run_all {dir names {parallel 3}} {
     set pending $names
     set running {}
@@ -1008,6 +1010,54 @@ proc lane::write_pad {path times values} {
     spit $path [join $lines \n]\n
 }
 
+# codes trained on the model, and the model's eye on the lane's bits
+
+# The logic's training on the model's twin at this corner sets the trim
+# codes and the deskew code of every DQ against the strobe line's tie.  Run 1
+# sends the DQ late by the package skew and run 2 early, so each run takes
+# the code of the twin's DQ that carries the same package skew.
+proc lane::code_source {dir header netlist vdd} {
+    variable skew
+    file delete -force $dir
+    set model [model::run $dir $header $netlist $vdd]
+    set trained [dict get $model codes]
+    set figures [dict get $model figures]
+    set runs {}
+    foreach run {1 2} sign {1 -1} {
+        set package [expr {$sign * $skew * 1e12}]
+        set k [lsearch -exact [lmap value $model::skews_ps {expr {abs($value - $package) < 0.5}}] 1]
+        if {$k < 0} {error "the twin has no DQ with a package skew of [format %.0f $package] ps"}
+        lassign [lindex [dict get $trained dq] $k] coarse fine
+        dict set runs $run [dict create dq $k coarse $coarse fine $fine status [dict get $figures dq${k}_status]]
+    }
+    return [dict create pu [dict get $trained pu] pd [dict get $trained pd] odt [dict get $trained odt] \
+        runs $runs model $model]
+}
+
+# Run 2's bits from the first one sent, the indices compared and the run's
+# own pad eye; the model's figures are printed as they come.
+proc lane::model_comparison {dir blocks sent nb1 nb2 indices extra_ps height_mv width_ui} {
+    set result [model::compare $dir $blocks run2_model $sent $nb1 $nb2 $indices $extra_ps $height_mv $width_ui]
+    foreach name {model_pad_eye_height_mv model_pad_eye_width_ui model_height_error_signed_pct
+            model_width_error_signed_pct model_height_error_pct model_width_error_pct} {
+        if {![dict exists $result $name]} {error "the comparison printed no $name"}
+        puts "$name = [dict get $result $name]"
+    }
+    return $result
+}
+
+# cpu seconds, peak memory and bit times of the model's decks and scripts
+proc lane::model_cost {model} {
+    set cpu 0.0
+    set peak 0
+    foreach child $model::children {
+        lassign $child name seconds kb
+        set cpu [expr {$cpu + $seconds}]
+        set peak [expr {max($peak, $kb)}]
+    }
+    return [dict create cpu $cpu memory_mb [expr {$peak / 1024.0}] bit_times [dict get $model bit_times]]
+}
+
 # main
 
 proc lane::main {argv} {
@@ -1025,7 +1075,7 @@ proc lane::main {argv} {
     set options [dict create -dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build run lane]}] \
         -header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
         -netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        -corner "" -plot "" -only ""]
+        -corner "" -plot "" -only "" -jobs 3 -deskew trained]
     foreach {key value} $argv {
         regsub {^--} $key - key
         if {$key eq "-eye"} {set key -plot}
@@ -1033,6 +1083,10 @@ proc lane::main {argv} {
         if {![dict exists $options $key]} {fail "unknown option $key"}
         dict set options $key $value
     }
+    if {![string is integer -strict [dict get $options -jobs]] || [dict get $options -jobs] < 1} {
+        fail "--jobs takes a count of decks run at once"
+    }
+    if {[dict get $options -deskew] ni {trained search}} {fail "--deskew takes trained or search"}
 
     # CI runs the lane at the corners named here until it passes at the others
     set only [dict get $options -only]
@@ -1088,23 +1142,40 @@ proc lane::main {argv} {
     set library_text [slurp $library]
     puts "every block of the lane is transistor level"
 
-    # trim and Vref codes
-    if {[catch {legs::run $header [list $netlist]} legs]} {fail "leg table: $legs"}
-    set codes [select_codes [lindex $legs 1] {vref 15}]
+    # trim and deskew codes trained on the model, Vref from the pad levels
+    set jobs [dict get $options -jobs]
+    set deskew [dict get $options -deskew]
+    if {[catch {code_source [file join $dir model] $header $netlist $vdd} trained]} {fail "model: $trained"}
+    set model [dict get $trained model]
+    set codes [dict create pu [dict get $trained pu] pd [dict get $trained pd] odt [dict get $trained odt] \
+        vref 15 coarse 1 fine 63]
     levels_deck $dir $library $header $codes
-    set usage [run_all $dir levels]
+    set usage [run_all $dir levels $jobs]
     if {[catch {vref_code $dir $vdd} result]} {fail "pad levels: $result"}
     lassign $result vref pad_low pad_high
-    set codes [select_codes [lindex $legs 1] [dict create vref $vref]]
-    puts "codes below come from this bench's own search on transistor tables at $corner, not from trained logic"
+    dict set codes vref $vref
+    puts "pu, pd and odt codes below come from the logic's training on the model's twin at $corner"
+    puts "vref_code comes from this bench's own pad levels at those trim codes, because the logic does not train Vref"
+    if {$deskew eq "trained"} {
+        puts "each run's deskew code comes from the same training, taken against the strobe line's tie in its netlist"
+    } else {
+        puts "each run's deskew code comes from this bench's own search on transistor tables (--deskew search)"
+    }
     puts "pu_code = [dict get $codes pu]"
     puts "pd_code = [dict get $codes pd]"
     puts "odt_code = [dict get $codes odt]"
     puts "pad_low_v = [format %.3f $pad_low]"
     puts "pad_high_v = [format %.3f $pad_high]"
     puts "vref_code = [dict get $codes vref]"
+    puts "model_launch_offset_ps = [dict get $model figures launch_offset_ps]"
+    set run_codes {}
+    foreach run {1 2} {
+        set trained_run [dict get $trained runs $run]
+        foreach name {dq coarse fine status} {puts "run${run}_trained_$name = [dict get $trained_run $name]"}
+        dict set run_codes $run [dict merge $codes [dict filter $trained_run key coarse fine]]
+    }
 
-    # short runs for timing, one per channel, beside the receive paths
+    # short runs for timing, one per channel
     # tx_rst_n lands about 190 ps after its source at tt (buf_2 into the whole
     # transmit reset net) and ck2g about 85 ps after its own, so 2.28 ns puts
     # the release midway between the ck2g edges at 2.33 and 2.60 ns
@@ -1114,26 +1185,34 @@ proc lane::main {argv} {
     set short [dict create tstop $short_stop tx_reset $tx_reset rx_reset $rx_reset word0 1 \
         words [list 8.0e-9 3 10.0e-9 7] nb1_initial 0 nb1 [list 5.0e-9 1 7.0e-9 0] nb2_initial 0 nb2 {}]
     set bits [dict create levels 0]
+    set decks {}
     foreach run {1 2} sign {1 -1} {
-        deck $dir timing$run $library $header $vdd $codes $short [expr {$sign * $skew}]
+        deck $dir timing$run $library $header $vdd [dict get $run_codes $run] $short [expr {$sign * $skew}]
         dict set bits timing$run [expr {round($short_stop / $clock_period)}]
+        lappend decks timing$run
     }
-    set paths [receive_paths_deck $dir $library $header $vdd [dict merge $codes [dict create pad_low $pad_low]]]
-    dict for {deck runs} [dict get $paths decks] {
-        dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
-    }
-    set usage [dict merge $usage [run_all $dir [concat {timing1 timing2} [dict keys [dict get $paths decks]]]]]
 
-    if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
-    puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"
-    puts "data_path_mid_ps = [format %.1f [expr {[dict get $figures data_mid] * 1e12}]]"
-    puts "sampler_flip_ps = [format %.1f [expr {[dict get $figures flip] * 1e12}]]"
-    puts "path_offset_ps = [format %.1f [expr {([dict get $figures data_mid] - [dict get $figures flip] \
-        - [dict get $figures strobe_path]) * 1e12}]]"
+    # the bench's own deskew search runs beside them only when asked for
+    if {$deskew eq "search"} {
+        if {[catch {legs::run $header [list $netlist]} legs]} {fail "leg table: $legs"}
+        set paths [receive_paths_deck $dir $library $header $vdd [dict merge $codes [dict create pad_low $pad_low]]]
+        dict for {deck runs} [dict get $paths decks] {
+            dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
+            lappend decks $deck
+        }
+    }
+    set usage [dict merge $usage [run_all $dir $decks $jobs]]
+    if {$deskew eq "search"} {
+        if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
+        puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"
+        puts "data_path_mid_ps = [format %.1f [expr {[dict get $figures data_mid] * 1e12}]]"
+        puts "sampler_flip_ps = [format %.1f [expr {[dict get $figures flip] * 1e12}]]"
+        puts "path_offset_ps = [format %.1f [expr {([dict get $figures data_mid] - [dict get $figures flip] \
+            - [dict get $figures strobe_path]) * 1e12}]]"
+    }
 
     set timing {}
-    set run_codes {}
-    foreach run {1 2} {
+    foreach run {1 2} sign {1 -1} {
         if {[catch {
             set table [load $dir timing$run $short_stop]
             set result [timing $table $short $vdd]
@@ -1145,15 +1224,19 @@ proc lane::main {argv} {
             fail "timing$run: tx_rst_n rises [format %.1f [expr {$tx_clearance * 1e12}]] ps from a ck2g edge"
         }
         dict set timing $run $result
-        set picked [select_codes [lindex $legs 1] [dict create vref $vref] $result $figures]
-        dict set run_codes $run $picked
-        puts "run${run}_strobe_offset_ps = [format %.1f [expr {[dict get $result strobe_offset] * 1e12}]]"
-        if {[dict get $picked margin] < 0} {
-            puts "run $run: no deskew code reaches [format %.1f [expr {[dict get $picked target] * 1e12}]] ps, end code kept"
+        set offset [dict get $result strobe_offset]
+        puts "run${run}_strobe_offset_ps = [format %.1f [expr {$offset * 1e12}]]"
+        puts "run${run}_launch_offset_ps = [format %.1f [expr {(-$offset - $sign * $skew) * 1e12}]]"
+        if {$deskew eq "search"} {
+            set picked [select_codes [lindex $legs 1] [dict create vref $vref] $result $figures]
+            if {[dict get $picked margin] < 0} {
+                puts "run $run: no deskew code reaches [format %.1f [expr {[dict get $picked target] * 1e12}]] ps, end code kept"
+            }
+            puts "run${run}_deskew_saturated = [expr {[dict get $picked margin] < 0}]"
+            dict set run_codes $run [dict merge [dict get $run_codes $run] [dict filter $picked key coarse fine]]
         }
-        puts "run${run}_deskew_saturated = [expr {[dict get $picked margin] < 0}]"
-        puts "run${run}_coarse = [dict get $picked coarse]"
-        puts "run${run}_fine = [dict get $picked fine]"
+        puts "run${run}_coarse = [dict get $run_codes $run coarse]"
+        puts "run${run}_fine = [dict get $run_codes $run fine]"
     }
 
     # full runs
@@ -1186,10 +1269,10 @@ proc lane::main {argv} {
             words $changes nb1_initial [lindex $nb1 1] nb1 [lrange $nb1 2 end] \
             nb2_initial [lindex $nb2 1] nb2 [lrange $nb2 2 end]]
         deck $dir run$run $library $header $vdd [dict get $run_codes $run] $stimulus [expr {$sign * $skew}]
-        dict set schedules $run [dict create sent $sent starts $starts tstop $tstop]
+        dict set schedules $run [dict create sent $sent starts $starts tstop $tstop nb1 $nb1_bits nb2 $nb2_bits]
         dict set bits run$run [expr {round($tstop / $clock_period)}]
     }
-    set usage [dict merge $usage [run_all $dir {run1 run2}]]
+    set usage [dict merge $usage [run_all $dir {run1 run2} $jobs]]
 
     set errors 0
     set counts {}
@@ -1253,11 +1336,20 @@ proc lane::main {argv} {
                 set width [measure eye_width $crossings $clock_period]
             } message]} {fail "run 2 eye: $message"}
             set eye_mv [expr {[dict get $eye height] * 1e3}]
+            set eye_indices $indices
             if {[catch {eye_image $eye_path $table $sent $indices $t0 [dict get $eye delay] $vdd \
                     "receiver DQ pad, run 2 (antiphase neighbours, DQ 60 ps early), $corner, schematic"} message]} {
                 fail "eye plot: $message"
             }
         }
+    }
+
+    # the model's pad eye on run 2's bits
+    set schedule [dict get $schedules 2]
+    if {[catch {model_comparison [file join $dir model] [dict get $model blocks] [dict get $schedule sent] \
+            [dict get $schedule nb1] [dict get $schedule nb2] $eye_indices [expr {-$skew * 1e12}] $eye_mv \
+            [expr {$width / $clock_period}]} message]} {
+        fail "model comparison: $message"
     }
 
     puts "bit_errors = $errors"
@@ -1299,7 +1391,12 @@ proc lane::main {argv} {
     puts "peak_memory_mb = [format %.0f [dict get $worst peak_memory_mb]]"
     puts "cpu_s_per_bit = [format %.3f [dict get $worst cpu_s_per_bit]]"
     puts "bits_simulated = $bits_simulated"
-    puts "cpu_s = [format %.1f $cpu_total]"
+    set model_cost [model_cost $model]
+    puts "model_cpu_s = [format %.1f [dict get $model_cost cpu]]"
+    puts "model_peak_memory_mb = [format %.0f [dict get $model_cost memory_mb]]"
+    puts "model_bit_times_simulated = [dict get $model_cost bit_times]"
+    puts "lane_decks_cpu_s = [format %.1f $cpu_total]"
+    puts "cpu_s = [format %.1f [expr {$cpu_total + [dict get $model_cost cpu]}]]"
     puts "eye plot: $eye_path"
 }
 

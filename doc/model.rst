@@ -20,7 +20,7 @@ The sampler offset is the specification's 3-sigma bound, taken as a fixed shift 
 Byte eye
 --------
 
-Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The even sampler takes the Q clock's rising edges and the odd sampler its falling edges, so each DQ is sampled at two instants, half the difference of the rising and falling I-to-Q spacings either side of the mean. The mean crossing is that of a transition with every other bit random. Each DQ has a package skew from the table below and the code that training found, and its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ and both samplers, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it. The eye width is twice the smaller margin either side of the sampling instant, as the height is twice the smaller margin about Vref, and the whole common opening is printed beside it.
+Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The even sampler takes the Q clock's rising edges and the odd sampler its falling edges, so each DQ is sampled at two instants, half the difference of the rising and falling I-to-Q spacings either side of the mean. The mean crossing is that of a transition with every other bit random. Each DQ has a skew, its package skew from the table below plus the transmit launch offset, and the code that training found. Its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ and both samplers, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it. The eye width is twice the smaller margin either side of the sampling instant, as the height is twice the smaller margin about Vref, and the whole common opening is printed beside it.
 
 ==========  ===  ===  ===  ==  ==  ==  ==  ==
 DQ          0    1    2    3   4   5   6   7
@@ -58,15 +58,18 @@ iq          clkdiv_iq loaded by ser8 and strobe_ser: I-to-Q spacing less 250 ps
 driver      drv6 into 60 ohm to VDDQ and to VSS: both impedances and the 10-90 edges
 data        rx_dq with parked sampler clocks: pad to sampler input, coarse 0 to 3 at fine 0, 21, 42 and 63
 flip        rx_dq and rx_dqs at the mid code: strobe path, and a bisection of the data edge's lead at which the even sampler just takes it
+launch      tx_dq and tx_dqs through the package into the receive terminations: DQ crossings against the strobe's
 ddj         rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bits and runs of seven
 ==========  =======================================================================
 
 The delay table is the lead at the mid code plus the data path's change from the mid code, linear between the measured fine codes. A flip search that ends on either end of its bracket fails the bench.
 
+The delay table starts at the receive pads, so the launch deck supplies what the transmit side adds between DQ and strobe. It runs clkdiv_iq, tx_dq at the trim codes nearest 240 ohm and tx_dqs on its own fixed trim, both through the package (the DQ bundle with its neighbours held low by their drivers, and the strobe pair) into the receive ESD pads, ODT and Vref DAC. tx_dq repeats the word 00010111, whose runs of one and three bits give half a transition a bit, as PRBS7 does. Over two periods of the word, from 9 to 17 ns, each Vref crossing of the DQ's ODT node is paired with the next crossing of the strobe pair. The launch offset is the mean of how late the DQ crossings come against the midpoint between strobe crossings. The count fails with fewer than four crossings, or when the crossings spread or stray by more than a quarter UI, since the pairing is then in doubt.
+
 Twin's tables
 -------------
 
-The bench writes ``params.txt``, ``legs.txt`` and ``delay.txt`` in the format the logic's twin reads, into ``tables/`` of the run folder. The ZQ comparator's offset is written as 0, because a corner run draws no mismatch, and its noise as 1 mV rms, because zq_cmp has no bench yet.
+The bench writes ``params.txt``, ``legs.txt`` and ``delay.txt`` in the format the logic's twin reads, into ``tables/`` of the run folder. Every ``skew_ps_K`` is the DQ's package skew plus the launch offset, so the twin trains on the skews that reach the receive pads. The ZQ comparator's offset is written as 0, because a corner run draws no mismatch, and its noise as 1 mV rms, because zq_cmp has no bench yet.
 
 Bench ``model``
 ---------------
@@ -82,6 +85,7 @@ training_us                     training time on the twin, from the logic's runn
 dqK_residual_ps                 skew plus trained code's delay of each DQ
 timing_*                        timing budget items, their sum and the eye it leaves
 path_offset_ps                  data path less strobe path at the mid code
+launch_offset_ps                DQ late against the strobe's centre at the receive pads
 ddj_pp_ps                       the line's data-dependent jitter, peak to peak
 ==============================  ==========================================================
 

@@ -117,6 +117,32 @@ def flip_lead(text):
     return -sum(bounds) / 4
 
 
+LAUNCH_PROBES = ("v(dq_core)", "v(vref)", "v(dqs_t_core)", "v(dqs_c_core)")
+
+
+def launch_offset(waves, start, stop, ui=500e-12):
+    """How late the DQ's Vref crossings in [start, stop) come against the centre between strobe crossings.
+
+    Each DQ crossing is paired with the next strobe crossing.  An offset of more than a
+    quarter UI either way, or a spread of more than a quarter UI, leaves the pairing in
+    doubt, so it fails.
+    """
+    time = waves["time"]
+    data = crossings(time, waves["v(dq_core)"] - waves["v(vref)"], "both")
+    strobe = crossings(time, waves["v(dqs_t_core)"] - waves["v(dqs_c_core)"], "both")
+    if len(strobe) == 0 or strobe[-1] < stop:
+        raise BlockError(f"the strobe pair stops crossing before {stop * 1e9:.3f} ns")
+    data = data[(data >= start) & (data < stop)]
+    if len(data) < 4:
+        raise BlockError(f"{len(data)} DQ crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, too few")
+    later = np.searchsorted(strobe, data, side="right")
+    lead = strobe[later] - data - ui / 2
+    late = -(lead - ui * np.round(lead / ui))
+    if np.ptp(late) > ui / 4 or abs(late.mean()) > ui / 4:
+        raise BlockError(f"DQ runs {late.min() * 1e12:.1f} to {late.max() * 1e12:.1f} ps against the strobe's centre")
+    return late.mean(), len(late)
+
+
 def interpolate_fine(measured):
     """Delay at every fine code of each tap, linear between the measured fine codes."""
     table = {}
@@ -217,6 +243,13 @@ def command_paths(args):
     return 0
 
 
+def command_launch(args):
+    late, count = launch_offset(read_wrdata(args.wave, LAUNCH_PROBES), args.start, args.stop)
+    print(f"launch_offset_ps = {late * 1e12:.2f}")
+    print(f"launch_edges = {count}")
+    return 0
+
+
 def command_jitter(args):
     bits = [int(bit) for bit in args.bits.split()]
     if not bits or any(bit not in (0, 1) for bit in bits):
@@ -242,8 +275,12 @@ def main(argv=None):
     jitter.add_argument("--wave", required=True)
     jitter.add_argument("--start", type=float, required=True, help="time of bit 0 at the source")
     jitter.add_argument("--bits", required=True, help="the pattern, bits separated by spaces")
+    launch = commands.add_parser("launch", help="DQ launch against the strobe at the receive pads")
+    launch.add_argument("--wave", required=True)
+    launch.add_argument("--start", type=float, required=True, help="window of DQ crossings counted, s")
+    launch.add_argument("--stop", type=float, required=True)
     args = parser.parse_args(argv)
-    handlers = {"paths": command_paths, "jitter": command_jitter}
+    handlers = {"paths": command_paths, "jitter": command_jitter, "launch": command_launch}
     try:
         return handlers[args.command](args)
     except (BlockError, OSError) as error:

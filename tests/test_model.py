@@ -392,3 +392,81 @@ def test_wrdata_garbled(tmp_path):
         blocks.read_wrdata(path, ["v(xrxdq.vref)"])
     with pytest.raises(blocks.BlockError):
         blocks.read_wrdata(tmp_path / "none.txt", [])
+
+
+def launch_waves(rise_late, fall_late, count=12, start=1e-9, swap_pair=False):
+    """DQ sending 0101 with its Vref crossings late by the given amounts, and a strobe
+    pair crossing midway between the DQ's nominal edges."""
+    ui = 500e-12
+    time = np.arange(0, start + (count + 2) * ui, 1e-12)
+    data = np.full(len(time), 1.0)
+    strobe = np.full(len(time), -1.0)
+    for k in range(count):
+        edge = start + k * ui
+        up = k % 2 == 0
+        late = rise_late if up else fall_late
+        step = np.clip((time - edge - late + 25e-12) / 50e-12, 0, 1)
+        data += 0.8 * step if up else -0.8 * step
+        step = np.clip((time - edge - ui / 2 + 25e-12) / 50e-12, 0, 1)
+        strobe += 2 * step if up else -2 * step
+    pair = (-strobe / 2, strobe / 2) if swap_pair else (strobe / 2, -strobe / 2)
+    return {"time": time, "v(dq_core)": data, "v(vref)": np.full(len(time), 1.4),
+            "v(dqs_t_core)": 1.4 + pair[0], "v(dqs_c_core)": 1.4 + pair[1]}
+
+
+WINDOW = (0.9e-9, 6.6e-9)
+
+
+@pytest.mark.parametrize("late_ps", [40.0, 20.0, -30.0])
+def test_launch_offset_known(late_ps):
+    late, count = blocks.launch_offset(launch_waves(late_ps * 1e-12, late_ps * 1e-12), *WINDOW)
+    assert late * 1e12 == pytest.approx(late_ps, abs=0.2)
+    assert count == 12
+
+
+@pytest.mark.parametrize("rise_ps,fall_ps", [(50.0, 30.0), (30.0, 50.0)])
+def test_launch_offset_averages_unequal_edges(rise_ps, fall_ps):
+    late, _ = blocks.launch_offset(launch_waves(rise_ps * 1e-12, fall_ps * 1e-12), *WINDOW)
+    assert late * 1e12 == pytest.approx(40.0, abs=0.2)
+
+
+def test_launch_offset_ignores_which_strobe_leg_is_true():
+    waves = launch_waves(40e-12, 40e-12, swap_pair=True)
+    assert blocks.launch_offset(waves, *WINDOW)[0] * 1e12 == pytest.approx(40.0, abs=0.2)
+
+
+def test_launch_offset_counts_its_window():
+    late, count = blocks.launch_offset(launch_waves(40e-12, 40e-12), 2.4e-9, 4.4e-9)
+    assert count == 4
+    assert late * 1e12 == pytest.approx(40.0, abs=0.2)
+
+
+def test_launch_offset_bad():
+    with pytest.raises(blocks.BlockError, match="runs"):
+        blocks.launch_offset(launch_waves(140e-12, 140e-12), *WINDOW)
+    with pytest.raises(blocks.BlockError, match="runs"):
+        blocks.launch_offset(launch_waves(100e-12, -100e-12), *WINDOW)
+    flat = launch_waves(40e-12, 40e-12)
+    flat["v(dq_core)"] = np.full(len(flat["time"]), 1.0)
+    with pytest.raises(blocks.BlockError, match="too few"):
+        blocks.launch_offset(flat, *WINDOW)
+    quiet = launch_waves(40e-12, 40e-12)
+    quiet["v(dqs_t_core)"] = quiet["v(dqs_c_core)"] + 0.5
+    with pytest.raises(blocks.BlockError, match="stops crossing"):
+        blocks.launch_offset(quiet, *WINDOW)
+    with pytest.raises(blocks.BlockError, match="stops crossing"):
+        blocks.launch_offset(launch_waves(40e-12, 40e-12), 0.9e-9, 9e-9)
+
+
+def test_launch_command(tmp_path, capsys):
+    waves = launch_waves(-25e-12, -25e-12)
+    names = ["time", *blocks.LAUNCH_PROBES]
+    rows = np.column_stack([waves[name] for name in names])
+    path = tmp_path / "launch.txt"
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+    window = ["--start", "0.9e-9", "--stop", "6.6e-9"]
+    assert blocks.main(["launch", "--wave", str(path), *window]) == 0
+    assert "launch_offset_ps = -25.00" in capsys.readouterr().out
+    path.write_text("time v(dq_core) v(vref)\n0 1 1.4\n1e-12 1 1.4\n2e-12 1 1.4\n")
+    assert blocks.main(["launch", "--wave", str(path), *window]) == 2
+    assert blocks.main(["launch", "--wave", str(tmp_path / "none.txt"), *window]) == 2

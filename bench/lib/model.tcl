@@ -3,7 +3,7 @@ package provide model 1.0
 
 namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable levels {deskew_line strobe_delay data_buf_pair strobe_tree rx_dq rx_dqs drv6 odt channel ser8 strobe_ser}
+    variable levels {deskew_line strobe_delay data_buf_pair strobe_tree rx_dq rx_dqs drv6 odt channel ser8 strobe_ser tx_dq tx_dqs}
     variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
     variable ui 500e-12
     variable coarse_codes {0 1 2 3}
@@ -14,6 +14,8 @@ namespace eval model {
     variable flip_late 100e-12
     variable flip_steps 7
     variable term_ohm 60.0
+    variable launch_word {0 0 0 1 0 1 1 1}
+    variable launch_window {9e-9 17e-9}
     variable children {}
     variable simulated 0.0
 }
@@ -205,6 +207,56 @@ proc model::iq_deck {dir header library vdd} {
     lappend lines "echo iq_error = \$&iq_error" "echo iq_rise_fall = \$&iq_rise_fall"
     lappend lines "echo iq_deck_done" ".endc" ".end"
     spit [file join $dir iq.sp] [join $lines \n]\n
+}
+
+# DQ launch against the strobe: tx_dq repeats one word beside the running
+# tx_dqs, both through the package into the receive pads, terminations and Vref
+
+# The word holds runs of one and three bits of either level, as many as
+# PRBS7 has a bit on average, and the window two of its periods.
+proc model::launch_deck {dir header library vdd codes} {
+    variable launch_word
+    variable launch_window
+    set lines [list "transmit launch, dq against strobe" ".include $header" ".include $library"]
+    lappend lines "vddq vddq 0 {vdd}"
+    lappend lines "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)"
+    lappend lines "vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 187p 500p)"
+    lappend lines "xbuf_p clock_p 0 0 vddq vddq ck2g_p sky130_fd_sc_hd__buf_4"
+    lappend lines "xbuf_n clock_n 0 0 vddq vddq ck2g_n sky130_fd_sc_hd__buf_4"
+    lappend lines "vreset reset 0 pwl(0 0 1400p 0 1430p {vdd})"
+    lappend lines "xbuf_r reset 0 0 vddq vddq rst_n sky130_fd_sc_hd__buf_4"
+    lappend lines "vlow low 0 0" "vhigh high 0 {vdd}"
+    lappend lines "xbuf_lo low 0 0 vddq vddq data_lo sky130_fd_sc_hd__buf_4"
+    lappend lines "xbuf_hi high 0 0 vddq vddq data_hi sky130_fd_sc_hd__buf_4"
+    lappend lines "xbuf_ph low 0 0 vddq vddq phase_sel sky130_fd_sc_hd__buf_4"
+    lappend lines "xbuf_en high 0 0 vddq vddq strobe_en sky130_fd_sc_hd__buf_4"
+    lappend lines "xdiv ck2g_p ck2g_n rst_n i ib q qb vddq 0 clkdiv_iq"
+
+    # transmit side at the DQ's trim codes, the strobe's drivers on their own tie
+    set trim "[tie [dict get $codes pu] 5 vddq] [tie [dict get $codes pd] 5 vddq]"
+    set word [lmap bit $launch_word {expr {$bit ? "data_hi" : "data_lo"}}]
+    lappend lines "xtxdq $word i ib q qb rst_n $trim ck250 dq_tx vddq 0 tx_dq" "cw_ck250 ck250 0 10f"
+    lappend lines "xtxdqs i ib q qb phase_sel strobe_en dqs_t_tx dqs_c_tx vddq 0 tx_dqs"
+    foreach nb {nb1 nb2} {
+        lappend lines "x$nb data_lo $trim ${nb}_core vddq 0 drv6" "x${nb}_tx ${nb}_tx ${nb}_core vddq 0 esd_pad"
+    }
+
+    # package and receive terminations
+    lappend lines "xdq nb1_tx dq_tx nb2_tx nb1_rx dq_rx nb2_rx 0 dq_bundle"
+    lappend lines "xdqs dqs_t_tx dqs_c_tx dqs_t_rx dqs_c_rx 0 dqs_pair"
+    set odt [tie [dict get $codes odt] 5 vddq]
+    foreach pad {dq dqs_t dqs_c nb1 nb2} {
+        lappend lines "x${pad}_rx ${pad}_rx ${pad}_core vddq 0 esd_pad" "x${pad}_odt vddq $odt ${pad}_core vddq 0 odt"
+    }
+    lappend lines "xvref [tie [dict get $codes vref] 5 vddq] vref vddq 0 vref_dac"
+
+    set probes {v(dq_core) v(vref) v(dqs_t_core) v(dqs_c_core)}
+    lappend lines ".save [join $probes]"
+    lappend lines ".option method=gear klu" ".tran 2p [format %.4e [expr {[lindex $launch_window 1] + 400e-12}]] 0 10p" ".control" \
+        "set num_threads=1" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "linearize [join $probes]" "wrdata [file join $dir launch.txt] [join $probes]"
+    lappend lines "echo launch_deck_done" ".endc" ".end"
+    spit [file join $dir launch.sp] [join $lines \n]\n
 }
 
 # receive data path against code: rx_dq alone, sampler clocks parked
@@ -507,6 +559,16 @@ proc model::run {dir header netlist vdd} {
     need $levels {pad_low_v vref_code} "the model's levels"
     set codes [dict create odt $pu vref [dict get $levels vref_code] pad_low [dict get $levels pad_low_v]]
 
+    # DQ launch against the strobe at the receive pads
+    variable launch_window
+    launch_deck $dir $header $library $vdd [dict merge $codes [dict create pu $pu pd $pd]]
+    ngspice $dir launch
+    set simulated [expr {$simulated + [lindex $launch_window 1] + 400e-12}]
+    set launch [figures_from [python $dir launch_offset blocks.py launch --wave [file join $dir launch.txt] \
+        --start [lindex $launch_window 0] --stop [lindex $launch_window 1]]]
+    need $launch {launch_offset_ps launch_edges} "the launch figures"
+    set launch_ps [dict get $launch launch_offset_ps]
+
     # receive paths against code, then the line's data-dependent jitter
     data_deck $dir $header $library $vdd $codes
     ngspice $dir data
@@ -533,7 +595,7 @@ proc model::run {dir header netlist vdd} {
         cmp_offset_mv 0 cmp_sigma_mv 1.0 jitter_rms_ps [format %.3f [expr {hypot(3, 3)}]] \
         sampler_offset_ps 0 iq_error_ps [dict get $assumed iq_error_ps] seed 1]
     set k 0
-    foreach skew $skews_ps {dict set params skew_ps_$k $skew; incr k}
+    foreach skew $skews_ps {dict set params skew_ps_$k [format %.2f [expr {$skew + $launch_ps}]]; incr k}
     write_pairs [file join $tables params.txt] $params "twin parameters at this corner"
 
     # training, then the driver and termination at the trained codes
@@ -570,6 +632,7 @@ proc model::run {dir header netlist vdd} {
     dict set figures odt_ohm [format %.2f $odt_ohm]
     dict set figures iq_error_ps $iq_error
     dict set figures iq_rise_fall_ps $iq_rise_fall
+    dict for {name value} $launch {dict set figures $name $value}
     dict for {name value} $paths {dict set figures $name $value}
     dict for {name value} $ddj {dict set figures $name $value}
     dict for {name value} $eye {if {$name ni {eye_width_ui eye_height_mv}} {dict set figures $name $value}}
