@@ -107,3 +107,5 @@ bit_times     bit times simulated by the block decks
 ============  ==================================================================
 
 ``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and returns the model's pad eye on exactly those bits with ``model_height_error_pct`` and ``model_width_error_pct``, the magnitudes of the model's error against the lane's figures. The model's pad eye height is the vertical opening at the best instant over the compared bits. Its width is the horizontal opening, in 1 ps steps, at that eye's vertical centre, where every compared one lies above and every compared zero below the threshold.
+
+The lane bench calls ``model::run`` at its own corner, in ``model/`` of its run folder, and takes the trained pu, pd and ODT codes. Each of its two runs takes the deskew code of the twin's DQ with the same package skew, DQ 7 (+60 ps) for run 1 and DQ 0 (-60 ps) for run 2. The logic does not train Vref, so the lane sets it from its own pad levels. After run 2 the lane calls ``model::compare`` on that run's bits and prints the model's errors.

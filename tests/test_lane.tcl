@@ -290,4 +290,29 @@ same transistors_known [lane::transistors $text] 6
 same transistors_not_control [lane::transistors "$text.control\nmeas tran a when v(x)=1\n.endc\n"] 6
 fails transistors_undefined {lane::transistors "xtop a b c 0 missing_cell\n"} "*no subcircuit missing_cell*"
 
+# trained codes: each run takes the twin's DQ with its package skew
+set stand_in_run {
+    set dq {}
+    for {set k 0} {$k < 8} {incr k} {lappend dq [list [expr {$k % 4}] [expr {10 + $k}]]}
+    set figures {}
+    for {set k 0} {$k < 8} {incr k} {dict set figures dq${k}_status [expr {$k == 7 ? 2 : 0}]}
+    return [dict create figures $figures codes [dict create pu 14 pd 13 odt 14 vref 20 dq $dq] bit_times 1]
+}
+rename model::run model::run_product
+proc model::run {dir header netlist vdd} $stand_in_run
+set folder [file join [pwd] build test_lane_codes]
+set trained [lane::code_source $folder header netlist 1.8]
+same trained_trim [list [dict get $trained pu] [dict get $trained pd] [dict get $trained odt]] {14 13 14}
+same trained_run1 [dict get $trained runs 1] {dq 7 coarse 3 fine 17 status 2}
+same trained_run2 [dict get $trained runs 2] {dq 0 coarse 0 fine 10 status 0}
+set skews $model::skews_ps
+set model::skews_ps [lreplace $skews 7 7 59.8]
+same trained_near_skew [dict get [lane::code_source $folder header netlist 1.8] runs 1 dq] 7
+set model::skews_ps [lreplace $skews 0 0 -50]
+fails trained_no_skew {lane::code_source $folder header netlist 1.8} "*no DQ with a package skew of -60 ps*"
+set model::skews_ps $skews
+rename model::run {}
+rename model::run_product model::run
+file delete -force $folder
+
 summary
