@@ -373,7 +373,7 @@ proc lane::usage {time log} {
     return [dict create cpu [expr {$user + $system}] memory_mb [expr {$memory / 1024.0}] iterations $iterations]
 }
 
-# at most parallel decks at a time, each next one started as the oldest ends
+# up to the given count of decks side by side, each next one started as the oldest ends
 proc lane::run_all {dir names {parallel 3}} {
     set pending $names
     set running {}
@@ -415,8 +415,8 @@ proc lane::mean {values} {
 
 # codes
 
-# The bench's own choice of trim, Vref and deskew codes, which the trained
-# codes will replace.  Without timing it returns the trim and Vref codes
+# The bench's own choice of trim, Vref and deskew codes, of which --deskew
+# search takes the deskew code.  Without timing it returns the trim and Vref codes
 # from the leg table and the pad levels and the mid deskew code; with the
 # short run's timing and the path figures it adds the deskew code that puts
 # the sampler's flip point at the data's centre.
