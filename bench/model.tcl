@@ -2,6 +2,7 @@
 # usage: tclsh bench/model.tcl ?--corner tt? ?--dir DIR?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
+package require header
 package require model
 
 proc fail {message} {
@@ -39,6 +40,10 @@ proc main {argv} {
     set header [file normalize $header]
     set netlist [file normalize $netlist]
     if {[catch {model::slurp $header} text]} {fail $text}
+
+    # the kit's commented model copies took a flip deck past 1.3 GB
+    if {[catch {header derive $header $dir} derived]} {fail $derived}
+    set header $derived
     if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $text -> vdd]} {fail "no vdd in $header"}
     if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
 
