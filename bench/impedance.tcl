@@ -7,8 +7,8 @@ namespace eval impedance {
     variable root $::root
     variable codes 32
     variable rzq 240.0
-    variable levels {drv6 odt zq_cal}
-    variable cells {drv_pre pu_leg pd_leg zq_cmp}
+    variable levels {drv6 odt zq_next zq_cal}
+    variable cells {drv_pre pu_leg pd_leg pu_half pd_half zq_cmp}
 
     # comparator clock of 100 MHz; the first evaluation starts at 1 ns from a
     # precharged state and is read 4 ns later
@@ -93,6 +93,26 @@ proc impedance::offset {threshold_low threshold_high reference} {
     return [list $offset $common]
 }
 
+# where the half step puts the replica between its code and the next, as a
+# fraction of that step in conductance; code 31 has no next code
+proc impedance::half_positions {full half} {
+    variable codes
+    if {[llength $full] != $codes || [llength $half] != $codes} {
+        error "impedance: half-step tables of [llength $full] and [llength $half] codes, not $codes"
+    }
+    set positions {}
+    for {set code 0} {$code < $codes - 1} {incr code} {
+        set low [number [lindex $full $code] "resistance at code $code"]
+        set high [number [lindex $full $code+1] "resistance at code [expr {$code + 1}]"]
+        set middle [number [lindex $half $code] "half-step resistance at code $code"]
+        if {$low <= 0 || $high <= 0 || $middle <= 0} {error "impedance: resistance at code $code is not positive"}
+        set step [expr {1.0 / $high - 1.0 / $low}]
+        if {$step <= 0} {error "impedance: code [expr {$code + 1}] is not stronger than code $code"}
+        lappend positions [expr {(1.0 / $middle - 1.0 / $low) / $step}]
+    }
+    return $positions
+}
+
 # tables
 
 proc impedance::number {value what} {
@@ -102,10 +122,14 @@ proc impedance::number {value what} {
     return $value
 }
 
-proc impedance::write_tables {dir params pullup pulldown} {
+# legs.txt, with the replica at each code with its half select asserted as
+# two more columns
+proc impedance::write_tables {dir params pullup pulldown pullup_half pulldown_half} {
     variable codes
-    if {[llength $pullup] != $codes || [llength $pulldown] != $codes} {
-        error "impedance: tables of [llength $pullup] and [llength $pulldown] codes, not $codes"
+    foreach table {pullup pulldown pullup_half pulldown_half} {
+        if {[llength [set $table]] != $codes} {
+            error "impedance: $table table of [llength [set $table]] codes, not $codes"
+        }
     }
     foreach key {ui_ps vddq_mv rzq_ohm cmp_offset_mv cmp_sigma_mv seed} {
         if {![dict exists $params $key]} {error "impedance: no $key for params.txt"}
@@ -122,10 +146,13 @@ proc impedance::write_tables {dir params pullup pulldown} {
 
     set lines {}
     for {set code 0} {$code < $codes} {incr code} {
-        set r_pu [number [lindex $pullup $code] "pull-up at code $code"]
-        set r_pd [number [lindex $pulldown $code] "pull-down at code $code"]
-        if {$r_pu <= 0 || $r_pd <= 0} {error "impedance: resistance at code $code is not positive"}
-        lappend lines [format "%d %.4f %.4f" $code $r_pu $r_pd]
+        set row {}
+        foreach table {pullup pulldown pullup_half pulldown_half} {
+            set r [number [lindex [set $table] $code] "$table at code $code"]
+            if {$r <= 0} {error "impedance: $table at code $code is not positive"}
+            lappend row [format %.4f $r]
+        }
+        lappend lines "$code [join $row]"
     }
     set fd [open [file join $dir legs.txt] w]
     puts $fd [join $lines \n]
@@ -241,9 +268,14 @@ proc impedance::deck {header netlist with_driver} {
         lappend pd pd$bit
     }
     lappend lines \
-        "xcal zq [join $pu] [join $pd] ck swap cmp_pu cmp_pd VDDQ VSS zq_cal" \
-        "ccmp_pu cmp_pu 0 5f" \
-        "ccmp_pd cmp_pd 0 5f" \
+        "xcal zq [join $pu] [join $pd] pu_half pd_half ck swap cmp_pu_p cmp_pu_n cmp_pd_p cmp_pd_n VDDQ VSS zq_cal" \
+        "* the logic's synchroniser inputs" \
+        "ccmp_pu_p cmp_pu_p 0 5f" \
+        "ccmp_pu_n cmp_pu_n 0 5f" \
+        "ccmp_pd_p cmp_pd_p 0 5f" \
+        "ccmp_pd_n cmp_pd_n 0 5f" \
+        "vpu_half pu_half 0 0" \
+        "vpd_half pd_half 0 0" \
         "vsupply VDDQ 0 {vdd}" \
         "vground VSS 0 0" \
         "* off-chip 240 ohm at the zq pin, a bench part, and a probe that forces the pin for the offset search" \
@@ -297,6 +329,12 @@ proc impedance::set_code {prefix code} {
     }
 }
 
+proc impedance::set_half {side on} {
+    variable vdd
+    if {$side ni {pu pd}} {error "impedance: no half select '$side'"}
+    command "alter v${side}_half dc = [expr {$on ? $vdd : 0}]"
+}
+
 # node voltages, then currents of the named sources
 proc impedance::operating_point {nodes {sources {}}} {
     command op
@@ -311,23 +349,51 @@ proc impedance::operating_point {nodes {sources {}}} {
     return $result
 }
 
-# one comparator decision with the zq pin forced to `level` volts
-proc impedance::decide {level} {
-    variable decision_time
-    variable vdd
-    command "alter vforce dc = $level"
-    command "tran 20p [format %.4g [expr {$decision_time + 0.5e-9}]]"
-    set lines [command "meas tran cmp_out find v(cmp_pu) at=[format %.4g $decision_time]"]
-    set out [value [lmap line $lines {string map {= { }} $line}] cmp_out]
-    if {$out > 0.8 * $vdd} {return 1}
-    if {$out < 0.2 * $vdd} {return 0}
-    error "impedance: comparator output $out undecided"
+# a pair of comparator outputs read as the logic reads them: both low in
+# precharge, exactly one high after the decision, p XORed with the swap
+proc impedance::pair_decision {swap rest_p rest_n p n vdd} {
+    foreach value [list $rest_p $rest_n $p $n] {number $value "comparator output"}
+    foreach {name value} [list p $rest_p n $rest_n] {
+        if {$value > 0.2 * $vdd} {error "impedance: comparator output $name at $value in precharge"}
+    }
+    set levels {}
+    foreach {name value} [list p $p n $n] {
+        if {$value > 0.8 * $vdd} {
+            lappend levels 1
+        } elseif {$value < 0.2 * $vdd} {
+            lappend levels 0
+        } else {
+            error "impedance: comparator output $name at $value undecided"
+        }
+    }
+    lassign $levels high_p high_n
+    if {$high_p == $high_n} {error "impedance: comparator outputs p and n both at $high_p"}
+    return [expr {$high_p ^ ($swap ? 1 : 0)}]
 }
 
-proc impedance::threshold {swap} {
+# one decision of the pull-up comparator with the zq pin forced to `level` volts
+proc impedance::decide {level} {
+    variable decision_time
+    variable clock_delay
+    variable vdd
+    variable swap
+    command "alter vforce dc = $level"
+    command "tran 20p [format %.4g [expr {$decision_time + 0.5e-9}]]"
+    set rest [format %.4g [expr {$clock_delay - 0.1e-9}]]
+    set at [format %.4g $decision_time]
+    set values {}
+    foreach {name node when} [list rest_p cmp_pu_p $rest rest_n cmp_pu_n $rest out_p cmp_pu_p $at out_n cmp_pu_n $at] {
+        set lines [command "meas tran $name find v($node) at=$when"]
+        lappend values [value [lmap line $lines {string map {= { }} $line}] $name]
+    }
+    return [pair_decision $swap {*}$values $vdd]
+}
+
+proc impedance::threshold {state} {
     variable vdd
     variable search_span
     variable search_resolution
+    variable swap $state
     command "alter vswap dc = [expr {$swap ? $vdd : 0}]"
     lassign [operating_point xcal.vref_pu] vref
     lassign [search impedance::decide [expr {$vref - $search_span}] [expr {$vref + $search_span}] $search_resolution] low high
@@ -337,21 +403,24 @@ proc impedance::threshold {swap} {
 }
 
 # replica nodes against code; pull-up first, then pull-down at pu_code
-proc impedance::pullup_nodes {} {
+proc impedance::pullup_nodes {half} {
     variable codes
+    set_half pu $half
     set nodes {}
     for {set code 0} {$code < $codes} {incr code} {
         set_code pu $code
         lappend nodes [lindex [operating_point zq] 0]
     }
+    set_half pu 0
     return $nodes
 }
 
 # pull-down nodes, and the same less their own divider's error
-proc impedance::pulldown_nodes {pu_code} {
+proc impedance::pulldown_nodes {pu_code half} {
     variable codes
     variable vdd
     set_code pu $pu_code
+    set_half pd $half
     set nodes {}
     set shifted {}
     for {set code 0} {$code < $codes} {incr code} {
@@ -360,6 +429,7 @@ proc impedance::pulldown_nodes {pu_code} {
         lappend nodes $node
         lappend shifted [expr {$node - ($vref - $vdd / 2)}]
     }
+    set_half pd 0
     return [list $nodes $shifted]
 }
 
@@ -441,11 +511,10 @@ proc impedance::main {argv} {
 
     # the twin compares with vddq/2, so the divider's error and what the swap
     # does not cancel move the replica nodes instead
-    set pullup_nodes [pullup_nodes]
-    set pullup {}
-    foreach node $pullup_nodes {
-        lappend pullup [pullup_from_node $vdd $rzq [expr {$node - $cmp_common}]]
-    }
+    set pullup_nodes [pullup_nodes 0]
+    set pullup_half_nodes [pullup_nodes 1]
+    set pullup [lmap node $pullup_nodes {pullup_from_node $vdd $rzq [expr {$node - $cmp_common}]}]
+    set pullup_half [lmap node $pullup_half_nodes {pullup_from_node $vdd $rzq [expr {$node - $cmp_common}]}]
     set params [dict create ui_ps 500 vddq_mv [format %.3f [expr {1000 * $vdd}]] rzq_ohm $rzq \
         cmp_offset_mv [format %.4f [expr {1000 * $cmp_offset}]] cmp_sigma_mv $cmp_sigma_mv \
         jitter_rms_ps 4.24 sampler_offset_ps 0 iq_error_ps 0 seed $seed]
@@ -457,11 +526,13 @@ proc impedance::main {argv} {
     set twin_cpu 0.0
     set twin_peak 0.0
     for {set pass 1} {$pass <= 2} {incr pass} {
-        lassign [pulldown_nodes $pu_code] pulldown_nodes pulldown_shifted
+        lassign [pulldown_nodes $pu_code 0] pulldown_nodes pulldown_shifted
+        lassign [pulldown_nodes $pu_code 1] pulldown_half_nodes pulldown_half_shifted
         set r_pu [lindex $pullup $pu_code]
         set pulldown [lmap node $pulldown_shifted {pulldown_from_node $vdd $r_pu $node}]
+        set pulldown_half [lmap node $pulldown_half_shifted {pulldown_from_node $vdd $r_pu $node}]
         set tables [file join $dir tables]
-        write_tables $tables $params $pullup $pulldown
+        write_tables $tables $params $pullup $pulldown $pullup_half $pulldown_half
         lassign [twin $tables [file join $dir twin]] answer cpu peak
         set twin_cpu [expr {$twin_cpu + $cpu}]
         set twin_peak [expr {max($twin_peak, $peak)}]
@@ -475,6 +546,10 @@ proc impedance::main {argv} {
     # to the first pull-up replica, since the second one is not reachable
     set replica_pu [lmap node $pullup_nodes {pullup_from_node $vdd $rzq $node}]
     set replica_pd [lmap node $pulldown_nodes {pulldown_from_node $vdd [lindex $replica_pu $pu_code] $node}]
+    set replica_pu_half [lmap node $pullup_half_nodes {pullup_from_node $vdd $rzq $node}]
+    set replica_pd_half [lmap node $pulldown_half_nodes {pulldown_from_node $vdd [lindex $replica_pu $pu_code] $node}]
+    set half_pu [half_positions $replica_pu $replica_pu_half]
+    set half_pd [half_positions $replica_pd $replica_pd_half]
 
     lassign [usage] cpu peak
     close_session
@@ -514,6 +589,10 @@ proc impedance::main {argv} {
         replica_pd_ohm [format %.3f [lindex $replica_pd $pd_code]] \
         replica_pu_step_max_pct [format %.3f [legs::step_max $replica_pu]] \
         replica_pd_step_max_pct [format %.3f [legs::step_max $replica_pd]] \
+        half_step_pu_min [format %.4f [tcl::mathfunc::min {*}$half_pu]] \
+        half_step_pu_max [format %.4f [tcl::mathfunc::max {*}$half_pu]] \
+        half_step_pd_min [format %.4f [tcl::mathfunc::min {*}$half_pd]] \
+        half_step_pd_max [format %.4f [tcl::mathfunc::max {*}$half_pd]] \
         cpu_s [format %.2f $cpu] \
         peak_mem_mb [format %.1f $peak] \
         twin_cpu_s [format %.2f $twin_cpu] \

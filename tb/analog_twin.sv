@@ -31,6 +31,9 @@ module analog_twin (
     real skew_ps [8];
     real r_pu [32];
     real r_pd [32];
+    real r_pu_half [32];
+    real r_pd_half [32];
+    bit  measured_half;
     real delay_ps [256];
 
     // case controls
@@ -112,19 +115,45 @@ module analog_twin (
         if (ui_ps != 2.0 * TICK_PS) $fatal(1, "twin: ui_ps %0.1f, the twin runs at 500", ui_ps);
     endtask
 
+    function automatic int fields(input string text);
+        int count;
+        bit in_field;
+        count = 0;
+        in_field = 0;
+        for (int k = 0; k < text.len(); k++) begin
+            if (text[k] == " " || text[k] == "\t") in_field = 0;
+            else if (!in_field) begin
+                in_field = 1;
+                count++;
+            end
+        end
+        return count;
+    endfunction
+
+    // the impedance bench adds the replica with its half select asserted as
+    // two more columns; without them the half step is computed from the legs
     task automatic read_legs(input string folder);
-        int fd, code;
+        int fd, code, got, columns;
         string line;
-        real up, down;
+        real up, down, up_half, down_half;
         fd = open_table({folder, "/legs.txt"});
         for (int i = 0; i < 32; i++) begin
             line = next_record(fd);
             if (line.len() == 0) $fatal(1, "twin: legs.txt ends at code %0d", i);
-            if ($sscanf(line, "%d %f %f", code, up, down) != 3 || code != i)
+            got = fields(line);
+            if (got == 3 && $sscanf(line, "%d %f %f", code, up, down) != 3) got = 0;
+            if (got == 5 && $sscanf(line, "%d %f %f %f %f", code, up, down, up_half, down_half) != 5) got = 0;
+            if ((got != 3 && got != 5) || code != i)
                 $fatal(1, "twin: legs.txt: cannot parse '%s' as code %0d", line, i);
+            if (i == 0) columns = got;
+            else if (got != columns)
+                $fatal(1, "twin: legs.txt: code %0d has %0d columns, code 0 has %0d", i, got, columns);
             r_pu[i] = up;
             r_pd[i] = down;
+            r_pu_half[i] = up_half;
+            r_pd_half[i] = down_half;
         end
+        measured_half = (columns == 5);
         line = next_record(fd);
         if (line.len() != 0) $fatal(1, "twin: legs.txt has more than 32 records");
         $fclose(fd);
@@ -188,10 +217,12 @@ module analog_twin (
     end
 
     // replica legs; a half step puts one half of the leg at the next code
-    function automatic real leg(input real table_ohm [32], input logic [4:0] code, input logic half);
+    function automatic real leg(input real table_ohm [32], input real half_ohm [32],
+                                input logic [4:0] code, input logic half);
         real low, high;
         low = table_ohm[code];
         high = (code == 5'd31) ? low : table_ohm[code + 5'd1];
+        if (half && measured_half) return half_ohm[code];
         return half ? 2.0 * low * high / (low + high) : low;
     endfunction
 
@@ -206,9 +237,9 @@ module analog_twin (
     always @(posedge zq_ck) begin
         real up, down, node_pu, node_pd, sign, raw_pu, raw_pd;
         #1000;
-        up = leg(r_pu, zq_pu_code, zq_pu_half);
+        up = leg(r_pu, r_pu_half, zq_pu_code, zq_pu_half);
         node_pu = vddq_mv * rzq_ohm / (rzq_ohm + up);
-        down = leg(r_pd, zq_pd_code, zq_pd_half);
+        down = leg(r_pd, r_pd_half, zq_pd_code, zq_pd_half);
         node_pd = vddq_mv * down / (r_pu[zq_pu_code] + down);
         sign = zq_swap ? -1.0 : 1.0;
         raw_pu = sign * (node_pu - vddq_mv / 2.0) + cmp_offset_mv + cmp_sigma_mv * gauss();

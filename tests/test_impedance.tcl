@@ -54,34 +54,73 @@ lassign [impedance::offset 0.905 0.897 0.9] offset common
 near offset_sign $offset -0.004 1e-12
 near offset_sign_common $common 0.001 1e-12
 
-# tables
+# tables, with the half-step columns
 set params [dict create ui_ps 500 vddq_mv 1800 rzq_ohm 240 cmp_offset_mv -1.25 cmp_sigma_mv 0.5 seed 3]
 set pullup {}
 set pulldown {}
+set pullup_half {}
+set pulldown_half {}
 for {set code 0} {$code < 32} {incr code} {
     lappend pullup [expr {320.0 / (1 + 0.0175 * $code)}]
     lappend pulldown [expr {310.0 / (1 + 0.0175 * $code)}]
+    lappend pullup_half [expr {320.0 / (1 + 0.0175 * ($code + 0.5))}]
+    lappend pulldown_half [expr {310.0 / (1 + 0.0175 * ($code + 0.5))}]
 }
 set dir [file join $root build test_impedance]
 file delete -force $dir
-impedance::write_tables $dir $params $pullup $pulldown
+impedance::write_tables $dir $params $pullup $pulldown $pullup_half $pulldown_half
 set legs [split [string trim [slurp [file join $dir legs.txt]]] \n]
 same legs_lines [llength $legs] 32
-same legs_first [lindex $legs 0] "0 320.0000 310.0000"
+same legs_first [lindex $legs 0] "0 320.0000 310.0000 317.2243 307.3110"
 set last [lindex $legs end]
 same legs_last_code [lindex $last 0] 31
 near legs_last_pullup [lindex $last 1] [expr {320.0 / (1 + 0.0175 * 31)}] 1e-4
 near legs_last_pulldown [lindex $last 2] [expr {310.0 / (1 + 0.0175 * 31)}] 1e-4
+near legs_last_pullup_half [lindex $last 3] [expr {320.0 / (1 + 0.0175 * 31.5)}] 1e-4
+near legs_last_pulldown_half [lindex $last 4] [expr {310.0 / (1 + 0.0175 * 31.5)}] 1e-4
 set written [dict create]
 foreach line [split [string trim [slurp [file join $dir params.txt]]] \n] {dict set written {*}$line}
 same params_offset [dict get $written cmp_offset_mv] -1.25
 same params_rzq [dict get $written rzq_ohm] 240
-fails table_short {impedance::write_tables $dir $params [lrange $pullup 1 end] $pulldown} {*31 and 32 codes*}
-fails table_nan {impedance::write_tables $dir $params [lreplace $pullup 5 5 NaN] $pulldown} {*not a number*}
-fails table_garbled {impedance::write_tables $dir $params $pullup [lreplace $pulldown 7 7 2x0]} {*not a number*}
-fails table_negative {impedance::write_tables $dir $params [lreplace $pullup 9 9 -240] $pulldown} {*not positive*}
-fails params_missing {impedance::write_tables $dir [dict remove $params cmp_offset_mv] $pullup $pulldown} {*no cmp_offset_mv*}
-fails params_garbled {impedance::write_tables $dir [dict replace $params vddq_mv 1.8k] $pullup $pulldown} {*not a number*}
+set tables [list $pullup $pulldown $pullup_half $pulldown_half]
+fails table_short {impedance::write_tables $dir $params [lrange $pullup 1 end] $pulldown $pullup_half $pulldown_half} {*pullup table of 31 codes*}
+fails table_half_short {impedance::write_tables $dir $params $pullup $pulldown $pullup_half [lrange $pulldown_half 0 end-1]} {*pulldown_half table of 31 codes*}
+fails table_half_missing {impedance::write_tables $dir $params $pullup $pulldown $pullup_half} {*wrong # args*}
+fails table_nan {impedance::write_tables $dir $params [lreplace $pullup 5 5 NaN] $pulldown $pullup_half $pulldown_half} {*not a number*}
+fails table_garbled {impedance::write_tables $dir $params $pullup [lreplace $pulldown 7 7 2x0] $pullup_half $pulldown_half} {*not a number*}
+fails table_half_garbled {impedance::write_tables $dir $params $pullup $pulldown [lreplace $pullup_half 3 3 {}] $pulldown_half} {*not a number*}
+fails table_negative {impedance::write_tables $dir $params [lreplace $pullup 9 9 -240] $pulldown $pullup_half $pulldown_half} {*not positive*}
+fails table_half_negative {impedance::write_tables $dir $params $pullup $pulldown $pullup_half [lreplace $pulldown_half 4 4 -1]} {*pulldown_half at code 4 is not positive*}
+fails params_missing {impedance::write_tables $dir [dict remove $params cmp_offset_mv] $pullup $pulldown $pullup_half $pulldown_half} {*no cmp_offset_mv*}
+fails params_garbled {impedance::write_tables $dir [dict replace $params vddq_mv 1.8k] $pullup $pulldown $pullup_half $pulldown_half} {*not a number*}
+
+# half-step position between a code and the next, in conductance
+set positions [impedance::half_positions $pullup $pullup_half]
+same half_count [llength $positions] 31
+near half_middle_low [tcl::mathfunc::min {*}$positions] 0.5 1e-9
+near half_middle_high [tcl::mathfunc::max {*}$positions] 0.5 1e-9
+set quarter {}
+for {set code 0} {$code < 32} {incr code} {
+    lappend quarter [expr {320.0 / (1 + 0.0175 * ($code + 0.25))}]
+}
+near half_quarter [lindex [impedance::half_positions $pullup $quarter] 12] 0.25 1e-9
+# the half at the leg itself is 0 and at the next leg 1, not the other way round
+near half_at_code [lindex [impedance::half_positions $pullup $pullup] 3] 0.0 1e-9
+near half_at_next [lindex [impedance::half_positions $pullup [lrange [concat $pullup [lindex $pullup end]] 1 end]] 3] 1.0 1e-9
+fails half_short {impedance::half_positions $pullup [lrange $pullup_half 0 end-1]} {*31 codes, not 32*}
+fails half_garbled {impedance::half_positions $pullup [lreplace $pullup_half 2 2 abc]} {*not a number*}
+fails half_reversed {impedance::half_positions [lreverse $pullup] $pullup_half} {*code 1 is not stronger than code 0*}
+
+# comparator pairs as the logic reads them: p XOR swap, one output high
+same pair_high [impedance::pair_decision 0 0.01 0.02 1.79 0.01 1.8] 1
+same pair_low [impedance::pair_decision 0 0.01 0.02 0.01 1.79 1.8] 0
+same pair_swapped_high [impedance::pair_decision 1 0.01 0.02 1.79 0.01 1.8] 0
+same pair_swapped_low [impedance::pair_decision 1 0.01 0.02 0.01 1.79 1.8] 1
+fails pair_both_high {impedance::pair_decision 0 0.01 0.02 1.79 1.78 1.8} {*both at 1*}
+fails pair_both_low {impedance::pair_decision 1 0.01 0.02 0.03 0.01 1.8} {*both at 0*}
+fails pair_undecided {impedance::pair_decision 0 0.01 0.02 0.9 0.01 1.8} {*output p at 0.9 undecided*}
+fails pair_not_reset {impedance::pair_decision 0 0.01 1.2 1.79 0.01 1.8} {*output n at 1.2 in precharge*}
+fails pair_garbled {impedance::pair_decision 0 0.01 0.02 1.7x 0.01 1.8} {*not a number*}
 
 # the runner's answer
 set answer [impedance::read_twin [slurp [file join $cases twin_zq.txt]]]

@@ -70,6 +70,71 @@ refused garbled_delay [variant garbled_delay delay.txt {lreplace $lines 40 40 "0
 refused garbled_params [variant garbled_params params.txt {lreplace $lines 4 4 "rzq_ohm"}] "*cannot parse*"
 refused no_seed [variant no_seed params.txt {lsearch -all -inline -not -glob $lines "seed *"}] "*no seed*"
 refused no_skew [variant no_skew params.txt {lsearch -all -inline -not -glob $lines "skew_ps_6 *"}] "*skew_ps_4 to skew_ps_7*"
+# legs with the half-step columns of the impedance bench
+proc codes {folder} {
+    lassign [run $folder zq] code output
+    if {$code != 0 || ![regexp -line {^pu_code = ([0-9]+)$} $output -> pu]
+        || ![regexp -line {^pd_code = ([0-9]+)$} $output -> pd]} {
+        return [list fail [string range $output 0 300]]
+    }
+    return [list $pu $pd]
+}
+
+# half columns from the legs: conductance average, the leg itself or the next leg
+proc half_value {rule value next} {
+    switch -- $rule {
+        average {return [expr {2.0 * $value * $next / ($value + $next)}]}
+        own {return $value}
+        next {return $next}
+    }
+}
+
+proc half_columns {lines {up_rule average} {down_rule average}} {
+    set rows {}
+    foreach line $lines {
+        if {[string match "#*" $line]} continue
+        lappend rows $line
+    }
+    set out {}
+    for {set code 0} {$code < 32} {incr code} {
+        lassign [lindex $rows $code] index up down
+        lassign [lindex $rows [expr {min($code + 1, 31)}]] - up_next down_next
+        lappend out [format "%d %s %s %.4f %.4f" $index $up $down \
+            [half_value $up_rule $up $up_next] [half_value $down_rule $down $down_next]]
+    }
+    return $out
+}
+
+# a half step as weak as the code itself rounds up, one as strong as the next
+# code rounds down, on each loop alone
+set plain [codes $good]
+set average [codes [variant half_average legs.txt {half_columns $lines}]]
+same half_average_codes $average $plain
+set pu_own [codes [variant half_pu_own legs.txt {half_columns $lines own average}]]
+set pu_next [codes [variant half_pu_next legs.txt {half_columns $lines next average}]]
+report half_pu_rounds [expr {[lindex $pu_own 0] ne "fail" && [lindex $pu_next 0] ne "fail"
+    && [lindex $pu_own 0] == [lindex $pu_next 0] + 1}] "pull-up half at its code gave $pu_own, at the next code $pu_next"
+set pd_own [codes [variant half_pd_own legs.txt {half_columns $lines average own}]]
+set pd_next [codes [variant half_pd_next legs.txt {half_columns $lines average next}]]
+report half_pd_rounds [expr {[lindex $pd_own 0] ne "fail" && [lindex $pd_next 0] ne "fail"
+    && [lindex $pd_own 0] == [lindex $pd_next 0] && [lindex $pd_own 1] == [lindex $pd_next 1] + 1}] \
+    "pull-down half at its code gave $pd_own, at the next code $pd_next"
+
+refused mixed_columns [variant mixed_columns legs.txt {
+    set lines [half_columns $lines average]
+    lreplace $lines 10 10 [join [lrange [lindex $lines 10] 0 2]]
+}] "*code 10 has 3 columns, code 0 has 5*"
+refused four_columns [variant four_columns legs.txt {
+    lmap line [half_columns $lines average] {join [lrange $line 0 3]}
+}] "*cannot parse*as code 0*"
+refused six_columns [variant six_columns legs.txt {
+    lmap line [half_columns $lines average] {concat $line 240}
+}] "*cannot parse*as code 0*"
+refused garbled_half [variant garbled_half legs.txt {
+    set lines [half_columns $lines average]
+    lreplace $lines 7 7 "7 300.0 290.0 2x5 280.0"
+}] "*cannot parse*as code 7*"
+
 refused wrong_ui [variant wrong_ui params.txt {
     lmap line $lines {expr {[string match "ui_ps *" $line] ? "ui_ps 400" : $line}}
 }] "*ui_ps 400.0*"

@@ -8,13 +8,12 @@ C {ipin.sym} -400 -600 0 0 {name=p1 lab=inp}
 C {ipin.sym} -400 -560 0 0 {name=p2 lab=inn}
 C {ipin.sym} -400 -520 0 0 {name=p3 lab=swap}
 C {ipin.sym} -400 -480 0 0 {name=p4 lab=ck}
-C {opin.sym} 3000 150 0 0 {name=p5 lab=out}
 C {iopin.sym} -400 -440 0 0 {name=p6 lab=VDDQ}
 C {iopin.sym} -400 -400 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -300 0 0 {name=MSWP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 120 -300 0 0 {name=l1 lab=VDDQ}
-T {swapb drives six gates and a long wire} 160 -360 0 0 0.2 0.2 {}
+T {swapb drives four gates of the chopper} 160 -360 0 0 0.2 0.2 {}
 C {lab_pin.sym} 120 -330 0 0 {name=l2 lab=VDDQ}
 C {lab_pin.sym} 80 -300 0 0 {name=l3 lab=swap}
 C {sky130_fd_pr/nfet_01v8.sym} 100 -200 0 0 {name=MSWN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -25,7 +24,6 @@ C {lab_pin.sym} 80 -200 0 0 {name=l6 lab=swap}
 N 120 -270 120 -250 {}
 N 120 -250 120 -230 {}
 N 120 -250 300 -250 {}
-N 300 -400 300 -250 {}
 N 300 -250 300 0 {}
 N 300 0 300 200 {}
 N 300 200 300 500 {}
@@ -34,7 +32,6 @@ N 300 0 380 0 {}
 N 300 200 380 200 {}
 N 300 500 380 500 {}
 N 300 700 380 700 {}
-N 300 -400 2550 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MCN0 W=8 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 420 0 0 0 {name=l7 lab=VSS}
@@ -178,7 +175,7 @@ T {wire to the sr latch, alike on both sides} 1480 -200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -200 0 0 {name=IAP W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1820 -200 0 0 {name=l48 lab=VDDQ}
-T {buffers keep the load on both latch nodes alike in either state} 1840 -310 0 0 0.2 0.2 {}
+T {buffers load both latch nodes alike and drive the logic's synchronisers} 1840 -310 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1820 -230 0 0 {name=l49 lab=VDDQ}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 -100 0 0 {name=IAN W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -207,116 +204,14 @@ N 1740 350 1780 350 {}
 N 1820 280 1820 300 {}
 N 1820 300 1820 320 {}
 N 1820 -150 1940 -150 {}
-N 1940 -300 1940 -150 {}
-N 1940 -150 1940 -80 {}
-N 1940 -300 1980 -300 {}
-N 1940 -80 1980 -80 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 -300 0 0 {name=P1 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 -300 0 0 {name=l56 lab=VDDQ}
-T {sr latch holds the decision through precharge} 2080 -400 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2020 -330 0 0 {name=l57 lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 -200 0 1 {name=P2 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 -200 0 0 {name=l58 lab=VDDQ}
-N 2020 -270 2020 -230 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 -80 0 0 {name=N1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 -80 0 0 {name=l59 lab=VSS}
-C {lab_pin.sym} 2020 -50 0 0 {name=l60 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 -80 0 1 {name=N2 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 -80 0 0 {name=l61 lab=VSS}
-C {lab_pin.sym} 2120 -50 0 0 {name=l62 lab=VSS}
-N 2020 -170 2020 -140 {}
-N 2020 -140 2020 -110 {}
-N 2020 -140 2120 -140 {}
-N 2120 -140 2120 -110 {}
 N 1820 300 1940 300 {}
-N 1940 200 1940 300 {}
-N 1940 300 1940 420 {}
-N 1940 200 1980 200 {}
-N 1940 420 1980 420 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 200 0 0 {name=P3 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 200 0 0 {name=l63 lab=VDDQ}
-C {lab_pin.sym} 2020 170 0 0 {name=l64 lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8.sym} 2040 300 0 1 {name=P4 W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 300 0 0 {name=l65 lab=VDDQ}
-N 2020 230 2020 270 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2000 420 0 0 {name=N3 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2020 420 0 0 {name=l66 lab=VSS}
-C {lab_pin.sym} 2020 450 0 0 {name=l67 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2140 420 0 1 {name=N4 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2120 420 0 0 {name=l68 lab=VSS}
-C {lab_pin.sym} 2120 450 0 0 {name=l69 lab=VSS}
-N 2020 330 2020 360 {}
-N 2020 360 2020 390 {}
-N 2020 360 2120 360 {}
-N 2120 360 2120 390 {}
-N 2120 360 2200 360 {}
-N 2200 -200 2200 -80 {}
-N 2200 -80 2200 360 {}
-N 2200 -200 2060 -200 {}
-N 2200 -80 2160 -80 {}
-N 2120 -140 2230 -140 {}
-N 2230 -140 2230 300 {}
-N 2230 300 2230 420 {}
-N 2230 300 2060 300 {}
-N 2230 420 2160 420 {}
-N 2550 -400 2550 0 {}
-N 2550 0 2550 300 {}
-N 2550 0 2580 0 {}
-N 2550 300 2580 300 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2600 0 0 0 {name=MOP1 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 0 0 0 {name=l70 lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 2740 0 0 1 {name=MON1 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2720 0 0 0 {name=l71 lab=VSS}
-C {lab_pin.sym} 2760 0 0 0 {name=l72 lab=swap}
-N 2620 -30 2720 -30 {}
-N 2620 30 2720 30 {}
-T {one switch on q and one on qb, equal loads} 2600 -80 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 2600 300 0 0 {name=MON0 W=0.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2620 300 0 0 {name=l73 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2740 300 0 1 {name=MOP0 W=1 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2720 300 0 0 {name=l74 lab=VDDQ}
-C {lab_pin.sym} 2760 300 0 0 {name=l75 lab=swap}
-N 2620 270 2720 270 {}
-N 2620 330 2720 330 {}
-N 2200 -200 2200 -250 {}
-N 2200 -250 2620 -250 {}
-N 2620 -250 2620 -30 {}
-N 2230 420 2230 600 {}
-N 2230 600 2620 600 {}
-N 2620 600 2620 330 {}
-N 2720 30 2800 30 {}
-N 2720 270 2800 270 {}
-N 2800 30 2800 150 {}
-N 2800 150 2800 270 {}
-C {sky130_fd_pr/pfet_01v8.sym} 2900 100 0 0 {name=MOUTP W=2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2920 100 0 0 {name=l76 lab=VDDQ}
-T {drives the logic's input} 2960 20 0 0 0.2 0.2 {}
-C {lab_pin.sym} 2920 70 0 0 {name=l77 lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 2900 200 0 0 {name=MOUTN W=1 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2920 200 0 0 {name=l78 lab=VSS}
-C {lab_pin.sym} 2920 230 0 0 {name=l79 lab=VSS}
-N 2800 150 2860 150 {}
-N 2860 100 2860 150 {}
-N 2860 150 2860 200 {}
-N 2860 100 2880 100 {}
-N 2860 200 2880 200 {}
-N 2920 130 2920 150 {}
-N 2920 150 2920 170 {}
-N 2920 150 3000 150 {}
-N 3000 150 3000 170 {}
-C {capa.sym} 3000 200 0 0 {name=cw_out value=2f}
-C {lab_pin.sym} 3000 230 0 0 {name=l80 lab=VSS}
+C {opin.sym} 1940 -150 0 0 {name=p5 lab=out_p}
+C {opin.sym} 1940 300 0 0 {name=p8 lab=out_n}
+T {both outputs rest low in precharge and one rises on a decision, which the logic waits for} 1840 -400 0 0 0.2 0.2 {}
+N 1940 -150 1940 -120 {}
+C {capa.sym} 1940 -90 0 0 {name=cw_out_p value=2f}
+C {lab_pin.sym} 1940 -60 0 0 {name=l56 lab=VSS}
+N 1940 300 1940 330 {}
+C {capa.sym} 1940 360 0 0 {name=cw_out_n value=2f}
+C {lab_pin.sym} 1940 390 0 0 {name=l57 lab=VSS}
+T {wire to the logic, alike on both outputs} 1980 -100 0 0 0.2 0.2 {}

@@ -24,8 +24,11 @@ L 4 -100 70 -80 70 {}
 B 5 -102.5 67.5 -97.5 72.5 {name=ck dir=in}
 T {ck} -75 64 0 0 0.2 0.2 {}
 L 4 80 10 100 10 {}
-B 5 97.5 7.5 102.5 12.5 {name=out dir=out}
-T {out} 50 4 0 0 0.2 0.2 {}
+B 5 97.5 7.5 102.5 12.5 {name=out_p dir=out}
+T {out_p} 40 4 0 0 0.2 0.2 {}
+L 4 80 30 100 30 {}
+B 5 97.5 27.5 102.5 32.5 {name=out_n dir=out}
+T {out_n} 40 24 0 0 0.2 0.2 {}
 L 4 -100 110 -80 110 {}
 B 5 -102.5 107.5 -97.5 112.5 {name=VDDQ dir=inout}
 T {VDDQ} -75 104 0 0 0.2 0.2 {}
