@@ -8,10 +8,8 @@ xpre_zq VDDQ pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] VSS VSS VSS 
 + pgz_5 pgz_4 pgz_3 pgz_2 pgz_1 pgz_0 ngz_5 ngz_4 ngz_3 ngz_2 ngz_1 ngz_0 VDDQ VSS drv_pre $ held high, so its gates match a driver segment
 xpu_zq pgz_5 pgz_4 pgz_3 pgz_2 pgz_1 pgz_0 zq VDDQ VSS pu_half
 xnext_zq pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] pu_half
-+ puz_4 puz_3 puz_2 puz_1 puz_0 VDDQ VSS zq_next
-xpre_zq_next VDDQ puz_4 puz_3 puz_2 puz_1 puz_0 VSS VSS VSS VSS VSS
-+ pgn_5 pgn_4 pgn_3 pgn_2 pgn_1 pgn_0 ngn_5 ngn_4 ngn_3 ngn_2 ngn_1 ngn_0 VDDQ VSS drv_pre
-xpu_zq_next pgn_5 pgn_4 pgn_3 pgn_2 pgn_1 pgn_0 zq VDDQ VSS pu_half
++ puz_4 puz_3 puz_2 puz_1 puz_0 puz_b_4 puz_b_3 puz_b_2 puz_b_1 puz_b_0 VDDQ VSS zq_next
+xpu_zq_next puz_b_4 puz_b_3 puz_b_2 puz_b_1 puz_b_0 VSS zq VDDQ VSS pu_half $ gates at the rails like a pre-driver's, base always on
 
 * pull-down replica against a second pull-up replica at the same code
 * the logic holds pu_half low in the pull-down loop, so both halves share one gate set
@@ -22,10 +20,8 @@ xpre_dn VSS VSS VSS VSS VSS VSS pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_c
 + pgd_5 pgd_4 pgd_3 pgd_2 pgd_1 pgd_0 ngd_5 ngd_4 ngd_3 ngd_2 ngd_1 ngd_0 VDDQ VSS drv_pre $ held low
 xpd_dn ngd_5 ngd_4 ngd_3 ngd_2 ngd_1 ngd_0 npd VDDQ VSS pd_half
 xnext_dn pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] pd_half
-+ pdn_4 pdn_3 pdn_2 pdn_1 pdn_0 VDDQ VSS zq_next
-xpre_dn_next VSS VSS VSS VSS VSS VSS pdn_4 pdn_3 pdn_2 pdn_1 pdn_0
-+ pge_5 pge_4 pge_3 pge_2 pge_1 pge_0 nge_5 nge_4 nge_3 nge_2 nge_1 nge_0 VDDQ VSS drv_pre
-xpd_dn_next nge_5 nge_4 nge_3 nge_2 nge_1 nge_0 npd VDDQ VSS pd_half
++ pdn_4 pdn_3 pdn_2 pdn_1 pdn_0 pdn_b_4 pdn_b_3 pdn_b_2 pdn_b_1 pdn_b_0 VDDQ VSS zq_next
+xpd_dn_next pdn_4 pdn_3 pdn_2 pdn_1 pdn_0 VDDQ npd VDDQ VSS pd_half
 
 * vddq/2, one divider a comparator
 xrtop_pu VDDQ vref_pu VSS sky130_fd_pr__res_high_po w=2 l=20 mult=2 m=2 $ large, since the swap does not cancel the divider's error
