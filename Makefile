@@ -109,7 +109,7 @@ twin_tables:
 	tclsh tests/cases/twin_gen.tcl
 
 # the impedance bench outside signoff, on the nominal models of the corner
-IMPEDANCE_CELLS := $(patsubst %,build/xschem/%.spice,drv_pre pu_leg pd_leg zq_cmp)
+IMPEDANCE_CELLS := $(patsubst %,build/xschem/%.spice,drv_pre pu_leg pd_leg pu_half pd_half zq_cmp)
 
 build/impedance/cells.spice: $(IMPEDANCE_CELLS)
 	@mkdir -p build/impedance

@@ -174,6 +174,15 @@ Weak chopper switches
 Offset search slowed by the driver
    With drv6 and odt in the same deck as zq_cal, one comparator decision took 37 CPU-s, because every driver device is evaluated at every time step of the transient. The bench now runs the replica tables and the offset search in a deck that holds zq_cal alone, and measures the driver in a second deck that holds zq_cal first and then the driver. signoff seeds every run of a sample with the same ``.option seed``, and with zq_cal placed first it draws the same mismatch in both decks: on sample 1 at tt the replica and divider nodes agreed to every printed digit. The bench checks this on every run: the replica node at the calibrated code must agree between the two decks within 1 uV. A run then costs 65 to 89 CPU-s at the three corners and on eight samples.
 
+ZQ half step
+------------
+
+Twin refused its three-column legs table
+   Once the twin's legs reader took the two half-step columns of the impedance bench with a single ``$sscanf`` of five numbers and a trailing string, every three-column table was refused ("cannot parse '0 330.000 325.050' as code 0", 7 failures of ``tests/test_twin.tcl``). Verilator's ``$sscanf`` did not return 3 for a line that ended before the later conversions. The reader now counts the fields of a line and parses a line of 3 or 5 fields with a format of exactly that length, and a table whose lines differ in field count is refused.
+
+Half-leg replica cost
+   The first replica of two half legs had a drv_pre for each of its five gate sets, and the impedance bench at tt took 259 CPU-s in ngspice and 791 MB (``signoff sim signoff/runslew.toml impedance --corner tt_25C_1v80``), against 60 CPU-s and 356 MB with one leg. Each of the offset search's 24 decision transients evaluates every static replica device at every time point, 801 iterations and 4.3 CPU-s a transient. The half legs at the next code now take both gate polarities from the incrementer zq_next, which drops two of them, and the run takes 184 CPU-s and 642 MB with the same codes and figures.
+
 Lane
 ----
 
