@@ -33,9 +33,15 @@ namespace eval lane {
     # a reset release closer than this to a clock edge it races fails the run
     variable reset_clearance 60e-12
 
+    # operating point by a 10 us transient from zero at the cold corner
+    variable cold_optran "optran 0 0 0 100n 10u 0"
+
     # the flip search's span each side of its centre and its steps
     variable flip_span 100e-12
     variable flip_steps 7
+
+    # decks run side by side
+    variable jobs 3
 }
 
 proc lane::fail {message} {
@@ -371,8 +377,10 @@ proc lane::usage {time log} {
     return [dict create cpu [expr {$user + $system}] memory_mb [expr {$memory / 1024.0}] iterations $iterations]
 }
 
-# at most three decks at a time, each next one started as the oldest ends
-proc lane::run_all {dir names {parallel 3}} {
+# at most $jobs decks at a time, each next one started as the oldest ends
+proc lane::run_all {dir names} {
+    variable jobs
+    set parallel $jobs
     set pending $names
     set running {}
     set result {}
@@ -482,6 +490,7 @@ proc lane::vref_code {dir vdd} {
 proc lane::receive_paths_deck {dir library header vdd codes} {
     variable integration
     variable flip_steps
+    variable cold_optran
     set sweep {}
     foreach coarse {0 1 2 3} {foreach fine {0 63} {lappend sweep [list $coarse $fine]}}
     set sweep [concat [lsearch -all -inline -not -exact $sweep {1 63}] [list {1 63}]]
@@ -531,11 +540,28 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
     lappend lines "xrxdqs dqs_t_rx dqs_c_rx vddq_rxdqs $odt ib_pre_dqs ib_line_dqs rx_rst_n clk clkb ck250\
         vddq_rxdqs 0 rx_dqs"
 
+    set circuit [join $lines \n]
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
     lappend lines ".save [join $probes] v(xrxdq.even_p)"
     set head [join $lines \n]
+
     set control [list ".option $integration klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
+
+    # At -40 C the direct, gmin and source stepping phases of every
+    # operating point here fail, so they are skipped for the transient one.
+    set optran {}
+    if {[regexp -line {^\.temp\s+(\S+)} [slurp $header] -> temperature] && $temperature < 0} {
+        set optran [list $cold_optran]
+    }
+
+    # operating point at the mid code, which every run of the flip deck
+    # starts from
+    set lines [list ".option $integration klu" ".control" "set num_threads=1"]
+    lappend lines {*}[code_lines {1 63}] {*}$optran "op" "rusage all" "set filetype=ascii"
+    lappend lines "write [file join $dir paths_op.raw] all" "echo lane_deck_done" ".endc" ".end"
+    spit [file join $dir paths_op.sp] "$circuit\n[join $lines \n]\n"
+    file delete [file join $dir paths_op.raw] [file join $dir paths_ic.spice]
 
     # three decks run side by side: the mid code with the flip search, and
     # the other codes in two groups
@@ -543,12 +569,15 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
     set decks {}
     foreach {deck codes} $groups {
         set lines $control
+        set text $head
+        set start $optran
+        if {$deck eq "paths_flip"} {
+            set text "$head\n.include [file join $dir paths_ic.spice]"
+            set start {}
+        }
         foreach code $codes {
             set index [lsearch -exact $sweep $code]
-            lassign $code coarse fine
-            foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
-            foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
-            lappend lines "reset" "run" "rusage all" "linearize [join $probes]"
+            lappend lines {*}[code_lines $code] {*}$start "run" "rusage all" "linearize [join $probes]"
             lappend lines "wrdata [file join $dir paths_$index.txt] [join $probes]"
         }
         set runs [llength $codes]
@@ -557,11 +586,43 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
             incr runs $flip_steps
         }
         lappend lines "echo lane_deck_done" ".endc" ".end"
-        spit [file join $dir $deck.sp] "$head\n[join $lines \n]\n"
+        spit [file join $dir $deck.sp] "$text\n[join $lines \n]\n"
         lappend decks $deck $runs
     }
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
     return [dict create sweep $sweep tstop $tstop decks $decks]
+}
+
+proc lane::code_lines {code} {
+    lassign $code coarse fine
+    set lines {}
+    foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
+    foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
+    lappend lines "reset"
+    return $lines
+}
+
+# Initial conditions for every circuit node from the operating point deck.
+# With each node held at its solved level the transient's own operating
+# point needs only the devices' internal nodes, a few iterations, where at
+# -40 C it otherwise repeats the whole search in every run.
+proc lane::initial_conditions {dir} {
+    set path [file join $dir paths_op.raw]
+    if {![file exists $path]} {error "no operating point in $path"}
+    set text [slurp $path]
+    if {![regexp {Variables:\n(.*?)Values:\n(.*)$} $text -> names values]} {
+        error "no variables and values in $path"
+    }
+    set values [lrange $values 1 end]
+    set lines {}
+    foreach {index name kind} $names value $values {
+        if {$kind ne "voltage" || [string first # $name] >= 0} continue
+        if {![string is double -strict $value]} {error "$name has no value in $path"}
+        lappend lines ".ic $name=$value"
+    }
+    if {[llength $lines] < 100} {error "only [llength $lines] node voltages in $path"}
+    spit [file join $dir paths_ic.spice] [join $lines \n]\n
+    return [llength $lines]
 }
 
 # control lines of the flip search on the mid code, whose edges were sent 400 ps early
@@ -1025,7 +1086,7 @@ proc lane::main {argv} {
     set options [dict create -dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build run lane]}] \
         -header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
         -netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        -corner "" -plot "" -only ""]
+        -corner "" -plot "" -only "" -jobs 3]
     foreach {key value} $argv {
         regsub {^--} $key - key
         if {$key eq "-eye"} {set key -plot}
@@ -1046,6 +1107,9 @@ proc lane::main {argv} {
     set header [dict get $options -header]
     set netlist [dict get $options -netlist]
     set corner [dict get $options -corner]
+    set jobs [dict get $options -jobs]
+    if {![string is integer -strict $jobs] || $jobs < 1} {fail "--jobs must be a positive integer"}
+    set lane::jobs $jobs
 
     # standalone: the corner's header and the project's leaf netlists
     if {$header eq "" && $corner ne ""} {set header [file join $root build hdr $corner.spice]}
@@ -1073,9 +1137,10 @@ proc lane::main {argv} {
     if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
     # stale results of an earlier run in this folder, which signoff shares
-    foreach deck {levels timing1 timing2 paths_flip paths_low paths_high run1 run2} {
-        foreach suffix {.log .time .txt .sp.done .cpu _bits.txt _pad.txt} {file delete [file join $dir $deck$suffix]}
+    foreach deck {levels timing1 timing2 paths_op paths_flip paths_low paths_high run1 run2} {
+        foreach suffix {.log .time .txt .raw .sp.done .cpu _bits.txt _pad.txt} {file delete [file join $dir $deck$suffix]}
     }
+    file delete [file join $dir paths_ic.spice]
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
 
     # The kit's multi-finger models need the hsa behaviour that signoff sets.
@@ -1122,7 +1187,20 @@ proc lane::main {argv} {
     dict for {deck runs} [dict get $paths decks] {
         dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
     }
-    set usage [dict merge $usage [run_all $dir [concat {timing1 timing2} [dict keys [dict get $paths decks]]]]]
+    set op_usage [dict get [run_all $dir paths_op] paths_op]
+    if {[catch {initial_conditions $dir} count]} {fail "paths_op: $count"}
+    puts "paths_op_nodes = $count"
+    set usage [dict merge $usage [run_all $dir [concat timing1 paths_flip timing2 \
+        [lsearch -all -inline -not -exact [dict keys [dict get $paths decks]] paths_flip]]]]
+
+    # the flip deck is charged with the operating point it starts from
+    puts "paths_op_iterations = [dict get $op_usage iterations]"
+    puts "paths_op_cpu_s = [format %.1f [dict get $op_usage cpu]]"
+    dict with usage paths_flip {
+        set cpu [expr {$cpu + [dict get $op_usage cpu]}]
+        set iterations [expr {$iterations + [dict get $op_usage iterations]}]
+        set memory_mb [expr {max($memory_mb, [dict get $op_usage memory_mb])}]
+    }
 
     if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
     puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"
