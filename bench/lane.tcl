@@ -555,9 +555,21 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
         set optran [list $cold_optran]
     }
 
-    # operating point at the mid code, which every run of the flip deck
-    # starts from
-    set lines [list ".option $integration klu" ".control" "set num_threads=1"]
+    # Operating point of every code in one deck: the circuit at the mid code,
+    # a copy of the data line at fine 0 on the same preamp outputs with a bias
+    # core of its own, and copies of the tap muxes at the other coarse codes
+    # on the line's own taps.  Every run starts from it.
+    set pins [lmap b [concat [bits_msb 0 6] [bits_msb 1 2]] {dict get $tie $b}]
+    set lines [list "xcopy_bias 0 vddq_rxdqs vddq_rxdqs copy_ib vddq_rxdqs vddq_rxdqs 0 bias_gen"]
+    lappend lines "xcopy_line xrxdq.pre_p xrxdq.pre_n $pins copy_ib copy_p copy_n vddq_rxdq 0 deskew_line"
+    foreach coarse {0 2 3} {
+        set select [lmap b [bits_msb $coarse 2] {dict get $tie $b}]
+        foreach side {p n} {
+            set taps [lmap k {3 2 1 0} {set tap xrxdq.xline.tap$k$side}]
+            lappend lines "xcopy_mux${coarse}$side $taps $select copy_y${coarse}$side vddq_rxdq 0 mux4"
+        }
+    }
+    lappend lines ".option $integration klu" ".control" "set num_threads=1"
     lappend lines {*}[code_lines {1 63}] {*}$optran "op" "rusage all" "set filetype=ascii"
     lappend lines "write [file join $dir paths_op.raw] all" "echo lane_deck_done" ".endc" ".end"
     spit [file join $dir paths_op.sp] "$circuit\n[join $lines \n]\n"
@@ -569,15 +581,9 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
     set decks {}
     foreach {deck codes} $groups {
         set lines $control
-        set text $head
-        set start $optran
-        if {$deck eq "paths_flip"} {
-            set text "$head\n.include [file join $dir paths_ic.spice]"
-            set start {}
-        }
         foreach code $codes {
             set index [lsearch -exact $sweep $code]
-            lappend lines {*}[code_lines $code] {*}$start "run" "rusage all" "linearize [join $probes]"
+            lappend lines {*}[code_lines $code $index] "run" "rusage all" "linearize [join $probes]"
             lappend lines "wrdata [file join $dir paths_$index.txt] [join $probes]"
         }
         set runs [llength $codes]
@@ -586,43 +592,70 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
             incr runs $flip_steps
         }
         lappend lines "echo lane_deck_done" ".endc" ".end"
-        spit [file join $dir $deck.sp] "$text\n[join $lines \n]\n"
+        spit [file join $dir $deck.sp] "$head\n.include [file join $dir paths_ic.spice]\n[join $lines \n]\n"
         lappend decks $deck $runs
     }
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
     return [dict create sweep $sweep tstop $tstop decks $decks]
 }
 
-proc lane::code_lines {code} {
+proc lane::code_lines {code {index ""}} {
     lassign $code coarse fine
     set lines {}
+    if {$index ne ""} {lappend lines "alterparam line_code=$index"}
     foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
     foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
     lappend lines "reset"
     return $lines
 }
 
-# Initial conditions for every circuit node from the operating point deck.
-# With each node held at its solved level the transient's own operating
-# point needs only the devices' internal nodes, a few iterations, where at
-# -40 C it otherwise repeats the whole search in every run.
-proc lane::initial_conditions {dir} {
+# Initial conditions for every circuit node from the operating point deck,
+# the data line's nodes chosen by the run's code.  With each node held at
+# its solved level the transient's own operating point needs only the
+# devices' internal nodes, a few iterations, where at -40 C it otherwise
+# repeats the whole search in every run.
+proc lane::initial_conditions {dir sweep} {
     set path [file join $dir paths_op.raw]
     if {![file exists $path]} {error "no operating point in $path"}
     set text [slurp $path]
-    if {![regexp {Variables:\n(.*?)Values:\n(.*)$} $text -> names values]} {
-        error "no variables and values in $path"
-    }
-    set values [lrange $values 1 end]
-    set lines {}
-    foreach {index name kind} $names value $values {
+    set names_at [string first "Variables:\n" $text]
+    set values_at [string first "Values:\n" $text]
+    if {$names_at < 0 || $values_at < $names_at} {error "no variables and values in $path"}
+    set names [string range $text [expr {$names_at + 11}] [expr {$values_at - 1}]]
+    set values [string range $text [expr {$values_at + 8}] end]
+    if {[llength $names] != 3 * ([llength $values] - 1)} {error "variables and values differ in number in $path"}
+    set solved {}
+    foreach {index name kind} $names value [lrange $values 1 end] {
         if {$kind ne "voltage" || [string first # $name] >= 0} continue
         if {![string is double -strict $value]} {error "$name has no value in $path"}
-        lappend lines ".ic $name=$value"
+        dict set solved $name $value
+    }
+    set mid [lsearch -exact $sweep {1 63}]
+    set lines [list ".param line_code=$mid"]
+    dict for {name value} $solved {
+        if {[string match v(xcopy_* $name] || [string match v(copy_* $name]} continue
+        if {![regexp {^v\(xrxdq\.xline\.(.*)\)$} $name -> node]} {
+            lappend lines ".ic $name=$value"
+            continue
+        }
+        set choice $value
+        for {set index [llength $sweep]} {[incr index -1] >= 0} {} {
+            lassign [lindex $sweep $index] coarse fine
+            if {$coarse != 1 && [regexp {^xmux([pn])\.(.*)$} $node -> side inside]} {
+                set source v(xcopy_mux$coarse$side.$inside)
+            } elseif {$fine == 0} {
+                set source v(xcopy_line.$node)
+            } else {
+                continue
+            }
+            if {![dict exists $solved $source]} {error "no $source in $path"}
+            set choice "line_code==$index ? [dict get $solved $source] : ($choice)"
+        }
+        lappend lines ".ic $name={$choice}"
     }
     if {[llength $lines] < 100} {error "only [llength $lines] node voltages in $path"}
     spit [file join $dir paths_ic.spice] [join $lines \n]\n
-    return [llength $lines]
+    return [expr {[llength $lines] - 1}]
 }
 
 # control lines of the flip search on the mid code, whose edges were sent 400 ps early
@@ -1188,18 +1221,24 @@ proc lane::main {argv} {
         dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
     }
     set op_usage [dict get [run_all $dir paths_op] paths_op]
-    if {[catch {initial_conditions $dir} count]} {fail "paths_op: $count"}
+    if {[catch {initial_conditions $dir [dict get $paths sweep]} count]} {fail "paths_op: $count"}
     puts "paths_op_nodes = $count"
     set usage [dict merge $usage [run_all $dir [concat timing1 paths_flip timing2 \
         [lsearch -all -inline -not -exact [dict keys [dict get $paths decks]] paths_flip]]]]
 
-    # the flip deck is charged with the operating point it starts from
+    # each path deck is charged with its runs' share of the operating point
     puts "paths_op_iterations = [dict get $op_usage iterations]"
     puts "paths_op_cpu_s = [format %.1f [dict get $op_usage cpu]]"
-    dict with usage paths_flip {
-        set cpu [expr {$cpu + [dict get $op_usage cpu]}]
-        set iterations [expr {$iterations + [dict get $op_usage iterations]}]
-        set memory_mb [expr {max($memory_mb, [dict get $op_usage memory_mb])}]
+    puts "paths_op_peak_memory_mb = [format %.0f [dict get $op_usage memory_mb]]"
+    puts "paths_op_transistors = [transistors "[slurp [file join $dir paths_op.sp]]\n$library_text"]"
+    set runs_total [tcl::mathop::+ {*}[dict values [dict get $paths decks]]]
+    dict for {deck runs} [dict get $paths decks] {
+        set share [expr {double($runs) / $runs_total}]
+        dict with usage $deck {
+            set cpu [expr {$cpu + $share * [dict get $op_usage cpu]}]
+            set iterations [expr {$iterations + round($share * [dict get $op_usage iterations])}]
+            set memory_mb [expr {max($memory_mb, [dict get $op_usage memory_mb])}]
+        }
     }
 
     if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
