@@ -1,5 +1,5 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/lane.tcl ?--corner tt? ?--plot PNG? ?--dir DIR? ?--header FILE --netlist FILE?
+# usage: tclsh bench/lane.tcl ?--corner tt? ?--plot PNG? ?--dir DIR? ?--header FILE --netlist FILE? ?--jobs N?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
 package require measure
@@ -548,10 +548,11 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
     set control [list ".option $integration klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
 
-    # At -40 C the direct, gmin and source stepping phases of every
-    # operating point here fail, so they are skipped for the transient one.
+    # At -40 C the direct, gmin and source stepping phases of this circuit's
+    # operating point fail, so the deck goes straight to the transient one.
     set optran {}
-    if {[regexp -line {^\.temp\s+(\S+)} [slurp $header] -> temperature] && $temperature < 0} {
+    if {[file readable $header] && [regexp -line {^\.temp\s+(\S+)} [slurp $header] -> temperature]
+            && $temperature < 0} {
         set optran [list $cold_optran]
     }
 
@@ -614,8 +615,7 @@ proc lane::code_lines {code {index ""}} {
 # its solved level the transient's own operating point needs only the
 # devices' internal nodes, a few iterations, where at -40 C it otherwise
 # repeats the whole search in every run.
-proc lane::initial_conditions {dir sweep} {
-    set path [file join $dir paths_op.raw]
+proc lane::initial_conditions {path sweep target} {
     if {![file exists $path]} {error "no operating point in $path"}
     set text [slurp $path]
     set names_at [string first "Variables:\n" $text]
@@ -653,8 +653,8 @@ proc lane::initial_conditions {dir sweep} {
         }
         lappend lines ".ic $name={$choice}"
     }
-    if {[llength $lines] < 100} {error "only [llength $lines] node voltages in $path"}
-    spit [file join $dir paths_ic.spice] [join $lines \n]\n
+    if {[llength $lines] < 2} {error "no node voltages in $path"}
+    spit $target [join $lines \n]\n
     return [expr {[llength $lines] - 1}]
 }
 
@@ -1221,7 +1221,8 @@ proc lane::main {argv} {
         dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
     }
     set op_usage [dict get [run_all $dir paths_op] paths_op]
-    if {[catch {initial_conditions $dir [dict get $paths sweep]} count]} {fail "paths_op: $count"}
+    if {[catch {initial_conditions [file join $dir paths_op.raw] [dict get $paths sweep] \
+            [file join $dir paths_ic.spice]} count]} {fail "paths_op: $count"}
     puts "paths_op_nodes = $count"
     set usage [dict merge $usage [run_all $dir [concat timing1 paths_flip timing2 \
         [lsearch -all -inline -not -exact [dict keys [dict get $paths decks]] paths_flip]]]]

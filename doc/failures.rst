@@ -270,7 +270,37 @@ Transmit clocks divide wrongly at ss
    At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns. In a 9 ns cut of the short run, clkdiv_iq's I output rose at 3.13, 4.23, 5.18, 6.18 and 7.68 ns instead of every 1.0 ns. The bench drove ck2g_p and ck2g_n through two kit clkbuf_4 cells. At ss their rising output leads their falling one by 12 ps, so both rails were high together for 13 ps at every crossing, and inside clkdiv_iq the P-side clocks of master and slave (pb and nb) were low together for 18 to 20 ps. While both are low the pull-up halves of both latches conduct. The same cut with both rails from 50 Ohm sources with 30 ps edges leaves pb and nb low together for 7 to 9 ps and divides correctly (I rising at 5.18, 6.18, 7.19 and 8.19 ns). The clkdiv_iq review deck at ss fails the same way when its pair comes through clkbuf_4 cells, and still divides when its 50 Ohm pulses are widened to the same 13 ps overlap (quadrature error 8.3 ps against 3.2 ps), so the buffers' slower edges count as much as the overlap. Driven from 50 Ohm sources, with ck2g edges at 2.36 and 2.61 ns around the transmit reset release, the lane passed at ss on the schematic (signoff sim of the lane bench at ss_105C_1v71): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 707.1 mV and 410.5 ps, and a transmit reset release 86.8 ps from the nearest ck2g edge. The divider's tolerance of the edges of a real clock buffer is design review case L15. In a clean-clone run of the whole sign-off the same drive left tx ck250 without a single rising edge at tt ("timing1: tx ck250 shows 0 rising edges"), so the bench went back to the clkbuf_4 drive, which passes at tt, and the lane runs at tt only until the divider works behind a real clock buffer at every corner.
 
 Slow operating points at ff
-   At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, which put the path decks at 868 to 962 iterations a simulated bit and the ff bench's path stage at about 30 minutes. Its path figures were complete (strobe 758.8 ps, data at mid code 763.6 ps, flip point 31.0 ps), but its full runs did not finish in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.
+   At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). Each receive path run's operating point failed gmin and source stepping and ended in ngspice's transient operating point after about 11,000 iterations, 240 CPU-s a run, which put the path decks at 868 to 962 iterations a simulated bit and the path stage at about 30 minutes.
+
+   The cause is the kit's transistor models at -40 C, not the circuit. Direct Newton iteration never converges where a conducting transistor with full gate drive sits at zero drain-source voltage, which is the state of every settled static gate. One inverter (``nfet_01v8_lvt`` 1.6/0.15, ``pfet_01v8`` 4/0.15) with its input high takes 131 iterations at ff and at tt when cold (the 100 direct iterations fail and dynamic gmin stepping finishes), against 5 to 9 at 25 C, and 1,000 direct iterations do not converge either. The same NMOS alone converges in 7 iterations with its drain held by a source and fails with its drain on a 1 MOhm load. Looser tolerances (``vntol`` 1e-3, ``abstol`` 1e-6, ``reltol`` 1e-2), ``rshunt``, a larger ``gmin`` and gear leave it unchanged. Each receive block alone at ff, its inputs held at their solved levels, gives the same picture:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Block
+        - Iterations
+        - Operating point
+      * - bias_gen, vref_dac, preamp, restore
+        - 13, 24, 9, 12
+        - direct
+      * - databuf, clkbuf, strongarm, deser8
+        - 8, 8, 21, 37
+        - direct
+      * - coarse_buf, mux4, tail_dac, strobe_div4
+        - 141, 153, 199, 168
+        - direct fails, dynamic gmin stepping
+      * - deskew line with tail_dac
+        - 882
+        - direct fails, dynamic gmin stepping
+      * - strobe tree (clkbuf, strobe_div4, samplers)
+        - 1,630
+        - dynamic gmin fails, true gmin stepping
+
+   The self-biased bias core, with its start-up branch, and the analog loops find their operating point directly, so there is no start-up hazard. The samplers' output latches, deser8 and the strobe divider are bistable at dc, and the solver's choice among their states differs between methods. Every such state is set by reset or by the first strobe edges before any figure is read.
+
+   Node sets do not help. With all 1,095 circuit nodes set to the converged solution the operating point still failed every stepping method (13,591 iterations), because direct iteration fails even from the solution. Initial conditions do help. With an ``.ic`` on every circuit node at its solved level the transient's own operating point needs only the devices' internal body nodes and converges in 7 iterations. The lane bench therefore runs one operating point deck before the path decks (``paths_op``): the path circuit at the mid code, a copy of the data line at fine 0 with its own bias core on the same preamp outputs, and copies of the tap muxes at coarse 0, 2 and 3 on the line's own taps (2,305 transistors). Every path run starts from it, with the data line's nodes chosen by the run's code. At -40 C the deck skips the failing phases (``optran 0 0 0 100n 10u 0``) and takes 7,082 iterations and 115 CPU-s at ff, which the bench charges to the path decks by their runs. A path run at coarse 0, fine 0 from these initial conditions matched the same run from its own operating point to 0.000 ps at the data, pad and strobe crossings and 0.17 ps at the sampler clock, against 0.74 ps between trap and a converged reference at ff (see "Integration method"). Against the plain operating point the deck's analog nodes differ by at most 0.77 mV (the strobe line's tail DAC, which a 10 us transient leaves that far from settled), and the muxes' internal stack nodes by up to 17 mV. Initial conditions taken from the plain operating point reproduced its run to 0.008 ps at the clock.
+
+   The lane decks keep their own operating point. Their stimulus and deskew codes differ, and at ff the short run's operating point takes 3,281 iterations by true gmin stepping against 7,447 by a 10 us transient and failing stepping without the direct phase. The model bench's flip deck (``bench/lib/model.tcl``) runs all its runs at the mid code and now starts each of them from one operating point deck in the same way.
 
 Logic
 -----

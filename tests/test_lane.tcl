@@ -267,6 +267,8 @@ same stale_paths_removed [file exists [file join $stale paths_0.txt]] 0
 same paths_mid_code_last [lindex [dict get $paths sweep] end] {1 63}
 same paths_runs [tcl::mathop::+ {*}[dict values [dict get $paths decks]]] 15
 same paths_decks [dict keys [dict get $paths decks]] {paths_flip paths_low paths_high}
+same paths_op_deck [file exists [file join $stale paths_op.sp]] 1
+same paths_start_shared [llength [lsearch -all [split [lane::slurp [file join $stale paths_low.sp]] \n] ".include*paths_ic.spice"]] 1
 
 # reset releases
 
@@ -289,5 +291,28 @@ append text "xtop in out vdd 0 pair\nxone in out2 vdd 0 inv\n"
 same transistors_known [lane::transistors $text] 6
 same transistors_not_control [lane::transistors "$text.control\nmeas tran a when v(x)=1\n.endc\n"] 6
 fails transistors_undefined {lane::transistors "xtop a b c 0 missing_cell\n"} "*no subcircuit missing_cell*"
+
+# initial conditions from the operating point deck
+
+set sweep {{0 0} {0 63} {1 0} {1 63}}
+set target [file join [file dirname [file tempfile probe]] lane_ic_[pid].spice]
+file delete $probe
+same ic_nodes [lane::initial_conditions [file join $cases lane_op paths_op.raw] $sweep $target] 3
+set lines [split [string trim [lane::slurp $target]] \n]
+same ic_code_default [lindex $lines 0] ".param line_code=3"
+same ic_plain_node [lsearch -inline -glob $lines ".ic v(vddq_rxdq)=*"] ".ic v(vddq_rxdq)=1.800000000000000e+00"
+same ic_no_internal [lsearch -all -inline -glob $lines "*#*"] {}
+same ic_no_copies [lsearch -all -inline -glob $lines "*copy*=*"] {}
+foreach {node want} {bias {1.1 1.0 1.1 1.0} xmuxp.net8 {1.7 1.7 0.5 0.4}} {
+    regexp "\\.ic v\\(xrxdq\\.xline\\.$node\\)=\\{(.*)\\}" [lsearch -inline -glob $lines "*xline.$node)*"] -> choice
+    set got {}
+    foreach code {0 1 2 3} {lappend got [expr [string map [list line_code $code] $choice]]}
+    same ic_choice_$node $got $want
+}
+file delete $target
+fails ic_missing_copy {lane::initial_conditions [file join $cases lane_op no_copy.raw] $sweep $target} "*no v(xcopy_mux0p.net8)*"
+fails ic_no_values {lane::initial_conditions [file join $cases lane_op no_values.raw] $sweep $target} "*no variables and values*"
+fails ic_short {lane::initial_conditions [file join $cases lane_op short.raw] $sweep $target} "*differ in number*"
+fails ic_absent {lane::initial_conditions [file join $cases lane_op absent.raw] $sweep $target} "*no operating point*"
 
 summary

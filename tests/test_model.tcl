@@ -66,4 +66,18 @@ fails compare_lengths {model::compare $folder blocks.txt run2 {0 1 0} {1 0} {1 0
 fails compare_missing_figures {model::compare $folder [file join $folder none.txt] run2 {0 1 0 1} {1 0 1 0} {1 0 1 0} {1 2} -60 700 0.9} "*run2 failed*"
 file delete -force $folder
 
+# initial conditions of the flip deck
+
+set cases [file join $root tests cases]
+
+set target [file join [file dirname [file tempfile probe]] model_ic_[pid].spice]
+file delete $probe
+same flip_ic_nodes [model::initial_conditions [file join $cases lane_op paths_op.raw] $target] 7
+set lines [split [string trim [model::slurp $target]] \n]
+same flip_ic_plain [lindex $lines 0] ".ic v(vddq_rxdq)=1.800000000000000e+00"
+same flip_ic_no_internal [lsearch -all -inline -glob $lines "*#*"] {}
+file delete $target
+fails flip_ic_no_values {model::initial_conditions [file join $cases lane_op no_values.raw] $target} "*no variables and values*"
+fails flip_ic_short {model::initial_conditions [file join $cases lane_op short.raw] $target} "*differ in number*"
+
 summary

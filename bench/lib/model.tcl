@@ -292,8 +292,19 @@ proc model::flip_deck {dir header library vdd codes} {
     lappend lines [rx_dq_line $codes]
     set odt [tie [dict get $codes odt] 5 vddq]
     lappend lines "xrxdqs dqs_t_rx dqs_c_rx vddq $odt ib_pre_dqs ib_line_dqs rst_n clk clkb ck250 vddq 0 rx_dqs"
+
+    # every run of the search starts from one operating point; at -40 C its
+    # direct, gmin and source stepping phases fail and are skipped
+    set op [list {*}$lines ".option method=gear klu" ".control" "set num_threads=1" {*}[set_code {*}$mid] "reset"]
+    if {[regexp -line {^\.temp\s+(\S+)} [slurp $header] -> temperature] && $temperature < 0} {
+        lappend op "optran 0 0 0 100n 10u 0"
+    }
+    lappend op "op" "set filetype=ascii" "write [file join $dir flip_op.raw] all" "echo flip_op_deck_done" ".endc" ".end"
+    spit [file join $dir flip_op.sp] [join $op \n]\n
+    file delete [file join $dir flip_op.raw] [file join $dir flip_ic.spice]
+
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
-    lappend lines ".save [join $probes] v(xrxdq.even_p)"
+    lappend lines ".save [join $probes] v(xrxdq.even_p)" ".include [file join $dir flip_ic.spice]"
     lappend lines ".option method=gear klu" ".tran 2p 8n 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     lappend lines {*}[set_code {*}$mid] "reset" "run" "linearize [join $probes]"
@@ -340,6 +351,27 @@ proc model::flip_deck {dir header library vdd codes} {
         "echo flip_fall_low = \$fall_low" "echo flip_fall_high = \$fall_high"
     lappend lines "echo flip_deck_done" ".endc" ".end"
     spit [file join $dir flip.sp] [join $lines \n]\n
+}
+
+# initial conditions for every circuit node from the flip deck's operating point
+proc model::initial_conditions {path target} {
+    if {![file exists $path]} {error "no operating point in $path"}
+    set text [slurp $path]
+    set names_at [string first "Variables:\n" $text]
+    set values_at [string first "Values:\n" $text]
+    if {$names_at < 0 || $values_at < $names_at} {error "no variables and values in $path"}
+    set names [string range $text [expr {$names_at + 11}] [expr {$values_at - 1}]]
+    set values [lrange [string range $text [expr {$values_at + 8}] end] 1 end]
+    if {[llength $names] != 3 * [llength $values]} {error "variables and values differ in number in $path"}
+    set lines {}
+    foreach {index name kind} $names value $values {
+        if {$kind ne "voltage" || [string first # $name] >= 0} continue
+        if {![string is double -strict $value]} {error "$name has no value in $path"}
+        lappend lines ".ic $name=$value"
+    }
+    if {![llength $lines]} {error "no node voltages in $path"}
+    spit $target [join $lines \n]\n
+    return [llength $lines]
 }
 
 # the line's data-dependent jitter at one code: PRBS7's extremes, isolated
@@ -511,6 +543,8 @@ proc model::run {dir header netlist vdd} {
     data_deck $dir $header $library $vdd $codes
     ngspice $dir data
     flip_deck $dir $header $library $vdd $codes
+    ngspice $dir flip_op
+    initial_conditions [file join $dir flip_op.raw] [file join $dir flip_ic.spice]
     ngspice $dir flip
     set simulated [expr {$simulated + [llength [sweep_codes]] * 3.8e-9 + (1 + $flip_steps) * 8e-9}]
     set lines {}
