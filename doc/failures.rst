@@ -220,11 +220,11 @@ Cost per bit
         - 5.76 (short runs)
         - stopped after the path decks
       * - ff
-        - 319.2 (short runs)
-        - 2,890
-        - 126 MB
-        - 7.48 (short runs)
-        - full runs not finished
+        - 295.0
+        - 2,934
+        - 153 MB
+        - 7.06 (5.92)
+        - 3,687, 693
 
    The tt run of 2026-12-21 stopped in its eye-width reader after every deck had finished, and its figures come from the same decks read again by the corrected bench.
 
@@ -272,7 +272,7 @@ Transmit clocks divide wrongly at ss
 Slow operating points at ff
    At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). Each receive path run's operating point failed gmin and source stepping and ended in ngspice's transient operating point after about 11,000 iterations, 240 CPU-s a run, which put the path decks at 868 to 962 iterations a simulated bit and the path stage at about 30 minutes.
 
-   The cause is the kit's transistor models at -40 C, not the circuit. Direct Newton iteration never converges where a conducting transistor with full gate drive sits at zero drain-source voltage, which is the state of every settled static gate. One inverter (``nfet_01v8_lvt`` 1.6/0.15, ``pfet_01v8`` 4/0.15) with its input high takes 131 iterations at ff and at tt when cold (the 100 direct iterations fail and dynamic gmin stepping finishes), against 5 to 9 at 25 C, and 1,000 direct iterations do not converge either. The same NMOS alone converges in 7 iterations with its drain held by a source and fails with its drain on a 1 MOhm load. Looser tolerances (``vntol`` 1e-3, ``abstol`` 1e-6, ``reltol`` 1e-2), ``rshunt``, a larger ``gmin`` and gear leave it unchanged. Each receive block alone at ff, its inputs held at their solved levels, gives the same picture:
+   The cause is the kit's transistor models at -40 C, not the circuit. Direct Newton iteration never converges where a conducting transistor with full gate drive sits at zero drain-source voltage, which is the state of every settled static gate. One inverter (``nfet_01v8_lvt`` 1.6/0.15, ``pfet_01v8`` 4/0.15) with its input high takes 131 iterations at ff and at tt when cold (the 100 direct iterations fail and dynamic gmin stepping finishes), against 9 at 25 C. With its input low it converges in 5, and 1,000 direct iterations on coarse_buf do not converge either. The same NMOS alone converges in 7 iterations with its drain held by a source and fails with its drain on a 1 MOhm load. Looser tolerances (``vntol`` 1e-3, ``abstol`` 1e-6, ``reltol`` 1e-2), ``rshunt``, a larger ``gmin`` and gear leave it unchanged. Each receive block alone at ff, its inputs held at their solved levels, gives the same picture:
 
    .. list-table::
       :header-rows: 1
@@ -298,9 +298,11 @@ Slow operating points at ff
 
    The self-biased bias core, with its start-up branch, and the analog loops find their operating point directly, so there is no start-up hazard. The samplers' output latches, deser8 and the strobe divider are bistable at dc, and the solver's choice among their states differs between methods. Every such state is set by reset or by the first strobe edges before any figure is read.
 
-   Node sets do not help. With all 1,095 circuit nodes set to the converged solution the operating point still failed every stepping method (13,591 iterations), because direct iteration fails even from the solution. Initial conditions do help. With an ``.ic`` on every circuit node at its solved level the transient's own operating point needs only the devices' internal body nodes and converges in 7 iterations. The lane bench therefore runs one operating point deck before the path decks (``paths_op``): the path circuit at the mid code, a copy of the data line at fine 0 with its own bias core on the same preamp outputs, and copies of the tap muxes at coarse 0, 2 and 3 on the line's own taps (2,305 transistors). Every path run starts from it, with the data line's nodes chosen by the run's code. At -40 C the deck skips the failing phases (``optran 0 0 0 100n 10u 0``) and takes 7,082 iterations and 115 CPU-s at ff, which the bench charges to the path decks by their runs. A path run at coarse 0, fine 0 from these initial conditions matched the same run from its own operating point to 0.000 ps at the data, pad and strobe crossings and 0.17 ps at the sampler clock, against 0.74 ps between trap and a converged reference at ff (see "Integration method"). Against the plain operating point the deck's analog nodes differ by at most 0.77 mV (the strobe line's tail DAC, which a 10 us transient leaves that far from settled), and the muxes' internal stack nodes by up to 17 mV. Initial conditions taken from the plain operating point reproduced its run to 0.008 ps at the clock.
+   Node sets do not help. With all 1,095 circuit nodes set to the converged solution the operating point still failed every stepping method (13,591 iterations), because direct iteration fails even from the solution. Initial conditions do help. With an ``.ic`` on every circuit node at its solved level the transient's own operating point needs only the devices' internal body nodes and converges in 7 iterations. The lane bench therefore runs one operating point deck before the path decks (``paths_op``): the path circuit at the mid code, a copy of the data line at fine 0 with its own bias core on the same preamp outputs, and copies of the tap muxes at coarse 0, 2 and 3 on the line's own taps (2,305 transistors). Every path run starts from it, with the data line's nodes chosen by the run's code. At -40 C the deck skips the failing phases (``optran 0 0 0 100n 10u 0``) and takes 7,082 iterations and 115 CPU-s at ff, which the bench charges to the path decks by their runs. A path run at coarse 0, fine 0 from these initial conditions matched the same run from its own operating point to 0.000 ps at the data, pad and strobe crossings and 0.17 ps at the sampler clock, against 0.74 ps between trap and a converged reference at ff (see "Integration method"). Against the plain operating point the deck's analog nodes differ by at most 0.77 mV (the strobe line's tail DAC, which a 10 us transient leaves that far from settled), and the muxes' internal stack nodes by up to 17 mV. Initial conditions taken from the plain operating point reproduced its run to 0.008 ps at the clock. At tt the same pair of runs agrees to 0.003 ps, and each path run's operating point falls from 634 iterations (dynamic gmin stepping) to 6 against 693 for the shared deck.
 
-   The lane decks keep their own operating point. Their stimulus and deskew codes differ, and at ff the short run's operating point takes 3,281 iterations by true gmin stepping against 7,447 by a 10 us transient and failing stepping without the direct phase. The model bench's flip deck (``bench/lib/model.tcl``) runs all its runs at the mid code and now starts each of them from one operating point deck in the same way.
+   With this the lane passed at ff (signoff sim of the lane at ff_n40C_1v89 on the schematic): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 809.3 mV and 457.3 ps, strobe path 772.6 ps, data path at mid code 786.6 ps and flip point 31.3 ps. Its path decks took 252.6 to 252.9 iterations a simulated bit, 31 of them their share of ``paths_op``, and each path run about 3,320 iterations and 50 CPU-s, against 16,193 iterations and 208 CPU-s for the mid code's run from its own operating point.
+
+   The lane decks keep their own operating point. Their stimulus and deskew codes differ, and at ff the short run's operating point takes 3,281 iterations by true gmin stepping against 7,447 by a 10 us transient, while true gmin stepping without the direct phase fails. So the short runs stay at 294 to 295 iterations a simulated bit and the full runs at 252 to 256. The model bench's flip deck (``bench/lib/model.tcl``) runs all its runs at the mid code and now starts each of them from one operating point deck in the same way. At tt its first run from that deck agrees with the same run from its own operating point to 0.002 ps at every probe crossing. The model bench has not been rerun at ff since.
 
 Logic
 -----
