@@ -297,7 +297,7 @@ fails transistors_undefined {lane::transistors "xtop a b c 0 missing_cell\n"} "*
 set sweep {{0 0} {0 63} {1 0} {1 63}}
 set target [file join [file dirname [file tempfile probe]] lane_ic_[pid].spice]
 file delete $probe
-same ic_nodes [lane::initial_conditions [file join $cases lane_op paths_op.raw] $sweep $target] 3
+same ic_nodes [lane::initial_conditions [file join $cases lane_op paths_op.txt] $sweep $target] 3
 set lines [split [string trim [lane::slurp $target]] \n]
 same ic_code_default [lindex $lines 0] ".param line_code=3"
 same ic_plain_node [lsearch -inline -glob $lines ".ic v(vddq_rxdq)=*"] ".ic v(vddq_rxdq)=1.800000000000000e+00"
@@ -310,9 +310,9 @@ foreach {node want} {bias {1.1 1.0 1.1 1.0} xmuxp.net8 {1.7 1.7 0.5 0.4}} {
     same ic_choice_$node $got $want
 }
 file delete $target
-fails ic_missing_copy {lane::initial_conditions [file join $cases lane_op no_copy.raw] $sweep $target} "*no v(xcopy_mux0p.net8)*"
-fails ic_no_values {lane::initial_conditions [file join $cases lane_op no_values.raw] $sweep $target} "*no variables and values*"
-fails ic_short {lane::initial_conditions [file join $cases lane_op short.raw] $sweep $target} "*differ in number*"
-fails ic_absent {lane::initial_conditions [file join $cases lane_op absent.raw] $sweep $target} "*no operating point*"
+fails ic_missing_copy {lane::initial_conditions [file join $cases lane_op no_copy.txt] $sweep $target} "*no v(xcopy_mux0p.net8)*"
+fails ic_no_values {lane::initial_conditions [file join $cases lane_op no_values.txt] $sweep $target} "*no variables and values*"
+fails ic_short {lane::initial_conditions [file join $cases lane_op short.txt] $sweep $target} "*differ in number*"
+fails ic_absent {lane::initial_conditions [file join $cases lane_op absent.txt] $sweep $target} "*no operating point*"
 
 summary

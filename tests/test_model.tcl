@@ -72,12 +72,12 @@ set cases [file join $root tests cases]
 
 set target [file join [file dirname [file tempfile probe]] model_ic_[pid].spice]
 file delete $probe
-same flip_ic_nodes [model::initial_conditions [file join $cases lane_op paths_op.raw] $target] 7
+same flip_ic_nodes [model::initial_conditions [file join $cases lane_op paths_op.txt] $target] 7
 set lines [split [string trim [model::slurp $target]] \n]
 same flip_ic_plain [lindex $lines 0] ".ic v(vddq_rxdq)=1.800000000000000e+00"
 same flip_ic_no_internal [lsearch -all -inline -glob $lines "*#*"] {}
 file delete $target
-fails flip_ic_no_values {model::initial_conditions [file join $cases lane_op no_values.raw] $target} "*no variables and values*"
-fails flip_ic_short {model::initial_conditions [file join $cases lane_op short.raw] $target} "*differ in number*"
+fails flip_ic_no_values {model::initial_conditions [file join $cases lane_op no_values.txt] $target} "*no variables and values*"
+fails flip_ic_short {model::initial_conditions [file join $cases lane_op short.txt] $target} "*differ in number*"
 
 summary
