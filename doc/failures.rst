@@ -298,7 +298,7 @@ Slow operating points at ff
 
    The self-biased bias core, with its start-up branch, and the analog loops find their operating point directly, so there is no start-up hazard. The samplers' output latches, deser8 and the strobe divider are bistable at dc, and the solver's choice among their states differs between methods. Every such state is set by reset or by the first strobe edges before any figure is read.
 
-   Node sets do not help. With all 1,095 circuit nodes set to the converged solution the operating point still failed every stepping method (13,591 iterations), because direct iteration fails even from the solution. Initial conditions do help. With an ``.ic`` on every circuit node at its solved level the transient's own operating point needs only the devices' internal body nodes and converges in 7 iterations. The lane bench therefore runs one operating point deck before the path decks (``paths_op``): the path circuit at the mid code, a copy of the data line at fine 0 with its own bias core on the same preamp outputs, and copies of the tap muxes at coarse 0, 2 and 3 on the line's own taps (2,305 transistors). Every path run starts from it, with the data line's nodes chosen by the run's code. At -40 C the deck skips the failing phases (``optran 0 0 0 100n 10u 0``) and takes 7,082 iterations and 115 CPU-s at ff, which the bench charges to the path decks by their runs. A path run at coarse 0, fine 0 from these initial conditions matched the same run from its own operating point to 0.000 ps at the data, pad and strobe crossings and 0.17 ps at the sampler clock, against 0.74 ps between trap and a converged reference at ff (see "Integration method"). Against the plain operating point the deck's analog nodes differ by at most 0.77 mV (the strobe line's tail DAC, which a 10 us transient leaves that far from settled), and the muxes' internal stack nodes by up to 17 mV. Initial conditions taken from the plain operating point reproduced its run to 0.008 ps at the clock. At tt the same pair of runs agrees to 0.003 ps, and each path run's operating point falls from 634 iterations (dynamic gmin stepping) to 6 against 693 for the shared deck.
+   Node sets do not help. With all 1,095 circuit nodes set to the converged solution the operating point still failed every stepping method (13,591 iterations), because direct iteration fails even from the solution. Initial conditions do help. With an ``.ic`` on every circuit node at its solved level the transient's own operating point needs only the devices' internal body nodes and converges in 7 iterations. The lane bench therefore runs one operating point deck before the path decks (``paths_op``): the path circuit at the mid code, a copy of the data line at fine 0 with its own bias core on the same preamp outputs, and copies of the tap muxes at coarse 0, 2 and 3 on the line's own taps (2,305 transistors). Every path run starts from it, with the data line's nodes chosen by the run's code. At -40 C the deck skips the failing phases (``optran 0 0 0 100n 10u 0``) and takes 7,082 iterations and 115 CPU-s at ff, which the bench charges to the path decks by their runs. A path run at coarse 0, fine 0 from these initial conditions matched the same run from its own operating point to 0.000 ps at the data, pad and strobe crossings and 0.17 ps at the sampler clock, against 0.74 ps between trap and a converged reference at ff (see "Integration method"). Against the plain operating point the deck's analog nodes differ by at most 0.77 mV (the strobe line's tail DAC, which a 10 us transient leaves that far from settled), and the muxes' internal stack nodes by up to 17 mV. Initial conditions taken from the plain operating point reproduced its run to 0.008 ps at the clock. At tt the same pair of runs agrees to 0.003 ps, and each path run's operating point falls from 634 iterations (dynamic gmin stepping) to 6 against 693 for the shared deck. The whole lane at tt (signoff sim of the lane at tt_25C_1v80) gave the same figures as before (0 errors, 765.3 mV, strobe path 1012.9 ps, data path 1071.3 ps, flip point 44.4 ps, the same deskew codes and the same iterations in its lane decks), and its path decks fell from 226.9 to 236.5 iterations a simulated bit to 203.4 and 203.5.
 
    With this the lane passed at ff (signoff sim of the lane at ff_n40C_1v89 on the schematic): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 809.3 mV and 457.3 ps, strobe path 772.6 ps, data path at mid code 786.6 ps and flip point 31.3 ps. Its path decks took 252.6 to 252.9 iterations a simulated bit, 31 of them their share of ``paths_op``, and each path run about 3,320 iterations and 50 CPU-s, against 16,193 iterations and 208 CPU-s for the mid code's run from its own operating point.
 
