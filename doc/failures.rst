@@ -302,7 +302,7 @@ Slow operating points at ff
 
    With this the lane passed at ff (signoff sim of the lane at ff_n40C_1v89 on the schematic): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 809.3 mV and 457.3 ps, strobe path 772.6 ps, data path at mid code 786.6 ps and flip point 31.3 ps. Its path decks took 252.6 to 252.9 iterations a simulated bit, 31 of them their share of ``paths_op``, and each path run about 3,320 iterations and 50 CPU-s, against 16,193 iterations and 208 CPU-s for the mid code's run from its own operating point.
 
-   The lane decks keep their own operating point. Their stimulus and deskew codes differ, and at ff the short run's operating point takes 3,281 iterations by true gmin stepping against 7,447 by a 10 us transient, while true gmin stepping without the direct phase fails. So the short runs stay at 294 to 295 iterations a simulated bit and the full runs at 252 to 256. The model bench's flip deck (``bench/lib/model.tcl``) runs all its runs at the mid code and now starts each of them from one operating point deck in the same way. At tt its first run from that deck agrees with the same run from its own operating point to 0.002 ps at every probe crossing. The model bench has not been rerun at ff since.
+   The lane decks keep their own operating point. Their stimulus and deskew codes differ, and at ff the short run's operating point takes 3,281 iterations by true gmin stepping against 7,447 by a 10 us transient, while true gmin stepping without the direct phase fails. So the short runs stay at 294 to 295 iterations a simulated bit and the full runs at 252 to 256. The model bench's flip deck (``bench/lib/model.tcl``) runs all its runs at the mid code and now starts each of them from one operating point deck in the same way. Its first run from that deck agrees with the same run from its own operating point to 0.002 ps at every probe crossing at tt, and to 0.025 ps at ff. At ff the flip deck alone, on the project's own ff header, now takes 490 CPU-s for its eight runs and 64 CPU-s for the operating point deck, against 1,441 CPU-s in the clean-clone sign-off run (see "Sign-off longer than 30 minutes"). The whole model bench has not been rerun at ff since.
 
 Logic
 -----
