@@ -35,9 +35,13 @@ namespace eval lane {
     # a reset release closer than this to a clock edge it races fails the run
     variable reset_clearance 60e-12
 
+    # operating point by a 10 us transient from zero at the cold corner
+    variable cold_optran "optran 0 0 0 100n 10u 0"
+
     # the flip search's span each side of its centre and its steps
     variable flip_span 100e-12
     variable flip_steps 7
+
 }
 
 proc lane::fail {message} {
@@ -484,6 +488,7 @@ proc lane::vref_code {dir vdd} {
 proc lane::receive_paths_deck {dir library header vdd codes} {
     variable integration
     variable flip_steps
+    variable cold_optran
     set sweep {}
     foreach coarse {0 1 2 3} {foreach fine {0 63} {lappend sweep [list $coarse $fine]}}
     set sweep [concat [lsearch -all -inline -not -exact $sweep {1 63}] [list {1 63}]]
@@ -533,11 +538,41 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
     lappend lines "xrxdqs dqs_t_rx dqs_c_rx vddq_rxdqs $odt ib_pre_dqs ib_line_dqs rx_rst_n clk clkb ck250\
         vddq_rxdqs 0 rx_dqs"
 
+    set circuit [join $lines \n]
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
     lappend lines ".save [join $probes] v(xrxdq.even_p)"
     set head [join $lines \n]
+
     set control [list ".option $integration klu" ".tran 2p $tstop 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"]
+
+    # At -40 C the direct, gmin and source stepping phases of this circuit's
+    # operating point fail, so the deck goes straight to the transient one.
+    set optran {}
+    if {[file readable $header] && [regexp -line {^\.temp\s+(\S+)} [slurp $header] -> temperature]
+            && $temperature < 0} {
+        set optran [list $cold_optran]
+    }
+
+    # Operating point of every code in one deck: the circuit at the mid code,
+    # a copy of the data line at fine 0 on the same preamp outputs with a bias
+    # core of its own, and copies of the tap muxes at the other coarse codes
+    # on the line's own taps.  Every run starts from it.
+    set pins [lmap b [concat [bits_msb 0 6] [bits_msb 1 2]] {dict get $tie $b}]
+    set lines [list "xcopy_bias 0 vddq_rxdqs vddq_rxdqs copy_ib vddq_rxdqs vddq_rxdqs 0 bias_gen"]
+    lappend lines "xcopy_line xrxdq.pre_p xrxdq.pre_n $pins copy_ib copy_p copy_n vddq_rxdq 0 deskew_line"
+    foreach coarse {0 2 3} {
+        set select [lmap b [bits_msb $coarse 2] {dict get $tie $b}]
+        foreach side {p n} {
+            set taps [lmap k {3 2 1 0} {set tap xrxdq.xline.tap$k$side}]
+            lappend lines "xcopy_mux${coarse}$side $taps $select copy_y${coarse}$side vddq_rxdq 0 mux4"
+        }
+    }
+    lappend lines ".option $integration klu" ".control" "set num_threads=1"
+    lappend lines {*}[code_lines {1 63}] {*}$optran "op" "rusage all" "set filetype=ascii"
+    lappend lines "write [file join $dir paths_op.raw] all" "echo lane_deck_done" ".endc" ".end"
+    spit [file join $dir paths_op.sp] "$circuit\n[join $lines \n]\n"
+    file delete [file join $dir paths_op.raw] [file join $dir paths_ic.spice]
 
     # three decks run side by side: the mid code with the flip search, and
     # the other codes in two groups
@@ -547,10 +582,7 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
         set lines $control
         foreach code $codes {
             set index [lsearch -exact $sweep $code]
-            lassign $code coarse fine
-            foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
-            foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
-            lappend lines "reset" "run" "rusage all" "linearize [join $probes]"
+            lappend lines {*}[code_lines $code $index] "run" "rusage all" "linearize [join $probes]"
             lappend lines "wrdata [file join $dir paths_$index.txt] [join $probes]"
         }
         set runs [llength $codes]
@@ -559,11 +591,69 @@ proc lane::receive_paths_deck {dir library header vdd codes} {
             incr runs $flip_steps
         }
         lappend lines "echo lane_deck_done" ".endc" ".end"
-        spit [file join $dir $deck.sp] "$head\n[join $lines \n]\n"
+        spit [file join $dir $deck.sp] "$head\n.include [file join $dir paths_ic.spice]\n[join $lines \n]\n"
         lappend decks $deck $runs
     }
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
     return [dict create sweep $sweep tstop $tstop decks $decks]
+}
+
+proc lane::code_lines {code {index ""}} {
+    lassign $code coarse fine
+    set lines {}
+    if {$index ne ""} {lappend lines "alterparam line_code=$index"}
+    foreach k {0 1 2 3 4 5} {lappend lines "alterparam f$k=[expr {($fine >> $k) & 1}]"}
+    foreach k {0 1} {lappend lines "alterparam c$k=[expr {($coarse >> $k) & 1}]"}
+    lappend lines "reset"
+    return $lines
+}
+
+# Initial conditions for every circuit node from the operating point deck,
+# the data line's nodes chosen by the run's code.  With each node held at
+# its solved level the transient's own operating point needs only the
+# devices' internal nodes, a few iterations, where at -40 C it otherwise
+# repeats the whole search in every run.
+proc lane::initial_conditions {path sweep target} {
+    if {![file exists $path]} {error "no operating point in $path"}
+    set text [slurp $path]
+    set names_at [string first "Variables:\n" $text]
+    set values_at [string first "Values:\n" $text]
+    if {$names_at < 0 || $values_at < $names_at} {error "no variables and values in $path"}
+    set names [string range $text [expr {$names_at + 11}] [expr {$values_at - 1}]]
+    set values [string range $text [expr {$values_at + 8}] end]
+    if {[llength $names] != 3 * ([llength $values] - 1)} {error "variables and values differ in number in $path"}
+    set solved {}
+    foreach {index name kind} $names value [lrange $values 1 end] {
+        if {$kind ne "voltage" || [string first # $name] >= 0} continue
+        if {![string is double -strict $value]} {error "$name has no value in $path"}
+        dict set solved $name $value
+    }
+    set mid [lsearch -exact $sweep {1 63}]
+    set lines [list ".param line_code=$mid"]
+    dict for {name value} $solved {
+        if {[string match v(xcopy_* $name] || [string match v(copy_* $name]} continue
+        if {![regexp {^v\(xrxdq\.xline\.(.*)\)$} $name -> node]} {
+            lappend lines ".ic $name=$value"
+            continue
+        }
+        set choice $value
+        for {set index [llength $sweep]} {[incr index -1] >= 0} {} {
+            lassign [lindex $sweep $index] coarse fine
+            if {$coarse != 1 && [regexp {^xmux([pn])\.(.*)$} $node -> side inside]} {
+                set source v(xcopy_mux$coarse$side.$inside)
+            } elseif {$fine == 0} {
+                set source v(xcopy_line.$node)
+            } else {
+                continue
+            }
+            if {![dict exists $solved $source]} {error "no $source in $path"}
+            set choice "line_code==$index ? [dict get $solved $source] : ($choice)"
+        }
+        lappend lines ".ic $name={$choice}"
+    }
+    if {[llength $lines] < 2} {error "no node voltages in $path"}
+    spit $target [join $lines \n]\n
+    return [expr {[llength $lines] - 1}]
 }
 
 # control lines of the flip search on the mid code, whose edges were sent 400 ps early
@@ -1127,9 +1217,10 @@ proc lane::main {argv} {
     if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
     # stale results of an earlier run in this folder, which signoff shares
-    foreach deck {levels timing1 timing2 paths_flip paths_low paths_high run1 run2} {
-        foreach suffix {.log .time .txt .sp.done .cpu _bits.txt _pad.txt} {file delete [file join $dir $deck$suffix]}
+    foreach deck {levels timing1 timing2 paths_op paths_flip paths_low paths_high run1 run2} {
+        foreach suffix {.log .time .txt .raw .sp.done .cpu _bits.txt _pad.txt} {file delete [file join $dir $deck$suffix]}
     }
+    file delete [file join $dir paths_ic.spice]
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
 
     # The kit's multi-finger models need the hsa behaviour that signoff sets.
@@ -1200,9 +1291,28 @@ proc lane::main {argv} {
             dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
             lappend decks $deck
         }
+        set op_usage [dict get [run_all $dir paths_op $jobs] paths_op]
+        if {[catch {initial_conditions [file join $dir paths_op.raw] [dict get $paths sweep] \
+                [file join $dir paths_ic.spice]} count]} {fail "paths_op: $count"}
+        puts "paths_op_nodes = $count"
     }
     set usage [dict merge $usage [run_all $dir $decks $jobs]]
     if {$deskew eq "search"} {
+        # each path deck is charged with its runs' share of the operating point
+        puts "paths_op_iterations = [dict get $op_usage iterations]"
+        puts "paths_op_cpu_s = [format %.1f [dict get $op_usage cpu]]"
+        puts "paths_op_peak_memory_mb = [format %.0f [dict get $op_usage memory_mb]]"
+        puts "paths_op_transistors = [transistors "[slurp [file join $dir paths_op.sp]]\n$library_text"]"
+        set runs_total [tcl::mathop::+ {*}[dict values [dict get $paths decks]]]
+        dict for {deck runs} [dict get $paths decks] {
+            set share [expr {double($runs) / $runs_total}]
+            dict with usage $deck {
+                set cpu [expr {$cpu + $share * [dict get $op_usage cpu]}]
+                set iterations [expr {$iterations + round($share * [dict get $op_usage iterations])}]
+                set memory_mb [expr {max($memory_mb, [dict get $op_usage memory_mb])}]
+            }
+        }
+
         if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
         puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"
         puts "data_path_mid_ps = [format %.1f [expr {[dict get $figures data_mid] * 1e12}]]"
