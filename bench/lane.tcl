@@ -1025,7 +1025,7 @@ proc lane::main {argv} {
     set options [dict create -dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : [file join $root build run lane]}] \
         -header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
         -netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
-        -corner "" -plot "" -only ""]
+        -corner "" -plot "" -only "" -jobs 3]
     foreach {key value} $argv {
         regsub {^--} $key - key
         if {$key eq "-eye"} {set key -plot}
@@ -1092,7 +1092,7 @@ proc lane::main {argv} {
     if {[catch {legs::run $header [list $netlist]} legs]} {fail "leg table: $legs"}
     set codes [select_codes [lindex $legs 1] {vref 15}]
     levels_deck $dir $library $header $codes
-    set usage [run_all $dir levels]
+    set usage [run_all $dir levels [dict get $options -jobs]]
     if {[catch {vref_code $dir $vdd} result]} {fail "pad levels: $result"}
     lassign $result vref pad_low pad_high
     set codes [select_codes [lindex $legs 1] [dict create vref $vref]]
@@ -1122,7 +1122,7 @@ proc lane::main {argv} {
     dict for {deck runs} [dict get $paths decks] {
         dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
     }
-    set usage [dict merge $usage [run_all $dir [concat {timing1 timing2} [dict keys [dict get $paths decks]]]]]
+    set usage [dict merge $usage [run_all $dir [concat {timing1 timing2} [dict keys [dict get $paths decks]]] [dict get $options -jobs]]]
 
     if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
     puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"
@@ -1189,7 +1189,7 @@ proc lane::main {argv} {
         dict set schedules $run [dict create sent $sent starts $starts tstop $tstop]
         dict set bits run$run [expr {round($tstop / $clock_period)}]
     }
-    set usage [dict merge $usage [run_all $dir {run1 run2}]]
+    set usage [dict merge $usage [run_all $dir {run1 run2} [dict get $options -jobs]]]
 
     set errors 0
     set counts {}
