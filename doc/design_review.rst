@@ -170,5 +170,5 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L15
      - clkdiv_iq divides wrongly at ss when ck2g_p and ck2g_n come from two kit clkbuf_4 cells, whose edges leave pb and nb low together for 18 to 20 ps. From 50 Ohm sources it divides, also with 13 ps of overlap in the pair.
      - medium
-     - None yet. Driving the lane's pair from 50 Ohm sources passed the lane at ss but left tx ck250 without a rising edge at tt, so the bench keeps the buffers and the lane runs at tt only. The divider's margin against a real clock buffer is not yet designed in.
-     - pending rows ``prbs_errors`` to ``pad_eye_height`` at ss; no deck yet drives the divider from a buffer
+     - Each latch now takes both of its clocks from one rail (master from ck2g_n, slave from ck2g_p) through an inverter, a NAND and a matched pass gate, so an overlap of the pair shuts both latches. Reset holds the master shut and pulls only mq and sq low. The review deck drives a second copy of the divider through two clkbuf_4 cells and fails on a missing or late edge.
+     - ``bench/review/clkdiv_iq.sp`` at tt, ss and ff, and at ss_cold through ``bench/crossed.tcl``; signoff sim of the lane bench at ss_105C_1v71 and tt_25C_1v80 with the clkbuf_4 drive (build/signoff/lane_ss, build/signoff/lane_tt)

@@ -267,7 +267,40 @@ Spine resistors near zero
    The strobe tree's met3 spine was written as ``w=1u l=30u``. Under the kit's scale of 1u that is a width of 1e-12 m, against which the model's width correction dominates, and each segment simulated as -0.1 mOhm. The resistors are now written in plain microns (``w=1 l=30``) and simulate as 1.43 and 2.86 Ohm at 30 C, checked by ``tests/test_lane.tcl``.
 
 Transmit clocks divide wrongly at ss
-   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns. In a 9 ns cut of the short run, clkdiv_iq's I output rose at 3.13, 4.23, 5.18, 6.18 and 7.68 ns instead of every 1.0 ns. The bench drove ck2g_p and ck2g_n through two kit clkbuf_4 cells. At ss their rising output leads their falling one by 12 ps, so both rails were high together for 13 ps at every crossing, and inside clkdiv_iq the P-side clocks of master and slave (pb and nb) were low together for 18 to 20 ps. While both are low the pull-up halves of both latches conduct. The same cut with both rails from 50 Ohm sources with 30 ps edges leaves pb and nb low together for 7 to 9 ps and divides correctly (I rising at 5.18, 6.18, 7.19 and 8.19 ns). The clkdiv_iq review deck at ss fails the same way when its pair comes through clkbuf_4 cells, and still divides when its 50 Ohm pulses are widened to the same 13 ps overlap (quadrature error 8.3 ps against 3.2 ps), so the buffers' slower edges count as much as the overlap. Driven from 50 Ohm sources, with ck2g edges at 2.36 and 2.61 ns around the transmit reset release, the lane passed at ss on the schematic (signoff sim of the lane bench at ss_105C_1v71): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 707.1 mV and 410.5 ps, and a transmit reset release 86.8 ps from the nearest ck2g edge. The divider's tolerance of the edges of a real clock buffer is design review case L15. In a clean-clone run of the whole sign-off the same drive left tx ck250 without a single rising edge at tt ("timing1: tx ck250 shows 0 rising edges"), so the bench went back to the clkbuf_4 drive, which passes at tt, and the lane runs at tt only until the divider works behind a real clock buffer at every corner.
+   At ss (105 C, 1.71 V) the lane's short runs stopped because tx ck250 came every 5.0 to 5.9 ns instead of 4 ns. In a 9 ns cut of the short run, clkdiv_iq's I output rose at 3.13, 4.23, 5.18, 6.18 and 7.68 ns instead of every 1.0 ns. The bench drove ck2g_p and ck2g_n through two kit clkbuf_4 cells. At ss their rising output leads their falling one by 12 ps, so both rails were high together for 13 ps at every crossing, and inside clkdiv_iq the P-side clocks of master and slave (pb and nb) were low together for 18 to 20 ps. While both are low the pull-up halves of both latches conduct. The same cut with both rails from 50 Ohm sources with 30 ps edges leaves pb and nb low together for 7 to 9 ps and divides correctly (I rising at 5.18, 6.18, 7.19 and 8.19 ns). The clkdiv_iq review deck at ss fails the same way when its pair comes through clkbuf_4 cells, and still divides when its 50 Ohm pulses are widened to the same 13 ps overlap (quadrature error 8.3 ps against 3.2 ps), so the buffers' slower edges count as much as the overlap. Driven from 50 Ohm sources, with ck2g edges at 2.36 and 2.61 ns around the transmit reset release, the lane passed at ss on the schematic (signoff sim of the lane bench at ss_105C_1v71): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 707.1 mV and 410.5 ps, and a transmit reset release 86.8 ps from the nearest ck2g edge. The divider's tolerance of the edges of a real clock buffer is design review case L15. In a clean-clone run of the whole sign-off the same drive left tx ck250 without a single rising edge at tt ("timing1: tx ck250 shows 0 rising edges"), so the bench went back to the clkbuf_4 drive, which passes at tt, and the lane ran at tt only until the divider worked behind a real clock buffer.
+
+   The cause lay in the latch clocks: each latch took its P-side clock from one rail and its N-side clock from the other, so any overlap of the pair opened the same half of both latches at once. clkdiv_iq now clocks each latch from one rail alone, the master from ck2g_n and the slave from ck2g_p. Each rail drives one inverter (4 and 2 um, 6 um of gate against 4.5 um before). Its output feeds a NAND, which gives the latch's P-side clock, and a pass gate of about the same delay, which gives its N-side clock, so pull-ups and pull-downs open together and I and Q stay near 50 % duty. While both rails are high at a crossing both latches are shut, so the buffers' overlap becomes a short pause. In reset the master's NAND and pass gate hold it shut and reset pulls only mq and sq low, so no reset device fights an open latch. A first trial that kept the reset PMOS on mqb and sqb lost that fight to the wider pull-down stacks at ss_cold and left mq and mqb low together after the release. The stacks are 4 um P over 1.5 um N, and a small first output stage keeps the latch nodes light enough to settle within the 250 ps window at ss_cold. The cell has 70 transistors against 50, and the lane 2,954. The review deck now runs a second copy of the divider and its loads behind two clkbuf_4 cells with 40 ps input edges, as the lane bench drives them, and fails when a rising edge of I or Q is missing or lands more than 20 ps from 1 ns after the previous one. The old divider fails it at ss (I rising edge 3 came 947 ps after edge 2). On the schematic the new divider gives:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Quadrature error, 50 Ohm (ps)
+        - Quadrature error, clkbuf_4 (ps)
+        - I duty, clkbuf_4 (%)
+        - strobe_ser pair distortion (ps)
+      * - tt
+        - 0.19
+        - 0.14
+        - 49.6
+        - -5.6
+      * - ss
+        - 0.36
+        - 0.63
+        - 50.7
+        - -9.7
+      * - ff
+        - 0.26
+        - 0.22
+        - 50.2
+        - 2.7
+      * - ss_cold
+        - 0.68
+        - 3.23
+        - 50.5
+        - 3.8
+
+   The quadrature and duty figures come from ``bench/review/clkdiv_iq.sp`` and the distortion from ``bench/review/strobe_ser.sp``, at ss_cold through ``bench/crossed.tcl``. With the bench's clkbuf_4 drive unchanged, the lane passed at ss (signoff sim of the lane bench at ss_105C_1v71, build/signoff/lane_ss): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 714.4 mV and 427.4 ps, and a transmit reset release 121.7 ps from the nearest ck2g edge. At tt it passed the same way (build/signoff/lane_tt): 0 errors over 136 bits in each run, a pad eye of 762.1 mV and 447.6 ps, and a release 110.4 ps from the nearest ck2g edge. The strobe's pair distortion at ss sits 0.3 ps inside its 10 ps budget, against -4.5 ps with the old divider. At ss_cold strobe_ser's park check first failed, because the parked rail sat 1.3 uV below ground and the check took any negative value for a failed measure. Only the measure's initial -1 is now taken as a failure.
 
 Slow operating points at ff
    At ff (-40 C) the short runs took 319 solver iterations a simulated bit against 233 for their transients alone, because their operating point needed true gmin stepping (4,137 iterations). The receive path decks fared worse: each run's operating point failed gmin and source stepping and took about 11,000 iterations, 240 CPU-s a run, which put the path decks at 868 to 962 iterations a simulated bit and the ff bench's path stage at about 30 minutes. Its path figures were complete (strobe 758.8 ps, data at mid code 763.6 ps, flip point 31.0 ps), but its full runs did not finish in the time given. Node sets for the receive chain, or one operating point shared by the path runs, are the places to cut.

@@ -705,7 +705,7 @@ C {iopin.sym} -880 840 0 0 {name=p8 lab=VDDQ}
 C {iopin.sym} -920 840 0 0 {name=p9 lab=VSS}
 T {MPnx, MNnx, MPpx, MNpx: the only load on each 2 ghz rail, 6 um of gate} 300 880 0 0 0.25 0.25 {}
 T {MPnt, MPnr, MNnt, MNnr: nand that holds the master shut in reset, so no device fights it} 300 910 0 0 0.25 0.25 {}
-T {MNng, MPng, MNnz: pass gate as long as the nand, so pull-ups and pull-downs open together} 300 940 0 0 0.25 0.25 {}
+T {MNng, MPng, MNnz: pass gate about as slow as the nand, so pull-ups and pull-downs open together and i keeps 50 % duty} 300 940 0 0 0.25 0.25 {}
 T {MPpt, MPpr, MNpt, MNpr, MNpg, MPpg, MNpz: twin of the master's chain with its reset input off, for even i and q} 300 970 0 0 0.25 0.25 {}
 T {MPr, MNr: static reset, drives 7 um} 300 1000 0 0 0.25 0.25 {}
 T {MPma1, MPma2, MPmb1, MPmb2, MPsa1, MPsa2, MPsb1, MPsb2: stacked, 2.7x nmos for even edges} 300 1030 0 0 0.25 0.25 {}
@@ -713,7 +713,7 @@ T {MNma1, MNma2, MNmb1, MNmb2, MNsa1, MNsa2, MNsb1, MNsb2: stacked pull-down, se
 T {MPmc1, MPmc2, MNmc1, MNmc2, MPmd1, MPmd2, MNmd1, MNmd2, MPsc1, MPsc2, MNsc1, MNsc2, MPsd1, MPsd2, MNsd1, MNsd2: keepers, clocked opposite their latch so they never fight it} 300 1090 0 0 0.25 0.25 {}
 T {MNrmq, MNrsq: the master's keeper and the slave then settle the rest, so reset needs no pull-up} 300 1120 0 0 0.25 0.25 {}
 T {MPbi, MNbi, MPbib, MNbib, MPbq, MNbq, MPbqb, MNbqb: small first stage, keeps the latch nodes light} 300 1150 0 0 0.25 0.25 {}
-T {MPoi, MNoi, MPoib, MNoib, MPoq, MNoq, MPoqb, MNoqb: 3.25x nmos for a slow input fall, drive about 35 ff} 300 1180 0 0 0.25 0.25 {}
+T {MPoi, MNoi, MPoib, MNoib, MPoq, MNoq, MPoqb, MNoqb: 3.25x nmos, drive about 35 ff of ser8 and strobe_ser} 300 1180 0 0 0.25 0.25 {}
 T {cw_nx, cw_px, cw_nb, cw_nt, cw_pb, cw_pt, cw_mq, cw_mqb, cw_sq, cw_sqb, cw_bi, cw_bib, cw_bq, cw_bqb: estimated wire on each internal net} 300 1210 0 0 0.25 0.25 {}
 T {cw_i, cw_ib, cw_q, cw_qb: estimated wire to ser8 and strobe_ser} 300 1240 0 0 0.25 0.25 {}
 T {drawn by xschem/draw.tcl from xschem/src/clkdiv_iq.tcl} 300 -940 0 0 0.25 0.25 {}

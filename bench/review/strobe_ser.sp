@@ -78,9 +78,10 @@ foreach n 1 2 3 4 5 6
 end
 
 * the strobe must be parked at the end of the park window
+* a parked rail can sit a few microvolts below ground, so only -1 marks a failed measure
 let parked_level = -1
 meas tran parked_level find v(dqs) at=8.0n
-if parked_level lt 0 | parked_level gt half
+if parked_level lt -0.5 | parked_level gt half
   echo strobe_ser: dqs not parked low
   quit 1
 end

@@ -9,7 +9,9 @@ port VDDQ io
 port VSS io
 rail VDDQ VSS
 
-# clock chains, one rail each
+# clock chains
+# each latch takes both its clocks from one rail, so while the buffered pair
+# is high together at a crossing both latches are shut instead of both open
 pmos MPnx {S VDDQ G ck2g_n D nx B VDDQ} {W 4 L 0.15}
 nmos MNnx {D nx G ck2g_n S VSS B VSS} {W 2 L 0.15}
 pmos MPpx {S VDDQ G ck2g_p D px B VDDQ} {W 4 L 0.15}
@@ -23,7 +25,7 @@ note {MPnt MPnr MNnt MNnr} "nand that holds the master shut in reset, so no devi
 nmos MNng {D nx G rst_n S nb B VSS} {W 2 L 0.15}
 pmos MPng {S nx G rst D nb B VDDQ} {W 4 L 0.15}
 nmos MNnz {D nb G rst S VSS B VSS} {W 0.42 L 0.15}
-note {MNng MPng MNnz} "pass gate as long as the nand, so pull-ups and pull-downs open together"
+note {MNng MPng MNnz} "pass gate about as slow as the nand, so pull-ups and pull-downs open together and i keeps 50 % duty"
 pmos MPpt {S VDDQ G px D pt B VDDQ} {W 3 L 0.15}
 pmos MPpr {S VDDQ G VDDQ D pt B VDDQ} {W 0.42 L 0.15}
 nmos MNpt {D pt G px S pn B VSS} {W 2 L 0.15}
@@ -100,7 +102,7 @@ pmos MPoq {S VDDQ G bq D q B VDDQ} {W 6.5 L 0.15}
 nmos MNoq {D q G bq S VSS B VSS} {W 2 L 0.15}
 pmos MPoqb {S VDDQ G bqb D qb B VDDQ} {W 6.5 L 0.15}
 nmos MNoqb {D qb G bqb S VSS B VSS} {W 2 L 0.15}
-note {MPoi MNoi MPoib MNoib MPoq MNoq MPoqb MNoqb} "3.25x nmos for a slow input fall, drive about 35 ff"
+note {MPoi MNoi MPoib MNoib MPoq MNoq MPoqb MNoqb} "3.25x nmos, drive about 35 ff of ser8 and strobe_ser"
 
 wire_cap cw_nx {p nx m VSS} 1f
 wire_cap cw_px {p px m VSS} 1f
