@@ -91,7 +91,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - Voting on swapped comparator samples does not cancel an offset larger than the true difference, so every even vote ties and the code can be off by the offset.
      - medium
      - The complete search runs once in each swap state and the two end codes are averaged. The twin returns raw decisions with offset and swap.
-     - cases zq_offset_tt and zq_offset_ss of ``make logic``; ``zq_cal`` pending
+     - cases zq_offset_tt and zq_offset_ss of ``make logic``; bench ``impedance``, whose ZQ search runs on zq_cal's own half-leg replica and paired comparator decisions
    * - S4
      - The lane's bit count was summed over two runs of 143 bits, neither of which could check a full PRBS7 period.
      - medium

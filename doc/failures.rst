@@ -166,7 +166,7 @@ Comparator latch too slow
    With the cross-coupled pair of zq_cmp at L=0.5 um, both latch nodes still sat at 0.54 and 1.04 V 1 ns into the evaluation, in a transient of zq_cmp alone at tt. The latch devices are now at L=0.15 um, and a decision settles about 1.2 ns after the clock edge. The latch's own offset is divided by the gain of the 4 um2 input pair, and the swap removes the rest.
 
 Comparator hysteresis from the SR latch
-   With the NAND SR latch on the latch nodes, the comparator read +2 mV and -2 mV alike and flipped only near -7 mV, and a second decision followed the first. The NAND gates loaded the two latch nodes with a gate capacitance that depended on the stored state. Each latch node now drives a small inverter, and the inverters set a NOR latch, so the load on both nodes is the same in either state. The threshold is now within 0.5 mV of zero without mismatch.
+   With the NAND SR latch on the latch nodes, the comparator read +2 mV and -2 mV alike and flipped only near -7 mV, and a second decision followed the first. The NAND gates loaded the two latch nodes with a gate capacitance that depended on the stored state. Each latch node now drives a small inverter, and the inverters set a NOR latch, so the load on both nodes is the same in either state. The threshold is now within 0.5 mV of zero without mismatch. The comparator has since lost its output latch altogether: the logic reads the two buffered latch nodes as a pair, which are both low in precharge (see "ZQ half step").
 
 Kickback on the VDDQ/2 divider
    With 200 fF on a shared poly divider, the evaluation edge of both comparators pulled VDDQ/2 down by 17 mV, while the zq pin, held by the bench resistor and the replica, hardly moved. The comparator read a pin 16 mV below VDDQ/2 as high in both swap states, so the swap could not remove it. Each comparator now has its own divider with 2 pF, and each replica node reaches its comparator through a kit poly resistor equal to the divider's source resistance and an equal 2 pF cap, so the kickback moves both inputs alike (3.3 and 3.0 mV).
@@ -386,7 +386,7 @@ Short decks on nominal poly at ss and ff
    The generated headers for short decks at ss and ff included the kit's nominal resistor and capacitor parameter files, while signoff's headers take the high and low ones, so every review deck run outside signoff at ss or ff saw typical poly sheet resistance (325 against 370 Ohm a square for ``res_high_po`` at ss). ``bench/corner.tcl`` now includes the corner's own ``parameters_res`` and ``parameters_cap`` files, and its ss header equals signoff's line for line apart from the seed. Figures of review decks at ss and ff from before this change are from nominal poly.
 
 Blocks that fail at the crossed corners
-   ``make crossed`` ran each block's shortest bench once at ss and -40 C, ff at 1.71 V and 105 C, and each process corner with the opposite poly and capacitor corner. Five runs failed, all on slow transistors. The preamp found a false operating point at ss and -40 C, with its output common mode at 11.3 V and 195 mA of supply current, which is the kit's xhigh poly voltage term turning negative at large voltage, as once seen on short driver legs. clkdiv_iq lost its phase there (130.6 ps of quadrature error), and strobe_ser, driven by it, dropped a strobe cycle. The drv6 deck's transient stopped with a time step too small at ss and -40 C and at ss with low poly, after its figures were measured. None of these is mended yet. Each stands in ``signoff/pending``, and ``doc/crossed.rst`` holds every run.
+   ``make crossed`` ran each block's shortest bench once at ss and -40 C, ff at 1.71 V and 105 C, and each process corner with the opposite poly and capacitor corner. Five runs failed, all on slow transistors. The preamp found a false operating point at ss and -40 C, with its output common mode at 11.3 V and 195 mA of supply current, which is the kit's xhigh poly voltage term turning negative at large voltage, as once seen on short driver legs. clkdiv_iq lost its phase there (130.6 ps of quadrature error), and strobe_ser, driven by it, dropped a strobe cycle. The drv6 deck's transient stopped with a time step too small at ss and -40 C and at ss with low poly, after its figures were measured. All five are mended: the preamp and the drv6 deck under "Crossed corners" below, clkdiv_iq and strobe_ser under "Transmit clocks divide wrongly at ss". ``doc/crossed.rst`` holds every run.
 
 Passive corners through signoff
    ``signoff sim --at res=high`` at the fast corner accepted the option and labelled its run ``res=high``, but the run's header still included the low resistor and capacitor sections. The crossings of poly and capacitors against the transistors therefore run on the project's own headers from ``bench/corner.tcl`` (``make crossed``), and the fault is listed in ``signoff/pending``.

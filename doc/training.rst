@@ -98,7 +98,7 @@ A comparator sample raises ``zq_ck`` and waits, through a two-stage synchroniser
 
 The pull-up loop counts a replica node below VDDQ/2 as a leg too weak. The pull-down loop counts a node above VDDQ/2 as too weak. A weak decision keeps the trial bit. After five bits, an end code of 31 is saturated high without a further decision. An end code of 0 is tested once more at code 0 and is saturated low if the leg is still too strong there. Otherwise the half-step decision is taken with ``zq_pu_half`` or ``zq_pd_half`` asserted and moves the code up by one if the replica is still too weak.
 
-The half step needs a replica built as two half legs, of which one takes the next code while the half select is asserted, so the replica sits between the two codes in conductance. The twin models zq_cal that way.
+The half step needs a replica built as two half legs (``pu_half``, ``pd_half``), of which one takes the next code from the incrementer ``zq_next`` while the half select is asserted, so the replica sits between the two codes in conductance. zq_cal is built that way, and each zq_cmp gives its decision as a pair of outputs, both low in precharge, of which one rises (``out_p`` is high when the replica node is above VDDQ/2, inverted by ``swap``). The impedance bench measures the replica with the half select asserted at every code and writes those resistances as two more columns of ``legs.txt``. The twin uses them where they are given and otherwise the conductance average of the code and the next one.
 
 Each loop runs the search in swap state 0 and then in swap state 1. The result is (a + b + 1) / 2 of the two end codes. Both end codes are kept in register 0x0C.
 
