@@ -179,6 +179,9 @@ proc finished {fd job} {
     puts "crossed: $bench at $corner: $status"
 }
 
+# the leaf netlists of this tree, not of an earlier call
+foreach corner $corners {file delete [file join build crossed $corner cells.spice]}
+
 set commit [exec git rev-parse --short=12 HEAD]
 set today [clock format [clock seconds] -format {%Y-%m-%d} -gmt 1]
 
