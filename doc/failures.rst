@@ -379,6 +379,9 @@ Model bench past its time limit at ff
 Twin trained without the transmit launch offset
    The logic's training on the model's twin found the same pu, pd and ODT codes as the lane's own search at tt, ss and ff, but deskew codes 15 to 19 fine codes away from it. The twin's skews held only the package's 60 ps either way, while the lane's transmit side launches the DQ late against the strobe. At the receive pads the lane's short runs at tt put the DQ 98.6 ps late with the package's +60 ps, and 25.2 ps early with its -60 ps, so 34.8 to 38.6 ps come from tx_dq and tx_dqs. The model now runs a launch deck at the corner (tx_dq and tx_dqs through the package into the receive terminations, ``doc/model.rst``) and adds its offset to every skew of the twin. The offset is 26.3 ps at tt (in the lane's own run of the model), and 29.0 and 22.5 ps at ss and ff (the deck alone on the headers of ``bench/corner.tcl``, schematic). At tt training then puts run 1's DQ at coarse 0, fine 49 and run 2's at coarse 2, fine 44, against 0, 41 and 2, 38 from the lane's own search. In the run on trained codes the lane's own estimates from its short runs are 38.6 and 33.1 ps, 12.3 and 6.8 ps above the deck's, because the launch deck's word has runs of one and three bits while the short runs see rises after five to seven zeros and falls after one to three ones. That accounts for most of the 17.0 and 12.8 ps between the trained codes and the search's. On the trained codes the lane at tt had no errors over 136 bits in each run (signoff sim of the lane at tt_25C_1v80, schematic).
 
+Launch deck ended before the strobe's last crossing
+   In a clean-clone sign-off run the lane's model stopped at ss and ff with "the strobe pair stops crossing before 17.000 ns". The launch deck ran 400 ps past its 9 to 17 ns window, and the measure needs a strobe crossing after the window to pair the last DQ crossings with. With the redrawn clkdiv_iq the strobe reached the receive pads 0.36 to 0.41 ns after its transmit edge at ss, so its crossings there fell at 16.92 and about 17.47 ns, the first inside the window and the second past the end of the run. The deck now runs 1 ns past the window, a path delay plus a strobe half period, and the same deck at ss then measures its offset.
+
 Benches
 -------
 

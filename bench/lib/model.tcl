@@ -16,6 +16,10 @@ namespace eval model {
     variable term_ohm 60.0
     variable launch_word {0 0 0 1 0 1 1 1}
     variable launch_window {9e-9 17e-9}
+
+    # the last DQ crossings pair with strobe crossings up to a path delay
+    # plus one strobe half period past the window
+    variable launch_tail 1e-9
     variable children {}
     variable simulated 0.0
 }
@@ -217,6 +221,7 @@ proc model::iq_deck {dir header library vdd} {
 proc model::launch_deck {dir header library vdd codes} {
     variable launch_word
     variable launch_window
+    variable launch_tail
     set lines [list "transmit launch, dq against strobe" ".include $header" ".include $library"]
     lappend lines "vddq vddq 0 {vdd}"
     lappend lines "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)"
@@ -252,7 +257,7 @@ proc model::launch_deck {dir header library vdd codes} {
 
     set probes {v(dq_core) v(vref) v(dqs_t_core) v(dqs_c_core)}
     lappend lines ".save [join $probes]"
-    lappend lines ".option method=gear klu" ".tran 2p [format %.4e [expr {[lindex $launch_window 1] + 400e-12}]] 0 10p" ".control" \
+    lappend lines ".option method=gear klu" ".tran 2p [format %.4e [expr {[lindex $launch_window 1] + $launch_tail}]] 0 10p" ".control" \
         "set num_threads=1" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
         "linearize [join $probes]" "wrdata [file join $dir launch.txt] [join $probes]"
     lappend lines "echo launch_deck_done" ".endc" ".end"
@@ -593,9 +598,10 @@ proc model::run {dir header netlist vdd} {
 
     # DQ launch against the strobe at the receive pads
     variable launch_window
+    variable launch_tail
     launch_deck $dir $header $library $vdd [dict merge $codes [dict create pu $pu pd $pd]]
     ngspice $dir launch
-    set simulated [expr {$simulated + [lindex $launch_window 1] + 400e-12}]
+    set simulated [expr {$simulated + [lindex $launch_window 1] + $launch_tail}]
     set launch [figures_from [python $dir launch_offset blocks.py launch --wave [file join $dir launch.txt] \
         --start [lindex $launch_window 0] --stop [lindex $launch_window 1]]]
     need $launch {launch_offset_ps launch_edges} "the launch figures"
