@@ -1,9 +1,25 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/results.tcl ?RUN_FOLDER? ?OUT_FOLDER?
+# usage: tclsh bench/results.tcl ?-stopped REASON? ?-command TEXT? ?-tree DIR? ?RUN_FOLDER? ?OUT_FOLDER?
 # Copies the figures that each bench printed in a signoff run into one small
-# text file a bench, with the date, commit and command of that run.
+# text file a bench, with the date, commit and command of that run. A run
+# stopped before its verdict, or a signoff sim, has no report; -stopped says
+# why, and every file then says so. -tree names the clone that the run was
+# made in, whose commit is recorded (this one's by default).
 
 set root [file dirname [file dirname [file normalize [info script]]]]
+set stopped ""
+set tree $root
+set command "signoff run signoff/runslew.toml"
+while {[string match -* [lindex $argv 0]]} {
+    switch -- [lindex $argv 0] {
+        -stopped {set stopped [lindex $argv 1]}
+        -command {set command [lindex $argv 1]}
+        -tree {set tree [file normalize [lindex $argv 1]]}
+        default {puts stderr "results: unknown option [lindex $argv 0]"; exit 1}
+    }
+    if {[llength $argv] < 2} {puts stderr "results: [lindex $argv 0] needs a value"; exit 1}
+    set argv [lrange $argv 2 end]
+}
 set run [file normalize [expr {[llength $argv] > 0 ? [lindex $argv 0] : [file join $root build signoff runslew]}]]
 set out [file normalize [expr {[llength $argv] > 1 ? [lindex $argv 1] : [file join $root doc results]}]]
 
@@ -32,13 +48,19 @@ proc figures {text} {
 }
 
 set report [file join $run report.json]
-if {![file exists $report]} {fail "no report.json in $run; run signoff first"}
 set spec [file join $run spec]
 if {![file isdirectory $spec]} {fail "no spec folder in $run"}
-if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {fail "no commit: $commit"}
-set dirty [expr {[catch {exec git -C $root diff --quiet HEAD --}] ? " (with uncommitted changes)" : ""}]
-set date [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
-if {![regexp {"verdict":\s*"([A-Z]+)"} [slurp $report] -> verdict]} {fail "no verdict in $report"}
+if {[catch {exec git -C $tree rev-parse --short=12 HEAD} commit]} {fail "no commit: $commit"}
+set dirty [expr {[catch {exec git -C $tree diff --quiet HEAD --}] ? " (with uncommitted changes)" : ""}]
+if {$stopped eq ""} {
+    if {![file exists $report]} {fail "no report.json in $run; run signoff first, or say why with -stopped"}
+    set date [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    if {![regexp {"verdict":\s*"([A-Z]+)"} [slurp $report] -> verdict]} {fail "no verdict in $report"}
+    set verdict "verdict $verdict"
+} else {
+    set date [clock format [file mtime $spec] -format "%Y-%m-%d %H:%M UTC" -gmt 1]
+    set verdict "no verdict: $stopped"
+}
 
 file mkdir $out
 set written 0
@@ -50,7 +72,7 @@ foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
         "" \
         "date: $date" \
         "commit: $commit$dirty" \
-        "command: signoff run signoff/runslew.toml (verdict $verdict)" \
+        "command: $command ($verdict)" \
         "source: schematic netlists, no block extracted" ""]
     set any 0
     foreach where [lsort [glob -nocomplain -types d -directory $bench *]] {
