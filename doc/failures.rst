@@ -395,7 +395,7 @@ Passive corners through signoff
    ``signoff sim --at res=high`` at the fast corner accepted the option and labelled its run ``res=high``, but the run's header still included the low resistor and capacitor sections. The crossings of poly and capacitors against the transistors therefore run on the project's own headers from ``bench/corner.tcl`` (``make crossed``), and the fault is listed in ``signoff/pending``.
 
 Sign-off longer than 30 minutes
-   A clean-clone ``.ci/run`` on 8 cores on 2026-12-21 took 3,682 s (61 minutes), against the 30 minutes aimed at. The model bench at ff is the long pole: its flip deck took 1,441 CPU-s there and its data deck 767, because every operating point at -40 C needs gmin stepping, against about 960 CPU-s for the whole bench at tt. The lane at tt takes about 3,300 CPU-s in three decks side by side, and the delay, impedance and offset samples and the two faults share the machine with them. One operating point shared by the flip deck's runs, fewer fine codes a tap in the data deck, and the edge-pair package of the delay bench in place of the model's own decks are the places to cut.
+   A clean-clone ``.ci/run`` on 8 cores on 2026-12-21 took 3,682 s (61 minutes) with the lane at tt only, against the 30 minutes aimed at, and the model bench at ff was its long pole (its flip deck took 1,441 CPU-s before its runs shared one operating point). The lane now runs at three corners and runs the model at its own corner first, because benches share no results. In the clean-clone run of 3df5d62 the lane at tt took 3,493 CPU-s (983 of them in the model) and about 45 minutes of wall time beside the other benches, and the model bench and the fault clkdiv_q_wire each run the model at three corners. Sharing one model run between the lane and the model bench, or fewer fine codes a tap in the model's data deck, are the places to cut.
 
 Twin's bench build
    The Verilator build of the logic's bench took about 150 CPU-s with its default optimisation, and every impedance, model and logic run builds its own copy. The C++ is now built at -O0 (about 56 CPU-s), and a training run still takes under a second.

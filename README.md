@@ -14,12 +14,12 @@ The simulated slice is one DQ and its strobe pair, both chiplets at the same cor
  8b@250M -> ser8 ------> drv6 -> esd_pad ==dq_bundle==> esd_pad -> preamp (vs vref_dac) -> deskew_line -> databuf -> strongarm x2 -> deser8 -> 8b@250M
             strobe_ser -> drv6 x2 -> esd_pad ==dqs_pair==> esd_pad -> preamp (DQS_t vs DQS_c) -> strobe_delay -> strobe_tree -> clk, clkb, ck250
 
- zq pin -- zq_cal (replica pu_leg and pd_leg, two zq_cmp) -- runslew_byte (train_seq, gearboxes, PRBS, APB registers)
+ zq pin -- zq_cal (half-leg replicas, zq_next, two zq_cmp) -- runslew_byte (train_seq, gearboxes, PRBS, APB registers)
 ```
 
 The deskew line has five slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is VDDQ/2 across the same poly as the stage loads, so the swing holds over corners. The strobe passes an identical line tied at coarse 1, fine 42, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
 
-ZQ calibration compares replica legs against the 240 Ohm bench resistor and against the calibrated pull-up with a chopped comparator, and the logic runs the successive approximation. The logic (`rtl/`) trains the byte in four steps: ZQ, word alignment, edge-aligned per-bit deskew on PRBS7 votes, and a PRBS7 check, all eight DQ in parallel. `doc/training.rst` gives its rules, ports and registers, and `doc/model.rst` the statistical eye model.
+ZQ calibration compares a replica of two half legs against the 240 Ohm bench resistor and against the calibrated pull-up with a chopped comparator, and the logic runs the successive approximation. For the final half step one half leg takes the next code, so the replica sits midway between two codes. The logic (`rtl/`) trains the byte in four steps: ZQ, word alignment, edge-aligned per-bit deskew on PRBS7 votes, and a PRBS7 check, all eight DQ in parallel. `doc/training.rst` gives its rules, ports and registers, and `doc/model.rst` the statistical eye model.
 
 ## Results
 
@@ -84,10 +84,10 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make review`, `make review-corners` | the short decks of the design review, at tt and at ss and ff |
 | `make tie-code` | the strobe's tie code from the path deck and the line's delay at each corner |
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed.rst` |
-| `make results` | the figures of the last `make signoff` into `doc/results` |
+| `make results` | the figures of the last `make signoff` into `doc/results` (`bench/results.tcl -stopped REASON` for a run without a verdict) |
 | `make channel` | the ladder against the scikit-rf model, and the loss plot |
 
-`.ci/run` installs what CI needs and runs `make check`. The lane at tt (about 3,300 CPU-s in three decks side by side) and the model bench at ff (its flip deck's operating points need gmin stepping at -40 C) are the long poles, so `make check` takes longer than the 30 minutes aimed at; a clean-clone run of `.ci/run` on 8 cores on 2026-12-21 took 3,682 s (61 minutes), and its model bench at ff finished last.
+`.ci/run` installs what CI needs and runs `make check`. The lane at each corner (the model at its corner, then about 2,500 CPU-s of decks three side by side) and the model bench and its fault at three corners are the long poles, so `make check` takes longer than the 30 minutes aimed at. A clean-clone run on 8 cores on 2026-12-21 had finished every bench but the lane and model at ss and ff after 50 minutes, when it was stopped (see "Results"), and `doc/failures.rst` says why the sign-off takes this long.
 
 ## Layout of the repository
 
