@@ -23,38 +23,46 @@ ZQ calibration compares a replica of two half legs against the 240 Ohm bench res
 
 ## Results
 
-All figures are from the schematic (no block is laid out yet) unless marked as the model. Each names its run. `make results` copies the figures of the last whole sign-off run into `doc/results`, one file a bench with its date, commit and command. No such file is committed yet, because no whole sign-off run of this tree has finished.
+All figures are from the schematic (no block is laid out yet) unless marked as the model. The tt lane and every impedance, delay, offset and logic figure come from one clean-clone run of the whole `signoff run` of commit 3df5d62 on 2026-12-21, which was stopped after 50 minutes, before its verdict, once its lane and model benches had failed at ss and ff on the launch deck's window (`doc/failures.rst`, "Launch deck ended before the strobe's last crossing"). Their files in `doc/results` (written by `bench/results.tcl`) say so. The circuits of that run are those of this tree, and the one later change to a bench is the launch deck's window. The lane and model figures at ss and ff come from `signoff sim` of those benches at each corner on this tree, whose files are in `doc/results/sim_ss` and `doc/results/sim_ff`.
 
 | figure | tt / ss / ff | limit | bench | source |
 |---|---|---|---|---|
-| PRBS7 bit errors, tt / ss / ff | 0 / fails at ss / not run at ff | 0 | lane | schematic |
-| PRBS7 bits checked, smaller of the two runs | 136 / fails at ss / not run at ff | at least 127 | lane | schematic |
-| data rate at the receiver (Gb/s) | 2.0000 / fails at ss / not run at ff | at least 2.0 | lane | schematic |
-| receiver pad eye height, antiphase neighbours (mV) | 765.3 / fails at ss / not run at ff | at least 450 | lane | schematic |
-| receiver pad eye width (UI) | 0.920 / fails at ss / not run at ff |  | lane | schematic |
-| energy per bit, DQ slice and an eighth of the strobe path, tt (pJ) | 17.577 | under 30 (stretch) | lane | schematic |
-| lane solver iterations a simulated bit, largest deck | 244.4 / fails at ss / not run at ff | at most 250 | lane | schematic |
-| lane transistors / peak memory of a deck (MB) | 2934 / 154 | 3,200 / 1,000 | lane at tt | schematic |
-| lane CPU-s a simulated bit | 5.973 / fails at ss / not run at ff |  | lane | schematic |
-| modelled byte eye width at 1e-12 (UI) | 0.7540 / 0.6340 / 0.7620 | at least 0.35 | model | model |
-| modelled byte eye height at 1e-12, pad-referred (mV) | 545.4 / 482.9 / 579.9 | at least 150 | model | model |
+| PRBS7 bit errors, both runs | 0 / 0 / 0 | 0 | lane | schematic |
+| PRBS7 bits checked, smaller of the two runs | 136 / 136 / 136 | at least 127 | lane | schematic |
+| data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic |
+| receiver pad eye height, antiphase neighbours (mV) | 762.1 / 714.4 / 804.3 | at least 450 | lane | schematic |
+| receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic |
+| model's pad eye height error against the lane (%) | 3.70 / 4.28 / 3.58 | at most 20 | lane | model and schematic |
+| model's pad eye width error against the lane (%) | 9.91 / 14.64 / 16.28 | at most 20 | lane | model and schematic |
+| energy per bit, DQ slice and an eighth of the strobe path, tt (pJ) | 17.454 | under 30 (stretch) | lane | schematic |
+| lane solver iterations a simulated bit, largest deck | 256.2 / 225.9 / 286.3 | at most 250 (own goal) | lane | schematic |
+| lane transistors / peak memory of a deck (MB) | 2954 / 154 | 3,200 / 1,000 | lane at tt | schematic |
+| lane CPU-s a simulated bit | 6.628 / 5.890 / 6.002 |  | lane | schematic |
+| modelled byte eye width at 1e-12 (UI) | 0.7420 / 0.7140 / 0.7620 | at least 0.35 | model | model |
+| modelled byte eye height at 1e-12, pad-referred (mV) | 545.4 / 505.9 / 580.9 | at least 150 | model | model |
 | byte training on the twin (us) | 12.576 / 12.576 / 12.808 | under 100 (stretch) | model | model and logic |
 | driver pull-up after ZQ (Ohm) | 40.112 / 40.042 / 39.937 | 36 to 44 | impedance | schematic |
 | driver pull-down after ZQ (Ohm) | 40.141 / 40.244 / 39.856 | 36 to 44 | impedance | schematic |
 | ODT after ZQ (Ohm) | 60.168 / 60.063 / 59.905 | 54 to 66 | impedance | schematic |
-| pull-up / pull-down / ODT over 8 mismatch samples at tt (Ohm) | 39.4-40.2 / 38.9-40.2 / 59.1-60.2 | as above | impedance | schematic |
-| deskew range (ps) | 326.83 / not run / 270.95 | at least 150 (extracted) | delay | schematic |
-| fine range over coarse step | 2.092 / not run / 2.380 | at least 1.2 (extracted) | delay | schematic |
-| data-dependent jitter at the tap ends (ps pp) | 10.07 / not run / 2.93 | under 30 (extracted, every code) | delay | schematic |
-| coarse step, largest (ps) | 64.39 / not run / 50.53 | 40 to 55 at ff, 110 or less at ss | delay | schematic |
-| receiver offset, pad-referred, mean and 3 sigma over 16 samples (mV) | 1.15 and 10.42 | +-30 | offset | schematic |
+| pull-up / pull-down / ODT over 8 mismatch samples at tt (Ohm) | 39.4-40.2 / 39.4-40.2 / 59.2-60.4 | as above | impedance | schematic |
+| deskew range (ps) | 326.85 / 398.04 / 271.00 | at least 150 (extracted) | delay | schematic |
+| fine range over coarse step | 2.093 / 1.868 / 2.381 | at least 1.2 (extracted) | delay | schematic |
+| data-dependent jitter at the tap ends (ps pp) | 10.06 / 24.40 / 2.82 | under 30 (extracted, every code) | delay | schematic |
+| coarse step, largest (ps) | 64.39 / 81.97 / 50.53 | 40 to 55 at ff, 110 or less at ss | delay | schematic |
+| receiver offset, pad-referred, mean and 3 sigma over 16 samples (mV) | -0.70 and 16.49 | +-30 | offset | schematic |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 
-The lane figures are from `signoff sim signoff/runslew.toml lane --corner tt_25C_1v80` on the final circuits (the bench at ss and ff is described under "What is open"). The model, impedance, delay, offset and logic figures are from one clean-clone run of the whole `signoff run` on 2026-12-21, whose circuits, model and logic are those of this tree. The delay figures are from both fine ends of every tap. "not run" at ss for the delay bench means that its edge sweep stopped there (see `signoff/pending`).
+The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from the lane at tt in the same clean-clone run. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
-The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from the same `signoff sim` run of the lane on the schematic. The lane simulated 695 bit times at tt, of which 372 are in the two full runs, and compared 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
+Three planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In `signoff run --only faults` on this tree each patched copy failed its row.
 
-The lane's trim, Vref and deskew codes come from the bench's own search on transistor tables at the corner. The logic's training on the model's twin (bench `model`) finds the same trim codes at every corner, but the lane does not yet take its codes from it, and it does not yet print the model's error against its own eye. A trial by hand of `model::compare` on the bits of run 2 at tt, with bits 16 to 151 taken as the compared ones, gave a model pad eye 3.3 % higher and 7.0 % wider than the transistors'. These rows stand in `signoff/pending`.
+| fault | slip | row that catches it |
+|---|---|---|
+| zq_divider_long | the pull-up comparator's VDDQ/2 divider drawn off size | driver_pullup (46.3 to 47.5 Ohm at the three corners) |
+| clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | model_eye_width (0.474, 0.350 and 0.230 UI at tt, ss and ff) |
+| zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
+
+The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck (28.2 ps at tt). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 42). At tt training put run 1 at coarse 0, fine 48 and run 2 at coarse 2, fine 43.
 
 The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt, so the Vref code is 20 rather than the nominal 15.
 
@@ -62,11 +70,11 @@ The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a packa
 
 `signoff/pending` lists every row, cell and fault not yet met or built, each with its reason. In short:
 
-- The lane runs at tt only. At ss the transmit divider slips behind the bench's clock buffers; driving the 2 GHz pair from 50 Ohm sources passed the lane at ss (0 errors, 707.1 mV) but stopped the transmit divider at tt, so the divider must learn to live behind a real buffer. At ff each receive path deck's operating point needs about 11,000 solver iterations at -40 C.
-- The lane does not yet train on the model or print the model's error against its own eye.
-- The delay rows are judged on the extracted line, which is not drawn. CI's delay bench runs only the tap ends, because every code of every tap costs about 85 CPU-minutes a corner, and at ss its edge sweep stops because the top-code edge does not settle within the sweep's window.
-- The OpenROAD flow of the logic, the secondary ESD stage, the ZQ replica's half leg and deser8 as a SPICE level are not built.
-- The crossed corners found five failures on slow transistors that are not mended (`doc/crossed.rst`).
+- The lane passes at tt, ss and ff on trained codes, and the model agrees with it within 20 % at every corner. The widest error is the pad eye width at ff (16.3 %), where the model opens 0.984 UI against the transistors' 0.846.
+- The delay rows are judged on the extracted line, which is not drawn. On the schematic the range, fine range and data-dependent jitter are met at every corner at the tap ends. CI's delay bench runs only the tap ends, because every code of every tap costs about 85 CPU-minutes a corner, so the largest fine step and the monotonic rows print no figure.
+- The OpenROAD flow of the logic, the secondary ESD stage and deser8 as a SPICE level are not built.
+- The lane's cost goal of 250 solver iterations a simulated bit is missed by its short runs (256.2 at tt in timing1, about 295 at ff, where their operating points need true gmin stepping at -40 C).
+- The crossed corners are all mended (`doc/crossed.rst`); the passive crossings run on the project's own headers, because `signoff sim --at res=high` kept the low resistor sections in its header.
 
 ## Building and checking
 
