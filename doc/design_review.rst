@@ -101,7 +101,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The lane cost 11.9 CPU-s a bit and 3.9 GB a deck, so it ran at tt only.
      - high
      - A derived header drops the zero-valued process-variation terms, drv6's segments and odt's legs are single instances with ``m``, every lane deck runs trap with ``chgtol=1e-12``, the bench's sources are breakpoint-free, the path deck has 15 runs, and both reset releases are placed clear of their clocks.
-     - the lane prints ``iterations_per_bit``, ``transistors``, ``peak_memory_mb`` and ``cpu_s_per_bit`` at tt, ss and ff in CI (the goal of 250 iterations a bit is still missed at ff, ``signoff/pending``); the receive path decks of ``--deskew search`` start from one shared operating point; ``tests/test_header.tcl``; ``bench/review/drv6_fold.tcl`` and ``bench/review/integration.tcl`` at tt, ss and ff
+     - the lane prints ``iterations_per_bit``, ``transistors``, ``peak_memory_mb`` and ``cpu_s_per_bit`` at tt, ss and ff in CI (the goal of 250 iterations a bit is still missed at tt and ff in the short runs, ``signoff/pending``); the receive path decks of ``--deskew search`` start from one shared operating point; ``tests/test_header.tcl``; ``bench/review/drv6_fold.tcl`` and ``bench/review/integration.tcl`` at tt, ss and ff
    * - L2
      - At tap 0, fine 63 the deskew line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss, because one stage took 83 to 89 ps at ss and did not settle within a bit.
      - high
