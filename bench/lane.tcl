@@ -614,20 +614,7 @@ proc lane::code_lines {code {index ""}} {
 # devices' internal nodes, a few iterations, where at -40 C it otherwise
 # repeats the whole search in every run.
 proc lane::initial_conditions {path sweep target} {
-    if {![file exists $path]} {error "no operating point in $path"}
-    set text [slurp $path]
-    set names_at [string first "Variables:\n" $text]
-    set values_at [string first "Values:\n" $text]
-    if {$names_at < 0 || $values_at < $names_at} {error "no variables and values in $path"}
-    set names [string range $text [expr {$names_at + 11}] [expr {$values_at - 1}]]
-    set values [string range $text [expr {$values_at + 8}] end]
-    if {[llength $names] != 3 * ([llength $values] - 1)} {error "variables and values differ in number in $path"}
-    set solved {}
-    foreach {index name kind} $names value [lrange $values 1 end] {
-        if {$kind ne "voltage" || [string first # $name] >= 0} continue
-        if {![string is double -strict $value]} {error "$name has no value in $path"}
-        dict set solved $name $value
-    }
+    set solved [model::node_voltages $path]
     set mid [lsearch -exact $sweep {1 63}]
     set lines [list ".param line_code=$mid"]
     dict for {name value} $solved {

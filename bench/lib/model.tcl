@@ -410,8 +410,8 @@ proc model::flip_deck {dir header library vdd codes} {
     spit [file join $dir flip.sp] [join $lines \n]\n
 }
 
-# initial conditions for every circuit node from the flip deck's operating point
-proc model::initial_conditions {path target} {
+# node voltages of an ASCII operating point, devices' internal nodes left out
+proc model::node_voltages {path} {
     if {![file exists $path]} {error "no operating point in $path"}
     set text [slurp $path]
     set names_at [string first "Variables:\n" $text]
@@ -420,12 +420,19 @@ proc model::initial_conditions {path target} {
     set names [string range $text [expr {$names_at + 11}] [expr {$values_at - 1}]]
     set values [lrange [string range $text [expr {$values_at + 8}] end] 1 end]
     if {[llength $names] != 3 * [llength $values]} {error "variables and values differ in number in $path"}
-    set lines {}
+    set solved {}
     foreach {index name kind} $names value $values {
         if {$kind ne "voltage" || [string first # $name] >= 0} continue
         if {![string is double -strict $value]} {error "$name has no value in $path"}
-        lappend lines ".ic $name=$value"
+        dict set solved $name $value
     }
+    return $solved
+}
+
+# initial conditions for every circuit node from the flip deck's operating point
+proc model::initial_conditions {path target} {
+    set lines {}
+    dict for {name value} [node_voltages $path] {lappend lines ".ic $name=$value"}
     if {![llength $lines]} {error "no node voltages in $path"}
     spit $target [join $lines \n]\n
     return [llength $lines]
