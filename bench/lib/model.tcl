@@ -180,18 +180,23 @@ proc model::driver_figures {log vdd} {
         rise_ps [expr {$rise * 1e12}] fall_ps [expr {$fall * 1e12}]]
 }
 
+# supply, the 2 GHz pair and reset through kit buffers, and static levels
+proc model::transmit_drive {} {
+    return [list "vddq vddq 0 {vdd}" \
+        "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)" \
+        "vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 187p 500p)" \
+        "xbuf_p clock_p 0 0 vddq vddq ck2g_p sky130_fd_sc_hd__buf_4" \
+        "xbuf_n clock_n 0 0 vddq vddq ck2g_n sky130_fd_sc_hd__buf_4" \
+        "vreset reset 0 pwl(0 0 1400p 0 1430p {vdd})" \
+        "xbuf_r reset 0 0 vddq vddq rst_n sky130_fd_sc_hd__buf_4" \
+        "vlow low 0 0" "vhigh high 0 {vdd}"]
+}
+
 # I-to-Q spacing of clkdiv_iq loaded by ser8 and strobe_ser, each clock
 # rail through its own buffer; positive when Q comes late
 proc model::iq_deck {dir header library vdd} {
     set lines [list "clkdiv_iq spacing" ".include $header" ".include $library"]
-    lappend lines "vddq vddq 0 {vdd}"
-    lappend lines "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)"
-    lappend lines "vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 187p 500p)"
-    lappend lines "xbuf_p clock_p 0 0 vddq vddq ck2g_p sky130_fd_sc_hd__buf_4"
-    lappend lines "xbuf_n clock_n 0 0 vddq vddq ck2g_n sky130_fd_sc_hd__buf_4"
-    lappend lines "vreset reset 0 pwl(0 0 1400p 0 1430p {vdd})"
-    lappend lines "xbuf_r reset 0 0 vddq vddq rst_n sky130_fd_sc_hd__buf_4"
-    lappend lines "vlow low 0 0" "vhigh high 0 {vdd}"
+    lappend lines {*}[transmit_drive]
     lappend lines "xbuf_d low 0 0 vddq vddq data sky130_fd_sc_hd__buf_4"
     lappend lines "xbuf_ph low 0 0 vddq vddq phase_sel sky130_fd_sc_hd__buf_4"
     lappend lines "xbuf_en high 0 0 vddq vddq strobe_en sky130_fd_sc_hd__buf_4"
@@ -223,14 +228,7 @@ proc model::launch_deck {dir header library vdd codes} {
     variable launch_window
     variable launch_tail
     set lines [list "transmit launch, dq against strobe" ".include $header" ".include $library"]
-    lappend lines "vddq vddq 0 {vdd}"
-    lappend lines "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)"
-    lappend lines "vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 187p 500p)"
-    lappend lines "xbuf_p clock_p 0 0 vddq vddq ck2g_p sky130_fd_sc_hd__buf_4"
-    lappend lines "xbuf_n clock_n 0 0 vddq vddq ck2g_n sky130_fd_sc_hd__buf_4"
-    lappend lines "vreset reset 0 pwl(0 0 1400p 0 1430p {vdd})"
-    lappend lines "xbuf_r reset 0 0 vddq vddq rst_n sky130_fd_sc_hd__buf_4"
-    lappend lines "vlow low 0 0" "vhigh high 0 {vdd}"
+    lappend lines {*}[transmit_drive]
     lappend lines "xbuf_lo low 0 0 vddq vddq data_lo sky130_fd_sc_hd__buf_4"
     lappend lines "xbuf_hi high 0 0 vddq vddq data_hi sky130_fd_sc_hd__buf_4"
     lappend lines "xbuf_ph low 0 0 vddq vddq phase_sel sky130_fd_sc_hd__buf_4"
