@@ -126,7 +126,7 @@ delay: netlists headers
 	tclsh bench/delay.tcl -corner $(CORNER)
 
 # schematics drawn from their descriptions in xschem/src
-DRAWN := fine_stage tail_dac restore coarse_buf mux4 clkdiv_iq preamp
+DRAWN := fine_stage tail_dac restore coarse_buf mux4 clkdiv_iq preamp latch_set latch_clear
 schematics:
 	for cell in $(DRAWN); do tclsh xschem/draw.tcl $$cell || exit 1; done
 

@@ -26,7 +26,7 @@ namespace eval lane {
 
     variable levels {
         ser8 strobe_ser drv6 odt deskew_line strobe_delay data_buf_pair strobe_tree
-        channel tx_dq tx_dqs rx_dq rx_dqs lane
+        deser8 channel tx_dq tx_dqs rx_dq rx_dqs lane
     }
     variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4 sky130_fd_sc_hd__clkbuf_4}
     variable groups {clk txdq txdqs rxdq rxdqs nb}

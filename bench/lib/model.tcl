@@ -3,7 +3,7 @@ package provide model 1.0
 
 namespace eval model {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
-    variable levels {deskew_line strobe_delay data_buf_pair strobe_tree rx_dq rx_dqs drv6 odt channel ser8 strobe_ser tx_dq tx_dqs}
+    variable levels {deskew_line strobe_delay data_buf_pair strobe_tree deser8 rx_dq rx_dqs drv6 odt channel ser8 strobe_ser tx_dq tx_dqs}
     variable stdcells {sky130_fd_sc_hd__buf_2 sky130_fd_sc_hd__buf_4}
     variable ui 500e-12
     variable coarse_codes {0 1 2 3}
