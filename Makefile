@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners tie-code model delay schematics crossed results signoff check clean
+.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check clean
 
 all: netlists headers
 
@@ -37,6 +37,7 @@ test:
 	tclsh tests/test_impedance.tcl
 	tclsh tests/test_offset.tcl
 	tclsh tests/test_tie_code.tcl
+	tclsh tests/test_deser8_review.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_edges.tcl
 	$(PYTHON) -m pytest -q tests
@@ -124,6 +125,11 @@ model: netlists headers
 # the delay bench outside signoff, into build/run/delay/$(CORNER)
 delay: netlists headers
 	tclsh bench/delay.tcl -corner $(CORNER)
+
+# deser8 of the history's flat schematic against its spice/ level at tt, ss,
+# ff and the crossed corners
+review-deser8: netlists
+	tclsh bench/review/deser8.tcl
 
 # schematics drawn from their descriptions in xschem/src
 DRAWN := fine_stage tail_dac restore coarse_buf mux4 clkdiv_iq preamp latch_set latch_clear
