@@ -356,12 +356,13 @@ proc review::main {argv} {
     variable root
     set corners {}
     set dir [file join $root build review deser8]
-    foreach {key value} $argv {
-        if {$key eq "-dir"} {set dir [file normalize $value]}
-    }
     for {set k 0} {$k < [llength $argv]} {incr k} {
         set word [lindex $argv $k]
-        if {$word eq "-dir"} {incr k; continue}
+        if {$word eq "-dir"} {
+            set dir [file normalize [lindex $argv [incr k]]]
+            if {$dir eq [file normalize ""]} {error "-dir needs a folder"}
+            continue
+        }
         lappend corners $word
     }
     if {![llength $corners]} {set corners {tt ss ff ss_cold ff_hot_low ss_rc_low ff_rc_high}}
