@@ -171,7 +171,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - deser8 was one flat schematic of 354 transistors and 1,791 components joined by labels, with the same reasons repeated beside each of its 17 flip-flops.
      - low
      - deser8 is a SPICE level (``spice/deser8.sp``) over two drawn latch cells. latch_set has a NAND whose reset holds its output high and latch_clear a NOR whose reset holds its output low, and each flip-flop is a latch_set master and a latch_clear slave with the devices and sizes of the flat cell. The level keeps the ports, the clock and reset buffers and the count of 354 transistors.
-     - ``make review-deser8`` (``bench/review/deser8.tcl``) runs the flat schematic from the history beside the level on one PRBS7 stream at tt, ss, ff and the four crossed corners and fails on a differing word or a ck250 to q delay more than 3 ps apart; signoff sim of the lane bench at ss_105C_1v71 on the level
+     - ``make review-deser8`` (``bench/review/deser8.tcl``) runs the flat schematic from the history beside the level on one PRBS7 stream at tt, ss, ff and the four crossed corners and fails on a differing word or a ck250 to q delay more than 3 ps apart. On the schematic both read the 16 expected words at every corner with equal delays (largest 418, 564 and 326 ps at tt, ss and ff) and equal solver iterations. signoff sim of the lane bench at ss_105C_1v71 on the level printed the same errors, eye, iterations and transistors as its earlier run on the flat cell
    * - L15
      - clkdiv_iq divides wrongly at ss when ck2g_p and ck2g_n come from two kit clkbuf_4 cells, whose edges leave pb and nb low together for 18 to 20 ps. From 50 Ohm sources it divides, also with 13 ps of overlap in the pair.
      - medium
