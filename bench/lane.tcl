@@ -38,6 +38,9 @@ namespace eval lane {
     # operating point by a 10 us transient from zero at the cold corner
     variable cold_optran "optran 0 0 0 100n 10u 0"
 
+    # channel instances, whose nodes a lane deck's initial conditions leave free
+    variable channels {xlane.xdq xlane.xdqs}
+
     # the flip search's span each side of its centre and its steps
     variable flip_span 100e-12
     variable flip_steps 7
@@ -257,8 +260,7 @@ proc lane::clock_changes {start stop phase} {
     return $changes
 }
 
-proc lane::deck {dir name library header vdd codes stimulus skew} {
-    variable clock_period
+proc lane::circuit {name library header vdd codes stimulus skew} {
     variable groups
     set tstop [dict get $stimulus tstop]
     set lines [list "lane $name" ".include $header" ".include $library"]
@@ -305,6 +307,15 @@ proc lane::deck {dir name library header vdd codes stimulus skew} {
         vddq_rxdq {*}$odt {*}$vref {*}$fine {*}$coarse 0 rx_rst_n q7 q6 q5 q4 q3 q2 q1 q0 rx_ck250 \
         nb1_din nb2_din vddq_clk vddq_txdq vddq_txdqs vddq_rxdq vddq_rxdqs vddq_nb 0]
     lappend lines "xlane $ports lane dq_extra_ps=[format %.1f [expr {$skew * 1e12}]]"
+    return $lines
+}
+
+# a transient deck, from the initial conditions in ic when given
+proc lane::deck {dir name library header vdd codes stimulus skew {ic ""}} {
+    variable groups
+    set tstop [dict get $stimulus tstop]
+    set lines [circuit $name $library $header $vdd $codes $stimulus $skew]
+    if {$ic ne ""} {lappend lines ".include $ic"}
 
     set probes [list v(tx_ck250) v(rx_ck250) v(xlane.dq_tx) v(xlane.dq_rx) v(xlane.xrxdq.vref) \
         v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) v(xlane.nb1_tx) v(s_nb1) v(ck2g_p) v(tx_rst_n) v(rx_rst_n) v(xlane.clk)]
@@ -324,6 +335,18 @@ proc lane::deck {dir name library header vdd codes stimulus skew} {
     set path [file join $dir $name.sp]
     spit $path [join $lines \n]\n
     return $path
+}
+
+# The operating point of a lane deck at t=0, written for initial conditions.
+# A short run and the full run of its channel start from the same sources
+# and codes, so both take their node voltages from one such deck.
+proc lane::op_deck {dir name library header vdd codes stimulus skew} {
+    variable integration
+    set lines [circuit $name $library $header $vdd $codes $stimulus $skew]
+    lappend lines "" ".option $integration klu" ".control" "set num_threads=1" "op" "rusage all"
+    lappend lines "set filetype=ascii" "write [file join $dir $name.raw] all" "echo lane_deck_done" ".endc" ".end"
+    file delete [file join $dir $name.raw]
+    spit [file join $dir $name.sp] [join $lines \n]\n
 }
 
 # simulation
@@ -375,6 +398,27 @@ proc lane::usage {time log} {
     }
     if {!$count} {error "no iteration count (rusage) in the log"}
     return [dict create cpu [expr {$user + $system}] memory_mb [expr {$memory / 1024.0}] iterations $iterations]
+}
+
+# An operating point deck's CPU time and iterations are shared among the
+# decks that start from it in proportion to their bits, and its memory
+# counts as theirs.
+proc lane::charge {usage bits op decks} {
+    set total 0
+    foreach deck $decks {
+        if {![dict exists $usage $deck] || ![dict exists $bits $deck]} {error "no figures of $deck"}
+        incr total [dict get $bits $deck]
+    }
+    if {$total <= 0} {error "no simulated bits in [join $decks {, }]"}
+    foreach deck $decks {
+        set share [expr {double([dict get $bits $deck]) / $total}]
+        dict with usage $deck {
+            set cpu [expr {$cpu + $share * [dict get $op cpu]}]
+            set iterations [expr {$iterations + round($share * [dict get $op iterations])}]
+            set memory_mb [expr {max($memory_mb, [dict get $op memory_mb])}]
+        }
+    }
+    return $usage
 }
 
 # up to the given count of decks side by side, each next one started as the oldest ends
@@ -641,6 +685,26 @@ proc lane::initial_conditions {path sweep target} {
     if {[llength $lines] < 2} {error "no node voltages in $path"}
     spit $target [join $lines \n]\n
     return [expr {[llength $lines] - 1}]
+}
+
+# Initial conditions of a lane deck from its operating point deck, with the
+# channel's nodes left free.  An inductor's current is no node voltage, and
+# with both its ends held the line started off its solved levels.
+proc lane::start_conditions {path target} {
+    variable channels
+    set lines {}
+    set free 0
+    dict for {name value} [model::node_voltages $path] {
+        if {[regexp {^v\(([^.()]+\.[^.()]+)\.} $name -> instance] && $instance in $channels} {
+            incr free
+            continue
+        }
+        lappend lines ".ic $name=$value"
+    }
+    if {!$free} {error "no node of the channel ([join $channels {, }]) in $path"}
+    if {![llength $lines]} {error "no node voltages in $path"}
+    spit $target [join $lines \n]\n
+    return [llength $lines]
 }
 
 # control lines of the flip search on the mid code, whose edges were sent 400 ps early
@@ -1204,8 +1268,8 @@ proc lane::main {argv} {
     if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
     # stale results of an earlier run in this folder, which signoff shares
-    foreach deck {levels timing1 timing2 paths_op paths_flip paths_low paths_high run1 run2} {
-        foreach suffix {.log .time .txt .raw .sp.done .cpu _bits.txt _pad.txt} {file delete [file join $dir $deck$suffix]}
+    foreach deck {levels op1 op2 op1_full op2_full timing1 timing2 paths_op paths_flip paths_low paths_high run1 run2} {
+        foreach suffix {.log .time .txt .raw .sp.done .cpu _bits.txt _pad.txt _ic.spice} {file delete [file join $dir $deck$suffix]}
     }
     file delete [file join $dir paths_ic.spice]
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
@@ -1262,10 +1326,17 @@ proc lane::main {argv} {
     set short_stop 24e-9
     set short [dict create tstop $short_stop tx_reset $tx_reset rx_reset $rx_reset word0 1 \
         words [list 8.0e-9 3 10.0e-9 7] nb1_initial 0 nb1 [list 5.0e-9 1 7.0e-9 0] nb2_initial 0 nb2 {}]
+    set short_codes $run_codes
     set bits [dict create levels 0]
     set decks {}
+    set op_decks {}
+    set users {}
     foreach run {1 2} sign {1 -1} {
-        deck $dir timing$run $library $header $vdd [dict get $run_codes $run] $short [expr {$sign * $skew}]
+        op_deck $dir op$run $library $header $vdd [dict get $run_codes $run] $short [expr {$sign * $skew}]
+        lappend op_decks op$run
+        dict set users op$run timing$run
+        deck $dir timing$run $library $header $vdd [dict get $run_codes $run] $short [expr {$sign * $skew}] \
+            [file join $dir op${run}_ic.spice]
         dict set bits timing$run [expr {round($short_stop / $clock_period)}]
         lappend decks timing$run
     }
@@ -1278,28 +1349,23 @@ proc lane::main {argv} {
             dict set bits $deck [expr {$runs * round([dict get $paths tstop] / $clock_period)}]
             lappend decks $deck
         }
-        set op_usage [dict get [run_all $dir paths_op $jobs] paths_op]
+        lappend op_decks paths_op
+    }
+    set op_usage [run_all $dir $op_decks $jobs]
+    foreach run {1 2} {
+        if {[catch {start_conditions [file join $dir op$run.raw] [file join $dir op${run}_ic.spice]} count]} {
+            fail "op$run: $count"
+        }
+        puts "op${run}_nodes = $count"
+    }
+    if {$deskew eq "search"} {
         if {[catch {initial_conditions [file join $dir paths_op.raw] [dict get $paths sweep] \
                 [file join $dir paths_ic.spice]} count]} {fail "paths_op: $count"}
         puts "paths_op_nodes = $count"
     }
     set usage [dict merge $usage [run_all $dir $decks $jobs]]
     if {$deskew eq "search"} {
-        # each path deck is charged with its runs' share of the operating point
-        puts "paths_op_iterations = [dict get $op_usage iterations]"
-        puts "paths_op_cpu_s = [format %.1f [dict get $op_usage cpu]]"
-        puts "paths_op_peak_memory_mb = [format %.0f [dict get $op_usage memory_mb]]"
-        puts "paths_op_transistors = [transistors "[slurp [file join $dir paths_op.sp]]\n$library_text"]"
-        set runs_total [tcl::mathop::+ {*}[dict values [dict get $paths decks]]]
-        dict for {deck runs} [dict get $paths decks] {
-            set share [expr {double($runs) / $runs_total}]
-            dict with usage $deck {
-                set cpu [expr {$cpu + $share * [dict get $op_usage cpu]}]
-                set iterations [expr {$iterations + round($share * [dict get $op_usage iterations])}]
-                set memory_mb [expr {max($memory_mb, [dict get $op_usage memory_mb])}]
-            }
-        }
-
+        dict set users paths_op [dict keys [dict get $paths decks]]
         if {[catch {path_figures $dir $vdd [dict get $paths sweep]} figures]} {fail $figures}
         puts "strobe_path_ps = [format %.1f [expr {[dict get $figures strobe_path] * 1e12}]]"
         puts "data_path_mid_ps = [format %.1f [expr {[dict get $figures data_mid] * 1e12}]]"
@@ -1337,6 +1403,8 @@ proc lane::main {argv} {
     }
 
     # full runs
+    set own_levels 1e-9
+    set full_ops {}
     set words_needed [expr {[llength $preamble] / 8 + ($prbs_bits + 7) / 8}]
     set schedules {}
     foreach run {1 2} sign {1 -1} {
@@ -1362,14 +1430,50 @@ proc lane::main {argv} {
 
         # the receive chain's latency to the last word
         set tstop [expr {[lindex $starts end] + 8 * $clock_period + 10e-9}]
-        set stimulus [dict create tstop $tstop tx_reset $tx_reset rx_reset $run_rx_reset word0 0 \
-            words $changes nb1_initial [lindex $nb1 1] nb1 [lrange $nb1 2 end] \
-            nb2_initial [lindex $nb2 1] nb2 [lrange $nb2 2 end]]
-        deck $dir run$run $library $header $vdd [dict get $run_codes $run] $stimulus [expr {$sign * $skew}]
+
+        # The run starts from the short run's word and neighbour levels, so
+        # that both share one operating point, and takes its own at 1 ns,
+        # long before the transmit reset releases.
+        set stimulus [dict create tstop $tstop tx_reset $tx_reset rx_reset $run_rx_reset \
+            word0 [dict get $short word0] words [concat [list $own_levels 0] $changes] \
+            nb1_initial [dict get $short nb1_initial] nb1 [concat [list $own_levels [lindex $nb1 1]] [lrange $nb1 2 end]] \
+            nb2_initial [dict get $short nb2_initial] nb2 [concat [list $own_levels [lindex $nb2 1]] [lrange $nb2 2 end]]]
+
+        # a deskew search can give the full run other codes than its short run
+        set ic [file join $dir op${run}_ic.spice]
+        if {[dict get $run_codes $run coarse] != [dict get $short_codes $run coarse]
+                || [dict get $run_codes $run fine] != [dict get $short_codes $run fine]} {
+            set ic [file join $dir op${run}_full_ic.spice]
+            op_deck $dir op${run}_full $library $header $vdd [dict get $run_codes $run] $stimulus [expr {$sign * $skew}]
+            lappend full_ops op${run}_full
+            dict set users op${run}_full run$run
+        } else {
+            dict lappend users op$run run$run
+        }
+        deck $dir run$run $library $header $vdd [dict get $run_codes $run] $stimulus [expr {$sign * $skew}] $ic
         dict set schedules $run [dict create sent $sent starts $starts tstop $tstop nb1 $nb1_bits nb2 $nb2_bits]
         dict set bits run$run [expr {round($tstop / $clock_period)}]
     }
+    if {[llength $full_ops]} {
+        set op_usage [dict merge $op_usage [run_all $dir $full_ops $jobs]]
+        foreach name $full_ops {
+            if {[catch {start_conditions [file join $dir $name.raw] [file join $dir ${name}_ic.spice]} count]} {
+                fail "$name: $count"
+            }
+            puts "${name}_nodes = $count"
+        }
+    }
     set usage [dict merge $usage [run_all $dir {run1 run2} $jobs]]
+
+    # every operating point deck is charged to the decks that start from it, by their bits
+    dict for {name starting} $users {
+        set figures [dict get $op_usage $name]
+        puts "${name}_iterations = [dict get $figures iterations]"
+        puts "${name}_cpu_s = [format %.1f [dict get $figures cpu]]"
+        puts "${name}_peak_memory_mb = [format %.0f [dict get $figures memory_mb]]"
+        puts "${name}_transistors = [transistors "[slurp [file join $dir $name.sp]]\n$library_text"]"
+        if {[catch {charge $usage $bits $figures $starting} usage]} {fail "$name: $usage"}
+    }
 
     set errors 0
     set counts {}

@@ -317,6 +317,21 @@ rename model::run {}
 rename model::run_product model::run
 file delete -force $folder
 
+# an operating point's cost shared by bits
+
+set usage [dict create timing1 {cpu 100.0 memory_mb 120.0 iterations 10000} \
+    run1 {cpu 400.0 memory_mb 150.0 iterations 40000} levels {cpu 1.0 memory_mb 10.0 iterations 50}]
+set bits [dict create timing1 48 run1 192 levels 0]
+set op {cpu 60.0 memory_mb 130.0 iterations 2400}
+set charged [lane::charge $usage $bits $op {timing1 run1}]
+same charge_short [dict get $charged timing1] {cpu 112.0 memory_mb 130.0 iterations 10480}
+same charge_full [dict get $charged run1] {cpu 448.0 memory_mb 150.0 iterations 41920}
+same charge_others [dict get $charged levels] [dict get $usage levels]
+same charge_order_free [lane::charge $usage $bits $op {run1 timing1}] $charged
+same charge_one_deck [dict get [lane::charge $usage $bits $op run1] run1 iterations] 42400
+fails charge_missing_deck {lane::charge $usage $bits $op {timing1 run2}} "*no figures of run2*"
+fails charge_no_bits {lane::charge $usage $bits $op levels} "*no simulated bits*"
+
 # initial conditions from the operating point deck
 
 set sweep {{0 0} {0 63} {1 0} {1 63}}
@@ -335,6 +350,15 @@ foreach {node want} {bias {1.1 1.0 1.1 1.0} xmuxp.net8 {1.7 1.7 0.5 0.4}} {
     same ic_choice_$node $got $want
 }
 file delete $target
+set count [lane::start_conditions [file join $cases lane_op lane_start.txt] $target]
+same start_nodes $count 4
+same start_lines [split [string trim [lane::slurp $target]] \n] [list \
+    ".ic v(vddq_rxdq)=1.800000000000000e+00" ".ic v(dq_rx)=1.250000000000000e+00" \
+    ".ic v(xlane.xdq_spare.n1)=3.000000000000000e-01" ".ic v(xlane.xtxdq.xser.n4)=1.890000000000000e+00"]
+file delete $target
+fails start_no_channel {lane::start_conditions [file join $cases lane_op lane_no_channel.txt] $target} "*no node of the channel*"
+fails start_short {lane::start_conditions [file join $cases lane_op short.txt] $target} "*differ in number*"
+fails start_absent {lane::start_conditions [file join $cases lane_op absent.txt] $target} "*no operating point*"
 fails ic_missing_copy {lane::initial_conditions [file join $cases lane_op no_copy.txt] $sweep $target} "*no v(xcopy_mux0p.net8)*"
 fails ic_no_values {lane::initial_conditions [file join $cases lane_op no_values.txt] $sweep $target} "*no variables and values*"
 fails ic_short {lane::initial_conditions [file join $cases lane_op short.txt] $sweep $target} "*differ in number*"
