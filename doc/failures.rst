@@ -347,7 +347,46 @@ Slow operating points at ff
 
    With this the lane passed at ff (signoff sim of the lane at ff_n40C_1v89 on the schematic): 0 errors over 136 bits in each run, 2.0000 Gb/s, a pad eye of 809.3 mV and 457.3 ps, strobe path 772.6 ps, data path at mid code 786.6 ps and flip point 31.3 ps. Its path decks took 252.6 to 252.9 iterations a simulated bit, 31 of them their share of ``paths_op``, and each path run about 3,320 iterations and 50 CPU-s, against 16,193 iterations and 208 CPU-s for the mid code's run from its own operating point.
 
-   The lane decks keep their own operating point. Their stimulus and deskew codes differ, and at ff the short run's operating point takes 3,281 iterations by true gmin stepping against 7,447 by a 10 us transient, while true gmin stepping without the direct phase fails. So the short runs stay at 294 to 295 iterations a simulated bit and the full runs at 252 to 256. The model bench's flip deck (``bench/lib/model.tcl``) runs all its runs at the mid code and now starts each of them from one operating point deck in the same way. Its first run from that deck agrees with the same run from its own operating point to 0.002 ps at every probe crossing at tt, and to 0.025 ps at ff. At ff the flip deck alone, on the project's own ff header, now takes 490 CPU-s for its eight runs and 64 CPU-s for the operating point deck, against 1,441 CPU-s in the clean-clone sign-off run (see "Sign-off longer than 30 minutes"). The whole model bench has not been rerun at ff since.
+   The lane decks kept their own operating point at first. At ff the short run's operating point took 3,281 iterations by true gmin stepping against 7,447 by a 10 us transient, while true gmin stepping without the direct phase failed, so the short runs stayed at 294 to 295 iterations a simulated bit and the full runs at 252 to 256. They now share one operating point a channel (see "Operating point of the short runs"). The model bench's flip deck (``bench/lib/model.tcl``) runs all its runs at the mid code and now starts each of them from one operating point deck in the same way. Its first run from that deck agrees with the same run from its own operating point to 0.002 ps at every probe crossing at tt, and to 0.025 ps at ff. At ff the flip deck alone, on the project's own ff header, now takes 490 CPU-s for its eight runs and 64 CPU-s for the operating point deck, against 1,441 CPU-s in the clean-clone sign-off run (see "Sign-off longer than 30 minutes"). The whole model bench has not been rerun at ff since.
+
+Operating point of the short runs
+   In the signoff sim of the lane at ff_n40C_1v89 of bb2f5c3, timing2 took 13,744 solver iterations over its 48 bits (286.3 a bit), 2,880 of them in its operating point, and the full runs took 253.6 and 249.9 a bit with 3,591 and 2,880 in theirs. At tt timing1 took 256.2 a bit with 2,253 in its operating point (clean-clone run of 3df5d62). A short run's transient alone costs 209 iterations a bit at tt and 226 at ff, so the excess was its own operating point spread over only 48 bits.
+
+   Each channel now runs one operating point deck (``op1``, ``op2``), which is its short run's circuit with ``op`` in place of ``tran``, and its short run and its full run both start from it through ``.ic`` lines. The full run therefore starts from the short run's sources. Its words and neighbour levels take the short run's values at t=0 and change to the run's own at 1 ns, while the transmitter is still held in reset (released at 2.28 ns). The deck's iterations and CPU time are charged to the two runs by their bits, in the same way as ``paths_op`` is charged to the path decks, and the bench prints them as ``op1_iterations`` and so on. A deskew search that gives a full run other codes than its short run runs an operating point deck for that run alone (``op1_full``, ``op2_full``).
+
+   The channel's nodes (``xlane.xdq`` and ``xlane.xdqs``, 1,075 of 2,941) are left out of the initial conditions. With every node held, the inductors' currents started away from their solved values, the neighbour's transmit pad jumped from 0.640 to 0.575 V at the first time step, and timing2 at ff moved by up to 0.76 ps at the sampler clock and 0.58 ps at the receive pad. With the channel free, the transient's own operating point takes 7 to 9 iterations. Copies of timing1 and timing2 run by hand from the new operating point decks at tt, ss and ff matched the bench's earlier runs to 0.0000 ps at every probe crossing (transmit and receive DQ pads, strobe pads, neighbour pad, both ck250, the sampler clock and q3), with the same transient iterations. The attempts are listed in doc/attempts/lane_cost.rst.
+
+   The full run's first words and neighbour levels now differ from before until 1 ns, so its figures were compared after that. In the signoff sim of the lane at ff_n40C_1v89 on commit 62c005a every figure that the bench prints apart from CPU time and iterations came out as in the run of bb2f5c3: 0 errors over 136 bits in each run, the same codes and strobe offsets, a pad eye of 804.3 mV and 423.1 ps, and the same energy a bit and model errors. Run 2 matched its earlier run to 0.0000 ps at the receive DQ pad, and run 1 to 0.012 ps over the compared bits and 0.053 ps at the first preamble edge. At tt and ss the full runs were run by hand. Run 2 matched to 0.0000 ps at the DQ pads at both corners, so its pad eye is unchanged. Run 1 gave 0 errors over the same 136 sent bits, 2.0000 Gb/s and the same energy a bit at both corners, but its crossings moved by up to 0.10 ps (tt) and 0.17 ps (ss) at the receive pad after 15 ns, decaying to zero by about 38 ns. Run 1 is the only run whose neighbours start high. Its neighbour lines now step up at 1 ns, and the channel's slow skin branches carry that step's tail for tens of nanoseconds (0.48 ps at the neighbour's own pad at ff). Run 1 also now takes the transmit start-up of its short run. The pad pattern before the preamble (the first transmit pad edge at 8.31 ns at tt in both, where the old full run had one more at 7.85 ns) and the receive reset's distance from the strobe clock (246.4 ps at ss, against 292.0 ps from the old full run's own operating point) now follow the short run from which the schedule is taken. The deserialiser reads one more word before the preamble, so the compared stream starts 8 received bits later, on the same sent bits.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - timing1
+        - timing2
+        - run1
+        - run2
+        - op1, op2 iterations
+      * - tt
+        - 219.0 (256.2)
+        - 216.0 (241.0)
+        - 223.0 (224.4)
+        - 219.9 (221.5)
+        - 2,253, 1,517
+      * - ss
+        - 205.0 (225.7)
+        - 205.2 (225.9)
+        - 209.7 (213.3)
+        - 209.8 (211.1)
+        - 1,254, 1,258
+      * - ff
+        - 238.1 (285.9)
+        - 238.8 (286.3)
+        - 246.8 (253.6)
+        - 246.8 (249.9)
+        - 2,897, 2,880
+
+   The table gives solver iterations a simulated bit of each lane deck, each run charged with its share of its channel's operating point deck, with the earlier figure in parentheses. The ff figures come from the signoff sim of the lane at ff_n40C_1v89 on commit 62c005a (schematic). The tt and ss figures come from copies of the lane decks of the clean-clone run of 3df5d62 at tt and of the signoff sim at ss_105C_1v71, rewritten in the same way as the bench now writes them and run by hand with the same ``.spiceinit`` (schematic), and the charge is applied as the bench applies it (48 bits a short run, 188 a full run). Transistors (2,954) and peak memory (155 MB at ff) are unchanged. The full runs at ff are the largest, with 12.3 iterations a bit of their operating point on top of 234.3 of transient, and stay the closest to the goal.
 
 Logic
 -----
