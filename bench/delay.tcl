@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|ends|CODES? ?-pattern all|ends|none?
+#     ?-taps TAPS? ?-step SECONDS? ?-jobs N?
 # A list of fine codes as -sweep runs those codes at every tap, and -taps a
-# shorter list of taps, for design work.
+# shorter list of taps, for design work. -jobs (or DELAY_JOBS) caps the
+# ngspice runs at once.
 # Under signoff the header, netlist, folder and corner come from SIGNOFF_*.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -27,7 +29,8 @@ proc spit {path text} {
     close $fh
 }
 
-set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3}]
+set jobs [expr {[info exists ::env(DELAY_JOBS)] ? $::env(DELAY_JOBS) : 4}]
+set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -jobs $jobs]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
     dict set options $key $value
@@ -52,6 +55,8 @@ set every_tap [expr {[lsort -unique $taps] eq {0 1 2 3}}]
 if {[dict get $options -pattern] ni {all ends none}} {
     fail "-pattern is all, ends or none"
 }
+set jobs [dict get $options -jobs]
+if {![string is integer -strict $jobs] || $jobs < 1} {fail "-jobs is a count of runs"}
 
 # header, netlist and folder
 set corner [dict get $options -corner]
@@ -89,8 +94,13 @@ set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
 set reach [expr {[string match ss* $corner] ? 1.15e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
+# the sweep's time step follows the corner's edge rates; its crossings sit
+# within 0.05 ps of a 1 ps step, where 2 ps at tt was 0.07 ps late at tap 3
+set time_step [dict get $options -step]
+if {$time_step eq ""} {set time_step [expr {1.5e-12 * $speed}]}
+if {![string is double -strict $time_step] || $time_step <= 0 || $time_step > 5e-12} {fail "-step is a time step up to 5e-12"}
 # line driven by a preamp from the pad's 24 ohm Thevenin source, loaded by databuf
-proc bench_lines {title} {
+proc bench_lines {title sources} {
     global header netlist root vdd
     set lines [list $title ".include [file normalize $header]" ".include [file normalize $netlist]" \
         ".include [file join $root spice deskew_line.sp]"]
@@ -106,60 +116,155 @@ proc bench_lines {title} {
         "vref ref 0 {0.7*vdd}" \
         "rref ref vref 50" \
         "xpre pad vref ib_pre dp dn VDDQ 0 preamp"
-    for {set k 0} {$k < 6} {incr k} {
-        lappend lines "vfine$k fine\[$k\] 0 {vdd*(floor(fine/[expr {1 << $k}])-2*floor(fine/[expr {2 << $k}]))}"
+    if {$sources eq "params"} {
+        for {set k 0} {$k < 6} {incr k} {
+            lappend lines "vfine$k fine\[$k\] 0 {vdd*(floor(fine/[expr {1 << $k}])-2*floor(fine/[expr {2 << $k}]))}"
+        }
+        lappend lines "vcoarse0 coarse\[0\] 0 {vdd*(tap-2*floor(tap/2))}" "vcoarse1 coarse\[1\] 0 {vdd*floor(tap/2)}"
+    } else {
+        for {set k 0} {$k < 6} {incr k} {lappend lines "vfine$k fine\[$k\] 0 0"}
+        lappend lines "vcoarse0 coarse\[0\] 0 0" "vcoarse1 coarse\[1\] 0 0"
     }
-    lappend lines "vcoarse0 coarse\[0\] 0 {vdd*(tap-2*floor(tap/2))}" "vcoarse1 coarse\[1\] 0 {vdd*floor(tap/2)}" \
+    lappend lines \
         "xline dp dn fine\[5\] fine\[4\] fine\[3\] fine\[2\] fine\[1\] fine\[0\] coarse\[1\] coarse\[0\] ib_line outp outn VDDQ 0 deskew_line" \
         "xloadp outp yp VDDQ 0 databuf" "xloadn outn yn VDDQ 0 databuf" "cw_yp yp 0 10f" "cw_yn yn 0 10f"
     return $lines
 }
 
-proc run_deck {name lines} {
-    global dir
-    set deck [file join $dir $name.sp]
-    spit $deck [join [concat $lines [list "echo ${name}_done" ".endc" ".end"]] \n]
+# decks run side by side, at most jobs at once; name -> {log cpu peak}
+proc run_decks {decks} {
+    global dir jobs
     spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    set log [file join $dir $name.log]
-    set usage [file join $dir $name.time]
+    set queue {}
+    dict for {name lines} $decks {
+        spit [file join $dir $name.sp] [join [concat $lines [list "echo ${name}_done" ".endc" ".end"]] \n]
+        lappend queue $name
+    }
     set here [pwd]
     cd $dir
-    set code [catch {exec /usr/bin/time -f "%U %S %M" -o $usage ngspice -b $deck > $log 2>@1} message]
-    cd $here
-    if {$code} {fail "$name: ngspice failed ($message), see $log"}
-    set text [slurp $log]
-    if {![string match "*${name}_done*" $text]} {fail "$name: the deck did not finish, see $log"}
-    foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*Error:*} {*error:*}} {
-        if {[string match $pattern $text]} {fail "$name: ngspice reported [string trim $pattern *], see $log"}
+    set running [dict create]
+    set failures {}
+    while {[llength $queue] || [dict size $running]} {
+        while {[llength $queue] && [dict size $running] < $jobs} {
+            set queue [lassign $queue name]
+            set channel [open "|/usr/bin/time -f {%U %S %M} -o $name.time ngspice -b $name.sp 2>@1"]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list set ::ready $name]
+            dict set running $name [list $channel [open $name.log w]]
+        }
+        vwait ::ready
+        set name $::ready
+        lassign [dict get $running $name] channel log
+        puts -nonewline $log [read $channel]
+        if {![eof $channel]} continue
+        close $log
+        fconfigure $channel -blocking 1
+        if {[catch {close $channel} message]} {lappend failures "$name: ngspice failed ($message)"}
+        dict unset running $name
     }
-    lassign [slurp $usage] user system peak
-    return [list $text [expr {$user + $system}] $peak]
+    cd $here
+    if {[llength $failures]} {fail "[join $failures {; }], see the logs in $dir"}
+    set results [dict create]
+    foreach name [dict keys $decks] {
+        set log [file join $dir $name.log]
+        set text [slurp $log]
+        if {![string match "*${name}_done*" $text]} {fail "$name: the deck did not finish, see $log"}
+        foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*Error:*} {*error:*}} {
+            if {[string match $pattern $text]} {fail "$name: ngspice reported [string trim $pattern *], see $log"}
+        }
+        lassign [slurp [file join $dir $name.time]] user system peak
+        dict set results $name [list $text [expr {$user + $system}] $peak]
+    }
+    return $results
 }
 
-# edge sweep, one transient a code; the fall follows once every stage has
-# settled, and each tap's run stops once its output has
+# edge sweep, one deck a tap and one transient a code; the fall follows once
+# every stage has settled, and each run stops once its output has
+# the code's sources are altered between runs, so a deck parses its circuit
+# and draws its mismatch once; the decks' netlists are identical, so their
+# draws must be too, and the start values of every code are compared
 set rise 0.1e-9
 set fall [expr {$rise + 0.8e-9 * $speed}]
 set low [expr {0.4 * $vdd}]
-set settings {}
 set labels {}
-set lines [bench_lines "deskew line edge sweep at $corner"]
-lappend lines "vpad drive 0 pwl(0 $low [expr {$rise - 40e-12}] $low [expr {$rise + 40e-12}] {vdd} [expr {$fall - 40e-12}] {vdd} [expr {$fall + 40e-12}] $low)"
-lappend lines ".control" "option klu"
+set decks [dict create]
+set probes {v(dp)-v(dn) v(xline.bias) v(xline.vswing)}
 foreach tap $taps {
+    set lines [bench_lines "deskew line edge sweep at $corner, tap $tap" sources]
+    lappend lines "vpad drive 0 pwl(0 $low [expr {$rise - 40e-12}] $low [expr {$rise + 40e-12}] {vdd} [expr {$fall - 40e-12}] {vdd} [expr {$fall + 40e-12}] $low)"
+    lappend lines ".option klu" ".control"
     set settings {}
     foreach fine $fines {
-        lappend settings [list $tap:$fine [list fine $fine tap $tap]]
+        set levels {}
+        for {set k 0} {$k < 6} {incr k} {lappend levels vfine$k [expr {(($fine >> $k) & 1) * $vdd}]}
+        lappend levels vcoarse0 [expr {($tap & 1) * $vdd}] vcoarse1 [expr {($tap >> 1) * $vdd}]
+        # low codes cross earlier, so their runs end earlier
+        set stop [expr {$fall + $reach * (0.8 + 0.2 * $fine / 63.0) + $tap * $step + 0.25e-9}]
+        lappend settings [list $tap:$fine $levels $stop]
         lappend labels $tap:$fine
     }
-    set stop [expr {$fall + $reach + $tap * $step + 0.25e-9}]
-    set lines [concat $lines [edges::pair_lines $settings -input {dp dn} -output {outp outn} \
-        -rise $rise -fall $fall -stop $stop -step 1e-12 -threshold [expr {0.8 * $vdd}]]]
+    set lines [concat $lines [edges::pair_lines $settings -input {dp dn} -output {outp outn} -apply alter \
+        -rise $rise -fall $fall -stop $stop -step $time_step -threshold [expr {0.8 * $vdd}] \
+        -start $probes]]
+    lappend lines "rusage totiter"
+    dict set decks sweep$tap $lines
 }
-set settings $labels
-lassign [run_deck sweep $lines] text cpu peak
+
+# data-dependent jitter, in the same queue
+if {$pattern} {
+    set period 500e-12
+    set word {1 1 1 1 1 1 1 0 1 0 0 0 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0}
+    set lead 1.5e-9
+    set bits_pattern [concat {0 0} $word]
+    set pattern_settings {}
+    set pattern_labels {}
+    set pattern_fines [expr {[dict get $options -pattern] eq "all" ? [lsearch -all [lrepeat 64 x] x] : {0 63}}]
+    foreach fine $pattern_fines {
+        lappend pattern_settings [list 0:$fine [list fine $fine tap 0]]
+        lappend pattern_labels 0:$fine
+    }
+    foreach tap {1 2 3} {
+        foreach fine {0 63} {
+            lappend pattern_settings [list $tap:$fine [list fine $fine tap $tap]]
+            lappend pattern_labels $tap:$fine
+        }
+    }
+    set lines [bench_lines "deskew line data-dependent jitter at $corner" params]
+    lappend lines [edges::pattern_source vpad drive 0 $low $vdd $bits_pattern $period 80e-12 $lead]
+    set pattern_stop [expr {$lead + [llength $bits_pattern] * $period + 1.2e-9 * $speed}]
+    lappend lines ".control" "option klu"
+    set lines [concat $lines [edges::pattern_lines $pattern_settings $bits_pattern -input {dp dn} -output {outp outn} \
+        -stop $pattern_stop -step 4e-12]]
+    dict set decks pattern $lines
+}
+
+set results [run_decks $decks]
+
+# sweep figures
+set cpu 0.0
+set peak 0
+set iterations 0
+set text ""
+foreach tap $taps {
+    lassign [dict get $results sweep$tap] log deck_cpu deck_peak
+    append text $log \n
+    set cpu [expr {$cpu + $deck_cpu}]
+    set peak [expr {max($peak, $deck_peak)}]
+    if {![regexp {Total iterations = (\d+)} $log -> count]} {fail "sweep$tap: no iteration count in its log"}
+    incr iterations $count
+}
 if {[catch {
     set pairs [edges::parse_pairs $text $labels]
+    set starts [edges::parse_starts $text $labels [llength $probes]]
+    foreach fine $fines {
+        set first [dict get $starts [lindex $taps 0]:$fine]
+        foreach tap [lrange $taps 1 end] {
+            foreach a $first b [dict get $starts $tap:$fine] probe $probes {
+                # another draw moves these by millivolts
+                if {abs($a - $b) > 100e-6} {error "$probe at fine $fine differs between the decks of taps [lindex $taps 0] and $tap ($a, $b)"}
+            }
+        }
+    }
     set points {}
     dict for {label delays} $pairs {
         lassign [split $label :] tap fine
@@ -184,8 +289,16 @@ if {[catch {
 } message]} {
     fail "edge sweep: $message"
 }
-set bits [expr {2 * [llength $settings]}]
+set bits [expr {2 * [llength $labels]}]
 proc ps {seconds} {format %.2f [expr {$seconds * 1e12}]}
+
+# delays of every code, for design work
+set fh [open [file join $dir delays.txt] w]
+foreach point [lsort -integer -index 0 [lsort -integer -index 1 $points]] {
+    lassign $point tap fine rise fall
+    puts $fh "$tap $fine [format %.4f [expr {($rise + $fall) * 0.5e12}]] [format %.4f [expr {$rise * 1e12}]] [format %.4f [expr {$fall * 1e12}]]"
+}
+close $fh
 
 # some taps only: fine figures of each
 if {!$every_tap} {
@@ -201,6 +314,7 @@ if {!$every_tap} {
     }
     puts "duty_error_max_ps = [ps [deskew::duty_error $points]]"
     puts "sweep_cpu_s = [format %.1f $cpu]"
+    puts "sweep_iterations = $iterations"
     puts "bits_simulated = $bits"
     puts "peak_memory_mb = [format %.0f [expr {$peak / 1024.0}]]"
     exit 0
@@ -228,31 +342,15 @@ puts "delay_min_ps = [ps [deskew::delay $table 0 0]]"
 puts "delay_tie_ps = [ps [deskew::delay $table 1 63]]"
 puts "duty_error_max_ps = [ps [deskew::duty_error $points]]"
 puts "sweep_cpu_s = [format %.1f $cpu]"
+puts "sweep_iterations = $iterations"
 set cpu_total $cpu
 set peak_total $peak
 
 # data-dependent jitter
 if {$pattern} {
-    set period 500e-12
-    set word {1 1 1 1 1 1 1 0 1 0 0 0 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0}
-    set lead 1.5e-9
-    set bits_pattern [concat {0 0} $word]
-    set settings {}
-    set labels {}
-    set fines [expr {[dict get $options -pattern] eq "all" ? [lsearch -all [lrepeat 64 x] x] : {0 63}}]
-    foreach fine $fines {lappend settings [list 0:$fine [list fine $fine tap 0]]; lappend labels 0:$fine}
-    foreach tap {1 2 3} {
-        foreach fine {0 63} {lappend settings [list $tap:$fine [list fine $fine tap $tap]]; lappend labels $tap:$fine}
-    }
-    set lines [bench_lines "deskew line data-dependent jitter at $corner"]
-    lappend lines [edges::pattern_source vpad drive 0 $low $vdd $bits_pattern $period 80e-12 $lead]
-    set pattern_stop [expr {$lead + [llength $bits_pattern] * $period + 1.2e-9 * $speed}]
-    lappend lines ".control" "option klu"
-    set lines [concat $lines [edges::pattern_lines $settings $bits_pattern -input {dp dn} -output {outp outn} \
-        -stop $pattern_stop -step 4e-12]]
-    lassign [run_deck pattern $lines] text cpu peak
+    lassign [dict get $results pattern] text cpu peak
     if {[catch {
-        set crossings [edges::parse_pattern $text $labels $bits_pattern]
+        set crossings [edges::parse_pattern $text $pattern_labels $bits_pattern]
         set worst 0.0
         set worst_all 0.0
         set worst_label ""
@@ -273,7 +371,7 @@ if {$pattern} {
     puts "ddj_worst_fine = $worst_fine"
     puts "ddj_with_duty_max_pp_ps = [ps $worst_all]"
     puts "pattern_cpu_s = [format %.1f $cpu]"
-    set bits [expr {$bits + [llength $settings] * [llength $bits_pattern]}]
+    set bits [expr {$bits + [llength $pattern_settings] * [llength $bits_pattern]}]
     set cpu_total [expr {$cpu_total + $cpu}]
     set peak_total [expr {max($peak_total, $peak)}]
 }

@@ -32,6 +32,32 @@ same alter_tap [lindex $lines 1] "alterparam tap=2"
 same output_crossing [lsearch -inline $lines "meas tran tout_r *"] "meas tran tout_r when v(y)=v(z) rise=1"
 same settle_check [lsearch -inline $lines "if *"] "if ((0 - before) gt 1.4) and (middle gt 1.4) and ((0 - after) gt 1.4)"
 
+# source levels instead of parameters, a stop of its own and start values
+
+set lines [edges::pair_lines {{1:5 {vfine0 1.8 vcoarse0 0} 2.5e-9}} -apply alter -rise 1e-10 -fall 1e-9 -stop 2e-9 -start {v(a)-v(b) v(c)}]
+same alter_source [lindex $lines 0] "alter vfine0 dc=1.8"
+same alter_second_source [lindex $lines 1] "alter vcoarse0 dc=0"
+same alter_no_reset [lsearch -inline $lines reset] ""
+same own_stop [lsearch -inline $lines "tran *"] "tran 1e-12 2.5e-9 0 1e-12"
+same start_probe [lsearch -inline $lines "let probe0=*"] "let probe0=v(a)-v(b)"
+same start_sentinel [lsearch -inline $lines "let start1=*"] "let start1=1e99"
+same start_echo [lsearch -inline $lines "echo start *"] {echo start 1:5 $&start0 $&start1}
+same start_after_edges [expr {[lsearch $lines "echo start *"] > [lsearch $lines "echo edge *"]}] 1
+set lines [edges::pair_lines {{0:0 {fine 0}}} -rise 1e-10 -fall 1e-9 -stop 2e-9]
+same shared_stop [lsearch -inline $lines "tran *"] "tran 1e-12 2e-9 0 1e-12"
+same no_start [lsearch -inline $lines "echo start *"] ""
+fails unknown_apply {edges::pair_lines {{0:0 {fine 0}}} -apply set -rise 1e-10 -fall 1e-9 -stop 2e-9} "*-apply is alterparam or alter*"
+fails stop_before_fall {edges::pair_lines {{0:0 {fine 0} 0.9e-9}} -rise 1e-10 -fall 1e-9 -stop 2e-9} "*not after the fall*"
+
+set starts [edges::parse_starts "start 0:0 -0.808491 1.00653\nstart 3:0 -0.808490 1.00653" {0:0 3:0} 2]
+near start_first [lindex [dict get $starts 0:0] 0] -0.808491 1e-12
+near start_second_label [lindex [dict get $starts 3:0] 0] -0.808490 1e-12
+fails start_failed_find {edges::parse_starts "start 0:0 1e99 1.00653" {0:0} 2} "*failed start value*"
+fails start_short_line {edges::parse_starts "start 0:0 -0.808491" {0:0} 2} "*garbled*"
+fails start_garbled {edges::parse_starts "start 0:0 -0.808491 x" {0:0} 2} "*garbled*"
+fails start_missing {edges::parse_starts "start 0:0 -0.808491 1.00653" {0:0 3:0} 2} "*no start values at 3:0*"
+fails start_repeated {edges::parse_starts "start 0:0 1 2\nstart 0:0 1 2" {0:0} 2} "*repeated*"
+
 # pattern source: 0 1 1 0 at 500 ps with 100 ps edges after a 1 ns lead
 
 same pattern_pwl [edges::pattern_source vpad d 0 0.72 1.8 {0 1 1 0} 500e-12 100e-12 1e-9] \

@@ -2,32 +2,44 @@ package require Tcl 8.6
 package provide edges 1.0
 
 namespace eval edges {
-    namespace export pair_lines parse_pairs pattern_source pattern_lines parse_pattern \
+    namespace export pair_lines parse_pairs parse_starts pattern_source pattern_lines parse_pattern \
         pattern_jitter
     namespace ensemble create
 }
 
 # control lines
 
-# settings: list of {label {param value ...}}; label is one word.
+# settings: list of {label {name value ...} ?stop?}; label is one word.
 # options: -input {p n} -output {p n} -rise -fall -stop -step -threshold
+# -apply alterparam|alter -start {expression ...}
+# With -apply alter each name is a source whose dc value is set, and the
+# circuit is not reloaded between settings.
 proc edges::pair_lines {settings args} {
-    set o [dict merge {-input {inp inn} -output {outp outn} -step 1e-12 -threshold 0.5} $args]
+    set o [dict merge {-input {inp inn} -output {outp outn} -step 1e-12 -threshold 0.5 -apply alterparam -start {}} $args]
     foreach key {-rise -fall -stop} {
         if {![dict exists $o $key]} {error "pair_lines: $key is required"}
     }
+    set apply [dict get $o -apply]
+    if {$apply ni {alterparam alter}} {error "pair_lines: -apply is alterparam or alter, not $apply"}
     lassign [dict get $o -input] ip in
     lassign [dict get $o -output] op on
     set rise [dict get $o -rise]
     set fall [dict get $o -fall]
-    set stop [dict get $o -stop]
     set level [dict get $o -threshold]
+    set starts [dict get $o -start]
     set lines {}
     foreach setting $settings {
-        lassign $setting label params
+        lassign $setting label params stop
         if {[llength $label] != 1} {error "pair_lines: label '$label' is not one word"}
-        foreach {name value} $params {lappend lines "alterparam $name=$value"}
-        lappend lines "reset" "tran [dict get $o -step] $stop 0 [dict get $o -step]"
+        if {$stop eq ""} {set stop [dict get $o -stop]}
+        if {$stop <= $fall} {error "pair_lines: stop $stop at $label is not after the fall"}
+        if {$apply eq "alterparam"} {
+            foreach {name value} $params {lappend lines "alterparam $name=$value"}
+            lappend lines "reset"
+        } else {
+            foreach {name value} $params {lappend lines "alter $name dc=$value"}
+        }
+        lappend lines "tran [dict get $o -step] $stop 0 [dict get $o -step]"
         foreach name {tin_r tout_r tin_f tout_f before middle after} {lappend lines "let $name=-1"}
         lappend lines \
             "meas tran tin_r when v($ip)=v($in) rise=1" \
@@ -41,8 +53,19 @@ proc edges::pair_lines {settings args} {
             "let settled=0" \
             "if ((0 - before) gt $level) and (middle gt $level) and ((0 - after) gt $level)" \
             "let settled=1" "end" \
-            "echo edge $label \$&tin_r \$&tout_r \$&tin_f \$&tout_f \$&settled" \
-            "destroy all"
+            "echo edge $label \$&tin_r \$&tout_r \$&tin_f \$&tout_f \$&settled"
+        if {[llength $starts]} {
+            # a failed find leaves 1e99, which parse_starts refuses
+            set names {}
+            set k 0
+            foreach expression $starts {
+                lappend lines "let probe$k=$expression" "let start$k=1e99" "meas tran start$k find probe$k at=0"
+                lappend names "\$&start$k"
+                incr k
+            }
+            lappend lines "echo start $label [join $names { }]"
+        }
+        lappend lines "destroy all"
     }
     return $lines
 }
@@ -128,6 +151,28 @@ proc edges::parse_pairs {text labels} {
     }
     foreach label $labels {
         if {![dict exists $table $label]} {error "no edge pair at $label"}
+    }
+    return $table
+}
+
+# label -> {value ...} of the -start expressions at time zero
+proc edges::parse_starts {text labels count} {
+    set table [dict create]
+    foreach line [split $text \n] {
+        if {![string match "start *" $line]} continue
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != $count + 2} {error "garbled line: $line"}
+        set label [lindex $fields 1]
+        set values [lrange $fields 2 end]
+        foreach value $values {
+            number $value $line
+            if {abs($value) > 1e6} {error "failed start value at $label: $line"}
+        }
+        if {[dict exists $table $label]} {error "repeated setting $label"}
+        dict set table $label $values
+    }
+    foreach label $labels {
+        if {![dict exists $table $label]} {error "no start values at $label"}
     }
     return $table
 }
