@@ -94,8 +94,8 @@ set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
 set reach [expr {[string match ss* $corner] ? 1.15e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
-# the sweep's step shrinks with the fast corner's edges but does not grow at
-# ss, where 2 ps moved delays by up to 0.1 ps against a 1 ps step
+# the sweep's step shrinks with the fast corner's edges and stays at the
+# typical one's at ss
 set time_step [dict get $options -step]
 if {$time_step eq ""} {set time_step [expr {1.5e-12 * min($speed, 1.0)}]}
 if {![string is double -strict $time_step] || $time_step <= 0 || $time_step > 5e-12} {fail "-step is a time step up to 5e-12"}

@@ -159,6 +159,13 @@ Open: duty-cycle error
 Cost of the delay bench
    One settled edge pair a code with a 1 ps step costs 10 to 14 CPU-s a code on this machine, so the 256-code sweep takes 45 to 60 CPU-minutes a corner and each mismatch sample as long. The 32-bit pattern costs about 50 CPU-s a code with a 2 ps step and 28 to 30 CPU-s with the 4 ps step now used, so its 70 codes take about 35 CPU-minutes. ngspice kept every code's vectors, and a 64-code sweep reached 1.1 GB, so each code's vectors are now destroyed once measured. A whole corner is about 85 CPU-minutes, against the plan's 5 (which assumed about 0.05 CPU-s a bit, where 1.5 was measured).
 
+Full fine sweep too slow for CI
+   CI ran only fine 0 and 63 of every tap, so fine_step, fine_monotonic and fine_monotonic_mismatch had no figure. A larger time step was the first candidate, but on trial decks beside the delay bench (tt, taps 0 and 3, fine 0 and 63, against the 1 ps step) a fixed step of 2, 3 and 4 ps made the delay up to 0.07, 0.16 and 0.32 ps longer. The error grows with the square of the step and is largest at tap 3, whose coarse buffers and mux have the fastest edges. It comes from the integration and not from the linear interpolation of the crossings, because the 1 ps waveform read only at 10 ps points moved the delay by 0.2 ps, while a 10 ps run moved it by 1.8 ps. Each time point also takes more Newton iterations at larger steps (2.8 at 1 ps, 3.4 at 8 ps). Other settings were no better. A step set by the truncation error (``trtol=0.05``) took 742 points at tap 0, fine 0 and was 0.32 ps off, against 679 points and 0.05 ps for a fixed 3 ps step. Gear of order 3 at 4 ps was 0.6 to 1.1 ps off, device bypass 0.5 ps, and ``abstol=1e-9`` with ``vntol=1e-5`` moved the delay by up to 0.36 ps for 10 % fewer iterations. The fall cannot come sooner either: 0.6 ns between the edges in place of 0.8 ns shortened the fall delay at tap 0, fine 63 by 4.4 ps, and 1.0 ns lengthened it by 0.09 ps.
+
+   The bench now runs one deck a tap, up to four at once (``-jobs``, or ``DELAY_JOBS`` under signoff), and the 32-bit pattern deck waits in the same queue. Each deck parses its circuit once and sets each code by altering the DC levels of the fine and coarse sources, which gives the same delays as ``alterparam`` with ``reset`` to 0.0001 ps and saves the 0.85 CPU-s of parsing a code. Each run stops 0.25 ns after a reach scaled from 80 % of the top-code reach at fine 0 to all of it at fine 63. The time step is 1.5 ps at tt and ss and 1.35 ps at ff, where the edges are faster. The four decks must hold one mismatch draw, so each prints the preamp output and the line's bias and swing at the start of every code, and the bench fails when two decks differ by more than 0.1 mV.
+
+   Against the 1 ps bench of 8ba442d (``bench/delay.tcl -taps "0 3" -sweep "0 7 14 15 16 21 28 31 32 35 42 49 56 63" -pattern none``, schematic) every listed code's delay is within 0.041 ps at tt and 0.025 ps at ff, every step between listed codes within 0.020 and 0.005 ps, and no step changed its sign. At ss the listed delays differ by up to 0.106 ps with a 1.5 ps step and 0.099 ps with 2.0 ps, early at fine 7 to 21 of tap 0 and late towards fine 63, while the steps agree within 0.060 ps and keep their signs. The time step is therefore not the cause at ss, and the cause is not yet known. The full sweep costs 33 CPU-minutes at tt and 38 at ff, and 35 at ss with a 2.0 ps step (``sweep_cpu_s``, ``signoff sim`` of the delay bench), against about 15 aimed at, and takes about 4,300 solver iterations a code at tt against about 6,000 before. At ff each code's operating point takes about 1,270 iterations of dynamic gmin stepping at -40 C, even with the previous code's solution at hand. Nodesets from the same code's operating point cut this to 8 iterations in a trial deck, while those of another code did not help.
+
 ZQ calibration
 --------------
 
