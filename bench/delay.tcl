@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|ends|CODES? ?-pattern all|ends|none?
-#     ?-taps TAPS? ?-step SECONDS? ?-jobs N?
+#     ?-taps TAPS? ?-step SECONDS? ?-jobs N? ?-sample-sweep ends|all?
 # A list of fine codes as -sweep runs those codes at every tap, and -taps a
 # shorter list of taps, for design work. -jobs (or DELAY_JOBS) caps the
 # ngspice runs at once.
@@ -30,7 +30,7 @@ proc spit {path text} {
 }
 
 set jobs [expr {[info exists ::env(DELAY_JOBS)] ? $::env(DELAY_JOBS) : 4}]
-set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -jobs $jobs]
+set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -jobs $jobs -sample-sweep ends]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
     dict set options $key $value
@@ -84,8 +84,14 @@ file mkdir $dir
 if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [slurp $header] -> vdd]} {fail "no vdd in $header"}
 if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
-# a mismatch sample runs the edge sweep alone
+# a mismatch sample runs the edge sweep alone, and by default only at the
+# tap ends, because every code of every tap costs about 35 CPU-minutes a sample
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+if {[dict get $options -sample-sweep] ni {ends all}} {fail "-sample-sweep is ends or all"}
+if {$sample && [dict get $options -sample-sweep] eq "ends"} {
+    set sweep ends
+    set fines {0 63}
+}
 set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 
 # rough top-code delay of tap 0 and coarse step, to size the windows
