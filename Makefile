@@ -47,7 +47,7 @@ channel: headers
 	$(PYTHON) model/channel.py --plot build/img/channel_loss.png --corner tt
 
 # short decks of the design review, typical corner unless named
-REVIEW_DECKS := esd_pad_cap bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset fine_swing
+REVIEW_DECKS := esd_pad_cap esd_sec rail_clamp bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset fine_swing
 REVIEW_LOGS := $(REVIEW_DECKS:%=build/review/%.log) build/review/legs.log \
 	build/review/deskew_tt.log build/review/deskew_ff.log build/review/deskew_ss.log
 
@@ -65,7 +65,7 @@ build/review/%.log: bench/review/%.sp netlists headers
 	$(call review_run,ngspice -b $<,$*)
 
 # decks that take their corner from the generated header
-CORNER_DECKS := preamp clkdiv_iq strobe_ser path_offset
+CORNER_DECKS := preamp clkdiv_iq strobe_ser path_offset esd_sec rail_clamp
 CORNER_LOGS := $(foreach corner,ss ff,$(CORNER_DECKS:%=build/review/$(corner)/%.log))
 
 review-corners: $(CORNER_LOGS)
@@ -126,7 +126,7 @@ delay: netlists headers
 	tclsh bench/delay.tcl -corner $(CORNER)
 
 # schematics drawn from their descriptions in xschem/src
-DRAWN := fine_stage tail_dac restore coarse_buf mux4 clkdiv_iq preamp
+DRAWN := fine_stage tail_dac restore coarse_buf mux4 clkdiv_iq preamp esd_sec rail_clamp
 schematics:
 	for cell in $(DRAWN); do tclsh xschem/draw.tcl $$cell || exit 1; done
 

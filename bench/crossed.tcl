@@ -20,6 +20,8 @@ foreach {key value} $argv {
 # corner's, a command bench sees the corner through the SIGNOFF_* variables
 set benches {
     esd_pad     deck    esd_pad_cap
+    esd_sec     deck    esd_sec
+    rail_clamp  deck    rail_clamp
     bias_gen    deck    bias_gen
     vref_dac    deck    vref_dac
     preamp      deck    preamp

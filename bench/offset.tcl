@@ -40,7 +40,7 @@ if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
     set dir [file join $root build run offset $corner]
     file mkdir $dir
     set netlist [file join $dir netlist.spice]
-    set cells {esd_pad bias_gen vref_dac preamp tail_dac fine_stage restore coarse_buf mux4 databuf clkbuf strongarm}
+    set cells {esd_pad esd_sec bias_gen vref_dac preamp tail_dac fine_stage restore coarse_buf mux4 databuf clkbuf strongarm}
     spit $netlist [join [lmap cell $cells {slurp [file join $root build xschem $cell.spice]}] \n]
 }
 foreach path [list $header $netlist] {
@@ -51,7 +51,7 @@ if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
 set low [expr {-$span}]
 set high $span
 
-# pad through esd_pad, preamp against vref code 15, line at its mid code,
+# pad through esd_pad and esd_sec, preamp against vref code 15, line at its mid code,
 # data buffers and both samplers; the even sampler's decision is read
 set deck [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] \
     @ROOT@ $root @LOW@ $low @HIGH@ $high @STEPS@ $steps] {* receiver offset against vref
@@ -72,7 +72,8 @@ xdiode1 ib_pre_dqs ib_pre_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5
 xdiode2 ib_line_dqs ib_line_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5
 xvref 0 VDDQ VDDQ VDDQ VDDQ vref VDDQ 0 vref_dac
 
-xpre core vref ib_pre pre_p pre_n VDDQ 0 preamp
+xsec core gate VDDQ 0 esd_sec
+xpre gate vref ib_pre pre_p pre_n VDDQ 0 preamp
 xline pre_p pre_n VDDQ VDDQ VDDQ VDDQ VDDQ VDDQ 0 VDDQ ib_line line_p line_n VDDQ 0 deskew_line
 xbuf line_p line_n data_p data_n VDDQ 0 data_buf_pair
 

@@ -464,3 +464,12 @@ False operating point of the preamp at ss and -40 C
 
 Transient of the drv6 deck stopped at slow corners
    The drv6 deck's transient stopped with a time step too small at 27.0 ns at ss and -40 C and at 21.5 ns at ss with low poly. At both times the pad had been steady for over a nanosecond. The trouble node was the ground source's branch, and the step was cut to 2.5e-24 s without a converged Newton solution. The stop moved whenever the time points moved. With VSS tied to ground the deck ran at ss and -40 C but stopped at ss with low poly on the pattern source's branch. A 50 Ohm source resistance on the pattern let both slow corners run and stopped tt and ss instead. A breakpoint-free pattern source stopped at 9.0 ns at tt, away from any corner of the pattern, and a looser abstol only moved the trouble node into drv_pre's din buffer. Trap with ``chgtol=1e-12`` ran at ss and -40 C, but at reltol 1e-4 it stopped at ss with low poly. Every stop came with ngspice's lossless line (``tline``, 150 ps) between the two pads and none without it, so the fault lay in the deck and not in the driver or in gear. The line is now 20 LC sections of 7.5 ps, and the deck runs at all seven corners with gear and fails if its transient ends before 30 ns. Where the lossless line ran (tt, ss, ff, ff_hot_low and ff_rc_high) the ladder moves every pad crossing by 0.18 ps or less and the rise and fall times by 0.24 ps or less, with 26 % fewer iterations. Gear at the deck's tolerance stays within 0.07 ps of trap at reltol 1e-4 at every pad crossing at tt, ss_cold and ss_rc_low, and trap within 0.07 ps of gear at reltol 1e-4, so the deck keeps gear.
+
+Secondary ESD and rail clamp
+----------------------------
+
+Plain diodes stall the secondary stage
+   With the plain ``diode_pw2nd_05v5`` and ``diode_pd2nw_05v5`` devices of 5 um2 at the preamp gate, the esd_sec deck made no progress past 0.5 ns of its transient in 10 CPU-minutes, before any pad edge. The same deck with the kit's ESD subcircuits of the same junctions ran in 17 CPU-seconds. The stage now uses ``diode_pw2nd_05v5_esd`` and ``diode_pd2nw_05v5_esd`` like the pad.
+
+Rail clamp fired on the supply ramp at ss
+   With a trigger of 100 kOhm and 2 pF (200 ns), the clamp drew 129 mA from a 1 us supply ramp at ss and 105 C, against 0.07 mA at tt and 0.06 mA at ff (``bench/review/rail_clamp.sp``). The trigger lagged the ramp by 0.34 V, so early in the ramp the chain held the bigFET gate near VDDQ while VDDQ was already above its threshold. A first inverter skewed to a low threshold (1 um PMOS, 4 um NMOS) kept the ramp at 0.02 mA but was too slow to fire on the HBM edge, and VDDQ reached 14 to 16 V. The trigger is now 50 kOhm and 2 pF (100 ns) with the first inverter unchanged, which draws 0.09 mA from the ramp at ss.

@@ -28,6 +28,7 @@ xnb2_odt odt_en odt_code[4] odt_code[3] odt_code[2] odt_code[1] odt_code[0] nb2_
 
 * receive chiplet
 xbias bias_pd ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq_rxdqs VSS bias_gen $ byte bias
+xclamp vddq_rxdqs VSS rail_clamp $ byte VDDQ to VSS clamp
 xrxdq dq_rx odt_en odt_code[4] odt_code[3] odt_code[2] odt_code[1] odt_code[0] vref_code[4] vref_code[3] vref_code[2] vref_code[1] vref_code[0]
 + fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] coarse[1] coarse[0] ib_pre_dq ib_line_dq clk clkb rx_ck250 rx_rst_n
 + q[7] q[6] q[5] q[4] q[3] q[2] q[1] q[0] vddq_rxdq VSS rx_dq $ dq under test

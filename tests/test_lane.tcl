@@ -58,7 +58,7 @@ source [file join $root tests standins assemble.tcl]
 set work [file join $root build test_lane]
 file mkdir $work
 set leaves [file join $work leaves.spice]
-lane::spit $leaves ".subckt drv_pre a y\nr1 a y 1\n.ends\n.subckt esd_pad pad core vddq vss\nr1 pad core 1\n.ends\n"
+lane::spit $leaves ".subckt drv_pre a y\nr1 a y 1\n.ends\n.subckt esd_pad pad core vddq vss\nr1 pad core 1\n.ends\n.subckt esd_sec in out vddq vss\nr1 in out 1\n.ends\n.subckt rail_clamp vddq vss\nr1 vddq vss 1g\n.ends\n"
 set names {bias_gen clkbuf clkdiv_iq databuf deser8 deskew_line drv6 esd_pad odt preamp ser8 strobe_delay strobe_div4 strobe_ser strongarm vref_dac}
 set library [standins::library $work $leaves $names]
 set text [lane::slurp $library]

@@ -30,6 +30,7 @@ proc nmos {name pins properties} {device nmos $name $pins [dict merge {model nfe
 proc pmos {name pins properties} {device pmos $name $pins [dict merge {model pfet_01v8 nf 1 mult 1} $properties]}
 proc res {name pins properties} {device res $name $pins [dict merge {model res_high_po mult 1} $properties]}
 proc mim {name pins properties} {device mim $name $pins [dict merge {model cap_mim_m3_1 MF 1} $properties]}
+proc diode {name pins properties} {device diode $name $pins [dict merge {model diode_pw2nd_05v5_esd} $properties]}
 proc wire_cap {name pins value} {device wire $name $pins [list value $value]}
 
 # one reason for a group of devices
@@ -40,6 +41,7 @@ set pin_offsets {
     pmos {S {20 -30} G {-20 0} D {20 30} B {20 0}}
     res {P {0 -30} M {0 30} B {-20 0}}
     mim {c0 {0 -30} c1 {0 30}}
+    diode {a {0 30} c {0 -30}}
     wire {p {0 -30} m {0 30}}
 }
 
@@ -60,6 +62,10 @@ proc symbol_line {kind name properties x} {
         mim {
             set symbol sky130_fd_pr/[dict get $p model].sym
             set attributes "name=$name model=[dict get $p model] W=[dict get $p W] L=[dict get $p L] MF=[dict get $p MF] spiceprefix=X"
+        }
+        diode {
+            set symbol sky130_fd_pr/diode.sym
+            set attributes "name=$name model=[dict get $p model] area=[dict get $p area] perim=[dict get $p perim] spiceprefix=X"
         }
         wire {
             set symbol capa.sym

@@ -1,5 +1,6 @@
 * data and strobe receive paths with their pads, buffers, samplers and strobe tree
 .include build/xschem/esd_pad.spice
+.include build/xschem/esd_sec.spice
 .include build/xschem/drv_pre.spice
 .include build/xschem/pu_leg.spice
 .include build/xschem/bias_gen.spice
