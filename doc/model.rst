@@ -41,9 +41,12 @@ delay line DDJ             measured            ``ddj`` deck, tap 0 fine 63
 data path DCD              measured            ``flip`` deck, mid code
 I-to-Q spacing error       measured            ``iq`` deck, rising and falling edges
 sampler aperture           15 ps               budget allowance, printed only
+secondary ESD stage        in both paths       ``data`` and ``flip`` decks
 =========================  ==================  =====================================
 
 The aperture allowance is printed in the timing budget but is not folded into the eye.
+
+The secondary ESD stage (esd_sec) sits between the pad and the preamp in rx_dq and in both inputs of rx_dqs. Its delay of 4.8 ps at tt (3.8 to 6.6 ps over tt, ss, ff and the crossed corners) is therefore in the data and the strobe path alike and cancels, and its data-less-strobe mismatch of -0.6 to -0.7 ps (``bench/review/esd_sec.sp``, schematic) is part of the measured path offset, so it has no timing item of its own.
 
 Block decks
 -----------

@@ -77,5 +77,5 @@ C {iopin.sym} 20 180 0 0 {name=p2 lab=VSS}
 T {R1, C1: 50 kohm and 2 pF, about 100 ns, so an HBM edge of a few ns fires the clamp and a 1 us supply ramp leaves trigger within 0.2 V of VDDQ} 300 220 0 0 0.25 0.25 {}
 T {M1, M2, M3, M4: small first stages load trigger little against C1, each about four times the last} 300 250 0 0 0.25 0.25 {}
 T {M5, M6: charge the bigFET gate, about 6 pF, in a few ns} 300 280 0 0 0.25 0.25 {}
-T {M7: 3840 um holds VDDQ under 4 V at the 1.3 A peak of a 2 kV HBM event, L 0.18 keeps its leakage down} 300 310 0 0 0.25 0.25 {}
+T {M7: 3840 um holds VDDQ near 1.5 V at the 1.3 A peak of a 2 kV HBM event, L 0.18 keeps its leakage down} 300 310 0 0 0.25 0.25 {}
 T {drawn by xschem/draw.tcl from xschem/src/rail_clamp.tcl} 300 -220 0 0 0.25 0.25 {}

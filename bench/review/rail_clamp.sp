@@ -52,22 +52,22 @@ let zap_a = v(zap) / 1.5k
 let zap_peak_a = 1e30
 let clamp_peak_a = 1e30
 let rail_peak_v = 1e30
-let clamp_100n_a = 1e30
-let zap_100n_a = 1e30
+let rail_300n_v = 1e30
+let rail_50n_v = 1e30
 meas tran zap_peak_a max zap_a from=0 to=1u
 meas tran clamp_peak_a max clamp_a from=0 to=1u
 meas tran rail_peak_v max v(rail) from=0 to=1u
-meas tran clamp_100n_a find clamp_a at=100n
-meas tran zap_100n_a find zap_a at=100n
-if zap_peak_a gt 1e29 | clamp_peak_a gt 1e29 | rail_peak_v gt 1e29 | clamp_100n_a gt 1e29 | zap_100n_a gt 1e29
+meas tran rail_300n_v find v(rail) at=300n
+meas tran rail_50n_v find v(rail) at=50n
+if zap_peak_a gt 1e29 | clamp_peak_a gt 1e29 | rail_peak_v gt 1e29 | rail_300n_v gt 1e29 | rail_50n_v gt 1e29
   echo rail_clamp: zap measurement failed
   quit 1
 end
-let share_100n_pct = clamp_100n_a / zap_100n_a * 100
 echo "zap_peak_a = $&zap_peak_a"
 echo "clamp_peak_a = $&clamp_peak_a"
+echo "rail_50n_v = $&rail_50n_v"
 echo "rail_peak_v = $&rail_peak_v"
-echo "share_100n_pct = $&share_100n_pct"
+echo "rail_300n_v = $&rail_300n_v"
 rusage all
 shell tclsh bench/cpu.tcl
 quit 0

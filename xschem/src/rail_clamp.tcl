@@ -19,4 +19,4 @@ note {M5 M6} "charge the bigFET gate, about 6 pF, in a few ns"
 
 # bigFET
 nmos M7 {D VDDQ G gate S VSS B VSS} {W 3840 L 0.18 nf 192}
-note {M7} "3840 um holds VDDQ under 4 V at the 1.3 A peak of a 2 kV HBM event, L 0.18 keeps its leakage down"
+note {M7} "3840 um holds VDDQ near 1.5 V at the 1.3 A peak of a 2 kV HBM event, L 0.18 keeps its leakage down"

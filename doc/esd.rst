@@ -1,0 +1,129 @@
+ESD protection
+==============
+
+Every receive pad has two stages of protection. The pad cell (esd_pad) carries the kit's 35 um2 ESD diodes to VDDQ and VSS and a 0.5 Ohm metal strap to its core node, where the ODT is connected. A secondary stage (esd_sec) lies between that core node and the preamp gate, so the lvt input devices see the pad only through about 200 Ohm of poly and two small diodes to the rails. DQ, DQS_t and DQS_c use the same stage, which keeps the data and strobe paths matched. One rail clamp (rail_clamp) per byte is placed from the receive chiplet's VDDQ to VSS, so a pad diode that conducts into VDDQ has a path to ground. In the lane it sits on the byte supply beside bias_gen (``vddq_rxdqs``).
+
+Secondary stage
+---------------
+
+============  ===========================================  ===========================================
+device        size                                         role
+============  ===========================================  ===========================================
+R1            ``res_high_po``, W 5.73 L 2.3, about 200 Ohm  limits the gate diodes' current
+D1            ``diode_pw2nd_05v5_esd``, 2.5 um2, 11 um      gate to VSS
+D2            ``diode_pd2nw_05v5_esd``, 2.5 um2, 11 um      gate to VDDQ
+============  ===========================================  ===========================================
+
+The ESD variants of the kit's diodes are used because the plain models stalled the transient (Design failures, "Plain diodes stall the secondary stage").
+
+Rail clamp
+----------
+
+The clamp is an RC-triggered NMOS. The trigger node is 50 kOhm of ``res_xhigh_po`` to VDDQ and 2 pF of MIM to VSS, about 100 ns. A fast rise of VDDQ holds the trigger low, and three inverters (2/1, 8/4 and 96/24 um, L 0.15) drive the gate of the 3840/0.18 um bigFET high. A supply ramp of 1 us leaves the trigger within 0.2 V of VDDQ, so the bigFET stays off.
+
+Results
+-------
+
+The figures below come from ``bench/review/esd_sec.sp`` and ``bench/review/rail_clamp.sp`` on the schematic, at tt, ss and ff (``make review review-corners``) and at the crossed corners (``bench/crossed.tcl -only "esd_sec rail_clamp"``). Delays are from the core node to the preamp gate at the Vref crossing (DQ) or the zero crossing of the pair (DQS), averaged over four rising and four falling edges from a 24 Ohm source. The added capacitance is the difference at 1 GHz between a preamp input with and without the stage, at 0.4, 0.7 and 1.0 VDDQ.
+
+.. list-table:: esd_sec
+   :header-rows: 1
+
+   * - corner
+     - DQ delay (ps)
+     - DQS delay (ps)
+     - DQ less DQS (ps)
+     - added capacitance (fF)
+   * - tt
+     - 4.78
+     - 5.45
+     - -0.67
+     - 9.5 to 9.9
+   * - ss
+     - 5.98
+     - 6.64
+     - -0.66
+     - 11.0 to 11.5
+   * - ff
+     - 3.83
+     - 4.46
+     - -0.63
+     - 8.0 to 8.3
+   * - ss_cold
+     - 5.46
+     - 6.13
+     - -0.67
+     - 10.5 to 10.9
+   * - ff_hot_low
+     - 4.07
+     - 4.73
+     - -0.66
+     - 8.5 to 9.0
+   * - ss_rc_low
+     - 4.46
+     - 5.04
+     - -0.58
+     - 10.1 to 10.6
+   * - ff_rc_high
+     - 5.03
+     - 5.76
+     - -0.72
+     - 8.9 to 9.2
+
+The strobe input is slower by about 0.7 ps because its preamp's second gate swings in antiphase. The stage adds 8 to 11.5 fF to each receive pad on top of the 200 fF of pad and ESD capacitance that the channel and esd_pad give. The channel's pad metal was left unchanged, so the lane's receive ends carry about 210 fF while the model keeps 200 fF.
+
+The clamp's deck measures the leakage at the corner's supply, the largest clamp current during a ramp of VDDQ from 0 to its corner value in 1 us through 1 Ohm, and an HBM-like event of 2 kV through 1.5 kOhm (10 ns rise, 150 ns decay) into an unpowered VDDQ.
+
+.. list-table:: rail_clamp
+   :header-rows: 1
+
+   * - corner
+     - leakage (nA)
+     - ramp peak (mA)
+     - zap peak (A)
+     - VDDQ at 50 ns (V)
+     - VDDQ peak (V)
+   * - tt
+     - 10.3
+     - 0.039
+     - 1.32
+     - 1.47
+     - 3.98
+   * - ss
+     - 120.1
+     - 0.086
+     - 1.32
+     - 1.56
+     - 3.69
+   * - ff
+     - 2.7
+     - 0.030
+     - 1.32
+     - 1.37
+     - 4.35
+   * - ss_cold
+     - 0.016
+     - 0.049
+     - 1.32
+     - 1.45
+     - 3.25
+   * - ff_hot_low
+     - 5028
+     - 0.174
+     - 1.32
+     - 1.50
+     - 10.93
+   * - ss_rc_low
+     - 120.1
+     - 0.025
+     - 1.32
+     - 1.56
+     - 7.36
+   * - ff_rc_high
+     - 2.7
+     - 0.055
+     - 1.32
+     - 1.37
+     - 3.50
+
+The clamp holds VDDQ near 1.5 V at the peak of the event at every corner. The trigger times out after about 100 ns, while the event still carries a third to a half of its peak current. VDDQ then jumps until the clamp fires again. At tt, ss, ff, ss_cold and ff_rc_high it peaks under 4.4 V and falls to about 1 V by 300 ns. At the hot corners with low poly and capacitors (ff_hot_low, ss_rc_low) the shorter trigger leaves the bigFET only partly on, and VDDQ reaches 10.9 and 7.4 V. The clamp's on-time must be lengthened without firing on the 1 us ramp, and this stands open in ``signoff/pending`` (``esd_clamp_hold``).
