@@ -135,8 +135,8 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L8
      - Only about 0.5 Ohm of metal lay between the pad diodes and the preamp's thin-oxide gates, and the IP had no rail clamp.
      - low
-     - esd_sec (about 200 Ohm of ``res_high_po`` and two 2.5 um2 ESD diodes at the gate) sits between the core node and the preamp of DQ, DQS_t and DQS_c, with the ODT on the pad side. It delays both paths by 4.8 ps at tt, the DQ by 0.67 ps less than the strobe, and adds 9.5 to 9.9 fF to the pad. An RC-triggered bigFET clamp (rail_clamp) is placed once per byte from VDDQ to VSS. The offset bench and the model's receive decks use the same stage, and the lane passed at tt with both (signoff sim of the lane and offset benches at tt_25C_1v80, schematic). The clamp's on-time is still short at the hot crossed corners.
-     - ``bench/review/esd_sec.sp`` and ``bench/review/rail_clamp.sp`` at every corner; bench ``lane`` and bench ``offset``; the clamp's on-time as ``esd_clamp_hold`` in ``signoff/pending``
+     - esd_sec (about 200 Ohm of ``res_high_po`` and two 2.5 um2 ESD diodes at the gate) sits between the core node and the preamp of DQ, DQS_t and DQS_c, with the ODT on the pad side. It delays both paths by 4.8 ps at tt, the DQ by 0.67 ps less than the strobe, and adds 9.5 to 9.9 fF to the pad. An RC-triggered bigFET clamp (rail_clamp) is placed once per byte from VDDQ to VSS. The offset bench and the model's receive decks use the same stage, and the lane passed at tt with both (signoff sim of the lane and offset benches at tt_25C_1v80, schematic). Under a 2 kV HBM-like event the clamp holds VDDQ under 3.9 V at every corner, and it draws at most 0.018 mA from a 1 us supply ramp.
+     - ``bench/review/esd_sec.sp`` and ``bench/review/rail_clamp.sp`` at tt, ss, ff and the crossed corners; bench ``lane`` and bench ``offset``
    * - L9
      - The lane's rate restated the bench clock and printed three decimals.
      - medium

@@ -19,7 +19,7 @@ The ESD variants of the kit's diodes are used because the plain models stalled t
 Rail clamp
 ----------
 
-The clamp is an RC-triggered NMOS. The trigger node is 50 kOhm of ``res_xhigh_po`` to VDDQ and 2 pF of MIM to VSS, about 100 ns. A fast rise of VDDQ holds the trigger low, and three inverters (2/1, 8/4 and 96/24 um, L 0.15) drive the gate of the 3840/0.18 um bigFET high. A supply ramp of 1 us leaves the trigger within 0.2 V of VDDQ, so the bigFET stays off.
+The clamp is an RC-triggered NMOS. The trigger node is 50 kOhm of ``res_xhigh_po`` to VDDQ and 2 pF of MIM to VSS, about 100 ns. A fast rise of VDDQ holds the trigger low, and a strong PMOS (16/0.15 um) charges the hold node (stage1, with 0.2 pF of MIM) within a nanosecond. Two inverters (8/4 and 96/24 um) then drive the gate of the 3840/0.18 um bigFET high. Once the trigger has recovered, only a weak NMOS (0.42/10 um) discharges the hold node, so the bigFET stays on through the event's decay. A supply ramp of 1 us leaves the trigger within 0.2 V of VDDQ, so the hold node stays low and the bigFET stays off.
 
 Results
 -------
@@ -80,50 +80,50 @@ The clamp's deck measures the leakage at the corner's supply, the largest clamp 
    * - corner
      - leakage (nA)
      - ramp peak (mA)
-     - zap peak (A)
      - VDDQ at 50 ns (V)
      - VDDQ peak (V)
+     - VDDQ at 300 ns (V)
    * - tt
-     - 10.3
-     - 0.039
-     - 1.32
+     - 11.4
+     - 0.014
      - 1.47
-     - 3.98
+     - 3.73
+     - 0.95
    * - ss
-     - 120.1
-     - 0.086
-     - 1.32
+     - 126.6
+     - 0.011
      - 1.56
-     - 3.69
+     - 3.75
+     - 0.96
    * - ff
-     - 2.7
-     - 0.030
-     - 1.32
+     - 3.0
+     - 0.017
      - 1.37
-     - 4.35
+     - 3.61
+     - 0.73
    * - ss_cold
      - 0.016
-     - 0.049
-     - 1.32
+     - 0.018
      - 1.45
-     - 3.25
+     - 3.86
+     - 0.97
    * - ff_hot_low
-     - 5028
-     - 0.174
-     - 1.32
+     - 5576
+     - 0.013
      - 1.50
-     - 10.93
+     - 3.57
+     - 0.93
    * - ss_rc_low
-     - 120.1
-     - 0.025
-     - 1.32
+     - 126.6
+     - 0.010
      - 1.56
-     - 7.36
+     - 3.54
+     - 0.96
    * - ff_rc_high
-     - 2.7
-     - 0.055
-     - 1.32
+     - 3.0
+     - 0.018
      - 1.37
-     - 3.50
+     - 3.88
+     - 0.92
 
-The clamp holds VDDQ near 1.5 V at the peak of the event at every corner. The trigger times out after about 100 ns, while the event still carries a third to a half of its peak current. VDDQ then jumps until the clamp fires again. At tt, ss, ff, ss_cold and ff_rc_high it peaks under 4.4 V and falls to about 1 V by 300 ns. At the hot corners with low poly and capacitors (ff_hot_low, ss_rc_low) the shorter trigger leaves the bigFET only partly on, and VDDQ reaches 10.9 and 7.4 V. The clamp's on-time must be lengthened without firing on the 1 us ramp, and this stands open in ``signoff/pending`` (``esd_clamp_hold``).
+The event's peak current is 1.32 A at every corner. The clamp holds VDDQ between 1.37 and 1.56 V at 50 ns, and at or below 0.97 V by 300 ns. The peak of 3.5 to 3.9 V comes on the first edge, before the clamp has fired. The largest leakage is 5.6 uA at ff_hot_low.

@@ -475,4 +475,4 @@ Rail clamp fired on the supply ramp at ss
    With a trigger of 100 kOhm and 2 pF (200 ns), the clamp drew 129 mA from a 1 us supply ramp at ss and 105 C, against 0.07 mA at tt and 0.06 mA at ff (``bench/review/rail_clamp.sp``). The trigger lagged the ramp by 0.34 V, so early in the ramp the chain held the bigFET gate near VDDQ while VDDQ was already above its threshold. A first inverter skewed to a low threshold (1 um PMOS, 4 um NMOS) kept the ramp at 0.02 mA but was too slow to fire on the HBM edge, and VDDQ reached 14 to 16 V. The trigger is now 50 kOhm and 2 pF (100 ns) with the first inverter unchanged, which draws 0.09 mA from the ramp at ss.
 
 Rail clamp lets go at the hot crossings
-   Under the HBM-like event of ``bench/review/rail_clamp.sp`` the clamp held VDDQ near 1.5 V at the peak at every corner, but its 100 ns trigger timed out while the event still carried a third to a half of its peak current. At tt, ss and ff VDDQ then rose to 3.7 to 4.4 V until the clamp fired again. At ff_hot_low and ss_rc_low (``bench/crossed.tcl``) the trigger settled a little below VDDQ with the bigFET gate near 0.9 V, and VDDQ reached 10.9 and 7.4 V. A trigger of 200 ns would hold longer but fired on the 1 us ramp at ss (see "Rail clamp fired on the supply ramp at ss"), so the on-time needs a hold stage of its own. On trial copies a first inverter skewed towards its PMOS (8 and 0.42 um) held VDDQ under 2.9 V at ss, ff_hot_low and ss_rc_low but drew 79 mA from the ramp at ss, and milder skews with shorter triggers still drew 11 to 71 mA there. It is not fixed yet.
+   Under the HBM-like event of ``bench/review/rail_clamp.sp`` the clamp held VDDQ near 1.5 V at the peak at every corner, but its 100 ns trigger timed out while the event still carried a third to a half of its peak current. At tt, ss and ff VDDQ then rose to 3.7 to 4.4 V until the clamp fired again. At ff_hot_low and ss_rc_low (``bench/crossed.tcl``) the trigger settled a little below VDDQ with the bigFET gate near 0.9 V, and VDDQ reached 10.9 and 7.4 V. A trigger of 200 ns fired on the 1 us ramp at ss (see "Rail clamp fired on the supply ramp at ss"). A first inverter skewed towards its PMOS (8 and 0.42 um) held VDDQ under 2.9 V at ss, ff_hot_low and ss_rc_low but drew 79 mA from the ramp at ss. The first stage is now a hold stage, in which a 16 um PMOS sets a node carrying 0.2 pF and a 0.42/10 um NMOS lets it fall slowly. The clamp now stays on through the decay, and VDDQ peaks at 3.5 to 3.9 V on the first edge at all seven corners while the ramp draws at most 0.018 mA. With 0.13 pF and a 0.42/16 um NMOS the clamp drew 105 mA from the ramp at ff_hot_low.
