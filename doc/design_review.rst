@@ -100,12 +100,12 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L1
      - The lane cost 11.9 CPU-s a bit and 3.9 GB a deck, so it ran at tt only.
      - high
-     - A derived header drops the zero-valued process-variation terms, drv6's segments and odt's legs are single instances with ``m``, every lane deck runs trap with ``chgtol=1e-12``, the bench's sources are breakpoint-free, the path deck has 15 runs, and both reset releases are placed clear of their clocks.
-     - the lane prints ``iterations_per_bit``, ``transistors``, ``peak_memory_mb`` and ``cpu_s_per_bit`` at tt, ss and ff in CI (the goal of 250 iterations a bit is still missed at tt and ff in the short runs, ``signoff/pending``); the receive path decks of ``--deskew search`` start from one shared operating point; ``tests/test_header.tcl``; ``bench/review/drv6_fold.tcl`` and ``bench/review/integration.tcl`` at tt, ss and ff
+     - A derived header drops the zero-valued process-variation terms, drv6's segments and odt's legs are single instances with ``m``, every lane deck runs trap with ``chgtol=1e-12``, the bench's sources are breakpoint-free, the path deck has 15 runs, and both reset releases are placed clear of their clocks. Each channel's short and full run start from one operating point deck, charged to them by their bits.
+     - the lane prints ``iterations_per_bit``, ``transistors``, ``peak_memory_mb`` and ``cpu_s_per_bit`` at tt, ss and ff in CI (every lane deck at tt and ss is under the goal of 250 iterations a bit, 220.2 and 209.9 at most, and the full runs at ff miss it at 252.7 and 253.7 with the secondary ESD stage, ``signoff/pending``); each channel's short and full run start from one operating point deck, as do the receive path decks of ``--deskew search``; ``tests/test_header.tcl``; ``bench/review/drv6_fold.tcl`` and ``bench/review/integration.tcl`` at tt, ss and ff
    * - L2
      - At tap 0, fine 63 the deskew line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss, because one stage took 83 to 89 ps at ss and did not settle within a bit.
      - high
-     - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The mux inputs are inverters and transmission gates, and the restore's mirror diodes carry a bleed. At both fine ends of every tap the line adds 10.1, 24.5 and 2.9 ps at tt, ss and ff for edges of one direction, and 11.8, 28.4 and 3.8 ps with the rise and fall difference counted, the worst at tap 0, fine 63 at tt and ss (schematic, ``signoff sim`` of the delay bench, ``bench/delay.tcl -sweep ends -pattern ends``, at each corner).
+     - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The mux inputs are inverters and transmission gates, and the restore's mirror diodes carry a bleed. At both fine ends of every tap the line adds 10.1, 24.5 and 2.9 ps at tt, ss and ff for edges of one direction, and 11.8, 28.4 and 3.8 ps with the rise and fall difference counted, the worst at tap 0, fine 63 at tt and ss (schematic, ``signoff sim`` of the delay bench, ``bench/delay.tcl -sweep ends -pattern ends``, at each corner; the pattern deck is unchanged in today's ``-sweep all -pattern ends``).
      - bench ``delay`` prints ``ddj_max_pp_ps`` at both fine ends of every tap in CI; ``make delay CORNER=...`` adds every fine code of tap 0
    * - L3
      - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.

@@ -102,6 +102,9 @@ StrongARM decides late
 Stray files from control lines
    A ``>`` in an ngspice control line is taken as output redirection and left files named ``0`` and ``half`` in the project root. The decks compare with ``gt``, ``lt`` and ``eq``.
 
+Review decks still read the flat deser8
+   Once deser8 became a SPICE level over latch_set and latch_clear, the sampler and path offset review decks still included the flat cell's netlist, which is no longer built, and the clean-clone ``.ci/run`` of bc6cc89 stopped ``make check`` on the sampler deck. Both decks now include the two latch cells and ``spice/deser8.sp``, as the lane's library does.
+
 Deskew line
 -----------
 
@@ -394,6 +397,8 @@ Operating point of the short runs
         - 2,897, 2,880
 
    The table gives solver iterations a simulated bit of each lane deck, each run charged with its share of its channel's operating point deck, with the earlier figure in parentheses. The ff figures come from the signoff sim of the lane at ff_n40C_1v89 on commit 62c005a (schematic). The tt and ss figures come from copies of the lane decks of the clean-clone run of 3df5d62 at tt and of the signoff sim at ss_105C_1v71, rewritten in the same way as the bench now writes them and run by hand with the same ``.spiceinit`` (schematic), and the charge is applied as the bench applies it (48 bits a short run, 188 a full run). Transistors (2,954) and peak memory (155 MB at ff) are unchanged. The full runs at ff are the largest, with 12.3 iterations a bit of their operating point on top of 234.3 of transient, and stay the closest to the goal.
+
+   With the secondary ESD stage at every receive preamp the full runs at ff went over the goal again: 252.7 and 253.7 a bit, with the short runs at 245.1 and 245.0, against 220.2 at most at tt and 209.9 at ss (clean-clone ``.ci/run`` of bc6cc89, schematic). The stage's 200 Ohm into the preamp's gate is a node of a few picoseconds on every pad edge, which the time step follows. The goal stays open at ff in ``signoff/pending``.
 
 Logic
 -----

@@ -15,7 +15,9 @@
 .include build/xschem/clkbuf.spice
 .include build/xschem/strongarm.spice
 .include build/xschem/strobe_div4.spice
-.include build/xschem/deser8.spice
+.include build/xschem/latch_set.spice
+.include build/xschem/latch_clear.spice
+.include spice/deser8.sp
 .include spice/odt.sp
 .include spice/deskew_line.sp
 .include spice/strobe_delay.sp

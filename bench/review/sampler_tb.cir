@@ -5,7 +5,9 @@
 .include build/xschem/clkbuf.spice
 .include build/xschem/databuf.spice
 .include build/xschem/strobe_div4.spice
-.include build/xschem/deser8.spice
+.include build/xschem/latch_set.spice
+.include build/xschem/latch_clear.spice
+.include spice/deser8.sp
 .include spice/strobe_tree.sp
 .include spice/data_buf_pair.sp
 

@@ -13,3 +13,6 @@ One operating point a channel, every node held
 
 One operating point a channel, channel nodes free
    As the previous attempt, with the 1,075 nodes inside the channel's two bundles (``xlane.xdq``, ``xlane.xdqs``) left out of the initial conditions, which leaves 1,866 held nodes. timing1 and timing2 at ff matched their reference runs to 0.0000 ps at every probe crossing (transmit and receive DQ pads, strobe pads, neighbour pad, both ck250, the sampler clock and q3), and their transient iterations were identical (10,828 and 10,864). At tt, timing1 matched to 0.0000 ps with 10,047 transient iterations, as before. The transient's own operating point took 8 to 9 iterations. This is the change kept in ``bench/lane.tcl``. Its figures are in doc/failures.rst, section Lane, "Operating point of the short runs".
+
+With the secondary ESD stage
+   The same change with esd_sec in front of every receive preamp and the rail clamp on the byte supply, in the clean-clone ``.ci/run`` of bc6cc89: the largest deck took 220.2 iterations a bit at tt and 209.9 at ss, and at ff the short runs took 245.1 and 245.0 and the full runs 252.7 and 253.7. The stage's 200 Ohm and the gate capacitance form a node of a few picoseconds at each receive preamp, which the time step follows on every pad edge, so the full runs at ff are over the goal again.
