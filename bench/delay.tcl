@@ -35,7 +35,13 @@ foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
     dict set options $key $value
 }
+
+# a mismatch sample runs the edge sweep alone, and by default only at the
+# tap ends, because every code of every tap costs about 35 CPU-minutes a sample
+set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
+if {[dict get $options -sample-sweep] ni {ends all}} {fail "-sample-sweep is ends or all"}
 set sweep [dict get $options -sweep]
+if {$sample && [dict get $options -sample-sweep] eq "ends"} {set sweep ends}
 if {$sweep eq "all"} {
     set fines [lsearch -all [lrepeat 64 x] x]
 } elseif {$sweep eq "ends"} {
@@ -84,14 +90,6 @@ file mkdir $dir
 if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} [slurp $header] -> vdd]} {fail "no vdd in $header"}
 if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 
-# a mismatch sample runs the edge sweep alone, and by default only at the
-# tap ends, because every code of every tap costs about 35 CPU-minutes a sample
-set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
-if {[dict get $options -sample-sweep] ni {ends all}} {fail "-sample-sweep is ends or all"}
-if {$sample && [dict get $options -sample-sweep] eq "ends"} {
-    set sweep ends
-    set fines {0 63}
-}
 set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 
 # rough top-code delay of tap 0 and coarse step, to size the windows
