@@ -1,18 +1,34 @@
 ESD protection
 ==============
 
-Every receive pad has two stages of protection. The pad cell (esd_pad) carries the kit's 35 um2 ESD diodes to VDDQ and VSS and a 0.5 Ohm metal strap to its core node, where the ODT is connected. A secondary stage (esd_sec) lies between that core node and the preamp gate, so the lvt input devices see the pad only through about 200 Ohm of poly and two small diodes to the rails. DQ, DQS_t and DQS_c use the same stage, which keeps the data and strobe paths matched. One rail clamp (rail_clamp) per byte is placed from the receive chiplet's VDDQ to VSS, so a pad diode that conducts into VDDQ has a path to ground. In the lane it sits on the byte supply beside bias_gen (``vddq_rxdqs``).
+Every pad of the lane, on either chiplet, sits behind the pad cell (esd_pad), which carries the kit's 35 um2 ESD diodes to VDDQ and VSS and a 0.5 Ohm metal strap to its core node. On the transmit chiplet the driver (drv6) is connected at the core node, and each of its pull-up and pull-down legs reaches it through kit poly in series, so no gate sees the pad. On the receive chiplet the ODT is connected at the core node, and a secondary stage (esd_sec) lies between that node and the preamp gate, so the lvt input devices see the pad only through about 200 Ohm of poly and two small diodes to the rails. DQ, DQS_t and DQS_c use the same stage, which keeps the data and strobe paths matched.
+
+Each chiplet has one rail clamp (rail_clamp) per byte from its VDDQ to VSS. A positive zap from any DQ, DQS_t or DQS_c pad to VSS forward-biases the pad's upper diode into VDDQ, and the clamp's bigFET takes the current on to VSS. After a short peak on the first edge the clamp holds that rail, and with it the thin-oxide gates of ser8, drv_pre and clkdiv_iq on the transmit side or of the receive path, near 1.5 V through the event (Results below). A negative zap takes the pad's lower diode directly.
+
+Placement
+---------
+
+The lane splits each chiplet's VDDQ into separate sources so that the energy figure can count them apart. Each clamp sits on the strobe's supply of its chiplet, which stands for the byte.
+
+==========  =============  ==============  ===========================
+chiplet     instance       lane supply     share in the energy per bit
+==========  =============  ==============  ===========================
+transmit    ``xclamp_tx``  ``vddq_txdqs``  one eighth
+receive     ``xclamp``     ``vddq_rxdqs``  one eighth
+==========  =============  ==============  ===========================
+
+One clamp serves the eight DQ of a byte and its strobe, so each DQ carries an eighth of its leakage, which is the share that the energy measure already gives the strobe supplies. At the clamp's worst leakage (5.6 uA at ff_hot_low, 1.71 V) the two clamps add 1.2 fJ to a bit at 2 Gb/s, and at tt 0.003 fJ, against 17.5 pJ for the lane. The lane has 2,968 transistors with both clamps against a limit of 3,200. The figure is the lane bench's own transistor count on a lane deck written by the bench at tt, which ngspice parsed and solved for its operating point (schematic). Both bigFET gates sit at 0.3 uV there.
 
 Secondary stage
 ---------------
 
-============  ===========================================  ===========================================
-device        size                                         role
-============  ===========================================  ===========================================
-R1            ``res_high_po``, W 5.73 L 2.3, about 200 Ohm  limits the gate diodes' current
-D1            ``diode_pw2nd_05v5_esd``, 2.5 um2, 11 um      gate to VSS
-D2            ``diode_pd2nw_05v5_esd``, 2.5 um2, 11 um      gate to VDDQ
-============  ===========================================  ===========================================
+=======  ============================================  ===============================
+device   size                                          role
+=======  ============================================  ===============================
+R1       ``res_high_po``, W 5.73 L 2.3, about 200 Ohm  limits the gate diodes' current
+D1       ``diode_pw2nd_05v5_esd``, 2.5 um2, 11 um      gate to VSS
+D2       ``diode_pd2nw_05v5_esd``, 2.5 um2, 11 um      gate to VDDQ
+=======  ============================================  ===============================
 
 The ESD variants of the kit's diodes are used because the plain models stalled the transient (Design failures, "Plain diodes stall the secondary stage").
 
@@ -72,7 +88,7 @@ The figures below come from ``bench/review/esd_sec.sp`` and ``bench/review/rail_
 
 The strobe input is slower by about 0.7 ps because its preamp's second gate swings in antiphase. The stage adds 8 to 11.5 fF to each receive pad on top of the 200 fF of pad and ESD capacitance that the channel and esd_pad give. The channel's pad metal was left unchanged, so the lane's receive ends carry about 210 fF while the model keeps 200 fF.
 
-The clamp's deck measures the leakage at the corner's supply, the largest clamp current during a ramp of VDDQ from 0 to its corner value in 1 us through 1 Ohm, and an HBM-like event of 2 kV through 1.5 kOhm (10 ns rise, 150 ns decay) into an unpowered VDDQ.
+The clamp's deck drives one clamp on a bare rail. Either chiplet's loads on VDDQ only add capacitance, which lowers the first-edge peak, and a pad zap reaches VDDQ through the same upper diode on both chiplets, so the one deck covers both placements. It measures the leakage at the corner's supply, the largest clamp current during a ramp of VDDQ from 0 to its corner value in 1 us through 1 Ohm, and an HBM-like event of 2 kV through 1.5 kOhm (10 ns rise, 150 ns decay) into an unpowered VDDQ.
 
 .. list-table:: rail_clamp
    :header-rows: 1

@@ -9,6 +9,7 @@ xclk ck2g_p ck2g_n tx_rst_n i ib q qb vddq_clk VSS clkdiv_iq $ byte i and q cloc
 xtxdq d[7] d[6] d[5] d[4] d[3] d[2] d[1] d[0] i ib q qb tx_rst_n pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0]
 + pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] tx_ck250 dq_tx vddq_txdq VSS tx_dq $ dq under test
 xtxdqs i ib q qb phase_sel strobe_en dqs_t_tx dqs_c_tx vddq_txdqs VSS tx_dqs $ forwarded strobe
+xclamp_tx vddq_txdqs VSS rail_clamp $ byte VDDQ to VSS clamp
 
 * neighbours
 xnb1 nb1_din pu_code[4] pu_code[3] pu_code[2] pu_code[1] pu_code[0] pd_code[4] pd_code[3] pd_code[2] pd_code[1] pd_code[0] nb1_core vddq_nb VSS drv6 $ same driver as the dq
