@@ -154,6 +154,8 @@ In step 3 each DQ votes on every transition of the known sequence. A sampled bit
 
 The tap search tests fine 63 of tap 0, 1, 2 and 3 in turn and stops at the first tap that is late there. If tap 3 is still early, the DQ keeps coarse 3, fine 63 with status 2. Fine 0 of the chosen tap is then tested. If it is late on tap 0, the DQ keeps coarse 0, fine 0 with status 1. Otherwise a binary search between fine 0 (early) and fine 63 (late) takes six tests. Of the last early and late codes, the one whose vote lies nearer an even split is kept.
 
+Out of reset, on a restart and after a deskew time-out a DQ holds the strobe line's tie code (coarse 1, fine 42), so an untrained DQ has the strobe's own delay.
+
 In step 4 each DQ is realigned in centred mode and compares 64 words with the known sequence.
 
 .. list-table:: DQ status
@@ -176,7 +178,7 @@ In step 4 each DQ is realigned in centred mode and compares 64 words with the kn
      - unchanged
    * - 4
      - time-out, 1024 cycles in alignment, deskew or check
-     - coarse 1, fine 63 after a deskew time-out
+     - coarse 1, fine 42 after a deskew time-out
    * - 5
      - bit errors in the step-4 check
      - trained codes
@@ -184,7 +186,7 @@ In step 4 each DQ is realigned in centred mode and compares 64 words with the kn
 Training time
 -------------
 
-Training takes 1,572 core cycles (12.58 us at 125 MHz) on the generated tt and ss tables and 1,601 cycles (12.81 us) on the generated ff tables, from ``tclsh tb/train.tcl`` on the twin, not from the model. The two ZQ loops take 992 cycles when no run ends at code 0 or 31. Alignment takes 7 cycles plus one for each offset step, so it follows the word latency. Deskew takes 29 cycles a test, and the DQ with the most tests sets its length. The ff tables need one tap test more than tt and ss on their slowest DQ. The steps at tt are listed below.
+Training takes 1,572 core cycles (12.58 us at 125 MHz) on the generated tt tables, 1,533 cycles (12.26 us) on the ss tables and 1,550 cycles (12.40 us) on the ff tables, from ``tclsh tb/train.tcl`` on the twin, not from the model. The two ZQ loops take 992 cycles when no run ends at code 0 or 31. Alignment takes 7 cycles plus one for each offset step, so it follows the word latency. Deskew takes 29 cycles a test, and the DQ with the most tests sets its length. The ss tables need one tap test fewer than tt and ff on their slowest DQ, and each case's strobe lag changes the offset steps of its two alignments. The steps at tt are listed below.
 
 .. list-table::
    :header-rows: 1

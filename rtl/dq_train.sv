@@ -5,8 +5,9 @@ module dq_train #(
     parameter int unsigned VOTE_WORDS = 16,
     parameter int unsigned CHECK_WORDS = 64,
     parameter int unsigned TIMEOUT_CYCLES = 1024,
-    parameter logic [1:0]  MID_COARSE = 2'd1,
-    parameter logic [5:0]  MID_FINE = 6'd63
+    // the strobe line's tie code, so an untrained DQ waits at the strobe's own delay
+    parameter logic [1:0]  TIE_COARSE = 2'd1,
+    parameter logic [5:0]  TIE_FINE = 6'd42
 ) (
     input  logic        clk,
     input  logic        rst_n,
@@ -111,8 +112,8 @@ module dq_train #(
             search <= TOP;
             busy <= 1'b0;
             offset <= '0;
-            coarse <= MID_COARSE;
-            fine <= MID_FINE;
+            coarse <= TIE_COARSE;
+            fine <= TIE_FINE;
             status <= STATUS_OK;
             check_errors <= '0;
             agreements <= '0;
@@ -135,8 +136,8 @@ module dq_train #(
                 busy <= 1'b0;
                 status <= STATUS_TIMEOUT;
                 if (state != ALIGN && state != CHECK) begin
-                    coarse <= MID_COARSE;
-                    fine <= MID_FINE;
+                    coarse <= TIE_COARSE;
+                    fine <= TIE_FINE;
                 end
             end else begin
                 case (state)
@@ -144,8 +145,8 @@ module dq_train #(
                         timer <= '0;
                         if (restart) begin
                             status <= STATUS_OK;
-                            coarse <= MID_COARSE;
-                            fine <= MID_FINE;
+                            coarse <= TIE_COARSE;
+                            fine <= TIE_FINE;
                             check_errors <= '0;
                         end else if (align_start) begin
                             state <= ALIGN;

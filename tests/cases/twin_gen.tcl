@@ -48,14 +48,15 @@ foreach {corner values} $corners {
     }
     close $out
 
-    # data path less strobe path; the strobe sits at coarse 1, fine 63
+    # data path less strobe path; the strobe sits at its tie code, coarse 1, fine 42
     set out [open [file join $folder delay.txt] w]
     header $out $corner "deskew delay, data less strobe: coarse, fine, ps"
     set range [expr {$ratio * $step}]
+    set tie [expr {42 / 63.0}]
     for {set coarse 0} {$coarse < 4} {incr coarse} {
         for {set fine 0} {$fine < 64} {incr fine} {
             set x [expr {$fine / 63.0}]
-            set delay [expr {($coarse - 1) * $step + $range * (0.8 * $x + 0.2 * $x * $x - 1.0) + $path}]
+            set delay [expr {($coarse - 1) * $step + $range * (0.8 * ($x - $tie) + 0.2 * ($x * $x - $tie * $tie)) + $path}]
             puts $out [format "%d %d %.3f" $coarse $fine $delay]
         }
     }
