@@ -17,7 +17,7 @@ transmit    ``xclamp_tx``  ``vddq_txdqs``  one eighth
 receive     ``xclamp``     ``vddq_rxdqs``  one eighth
 ==========  =============  ==============  ===========================
 
-One clamp serves the eight DQ of a byte and its strobe, so each DQ carries an eighth of its leakage, which is the share that the energy measure already gives the strobe supplies. At the clamp's worst leakage (5.6 uA at ff_hot_low, 1.71 V) the two clamps add 1.2 fJ to a bit at 2 Gb/s, and at tt 0.003 fJ, against 17.5 pJ for the lane. The lane has 2,968 transistors with both clamps against a limit of 3,200. The figure is the lane bench's own transistor count on a lane deck written by the bench at tt, which ngspice parsed and solved for its operating point (schematic). Both bigFET gates sit at 0.3 uV there.
+One clamp serves the eight DQ of a byte and its strobe, so each DQ carries an eighth of its leakage, which is the share that the energy measure already gives the strobe supplies. At the clamp's worst leakage (5.6 uA at ff_hot_low, 1.71 V) the two clamps add 1.2 fJ to a bit at 2 Gb/s, and at tt 0.003 fJ, against the lane's 17.5 pJ at tt. The lane has 2,968 transistors with both clamps against a limit of 3,200. The figure is the lane bench's own transistor count on a lane deck written with the bench's own procedures at tt, which ngspice parsed and solved for its operating point (schematic). Both bigFET gates sit at 0.3 uV there.
 
 Secondary stage
 ---------------
