@@ -9,8 +9,14 @@ proc verilate_bench {root work {prefix {}}} {
     set log [file join [file normalize $work] verilate.log]
     # the C++ is built unoptimised: a run takes under a second, while -O2
     # tripled the build, which every corner and sample repeats
-    set command [list verilator --binary --timing -j 2 --timescale 1ps/1ps -Wno-lint -Wno-style \
-        -MAKEFLAGS "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0" \
+    # loops are kept rolled and the model and runtime are compiled as one
+    # unit, because unrolling the testbench's loops gave 10 MB of C++ and the
+    # separate units parsed the runtime headers six times (54 CPU-s a build
+    # against 13)
+    set make_flags [list OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0 VM_PARALLEL_BUILDS=0 \
+        VM_GLOBAL_FAST= "VM_SUPPORT_FAST='verilated verilated_timing verilated_threads'"]
+    set command [list verilator --binary --timing -j 1 --timescale 1ps/1ps -Wno-lint -Wno-style \
+        --unroll-count 1 -MAKEFLAGS [join $make_flags] \
         --top-module tb_byte -Mdir $objdir -o tb_byte {*}$sources]
     if {[catch {exec {*}$prefix {*}$command >& $log}]} {
         set fd [open $log r]
