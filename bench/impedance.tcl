@@ -16,7 +16,17 @@ namespace eval impedance {
     variable clock_delay 1e-9
     variable decision_time 5e-9
 
-    # offset search window about vref and its resolution, volts
+    # a trial first runs to 1.6 ns past the clock edge and is read there when
+    # its latch has settled to the rails, since the latch then holds its state
+    # until the clock falls. A trial that has not settled is run again to the
+    # decision time. At 15 to 25 uV from the threshold the outputs settle
+    # 1.0 ns after the edge at tt and 1.4 ns at ss, and about 40 and 70 ps
+    # later for every factor of e closer.
+    variable early_time 2.6e-9
+    variable early_stop 2.7e-9
+
+    # offset search window about vref and its resolution, volts; the inner
+    # half is searched first, on the same grid of levels
     variable search_span 0.03
     variable search_resolution 1e-4
 
@@ -64,11 +74,11 @@ proc impedance::pulldown_from_node {vddq r_pu node} {
 # threshold search
 
 # bisection on a decision that is 0 below the threshold and 1 above it;
-# returns the bracket {low high} no wider than resolution
-proc impedance::search {decide low high resolution} {
+# returns the bracket {low high} no wider than resolution. The window's ends
+# are not tried, so a bracket still on one of them leaves the threshold there
+# or beyond.
+proc impedance::bisect {decide low high resolution} {
     if {!($high > $low) || !($resolution > 0)} {error "impedance: bad search window $low $high $resolution"}
-    if {[{*}$decide $low] != 0} {error "impedance: decision already high at $low"}
-    if {[{*}$decide $high] != 1} {error "impedance: decision still low at $high"}
     set steps 0
     while {$high - $low > $resolution} {
         set middle [expr {($low + $high) / 2.0}]
@@ -83,6 +93,31 @@ proc impedance::search {decide low high resolution} {
         if {[incr steps] > 60} {error "impedance: search does not converge"}
     }
     return [list $low $high]
+}
+
+# the same with both ends tried first
+proc impedance::search {decide low high resolution} {
+    if {!($high > $low) || !($resolution > 0)} {error "impedance: bad search window $low $high $resolution"}
+    if {[{*}$decide $low] != 0} {error "impedance: decision already high at $low"}
+    if {[{*}$decide $high] != 1} {error "impedance: decision still low at $high"}
+    return [bisect $decide $low $high $resolution]
+}
+
+# threshold within span of center. The inner half holds the same levels as
+# the whole window one step further down, so a threshold there ends in the
+# bracket that the whole window would give, three trials sooner. A bracket on
+# an end of the inner half sends the search to the whole window.
+proc impedance::window_search {decide center span resolution} {
+    if {!($span > 0)} {error "impedance: bad search span $span"}
+    set low [expr {$center - $span}]
+    set high [expr {$center + $span}]
+    set middle [expr {($low + $high) / 2.0}]
+    set inner_low [expr {($low + $middle) / 2.0}]
+    set inner_high [expr {($middle + $high) / 2.0}]
+    set bracket [bisect $decide $inner_low $inner_high $resolution]
+    lassign $bracket found_low found_high
+    if {$found_low != $inner_low && $found_high != $inner_high} {return $bracket}
+    return [search $decide $low $high $resolution]
 }
 
 # offset of a comparator that is high when inp - inn + offset > 0 with swap low;
@@ -190,13 +225,18 @@ proc impedance::value {lines name} {
 
 # ngspice session
 
-proc impedance::open_session {deck} {
+# only the vectors that the bench reads are kept, because the session slowed
+# by half over its run while every analysis kept all of its nodes
+proc impedance::open_session {deck vectors} {
     variable session
     variable log
+    variable levels_set
+    set levels_set [dict create]
     set log [open [file rootname $deck].log w]
     set session [open "|ngspice -p [list $deck] 2>@1" r+]
     fconfigure $session -buffering line
     command "set num_threads=1"
+    command "save [join $vectors]"
 }
 
 # every command ends on an echo of the marker; an error line voids the run
@@ -236,6 +276,22 @@ proc impedance::usage {} {
     close $fd
     if {![regexp {VmHWM:\s+(\d+)\s+kB} $status -> peak]} {error "impedance: no peak memory for ngspice"}
     return [list $cpu [expr {$peak / 1024.0}]]
+}
+
+# solver iterations of the running session, every analysis so far
+proc impedance::iterations {} {
+    return [iteration_count [command "rusage totiter"]]
+}
+
+proc impedance::iteration_count {lines} {
+    set found {}
+    foreach line $lines {
+        if {[regexp {^\s*Total iterations\s*=\s*(\S+)\s*$} $line -> count]} {lappend found $count}
+    }
+    if {[llength $found] != 1} {error "impedance: [llength $found] iteration counts in '[join $lines { / }]'"}
+    set count [lindex $found 0]
+    if {![string is integer -strict $count] || $count < 0} {error "impedance: iteration count '$count' is not a count"}
+    return $count
 }
 
 proc impedance::close_session {} {
@@ -322,10 +378,16 @@ proc impedance::check_netlist {netlist} {
 
 # bench steps
 
+# only the bits that change are altered; every code source starts at 0
 proc impedance::set_code {prefix code} {
     variable vdd
+    variable levels_set
     for {set bit 4} {$bit >= 0} {incr bit -1} {
-        command "alter v$prefix$bit dc = [expr {(($code >> $bit) & 1) ? $vdd : 0}]"
+        set level [expr {(($code >> $bit) & 1) ? $vdd : 0}]
+        set source v$prefix$bit
+        if {[dict exists $levels_set $source] && [dict get $levels_set $source] == $level} continue
+        command "alter $source dc = $level"
+        dict set levels_set $source $level
     }
 }
 
@@ -371,35 +433,62 @@ proc impedance::pair_decision {swap rest_p rest_n p n vdd} {
     return [expr {$high_p ^ ($swap ? 1 : 0)}]
 }
 
-# one decision of the pull-up comparator with the zq pin forced to `level` volts
-proc impedance::decide {level} {
-    variable decision_time
+# the same read early, when the latch has had time to settle on both rails;
+# an empty answer asks for the trial at full length
+proc impedance::settled_decision {swap p n vdd} {
+    foreach value [list $p $n] {number $value "comparator output"}
+    if {$p > 0.9 * $vdd && $n < 0.1 * $vdd} {
+        set high_p 1
+    } elseif {$n > 0.9 * $vdd && $p < 0.1 * $vdd} {
+        set high_p 0
+    } else {
+        return ""
+    }
+    return [expr {$high_p ^ ($swap ? 1 : 0)}]
+}
+
+# one transient of the comparator, read at its precharge and at `at`
+proc impedance::comparator_trial {stop at} {
     variable clock_delay
-    variable vdd
-    variable swap
-    command "alter vforce dc = $level"
-    command "tran 20p [format %.4g [expr {$decision_time + 0.5e-9}]]"
+    variable simulated
+    command "tran 20p [format %.4g $stop]"
+    set simulated [expr {$simulated + $stop}]
     set rest [format %.4g [expr {$clock_delay - 0.1e-9}]]
-    set at [format %.4g $decision_time]
+    set at [format %.4g $at]
     set values {}
     foreach {name node when} [list rest_p cmp_pu_p $rest rest_n cmp_pu_n $rest out_p cmp_pu_p $at out_n cmp_pu_n $at] {
         set lines [command "meas tran $name find v($node) at=$when"]
         lappend values [value [lmap line $lines {string map {= { }} $line}] $name]
     }
-    return [pair_decision $swap {*}$values $vdd]
+    return $values
 }
 
-proc impedance::threshold {state} {
+# one decision of the pull-up comparator with the zq pin forced to `level` volts
+proc impedance::decide {level} {
+    variable decision_time
+    variable early_time
+    variable early_stop
+    variable vdd
+    variable swap
+    command "alter vforce dc = $level"
+    lassign [comparator_trial $early_stop $early_time] rest_p rest_n p n
+    set answer [settled_decision $swap $p $n $vdd]
+    if {$answer ne ""} {
+        pair_decision $swap $rest_p $rest_n $p $n $vdd
+        return $answer
+    }
+    return [pair_decision $swap {*}[comparator_trial [expr {$decision_time + 0.5e-9}] $decision_time] $vdd]
+}
+
+proc impedance::threshold {state vref} {
     variable vdd
     variable search_span
     variable search_resolution
     variable swap $state
     command "alter vswap dc = [expr {$swap ? $vdd : 0}]"
-    lassign [operating_point xcal.vref_pu] vref
-    lassign [search impedance::decide [expr {$vref - $search_span}] [expr {$vref + $search_span}] $search_resolution] low high
+    lassign [window_search impedance::decide $vref $search_span $search_resolution] low high
     command "alter vforce dc = [expr {($low + $high) / 2.0}]"
-    lassign [operating_point {zq xcal.vref_pu}] zq vref
-    return [list $zq $vref]
+    return [lindex [operating_point zq] 0]
 }
 
 # replica nodes against code; pull-up first, then pull-down at pu_code
@@ -463,6 +552,7 @@ proc impedance::main {argv} {
     variable rzq
     variable vdd
     variable cmp_sigma_mv
+    variable simulated 0.0
     set options [dict create \
         --header [expr {[info exists ::env(SIGNOFF_HEADER)] ? $::env(SIGNOFF_HEADER) : ""}] \
         --netlist [expr {[info exists ::env(SIGNOFF_NETLIST)] ? $::env(SIGNOFF_NETLIST) : ""}] \
@@ -495,15 +585,18 @@ proc impedance::main {argv} {
         close $fd
     }
 
-    open_session [file join $dir calibration.sp]
+    open_session [file join $dir calibration.sp] \
+        {v(vddq) v(zq) v(xcal.vref_pu) v(xcal.npd) v(xcal.vref_pd) v(cmp_pu_p) v(cmp_pu_n)}
     lassign [operating_point VDDQ] vdd
 
     # comparator offset at the zq pin, in both swap states
     command "alter rzq = 1e12"
     command "alter rforce = 1"
     set_code pu 16
-    lassign [threshold 0] threshold_low vref
-    lassign [threshold 1] threshold_high
+    command "alter vswap dc = 0"
+    lassign [operating_point xcal.vref_pu] vref
+    set threshold_low [threshold 0 $vref]
+    set threshold_high [threshold 1 $vref]
     lassign [offset $threshold_low $threshold_high [expr {$vdd / 2}]] cmp_offset cmp_common
     command "alter vswap dc = 0"
     command "alter rforce = 1e12"
@@ -525,6 +618,7 @@ proc impedance::main {argv} {
     set pu_code [nearest_node [lmap node $pullup_nodes {expr {$node - $cmp_common}}] [expr {$vdd / 2}]]
     set twin_cpu 0.0
     set twin_peak 0.0
+    file delete -force [file join $dir twin]
     for {set pass 1} {$pass <= 2} {incr pass} {
         lassign [pulldown_nodes $pu_code 0] pulldown_nodes pulldown_shifted
         lassign [pulldown_nodes $pu_code 1] pulldown_half_nodes pulldown_half_shifted
@@ -551,11 +645,13 @@ proc impedance::main {argv} {
     set half_pu [half_positions $replica_pu $replica_pu_half]
     set half_pd [half_positions $replica_pd $replica_pd_half]
 
+    set iterations [iterations]
     lassign [usage] cpu peak
     close_session
 
     # the driver's session redraws zq_cal alike, which its pull-up node shows
-    open_session [file join $dir driver.sp]
+    open_session [file join $dir driver.sp] \
+        {v(vddq) v(zq) v(pad_drv) v(pad_odt) i(vpad_drv) i(vpad_odt)}
     set_code pu $pu_code
     set_code pd $pd_code
     lassign [operating_point zq] node
@@ -571,6 +667,7 @@ proc impedance::main {argv} {
     command "alter vdin dc = 0"
     lassign [operating_point {VDDQ pad_drv} vpad_drv] supply pad_drv i_drv
     set pulldown_ohm [resistance pulldown $supply $pad_drv $i_drv]
+    incr iterations [iterations]
     lassign [usage] cpu_driver peak_driver
     close_session
     set cpu [expr {$cpu + $cpu_driver}]
@@ -595,6 +692,8 @@ proc impedance::main {argv} {
         half_step_pd_max [format %.4f [tcl::mathfunc::max {*}$half_pd]] \
         cpu_s [format %.2f $cpu] \
         peak_mem_mb [format %.1f $peak] \
+        iterations $iterations \
+        simulated_ns [format %.1f [expr {1e9 * $simulated}]] \
         twin_cpu_s [format %.2f $twin_cpu] \
         twin_peak_mem_mb [format %.1f $twin_peak]]
     return $result

@@ -46,6 +46,36 @@ fails search_window {impedance::search {step_at 0.9} 0.92 0.88 1e-4} {*bad searc
 proc garbled {level} {expr {$level < 0.89 ? 0 : $level > 0.91 ? 1 : "x"}}
 fails search_garbled {impedance::search garbled 0.88 0.92 1e-4} {*neither 0 nor 1*}
 
+# the inner half first gives the whole window's bracket, in fewer trials
+proc counted_step {threshold level} {
+    incr ::trials
+    expr {$level > $threshold ? 1 : 0}
+}
+foreach threshold {0.9123 0.8871 0.9001 0.90005 0.8799 0.9201 0.8751 0.8925 0.9074 0.8851 0.9149} {
+    set ::trials 0
+    set whole [impedance::search [list counted_step $threshold] 0.87 0.93 1e-4]
+    set whole_trials $::trials
+    set ::trials 0
+    set found [impedance::window_search [list counted_step $threshold] 0.9 0.03 1e-4]
+    lassign $found low high
+    report window_bracket_$threshold [expr {$low <= $threshold && $threshold <= $high && $high - $low <= 1e-4}] "bracket $found"
+    near window_low_$threshold $low [lindex $whole 0] 1e-15
+    near window_high_$threshold $high [lindex $whole 1] 1e-15
+    if {abs($threshold - 0.9) < 0.015} {
+        same window_trials_$threshold $::trials [expr {$whole_trials - 3}]
+    } else {
+        report window_outer_$threshold [expr {$::trials > $whole_trials}] "$::trials trials against $whole_trials"
+    }
+}
+fails window_below {impedance::window_search {step_at 0.85} 0.9 0.03 1e-4} {*already high*}
+fails window_above {impedance::window_search {step_at 0.95} 0.9 0.03 1e-4} {*still low*}
+fails window_span {impedance::window_search {step_at 0.9} 0.9 -0.03 1e-4} {*bad search span*}
+fails window_garbled {impedance::window_search garbled 0.9 0.03 1e-4} {*neither 0 nor 1*}
+lassign [impedance::bisect {step_at 0.95} 0.885 0.915 1e-4] low high
+near bisect_stays_high $high 0.915 1e-15
+lassign [impedance::bisect {step_at 0.85} 0.885 0.915 1e-4] low high
+near bisect_stays_low $low 0.885 1e-15
+
 # offset and common part, thresholds in both orders
 lassign [impedance::offset 0.897 0.905 0.9] offset common
 near offset_value $offset 0.004 1e-12
@@ -121,6 +151,25 @@ fails pair_both_low {impedance::pair_decision 1 0.01 0.02 0.03 0.01 1.8} {*both 
 fails pair_undecided {impedance::pair_decision 0 0.01 0.02 0.9 0.01 1.8} {*output p at 0.9 undecided*}
 fails pair_not_reset {impedance::pair_decision 0 0.01 1.2 1.79 0.01 1.8} {*output n at 1.2 in precharge*}
 fails pair_garbled {impedance::pair_decision 0 0.01 0.02 1.7x 0.01 1.8} {*not a number*}
+
+# an early read only when the latch sits on both rails
+same settled_high [impedance::settled_decision 0 1.75 0.02 1.8] 1
+same settled_low [impedance::settled_decision 0 0.02 1.75 1.8] 0
+same settled_swapped_high [impedance::settled_decision 1 1.75 0.02 1.8] 0
+same settled_swapped_low [impedance::settled_decision 1 0.02 1.75 1.8] 1
+same settled_not_yet [impedance::settled_decision 0 1.5 0.02 1.8] {}
+same settled_not_yet_n [impedance::settled_decision 0 0.3 1.75 1.8] {}
+same settled_both_high [impedance::settled_decision 0 1.75 1.75 1.8] {}
+same settled_both_low [impedance::settled_decision 1 0.01 0.02 1.8] {}
+fails settled_garbled {impedance::settled_decision 0 1.7x 0.02 1.8} {*not a number*}
+fails settled_missing {impedance::settled_decision 0 {} 0.02 1.8} {*not a number*}
+
+# the session's iteration count
+same iterations_read [impedance::iteration_count {{ngspice 9 -> rusage totiter} {Total iterations = 11653}}] 11653
+same iterations_blank [impedance::iteration_count {{} {Total iterations = 93} {}}] 93
+fails iterations_missing {impedance::iteration_count {{ngspice 9 -> rusage totiter} {}}} {*0 iteration counts*}
+fails iterations_twice {impedance::iteration_count {{Total iterations = 93} {Total iterations = 94}}} {*2 iteration counts*}
+fails iterations_garbled {impedance::iteration_count {{Total iterations = 9x3}}} {*not a count*}
 
 # the runner's answer
 set answer [impedance::read_twin [slurp [file join $cases twin_zq.txt]]]
