@@ -449,7 +449,7 @@ Sign-off longer than 30 minutes
    A clean-clone ``.ci/run`` on 8 cores on 2026-12-21 took 3,682 s (61 minutes) with the lane at tt only, against the 30 minutes aimed at, and the model bench at ff was its long pole (its flip deck took 1,441 CPU-s before its runs shared one operating point). The lane now runs at three corners and runs the model at its own corner first, because benches share no results. In the clean-clone run of 3df5d62 the lane at tt took 3,493 CPU-s (983 of them in the model) and about 45 minutes of wall time beside the other benches, and the model bench and the fault clkdiv_q_wire each run the model at three corners. Sharing one model run between the lane and the model bench, or fewer fine codes a tap in the model's data deck, are the places to cut. The CI run of 8ba442d took 5,939 s with the lane at three corners. The clean-clone ``.ci/run`` of bc6cc89 took 7,068 s, of which 4,240 s for the rows and 2,815 s for the faults, after the delay bench began to sweep every fine code of every tap (49 to 61 CPU-minutes a corner in that run, against about 35 with the machine to itself) and the fault dac_bit_weight reran that sweep at three corners.
 
 Twin's bench build
-   The Verilator build of the logic's bench took about 150 CPU-s with its default optimisation, and every impedance, model and logic run builds its own copy. The C++ is now built at -O0 (about 56 CPU-s), and a training run still takes under a second.
+   The Verilator build of the logic's bench took about 150 CPU-s with its default optimisation, and every impedance, model and logic run builds its own copy. The C++ is now built at -O0 (about 56 CPU-s), and a training run still takes under a second. Of those, most went on one initial block of 64,000 lines, which was the testbench's loops unrolled into 10 MB of C++, and the rest on compiling the runtime in four units that each parsed its headers. Verilator now keeps loops rolled (``--unroll-count 1``) and compiles the model and the runtime as one unit, 13 CPU-s a build on one core. The twin prints the same codes and training figures on the three corner tables in ``tests/cases``, and the logic bench the same checks and bit count.
 
 Crossed corners
 ---------------
