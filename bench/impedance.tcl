@@ -30,6 +30,10 @@ namespace eval impedance {
     variable search_span 0.03
     variable search_resolution 1e-4
 
+    # ngspice tries an operating point directly for 100 iterations before it
+    # steps gmin
+    variable direct_limit 100
+
     # the comparator's input noise, rms, is an estimate and not simulated
     variable cmp_sigma_mv 0.5
     variable marker @@impedance@@
@@ -276,6 +280,18 @@ proc impedance::usage {} {
     close $fd
     if {![regexp {VmHWM:\s+(\d+)\s+kB} $status -> peak]} {error "impedance: no peak memory for ngspice"}
     return [list $cpu [expr {$peak / 1024.0}]]
+}
+
+# the session's first operating point. When it needed gmin stepping, every
+# later analysis goes straight to gmin stepping, because at ff each direct
+# attempt failed after its full 100 iterations. ngspice clears the nodes and
+# states before stepping gmin, so the points are the same; where a direct
+# attempt would have converged, the two differ by 1e-12 V.
+proc impedance::first_point {nodes} {
+    variable direct_limit
+    set values [operating_point $nodes]
+    if {[iterations] > $direct_limit} {command "option noopiter"}
+    return $values
 }
 
 # solver iterations of the running session, every analysis so far
@@ -587,7 +603,7 @@ proc impedance::main {argv} {
 
     open_session [file join $dir calibration.sp] \
         {v(vddq) v(zq) v(xcal.vref_pu) v(xcal.npd) v(xcal.vref_pd) v(cmp_pu_p) v(cmp_pu_n)}
-    lassign [operating_point VDDQ] vdd
+    lassign [first_point VDDQ] vdd
 
     # comparator offset at the zq pin, in both swap states
     command "alter rzq = 1e12"
@@ -654,7 +670,7 @@ proc impedance::main {argv} {
         {v(vddq) v(zq) v(pad_drv) v(pad_odt) i(vpad_drv) i(vpad_odt)}
     set_code pu $pu_code
     set_code pd $pd_code
-    lassign [operating_point zq] node
+    lassign [first_point zq] node
     if {abs($node - [lindex $pullup_nodes $pu_code]) > 1e-6} {
         error "impedance: the driver's session drew another sample (zq $node, not [lindex $pullup_nodes $pu_code])"
     }
