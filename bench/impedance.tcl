@@ -394,7 +394,7 @@ proc impedance::check_netlist {netlist} {
 
 # bench steps
 
-# only the bits that change are altered; every code source starts at 0
+# only the bits that change are altered
 proc impedance::set_code {prefix code} {
     variable vdd
     variable levels_set
