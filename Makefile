@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check clean
+.PHONY: all netlists headers test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check clean
 
 all: netlists headers
 
@@ -38,6 +38,7 @@ test:
 	tclsh tests/test_offset.tcl
 	tclsh tests/test_tie_code.tcl
 	tclsh tests/test_deser8_review.tcl
+	tclsh tests/test_review_results.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_edges.tcl
 	$(PYTHON) -m pytest -q tests
@@ -47,35 +48,69 @@ channel: headers
 	$(PYTHON) model/check_ladder.py
 	$(PYTHON) model/channel.py --plot build/img/channel_loss.png --corner tt
 
-# short decks of the design review, typical corner unless named
-REVIEW_DECKS := esd_pad_cap esd_sec rail_clamp bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset fine_swing
-REVIEW_LOGS := $(REVIEW_DECKS:%=build/review/%.log) build/review/legs.log \
-	build/review/deskew_tt.log build/review/deskew_ff.log build/review/deskew_ss.log
-
-review: $(REVIEW_LOGS)
-
-# run a review deck into $@, show its tail on failure, then its figures under a label
-define review_run
-	@mkdir -p $(@D)
-	$(1) > $@.run 2>&1 || { tail -20 $@.run; exit 1; }
-	@mv $@.run $@
-	@grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/$(2): /'
-endef
-
-build/review/%.log: bench/review/%.sp netlists headers
-	$(call review_run,ngspice -b $<,$*)
+# short decks of the design review, one log a deck and corner in build/review/CORNER
+REVIEW_DECKS := esd_pad_cap esd_sec rail_clamp bias_gen vref_dac preamp drv6 drv6_cin clkdiv_iq strobe_ser sampler path_offset
+REVIEW_LOGS := $(REVIEW_DECKS:%=build/review/tt/%.log) build/review/tt/legs.log build/review/ff/fine_swing.log \
+	$(foreach corner,tt ss ff,build/review/$(corner)/deskew_line.log)
 
 # decks that take their corner from the generated header
 CORNER_DECKS := preamp clkdiv_iq strobe_ser path_offset esd_sec rail_clamp
 CORNER_LOGS := $(foreach corner,ss ff,$(CORNER_DECKS:%=build/review/$(corner)/%.log))
 
-review-corners: $(CORNER_LOGS)
+# The decks kept in make check guard a row of the design review that no
+# signoff bench covers. bias_gen starts the bias from a 1 us and a 10 ns
+# supply ramp and powers it down, which no bench does. vref_dac runs every
+# code through the transmission-gate tree, where the lane and offset benches
+# set one code each. strobe_ser changes the strobe phase on transistors,
+# which the logic bench checks on RTL only. rail_clamp takes an HBM-like zap
+# and a supply ramp, and no bench applies either.
+REVIEW_CHECK_LOGS := $(patsubst %,build/review/tt/%.log,bias_gen vref_dac strobe_ser rail_clamp)
 
-build/review/ss/%.log: bench/review/%.sp netlists headers
+REVIEW_RESULTS := tclsh bench/review/results.tcl
+REVIEW_LOCK := flock build/review/results.lock
+
+review: $(REVIEW_LOGS)
+	$(REVIEW_LOCK) $(REVIEW_RESULTS) -command "make review" $^
+
+review-corners: $(CORNER_LOGS)
+	$(REVIEW_LOCK) $(REVIEW_RESULTS) -command "make review-corners" $^
+
+review-check: $(REVIEW_CHECK_LOGS)
+	$(REVIEW_LOCK) $(REVIEW_RESULTS) -command "make review-check" $^
+
+# A failed deck leaves its log as $@.fail and no $@, so it reruns next time;
+# the results file then records it and the target above fails.
+define review_run
+	@mkdir -p $(@D)
+	@rm -f $@ $@.fail
+	@echo 'command: $(1)' > $@.run
+	@echo "commit: $$(git rev-parse --short=12 HEAD)$$(git diff --quiet HEAD -- Makefile bench spice xschem || echo ' with uncommitted changes')" >> $@.run
+	@/usr/bin/time -o $@.time -f '%e %U %S %M' $(1) >> $@.run 2>&1; status=$$?; \
+	if [ $$status -eq 0 ]; then mv $@.run $@; \
+	else echo "exit status $$status" >> $@.run; mv $@.run $@.fail; tail -20 $@.fail; fi
+	@test ! -f $@ || grep -E '^[a-z_0-9]+ = [-+0-9.e]+$$' $@ | sed 's/^/$(2): /'
+endef
+
+build/review/tt/%.log: bench/review/%.sp netlists headers build/review/sc_hd.spice
+	$(call review_run,ngspice -b -D corner=tt $<,$* tt)
+
+build/review/ss/%.log: bench/review/%.sp netlists headers build/review/sc_hd.spice
 	$(call review_run,ngspice -b -D corner=ss $<,$* ss)
 
-build/review/ff/%.log: bench/review/%.sp netlists headers
+build/review/ff/%.log: bench/review/%.sp netlists headers build/review/sc_hd.spice
 	$(call review_run,ngspice -b -D corner=ff $<,$* ff)
+
+# the kit's standard cells that the decks drive and load with
+build/review/sc_hd.spice: bench/stdcells.tcl
+	tclsh bench/stdcells.tcl $@ inv_1 inv_2 inv_4 buf_2 clkbuf_4
+
+build/review/tt/legs.log: bench/review/legs.tcl netlists headers
+	$(call review_run,tclsh bench/review/legs.tcl build/hdr/tt.spice,legs tt)
+
+build/review/tt/deskew_line.log: SWEEP = tap0
+build/review/ss/deskew_line.log build/review/ff/deskew_line.log: SWEEP = ends
+build/review/%/deskew_line.log: bench/review/deskew_line.tcl netlists headers
+	$(call review_run,tclsh bench/review/deskew_line.tcl $* -sweep $(SWEEP),deskew_line $*)
 
 # strobe tie code from the path deck and the line's delay ends at each corner
 TIE_INPUTS := $(foreach corner,tt ss ff,build/review/$(corner)/path_offset.log build/review/$(corner)/deskew_table.txt)
@@ -83,20 +118,9 @@ TIE_INPUTS := $(foreach corner,tt ss ff,build/review/$(corner)/path_offset.log b
 tie-code: $(TIE_INPUTS)
 	tclsh bench/review/tie_code.tcl $(foreach corner,tt ss ff,$(corner) build/review/$(corner)/path_offset.log build/review/$(corner)/deskew_table.txt)
 
-build/review/tt/path_offset.log: bench/review/path_offset.sp netlists headers
-	$(call review_run,ngspice -b -D corner=tt $<,path_offset tt)
-
 build/review/%/deskew_table.txt: bench/review/deskew_line.tcl netlists headers
 	@mkdir -p $(@D)
 	tclsh bench/review/deskew_line.tcl $* -sweep ends -table $@ -dir build/run/deskew/tie_$* > $(@D)/deskew_ends.log
-
-build/review/legs.log: bench/review/legs.tcl netlists headers
-	$(call review_run,tclsh bench/review/legs.tcl build/hdr/tt.spice,legs)
-
-build/review/deskew_tt.log: SWEEP = tap0
-build/review/deskew_ff.log build/review/deskew_ss.log: SWEEP = ends
-build/review/deskew_%.log: bench/review/deskew_line.tcl netlists headers
-	$(call review_run,tclsh bench/review/deskew_line.tcl $* -sweep $(SWEEP),deskew_line $*)
 
 lane: netlists headers
 	tclsh bench/lane.tcl --corner $(CORNER) --plot doc/img/lane_eye_$(CORNER).png
@@ -149,7 +173,7 @@ signoff: netlists
 
 # signoff first: its lane is the long pole, and the review decks run beside it
 check: netlists headers
-	$(MAKE) -j4 signoff test channel review
+	$(MAKE) -j4 signoff test channel review-check
 
 clean:
 	rm -rf build

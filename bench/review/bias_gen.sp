@@ -1,6 +1,6 @@
 * bias_gen start-up, currents, power-down and output compliance
 .include build/hdr/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/review/sc_hd.spice
 .include build/xschem/bias_gen.spice
 .include build/xschem/preamp.spice
 
@@ -27,14 +27,26 @@ set num_threads=1
 tran 2n 8u
 let ipre = i(vmeter_pre)
 let iline = i(vmeter_line)
+let ib_pre_ua = -1
+let ib_line_ua = -1
+let t_pre = -1
+let t_line = -1
 meas tran ib_pre_ua find ipre at=5.9u
 meas tran ib_line_ua find iline at=5.9u
+if ib_pre_ua le 0 | ib_line_ua le 0
+  echo bias_gen: no bias current before power-down
+  quit 1
+end
 let level = 0.9 * ib_pre_ua
 set pre_level = "$&level"
 let level = 0.9 * ib_line_ua
 set line_level = "$&level"
 meas tran t_pre when ipre=$pre_level rise=1
 meas tran t_line when iline=$line_level rise=1
+if t_pre lt 0 | t_line lt 0
+  echo bias_gen: a current never reached 90 % behind the 1 us ramp
+  quit 1
+end
 meas tran pd_pre find ipre at=8u
 meas tran pd_line find iline at=8u
 meas tran pd_supply find i(vddq) at=8u
@@ -56,8 +68,14 @@ reset
 tran 0.2n 2u
 let ipre = i(vmeter_pre)
 let iline = i(vmeter_line)
+let t_pre = -1
+let t_line = -1
 meas tran t_pre when ipre=$pre_level rise=1
 meas tran t_line when iline=$line_level rise=1
+if t_pre lt 0 | t_line lt 0
+  echo bias_gen: a current never reached 90 % behind the 10 ns ramp
+  quit 1
+end
 let v1 = t_pre * 1e9
 echo "start_pre_10ns_ramp_ns = $&v1"
 let v1 = t_line * 1e9
@@ -68,5 +86,6 @@ let iout = abs(i(vprobe))
 let imid = iout[9]
 let spread = 100 * (vecmax(iout) - vecmin(iout)) / imid
 echo "line_compliance_spread_pct = $&spread"
+quit 0
 .endc
 .end

@@ -4,7 +4,7 @@ drv6 transient check at tt
 .include build/xschem/pu_leg.spice
 .include build/xschem/pd_leg.spice
 .include spice/drv6.sp
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/review/sc_hd.spice
 
 * supplies
 vdrv VDDQ 0 {vdd}

@@ -1,6 +1,6 @@
 * sampler, strobe tree and deser8 review circuit
 .include build/hdr/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/review/sc_hd.spice
 .include build/xschem/strongarm.spice
 .include build/xschem/clkbuf.spice
 .include build/xschem/databuf.spice

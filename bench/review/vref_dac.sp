@@ -1,6 +1,6 @@
 * vref_dac transfer at every code and settling after a code change
 .include build/hdr/tt.spice
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include build/review/sc_hd.spice
 .include build/xschem/vref_dac.spice
 .include build/xschem/bias_gen.spice
 .include build/xschem/preamp.spice
@@ -73,6 +73,9 @@ let v1 = level[31]
 echo "vref_code31_v = $&v1"
 
 tran 1n 3.2u
+let t16 = -1
+let t0 = -1
+let t31 = -1
 meas tran istring avg i(vmeter) from=0.1u to=0.19u
 meas tran final16 find v(vref) at=1.19u
 meas tran final0 find v(vref) at=2.19u
@@ -83,6 +86,10 @@ let target = final0 + 1m
 meas tran t0 when v(vref)=$&target fall=1 from=1.2u
 let target = final31 - 1m
 meas tran t31 when v(vref)=$&target rise=1 from=2.2u
+if t16 lt 0 | t0 lt 0 | t31 lt 0
+  echo vref_dac: vref did not settle within 1 mV after a code change
+  quit 1
+end
 let v1 = istring * 1e6
 echo "string_current_ua = $&v1"
 let v1 = (t16 - 0.2u) * 1e9
@@ -91,5 +98,6 @@ let v1 = (t0 - 1.2u) * 1e9
 echo "settle_16_to_0_1mv_ns = $&v1"
 let v1 = (t31 - 2.2u) * 1e9
 echo "settle_0_to_31_1mv_ns = $&v1"
+quit 0
 .endc
 .end
