@@ -16,12 +16,12 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The strobe's mid code sat off the centre of the deskew range, leaving 50 to 65 ps on one side against 60 ps of skew and 15 ps of path offset. The lane ran only late skew, and databuf and clkbuf were sized alike without equal loads.
      - high
      - The strobe line is tied at coarse 1, fine 63. databuf carries a dummy load equal to clkbuf's per-DQ share. The lane runs the DQ 60 ps late in one run and 60 ps early in the other.
-     - ``make lane`` (both runs); ``bench/review/path_offset`` prints data and strobe delays to the StrongARM decision; deskew rows pending until the delay bench exists
+     - ``make lane`` (both runs); ``bench/review/path_offset`` prints data and strobe delays to the StrongARM decision (``doc/results/review.txt``, path_offset at tt, ss and ff); deskew rows pending until the delay bench exists
    * - R2
      - With a fixed poly load the fine stage's swing and slew both scale with current, so four stages tuned only 4 to 21 ps.
      - high
      - A fixed tail current slews the load and the tail DAC sets the swing through a replica, so delay rises with code.
-     - ``bench/review/deskew_line`` at tt prints fine range, largest step and reversals
+     - ``bench/review/deskew_line`` at tt prints fine range, largest step and reversals (``doc/results/review.txt``, deskew_line tt)
    * - R3
      - PRBS7 at all 256 codes could not finish inside a run's time limit.
      - high
@@ -31,7 +31,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The coarse buffer slows about 2.2 times from fast to slow and a poly RC stage about 1.5 times, so a fine range of 1.2 steps at fast became 0.8 at slow.
      - high
      - The fine range is sized at the slow corner, with a coarse-step window of 40 to 55 ps at fast and 110 ps or less at slow.
-     - ``bench/review/deskew_line`` at ff and ss prints coarse step, fine range and their ratio against the windows
+     - ``bench/review/deskew_line`` at ff and ss prints coarse step, fine range and their ratio against the windows (``doc/results/review.txt``, deskew_line ss and ff)
    * - R5
      - The data StrongARM as the ZQ comparator had 2.2 to 3.3 % offset a sigma, trim steps of 3.9 to 5.9 % and truncating search, and a saturated search fell back to mid code.
      - medium
@@ -41,7 +41,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - A phase_sel change from a 125 MHz flop could leave a 0 to 250 ps strobe pulse, which could slip the deserialiser's divider.
      - medium
      - phase_sel and strobe_en are retimed in the 1 GHz domain and the phase changes only while the strobe is parked.
-     - ``bench/review/strobe_ser`` prints the narrowest strobe pulse across a phase change; cases glitch_add and glitch_drop of ``make logic``
+     - ``bench/review/strobe_ser`` prints the narrowest strobe pulse across a phase change (``doc/results/review.txt``, strobe_ser); cases glitch_add and glitch_drop of ``make logic``
    * - R7
      - Training on 1010 centres the wrong eye, by 17 to 22 ps.
      - low
@@ -61,12 +61,12 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - Unequal loads on I and Q spaced them 181 to 203 ps apart instead of 250 ps, an error training cannot remove.
      - medium
      - I and Q are buffered and loaded alike, with dummy loads.
-     - ``bench/review/clkdiv_iq`` prints the I-to-Q spacing with the real next stages
+     - ``bench/review/clkdiv_iq`` prints the I-to-Q spacing with the real next stages (``doc/results/review.txt``, clkdiv_iq)
    * - R11
      - No bench measured data path against strobe path through to the sampler, so the twin could not know the offset.
      - medium
      - The twin's delay table is the data path's delay less the strobe path's, both to the StrongARM decision.
-     - bench ``model``: its data and flip decks write ``delay.txt`` at every corner, which ``tb/analog_twin.sv`` reads; ``bench/review/path_offset.sp``
+     - bench ``model``: its data and flip decks write ``delay.txt`` at every corner, which ``tb/analog_twin.sv`` reads; ``bench/review/path_offset.sp`` (``doc/results/review.txt``, path_offset)
    * - R12
      - deser8 and rx_gear, and tx_gear and the serialiser, launch and capture on the same ck250 edge.
      - low
@@ -76,7 +76,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - An NMOS switch in the Vref tree did not pass 0.94 to 1.63 V, and the preamp's output common mode left the next tail 0.24 V at slow.
      - low
      - The Vref tree uses transmission gates. The preamp's bias tracks its load resistor, holding its output common mode at 1.27 V at ss (``bench/review/preamp.sp``, schematic).
-     - ``bench/review/vref_dac`` and ``bench/review/preamp`` at ss
+     - ``bench/review/vref_dac`` and ``bench/review/preamp`` at ss (``doc/results/review.txt``, vref_dac tt and preamp ss)
    * - S1
      - Realigning words in edge-aligned mode removes the early or late reference: a DQ 60 ps early and one 60 ps late both slip to clean PRBS7 and both read as early.
      - high
@@ -111,17 +111,17 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.
      - high
      - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff is 1.54 times the pair's full-switching voltage.
-     - ``bench/review/fine_swing.sp`` (``make review``) prints the code-0 and code-63 swings against the full-switching voltage at ff
+     - ``bench/review/fine_swing.sp`` (``make review``) prints the code-0 and code-63 swings against the full-switching voltage at ff (``doc/results/review.txt``, fine_swing ff)
    * - L4
      - The preamp's falling pad edge came through 9.5 to 12.4 ps later than the rising one, because the common source of the pair, loaded by the tail mirror's drain, slewed on the tail current alone.
      - medium
      - A 16/0.15 um pair and a cascoded tail that keeps the mirror's drain off the common source. With ``res_high_po`` loads and the corner's own poly, distortion 5.8, 8.9 and 3.5 ps at tt, ss and ff, gain 3.6, 3.6 and 3.5, bandwidth 5.4, 4.3 and 7.0 GHz, output common mode 1.39, 1.27 and 1.50 V (schematic).
-     - ``bench/review/preamp.sp`` at each corner (``make review review-corners``)
+     - ``bench/review/preamp.sp`` at each corner (``make review review-corners``, ``doc/results/review.txt``, preamp)
    * - L5
      - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.
      - medium
      - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the present line it is coarse 1, fine 42 (mean of -21.8 ps at tt and -14.9 ps at ss), leaving 143.9/169.3 ps of early/late reach at tt and 158.3/205.0 ps at ss against needs of 38.2/81.8 and 45.1/74.9 ps (schematic). The ff path offset is not yet measured.
-     - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``)
+     - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``); the path deck's offsets at each corner in ``doc/results/review.txt`` (path_offset)
    * - L6
      - No ``cw_*`` wire load stood on the fine-stage outputs, the taps, the mux inputs or the bias and swing lines.
      - medium
@@ -131,12 +131,12 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - About 60 ps of duty-cycle distortion at strobe_ser's output and 9.1 ps of quadrature error at ss.
      - medium
      - Both strobe rails are launched through identical paths from complementary clocks, and the bench clock is 50 % at every corner. The pair's distortion is -0.8, -4.5 and -1.9 ps and the I-to-Q error on the I and Q pairs 0.04, 3.2 and 0.01 ps at tt, ss and ff (schematic). A single rail still carries up to 66 ps of distortion and 5.0 ps of I-to-Q error at ss, which the pair's crossings do not see.
-     - ``bench/review/strobe_ser.sp`` and ``bench/review/clkdiv_iq.sp`` at each corner
+     - ``bench/review/strobe_ser.sp`` and ``bench/review/clkdiv_iq.sp`` at each corner (``doc/results/review.txt``, strobe_ser and clkdiv_iq)
    * - L8
      - Only about 0.5 Ohm of metal lay between the pad diodes and the preamp's thin-oxide gates, and the IP had no rail clamp.
      - low
      - esd_sec (about 200 Ohm of ``res_high_po`` and two 2.5 um2 ESD diodes at the gate) sits between the core node and the preamp of DQ, DQS_t and DQS_c, with the ODT on the pad side. It delays both paths by 4.8 ps at tt, the DQ by 0.67 ps less than the strobe, and adds 9.5 to 9.9 fF to the pad. An RC-triggered bigFET clamp (rail_clamp) is placed once per byte from VDDQ to VSS. The offset bench and the model's receive decks use the same stage, and the lane passed at tt with both (signoff sim of the lane and offset benches at tt_25C_1v80, schematic). Under a 2 kV HBM-like event the clamp holds VDDQ under 3.9 V at every corner, and it draws at most 0.018 mA from a 1 us supply ramp.
-     - ``bench/review/esd_sec.sp`` and ``bench/review/rail_clamp.sp`` at tt, ss, ff and the crossed corners; bench ``lane`` and bench ``offset``
+     - ``bench/review/esd_sec.sp`` and ``bench/review/rail_clamp.sp`` at tt, ss, ff and the crossed corners (``doc/results/review.txt``, esd_sec and rail_clamp at tt, ss and ff); bench ``lane`` and bench ``offset``
    * - L9
      - The lane's rate restated the bench clock and printed three decimals.
      - medium
@@ -176,4 +176,4 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - clkdiv_iq divides wrongly at ss when ck2g_p and ck2g_n come from two kit clkbuf_4 cells, whose edges leave pb and nb low together for 18 to 20 ps. From 50 Ohm sources it divides, also with 13 ps of overlap in the pair.
      - medium
      - Each latch now takes both of its clocks from one rail (master from ck2g_n, slave from ck2g_p) through an inverter, a NAND and a matched pass gate, so an overlap of the pair shuts both latches. Reset holds the master shut and pulls only mq and sq low. The review deck drives a second copy of the divider through two clkbuf_4 cells and fails on a missing or late edge.
-     - ``bench/review/clkdiv_iq.sp`` at tt, ss and ff, and at ss_cold through ``bench/crossed.tcl``; signoff sim of the lane bench at ss_105C_1v71 and tt_25C_1v80 with the clkbuf_4 drive (build/signoff/lane_ss, build/signoff/lane_tt)
+     - ``bench/review/clkdiv_iq.sp`` at tt, ss and ff (``doc/results/review.txt``, clkdiv_iq), and at ss_cold through ``bench/crossed.tcl``; signoff sim of the lane bench at ss_105C_1v71 and tt_25C_1v80 with the clkbuf_4 drive (build/signoff/lane_ss, build/signoff/lane_tt)
