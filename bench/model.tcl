@@ -61,6 +61,21 @@ proc main {argv} {
         incr k
     }
     puts "bit_times_simulated = [dict get $result bit_times]"
+
+    # cost of each deck, then of the bench
+    set iterations 0
+    set bits 0
+    dict for {name deck} [dict get $result decks] {
+        puts "${name}_cpu_s = [format %.1f [dict get $deck cpu]]"
+        puts "${name}_iterations = [dict get $deck iterations]"
+        puts "${name}_bits_simulated = [dict get $deck bits]"
+        incr iterations [dict get $deck iterations]
+        incr bits [dict get $deck bits]
+    }
+    if {$bits <= 0} {fail "no simulated bits"}
+    puts "iterations = $iterations"
+    puts "bit_times = $bits"
+    puts "iterations_per_bit = [format %.1f [expr {double($iterations) / $bits}]]"
     puts "cpu_s = [format %.1f [dict get $result cpu_s]]"
     puts "peak_memory_mb = [format %.0f [expr {[dict get $result peak_kb] / 1024.0}]]"
     puts "tables: [dict get $result tables]"

@@ -21,6 +21,7 @@ namespace eval model {
     # plus one strobe half period past the window
     variable launch_tail 1e-9
     variable children {}
+    variable decks {}
     variable simulated 0.0
 }
 
@@ -107,7 +108,50 @@ proc model::run_child {dir name command} {
     return [slurp $log]
 }
 
-proc model::ngspice {dir name} {
+# Every analysis in a deck's control block is followed by `rusage all`, so
+# that the deck's solver iterations can be summed from its log.
+proc model::count_iterations {text} {
+    set lines {}
+    set inside 0
+    foreach line [split $text \n] {
+        lappend lines $line
+        set word [string tolower [string trim $line]]
+        if {$word eq ".control"} {set inside 1}
+        if {$word eq ".endc"} {set inside 0}
+        if {$inside && $word in {run op}} {lappend lines "rusage all"}
+    }
+    return [join $lines \n]
+}
+
+proc model::iterations {log} {
+    set total 0
+    set count 0
+    foreach {-> value} [regexp -all -inline {Total iterations\s*=\s*(\d+)} $log] {
+        incr total $value
+        incr count
+    }
+    if {!$count} {error "no iteration count (rusage) in the log"}
+    return $total
+}
+
+# bit times of a deck without a loop: its transient stop time once a run
+proc model::deck_bits {text} {
+    variable ui
+    if {![regexp -line {^\.tran\s+\S+\s+(\S+)} $text -> stop]} {return 0}
+    set stop [string map -nocase {p e-12 n e-9 u e-6} $stop]
+    if {![string is double -strict $stop]} {error "cannot read the stop time $stop"}
+    set runs [llength [regexp -all -inline -line {^\s*run\s*$} $text]]
+    return [expr {round($runs * $stop / $ui)}]
+}
+
+# ngspice on dir/name.sp, the deck's usage kept under its name; bits are the
+# bit times that it simulates, read from the deck where not given
+proc model::ngspice {dir name {bits ""}} {
+    variable decks
+    set deck [file join $dir $name.sp]
+    set text [slurp $deck]
+    if {$bits eq ""} {set bits [deck_bits $text]}
+    spit $deck [count_iterations $text]
     spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set log [run_child $dir $name [list ngspice -b $name.sp]]
     if {![string match "*${name}_deck_done*" $log]} {error "$name: the deck did not finish, see [file join $dir $name.log]"}
@@ -116,6 +160,16 @@ proc model::ngspice {dir name} {
             error "$name: ngspice reported [string trim $pattern *], see [file join $dir $name.log]"
         }
     }
+    if {[catch {iterations $log} count]} {error "$name: $count, see [file join $dir $name.log]"}
+    lassign [lindex $model::children end] -> seconds kb
+    set usage [dict create iterations $count bits $bits cpu $seconds kb $kb]
+    if {[dict exists $decks $name]} {
+        set before [dict get $decks $name]
+        set usage [dict create iterations [expr {$count + [dict get $before iterations]}] \
+            bits [expr {$bits + [dict get $before bits]}] cpu [expr {$seconds + [dict get $before cpu]}] \
+            kb [expr {max($kb, [dict get $before kb])}]]
+    }
+    dict set decks $name $usage
     return $log
 }
 
@@ -562,6 +616,7 @@ proc model::train {dir tables} {
 # blocks (the model's figures file, for model::compare), cpu_s and peak_kb.
 proc model::run {dir header netlist vdd} {
     variable children {}
+    variable decks {}
     variable simulated 0.0
     variable flip_steps
     variable skews_ps
@@ -689,7 +744,7 @@ proc model::run {dir header netlist vdd} {
         set cpu [expr {$cpu + $seconds}]
         set peak [expr {max($peak, $kb)}]
     }
-    return [dict create figures $figures tables $tables blocks $blocks cpu_s $cpu peak_kb $peak \
+    return [dict create figures $figures tables $tables blocks $blocks cpu_s $cpu peak_kb $peak decks $decks \
         bit_times [expr {round($simulated / $ui)}] \
         codes [dict create pu $pu pd $pd odt $pu vref [dict get $eye vref_code] dq $dq]]
 }
