@@ -144,14 +144,28 @@ def launch_offset(waves, start, stop, ui=500e-12):
 
 
 def interpolate_fine(measured):
-    """Delay at every fine code of each tap, linear between the measured fine codes."""
-    table = {}
+    """Delay at every fine code of each tap, linear between the measured fine codes.
+
+    A tap measured at its fine ends alone takes the shape of tap 0 between them, scaled
+    to its own range, since every tap's fine steps come from the same line stages.
+    """
+    curves = {}
     for coarse in COARSE:
         points = sorted((fine, delay) for (c, fine), delay in measured.items() if c == coarse)
         if len(points) < 2 or points[0][0] != 0 or points[-1][0] != 63:
             raise BlockError(f"tap {coarse} needs fine 0 and 63 measured, has {[f for f, _ in points]}")
         fines, delays = zip(*points)
-        for fine, value in zip(FINE, np.interp(list(FINE), fines, delays)):
+        curves[coarse] = np.interp(list(FINE), fines, delays)
+    if curves[0][-1] == curves[0][0]:
+        raise BlockError("tap 0 has no fine range")
+    shape = (curves[0] - curves[0][0]) / (curves[0][-1] - curves[0][0])
+    table = {}
+    for coarse in COARSE:
+        interior = sum(1 for (c, fine) in measured if c == coarse and 0 < fine < 63)
+        curve = curves[coarse]
+        if not interior:
+            curve = curve[0] + (curve[-1] - curve[0]) * shape
+        for fine, value in zip(FINE, curve):
             table[(coarse, fine)] = float(value)
     return table
 
@@ -218,11 +232,11 @@ def command_paths(args):
     measured = {}
     rise_fall = {}
     for index, code in enumerate(read_codes(args.codes)):
-        delays = data_path(read_wrdata(run / f"data_{index}.txt", DATA_PROBES))
+        delays = data_path(read_wrdata(run / f"data_{index}.txt", DATA_PROBES), start=0.1e-9)
         measured[code] = (delays["rise"] + delays["fall"]) / 2
         rise_fall[code] = delays["rise"] - delays["fall"]
     flip_waves = read_wrdata(run / "flip_paths.txt", FLIP_PROBES)
-    log = run / "flip.log"
+    log = run / "flip_search.log"
     if not log.is_file():
         raise BlockError(f"{log}: no such log")
     lead = flip_lead(log.read_text())
@@ -267,7 +281,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="receive path figures from the block decks")
     commands = parser.add_subparsers(dest="command", required=True)
     paths = commands.add_parser("paths", help="delay table from the code sweep and the flip search")
-    paths.add_argument("--run", required=True, help="folder of data_N.txt, flip_paths.txt and flip.log")
+    paths.add_argument("--run", required=True, help="folder of data_N.txt, flip_paths.txt and flip_search.log")
     paths.add_argument("--codes", required=True, help="index coarse fine of each data_N.txt")
     paths.add_argument("--vdd", type=float, required=True)
     paths.add_argument("--delay", required=True, help="delay.txt to write")

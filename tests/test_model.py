@@ -359,6 +359,29 @@ def test_delay_table_from_sweep():
         blocks.delay_table(measured, 0.0)
 
 
+def test_delay_table_taps_follow_tap_0():
+    shape = {0: 0.0, 21: 0.5, 42: 0.8, 63: 1.0}
+    measured = {(0, f): 1e-9 + 100e-12 * shape[f] for f in shape}
+    for c, span in ((1, 120e-12), (2, 80e-12), (3, 100e-12)):
+        measured[(c, 0)] = 1e-9 + c * 50e-12
+        measured[(c, 63)] = 1e-9 + c * 50e-12 + span
+    table = blocks.delay_table(measured, 0.0)
+    base = measured[(1, 63)]
+    assert table[(2, 21)] == pytest.approx(measured[(2, 0)] + 0.5 * 80e-12 - base)
+    assert table[(1, 42)] == pytest.approx(measured[(1, 0)] + 0.8 * 120e-12 - base)
+    assert table[(3, 63)] == pytest.approx(measured[(3, 63)] - base)
+    assert table[(0, 21)] == pytest.approx(1e-9 + 50e-12 - base)
+    measured[(2, 21)] = measured[(2, 0)] + 10e-12
+    table = blocks.delay_table(measured, 0.0)
+    assert table[(2, 21)] == pytest.approx(measured[(2, 0)] + 10e-12 - base)
+
+
+def test_delay_table_flat_tap_0_fails():
+    measured = {(c, f): 1e-9 + c * 50e-12 for c in range(4) for f in (0, 63)}
+    with pytest.raises(blocks.BlockError):
+        blocks.delay_table(measured, 0.0)
+
+
 FLIP_LOG = """flip_bracket = -5.0e-11 1.0e-11
 flip_rise_low = -2.0e-11
 flip_rise_high = -1.9e-11

@@ -57,7 +57,8 @@ fails figures_needed {model::need $printed {eye_width_ui training_us} "the model
 
 # codes on the deck's lines
 same tie_code [model::tie 13 5 vddq] {0 vddq vddq 0 vddq}
-same sweep_ends [lrange [model::sweep_codes] 0 3] {{0 0} {0 21} {0 42} {0 63}}
+same sweep_tap0 [lrange [model::sweep_codes] 0 3] {{0 0} {0 21} {0 42} {0 63}}
+same sweep_tap_ends [lrange [model::sweep_codes] 4 end] {{1 0} {1 63} {2 0} {2 63} {3 0} {3 63}}
 
 # comparison input
 set folder [file join [pwd] build test_model]

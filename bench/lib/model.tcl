@@ -13,6 +13,18 @@ namespace eval model {
     variable flip_early 20e-12
     variable flip_late 100e-12
     variable flip_steps 7
+    variable flip_snapshot 2.9e-9
+
+    # the iq deck reads I and Q up to their fourth falling edges, 5.7 ns at tt
+    variable iq_stop 6.2e-9
+
+    # the slowest swept code's data path exceeds the mid code's by up to
+    # 170 ps (ss), and the data decks run this long past it
+    variable path_margin 0.4e-9
+    variable data_edges {0.3e-9 1.5e-9}
+
+    # a search run stops this long after the instant that it reads
+    variable flip_tail 50e-12
     variable term_ohm 60.0
     variable launch_word {0 0 0 1 0 1 1 1}
     variable launch_window {9e-9 17e-9}
@@ -108,17 +120,18 @@ proc model::run_child {dir name command} {
     return [slurp $log]
 }
 
-# Every analysis in a deck's control block is followed by `rusage all`, so
-# that the deck's solver iterations can be summed from its log.
+# ngspice keeps a circuit's iterations over its analyses, and a reset starts
+# them again, so `rusage all` goes before every reset and at the end of the
+# control block, and the deck's solver iterations are the sum of those.
 proc model::count_iterations {text} {
     set lines {}
     set inside 0
     foreach line [split $text \n] {
-        lappend lines $line
         set word [string tolower [string trim $line]]
+        if {$inside && $word in {reset .endc}} {lappend lines "rusage all"}
         if {$word eq ".control"} {set inside 1}
         if {$word eq ".endc"} {set inside 0}
-        if {$inside && $word in {run op}} {lappend lines "rusage all"}
+        lappend lines $line
     }
     return [join $lines \n]
 }
@@ -234,11 +247,12 @@ proc model::driver_figures {log vdd} {
         rise_ps [expr {$rise * 1e12}] fall_ps [expr {$fall * 1e12}]]
 }
 
-# supply, the 2 GHz pair and reset through kit buffers, and static levels
+# supply, the 2 GHz pair and reset through kit buffers, and static levels;
+# each rail is high for 250 ps at its source, midway up its edges
 proc model::transmit_drive {} {
     return [list "vddq vddq 0 {vdd}" \
-        "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 187p 500p)" \
-        "vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 187p 500p)" \
+        "vclock_p clock_p 0 pulse(0 {vdd} 0 30p 30p 220p 500p)" \
+        "vclock_n clock_n 0 pulse(0 {vdd} 250p 30p 30p 220p 500p)" \
         "xbuf_p clock_p 0 0 vddq vddq ck2g_p sky130_fd_sc_hd__buf_4" \
         "xbuf_n clock_n 0 0 vddq vddq ck2g_n sky130_fd_sc_hd__buf_4" \
         "vreset reset 0 pwl(0 0 1400p 0 1430p {vdd})" \
@@ -260,8 +274,16 @@ proc model::iq_deck {dir header library vdd} {
 
     # drv6 pre-driver inputs and the logic clock tree
     lappend lines "cw_dq dq 0 60f" "cw_dqs dqs 0 60f" "cw_dqs_b dqs_b 0 60f" "cw_ck250 ck250 0 10f"
-    lappend lines ".save v(i) v(q)" ".option klu" ".tran 2p 7n" ".control" "set num_threads=1" "run"
+    variable iq_stop
+    lappend lines ".save v(i) v(q) v(clock_p) v(ck2g_p)" ".option klu" ".tran 2p [format %.4e $iq_stop]" \
+        ".control" "set num_threads=1" "run"
     set half [expr {$vdd / 2}]
+
+    # clock duty at the source and behind its buffer, over the third period
+    foreach {name node} {clock_duty clock_p buffered_duty ck2g_p} {
+        lappend lines "meas tran ${name}_high trig v($node) val=$half rise=3 targ v($node) val=$half fall=3" \
+            "let $name = 100 * ${name}_high / 500e-12" "echo $name = \$&$name"
+    }
     foreach {name edge} {rise3 rise=3 rise4 rise=4 fall3 fall=3 fall4 fall=4} {
         lappend lines "meas tran spacing_$name trig v(i) val=$half $edge targ v(q) val=$half $edge"
     }
@@ -345,79 +367,190 @@ proc model::set_code {coarse fine} {
     return $lines
 }
 
+# Tap 0 is swept at four fine codes and the other taps at their fine ends,
+# whose interior takes tap 0's shape in the delay table.
 proc model::sweep_codes {} {
     variable coarse_codes
     variable fine_codes
     set codes {}
-    foreach coarse $coarse_codes {foreach fine $fine_codes {lappend codes [list $coarse $fine]}}
+    foreach coarse $coarse_codes {
+        set fines [expr {$coarse == [lindex $coarse_codes 0] ? $fine_codes : [list [lindex $fine_codes 0] [lindex $fine_codes end]]}]
+        foreach fine $fines {lappend codes [list $coarse $fine]}
+    }
     return $codes
 }
 
-proc model::data_deck {dir header library vdd codes} {
-    lassign [pad_source $vdd [dict get $codes pad_low]] low high
-    set lines [list "receive data path against code" ".include $header" ".include $library"]
+# rx_dq with parked sampler clocks, the pad driven by the given source
+proc model::data_circuit {title header library codes source} {
+    set lines [list $title ".include $header" ".include $library"]
     lappend lines "vddq vddq 0 {vdd}" {*}[code_params]
-    lappend lines "vdata sdata 0 pwl(0 $low 0.75n $low 0.85n $high 1.95n $high 2.05n $low)"
-    lappend lines "rdata sdata dq_rx 50"
+    lappend lines "vdata sdata 0 $source" "rdata sdata dq_rx 50"
     lappend lines "vclk clk 0 0" "vclkb clkb 0 0" "vck250 ck250 0 0" "vrst rst_n 0 0"
     lappend lines "xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq 0 bias_gen"
     lappend lines [rx_dq_line $codes]
+    return $lines
+}
+
+# At -40 C the direct, gmin and source stepping phases of the receive
+# circuits' operating points fail, so those go straight to the transient one.
+proc model::cold_optran {header} {
+    if {[regexp -line {^\.temp\s+(\S+)} [slurp $header] -> temperature] && $temperature < 0} {
+        return [list "optran 0 0 0 100n 10u 0"]
+    }
+    return {}
+}
+
+# Operating point of every swept code in one deck: the data circuit at the
+# mid code, copies of the line at the other fine codes on the same preamp
+# outputs, each with a bias core of its own, and copies of the tap muxes at
+# the other coarse codes on the line's own taps.
+proc model::data_op_deck {dir header library vdd codes} {
+    variable mid
+    lassign [pad_source $vdd [dict get $codes pad_low]] low high
+    lassign $mid mid_coarse mid_fine
+    set lines [data_circuit "receive data path, operating point of every code" $header $library $codes $low]
+    set fines [lsort -integer -unique [lmap code [sweep_codes] {lindex $code 1}]]
+    set coarses [lsort -integer -unique [lmap code [sweep_codes] {lindex $code 0}]]
+    foreach fine $fines {
+        if {$fine == $mid_fine} continue
+        set pins [concat [tie $fine 6 vddq] [tie $mid_coarse 2 vddq]]
+        lappend lines "xcopy_bias$fine 0 copy_pre$fine copy_pres$fine copy_ib$fine copy_lines$fine vddq 0 bias_gen"
+        lappend lines "xcopy_line$fine xrxdq.pre_p xrxdq.pre_n $pins copy_ib$fine copy_p$fine copy_n$fine vddq 0 deskew_line"
+    }
+    foreach coarse $coarses {
+        if {$coarse == $mid_coarse} continue
+        foreach side {p n} {
+            set taps [lmap k {3 2 1 0} {set tap xrxdq.xline.tap$k$side}]
+            lappend lines "xcopy_mux$coarse$side $taps [tie $coarse 2 vddq] copy_y$coarse$side vddq 0 mux4"
+        }
+    }
+    lappend lines ".option method=gear klu" ".control" "set num_threads=1" {*}[set_code {*}$mid] "reset"
+    lappend lines {*}[cold_optran $header] "op" "set filetype=ascii" "write [file join $dir data_op.raw] all"
+    lappend lines "echo data_op_deck_done" ".endc" ".end"
+    spit [file join $dir data_op.sp] [join $lines \n]\n
+    file delete [file join $dir data_op.raw] [file join $dir data_ic.spice]
+}
+
+# Initial conditions of the data circuit from its operating point deck, the
+# line's nodes chosen by the run's code through the parameter line_code, the
+# code's index in the sweep.  Held at its solved levels, each run's own
+# operating point needs only the devices' internal nodes.
+proc model::line_conditions {path target} {
+    variable mid
+    lassign $mid mid_coarse mid_fine
+    set solved [node_voltages $path]
+    set codes [sweep_codes]
+    set lines [list ".param line_code=[lsearch -exact $codes $mid]"]
+    dict for {name value} $solved {
+        if {[string match v(xcopy_* $name] || [string match v(copy_* $name]} continue
+        if {![regexp {^v\(xrxdq\.xline\.(.*)\)$} $name -> node]} {
+            lappend lines ".ic $name=$value"
+            continue
+        }
+        set choice $value
+        set index 0
+        foreach code $codes {
+            lassign $code coarse fine
+            set source ""
+            if {[regexp {^xmux([pn])\.(.*)$} $node -> side inside]} {
+                if {$coarse != $mid_coarse} {set source v(xcopy_mux$coarse$side.$inside)}
+            } elseif {$fine != $mid_fine} {
+                set source v(xcopy_line$fine.$node)
+            }
+            if {$source ne ""} {
+                if {![dict exists $solved $source]} {error "no $source in $path"}
+                set choice "line_code==$index ? [dict get $solved $source] : ($choice)"
+            }
+            incr index
+        }
+        lappend lines [expr {$choice eq $value ? ".ic $name=$value" : ".ic $name={$choice}"}]
+    }
+    if {[llength $lines] < 2} {error "no node voltages in $path"}
+    spit $target [join $lines \n]\n
+    return [expr {[llength $lines] - 1}]
+}
+
+# The data edges come 0.25 ns after the start, which the operating point
+# has settled, and each run stops the given time after its falling edge.
+proc model::data_deck {dir header library vdd codes tail} {
+    variable data_edges
+    lassign [pad_source $vdd [dict get $codes pad_low]] low high
+    lassign $data_edges rise fall
+    set source [format "pwl(0 %s %.4e %s %.4e %s %.4e %s %.4e %s)" $low [expr {$rise - 50e-12}] $low \
+        [expr {$rise + 50e-12}] $high [expr {$fall - 50e-12}] $high [expr {$fall + 50e-12}] $low]
+    set lines [data_circuit "receive data path against code" $header $library $codes $source]
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n)}
-    lappend lines ".save [join $probes]"
-    lappend lines ".option method=gear klu" ".tran 2p 3.8n 0 10p" ".control" "set num_threads=1" \
+    set stop [expr {$fall + 50e-12 + $tail}]
+    lappend lines ".save [join $probes]" ".include [file join $dir data_ic.spice]"
+    lappend lines ".option method=gear klu" ".tran 2p [format %.4e $stop] 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
     set index 0
     foreach code [sweep_codes] {
-        lappend lines {*}[set_code {*}$code] "reset" "run" "linearize [join $probes]"
+        lappend lines "alterparam line_code=$index" {*}[set_code {*}$code] "reset" "run" "linearize [join $probes]"
         lappend lines "wrdata [file join $dir data_$index.txt] [join $probes]"
         incr index
     }
     lappend lines "echo data_deck_done" ".endc" ".end"
     spit [file join $dir data.sp] [join $lines \n]\n
+    return [expr {[llength [sweep_codes]] * $stop}]
 }
 
 # strobe path and the sampler's flip at the mid code, rx_dq and rx_dqs
 
 # Strobe rising edges at the pads every 1 ns from 0.5 ns, data edges near
-# 3.5 and 5.5 ns.  The first run times both paths with the data well ahead;
-# each later run moves the data edges against their strobe edges to bisect
-# the lead at which the even sampler just takes them.
-proc model::flip_deck {dir header library vdd codes} {
-    variable mid
-    variable flip_steps
+# 3.5 and 5.5 ns.  The timing run times both paths with the data well ahead
+# and keeps every node at the snapshot instant, where the strobe pads sit
+# high and the data has not yet moved in any run.  The search then moves
+# the data edges against their strobe edges to bisect the lead at which the
+# even sampler just takes them, each run starting from the snapshot.
+proc model::flip_circuit {header library vdd codes start} {
     lassign [pad_source $vdd [dict get $codes pad_low]] low high
     set lines [list "receive paths at the mid code" ".include $header" ".include $library"]
     lappend lines "vddq vddq 0 {vdd}" "vbench vbench 0 {vdd}" {*}[code_params]
     lappend lines ".param rise_shift=-400p fall_shift=-400p"
-    lappend lines "vdata sdata 0 pwl(0 $low {3.45n+rise_shift} $low {3.55n+rise_shift} $high\
-        {5.45n+fall_shift} $high {5.55n+fall_shift} $low)"
+    set at [lmap t {3.45 3.55 5.45 5.55} {format %.6gn [expr {$t - $start * 1e9}]}]
+    lappend lines "vdata sdata 0 pwl(0 $low {[lindex $at 0]+rise_shift} $low {[lindex $at 1]+rise_shift} $high\
+        {[lindex $at 2]+fall_shift} $high {[lindex $at 3]+fall_shift} $low)"
     lappend lines "rdata sdata dq_rx 50"
-    lappend lines "vdqst sdqst 0 pulse($low $high 0.45n 100p 100p 400p 1n)"
-    lappend lines "vdqsc sdqsc 0 pulse($high $low 0.45n 100p 100p 400p 1n)"
+    if {$start == 0} {
+        lappend lines "vdqst sdqst 0 pulse($low $high 0.45n 100p 100p 400p 1n)"
+        lappend lines "vdqsc sdqsc 0 pulse($high $low 0.45n 100p 100p 400p 1n)"
+        lappend lines "vrst srst 0 pwl(0 0 1.0n 0 1.04n {vdd})"
+    } else {
+        set fall [format %.6gn [expr {(2.95e-9 - $start) * 1e9}]]
+        lappend lines "vdqst sdqst 0 pulse($high $low $fall 100p 100p 400p 1n)"
+        lappend lines "vdqsc sdqsc 0 pulse($low $high $fall 100p 100p 400p 1n)"
+        lappend lines "vrst srst 0 {vdd}"
+    }
     lappend lines "rdqst sdqst dqs_t_rx 50" "rdqsc sdqsc dqs_c_rx 50"
-    lappend lines "vrst srst 0 pwl(0 0 1.0n 0 1.04n {vdd})"
     lappend lines "xb_rst srst 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2"
     lappend lines "xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq 0 bias_gen"
     lappend lines [rx_dq_line $codes]
     set odt [tie [dict get $codes odt] 5 vddq]
     lappend lines "xrxdqs dqs_t_rx dqs_c_rx vddq $odt ib_pre_dqs ib_line_dqs rst_n clk clkb ck250 vddq 0 rx_dqs"
+    return $lines
+}
 
-    # every run of the search starts from one operating point; at -40 C its
-    # direct, gmin and source stepping phases fail and are skipped
+proc model::flip_deck {dir header library vdd codes} {
+    variable mid
+    variable flip_snapshot
+    set lines [flip_circuit $header $library $vdd $codes 0]
+
+    # the timing run starts from one operating point
     set op [list {*}$lines ".option method=gear klu" ".control" "set num_threads=1" {*}[set_code {*}$mid] "reset"]
-    if {[regexp -line {^\.temp\s+(\S+)} [slurp $header] -> temperature] && $temperature < 0} {
-        lappend op "optran 0 0 0 100n 10u 0"
-    }
+    lappend op {*}[cold_optran $header]
     lappend op "op" "set filetype=ascii" "write [file join $dir flip_op.raw] all" "echo flip_op_deck_done" ".endc" ".end"
     spit [file join $dir flip_op.sp] [join $op \n]\n
-    file delete [file join $dir flip_op.raw] [file join $dir flip_ic.spice]
+    file delete [file join $dir flip_op.raw] [file join $dir flip_ic.spice] [file join $dir flip_snapshot.raw]
 
+    # every node is kept, for the snapshot
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n) v(xrxdqs.core_t) v(xrxdqs.core_c) v(clk)}
-    lappend lines ".save [join $probes] v(xrxdq.even_p)" ".include [file join $dir flip_ic.spice]"
+    lappend lines ".include [file join $dir flip_ic.spice]"
     lappend lines ".option method=gear klu" ".tran 2p 8n 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    lappend lines {*}[set_code {*}$mid] "reset" "run" "linearize [join $probes]"
-    lappend lines "wrdata [file join $dir flip_paths.txt] [join $probes]"
+    lappend lines {*}[set_code {*}$mid] "reset" "stop when time > $flip_snapshot" "run" \
+        "set filetype=ascii" "write [file join $dir flip_snapshot.raw] all" "delete all" "resume"
+    lappend lines "linearize [join $probes]" "wrdata [file join $dir flip_paths.txt] [join $probes]"
 
     set half [expr {$vdd / 2}]
     lappend lines \
@@ -430,36 +563,91 @@ proc model::flip_deck {dir header library vdd codes} {
         "let path = (pin_rise - pad_rise + pin_fall - pad_fall) / 2" \
         "let strobe = clock_fourth - strobe_fourth" \
         "let centre = strobe - path" \
-        "echo estimate_shift = \$&centre" \
         "let take_rise = 3.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
         "let take_fall = 5.5e-9 + clock_fourth - strobe_fourth + 300e-12" \
-        "set take_rise = \"\$&take_rise\"" "set take_fall = \"\$&take_fall\""
+        "echo estimate_shift = \$&centre" "echo data_path = \$&path" \
+        "echo take_rise = \$&take_rise" "echo take_fall = \$&take_fall"
+    lappend lines "echo flip_deck_done" ".endc" ".end"
+    spit [file join $dir flip.sp] [join $lines \n]\n
+}
 
-    # The StrongARM still takes data that reaches its input 30 to 70 ps after
-    # its clock node crosses midway, so the bracket leans late of the estimate.
+# The StrongARM still takes data that reaches its input 30 to 70 ps after
+# its clock node crosses midway, so the bracket leans late of the estimate.
+proc model::flip_search_deck {dir header library vdd codes start log} {
+    variable mid
     variable flip_early
     variable flip_late
+    variable flip_steps
+    variable flip_tail
+    foreach name {estimate_shift take_rise take_fall} {set $name [echoed $log $name]}
+    set take_rise [expr {$take_rise - $start}]
+    set take_fall [expr {$take_fall - $start}]
+    set lines [flip_circuit $header $library $vdd $codes $start]
+    lappend lines ".save v(xrxdq.even_p)" ".include [file join $dir flip_search_ic.spice]"
+    set stop [format %.4e [expr {$take_fall + $flip_tail}]]
+    lappend lines ".option method=gear klu" ".tran 2p $stop 0 10p" ".control" "set num_threads=1"
+    lappend lines {*}[set_code {*}$mid]
+    set half [expr {$vdd / 2}]
+    set low0 [format %.6e [expr {$estimate_shift - $flip_early}]]
+    set high0 [format %.6e [expr {$estimate_shift + $flip_late}]]
     lappend lines \
-        "let low0 = centre - $flip_early" "let high0 = centre + $flip_late" \
-        "set bracket_low = \"\$&low0\"" "set bracket_high = \"\$&high0\"" \
-        "set rise_low = \"\$&low0\"" "set rise_high = \"\$&high0\"" \
-        "set fall_low = \"\$&low0\"" "set fall_high = \"\$&high0\"" \
+        "set rise_low = $low0" "set rise_high = $high0" \
+        "set fall_low = $low0" "set fall_high = $high0" \
         "repeat $flip_steps" \
         "let rise_mid = (\$rise_low + \$rise_high) / 2" \
         "let fall_mid = (\$fall_low + \$fall_high) / 2" \
         "set rise_mid = \"\$&rise_mid\"" "set fall_mid = \"\$&fall_mid\"" \
         "alterparam rise_shift = \$rise_mid" "alterparam fall_shift = \$fall_mid" \
         "reset" "run" \
-        "meas tran took_rise find v(xrxdq.even_p) at=\$take_rise" \
-        "meas tran took_fall find v(xrxdq.even_p) at=\$take_fall" \
+        "meas tran took_rise find v(xrxdq.even_p) at=[format %.6e $take_rise]" \
+        "meas tran took_fall find v(xrxdq.even_p) at=[format %.6e $take_fall]" \
         "if took_rise > $half" "set rise_low = \"\$rise_mid\"" "else" "set rise_high = \"\$rise_mid\"" "end" \
         "if took_fall < $half" "set fall_low = \"\$fall_mid\"" "else" "set fall_high = \"\$fall_mid\"" "end" \
         "end" \
-        "echo flip_bracket = \$bracket_low \$bracket_high" \
+        "echo flip_bracket = $low0 $high0" \
         "echo flip_rise_low = \$rise_low" "echo flip_rise_high = \$rise_high" \
         "echo flip_fall_low = \$fall_low" "echo flip_fall_high = \$fall_high"
-    lappend lines "echo flip_deck_done" ".endc" ".end"
-    spit [file join $dir flip.sp] [join $lines \n]\n
+    lappend lines "echo flip_search_deck_done" ".endc" ".end"
+    spit [file join $dir flip_search.sp] [join $lines \n]\n
+    return [expr {$flip_steps * $stop}]
+}
+
+# every node voltage at the last point of an ASCII waveform, and its time
+proc model::last_point {path} {
+    if {![file exists $path]} {error "no waveform in $path"}
+    set text [slurp $path]
+    set names_at [string first "Variables:\n" $text]
+    set values_at [string first "Values:\n" $text]
+    if {$names_at < 0 || $values_at < $names_at} {error "no variables and values in $path"}
+    set names [string range $text [expr {$names_at + 11}] [expr {$values_at - 1}]]
+    set values [string range $text [expr {$values_at + 8}] end]
+    set count [expr {[llength $names] / 3}]
+    if {$count < 2 || [llength $names] % 3 || [llength $values] % ($count + 1)} {
+        error "variables and values differ in number in $path"
+    }
+    set point [lrange $values end-[expr {$count - 1}] end]
+    set solved {}
+    set time ""
+    foreach {index name kind} $names value $point {
+        if {![string is double -strict $value]} {error "$name has no value in $path"}
+        if {$kind eq "time"} {set time $value}
+        if {$kind ne "voltage" || [string first # $name] >= 0} continue
+        dict set solved $name $value
+    }
+    if {$time eq ""} {error "no time in $path"}
+    return [list $time $solved]
+}
+
+# initial conditions for every circuit node at the timing run's snapshot,
+# and the snapshot's time, which must fall while the strobe pads sit high
+proc model::snapshot_conditions {path target} {
+    lassign [last_point $path] time solved
+    if {$time < 2.55e-9 || $time > 2.95e-9} {error "the snapshot at $time s is not within the strobe's high level"}
+    set lines {}
+    dict for {name value} $solved {lappend lines ".ic $name=$value"}
+    if {![llength $lines]} {error "no node voltages in $path"}
+    spit $target [join $lines \n]\n
+    return $time
 }
 
 # node voltages of an ASCII operating point, devices' internal nodes left out
@@ -496,34 +684,37 @@ proc model::ddj_pattern {} {
     return {0 0 0 0 0 0 0 1 0 1 1 1 1 1 1 1 0 1 0 0 1 1 0 0 1 0 1 1 0 1 0 0}
 }
 
-proc model::ddj_deck {dir header library vdd codes code} {
+# The run starts from the data circuit's initial conditions at its code, a
+# settled low as after any run of zeros, so the pattern's leading zeros take
+# no time: its first edge comes 0.3 ns after the start, and bit 0 earlier.
+# The run stops the given time after the last edge.
+proc model::ddj_deck {dir header library vdd codes code tail} {
     variable ui
+    set index [lsearch -exact [sweep_codes] $code]
+    if {$index < 0} {error "the jitter code $code is not swept, so it has no initial conditions"}
     lassign [pad_source $vdd [dict get $codes pad_low]] low high
-    set start 0.5e-9
+    set start [expr {0.3e-9 - [lsearch -exact [ddj_pattern] 1] * $ui}]
     set points [list 0 $low]
     set level 0
-    set index 0
+    set index_bit 0
+    set last 0
     foreach bit [ddj_pattern] {
         if {$bit != $level} {
-            set t [expr {$start + $index * $ui}]
+            set t [expr {$start + $index_bit * $ui}]
             lappend points [format %.4e [expr {$t - 50e-12}]] [expr {$level ? $high : $low}]
             lappend points [format %.4e [expr {$t + 50e-12}]] [expr {$bit ? $high : $low}]
             set level $bit
+            set last $t
         }
-        incr index
+        incr index_bit
     }
-    set tstop [expr {$start + ([llength [ddj_pattern]] + 3) * $ui}]
-    set lines [list "receive data path, data-dependent jitter" ".include $header" ".include $library"]
-    lappend lines "vddq vddq 0 {vdd}" {*}[code_params]
-    lappend lines "vdata sdata 0 pwl([join $points])" "rdata sdata dq_rx 50"
-    lappend lines "vclk clk 0 0" "vclkb clkb 0 0" "vck250 ck250 0 0" "vrst rst_n 0 0"
-    lappend lines "xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq 0 bias_gen"
-    lappend lines [rx_dq_line $codes]
+    set tstop [expr {$last + 50e-12 + $tail}]
+    set lines [data_circuit "receive data path, data-dependent jitter" $header $library $codes "pwl([join $points])"]
     set probes {v(xrxdq.core) v(xrxdq.vref) v(xrxdq.data_p) v(xrxdq.data_n)}
-    lappend lines ".save [join $probes]"
+    lappend lines ".save [join $probes]" ".include [file join $dir data_ic.spice]"
     lappend lines ".option method=gear klu" ".tran 2p [format %.4e $tstop] 0 10p" ".control" "set num_threads=1" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=10"
-    lappend lines {*}[set_code {*}$code] "reset" "run" "linearize [join $probes]"
+    lappend lines "alterparam line_code=$index" {*}[set_code {*}$code] "reset" "run" "linearize [join $probes]"
     lappend lines "wrdata [file join $dir ddj.txt] [join $probes]"
     lappend lines "echo ddj_deck_done" ".endc" ".end"
     spit [file join $dir ddj.sp] [join $lines \n]\n
@@ -618,7 +809,7 @@ proc model::run {dir header netlist vdd} {
     variable children {}
     variable decks {}
     variable simulated 0.0
-    variable flip_steps
+    variable iq_stop
     variable skews_ps
     variable ui
     runner
@@ -640,9 +831,11 @@ proc model::run {dir header netlist vdd} {
     # quadrature of the transmit clocks
     iq_deck $dir $header $library $vdd
     set log [ngspice $dir iq]
-    set simulated [expr {$simulated + 7e-9}]
+    set simulated [expr {$simulated + $iq_stop}]
     set iq_error [format %.2f [echoed $log iq_error]]
     set iq_rise_fall [format %.2f [echoed $log iq_rise_fall]]
+    set clock_duty [format %.2f [echoed $log clock_duty]]
+    set buffered_duty [format %.2f [echoed $log buffered_duty]]
 
     # driver at the nearest codes, the pad levels and Vref
     set driver [driver_at $dir $header $library $vdd $pu $pd]
@@ -667,14 +860,28 @@ proc model::run {dir header netlist vdd} {
     need $launch {launch_offset_ps launch_edges} "the launch figures"
     set launch_ps [dict get $launch launch_offset_ps]
 
-    # receive paths against code, then the line's data-dependent jitter
-    data_deck $dir $header $library $vdd $codes
-    ngspice $dir data
+    # strobe path and the flip at the mid code
     flip_deck $dir $header $library $vdd $codes
     ngspice $dir flip_op
     initial_conditions [file join $dir flip_op.raw] [file join $dir flip_ic.spice]
-    ngspice $dir flip
-    set simulated [expr {$simulated + [llength [sweep_codes]] * 3.8e-9 + (1 + $flip_steps) * 8e-9}]
+    set log [ngspice $dir flip [expr {round(8e-9 / $ui)}]]
+    set snapshot [snapshot_conditions [file join $dir flip_snapshot.raw] [file join $dir flip_search_ic.spice]]
+    file delete [file join $dir flip_snapshot.raw]
+    set searched [flip_search_deck $dir $header $library $vdd $codes $snapshot $log]
+    ngspice $dir flip_search [expr {round($searched / $ui)}]
+    set simulated [expr {$simulated + 8e-9 + $searched}]
+
+    # data path against code, then the line's data-dependent jitter, both
+    # from one operating point; each run stops once the slowest code's
+    # sampler input has crossed
+    variable path_margin
+    set tail [expr {[echoed $log data_path] + $path_margin}]
+    data_op_deck $dir $header $library $vdd $codes
+    ngspice $dir data_op
+    line_conditions [file join $dir data_op.raw] [file join $dir data_ic.spice]
+    set swept [data_deck $dir $header $library $vdd $codes $tail]
+    ngspice $dir data [expr {round($swept / $ui)}]
+    set simulated [expr {$simulated + $swept}]
     set lines {}
     set index 0
     foreach code [sweep_codes] {lappend lines "$index $code"; incr index}
@@ -683,11 +890,11 @@ proc model::run {dir header netlist vdd} {
         --vdd $vdd --delay [file join $tables delay.txt]]]
     need $paths {path_offset_ps strobe_path_ps data_dcd_mid_ps delay_min_ps delay_max_ps} "the path figures"
     set ddj_code {0 63}
-    lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code] ddj_start ddj_stop
-    ngspice $dir ddj
+    lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code $tail] ddj_start ddj_stop
+    ngspice $dir ddj [expr {round($ddj_stop / $ui)}]
     set simulated [expr {$simulated + $ddj_stop}]
     set ddj [figures_from [python $dir jitter blocks.py jitter --wave [file join $dir ddj.txt] \
-        --start $ddj_start --bits [ddj_pattern]]]
+        --start=$ddj_start --bits [ddj_pattern]]]
     need $ddj {ddj_pp_ps} "the jitter figures"
 
     # tables for the twin
@@ -732,6 +939,8 @@ proc model::run {dir header netlist vdd} {
     dict set figures odt_ohm [format %.2f $odt_ohm]
     dict set figures iq_error_ps $iq_error
     dict set figures iq_rise_fall_ps $iq_rise_fall
+    dict set figures clock_duty_pct $clock_duty
+    dict set figures clock_duty_buffered_pct $buffered_duty
     dict for {name value} $launch {dict set figures $name $value}
     dict for {name value} $paths {dict set figures $name $value}
     dict for {name value} $ddj {dict set figures $name $value}
