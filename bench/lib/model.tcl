@@ -168,8 +168,10 @@ proc model::ngspice {dir name {bits ""}} {
     spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
     set log [run_child $dir $name [list ngspice -b $name.sp]]
     if {![string match "*${name}_deck_done*" $log]} {error "$name: the deck did not finish, see [file join $dir $name.log]"}
+    # a deck's own `stop when` pauses its run and is no fault
+    set checked [regsub -all -line {^doAnalyses: pause requested$} $log {}]
     foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*doAnalyses: *} {*Error:*} {*error:*}} {
-        if {[string match $pattern $log]} {
+        if {[string match $pattern $checked]} {
             error "$name: ngspice reported [string trim $pattern *], see [file join $dir $name.log]"
         }
     }
