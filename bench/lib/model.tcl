@@ -277,7 +277,7 @@ proc model::iq_deck {dir header library vdd} {
     # drv6 pre-driver inputs and the logic clock tree
     lappend lines "cw_dq dq 0 60f" "cw_dqs dqs 0 60f" "cw_dqs_b dqs_b 0 60f" "cw_ck250 ck250 0 10f"
     variable iq_stop
-    lappend lines ".save v(i) v(q) v(clock_p) v(ck2g_p)" ".option klu" ".tran 2p [format %.4e $iq_stop]" \
+    lappend lines ".save v(i) v(q) v(clock_p) v(ck2g_p)" ".option klu" ".tran 2p [format %.4e $iq_stop] 0 10p" \
         ".control" "set num_threads=1" "run"
     set half [expr {$vdd / 2}]
 
