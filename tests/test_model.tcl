@@ -81,4 +81,61 @@ file delete $target
 fails flip_ic_no_values {model::initial_conditions [file join $cases lane_op no_values.txt] $target} "*no variables and values*"
 fails flip_ic_short {model::initial_conditions [file join $cases lane_op short.txt] $target} "*differ in number*"
 
+# iteration counts of a deck
+
+set deck ".tran 2p 3.8n 0 10p\n.control\nset num_threads=1\nreset\nrun\nreset\nrun\n.endc\n.end"
+set counted [split [model::count_iterations $deck] \n]
+same rusage_places [lsearch -all $counted "rusage all"] {3 6 9}
+same rusage_before_end [lindex $counted 10] ".endc"
+same rusage_outside [model::count_iterations ".tran 2p 1n\nreset\n.end"] ".tran 2p 1n\nreset\n.end"
+same iterations_sum [model::iterations "Total iterations = 0\nx\nTotal iterations = 1017\nTotal iterations = 6\n"] 1023
+fails iterations_none {model::iterations "Transient iterations = 12\n"} "*no iteration count*"
+same deck_bits_two_runs [model::deck_bits $deck] 15
+same deck_bits_one_run [model::deck_bits ".tran 1p 7n 0 5p\n.control\nrun\n.endc"] 14
+same deck_bits_no_tran [model::deck_bits ".control\nop\n.endc"] 0
+fails deck_bits_garbled {model::deck_bits ".tran 2p 7x\n.control\nrun\n.endc"} "*stop time*"
+
+# initial conditions of the data circuit, chosen by the run's code
+
+set cases [file join $root tests cases model_op]
+set target [file join [file dirname $target] model_line_ic_[pid].spice]
+same line_ic_nodes [model::line_conditions [file join $cases data_op.txt] $target] 4
+set lines [split [string trim [model::slurp $target]] \n]
+same line_ic_mid [lindex $lines 0] ".param line_code=5"
+same line_ic_plain [lsearch -inline -glob $lines "*xrxdq.core*"] ".ic v(xrxdq.core)=0.91"
+same line_ic_no_copies [lsearch -all -inline -glob $lines "*copy*=*"] {}
+
+# each expression read with the run's index in place of line_code
+proc chosen {lines node index} {
+    set line [lsearch -inline -glob $lines ".ic $node=*"]
+    regsub {^\.ic [^=]+=} $line {} value
+    set value [string map [list line_code $index] [string trim $value "{}"]]
+    return [expr $value]
+}
+set bias {}
+set mux {}
+foreach index {0 1 2 3 4 5 6 7 8 9} {
+    lappend bias [chosen $lines v(xrxdq.xline.bias) $index]
+    lappend mux [chosen $lines v(xrxdq.xline.xmuxp.net8) $index]
+}
+same line_ic_bias_by_fine $bias {0.5 0.55 0.59 0.63 0.5 0.63 0.5 0.63 0.5 0.63}
+same line_ic_mux_by_coarse $mux {1.79 1.79 1.79 1.79 0.001 0.001 0.01 0.01 1.78 1.78}
+file delete $target
+fails line_ic_no_copy {model::line_conditions [file join $cases no_copy.txt] $target} "*no v(xcopy_mux2p.net8)*"
+fails line_ic_no_values {model::line_conditions [file join $root tests cases lane_op no_values.txt] $target} "*no variables and values*"
+
+# the flip search's snapshot
+lassign [model::last_point [file join $cases snapshot.txt]] time solved
+near snapshot_time $time 2.904e-9 1e-15
+same snapshot_nodes [dict keys $solved] {v(clk) v(xrxdq.core)}
+same snapshot_last [dict get $solved v(clk)] 1.75
+set target [file join [file dirname $target] model_snapshot_[pid].spice]
+near snapshot_conditions [model::snapshot_conditions [file join $cases snapshot.txt] $target] 2.904e-9 1e-15
+same snapshot_lines [split [string trim [model::slurp $target]] \n] {{.ic v(clk)=1.75} {.ic v(xrxdq.core)=0.91}}
+file delete $target
+fails snapshot_late {model::snapshot_conditions [file join $cases snapshot_late.txt] $target} "*not within the strobe's high level*"
+fails snapshot_cut {model::last_point [file join $cases snapshot_cut.txt]} "*differ in number*"
+fails snapshot_garbled {model::last_point [file join $cases snapshot_garbled.txt]} "*v(clk) has no value*"
+fails snapshot_missing {model::last_point [file join $cases none.txt]} "*no waveform*"
+
 summary
