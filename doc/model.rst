@@ -51,7 +51,7 @@ The secondary ESD stage (esd_sec) sits between the pad and the preamp in rx_dq a
 Block decks
 -----------
 
-``bench/lib/model.tcl`` runs these decks in the corner's run folder, one ngspice process at a time, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``.
+``bench/lib/model.tcl`` runs these decks in the corner's run folder, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``, with at most two ngspice processes at once: iq beside driver, launch beside flip_op, flip and data_op, and flip_search beside data and ddj.
 
 ===========  =======================================================================
 deck         measures
@@ -80,7 +80,7 @@ The bench writes ``params.txt``, ``legs.txt`` and ``delay.txt`` in the format th
 Bench ``model``
 ---------------
 
-``bench/model.tcl`` prints the figures below, then the trained codes, the bit times simulated, the CPU seconds of every child process and the peak memory of the largest.
+``bench/model.tcl`` prints the figures below, then the trained codes, each deck's CPU seconds, solver iterations and simulated bit times (``flip_cpu_s``, ``flip_iterations``, ``flip_bits_simulated`` and so on), and the totals ``iterations``, ``bit_times``, ``iterations_per_bit``, ``cpu_s`` (every child process, scripts included) and ``peak_memory_mb`` (the largest child).
 
 ==============================  ==========================================================
 figure                          meaning
@@ -93,6 +93,8 @@ timing_*                        timing budget items, their sum and the eye it le
 path_offset_ps                  data path less strobe path at the mid code
 launch_offset_ps                DQ late against the strobe's centre at the receive pads
 ddj_pp_ps                       the line's data-dependent jitter, peak to peak
+clock_duty_pct                  the transmit clock's duty at its source, midway up its edges
+clock_duty_buffered_pct         the same behind the kit's buf_4, at clkdiv_iq's input
 ==============================  ==========================================================
 
 Entry procedure
@@ -110,6 +112,7 @@ blocks        the block figures file, for ``model::compare``
 cpu_s         CPU seconds of every child process
 peak_kb       peak memory of the largest child
 bit_times     bit times simulated by the block decks
+decks         each deck's ``iterations``, ``bits``, ``cpu`` (seconds) and ``kb`` (peak)
 ============  ==================================================================
 
 ``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and returns the model's pad eye on exactly those bits with ``model_height_error_pct`` and ``model_width_error_pct``, the magnitudes of the model's error against the lane's figures. The model's pad eye height is the vertical opening at the best instant over the compared bits. Its width is the horizontal opening, in 1 ps steps, at that eye's vertical centre, where every compared one lies above and every compared zero below the threshold.

@@ -101,14 +101,40 @@ proc model::library {dir netlist} {
 # Runs a command under /usr/bin/time in dir and keeps its CPU seconds and
 # peak memory; a non-zero exit raises with the tail of its output.
 proc model::run_child {dir name command} {
-    variable children
+    return [finish_child [start_child $dir $name $command]]
+}
+
+# Runs a script in the caller's scope while a started child runs; a script
+# that fails ends the child first.
+proc model::beside {job script} {
+    if {[catch {uplevel 1 $script} message options]} {
+        set fd [lindex $job 0 0]
+        foreach process [pid $fd] {
+            catch {exec pkill -P $process}
+            catch {exec kill $process}
+        }
+        catch {close $fd}
+        return -options $options $message
+    }
+}
+
+# the same, started in the background; finish_child waits for it
+proc model::start_child {dir name command} {
     set usage [file join $dir $name.usage]
     set log [file join $dir $name.log]
     file delete -force $usage $log
     set here [pwd]
     cd $dir
-    set status [catch {exec /usr/bin/time -f "%U %S %M" -o $usage {*}$command > $log 2>@1} message]
+    set status [catch {open "|[concat [list /usr/bin/time -f "%U %S %M" -o $usage] $command [list > $log 2>@1]]" w} fd]
     cd $here
+    if {$status} {error "$name did not start: $fd"}
+    return [list $fd $name $usage $log]
+}
+
+proc model::finish_child {job} {
+    variable children
+    lassign $job fd name usage log
+    set status [catch {close $fd} message]
     if {![file exists $usage] || ![regexp {(\S+)\s+(\S+)\s+(\d+)\s*$} [slurp $usage] -> user system peak]} {
         error "$name: no usage figures in $usage"
     }
@@ -160,14 +186,25 @@ proc model::deck_bits {text} {
 # ngspice on dir/name.sp, the deck's usage kept under its name; bits are the
 # bit times that it simulates, read from the deck where not given
 proc model::ngspice {dir name {bits ""}} {
-    variable decks
+    return [finish_ngspice $dir [start_ngspice $dir $name $bits]]
+}
+
+# the same in two halves, so that two decks can run side by side
+proc model::start_ngspice {dir name {bits ""}} {
     set deck [file join $dir $name.sp]
     set text [slurp $deck]
     if {$bits eq ""} {set bits [deck_bits $text]}
     spit $deck [count_iterations $text]
     spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
-    set log [run_child $dir $name [list ngspice -b $name.sp]]
+    return [list [start_child $dir $name [list ngspice -b $name.sp]] $name $bits]
+}
+
+proc model::finish_ngspice {dir started} {
+    variable decks
+    lassign $started job name bits
+    set log [finish_child $job]
     if {![string match "*${name}_deck_done*" $log]} {error "$name: the deck did not finish, see [file join $dir $name.log]"}
+
     # a deck's own `stop when` pauses its run and is no fault
     set checked [regsub -all -line {^doAnalyses: pause requested$} $log {}]
     foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*doAnalyses: *} {*Error:*} {*error:*}} {
@@ -830,17 +867,18 @@ proc model::run {dir header netlist vdd} {
     set pu [legs::nearest $pu_legs 240.0]
     set pd [legs::nearest $pd_legs 240.0]
 
-    # quadrature of the transmit clocks
+    # quadrature of the transmit clocks beside the driver at the nearest codes
     iq_deck $dir $header $library $vdd
-    set log [ngspice $dir iq]
+    set job [start_ngspice $dir iq]
+    beside $job {set driver [driver_at $dir $header $library $vdd $pu $pd]}
+    set log [finish_ngspice $dir $job]
     set simulated [expr {$simulated + $iq_stop}]
     set iq_error [format %.2f [echoed $log iq_error]]
     set iq_rise_fall [format %.2f [echoed $log iq_rise_fall]]
     set clock_duty [format %.2f [echoed $log clock_duty]]
     set buffered_duty [format %.2f [echoed $log buffered_duty]]
 
-    # driver at the nearest codes, the pad levels and Vref
-    set driver [driver_at $dir $header $library $vdd $pu $pd]
+    # the pad levels and Vref
     set blocks [file join $dir blocks.txt]
     set assumed [dict create jitter_data_ps 3 jitter_strobe_ps 3 noise_mv 2 offset_mv 30 ber 1e-12 \
         aperture_ps 15 iq_error_ps $iq_error iq_rise_fall_ps $iq_rise_fall]
@@ -851,39 +889,46 @@ proc model::run {dir header netlist vdd} {
     need $levels {pad_low_v vref_code} "the model's levels"
     set codes [dict create odt $pu vref [dict get $levels vref_code] pad_low [dict get $levels pad_low_v]]
 
-    # DQ launch against the strobe at the receive pads
+    # DQ launch against the strobe at the receive pads, beside the timing
+    # run at the mid code and the data circuit's operating point
     variable launch_window
     variable launch_tail
     launch_deck $dir $header $library $vdd [dict merge $codes [dict create pu $pu pd $pd]]
-    ngspice $dir launch
-    set simulated [expr {$simulated + [lindex $launch_window 1] + $launch_tail}]
+    set job [start_ngspice $dir launch]
+    beside $job {
+        flip_deck $dir $header $library $vdd $codes
+        ngspice $dir flip_op
+        initial_conditions [file join $dir flip_op.raw] [file join $dir flip_ic.spice]
+        set log [ngspice $dir flip [expr {round(8e-9 / $ui)}]]
+        set snapshot [snapshot_conditions [file join $dir flip_snapshot.raw] [file join $dir flip_search_ic.spice]]
+        file delete [file join $dir flip_snapshot.raw]
+        data_op_deck $dir $header $library $vdd $codes
+        ngspice $dir data_op
+        line_conditions [file join $dir data_op.raw] [file join $dir data_ic.spice]
+    }
+    finish_ngspice $dir $job
+    set simulated [expr {$simulated + [lindex $launch_window 1] + $launch_tail + 8e-9}]
     set launch [figures_from [python $dir launch_offset blocks.py launch --wave [file join $dir launch.txt] \
         --start [lindex $launch_window 0] --stop [lindex $launch_window 1]]]
     need $launch {launch_offset_ps launch_edges} "the launch figures"
     set launch_ps [dict get $launch launch_offset_ps]
 
-    # strobe path and the flip at the mid code
-    flip_deck $dir $header $library $vdd $codes
-    ngspice $dir flip_op
-    initial_conditions [file join $dir flip_op.raw] [file join $dir flip_ic.spice]
-    set log [ngspice $dir flip [expr {round(8e-9 / $ui)}]]
-    set snapshot [snapshot_conditions [file join $dir flip_snapshot.raw] [file join $dir flip_search_ic.spice]]
-    file delete [file join $dir flip_snapshot.raw]
-    set searched [flip_search_deck $dir $header $library $vdd $codes $snapshot $log]
-    ngspice $dir flip_search [expr {round($searched / $ui)}]
-    set simulated [expr {$simulated + 8e-9 + $searched}]
-
-    # data path against code, then the line's data-dependent jitter, both
-    # from one operating point; each run stops once the slowest code's
-    # sampler input has crossed
+    # the flip search from the snapshot, beside the data path against code
+    # and the line's data-dependent jitter; each data run stops once the
+    # slowest code's sampler input has crossed
     variable path_margin
+    set searched [flip_search_deck $dir $header $library $vdd $codes $snapshot $log]
+    set job [start_ngspice $dir flip_search [expr {round($searched / $ui)}]]
     set tail [expr {[echoed $log data_path] + $path_margin}]
-    data_op_deck $dir $header $library $vdd $codes
-    ngspice $dir data_op
-    line_conditions [file join $dir data_op.raw] [file join $dir data_ic.spice]
-    set swept [data_deck $dir $header $library $vdd $codes $tail]
-    ngspice $dir data [expr {round($swept / $ui)}]
-    set simulated [expr {$simulated + $swept}]
+    set ddj_code {0 63}
+    beside $job {
+        set swept [data_deck $dir $header $library $vdd $codes $tail]
+        ngspice $dir data [expr {round($swept / $ui)}]
+        lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code $tail] ddj_start ddj_stop
+        ngspice $dir ddj [expr {round($ddj_stop / $ui)}]
+    }
+    finish_ngspice $dir $job
+    set simulated [expr {$simulated + $searched + $swept + $ddj_stop}]
     set lines {}
     set index 0
     foreach code [sweep_codes] {lappend lines "$index $code"; incr index}
@@ -891,10 +936,6 @@ proc model::run {dir header netlist vdd} {
     set paths [figures_from [python $dir delays blocks.py paths --run $dir --codes [file join $dir codes.txt] \
         --vdd $vdd --delay [file join $tables delay.txt]]]
     need $paths {path_offset_ps strobe_path_ps data_dcd_mid_ps delay_min_ps delay_max_ps} "the path figures"
-    set ddj_code {0 63}
-    lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code $tail] ddj_start ddj_stop
-    ngspice $dir ddj [expr {round($ddj_stop / $ui)}]
-    set simulated [expr {$simulated + $ddj_stop}]
     set ddj [figures_from [python $dir jitter blocks.py jitter --wave [file join $dir ddj.txt] \
         --start=$ddj_start --bits [ddj_pattern]]]
     need $ddj {ddj_pp_ps} "the jitter figures"
