@@ -99,7 +99,9 @@ fails deck_bits_garbled {model::deck_bits ".tran 2p 7x\n.control\nrun\n.endc"} "
 
 set cases [file join $root tests cases model_op]
 set target [file join [file dirname $target] model_line_ic_[pid].spice]
-same line_ic_nodes [model::line_conditions [file join $cases data_op.txt] $target] 4
+set raws {}
+foreach fine {0 21 42 63} {dict set raws $fine [file join $cases data_op$fine.txt]}
+same line_ic_nodes [model::line_conditions $raws $target] 4
 set lines [split [string trim [model::slurp $target]] \n]
 same line_ic_mid [lindex $lines 0] ".param line_code=5"
 same line_ic_plain [lsearch -inline -glob $lines "*xrxdq.core*"] ".ic v(xrxdq.core)=0.91"
@@ -121,8 +123,11 @@ foreach index {0 1 2 3 4 5 6 7 8 9} {
 same line_ic_bias_by_fine $bias {0.5 0.55 0.59 0.63 0.5 0.63 0.5 0.63 0.5 0.63}
 same line_ic_mux_by_coarse $mux {1.79 1.79 1.79 1.79 0.001 0.001 0.01 0.01 1.78 1.78}
 file delete $target
-fails line_ic_no_copy {model::line_conditions [file join $cases no_copy.txt] $target} "*no v(xcopy_mux2p.net8)*"
-fails line_ic_no_values {model::line_conditions [file join $root tests cases lane_op no_values.txt] $target} "*no variables and values*"
+fails line_ic_no_copy {model::line_conditions [dict replace $raws 0 [file join $cases data_op0_no_copy.txt]] $target} \
+    "*no v(xcopy_mux2p.net8) at fine 0*"
+fails line_ic_no_fine {model::line_conditions [dict remove $raws 42] $target} "*no operating point at fine 42*"
+fails line_ic_no_values {model::line_conditions [dict replace $raws 63 [file join $root tests cases lane_op no_values.txt]] $target} \
+    "*no variables and values*"
 
 # the flip search's snapshot
 lassign [model::last_point [file join $cases snapshot.txt]] time solved

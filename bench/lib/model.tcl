@@ -439,48 +439,56 @@ proc model::cold_optran {header} {
     return {}
 }
 
-# Operating point of every swept code in one deck: the data circuit at the
-# mid code, copies of the line at the other fine codes on the same preamp
-# outputs, each with a bias core of its own, and copies of the tap muxes at
-# the other coarse codes on the line's own taps.
-proc model::data_op_deck {dir header library vdd codes} {
+# Operating points of the data circuit at every swept fine code, each by
+# ngspice's own stepping: at -40 C the line's tail DAC at fine 42 and 63
+# settles over hundreds of microseconds, so a transient operating point
+# leaves it off its DC level.  The deck at fine 0 also holds copies of the
+# tap muxes at the other coarse codes on the line's own taps.
+proc model::data_op_decks {dir header library vdd codes} {
     variable mid
     lassign [pad_source $vdd [dict get $codes pad_low]] low high
     lassign $mid mid_coarse mid_fine
-    set lines [data_circuit "receive data path, operating point of every code" $header $library $codes $low]
-    set fines [lsort -integer -unique [lmap code [sweep_codes] {lindex $code 1}]]
     set coarses [lsort -integer -unique [lmap code [sweep_codes] {lindex $code 0}]]
-    foreach fine $fines {
-        if {$fine == $mid_fine} continue
-        set pins [concat [tie $fine 6 vddq] [tie $mid_coarse 2 vddq]]
-        lappend lines "xcopy_bias$fine 0 copy_pre$fine copy_pres$fine copy_ib$fine copy_lines$fine vddq 0 bias_gen"
-        lappend lines "xcopy_line$fine xrxdq.pre_p xrxdq.pre_n $pins copy_ib$fine copy_p$fine copy_n$fine vddq 0 deskew_line"
-    }
-    foreach coarse $coarses {
-        if {$coarse == $mid_coarse} continue
-        foreach side {p n} {
-            set taps [lmap k {3 2 1 0} {set tap xrxdq.xline.tap$k$side}]
-            lappend lines "xcopy_mux$coarse$side $taps [tie $coarse 2 vddq] copy_y$coarse$side vddq 0 mux4"
+    set names {}
+    foreach fine [lsort -integer -unique [lmap code [sweep_codes] {lindex $code 1}]] {
+        set name data_op$fine
+        set lines [data_circuit "receive data path, operating point at fine $fine" $header $library $codes $low]
+        if {$fine == [lindex [sweep_codes] 0 1]} {
+            foreach coarse $coarses {
+                if {$coarse == $mid_coarse} continue
+                foreach side {p n} {
+                    set taps [lmap k {3 2 1 0} {set tap xrxdq.xline.tap$k$side}]
+                    lappend lines "xcopy_mux$coarse$side $taps [tie $coarse 2 vddq] copy_y$coarse$side vddq 0 mux4"
+                }
+            }
         }
+        lappend lines ".option method=gear klu" ".control" "set num_threads=1" {*}[set_code $mid_coarse $fine] "reset"
+        lappend lines "op" "set filetype=ascii" "write [file join $dir $name.raw] all"
+        lappend lines "echo ${name}_deck_done" ".endc" ".end"
+        spit [file join $dir $name.sp] [join $lines \n]\n
+        file delete [file join $dir $name.raw]
+        dict set names $fine $name
     }
-    lappend lines ".option method=gear klu" ".control" "set num_threads=1" {*}[set_code {*}$mid] "reset"
-    lappend lines {*}[cold_optran $header] "op" "set filetype=ascii" "write [file join $dir data_op.raw] all"
-    lappend lines "echo data_op_deck_done" ".endc" ".end"
-    spit [file join $dir data_op.sp] [join $lines \n]\n
-    file delete [file join $dir data_op.raw] [file join $dir data_ic.spice]
+    file delete [file join $dir data_ic.spice]
+    return $names
 }
 
-# Initial conditions of the data circuit from its operating point deck, the
-# line's nodes chosen by the run's code through the parameter line_code, the
-# code's index in the sweep.  Held at its solved levels, each run's own
-# operating point needs only the devices' internal nodes.
-proc model::line_conditions {path target} {
+# Initial conditions of the data circuit from its operating points at each
+# fine code (raws: fine and path), the line's nodes chosen by the run's code
+# through the parameter line_code, the code's index in the sweep.  Held at
+# its solved levels, each run's own operating point needs only the devices'
+# internal nodes.
+proc model::line_conditions {raws target} {
     variable mid
     lassign $mid mid_coarse mid_fine
-    set solved [node_voltages $path]
     set codes [sweep_codes]
+    set first [lindex $codes 0 1]
+    foreach fine [lsort -integer -unique [lmap code $codes {lindex $code 1}]] {
+        if {![dict exists $raws $fine]} {error "no operating point at fine $fine"}
+        dict set solved $fine [node_voltages [dict get $raws $fine]]
+    }
     set lines [list ".param line_code=[lsearch -exact $codes $mid]"]
-    dict for {name value} $solved {
+    dict for {name value} [dict get $solved $mid_fine] {
         if {[string match v(xcopy_* $name] || [string match v(copy_* $name]} continue
         if {![regexp {^v\(xrxdq\.xline\.(.*)\)$} $name -> node]} {
             lappend lines ".ic $name=$value"
@@ -490,21 +498,22 @@ proc model::line_conditions {path target} {
         set index 0
         foreach code $codes {
             lassign $code coarse fine
-            set source ""
+            set from ""
             if {[regexp {^xmux([pn])\.(.*)$} $node -> side inside]} {
-                if {$coarse != $mid_coarse} {set source v(xcopy_mux$coarse$side.$inside)}
+                if {$coarse != $mid_coarse} {set from [list $first v(xcopy_mux$coarse$side.$inside)]}
             } elseif {$fine != $mid_fine} {
-                set source v(xcopy_line$fine.$node)
+                set from [list $fine $name]
             }
-            if {$source ne ""} {
-                if {![dict exists $solved $source]} {error "no $source in $path"}
-                set choice "line_code==$index ? [dict get $solved $source] : ($choice)"
+            if {$from ne ""} {
+                lassign $from source node_name
+                if {![dict exists $solved $source $node_name]} {error "no $node_name at fine $source in [dict get $raws $source]"}
+                set choice "line_code==$index ? [dict get $solved $source $node_name] : ($choice)"
             }
             incr index
         }
         lappend lines [expr {$choice eq $value ? ".ic $name=$value" : ".ic $name={$choice}"}]
     }
-    if {[llength $lines] < 2} {error "no node voltages in $path"}
+    if {[llength $lines] < 2} {error "no node voltages in [dict get $raws $mid_fine]"}
     spit $target [join $lines \n]\n
     return [expr {[llength $lines] - 1}]
 }
@@ -890,7 +899,7 @@ proc model::run {dir header netlist vdd} {
     set codes [dict create odt $pu vref [dict get $levels vref_code] pad_low [dict get $levels pad_low_v]]
 
     # DQ launch against the strobe at the receive pads, beside the timing
-    # run at the mid code and the data circuit's operating point
+    # run at the mid code
     variable launch_window
     variable launch_tail
     launch_deck $dir $header $library $vdd [dict merge $codes [dict create pu $pu pd $pd]]
@@ -902,9 +911,6 @@ proc model::run {dir header netlist vdd} {
         set log [ngspice $dir flip [expr {round(8e-9 / $ui)}]]
         set snapshot [snapshot_conditions [file join $dir flip_snapshot.raw] [file join $dir flip_search_ic.spice]]
         file delete [file join $dir flip_snapshot.raw]
-        data_op_deck $dir $header $library $vdd $codes
-        ngspice $dir data_op
-        line_conditions [file join $dir data_op.raw] [file join $dir data_ic.spice]
     }
     finish_ngspice $dir $job
     set simulated [expr {$simulated + [lindex $launch_window 1] + $launch_tail + 8e-9}]
@@ -913,15 +919,22 @@ proc model::run {dir header netlist vdd} {
     need $launch {launch_offset_ps launch_edges} "the launch figures"
     set launch_ps [dict get $launch launch_offset_ps]
 
-    # the flip search from the snapshot, beside the data path against code
-    # and the line's data-dependent jitter; each data run stops once the
-    # slowest code's sampler input has crossed
+    # the flip search from the snapshot, beside the data circuit's operating
+    # points, the data path against code and the line's data-dependent
+    # jitter; each data run stops once the slowest code's sampler input has
+    # crossed
     variable path_margin
     set searched [flip_search_deck $dir $header $library $vdd $codes $snapshot $log]
     set job [start_ngspice $dir flip_search [expr {round($searched / $ui)}]]
     set tail [expr {[echoed $log data_path] + $path_margin}]
     set ddj_code {0 63}
     beside $job {
+        set raws {}
+        dict for {fine name} [data_op_decks $dir $header $library $vdd $codes] {
+            ngspice $dir $name
+            dict set raws $fine [file join $dir $name.raw]
+        }
+        line_conditions $raws [file join $dir data_ic.spice]
         set swept [data_deck $dir $header $library $vdd $codes $tail]
         ngspice $dir data [expr {round($swept / $ui)}]
         lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code $tail] ddj_start ddj_stop

@@ -20,22 +20,22 @@ def raw(plot, names, points):
 def main():
     FOLDER.mkdir(exist_ok=True)
 
-    # data circuit at the mid code, line copies at fine 0, 21 and 42, mux copies at coarse 0, 2 and 3
-    nodes = [
-        ("v(vddq)", "voltage", "1.8"), ("i(vddq)", "current", "-1.0e-03"),
-        ("v(xrxdq.core)", "voltage", "0.91"),
-        ("v(xrxdq.xline.bias)", "voltage", "0.63"), ("v(xrxdq.xline.xmuxp.net8)", "voltage", "0.001"),
-        ("v(xcopy_line0.bias)", "voltage", "0.5"), ("v(xcopy_line21.bias)", "voltage", "0.55"),
-        ("v(xcopy_line42.bias)", "voltage", "0.59"), ("v(xcopy_line0.xmuxp.net8)", "voltage", "0.002"),
-        ("v(xcopy_mux0p.net8)", "voltage", "1.79"), ("v(xcopy_mux2p.net8)", "voltage", "0.01"),
-        ("v(xcopy_mux3p.net8)", "voltage", "1.78"), ("v(copy_ib0)", "voltage", "1.2"),
-        ("v(m.xrxdq.xm1.msky130_fd_pr__nfet_01v8#body)", "voltage", "0.0"),
-    ]
-    names = [(name, kind) for name, kind, _ in nodes]
-    (FOLDER / "data_op.txt").write_text(raw("Operating Point", names, [[value for *_, value in nodes]]))
-    kept = [node for node in nodes if node[0] != "v(xcopy_mux2p.net8)"]
-    (FOLDER / "no_copy.txt").write_text(
-        raw("Operating Point", [(name, kind) for name, kind, _ in kept], [[value for *_, value in kept]]))
+    # data circuit at coarse 1 and each swept fine code, mux copies at coarse 0, 2 and 3 at fine 0
+    common = [("v(vddq)", "voltage", "1.8"), ("i(vddq)", "current", "-1.0e-03"), ("v(xrxdq.core)", "voltage", "0.91"),
+              ("v(m.xrxdq.xm1.msky130_fd_pr__nfet_01v8#body)", "voltage", "0.0")]
+    line = {0: ("0.5", "0.002"), 21: ("0.55", "0.003"), 42: ("0.59", "0.004"), 63: ("0.63", "0.001")}
+    copies = [("v(xcopy_mux0p.net8)", "voltage", "1.79"), ("v(xcopy_mux2p.net8)", "voltage", "0.01"),
+              ("v(xcopy_mux3p.net8)", "voltage", "1.78"), ("v(copy_y0p)", "voltage", "0.0")]
+    for fine, (bias, mux) in line.items():
+        nodes = common + [("v(xrxdq.xline.bias)", "voltage", bias), ("v(xrxdq.xline.xmuxp.net8)", "voltage", mux)]
+        if fine == 0:
+            nodes += copies
+        names = [(name, kind) for name, kind, _ in nodes]
+        (FOLDER / f"data_op{fine}.txt").write_text(raw("Operating Point", names, [[value for *_, value in nodes]]))
+        if fine == 0:
+            kept = [node for node in nodes if node[0] != "v(xcopy_mux2p.net8)"]
+            (FOLDER / "data_op0_no_copy.txt").write_text(
+                raw("Operating Point", [(name, kind) for name, kind, _ in kept], [[value for *_, value in kept]]))
 
     # two points of the timing run, the last at the snapshot
     names = [("time", "time"), ("v(clk)", "voltage"), ("i(vdqst)", "current"), ("v(xrxdq.core)", "voltage"),
