@@ -1,0 +1,25 @@
+Model bench cost
+================
+
+The goal is the model bench at a third of its solver iterations at tt and ff, with every printed figure as before (design review, "Review of the trained lane", T1). Iterations are ngspice's "Total iterations" summed over every deck, operating points included. Before these attempts the bench took 91,468 iterations (848 CPU-s) at tt and 198,595 (1,452 CPU-s) at ff, in model bench runs on the schematic with the decks of eec0ac5. The last runs below are the same bench after the attempts that were kept.
+
+Tap ends with tap 0's shape
+   Taps 1 to 3 swept at fine 0 and 63 only, their interior shaped as tap 0's. On the full sweep at tt every tap lay 7.4 to 7.7 ps below a straight line at fine 21 and 42 and the four taps' shapes agreed within 0.06 ps, so a straight line was not tried. The data deck fell from 16 runs to 10. Kept.
+
+One operating point for every data run, transient at -40 C
+   One deck held the data circuit at the mid code, copies of the line at fine 0, 21 and 42 with their own bias cores, and copies of the tap muxes, and every data and ddj run started from its ``.ic`` lines. At tt every delay matched the separate operating points within 0.01 ps and each run's own operating point took 6 iterations. At ff the deck used the transient operating point, which leaves the line at fine 63 unsettled (Design failures, section Model, "Transient operating point leaves the cold line unsettled"), and the fine range fell from 119.0 to 81.8 ps. The same deck without the transient phase failed gmin and source stepping and fell back on ngspice's own transient operating point. Not kept.
+
+One operating point deck a fine code
+   The data circuit at coarse 1 and each swept fine code, each solved by ngspice's own stepping, the tap mux copies in the fine 0 deck. At ff every delay matched the separate operating points within 0.01 ps. The four decks take 25,667 iterations at ff. Kept.
+
+Flip search from a snapshot
+   The timing run keeps every node at 2.9 ns, where the strobe pads sit high and no run's data has moved, and each search run starts there from ``.ic`` lines with its sources shifted, and stops 50 ps after the instant it reads. The path offset came out the same to 0.01 ps at tt and ff, and a search run fell from 3,570 to 1,920 iterations at tt. Kept.
+
+iq deck at a 10 ps maximum step
+   With no maximum step the deck's 2 ps print step set it. At a 10 ps maximum step and a 6.2 ns stop the I-to-Q spacing error moved by 0.003 ps at tt and the deck fell from 11,682 to 3,015 iterations. A 5 ps step was not finished. Kept.
+
+Shorter data windows
+   The data runs' edges start 0.3 ns after t=0 instead of 0.8 ns, and the runs stop 0.4 ns after the mid code's data path past the falling edge. The ddj pattern's seven leading zeros take no time, because the run starts from a settled low. Kept.
+
+Where the rest goes
+   At tt the launch and driver decks take 13,011 of the remaining iterations, the flip search 13,419 and the flip deck with its operating point 4,940. At ff the four stepping operating points take 25,667. A bracket narrower than 120 ps or fewer than seven steps would move the path offset by up to 1 ps and was not tried.
