@@ -434,7 +434,7 @@ Transient operating point leaves the cold line unsettled
    A first shared operating point deck for the data runs used ngspice's transient operating point (``optran``, 10 us) at -40 C, as the flip deck does. At ff its runs at fine 63 came out 37 ps faster than from source stepping, and every tap's fine range 81.8 ps against 119.0. The first fine stage's output (``f1p``) of the line at fine 63 sat at 1.232 V after 10 us, 1.136 V after 200 us and 1.101 V from source stepping, so the tail DAC at its smallest current is still settling after hundreds of microseconds. Fine 0 and 21 agree to 0.01 ps, fine 42 by 1 ps. Each fine code's operating point deck now takes ngspice's own stepping. The flip deck (``flip_op``) still starts from the 10 us transient at -40 C, because its direct, gmin and source stepping fail. Its data path at the mid code at ff is 795.1 ps, against 830.9 ps from the data deck's source stepping at the same code, so the path offset at ff is measured on a line that has not settled. This is open.
 
 Model clock at 43 % duty
-   The model's clock rails came from 187 ps pulses, 43 % duty at their source, chosen so that the kit's buf_4 would give 50 % at tt. The plan asks for the bench clock at 50 +- 0.5 %. Both rails now come from 220 ps pulses with 30 ps edges, which are high for 250 ps at mid level. The iq deck measures 50.00 % at the source at tt and ff, and 56.8 and 57.1 % behind the buf_4 at clkdiv_iq's input. The I-to-Q spacing error moved from -0.09 to -0.18 ps at tt and from 0.21 to 0.20 ps at ff.
+   The model's clock rails came from 187 ps pulses, 43 % duty at their source, chosen so that the kit's buf_4 would give 50 % at tt. The plan asks for the bench clock at 50 +- 0.5 %. Both rails now come from 220 ps pulses with 30 ps edges, which are high for 250 ps at mid level. The iq deck measures 50.00 % at the source at tt and ff, and 56.8 and 56.9 % behind the buf_4 at clkdiv_iq's input. The I-to-Q spacing error moved from -0.09 to -0.18 ps at tt and stayed at 0.21 ps at ff.
 
 Twin trained without the transmit launch offset
    The logic's training on the model's twin found the same pu, pd and ODT codes as the lane's own search at tt, ss and ff, but deskew codes 15 to 19 fine codes away from it. The twin's skews held only the package's 60 ps either way, while the lane's transmit side launches the DQ late against the strobe. At the receive pads the lane's short runs at tt put the DQ 98.6 ps late with the package's +60 ps, and 25.2 ps early with its -60 ps, so 34.8 to 38.6 ps come from tx_dq and tx_dqs. The model now runs a launch deck at the corner (tx_dq and tx_dqs through the package into the receive terminations, ``doc/model.rst``) and adds its offset to every skew of the twin. The offset is 26.3 ps at tt (in the lane's own run of the model), and 29.0 and 22.5 ps at ss and ff (the deck alone on the headers of ``bench/corner.tcl``, schematic). At tt training then puts run 1's DQ at coarse 0, fine 49 and run 2's at coarse 2, fine 44, against 0, 41 and 2, 38 from the lane's own search. In the run on trained codes the lane's own estimates from its short runs are 38.6 and 33.1 ps, 12.3 and 6.8 ps above the deck's, because the launch deck's word has runs of one and three bits while the short runs see rises after five to seven zeros and falls after one to three ones. That accounts for most of the 17.0 and 12.8 ps between the trained codes and the search's. On the trained codes the lane at tt had no errors over 136 bits in each run (signoff sim of the lane at tt_25C_1v80, schematic).

@@ -63,7 +63,7 @@ launch       tx_dq and tx_dqs through the package into the receive terminations:
 flip_op      operating point of the flip deck's circuit at the mid code
 flip         rx_dq and rx_dqs at the mid code, the data well ahead: strobe path and data path, and every node at the snapshot instant
 flip_search  the same circuit from the snapshot: a bisection of the data edge's lead at which the even sampler just takes it
-data_op      operating point of the data circuit at every swept code
+data_opN     the data circuit at coarse 1 and fine N (0, 21, 42, 63), its operating point by ngspice's own stepping
 data         rx_dq with parked sampler clocks: pad to sampler input, coarse 0 at fine 0, 21, 42 and 63, coarse 1 to 3 at fine 0 and 63
 ddj          rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bits and runs of seven
 ===========  =======================================================================
@@ -96,6 +96,31 @@ ddj_pp_ps                       the line's data-dependent jitter, peak to peak
 clock_duty_pct                  the transmit clock's duty at its source, midway up its edges
 clock_duty_buffered_pct         the same behind the kit's buf_4, at clkdiv_iq's input
 ==============================  ==========================================================
+
+Cost
+----
+
+Each deck's solver iterations are ngspice's "Total iterations", printed by ``rusage all`` before every reset and at the end of the deck, and summed. Bit times are each deck's transient stop times over its runs. Both decks of a pair that run side by side are charged their own CPU seconds. The figures below are from model bench runs on the schematic, before with the decks of eec0ac5 and after with the present ones.
+
+============  =========  =========  =========  =========
+deck          tt before  tt after   ff before  ff after
+============  =========  =========  =========  =========
+legs          7          7          8          8
+iq            11,682     3,015      14,622     6,020
+driver        3,254      3,254      3,456      3,456
+launch        11,663     9,757      15,842     13,816
+flip_op       1,378      1,378      4,765      4,765
+flip          28,586     3,562      32,380     4,047
+flip_search   none       13,419     none       14,410
+data_op       none       2,341      none       25,667
+data          28,505     10,504     116,076    10,110
+ddj           6,393      4,877      11,446     5,087
+total         91,468     52,114     198,595    87,386
+CPU-s         848        620        1,452      819
+bit times     350        221        350        212
+============  =========  =========  =========  =========
+
+The flip deck's search now starts from the snapshot, and the data_op row holds the four operating point decks. At tt the bench takes 0.57 of its former iterations and at ff 0.44, against the third aimed at. Its wall time was 382 s at tt and 548 s at ff with two decks at a time. The launch deck's fall at tt and ff comes from the 50 % clock drive (see "Model clock at 43 % duty" in the design failures).
 
 Entry procedure
 ---------------

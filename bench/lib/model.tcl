@@ -18,8 +18,8 @@ namespace eval model {
     # the iq deck reads I and Q up to their fourth falling edges, 5.7 ns at tt
     variable iq_stop 6.2e-9
 
-    # the slowest swept code's data path exceeds the mid code's by up to
-    # 170 ps (ss), and the data decks run this long past it
+    # the data decks run this long past the mid code's data path after their
+    # last edge, since the slowest swept code's path is up to 170 ps longer (ss)
     variable path_margin 0.4e-9
     variable data_edges {0.3e-9 1.5e-9}
 
