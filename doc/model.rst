@@ -51,21 +51,24 @@ The secondary ESD stage (esd_sec) sits between the pad and the preamp in rx_dq a
 Block decks
 -----------
 
-``bench/lib/model.tcl`` runs these decks in the corner's run folder, one ngspice process at a time, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``.
+``bench/lib/model.tcl`` runs these decks in the corner's run folder, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``, with at most two ngspice processes at once: iq beside driver, launch beside flip_op, flip and data_op, and flip_search beside data and ddj.
 
-==========  =======================================================================
-deck        measures
-==========  =======================================================================
-legs        pu_leg and pd_leg at VDDQ/2 for codes 0 to 31 (one operating point)
-iq          clkdiv_iq loaded by ser8 and strobe_ser: I-to-Q spacing less 250 ps
-driver      drv6 into 60 ohm to VDDQ and to VSS: both impedances and the 10-90 edges
-data        rx_dq with parked sampler clocks: pad to sampler input, coarse 0 to 3 at fine 0, 21, 42 and 63
-flip        rx_dq and rx_dqs at the mid code: strobe path, and a bisection of the data edge's lead at which the even sampler just takes it
-launch      tx_dq and tx_dqs through the package into the receive terminations: DQ crossings against the strobe's
-ddj         rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bits and runs of seven
-==========  =======================================================================
+===========  =======================================================================
+deck         measures
+===========  =======================================================================
+legs         pu_leg and pd_leg at VDDQ/2 for codes 0 to 31 (one operating point)
+iq           clkdiv_iq loaded by ser8 and strobe_ser: I-to-Q spacing less 250 ps, and the clock's duty at its source and behind its buffer
+driver       drv6 into 60 ohm to VDDQ and to VSS: both impedances and the 10-90 edges
+launch       tx_dq and tx_dqs through the package into the receive terminations: DQ crossings against the strobe's
+flip_op      operating point of the flip deck's circuit at the mid code
+flip         rx_dq and rx_dqs at the mid code, the data well ahead: strobe path and data path, and every node at the snapshot instant
+flip_search  the same circuit from the snapshot: a bisection of the data edge's lead at which the even sampler just takes it
+data_opN     the data circuit at coarse 1 and fine N (0, 21, 42, 63), its operating point by ngspice's own stepping
+data         rx_dq with parked sampler clocks: pad to sampler input, coarse 0 at fine 0, 21, 42 and 63, coarse 1 to 3 at fine 0 and 63
+ddj          rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bits and runs of seven
+===========  =======================================================================
 
-The delay table is the lead at the mid code plus the data path's change from the mid code, linear between the measured fine codes. A flip search that ends on either end of its bracket fails the bench.
+The delay table is the lead at the mid code plus the data path's change from the mid code. Tap 0 is linear between its four measured fine codes. Taps 1 to 3 are measured at their fine ends only and take tap 0's shape between them, scaled to their own range, because every tap's fine steps come from the same line stages. In a model bench run at tt that swept all four taps at four fine codes (commit eec0ac5, schematic), every tap lay 7.4 to 7.7 ps below a straight line at fine 21 and 42, and the four taps' shapes agreed within 0.06 ps. A flip search that ends on either end of its bracket fails the bench.
 
 The delay table starts at the receive pads, so the launch deck supplies what the transmit side adds between DQ and strobe. It runs clkdiv_iq, tx_dq at the trim codes nearest 240 ohm and tx_dqs on its own fixed trim, both through the package (the DQ bundle with its neighbours held low by their drivers, and the strobe pair) into the receive ESD pads, ODT and Vref DAC. tx_dq repeats the word 00010111, whose runs of one and three bits give half a transition a bit, as PRBS7 does. Over two periods of the word, from 9 to 17 ns, each Vref crossing of the DQ's ODT node is paired with the next crossing of the strobe pair, and the deck runs 1 ns past the window so that the last crossings have a strobe crossing to pair with. The launch offset is the mean of how late the DQ crossings come against the midpoint between strobe crossings. The count fails with fewer than four crossings, or when the crossings spread or stray by more than a quarter UI, since the pairing is then in doubt.
 
@@ -77,7 +80,7 @@ The bench writes ``params.txt``, ``legs.txt`` and ``delay.txt`` in the format th
 Bench ``model``
 ---------------
 
-``bench/model.tcl`` prints the figures below, then the trained codes, the bit times simulated, the CPU seconds of every child process and the peak memory of the largest.
+``bench/model.tcl`` prints the figures below, then the trained codes, each deck's CPU seconds, solver iterations and simulated bit times (``flip_cpu_s``, ``flip_iterations``, ``flip_bits_simulated`` and so on), and the totals ``iterations``, ``bit_times``, ``iterations_per_bit``, ``cpu_s`` (every child process, scripts included) and ``peak_memory_mb`` (the largest child).
 
 ==============================  ==========================================================
 figure                          meaning
@@ -90,7 +93,34 @@ timing_*                        timing budget items, their sum and the eye it le
 path_offset_ps                  data path less strobe path at the mid code
 launch_offset_ps                DQ late against the strobe's centre at the receive pads
 ddj_pp_ps                       the line's data-dependent jitter, peak to peak
+clock_duty_pct                  the transmit clock's duty at its source, midway up its edges
+clock_duty_buffered_pct         the same behind the kit's buf_4, at clkdiv_iq's input
 ==============================  ==========================================================
+
+Cost
+----
+
+Each deck's solver iterations are ngspice's "Total iterations", printed by ``rusage all`` before every reset and at the end of the deck, and summed. Bit times are each deck's transient stop times over its runs. Both decks of a pair that run side by side are charged their own CPU seconds. The figures below are from model bench runs on the schematic, before with the decks of eec0ac5 and after with the present ones.
+
+============  =========  =========  =========  =========
+deck          tt before  tt after   ff before  ff after
+============  =========  =========  =========  =========
+legs          7          7          8          8
+iq            11,682     3,015      14,622     6,020
+driver        3,254      3,254      3,456      3,456
+launch        11,663     9,757      15,842     13,816
+flip_op       1,378      1,378      4,765      4,765
+flip          28,586     3,562      32,380     4,047
+flip_search   none       13,419     none       14,410
+data_op       none       2,341      none       25,667
+data          28,505     10,504     116,076    10,110
+ddj           6,393      4,877      11,446     5,087
+total         91,468     52,114     198,595    87,386
+CPU-s         848        620        1,452      819
+bit times     350        221        350        212
+============  =========  =========  =========  =========
+
+The flip deck's search now starts from the snapshot, and the data_op row holds the four operating point decks. At tt the bench takes 0.57 of its former iterations and at ff 0.44, against the third aimed at. Its wall time was 382 s at tt and 548 s at ff with two decks at a time. The launch deck's fall at tt and ff comes from the 50 % clock drive (see "Model clock at 43 % duty" in the design failures).
 
 Entry procedure
 ---------------
@@ -107,6 +137,7 @@ blocks        the block figures file, for ``model::compare``
 cpu_s         CPU seconds of every child process
 peak_kb       peak memory of the largest child
 bit_times     bit times simulated by the block decks
+decks         each deck's ``iterations``, ``bits``, ``cpu`` (seconds) and ``kb`` (peak)
 ============  ==================================================================
 
 ``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and returns the model's pad eye on exactly those bits with ``model_height_error_pct`` and ``model_width_error_pct``, the magnitudes of the model's error against the lane's figures. The model's pad eye height is the vertical opening at the best instant over the compared bits. Its width is the horizontal opening, in 1 ps steps, at that eye's vertical centre, where every compared one lies above and every compared zero below the threshold.
