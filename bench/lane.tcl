@@ -6,9 +6,11 @@ lappend auto_path [file join $root bench lib]
 package require measure
 package require header
 package require model
+package require padlevels
 source [file join $root bench review legs.tcl]
 
 namespace eval lane {
+    namespace import ::padlevels::levels_deck ::padlevels::vref_code
     variable root $::root
     variable clock_period 500e-12
     variable edge 40e-12
@@ -485,40 +487,6 @@ proc lane::select_codes {legs levels {timing {}} {paths {}}} {
     set pick [pick_code [dict get $paths delays] $target]
     return [dict merge $codes [dict create coarse [dict get $pick coarse] fine [dict get $pick fine] \
         margin [dict get $pick margin] target $target]]
-}
-
-# receive pad levels at dc
-proc lane::levels_deck {dir library header codes} {
-    set tie [dict create 1 vddq 0 0]
-    set pu [lmap b [bits_msb [dict get $codes pu] 5] {dict get $tie $b}]
-    set pd [lmap b [bits_msb [dict get $codes pd] 5] {dict get $tie $b}]
-    set odt [lmap b [bits_msb [dict get $codes odt] 5] {dict get $tie $b}]
-    set lines [list "lane pad levels" ".include $header" ".include $library"]
-    lappend lines "vddq vddq 0 {vdd}" ".param level=0" "vdin din 0 {level*vdd}"
-    lappend lines "xdrv din $pu $pd core_tx vddq 0 drv6"
-    lappend lines "xpad_tx pad_tx core_tx vddq 0 esd_pad"
-    lappend lines "xline 0 pad_tx 0 0 pad_rx 0 0 dq_bundle"
-    lappend lines "xpad_rx pad_rx core_rx vddq 0 esd_pad"
-    lappend lines "xodt vddq $odt core_rx vddq 0 odt"
-    lappend lines ".control" "set num_threads=1" "op" "rusage all" "echo level_low = \$&v(core_rx)"
-    lappend lines "alterparam level=1" "reset" "op" "rusage all" "echo level_high = \$&v(core_rx)"
-    lappend lines "echo lane_deck_done" ".endc" ".end"
-    spit [file join $dir levels.sp] [join $lines \n]\n
-}
-
-proc lane::vref_code {dir vdd} {
-    set log [slurp [file join $dir levels.log]]
-    foreach name {low high} {
-        if {![regexp "level_$name = (\\S+)" $log -> value] || ![string is double -strict $value]
-                || [regexp -nocase {nan|inf} $value]} {
-            error "no level_$name in [file join $dir levels.log]"
-        }
-        set $name $value
-    }
-    if {$high - $low < 0.2 * $vdd} {error "pad levels $low and $high V barely differ"}
-    set code [expr {round((($low + $high) / 2 / $vdd - 0.55) / 0.01)}]
-    if {$code < 0 || $code > 31} {error "pad levels $low and $high V put Vref outside the DAC"}
-    return [list $code $low $high]
 }
 
 # Receive path delays and the sampler's flip point.  Everything that

@@ -6,6 +6,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
 package require threshold
+package require padlevels
 
 proc fail {message} {
     puts stderr "offset: $message"
@@ -25,9 +26,10 @@ proc spit {path text} {
     close $fh
 }
 
-# search window in mV about 0.7 vdd and its steps, 0.16 mV at the end
+# search window in mV about the nominal Vref and its steps, 0.16 mV at the end
 set span 80
 set steps 10
+set trial_stop 2.4e-9
 
 # models, cells and run folder
 if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
@@ -40,7 +42,7 @@ if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
     set dir [file join $root build run offset $corner]
     file mkdir $dir
     set netlist [file join $dir netlist.spice]
-    set cells {esd_pad esd_sec bias_gen vref_dac preamp tail_dac fine_stage restore coarse_buf mux4 databuf clkbuf strongarm}
+    set cells {drv_pre pu_leg pd_leg esd_pad esd_sec bias_gen vref_dac preamp tail_dac fine_stage restore coarse_buf mux4 databuf clkbuf strongarm}
     spit $netlist [join [lmap cell $cells {slurp [file join $root build xschem $cell.spice]}] \n]
 }
 foreach path [list $header $netlist] {
@@ -51,10 +53,49 @@ if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
 set low [expr {-$span}]
 set high $span
 
-# pad through esd_pad and esd_sec, preamp against vref code 15, line at its mid code,
+# decks run one after another under /usr/bin/time; each ends on its marker
+set cost [dict create cpu 0.0 memory 0 iterations 0]
+proc run_deck {name marker} {
+    global dir cost
+    set deckfile [file join $dir $name.sp]
+    set logfile [file join $dir $name.log]
+    set usage [file join $dir $name.time]
+    file delete -force $logfile $usage
+    if {[catch {exec /usr/bin/time -f "%U %S %M" -o $usage ngspice -b $deckfile > $logfile 2>@1} message]} {
+        fail "$name: ngspice failed: $message (log in $logfile)"
+    }
+    set log [slurp $logfile]
+    if {![regexp -line "^$marker\\s*$" $log]} {fail "$name: the deck did not finish (log in $logfile)"}
+    if {[catch {threshold::iterations $log} iterations]} {fail "$name: $iterations (log in $logfile)"}
+    lassign [lindex [split [string trim [slurp $usage]] \n] end] user system memory
+    dict set cost cpu [expr {[dict get $cost cpu] + $user + $system}]
+    dict set cost memory [expr {max([dict get $cost memory], $memory)}]
+    dict incr cost iterations $iterations
+    return $log
+}
+
+# trim codes from the replica legs, as ZQ calibration settles
+set text [legs::deck [file normalize $header] [list [file normalize $netlist]]]
+spit [file join $dir legs.sp] [string map [list ".endc" "rusage totiter\necho legs_deck_done\n.endc"] $text]
+if {[catch {padlevels::trim_codes [legs::parse [run_deck legs legs_deck_done]]} codes]} {fail "leg table: $codes"}
+
+# Vref code from the receive pad levels at those codes
+set library [file join $dir levels_library.spice]
+spit $library [join [list ".include [file normalize $netlist]" \
+    ".include [file join $root spice drv6.sp]" ".include [file join $root spice odt.sp]" \
+    ".include [file join $root spice channel.sp]"] \n]\n
+padlevels::levels_deck $dir $library [file normalize $header] $codes
+run_deck levels lane_deck_done
+if {[catch {padlevels::vref_code $dir $vdd} result]} {fail "pad levels: $result"}
+lassign $result vref_code pad_low pad_high
+set vref_tie [lmap bit [padlevels::bits_msb $vref_code 5] {expr {$bit ? "VDDQ" : "0"}}]
+set centre [padlevels::vref_fraction $vref_code]
+
+# pad through esd_pad and esd_sec, preamp against the operating vref code, line at its mid code,
 # data buffers and both samplers; the even sampler's decision is read
 set deck [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file normalize $netlist] \
-    @ROOT@ $root @LOW@ $low @HIGH@ $high @STEPS@ $steps] {* receiver offset against vref
+    @ROOT@ $root @LOW@ $low @HIGH@ $high @STEPS@ $steps @VREF@ $vref_tie @CENTRE@ $centre \
+    @STOP@ [format %.4g $trial_stop]] {* receiver offset against vref
 .include @HEADER@
 .include @NETLIST@
 .include @ROOT@/spice/deskew_line.sp
@@ -62,7 +103,7 @@ set deck [string map [list @HEADER@ [file normalize $header] @NETLIST@ [file nor
 
 .param shift=0
 vddq VDDQ 0 {vdd}
-vsource source 0 {0.7*vdd + shift/1000}
+vsource source 0 {@CENTRE@*vdd + shift/1000}
 rsource source pad 40
 xpad pad core VDDQ 0 esd_pad
 
@@ -70,7 +111,7 @@ vpd pd 0 0
 xbias pd ib_pre ib_pre_dqs ib_line ib_line_dqs VDDQ 0 bias_gen
 xdiode1 ib_pre_dqs ib_pre_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5
 xdiode2 ib_line_dqs ib_line_dqs 0 0 sky130_fd_pr__nfet_01v8 W=2 L=0.5
-xvref 0 VDDQ VDDQ VDDQ VDDQ vref VDDQ 0 vref_dac
+xvref @VREF@ vref VDDQ 0 vref_dac
 
 xsec core gate VDDQ 0 esd_sec
 xpre gate vref ib_pre pre_p pre_n VDDQ 0 preamp
@@ -101,7 +142,8 @@ repeat @STEPS@
   set mid = "$&mid"
   alterparam shift = $mid
   reset
-  tran 10p 2.4n
+  tran 10p @STOP@
+  rusage totiter
   let pad_v = -1
   let vref_v = -1
   let first_p = -1
@@ -136,18 +178,8 @@ quit 0
 .endc
 .end
 }]
-set deckfile [file join $dir offset.sp]
-spit $deckfile $deck
-
-# the run, its cpu time and peak memory
-set logfile [file join $dir offset.log]
-set usage [file join $dir usage.txt]
-if {[catch {exec /usr/bin/time -f "%U %S %M" -o $usage ngspice -b $deckfile > $logfile 2>@1} message]} {
-    fail "ngspice failed: $message (log in $logfile)"
-}
-set log [slurp $logfile]
-if {![regexp {(?n)^search done} $log]} {fail "the search did not finish (log in $logfile)"}
-lassign [lindex [split [string trim [slurp $usage]] \n] end] user system memory
+spit [file join $dir offset.sp] $deck
+set log [run_deck offset "search done"]
 
 if {[catch {
     set trials [threshold::parse_trials $log]
@@ -156,9 +188,18 @@ if {[catch {
 } message]} {
     fail $message
 }
+puts "pu_code = [dict get $codes pu]"
+puts "pd_code = [dict get $codes pd]"
+puts "odt_code = [dict get $codes odt]"
+puts [format "pad_low_v = %.4f" $pad_low]
+puts [format "pad_high_v = %.4f" $pad_high]
+puts "vref_code = $vref_code"
 puts [format "threshold_v = %.5f" $level]
 puts [format "vref_v = %.5f" $vref]
 puts [format "pad_referred_mv = %.3f" $offset]
 puts "trials = $steps"
-puts [format "cpu_s = %.1f" [expr {$user + $system}]]
-puts "peak_memory_kb = $memory"
+puts [format "cpu_s = %.1f" [dict get $cost cpu]]
+puts "peak_memory_kb = [dict get $cost memory]"
+puts "iterations = [dict get $cost iterations]"
+puts [format "simulated_ns = %.1f" [expr {$steps * $trial_stop * 1e9}]]
+puts "bit_times = [expr {round($steps * $trial_stop / 500e-12)}]"

@@ -2,7 +2,7 @@ package require Tcl 8.6
 package provide threshold 1.0
 
 namespace eval threshold {
-    namespace export bisect parse_trials replay pad_referred_mv
+    namespace export bisect parse_trials replay pad_referred_mv iterations
     namespace ensemble create
 }
 
@@ -91,4 +91,18 @@ proc threshold::pad_referred_mv {threshold vref} {
         if {![string is double -strict $value]} {error "pad_referred_mv: '$value' is not a number"}
     }
     return [expr {($threshold - $vref) * 1000.0}]
+}
+
+# solver iterations of a log, the sum of its "Total iterations" lines; a
+# reset clears the count, so every run prints its own line
+proc threshold::iterations {text} {
+    set total 0
+    set count 0
+    foreach {-> value} [regexp -all -inline -line {^\s*Total iterations\s*=\s*(\S+)\s*$} $text] {
+        if {![string is integer -strict $value] || $value < 0} {error "iterations: '$value' is not a count"}
+        incr total $value
+        incr count
+    }
+    if {!$count} {error "iterations: no iteration count (rusage) in the log"}
+    return $total
 }
