@@ -232,7 +232,7 @@ Registers are 32 bits wide at byte addresses on the APB port, which runs on the 
      - bit 0 ZQ override, bits 12:8 pull-up code, bits 20:16 pull-down code (reset 16 and 16)
    * - 0x14
      - RW
-     - bits 4:0 Vref code (reset 15)
+     - bits 4:0 Vref code, Vref = (0.55 + 0.01 code) VDDQ (reset 20). The logic does not train Vref, so the host must write the code nearest the middle of the receive pad levels, which is 20 or 21 on the project's channel at the calibrated trim codes. The reset value is within one code of both.
    * - 0x18
      - R
      - cycles of the last training or ZQ run

@@ -53,7 +53,9 @@ module regs (
             zq_override <= 1'b0;
             pu_override <= 5'd16;
             pd_override <= 5'd16;
-            vref_code <= 5'd15;
+            // 0.75 VDDQ, the middle of the receive levels over the channel's
+            // resistance at the nominal trim; the host sets the code from the pad levels
+            vref_code <= 5'd20;
             dq_override <= '0;
             coarse_override <= {8{2'd1}};
             fine_override <= {8{6'd63}};
