@@ -2,6 +2,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
 package require threshold
+package require padlevels
 source [file join $root tests check.tcl]
 
 proc above {threshold level} {expr {$level > $threshold}}
@@ -65,5 +66,46 @@ same replay_rounded [llength [threshold::replay -80 80 10 $rounded]] 2
 set shifted [threshold::parse_trials [string map {1.2968750e+01 1.3007810e+01} [log_of -80 80 10 12.9 0]]]
 fails replay_off_level {threshold::replay -80 80 10 $shifted} "*the deck tried*"
 fails offset_not_number {threshold::pad_referred_mv none 1.26} "*not a number*"
+
+# trim codes as ZQ calibration settles: pull-up nearest 240 ohm, pull-down
+# nearest that pull-up, which is not the code nearest 240 ohm here
+
+proc leg_table {} {
+    set table {}
+    for {set code 0} {$code < 32} {incr code} {
+        dict set table $code [list [expr {388.0 - 10.0 * $code}] [expr {280.0 - 3.0 * $code}]]
+    }
+    return $table
+}
+set codes [padlevels::trim_codes [leg_table]]
+same trim_pu [dict get $codes pu] 15
+same trim_pd_against_pullup [dict get $codes pd] 14
+same trim_odt [dict get $codes odt] 15
+set table [leg_table]
+dict set table 15 [list 235.0 [lindex [dict get $table 15] 1]]
+dict set table 14 [list 245.0 [lindex [dict get $table 14] 1]]
+same trim_tie_lower [dict get [padlevels::trim_codes $table] pu] 14
+fails trim_missing_code {padlevels::trim_codes [dict remove [leg_table] 7]} "*code 7*"
+
+# Vref code from the receive levels, and the DAC's fraction of VDDQ
+
+set cases [file join $root tests cases]
+same vref_code_tt [lindex [padlevels::vref_code [file join $cases lane_levels] 1.8] 0] 20
+same vref_code_ss [lindex [padlevels::vref_code [file join $cases offset_levels_ss] 1.71] 0] 21
+same vref_code_levels [lrange [padlevels::vref_code [file join $cases offset_levels_ss] 1.71] 1 2] {8.740000e-01 1.710000e+00}
+fails vref_code_swapped {padlevels::vref_code [file join $cases offset_levels_swapped] 1.8} "*barely differ*"
+fails vref_code_nan {padlevels::vref_code [file join $cases lane_levels_bad] 1.8} "*level_low*"
+fails vref_code_absent {padlevels::vref_code [file join $cases absent] 1.8} "*cannot read*"
+near vref_fraction_15 [padlevels::vref_fraction 15] 0.70 1e-12
+near vref_fraction_20 [padlevels::vref_fraction 20] 0.75 1e-12
+fails vref_fraction_range {padlevels::vref_fraction 32} "*no code*"
+fails vref_fraction_text {padlevels::vref_fraction x} "*no code*"
+
+# solver iterations, one count a run
+
+same iterations_sum [threshold::iterations "Total iterations = 3\nnoise\n  Total iterations = 2131\n"] 2134
+same iterations_one [threshold::iterations "Total iterations = 48"] 48
+fails iterations_none {threshold::iterations "Transient iterations = 12"} "*no iteration count*"
+fails iterations_garbled {threshold::iterations "Total iterations = 1e3"} "*not a count*"
 
 summary
