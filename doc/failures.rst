@@ -39,6 +39,9 @@ Cascode without headroom
 Slow Vref settling
    The first transmission-gate tree took 920 ns to settle after a code change. Wider gates bring it to 750 ns for the largest step.
 
+Offset measured below the operating Vref
+   The offset bench held Vref at code 15 (0.70 VDDQ, 1.26 V at tt), while the channel's DC resistance puts the receive levels' middle at code 20 or 21, 90 to 103 mV higher, where the preamp works at another common mode and gain. The register block also reset ``vref_code`` to 15. The bench now takes the trim codes that ZQ calibration settles on from a replica leg table (pull-up nearest 240 Ohm, pull-down nearest that pull-up), runs the lane's pad levels deck at those codes and sets Vref to the code nearest their middle, all at its own corner or sample, for about 3 CPU-s more. At tt this gives codes 14, 13 and Vref code 20 as in the lane. Over the 16 samples (``signoff sim signoff/runslew.toml offset --corner tt_25C_1v80``, schematic) the pad-referred offset has a mean of -0.17 mV and 13.5 mV at 3 sigma, against -0.15 and 13.3 mV at code 15 in the clean-clone run of bc6cc89. One sample's pad levels round to code 21, because the middle of the levels lies at code 20.47. ``vref_code`` now resets to 20.
+
 Driver and termination
 ----------------------
 
