@@ -23,6 +23,9 @@ namespace eval impedance {
     # the comparator's input noise, rms, is an estimate and not simulated
     variable cmp_sigma_mv 0.5
     variable marker @@impedance@@
+
+    # transient time simulated by the sessions, seconds
+    variable simulated 0.0
 }
 
 # resistances
@@ -222,6 +225,13 @@ proc impedance::command {text} {
     return $lines
 }
 
+# solver iterations of the running session, which never resets its count
+proc impedance::iterations {} {
+    set found [regexp -all -inline -line {^\s*Total iterations\s*=\s*(\d+)\s*$} [join [command "rusage totiter"] \n]]
+    if {[llength $found] != 2} {error "impedance: no iteration count from rusage"}
+    return [lindex $found 1]
+}
+
 # cpu seconds and peak memory of the running session
 proc impedance::usage {} {
     variable session
@@ -377,8 +387,10 @@ proc impedance::decide {level} {
     variable clock_delay
     variable vdd
     variable swap
+    variable simulated
     command "alter vforce dc = $level"
     command "tran 20p [format %.4g [expr {$decision_time + 0.5e-9}]]"
+    set simulated [expr {$simulated + $decision_time + 0.5e-9}]
     set rest [format %.4g [expr {$clock_delay - 0.1e-9}]]
     set at [format %.4g $decision_time]
     set values {}
@@ -552,6 +564,7 @@ proc impedance::main {argv} {
     set half_pd [half_positions $replica_pd $replica_pd_half]
 
     lassign [usage] cpu peak
+    set iterations [iterations]
     close_session
 
     # the driver's session redraws zq_cal alike, which its pull-up node shows
@@ -572,6 +585,7 @@ proc impedance::main {argv} {
     lassign [operating_point {VDDQ pad_drv} vpad_drv] supply pad_drv i_drv
     set pulldown_ohm [resistance pulldown $supply $pad_drv $i_drv]
     lassign [usage] cpu_driver peak_driver
+    incr iterations [iterations]
     close_session
     set cpu [expr {$cpu + $cpu_driver}]
     set peak [expr {max($peak, $peak_driver)}]
@@ -595,6 +609,9 @@ proc impedance::main {argv} {
         half_step_pd_max [format %.4f [tcl::mathfunc::max {*}$half_pd]] \
         cpu_s [format %.2f $cpu] \
         peak_mem_mb [format %.1f $peak] \
+        iterations $iterations \
+        simulated_ns [format %.1f [expr {$impedance::simulated * 1e9}]] \
+        bit_times [expr {round($impedance::simulated / 500e-12)}] \
         twin_cpu_s [format %.2f $twin_cpu] \
         twin_peak_mem_mb [format %.1f $twin_peak]]
     return $result
