@@ -1357,7 +1357,7 @@ proc lane::main {argv} {
         dict set timing $run $result
         set offset [dict get $result strobe_offset]
         puts "run${run}_strobe_offset_ps = [format %.1f [expr {$offset * 1e12}]]"
-        puts "run${run}_launch_offset_ps = [format %.1f [expr {(-$offset - $sign * $skew) * 1e12}]]"
+        puts "run${run}_short_launch_offset_ps = [format %.1f [expr {(-$offset - $sign * $skew) * 1e12}]]"
         if {$deskew eq "search"} {
             set picked [select_codes [lindex $legs 1] [dict create vref $vref] $result $figures]
             if {[dict get $picked margin] < 0} {
@@ -1471,6 +1471,19 @@ proc lane::main {argv} {
         puts "run${run}_bit_errors = [dict get $result errors]"
         puts "run${run}_bits_checked = $checked"
         puts "run $run: q read on rx ck250 [expr {$direction eq {rise} ? {rising} : {falling}}] edges"
+
+        # The launch offset that training needs is the median of the PRBS7
+        # crossings, which the short runs' words lack; the pad idles low
+        # before the preamble, whose crossings are left out.
+        if {[catch {exec python3 [file join $root model blocks.py] launch --wave [file join $dir run$run.txt] \
+                --probes v(xlane.dq_rx) v(xlane.xrxdq.vref) v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) \
+                --start 0 --stop [expr {[dict get $schedule tstop] - 1e-9}] --bits $sent \
+                --preamble [llength $preamble] --statistic median} launch]
+                || ![regexp -line {^launch_offset_ps = (\S+)$} $launch -> late]} {
+            fail "run $run: launch offset: $launch"
+        }
+        set sign [expr {$run == 1 ? 1 : -1}]
+        puts "run${run}_launch_offset_ps = [format %.1f [expr {$late - $sign * $skew * 1e12}]]"
 
         # compared bits by their sent index
         set first [expr {[dict get $result first_received] + [dict get $result offset]}]

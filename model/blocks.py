@@ -120,19 +120,29 @@ def flip_lead(text):
 LAUNCH_PROBES = ("v(dq_core)", "v(vref)", "v(dqs_t_core)", "v(dqs_c_core)")
 
 
-def launch_offset(waves, start, stop, ui=500e-12):
+def launch_offset(waves, start, stop, ui=500e-12, probes=LAUNCH_PROBES, statistic="mean", skip=0, count=None):
     """How late the DQ's Vref crossings in [start, stop) come against the centre between strobe crossings.
 
     Each DQ crossing is paired with the next strobe crossing.  An offset of more than a
     quarter UI either way, or a spread of more than a quarter UI, leaves the pairing in
-    doubt, so it fails.
+    doubt, so it fails.  The median is where vote-based training puts a DQ's flip, since
+    half the transitions then come early and half late.  skip and count pick crossings
+    by their order in the window, and the window must hold all of them.
     """
+    dq, vref, strobe_t, strobe_c = probes
     time = waves["time"]
-    data = crossings(time, waves["v(dq_core)"] - waves["v(vref)"], "both")
-    strobe = crossings(time, waves["v(dqs_t_core)"] - waves["v(dqs_c_core)"], "both")
+    data = crossings(time, waves[dq] - waves[vref], "both")
+    strobe = crossings(time, waves[strobe_t] - waves[strobe_c], "both")
     if len(strobe) == 0 or strobe[-1] < stop:
         raise BlockError(f"the strobe pair stops crossing before {stop * 1e9:.3f} ns")
     data = data[(data >= start) & (data < stop)]
+    if count is not None:
+        if len(data) < skip + count:
+            raise BlockError(f"{len(data)} DQ crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, "
+                             f"not the {skip} skipped and {count} counted")
+        data = data[skip:skip + count]
+    else:
+        data = data[skip:]
     if len(data) < 4:
         raise BlockError(f"{len(data)} DQ crossings from {start * 1e9:.3f} to {stop * 1e9:.3f} ns, too few")
     later = np.searchsorted(strobe, data, side="right")
@@ -140,7 +150,20 @@ def launch_offset(waves, start, stop, ui=500e-12):
     late = -(lead - ui * np.round(lead / ui))
     if np.ptp(late) > ui / 4 or abs(late.mean()) > ui / 4:
         raise BlockError(f"DQ runs {late.min() * 1e12:.1f} to {late.max() * 1e12:.1f} ps against the strobe's centre")
-    return late.mean(), len(late)
+    summary = {"mean": np.mean, "median": np.median}
+    if statistic not in summary:
+        raise BlockError(f"no statistic {statistic!r}")
+    return float(summary[statistic](late)), len(late)
+
+
+def pattern_crossings(bits, preamble, idle=0):
+    """Crossings of a line that idles at a level and then sends bits: those of the preamble, then the rest."""
+    if not bits or any(bit not in (0, 1) for bit in bits):
+        raise BlockError(f"bad pattern {bits!r}")
+    if not 0 <= preamble < len(bits):
+        raise BlockError(f"a preamble of {preamble} bits in a pattern of {len(bits)}")
+    changes = np.diff([idle, *bits]) != 0
+    return int(changes[:preamble].sum()), int(changes[preamble:].sum())
 
 
 def interpolate_fine(measured):
@@ -244,7 +267,15 @@ def command_paths(args):
 
 
 def command_launch(args):
-    late, count = launch_offset(read_wrdata(args.wave, LAUNCH_PROBES), args.start, args.stop)
+    probes = tuple(args.probes) if args.probes else LAUNCH_PROBES
+    skip, count = 0, None
+    if args.bits is not None:
+        bits = args.bits.split()
+        if any(bit not in ("0", "1") for bit in bits):
+            raise BlockError(f"bad pattern {args.bits!r}")
+        skip, count = pattern_crossings([int(bit) for bit in bits], args.preamble)
+    late, count = launch_offset(read_wrdata(args.wave, probes), args.start, args.stop, probes=probes,
+                                statistic=args.statistic, skip=skip, count=count)
     print(f"launch_offset_ps = {late * 1e12:.2f}")
     print(f"launch_edges = {count}")
     return 0
@@ -279,6 +310,12 @@ def main(argv=None):
     launch.add_argument("--wave", required=True)
     launch.add_argument("--start", type=float, required=True, help="window of DQ crossings counted, s")
     launch.add_argument("--stop", type=float, required=True)
+    launch.add_argument("--probes", nargs=4, metavar=("DQ", "VREF", "STROBE_T", "STROBE_C"),
+                        help="wave columns, the model deck's by default")
+    launch.add_argument("--statistic", choices=("mean", "median"), default="mean")
+    launch.add_argument("--bits", help="bits sent from a low idle line, separated by spaces; only those "
+                        "after the preamble count")
+    launch.add_argument("--preamble", type=int, default=0, help="bits of the preamble")
     args = parser.parse_args(argv)
     handlers = {"paths": command_paths, "jitter": command_jitter, "launch": command_launch}
     try:
