@@ -1478,7 +1478,7 @@ proc lane::main {argv} {
         if {[catch {exec python3 [file join $root model blocks.py] launch --wave [file join $dir run$run.txt] \
                 --probes v(xlane.dq_rx) v(xlane.xrxdq.vref) v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) \
                 --start 0 --stop [expr {[dict get $schedule tstop] - 1e-9}] --bits $sent \
-                --preamble [llength $preamble] --statistic median} launch]
+                --preamble [llength $preamble] --statistic median 2>@1} launch]
                 || ![regexp -line {^launch_offset_ps = (\S+)$} $launch -> late]} {
             fail "run $run: launch offset: $launch"
         }
