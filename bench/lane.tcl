@@ -1472,13 +1472,15 @@ proc lane::main {argv} {
         puts "run${run}_bits_checked = $checked"
         puts "run $run: q read on rx ck250 [expr {$direction eq {rise} ? {rising} : {falling}}] edges"
 
-        # The launch offset that training needs is the median of the PRBS7
-        # crossings, which the short runs' words lack; the pad idles low
-        # before the preamble, whose crossings are left out.
+        # The launch offset over one PRBS7 period past the preamble, as the
+        # model's launch deck sends it from the same seed; the short runs'
+        # words hold no rise after a single zero.  The pad idles low before
+        # the preamble, whose crossings are left out.
+        set period [lrange $sent 0 [expr {[llength $preamble] + 126}]]
         if {[catch {exec python3 [file join $root model blocks.py] launch --wave [file join $dir run$run.txt] \
                 --probes v(xlane.dq_rx) v(xlane.xrxdq.vref) v(xlane.dqs_t_rx) v(xlane.dqs_c_rx) \
-                --start 0 --stop [expr {[dict get $schedule tstop] - 1e-9}] --bits $sent \
-                --preamble [llength $preamble] --statistic median 2>@1} launch]
+                --start 0 --stop [expr {[dict get $schedule tstop] - 1e-9}] --bits $period \
+                --preamble [llength $preamble] 2>@1} launch]
                 || ![regexp -line {^launch_offset_ps = (\S+)$} $launch -> late]} {
             fail "run $run: launch offset: $launch"
         }

@@ -120,14 +120,13 @@ def flip_lead(text):
 LAUNCH_PROBES = ("v(dq_core)", "v(vref)", "v(dqs_t_core)", "v(dqs_c_core)")
 
 
-def launch_offset(waves, start, stop, ui=500e-12, probes=LAUNCH_PROBES, statistic="mean", skip=0, count=None):
+def launch_offset(waves, start, stop, ui=500e-12, probes=LAUNCH_PROBES, skip=0, count=None):
     """How late the DQ's Vref crossings in [start, stop) come against the centre between strobe crossings.
 
     Each DQ crossing is paired with the next strobe crossing.  An offset of more than a
     quarter UI either way, or a spread of more than a quarter UI, leaves the pairing in
-    doubt, so it fails.  The median is where vote-based training puts a DQ's flip, since
-    half the transitions then come early and half late.  skip and count pick crossings
-    by their order in the window, and the window must hold all of them.
+    doubt, so it fails.  skip and count pick crossings by their order in the window, and
+    the window must hold all of them.
     """
     dq, vref, strobe_t, strobe_c = probes
     time = waves["time"]
@@ -150,10 +149,7 @@ def launch_offset(waves, start, stop, ui=500e-12, probes=LAUNCH_PROBES, statisti
     late = -(lead - ui * np.round(lead / ui))
     if np.ptp(late) > ui / 4 or abs(late.mean()) > ui / 4:
         raise BlockError(f"DQ runs {late.min() * 1e12:.1f} to {late.max() * 1e12:.1f} ps against the strobe's centre")
-    summary = {"mean": np.mean, "median": np.median}
-    if statistic not in summary:
-        raise BlockError(f"no statistic {statistic!r}")
-    return float(summary[statistic](late)), len(late)
+    return float(late.mean()), len(late)
 
 
 def pattern_crossings(bits, preamble, idle=0):
@@ -275,7 +271,7 @@ def command_launch(args):
             raise BlockError(f"bad pattern {args.bits!r}")
         skip, count = pattern_crossings([int(bit) for bit in bits], args.preamble)
     late, count = launch_offset(read_wrdata(args.wave, probes), args.start, args.stop, probes=probes,
-                                statistic=args.statistic, skip=skip, count=count)
+                                skip=skip, count=count)
     print(f"launch_offset_ps = {late * 1e12:.2f}")
     print(f"launch_edges = {count}")
     return 0
@@ -312,7 +308,6 @@ def main(argv=None):
     launch.add_argument("--stop", type=float, required=True)
     launch.add_argument("--probes", nargs=4, metavar=("DQ", "VREF", "STROBE_T", "STROBE_C"),
                         help="wave columns, the model deck's by default")
-    launch.add_argument("--statistic", choices=("mean", "median"), default="mean")
     launch.add_argument("--bits", help="bits sent from a low idle line, separated by spaces; only those "
                         "after the preamble count")
     launch.add_argument("--preamble", type=int, default=0, help="bits of the preamble")

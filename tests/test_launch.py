@@ -50,30 +50,23 @@ def test_pattern_crossings():
 
 
 @pytest.mark.parametrize("rise_ps,fall_ps", [(30.0, 10.0), (10.0, 30.0)])
-def test_median_against_mean(rise_ps, fall_ps):
-    # every fourth crossing is the odd one, so the median stays with the other three
-    odd = rise_ps * 1e-12
-    usual = fall_ps * 1e-12
-    waves = line_waves(PATTERN * 2, lambda n, rising: odd if n % 4 == 3 else usual)
-    mean, count = blocks.launch_offset(waves, 0.5e-9, 17e-9, statistic="mean")
-    median, _ = blocks.launch_offset(waves, 0.5e-9, 17e-9, statistic="median")
+def test_mean_of_unequal_edges(rise_ps, fall_ps):
+    waves = line_waves(PATTERN * 2, lambda n, rising: (rise_ps if rising else fall_ps) * 1e-12)
+    late, count = blocks.launch_offset(waves, 0.5e-9, 17e-9)
     assert count == 20
-    assert median * 1e12 == pytest.approx(fall_ps, abs=0.2)
-    assert mean * 1e12 == pytest.approx((3 * fall_ps + rise_ps) / 4, abs=0.3)
+    assert late * 1e12 == pytest.approx((rise_ps + fall_ps) / 2, abs=0.2)
 
 
 def test_preamble_left_out():
     waves = line_waves(PREAMBLE + PATTERN, lambda n, rising: (60e-12 if n < 6 else -20e-12), probes=LANE)
     skip, count = blocks.pattern_crossings(PREAMBLE + PATTERN, len(PREAMBLE))
-    late, edges = blocks.launch_offset(waves, 0, 12.5e-9, probes=LANE, statistic="median", skip=skip, count=count)
+    late, edges = blocks.launch_offset(waves, 0, 12.5e-9, probes=LANE, skip=skip, count=count)
     assert edges == 10
     assert late * 1e12 == pytest.approx(-20.0, abs=0.2)
     late, _ = blocks.launch_offset(waves, 0, 12.5e-9, probes=LANE)
     assert late * 1e12 == pytest.approx(10.0, abs=0.3)
     with pytest.raises(blocks.BlockError, match="counted"):
         blocks.launch_offset(waves, 0, 12.5e-9, probes=LANE, skip=skip, count=count + 1)
-    with pytest.raises(blocks.BlockError, match="statistic"):
-        blocks.launch_offset(waves, 0, 12.5e-9, probes=LANE, statistic="mode")
 
 
 def write(path, waves, names):
@@ -89,7 +82,7 @@ def test_launch_command_on_lane_probes(tmp_path, capsys):
     path = write(tmp_path / "run1.txt", waves, LANE)
     bits = " ".join(str(bit) for bit in PREAMBLE + PATTERN)
     common = ["launch", "--wave", str(path), "--start", "0", "--stop", "12.5e-9", "--probes", *LANE]
-    assert blocks.main([*common, "--bits", bits, "--preamble", "6", "--statistic", "median"]) == 0
+    assert blocks.main([*common, "--bits", bits, "--preamble", "6"]) == 0
     out = capsys.readouterr().out
     assert "launch_offset_ps = 20.00" in out
     assert "launch_edges = 10" in out

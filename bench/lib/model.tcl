@@ -14,8 +14,12 @@ namespace eval model {
     variable flip_late 100e-12
     variable flip_steps 7
     variable term_ohm 60.0
-    variable launch_word {0 0 0 1 0 1 1 1}
-    variable launch_window {9e-9 17e-9}
+    variable launch_seed 0x7f
+    variable launch_words 16
+    variable launch_window {10e-9 78e-9}
+
+    # the first word change, 1.6 to 2.3 ns after a ck250 rise at tt, ss and ff
+    variable launch_start 6.8e-9
 
     # the last DQ crossings pair with strobe crossings up to a path delay
     # plus one strobe half period past the window
@@ -218,27 +222,52 @@ proc model::iq_deck {dir header library vdd} {
     spit [file join $dir iq.sp] [join $lines \n]\n
 }
 
-# DQ launch against the strobe: tx_dq repeats one word beside the running
-# tx_dqs, both through the package into the receive pads, terminations and Vref
+# DQ launch against the strobe: tx_dq sends one period of PRBS7 beside the
+# running tx_dqs, both through the package into the receive pads,
+# terminations and Vref
 
-# The word holds runs of one and three bits of either level, as many as
-# PRBS7 has a bit on average, and the window two of its periods.
+# The line idles low, and the 128 bits start and end on a 0, so the window
+# holds the period's 64 crossings and no other; the transmitter's start-up
+# crossings, before 8 ns at tt and ss, fall ahead of it.  The mean over the whole
+# period is the middle between the rising and falling crossings, which the
+# transmitter at ss and ff puts 35 to 45 ps apart; the mean of a repeated
+# word missed it by 6.6 ps at ss (bench/review/launch_patterns.tcl).
 proc model::launch_deck {dir header library vdd codes} {
-    variable launch_word
+    package require measure
+    variable launch_seed
+    variable launch_words
+    variable launch_start
     variable launch_window
     variable launch_tail
     set lines [list "transmit launch, dq against strobe" ".include $header" ".include $library"]
     lappend lines {*}[transmit_drive]
     lappend lines "xbuf_lo low 0 0 vddq vddq data_lo sky130_fd_sc_hd__buf_4"
-    lappend lines "xbuf_hi high 0 0 vddq vddq data_hi sky130_fd_sc_hd__buf_4"
     lappend lines "xbuf_ph low 0 0 vddq vddq phase_sel sky130_fd_sc_hd__buf_4"
     lappend lines "xbuf_en high 0 0 vddq vddq strobe_en sky130_fd_sc_hd__buf_4"
     lappend lines "xdiv ck2g_p ck2g_n rst_n i ib q qb vddq 0 clkdiv_iq"
 
+    # word bits, bit 0 first on the wire, each through a kit buffer
+    set words [measure bits_to_words [measure prbs7 $launch_seed [expr {8 * $launch_words}]]]
+    lappend words 0
+    for {set k 0} {$k < 8} {incr k} {
+        set level 0
+        set points [list 0 0]
+        set t $launch_start
+        foreach word $words {
+            set bit [expr {($word >> $k) & 1}]
+            if {$bit != $level} {
+                lappend points [format %.4e [expr {$t - 20e-12}]] [expr {$level ? "{vdd}" : 0}]
+                lappend points [format %.4e [expr {$t + 20e-12}]] [expr {$bit ? "{vdd}" : 0}]
+                set level $bit
+            }
+            set t [expr {$t + 4e-9}]
+        }
+        lappend lines "vword$k word$k 0 pwl([join $points { }])" "xword$k word$k 0 0 vddq vddq d$k sky130_fd_sc_hd__buf_4"
+    }
+
     # transmit side at the DQ's trim codes, the strobe's drivers on their own tie
     set trim "[tie [dict get $codes pu] 5 vddq] [tie [dict get $codes pd] 5 vddq]"
-    set word [lmap bit $launch_word {expr {$bit ? "data_hi" : "data_lo"}}]
-    lappend lines "xtxdq $word i ib q qb rst_n $trim ck250 dq_tx vddq 0 tx_dq" "cw_ck250 ck250 0 10f"
+    lappend lines "xtxdq d7 d6 d5 d4 d3 d2 d1 d0 i ib q qb rst_n $trim ck250 dq_tx vddq 0 tx_dq" "cw_ck250 ck250 0 10f"
     lappend lines "xtxdqs i ib q qb phase_sel strobe_en dqs_t_tx dqs_c_tx vddq 0 tx_dqs"
     foreach nb {nb1 nb2} {
         lappend lines "x$nb data_lo $trim ${nb}_core vddq 0 drv6" "x${nb}_tx ${nb}_tx ${nb}_core vddq 0 esd_pad"
