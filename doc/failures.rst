@@ -439,7 +439,7 @@ Launch deck ended before the strobe's last crossing
 Launch offset read on repeated words
    The lane's short runs put the DQ 6.4 to 13.1 ps later against the strobe than the model's launch deck at every corner (41.3 and 37.4 ps against 28.2 ps at tt in the clean-clone run of bc6cc89). The two circuits used different patterns, so one deck was run at each corner with the model's launch circuit at the lane's trim and Vref codes, sending the model's word 00010111, the short runs' words 00000001, 00000011 and 00000111 and 136 bits of PRBS7 one after another, every crossing read at the Vref DAC's level (``bench/review/launch_patterns.tcl``, schematic, 1,140 to 1,358 CPU-s a corner). At the receive pads at tt the model's window gave 28.3 ps and the word 00000111 37.7 ps, while the PRBS7 crossings averaged 23.8 ps. A rise after a single zero came 3.5 ps late against 26.6 to 31.8 ps after two to five zeros, and the short runs' words hold no such rise, so their figure is late. The model's word holds one, but a repeated word cannot stand for PRBS7 where the transmitter's rising and falling crossings part. These lie 36 ps apart at ss (44.6 and 8.3 ps) and 43 ps apart at ff (-2.0 and 41.2 ps), and each moves with the bits before it, so the word missed PRBS7's mean by 6.6 ps at ss (33.1 against 26.5 ps) and 3.2 ps at ff (22.8 against 19.6 ps). Training puts the mean crossing of real traffic on the strobe edge, so neither figure was the one that the twin needs.
 
-   The model's launch deck now sends one period of PRBS7 (seed 0x7f) and takes the mean of its 64 crossings. Run alone at the same codes it gives 23.84 ps at tt and 26.48 ps at ss, against 23.76 and 26.46 ps at the pads of the pattern deck, and costs 658 CPU-s at either corner for 79 ns, against about 170 CPU-s for the old 18 ns. The lane prints ``run*_launch_offset_ps`` from the same period of its full runs, which send PRBS7 from the same seed after the preamble, by the model's own measure at the receive pads, and the short runs' figure as ``run*_short_launch_offset_ps``. The lane has not been run with this change. Its run 2 sends the inverse of the DQ on both neighbours, whose crosstalk moves the DQ's crossings, and the package's 60 ps comes out as +60.9 and -59.8 ps at the 50 % crossing, so run 1 is the nearer comparison.
+   The model's launch deck now sends one period of PRBS7 (seed 0x7f) and takes the mean of its 64 crossings. Run alone at the same codes it gives 23.84, 26.48 and 19.54 ps at tt, ss and ff, against 23.76, 26.46 and 19.59 ps at the pads of the pattern deck, and costs 658, 658 and 867 CPU-s for 79 ns, against about 170 CPU-s at tt for the old 18 ns (scaled from a 7 ns deck of the same circuit). The lane prints ``run*_launch_offset_ps`` from the same period of its full runs, which send PRBS7 from the same seed after the preamble, by the model's own measure at the receive pads, and the short runs' figure as ``run*_short_launch_offset_ps``. The lane has not been run with this change. Its run 2 sends the inverse of the DQ on both neighbours, whose crosstalk moves the DQ's crossings, and the package's 60 ps comes out as +60.9 and -59.8 ps at the 50 % crossing, so run 1 is the nearer comparison.
 
 Benches
 -------

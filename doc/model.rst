@@ -67,7 +67,7 @@ ddj         rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bit
 
 The delay table is the lead at the mid code plus the data path's change from the mid code, linear between the measured fine codes. A flip search that ends on either end of its bracket fails the bench.
 
-The delay table starts at the receive pads, so the launch deck supplies what the transmit side adds between DQ and strobe. It runs clkdiv_iq, tx_dq at the trim codes nearest 240 ohm and tx_dqs on its own fixed trim, both through the package (the DQ bundle with its neighbours held low by their drivers, and the strobe pair) into the receive ESD pads, ODT and Vref DAC. tx_dq sends one period of PRBS7 (seed 0x7f, 16 words from 6.8 ns) from a line idling low, and the 128 bits start and end on a 0, so the window from 10 to 78 ns holds the period's 64 crossings and no other. The DQ crosses once or twice after the transmit reset, before 8 ns at tt and ss, and the window starts after those crossings. Each Vref crossing of the DQ's ODT node is paired with the next crossing of the strobe pair, and the deck runs 1 ns past the window so that the last crossings have a strobe crossing to pair with. A repeated word cannot stand for the period, because the transmitter's rising and falling crossings at ss and ff lie 35 to 45 ps apart and each moves with the bits before it. The launch offset is the mean of how late the DQ crossings come against the midpoint between strobe crossings. The count fails with fewer than four crossings, or when the crossings spread or stray by more than a quarter UI, since the pairing is then in doubt.
+The delay table starts at the receive pads, so the launch deck supplies what the transmit side adds between DQ and strobe. It runs clkdiv_iq, tx_dq at the trim codes nearest 240 ohm and tx_dqs on its own fixed trim, both through the package (the DQ bundle with its neighbours held low by their drivers, and the strobe pair) into the receive ESD pads, ODT and Vref DAC. tx_dq sends one period of PRBS7 (seed 0x7f, 16 words from 6.8 ns) from a line idling low, and the 128 bits start and end on a 0, so the window from 10 to 78 ns holds the period's 64 crossings and no other. The DQ crosses once or twice after the transmit reset, before 8 ns at tt, ss and ff, and the window starts after those crossings. Each Vref crossing of the DQ's ODT node is paired with the next crossing of the strobe pair, and the deck runs 1 ns past the window so that the last crossings have a strobe crossing to pair with. A repeated word cannot stand for the period, because the transmitter's rising and falling crossings at ss and ff lie 35 to 45 ps apart and each moves with the bits before it. The launch offset is the mean of how late the DQ crossings come against the midpoint between strobe crossings. The count fails with fewer than four crossings, or when the crossings spread or stray by more than a quarter UI, since the pairing is then in doubt.
 
 Twin's tables
 -------------

@@ -228,7 +228,7 @@ proc model::iq_deck {dir header library vdd} {
 
 # The line idles low, and the 128 bits start and end on a 0, so the window
 # holds the period's 64 crossings and no other; the transmitter's start-up
-# crossings, before 8 ns at tt and ss, fall ahead of it.  The mean over the whole
+# crossings, before 8 ns at tt, ss and ff, fall ahead of it.  The mean over the whole
 # period is the middle between the rising and falling crossings, which the
 # transmitter at ss and ff puts 35 to 45 ps apart; the mean of a repeated
 # word missed it by 6.6 ps at ss (bench/review/launch_patterns.tcl).
