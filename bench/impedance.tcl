@@ -710,6 +710,7 @@ proc impedance::main {argv} {
         peak_mem_mb [format %.1f $peak] \
         iterations $iterations \
         simulated_ns [format %.1f [expr {1e9 * $simulated}]] \
+        bit_times [expr {round($simulated / 500e-12)}] \
         twin_cpu_s [format %.2f $twin_cpu] \
         twin_peak_mem_mb [format %.1f $twin_peak]]
     return $result

@@ -39,6 +39,9 @@ Cascode without headroom
 Slow Vref settling
    The first transmission-gate tree took 920 ns to settle after a code change. Wider gates bring it to 750 ns for the largest step.
 
+Offset measured below the operating Vref
+   The offset bench held Vref at code 15 (0.70 VDDQ, 1.26 V at tt), while the channel's DC resistance puts the receive levels' middle at code 20 or 21, 90 to 103 mV higher, where the preamp works at another common mode and gain. The register block also reset ``vref_code`` to 15. The bench now takes the trim codes that ZQ calibration settles on from a replica leg table (pull-up nearest 240 Ohm, pull-down nearest that pull-up), runs the lane's pad levels deck at those codes and sets Vref to the code nearest their middle, all at its own corner or sample, for about 3 CPU-s more. At tt this gives codes 14, 13 and Vref code 20 as in the lane. Over the 16 samples (``signoff sim signoff/runslew.toml offset --corner tt_25C_1v80``, schematic) the pad-referred offset has a mean of -0.17 mV and 13.5 mV at 3 sigma, against -0.15 and 13.3 mV at code 15 in the clean-clone run of bc6cc89. One sample's pad levels round to code 21, because the middle of the levels lies at code 20.47. ``vref_code`` now resets to 20.
+
 Driver and termination
 ----------------------
 
@@ -441,6 +444,11 @@ Twin trained without the transmit launch offset
 
 Launch deck ended before the strobe's last crossing
    In a clean-clone sign-off run the lane's model stopped at ss and ff with "the strobe pair stops crossing before 17.000 ns". The launch deck ran 400 ps past its 9 to 17 ns window, and the measure needs a strobe crossing after the window to pair the last DQ crossings with. With the redrawn clkdiv_iq the strobe reached the receive pads 0.36 to 0.41 ns after its transmit edge at ss, so its crossings there fell at 16.92 and about 17.47 ns, the first inside the window and the second past the end of the run. The deck now runs 1 ns past the window, a path delay plus a strobe half period, and the same deck at ss then measures its offset.
+
+Launch offset read on repeated words
+   The lane's short runs put the DQ 6.4 to 13.1 ps later against the strobe than the model's launch deck at every corner (41.3 and 37.4 ps against 28.2 ps at tt in the clean-clone run of bc6cc89). The two circuits used different patterns, so one deck was run at each corner with the model's launch circuit at the lane's trim and Vref codes, sending the model's word 00010111, the short runs' words 00000001, 00000011 and 00000111 and 136 bits of PRBS7 one after another, every crossing read at the Vref DAC's level (``bench/review/launch_patterns.tcl``, schematic, 1,140 to 1,358 CPU-s a corner). At the receive pads at tt the model's window gave 28.3 ps and the word 00000111 37.7 ps, while the PRBS7 crossings averaged 23.8 ps. A rise after a single zero came 3.5 ps late against 26.6 to 31.8 ps after two to five zeros, and the short runs' words hold no such rise, so their figure is late. The model's word holds one, but a repeated word cannot stand for PRBS7 where the transmitter's rising and falling crossings part. These lie 36 ps apart at ss (44.6 and 8.3 ps) and 43 ps apart at ff (-2.0 and 41.2 ps), and each moves with the bits before it, so the word missed PRBS7's mean by 6.6 ps at ss (33.1 against 26.5 ps) and 3.2 ps at ff (22.8 against 19.6 ps). Training puts the mean crossing of real traffic on the strobe edge, so neither figure was the one that the twin needs.
+
+   The model's launch deck now sends one period of PRBS7 (seed 0x7f) and takes the mean of its 64 crossings. Run alone at the same codes it gives 23.84, 26.48 and 19.54 ps at tt, ss and ff, against 23.76, 26.46 and 19.59 ps at the pads of the pattern deck, and costs 658, 658 and 867 CPU-s for 79 ns, against about 170 CPU-s at tt for the old 18 ns (scaled from a 7 ns deck of the same circuit). The lane prints ``run*_launch_offset_ps`` from the same period of its full runs, which send PRBS7 from the same seed after the preamble, by the model's own measure at the receive pads, and the short runs' figure as ``run*_short_launch_offset_ps``. The lane has not been run with this change. Its run 2 sends the inverse of the DQ on both neighbours, whose crosstalk moves the DQ's crossings, and the package's 60 ps comes out as +60.9 and -59.8 ps at the 50 % crossing, so run 1 is the nearer comparison.
 
 Benches
 -------
