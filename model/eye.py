@@ -7,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+import blocks  # noqa: E402
 import channel  # noqa: E402
 
 DQ = 8
@@ -91,35 +92,105 @@ def read_delay(path):
 
 # responses
 
-def ports(figures):
-    """Driver impedance at the near ends, termination at the far ends; both are ac ground."""
-    return [figures["r_pd_ohm"]] * 3 + [figures["odt_ohm"]] * 3
+# The driver deck switches its source at these instants and the steps are
+# read over the span after each.
+SOURCE_RISE = 1.02e-9
+SOURCE_FALL = 7.02e-9
+EDGE_SPAN = 5.9e-9
+EDGE_FILE = "driver_edges.txt"
+LAUNCH_FILE = "launch.txt"
+EDGE_PROBES = ("v(dq_tx)", "v(dq_rx)")
+VOLTAGE_DRIVE = 1e-3
 
 
-def edge_ramp(figures):
-    """0 to 100 % length of a linear ramp whose 10 to 90 % time is the driver's mean edge."""
-    return (figures["rise_ps"] + figures["fall_ps"]) / 2 * 1e-12 / 0.8
+def read_wave(path, probes):
+    try:
+        return blocks.read_wrdata(path, probes)
+    except blocks.BlockError as error:
+        raise ModelError(str(error)) from None
 
 
-def responses(p, figures, extra_ps=0.0):
-    """Pad responses of the victim to one UI of full swing on itself and on each neighbour.
+def read_edges(path, vdd):
+    """Rising and falling steps of the driver's transmit pad into the channel, on the model's grid.
 
-    The source is the driver's EMF, 0 to VDDQ behind its pull-down impedance, so the
-    levels are VDDQ and the divider of the pull-down and line resistance against the
-    termination.
+    Each step starts at its source instant and holds its last value after the span.
+    """
+    waves = read_wave(path, EDGE_PROBES)
+    time, pad = waves["time"], waves["v(dq_tx)"]
+    if time[0] > SOURCE_RISE - 0.5e-9 or time[-1] < SOURCE_FALL + EDGE_SPAN:
+        raise ModelError(f"{path}: the waveform does not span both edges")
+    low = float(np.interp(SOURCE_RISE - 0.1e-9, time, pad))
+    high = float(np.interp(SOURCE_FALL - 0.1e-9, time, pad))
+    end = float(np.interp(SOURCE_FALL + EDGE_SPAN, time, pad))
+    swing = high - low
+    if swing < 0.1 * vdd:
+        raise ModelError(f"{path}: the pad swings {swing:.3f} V")
+    if abs(end - low) > 0.01 * vdd:
+        raise ModelError(f"{path}: the pad ends at {end:.3f} V after starting at {low:.3f} V")
+    grid = np.arange(int(round(EDGE_SPAN / DT))) * DT
+    rise = np.interp(SOURCE_RISE + grid, time, pad) - low
+    fall = np.interp(SOURCE_FALL + grid, time, pad) - high
+    if abs(rise[0]) > 0.01 * swing or abs(fall[0]) > 0.01 * swing:
+        raise ModelError(f"{path}: the pad moves before its source")
+
+    # the falling step is scaled to end exactly one swing down, so runs of either level do not drift
+    fall = fall * swing / -fall[-1]
+    return {"rise": rise, "fall": fall, "low": low, "high": high}
+
+
+def on_grid(step, delay=0.0):
+    """A step placed at START on the model's grid, moved later by delay, its last value held."""
+    time = np.arange(POINTS) * DT - START - delay
+    grid = np.arange(len(step)) * DT
+    return np.interp(time, grid, step, left=0.0, right=step[-1])
+
+
+def edge_shift(rising, tx_dcd_ps):
+    """Rising edges come half the transmitter's duty-cycle distortion late and falling ones as much early."""
+    return (0.5 if rising else -0.5) * tx_dcd_ps * 1e-12
+
+
+def ports(figures, driven):
+    """Far ends at the termination; near ends at the driver's mean impedance, the driven one at the pad voltage."""
+    near = (figures["r_pu_ohm"] + figures["r_pd_ohm"]) / 2
+    z = [near] * 3 + [figures["odt_ohm"]] * 3
+    z[driven] = VOLTAGE_DRIVE
+    return z
+
+
+def responses(p, figures, edges, extra_ps=0.0, tx_dcd_ps=0.0):
+    """Receive pad steps of the victim's own rising and falling edges and of each neighbour's.
+
+    The transmit pad's measured steps drive the channel as voltages.  The channel is linear
+    about VDDQ, where the termination holds every far end, so the receive levels are VDDQ
+    less the transfer at DC of the transmit pad's distance from VDDQ.
     """
     time = np.arange(POINTS) * DT
-    ui = figures["ui_ps"] * 1e-12
     vdd = figures["vdd_v"]
-    source = vdd * channel.pulse(time, START, ui, edge_ramp(figures))
-    z_ports = ports(figures)
-    victim = channel.response(p, source, time, "dq", 1, 4, z_ports, extra_ps)
-    near = channel.response(p, source, time, "dq", 0, 4, z_ports, extra_ps)
-    far = channel.response(p, source, time, "dq", 2, 4, z_ports, extra_ps)
-    f = np.array([0.0])
-    admittance = channel.bundle_admittance(p, f, "dq", channel.length_mm(p, extra_ps), True)
-    swing = vdd * channel.transfer(admittance, 1, 4, z_ports).real[0]
-    return {"time": time, "pulse": victim, "xtalk": (near, far), "swing": swing, "low": vdd - swing}
+    tx = {}
+    for name, rising in (("rise", True), ("fall", False)):
+        tx[name] = on_grid(edges[name], edge_shift(rising, tx_dcd_ps))
+    result = {"time": time, "tx": tx}
+    for source, key in ((1, "own"), (0, "nb1"), (2, "nb2")):
+        z_ports = ports(figures, source)
+        result[key] = {name: channel.response(p, tx[name], time, "dq", source, 4, z_ports, extra_ps)
+                       for name in ("rise", "fall")}
+    admittance = channel.bundle_admittance(p, np.array([0.0]), "dq", channel.length_mm(p, extra_ps), True)
+    dc = channel.transfer(admittance, 1, 4, ports(figures, 1)).real[0]
+    low = vdd - dc * (vdd - edges["low"])
+    high = vdd - dc * (vdd - edges["high"])
+    result.update({"rise": result["own"]["rise"], "fall": result["own"]["fall"],
+                   "xtalk": (result["nb1"], result["nb2"]), "low": low, "swing": high - low,
+                   "tx_low": edges["low"], "tx_swing": edges["high"] - edges["low"]})
+    return result
+
+
+def linear_steps(pulse, ui_samples):
+    """Rising and falling steps of a linear channel from its pulse response of one UI."""
+    step = np.array(pulse, dtype=float)
+    for n in range(ui_samples, len(step)):
+        step[n] += step[n - ui_samples]
+    return {"rise": step, "fall": -step}
 
 
 def vref_code(low, high, vdd):
@@ -135,13 +206,64 @@ def vref_level(code, vdd):
 
 # statistical eye
 
-def cursors(wave, phases, ui_samples):
-    """wave at each phase plus every whole UI before and after, shape (phases, cursors)."""
-    offsets = np.arange(-(phases[0] // ui_samples) - 1, (len(wave) - phases[-1]) // ui_samples) * ui_samples
-    index = phases[:, None] + offsets[None, :]
-    inside = (index >= 0) & (index < len(wave))
-    values = np.where(inside, wave[np.clip(index, 0, len(wave) - 1)], 0.0)
-    return values, offsets // ui_samples
+def step_cursors(step, phases, ui_samples, first, last):
+    """step at each phase for transitions at bits first..last after the sampled bit, shape (phases, bits).
+
+    A step is zero before it starts and holds its last value after the grid.
+    """
+    offsets = np.arange(first, last + 1) * ui_samples
+    index = phases[:, None] - offsets[None, :]
+    return np.where(index < 0, 0.0, step[np.clip(index, 0, len(step) - 1)])
+
+
+def settled_from(step, tolerance):
+    """First sample after which the step stays within tolerance of its last value."""
+    away = np.nonzero(np.abs(step - step[-1]) > tolerance)[0]
+    return 0 if len(away) == 0 else int(away[-1]) + 1
+
+
+def bit_span(steps, phases, ui_samples):
+    """Bits, as offsets from the sampled bit, whose transitions are still moving at some phase.
+
+    Every transition before the first has settled, so those are summed as the level of the
+    bit before the first.
+    """
+    settle = max(settled_from(step, 0.05 * DV) for step in steps)
+    first = int(math.floor((phases.min() - settle) / ui_samples)) + 1
+    last = int(phases.max() // ui_samples)
+    return first, last
+
+
+def fold_transitions(rise, fall, swing, bins, origin, forced=None):
+    """Distribution of a bit stream's pad voltage per row, from its transitions.
+
+    rise and fall hold each transition's step value at every row, shape (rows, bits), and
+    the bit before the first adds swing when it is one.  Bits are independent and
+    equiprobable, except the bit at column forced[0], which is forced[1].  The state of the
+    fold is the last bit, since it decides the next transition's direction.
+    """
+    rows = rise.shape[0]
+    start = np.zeros((rows, bins))
+    start[:, origin] = 1.0
+    state = {0: 0.5 * start, 1: 0.5 * shift_rows(start, np.full(rows, swing / DV))}
+    for column in range(rise.shape[1]):
+        weight = 1.0 if forced is not None and forced[0] == column else 0.5
+        bits = (forced[1],) if weight == 1.0 else (0, 1)
+        new = {0: np.zeros_like(start), 1: np.zeros_like(start)}
+        for bit in bits:
+            kept = state[bit]
+            moved = shift_rows(state[1 - bit], (rise if bit else fall)[:, column] / DV)
+            new[bit] = weight * (kept + moved)
+        state = new
+    return state[0] + state[1]
+
+
+def convolve_each(pmf, kernels, centre):
+    """Each row of pmf convolved with its own row of kernels, whose zero sits at bin centre."""
+    size = pmf.shape[1] + kernels.shape[1] - 1
+    spectrum = np.fft.rfft(pmf, size, axis=1) * np.fft.rfft(kernels, size, axis=1)
+    full = np.fft.irfft(spectrum, size, axis=1)
+    return np.clip(full[:, centre:centre + pmf.shape[1]], 0.0, None)
 
 
 def shift_rows(pmf, shift):
@@ -166,18 +288,6 @@ def sample_rows(values, position, left, right):
     result = (1 - part) * a + part * b
     result = np.where(whole < 0, left, result)
     return np.where(whole + 1 > bins - 1, right, result)
-
-
-def interference_pmf(terms, bins, centre):
-    """Distribution of sum(b_k h_k) over independent equiprobable bits b_k in {0, 1}, per row of h."""
-    rows = terms.shape[0]
-    pmf = np.zeros((rows, bins))
-    pmf[:, centre] = 1.0
-    for column in terms.T:
-        if np.max(np.abs(column)) < 0.05 * DV:
-            continue
-        pmf = 0.5 * pmf + 0.5 * shift_rows(pmf, column / DV)
-    return pmf
 
 
 def gaussian_kernel(sigma, step, width=8.0):
@@ -227,64 +337,108 @@ def timing_kernel(figures, ui_samples):
     return kernel
 
 
+def neighbour_pmf(resp, phases, ui_samples):
+    """Crosstalk of both neighbours per row, on a grid about zero, and the grid's zero bin."""
+    terms = []
+    for wave in resp["xtalk"]:
+        first, last = bit_span((wave["rise"], wave["fall"]), phases, ui_samples)
+        terms.append((step_cursors(wave["rise"], phases, ui_samples, first, last),
+                      step_cursors(wave["fall"], phases, ui_samples, first, last), wave["rise"][-1]))
+    span = sum(np.abs(r).sum(axis=1).max() + np.abs(f).sum(axis=1).max() + abs(s) for r, f, s in terms) + 0.01
+    centre = int(math.ceil(span / DV))
+    bins = 2 * centre + 1
+    pmf = None
+    for rise, fall, swing in terms:
+        part = fold_transitions(rise, fall, swing, bins, centre)
+        pmf = part if pmf is None else convolve_each(pmf, part, centre)
+    return pmf, centre
+
+
 def ber_map(resp, figures, vref, with_noise=True, with_jitter=True):
     """Error rate against sampling time (one UI of phases) and threshold, for one DQ.
 
     Rows span one UI about the eye's centre, a UI after the mean crossing, and are
-    taken cyclically, since the map repeats every UI.  The interference of every other bit of the victim and of both
-    neighbours is folded as independent equiprobable bits.
+    taken cyclically, since the map repeats every UI.  The victim's own bits are folded by
+    their transitions, with the sampled bit forced to one and to zero, and both neighbours'
+    bits are folded the same way and added as independent interference.
     """
     ui_samples = int(round(figures["ui_ps"] * 1e-12 / DT))
     centre = int(round(mean_crossing(resp, vref, figures["ui_ps"] * 1e-12) / DT)) + ui_samples // 2
     phases = np.arange(centre - ui_samples // 2, centre - ui_samples // 2 + ui_samples)
-    own, offsets = cursors(resp["pulse"], phases, ui_samples)
-    main = own[:, offsets == 0][:, 0]
-    terms = [own[:, offsets != 0]]
-    for wave in resp["xtalk"]:
-        terms.append(cursors(wave, phases, ui_samples)[0])
-    terms = np.concatenate(terms, axis=1)
+    low, swing = resp["low"], resp["rise"][-1]
+    first, last = bit_span((resp["rise"], resp["fall"]), phases, ui_samples)
+    first = min(first, 0)
+    rise = step_cursors(resp["rise"], phases, ui_samples, first, last)
+    fall = step_cursors(resp["fall"], phases, ui_samples, first, last)
+    crosstalk, crosstalk_centre = neighbour_pmf(resp, phases, ui_samples)
 
-    span = np.sum(np.abs(terms), axis=1).max() + 0.1
-    centre = int(math.ceil(span / DV))
-    bins = 2 * centre + 1
-    pmf = interference_pmf(terms, bins, centre)
+    # grid about the levels, widened while any mass falls off it
+    margin = 0.25 * swing + 0.1
+    while True:
+        origin = int(math.ceil(margin / DV))
+        bins = origin + int(math.ceil((swing + margin) / DV)) + 1
+        given = {}
+        for bit in (0, 1):
+            pmf = fold_transitions(rise, fall, swing, bins, origin, forced=(-first, bit))
+            given[bit] = convolve_each(pmf, crosstalk, crosstalk_centre)
+        lost = max(1.0 - given[bit].sum(axis=1).min() for bit in (0, 1))
+        if lost < 1e-15:
+            break
+        if margin > 4 * swing:
+            raise ModelError(f"the pad voltage spreads more than {margin:.2f} V beyond its levels")
+        margin *= 2
+    levels = low + (np.arange(bins) - origin) * DV
+    means = {bit: (given[bit] * levels[None, :]).sum(axis=1) / given[bit].sum(axis=1) for bit in (0, 1)}
     if with_noise:
-        pmf = convolve_rows(pmf, gaussian_kernel(figures["noise_mv"] * 1e-3, DV))
+        kernel = gaussian_kernel(figures["noise_mv"] * 1e-3, DV)
+        given = {bit: convolve_rows(pmf, kernel) for bit, pmf in given.items()}
 
-    # thresholds on a grid about the levels
-    low = resp["low"]
-    high = low + resp["swing"]
-    levels = np.arange(low - 0.1, high + 0.1, DV)
-    below = np.cumsum(pmf, axis=1)
-    above = np.cumsum(pmf[:, ::-1], axis=1)[:, ::-1]
-    position = (levels[None, :] - low) / DV + centre
-    ones = sample_rows(below, position - main[:, None] / DV, 0.0, 1.0)
-    zeros = sample_rows(above, np.broadcast_to(position, below.shape[:1] + position.shape[1:]), 1.0, 0.0)
-    ber = 0.5 * (ones + zeros)
+    # a one read below the threshold, or a zero above it, half the threshold's own bin each way
+    ones = np.cumsum(given[1], axis=1) - given[1] / 2
+    zeros = 1.0 - np.cumsum(given[0], axis=1) + given[0] / 2
+    ber = np.clip(0.5 * (ones + zeros), 0.0, None)
     if with_jitter:
         kernel = timing_kernel(figures, ui_samples)
         ber = np.real(np.fft.ifft(np.fft.fft(ber, axis=0) * np.fft.fft(kernel)[:, None], axis=0))
         ber = np.clip(ber, 0.0, None)
-    return {"ber": ber, "levels": levels, "times": phases * DT, "main": main}
+    return {"ber": ber, "levels": levels, "times": phases * DT, "main": means[1] - means[0]}
+
+
+def mean_transition(resp, rising, ui_samples):
+    """Pad voltage of a rising or falling transition with every other bit random, its expectation."""
+    rise, fall = resp["rise"], resp["fall"]
+    count = len(rise)
+    time = np.arange(count)
+
+    def at(step, bits_later):
+        index = time - bits_later * ui_samples
+        return np.where(index < 0, 0.0, step[np.clip(index, 0, count - 1)])
+
+    wave = np.full(count, resp["low"] + resp["swing"] / 2)
+    for j in range(-(count // ui_samples) - 2, -1):
+        wave += (at(rise, j) + at(fall, j)) / 4
+    wave += (at(fall, -1) if rising else at(rise, -1)) / 2
+    wave += at(rise, 0) if rising else at(fall, 0)
+    wave += (at(fall, 1) if rising else at(rise, 1)) / 2
+    for j in range(2, count // ui_samples + 1):
+        wave += (at(rise, j) + at(fall, j)) / 4
+    return wave
 
 
 def mean_crossing(resp, vref, ui):
     """Mean threshold crossing of a transition with every other bit random, rising and falling averaged."""
-    time, pulse = resp["time"], resp["pulse"]
+    time = resp["time"]
     ui_samples = int(round(ui / DT))
-    following = np.concatenate([pulse[ui_samples:], np.zeros(ui_samples)])
-    middle = resp["low"] + resp["swing"] / 2
-    rising = middle + (pulse - following) / 2
-    falling = middle - (pulse - following) / 2
-    peak = int(np.argmax(pulse))
-    window = slice(max(0, peak - ui_samples), peak + 1)
     times = []
-    for wave in (rising, falling):
-        segment = wave[window] - vref
+    for rising in (True, False):
+        step = resp["rise"] if rising else -resp["fall"]
+        half = int(np.argmax(step >= step[-1] / 2))
+        window = slice(max(0, half - ui_samples), half + ui_samples)
+        segment = mean_transition(resp, rising, ui_samples)[window] - vref
         index = np.nonzero(np.sign(segment[:-1]) != np.sign(segment[1:]))[0]
         if len(index) == 0:
             raise ModelError("the mean transition never crosses Vref")
-        i = index[-1]
+        i = index[np.argmin(np.abs(index - (half - window.start)))]
         times.append(time[window][i] + DT * segment[i] / (segment[i] - segment[i + 1]))
     return sum(times) / 2
 
@@ -392,21 +546,53 @@ def timing_budget(figures, residuals, isi_ps):
 
 # deterministic waveform on given bits
 
-def waveform(resp, bits, ui_samples):
-    """Victim pad voltage for the victim's and both neighbours' bits, by superposition of the pulses."""
-    count = len(bits["dq"])
-    length = count * ui_samples + len(resp["pulse"])
-    total = np.full(length, resp["low"])
-    for name, wave in (("dq", resp["pulse"]), ("nb1", resp["xtalk"][0]), ("nb2", resp["xtalk"][1])):
-        train = np.zeros(count * ui_samples)
-        train[::ui_samples] = bits[name]
-        size = len(train) + len(wave)
-        total[:size - 1] += np.fft.irfft(np.fft.rfft(train, size) * np.fft.rfft(wave, size), size)[:size - 1]
+def transition_wave(rise, fall, bits, ui_samples, length):
+    """Sum of the rising and falling steps at each change of bits, the level before bit 0 being zero."""
+    changes = np.diff(np.concatenate([[0], bits]))
+    total = np.zeros(length)
+    for direction, step in ((1, rise), (-1, fall)):
+        train = np.zeros(length)
+        train[np.nonzero(changes == direction)[0] * ui_samples] = 1.0
+        increments = np.diff(step, prepend=0.0)
+        size = 2 * length
+        moves = np.fft.irfft(np.fft.rfft(train, size) * np.fft.rfft(increments, size), size)[:length]
+        total += np.cumsum(moves)
     return total
 
 
+def waveform(resp, bits, ui_samples):
+    """Victim pad voltage for the victim's and both neighbours' bits, by superposition of their transitions."""
+    length = len(bits["dq"]) * ui_samples + len(resp["rise"])
+    total = np.full(length, resp["low"])
+    total += transition_wave(resp["rise"], resp["fall"], bits["dq"], ui_samples, length)
+    for name, wave in zip(("nb1", "nb2"), resp["xtalk"]):
+        total += transition_wave(wave["rise"], wave["fall"], bits[name], ui_samples, length)
+    return total
+
+
+def transmit_wave(resp, bits, ui_samples):
+    length = len(bits) * ui_samples + len(resp["tx"]["rise"])
+    return resp["tx_low"] + transition_wave(resp["tx"]["rise"], resp["tx"]["fall"], bits, ui_samples, length)
+
+
+def crossing_width(crossings, ui):
+    """UI less the spread of the crossings about their circular mean, as the lane measures its pad eye."""
+    crossings = np.asarray(crossings)
+    if len(crossings) < 2:
+        raise ModelError(f"{len(crossings)} crossings, need 2 or more")
+    angle = 2 * np.pi * crossings / ui
+    mean = math.atan2(np.sin(angle).sum(), np.cos(angle).sum()) / (2 * np.pi) * ui
+    offset = crossings - mean - ui * np.round((crossings - mean) / ui)
+    return ui - (offset.max() - offset.min())
+
+
+def level_crossings(time, wave, level, direction="both"):
+    return blocks.crossings(time, wave - level, direction)
+
+
 def compare_eye(resp, bits, compared, ui_samples, window_ui=6):
-    """Height at the best instant over the compared bits, and the width at that eye's vertical centre.
+    """Height at the best instant over the compared bits, the width at that eye's vertical centre,
+    and the width from the spread of the crossings there over the compared bits, as the lane takes it.
 
     Bit n starts at START + n UI at the source; an instant is a delay after the bit's start.
     """
@@ -432,7 +618,168 @@ def compare_eye(resp, bits, compared, ui_samples, window_ui=6):
     while right + 1 < len(delays) and open_[right + 1]:
         right += 1
     width = (right - left + 1) if height > 0 else 0
-    return {"height": height, "width": width / ui_samples, "delay": best * DT, "threshold": threshold}
+
+    # crossings over the compared bits, their starts taken at the transmit pad as the lane does
+    time = np.arange(len(wave)) * DT
+    launch = transmit_delay(resp)
+    first = START + launch + compared.min() * ui_samples * DT
+    last = START + launch + (compared.max() + 1) * ui_samples * DT
+    crossings = level_crossings(time, wave, threshold)
+    crossings = crossings[(crossings > first) & (crossings < last)]
+    return {"height": height, "width": width / ui_samples, "delay": best * DT, "threshold": threshold,
+            "crossing_width": crossing_width(crossings, ui_samples * DT) / (ui_samples * DT), "wave": wave}
+
+
+def transmit_delay(resp):
+    """Source to the transmit pad's mid level, rising and falling averaged."""
+    delays = []
+    for step in (resp["tx"]["rise"], -resp["tx"]["fall"]):
+        delays.append(np.argmax(step >= step[-1] / 2) * DT - START)
+    return sum(delays) / 2
+
+
+# agreement with the lane
+
+def closures(height, width_ui, low, high):
+    """Height closure (V) and width closure (UI) of an eye against its DC levels."""
+    if not high > low:
+        raise ModelError(f"levels {low:g} and {high:g} V are not a swing")
+    return {"height": (high - low) - height, "width": 1.0 - width_ui}
+
+
+def closure_error_pct(model, lane):
+    if not lane > 0:
+        raise ModelError(f"the lane's closure {lane:g} is not positive")
+    return 100 * abs(model - lane) / lane
+
+
+def agreement(model_eye, model_low, model_high, lane_height, lane_width_ui, lane_low, lane_high):
+    """Closures of the model and the lane on the same bits, the model's height put on the lane's levels."""
+    lane = closures(lane_height, lane_width_ui, lane_low, lane_high)
+    scale = (lane_high - lane_low) / (model_high - model_low)
+    model = closures(model_eye["height"] * scale, model_eye["crossing_width"], lane_low, lane_high)
+    return {"lane": lane, "model": model,
+            "height_error": closure_error_pct(model["height"], lane["height"]),
+            "width_error": closure_error_pct(model["width"], lane["width"])}
+
+
+# duty-cycle distortion of the transmitter from the launch deck
+
+LAUNCH_WORD = (0, 0, 0, 1, 0, 1, 1, 1)
+LAUNCH_WINDOW = (9e-9, 17e-9)
+LAUNCH_PROBES = ("v(dq_core)", "v(vref)")
+
+
+def rise_less_fall(rises, falls, ui):
+    """Mean rising crossing less mean falling crossing, each taken about the circular mean of all."""
+    every = np.concatenate([rises, falls])
+    if len(rises) == 0 or len(falls) == 0:
+        raise ModelError("crossings of one direction only")
+    angle = 2 * np.pi * every / ui
+    mean = math.atan2(np.sin(angle).sum(), np.cos(angle).sum()) / (2 * np.pi) * ui
+
+    def offsets(times):
+        return times - mean - ui * np.round((times - mean) / ui)
+    return offsets(rises).mean() - offsets(falls).mean()
+
+
+def transmit_dcd(resp, launch_path, ui_samples):
+    """Rising less falling crossing time of the launch deck, less the model's own on the same word.
+
+    The launch deck runs the serializer, driver, package and termination, the model only the
+    driver from an ideal source, so the difference is what the serializer adds.
+    """
+    waves = read_wave(launch_path, LAUNCH_PROBES)
+    time = waves["time"]
+    inside = (time >= LAUNCH_WINDOW[0]) & (time <= LAUNCH_WINDOW[1])
+    if inside.sum() < 2:
+        raise ModelError(f"{launch_path}: no samples from 9 to 17 ns")
+    vref = float(waves["v(vref)"][inside].mean())
+    ui = ui_samples * DT
+    launch = {}
+    for direction in ("rise", "fall"):
+        found = level_crossings(time, waves["v(dq_core)"], vref, direction)
+        launch[direction] = found[(found >= LAUNCH_WINDOW[0]) & (found < LAUNCH_WINDOW[1])]
+    if len(launch["rise"]) + len(launch["fall"]) < 4:
+        raise ModelError(f"{launch_path}: too few crossings from 9 to 17 ns")
+
+    bits = np.tile(LAUNCH_WORD, 6)
+    quiet = np.zeros(len(bits), dtype=int)
+    wave = waveform(resp, {"dq": bits, "nb1": quiet, "nb2": quiet}, ui_samples)
+    model_time = np.arange(len(wave)) * DT
+    window = (START + 16 * ui, START + 32 * ui)
+    model = {}
+    for direction in ("rise", "fall"):
+        found = level_crossings(model_time, wave, vref, direction)
+        model[direction] = found[(found >= window[0]) & (found < window[1])]
+    return (rise_less_fall(launch["rise"], launch["fall"], ui)
+            - rise_less_fall(model["rise"], model["fall"], ui)) * 1e12
+
+
+# edge classes: each edge's crossing against the mean, by direction and the run before it
+
+def edge_offsets(time, wave, level, starts, bits, indices, ui):
+    """Crossing of each transition at bits indices, less the mean crossing of them all, with its class.
+
+    A crossing belongs to the bit whose start it follows by the mean latency, found as the
+    whole number of bits that makes every crossing's direction match its transition.
+    """
+    up = level_crossings(time, wave, level, "rise")
+    down = level_crossings(time, wave, level, "fall")
+    found = np.concatenate([up, down])
+    rising = np.concatenate([np.ones(len(up), dtype=bool), np.zeros(len(down), dtype=bool)])
+    t0 = starts[0]
+    phase = np.angle(np.exp(2j * np.pi * (found - t0) / ui).sum()) / (2 * np.pi) * ui
+    position = np.round((found - t0 - phase) / ui).astype(int)
+    transitions = {n: bits[n] > bits[n - 1] for n in indices if n > 0 and bits[n] != bits[n - 1]}
+    best = None
+    for lag in range(0, 12):
+        matched = [(n, c) for n, c, up in zip(position - lag, found, rising)
+                   if n in transitions and transitions[n] == bool(up)]
+        if best is None or len(matched) > len(best[1]):
+            best = (lag, matched)
+    lag, matched = best
+    if len(matched) < 0.9 * len(transitions):
+        raise ModelError(f"{len(matched)} crossings matched {len(transitions)} transitions")
+    late = np.array([c - starts[n] for n, c in matched])
+    late -= late.mean()
+    classes = []
+    for n, _ in matched:
+        run = 1
+        while n - run - 1 >= 0 and bits[n - run - 1] == bits[n - 1] and run < 7:
+            run += 1
+        classes.append(("rise" if bits[n] else "fall", run))
+    return late, classes
+
+
+def class_means(late, classes):
+    table = {}
+    for value, key in zip(late, classes):
+        table.setdefault(key, []).append(value)
+    return {key: (float(np.mean(values)), len(values)) for key, values in table.items()}
+
+
+def read_lane_bits(path):
+    """The lane's bit file: index, start at the transmit pad, dq, nb1, nb2."""
+    path = Path(path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        try:
+            row = [int(fields[0]), float(fields[1])] + [int(field) for field in fields[2:]]
+        except (ValueError, IndexError):
+            raise ModelError(f"{path}:{number}: not 'bit start dq nb1 nb2': {line!r}") from None
+        if len(row) != 5 or row[0] != len(rows) or not all(b in (0, 1) for b in row[2:]):
+            raise ModelError(f"{path}:{number}: not 'bit start dq nb1 nb2': {line!r}")
+        rows.append(row)
+    if not rows:
+        raise ModelError(f"{path}: empty")
+    return np.array([row[1] for row in rows]), np.array([row[2] for row in rows], dtype=int)
 
 
 def read_bits(path):
@@ -495,11 +842,26 @@ def residuals_from(tables, codes_path):
     return residuals
 
 
+def beside(figures_path, given, name):
+    return Path(given) if given else Path(figures_path).with_name(name)
+
+
+def model_responses(args, figures, p, extra_ps=0.0, with_dcd=True):
+    """Responses from the driver's edges, with the transmitter's duty-cycle distortion from the launch deck."""
+    edges = read_edges(beside(args.figures, args.edges, EDGE_FILE), figures["vdd_v"])
+    resp = responses(p, figures, edges, extra_ps)
+    if not with_dcd:
+        return resp, 0.0
+    ui_samples = int(round(figures["ui_ps"] * 1e-12 / DT))
+    dcd = transmit_dcd(responses(p, figures, edges), beside(args.figures, args.launch, LAUNCH_FILE), ui_samples)
+    return responses(p, figures, edges, extra_ps, dcd), dcd
+
+
 def command_levels(args):
     figures = read_figures(args.figures)
-    resp = responses(channel.read_params(args.params), figures)
-    high = figures["vdd_v"]
-    code = vref_code(resp["low"], high, high)
+    resp, _ = model_responses(args, figures, channel.read_params(args.params), with_dcd=False)
+    high = resp["low"] + resp["swing"]
+    code = vref_code(resp["low"], high, figures["vdd_v"])
     print(f"pad_low_v = {resp['low']:.4f}")
     print(f"pad_high_v = {high:.4f}")
     print(f"vref_code = {code}")
@@ -510,9 +872,9 @@ def command_byte(args):
     figures = read_figures(args.figures)
     p = channel.read_params(args.params)
     residuals = residuals_from(args.tables, args.codes)
-    resp = responses(p, figures)
+    resp, dcd = model_responses(args, figures, p)
     vdd = figures["vdd_v"]
-    code = vref_code(resp["low"], vdd, vdd)
+    code = vref_code(resp["low"], resp["low"] + resp["swing"], vdd)
     vref = vref_level(code, vdd)
     eye = byte_eye(resp, figures, residuals, vref)
     budget = timing_budget(figures, residuals, isi_closure(resp, figures, vref) * 1e12)
@@ -523,6 +885,7 @@ def command_byte(args):
     print(f"offset_deducted_mv = {2 * figures['offset_mv']:.1f}")
     print(f"pad_low_v = {resp['low']:.4f}")
     print(f"vref_code = {code}")
+    print(f"tx_dcd_ps = {dcd:.2f}")
     for k, residual in enumerate(residuals):
         print(f"dq{k}_residual_ps = {residual * 1e12:.2f}")
         print(f"dq{k}_width_ui = {eye['per_dq_width'][k]:.4f}")
@@ -531,21 +894,65 @@ def command_byte(args):
     return 0
 
 
+def print_edge_classes(resp, bits, compared, ui_samples, lane_bits, lane_wave, lane_low, lane_high):
+    """Each edge class's mean crossing against the mean of all, model and lane, at both pads."""
+    starts, sent = read_lane_bits(lane_bits)
+    if not np.array_equal(sent, bits["dq"]):
+        raise ModelError(f"{lane_bits}: the lane's bits differ from the compared ones")
+    waves = read_wave(lane_wave, ("v(xlane.dq_tx)", "v(xlane.dq_rx)"))
+    ui = ui_samples * DT
+    model_rx = waveform(resp, bits, ui_samples)
+    model_tx = transmit_wave(resp, bits["dq"], ui_samples)
+    model_starts = START + np.arange(len(sent)) * ui
+    tx_mid = resp["tx_low"] + resp["tx_swing"] / 2
+    rx_mid = resp["low"] + resp["swing"] / 2
+    cases = (("tx", waves["v(xlane.dq_tx)"], tx_mid, model_tx, tx_mid),
+             ("rx", waves["v(xlane.dq_rx)"], (lane_low + lane_high) / 2, model_rx, rx_mid))
+    for pad, lane_pad, lane_level, model_pad, model_level in cases:
+        lane = class_means(*edge_offsets(waves["time"], lane_pad, lane_level, starts, sent, compared, ui))
+        model_time = np.arange(len(model_pad)) * DT
+        model = class_means(*edge_offsets(model_time, model_pad, model_level, model_starts, sent, compared, ui))
+        for direction in ("rise", "fall"):
+            for run in range(1, 8):
+                key = (direction, run)
+                if key not in lane or key not in model:
+                    continue
+                name = f"edge_{pad}_{direction}_after_{run}"
+                print(f"{name}_lane_ps = {lane[key][0] * 1e12:.1f}")
+                print(f"{name}_model_ps = {model[key][0] * 1e12:.1f}")
+                print(f"{name}_count = {lane[key][1]}")
+        for source, table in (("lane", lane), ("model", model)):
+            values = [value for value, _ in table.values()]
+            print(f"edge_{pad}_class_spread_{source}_ps = {(max(values) - min(values)) * 1e12:.1f}")
+
+
 def command_compare(args):
     figures = read_figures(args.figures)
     p = channel.read_params(args.params)
     bits, compared = read_bits(args.bits)
-    resp = responses(p, figures, args.extra_ps)
+    resp, dcd = model_responses(args, figures, p, args.extra_ps)
     ui_samples = int(round(figures["ui_ps"] * 1e-12 / DT))
     eye = compare_eye(resp, bits, compared, ui_samples)
     height = error_pct(eye["height"] * 1e3, args.height_mv)
     width = error_pct(eye["width"], args.width_ui)
+    model_high = resp["low"] + resp["swing"]
+    result = agreement(eye, resp["low"], model_high, args.height_mv * 1e-3, args.width_ui, args.low_v, args.high_v)
+    print(f"tx_dcd_ps = {dcd:.2f}")
+    print(f"model_pad_low_v = {resp['low']:.4f}")
+    print(f"model_pad_high_v = {model_high:.4f}")
     print(f"model_pad_eye_height_mv = {eye['height'] * 1e3:.1f}")
     print(f"model_pad_eye_width_ui = {eye['width']:.4f}")
-    print(f"model_height_error_signed_pct = {height:.2f}")
-    print(f"model_width_error_signed_pct = {width:.2f}")
-    print(f"model_height_error_pct = {abs(height):.2f}")
-    print(f"model_width_error_pct = {abs(width):.2f}")
+    print(f"model_pad_crossing_width_ui = {eye['crossing_width']:.4f}")
+    print(f"model_eye_height_error_signed_pct = {height:.2f}")
+    print(f"model_eye_width_error_signed_pct = {width:.2f}")
+    print(f"lane_height_closure_mv = {result['lane']['height'] * 1e3:.1f}")
+    print(f"model_height_closure_mv = {result['model']['height'] * 1e3:.1f}")
+    print(f"lane_width_closure_ps = {result['lane']['width'] * figures['ui_ps']:.1f}")
+    print(f"model_width_closure_ps = {result['model']['width'] * figures['ui_ps']:.1f}")
+    print(f"model_height_error_pct = {result['height_error']:.2f}")
+    print(f"model_width_error_pct = {result['width_error']:.2f}")
+    if args.lane_wave:
+        print_edge_classes(resp, bits, compared, ui_samples, args.lane_bits, args.lane_wave, args.low_v, args.high_v)
     return 0
 
 
@@ -554,22 +961,29 @@ def main(argv=None):
     parser.add_argument("--params", default=str(channel.PARAM_FILE))
     commands = parser.add_subparsers(dest="command", required=True)
     levels = commands.add_parser("levels", help="pad levels and the Vref code")
-    levels.add_argument("--figures", required=True)
     byte = commands.add_parser("byte", help="trained byte eye at BER from the tables and codes")
-    byte.add_argument("--figures", required=True)
     byte.add_argument("--tables", required=True)
     byte.add_argument("--codes", required=True)
     compare = commands.add_parser("compare", help="pad eye on a lane run's bits against the lane's")
-    compare.add_argument("--figures", required=True)
     compare.add_argument("--bits", required=True)
     compare.add_argument("--extra-ps", type=float, default=0.0)
     compare.add_argument("--height-mv", type=float, required=True)
     compare.add_argument("--width-ui", type=float, required=True)
+    compare.add_argument("--low-v", type=float, required=True, help="the lane's receive pad low")
+    compare.add_argument("--high-v", type=float, required=True, help="the lane's receive pad high")
+    compare.add_argument("--lane-bits", help="the lane's bit file with start times, for the edge classes")
+    compare.add_argument("--lane-wave", help="the lane's waveform with both pads, for the edge classes")
+    for command in (levels, byte, compare):
+        command.add_argument("--figures", required=True)
+        command.add_argument("--edges", help=f"driver deck's edges, {EDGE_FILE} beside the figures by default")
+        command.add_argument("--launch", help=f"launch deck's waveform, {LAUNCH_FILE} beside the figures by default")
     args = parser.parse_args(argv)
+    if args.command == "compare" and bool(args.lane_bits) != bool(args.lane_wave):
+        parser.error("--lane-bits and --lane-wave go together")
     handlers = {"levels": command_levels, "byte": command_byte, "compare": command_compare}
     try:
         return handlers[args.command](args)
-    except (ModelError, channel.ParamError) as error:
+    except (ModelError, channel.ParamError, blocks.BlockError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

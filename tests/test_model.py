@@ -25,13 +25,15 @@ def figures(**changes):
 
 
 def synthetic(pulse, swing=None, low=0.7):
-    """Response set of a victim alone, its pulse starting at the model's START."""
+    """Response set of a linear victim alone, its pulse starting at the model's START."""
     wave = np.zeros(eye.POINTS)
     start = int(round(eye.START / eye.DT))
     wave[start:start + len(pulse)] = pulse
-    quiet = np.zeros(eye.POINTS)
-    return {"time": np.arange(eye.POINTS) * eye.DT, "pulse": wave, "xtalk": (quiet, quiet),
-            "swing": swing, "low": low}
+    steps = eye.linear_steps(wave, UI)
+    quiet = {"rise": np.zeros(eye.POINTS), "fall": np.zeros(eye.POINTS)}
+    return {"time": np.arange(eye.POINTS) * eye.DT, "rise": steps["rise"], "fall": steps["fall"],
+            "xtalk": (quiet, quiet), "swing": swing, "low": low,
+            "tx": steps, "tx_low": low, "tx_swing": swing}
 
 
 def single_pole(amplitude, tau_ui, bits=12):
@@ -166,32 +168,68 @@ def test_timing_budget_adds_up():
 
 # deterministic eye on given bits
 
-def triangle(amplitude):
-    """Base of three UI: cursors A/3 either side, so isolated ones clear 5A/6 for half a UI."""
-    t = np.arange(3 * UI)
-    return amplitude * (1 - np.abs(t - 1.5 * UI) / (1.5 * UI))
+def ramp(amplitude, edge, delay=0):
+    """Linear step from zero to amplitude over edge samples, starting delay samples late."""
+    return amplitude * np.clip((np.arange(eye.POINTS) - delay) / edge, 0, 1)
+
+
+def stepped(rise, fall, low=0.0, tx_low=0.0):
+    """Response set of a victim alone from its own steps, which start at the model's START."""
+    start = int(round(eye.START / eye.DT))
+    placed = {name: np.concatenate([np.zeros(start), wave[:eye.POINTS - start]])
+              for name, wave in (("rise", rise), ("fall", fall))}
+    quiet = {"rise": np.zeros(eye.POINTS), "fall": np.zeros(eye.POINTS)}
+    return {"time": np.arange(eye.POINTS) * eye.DT, **placed, "xtalk": (quiet, quiet),
+            "swing": placed["rise"][-1], "low": low, "tx": placed, "tx_low": tx_low,
+            "tx_swing": placed["rise"][-1]}
+
+
+def test_transitions_match_pulse_superposition():
+    pulse = single_pole(0.8, 0.7)
+    resp = synthetic(pulse, 0.8)
+    bits = np.random.default_rng(3).integers(0, 2, 40)
+    length = len(bits) * UI + eye.POINTS
+    wave = eye.transition_wave(resp["rise"], resp["fall"], bits, UI, length)
+    start = int(round(eye.START / eye.DT))
+    expected = np.zeros(length)
+    for n, bit in enumerate(bits):
+        expected[start + n * UI:start + n * UI + len(pulse)] += bit * pulse
+    assert np.abs(wave - expected)[:len(bits) * UI].max() < 1e-6
 
 
 def test_compare_eye_known_isi():
+    """A 1.5 UI ramp: a lone one reaches 2A/3 over a plateau where a lone zero between ones sits at A/3."""
     amplitude = 0.6
-    resp = synthetic(triangle(amplitude), low=0.0)
+    resp = stepped(ramp(amplitude, 1.5 * UI), ramp(-amplitude, 1.5 * UI))
     rng = np.random.default_rng(1)
-    dq = np.concatenate([[0, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0], rng.integers(0, 2, 60)])
+    dq = np.concatenate([[0, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0], rng.integers(0, 2, 60)])
     zero = np.zeros(len(dq), dtype=int)
     compared = np.arange(2, len(dq) - 2)
     result = eye.compare_eye(resp, {"dq": dq, "nb1": zero, "nb2": zero}, compared, UI)
     assert result["height"] == pytest.approx(amplitude / 3, abs=1e-3)
-    assert result["threshold"] == pytest.approx(5 * amplitude / 6, abs=1e-3)
-    assert result["width"] == pytest.approx(0.5, abs=0.005)
+    assert result["threshold"] == pytest.approx(amplitude / 2, abs=1e-3)
+    assert result["width"] == pytest.approx(1.0, abs=0.005)
+    assert result["crossing_width"] == pytest.approx(1.0, abs=0.002)
+
+
+@pytest.mark.parametrize("late", [20, -20])
+def test_unequal_edges_close_the_crossings(late):
+    """Rising edges late by a fixed time spread the crossings by it, whichever edge is late."""
+    amplitude = 0.6
+    resp = stepped(ramp(amplitude, 100, max(late, 0)), ramp(-amplitude, 100, max(-late, 0)))
+    dq = np.random.default_rng(2).integers(0, 2, 80)
+    zero = np.zeros(len(dq), dtype=int)
+    result = eye.compare_eye(resp, {"dq": dq, "nb1": zero, "nb2": zero}, np.arange(4, 76), UI)
+    assert result["crossing_width"] == pytest.approx(1.0 - abs(late) / UI, abs=0.002)
 
 
 def test_compare_eye_counts_crosstalk():
     amplitude = 0.6
-    resp = synthetic(triangle(amplitude), low=0.0)
+    resp = stepped(ramp(amplitude, 1.5 * UI), ramp(-amplitude, 1.5 * UI))
     glitch = np.zeros(eye.POINTS)
     start = int(round(eye.START / eye.DT))
     glitch[start:start + 3 * UI] = -0.05
-    resp["xtalk"] = (glitch, np.zeros(eye.POINTS))
+    resp["xtalk"] = (eye.linear_steps(glitch, UI), resp["xtalk"][1])
     dq = np.array([0, 1, 0, 1, 0, 1, 1, 1, 0, 0, 0, 1, 0, 0, 1, 1, 0])
     nb1 = np.array([1] * len(dq))
     quiet = np.zeros(len(dq), dtype=int)

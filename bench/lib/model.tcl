@@ -141,26 +141,48 @@ proc model::legs_table {dir header netlist} {
 
 # drv6 into the termination: impedance at its levels and 10-90 edges
 
+# A third drv6 at the same codes drives the DQ bundle, its neighbours held
+# low by their own drivers, into the receive pads and the ODT at the pull-up
+# code, and both pads of its rising and falling edge are kept for the model.
+# It has its own source buffer so that the figures above keep their load.
+# The edges are 6 ns apart because the pads settle over nanoseconds, about
+# 20 mV still moving 3 ns after an edge at tt.
 proc model::driver_deck {dir header library pu pd} {
     variable term_ohm
     set lines [list "driver into the termination" ".include $header" ".include $library"]
     lappend lines "vddq vddq 0 {vdd}" "vbench vbench 0 {vdd}"
-    lappend lines "vs s 0 pwl(0 0 1n 0 1.04n {vdd} 4n {vdd} 4.04n 0)"
+    lappend lines "vs s 0 pwl(0 0 1n 0 1.04n {vdd} 7n {vdd} 7.04n 0)"
     lappend lines "xb s 0 0 vbench vbench din sky130_fd_sc_hd__buf_2"
     set codes "[tie $pu 5 vddq] [tie $pd 5 vddq]"
     lappend lines "xlow din $codes pad_low vddq 0 drv6"
     lappend lines "rlow pad_low vddq $term_ohm"
     lappend lines "xhigh din $codes pad_high vddq 0 drv6"
     lappend lines "rhigh pad_high 0 $term_ohm"
-    lappend lines ".option method=gear" ".tran 1p 7n 0 5p" ".control" "set num_threads=1" "run"
+
+    # the driver into the channel
+    lappend lines "xb_line s 0 0 vbench vbench din_line sky130_fd_sc_hd__buf_2"
+    lappend lines "xline din_line $codes dq_core vddq 0 drv6" "xline_tx dq_tx dq_core vddq 0 esd_pad"
+    foreach nb {nb1 nb2} {
+        lappend lines "x$nb 0 $codes ${nb}_core vddq 0 drv6" "x${nb}_tx ${nb}_tx ${nb}_core vddq 0 esd_pad"
+    }
+    lappend lines "xbundle nb1_tx dq_tx nb2_tx nb1_rx dq_rx nb2_rx 0 dq_bundle"
+    set odt [tie $pu 5 vddq]
+    foreach pad {dq nb1 nb2} {
+        lappend lines "x${pad}_rx ${pad}_rx ${pad}_term vddq 0 esd_pad" "x${pad}_odt vddq $odt ${pad}_term vddq 0 odt"
+    }
+
+    lappend lines ".option method=gear" ".tran 1p 13n 0 5p" ".control" "set num_threads=1" "run" "rusage all"
     lappend lines "let v_low = v(pad_low)\[0\]" "echo v_low = \$&v_low"
-    lappend lines "meas tran v_high find v(pad_high) at=3.9n" "echo v_high = \$&v_high"
-    lappend lines "meas tran v_top find v(pad_low) at=3.9n" "echo v_top = \$&v_top"
-    lappend lines "meas tran v_bottom find v(pad_low) at=6.9n" "echo v_bottom = \$&v_bottom"
+    lappend lines "meas tran v_high find v(pad_high) at=6.9n" "echo v_high = \$&v_high"
+    lappend lines "meas tran v_top find v(pad_low) at=6.9n" "echo v_top = \$&v_top"
+    lappend lines "meas tran v_bottom find v(pad_low) at=12.9n" "echo v_bottom = \$&v_bottom"
     lappend lines "let lo = v_low + 0.1 * (v_top - v_low)" "let hi = v_low + 0.9 * (v_top - v_low)"
     lappend lines "meas tran t_r1 when v(pad_low)=lo rise=1" "meas tran t_r2 when v(pad_low)=hi rise=1"
     lappend lines "meas tran t_f1 when v(pad_low)=hi fall=1" "meas tran t_f2 when v(pad_low)=lo fall=1"
     lappend lines "let rise = t_r2 - t_r1" "let fall = t_f2 - t_f1" "echo rise = \$&rise" "echo fall = \$&fall"
+    set probes {v(dq_tx) v(dq_rx) v(nb1_rx)}
+    lappend lines "linearize [join $probes]" "set wr_singlescale" "set wr_vecnames" "option numdgt=10" \
+        "wrdata [file join $dir driver_edges.txt] [join $probes]"
     lappend lines "echo driver_deck_done" ".endc" ".end"
     spit [file join $dir driver.sp] [join $lines \n]\n
 }
@@ -702,7 +724,7 @@ proc model::ui_ps {} {
 proc model::driver_at {dir header library vdd pu pd} {
     variable simulated
     driver_deck $dir $header $library $pu $pd
-    set simulated [expr {$simulated + 7e-9}]
+    set simulated [expr {$simulated + 13e-9}]
     set driver [driver_figures [ngspice $dir driver] $vdd]
     dict set driver codes [list $pu $pd]
     return $driver
