@@ -1175,15 +1175,13 @@ proc lane::code_source {dir header netlist vdd} {
         runs $runs model $model]
 }
 
-# Run 2's bits from the first one sent, the indices compared and the run's
-# own pad eye; the model's figures are printed as they come.
-proc lane::model_comparison {dir blocks sent nb1 nb2 indices extra_ps height_mv width_ui} {
-    set result [model::compare $dir $blocks run2_model $sent $nb1 $nb2 $indices $extra_ps $height_mv $width_ui]
-    foreach name {model_pad_eye_height_mv model_pad_eye_width_ui model_height_error_signed_pct
-            model_width_error_signed_pct model_height_error_pct model_width_error_pct} {
-        if {![dict exists $result $name]} {error "the comparison printed no $name"}
-        puts "$name = [dict get $result $name]"
-    }
+# Run 2's bits from the first one sent, the indices compared, the run's own
+# pad eye and levels; the model's figures are printed as they come.
+proc lane::model_comparison {dir blocks sent nb1 nb2 indices extra_ps height_mv width_ui low_v high_v} {
+    set lane [file dirname $dir]
+    set result [model::compare $dir $blocks run2_model $sent $nb1 $nb2 $indices $extra_ps $height_mv $width_ui \
+        $low_v $high_v [file join $lane run2_bits.txt] [file join $lane run2.txt]]
+    dict for {name value} $result {puts "$name = $value"}
     return $result
 }
 
@@ -1549,7 +1547,7 @@ proc lane::main {argv} {
     set schedule [dict get $schedules 2]
     if {[catch {model_comparison [file join $dir model] [dict get $model blocks] [dict get $schedule sent] \
             [dict get $schedule nb1] [dict get $schedule nb2] $eye_indices [expr {-$skew * 1e12}] $eye_mv \
-            [expr {$width / $clock_period}]} message]} {
+            [expr {$width / $clock_period}] $pad_low $pad_high} message]} {
         fail "model comparison: $message"
     }
 

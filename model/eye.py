@@ -278,18 +278,6 @@ def shift_rows(pmf, shift):
     return (1 - part) * lower + part * upper
 
 
-def sample_rows(values, position, left, right):
-    """values[row] read at fractional bin positions, with fixed values off either end."""
-    bins = values.shape[1]
-    whole = np.floor(position).astype(int)
-    part = position - whole
-    a = np.take_along_axis(values, np.clip(whole, 0, bins - 1), axis=1)
-    b = np.take_along_axis(values, np.clip(whole + 1, 0, bins - 1), axis=1)
-    result = (1 - part) * a + part * b
-    result = np.where(whole < 0, left, result)
-    return np.where(whole + 1 > bins - 1, right, result)
-
-
 def gaussian_kernel(sigma, step, width=8.0):
     if sigma <= 0:
         return np.array([1.0])

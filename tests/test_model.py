@@ -508,3 +508,230 @@ def test_launch_command(tmp_path, capsys):
     path.write_text("time v(dq_core) v(vref)\n0 1 1.4\n1e-12 1 1.4\n2e-12 1 1.4\n")
     assert blocks.main(["launch", "--wave", str(path), *window]) == 2
     assert blocks.main(["launch", "--wave", str(tmp_path / "none.txt"), *window]) == 2
+
+
+# transitions folded as a chain of bits
+
+def test_fold_matches_every_bit_sequence():
+    """Each row's distribution against all 2^6 sequences, rising and falling steps unequal."""
+    rng = np.random.default_rng(4)
+    rows, columns = 3, 5
+    rise = rng.integers(1, 40, (rows, columns)) * eye.DV
+    fall = -rng.integers(1, 40, (rows, columns)) * eye.DV
+    swing = 30 * eye.DV
+    bins, origin = 400, 150
+    for forced in (None, (2, 1), (2, 0)):
+        pmf = eye.fold_transitions(rise, fall, swing, bins, origin, forced)
+        expected = np.zeros((rows, bins))
+        for sequence in range(2 ** (columns + 1)):
+            bits = [(sequence >> k) & 1 for k in range(columns + 1)]
+            if forced is not None and bits[forced[0] + 1] != forced[1]:
+                continue
+            value = np.full(rows, swing * bits[0])
+            for k in range(columns):
+                if bits[k + 1] > bits[k]:
+                    value += rise[:, k]
+                elif bits[k + 1] < bits[k]:
+                    value += fall[:, k]
+            index = np.round(value / eye.DV).astype(int) + origin
+            expected[np.arange(rows), index] += 1
+        expected /= expected.sum(axis=1, keepdims=True)
+        assert np.abs(pmf - expected).max() < 1e-12
+
+
+# agreement figure
+
+LANE = {"lane_height": 0.7618, "lane_width_ui": 0.895, "lane_low": 0.9098, "lane_high": 1.8}
+
+
+def square(low=0.9098, high=1.8):
+    """A model with no channel: the DC levels as a square wave."""
+    edge = np.ones(eye.POINTS) * (high - low)
+    return stepped(edge, -edge, low=low)
+
+
+def test_square_wave_fails_both():
+    resp = square()
+    dq = np.random.default_rng(6).integers(0, 2, 160)
+    zero = np.zeros(len(dq), dtype=int)
+    model = eye.compare_eye(resp, {"dq": dq, "nb1": zero, "nb2": zero}, np.arange(12, 148), UI)
+    assert model["height"] == pytest.approx(0.8902, abs=1e-4)
+    assert model["crossing_width"] == pytest.approx(1.0, abs=1e-3)
+    result = eye.agreement(model, resp["low"], resp["low"] + resp["swing"], **LANE)
+    assert result["height_error"] == pytest.approx(100.0, abs=0.5)
+    assert result["width_error"] == pytest.approx(100.0, abs=1.0)
+    assert result["height_error"] > 20 and result["width_error"] > 20
+
+
+def lane_closures():
+    swing = LANE["lane_high"] - LANE["lane_low"]
+    return swing - LANE["lane_height"], 1 - LANE["lane_width_ui"]
+
+
+@pytest.mark.parametrize("factor,error", [(2.0, 100.0), (1.0, 0.0), (0.5, 50.0), (1.5, 50.0)])
+def test_closure_error_known(factor, error):
+    height_closure, width_closure = lane_closures()
+    swing = LANE["lane_high"] - LANE["lane_low"]
+    model = {"height": swing - factor * height_closure, "crossing_width": 1 - factor * width_closure}
+    result = eye.agreement(model, LANE["lane_low"], LANE["lane_high"], **LANE)
+    assert result["height_error"] == pytest.approx(error, abs=1e-6)
+    assert result["width_error"] == pytest.approx(error, abs=1e-6)
+    assert result["model"]["height"] == pytest.approx(factor * height_closure)
+
+
+def test_model_height_taken_on_the_lane_levels():
+    """A model whose levels are twice as far apart, with twice the height, closes as much as the lane."""
+    height_closure, width_closure = lane_closures()
+    model = {"height": 2 * LANE["lane_height"], "crossing_width": LANE["lane_width_ui"]}
+    low, high = 0.0, 2 * (LANE["lane_high"] - LANE["lane_low"])
+    result = eye.agreement(model, low, high, **LANE)
+    assert result["height_error"] == pytest.approx(0.0, abs=1e-9)
+    assert result["model"]["height"] == pytest.approx(height_closure)
+
+
+def test_closure_bad_inputs():
+    model = {"height": 0.8, "crossing_width": 0.9}
+    with pytest.raises(eye.ModelError):
+        eye.agreement(model, 0.9, 1.8, 0.95, 0.9, 0.9, 1.8)
+    with pytest.raises(eye.ModelError):
+        eye.agreement(model, 0.9, 1.8, 0.7, 1.0, 0.9, 1.8)
+    with pytest.raises(eye.ModelError):
+        eye.agreement(model, 0.9, 1.8, 0.7, 0.9, 1.8, 0.9)
+    with pytest.raises(eye.ModelError):
+        eye.closure_error_pct(1.0, float("nan"))
+
+
+# driver's edges
+
+def edge_file(path, low=0.6, high=1.8, rise_at=1.1e-9, fall_at=7.08e-9, end=None, drop=None):
+    time = np.arange(0, 13e-9, 1e-12)
+    end = low if end is None else end
+    up = np.clip((time - rise_at + 40e-12) / 80e-12, 0, 1)
+    down = np.clip((time - fall_at + 50e-12) / 100e-12, 0, 1)
+    pad = low + (high - low) * up - (high - end) * down
+    columns = {"time": time, "v(dq_tx)": pad, "v(dq_rx)": pad, "v(nb1_rx)": pad * 0}
+    if drop:
+        del columns[drop]
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{x:.6e}" for x in row) for row in rows) + "\n")
+    return path
+
+
+def test_edges_known(tmp_path):
+    edges = eye.read_edges(edge_file(tmp_path / "e.txt"), 1.8)
+    assert edges["low"] == pytest.approx(0.6)
+    assert edges["high"] == pytest.approx(1.8)
+    assert edges["rise"][-1] == pytest.approx(1.2)
+    assert edges["fall"][-1] == pytest.approx(-1.2)
+    rise_half = np.argmax(edges["rise"] >= 0.6) * eye.DT
+    fall_half = np.argmax(edges["fall"] <= -0.6) * eye.DT
+    assert rise_half == pytest.approx(1.1e-9 - eye.SOURCE_RISE, abs=1.5e-12)
+    assert fall_half == pytest.approx(7.08e-9 - eye.SOURCE_FALL, abs=1.5e-12)
+
+
+@pytest.mark.parametrize("change", [
+    {"end": 0.7}, {"rise_at": 1.0e-9}, {"high": 0.7}, {"drop": "v(dq_tx)"},
+])
+def test_edges_bad(tmp_path, change):
+    with pytest.raises(eye.ModelError):
+        eye.read_edges(edge_file(tmp_path / "e.txt", **change), 1.8)
+
+
+def test_edges_missing(tmp_path):
+    with pytest.raises(eye.ModelError):
+        eye.read_edges(tmp_path / "none.txt", 1.8)
+
+
+# transmitter's duty-cycle distortion
+
+def write_launch(path, resp, shift=3.1e-9):
+    bits = np.tile(eye.LAUNCH_WORD, 6)
+    quiet = np.zeros(len(bits), dtype=int)
+    wave = eye.waveform(resp, {"dq": bits, "nb1": quiet, "nb2": quiet}, UI)
+    time = np.arange(len(wave)) * eye.DT + shift
+    rows = np.column_stack([time, wave, np.full(len(wave), 0.3)])
+    path.write_text("time v(dq_core) v(vref)\n" + "\n".join(f"{t:.6e} {v:.6e} {r:.6e}" for t, v, r in rows) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("dcd", [20, -20])
+def test_transmit_dcd_known(tmp_path, dcd):
+    plain = stepped(ramp(0.6, 150, 30), ramp(-0.6, 150, 30))
+    skewed = stepped(ramp(0.6, 150, 30 + dcd // 2), ramp(-0.6, 150, 30 - dcd // 2))
+    path = write_launch(tmp_path / "launch.txt", skewed)
+    assert eye.transmit_dcd(plain, path, UI) == pytest.approx(dcd, abs=0.2)
+    assert eye.transmit_dcd(skewed, path, UI) == pytest.approx(0.0, abs=0.2)
+
+
+def test_transmit_dcd_bad(tmp_path):
+    plain = stepped(ramp(0.6, 150, 30), ramp(-0.6, 150, 30))
+    path = tmp_path / "launch.txt"
+    path.write_text("time v(dq_core) v(vref)\n0 0 0.3\n1e-9 0 0.3\n2e-9 0 0.3\n")
+    with pytest.raises(eye.ModelError):
+        eye.transmit_dcd(plain, path, UI)
+    with pytest.raises(eye.ModelError):
+        eye.transmit_dcd(plain, tmp_path / "none.txt", UI)
+
+
+def test_responses_apply_the_dcd(tmp_path):
+    """Half the distortion on each direction of the transmit steps, rising late when positive."""
+    edges = eye.read_edges(edge_file(tmp_path / "e.txt"), 1.8)
+    p = eye.channel.read_params()
+    plain = eye.responses(p, figures(), edges)
+    late = eye.responses(p, figures(), edges, tx_dcd_ps=20.0)
+    for name, moved in (("rise", 10), ("fall", -10)):
+        half = abs(plain["tx"][name][-1]) / 2
+        before = np.argmax(np.abs(plain["tx"][name]) >= half)
+        after = np.argmax(np.abs(late["tx"][name]) >= half)
+        assert after - before == pytest.approx(moved, abs=1)
+
+
+# edge classes
+
+def class_wave(bits, starts, early, low=0.9, high=1.8, latency=400e-12):
+    """Pad with 50 ps ramps whose mid crossings come latency after each change, rises after one zero early."""
+    time = np.arange(0, starts[-1] + 2e-9, 1e-12)
+    wave = np.full(len(time), high if bits[0] else low)
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        crossing = starts[n] + latency
+        if bits[n] and bits[n - 1] == 0 and (n < 2 or bits[n - 2] == 1):
+            crossing -= early
+        sign = 1 if bits[n] else -1
+        wave += sign * (high - low) * np.clip((time - crossing + 25e-12) / 50e-12, 0, 1)
+    return time, wave
+
+
+@pytest.mark.parametrize("early", [15e-12, -15e-12])
+def test_edge_classes_known(early):
+    bits = np.random.default_rng(7).integers(0, 2, 200)
+    starts = 1e-9 + np.arange(len(bits)) * 500e-12
+    time, wave = class_wave(bits, starts, early)
+    late, classes = eye.edge_offsets(time, wave, 1.35, starts, bits, range(10, 190), 500e-12)
+    means = eye.class_means(late, classes)
+    others = [value for key, (value, _) in means.items() if key != ("rise", 1)]
+    assert means[("rise", 1)][0] - others[0] == pytest.approx(-early, abs=0.2e-12)
+    assert max(others) - min(others) == pytest.approx(0.0, abs=0.2e-12)
+
+
+def test_edge_classes_flat_fails():
+    bits = np.random.default_rng(7).integers(0, 2, 40)
+    starts = 1e-9 + np.arange(len(bits)) * 500e-12
+    time = np.arange(0, 25e-9, 1e-12)
+    with pytest.raises(eye.ModelError):
+        eye.edge_offsets(time, np.full(len(time), 0.9), 1.35, starts, bits, range(2, 38), 500e-12)
+
+
+@pytest.mark.parametrize("text", ["", "0 1e-9 1 0 0\n2 2e-9 0 0 0\n", "0 soon 1 0 0\n", "0 1e-9 2 0 0\n"])
+def test_lane_bits_garbled(tmp_path, text):
+    with pytest.raises(eye.ModelError):
+        eye.read_lane_bits(write(tmp_path / "bits.txt", text))
+
+
+def test_compare_fails_without_edges(tmp_path):
+    write(tmp_path / "f.txt", figures_text())
+    write(tmp_path / "bits.txt", "0 1 0 0 1\n1 0 0 0 1\n")
+    assert eye.main(["compare", "--figures", str(tmp_path / "f.txt"), "--bits", str(tmp_path / "bits.txt"),
+                     "--height-mv", "700", "--width-ui", "0.9", "--low-v", "0.9", "--high-v", "1.8"]) == 2

@@ -62,8 +62,8 @@ same sweep_ends [lrange [model::sweep_codes] 0 3] {{0 0} {0 21} {0 42} {0 63}}
 # comparison input
 set folder [file join [pwd] build test_model]
 file mkdir $folder
-fails compare_lengths {model::compare $folder blocks.txt run2 {0 1 0} {1 0} {1 0 1} {1} -60 700 0.9} "*bits*"
-fails compare_missing_figures {model::compare $folder [file join $folder none.txt] run2 {0 1 0 1} {1 0 1 0} {1 0 1 0} {1 2} -60 700 0.9} "*run2 failed*"
+fails compare_lengths {model::compare $folder blocks.txt run2 {0 1 0} {1 0} {1 0 1} {1} -60 700 0.9 0.91 1.8} "*bits*"
+fails compare_missing_figures {model::compare $folder [file join $folder none.txt] run2 {0 1 0 1} {1 0 1 0} {1 0 1 0} {1 2} -60 700 0.9 0.91 1.8} "*run2 failed*"
 file delete -force $folder
 
 # initial conditions of the flip deck

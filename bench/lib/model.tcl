@@ -733,8 +733,11 @@ proc model::driver_at {dir header library vdd pu pd} {
 # the model's pad eye on a lane run's bits, against the lane's own figures
 #
 # dq, nb1 and nb2 are the bits sent from the first bit on, compared the
-# indices of dq that the lane compared.
-proc model::compare {dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui} {
+# indices of dq that the lane compared, low_v and high_v the lane's receive
+# pad levels.  With the lane's bit file and waveform the edge classes of
+# both pads are compared as well.
+proc model::compare {dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui low_v high_v
+        {lane_bits ""} {lane_wave ""}} {
     if {[llength $dq] != [llength $nb1] || [llength $dq] != [llength $nb2]} {
         error "compare: [llength $dq], [llength $nb1] and [llength $nb2] bits"
     }
@@ -746,8 +749,11 @@ proc model::compare {dir blocks name dq nb1 nb2 compared extra_ps height_mv widt
     }
     set bits [file join $dir $name.bits]
     spit $bits [join $lines \n]\n
-    set result [figures_from [python $dir $name eye.py compare --figures $blocks --bits $bits \
-        --extra-ps $extra_ps --height-mv $height_mv --width-ui $width_ui]]
-    need $result {model_height_error_pct model_width_error_pct} "the comparison"
+    set command [list eye.py compare --figures $blocks --bits $bits --extra-ps $extra_ps \
+        --height-mv $height_mv --width-ui $width_ui --low-v $low_v --high-v $high_v]
+    if {$lane_bits ne "" || $lane_wave ne ""} {lappend command --lane-bits $lane_bits --lane-wave $lane_wave}
+    set result [figures_from [python $dir $name {*}$command]]
+    need $result {model_height_error_pct model_width_error_pct model_height_closure_mv model_width_closure_ps
+        lane_height_closure_mv lane_width_closure_ps} "the comparison"
     return $result
 }
