@@ -433,6 +433,12 @@ Twin trained without the transmit launch offset
 Launch deck ended before the strobe's last crossing
    In a clean-clone sign-off run the lane's model stopped at ss and ff with "the strobe pair stops crossing before 17.000 ns". The launch deck ran 400 ps past its 9 to 17 ns window, and the measure needs a strobe crossing after the window to pair the last DQ crossings with. With the redrawn clkdiv_iq the strobe reached the receive pads 0.36 to 0.41 ns after its transmit edge at ss, so its crossings there fell at 16.92 and about 17.47 ns, the first inside the window and the second past the end of the run. The deck now runs 1 ns past the window, a path delay plus a strobe half period, and the same deck at ss then measures its offset.
 
+Agreement rows that could not fail
+   The model's agreement rows compared its pad eye with the lane's on the same bits, but that eye is 85 to 90 % open, so a model with no channel at all, the DC levels as a square wave, came within 20 % of the lane at every corner. On 136 bits the transistors closed 52.4 ps of the UI at tt and the model 8 ps, because its source was one linear ramp of the driver's mean edge behind the pull-down impedance. The rows now compare the closures, UI less width and DC swing less height, and the model's source is the driver's own rising and falling transmit pad into the channel, with the transmitter's duty-cycle distortion from the launch deck (``doc/model.rst``, "Agreement with the lane").
+
+Driver's pad still moving 3 ns after its edge
+   The first driver deck into the channel switched its edges 3 ns apart. At tt the transmit pad was still 6 mV above VDDQ and the receive pad 11 mV below it 2.9 ns after the rising edge, because the line's skin and dielectric loss settle over nanoseconds, so the model's steps were cut short. The edges are now 6 ns apart, and both pads settle within 1 mV.
+
 Benches
 -------
 

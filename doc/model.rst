@@ -6,21 +6,25 @@ The model estimates the trained byte eye at the receive pad at a bit error rate 
 Pulse and crosstalk responses
 -----------------------------
 
-The channel is the per-length RLGC table of ``spice/channel.param``, the same one the SPICE ladder uses, turned into the six-port Y matrix of the DQ bundle by ``model/channel.py``. Each end carries its 200 fF of pad and ESD capacitance. The driver is a linear source, 0 to VDDQ behind the measured pull-down impedance, with a linear edge whose 10 to 90 % time is the mean of the measured rise and fall. The far ends are loaded by the ODT, whose resistance is a quarter of the replica pull-up leg at the ODT code. Both are AC ground, so the levels come out as VDDQ and the divider of pull-down and line resistance against the termination.
+The channel is the per-length RLGC table of ``spice/channel.param``, the same one the SPICE ladder uses, turned into the six-port Y matrix of the DQ bundle by ``model/channel.py``. Each end carries its 200 fF of pad and ESD capacitance. The far ends are loaded by the ODT, whose resistance is a quarter of the replica pull-up leg at the ODT code.
 
-The victim's pulse response and the far-end crosstalk from each neighbour are computed on a 1 ps grid by FFT, as in the ladder check.
+The source is the driver's own transmit pad. The driver deck runs drv6 at the model's trim codes into the SPICE DQ bundle, its neighbours held low by their own drivers, with the receive pads and the ODT at the pull-up code, and keeps the transmit pad through one rising and one falling edge 6 ns apart. These two steps drive the victim's near end of the channel model as voltages, and the same steps at a neighbour's near end give that neighbour's far-end crosstalk, with the victim's near end held by the driver's mean impedance. The channel is linear about VDDQ, where the termination holds the far ends, so the receive levels are VDDQ less the DC transfer of the transmit pad's distance from VDDQ. Any bit stream is the low level plus a rising step at every change to one and a falling step at every change to zero, so the rising and falling edges keep their own shapes and delays.
+
+The driver deck's din comes from a kit buffer, while in the lane it comes from ser8. The transmitter's duty-cycle distortion is therefore taken from the launch deck, which runs ser8, drv6 and the package on the word 00010111. Its rising less falling Vref crossing time over 9 to 17 ns, less the model's own on the same word, is split between the two steps, rising edges half of it later and falling edges half of it earlier (``tx_dcd_ps``). At tt in the model run kept for the agreement below it was -66.0 ps, because the buffer-driven deck puts rising edges 46 ps behind falling ones at the receive pad where ser8 puts them 20 ps ahead. The even and odd bits of ser8 are not told apart.
+
+The steps are computed on a 1 ps grid by FFT, as in the ladder check.
 
 Statistical eye
 ---------------
 
-For each sampling instant over one UI the interference of every other bit of the victim and of both neighbours is folded as independent equiprobable bits on a 0.5 mV grid, then convolved with Gaussian noise. The error rate against threshold is the mean of the two conditional tails. Timing jitter is folded along the time axis: random jitter of data and strobe together (their root sum of squares), the delay line's data-dependent jitter and the data path's duty-cycle distortion, each of the last two as a dual Dirac.
+For each sampling instant over one UI the victim's bits are folded by their transitions, a bit at a time with the last bit as the state, since it decides whether the next change rises or falls. Bits are independent and equiprobable, the sampled bit is forced to one and to zero, and every transition that has settled at every instant is summed into the level of the bit before the fold starts. Both neighbours are folded the same way and added as independent crosstalk. The grid is 0.5 mV, and it is widened while any probability falls off it. Gaussian noise is then convolved in, and the error rate against threshold is the mean of the two conditional tails. Timing jitter is folded along the time axis: random jitter of data and strobe together (their root sum of squares), the delay line's data-dependent jitter and the data path's duty-cycle distortion, each of the last two as a dual Dirac.
 
 The sampler offset is the specification's 3-sigma bound, taken as a fixed shift of the threshold either way. The eye height is twice the smaller margin about the Vref level, less twice the offset. The horizontal opening is where the whole band of Vref plus and minus the offset stays below the target rate. Vref is the DAC code nearest the middle of the pad levels, so its step error is in the height.
 
 Byte eye
 --------
 
-Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The even sampler takes the Q clock's rising edges and the odd sampler its falling edges, so each DQ is sampled at two instants, half the difference of the rising and falling I-to-Q spacings either side of the mean. The mean crossing is that of a transition with every other bit random. Each DQ has a skew, its package skew from the table below plus the transmit launch offset, and the code that training found. Its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ and both samplers, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it. The eye width is twice the smaller margin either side of the sampling instant, as the height is twice the smaller margin about Vref, and the whole common opening is printed beside it.
+Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The even sampler takes the Q clock's rising edges and the odd sampler its falling edges, so each DQ is sampled at two instants, half the difference of the rising and falling I-to-Q spacings either side of the mean. The mean crossing is that of a transition with every other bit random, the rising and falling crossings averaged. Each DQ has a skew, its package skew from the table below plus the transmit launch offset, and the code that training found. Its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ and both samplers, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it. The eye width is twice the smaller margin either side of the sampling instant, as the height is twice the smaller margin about Vref, and the whole common opening is printed beside it.
 
 ==========  ===  ===  ===  ==  ==  ==  ==  ==
 DQ          0    1    2    3   4   5   6   7
@@ -58,7 +62,7 @@ deck        measures
 ==========  =======================================================================
 legs        pu_leg and pd_leg at VDDQ/2 for codes 0 to 31 (one operating point)
 iq          clkdiv_iq loaded by ser8 and strobe_ser: I-to-Q spacing less 250 ps
-driver      drv6 into 60 ohm to VDDQ and to VSS: both impedances and the 10-90 edges
+driver      drv6 into 60 ohm to VDDQ and to VSS: both impedances and the 10-90 edges; drv6 into the DQ bundle and ODT: both pads of a rising and a falling edge
 data        rx_dq with parked sampler clocks: pad to sampler input, coarse 0 to 3 at fine 0, 21, 42 and 63
 flip        rx_dq and rx_dqs at the mid code: strobe path, and a bisection of the data edge's lead at which the even sampler just takes it
 launch      tx_dq and tx_dqs through the package into the receive terminations: DQ crossings against the strobe's
@@ -109,6 +113,31 @@ peak_kb       peak memory of the largest child
 bit_times     bit times simulated by the block decks
 ============  ==================================================================
 
-``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and returns the model's pad eye on exactly those bits with ``model_height_error_pct`` and ``model_width_error_pct``, the magnitudes of the model's error against the lane's figures. The model's pad eye height is the vertical opening at the best instant over the compared bits. Its width is the horizontal opening, in 1 ps steps, at that eye's vertical centre, where every compared one lies above and every compared zero below the threshold.
+Agreement with the lane
+-----------------------
+
+``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui low_v high_v ?lane_bits lane_wave?`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and runs the model on exactly those bits. The lane's pad eye is 85 to 90 % open, so the figures compare what closes it. For either eye the width closure is the UI less the eye width and the height closure is the DC swing between the lane's own receive pad levels less the eye height. The model's height is first scaled from its own levels to the lane's. The error is the difference of the two closures over the lane's closure.
+
+==================================  ==========================================================
+figure                              meaning
+==================================  ==========================================================
+model_height_error_pct              error of the model's height closure against the lane's
+model_width_error_pct               error of the model's width closure against the lane's
+lane_height_closure_mv              lane's DC swing less its pad eye height
+model_height_closure_mv             the same for the model, on the lane's levels
+lane_width_closure_ps               UI less the lane's pad eye width
+model_width_closure_ps              UI less the model's pad eye width
+model_pad_eye_height_mv             model's pad eye height on its own levels
+model_pad_crossing_width_ui         model's pad eye width, taken as the lane takes it
+model_eye_height_error_signed_pct   model's eye height against the lane's
+model_eye_width_error_signed_pct    model's horizontal opening at the eye's centre against the lane's width
+edge_PAD_DIR_after_N_lane_ps        mean crossing of an edge class against the mean of all edges, lane
+edge_PAD_DIR_after_N_model_ps       the same for the model
+edge_PAD_class_spread_SOURCE_ps     largest less smallest class mean at that pad
+==================================  ==========================================================
+
+The model's eye height is the vertical opening at the best instant over the compared bits. Its width is taken as the lane takes its own: the UI less the spread of the pad's crossings, at the middle of that eye, about their circular mean over the compared bits. A model with no channel, the DC levels as a square wave, closes nothing and is 100 % off on both figures, and a model with twice the lane's closure is 100 % off. An edge class is the direction of an edge and the run of one to seven bits before it (seven standing for seven or more), and each class's mean crossing is taken against the mean of every edge at the transmit pad (``tx``) and at the receive pad (``rx``), at each pad's middle level.
+
+The comparison can be rerun on a finished lane run without its transistor decks: the lane's run folder keeps ``run2_bits.txt`` and ``run2.txt``, and ``model/`` in it keeps ``blocks.txt``, ``driver_edges.txt``, ``launch.txt`` and ``run2_model.bits``. ``python3 model/eye.py compare`` takes them with the lane's pad eye and levels from its log.
 
 The lane bench calls ``model::run`` at its own corner, in ``model/`` of its run folder, and takes the trained pu, pd and ODT codes. Each of its two runs takes the deskew code of the twin's DQ with the same package skew, DQ 7 (+60 ps) for run 1 and DQ 0 (-60 ps) for run 2. The logic does not train Vref, so the lane sets it from its own pad levels. After run 2 the lane calls ``model::compare`` on that run's bits and prints the model's errors.
