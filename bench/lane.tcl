@@ -1175,6 +1175,21 @@ proc lane::code_source {dir header netlist vdd} {
         runs $runs model $model]
 }
 
+# DC levels at the receive pad of a run's own line, which the package skew
+# makes shorter or longer than the line of the levels deck, in a folder of
+# their own
+proc lane::line_levels {dir library header codes extra_ps vdd} {
+    file mkdir $dir
+    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    levels_deck $dir $library $header $codes
+    set deck [file join $dir levels.sp]
+    set text [slurp $deck]
+    if {[string first " dq_bundle\n" $text] < 0} {error "no dq_bundle line in $deck"}
+    spit $deck [string map [list " dq_bundle\n" " dq_bundle extra_ps=[format %.1f $extra_ps]\n"] $text]
+    run_all $dir levels 1
+    return [lrange [vref_code $dir $vdd] 1 2]
+}
+
 # Run 2's bits from the first one sent, the indices compared, the run's own
 # pad eye and levels; the model's figures are printed as they come.
 proc lane::model_comparison {dir blocks sent nb1 nb2 indices extra_ps height_mv width_ui low_v high_v} {
@@ -1543,11 +1558,17 @@ proc lane::main {argv} {
         }
     }
 
-    # the model's pad eye on run 2's bits
+    # the model's pad eye on run 2's bits, both on run 2's line
     set schedule [dict get $schedules 2]
-    if {[catch {model_comparison [file join $dir model] [dict get $model blocks] [dict get $schedule sent] \
+    if {[catch {
+        lassign [line_levels [file join $dir run2_levels] $library $header $codes [expr {-$skew * 1e12}] $vdd] \
+            run2_low run2_high
+        puts "run2_pad_low_v = [format %.4f $run2_low]"
+        puts "run2_pad_high_v = [format %.4f $run2_high]"
+        model_comparison [file join $dir model] [dict get $model blocks] [dict get $schedule sent] \
             [dict get $schedule nb1] [dict get $schedule nb2] $eye_indices [expr {-$skew * 1e12}] $eye_mv \
-            [expr {$width / $clock_period}] $pad_low $pad_high} message]} {
+            [expr {$width / $clock_period}] $run2_low $run2_high
+    } message]} {
         fail "model comparison: $message"
     }
 

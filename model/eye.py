@@ -167,6 +167,20 @@ def responses(p, figures, edges, extra_ps=0.0, tx_dcd_ps=0.0):
     """
     time = np.arange(POINTS) * DT
     vdd = figures["vdd_v"]
+    dc = {}
+    for extra in (0.0, extra_ps):
+        admittance = channel.bundle_admittance(p, np.array([0.0]), "dq", channel.length_mm(p, extra), True)
+        dc[extra] = channel.transfer(admittance, 1, 4, ports(figures, 1)).real[0]
+
+    # The deck's line has no extra length, so the steps are scaled for the
+    # line's DC resistance between the driver's low impedance and the termination.
+    odt = figures["odt_ohm"]
+    line = {extra: odt * (1 / value - 1) for extra, value in dc.items()}
+    pull_down = edges["low"] * (line[0.0] + odt) / (vdd - edges["low"])
+    low = vdd * pull_down / (pull_down + line[extra_ps] + odt)
+    scale = (vdd - low) / (vdd - edges["low"])
+    edges = dict(edges, low=low, high=vdd - scale * (vdd - edges["high"]),
+                 rise=edges["rise"] * scale, fall=edges["fall"] * scale)
     tx = {}
     for name, rising in (("rise", True), ("fall", False)):
         tx[name] = on_grid(edges[name], edge_shift(rising, tx_dcd_ps))
@@ -175,10 +189,8 @@ def responses(p, figures, edges, extra_ps=0.0, tx_dcd_ps=0.0):
         z_ports = ports(figures, source)
         result[key] = {name: channel.response(p, tx[name], time, "dq", source, 4, z_ports, extra_ps)
                        for name in ("rise", "fall")}
-    admittance = channel.bundle_admittance(p, np.array([0.0]), "dq", channel.length_mm(p, extra_ps), True)
-    dc = channel.transfer(admittance, 1, 4, ports(figures, 1)).real[0]
-    low = vdd - dc * (vdd - edges["low"])
-    high = vdd - dc * (vdd - edges["high"])
+    low = vdd - dc[extra_ps] * (vdd - edges["low"])
+    high = vdd - dc[extra_ps] * (vdd - edges["high"])
     result.update({"rise": result["own"]["rise"], "fall": result["own"]["fall"],
                    "xtalk": (result["nb1"], result["nb2"]), "low": low, "swing": high - low,
                    "tx_low": edges["low"], "tx_swing": edges["high"] - edges["low"]})
