@@ -145,9 +145,18 @@ def on_grid(step, delay=0.0):
     return np.interp(time, grid, step, left=0.0, right=step[-1])
 
 
-def edge_shift(rising, tx_dcd_ps):
-    """Rising edges come half the transmitter's duty-cycle distortion late and falling ones as much early."""
-    return (0.5 if rising else -0.5) * tx_dcd_ps * 1e-12
+STEP_NAMES = ("rise", "fall", "rise_single", "fall_single")
+
+
+def edge_shift(name, corrections):
+    """Rising edges come half the transmitter's duty-cycle distortion late and falling ones as much
+    early, and an edge after a single bit moves by its own correction as well."""
+    if not corrections:
+        return 0.0
+    shift = (0.5 if name.startswith("rise") else -0.5) * corrections["dcd_ps"]
+    if name.endswith("single"):
+        shift += corrections["single_" + name.split("_")[0] + "_ps"]
+    return shift * 1e-12
 
 
 def ports(figures, driven):
@@ -158,7 +167,7 @@ def ports(figures, driven):
     return z
 
 
-def responses(p, figures, edges, extra_ps=0.0, tx_dcd_ps=0.0):
+def responses(p, figures, edges, extra_ps=0.0, corrections=None):
     """Receive pad steps of the victim's own rising and falling edges and of each neighbour's.
 
     The transmit pad's measured steps drive the channel as voltages.  The channel is linear
@@ -181,17 +190,15 @@ def responses(p, figures, edges, extra_ps=0.0, tx_dcd_ps=0.0):
     scale = (vdd - low) / (vdd - edges["low"])
     edges = dict(edges, low=low, high=vdd - scale * (vdd - edges["high"]),
                  rise=edges["rise"] * scale, fall=edges["fall"] * scale)
-    tx = {}
-    for name, rising in (("rise", True), ("fall", False)):
-        tx[name] = on_grid(edges[name], edge_shift(rising, tx_dcd_ps))
+    tx = {name: on_grid(edges[name.split("_")[0]], edge_shift(name, corrections)) for name in STEP_NAMES}
     result = {"time": time, "tx": tx}
     for source, key in ((1, "own"), (0, "nb1"), (2, "nb2")):
         z_ports = ports(figures, source)
         result[key] = {name: channel.response(p, tx[name], time, "dq", source, 4, z_ports, extra_ps)
-                       for name in ("rise", "fall")}
+                       for name in STEP_NAMES}
     low = vdd - dc[extra_ps] * (vdd - edges["low"])
     high = vdd - dc[extra_ps] * (vdd - edges["high"])
-    result.update({"rise": result["own"]["rise"], "fall": result["own"]["fall"],
+    result.update({**result["own"],
                    "xtalk": (result["nb1"], result["nb2"]), "low": low, "swing": high - low,
                    "tx_low": edges["low"], "tx_swing": edges["high"] - edges["low"]})
     return result
@@ -246,28 +253,39 @@ def bit_span(steps, phases, ui_samples):
     return first, last
 
 
-def fold_transitions(rise, fall, swing, bins, origin, forced=None):
+def fold_transitions(steps, swing, bins, origin, forced=None):
     """Distribution of a bit stream's pad voltage per row, from its transitions.
 
-    rise and fall hold each transition's step value at every row, shape (rows, bits), and
-    the bit before the first adds swing when it is one.  Bits are independent and
+    steps holds each transition's step value at every row, shape (rows, bits), for rise and
+    fall and, where a change right after a single bit differs, rise_single and fall_single.
+    The bit before the first adds swing when it is one.  Bits are independent and
     equiprobable, except the bit at column forced[0], which is forced[1].  The state of the
-    fold is the last bit, since it decides the next transition's direction.
+    fold is the last two bits, since they decide the next transition's step.
     """
+    rise, fall = steps["rise"], steps["fall"]
+    rise_single, fall_single = steps.get("rise_single", rise), steps.get("fall_single", fall)
     rows = rise.shape[0]
     start = np.zeros((rows, bins))
     start[:, origin] = 1.0
-    state = {0: 0.5 * start, 1: 0.5 * shift_rows(start, np.full(rows, swing / DV))}
+    high = shift_rows(start, np.full(rows, swing / DV))
+
+    # the bit before the first follows a run, so its own change is settled either way
+    state = {(0, 0): 0.25 * start, (1, 0): 0.25 * start, (0, 1): 0.25 * high, (1, 1): 0.25 * high}
     for column in range(rise.shape[1]):
         weight = 1.0 if forced is not None and forced[0] == column else 0.5
         bits = (forced[1],) if weight == 1.0 else (0, 1)
-        new = {0: np.zeros_like(start), 1: np.zeros_like(start)}
-        for bit in bits:
-            kept = state[bit]
-            moved = shift_rows(state[1 - bit], (rise if bit else fall)[:, column] / DV)
-            new[bit] = weight * (kept + moved)
+        new = {key: np.zeros_like(start) for key in state}
+        for (before, last), pmf in state.items():
+            for bit in bits:
+                if bit == last:
+                    moved = pmf
+                else:
+                    single = before != last
+                    table = (rise_single if single else rise) if bit else (fall_single if single else fall)
+                    moved = shift_rows(pmf, table[:, column] / DV)
+                new[(last, bit)] += weight * moved
         state = new
-    return state[0] + state[1]
+    return sum(state.values())
 
 
 def convolve_each(pmf, kernels, centre):
@@ -341,15 +359,16 @@ def neighbour_pmf(resp, phases, ui_samples):
     """Crosstalk of both neighbours per row, on a grid about zero, and the grid's zero bin."""
     terms = []
     for wave in resp["xtalk"]:
-        first, last = bit_span((wave["rise"], wave["fall"]), phases, ui_samples)
-        terms.append((step_cursors(wave["rise"], phases, ui_samples, first, last),
-                      step_cursors(wave["fall"], phases, ui_samples, first, last), wave["rise"][-1]))
-    span = sum(np.abs(r).sum(axis=1).max() + np.abs(f).sum(axis=1).max() + abs(s) for r, f, s in terms) + 0.01
-    centre = int(math.ceil(span / DV))
+        names = [name for name in STEP_NAMES if name in wave]
+        first, last = bit_span([wave[name] for name in names], phases, ui_samples)
+        terms.append(({name: step_cursors(wave[name], phases, ui_samples, first, last) for name in names},
+                      wave["rise"][-1]))
+    span = sum(max(np.abs(c).sum(axis=1).max() for c in cursors.values()) * 2 + abs(s) for cursors, s in terms)
+    centre = int(math.ceil((span + 0.01) / DV))
     bins = 2 * centre + 1
     pmf = None
-    for rise, fall, swing in terms:
-        part = fold_transitions(rise, fall, swing, bins, centre)
+    for cursors, swing in terms:
+        part = fold_transitions(cursors, swing, bins, centre)
         pmf = part if pmf is None else convolve_each(pmf, part, centre)
     return pmf, centre
 
@@ -366,10 +385,10 @@ def ber_map(resp, figures, vref, with_noise=True, with_jitter=True):
     centre = int(round(mean_crossing(resp, vref, figures["ui_ps"] * 1e-12) / DT)) + ui_samples // 2
     phases = np.arange(centre - ui_samples // 2, centre - ui_samples // 2 + ui_samples)
     low, swing = resp["low"], resp["rise"][-1]
-    first, last = bit_span((resp["rise"], resp["fall"]), phases, ui_samples)
+    names = [name for name in STEP_NAMES if name in resp]
+    first, last = bit_span([resp[name] for name in names], phases, ui_samples)
     first = min(first, 0)
-    rise = step_cursors(resp["rise"], phases, ui_samples, first, last)
-    fall = step_cursors(resp["fall"], phases, ui_samples, first, last)
+    cursors = {name: step_cursors(resp[name], phases, ui_samples, first, last) for name in names}
     crosstalk, crosstalk_centre = neighbour_pmf(resp, phases, ui_samples)
 
     # grid about the levels, widened while any mass falls off it
@@ -379,7 +398,7 @@ def ber_map(resp, figures, vref, with_noise=True, with_jitter=True):
         bins = origin + int(math.ceil((swing + margin) / DV)) + 1
         given = {}
         for bit in (0, 1):
-            pmf = fold_transitions(rise, fall, swing, bins, origin, forced=(-first, bit))
+            pmf = fold_transitions(cursors, swing, bins, origin, forced=(-first, bit))
             given[bit] = convolve_each(pmf, crosstalk, crosstalk_centre)
         lost = max(1.0 - given[bit].sum(axis=1).min() for bit in (0, 1))
         if lost < 1e-15:
@@ -404,43 +423,26 @@ def ber_map(resp, figures, vref, with_noise=True, with_jitter=True):
     return {"ber": ber, "levels": levels, "times": phases * DT, "main": means[1] - means[0]}
 
 
-def mean_transition(resp, rising, ui_samples):
-    """Pad voltage of a rising or falling transition with every other bit random, its expectation."""
-    rise, fall = resp["rise"], resp["fall"]
-    count = len(rise)
-    time = np.arange(count)
-
-    def at(step, bits_later):
-        index = time - bits_later * ui_samples
-        return np.where(index < 0, 0.0, step[np.clip(index, 0, count - 1)])
-
-    wave = np.full(count, resp["low"] + resp["swing"] / 2)
-    for j in range(-(count // ui_samples) - 2, -1):
-        wave += (at(rise, j) + at(fall, j)) / 4
-    wave += (at(fall, -1) if rising else at(rise, -1)) / 2
-    wave += at(rise, 0) if rising else at(fall, 0)
-    wave += (at(fall, 1) if rising else at(rise, 1)) / 2
-    for j in range(2, count // ui_samples + 1):
-        wave += (at(rise, j) + at(fall, j)) / 4
-    return wave
-
-
-def mean_crossing(resp, vref, ui):
-    """Mean threshold crossing of a transition with every other bit random, rising and falling averaged."""
-    time = resp["time"]
+def mean_crossing(resp, vref, ui, count=1024):
+    """Mean Vref crossing of random traffic, rising and falling averaged, as the time after the
+    start of the bit whose change makes it.  The whole UI is the one nearest the steps' own
+    mid-level crossings."""
     ui_samples = int(round(ui / DT))
-    times = []
-    for rising in (True, False):
-        step = resp["rise"] if rising else -resp["fall"]
-        half = int(np.argmax(step >= step[-1] / 2))
-        window = slice(max(0, half - ui_samples), half + ui_samples)
-        segment = mean_transition(resp, rising, ui_samples)[window] - vref
-        index = np.nonzero(np.sign(segment[:-1]) != np.sign(segment[1:]))[0]
-        if len(index) == 0:
-            raise ModelError("the mean transition never crosses Vref")
-        i = index[np.argmin(np.abs(index - (half - window.start)))]
-        times.append(time[window][i] + DT * segment[i] / (segment[i] - segment[i + 1]))
-    return sum(times) / 2
+    rng = np.random.default_rng(12)
+    bits = {name: rng.integers(0, 2, count) for name in ("dq", "nb1", "nb2")}
+    wave = waveform(resp, bits, ui_samples)
+    time = np.arange(len(wave)) * DT
+    inside = (time > START + 8 * ui) & (time < START + (count - 8) * ui)
+    means = []
+    for direction, step in (("rise", resp["rise"]), ("fall", -resp["fall"])):
+        found = level_crossings(time[inside], wave[inside], vref, direction)
+        if len(found) < 8:
+            raise ModelError(f"random traffic crosses Vref {len(found)} times {direction}")
+        angle = 2 * np.pi * (found - START) / ui
+        phase = math.atan2(np.sin(angle).sum(), np.cos(angle).sum()) / (2 * np.pi) * ui
+        latency = np.argmax(step >= step[-1] / 2) * DT - START
+        means.append(START + latency + ((phase - latency + ui / 2) % ui - ui / 2))
+    return sum(means) / 2
 
 
 def opening(ber, levels, row, vref, band, target):
@@ -546,17 +548,26 @@ def timing_budget(figures, residuals, isi_ps):
 
 # deterministic waveform on given bits
 
-def transition_wave(rise, fall, bits, ui_samples, length):
-    """Sum of the rising and falling steps at each change of bits, the level before bit 0 being zero."""
-    changes = np.diff(np.concatenate([[0], bits]))
+def transition_wave(steps, bits, ui_samples, length):
+    """Sum of the steps at each change of bits, the level before bit 0 being zero.
+
+    A change right after a single bit takes the single-bit step of its direction where the
+    steps have one.
+    """
+    padded = np.concatenate([[0, 0], bits])
+    changes = np.diff(padded)[1:]
+    single = (padded[1:-1] != padded[:-2]) & (changes != 0)
+    single[0] = False
     total = np.zeros(length)
-    for direction, step in ((1, rise), (-1, fall)):
-        train = np.zeros(length)
-        train[np.nonzero(changes == direction)[0] * ui_samples] = 1.0
-        increments = np.diff(step, prepend=0.0)
-        size = 2 * length
-        moves = np.fft.irfft(np.fft.rfft(train, size) * np.fft.rfft(increments, size), size)[:length]
-        total += np.cumsum(moves)
+    for direction, name in ((1, "rise"), (-1, "fall")):
+        for after_single in (False, True):
+            step = steps.get(name + "_single", steps[name]) if after_single else steps[name]
+            train = np.zeros(length)
+            train[np.nonzero((changes == direction) & (single == after_single))[0] * ui_samples] = 1.0
+            increments = np.diff(step, prepend=0.0)
+            size = 2 * length
+            moves = np.fft.irfft(np.fft.rfft(train, size) * np.fft.rfft(increments, size), size)[:length]
+            total += np.cumsum(moves)
     return total
 
 
@@ -564,15 +575,15 @@ def waveform(resp, bits, ui_samples):
     """Victim pad voltage for the victim's and both neighbours' bits, by superposition of their transitions."""
     length = len(bits["dq"]) * ui_samples + len(resp["rise"])
     total = np.full(length, resp["low"])
-    total += transition_wave(resp["rise"], resp["fall"], bits["dq"], ui_samples, length)
+    total += transition_wave(resp, bits["dq"], ui_samples, length)
     for name, wave in zip(("nb1", "nb2"), resp["xtalk"]):
-        total += transition_wave(wave["rise"], wave["fall"], bits[name], ui_samples, length)
+        total += transition_wave(wave, bits[name], ui_samples, length)
     return total
 
 
 def transmit_wave(resp, bits, ui_samples):
     length = len(bits) * ui_samples + len(resp["tx"]["rise"])
-    return resp["tx_low"] + transition_wave(resp["tx"]["rise"], resp["tx"]["fall"], bits, ui_samples, length)
+    return resp["tx_low"] + transition_wave(resp["tx"], bits, ui_samples, length)
 
 
 def crossing_width(crossings, ui):
@@ -670,24 +681,38 @@ LAUNCH_WINDOW = (9e-9, 17e-9)
 LAUNCH_PROBES = ("v(dq_core)", "v(vref)")
 
 
-def rise_less_fall(rises, falls, ui):
-    """Mean rising crossing less mean falling crossing, each taken about the circular mean of all."""
-    every = np.concatenate([rises, falls])
-    if len(rises) == 0 or len(falls) == 0:
-        raise ModelError("crossings of one direction only")
-    angle = 2 * np.pi * every / ui
+def crossing_classes(time, wave, level, window, ui):
+    """Mean crossing of each class in window against the circular mean of them all.
+
+    A class is the direction and the run before the edge, in whole UI since the crossing before.
+    """
+    up = level_crossings(time, wave, level, "rise")
+    down = level_crossings(time, wave, level, "fall")
+    found = np.concatenate([up, down])
+    order = np.argsort(found)
+    found = found[order]
+    rising = np.concatenate([np.ones(len(up), dtype=bool), np.zeros(len(down), dtype=bool)])[order]
+    keep = np.nonzero((found >= window[0]) & (found < window[1]))[0]
+    keep = keep[keep > 0]
+    if len(keep) < 4:
+        raise ModelError(f"{len(keep)} crossings from {window[0] * 1e9:.3f} to {window[1] * 1e9:.3f} ns, too few")
+    angle = 2 * np.pi * found[keep] / ui
     mean = math.atan2(np.sin(angle).sum(), np.cos(angle).sum()) / (2 * np.pi) * ui
+    table = {}
+    for k in keep:
+        run = int(round((found[k] - found[k - 1]) / ui))
+        offset = found[k] - mean - ui * round((found[k] - mean) / ui)
+        table.setdefault(("rise" if rising[k] else "fall", run), []).append(offset)
+    return {key: float(np.mean(values)) for key, values in table.items()}
 
-    def offsets(times):
-        return times - mean - ui * np.round((times - mean) / ui)
-    return offsets(rises).mean() - offsets(falls).mean()
 
+def launch_corrections(resp, launch_path, ui_samples):
+    """Timing of the launch deck's edges less the model's own on the same word, in ps.
 
-def transmit_dcd(resp, launch_path, ui_samples):
-    """Rising less falling crossing time of the launch deck, less the model's own on the same word.
-
-    The launch deck runs the serializer, driver, package and termination, the model only the
-    driver from an ideal source, so the difference is what the serializer adds.
+    The launch deck runs the serializer, driver, package and termination, the model the driver
+    from a kit buffer, so the differences are what the serializer and its drive add.  The
+    word's edges after runs of three set the duty-cycle distortion, and those after a single
+    bit the correction of each direction's single-bit edges.
     """
     waves = read_wave(launch_path, LAUNCH_PROBES)
     time = waves["time"]
@@ -696,24 +721,26 @@ def transmit_dcd(resp, launch_path, ui_samples):
         raise ModelError(f"{launch_path}: no samples from 9 to 17 ns")
     vref = float(waves["v(vref)"][inside].mean())
     ui = ui_samples * DT
-    launch = {}
-    for direction in ("rise", "fall"):
-        found = level_crossings(time, waves["v(dq_core)"], vref, direction)
-        launch[direction] = found[(found >= LAUNCH_WINDOW[0]) & (found < LAUNCH_WINDOW[1])]
-    if len(launch["rise"]) + len(launch["fall"]) < 4:
-        raise ModelError(f"{launch_path}: too few crossings from 9 to 17 ns")
+    launch = crossing_classes(time, waves["v(dq_core)"], vref, LAUNCH_WINDOW, ui)
 
     bits = np.tile(LAUNCH_WORD, 6)
     quiet = np.zeros(len(bits), dtype=int)
     wave = waveform(resp, {"dq": bits, "nb1": quiet, "nb2": quiet}, ui_samples)
     model_time = np.arange(len(wave)) * DT
-    window = (START + 16 * ui, START + 32 * ui)
-    model = {}
+    model = crossing_classes(model_time, wave, vref, (START + 16 * ui, START + 32 * ui), ui)
+    needed = [(direction, run) for direction in ("rise", "fall") for run in (1, 3)]
+    for table, source in ((launch, launch_path), (model, "the model")):
+        missing = [f"{d} after {r}" for d, r in needed if (d, r) not in table]
+        if missing:
+            raise ModelError(f"{source}: no {', '.join(missing)} on the launch word")
+
+    def difference(table, a, b):
+        return table[a] - table[b]
+    corrections = {"dcd_ps": difference(launch, ("rise", 3), ("fall", 3)) - difference(model, ("rise", 3), ("fall", 3))}
     for direction in ("rise", "fall"):
-        found = level_crossings(model_time, wave, vref, direction)
-        model[direction] = found[(found >= window[0]) & (found < window[1])]
-    return (rise_less_fall(launch["rise"], launch["fall"], ui)
-            - rise_less_fall(model["rise"], model["fall"], ui)) * 1e12
+        corrections[f"single_{direction}_ps"] = (difference(launch, (direction, 1), (direction, 3))
+                                                 - difference(model, (direction, 1), (direction, 3)))
+    return {name: value * 1e12 for name, value in corrections.items()}
 
 
 # edge classes: each edge's crossing against the mean, by direction and the run before it
@@ -846,20 +873,26 @@ def beside(figures_path, given, name):
     return Path(given) if given else Path(figures_path).with_name(name)
 
 
-def model_responses(args, figures, p, extra_ps=0.0, with_dcd=True):
-    """Responses from the driver's edges, with the transmitter's duty-cycle distortion from the launch deck."""
+def model_responses(args, figures, p, extra_ps=0.0, corrected=True):
+    """Responses from the driver's edges, with the transmitter's timing from the launch deck."""
     edges = read_edges(beside(args.figures, args.edges, EDGE_FILE), figures["vdd_v"])
-    resp = responses(p, figures, edges, extra_ps)
-    if not with_dcd:
-        return resp, 0.0
+    if not corrected:
+        return responses(p, figures, edges, extra_ps), {}
     ui_samples = int(round(figures["ui_ps"] * 1e-12 / DT))
-    dcd = transmit_dcd(responses(p, figures, edges), beside(args.figures, args.launch, LAUNCH_FILE), ui_samples)
-    return responses(p, figures, edges, extra_ps, dcd), dcd
+    corrections = launch_corrections(responses(p, figures, edges), beside(args.figures, args.launch, LAUNCH_FILE),
+                                     ui_samples)
+    return responses(p, figures, edges, extra_ps, corrections), corrections
+
+
+def print_corrections(corrections):
+    print(f"tx_dcd_ps = {corrections['dcd_ps']:.2f}")
+    for direction in ("rise", "fall"):
+        print(f"tx_single_{direction}_ps = {corrections[f'single_{direction}_ps']:.2f}")
 
 
 def command_levels(args):
     figures = read_figures(args.figures)
-    resp, _ = model_responses(args, figures, channel.read_params(args.params), with_dcd=False)
+    resp, _ = model_responses(args, figures, channel.read_params(args.params), corrected=False)
     high = resp["low"] + resp["swing"]
     code = vref_code(resp["low"], high, figures["vdd_v"])
     print(f"pad_low_v = {resp['low']:.4f}")
@@ -872,7 +905,7 @@ def command_byte(args):
     figures = read_figures(args.figures)
     p = channel.read_params(args.params)
     residuals = residuals_from(args.tables, args.codes)
-    resp, dcd = model_responses(args, figures, p)
+    resp, corrections = model_responses(args, figures, p)
     vdd = figures["vdd_v"]
     code = vref_code(resp["low"], resp["low"] + resp["swing"], vdd)
     vref = vref_level(code, vdd)
@@ -885,7 +918,7 @@ def command_byte(args):
     print(f"offset_deducted_mv = {2 * figures['offset_mv']:.1f}")
     print(f"pad_low_v = {resp['low']:.4f}")
     print(f"vref_code = {code}")
-    print(f"tx_dcd_ps = {dcd:.2f}")
+    print_corrections(corrections)
     for k, residual in enumerate(residuals):
         print(f"dq{k}_residual_ps = {residual * 1e12:.2f}")
         print(f"dq{k}_width_ui = {eye['per_dq_width'][k]:.4f}")
@@ -930,14 +963,14 @@ def command_compare(args):
     figures = read_figures(args.figures)
     p = channel.read_params(args.params)
     bits, compared = read_bits(args.bits)
-    resp, dcd = model_responses(args, figures, p, args.extra_ps)
+    resp, corrections = model_responses(args, figures, p, args.extra_ps)
     ui_samples = int(round(figures["ui_ps"] * 1e-12 / DT))
     eye = compare_eye(resp, bits, compared, ui_samples)
     height = error_pct(eye["height"] * 1e3, args.height_mv)
     width = error_pct(eye["width"], args.width_ui)
     model_high = resp["low"] + resp["swing"]
     result = agreement(eye, resp["low"], model_high, args.height_mv * 1e-3, args.width_ui, args.low_v, args.high_v)
-    print(f"tx_dcd_ps = {dcd:.2f}")
+    print_corrections(corrections)
     print(f"model_pad_low_v = {resp['low']:.4f}")
     print(f"model_pad_high_v = {model_high:.4f}")
     print(f"model_pad_eye_height_mv = {eye['height'] * 1e3:.1f}")

@@ -14,11 +14,11 @@ def model_pad(model_dir, bits_path, extra_ps):
     figures_path = Path(model_dir) / "blocks.txt"
     figures = eye.read_figures(figures_path)
     args = argparse.Namespace(figures=figures_path, edges=None, launch=None)
-    resp, dcd = eye.model_responses(args, figures, channel.read_params(), extra_ps)
+    resp, corrections = eye.model_responses(args, figures, channel.read_params(), extra_ps)
     bits, _ = eye.read_bits(bits_path)
     ui_samples = int(round(figures["ui_ps"] * 1e-12 / eye.DT))
     wave = eye.waveform(resp, bits, ui_samples)
-    return np.arange(len(wave)) * eye.DT, wave, dcd
+    return np.arange(len(wave)) * eye.DT, wave, corrections
 
 
 def aligned(lane_time, lane_wave, model_time, model_wave, first, last, search=3e-9):

@@ -189,7 +189,7 @@ def test_transitions_match_pulse_superposition():
     resp = synthetic(pulse, 0.8)
     bits = np.random.default_rng(3).integers(0, 2, 40)
     length = len(bits) * UI + eye.POINTS
-    wave = eye.transition_wave(resp["rise"], resp["fall"], bits, UI, length)
+    wave = eye.transition_wave(resp, bits, UI, length)
     start = int(round(eye.START / eye.DT))
     expected = np.zeros(length)
     for n, bit in enumerate(bits):
@@ -512,27 +512,34 @@ def test_launch_command(tmp_path, capsys):
 
 # transitions folded as a chain of bits
 
-def test_fold_matches_every_bit_sequence():
-    """Each row's distribution against all 2^6 sequences, rising and falling steps unequal."""
+@pytest.mark.parametrize("singles", [False, True])
+def test_fold_matches_every_bit_sequence(singles):
+    """Each row's distribution against all 2^7 sequences, rising and falling steps unequal,
+    and with steps of their own after a single bit."""
     rng = np.random.default_rng(4)
     rows, columns = 3, 5
-    rise = rng.integers(1, 40, (rows, columns)) * eye.DV
-    fall = -rng.integers(1, 40, (rows, columns)) * eye.DV
+    steps = {"rise": rng.integers(1, 40, (rows, columns)) * eye.DV,
+             "fall": -rng.integers(1, 40, (rows, columns)) * eye.DV}
+    if singles:
+        steps["rise_single"] = rng.integers(1, 40, (rows, columns)) * eye.DV
+        steps["fall_single"] = -rng.integers(1, 40, (rows, columns)) * eye.DV
     swing = 30 * eye.DV
     bins, origin = 400, 150
     for forced in (None, (2, 1), (2, 0)):
-        pmf = eye.fold_transitions(rise, fall, swing, bins, origin, forced)
+        pmf = eye.fold_transitions(steps, swing, bins, origin, forced)
         expected = np.zeros((rows, bins))
-        for sequence in range(2 ** (columns + 1)):
-            bits = [(sequence >> k) & 1 for k in range(columns + 1)]
-            if forced is not None and bits[forced[0] + 1] != forced[1]:
+        for sequence in range(2 ** (columns + 2)):
+            bits = [(sequence >> k) & 1 for k in range(columns + 2)]
+            if forced is not None and bits[forced[0] + 2] != forced[1]:
                 continue
-            value = np.full(rows, swing * bits[0])
+            value = np.full(rows, swing * bits[1])
             for k in range(columns):
-                if bits[k + 1] > bits[k]:
-                    value += rise[:, k]
-                elif bits[k + 1] < bits[k]:
-                    value += fall[:, k]
+                before, last, bit = bits[k:k + 3]
+                single = before != last
+                if bit > last:
+                    value += (steps.get("rise_single", steps["rise"]) if single else steps["rise"])[:, k]
+                elif bit < last:
+                    value += (steps.get("fall_single", steps["fall"]) if single else steps["fall"])[:, k]
             index = np.round(value / eye.DV).astype(int) + origin
             expected[np.arange(rows), index] += 1
         expected /= expected.sum(axis=1, keepdims=True)
@@ -655,32 +662,40 @@ def write_launch(path, resp, shift=3.1e-9):
     return path
 
 
-@pytest.mark.parametrize("dcd", [20, -20])
-def test_transmit_dcd_known(tmp_path, dcd):
+@pytest.mark.parametrize("dcd,single", [(20, 0), (-20, 0), (0, -16), (10, 12)])
+def test_launch_corrections_known(tmp_path, dcd, single):
+    """Launch edges with a known distortion and rises after a single zero moved by a known time."""
     plain = stepped(ramp(0.6, 150, 30), ramp(-0.6, 150, 30))
     skewed = stepped(ramp(0.6, 150, 30 + dcd // 2), ramp(-0.6, 150, 30 - dcd // 2))
+    skewed["rise_single"] = stepped(ramp(0.6, 150, 30 + dcd // 2 + single), ramp(-0.6, 150, 30))["rise"]
     path = write_launch(tmp_path / "launch.txt", skewed)
-    assert eye.transmit_dcd(plain, path, UI) == pytest.approx(dcd, abs=0.2)
-    assert eye.transmit_dcd(skewed, path, UI) == pytest.approx(0.0, abs=0.2)
+    found = eye.launch_corrections(plain, path, UI)
+    assert found["dcd_ps"] == pytest.approx(dcd, abs=0.2)
+    assert found["single_rise_ps"] == pytest.approx(single, abs=0.2)
+    assert found["single_fall_ps"] == pytest.approx(0.0, abs=0.2)
+    again = eye.launch_corrections(skewed, path, UI)
+    assert max(abs(value) for value in again.values()) < 0.2
 
 
-def test_transmit_dcd_bad(tmp_path):
+def test_launch_corrections_bad(tmp_path):
     plain = stepped(ramp(0.6, 150, 30), ramp(-0.6, 150, 30))
     path = tmp_path / "launch.txt"
     path.write_text("time v(dq_core) v(vref)\n0 0 0.3\n1e-9 0 0.3\n2e-9 0 0.3\n")
     with pytest.raises(eye.ModelError):
-        eye.transmit_dcd(plain, path, UI)
+        eye.launch_corrections(plain, path, UI)
     with pytest.raises(eye.ModelError):
-        eye.transmit_dcd(plain, tmp_path / "none.txt", UI)
+        eye.launch_corrections(plain, tmp_path / "none.txt", UI)
 
 
-def test_responses_apply_the_dcd(tmp_path):
-    """Half the distortion on each direction of the transmit steps, rising late when positive."""
+def test_responses_apply_the_corrections(tmp_path):
+    """Half the distortion on each direction of the transmit steps, rising late when positive, and
+    the single-bit corrections on top."""
     edges = eye.read_edges(edge_file(tmp_path / "e.txt"), 1.8)
     p = eye.channel.read_params()
     plain = eye.responses(p, figures(), edges)
-    late = eye.responses(p, figures(), edges, tx_dcd_ps=20.0)
-    for name, moved in (("rise", 10), ("fall", -10)):
+    late = eye.responses(p, figures(), edges, corrections={"dcd_ps": 20.0, "single_rise_ps": -5.0,
+                                                           "single_fall_ps": 3.0})
+    for name, moved in (("rise", 10), ("fall", -10), ("rise_single", 5), ("fall_single", -7)):
         half = abs(plain["tx"][name][-1]) / 2
         before = np.argmax(np.abs(plain["tx"][name]) >= half)
         after = np.argmax(np.abs(late["tx"][name]) >= half)
