@@ -18,16 +18,17 @@ def model_pad(model_dir, bits_path, extra_ps):
     bits, _ = eye.read_bits(bits_path)
     ui_samples = int(round(figures["ui_ps"] * 1e-12 / eye.DT))
     wave = eye.waveform(resp, bits, ui_samples)
-    return np.arange(len(wave)) * eye.DT, wave, corrections
+    return np.arange(len(wave)) * eye.DT, wave, eye.transmit_delay(resp)
 
 
-def aligned(lane_time, lane_wave, model_time, model_wave, first, last, search=3e-9):
-    """The model's time moved onto the lane's by the lag that best matches the two pads over [first, last]."""
+def aligned(lane_time, lane_wave, model_time, model_wave, first, last, base, search=250e-12):
+    """The model's time moved onto the lane's by the lag within search of base that best matches
+    the two pads over [first, last]."""
     grid = np.arange(first, last, eye.DT)
     lane = np.interp(grid, lane_time, lane_wave)
     lane = lane - lane.mean()
     best = None
-    for lag in np.arange(-search, search, 2 * eye.DT):
+    for lag in base + np.arange(-search, search, eye.DT):
         model = np.interp(grid - lag, model_time, model_wave)
         score = np.dot(lane, model - model.mean())
         if best is None or score > best[0]:
@@ -50,7 +51,7 @@ def main(argv=None):
     try:
         starts, _ = eye.read_lane_bits(run / "run2_bits.txt")
         lane = eye.read_wave(run / "run2.txt", ("v(xlane.dq_rx)",))
-        model_time, model_wave, _ = model_pad(model_dir, model_dir / "run2_model.bits", args.extra_ps)
+        model_time, model_wave, launch = model_pad(model_dir, model_dir / "run2_model.bits", args.extra_ps)
     except (eye.ModelError, channel.ParamError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
@@ -62,7 +63,9 @@ def main(argv=None):
     ui = starts[1] - starts[0]
     first = starts[args.first] + ui
     last = starts[args.first + args.count - 1] + 2 * ui
-    lag = aligned(lane["time"], lane["v(xlane.dq_rx)"], model_time, model_wave, first, last)
+    # the model's bit 0 starts at its source at START, the lane's at the transmit pad
+    base = starts[0] - eye.START - launch
+    lag = aligned(lane["time"], lane["v(xlane.dq_rx)"], model_time, model_wave, first, last, base)
 
     import matplotlib
     matplotlib.use("Agg")
@@ -80,7 +83,7 @@ def main(argv=None):
     axes.grid(alpha=0.3)
     figure.tight_layout()
     figure.savefig(args.out)
-    print(f"model_lag_ps = {lag * 1e12:.1f}")
+    print(f"model_lag_ps = {(lag - base) * 1e12:.1f}")
     return 0
 
 

@@ -750,3 +750,17 @@ def test_compare_fails_without_edges(tmp_path):
     write(tmp_path / "bits.txt", "0 1 0 0 1\n1 0 0 0 1\n")
     assert eye.main(["compare", "--figures", str(tmp_path / "f.txt"), "--bits", str(tmp_path / "bits.txt"),
                      "--height-mv", "700", "--width-ui", "0.9", "--low-v", "0.9", "--high-v", "1.8"]) == 2
+
+
+# plot alignment
+
+@pytest.mark.parametrize("lag", [37e-12, -61e-12])
+def test_overlay_finds_a_known_lag(lag):
+    import pad_overlay
+    bits = np.random.default_rng(8).integers(0, 2, 40)
+    resp = stepped(ramp(0.6, 120), ramp(-0.6, 120))
+    zero = np.zeros(len(bits), dtype=int)
+    wave = eye.waveform(resp, {"dq": bits, "nb1": zero, "nb2": zero}, UI)
+    time = np.arange(len(wave)) * eye.DT
+    found = pad_overlay.aligned(time + lag, wave, time, wave, 2e-9, 15e-9, 0.0)
+    assert found == pytest.approx(lag, abs=1e-12)
