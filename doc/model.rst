@@ -10,21 +10,23 @@ The channel is the per-length RLGC table of ``spice/channel.param``, the same on
 
 The source is the driver's own transmit pad. The driver deck runs drv6 at the model's trim codes into the SPICE DQ bundle, its neighbours held low by their own drivers, with the receive pads and the ODT at the pull-up code, and keeps the transmit pad through one rising and one falling edge 6 ns apart. These two steps drive the victim's near end of the channel model as voltages, and the same steps at a neighbour's near end give that neighbour's far-end crosstalk, with the victim's near end held by the driver's mean impedance. The channel is linear about VDDQ, where the termination holds the far ends, so the receive levels are VDDQ less the DC transfer of the transmit pad's distance from VDDQ. Any bit stream is the low level plus a rising step at every change to one and a falling step at every change to zero, so the rising and falling edges keep their own shapes and delays.
 
-The driver deck's din comes from a kit buffer, while in the lane it comes from ser8. The transmitter's duty-cycle distortion is therefore taken from the launch deck, which runs ser8, drv6 and the package on the word 00010111. Its rising less falling Vref crossing time over 9 to 17 ns, less the model's own on the same word, is split between the two steps, rising edges half of it later and falling edges half of it earlier (``tx_dcd_ps``). At tt in the model run kept for the agreement below it was -66.0 ps, because the buffer-driven deck puts rising edges 46 ps behind falling ones at the receive pad where ser8 puts them 20 ps ahead. The even and odd bits of ser8 are not told apart.
+The driver deck's din comes from a kit buffer, while in the lane it comes from ser8, so the transmitter's own timing is taken from the launch deck, which runs ser8, drv6 and the package on the word 00010111. Its Vref crossings over 9 to 17 ns are sorted by direction and by the run before them, and the model's own on the same word are taken the same way. The rising less falling crossing after runs of three, less the model's, is the transmitter's duty-cycle distortion (``tx_dcd_ps``), split so that rising edges come half of it later and falling edges half of it earlier. In each direction the lead of the edge after a single bit over the edge after a run of three, less the model's, moves every edge of that direction that follows a single bit (``tx_single_rise_ps``, ``tx_single_fall_ps``). In the lane run at tt used for the agreement these were -54.6, -19.0 and +3.8 ps. The buffer-driven deck puts rising edges behind falling ones where ser8 puts them ahead, and the lane's rising edge after a single zero comes early at the transmit pad, which a superposition of steps taken after long runs does not give. The even and odd bits of ser8 are not told apart.
+
+The driver deck's line has the nominal length. For a line of another length the steps are scaled for the change of the line's DC resistance between the driver's low impedance and the termination.
 
 The steps are computed on a 1 ps grid by FFT, as in the ladder check.
 
 Statistical eye
 ---------------
 
-For each sampling instant over one UI the victim's bits are folded by their transitions, a bit at a time with the last bit as the state, since it decides whether the next change rises or falls. Bits are independent and equiprobable, the sampled bit is forced to one and to zero, and every transition that has settled at every instant is summed into the level of the bit before the fold starts. Both neighbours are folded the same way and added as independent crosstalk. The grid is 0.5 mV, and it is widened while any probability falls off it. Gaussian noise is then convolved in, and the error rate against threshold is the mean of the two conditional tails. Timing jitter is folded along the time axis: random jitter of data and strobe together (their root sum of squares), the delay line's data-dependent jitter and the data path's duty-cycle distortion, each of the last two as a dual Dirac.
+For each sampling instant over one UI the victim's bits are folded by their transitions, a bit at a time with the last two bits as the state, since they decide whether the next change rises or falls and whether it follows a single bit. Bits are independent and equiprobable, the sampled bit is forced to one and to zero, and every transition that has settled at every instant is summed into the level of the bit before the fold starts. Both neighbours are folded the same way and added as independent crosstalk. The grid is 0.5 mV, and it is widened while any probability falls off it. Gaussian noise is then convolved in, and the error rate against threshold is the mean of the two conditional tails. Timing jitter is folded along the time axis: random jitter of data and strobe together (their root sum of squares), the delay line's data-dependent jitter and the data path's duty-cycle distortion, each of the last two as a dual Dirac.
 
 The sampler offset is the specification's 3-sigma bound, taken as a fixed shift of the threshold either way. The eye height is twice the smaller margin about the Vref level, less twice the offset. The horizontal opening is where the whole band of Vref plus and minus the offset stays below the target rate. Vref is the DAC code nearest the middle of the pad levels, so its step error is in the height.
 
 Byte eye
 --------
 
-Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The even sampler takes the Q clock's rising edges and the odd sampler its falling edges, so each DQ is sampled at two instants, half the difference of the rising and falling I-to-Q spacings either side of the mean. The mean crossing is that of a transition with every other bit random, the rising and falling crossings averaged. Each DQ has a skew, its package skew from the table below plus the transmit launch offset, and the code that training found. Its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ and both samplers, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it. The eye width is twice the smaller margin either side of the sampling instant, as the height is twice the smaller margin about Vref, and the whole common opening is printed beside it.
+Training puts the mean crossing of real traffic on the strobe edge, and the centred strobe then samples half a UI later, moved by the I-to-Q spacing error. The even sampler takes the Q clock's rising edges and the odd sampler its falling edges, so each DQ is sampled at two instants, half the difference of the rising and falling I-to-Q spacings either side of the mean. The mean crossing is that of 1,024 random bits on the DQ and both neighbours, the rising and falling crossings averaged, each as the delay after the start of the bit that makes it. Each DQ has a skew, its package skew from the table below plus the transmit launch offset, and the code that training found. Its residual is the skew plus the delay table's entry at that code (data late is positive). A residual ``r`` moves that DQ's sampling instant ``r`` earlier in its own eye. The byte's error rate at each point is the worst of the eight DQ and both samplers, so the byte eye is their common opening about the strobe's sampling instant, and a DQ that trains badly narrows it. The eye width is twice the smaller margin either side of the sampling instant, as the height is twice the smaller margin about Vref, and the whole common opening is printed beside it.
 
 ==========  ===  ===  ===  ==  ==  ==  ==  ==
 DQ          0    1    2    3   4   5   6   7
@@ -116,7 +118,7 @@ bit_times     bit times simulated by the block decks
 Agreement with the lane
 -----------------------
 
-``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui low_v high_v ?lane_bits lane_wave?`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and runs the model on exactly those bits. The lane's pad eye is 85 to 90 % open, so the figures compare what closes it. For either eye the width closure is the UI less the eye width and the height closure is the DC swing between the lane's own receive pad levels less the eye height. The model's height is first scaled from its own levels to the lane's. The error is the difference of the two closures over the lane's closure.
+``model::compare dir blocks name dq nb1 nb2 compared extra_ps height_mv width_ui low_v high_v ?lane_bits lane_wave?`` writes the bits sent on the DQ and both neighbours of one lane run, with the indices the lane compared, and runs the model on exactly those bits. The lane's pad eye is 85 to 90 % open, so the figures compare what closes it. For either eye the width closure is the UI less the eye width and the height closure is the DC swing between the lane's own receive pad levels less the eye height. The model's height is first scaled from its own levels to the lane's. The error is the magnitude of the difference of the two closures over the lane's closure.
 
 ==================================  ==========================================================
 figure                              meaning
@@ -137,6 +139,19 @@ edge_PAD_class_spread_SOURCE_ps     largest less smallest class mean at that pad
 ==================================  ==========================================================
 
 The model's eye height is the vertical opening at the best instant over the compared bits. Its width is taken as the lane takes its own: the UI less the spread of the pad's crossings, at the middle of that eye, about their circular mean over the compared bits. A model with no channel, the DC levels as a square wave, closes nothing and is 100 % off on both figures, and a model with twice the lane's closure is 100 % off. An edge class is the direction of an edge and the run of one to seven bits before it (seven standing for seven or more), and each class's mean crossing is taken against the mean of every edge at the transmit pad (``tx``) and at the receive pad (``rx``), at each pad's middle level.
+
+The lane's levels for this come from its levels deck run again on run 2's own line (``run2_levels/`` in the run folder), which is 60 ps shorter than the line of the levels deck that sets Vref, and the model runs on the same line.
+
+At tt, on the lane run of eec0ac5 on the schematic, with the model rerun on that run's bits and waveforms (``doc/attempts/model_agreement.rst``):
+
+================  ============  ===========  =================  ===============
+source            height (mV)   width (UI)   height closure     width closure
+================  ============  ===========  =================  ===============
+lane, schematic   761.8         0.895        148.9 mV           52.4 ps
+model             748.7         0.908        166.5 mV           46.0 ps
+================  ============  ===========  =================  ===============
+
+The errors are 11.8 % on height and 12.2 % on width. ``doc/img/model_lane_pad_tt.png`` overlays the two receive pads over 24 of those bits, the model's moved by the lag that best matches the two (``model/pad_overlay.py``).
 
 The comparison can be rerun on a finished lane run without its transistor decks: the lane's run folder keeps ``run2_bits.txt`` and ``run2.txt``, and ``model/`` in it keeps ``blocks.txt``, ``driver_edges.txt``, ``launch.txt`` and ``run2_model.bits``. ``python3 model/eye.py compare`` takes them with the lane's pad eye and levels from its log.
 
