@@ -151,7 +151,7 @@ lane, schematic   761.8         0.895        148.9 mV           52.4 ps
 model             748.7         0.908        166.5 mV           46.0 ps
 ================  ============  ===========  =================  ===============
 
-The errors are 11.8 % on height and 12.2 % on width. ``doc/img/model_lane_pad_tt.png`` overlays the two receive pads over 24 of those bits, the model's moved by the lag that best matches the two (``model/pad_overlay.py``).
+The errors are 11.8 % on height and 12.2 % on width, and a lane run at tt of 5a90dd7 on the schematic, with this model in it, printed 11.80 and 12.21 %. ``doc/img/model_lane_pad_tt.png`` overlays the two receive pads over 24 of those bits, the model's moved by the lag that best matches the two (``model/pad_overlay.py``).
 
 The comparison can be rerun on a finished lane run without its transistor decks: the lane's run folder keeps ``run2_bits.txt`` and ``run2.txt``, and ``model/`` in it keeps ``blocks.txt``, ``driver_edges.txt``, ``launch.txt`` and ``run2_model.bits``. ``python3 model/eye.py compare`` takes them with the lane's pad eye and levels from its log.
 

@@ -26,3 +26,5 @@ Single-bit edges corrected from the launch deck
    The launch deck's word 00010111 has a rise and a fall after a run of three and a rise and a fall after a single bit. The duty-cycle distortion is now taken from the edges after runs of three (-54.6 ps), and each direction's edges after a single bit are moved by the launch deck's single-bit lead over its run-of-three edge less the model's own, -19.0 ps for rises and +3.8 ps for falls. The fold of the statistical eye keeps the last two bits as its state for this. Both rows pass, at 11.8 and 12.2 %. The modelled byte eye at tt became 0.654 UI and 521.7 mV (0.742 UI and 546.4 mV before these attempts), and the ISI and crosstalk item of the timing budget 80 ps (47 ps before).
 
 Falls after a single one still come 10 to 13 ps late in the model at both pads against the lane's, and rises after runs of two or three 4 to 7 ps early. These agree within the rows but are the model's largest edge class errors.
+
+A lane run at tt of 5a90dd7 (``make lane CORNER=tt``, schematic), which runs the corrected model itself, printed 11.80 % on height and 12.21 % on width, with the same lane figures, the same trained codes and a byte eye of 0.654 UI and 521.7 mV. Its model took 987.5 CPU-s against 852.0 before these attempts: the driver deck with the channel takes 23 CPU-s a run against 3, and the byte eye 71 against 13.
