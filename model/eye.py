@@ -676,8 +676,9 @@ def agreement(model_eye, model_low, model_high, lane_height, lane_width_ui, lane
 
 # duty-cycle distortion of the transmitter from the launch deck
 
-LAUNCH_WORD = (0, 0, 0, 1, 0, 1, 1, 1)
-LAUNCH_WINDOW = (9e-9, 17e-9)
+# the launch deck's word, sent twice, and the window of its second time
+LAUNCH_WORD = (0, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 1, 1, 1, 1, 1, 0)
+LAUNCH_WINDOW = (27.5e-9, 46e-9)
 LAUNCH_PROBES = ("v(dq_core)", "v(vref)")
 
 
@@ -718,16 +719,17 @@ def launch_corrections(resp, launch_path, ui_samples):
     time = waves["time"]
     inside = (time >= LAUNCH_WINDOW[0]) & (time <= LAUNCH_WINDOW[1])
     if inside.sum() < 2:
-        raise ModelError(f"{launch_path}: no samples from 9 to 17 ns")
+        raise ModelError(f"{launch_path}: no samples from {LAUNCH_WINDOW[0] * 1e9:g} to {LAUNCH_WINDOW[1] * 1e9:g} ns")
     vref = float(waves["v(vref)"][inside].mean())
     ui = ui_samples * DT
     launch = crossing_classes(time, waves["v(dq_core)"], vref, LAUNCH_WINDOW, ui)
 
-    bits = np.tile(LAUNCH_WORD, 6)
+    bits = np.tile(LAUNCH_WORD, 4)
     quiet = np.zeros(len(bits), dtype=int)
     wave = waveform(resp, {"dq": bits, "nb1": quiet, "nb2": quiet}, ui_samples)
     model_time = np.arange(len(wave)) * DT
-    model = crossing_classes(model_time, wave, vref, (START + 16 * ui, START + 32 * ui), ui)
+    period = len(LAUNCH_WORD) * ui
+    model = crossing_classes(model_time, wave, vref, (START + period, START + 2 * period), ui)
     needed = [(direction, run) for direction in ("rise", "fall") for run in (1, 3)]
     for table, source in ((launch, launch_path), (model, "the model")):
         missing = [f"{d} after {r}" for d, r in needed if (d, r) not in table]

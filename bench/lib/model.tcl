@@ -26,9 +26,12 @@ namespace eval model {
     # a search run stops this long after the instant that it reads
     variable flip_tail 50e-12
     variable term_ohm 60.0
-    variable launch_seed 0x7f
-    variable launch_words 16
-    variable launch_window {10e-9 78e-9}
+    # a de Bruijn word of order 5, every 5-bit history once, which holds
+    # PRBS7's mix of runs up to five in a quarter of its bits; rotated to
+    # start and end on a 0, sent twice and read the second time, after the
+    # line has settled to the word's own mean (model/eye.py reads the same)
+    variable launch_bits {0 0 0 0 1 0 0 0 1 1 0 0 1 0 1 0 0 1 1 1 0 1 0 1 1 0 1 1 1 1 1 0}
+    variable launch_window {27.5e-9 46e-9}
 
     # the first word change, 1.6 to 2.3 ns after a ck250 rise at tt, ss and ff
     variable launch_start 6.8e-9
@@ -359,20 +362,20 @@ proc model::iq_deck {dir header library vdd} {
     spit [file join $dir iq.sp] [join $lines \n]\n
 }
 
-# DQ launch against the strobe: tx_dq sends one period of PRBS7 beside the
+# DQ launch against the strobe: tx_dq sends the launch word once beside the
 # running tx_dqs, both through the package into the receive pads,
 # terminations and Vref
 
-# The line idles low, and the 128 bits start and end on a 0, so the window
-# holds the period's 64 crossings and no other; the transmitter's start-up
-# crossings, before 8 ns at tt, ss and ff, fall ahead of it.  The mean over the whole
-# period is the middle between the rising and falling crossings, which the
-# transmitter at ss and ff puts 35 to 45 ps apart; the mean of a repeated
-# word missed it by 6.6 ps at ss (bench/review/launch_patterns.tcl).
+# The line idles low, and the 32 bits start and end on a 0, so the window
+# holds their 16 crossings and no other; the transmitter's start-up
+# crossings, before 8 ns at tt, ss and ff, fall ahead of it.  The mean over
+# the crossings is the middle between the rising and falling ones, which the
+# transmitter at ss and ff puts 35 to 45 ps apart, and it takes their run
+# lengths in PRBS7's proportions; the mean of the repeated word 00010111
+# missed PRBS7's by 6.6 ps at ss (bench/review/launch_patterns.tcl).
 proc model::launch_deck {dir header library vdd codes} {
     package require measure
-    variable launch_seed
-    variable launch_words
+    variable launch_bits
     variable launch_start
     variable launch_window
     variable launch_tail
@@ -384,7 +387,7 @@ proc model::launch_deck {dir header library vdd codes} {
     lappend lines "xdiv ck2g_p ck2g_n rst_n i ib q qb vddq 0 clkdiv_iq"
 
     # word bits, bit 0 first on the wire, each through a kit buffer
-    set words [measure bits_to_words [measure prbs7 $launch_seed [expr {8 * $launch_words}]]]
+    set words [measure bits_to_words [concat $launch_bits $launch_bits]]
     lappend words 0
     for {set k 0} {$k < 8} {incr k} {
         set level 0
