@@ -1,9 +1,10 @@
 #!/usr/bin/env tclsh
-# usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|ends|CODES? ?-pattern all|ends|none?
-#     ?-taps TAPS? ?-step SECONDS? ?-jobs N? ?-sample-sweep ends|all?
-# A list of fine codes as -sweep runs those codes at every tap, and -taps a
-# shorter list of taps, for design work. -jobs (or DELAY_JOBS) caps the
-# ngspice runs at once.
+# usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|tap0|ends|CODES? ?-pattern all|ends|none?
+#     ?-taps TAPS? ?-step SECONDS? ?-jobs N? ?-sample-sweep tap0|ends|all?
+# -sweep tap0 runs every fine code of tap 0 and fine 0 and 63 of the other
+# taps. A list of fine codes as -sweep runs those codes at every tap, and
+# -taps a shorter list of taps, for design work. -jobs (or DELAY_JOBS) caps
+# the ngspice runs at once.
 # Under signoff the header, netlist, folder and corner come from SIGNOFF_*.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -30,34 +31,46 @@ proc spit {path text} {
 }
 
 set jobs [expr {[info exists ::env(DELAY_JOBS)] ? $::env(DELAY_JOBS) : 4}]
-set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -jobs $jobs -sample-sweep ends]
+set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -jobs $jobs -sample-sweep tap0]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
     dict set options $key $value
 }
 
-# a mismatch sample runs the edge sweep alone, and by default only at the
-# tap ends, because every code of every tap costs about 35 CPU-minutes a sample
+# a mismatch sample runs the edge sweep alone, by default every fine code of
+# tap 0, because every code of every tap costs about 35 CPU-minutes a sample
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
-if {[dict get $options -sample-sweep] ni {ends all}} {fail "-sample-sweep is ends or all"}
+if {[dict get $options -sample-sweep] ni {tap0 ends all}} {fail "-sample-sweep is tap0, ends or all"}
 set sweep [dict get $options -sweep]
-if {$sample && [dict get $options -sample-sweep] eq "ends"} {set sweep ends}
-if {$sweep eq "all"} {
-    set fines [lsearch -all [lrepeat 64 x] x]
-} elseif {$sweep eq "ends"} {
-    set fines {0 63}
+if {$sample} {set sweep [dict get $options -sample-sweep]}
+set every_fine [lsearch -all [lrepeat 64 x] x]
+if {$sweep in {all tap0 ends}} {
+    set mode $sweep
 } else {
+    set mode list
     foreach fine $sweep {
         if {![string is integer -strict $fine] || $fine < 0 || $fine > 63} {fail "fine codes run from 0 to 63: $sweep"}
     }
-    set fines [lsort -integer -unique $sweep]
-    if {[lindex $fines 0] != 0 || [lindex $fines end] != 63} {fail "a list of fine codes must hold 0 and 63"}
+    set listed [lsort -integer -unique $sweep]
+    if {[lindex $listed 0] != 0 || [lindex $listed end] != 63} {fail "a list of fine codes must hold 0 and 63"}
 }
 set taps [dict get $options -taps]
 foreach tap $taps {
     if {$tap ni {0 1 2 3}} {fail "taps run from 0 to 3: $taps"}
 }
 set every_tap [expr {[lsort -unique $taps] eq {0 1 2 3}}]
+
+# fine codes of each tap, and the taps swept at every fine code
+set fines_of [dict create]
+foreach tap $taps {
+    switch -- $mode {
+        all {dict set fines_of $tap $every_fine}
+        tap0 {dict set fines_of $tap [expr {$tap == 0 ? $every_fine : {0 63}}]}
+        ends {dict set fines_of $tap {0 63}}
+        list {dict set fines_of $tap $listed}
+    }
+}
+set full_taps [lmap tap $taps {expr {[llength [dict get $fines_of $tap]] == 64 ? $tap : [continue]}}]
 if {[dict get $options -pattern] ni {all ends none}} {
     fail "-pattern is all, ends or none"
 }
@@ -135,15 +148,17 @@ proc bench_lines {title sources} {
     return $lines
 }
 
-# decks run side by side, at most jobs at once; name -> {log cpu peak}
-proc run_decks {decks} {
+# decks run side by side, at most jobs at once, the costliest first;
+# name -> {log cpu peak}
+proc run_decks {decks costs} {
     global dir jobs
     spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1"
-    set queue {}
+    set order {}
     dict for {name lines} $decks {
         spit [file join $dir $name.sp] [join [concat $lines [list "echo ${name}_done" ".endc" ".end"]] \n]
-        lappend queue $name
+        lappend order [list $name [dict get $costs $name]]
     }
+    set queue [lmap entry [lsort -real -decreasing -index 1 $order] {lindex $entry 0}]
     set here [pwd]
     cd $dir
     set running [dict create]
@@ -182,109 +197,140 @@ proc run_decks {decks} {
     return $results
 }
 
-# edge sweep, one deck a tap and one transient a code; the fall follows once
-# every stage has settled, and each run stops once its output has
-# the code's sources are altered between runs, so a deck parses its circuit
-# and draws its mismatch once; the decks' netlists are identical, so their
-# draws must be too, and the start values of every code are compared
+# edge sweep, one transient a code in decks of up to 16 codes; the fall
+# follows once every stage has settled, and each run stops once its output
+# has; the code's sources are altered between runs, so a deck parses its
+# circuit and draws its mismatch once; the decks' netlists are identical, so
+# their draws must be too, and the start values of every code are compared
 set rise 0.1e-9
 set fall [expr {$rise + 0.8e-9 * $speed}]
 set low [expr {0.4 * $vdd}]
-set labels {}
 set decks [dict create]
+set costs [dict create]
+set sweep_labels [dict create]
 set probes {v(dp)-v(dn) v(xline.bias) v(xline.vswing)}
 foreach tap $taps {
-    set lines [bench_lines "deskew line edge sweep at $corner, tap $tap" sources]
-    lappend lines "vpad drive 0 pwl(0 $low [expr {$rise - 40e-12}] $low [expr {$rise + 40e-12}] {vdd} [expr {$fall - 40e-12}] {vdd} [expr {$fall + 40e-12}] $low)"
-    lappend lines ".option klu" ".control"
-    set settings {}
-    foreach fine $fines {
-        set levels {}
-        for {set k 0} {$k < 6} {incr k} {lappend levels vfine$k [expr {(($fine >> $k) & 1) * $vdd}]}
-        lappend levels vcoarse0 [expr {($tap & 1) * $vdd}] vcoarse1 [expr {($tap >> 1) * $vdd}]
-        # low codes cross earlier, so their runs end earlier
-        set stop [expr {$fall + $reach * (0.8 + 0.2 * $fine / 63.0) + $tap * $step + 0.25e-9}]
-        lappend settings [list $tap:$fine $levels $stop]
-        lappend labels $tap:$fine
+    set parts [deskew::pieces [dict get $fines_of $tap] 16 1]
+    set part 0
+    foreach fines $parts {
+        set name [expr {[llength $parts] > 1 ? "sweep${tap}_$part" : "sweep$tap"}]
+        incr part
+        set lines [bench_lines "deskew line edge sweep at $corner, tap $tap" sources]
+        lappend lines "vpad drive 0 pwl(0 $low [expr {$rise - 40e-12}] $low [expr {$rise + 40e-12}] {vdd} [expr {$fall - 40e-12}] {vdd} [expr {$fall + 40e-12}] $low)"
+        lappend lines ".option klu" ".control"
+        set settings {}
+        foreach fine $fines {
+            set levels {}
+            for {set k 0} {$k < 6} {incr k} {lappend levels vfine$k [expr {(($fine >> $k) & 1) * $vdd}]}
+            lappend levels vcoarse0 [expr {($tap & 1) * $vdd}] vcoarse1 [expr {($tap >> 1) * $vdd}]
+            # low codes cross earlier, so their runs end earlier
+            set stop [expr {$fall + $reach * (0.8 + 0.2 * $fine / 63.0) + $tap * $step + 0.25e-9}]
+            lappend settings [list $tap:$fine $levels $stop]
+            dict lappend sweep_labels $name $tap:$fine
+        }
+        set lines [concat $lines [edges::pair_lines $settings -input {dp dn} -output {outp outn} -apply alter \
+            -rise $rise -fall $fall -stop $stop -step $time_step -threshold [expr {0.8 * $vdd}] \
+            -start $probes]]
+        lappend lines "rusage totiter"
+        dict set decks $name $lines
+        dict set costs $name [llength $fines]
     }
-    set lines [concat $lines [edges::pair_lines $settings -input {dp dn} -output {outp outn} -apply alter \
-        -rise $rise -fall $fall -stop $stop -step $time_step -threshold [expr {0.8 * $vdd}] \
-        -start $probes]]
-    lappend lines "rusage totiter"
-    dict set decks sweep$tap $lines
 }
 
-# data-dependent jitter, in the same queue
+# data-dependent jitter in decks of up to 8 codes, in the same queue; a
+# pattern code costs about two and a half sweep codes
+set pattern_labels [dict create]
 if {$pattern} {
     set period 500e-12
     set word {1 1 1 1 1 1 1 0 1 0 0 0 0 0 0 0 1 0 1 1 0 0 1 0 1 1 1 0 0 0 1 0}
     set lead 1.5e-9
     set bits_pattern [concat {0 0} $word]
     set pattern_settings {}
-    set pattern_labels {}
-    set pattern_fines [expr {[dict get $options -pattern] eq "all" ? [lsearch -all [lrepeat 64 x] x] : {0 63}}]
+    set pattern_fines [expr {[dict get $options -pattern] eq "all" ? $every_fine : {0 63}}]
     foreach fine $pattern_fines {
         lappend pattern_settings [list 0:$fine [list fine $fine tap 0]]
-        lappend pattern_labels 0:$fine
     }
     foreach tap {1 2 3} {
         foreach fine {0 63} {
             lappend pattern_settings [list $tap:$fine [list fine $fine tap $tap]]
-            lappend pattern_labels $tap:$fine
         }
     }
-    set lines [bench_lines "deskew line data-dependent jitter at $corner" params]
-    lappend lines [edges::pattern_source vpad drive 0 $low $vdd $bits_pattern $period 80e-12 $lead]
     set pattern_stop [expr {$lead + [llength $bits_pattern] * $period + 1.2e-9 * $speed}]
-    lappend lines ".control" "option klu"
-    set lines [concat $lines [edges::pattern_lines $pattern_settings $bits_pattern -input {dp dn} -output {outp outn} \
-        -stop $pattern_stop -step 4e-12]]
-    dict set decks pattern $lines
+    set parts [deskew::pieces $pattern_settings 8 0]
+    set part 0
+    foreach settings $parts {
+        set name [expr {[llength $parts] > 1 ? "pattern_$part" : "pattern"}]
+        incr part
+        set lines [bench_lines "deskew line data-dependent jitter at $corner" params]
+        lappend lines [edges::pattern_source vpad drive 0 $low $vdd $bits_pattern $period 80e-12 $lead]
+        lappend lines ".control" "option klu"
+        set lines [concat $lines [edges::pattern_lines $settings $bits_pattern -input {dp dn} -output {outp outn} \
+            -stop $pattern_stop -step 4e-12]]
+        dict set decks $name $lines
+        dict set costs $name [expr {2.5 * [llength $settings]}]
+        dict set pattern_labels $name [lmap setting $settings {lindex $setting 0}]
+    }
 }
 
-set results [run_decks $decks]
+set results [run_decks $decks $costs]
 
-# sweep figures
+# sweep figures; a code run in two decks must agree
 set cpu 0.0
 set peak 0
 set iterations 0
-set text ""
-foreach tap $taps {
-    lassign [dict get $results sweep$tap] log deck_cpu deck_peak
-    append text $log \n
-    set cpu [expr {$cpu + $deck_cpu}]
-    set peak [expr {max($peak, $deck_peak)}]
-    if {![regexp {Total iterations = (\d+)} $log -> count]} {fail "sweep$tap: no iteration count in its log"}
-    incr iterations $count
-}
+set codes 0
+set pairs [dict create]
+set start_sets [dict create]
 if {[catch {
-    set pairs [edges::parse_pairs $text $labels]
-    set starts [edges::parse_starts $text $labels [llength $probes]]
-    foreach fine $fines {
-        set first [dict get $starts [lindex $taps 0]:$fine]
-        foreach tap [lrange $taps 1 end] {
-            foreach a $first b [dict get $starts $tap:$fine] probe $probes {
-                # another draw moves these by millivolts
-                if {abs($a - $b) > 100e-6} {error "$probe at fine $fine differs between the decks of taps [lindex $taps 0] and $tap ($a, $b)"}
+    dict for {name labels} $sweep_labels {
+        lassign [dict get $results $name] log deck_cpu deck_peak
+        set cpu [expr {$cpu + $deck_cpu}]
+        set peak [expr {max($peak, $deck_peak)}]
+        if {![regexp {Total iterations = (\d+)} $log -> count]} {error "$name: no iteration count in its log"}
+        incr iterations $count
+        incr codes [llength $labels]
+        dict for {label delays} [edges::parse_pairs $log $labels] {
+            if {[dict exists $pairs $label]} {
+                foreach a [dict get $pairs $label] b $delays {
+                    if {abs($a - $b) > 0.05e-12} {error "$label differs between decks ($a, $b)"}
+                }
+            } else {
+                dict set pairs $label $delays
             }
         }
+        dict for {label values} [edges::parse_starts $log $labels [llength $probes]] {
+            dict lappend start_sets [lindex [split $label :] 1] [list $name $values]
+        }
     }
+
+    # one mismatch draw in every deck
+    set links {}
+    dict for {fine sets} $start_sets {
+        lassign [lindex $sets 0] first_name first
+        foreach entry [lrange $sets 1 end] {
+            lassign $entry name values
+            foreach a $first b $values probe $probes {
+                # another draw moves these by millivolts
+                if {abs($a - $b) > 100e-6} {error "$probe at fine $fine differs between decks $first_name and $name ($a, $b)"}
+            }
+            lappend links [list $first_name $name]
+        }
+    }
+    if {![deskew::joined [dict keys $sweep_labels] $links]} {error "some decks share no code with the others, so their draws are not compared"}
+
     set points {}
     dict for {label delays} $pairs {
         lassign [split $label :] tap fine
         lappend points [list $tap $fine {*}$delays]
     }
     set table [deskew::delays $points]
-    if {!$every_tap} {
-        foreach tap $taps {
-            if {$sweep eq "all"} {dict set tap_figures $tap [deskew::fine_figures $table $tap]}
-        }
-    } elseif {$sweep eq "all"} {
-        set fine_worst [deskew::fine_worst $table]
-    } elseif {$sweep ne "ends"} {
+    set tap_figures [dict create]
+    foreach tap $full_taps {dict set tap_figures $tap [deskew::fine_figures $table $tap]}
+    if {$every_tap && [llength $full_taps]} {set fine_worst [deskew::fine_worst $table $full_taps]}
+    if {$mode eq "list"} {
         set reversals 0
-        for {set tap 0} {$tap < 4} {incr tap} {
-            foreach a [lrange $fines 0 end-1] b [lrange $fines 1 end] {
+        foreach tap $taps {
+            foreach a [lrange $listed 0 end-1] b [lrange $listed 1 end] {
                 if {[deskew::delay $table $tap $b] <= [deskew::delay $table $tap $a]} {incr reversals}
             }
         }
@@ -293,7 +339,7 @@ if {[catch {
 } message]} {
     fail "edge sweep: $message"
 }
-set bits [expr {2 * [llength $labels]}]
+set bits [expr {2 * $codes}]
 proc ps {seconds} {format %.2f [expr {$seconds * 1e12}]}
 
 # delays of every code, for design work
@@ -309,7 +355,7 @@ if {!$every_tap} {
     puts "delay bench at $corner"
     foreach tap $taps {
         puts "tap${tap}_fine_range_ps = [ps [expr {[deskew::delay $table $tap 63] - [deskew::delay $table $tap 0]}]]"
-        if {[info exists tap_figures] && [dict exists $tap_figures $tap]} {
+        if {[dict exists $tap_figures $tap]} {
             set figures [dict get $tap_figures $tap]
             puts "tap${tap}_fine_step_max_ps = [ps [dict get $figures largest]]"
             puts "tap${tap}_fine_step_ratio = [format %.2f [expr {[dict get $figures largest] / [dict get $figures mean]}]]"
@@ -330,11 +376,15 @@ puts "range_ps = [ps [dict get $coarse range]]"
 puts "fine_coarse_ratio = [format %.3f [expr {[dict get $coarse fine_smallest] / [dict get $coarse largest]}]]"
 puts "fine_range_min_ps = [ps [dict get $coarse fine_smallest]]"
 puts "fine_range_max_ps = [ps [dict get $coarse fine_largest]]"
-if {$sweep eq "all"} {
+if {[llength $full_taps]} {
+    puts "fine_swept_taps = [llength $full_taps]"
     puts "fine_step_max_ps = [ps [dict get $fine_worst largest]]"
     puts "fine_step_ratio = [format %.2f [dict get $fine_worst ratio]]"
     puts "fine_reversals = [dict get $fine_worst reversals]"
-} elseif {$sweep ne "ends"} {
+    foreach tap $full_taps {
+        puts "tap${tap}_fine_step_max_ps = [ps [dict get $tap_figures $tap largest]]"
+    }
+} elseif {$mode eq "list"} {
     puts "listed_code_reversals = $reversals"
 }
 puts "coarse_step_max_ps = [ps [dict get $coarse largest]]"
@@ -347,35 +397,47 @@ puts "delay_tie_ps = [ps [deskew::delay $table 1 63]]"
 puts "duty_error_max_ps = [ps [deskew::duty_error $points]]"
 puts "sweep_cpu_s = [format %.1f $cpu]"
 puts "sweep_iterations = $iterations"
+puts "sweep_iterations_per_code = [format %.0f [expr {double($iterations) / $codes}]]"
 set cpu_total $cpu
 set peak_total $peak
 
-# data-dependent jitter
+# data-dependent jitter: the spread over every edge of both directions,
+# which holds the line's rise and fall difference, and each direction's own
 if {$pattern} {
-    lassign [dict get $results pattern] text cpu peak
+    set cpu 0.0
+    set peak 0
+    set crossings [dict create]
     if {[catch {
-        set crossings [edges::parse_pattern $text $pattern_labels $bits_pattern]
-        set worst 0.0
-        set worst_all 0.0
-        set worst_label ""
-        dict for {label delays} $crossings {
-            lassign [edges::pattern_jitter $delays] pp pp_all
-            if {$pp > $worst} {
-                set worst $pp
-                set worst_label $label
-            }
-            set worst_all [expr {max($worst_all, $pp_all)}]
+        dict for {name labels} $pattern_labels {
+            lassign [dict get $results $name] text deck_cpu deck_peak
+            set cpu [expr {$cpu + $deck_cpu}]
+            set peak [expr {max($peak, $deck_peak)}]
+            set crossings [dict merge $crossings [edges::parse_pattern $text $labels $bits_pattern]]
         }
+        set worst [dict create all 0.0 rise 0.0 fall 0.0]
+        set worst_label ""
+        set fh [open [file join $dir ddj.txt] w]
+        dict for {label delays} $crossings {
+            set spreads [edges::pattern_jitter $delays]
+            puts $fh "[split $label :] [join [lmap key {all rise fall} {ps [dict get $spreads $key]}]]"
+            if {$worst_label eq "" || [dict get $spreads all] > [dict get $worst all]} {set worst_label $label}
+            foreach key {all rise fall} {
+                dict set worst $key [expr {max([dict get $worst $key], [dict get $spreads $key])}]
+            }
+        }
+        close $fh
     } message]} {
         fail "pattern: $message"
     }
-    puts "ddj_max_pp_ps = [ps $worst]"
+    puts "ddj_max_pp_ps = [ps [dict get $worst all]]"
     lassign [split $worst_label :] worst_tap worst_fine
     puts "ddj_worst_tap = $worst_tap"
     puts "ddj_worst_fine = $worst_fine"
-    puts "ddj_with_duty_max_pp_ps = [ps $worst_all]"
+    puts "ddj_rise_max_pp_ps = [ps [dict get $worst rise]]"
+    puts "ddj_fall_max_pp_ps = [ps [dict get $worst fall]]"
+    puts "pattern_codes = [dict size $crossings]"
     puts "pattern_cpu_s = [format %.1f $cpu]"
-    set bits [expr {$bits + [llength $pattern_settings] * [llength $bits_pattern]}]
+    set bits [expr {$bits + [dict size $crossings] * [llength $bits_pattern]}]
     set cpu_total [expr {$cpu_total + $cpu}]
     set peak_total [expr {max($peak_total, $peak)}]
 }

@@ -83,13 +83,25 @@ proc crossing_log {rises falls} {
 }
 set crossings [edges::parse_pattern [crossing_log {300e-12 310e-12} {330e-12 326e-12}] {0:63} $bits]
 near rise_delays [lindex [dict get $crossings 0:63 rise] 1] 310e-12 1e-16
-lassign [edges::pattern_jitter [dict get $crossings 0:63]] pp pp_all
-near pp_rise_larger $pp 10e-12 1e-16
-near pp_all_edges $pp_all 30e-12 1e-16
-lassign [edges::pattern_jitter {rise {300e-12 302e-12} fall {330e-12 318e-12}}] pp
-near pp_fall_larger $pp 12e-12 1e-16
-lassign [edges::pattern_jitter {rise {302e-12 300e-12} fall {318e-12 330e-12}}] pp
-near pp_fall_larger_reversed $pp 12e-12 1e-16
+set spreads [edges::pattern_jitter [dict get $crossings 0:63]]
+near pp_rise [dict get $spreads rise] 10e-12 1e-16
+near pp_fall [dict get $spreads fall] 4e-12 1e-16
+near pp_all_edges [dict get $spreads all] 30e-12 1e-16
+
+# the spread over both directions takes the earliest and latest edge of
+# either, in both orders and with the fall early
+foreach {name delays} {
+    rise_first {rise {300e-12 302e-12} fall {330e-12 318e-12}}
+    rise_reversed {rise {302e-12 300e-12} fall {318e-12 330e-12}}
+} {
+    set spreads [edges::pattern_jitter $delays]
+    near pp_fall_$name [dict get $spreads fall] 12e-12 1e-16
+    near pp_rise_$name [dict get $spreads rise] 2e-12 1e-16
+    near pp_all_$name [dict get $spreads all] 30e-12 1e-16
+}
+set spreads [edges::pattern_jitter {rise {340e-12 345e-12} fall {300e-12 301e-12}}]
+near pp_all_fall_early [dict get $spreads all] 45e-12 1e-16
+near pp_all_overlapping [dict get [edges::pattern_jitter {rise {300e-12 320e-12} fall {305e-12 310e-12}}] all] 20e-12 1e-16
 
 fails pattern_edge_missing {edges::parse_pattern [crossing_log {300e-12} {330e-12 326e-12}] {0:63} $bits} "*1 rise crossings, expected 2*"
 fails pattern_setting_missing {edges::parse_pattern [crossing_log {300e-12 310e-12} {330e-12 326e-12}] {0:63 1:0} $bits} "*no pattern crossings at 1:0*"
@@ -97,6 +109,7 @@ fails pattern_garbled {edges::parse_pattern "crossing 0:63 rise 1 1e-9 x" {0:63}
 fails pattern_direction {edges::parse_pattern "crossing 0:63 up 1 1e-9 2e-9" {0:63} $bits} "*garbled*"
 fails pattern_failed_crossing {edges::parse_pattern "crossing 0:63 rise 1 -1 2e-9" {0:63} $bits} "*failed crossing*"
 fails pattern_no_edges {edges::pattern_jitter {rise {} fall {1e-10}}} "*no rise edges*"
+fails pattern_no_fall_edges {edges::pattern_jitter {rise {1e-10} fall {}}} "*no fall edges*"
 
 # fine figures over taps, the worst tap first and last
 
@@ -116,6 +129,9 @@ foreach tap {0 3} {
     near worst_step_tap$tap [dict get $worst largest] 5e-12 1e-16
     near worst_reversals_tap$tap [dict get $worst reversals] 0 0
 }
+near worst_step_tap0_alone [dict get [deskew::fine_worst [table_with_step 0] 0] largest] 5e-12 1e-16
+near bump_outside_judged_taps [dict get [deskew::fine_worst [table_with_step 3] {0 1}] largest] 2e-12 1e-16
+fails no_judged_tap {deskew::fine_worst [table_with_step 0] {}} "*no tap*"
 set table [table_with_step 9]
 dict set table {2 30} [expr {[dict get $table {2 30}] - 3e-12}]
 near reversal_summed [dict get [deskew::fine_worst $table] reversals] 1 0

@@ -52,7 +52,7 @@ proc deskew::fine_figures {table tap} {
     set range [expr {[delay $table $tap 63] - [delay $table $tap 0]}]
     set mean [expr {$range / 63.0}]
     set largest [tcl::mathfunc::max {*}$steps]
-    set reversals [llength [lsearch -all -exact [lmap s $steps {expr {$s < 0}}] 1]]
+    set reversals [llength [lsearch -all -exact [lmap s $steps {expr {$s <= 0}}] 1]]
     return [dict create range $range mean $mean largest $largest reversals $reversals]
 }
 
@@ -91,13 +91,14 @@ proc deskew::coarse_window {corner} {
     }
 }
 
-# fine figures over every tap: reversals summed, the largest step, and the
-# largest step over the smallest mean step
-proc deskew::fine_worst {table} {
+# fine figures over the given taps: reversals summed, the largest step, and
+# the largest step over the smallest mean step
+proc deskew::fine_worst {table {taps {0 1 2 3}}} {
+    if {![llength $taps]} {error "no tap to judge"}
     set reversals 0
     set largest -Inf
     set mean Inf
-    for {set tap 0} {$tap < 4} {incr tap} {
+    foreach tap $taps {
         set fine [fine_figures $table $tap]
         incr reversals [dict get $fine reversals]
         set largest [expr {max($largest, [dict get $fine largest])}]
@@ -105,4 +106,113 @@ proc deskew::fine_worst {table} {
     }
     if {$mean <= 0} {error "fine range not positive"}
     return [dict create reversals $reversals largest $largest ratio [expr {$largest / $mean}]]
+}
+
+# codes split into decks of at most size; with overlap each deck after the
+# first starts on the last code of the one before, so that every deck of a
+# mismatch sample shares a code with another and their draws can be compared
+proc deskew::pieces {codes size overlap} {
+    set count [expr {int(ceil([llength $codes] / double($size)))}]
+    if {$count < 2} {return [list $codes]}
+    set length [expr {int(ceil([llength $codes] / double($count)))}]
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set first [expr {$k * $length - ($overlap && $k > 0)}]
+        lappend result [lrange $codes $first [expr {($k + 1) * $length - 1}]]
+    }
+    return $result
+}
+
+# true when links ({a b} pairs) join every name
+proc deskew::joined {names links} {
+    set reached [list [lindex $names 0]]
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach link $links {
+            lassign $link a b
+            if {($a in $reached) != ($b in $reached)} {
+                lappend reached [expr {$a in $reached ? $b : $a}]
+                set grown 1
+            }
+        }
+    }
+    return [expr {[llength $reached] == [llength [lsort -unique $names]]}]
+}
+
+# a delay table written by the bench (tap, fine, mean, rise and fall in ps)
+proc deskew::read_delays {text} {
+    set table [dict create]
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {error "garbled delay line: $line"}
+        lassign $fields tap fine mean
+        if {![string is integer -strict $tap] || ![string is integer -strict $fine]} {error "garbled delay line: $line"}
+        foreach value [lrange $fields 2 end] {
+            if {![string is double -strict $value] || $value <= 0} {error "garbled delay line: $line"}
+        }
+        if {[dict exists $table [list $tap $fine]]} {error "repeated code $tap:$fine"}
+        dict set table [list $tap $fine] [expr {$mean * 1e-12}]
+    }
+    if {![dict size $table]} {error "no delay lines"}
+    return $table
+}
+
+# largest difference of a tap's fine curve (delay less its fine-0 delay)
+# against the reference tap's, sign kept: {difference fine}
+proc deskew::curve_difference {table tap {reference 0}} {
+    set worst 0.0
+    set at 0
+    for {set fine 1} {$fine < 64} {incr fine} {
+        set own [expr {[delay $table $tap $fine] - [delay $table $tap 0]}]
+        set other [expr {[delay $table $reference $fine] - [delay $table $reference 0]}]
+        if {abs($own - $other) > abs($worst)} {
+            set worst [expr {$own - $other}]
+            set at $fine
+        }
+    }
+    return [list $worst $at]
+}
+
+# fine codes whose delay does not rise above the code below
+proc deskew::reversed_steps {table tap} {
+    set codes {}
+    for {set fine 1} {$fine < 64} {incr fine} {
+        if {[delay $table $tap $fine] <= [delay $table $tap [expr {$fine - 1}]]} {lappend codes $fine}
+    }
+    return $codes
+}
+
+# a jitter table written by the bench (tap, fine, and the spreads over every
+# edge, rising edges and falling edges in ps); {tap fine} -> spread of every edge
+proc deskew::read_jitter {text} {
+    set table [dict create]
+    foreach line [split [string trim $text] \n] {
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 5} {error "garbled jitter line: $line"}
+        lassign $fields tap fine every
+        if {![string is integer -strict $tap] || ![string is integer -strict $fine]} {error "garbled jitter line: $line"}
+        foreach value [lrange $fields 2 end] {
+            if {![string is double -strict $value] || $value < 0} {error "garbled jitter line: $line"}
+        }
+        if {[dict exists $table [list $tap $fine]]} {error "repeated code $tap:$fine"}
+        dict set table [list $tap $fine] [expr {$every * 1e-12}]
+    }
+    if {![dict size $table]} {error "no jitter lines"}
+    return $table
+}
+
+# the code of the largest spread among the given codes, or all: {code spread}
+proc deskew::worst_jitter {table {codes {}}} {
+    if {![llength $codes]} {set codes [dict keys $table]}
+    set worst ""
+    set largest -Inf
+    foreach code $codes {
+        if {![dict exists $table $code]} {error "no jitter at [join $code :]"}
+        if {[dict get $table $code] > $largest} {
+            set largest [dict get $table $code]
+            set worst $code
+        }
+    }
+    return [list $worst $largest]
 }

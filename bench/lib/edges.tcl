@@ -207,15 +207,16 @@ proc edges::parse_pattern {text labels bits} {
     return $result
 }
 
-# peak to peak of the delay over edges of one direction, the worse direction,
-# and over all edges (which adds the rise and fall difference)
+# peak to peak of the delay over the edges of each direction, and over every
+# edge of both, which adds the rise and fall difference
 proc edges::pattern_jitter {delays} {
-    set worst 0.0
+    set spreads [dict create]
     foreach direction {rise fall} {
         set values [dict get $delays $direction]
         if {![llength $values]} {error "no $direction edges"}
-        set worst [expr {max($worst, [tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values])}]
+        dict set spreads $direction [expr {[tcl::mathfunc::max {*}$values] - [tcl::mathfunc::min {*}$values]}]
     }
-    set all [concat [dict get $delays rise] [dict get $delays fall]]
-    return [list $worst [expr {[tcl::mathfunc::max {*}$all] - [tcl::mathfunc::min {*}$all]}]]
+    set every [concat [dict get $delays rise] [dict get $delays fall]]
+    dict set spreads all [expr {[tcl::mathfunc::max {*}$every] - [tcl::mathfunc::min {*}$every]}]
+    return $spreads
 }
