@@ -122,9 +122,13 @@ impedance: build/impedance/cells.spice headers
 model: netlists headers
 	tclsh bench/model.tcl --corner $(CORNER)
 
-# the delay bench outside signoff, into build/run/delay/$(CORNER)
+# the delay bench outside signoff over every code, into build/run/delay/$(CORNER);
+# bench/delay_full.tcl reads its tables into doc/results/delay_full.txt
 delay: netlists headers
-	tclsh bench/delay.tcl -corner $(CORNER)
+	@mkdir -p build/run/delay
+	git describe --always --dirty > build/run/delay/$(CORNER).commit
+	tclsh bench/delay.tcl -corner $(CORNER) -sweep all -pattern all > build/run/delay/$(CORNER).out || { cat build/run/delay/$(CORNER).out; exit 1; }
+	cat build/run/delay/$(CORNER).out
 
 # deser8 of the history's flat schematic against its spice/ level at tt, ss,
 # ff and the crossed corners

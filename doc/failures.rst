@@ -156,6 +156,9 @@ Data-dependent jitter in the mux and restore
 Sweep window short at ss
    In a clean-clone run of the whole sign-off the delay bench stopped at ss with "edges not settled at 0:63". The sweep's window was sized for a top-code delay of 1.0 ns at ss, but with the corner's high poly tap 0 at fine 63 takes 1.08 ns from the preamp output to the line's output crossing, so the window closed 138 ps after the falling crossing, and the output needs 140 ps to come within 10 % of its rails. The edge itself is not slow: the output takes 151 and 152 ps from its crossing to 90 % of its differential swing at fine 0 and fine 63, and only the latency differs (a settle deck beside the delay bench, schematic, ss). The fine stages settle more slowly at the top code, the first one reaching 2 % of its final level 508 ps after its crossing against 229 ps at fine 0, and the 32-bit pattern at tap 0, fine 63 measures what this costs: 24.5 ps of data-dependent jitter against the 30 ps limit. The ss window now assumes 1.15 ns. The line then gives a range of 398.1 ps, a fine range of 1.87 coarse steps and 24.5 ps of data-dependent jitter at ss (``signoff sim`` of the delay bench at ss_105C_1v71, schematic), and all four mismatch samples settle there too.
 
+Data-dependent jitter read one direction at a time
+   The delay_ddj row took the worse of the spreads of the rising and of the falling edges. The jitter that the line adds to the sampled data includes the difference between its rising and falling delays, which that figure left out: 11.84, 28.64 and 3.55 ps at tt, ss and ff over every edge of both directions against 10.06, 24.40 and 2.82 ps (clean-clone CI run of bc6cc89, schematic). ``ddj_max_pp_ps`` is now the spread over every edge of both directions at each code, and ``ddj_rise_max_pp_ps`` and ``ddj_fall_max_pp_ps`` keep the single directions. The row still holds at ss against the specification's 30 ps, but the goal of 20 ps, which keeps room for the layout's parasitics, is missed at ss.
+
 Open: duty-cycle error
    Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.
 
@@ -168,6 +171,10 @@ Full fine sweep too slow for CI
    The bench now runs one deck a tap, up to four at once (``-jobs``, or ``DELAY_JOBS`` under signoff), and the 32-bit pattern deck waits in the same queue. Each deck parses its circuit once and sets each code by altering the DC levels of the fine and coarse sources, which gives the same delays as ``alterparam`` with ``reset`` to 0.0001 ps and saves the 0.85 CPU-s of parsing a code. Each run stops 0.25 ns after a reach scaled from 80 % of the top-code reach at fine 0 to all of it at fine 63. The time step is 1.5 ps at tt and ss and 1.35 ps at ff, where the edges are faster. The four decks must hold one mismatch draw, so each prints the preamp output and the line's bias and swing at the start of every code, and the bench fails when two decks differ by more than 0.1 mV.
 
    Against the 1 ps bench of 8ba442d (``bench/delay.tcl -taps "0 3" -sweep "0 7 14 15 16 21 28 31 32 35 42 49 56 63" -pattern none``, schematic) every listed code's delay is within 0.041 ps at tt and 0.025 ps at ff, every step between listed codes within 0.020 and 0.005 ps, and no step changed its sign. At ss the listed delays differ by up to 0.106 ps with a 1.5 ps step and 0.099 ps with 2.0 ps, early at fine 7 to 21 of tap 0 and late towards fine 63, while the steps agree within 0.060 ps and keep their signs. The time step is therefore not the cause at ss, and the cause is not yet known. The full sweep costs 33 CPU-minutes at tt and 38 at ff, and 35 at ss with a 2.0 ps step (``sweep_cpu_s``, ``signoff sim`` of the delay bench), against about 15 aimed at, and takes about 4,300 solver iterations a code at tt against about 6,000 before. At ff each code's operating point takes about 1,270 iterations of dynamic gmin stepping at -40 C, even with the previous code's solution at hand. Nodesets from the same code's operating point cut this to 8 iterations in a trial deck, while those of another code did not help.
+
+   CI now sweeps every fine code of tap 0 and fine 0 and 63 of taps 1 to 3 (``-sweep tap0``), and a mismatch sample sweeps the same codes, so fine_monotonic_mismatch has a reversal count. The other taps' fine curves are shown to follow tap 0's by the full sweeps of ``make delay`` (``doc/results/delay_full.txt``). The decks hold at most 16 codes, so tap 0's sweep runs in four decks beside the others, and each of its decks after the first begins on the last code of the deck before. That shared code must give the same delays in both decks within 0.05 ps, and every deck must share a code with another, so that the mismatch draws of all decks are compared. At tt the CI sweep printed the same range, fine range, largest fine step and jitter as the full sweep of bc6cc89 (326.89 ps, 2.093 steps, 2.62 ps, 11.84 ps) for 753 CPU-s against 2,917, of which 567 CPU-s and 4,127 solver iterations a code in the sweep (``bench/delay.tcl -corner tt -sweep tap0 -pattern ends -jobs 3``, schematic, 8.1 minutes of wall time on a loaded machine).
+
+   Nodesets were not added. A code's operating point is solved once in each deck that runs it, and the only second solution of the same code is the pattern deck's run at a code that a sweep deck also runs (8 of the 81 runs in CI) or the code shared by two sweep decks (3). ngspice reads ``.nodeset`` only with the netlist, so each such run would need its own parsed circuit (0.85 CPU-s) and would have to wait for the sweep deck that solved its code. At ff that saves about 2 CPU-s a run, about 20 CPU-s in CI, and ngspice's ``wrnodev`` records the transient's last point rather than its operating point, so the values would come from an extra ``op`` at the same cost as the one saved.
 
 ZQ calibration
 --------------
