@@ -172,7 +172,7 @@ Full fine sweep too slow for CI
 
    Against the 1 ps bench of 8ba442d (``bench/delay.tcl -taps "0 3" -sweep "0 7 14 15 16 21 28 31 32 35 42 49 56 63" -pattern none``, schematic) every listed code's delay is within 0.041 ps at tt and 0.025 ps at ff, every step between listed codes within 0.020 and 0.005 ps, and no step changed its sign. At ss the listed delays differ by up to 0.106 ps with a 1.5 ps step and 0.099 ps with 2.0 ps, early at fine 7 to 21 of tap 0 and late towards fine 63, while the steps agree within 0.060 ps and keep their signs. The time step is therefore not the cause at ss, and the cause is not yet known. The full sweep costs 33 CPU-minutes at tt and 38 at ff, and 35 at ss with a 2.0 ps step (``sweep_cpu_s``, ``signoff sim`` of the delay bench), against about 15 aimed at, and takes about 4,300 solver iterations a code at tt against about 6,000 before. At ff each code's operating point takes about 1,270 iterations of dynamic gmin stepping at -40 C, even with the previous code's solution at hand. Nodesets from the same code's operating point cut this to 8 iterations in a trial deck, while those of another code did not help.
 
-   CI now sweeps every fine code of tap 0 and fine 0 and 63 of taps 1 to 3 (``-sweep tap0``), and a mismatch sample sweeps the same codes, so fine_monotonic_mismatch has a reversal count. The other taps' fine curves are shown to follow tap 0's by the full sweeps of ``make delay`` (``doc/results/delay_full.txt``, written by ``bench/delay_full.tcl``). At ss each tap's delay less its fine-0 delay stays within 0.03 ps of tap 0's at every fine code, and no fine step of any tap changes sign. The jitter over every edge rises steadily with the fine code at every tap, from 11.4 to 11.5 ps at fine 0 to 28.50 to 28.64 ps at fine 63, so its worst code (tap 0, fine 63) is one that CI's pattern measures. At ff the curves agree within 0.01 ps, no step changes sign, and the jitter is largest at fine 63 of tap 3 (3.55 ps), again a code in CI's pattern. The full sweeps took 4,335 CPU-s at ss and 3,879 at ff, of which 1,754 and 1,616 in the pattern at every fine code of tap 0, and 37 and 27 minutes with three decks at once. The decks hold at most 16 codes, so tap 0's sweep runs in four decks beside the others, and each of its decks after the first begins on the last code of the deck before. That shared code must give the same delays in both decks within 0.05 ps, and every deck must share a code with another, so that the mismatch draws of all decks are compared. At tt the CI sweep printed the same range, fine range, largest fine step and jitter as the full sweep of bc6cc89 (326.89 ps, 2.093 steps, 2.62 ps, 11.84 ps) for 753 CPU-s against 2,917, of which 567 CPU-s and 4,127 solver iterations a code in the sweep (``bench/delay.tcl -corner tt -sweep tap0 -pattern ends -jobs 3``, schematic, 8.1 minutes of wall time on a loaded machine).
+   CI now sweeps every fine code of tap 0 and fine 0 and 63 of taps 1 to 3 (``-sweep tap0``), and a mismatch sample sweeps the same codes, so fine_monotonic_mismatch has a reversal count. The other taps' fine curves are shown to follow tap 0's by the full sweeps of ``make delay`` (``doc/results/delay_full.txt``, written by ``bench/delay_full.tcl``). At ss each tap's delay less its fine-0 delay stays within 0.03 ps of tap 0's at every fine code, and no fine step of any tap changes sign. The jitter over every edge rises steadily with the fine code at every tap, from 11.4 to 11.5 ps at fine 0 to 28.50 to 28.64 ps at fine 63, so its worst code (tap 0, fine 63) is one that CI's pattern measures. At tt and ff the curves agree within 0.01 ps and no step changes sign, and the jitter is largest at fine 63 of tap 2 (11.84 ps) and of tap 3 (3.55 ps), again codes in CI's pattern. The full sweeps took 3,071, 4,335 and 3,879 CPU-s at tt, ss and ff, of which 1,392, 1,754 and 1,616 in the pattern at every fine code of tap 0, and 18, 37 and 27 minutes with three decks at once. Their sweeps printed the same range, fine range, largest fine step and jitter as the clean-clone run of bc6cc89 at every corner. The decks hold at most 16 codes, so tap 0's sweep runs in four decks beside the others, and each of its decks after the first begins on the last code of the deck before. That shared code must give the same delays in both decks within 0.05 ps, and every deck must share a code with another, so that the mismatch draws of all decks are compared. At tt the CI sweep printed the same range, fine range, largest fine step and jitter as the full sweep of bc6cc89 (326.89 ps, 2.093 steps, 2.62 ps, 11.84 ps) for 753 CPU-s against 2,917, of which 567 CPU-s and 4,127 solver iterations a code in the sweep (``bench/delay.tcl -corner tt -sweep tap0 -pattern ends -jobs 3``, schematic, 8.1 minutes of wall time on a loaded machine).
 
    Nodesets were not added. A code's operating point is solved once in each deck that runs it, and the only second solution of the same code is the pattern deck's run at a code that a sweep deck also runs (8 of the 81 runs in CI) or the code shared by two sweep decks (3). ngspice reads ``.nodeset`` only with the netlist, so each such run would need its own parsed circuit (0.85 CPU-s) and would have to wait for the sweep deck that solved its code. At ff that saves about 2 CPU-s a run, about 20 CPU-s in CI, and ngspice's ``wrnodev`` records the transient's last point rather than its operating point, so the values would come from an extra ``op`` at the same cost as the one saved.
 
