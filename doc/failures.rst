@@ -157,7 +157,7 @@ Sweep window short at ss
    In a clean-clone run of the whole sign-off the delay bench stopped at ss with "edges not settled at 0:63". The sweep's window was sized for a top-code delay of 1.0 ns at ss, but with the corner's high poly tap 0 at fine 63 takes 1.08 ns from the preamp output to the line's output crossing, so the window closed 138 ps after the falling crossing, and the output needs 140 ps to come within 10 % of its rails. The edge itself is not slow: the output takes 151 and 152 ps from its crossing to 90 % of its differential swing at fine 0 and fine 63, and only the latency differs (a settle deck beside the delay bench, schematic, ss). The fine stages settle more slowly at the top code, the first one reaching 2 % of its final level 508 ps after its crossing against 229 ps at fine 0, and the 32-bit pattern at tap 0, fine 63 measures what this costs: 24.5 ps of data-dependent jitter against the 30 ps limit. The ss window now assumes 1.15 ns. The line then gives a range of 398.1 ps, a fine range of 1.87 coarse steps and 24.5 ps of data-dependent jitter at ss (``signoff sim`` of the delay bench at ss_105C_1v71, schematic), and all four mismatch samples settle there too.
 
 Data-dependent jitter read one direction at a time
-   The delay_ddj row took the worse of the spreads of the rising and of the falling edges. The jitter that the line adds to the sampled data includes the difference between its rising and falling delays, which that figure left out: 11.84, 28.64 and 3.55 ps at tt, ss and ff over every edge of both directions against 10.06, 24.40 and 2.82 ps (clean-clone CI run of bc6cc89, schematic). ``ddj_max_pp_ps`` is now the spread over every edge of both directions at each code, and ``ddj_rise_max_pp_ps`` and ``ddj_fall_max_pp_ps`` keep the single directions. The row still holds at ss against the specification's 30 ps, but the goal of 20 ps, which keeps room for the layout's parasitics, is missed at ss.
+   The delay_ddj row took the worse of the spreads of the rising and of the falling edges. The jitter that the line adds to the sampled data includes the difference between its rising and falling delays, which that figure left out: 11.84, 28.64 and 3.55 ps at tt, ss and ff over every edge of both directions against 10.06, 24.40 and 2.82 ps (clean-clone CI run of bc6cc89, schematic). ``ddj_max_pp_ps`` is now the spread over every edge of both directions at each code, and ``ddj_rise_max_pp_ps`` and ``ddj_fall_max_pp_ps`` keep the single directions. The row still holds at ss against the specification's 30 ps, but the goal of 20 ps, which keeps room for the layout's parasitics, is missed at ss. Two attempts that traded fine range for a smaller top-code swing are in doc/attempts/delay_ddj.rst.
 
 Open: duty-cycle error
    Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.

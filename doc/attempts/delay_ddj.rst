@@ -11,4 +11,4 @@ Smaller bit weights, same code-0 swing
 Smaller bit weights, further
    As the previous trial with 58 units in ``Mdio`` and ``Mbase`` (each bit at 40/58 of its former current). At ss the jitter fell to 21.50 ps (17.10 and 17.00 ps for one direction), at tap 0, fine 63, but the fine range fell to 1.181 coarse steps (96.8 ps against 81.98 ps), below the 1.2 required, with a largest fine step of 1.88 ps and no reversal. 735.8 CPU-s.
 
-   The two trials bracket what the spare fine range can buy at ss. At the 1.2 steps still allowed, the jitter would sit near 21.6 ps, so a smaller top-code swing alone does not meet the goal. The rest must come from the settling of the fine stages themselves at the top code, or from the part that every code shares (11.5 ps at fine 0 at ss), which neither trial changed.
+   The two trials bracket what the spare fine range can buy at ss. At the 1.2 steps still allowed, the jitter would sit near 21.7 ps, so a smaller top-code swing alone does not meet the goal. The rest must come from the settling of the fine stages themselves at the top code, or from the part that every code shares (11.5 ps at fine 0 at ss), which neither trial changed.
