@@ -106,11 +106,11 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - At tap 0, fine 63 the deskew line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss, because one stage took 83 to 89 ps at ss and did not settle within a bit.
      - high
      - The load poly sets the top-code resistance with the load PMOS nearly off, the MIM capacitors are removed, five fine stages share the range, and a level stage gives the restore a fixed swing. The mux inputs are inverters and transmission gates, and the restore's mirror diodes carry a bleed. At both fine ends of every tap the line adds 10.1, 24.5 and 2.9 ps at tt, ss and ff for edges of one direction, and 11.8, 28.4 and 3.8 ps with the rise and fall difference counted, the worst at tap 0, fine 63 at tt and ss (schematic, ``signoff sim`` of the delay bench, ``bench/delay.tcl -sweep ends -pattern ends``, at each corner; the pattern deck is unchanged in today's ``-sweep all -pattern ends``).
-     - bench ``delay`` prints ``ddj_max_pp_ps`` at both fine ends of every tap in CI; ``make delay CORNER=...`` adds every fine code of tap 0
+     - bench ``delay`` prints ``ddj_max_pp_ps``, over every edge of both directions, at both fine ends of every tap in CI; ``make delay CORNER=...`` adds every fine code of tap 0 (``doc/results/delay_full.txt``); see T3
    * - L3
      - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.
      - high
-     - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff is 1.54 times the pair's full-switching voltage.
+     - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff was 1.54 times the pair's full-switching voltage when this fix went in. The review deck now prints 1.456 (``make review`` of f045f38), under the 1.5 that this finding asked for, and the row ``fine_swing_ff`` of ``signoff/pending`` keeps it open.
      - ``bench/review/fine_swing.sp`` (``make review``) prints the code-0 and code-63 swings against the full-switching voltage at ff (``doc/results/review.txt``, fine_swing ff)
    * - L4
      - The preamp's falling pad edge came through 9.5 to 12.4 ps later than the rising one, because the common source of the pair, loaded by the tail mirror's drain, slewed on the tail current alone.
@@ -177,3 +177,38 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - medium
      - Each latch now takes both of its clocks from one rail (master from ck2g_n, slave from ck2g_p) through an inverter, a NAND and a matched pass gate, so an overlap of the pair shuts both latches. Reset holds the master shut and pulls only mq and sq low. The review deck drives a second copy of the divider through two clkbuf_4 cells and fails on a missing or late edge.
      - ``bench/review/clkdiv_iq.sp`` at tt, ss and ff (``doc/results/review.txt``, clkdiv_iq), and at ss_cold through ``bench/crossed.tcl``; signoff sim of the lane bench at ss_105C_1v71 and tt_25C_1v80 with the clkbuf_4 drive (build/signoff/lane_ss, build/signoff/lane_tt)
+   * - T1
+     - The clean-clone ``.ci/run`` of bc6cc89 took 7,068 s against CI's 7,200 s, leaving no room for the drawn line and the flow. The delay bench swept all 256 codes at each corner and its fault did the same again, the model's block decks ran in three benches at every corner, and every review deck ran in ``make check``.
+     - high
+     - The delay bench sweeps every fine code of tap 0 and both fine ends of taps 1 to 3 in CI, and its mismatch samples sweep every fine code of tap 0. Recorded full sweeps at tt, ss and ff show the other taps' fine curves within 0.03 ps of tap 0's. The model bench shares operating points, sweeps fewer codes and runs two decks at a time, the twin's build takes a quarter of its time, the impedance bench reads its comparator sooner and searches the inner half of its window first, and the review decks moved to ``make review`` with recorded results, four short decks staying in CI.
+     - ``.ci/run`` prints ``make check``'s wall and CPU seconds; ``doc/results/cost.txt`` gives every bench run's CPU seconds and iterations; ``doc/results/delay_full.txt``; ``doc/attempts/model_cost.rst`` (the model bench at 0.57 and 0.44 of its former iterations at tt and ff, against a third)
+   * - T2
+     - The agreement rows compared the pad eye, 85 to 90 % open, so a model without a channel passed them. The model's source was one linear ramp and lost 8 to 10 ps of the UI where the transistors lost 52 to 77 ps.
+     - high
+     - The rows compare the closures (UI less width, DC swing less height on the lane's own levels). The model's source is drv6's own rising and falling transmit pad into the channel and ODT, superposed by transition, with the transmitter's duty-cycle distortion and single-bit edges from the launch deck. An edge-class table at both pads is printed beside the lane's.
+     - ``tests/test_model.py`` (a square wave of the DC levels and twice the lane's closure both give 100 %); the lane bench's ``model_height_error_pct`` and ``model_width_error_pct`` at tt, ss and ff; ``doc/attempts/model_agreement.rst``; ``doc/img/model_lane_pad_tt.png``
+   * - T3
+     - ``delay_ddj`` took the worse of the rising-only and falling-only spreads, leaving out the line's duty-cycle part, which made 28.6 ps at ss against 30 ps before layout.
+     - high
+     - ``ddj_max_pp_ps`` is the spread over every edge of both directions, with the one-direction spreads printed beside it. A goal of 20 ps keeps margin for the layout. Giving up fine range for settling reached 21.7 ps at 1.2 coarse steps at ss, so the goal stays open.
+     - bench ``delay`` at the tap ends in CI; ``make delay`` full pattern sweeps at tt, ss and ff put the worst code at a tap end (``doc/results/delay_full.txt``); ``doc/attempts/delay_ddj.rst``; pending row ``runslew:goals:delay.ddj_max_pp_ps``
+   * - T4
+     - A positive zap from a transmit pad charged the transmit VDDQ through its pad diode with no clamp to VSS.
+     - medium
+     - A second rail_clamp sits on the transmit chiplet's VDDQ, one a byte, charged at an eighth in the energy per bit as the receive clamp is. The lane has 2,968 transistors.
+     - ``bench/review/rail_clamp.sp`` at tt, ss and ff (``doc/results/review.txt``); the lane bench's ``transistors`` and ``energy_pj_per_bit``; ``doc/esd.rst``
+   * - T5
+     - The offset bench measured at Vref code 15, 90 to 103 mV below the operating point that the channel's 21.5 ohm sets, and ``vref_code`` reset to 15.
+     - medium
+     - The offset bench takes the trim codes from the replica legs, runs the lane's pad-levels deck at them and measures at the Vref code nearest their middle (20 or 21). ``vref_code`` resets to 20, and the register table says the host writes it from the pad levels.
+     - bench ``offset`` over 16 samples at tt (prints ``vref_code``); ``tests/test_offset.tcl``; ``make logic``
+   * - T6
+     - The lane's short runs put the DQ 6.4 to 13.1 ps later against the strobe than the model's launch deck.
+     - low
+     - Neither was right: the short runs' words hold no rise after a single zero, and the model's repeated word missed PRBS7's mean by 6.6 ps at ss. The launch deck sends a de Bruijn word of order 5 twice, within 0.4 ps of a PRBS7 period at tt and ff and 3.0 ps late at ss, and the lane reads the offset on one PRBS7 period of its full runs.
+     - ``bench/review/launch_patterns.tcl`` at tt, ss and ff; ``tests/test_launch.py``; the lane bench's ``run*_launch_offset_ps`` beside ``model_launch_offset_ps``; pending row ``launch_offset``
+   * - T7
+     - No pending line for the jitter-injection port or the datasheet, four review decks naming the kit's path, the model's clock at 43 % duty, no symbols for esd_sec and rail_clamp, and dq_train falling back to coarse 1, fine 63.
+     - low
+     - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback at the strobe's tie code (coarse 1, fine 42).
+     - ``signoff/pending``; ``make review``; the model bench's iq deck; ``make netlists``; ``make logic``

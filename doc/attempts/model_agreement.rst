@@ -28,3 +28,6 @@ Single-bit edges corrected from the launch deck
 Falls after a single one still come 10 to 13 ps late in the model at both pads against the lane's, and rises after runs of two or three 4 to 7 ps early. These agree within the rows but are the model's largest edge class errors.
 
 A lane run at tt of 5a90dd7 (``make lane CORNER=tt``, schematic), which runs the corrected model itself, printed 11.80 % on height and 12.21 % on width, with the same lane figures, the same trained codes and a byte eye of 0.654 UI and 521.7 mV. Its model took 987.5 CPU-s against 852.0 before these attempts: the driver deck with the channel takes 23 CPU-s a run against 3, and the byte eye 71 against 13.
+
+Launch deck on the de Bruijn word
+   The launch deck's word 00010111 missed PRBS7's mean launch offset by 6.6 ps at ss, so the deck now sends a de Bruijn word of order 5 twice (``doc/model.rst``), and the corrections of the third attempt are taken from that word's edges after the run of three and after single bits. In the clean-clone ``.ci/run`` of 719ef4e these came to -46.7, -21.1 and +2.8 ps at tt, against -54.6, -19.0 and +3.8 ps from the 8-bit word, and the model's width closure fell from 46.0 to 37.5 ps against the lane's 52.4 ps. The width row then missed at 28.5 % at tt and 23.0 % at ss, while the height row held at 10.5 and 10.3 %. The third attempt therefore rested on one rise and one fall of the 8-bit word, and its width agreement does not hold when the transmitter's timing is read on edges in PRBS7's proportions. The width row stands in ``signoff/pending`` with these figures.

@@ -13,14 +13,14 @@ The simulated slice is one DQ and its strobe pair, both chiplets at the same cor
         |                 |                                   |      |
  8b@250M -> ser8 ------> drv6 -> esd_pad ==dq_bundle==> esd_pad -> esd_sec -> preamp (vs vref_dac) -> deskew_line -> databuf -> strongarm x2 -> deser8 -> 8b@250M
             strobe_ser -> drv6 x2 -> esd_pad ==dqs_pair==> esd_pad -> esd_sec -> preamp (DQS_t vs DQS_c) -> strobe_delay -> strobe_tree -> clk, clkb, ck250
-                                                         rail_clamp (VDDQ to VSS, one a byte)
+      rail_clamp (transmit VDDQ to VSS, one a byte)      rail_clamp (receive VDDQ to VSS, one a byte)
 
  zq pin -- zq_cal (half-leg replicas, zq_next, two zq_cmp) -- runslew_byte (train_seq, gearboxes, PRBS, APB registers)
 ```
 
 The deskew line has five slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is VDDQ/2 across the same poly as the stage loads, so the swing holds over corners. The strobe passes an identical line tied at coarse 1, fine 42, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
 
-Each receive pad reaches its preamp through a secondary ESD stage (esd_sec, about 200 Ohm of poly and two small diodes at the gate), the same on DQ, DQS_t and DQS_c, so its 4 to 6 ps delay cancels between data and strobe. An RC-triggered clamp with a hold stage ties VDDQ to VSS once a byte (`doc/esd.rst`). deser8 is a SPICE level over two latch cells, one set and one cleared by reset.
+Each receive pad reaches its preamp through a secondary ESD stage (esd_sec, about 200 Ohm of poly and two small diodes at the gate), the same on DQ, DQS_t and DQS_c, so its 4 to 6 ps delay cancels between data and strobe. An RC-triggered clamp with a hold stage ties VDDQ to VSS once a byte on each chiplet (`doc/esd.rst`). deser8 is a SPICE level over two latch cells, one set and one cleared by reset.
 
 ZQ calibration compares a replica of two half legs against the 240 Ohm bench resistor and against the calibrated pull-up with a chopped comparator, and the logic runs the successive approximation. For the final half step one half leg takes the next code, so the replica sits midway between two codes. The logic (`rtl/`) trains the byte in four steps: ZQ, word alignment, edge-aligned per-bit deskew on PRBS7 votes, and a PRBS7 check, all eight DQ in parallel. `doc/training.rst` gives its rules, ports and registers, and `doc/model.rst` the statistical eye model.
 
