@@ -26,7 +26,7 @@ ZQ calibration compares a replica of two half legs against the 240 Ohm bench res
 
 ## Results
 
-All figures are from the schematic (no block is laid out yet) unless marked as the model. They come from one clean-clone `.ci/run` of commit bc6cc89 on 2026-12-21, whose `signoff run` ended SIGNOFF OPEN with every failing item in `signoff/pending` and all four faults caught. Its `make check` then failed on the sampler review deck, which still included the flat deser8 (`doc/failures.rst`, "Review decks still read the flat deser8"). The next commit mends that deck and the path offset deck and changes no circuit or sign-off bench, and `make test channel review` on a clean clone of it passed (1,663 s). The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run.
+All figures are from the schematic (no block is laid out yet) unless marked as the model. They come from one clean-clone `.ci/run` of commit c7e6b1d on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN with every failing item in `signoff/pending` and all four faults caught. The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run.
 
 | figure | tt / ss / ff | limit | bench | source |
 |---|---|---|---|---|
@@ -35,51 +35,67 @@ All figures are from the schematic (no block is laid out yet) unless marked as t
 | data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic |
 | receiver pad eye height, antiphase neighbours (mV) | 761.8 / 714.0 / 804.1 | at least 450 | lane | schematic |
 | receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic |
-| model's pad eye height error against the lane (%) | 3.74 / 4.34 / 3.61 | at most 20 | lane | model and schematic |
-| model's pad eye width error against the lane (%) | 9.93 / 14.65 / 16.28 | at most 20 | lane | model and schematic |
-| energy per bit, DQ slice and an eighth of the strobe path, tt (pJ) | 17.454 | under 30 (stretch) | lane | schematic |
-| lane solver iterations a simulated bit, largest deck | 220.2 / 209.9 / 253.7 | at most 250 (own goal) | lane | schematic |
-| lane transistors / peak memory of a deck (MB) | 2961 / 155 | 3,200 / 1,000 | lane at tt, ss and ff | schematic |
-| lane CPU-s a simulated bit | 5.358 / 5.213 / 6.260 |  | lane | schematic |
-| modelled byte eye width at 1e-12 (UI) | 0.7420 / 0.7140 / 0.7620 | at least 0.35 | model | model |
-| modelled byte eye height at 1e-12, pad-referred (mV) | 546.4 / 504.9 / 580.9 | at least 150 | model | model |
+| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.29 | at most 20 | lane | model and schematic |
+| model's width closure error against the lane (%) | 28.48 / 22.98 / 12.03 | at most 20 (pending) | lane | model and schematic |
+| energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 17.453 / 15.713 / 19.664 | under 30 at tt (stretch) | lane | schematic |
+| lane solver iterations a simulated bit, largest deck | 219.6 / 209.9 / 252.8 | at most 250 (own goal, pending at ff) | lane | schematic |
+| lane transistors / peak memory of a deck (MB) | 2968 / 155 | 3,200 / 1,000 | lane at tt, ss and ff | schematic |
+| lane CPU-s a simulated bit | 4.269 / 4.245 / 5.349 |  | lane | schematic |
+| modelled byte eye width at 1e-12 (UI) | 0.6660 / 0.6260 / 0.6540 | at least 0.35 | model | model |
+| modelled byte eye height at 1e-12, pad-referred (mV) | 523.7 / 478.3 / 549.7 | at least 150 | model | model |
 | byte training on the twin (us) | 12.576 / 12.576 / 12.808 | under 100 (stretch) | model | model and logic |
+| transmit launch offset, DQ late against the strobe (ps) | 23.45 / 29.65 / 19.23 |  | model | schematic |
 | driver pull-up after ZQ (Ohm) | 40.112 / 40.042 / 39.937 | 36 to 44 | impedance | schematic |
 | driver pull-down after ZQ (Ohm) | 40.141 / 40.244 / 39.856 | 36 to 44 | impedance | schematic |
 | ODT after ZQ (Ohm) | 60.168 / 60.063 / 59.905 | 54 to 66 | impedance | schematic |
 | pull-up / pull-down / ODT over 8 mismatch samples at tt (Ohm) | 39.4-40.2 / 39.4-40.2 / 59.2-60.4 | as above | impedance | schematic |
 | deskew range (ps) | 326.89 / 398.12 / 271.00 | at least 150 (extracted) | delay | schematic |
 | fine range over coarse step | 2.093 / 1.869 / 2.380 | at least 1.2 (extracted) | delay | schematic |
-| largest fine step, every code of every tap (ps) | 2.62 / 3.13 / 2.25 | at most 4 (extracted) | delay | schematic |
-| fine reversals, every code of every tap | 0 / 0 / 0 | 0 (extracted) | delay | schematic |
-| data-dependent jitter at the tap ends (ps pp) | 10.06 / 24.40 / 2.82 | under 30 (extracted, every code) | delay | schematic |
+| largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.62 / 3.13 / 2.25 | at most 4 (extracted) | delay | schematic |
+| fine reversals, the same codes | 0 / 0 / 0 | 0 (extracted) | delay | schematic |
+| fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.74 ps) | 0 | delay | schematic |
+| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 11.84 / 28.64 / 3.55 | under 30 (extracted, every code); 20 (own goal, pending at ss) | delay | schematic |
 | coarse step, largest (ps) | 64.40 / 81.97 / 50.54 | 40 to 55 at ff, 110 or less at ss | delay | schematic |
-| receiver offset, pad-referred, mean and 3 sigma over 16 samples (mV) | -0.15 and 13.35 | +-30 | offset | schematic |
+| receiver offset at the operating Vref code, pad-referred, mean and 3 sigma over 16 samples (mV) | -0.17 and 13.47 | +-30 | offset | schematic |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 
-The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from the lane at tt in the same clean-clone run. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
+The agreement rows compare closures on the bits of the lane's run 2: the UI less the pad eye width, and the DC swing between the lane's own receive pad levels less the pad eye height. A model without a channel, or one with twice the lane's closure, misses both rows by 100 % (`tests/test_model.py`). On the same 136 bits the model and the lane stand as follows.
+
+| corner | pad eye height, lane / model (mV) | pad eye width, lane / model (UI) | height closure, lane / model (mV) | width closure, lane / model (ps) |
+|---|---|---|---|---|
+| tt | 761.8 / 750.6 | 0.895 / 0.924 | 148.9 / 164.6 | 52.4 / 37.5 |
+| ss | 714.0 / 705.1 | 0.855 / 0.888 | 147.5 / 162.8 | 72.6 / 55.9 |
+| ff | 804.1 / 791.0 | 0.846 / 0.864 | 154.6 / 170.5 | 76.9 / 67.6 |
+
+The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, from a lane run at tt of eec0ac5 with the model of the third agreement attempt (`doc/attempts/model_agreement.rst`). The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
+
+The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from a lane run at tt in the clean-clone run of bc6cc89, whose lane figures this run repeats. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
 Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row.
 
 | fault | slip | row that catches it |
 |---|---|---|
 | zq_divider_long | the pull-up comparator's VDDQ/2 divider drawn off size | driver_pullup (47.5, 47.1 and 46.3 Ohm at tt, ss and ff) |
-| clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | model_eye_width (0.474, 0.350 and 0.226 UI at tt, ss and ff) |
-| dac_bit_weight | tail DAC bit 4 drawn with 12 units instead of 16 | fine_monotonic (8 reversals at each corner, fine 15 to 16 and 47 to 48 of every tap) |
+| clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | model_eye_width (FF_FAULT) |
+| dac_bit_weight | tail DAC bit 4 drawn with 12 units instead of 16 | fine_monotonic (2 reversals at each corner, fine 15 to 16 and 47 to 48 of tap 0) |
 | zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
 
-The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck (28.2 ps at tt). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 42). At tt training put run 1 at coarse 0, fine 48 and run 2 at coarse 2, fine 44.
+The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5 (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 42). At tt training put run 1 at coarse 0, fine 50 and run 2 at coarse 2, fine 45.
 
-The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt, so the Vref code is 20 rather than the nominal 15.
+The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt (0.874 and 0.961 V at ss and ff), so the Vref code is 20 or 21 rather than the nominal 15. The lane's energy figure is simulated with that channel, so the termination's share already carries it. `vref_code` resets to 20 and the host writes it from the pad levels (`doc/training.rst`). The offset bench measures at the code that the receive pad levels give at its corner or sample, code 20 in 15 of the 16 samples at tt and 21 in one.
 
 ## What is open
 
 `signoff/pending` lists every row, cell and fault not yet met or built, each with its reason. In short:
 
-- The lane passes at tt, ss and ff on trained codes, and the model agrees with it within 20 % at every corner. The widest error is the pad eye width at ff (16.3 %), where the model opens 0.984 UI against the transistors' 0.846.
-- The delay rows are judged on the extracted line, which is not drawn. On the schematic every delay row is met at every corner, the largest fine step and the reversals over every code of every tap. The four mismatch samples sweep only the tap ends in CI (every code costs about 35 CPU-minutes a sample), so the monotonic row over the samples prints no figure.
-- The OpenROAD flow of the logic is not built.
-- The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.7 and 253.7 in the full runs), since the secondary ESD stage adds a fast node at every receive preamp.
+- The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.0 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
+- The delay rows are judged on the extracted line, which is not drawn. On the schematic every delay row is met at every corner. CI sweeps every fine code of tap 0 and the fine ends of taps 1 to 3. The recorded full sweeps at tt, ss and ff (`doc/results/delay_full.txt`) show the other taps' fine curves within 0.03 ps of tap 0's and the worst data-dependent jitter at a tap end.
+- The line's data-dependent jitter at ss (28.64 ps) misses the project's own goal of 20 ps. Giving up fine range for settling reached about 21.7 ps at the 1.2 coarse steps that the specification needs (`doc/attempts/delay_ddj.rst`).
+- The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
+- The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.5 and 252.8 in the full runs).
+- The model bench takes 0.57 and 0.44 of its former solver iterations at tt and ff, not the third aimed at, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
+- At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
+- The fine stage's code-0 swing at ff is 1.456 times the pair's full-switching voltage in the review deck, under the 1.5 that design review L3 asked for.
 - Every block that failed at the crossed corners is mended (`doc/crossed.rst`). That file predates esd_sec, rail_clamp and the deser8 level, whose review decks ran at the same corners (`doc/esd.rst`, design review L14), and the delay bench's full sweep, which has not run there. The passive crossings run on the project's own headers, because `signoff sim --at res=high` kept the low resistor sections in its header.
 
 ## Building and checking
@@ -88,20 +104,22 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: netlists every schematic, runs the project's own tests, the channel check and the review decks, then `signoff run signoff/runslew.toml` whole |
+| `make check` | the test command: netlists every schematic, runs the project's own tests, the channel check and the four review decks that guard what no sign-off bench covers, then `signoff run signoff/runslew.toml` whole |
 | `make test` | the own tests of the measurement code, the twin's reader, the model and the header |
 | `make lane CORNER=tt` | the transistor lane at one corner, with its eye plot |
 | `make model CORNER=tt` | the block decks, the twin's tables, training on the twin and the model's byte eye |
-| `make delay CORNER=tt` | the deskew line at every code of every tap, four decks at once, and the 32-bit pattern at every fine code of tap 0 (CI runs the pattern at the fine ends only) |
+| `make delay CORNER=tt` | the deskew line at every code of every tap, four decks at once, and the 32-bit pattern at every fine code of tap 0 (CI sweeps tap 0 and the other taps' fine ends, and the pattern at the fine ends only); `tclsh bench/delay_full.tcl` writes the runs into `doc/results/delay_full.txt` |
 | `make impedance CORNER=tt` | ZQ calibration and the driver and ODT at the codes found |
 | `make logic` | Verilator lint, the self-checking bench around the twin and the Icarus reset test |
-| `make review`, `make review-corners` | the short decks of the design review, at tt and at ss and ff |
+| `make review`, `make review-corners` | the short decks of the design review, at tt and at ss and ff, into `doc/results/review.txt` |
 | `make tie-code` | the strobe's tie code from the path deck and the line's delay at each corner |
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed.rst` |
 | `make results` | the figures of the last `make signoff` into `doc/results` (`bench/results.tcl -stopped REASON` for a run without a verdict) |
 | `make channel` | the ladder against the scikit-rf model, and the loss plot |
 
-`.ci/run` installs what CI needs and runs `make check`. The clean-clone run of bc6cc89 on 8 cores took 7,068 s (118 minutes), against the 30 minutes aimed at. Its `signoff run` took 4,240 s for the rows and 2,815 s for the faults. The long poles are the lane at each corner (the model at its corner, then about 2,500 CPU-s of decks), the delay bench's full sweep at each corner (49 to 61 CPU-minutes in that run, four decks at once), and the faults that rerun the model and the delay bench at three corners. `doc/failures.rst` says why the sign-off takes this long.
+`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. CI_TIME_PARAGRAPH
+
+CI_COST_TABLE
 
 ## Layout of the repository
 
