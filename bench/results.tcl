@@ -118,7 +118,10 @@ proc cost_rows {spec label} {
             set wall "-"
             if {[file exists $log.cmd]} {set wall [expr {[file mtime $log] - [file mtime $log.cmd]}]}
             set pairs [figures [slurp $log]]
-            set cpu [expr {[dict exists $pairs cpu_s] ? [dict get $pairs cpu_s] : "-"}]
+            set cpu "-"
+            foreach name {cpu_s cpu_seconds} {
+                if {[dict exists $pairs $name]} {set cpu [dict get $pairs $name]; break}
+            }
             lappend rows [format "%-28s %-8s %-28s %8s %10s %12s" $label [file tail $bench] [file tail $where] \
                 $wall $cpu [total_iterations $pairs]]
         }

@@ -480,6 +480,14 @@ Passive corners through signoff
 Sign-off longer than 30 minutes
    A clean-clone ``.ci/run`` on 8 cores on 2026-12-21 took 3,682 s (61 minutes) with the lane at tt only, against the 30 minutes aimed at, and the model bench at ff was its long pole (its flip deck took 1,441 CPU-s before its runs shared one operating point). The lane now runs at three corners and runs the model at its own corner first, because benches share no results. In the clean-clone run of 3df5d62 the lane at tt took 3,493 CPU-s (983 of them in the model) and about 45 minutes of wall time beside the other benches, and the model bench and the fault clkdiv_q_wire each run the model at three corners. Sharing one model run between the lane and the model bench, or fewer fine codes a tap in the model's data deck, are the places to cut. The CI run of 8ba442d took 5,939 s with the lane at three corners. The clean-clone ``.ci/run`` of bc6cc89 took 7,068 s, of which 4,240 s for the rows and 2,815 s for the faults, after the delay bench began to sweep every fine code of every tap (49 to 61 CPU-minutes a corner in that run, against about 35 with the machine to itself) and the fault dac_bit_weight reran that sweep at three corners.
 
+   In the clean-clone ``.ci/run`` of 719ef4e, after the delay bench swept tap 0 and the taps' ends, the model shared its operating points and the review decks left ``make check``, the rows took 2,842 s and the faults 1,875 s. ``make check`` took 4,754 s of wall time and 25,286 CPU-s (user and system), the last 15 minutes with a second CI run on the same machine. The lane is now the long pole: 2,582 to 2,841 s of wall time a corner, its model first and its two full runs after, and the faults start only when every row has ended.
+
+Fault run past its time limit
+   In the same run the model bench under the fault clkdiv_q_wire had not finished at ff after its 20 minutes, while a second CI run shared the machine, so the fault check failed although the tt and ss runs gave an eye width of 0 UI. The limit came from the bench's 9.1 minutes alone on a shared machine. Every bench's limit is now at least twice its wall time in that run (model 40, delay 40 and impedance 10 minutes).
+
+Width agreement resting on one word
+   The third attempt at the model's agreement met the width row at 12.2 % at tt with the transmitter's timing read on the launch word 00010111. When the launch deck moved to a de Bruijn word, whose offset follows PRBS7's, the same corrections came to -46.7 ps of duty-cycle distortion instead of -54.6 ps, and the width row missed at 28.5 % at tt and 23.0 % at ss. The row is pending (``doc/attempts/model_agreement.rst``).
+
 Twin's bench build
    The Verilator build of the logic's bench took about 150 CPU-s with its default optimisation, and every impedance, model and logic run builds its own copy. The C++ is now built at -O0 (about 56 CPU-s), and a training run still takes under a second. Of those, most went on one initial block of 64,000 lines, which was the testbench's loops unrolled into 10 MB of C++, and the rest on compiling the runtime in four units that each parsed its headers. Verilator now keeps loops rolled (``--unroll-count 1``) and compiles the model and the runtime as one unit, 13 CPU-s a build on one core. The twin prints the same codes and training figures on the three corner tables in ``tests/cases``, and the logic bench the same checks and bit count.
 
