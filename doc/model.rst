@@ -59,7 +59,21 @@ Block decks
 
 ``bench/lib/model.tcl`` runs these decks in the corner's run folder, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``, with at most two ngspice processes at once: iq beside driver, launch beside flip_op, flip and data_op, and flip_search beside data and ddj.
 
-===========  ================================================================
+===========  =======================================================================
+deck         measures
+===========  =======================================================================
+legs         pu_leg and pd_leg at VDDQ/2 for codes 0 to 31 (one operating point)
+iq           clkdiv_iq loaded by ser8 and strobe_ser: I-to-Q spacing less 250 ps, and the clock's duty at its source and behind its buffer
+driver       drv6 into 60 ohm to VDDQ and to VSS: both impedances and the 10-90 edges; drv6 into the DQ bundle and ODT: both pads of a rising and a falling edge
+launch       tx_dq and tx_dqs through the package into the receive terminations: DQ crossings against the strobe's
+flip_op      operating point of the flip deck's circuit at the mid code
+flip         rx_dq and rx_dqs at the mid code, the data well ahead: strobe path and data path, and every node at the snapshot instant
+flip_search  the same circuit from the snapshot: a bisection of the data edge's lead at which the even sampler just takes it
+data_opN     the data circuit at coarse 1 and fine N (0, 21, 42, 63), its operating point by ngspice's own stepping
+data         rx_dq with parked sampler clocks: pad to sampler input, coarse 0 at fine 0, 21, 42 and 63, coarse 1 to 3 at fine 0 and 63
+ddj          rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bits and runs of seven
+===========  =======================================================================
+
 The delay table is the lead at the mid code plus the data path's change from the mid code. Tap 0 is linear between its four measured fine codes. Taps 1 to 3 are measured at their fine ends only and take tap 0's shape between them, scaled to their own range, because every tap's fine steps come from the same line stages. In a model bench run at tt that swept all four taps at four fine codes (commit eec0ac5, schematic), every tap lay 7.4 to 7.7 ps below a straight line at fine 21 and 42, and the four taps' shapes agreed within 0.06 ps. A flip search that ends on either end of its bracket fails the bench.
 
 The delay table starts at the receive pads, so the launch deck supplies what the transmit side adds between DQ and strobe. It runs clkdiv_iq, tx_dq at the trim codes nearest 240 ohm and tx_dqs on its own fixed trim, both through the package (the DQ bundle with its neighbours held low by their drivers, and the strobe pair) into the receive ESD pads, ODT and Vref DAC. tx_dq sends a de Bruijn word of order 5 twice (four words each, from 6.8 ns) from a line idling low. The word holds every 5-bit history once, so its runs of one, two and three bits come in PRBS7's proportions, and it is rotated to start and end on a 0. The window from 27.5 to 46 ns holds the 16 crossings of its second time and no other, after the line has settled to the word's own mean. The DQ crosses once or twice after the transmit reset, before 8 ns at tt, ss and ff, and the window starts after those crossings. Each Vref crossing of the DQ's ODT node is paired with the next crossing of the strobe pair, and the deck runs 1 ns past the window so that the last crossings have a strobe crossing to pair with. The transmitter's rising and falling crossings at ss and ff lie 35 to 45 ps apart and each moves with the bits before it, so the word must carry PRBS7's mix of runs. The 8-bit word 00010111 missed PRBS7's mean by 6.6 ps at ss. One whole period of PRBS7 met it within 0.1 ps but cost 658 to 867 CPU-s a corner, three times the de Bruijn word, and the model runs in three benches at every corner. The launch offset is the mean of how late the DQ crossings come against the midpoint between strobe crossings. The count fails with fewer than four crossings, or when the crossings spread or stray by more than a quarter UI, since the pairing is then in doubt.
