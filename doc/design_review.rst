@@ -15,7 +15,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - R1
      - The strobe's mid code sat off the centre of the deskew range, leaving 50 to 65 ps on one side against 60 ps of skew and 15 ps of path offset. The lane ran only late skew, and databuf and clkbuf were sized alike without equal loads.
      - high
-     - The strobe line is tied at coarse 1, fine 63. databuf carries a dummy load equal to clkbuf's per-DQ share. The lane runs the DQ 60 ps late in one run and 60 ps early in the other.
+     - The strobe line is tied at coarse 1, fine 63, and later at coarse 1, fine 42 from the path deck (L5). databuf carries a dummy load equal to clkbuf's per-DQ share. The lane runs the DQ 60 ps late in one run and 60 ps early in the other.
      - ``make lane`` (both runs); ``bench/review/path_offset`` prints data and strobe delays to the StrongARM decision (``doc/results/review.txt``, path_offset at tt, ss and ff); deskew rows pending until the delay bench exists
    * - R2
      - With a fixed poly load the fine stage's swing and slew both scale with current, so four stages tuned only 4 to 21 ps.
