@@ -26,7 +26,7 @@ ZQ calibration compares a replica of two half legs against the 240 Ohm bench res
 
 ## Results
 
-All figures are from the schematic (no block is laid out yet) unless marked as the model. They come from one clean-clone `.ci/run` of commit c7e6b1d on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN with every failing item in `signoff/pending` and all four faults caught. The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run.
+All figures are from the schematic (no block is laid out yet) unless marked as the model. They come from one clean-clone `.ci/run` of commit 719ef4e on 2026-12-22. Its `signoff run` ended SIGNOFF FAIL on two items, and both are mended in d5699cd without a change to any circuit, bench or model. The width agreement row was missed on its new closure figure before it stood in `signoff/pending`. The clkdiv_q_wire fault's model run at ff also passed its 20-minute limit while a second CI run shared the machine, although its tt and ss runs had caught the fault. The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run.
 
 | figure | tt / ss / ff | limit | bench | source |
 |---|---|---|---|---|
@@ -69,14 +69,14 @@ The agreement rows compare closures on the bits of the lane's run 2: the UI less
 
 The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, from a lane run at tt of eec0ac5 with the model of the third agreement attempt (`doc/attempts/model_agreement.rst`). The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
 
-The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from a lane run at tt in the clean-clone run of bc6cc89, whose lane figures this run repeats. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
+The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from a lane run at tt in the clean-clone run of bc6cc89, whose lane figures the run of 719ef4e repeats. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
-Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row.
+Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row, apart from the time-out above.
 
 | fault | slip | row that catches it |
 |---|---|---|
 | zq_divider_long | the pull-up comparator's VDDQ/2 divider drawn off size | driver_pullup (47.5, 47.1 and 46.3 Ohm at tt, ss and ff) |
-| clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | model_eye_width (FF_FAULT) |
+| clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | model_eye_width (0.000 UI at tt and ss; the run at ff passed its time limit) |
 | dac_bit_weight | tail DAC bit 4 drawn with 12 units instead of 16 | fine_monotonic (2 reversals at each corner, fine 15 to 16 and 47 to 48 of tap 0) |
 | zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
 
@@ -117,9 +117,21 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make results` | the figures of the last `make signoff` into `doc/results` (`bench/results.tcl -stopped REASON` for a run without a verdict) |
 | `make channel` | the ladder against the scikit-rf model, and the loss plot |
 
-`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. CI_TIME_PARAGRAPH
+`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of 719ef4e on 8 cores took 4,754 s of wall time for `make check` (79 minutes), and 25,286 CPU-s (24,984 user and 302 system). Its `signoff run` took 2,842 s for the rows and 1,875 s for the faults, and a second CI run shared the machine for its last 15 minutes. That misses the hour aimed at. The lane is the long pole at 2,582 to 2,841 s a corner, because it runs the model at its corner before its own decks, and the faults start only when every row has ended. The earlier tree's `make check` was not rerun on this machine, so no CPU ratio against it was measured. The clean-clone run of bc6cc89 took 7,068 s of wall time, and its benches printed 28,395 CPU-s for the rows alone, against 19,553 CPU-s here. The table gives each bench's runs in the run of 719ef4e (`doc/results/cost.txt`); the benches' own CPU seconds count their ngspice, Verilator and Python children, and the rest of `make check` is the tests, the channel check, the netlists and four review decks.
 
-CI_COST_TABLE
+| run | bench | runs | CPU-s printed | solver iterations | longest run (s wall) |
+|---|---|---|---|---|---|
+| rows | delay | 7 | 6,019 | 2,283,876 | 970 |
+| rows | impedance | 11 | 854 | 140,333 | 250 |
+| rows | lane | 3 | 9,178 | 332,265 | 2,841 |
+| rows | logic | 1 | 22 | (RTL) | 31 |
+| rows | model | 3 | 2,807 | 262,239 | 921 |
+| rows | offset | 16 | 673 | 194,432 | 112 |
+| fault clkdiv_q_wire | model | 3 | 1,542 (tt and ss) | 153,958 | 671 (ff timed out) |
+| fault dac_bit_weight | delay | 3 | 2,121 | 1,073,771 | 359 |
+| fault zq_divider_long | impedance | 3 | 264 | 54,186 | 203 |
+| fault zq_search_short | logic | 1 | 22 | (RTL) | 42 |
+| all benches | | | 23,503 | 4,495,060 | |
 
 ## Layout of the repository
 
