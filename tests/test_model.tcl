@@ -143,4 +143,41 @@ fails snapshot_cut {model::last_point [file join $cases snapshot_cut.txt]} "*dif
 fails snapshot_garbled {model::last_point [file join $cases snapshot_garbled.txt]} "*v(clk) has no value*"
 fails snapshot_missing {model::last_point [file join $cases none.txt]} "*no waveform*"
 
+# quadrature measures on ideal 1 GHz clocks, Q after I by the given
+# rising and falling spacings, the source clock at the given duty
+proc iq_case {rise fall duty} {
+    set dir [file join [file dirname [info script]] .. build test_iq_[pid]]
+    file mkdir $dir
+    set high [expr {5e-10 * $duty / 100.0 - 20e-12}]
+    set qhigh [expr {5e-10 - 20e-12 + $fall - $rise}]
+    set lines [list "quadrature measures" \
+        "vclock clock_p 0 pulse(0 1.8 0 20p 20p [format %.4e $high] 500p)" \
+        "vbuffered ck2g_p 0 pulse(0 1.8 0 20p 20p 230p 500p)" \
+        "vi i 0 pulse(0 1.8 100p 20p 20p 480p 1n)" \
+        "vq q 0 pulse(0 1.8 [format %.4e [expr {100e-12 + $rise}]] 20p 20p [format %.4e $qhigh] 1n)" \
+        ".tran 1p 6n 0 1p" ".control" "run"]
+    lappend lines {*}[model::iq_measures 0.9] ".endc" ".end"
+    model::spit [file join $dir iq.sp] [join $lines \n]\n
+    set log [exec ngspice -b [file join $dir iq.sp] 2>@1]
+    file delete -force $dir
+    return [lmap name {iq_error iq_rise_fall clock_duty buffered_duty} {model::echoed $log $name}]
+}
+lassign [iq_case 250e-12 250e-12 50] error rise_fall duty buffered
+near iq_quadrature $error 0 0.05
+near iq_quadrature_edges $rise_fall 0 0.05
+near iq_duty $duty 50 0.05
+near iq_buffered_duty $buffered 50 0.05
+lassign [iq_case 260e-12 250e-12 40] error rise_fall duty
+near iq_late_rise $error 5 0.05
+near iq_rise_fall $rise_fall 10 0.05
+near iq_duty_40 $duty 40 0.05
+lassign [iq_case 250e-12 260e-12 50] error rise_fall
+near iq_late_fall $error 5 0.05
+near iq_fall_rise $rise_fall -10 0.05
+lassign [iq_case 240e-12 240e-12 50] error
+near iq_early $error -10 0.05
+lassign [iq_case 750e-12 750e-12 50] error
+near iq_swapped $error 500 0.05
+fails iq_no_q {model::echoed "iq_error = \n" iq_error} "*no number for iq_error*"
+
 summary

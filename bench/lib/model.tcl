@@ -345,9 +345,15 @@ proc model::iq_deck {dir header library vdd} {
     variable iq_stop
     lappend lines ".save v(i) v(q) v(clock_p) v(ck2g_p)" ".option klu" ".tran 2p [format %.4e $iq_stop] 0 10p" \
         ".control" "set num_threads=1" "run"
-    set half [expr {$vdd / 2}]
+    lappend lines {*}[iq_measures [expr {$vdd / 2}]]
+    lappend lines "echo iq_deck_done" ".endc" ".end"
+    spit [file join $dir iq.sp] [join $lines \n]\n
+}
 
-    # clock duty at the source and behind its buffer, over the third period
+# clock duty at the source and behind its buffer over the third period, and
+# I to Q over the third and fourth periods of the 1 GHz clocks
+proc model::iq_measures {half} {
+    set lines {}
     foreach {name node} {clock_duty clock_p buffered_duty ck2g_p} {
         lappend lines "meas tran ${name}_high trig v($node) val=$half rise=3 targ v($node) val=$half fall=3" \
             "let $name = 100 * ${name}_high / 500e-12" "echo $name = \$&$name"
@@ -358,8 +364,7 @@ proc model::iq_deck {dir header library vdd} {
     lappend lines "let iq_error = 1e12 * (spacing_rise3 + spacing_rise4 + spacing_fall3 + spacing_fall4) / 4 - 250"
     lappend lines "let iq_rise_fall = 1e12 * (spacing_rise3 + spacing_rise4 - spacing_fall3 - spacing_fall4) / 2"
     lappend lines "echo iq_error = \$&iq_error" "echo iq_rise_fall = \$&iq_rise_fall"
-    lappend lines "echo iq_deck_done" ".endc" ".end"
-    spit [file join $dir iq.sp] [join $lines \n]\n
+    return $lines
 }
 
 # DQ launch against the strobe: tx_dq sends the launch word once beside the
