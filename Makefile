@@ -8,7 +8,7 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check clean
+.PHONY: all netlists headers test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check beside clean
 
 all: netlists headers
 
@@ -175,9 +175,13 @@ results:
 signoff: netlists
 	signoff run signoff/runslew.toml
 
-# signoff first: its lane is the long pole, and the review decks run beside it
+# signoff first: its lane is the long pole, and the tests and review decks
+# run beside it under nice
 check: netlists headers
-	$(MAKE) -j4 signoff test channel review-check
+	$(MAKE) -j2 signoff beside
+
+beside:
+	nice -n 10 $(MAKE) -j3 test channel review-check
 
 clean:
 	rm -rf build
