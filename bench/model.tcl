@@ -11,41 +11,8 @@ proc fail {message} {
 }
 
 proc main {argv} {
-    global root env
-    set options [dict create -corner "" -dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]]
-    foreach {key value} $argv {
-        regsub {^--} $key - key
-        if {![dict exists $options $key]} {fail "unknown option $key"}
-        dict set options $key $value
-    }
-    set corner [dict get $options -corner]
-    set dir [dict get $options -dir]
-    if {$dir eq ""} {set dir [file join $root build run model $corner]}
-    set dir [file normalize $dir]
-    file mkdir $dir
-
-    # signoff's header and netlist, or the corner's header and the leaf netlists
-    if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
-        set header $env(SIGNOFF_HEADER)
-        set netlist $env(SIGNOFF_NETLIST)
-    } elseif {$corner ne ""} {
-        set header [file join $root build hdr $corner.spice]
-        set leaves [lsort [glob -nocomplain [file join $root build xschem *.spice]]]
-        if {![llength $leaves]} {fail "no leaf netlists in build/xschem"}
-        set netlist [file join $dir netlist.spice]
-        model::spit $netlist [join [lmap leaf $leaves {model::slurp $leaf}] \n]
-    } else {
-        fail "no model header or netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, or --corner)"
-    }
-    set header [file normalize $header]
-    set netlist [file normalize $netlist]
-    if {[catch {model::slurp $header} text]} {fail $text}
-
-    # the kit's commented model copies took a flip deck past 1.3 GB
-    if {[catch {header derive $header $dir} derived]} {fail $derived}
-    set header $derived
-    if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $text -> vdd]} {fail "no vdd in $header"}
-    if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
+    if {[catch {model::bench_inputs model $argv} inputs]} {fail $inputs}
+    dict with inputs {}
 
     if {[catch {model::run $dir $header $netlist $vdd} result]} {fail $result}
     puts "figures below are model estimates fed by schematic block decks at this corner: BER 1e-12,\

@@ -84,6 +84,45 @@ proc model::absolute_includes {text folder} {
     return [join $result \n]
 }
 
+# a bench's folder, header, netlist and supply: signoff's, or the corner's
+# header and the leaf netlists; the header is derived without the kit's
+# commented model copies, which took a flip deck past 1.3 GB
+proc model::bench_inputs {name argv} {
+    package require header
+    variable root
+    global env
+    set options [dict create -corner "" -dir [expr {[info exists env(SIGNOFF_DIR)] ? $env(SIGNOFF_DIR) : ""}]]
+    foreach {key value} $argv {
+        regsub {^--} $key - key
+        if {![dict exists $options $key]} {error "unknown option $key"}
+        dict set options $key $value
+    }
+    set corner [dict get $options -corner]
+    set dir [dict get $options -dir]
+    if {$dir eq ""} {set dir [file join $root build run $name $corner]}
+    set dir [file normalize $dir]
+    file mkdir $dir
+
+    if {[info exists env(SIGNOFF_HEADER)] && [info exists env(SIGNOFF_NETLIST)]} {
+        set header $env(SIGNOFF_HEADER)
+        set netlist $env(SIGNOFF_NETLIST)
+    } elseif {$corner ne ""} {
+        set header [file join $root build hdr $corner.spice]
+        set leaves [lsort [glob -nocomplain [file join $root build xschem *.spice]]]
+        if {![llength $leaves]} {error "no leaf netlists in build/xschem"}
+        set netlist [file join $dir netlist.spice]
+        spit $netlist [join [lmap leaf $leaves {slurp $leaf}] \n]
+    } else {
+        error "no header or netlist (SIGNOFF_HEADER and SIGNOFF_NETLIST, or --corner)"
+    }
+    set header [file normalize $header]
+    set text [slurp $header]
+    set derived [header derive $header $dir]
+    if {![regexp {\.param\s+vdd\s*=\s*([0-9.eE+-]+)} $text -> vdd]} {error "no vdd in $header"}
+    if {[info exists env(SIGNOFF_VDD)]} {set vdd $env(SIGNOFF_VDD)}
+    return [dict create dir $dir header $derived netlist [file normalize $netlist] vdd $vdd]
+}
+
 proc model::library {dir netlist} {
     variable root
     variable levels
