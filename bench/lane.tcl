@@ -1128,7 +1128,10 @@ proc lane::write_pad {path times values} {
 proc lane::code_source {dir header netlist vdd} {
     variable skew
     file delete -force $dir
-    set model [model::run $dir $header $netlist $vdd]
+
+    # no byte eye, since Vref comes from the lane's own pad levels and none
+    # of the eye's figures is printed
+    set model [model::run $dir $header $netlist $vdd 0]
     set trained [dict get $model codes]
     set figures [dict get $model figures]
     set runs {}

@@ -28,9 +28,11 @@ namespace eval model {
     variable term_ohm 60.0
     # a de Bruijn word of order 5, every 5-bit history once, which holds
     # PRBS7's mix of runs up to five in a quarter of its bits; rotated to
-    # start and end on a 0, sent twice and read the second time, after the
-    # line has settled to the word's own mean (model/eye.py reads the same)
+    # start and end on a 0, led by its own last launch_lead bits and read
+    # once, so that every crossing read has the history it has in the
+    # repeated word (model/eye.py reads the same window)
     variable launch_bits {0 0 0 0 1 0 0 0 1 1 0 0 1 0 1 0 0 1 1 1 0 1 0 1 1 0 1 1 1 1 1 0}
+    variable launch_lead 32
     variable launch_window {27.5e-9 46e-9}
 
     # the first word change, 1.6 to 2.3 ns after a ck250 rise at tt, ss and ff
@@ -376,6 +378,7 @@ proc model::iq_deck {dir header library vdd} {
 proc model::launch_deck {dir header library vdd codes} {
     package require measure
     variable launch_bits
+    variable launch_lead
     variable launch_start
     variable launch_window
     variable launch_tail
@@ -387,7 +390,8 @@ proc model::launch_deck {dir header library vdd codes} {
     lappend lines "xdiv ck2g_p ck2g_n rst_n i ib q qb vddq 0 clkdiv_iq"
 
     # word bits, bit 0 first on the wire, each through a kit buffer
-    set words [measure bits_to_words [concat $launch_bits $launch_bits]]
+    set lead [lrange $launch_bits end-[expr {$launch_lead - 1}] end]
+    set words [measure bits_to_words [concat $lead $launch_bits]]
     lappend words 0
     for {set k 0} {$k < 8} {incr k} {
         set level 0
@@ -907,7 +911,9 @@ proc model::train {dir tables} {
 # Returns a dict: figures (name value, as printed by the model bench), codes
 # (pu pd odt vref, and dq as eight {coarse fine} pairs), tables (folder),
 # blocks (the model's figures file, for model::compare), cpu_s and peak_kb.
-proc model::run {dir header netlist vdd} {
+# With byte_eye 0 the byte eye is not run, and its figures and the vref
+# code are left out.
+proc model::run {dir header netlist vdd {byte_eye 1}} {
     variable children {}
     variable decks {}
     variable simulated 0.0
@@ -952,50 +958,50 @@ proc model::run {dir header netlist vdd} {
     need $levels {pad_low_v vref_code} "the model's levels"
     set codes [dict create odt $pu vref [dict get $levels vref_code] pad_low [dict get $levels pad_low_v]]
 
-    # DQ launch against the strobe at the receive pads, beside the timing
-    # run at the mid code
+    # DQ launch against the strobe at the receive pads, beside the timing run
+    # at the mid code, then beside the flip search from its snapshot, itself
+    # beside the data circuit's operating points, the data path against code
+    # and the line's data-dependent jitter.  Only the twin's skews need the
+    # launch, so it is collected last.  Each data run stops once the slowest
+    # code's sampler input has crossed.
     variable launch_window
     variable launch_tail
+    variable path_margin
     launch_deck $dir $header $library $vdd [dict merge $codes [dict create pu $pu pd $pd]]
-    set job [start_ngspice $dir launch]
-    beside $job {
+    set launch_job [start_ngspice $dir launch]
+    beside $launch_job {
         flip_deck $dir $header $library $vdd $codes
         ngspice $dir flip_op
         initial_conditions [file join $dir flip_op.raw] [file join $dir flip_ic.spice]
         set log [ngspice $dir flip [expr {round(8e-9 / $ui)}]]
         set snapshot [snapshot_conditions [file join $dir flip_snapshot.raw] [file join $dir flip_search_ic.spice]]
         file delete [file join $dir flip_snapshot.raw]
+
+        set searched [flip_search_deck $dir $header $library $vdd $codes $snapshot $log]
+        set job [start_ngspice $dir flip_search [expr {round($searched / $ui)}]]
+        set tail [expr {[echoed $log data_path] + $path_margin}]
+        set ddj_code {0 63}
+        beside $job {
+            set raws {}
+            dict for {fine name} [data_op_decks $dir $header $library $vdd $codes] {
+                ngspice $dir $name
+                dict set raws $fine [file join $dir $name.raw]
+            }
+            line_conditions $raws [file join $dir data_ic.spice]
+            set swept [data_deck $dir $header $library $vdd $codes $tail]
+            ngspice $dir data [expr {round($swept / $ui)}]
+            lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code $tail] ddj_start ddj_stop
+            ngspice $dir ddj [expr {round($ddj_stop / $ui)}]
+        }
+        finish_ngspice $dir $job
     }
-    finish_ngspice $dir $job
+    finish_ngspice $dir $launch_job
     set simulated [expr {$simulated + [lindex $launch_window 1] + $launch_tail + 8e-9}]
+    set simulated [expr {$simulated + $searched + $swept + $ddj_stop}]
     set launch [figures_from [python $dir launch_offset blocks.py launch --wave [file join $dir launch.txt] \
         --start [lindex $launch_window 0] --stop [lindex $launch_window 1]]]
     need $launch {launch_offset_ps launch_edges} "the launch figures"
     set launch_ps [dict get $launch launch_offset_ps]
-
-    # the flip search from the snapshot, beside the data circuit's operating
-    # points, the data path against code and the line's data-dependent
-    # jitter; each data run stops once the slowest code's sampler input has
-    # crossed
-    variable path_margin
-    set searched [flip_search_deck $dir $header $library $vdd $codes $snapshot $log]
-    set job [start_ngspice $dir flip_search [expr {round($searched / $ui)}]]
-    set tail [expr {[echoed $log data_path] + $path_margin}]
-    set ddj_code {0 63}
-    beside $job {
-        set raws {}
-        dict for {fine name} [data_op_decks $dir $header $library $vdd $codes] {
-            ngspice $dir $name
-            dict set raws $fine [file join $dir $name.raw]
-        }
-        line_conditions $raws [file join $dir data_ic.spice]
-        set swept [data_deck $dir $header $library $vdd $codes $tail]
-        ngspice $dir data [expr {round($swept / $ui)}]
-        lassign [ddj_deck $dir $header $library $vdd $codes $ddj_code $tail] ddj_start ddj_stop
-        ngspice $dir ddj [expr {round($ddj_stop / $ui)}]
-    }
-    finish_ngspice $dir $job
-    set simulated [expr {$simulated + $searched + $swept + $ddj_stop}]
     set lines {}
     set index 0
     foreach code [sweep_codes] {lappend lines "$index $code"; incr index}
@@ -1035,12 +1041,17 @@ proc model::run {dir header netlist vdd} {
     spit [file join $dir trained.txt] [join $lines \n]\n
 
     # the byte eye
-    set eye [figures_from [python $dir eye eye.py byte --figures $blocks --tables $tables \
-        --codes [file join $dir trained.txt]]]
-    need $eye {eye_width_ui eye_height_mv vref_code timing_sum_ps} "the model"
+    set eye [dict create]
+    if {$byte_eye} {
+        set eye [figures_from [python $dir eye eye.py byte --figures $blocks --tables $tables \
+            --codes [file join $dir trained.txt]]]
+        need $eye {eye_width_ui eye_height_mv vref_code timing_sum_ps} "the model"
+    }
 
     set figures [dict create]
-    foreach name {eye_width_ui eye_height_mv} {dict set figures $name [dict get $eye $name]}
+    if {$byte_eye} {
+        foreach name {eye_width_ui eye_height_mv} {dict set figures $name [dict get $eye $name]}
+    }
     dict set figures training_us [dict get $trained training_us]
     dict set figures training_cycles [dict get $trained training_cycles]
     dict set figures zq_status [dict get $trained zq_status]
@@ -1063,9 +1074,10 @@ proc model::run {dir header netlist vdd} {
         set cpu [expr {$cpu + $seconds}]
         set peak [expr {max($peak, $kb)}]
     }
+    set trained_codes [dict create pu $pu pd $pd odt $pu dq $dq]
+    if {$byte_eye} {dict set trained_codes vref [dict get $eye vref_code]}
     return [dict create figures $figures tables $tables blocks $blocks cpu_s $cpu peak_kb $peak decks $decks \
-        bit_times [expr {round($simulated / $ui)}] \
-        codes [dict create pu $pu pd $pd odt $pu vref [dict get $eye vref_code] dq $dq]]
+        bit_times [expr {round($simulated / $ui)}] codes $trained_codes]
 }
 
 proc model::ui_ps {} {
