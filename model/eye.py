@@ -676,9 +676,9 @@ def agreement(model_eye, model_low, model_high, lane_height, lane_width_ui, lane
 
 # duty-cycle distortion of the transmitter from the launch deck
 
-# the launch deck's word, sent twice, and the window of its second time
+# the launch deck's word, sent after its own last byte, and the window of the word
 LAUNCH_WORD = (0, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 1, 1, 1, 1, 1, 0)
-LAUNCH_WINDOW = (27.5e-9, 46e-9)
+LAUNCH_WINDOW = (15.5e-9, 34e-9)
 LAUNCH_PROBES = ("v(dq_core)", "v(vref)")
 
 

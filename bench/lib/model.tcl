@@ -28,12 +28,12 @@ namespace eval model {
     variable term_ohm 60.0
     # a de Bruijn word of order 5, every 5-bit history once, which holds
     # PRBS7's mix of runs up to five in a quarter of its bits; rotated to
-    # start and end on a 0, led by its own last launch_lead bits and read
-    # once, so that every crossing read has the history it has in the
-    # repeated word (model/eye.py reads the same window)
+    # start and end on a 0 and read once, after its own last byte, which
+    # moves no crossing by more than 0.12 ps against the word sent twice
+    # (model/eye.py reads the same window)
     variable launch_bits {0 0 0 0 1 0 0 0 1 1 0 0 1 0 1 0 0 1 1 1 0 1 0 1 1 0 1 1 1 1 1 0}
-    variable launch_lead 32
-    variable launch_window {27.5e-9 46e-9}
+    variable launch_lead 8
+    variable launch_window {15.5e-9 34e-9}
 
     # the first word change, 1.6 to 2.3 ns after a ck250 rise at tt, ss and ff
     variable launch_start 6.8e-9
