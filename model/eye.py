@@ -720,6 +720,9 @@ def launch_corrections(resp, launch_path, ui_samples):
     inside = (time >= LAUNCH_WINDOW[0]) & (time <= LAUNCH_WINDOW[1])
     if inside.sum() < 2:
         raise ModelError(f"{launch_path}: no samples from {LAUNCH_WINDOW[0] * 1e9:g} to {LAUNCH_WINDOW[1] * 1e9:g} ns")
+    if time[0] > LAUNCH_WINDOW[0] or time[-1] < LAUNCH_WINDOW[1]:
+        raise ModelError(f"{launch_path}: samples from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, short of the window "
+                         f"from {LAUNCH_WINDOW[0] * 1e9:g} to {LAUNCH_WINDOW[1] * 1e9:g} ns")
     vref = float(waves["v(vref)"][inside].mean())
     ui = ui_samples * DT
     launch = crossing_classes(time, waves["v(dq_core)"], vref, LAUNCH_WINDOW, ui)

@@ -710,6 +710,21 @@ def test_launch_corrections_bad(tmp_path):
         eye.launch_corrections(plain, tmp_path / "none.txt", UI)
 
 
+def test_launch_corrections_short_window(tmp_path):
+    """A waveform that stops inside the window is refused, though its crossings would do."""
+    plain = stepped(ramp(0.6, 150, 30), ramp(-0.6, 150, 30))
+    path = write_launch(tmp_path / "launch.txt", plain)
+    lines = path.read_text().splitlines()
+    cut = eye.LAUNCH_WINDOW[1] - 2e-9
+    kept = [lines[0]] + [line for line in lines[1:] if float(line.split()[0]) <= cut]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(eye.ModelError, match="short of the window"):
+        eye.launch_corrections(plain, path, UI)
+    late = write_launch(tmp_path / "late.txt", plain, shift=eye.LAUNCH_WINDOW[0] + 1e-9)
+    with pytest.raises(eye.ModelError, match="short of the window"):
+        eye.launch_corrections(plain, late, UI)
+
+
 def test_responses_apply_the_corrections(tmp_path):
     """Half the distortion on each direction of the transmit steps, rising late when positive, and
     the single-bit corrections on top."""

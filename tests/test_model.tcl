@@ -143,4 +143,38 @@ fails snapshot_cut {model::last_point [file join $cases snapshot_cut.txt]} "*dif
 fails snapshot_garbled {model::last_point [file join $cases snapshot_garbled.txt]} "*v(clk) has no value*"
 fails snapshot_missing {model::last_point [file join $cases none.txt]} "*no waveform*"
 
+# the launch deck's word on the wire: its last byte, the word once, then idle
+
+proc launch_wire {deck start} {
+    set changes {}
+    foreach line [split $deck \n] {
+        if {![regexp {^vword(\d) word\d 0 pwl\((.*)\)$} $line -> k points]} continue
+        foreach {t value} [lrange $points 2 end] {
+            set index [expr {round(($t - $start + 20e-12) / 4e-9)}]
+            if {abs($t - $start + 20e-12 - $index * 4e-9) < 1e-15} {lappend changes [list $k $index]}
+        }
+    }
+    set words [lrepeat 8 0]
+    foreach change [lsort -index 1 -integer $changes] {
+        lassign $change k index
+        for {set w $index} {$w < 8} {incr w} {lset words $w [expr {[lindex $words $w] ^ (1 << $k)}]}
+    }
+    set bits {}
+    foreach word $words {
+        for {set k 0} {$k < 8} {incr k} {lappend bits [expr {($word >> $k) & 1}]}
+    }
+    return $bits
+}
+
+set folder [file join [file dirname [file tempfile probe]] model_launch_[pid]]
+file delete $probe
+file mkdir $folder
+model::launch_deck $folder header.spice library.spice 1.8 {pu 14 pd 13 odt 14 vref 20}
+set deck [model::slurp [file join $folder launch.sp]]
+set expected [concat [lrange $model::launch_bits end-7 end] $model::launch_bits [lrepeat 24 0]]
+same launch_wire_bits [launch_wire $deck $model::launch_start] $expected
+same launch_stop [regexp -inline -line {^\.tran .*$} $deck] {{.tran 2p 3.5000e-08 0 10p}}
+same launch_sources [llength [regexp -all -inline -line {^vword\d } $deck]] 8
+file delete -force $folder
+
 summary
