@@ -10,7 +10,7 @@ The channel is the per-length RLGC table of ``spice/channel.param``, the same on
 
 The source is the driver's own transmit pad. The driver deck runs drv6 at the model's trim codes into the SPICE DQ bundle, its neighbours held low by their own drivers, with the receive pads and the ODT at the pull-up code, and keeps the transmit pad through one rising and one falling edge 6 ns apart. These two steps drive the victim's near end of the channel model as voltages, and the same steps at a neighbour's near end give that neighbour's far-end crosstalk, with the victim's near end held by the driver's mean impedance. The channel is linear about VDDQ, where the termination holds the far ends, so the receive levels are VDDQ less the DC transfer of the transmit pad's distance from VDDQ. Any bit stream is the low level plus a rising step at every change to one and a falling step at every change to zero, so the rising and falling edges keep their own shapes and delays.
 
-The driver deck's din comes from a kit buffer, while in the lane it comes from ser8, so the transmitter's own timing is taken from the launch deck, which runs ser8, drv6 and the package on its 32-bit launch word. The Vref crossings of the word's second time, 27.5 to 46 ns, are sorted by direction and by the run before them, and the model's own on the same word are taken the same way. The rising less falling crossing after the run of three, less the model's, is the transmitter's duty-cycle distortion (``tx_dcd_ps``), split so that rising edges come half of it later and falling edges half of it earlier. In each direction the lead of the edge after a single bit over the edge after a run of three, less the model's, moves every edge of that direction that follows a single bit (``tx_single_rise_ps``, ``tx_single_fall_ps``). In the lane run at tt used for the agreement these were -54.6, -19.0 and +3.8 ps, taken from the launch deck's earlier word 00010111. The buffer-driven deck puts rising edges behind falling ones where ser8 puts them ahead, and the lane's rising edge after a single zero comes early at the transmit pad, which a superposition of steps taken after long runs does not give. The even and odd bits of ser8 are not told apart.
+The driver deck's din comes from a kit buffer, while in the lane it comes from ser8, so the transmitter's own timing is taken from the launch deck, which runs ser8, drv6 and the package on its 32-bit launch word. The Vref crossings of the word, 15.5 to 34 ns, are sorted by direction and by the run before them, and the model's own on the same word are taken the same way. The rising less falling crossing after the run of three, less the model's, is the transmitter's duty-cycle distortion (``tx_dcd_ps``), split so that rising edges come half of it later and falling edges half of it earlier. In each direction the lead of the edge after a single bit over the edge after a run of three, less the model's, moves every edge of that direction that follows a single bit (``tx_single_rise_ps``, ``tx_single_fall_ps``). In the lane run at tt used for the agreement these were -54.6, -19.0 and +3.8 ps, taken from the launch deck's earlier word 00010111. The buffer-driven deck puts rising edges behind falling ones where ser8 puts them ahead, and the lane's rising edge after a single zero comes early at the transmit pad, which a superposition of steps taken after long runs does not give. The even and odd bits of ser8 are not told apart.
 
 The driver deck's line has the nominal length. For a line of another length the steps are scaled for the change of the line's DC resistance between the driver's low impedance and the termination.
 
@@ -57,7 +57,7 @@ The secondary ESD stage (esd_sec) sits between the pad and the preamp in rx_dq a
 Block decks
 -----------
 
-``bench/lib/model.tcl`` runs these decks in the corner's run folder, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``, with at most two ngspice processes at once: iq beside driver, launch beside flip_op, flip and data_op, and flip_search beside data and ddj.
+``bench/lib/model.tcl`` runs these decks in the corner's run folder, through ``$SIGNOFF_HEADER`` and the leaf netlists of ``$SIGNOFF_NETLIST``, with at most three ngspice processes at once. iq runs beside driver. launch runs beside flip_op and flip, and then beside flip_search, which itself runs beside data_op, data and ddj. Only the twin's skews need the launch offset, so the launch deck is collected last and the longer of it and the flip chain sets the wall time.
 
 ===========  =======================================================================
 deck         measures
@@ -76,7 +76,7 @@ ddj          rx_dq at tap 0 fine 63 on a 32-bit pattern with PRBS7's isolated bi
 
 The delay table is the lead at the mid code plus the data path's change from the mid code. Tap 0 is linear between its four measured fine codes. Taps 1 to 3 are measured at their fine ends only and take tap 0's shape between them, scaled to their own range, because every tap's fine steps come from the same line stages. In a model bench run at tt that swept all four taps at four fine codes (commit eec0ac5, schematic), every tap lay 7.4 to 7.7 ps below a straight line at fine 21 and 42, and the four taps' shapes agreed within 0.06 ps. A flip search that ends on either end of its bracket fails the bench.
 
-The delay table starts at the receive pads, so the launch deck supplies what the transmit side adds between DQ and strobe. It runs clkdiv_iq, tx_dq at the trim codes nearest 240 ohm and tx_dqs on its own fixed trim, both through the package (the DQ bundle with its neighbours held low by their drivers, and the strobe pair) into the receive ESD pads, ODT and Vref DAC. tx_dq sends a de Bruijn word of order 5 twice (four words each, from 6.8 ns) from a line idling low. The word holds every 5-bit history once, so its runs of one, two and three bits come in PRBS7's proportions, and it is rotated to start and end on a 0. The window from 27.5 to 46 ns holds the 16 crossings of its second time and no other, after the line has settled to the word's own mean. The DQ crosses once or twice after the transmit reset, before 8 ns at tt, ss and ff, and the window starts after those crossings. Each Vref crossing of the DQ's ODT node is paired with the next crossing of the strobe pair, and the deck runs 1 ns past the window so that the last crossings have a strobe crossing to pair with. The transmitter's rising and falling crossings at ss and ff lie 35 to 45 ps apart and each moves with the bits before it, so the word must carry PRBS7's mix of runs. The 8-bit word 00010111 missed PRBS7's mean by 6.6 ps at ss. One whole period of PRBS7 met it within 0.1 ps but cost 658 to 867 CPU-s a corner, three times the de Bruijn word, and the model runs in three benches at every corner. The launch offset is the mean of how late the DQ crossings come against the midpoint between strobe crossings. The count fails with fewer than four crossings, or when the crossings spread or stray by more than a quarter UI, since the pairing is then in doubt.
+The delay table starts at the receive pads, so the launch deck supplies what the transmit side adds between DQ and strobe. It runs clkdiv_iq, tx_dq at the trim codes nearest 240 ohm and tx_dqs on its own fixed trim, both through the package (the DQ bundle with its neighbours held low by their drivers, and the strobe pair) into the receive ESD pads, ODT and Vref DAC. tx_dq sends the last byte of a de Bruijn word of order 5 and then the word once (five words from 6.8 ns) from a line idling low. The word holds every 5-bit history once, so its runs of one, two and three bits come in PRBS7's proportions, and it is rotated to start and end on a 0. The window from 15.5 to 34 ns holds the word's 16 crossings and no other. The leading byte gives every crossing in the window the history that it has in the word sent twice, and the launch offset and the transmitter corrections moved by at most 0.08 ps against the word sent twice at tt, ss and ff (Model bench cost attempts, "Launch word led by its last byte"). The DQ crosses once or twice after the transmit reset, before 8 ns at tt, ss and ff, and the window starts after those crossings. Each Vref crossing of the DQ's ODT node is paired with the next crossing of the strobe pair, and the deck runs 1 ns past the window so that the last crossings have a strobe crossing to pair with. The transmitter's rising and falling crossings at ss and ff lie 35 to 45 ps apart and each moves with the bits before it, so the word must carry PRBS7's mix of runs. The 8-bit word 00010111 missed PRBS7's mean by 6.6 ps at ss. One whole period of PRBS7 met it within 0.1 ps but cost 658 to 867 CPU-s a corner, three times the de Bruijn word, and the model runs in three benches at every corner. The launch offset is the mean of how late the DQ crossings come against the midpoint between strobe crossings. The count fails with fewer than four crossings, or when the crossings spread or stray by more than a quarter UI, since the pairing is then in doubt.
 
 Twin's tables
 -------------
@@ -131,7 +131,7 @@ The flip deck's search now starts from the snapshot, and the data_op row holds t
 Entry procedure
 ---------------
 
-``model::run dir header netlist vdd`` runs the whole sequence and returns a dict.
+``model::run dir header netlist vdd ?byte_eye?`` runs the whole sequence and returns a dict. With ``byte_eye`` 0 the byte eye is not run, and the eye's figures and the ``vref`` code are left out of the dict.
 
 ============  ==================================================================
 key           value
@@ -186,4 +186,4 @@ The errors are 11.8 % on height and 12.2 % on width, and a lane run at tt of 5a9
 
 The comparison can be rerun on a finished lane run without its transistor decks: the lane's run folder keeps ``run2_bits.txt`` and ``run2.txt``, and ``model/`` in it keeps ``blocks.txt``, ``driver_edges.txt``, ``launch.txt`` and ``run2_model.bits``. ``python3 model/eye.py compare`` takes them with the lane's pad eye and levels from its log.
 
-The lane bench calls ``model::run`` at its own corner, in ``model/`` of its run folder, and takes the trained pu, pd and ODT codes. Each of its two runs takes the deskew code of the twin's DQ with the same package skew, DQ 7 (+60 ps) for run 1 and DQ 0 (-60 ps) for run 2. The logic does not train Vref, so the lane sets it from its own pad levels. After run 2 the lane calls ``model::compare`` on that run's bits and prints the model's errors.
+The lane bench calls ``model::run`` at its own corner, in ``model/`` of its run folder, and takes the trained pu, pd and ODT codes. Each of its two runs takes the deskew code of the twin's DQ with the same package skew, DQ 7 (+60 ps) for run 1 and DQ 0 (-60 ps) for run 2. The logic does not train Vref, so the lane sets it from its own pad levels. It prints none of the byte eye's figures, so it runs the model without the byte eye. After run 2 the lane calls ``model::compare`` on that run's bits and prints the model's errors.
