@@ -21,5 +21,20 @@ iq deck at a 10 ps maximum step
 Shorter data windows
    The data runs' edges start 0.3 ns after t=0 instead of 0.8 ns, and the runs stop 0.4 ns after the mid code's data path past the falling edge. The ddj pattern's seven leading zeros take no time, because the run starts from a settled low. Kept.
 
+Launch word led by its last byte
+   The launch deck sent its 32-bit word twice and read the second time, 27.5 to 46 ns. It now sends the word's last byte and then the word once, reads 15.5 to 34 ns and stops at 35 ns instead of 47 ns. Each crossing in the window has at least the same eight bits before it as in the repeated word, and only bits further back are the idle line's zeros instead of the word's. The new deck was run alone at tt, ss and ff on the circuit and codes of the model bench in the clean-clone CI run of 719ef4e, whose launch deck is the old one line for line, and its figures were read as the bench reads them (blocks.py launch, and eye.py's transmitter corrections with that run's block figures and driver edges). The old deck was not run again, and its figures are those of the CI run. Each entry below is the CI run's figure and the change on the new deck (ps).
+
+   ==================  ================  ================  ================
+   figure              tt                ss                ff
+   ==================  ================  ================  ================
+   launch_offset_ps    23.452, -0.007    29.654, -0.012    19.226, +0.004
+   launch_edges        16, 0             16, 0             16, 0
+   tx_dcd_ps           -46.733, +0.004   -31.755, +0.024   -81.458, -0.063
+   tx_single_rise_ps   -21.123, -0.009   -34.053, -0.027   -15.108, +0.075
+   tx_single_fall_ps   2.826, -0.008     9.506, -0.054     4.810, -0.061
+   ==================  ================  ================  ================
+
+   The mean crossing of each class (direction and run of 1, 2, 3 or 5 bits) moved by at most 0.12 ps (rise after 2 at ff). The deck took 214.6, 194.0 and 270.6 CPU-s and 18,820, 17,251 and 24,461 iterations at tt, ss and ff, against 310.1, 274.2 and 385.0 CPU-s and 25,423, 23,269 and 32,302 iterations in the CI run. A lead of two bytes was started as a fallback and stopped unfinished once one byte met the 0.3 ps bound at every corner. Kept.
+
 Where the rest goes
    At tt the launch and driver decks take 13,011 of the remaining iterations, the flip search 13,419 and the flip deck with its operating point 4,940. At ff the four stepping operating points take 25,667. A bracket narrower than 120 ps or fewer than seven steps would move the path offset by up to 1 ps and was not tried.
