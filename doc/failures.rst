@@ -457,7 +457,7 @@ Launch offset read on repeated words
 
    The model's launch deck now sends one period of PRBS7 (seed 0x7f) and takes the mean of its 64 crossings. Run alone at the same codes it gives 23.84, 26.48 and 19.54 ps at tt, ss and ff, against 23.76, 26.46 and 19.59 ps at the pads of the pattern deck, and costs 658, 658 and 867 CPU-s for 79 ns, against about 170 CPU-s at tt for the old 18 ns (scaled from a 7 ns deck of the same circuit). The lane prints ``run*_launch_offset_ps`` from the same period of its full runs, which send PRBS7 from the same seed after the preamble, by the model's own measure at the receive pads, and the short runs' figure as ``run*_short_launch_offset_ps``. The lane has not been run with this change. Its run 2 sends the inverse of the DQ on both neighbours, whose crosstalk moves the DQ's crossings, and the package's 60 ps comes out as +60.9 and -59.8 ps at the 50 % crossing, so run 1 is the nearer comparison.
 
-   The PRBS7 deck tripled the model's launch cost in every bench that runs the model, so the deck now sends a de Bruijn word of order 5 twice and reads the second time (``doc/model.rst``). It has since been cut to the word's last byte and the word once, which moved these figures by at most 0.012 ps (Model bench cost attempts, "Launch word led by its last byte"). Run alone at the same codes (schematic, derived headers of ``bench/corner.tcl``) it gives 23.45, 29.51 and 19.23 ps at tt, ss and ff, against PRBS7's 23.84, 26.48 and 19.54 ps, for 303, 293 and 384 CPU-s on a loaded machine. At ss it stays 3.0 ps late, outside the 2 ps aimed at. Reading the word once or twice gave the same figure at ss (29.47 and 29.51 ps), so the line's settling is not the cause. The likely cause is that the four words do not spread each direction's edges evenly over ser8's eight bit positions, which PRBS7's sixteen words do; it has not been tested.
+   The PRBS7 deck tripled the model's launch cost in every bench that runs the model, so the deck now sends a de Bruijn word of order 5 twice and reads the second time (``doc/model.rst``). It has since been cut to the word's last byte and the word once, which moved the model bench's launch offset by at most 0.012 ps at tt, ss and ff (Model bench cost attempts, "Launch word led by its last byte"). Run alone at the same codes (schematic, derived headers of ``bench/corner.tcl``) it gives 23.45, 29.51 and 19.23 ps at tt, ss and ff, against PRBS7's 23.84, 26.48 and 19.54 ps, for 303, 293 and 384 CPU-s on a loaded machine. At ss it stays 3.0 ps late, outside the 2 ps aimed at. Reading the word once or twice gave the same figure at ss (29.47 and 29.51 ps), so the line's settling is not the cause. The likely cause is that the four words do not spread each direction's edges evenly over ser8's eight bit positions, which PRBS7's sixteen words do; it has not been tested.
 
 Agreement rows that could not fail
    The model's agreement rows compared its pad eye with the lane's on the same bits, but that eye is 85 to 90 % open, so a model with no channel at all, the DC levels as a square wave, came within 20 % of the lane at every corner. On 136 bits the transistors closed 52.4 ps of the UI at tt and the model 8 ps, because its source was one linear ramp of the driver's mean edge behind the pull-down impedance. The rows now compare the closures, UI less width and DC swing less height, and the model's source is the driver's own rising and falling transmit pad into the channel, with the transmitter's duty-cycle distortion from the launch deck (``doc/model.rst``, "Agreement with the lane").
