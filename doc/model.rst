@@ -126,7 +126,7 @@ CPU-s         848        620        1,452      819
 bit times     350        221        350        212
 ============  =========  =========  =========  =========
 
-The flip deck's search now starts from the snapshot, and the data_op row holds the four operating point decks. At tt the bench takes 0.57 of its former iterations and at ff 0.44, against the third aimed at. Its wall time was 382 s at tt and 548 s at ff with two decks at a time. The launch deck's fall at tt and ff comes from the 50 % clock drive (see "Model clock at 43 % duty" in the design failures).
+The flip deck's search now starts from the snapshot, and the data_op row holds the four operating point decks. At tt the bench takes 0.57 of its former iterations and at ff 0.44, against the third aimed at. Its wall time was 382 s at tt and 548 s at ff with two decks at a time. Since then the driver deck has gained the line into the channel and the launch deck its de Bruijn word, which is now sent once after its last byte. With the launch deck beside the whole flip chain the bench took 69,121 iterations and 424 s of wall time at tt and 104,337 iterations and 590 s at ff, on a loaded machine (Model bench cost attempts, "Bench after these three"). The launch deck's fall at tt and ff comes from the 50 % clock drive (see "Model clock at 43 % duty" in the design failures).
 
 Entry procedure
 ---------------

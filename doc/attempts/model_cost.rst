@@ -36,5 +36,26 @@ Launch word led by its last byte
 
    The mean crossing of each class (direction and run of 1, 2, 3 or 5 bits) moved by at most 0.12 ps (rise after 2 at ff). The deck took 214.6, 194.0 and 270.6 CPU-s and 18,820, 17,251 and 24,461 iterations at tt, ss and ff, against 310.1, 274.2 and 385.0 CPU-s and 25,423, 23,269 and 32,302 iterations in the CI run. A lead of two bytes was started as a fallback and stopped unfinished once one byte met the 0.3 ps bound at every corner. Kept.
 
+Launch deck beside the whole flip chain
+   The launch deck ran beside flip_op and flip only, and flip_search with the data chain started after it, so the bench's critical path was the launch deck followed by the flip search. The launch deck now runs beside the flip chain to its end and is collected last, with three decks at most at once. The decks and their inputs are unchanged, and each deck's iterations came out the same as before. In signoff sim runs of the model bench at ff the launch deck ran 374 s of wall time, the flip chain to the end of the flip search 422 s and the data chain to the end of ddj 461 s, so the data chain now sets the path there. Kept.
+
+Byte eye left out of the lane's model run
+   The lane bench sets Vref from its own pad levels and prints none of the byte eye's figures, so it now calls the model without the byte eye (64 CPU-s at tt in the CI run). The model bench still runs it. Kept.
+
+Bench after these three
+   Signoff sim runs of the model bench on the schematic, against the model bench of the clean-clone CI run of 719ef4e. Both ran on a machine loaded with other runs, about 20 processes on 8 cores in the later runs, so CPU and wall time are rough. Iterations are exact.
+
+   ===============  =================  =================
+   figure           tt before, after   ff before, after
+   ===============  =================  =================
+   iterations       75,724, 69,121     112,178, 104,337
+   launch deck      25,423, 18,820     32,302, 24,461
+   CPU-s            870.8, 707.7       1,095.7, 1,063.0
+   wall s           801, 424           921, 590
+   bit times        292, 268           281, 257
+   ===============  =================  =================
+
+   At tt every printed figure came out the same except ``tx_single_rise_ps`` (-21.12 to -21.13) and ``tx_single_fall_ps`` (2.83 to 2.82), and the ISI closure of the timing budget, found on a 1 ps grid, which went from 73 to 74 ps and took ``timing_sum_ps`` from 162.7 to 163.7 ps and ``timing_eye_ui`` from 0.6746 to 0.6726. The eye width and height, the training figures and the launch offset did not move. At ff only ``tx_dcd_ps`` (-81.46 to -81.52), ``tx_single_rise_ps`` (-15.11 to -15.03) and ``tx_single_fall_ps`` (4.81 to 4.75) moved.
+
 Where the rest goes
-   At tt the launch and driver decks take 13,011 of the remaining iterations, the flip search 13,419 and the flip deck with its operating point 4,940. At ff the four stepping operating points take 25,667. A bracket narrower than 120 ps or fewer than seven steps would move the path offset by up to 1 ps and was not tried.
+   At tt the launch deck takes 18,820 of the remaining 69,121 iterations, the flip search 13,421, the driver deck 11,342 and the data deck 10,511. At ff the four stepping operating points take 23,793 of 104,337. A bracket narrower than 120 ps or fewer than seven steps would move the path offset by up to 1 ps and was not tried.
