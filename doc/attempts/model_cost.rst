@@ -37,10 +37,10 @@ Launch word led by its last byte
    The mean crossing of each class (direction and run of 1, 2, 3 or 5 bits) moved by at most 0.12 ps (rise after 2 at ff). The deck took 214.6, 194.0 and 270.6 CPU-s and 18,820, 17,251 and 24,461 iterations at tt, ss and ff, against 310.1, 274.2 and 385.0 CPU-s and 25,423, 23,269 and 32,302 iterations in the CI run. A lead of two bytes was started as a fallback and stopped unfinished once one byte met the 0.3 ps bound at every corner. Kept.
 
 Launch deck beside the whole flip chain
-   The launch deck ran beside flip_op and flip only, and flip_search with the data chain started after it, so the bench's critical path was the launch deck followed by the flip search. The launch deck now runs beside the flip chain to its end and is collected last, with three decks at most at once. The decks and their inputs are unchanged, and each deck's iterations came out the same as before. In signoff sim runs of the model bench at ff the launch deck ran 374 s of wall time, the flip chain to the end of the flip search 422 s and the data chain to the end of ddj 461 s, so the data chain now sets the path there. Kept.
+   The launch deck ran beside flip_op and flip only, and flip_search with the data chain started after it, so the bench's critical path was the launch deck followed by the flip search. The launch deck now runs beside the flip chain to its end and is collected last, with three decks at most at once. The decks and their inputs are unchanged, and every deck but the shortened launch deck took the same iterations as before at tt and ff. In signoff sim runs of the model bench at ff the launch deck ran 374 s of wall time, the flip chain to the end of the flip search 422 s and the data chain to the end of ddj 461 s, so the data chain now sets the path there. Kept.
 
 Byte eye left out of the lane's model run
-   The lane bench sets Vref from its own pad levels and prints none of the byte eye's figures, so it now calls the model without the byte eye (64 CPU-s at tt in the CI run). The model bench still runs it. Kept.
+   The lane bench sets Vref from its own pad levels and prints none of the byte eye's figures, so it now calls the model without the byte eye (67 CPU-s at tt in the CI run, 13 of them system time). The model bench still runs it. Kept.
 
 Bench after these three
    Signoff sim runs of the model bench on the schematic, against the model bench of the clean-clone CI run of 719ef4e. Both ran on a machine loaded with other runs, about 20 processes on 8 cores in the later runs, so CPU and wall time are rough. Iterations are exact.
