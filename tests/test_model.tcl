@@ -175,6 +175,8 @@ set expected [concat [lrange $model::launch_bits end-7 end] $model::launch_bits 
 same launch_wire_bits [launch_wire $deck $model::launch_start] $expected
 same launch_stop [regexp -inline -line {^\.tran .*$} $deck] {{.tran 2p 3.5000e-08 0 10p}}
 same launch_sources [llength [regexp -all -inline -line {^vword\d } $deck]] 8
+regexp -line {^LAUNCH_WINDOW = \(([^,]+), ([^)]+)\)} [model::slurp [file join $root model eye.py]] -> start stop
+same launch_window_in_eye [list $start $stop] $model::launch_window
 file delete -force $folder
 
 summary
