@@ -294,6 +294,7 @@ fails transistors_undefined {lane::transistors "xtop a b c 0 missing_cell\n"} "*
 
 # trained codes: each run takes the twin's DQ with its package skew
 set stand_in_run {
+    set ::byte_eye_asked $byte_eye
     set dq {}
     for {set k 0} {$k < 8} {incr k} {lappend dq [list [expr {$k % 4}] [expr {10 + $k}]]}
     set figures {}
@@ -301,9 +302,10 @@ set stand_in_run {
     return [dict create figures $figures codes [dict create pu 14 pd 13 odt 14 vref 20 dq $dq] bit_times 1]
 }
 rename model::run model::run_product
-proc model::run {dir header netlist vdd} $stand_in_run
+proc model::run {dir header netlist vdd {byte_eye 1}} $stand_in_run
 set folder [file join [pwd] build test_lane_codes]
 set trained [lane::code_source $folder header netlist 1.8]
+same trained_without_byte_eye $byte_eye_asked 0
 same trained_trim [list [dict get $trained pu] [dict get $trained pd] [dict get $trained odt]] {14 13 14}
 same trained_run1 [dict get $trained runs 1] {dq 7 coarse 3 fine 17 status 2}
 same trained_run2 [dict get $trained runs 2] {dq 0 coarse 0 fine 10 status 0}
