@@ -57,5 +57,7 @@ Bench after these three
 
    At tt every printed figure came out the same except ``tx_single_rise_ps`` (-21.12 to -21.13) and ``tx_single_fall_ps`` (2.83 to 2.82), and the ISI closure of the timing budget, found on a 1 ps grid, which went from 73 to 74 ps and took ``timing_sum_ps`` from 162.7 to 163.7 ps and ``timing_eye_ui`` from 0.6746 to 0.6726. The eye width and height, the training figures and the launch offset did not move. At ff only ``tx_dcd_ps`` (-81.46 to -81.52), ``tx_single_rise_ps`` (-15.11 to -15.03) and ``tx_single_fall_ps`` (4.81 to 4.75) moved.
 
+   A signoff sim of the lane at tt on the same machine took 1,434 s of wall time against 2,587 s in the CI run. Its model run took 348 s from the first deck to the end of training (about 1,700 s in the CI run) and 719.1 CPU-s against 896.7, and the flip search, not the launch deck, ended last. The lane's own figures and solver iterations came out the same. Of the model's figures that the lane prints, ``tx_single_rise_ps`` and ``tx_single_fall_ps`` moved by 0.01 ps, ``edge_tx_rise_after_5_model_ps`` from 5.1 to 5.2 ps and ``model_width_error_pct`` from 28.48 to 28.47 %.
+
 Where the rest goes
    At tt the launch deck takes 18,820 of the remaining 69,121 iterations, the flip search 13,421, the driver deck 11,342 and the data deck 10,511. At ff the four stepping operating points take 23,793 of 104,337. A bracket narrower than 120 ps or fewer than seven steps would move the path offset by up to 1 ps and was not tried.
