@@ -676,9 +676,9 @@ def agreement(model_eye, model_low, model_high, lane_height, lane_width_ui, lane
 
 # duty-cycle distortion of the transmitter from the launch deck
 
-# the launch deck's word, sent twice, and the window of its second time
+# the launch deck's word, sent after its own last byte, and the window of the word
 LAUNCH_WORD = (0, 0, 0, 0, 1, 0, 0, 0, 1, 1, 0, 0, 1, 0, 1, 0, 0, 1, 1, 1, 0, 1, 0, 1, 1, 0, 1, 1, 1, 1, 1, 0)
-LAUNCH_WINDOW = (27.5e-9, 46e-9)
+LAUNCH_WINDOW = (15.5e-9, 34e-9)
 LAUNCH_PROBES = ("v(dq_core)", "v(vref)")
 
 
@@ -720,6 +720,9 @@ def launch_corrections(resp, launch_path, ui_samples):
     inside = (time >= LAUNCH_WINDOW[0]) & (time <= LAUNCH_WINDOW[1])
     if inside.sum() < 2:
         raise ModelError(f"{launch_path}: no samples from {LAUNCH_WINDOW[0] * 1e9:g} to {LAUNCH_WINDOW[1] * 1e9:g} ns")
+    if time[0] > LAUNCH_WINDOW[0] or time[-1] < LAUNCH_WINDOW[1]:
+        raise ModelError(f"{launch_path}: samples from {time[0] * 1e9:g} to {time[-1] * 1e9:g} ns, short of the window "
+                         f"from {LAUNCH_WINDOW[0] * 1e9:g} to {LAUNCH_WINDOW[1] * 1e9:g} ns")
     vref = float(waves["v(vref)"][inside].mean())
     ui = ui_samples * DT
     launch = crossing_classes(time, waves["v(dq_core)"], vref, LAUNCH_WINDOW, ui)
