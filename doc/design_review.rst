@@ -180,7 +180,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - T1
      - The clean-clone ``.ci/run`` of bc6cc89 took 7,068 s against CI's 7,200 s, leaving no room for the drawn line and the flow. The delay bench swept all 256 codes at each corner and its fault did the same again, the model's block decks ran in three benches at every corner, and every review deck ran in ``make check``.
      - high
-     - The delay bench sweeps every fine code of tap 0 and both fine ends of taps 1 to 3 in CI, and its mismatch samples sweep every fine code of tap 0. Recorded full sweeps at tt, ss and ff show the other taps' fine curves within 0.03 ps of tap 0's. The model bench shares operating points, sweeps fewer codes and runs two decks at a time, the twin's build takes a quarter of its time, the impedance bench reads its comparator sooner and searches the inner half of its window first, and the review decks moved to ``make review`` with recorded results, four short decks staying in CI.
+     - The delay bench sweeps every fine code of tap 0 and both fine ends of taps 1 to 3 in CI, and its mismatch samples sweep every fine code of tap 0. Recorded full sweeps at tt, ss and ff show the other taps' fine curves within 0.03 ps of tap 0's. The model shares operating points, sweeps fewer codes, runs its launch deck beside the flip and data decks and sends the launch word once behind its last byte, and the lane skips the model's byte eye. The twin's build takes a quarter of its time, the impedance bench reads its comparator sooner and searches the inner half of its window first, and the review decks moved to ``make review`` with recorded results, four short decks staying in CI. The fault clkdiv_q_wire is caught by the plan's quadrature row on a 6 ns deck of the transmit clocks (bench ``txclock``) instead of by a model run at each corner. The benches beside the lane, the tests and the review decks run under nice, so that the lane's decks keep their cores.
      - ``.ci/run`` prints ``make check``'s wall and CPU seconds; ``doc/results/cost.txt`` gives every bench run's CPU seconds and iterations; ``doc/results/delay_full.txt``; ``doc/attempts/model_cost.rst`` (the model bench at 0.57 and 0.44 of its former iterations at tt and ff, against a third)
    * - T2
      - The agreement rows compared the pad eye, 85 to 90 % open, so a model without a channel passed them. The model's source was one linear ramp and lost 8 to 10 ps of the UI where the transistors lost 52 to 77 ps.
@@ -190,8 +190,8 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - T3
      - ``delay_ddj`` took the worse of the rising-only and falling-only spreads, leaving out the line's duty-cycle part, which made 28.6 ps at ss against 30 ps before layout.
      - high
-     - ``ddj_max_pp_ps`` is the spread over every edge of both directions, with the one-direction spreads printed beside it. A goal of 20 ps keeps margin for the layout. Giving up fine range for settling reached 21.7 ps at 1.2 coarse steps at ss, so the goal stays open.
-     - bench ``delay`` at the tap ends in CI; ``make delay`` full pattern sweeps at tt, ss and ff put the worst code at a tap end (``doc/results/delay_full.txt``); ``doc/attempts/delay_ddj.rst``; pending row ``runslew:goals:delay.ddj_max_pp_ps``
+     - ``ddj_max_pp_ps`` is the spread over every edge of both directions, with the one-direction spreads printed beside it. A goal of 20 ps keeps margin for the layout. Giving up fine range for settling reached 21.7 ps at 1.2 coarse steps at ss. A fine-stage input pair narrowed from 12 to 8 um gave 13.5 ps at ss on a trial copy, and goes in with the drawn fine stage, so the goal stays open.
+     - bench ``delay`` at the tap ends in CI; ``make delay`` full pattern sweeps at tt, ss and ff put the worst code at a tap end (``doc/results/delay_full.txt``); ``doc/attempts/delay_ddj.rst``; pending row ``runslew:goals:spec.delay_ddj``
    * - T4
      - A positive zap from a transmit pad charged the transmit VDDQ through its pad diode with no clamp to VSS.
      - medium
