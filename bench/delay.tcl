@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|tap0|ends|CODES? ?-pattern all|ends|none?
-#     ?-taps TAPS? ?-step SECONDS? ?-jobs N? ?-sample-sweep tap0|ends|all?
+#     ?-taps TAPS? ?-step SECONDS|{S0 S1 S2 S3}? ?-pattern-step SECONDS? ?-jobs N?
+#     ?-sample-sweep tap0|ends|all?
 # -sweep tap0 runs every fine code of tap 0 and fine 0 and 63 of the other
 # taps. A list of fine codes as -sweep runs those codes at every tap, and
 # -taps a shorter list of taps, for design work. -jobs (or DELAY_JOBS) caps
@@ -31,14 +32,15 @@ proc spit {path text} {
 }
 
 set jobs [expr {[info exists ::env(DELAY_JOBS)] ? $::env(DELAY_JOBS) : 4}]
-set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -jobs $jobs -sample-sweep tap0]
+set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -pattern-step "" -jobs $jobs -sample-sweep tap0]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
     dict set options $key $value
 }
 
 # a mismatch sample runs the edge sweep alone, by default every fine code of
-# tap 0, because every code of every tap costs about 35 CPU-minutes a sample
+# tap 0, because every code of every tap costs about 20 CPU-minutes a sample
+# at tt
 set sample [expr {[info exists ::env(SIGNOFF_SEED)] && $::env(SIGNOFF_SEED) ne ""}]
 if {[dict get $options -sample-sweep] ni {tap0 ends all}} {fail "-sample-sweep is tap0, ends or all"}
 set sweep [dict get $options -sweep]
@@ -111,11 +113,22 @@ set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
 set reach [expr {[string match ss* $corner] ? 1.15e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
-# the sweep's step shrinks with the fast corner's edges and stays at the
-# typical one's at ss
-set time_step [dict get $options -step]
-if {$time_step eq ""} {set time_step [expr {1.5e-12 * min($speed, 1.0)}]}
-if {![string is double -strict $time_step] || $time_step <= 0 || $time_step > 5e-12} {fail "-step is a time step up to 5e-12"}
+# maximum time steps, taps 0 to 3 and then the pattern; against the 1.5 ps
+# sweep and 4 ps pattern they held every delay within 0.05 ps and the jitter
+# within 0.3 ps at every corner, while 2.5 ps moved taps 1 to 3 by up to
+# 0.09 ps at tt, because the coarse buffers' edges are faster than the fine
+# stages'; ff's fast edges take smaller steps, and ss keeps tt's
+set scale [expr {[string match ff* $corner] ? 0.8 : 1.0}]
+set time_steps [dict get $options -step]
+if {$time_steps eq ""} {set time_steps [lmap seconds {2.5e-12 2e-12 2e-12 2e-12} {expr {$seconds * $scale}}]}
+if {[llength $time_steps] == 1} {set time_steps [lrepeat 4 $time_steps]}
+if {[llength $time_steps] != 4} {fail "-step is one time step or one a tap: $time_steps"}
+foreach seconds $time_steps {
+    if {![string is double -strict $seconds] || $seconds <= 0 || $seconds > 5e-12} {fail "-step is a time step up to 5e-12"}
+}
+set pattern_step [dict get $options -pattern-step]
+if {$pattern_step eq ""} {set pattern_step [expr {8e-12 * $scale}]}
+if {![string is double -strict $pattern_step] || $pattern_step <= 0 || $pattern_step > 10e-12} {fail "-pattern-step is a time step up to 10e-12"}
 # line driven by a preamp from the pad's 24 ohm Thevenin source, loaded by databuf
 proc bench_lines {title sources} {
     global header netlist root vdd
@@ -229,7 +242,7 @@ foreach tap $taps {
             dict lappend sweep_labels $name $tap:$fine
         }
         set lines [concat $lines [edges::pair_lines $settings -input {dp dn} -output {outp outn} -apply alter \
-            -rise $rise -fall $fall -stop $stop -step $time_step -threshold [expr {0.8 * $vdd}] \
+            -rise $rise -fall $fall -stop $stop -step [lindex $time_steps $tap] -threshold [expr {0.8 * $vdd}] \
             -start $probes]]
         lappend lines "rusage totiter"
         dict set decks $name $lines
@@ -264,8 +277,12 @@ if {$pattern} {
         set lines [bench_lines "deskew line data-dependent jitter at $corner" params]
         lappend lines [edges::pattern_source vpad drive 0 $low $vdd $bits_pattern $period 80e-12 $lead]
         lappend lines ".control" "option klu"
-        set lines [concat $lines [edges::pattern_lines $settings $bits_pattern -input {dp dn} -output {outp outn} \
-            -stop $pattern_stop -step 4e-12]]
+        # reset starts a new circuit and its count, so each run prints its own
+        foreach line [edges::pattern_lines $settings $bits_pattern -input {dp dn} -output {outp outn} \
+            -stop $pattern_stop -step $pattern_step] {
+            lappend lines $line
+            if {[string match "tran *" $line]} {lappend lines "rusage totiter"}
+        }
         dict set decks $name $lines
         dict set costs $name [expr {2.5 * [llength $settings]}]
         dict set pattern_labels $name [lmap setting $settings {lindex $setting 0}]
@@ -406,12 +423,16 @@ set peak_total $peak
 if {$pattern} {
     set cpu 0.0
     set peak 0
+    set iterations 0
     set crossings [dict create]
     if {[catch {
         dict for {name labels} $pattern_labels {
             lassign [dict get $results $name] text deck_cpu deck_peak
             set cpu [expr {$cpu + $deck_cpu}]
             set peak [expr {max($peak, $deck_peak)}]
+            set counts [regexp -all -inline {Total iterations = (\d+)} $text]
+            if {[llength $counts] != 2 * [llength $labels]} {error "$name: [expr {[llength $counts] / 2}] iteration counts for [llength $labels] codes"}
+            foreach {- count} $counts {incr iterations $count}
             set crossings [dict merge $crossings [edges::parse_pattern $text $labels $bits_pattern]]
         }
         set worst [dict create all 0.0 rise 0.0 fall 0.0]
@@ -437,6 +458,7 @@ if {$pattern} {
     puts "ddj_fall_max_pp_ps = [ps [dict get $worst fall]]"
     puts "pattern_codes = [dict size $crossings]"
     puts "pattern_cpu_s = [format %.1f $cpu]"
+    puts "pattern_iterations = $iterations"
     set bits [expr {$bits + [dict size $crossings] * [llength $bits_pattern]}]
     set cpu_total [expr {$cpu_total + $cpu}]
     set peak_total [expr {max($peak_total, $peak)}]
