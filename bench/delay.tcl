@@ -113,11 +113,11 @@ set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
 set reach [expr {[string match ss* $corner] ? 1.15e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
-# maximum time steps, taps 0 to 3 and then the pattern; against the 1.5 ps
-# sweep and 4 ps pattern they held every delay within 0.05 ps and the jitter
-# within 0.3 ps at every corner, while 2.5 ps moved taps 1 to 3 by up to
-# 0.09 ps at tt, because the coarse buffers' edges are faster than the fine
-# stages'; ff's fast edges take smaller steps, and ss keeps tt's
+# maximum time steps of taps 0 to 3 and of the pattern, which kept every
+# delay within 0.05 ps and every jitter figure within 0.3 ps of the earlier
+# 1.5 ps sweep (1.35 ps at ff) and 4 ps pattern at each corner; taps 1 to 3
+# take less than tap 0 because the coarse buffers' faster edges moved them by
+# 0.09 ps at 2.5 ps, and ff's edges need 0.8 of each step
 set scale [expr {[string match ff* $corner] ? 0.8 : 1.0}]
 set time_steps [dict get $options -step]
 if {$time_steps eq ""} {set time_steps [lmap seconds {2.5e-12 2e-12 2e-12 2e-12} {expr {$seconds * $scale}}]}
@@ -303,7 +303,7 @@ if {[catch {
         lassign [dict get $results $name] log deck_cpu deck_peak
         set cpu [expr {$cpu + $deck_cpu}]
         set peak [expr {max($peak, $deck_peak)}]
-        if {![regexp {Total iterations = (\d+)} $log -> count]} {error "$name: no iteration count in its log"}
+        if {[catch {deskew::iterations $log 1} count]} {error "$name: $count"}
         incr iterations $count
         incr codes [llength $labels]
         dict for {label delays} [edges::parse_pairs $log $labels] {
@@ -430,9 +430,8 @@ if {$pattern} {
             lassign [dict get $results $name] text deck_cpu deck_peak
             set cpu [expr {$cpu + $deck_cpu}]
             set peak [expr {max($peak, $deck_peak)}]
-            set counts [regexp -all -inline {Total iterations = (\d+)} $text]
-            if {[llength $counts] != 2 * [llength $labels]} {error "$name: [expr {[llength $counts] / 2}] iteration counts for [llength $labels] codes"}
-            foreach {- count} $counts {incr iterations $count}
+            if {[catch {deskew::iterations $text [llength $labels]} count]} {error "$name: $count"}
+            incr iterations $count
             set crossings [dict merge $crossings [edges::parse_pattern $text $labels $bits_pattern]]
         }
         set worst [dict create all 0.0 rise 0.0 fall 0.0]

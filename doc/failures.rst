@@ -166,14 +166,44 @@ Open: duty-cycle error
    Rise less fall through the line is 16.7 ps at tt, 19.5 ps at ss and 17.6 ps at ff, from the preamp's own distortion and the restore.
 
 Cost of the delay bench
-   One settled edge pair a code with a 1 ps step costs 10 to 14 CPU-s a code on this machine, so the 256-code sweep takes 45 to 60 CPU-minutes a corner and each mismatch sample as long. The 32-bit pattern costs about 50 CPU-s a code with a 2 ps step and 28 to 30 CPU-s with the 4 ps step now used, so its 70 codes take about 35 CPU-minutes. ngspice kept every code's vectors, and a 64-code sweep reached 1.1 GB, so each code's vectors are now destroyed once measured. A whole corner is about 85 CPU-minutes, against the plan's 5 (which assumed about 0.05 CPU-s a bit, where 1.5 was measured).
+   One settled edge pair a code with a 1 ps step costs 10 to 14 CPU-s a code on this machine, so the 256-code sweep takes 45 to 60 CPU-minutes a corner and each mismatch sample as long. The 32-bit pattern costs about 50 CPU-s a code with a 2 ps step and 28 to 30 CPU-s with a 4 ps step, so its 70 codes take about 35 CPU-minutes. ngspice kept every code's vectors, and a 64-code sweep reached 1.1 GB, so each code's vectors are now destroyed once measured. A whole corner is about 85 CPU-minutes, against the plan's 5 (which assumed about 0.05 CPU-s a bit, where 1.5 was measured).
 
 Full fine sweep too slow for CI
    CI ran only fine 0 and 63 of every tap, so fine_step, fine_monotonic and fine_monotonic_mismatch had no figure. A larger time step was the first candidate, but on trial decks beside the delay bench (tt, taps 0 and 3, fine 0 and 63, against the 1 ps step) a fixed step of 2, 3 and 4 ps made the delay up to 0.07, 0.16 and 0.32 ps longer. The error grows with the square of the step and is largest at tap 3, whose coarse buffers and mux have the fastest edges. It comes from the integration and not from the linear interpolation of the crossings, because the 1 ps waveform read only at 10 ps points moved the delay by 0.2 ps, while a 10 ps run moved it by 1.8 ps. Each time point also takes more Newton iterations at larger steps (2.8 at 1 ps, 3.4 at 8 ps). Other settings were no better. A step set by the truncation error (``trtol=0.05``) took 742 points at tap 0, fine 0 and was 0.32 ps off, against 679 points and 0.05 ps for a fixed 3 ps step. Gear of order 3 at 4 ps was 0.6 to 1.1 ps off, device bypass 0.5 ps, and ``abstol=1e-9`` with ``vntol=1e-5`` moved the delay by up to 0.36 ps for 10 % fewer iterations. The fall cannot come sooner either: 0.6 ns between the edges in place of 0.8 ns shortened the fall delay at tap 0, fine 63 by 4.4 ps, and 1.0 ns lengthened it by 0.09 ps.
 
-   The bench now runs one deck a tap, up to four at once (``-jobs``, or ``DELAY_JOBS`` under signoff), and the 32-bit pattern deck waits in the same queue. Each deck parses its circuit once and sets each code by altering the DC levels of the fine and coarse sources, which gives the same delays as ``alterparam`` with ``reset`` to 0.0001 ps and saves the 0.85 CPU-s of parsing a code. Each run stops 0.25 ns after a reach scaled from 80 % of the top-code reach at fine 0 to all of it at fine 63. The time step is 1.5 ps at tt and ss and 1.35 ps at ff, where the edges are faster. The four decks must hold one mismatch draw, so each prints the preamp output and the line's bias and swing at the start of every code, and the bench fails when two decks differ by more than 0.1 mV.
+   The bench now runs one deck a tap, up to four at once (``-jobs``, or ``DELAY_JOBS`` under signoff), and the 32-bit pattern deck waits in the same queue. Each deck parses its circuit once and sets each code by altering the DC levels of the fine and coarse sources, which gives the same delays as ``alterparam`` with ``reset`` to 0.0001 ps and saves the 0.85 CPU-s of parsing a code. Each run stops 0.25 ns after a reach scaled from 80 % of the top-code reach at fine 0 to all of it at fine 63. The time step was 1.5 ps at tt and ss and 1.35 ps at ff, where the edges are faster, and has since been raised (below). The four decks must hold one mismatch draw, so each prints the preamp output and the line's bias and swing at the start of every code, and the bench fails when two decks differ by more than 0.1 mV.
 
    Against the 1 ps bench of 8ba442d (``bench/delay.tcl -taps "0 3" -sweep "0 7 14 15 16 21 28 31 32 35 42 49 56 63" -pattern none``, schematic) every listed code's delay is within 0.041 ps at tt and 0.025 ps at ff, every step between listed codes within 0.020 and 0.005 ps, and no step changed its sign. At ss the listed delays differ by up to 0.106 ps with a 1.5 ps step and 0.099 ps with 2.0 ps, early at fine 7 to 21 of tap 0 and late towards fine 63, while the steps agree within 0.060 ps and keep their signs. The time step is therefore not the cause at ss, and the cause is not yet known. The full sweep costs 33 CPU-minutes at tt and 38 at ff, and 35 at ss with a 2.0 ps step (``sweep_cpu_s``, ``signoff sim`` of the delay bench), against about 15 aimed at, and takes about 4,300 solver iterations a code at tt against about 6,000 before. At ff each code's operating point takes about 1,270 iterations of dynamic gmin stepping at -40 C, even with the previous code's solution at hand. Nodesets from the same code's operating point cut this to 8 iterations in a trial deck, while those of another code did not help.
+
+   The maximum time step was later raised, and each setting was compared code by code with the bench as it stood (1.5 ps at tt and ss, 1.35 ps at ff, 4 ps in the pattern), each corner run with ``bench/delay.tcl -sweep tap0 -pattern ends`` (schematic). At tt a 2.5 ps step moved tap 0's delays by 0.041 ps at most, but those of taps 1 to 3 by up to 0.088 ps, because the coarse buffers and mux have faster edges than the fine stages. With 2.0 ps at every tap the delays stayed within 0.042 ps. The sweep now takes 2.5 ps at tap 0 and 2.0 ps at taps 1 to 3 at tt and ss, and the pattern 8 ps. At ff, 2.25, 1.8 and 8 ps moved the delays of tap 0 by up to 0.060 ps and the jitter at tap 1, fine 63 by 0.38 ps, so every step at ff is 0.8 of tt's (2.0, 1.6 and 6.4 ps). ``-step`` takes one step or one a tap, and ``-pattern-step`` the pattern's. Each pattern run starts a new circuit, so the bench now adds up the solver iterations of every run (``pattern_iterations``).
+
+   Against the earlier steps every delay stayed within 0.042 ps at tt, 0.040 ps at ss and 0.036 ps at ff, and every fine step of tap 0 within 0.007, 0.020 and 0.008 ps with no change of sign. The range moved by 0.047 ps at most (398.12 to 398.17 ps at ss) and fine_coarse_ratio by 0.001, while fine_step_max_ps printed the same at every corner. fine_step_ratio at tt moved from 1.2243 to 1.2251 and is printed as 1.23 in place of 1.22. The jitter of a code moved by up to 0.20 ps at tt and ss and 0.23 ps at ff, and ddj_max_pp_ps went from 11.84 to 11.91 ps at tt, 28.64 to 28.76 ps at ss and 3.55 to 3.75 ps at ff. Its worst code moved between codes that had been within 0.04 ps of each other, to tap 3 from tap 2 at tt and to tap 2 from tap 3 at ff, both at fine 63.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Sweep CPU-s
+        - Sweep iterations
+        - Pattern CPU-s
+        - Pattern iterations
+      * - tt
+        - 342 (528)
+        - 197,624 (301,272)
+        - 102 (156)
+        - 68,150 (116,872)
+      * - ss
+        - 494 (796)
+        - 250,460 (383,680)
+        - 119 (220)
+        - 67,600 (118,440)
+      * - ff
+        - 404 (622)
+        - 307,841 (388,569)
+        - 109 (189)
+        - 92,157 (129,478)
+
+   The table gives the CPU seconds and solver iterations of the sweep and the pattern of ``bench/delay.tcl -corner C -sweep tap0 -pattern ends`` at each corner with the steps now used and, in parentheses, with the earlier steps (e1f47bb at tt, and the earlier steps passed as options at ss and ff), schematic, three decks at once and two in the tt run with the new steps. The earlier pattern at tt printed no count, and its iterations come from the same deck run again with a count after each run, which gave the same crossings. The whole bench took 445, 612 and 512 CPU-s at tt, ss and ff against 684, 1,017 and 811. CPU seconds vary by 10 to 20 % with the machine's load, so the iterations are the measure. The mismatch samples and the fault's rerun take the same steps and were not run with them.
 
    CI now sweeps every fine code of tap 0 and fine 0 and 63 of taps 1 to 3 (``-sweep tap0``), and a mismatch sample sweeps the same codes, so fine_monotonic_mismatch has a reversal count. The other taps' fine curves are shown to follow tap 0's by the full sweeps of ``make delay`` (``doc/results/delay_full.txt``, written by ``bench/delay_full.tcl``). At ss each tap's delay less its fine-0 delay stays within 0.03 ps of tap 0's at every fine code, and no fine step of any tap changes sign. The jitter over every edge rises steadily with the fine code at every tap, from 11.4 to 11.5 ps at fine 0 to 28.50 to 28.64 ps at fine 63, so its worst code (tap 0, fine 63) is one that CI's pattern measures. At tt and ff the curves agree within 0.01 ps and no step changes sign, and the jitter is largest at fine 63 of tap 2 (11.84 ps) and of tap 3 (3.55 ps), again codes in CI's pattern. The full sweeps took 3,071, 4,335 and 3,879 CPU-s at tt, ss and ff, of which 1,392, 1,754 and 1,616 in the pattern at every fine code of tap 0, and 18, 37 and 27 minutes with three decks at once. Their sweeps printed the same range, fine range, largest fine step and jitter as the clean-clone run of bc6cc89 at every corner. The decks hold at most 16 codes, so tap 0's sweep runs in four decks beside the others, and each of its decks after the first begins on the last code of the deck before. That shared code must give the same delays in both decks within 0.05 ps, and every deck must share a code with another, so that the mismatch draws of all decks are compared. At tt the CI sweep printed the same range, fine range, largest fine step and jitter as the full sweep of bc6cc89 (326.89 ps, 2.093 steps, 2.62 ps, 11.84 ps) for 753 CPU-s against 2,917, of which 567 CPU-s and 4,127 solver iterations a code in the sweep (``bench/delay.tcl -corner tt -sweep tap0 -pattern ends -jobs 3``, schematic, 8.1 minutes of wall time on a loaded machine).
 

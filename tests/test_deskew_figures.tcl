@@ -119,6 +119,14 @@ fails jitter_garbled {deskew::read_jitter "0 0 3.1 x 1"} "*garbled*"
 fails jitter_empty {deskew::read_jitter ""} "*no jitter*"
 fails jitter_missing_code {deskew::worst_jitter $jitter {{1 0}}} "*no jitter at 1:0*"
 
+# solver iterations
+
+same iterations_one [deskew::iterations "x\nTotal iterations = 4127\ny" 1] 4127
+same iterations_sum [deskew::iterations "Total iterations = 300\nTotal iterations = 1200\n" 2] 1500
+fails iterations_missing {deskew::iterations "Total iterations = 300\n" 2} "*1 iteration counts where 2*"
+fails iterations_extra {deskew::iterations "Total iterations = 3\nTotal iterations = 4\n" 1} "*2 iteration counts where 1*"
+fails iterations_garbled {deskew::iterations "Total iterations = 3x\n" 1} "*garbled*"
+
 # bad input
 
 fails no_points {deskew::parse_points "nothing here"} "*no point*"

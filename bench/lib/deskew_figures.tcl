@@ -216,3 +216,15 @@ proc deskew::worst_jitter {table {codes {}}} {
     }
     return [list $worst $largest]
 }
+
+# sum of ngspice's "Total iterations" lines in a log, which must hold count
+proc deskew::iterations {text count} {
+    set numbers [regexp -all -inline {Total iterations = (\S+)} $text]
+    if {[llength $numbers] != 2 * $count} {error "[expr {[llength $numbers] / 2}] iteration counts where $count were due"}
+    set total 0
+    foreach {- number} $numbers {
+        if {![string is integer -strict $number]} {error "garbled iteration count '$number'"}
+        incr total $number
+    }
+    return $total
+}
