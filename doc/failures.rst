@@ -203,7 +203,7 @@ Full fine sweep too slow for CI
         - 109 (189)
         - 92,157 (129,478)
 
-   The table gives the CPU seconds and solver iterations of the sweep and the pattern of ``bench/delay.tcl -corner C -sweep tap0 -pattern ends`` at each corner with the steps now used and, in parentheses, with the earlier steps (e1f47bb at tt, and the earlier steps passed as options at ss and ff), schematic, three decks at once and two in the tt run with the new steps. The earlier pattern at tt printed no count, and its iterations come from the same deck run again with a count after each run, which gave the same crossings. The whole bench took 445, 612 and 512 CPU-s at tt, ss and ff against 684, 1,017 and 811. CPU seconds vary by 10 to 20 % with the machine's load, so the iterations are the measure. The mismatch samples and the fault's rerun take the same steps and were not run with them.
+   The table gives the CPU seconds and solver iterations of the sweep and the pattern of ``bench/delay.tcl -corner C -sweep tap0 -pattern ends`` at each corner with the steps now used and, in parentheses, with the earlier steps (e1f47bb at tt, and the earlier steps passed as options at ss and ff), schematic, three decks at once and two in the tt run with the new steps. The earlier pattern at tt printed no count, and its iterations come from the same deck run again with a count after each run, which gave the same crossings. The whole bench took 445, 612 and 512 CPU-s at tt, ss and ff against 684, 1,017 and 811. CPU seconds vary by 10 to 20 % with the machine's load, so the iterations are the measure. ``signoff sim`` of the delay bench at ff_n40C_1v89 on f594ae0 (without samples) printed the same figures and iterations as the ff run in the table. The mismatch samples, the fault's rerun and the full sweeps of ``make delay`` take the same steps and were not run with them.
 
    CI now sweeps every fine code of tap 0 and fine 0 and 63 of taps 1 to 3 (``-sweep tap0``), and a mismatch sample sweeps the same codes, so fine_monotonic_mismatch has a reversal count. The other taps' fine curves are shown to follow tap 0's by the full sweeps of ``make delay`` (``doc/results/delay_full.txt``, written by ``bench/delay_full.tcl``). At ss each tap's delay less its fine-0 delay stays within 0.03 ps of tap 0's at every fine code, and no fine step of any tap changes sign. The jitter over every edge rises steadily with the fine code at every tap, from 11.4 to 11.5 ps at fine 0 to 28.50 to 28.64 ps at fine 63, so its worst code (tap 0, fine 63) is one that CI's pattern measures. At tt and ff the curves agree within 0.01 ps and no step changes sign, and the jitter is largest at fine 63 of tap 2 (11.84 ps) and of tap 3 (3.55 ps), again codes in CI's pattern. The full sweeps took 3,071, 4,335 and 3,879 CPU-s at tt, ss and ff, of which 1,392, 1,754 and 1,616 in the pattern at every fine code of tap 0, and 18, 37 and 27 minutes with three decks at once. Their sweeps printed the same range, fine range, largest fine step and jitter as the clean-clone run of bc6cc89 at every corner. The decks hold at most 16 codes, so tap 0's sweep runs in four decks beside the others, and each of its decks after the first begins on the last code of the deck before. That shared code must give the same delays in both decks within 0.05 ps, and every deck must share a code with another, so that the mismatch draws of all decks are compared. At tt the CI sweep printed the same range, fine range, largest fine step and jitter as the full sweep of bc6cc89 (326.89 ps, 2.093 steps, 2.62 ps, 11.84 ps) for 753 CPU-s against 2,917, of which 567 CPU-s and 4,127 solver iterations a code in the sweep (``bench/delay.tcl -corner tt -sweep tap0 -pattern ends -jobs 3``, schematic, 8.1 minutes of wall time on a loaded machine).
 
