@@ -54,19 +54,8 @@ proc lane::fail {message} {
     exit 1
 }
 
-proc lane::slurp {path} {
-    if {![file readable $path]} {error "cannot read $path"}
-    set fd [open $path r]
-    set text [read $fd]
-    close $fd
-    return $text
-}
-
-proc lane::spit {path text} {
-    set fd [open $path w]
-    puts -nonewline $fd $text
-    close $fd
-}
+interp alias {} lane::slurp {} model::slurp
+interp alias {} lane::spit {} model::spit
 
 # netlist assembly
 

@@ -55,16 +55,20 @@ def read_pairs(path, required=()):
     return values
 
 
-def read_rows(path, columns, count):
+def data_lines(path):
+    """Numbered lines of a text table, without blanks and # comments."""
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path}: no such file")
-    rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
+        if text and not text.startswith("#"):
+            yield path, number, line, text.split()
+
+
+def read_rows(path, columns, count):
+    rows = []
+    for path, number, line, fields in data_lines(path):
         if len(fields) != columns:
             raise ModelError(f"{path}:{number}: {len(fields)} fields, expected {columns}")
         try:
@@ -793,15 +797,8 @@ def class_means(late, classes):
 
 def read_lane_bits(path):
     """The lane's bit file: index, start at the transmit pad, dq, nb1, nb2."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
+    for path, number, line, fields in data_lines(path):
         try:
             row = [int(fields[0]), float(fields[1])] + [int(field) for field in fields[2:]]
         except (ValueError, IndexError):
@@ -828,15 +825,8 @@ def read_bits(path):
 
 
 def read_integer_rows(path, columns):
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"{path}: no such file")
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        fields = text.split()
+    for path, number, line, fields in data_lines(path):
         if len(fields) != columns or not all(field.isdigit() for field in fields):
             raise ModelError(f"{path}:{number}: not {columns} whole numbers: {line!r}")
         rows.append([int(field) for field in fields])
