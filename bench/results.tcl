@@ -52,7 +52,8 @@ set report [file join $run report.json]
 set spec [file join $run spec]
 if {![file isdirectory $spec]} {fail "no spec folder in $run"}
 if {[catch {exec git -C $tree rev-parse --short=12 HEAD} commit]} {fail "no commit: $commit"}
-set dirty [expr {[catch {exec git -C $tree diff --quiet HEAD --}] ? " (with uncommitted changes)" : ""}]
+# make check itself rewrites doc/results/review.txt, which is no change to the tree
+set dirty [expr {[catch {exec git -C $tree diff --quiet HEAD -- . :!doc/results}] ? " (with uncommitted changes)" : ""}]
 if {$stopped eq ""} {
     if {![file exists $report]} {fail "no report.json in $run; run signoff first, or say why with -stopped"}
     set date [clock format [file mtime $report] -format "%Y-%m-%d %H:%M UTC" -gmt 1]

@@ -181,7 +181,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The clean-clone ``.ci/run`` of bc6cc89 took 7,068 s against CI's 7,200 s, leaving no room for the drawn line and the flow. The delay bench swept all 256 codes at each corner and its fault did the same again, the model's block decks ran in three benches at every corner, and every review deck ran in ``make check``.
      - high
      - The delay bench sweeps every fine code of tap 0 and both fine ends of taps 1 to 3 in CI, and its mismatch samples sweep every fine code of tap 0. Recorded full sweeps at tt, ss and ff show the other taps' fine curves within 0.03 ps of tap 0's. The model shares operating points, sweeps fewer codes, runs its launch deck beside the flip and data decks and sends the launch word once behind its last byte, and the lane skips the model's byte eye. The twin's build takes a quarter of its time, the impedance bench reads its comparator sooner and searches the inner half of its window first, and the review decks moved to ``make review`` with recorded results, four short decks staying in CI. The fault clkdiv_q_wire is caught by the plan's quadrature row on a 6 ns deck of the transmit clocks (bench ``txclock``) instead of by a model run at each corner. The benches beside the lane, the tests and the review decks run under nice, so that the lane's decks keep their cores.
-     - ``.ci/run`` prints ``make check``'s wall and CPU seconds; ``doc/results/cost.txt`` gives every bench run's CPU seconds and iterations; ``doc/results/delay_full.txt``; ``doc/attempts/model_cost.rst`` (the model bench at 0.57 and 0.44 of its former iterations at tt and ff, against a third)
+     - ``.ci/run`` prints ``make check``'s wall and CPU seconds: 2,717 s and 18,952 CPU-s in the clean-clone run of b477e2d, 0.46 of the CPU seconds of a clean-clone ``make check`` of eec0ac5 on the same machine (README, "Building and checking"); ``doc/results/cost.txt`` gives every bench run's CPU seconds and iterations; ``doc/results/delay_full.txt``; the fault clkdiv_q_wire against row ``tx_quadrature``; ``doc/attempts/model_cost.rst`` (the model bench at 0.76 and 0.53 of its former iterations at tt and ff, against a third)
    * - T2
      - The agreement rows compared the pad eye, 85 to 90 % open, so a model without a channel passed them. The model's source was one linear ramp and lost 8 to 10 ps of the UI where the transistors lost 52 to 77 ps.
      - high

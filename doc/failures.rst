@@ -515,6 +515,8 @@ Sign-off longer than 30 minutes
 Fault run past its time limit
    In the same run the model bench under the fault clkdiv_q_wire had not finished at ff after its 20 minutes, while a second CI run shared the machine, so the fault check failed although the tt and ss runs gave an eye width of 0 UI. The limit came from the bench's 9.1 minutes alone on a shared machine. Every bench's limit is now at least twice its wall time in that run (model 40, delay 40 and impedance 10 minutes).
 
+   The clean-clone ``.ci/run`` of b477e2d took 2,717 s of wall time for ``make check`` and 18,952 CPU-s, with 2,323 s for the rows and 389 s for the faults. Four changes made the difference. The model runs its launch deck beside the flip and data decks and sends the launch word once behind its last byte, and the lane skips the model's byte eye, so the lane's model took 6 to 7 minutes instead of about 28. The delay bench takes larger time steps, 35 to 40 % fewer CPU-s, with every delay within 0.05 ps. The fault clkdiv_q_wire is caught by the plan's quadrature row on a 6 ns deck (bench ``txclock``, 31 s) instead of a model run at three corners (1,523 s). Every bench beside the lane runs under nice, so the lanes ended after 23 to 28 minutes and the other benches filled the cores around them. Their time limits were raised, because under nice the impedance runs took up to 685 s for about 90 CPU-s each.
+
 Width agreement resting on one word
    The third attempt at the model's agreement met the width row at 12.2 % at tt with the transmitter's timing read on the launch word 00010111. When the launch deck moved to a de Bruijn word, whose offset follows PRBS7's, the same corrections came to -46.7 ps of duty-cycle distortion instead of -54.6 ps, and the width row missed at 28.5 % at tt and 23.0 % at ss. The row is pending (``doc/attempts/model_agreement.rst``).
 

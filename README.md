@@ -26,7 +26,7 @@ ZQ calibration compares a replica of two half legs against the 240 Ohm bench res
 
 ## Results
 
-All figures are from the schematic (no block is laid out yet) unless marked as the model. They come from one clean-clone `.ci/run` of commit 719ef4e on 2026-12-22. Its `signoff run` ended SIGNOFF FAIL on two items, and both are mended in d5699cd without a change to any circuit, bench or model. The width agreement row was missed on its new closure figure before it stood in `signoff/pending`. The clkdiv_q_wire fault's model run at ff also passed its 20-minute limit while a second CI run shared the machine, although its tt and ss runs had caught the fault. The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run.
+All figures are from the schematic (no block is laid out yet) unless marked as the model. They come from one clean-clone `.ci/run` of commit b477e2d on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN with every failing item in `signoff/pending`. The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run.
 
 | figure | tt / ss / ff | limit | bench | source |
 |---|---|---|---|---|
@@ -35,27 +35,28 @@ All figures are from the schematic (no block is laid out yet) unless marked as t
 | data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic |
 | receiver pad eye height, antiphase neighbours (mV) | 761.8 / 714.0 / 804.1 | at least 450 | lane | schematic |
 | receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic |
-| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.29 | at most 20 | lane | model and schematic |
-| model's width closure error against the lane (%) | 28.48 / 22.98 / 12.03 | at most 20 (pending) | lane | model and schematic |
+| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.28 | at most 20 | lane | model and schematic |
+| model's width closure error against the lane (%) | 28.47 / 22.95 / 12.13 | at most 20 (pending) | lane | model and schematic |
 | energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 17.453 / 15.713 / 19.664 | under 30 at tt (stretch) | lane | schematic |
 | lane solver iterations a simulated bit, largest deck | 219.6 / 209.9 / 252.8 | at most 250 (own goal, pending at ff) | lane | schematic |
 | lane transistors / peak memory of a deck (MB) | 2968 / 155 | 3,200 / 1,000 | lane at tt, ss and ff | schematic |
-| lane CPU-s a simulated bit | 4.269 / 4.245 / 5.349 |  | lane | schematic |
+| lane CPU-s a simulated bit | 4.301 / 4.188 / 5.132 |  | lane | schematic |
 | modelled byte eye width at 1e-12 (UI) | 0.6660 / 0.6260 / 0.6540 | at least 0.35 | model | model |
 | modelled byte eye height at 1e-12, pad-referred (mV) | 523.7 / 478.3 / 549.7 | at least 150 | model | model |
 | byte training on the twin (us) | 12.576 / 12.576 / 12.808 | under 100 (stretch) | model | model and logic |
-| transmit launch offset, DQ late against the strobe (ps) | 23.45 / 29.65 / 19.23 |  | model | schematic |
+| transmit launch offset, DQ late against the strobe (ps) | 23.45 / 29.64 / 19.23 |  | model | schematic |
+| transmit clock quadrature error, I to Q less 250 ps (ps) | -0.18 / -4.78 / 0.21 | -5 to 5 (own row, from the plan) | txclock | schematic |
 | driver pull-up after ZQ (Ohm) | 40.112 / 40.042 / 39.937 | 36 to 44 | impedance | schematic |
 | driver pull-down after ZQ (Ohm) | 40.141 / 40.244 / 39.856 | 36 to 44 | impedance | schematic |
 | ODT after ZQ (Ohm) | 60.168 / 60.063 / 59.905 | 54 to 66 | impedance | schematic |
 | pull-up / pull-down / ODT over 8 mismatch samples at tt (Ohm) | 39.4-40.2 / 39.4-40.2 / 59.2-60.4 | as above | impedance | schematic |
-| deskew range (ps) | 326.89 / 398.12 / 271.00 | at least 150 (extracted) | delay | schematic |
-| fine range over coarse step | 2.093 / 1.869 / 2.380 | at least 1.2 (extracted) | delay | schematic |
+| deskew range (ps) | 326.89 / 398.17 / 271.00 | at least 150 (extracted) | delay | schematic |
+| fine range over coarse step | 2.092 / 1.869 / 2.380 | at least 1.2 (extracted) | delay | schematic |
 | largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.62 / 3.13 / 2.25 | at most 4 (extracted) | delay | schematic |
 | fine reversals, the same codes | 0 / 0 / 0 | 0 (extracted) | delay | schematic |
 | fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.74 ps) | 0 | delay | schematic |
-| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 11.84 / 28.64 / 3.55 | under 30 (extracted, every code); 20 (own goal, pending at ss) | delay | schematic |
-| coarse step, largest (ps) | 64.40 / 81.97 / 50.54 | 40 to 55 at ff, 110 or less at ss | delay | schematic |
+| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 11.91 / 28.76 / 3.75 | under 30 (extracted, every code); 20 (own goal, pending at ss) | delay | schematic |
+| coarse step, largest (ps) | 64.41 / 81.98 / 50.54 | 40 to 55 at ff, 110 or less at ss | delay | schematic |
 | receiver offset at the operating Vref code, pad-referred, mean and 3 sigma over 16 samples (mV) | -0.17 and 13.47 | +-30 | offset | schematic |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 
@@ -64,23 +65,23 @@ The agreement rows compare closures on the bits of the lane's run 2: the UI less
 | corner | pad eye height, lane / model (mV) | pad eye width, lane / model (UI) | height closure, lane / model (mV) | width closure, lane / model (ps) |
 |---|---|---|---|---|
 | tt | 761.8 / 750.6 | 0.895 / 0.924 | 148.9 / 164.6 | 52.4 / 37.5 |
-| ss | 714.0 / 705.1 | 0.855 / 0.888 | 147.5 / 162.8 | 72.6 / 55.9 |
+| ss | 714.0 / 705.1 | 0.855 / 0.888 | 147.5 / 162.8 | 72.6 / 56.0 |
 | ff | 804.1 / 791.0 | 0.846 / 0.864 | 154.6 / 170.5 | 76.9 / 67.6 |
 
 The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, from a lane run at tt of eec0ac5 with the model of the third agreement attempt (`doc/attempts/model_agreement.rst`). The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
 
 The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from a lane run at tt in the clean-clone run of bc6cc89, whose lane figures the run of 719ef4e repeats. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
-Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row, apart from the time-out above.
+Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row at every corner.
 
 | fault | slip | row that catches it |
 |---|---|---|
 | zq_divider_long | the pull-up comparator's VDDQ/2 divider drawn off size | driver_pullup (47.5, 47.1 and 46.3 Ohm at tt, ss and ff) |
-| clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | model_eye_width (0.000 UI at tt and ss; the run at ff passed its time limit) |
+| clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | tx_quadrature (-250.2 ps at each corner) |
 | dac_bit_weight | tail DAC bit 4 drawn with 12 units instead of 16 | fine_monotonic (2 reversals at each corner, fine 15 to 16 and 47 to 48 of tap 0) |
 | zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
 
-The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5 (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 42). At tt training put run 1 at coarse 0, fine 50 and run 2 at coarse 2, fine 45.
+The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 42). At tt training put run 1 at coarse 0, fine 50 and run 2 at coarse 2, fine 45.
 
 The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt (0.874 and 0.961 V at ss and ff), so the Vref code is 20 or 21 rather than the nominal 15. The lane's energy figure is simulated with that channel, so the termination's share already carries it. `vref_code` resets to 20 and the host writes it from the pad levels (`doc/training.rst`). The offset bench measures at the code that the receive pad levels give at its corner or sample, code 20 in 15 of the 16 samples at tt and 21 in one.
 
@@ -90,10 +91,10 @@ The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a packa
 
 - The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.0 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
 - The delay rows are judged on the extracted line, which is not drawn. On the schematic every delay row is met at every corner. CI sweeps every fine code of tap 0 and the fine ends of taps 1 to 3. The recorded full sweeps at tt, ss and ff (`doc/results/delay_full.txt`) show the other taps' fine curves within 0.03 ps of tap 0's and the worst data-dependent jitter at a tap end.
-- The line's data-dependent jitter at ss (28.64 ps) misses the project's own goal of 20 ps. Giving up fine range for settling reached about 21.7 ps at the 1.2 coarse steps that the specification needs (`doc/attempts/delay_ddj.rst`).
+- The line's data-dependent jitter at ss (28.76 ps) misses the project's own goal of 20 ps. Giving up fine range for settling reached about 21.7 ps at the 1.2 coarse steps that the specification needs. A fine-stage input pair narrowed from 12 to 8 um gave 13.50, 4.10 and 0.42 ps at ss, tt and ff with 1.32 coarse steps of fine range on a trial copy, and goes in with the drawn fine stage (`doc/attempts/delay_ddj.rst`).
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
 - The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.5 and 252.8 in the full runs).
-- The model bench takes 0.57 and 0.44 of its former solver iterations at tt and ff, not the third aimed at, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
+- The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
 - At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
 - The fine stage's code-0 swing at ff is 1.456 times the pair's full-switching voltage in the review deck, under the 1.5 that design review L3 asked for.
 - Every block that failed at the crossed corners is mended (`doc/crossed.rst`). That file predates esd_sec, rail_clamp and the deser8 level, whose review decks ran at the same corners (`doc/esd.rst`, design review L14), and the delay bench's full sweep, which has not run there. The passive crossings run on the project's own headers, because `signoff sim --at res=high` kept the low resistor sections in its header.
@@ -104,10 +105,11 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: netlists every schematic, runs the project's own tests, the channel check and the four review decks that guard what no sign-off bench covers, then `signoff run signoff/runslew.toml` whole |
+| `make check` | the test command: netlists every schematic and runs `signoff run signoff/runslew.toml` whole, with the project's own tests, the channel check and the four review decks that guard what no sign-off bench covers beside it under nice |
 | `make test` | the own tests of the measurement code, the twin's reader, the model and the header |
 | `make lane CORNER=tt` | the transistor lane at one corner, with its eye plot |
 | `make model CORNER=tt` | the block decks, the twin's tables, training on the twin and the model's byte eye |
+| `tclsh bench/txclock.tcl --corner tt` | clkdiv_iq loaded by ser8 and strobe_ser: the I-to-Q spacing and the clock duty |
 | `make delay CORNER=tt` | the deskew line at every code of every tap, four decks at once, and the 32-bit pattern at every fine code of tap 0 (CI sweeps tap 0 and the other taps' fine ends, and the pattern at the fine ends only); `tclsh bench/delay_full.tcl` writes the runs into `doc/results/delay_full.txt` |
 | `make impedance CORNER=tt` | ZQ calibration and the driver and ODT at the codes found |
 | `make logic` | Verilator lint, the self-checking bench around the twin and the Icarus reset test |
@@ -117,21 +119,24 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make results` | the figures of the last `make signoff` into `doc/results` (`bench/results.tcl -stopped REASON` for a run without a verdict) |
 | `make channel` | the ladder against the scikit-rf model, and the loss plot |
 
-`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of 719ef4e on 8 cores took 4,754 s of wall time for `make check` (79 minutes), and 25,286 CPU-s (24,984 user and 302 system). Its `signoff run` took 2,842 s for the rows and 1,875 s for the faults, and a second CI run shared the machine for its last 15 minutes. That misses the hour aimed at. The lane is the long pole at 2,582 to 2,841 s a corner, because it runs the model at its corner before its own decks, and the faults start only when every row has ended. The earlier tree's `make check` was not rerun on this machine, so no CPU ratio against it was measured. The clean-clone run of bc6cc89 took 7,068 s of wall time, and its benches printed 28,395 CPU-s for the rows alone, against 19,553 CPU-s here. The table gives each bench's runs in the run of 719ef4e (`doc/results/cost.txt`); the benches' own CPU seconds count their ngspice, Verilator and Python children, and the rest of `make check` is the tests, the channel check, the netlists and four review decks.
+`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of b477e2d on 8 cores took 2,717 s of wall time for `make check` (45 minutes) and 18,952 CPU-s (18,748 user and 204 system). Its `signoff run` took 2,323 s for the rows and 389 s for the faults. The lane is still the long pole, at 1,372 to 1,663 s a corner with the model at its corner inside, and the benches beside it, the tests and the review decks run under nice so that its decks keep their cores. A clean-clone `make check` of eec0ac5 on the same machine, started two hours earlier and timed the same way, took 8,602 s of wall time and 41,261 CPU-s (40,893 user and 368 system), so b477e2d takes 0.46 of its CPU seconds. Design runs of up to nine ngspice processes shared the machine during that run (load average up to 24), which can only have raised its CPU seconds and its wall time, and its last fault run shared the first ten minutes of the run of b477e2d. The table gives each bench's runs in the run of b477e2d (`doc/results/cost.txt`); the benches' own CPU seconds count their ngspice, Verilator and Python children, the lane's include the model's decks at its corner, and the rest of `make check` is the tests, the channel check, the netlists and four review decks.
 
 | run | bench | runs | CPU-s printed | solver iterations | longest run (s wall) |
 |---|---|---|---|---|---|
-| rows | delay | 7 | 6,019 | 2,283,876 | 970 |
-| rows | impedance | 11 | 854 | 140,333 | 250 |
-| rows | lane | 3 | 9,178 | 332,265 | 2,841 |
-| rows | logic | 1 | 22 | (RTL) | 31 |
-| rows | model | 3 | 2,807 | 262,239 | 921 |
-| rows | offset | 16 | 673 | 194,432 | 112 |
-| fault clkdiv_q_wire | model | 3 | 1,542 (tt and ss) | 153,958 | 671 (ff timed out) |
-| fault dac_bit_weight | delay | 3 | 2,121 | 1,073,771 | 359 |
-| fault zq_divider_long | impedance | 3 | 264 | 54,186 | 203 |
-| fault zq_search_short | logic | 1 | 22 | (RTL) | 42 |
-| all benches | | | 23,503 | 4,495,060 | |
+| rows | delay | 7 | 3,342 | 1,779,383 | 874 |
+| rows | impedance | 11 | 972 | 140,333 | 685 |
+| rows | lane | 3 | 8,473 | 332,265 | 1,663 |
+| rows | logic | 1 | 25 | (RTL) | 28 |
+| rows | model | 3 | 2,553 | 241,777 | 486 |
+| rows | offset | 16 | 700 | 194,432 | 101 |
+| rows | txclock | 3 | 47 | 12,068 | 22 |
+| fault clkdiv_q_wire | txclock | 3 | 55 | 10,187 | 31 |
+| fault dac_bit_weight | delay | 3 | 1,688 | 985,662 | 241 |
+| fault zq_divider_long | impedance | 3 | 299 | 54,186 | 185 |
+| fault zq_search_short | logic | 1 | 29 | (RTL) | 46 |
+| all benches | | | 18,182 | 3,750,293 | |
+
+The lane's iterations count its own decks only. The benches under nice wait for the lanes' decks, so their wall times run longer than their CPU seconds (the impedance runs at up to 685 s for about 90 CPU-s each).
 
 ## Layout of the repository
 
