@@ -2,7 +2,6 @@
 # usage: tclsh bench/model.tcl ?--corner tt? ?--dir DIR?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
-package require header
 package require model
 
 proc fail {message} {

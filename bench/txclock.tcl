@@ -2,7 +2,6 @@
 # usage: tclsh bench/txclock.tcl ?--corner tt? ?--dir DIR?
 set root [file dirname [file dirname [file normalize [info script]]]]
 lappend auto_path [file join $root bench lib]
-package require header
 package require model
 
 proc fail {message} {
@@ -18,12 +17,11 @@ proc main {argv} {
     if {[catch {
         set library [model::library $dir $netlist]
         model::iq_deck $dir $header $library $vdd
-        set log [model::ngspice $dir iq]
-        set figures {}
-        foreach name {iq_error iq_rise_fall} {dict set figures ${name}_ps [model::echoed $log $name]}
-        foreach name {clock_duty buffered_duty} {dict set figures ${name}_pct [model::echoed $log $name]}
+        set figures [model::iq_figures [model::ngspice $dir iq]]
     } message]} {fail $message}
-    dict for {name value} $figures {puts "$name = [format %.2f $value]"}
+    foreach {name unit} {iq_error ps iq_rise_fall ps clock_duty pct buffered_duty pct} {
+        puts "${name}_$unit = [dict get $figures $name]"
+    }
 
     set deck [dict get $model::decks iq]
     puts "iterations = [dict get $deck iterations]"

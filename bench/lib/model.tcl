@@ -408,6 +408,15 @@ proc model::iq_measures {half} {
     return $lines
 }
 
+# the iq deck's figures from its log, to two decimals
+proc model::iq_figures {log} {
+    set figures [dict create]
+    foreach name {iq_error iq_rise_fall clock_duty buffered_duty} {
+        dict set figures $name [format %.2f [echoed $log $name]]
+    }
+    return $figures
+}
+
 # DQ launch against the strobe: tx_dq sends the launch word once beside the
 # running tx_dqs, both through the package into the receive pads,
 # terminations and Vref
@@ -986,10 +995,8 @@ proc model::run {dir header netlist vdd {byte_eye 1}} {
     beside $job {set driver [driver_at $dir $header $library $vdd $pu $pd]}
     set log [finish_ngspice $dir $job]
     set simulated [expr {$simulated + $iq_stop}]
-    set iq_error [format %.2f [echoed $log iq_error]]
-    set iq_rise_fall [format %.2f [echoed $log iq_rise_fall]]
-    set clock_duty [format %.2f [echoed $log clock_duty]]
-    set buffered_duty [format %.2f [echoed $log buffered_duty]]
+    set quadrature [iq_figures $log]
+    dict with quadrature {}
 
     # the pad levels and Vref
     set blocks [file join $dir blocks.txt]
@@ -1040,8 +1047,7 @@ proc model::run {dir header netlist vdd {byte_eye 1}} {
         finish_ngspice $dir $job
     }
     finish_ngspice $dir $launch_job
-    set simulated [expr {$simulated + [lindex $launch_window 1] + $launch_tail + 8e-9}]
-    set simulated [expr {$simulated + $searched + $swept + $ddj_stop}]
+    set simulated [expr {$simulated + [lindex $launch_window 1] + $launch_tail + 8e-9 + $searched + $swept + $ddj_stop}]
     set launch [figures_from [python $dir launch_offset blocks.py launch --wave [file join $dir launch.txt] \
         --start [lindex $launch_window 0] --stop [lindex $launch_window 1]]]
     need $launch {launch_offset_ps launch_edges} "the launch figures"
@@ -1086,14 +1092,11 @@ proc model::run {dir header netlist vdd {byte_eye 1}} {
 
     # the byte eye
     set eye [dict create]
+    set figures [dict create]
     if {$byte_eye} {
         set eye [figures_from [python $dir eye eye.py byte --figures $blocks --tables $tables \
             --codes [file join $dir trained.txt]]]
         need $eye {eye_width_ui eye_height_mv vref_code timing_sum_ps} "the model"
-    }
-
-    set figures [dict create]
-    if {$byte_eye} {
         foreach name {eye_width_ui eye_height_mv} {dict set figures $name [dict get $eye $name]}
     }
     dict set figures training_us [dict get $trained training_us]
