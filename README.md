@@ -119,7 +119,7 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make results` | the figures of the last `make signoff` into `doc/results` (`bench/results.tcl -stopped REASON` for a run without a verdict) |
 | `make channel` | the ladder against the scikit-rf model, and the loss plot |
 
-`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of b477e2d on 8 cores took 2,717 s of wall time for `make check` (45 minutes) and 18,952 CPU-s (18,748 user and 204 system). Its `signoff run` took 2,323 s for the rows and 389 s for the faults. The lane is still the long pole, at 1,372 to 1,663 s a corner with the model at its corner inside, and the benches beside it, the tests and the review decks run under nice so that its decks keep their cores. A clean-clone `make check` of eec0ac5 on the same machine, started two hours earlier and timed the same way, took 8,602 s of wall time and 41,261 CPU-s (40,893 user and 368 system), so b477e2d takes 0.46 of its CPU seconds. Design runs of up to nine ngspice processes shared the machine during that run (load average up to 24), which can only have raised its CPU seconds and its wall time, and its last fault run shared the first ten minutes of the run of b477e2d. The table gives each bench's runs in the run of b477e2d (`doc/results/cost.txt`); the benches' own CPU seconds count their ngspice, Verilator and Python children, the lane's include the model's decks at its corner, and the rest of `make check` is the tests, the channel check, the netlists and four review decks.
+`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of b477e2d on 8 cores took 2,717 s of wall time for `make check` (45 minutes) and 18,952 CPU-s (18,748 user and 204 system). Its `signoff run` took 2,323 s for the rows and 389 s for the faults. The lane is still the long pole, at 1,372 to 1,663 s a corner with the model at its corner inside, and the benches beside it, the tests and the review decks run under nice so that its decks keep their cores. A clean-clone `make check` of eec0ac5 on the same machine, started two hours earlier and timed the same way, took 8,602 s of wall time and 41,261 CPU-s (40,893 user and 368 system), so b477e2d takes 0.46 of its CPU seconds. Design runs of up to nine ngspice processes shared the machine during that run (load average up to 24), which can only have raised its CPU seconds and its wall time, and its last fault run shared the first ten minutes of the run of b477e2d. A second clean-clone run, of 2db7866 (the same decks, with the model's iq figures read by one shared procedure), took 3,024 s of wall time and 21,367 CPU-s (21,126 user and 241 system) alone on the machine about an hour later. Every bench printed the same solver iterations as in the run of b477e2d, and its CPU seconds were 13 % higher, so it takes 0.52 of eec0ac5's CPU seconds. The half aimed at is therefore met in one run and missed in the other, within the machine's hour-to-hour spread. The table gives each bench's runs in the run of b477e2d (`doc/results/cost.txt`); the benches' own CPU seconds count their ngspice, Verilator and Python children, the lane's include the model's decks at its corner, and the rest of `make check` is the tests, the channel check, the netlists and four review decks.
 
 | run | bench | runs | CPU-s printed | solver iterations | longest run (s wall) |
 |---|---|---|---|---|---|
