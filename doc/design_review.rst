@@ -210,5 +210,5 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - T7
      - No pending line for the jitter-injection port or the datasheet, four review decks naming the kit's path, the model's clock at 43 % duty, no symbols for esd_sec and rail_clamp, and dq_train falling back to coarse 1, fine 63.
      - low
-     - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback at the strobe's tie code (coarse 1, fine 42).
+     - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback and the override registers' reset at the strobe's tie code (coarse 1, fine 42).
      - ``signoff/pending``; ``make review``; the model bench's iq deck; ``make netlists``; ``make logic``

@@ -449,6 +449,9 @@ ZQ sweep too coarse to catch a short search
 Bit slip never exercised
    Every training case found a bit slip of zero, because the twin started the strobe exactly on a transmit word boundary, so the slip multiplexer was never tested away from zero. The twin now takes a start lag in whole bits, and the ss, ff, glitch and edge-aligned cases train with lags of 5, 11, 3 and 7 bits.
 
+Override registers reset away from the tie code
+   The DQ override registers came out of reset at coarse 1 and fine 63, while training holds an untrained DQ at the strobe line's tie code (coarse 1, fine 42), so a host that set the override bit before writing a code gave that DQ 21 fine codes more delay than its strobe. The registers now take the tie code from the same parameters as the training, passed down from runslew_byte, and the training cases read every override register back out of reset (``make logic``, 40 checks a training case).
+
 Model
 -----
 

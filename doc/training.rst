@@ -246,7 +246,7 @@ Registers are 32 bits wide at byte addresses on the APB port, which runs on the 
      - DQ k: bits 1:0 coarse, bits 13:8 fine, bits 22:16 alignment offset
    * - 0x40 + 4k
      - RW
-     - DQ k: bit 0 override, bits 9:8 coarse, bits 21:16 fine (reset coarse 1, fine 63)
+     - DQ k: bit 0 override, bits 9:8 coarse, bits 21:16 fine (reset at the tie code, coarse 1, fine 42)
    * - 0x60 + 4k
      - R
      - DQ k: bits 15:0 PRBS errors, bits 31:16 step-4 check errors
@@ -266,7 +266,7 @@ Twin and testbench
      - checks
    * - train_tt, train_ss, train_ff
      - generated tt, ss and ff, strobe lag 0, 5 and 11 bits
-     - nearest ZQ codes, each DQ within one fine code of its best code in the chosen tap and within 8 ps of the flip, no check errors, bit slip unchanged in edge-aligned mode, FIFO flags, core data through the byte, PRBS7, 15 and 31
+     - override registers at the tie code out of reset, nearest ZQ codes, each DQ within one fine code of its best code in the chosen tap and within 8 ps of the flip, no check errors, bit slip unchanged in edge-aligned mode, FIFO flags, core data through the byte, PRBS7, 15 and 31
    * - zq_range
      - tt, resistor twice the code-0 leg and half the code-31 leg
      - saturated low at code 0, saturated high at code 31
@@ -278,7 +278,7 @@ Twin and testbench
      - time-out status and code 16 on both loops; deskew still trains
    * - skew_range
      - tt, DQ2 at +200 ps and DQ5 at -200 ps
-     - status 1 at coarse 0, fine 0 and status 2 at coarse 3, fine 63; the other DQ train
+     - override registers at the tie code out of reset, status 1 at coarse 0, fine 0 and status 2 at coarse 3, fine 63; the other DQ train
    * - glitch_add, glitch_drop
      - tt, one strobe edge added or lost at every phase change, strobe lag 3 bits
      - as train_tt

@@ -1,4 +1,8 @@
-module regs (
+module regs #(
+    // override codes start at the strobe line's tie code
+    parameter logic [1:0]  TIE_COARSE = 2'd1,
+    parameter logic [5:0]  TIE_FINE = 6'd42
+) (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         psel,
@@ -57,8 +61,8 @@ module regs (
             // resistance at the nominal trim; the host sets the code from the pad levels
             vref_code <= 5'd20;
             dq_override <= '0;
-            coarse_override <= {8{2'd1}};
-            fine_override <= {8{6'd63}};
+            coarse_override <= {8{TIE_COARSE}};
+            fine_override <= {8{TIE_FINE}};
         end else begin
             train_start <= 1'b0;
             zq_start <= 1'b0;

@@ -1,4 +1,8 @@
-module runslew_byte (
+module runslew_byte #(
+    // the strobe line's tie code
+    parameter logic [1:0]  TIE_COARSE = 2'd1,
+    parameter logic [5:0]  TIE_FINE = 6'd42
+) (
     input  logic         clk,
     input  logic         rst_n,
     input  logic         tx_ck250,
@@ -67,7 +71,10 @@ module runslew_byte (
     logic [55:0]  offsets;
     logic [127:0] prbs_errors, check_errors;
 
-    regs registers (
+    regs #(
+        .TIE_COARSE(TIE_COARSE),
+        .TIE_FINE(TIE_FINE)
+    ) registers (
         .clk(clk),
         .rst_n(core_rst_n),
         .psel(psel),
@@ -151,7 +158,10 @@ module runslew_byte (
         .overflow(overflow)
     );
 
-    train_seq sequencer (
+    train_seq #(
+        .TIE_COARSE(TIE_COARSE),
+        .TIE_FINE(TIE_FINE)
+    ) sequencer (
         .clk(clk),
         .rst_n(core_rst_n),
         .train_start(train_start),

@@ -4,7 +4,9 @@ module train_seq #(
     parameter int unsigned ZQ_SAMPLES_PER_STATE = 3,
     parameter int unsigned ZQ_TIMEOUT = 2048,
     parameter int unsigned DQ_TIMEOUT = 1024,
-    parameter int unsigned BASE_WORDS = 4
+    parameter int unsigned BASE_WORDS = 4,
+    parameter logic [1:0]  TIE_COARSE = 2'd1,
+    parameter logic [5:0]  TIE_FINE = 6'd42
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -97,7 +99,9 @@ module train_seq #(
     for (genvar k = 0; k < 8; k++) begin : lane
         dq_train #(
             .BASE_WORDS(BASE_WORDS),
-            .TIMEOUT_CYCLES(DQ_TIMEOUT)
+            .TIMEOUT_CYCLES(DQ_TIMEOUT),
+            .TIE_COARSE(TIE_COARSE),
+            .TIE_FINE(TIE_FINE)
         ) dq (
             .clk(clk),
             .rst_n(rst_n),
