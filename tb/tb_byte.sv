@@ -286,10 +286,11 @@ module tb_byte;
                 print_dq();
             end
             "normal", "glitch_add", "glitch_drop", "edge_realign", "skew_range": begin
+                // the strobe line's tie code as its netlist has it, not the design's parameters
                 for (int k = 0; k < 8; k++) begin
                     apb_read(8'h40 + 8'(4 * k), word);
                     check($sformatf("dq%0d_override_reset", k),
-                          word[0] == 0 && word[9:8] == dut.TIE_COARSE && word[21:16] == dut.TIE_FINE,
+                          word[0] == 0 && word[9:8] == 2'd1 && word[21:16] == 6'd42,
                           $sformatf("override %0d coarse %0d fine %0d", word[0], word[9:8], word[21:16]));
                 end
                 command(32'h1, finished);
