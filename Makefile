@@ -8,7 +8,15 @@ SCHEMATICS := $(wildcard xschem/*.sch)
 NETLISTS := $(patsubst xschem/%.sch,build/xschem/%.spice,$(SCHEMATICS))
 HEADERS := build/hdr/tt.spice build/hdr/ss.spice build/hdr/ff.spice
 
-.PHONY: all netlists headers test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check beside clean
+# drawn cells of the deskew line, one Magic script a cell
+LAYOUT_SCRIPTS := $(wildcard layout/*.tcl)
+LAYOUTS := $(patsubst layout/%.tcl,build/layout/%.mag,$(filter-out layout/lib%,$(LAYOUT_SCRIPTS)))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# every configuration in signoff/ but the locked limits it includes
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: all netlists headers layout test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check beside clean
 
 all: netlists headers
 
@@ -172,12 +180,22 @@ crossed: netlists
 results:
 	tclsh bench/results.tcl
 
-signoff: netlists
-	signoff run signoff/runslew.toml
+# a script draws into the current folder and writes CELL.mag and CELL.gds
+layout: $(LAYOUTS)
+
+build/layout/%.mag: layout/%.tcl $(wildcard layout/lib*.tcl)
+	@mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
+	@test -s $@ && test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# each configuration whole, the drawn cells first; one that fails does not
+# stop the others, and make fails at the end
+signoff: netlists layout
+	@status=0; for config in $(SIGNOFF_CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 # signoff first: its lane is the long pole, and the tests and review decks
 # run beside it under nice
-check: netlists headers
+check: netlists headers layout
 	$(MAKE) -j2 signoff beside
 
 beside:
