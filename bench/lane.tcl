@@ -988,58 +988,31 @@ proc lane::capture_check {table vdd name} {
     return [llength $transitions]
 }
 
-proc lane::eye_image {path table sent indices t0 delay vdd title} {
-    variable clock_period
-    set width 640
-    set height 360
-    set vlow 0.3
-    set vhigh [expr {$vdd + 0.2}]
-    set times [vector $table time]
-    set values [vector $table v(xlane.dq_rx)]
-    for {set n 0} {$n < $width * $height} {incr n} {set count($n) 0}
-    set first [expr {$t0 + [lindex $indices 0] * $clock_period + $delay - $clock_period}]
-    set last [expr {$t0 + [lindex $indices end] * $clock_period + $delay + $clock_period}]
-    set samples [expr {int(($last - $first) / 1e-12)}]
-    set grid {}
-    for {set n 0} {$n <= $samples} {incr n} {lappend grid [expr {$first + $n * 1e-12}]}
-    set wave [measure sample $times $values $grid]
+# Magic heads every netlist that it extracts with the .ext file it came from
+proc lane::netlist_source {text} {
+    set cells {}
+    foreach {-> cell} [regexp -all -inline -line {^\*.* created from (\S+)\.ext\M} $text] {lappend cells $cell}
+    if {![llength $cells]} {return schematic}
+    return "extracted layout of [join [lsort -unique $cells] {, }], schematic elsewhere"
+}
 
-    # crossings at a quarter and three quarters of the window
-    set threshold [expr {([tcl::mathfunc::max {*}$wave] + [tcl::mathfunc::min {*}$wave]) / 2}]
-    set crossings [measure crossings $grid $wave $threshold both]
-    set reference [lindex $crossings 0]
-    set x 0.0
-    set y 0.0
-    set pi [expr {acos(-1)}]
-    foreach c $crossings {
-        set angle [expr {2 * $pi * ($c - $reference) / $clock_period}]
-        set x [expr {$x + cos($angle)}]
-        set y [expr {$y + sin($angle)}]
+proc lane::revision {} {
+    variable root
+    if {[catch {exec git -C $root rev-parse --short=12 HEAD} commit]} {error "no commit: $commit"}
+    if {[catch {exec git -C $root diff --quiet HEAD -- Makefile bench layout model spice xschem}]} {
+        append commit " with uncommitted changes"
     }
-    set origin [expr {$reference + atan2($y, $x) / (2 * $pi) * $clock_period - $clock_period / 2}]
-    foreach t $grid v $wave {
-        set phase [expr {fmod($t - $origin + 4 * $clock_period, 2 * $clock_period) / (2 * $clock_period)}]
-        set x [expr {int($phase * $width)}]
-        set y [expr {int(($vhigh - $v) / ($vhigh - $vlow) * $height)}]
-        if {$x >= 0 && $x < $width && $y >= 0 && $y < $height} {incr count([expr {$y * $width + $x}])}
+    return $commit
+}
+
+# run 2's eye figures and caption, from which model/eye_plot.py draws the eye again
+proc lane::write_eye {path figures} {
+    set lines {}
+    dict for {name value} $figures {
+        if {[string first \n $value] >= 0} {error "write_eye: $name holds a line break"}
+        lappend lines "$name = $value"
     }
-    set peak 1
-    foreach {key value} [array get count] {if {$value > $peak} {set peak $value}}
-    set pixels {}
-    for {set n 0} {$n < $width * $height} {incr n} {
-        set shade [expr {$count($n) ? 255 - int(40 + 215 * sqrt($count($n) / double($peak))) : 255}]
-        lappend pixels [expr {max(0, $shade)}]
-    }
-    set pgm [file rootname $path].pgm
-    set fd [open $pgm wb]
-    puts -nonewline $fd "P5\n$width $height\n255\n"
-    puts -nonewline $fd [binary format c* $pixels]
-    close $fd
-    exec magick $pgm -bordercolor white -border 0x24 -gravity north -font DejaVu-Sans -pointsize 12 \
-        -annotate +0+4 $title -gravity south -pointsize 11 \
-        -annotate +0+4 "2 UI window, [format %.1f $vlow] to [format %.1f $vhigh] V" -strip \
-        -define png:compression-level=9 $path
-    file delete $pgm
+    spit $path [join $lines \n]\n
 }
 
 # main
@@ -1211,6 +1184,8 @@ proc lane::main {argv} {
 
     set dir [file normalize [dict get $options -dir]]
     file mkdir $dir
+    set command [concat tclsh bench/lane.tcl $argv]
+    if {[info exists ::env(SIGNOFF_DIR)]} {set command "signoff run, bench lane ($command)"}
     set header [dict get $options -header]
     set netlist [dict get $options -netlist]
     set corner [dict get $options -corner]
@@ -1242,7 +1217,7 @@ proc lane::main {argv} {
 
     # stale results of an earlier run in this folder, which signoff shares
     foreach deck {levels op1 op2 op1_full op2_full timing1 timing2 paths_op paths_flip paths_low paths_high run1 run2} {
-        foreach suffix {.log .time .txt .raw .sp.done .cpu _bits.txt _pad.txt _ic.spice} {file delete [file join $dir $deck$suffix]}
+        foreach suffix {.log .time .txt .raw .sp.done .cpu _bits.txt _pad.txt _eye.txt _ic.spice} {file delete [file join $dir $deck$suffix]}
     }
     file delete [file join $dir paths_ic.spice]
     foreach name [glob -nocomplain -directory $dir paths_*.txt] {file delete $name}
@@ -1526,8 +1501,20 @@ proc lane::main {argv} {
             } message]} {fail "run 2 eye: $message"}
             set eye_mv [expr {[dict get $eye height] * 1e3}]
             set eye_indices $indices
-            if {[catch {eye_image $eye_path $table $sent $indices $t0 [dict get $eye delay] $vdd \
-                    "receiver DQ pad, run 2 (antiphase neighbours, DQ 60 ps early), $corner, schematic"} message]} {
+            if {[catch {
+                set delay [dict get $eye delay]
+                set instants [lmap k $indices {expr {$t0 + $k * $clock_period + $delay}}]
+                set vref_level [mean [measure sample $times [vector $table v(xlane.xrxdq.vref)] $instants]]
+                write_eye [file join $dir run2_eye.txt] [dict create \
+                    case "run 2 (antiphase neighbours, DQ [format %.0f [expr {$skew * 1e12}]] ps early)" \
+                    corner $corner source [netlist_source $library_text] commit [revision] command $command \
+                    ui_s $clock_period t0_s [format %.9e $t0] \
+                    first_bit [lindex $indices 0] last_bit [lindex $indices end] delay_s [format %.6e $delay] \
+                    window_start_s [format %.9e $window_start] window_stop_s [format %.9e $window_stop] \
+                    vref_v [format %.4f $vref_level] vref_code [dict get $codes vref] \
+                    height_mv [format %.2f $eye_mv] width_ps [format %.2f [expr {$width * 1e12}]]]
+                exec python3 [file join $root model eye_plot.py] --run $dir --out $eye_path 2>@1
+            } message]} {
                 fail "eye plot: $message"
             }
         }

@@ -366,4 +366,33 @@ fails ic_no_values {lane::initial_conditions [file join $cases lane_op no_values
 fails ic_short {lane::initial_conditions [file join $cases lane_op short.txt] $sweep $target} "*differ in number*"
 fails ic_absent {lane::initial_conditions [file join $cases lane_op absent.txt] $sweep $target} "*no operating point*"
 
+
+# eye plot inputs
+
+same source_schematic [lane::netlist_source ".subckt restore a b\n.ends\n"] schematic
+same source_extracted [lane::netlist_source [join [list "* NGSPICE file created from fine_stage.ext - technology: sky130A" \
+    ".subckt fine_stage a" ".ends" "* NGSPICE file created from coarse_buf.ext - technology: sky130A" \
+    "* NGSPICE file created from fine_stage.ext - technology: sky130A"] \n]] \
+    "extracted layout of coarse_buf, fine_stage, schematic elsewhere"
+same source_other_comment [lane::netlist_source "* created from fine_stage.sch\n"] schematic
+same revision_form [regexp {^[0-9a-f]{12}( with uncommitted changes)?$} [lane::revision]] 1
+
+# the lane's eye file, read back by model/eye_plot.py on the synthetic pad of tests/cases/eye_run
+set eye_run [file join $root build test_lane_eye]
+file delete -force $eye_run
+file mkdir $eye_run
+foreach name {run2_pad.txt run2_bits.txt} {file copy [file join $cases eye_run $name] $eye_run}
+set figures [dict create case "synthetic pad" corner tt source schematic commit none command "tclsh tests/test_lane.tcl" \
+    ui_s 500e-12 t0_s 2e-9 first_bit 8 last_bit 39 delay_s 1.3e-9 window_start_s 6e-9 window_stop_s 22e-9 \
+    vref_v 1.31 vref_code 18 height_mv 600.00 width_ps 480.00]
+lane::write_eye [file join $eye_run run2_eye.txt] $figures
+set plotted [catch {exec python3 [file join $root model eye_plot.py] --run $eye_run --out [file join $eye_run eye.png] 2>@1} printed]
+same eye_plot_reads_lane_file [list $plotted [regexp -line {^eye_height_mv = 600.0$} $printed] \
+    [regexp -line {^eye_width_ps = 480.0$} $printed]] {0 1 1}
+lane::write_eye [file join $eye_run run2_eye.txt] [dict replace $figures height_mv 1200.00]
+same eye_plot_rejects_wrong_height [catch {exec python3 [file join $root model eye_plot.py] --run $eye_run \
+    --out [file join $eye_run eye_wrong.png] 2>@1}] 1
+fails eye_file_line_break {lane::write_eye [file join $eye_run run2_eye.txt] [dict create command "a\nb"]} "*line break*"
+file delete -force $eye_run
+
 summary
