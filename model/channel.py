@@ -3,10 +3,13 @@ import argparse
 import math
 import re
 import sys
+import textwrap
 from pathlib import Path
 
 import numpy as np
 import skrf
+
+import provenance
 
 ROOT = Path(__file__).resolve().parent.parent
 PARAM_FILE = ROOT / "spice" / "channel.param"
@@ -309,24 +312,26 @@ def summary(p):
     return figures
 
 
-def plot(p, path, title):
+def plot(p, path, title, caption):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     f = np.linspace(10e6, 10e9, 500)
-    fig, ax = plt.subplots(figsize=(6, 3.6), dpi=90)
+    fig, ax = plt.subplots(figsize=(6, 3.8), dpi=90)
     ax.plot(f / 1e9, -insertion_loss_db(p, f), label="|S21| dq, line")
     ax.plot(f / 1e9, -insertion_loss_db(p, f, pads=True), label="|S21| dq, with 200 fF ends")
     ax.plot(f / 1e9, fext_db(p, f), label="FEXT nb1 to dq, line")
     ax.axvline(1.0, color="grey", lw=0.6)
+    ax.text(1.05, -48, "1 GHz (Nyquist)", color="grey", fontsize=7, va="bottom")
     ax.set_xlabel("frequency (GHz)")
-    ax.set_ylabel("dB, 50 ohm")
+    ax.set_ylabel("magnitude (dB, 50 ohm ports)")
     ax.set_ylim(-50, 1)
     ax.grid(alpha=0.3)
-    ax.legend(fontsize=8, loc="lower left")
+    ax.legend(fontsize=8, loc="lower right")
     ax.set_title(title, fontsize=9)
-    fig.tight_layout()
+    fig.text(0.01, 0.01, textwrap.fill(caption, 120), fontsize=6.5, va="bottom")
+    fig.tight_layout(rect=(0, 0.06, 1, 1))
     fig.savefig(path)
     plt.close(fig)
 
@@ -345,7 +350,14 @@ def main(argv=None):
     for name, value in summary(p).items():
         print(f"{name} = {value:.4g}")
     if args.plot:
-        plot(p, args.plot, f"model/channel.py, {args.corner}: DQ channel from the RLGC model")
+        try:
+            commit = provenance.commit()
+        except provenance.ProvenanceError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        command = provenance.command(__file__, sys.argv[1:] if argv is None else argv)
+        plot(p, args.plot, f"DQ package channel, RLGC model, {args.corner}",
+             f"model of {Path(args.params).name} (the same at every corner), commit {commit}: {command}")
     return 0
 
 

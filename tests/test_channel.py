@@ -219,3 +219,10 @@ def test_garbled_ngspice_output_fails(tmp_path):
     path.write_text("time v(pulse)\n" + "".join(f"{i}e-12 0\n" for i in range(200)))
     with pytest.raises(RuntimeError, match="missing"):
         check_ladder.read_wrdata(path)
+
+
+def test_plot_is_written(tmp_path, capsys):
+    out = tmp_path / "loss.png"
+    assert channel.main(["--plot", str(out), "--corner", "tt"]) == 0
+    assert out.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert out.stat().st_size < 100_000
