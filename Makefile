@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every configuration in signoff/ but the locked limits it includes
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists headers layout test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check beside clean
+.PHONY: all netlists headers layout layout-picture test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check beside clean
 
 all: netlists headers
 
@@ -182,6 +182,10 @@ results:
 
 # a script draws into the current folder and writes CELL.mag and CELL.gds
 layout: $(LAYOUTS)
+
+# the drawn cells side by side in the kit's colours; the klayout module is in PYTHON_EXE
+layout-picture: layout
+	$(or $(PYTHON_EXE),$(PYTHON)) layout/picture.py --out doc/img/deskew_cells.png $(LAYOUTS:.mag=.gds)
 
 build/layout/%.mag: layout/%.tcl $(wildcard layout/lib*.tcl)
 	@mkdir -p build/layout
