@@ -68,9 +68,9 @@ The agreement rows compare closures on the bits of the lane's run 2: the UI less
 | ss | 714.0 / 705.1 | 0.855 / 0.888 | 147.5 / 162.8 | 72.6 / 56.0 |
 | ff | 804.1 / 791.0 | 0.846 / 0.864 | 154.6 / 170.5 | 76.9 / 67.6 |
 
-The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, from a lane run at tt of eec0ac5 with the model of the third agreement attempt (`doc/attempts/model_agreement.rst`). The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
+The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, from a lane run at tt of eec0ac5 with the model of the third agreement attempt (`doc/attempts/model_agreement.rst`). `model/pad_overlay.py` now takes its caption from the run's `run2_eye.txt`, which that run predates, so the picture will gain it when it is next drawn. The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
 
-The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from a lane run at tt in the clean-clone run of bc6cc89, whose lane figures the run of 719ef4e repeats. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
+The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from a lane run at tt in the clean-clone run of bc6cc89, whose lane figures the run of 719ef4e repeats. That picture was drawn before the plot carried axes, and it shows no Vref and no measured opening. The lane now writes run 2's eye figures, the Vref it sampled and the text of the caption to `run2_eye.txt` in its run folder, beside `run2_pad.txt` and `run2_bits.txt`. `python3 model/eye_plot.py --run DIR --out PNG` draws the eye from those three files, so the lane's folder of a `signoff run` can be drawn again without simulating. The plot spans 2 UI of time after the bit leaves the transmit pad in ps and the receive pad in mV, with the Vref line, the height as a bar at the sampling delay and the width as a bar at the mid level. Its caption gives the corner, the source (schematic, or the cells whose extracted layout the netlist holds), the commit and the command. The script measures the opening again on the pad and fails when it differs from the lane's figures by more than 1 mV or 1 ps. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
 Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row at every corner.
 
@@ -93,6 +93,7 @@ The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a packa
 - The delay rows are judged on the extracted line, which is not drawn. On the schematic every delay row is met at every corner. CI sweeps every fine code of tap 0 and the fine ends of taps 1 to 3. The recorded full sweeps at tt, ss and ff (`doc/results/delay_full.txt`) show the other taps' fine curves within 0.03 ps of tap 0's and the worst data-dependent jitter at a tap end.
 - The line's data-dependent jitter at ss (28.76 ps) misses the project's own goal of 20 ps. Giving up fine range for settling reached about 21.7 ps at the 1.2 coarse steps that the specification needs. A fine-stage input pair narrowed from 12 to 8 um gave 13.50, 4.10 and 0.42 ps at ss, tt and ff with 1.32 coarse steps of fine range on a trial copy, and goes in with the drawn fine stage (`doc/attempts/delay_ddj.rst`).
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
+- `doc/img/lane_eye_tt.png` and `doc/img/model_lane_pad_tt.png` predate the plots' axes and captions, and are to be drawn again from the next lane run at tt. `doc/img/deskew_cells.png` waits for the drawn cells.
 - The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.5 and 252.8 in the full runs).
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
 - At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
@@ -117,7 +118,8 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make tie-code` | the strobe's tie code from the path deck and the line's delay at each corner |
 | `make crossed` | each block's shortest bench at the crossed corners, into `doc/crossed.rst` |
 | `make results` | the figures of the last `make signoff` into `doc/results` (`bench/results.tcl -stopped REASON` for a run without a verdict) |
-| `make channel` | the ladder against the scikit-rf model, and the loss plot |
+| `make channel` | the ladder against the scikit-rf model, and the loss plot in `build/img`, of which `doc/img/channel_loss.png` is a copy |
+| `make layout-picture` | the drawn cells of `build/layout` side by side in the kit's colours, with their names and a scale bar, into `doc/img/deskew_cells.png` |
 
 `.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of b477e2d on 8 cores took 2,717 s of wall time for `make check` (45 minutes) and 18,952 CPU-s (18,748 user and 204 system). Its `signoff run` took 2,323 s for the rows and 389 s for the faults. The lane is still the long pole, at 1,372 to 1,663 s a corner with the model at its corner inside, and the benches beside it, the tests and the review decks run under nice so that its decks keep their cores. A clean-clone `make check` of eec0ac5 on the same machine, started two hours earlier and timed the same way, took 8,602 s of wall time and 41,261 CPU-s (40,893 user and 368 system), so b477e2d takes 0.46 of its CPU seconds. Design runs of up to nine ngspice processes shared the machine during that run (load average up to 24), which can only have raised its CPU seconds and its wall time, and its last fault run shared the first ten minutes of the run of b477e2d. A second clean-clone run, of 2db7866 (the same decks, with the model's iq figures read by one shared procedure), took 3,024 s of wall time and 21,367 CPU-s (21,126 user and 241 system) alone on the machine about an hour later. Every bench printed the same solver iterations as in the run of b477e2d, and its CPU seconds were 13 % higher, so it takes 0.52 of eec0ac5's CPU seconds. The half aimed at is therefore met in one run and missed in the other, within the machine's hour-to-hour spread. The table gives each bench's runs in the run of b477e2d (`doc/results/cost.txt`); the benches' own CPU seconds count their ngspice, Verilator and Python children, the lane's include the model's decks at its corner, and the rest of `make check` is the tests, the channel check, the netlists and four review decks.
 
@@ -144,6 +146,7 @@ The lane's iterations count its own decks only. The benches under nice wait for 
 |---|---|
 | `xschem/` | leaf cells, one block a schematic and symbol; the deskew cells are drawn by `xschem/draw.tcl` from `xschem/src` |
 | `spice/` | hand-written levels above the leaf cells, and the package channel |
+| `layout/` | the Magic scripts of the drawn cells, and `picture.py`, which draws them with KLayout |
 | `rtl/` | the byte's SystemVerilog |
 | `tb/` | the analog twin, the Verilator bench, the Icarus reset test and the training runner |
 | `bench/` | the benches of the sign-off, their measurement library, the review decks and the crossed-corner runner |
