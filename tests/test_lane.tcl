@@ -392,6 +392,32 @@ same eye_plot_reads_lane_file [list $plotted [regexp -line {^eye_height_mv = 600
 lane::write_eye [file join $eye_run run2_eye.txt] [dict replace $figures height_mv 1200.00]
 same eye_plot_rejects_wrong_height [catch {exec python3 [file join $root model eye_plot.py] --run $eye_run \
     --out [file join $eye_run eye_wrong.png] 2>@1}] 1
+
+# the opening as the lane measures it, which eye_plot.py must measure again within its tolerance
+set times {}
+set pad {}
+foreach line [split [lane::slurp [file join $cases eye_run run2_pad.txt]] \n] {
+    if {[llength $line] == 2 && [string is double -strict [lindex $line 0]]} {lappend times [lindex $line 0]; lappend pad [lindex $line 1]}
+}
+set sent {}
+foreach line [split [lane::slurp [file join $cases eye_run run2_bits.txt]] \n] {
+    if {[llength $line] == 5 && [string is integer -strict [lindex $line 0]]} {lappend sent [lindex $line 2]}
+}
+set indices {}
+for {set k 8} {$k <= 39} {incr k} {lappend indices $k}
+set eye [measure eye_height $times $pad 2e-9 500e-12 $sent $indices 0 3e-9 2e-12]
+set delay [dict get $eye delay]
+set eye [measure eye_height $times $pad 2e-9 500e-12 $sent $indices [expr {$delay - 4e-12}] [expr {$delay + 4e-12}] 0.5e-12]
+set level [expr {([dict get $eye top] + [dict get $eye bottom]) / 2}]
+set crossings {}
+foreach c [measure crossings $times $pad $level both] {if {$c > 6e-9 && $c < 22e-9} {lappend crossings $c}}
+set width [measure eye_width $crossings 500e-12]
+lane::write_eye [file join $eye_run run2_eye.txt] [dict merge $figures [dict create delay_s [format %.6e [dict get $eye delay]] \
+    height_mv [format %.2f [expr {[dict get $eye height] * 1e3}]] width_ps [format %.2f [expr {$width * 1e12}]]]]
+set plotted [catch {exec python3 [file join $root model eye_plot.py] --run $eye_run --out [file join $eye_run eye.png] 2>@1} printed]
+same eye_plot_agrees_with_lane_measure [list $plotted [format %.1f [expr {[dict get $eye height] * 1e3}]] \
+    [format %.1f [expr {$width * 1e12}]]] {0 800.0 480.0}
+
 fails eye_file_line_break {lane::write_eye [file join $eye_run run2_eye.txt] [dict create command "a\nb"]} "*line break*"
 file delete -force $eye_run
 
