@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import io
 import math
 import sys
 import textwrap
@@ -154,6 +155,7 @@ def plot(path, time, pad, figures, measured):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
     from matplotlib.collections import LineCollection
+    from PIL import Image
 
     ui, t0, delay = figures["ui_s"], figures["t0_s"], figures["delay_s"]
     span = np.arange(-ui, ui + 0.5e-12, 1e-12)
@@ -171,23 +173,23 @@ def plot(path, time, pad, figures, measured):
     axes.set_xlim(x[0], x[-1])
     axes.set_ylim(low - margin, high + margin)
 
+    backing = {"facecolor": "white", "edgecolor": "none", "alpha": 0.8, "pad": 1}
     vref = figures["vref_v"] * 1e3
     axes.axhline(vref, color="tab:green", linestyle="--", linewidth=1.0)
     axes.text(x[-1] - 4, vref + 0.01 * (high - low), f"Vref {vref:.0f} mV (code {figures['vref_code']})",
-              color="tab:green", fontsize=8, ha="right", va="bottom",
-              bbox={"facecolor": "white", "edgecolor": "none", "alpha": 0.8, "pad": 1})
+              color="tab:green", fontsize=8, ha="right", va="bottom", bbox=backing)
 
     sample = delay * 1e12
     top, bottom, level = (measured[name] * 1e3 for name in ("top", "bottom", "level"))
     bar = {"arrowstyle": "<->", "color": "tab:red", "linewidth": 1.3, "shrinkA": 0, "shrinkB": 0}
     axes.annotate("", xy=(sample, top), xytext=(sample, bottom), arrowprops=bar)
     axes.text(sample + 6, level + 0.22 * (top - bottom), f"{measured['height'] * 1e3:.1f} mV\nat {sample:.1f} ps",
-              color="tab:red", fontsize=8, va="center")
+              color="tab:red", fontsize=8, va="center", bbox=backing)
     left, right = sample + measured["left"] * 1e12, sample + measured["right"] * 1e12
     axes.annotate("", xy=(left, level), xytext=(right, level), arrowprops=bar)
-    axes.text(left + 6, level - 0.06 * (top - bottom),
+    axes.text(left + 0.08 * (right - left), level - 0.06 * (top - bottom),
               f"{measured['width'] / ui:.3f} UI, {measured['width'] * 1e12:.1f} ps",
-              color="tab:red", fontsize=8, ha="left", va="top")
+              color="tab:red", fontsize=8, ha="left", va="top", bbox=backing)
 
     axes.set_xlabel("time after the bit leaves the transmit pad (ps)")
     axes.set_ylabel("receive DQ pad (mV)")
@@ -197,8 +199,13 @@ def plot(path, time, pad, figures, measured):
                f"{figures['command']}")
     figure.text(0.01, 0.01, textwrap.fill(caption, 130), fontsize=7, va="bottom")
     figure.tight_layout(rect=(0, 0.06, 1, 1))
-    figure.savefig(path)
+
+    # 136 translucent traces blend into thousands of shades, which a 64-colour palette keeps at a fifth of the size
+    buffer = io.BytesIO()
+    figure.savefig(buffer, format="png")
     plt.close(figure)
+    buffer.seek(0)
+    Image.open(buffer).convert("RGB").quantize(colors=64, method=Image.Quantize.MEDIANCUT).save(path, optimize=True)
 
 
 def main(argv=None):
