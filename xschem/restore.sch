@@ -4,354 +4,282 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/res_high_po.sym} 300 0 0 0 {name=Rcp W=1 L=11 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 300 -30 0 0 {name=l_Rcp_P sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 280 0 0 0 {name=l_Rcp_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 440 0 0 0 {name=Rcn W=1 L=11 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 440 -30 0 0 {name=l_Rcn_P sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 420 0 0 0 {name=l_Rcn_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=Mcip W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {about 0.35 V swing, keeps the shifters high} 120 -330 0 0 0.2 0.2 {}
+T {matched input pair} 130 -170 0 0 0.2 0.2 {}
+T {input tail from the line bias} 220 -50 0 0 0.2 0.2 {}
+T {wide followers, small shift} 580 -320 0 0 0.2 0.2 {}
+T {follower sinks, fast falling edge} 580 -160 0 0 0.2 0.2 {}
+T {mirror, fast enough for 1 GHz} 1160 -460 0 0 0.2 0.2 {}
+T {low threshold, low common mode} 1160 -270 0 0 0.2 0.2 {}
+T {150 uA amplifier tail} 1070 -120 0 0 0.2 0.2 {}
+T {bleed that keeps each mirror diode on when its pair steers fully} 760 -400 0 0 0.2 0.2 {}
+T {with its twin at the output} 1260 -320 0 0 0.2 0.2 {}
+T {twin of the other amplifier} 1160 0 0 0 0.2 0.2 {}
+T {twin of the other amplifier} 1160 190 0 0 0.2 0.2 {}
+T {150 uA amplifier tail} 1070 340 0 0 0.2 0.2 {}
+T {bleed, twin of the other amplifier} 760 70 0 0 0.2 0.2 {}
+T {bleed, twin of the other amplifier} 1260 140 0 0 0.2 0.2 {}
+T {balanced rise and fall} 1380 -400 0 0 0.2 0.2 {}
+T {balanced rise and fall} 1380 280 0 0 0.2 0.2 {}
+T {weak cross coupling, aligns edges} 1500 -400 0 0 0.2 0.2 {}
+T {weak cross coupling, aligns edges} 1500 280 0 0 0.2 0.2 {}
+T {drives a tap and a buffer} 1660 -400 0 0 0.2 0.2 {}
+T {drives a tap and a buffer} 1660 280 0 0 0.2 0.2 {}
+N 100 -270 100 -230 {lab=cp}
+N 100 -230 100 -180 {lab=cp}
+N 300 -270 300 -210 {lab=cn}
+N 300 -210 300 -180 {lab=cn}
+N 100 -120 100 -100 {lab=ctail}
+N 300 -120 300 -100 {lab=ctail}
+N 100 -100 200 -100 {lab=ctail}
+N 200 -100 300 -100 {lab=ctail}
+N 200 -100 200 -70 {lab=ctail}
+N 20 -150 60 -150 {lab=inn}
+N 340 -150 380 -150 {lab=inp}
+N 120 -40 160 -40 {lab=bias}
+N 100 -230 500 -230 {lab=cp}
+N 500 -230 500 -300 {lab=cp}
+N 500 -300 520 -300 {lab=cp}
+N 300 -210 700 -210 {lab=cn}
+N 700 -210 700 -300 {lab=cn}
+N 700 -300 720 -300 {lab=cn}
+N 560 -270 560 -240 {lab=fp}
+N 560 -240 560 -180 {lab=fp}
+N 760 -270 760 -200 {lab=fn}
+N 760 -200 760 -180 {lab=fn}
+N 560 -240 920 -240 {lab=fp}
+N 920 -240 920 -260 {lab=fp}
+N 920 -260 960 -260 {lab=fp}
+N 920 -240 920 260 {lab=fp}
+N 920 260 1180 260 {lab=fp}
+N 1180 260 1180 200 {lab=fp}
+N 1180 200 1140 200 {lab=fp}
+N 760 -200 820 -200 {lab=fn}
+N 820 -200 1180 -200 {lab=fn}
+N 1180 -200 1180 -260 {lab=fn}
+N 1180 -260 1140 -260 {lab=fn}
+N 820 -200 820 200 {lab=fn}
+N 820 200 960 200 {lab=fn}
+N 960 -390 960 -340 {lab=amir}
+N 960 -340 1000 -340 {lab=amir}
+N 1000 -340 1000 -290 {lab=amir}
+N 1000 -340 1050 -340 {lab=amir}
+N 1050 -340 1050 -420 {lab=amir}
+N 1000 -420 1050 -420 {lab=amir}
+N 1050 -420 1100 -420 {lab=amir}
+N 860 -340 960 -340 {lab=amir}
+N 1140 -390 1140 -340 {lab=ya}
+N 1140 -340 1100 -340 {lab=ya}
+N 1100 -340 1100 -290 {lab=ya}
+N 1140 -340 1240 -340 {lab=ya}
+N 1000 -230 1000 -170 {lab=atail}
+N 1100 -230 1100 -170 {lab=atail}
+N 1000 -170 1050 -170 {lab=atail}
+N 1050 -170 1100 -170 {lab=atail}
+N 1050 -170 1050 -140 {lab=atail}
+N 960 70 960 120 {lab=bmir}
+N 960 120 1000 120 {lab=bmir}
+N 1000 120 1000 170 {lab=bmir}
+N 1000 120 1050 120 {lab=bmir}
+N 1050 120 1050 40 {lab=bmir}
+N 1000 40 1050 40 {lab=bmir}
+N 1050 40 1100 40 {lab=bmir}
+N 860 120 960 120 {lab=bmir}
+N 1140 70 1140 120 {lab=yb}
+N 1140 120 1100 120 {lab=yb}
+N 1100 120 1100 170 {lab=yb}
+N 1140 120 1240 120 {lab=yb}
+N 1000 230 1000 290 {lab=btail}
+N 1100 230 1100 290 {lab=btail}
+N 1000 290 1050 290 {lab=btail}
+N 1050 290 1100 290 {lab=btail}
+N 1050 290 1050 320 {lab=btail}
+N 1420 -300 1420 -280 {lab=za}
+N 1420 -280 1420 -260 {lab=za}
+N 1380 -330 1380 -280 {lab=ya}
+N 1380 -280 1380 -230 {lab=ya}
+N 1240 -340 1320 -340 {lab=ya}
+N 1320 -340 1320 -280 {lab=ya}
+N 1320 -280 1380 -280 {lab=ya}
+N 1420 160 1420 180 {lab=zb}
+N 1420 180 1420 200 {lab=zb}
+N 1380 130 1380 180 {lab=yb}
+N 1380 180 1380 230 {lab=yb}
+N 1240 120 1320 120 {lab=yb}
+N 1320 120 1320 180 {lab=yb}
+N 1320 180 1380 180 {lab=yb}
+N 1420 -280 1500 -280 {lab=za}
+N 1500 -280 1560 -280 {lab=za}
+N 1560 -300 1560 -280 {lab=za}
+N 1560 -280 1560 -260 {lab=za}
+N 1560 -280 1680 -280 {lab=za}
+N 1500 -280 1500 60 {lab=za}
+N 1500 60 1520 60 {lab=za}
+N 1520 60 1520 130 {lab=za}
+N 1520 130 1520 230 {lab=za}
+N 1420 180 1480 180 {lab=zb}
+N 1480 180 1560 180 {lab=zb}
+N 1560 160 1560 180 {lab=zb}
+N 1560 180 1560 200 {lab=zb}
+N 1560 180 1680 180 {lab=zb}
+N 1480 180 1480 -100 {lab=zb}
+N 1480 -100 1520 -100 {lab=zb}
+N 1520 -100 1520 -230 {lab=zb}
+N 1520 -230 1520 -330 {lab=zb}
+N 1680 -330 1680 -280 {lab=za}
+N 1680 -280 1680 -230 {lab=za}
+N 1720 -300 1720 -280 {lab=outp}
+N 1720 -280 1720 -260 {lab=outp}
+N 1720 -280 1800 -280 {lab=outp}
+N 1680 130 1680 180 {lab=zb}
+N 1680 180 1680 230 {lab=zb}
+N 1720 160 1720 180 {lab=outn}
+N 1720 180 1720 200 {lab=outn}
+N 1720 180 1800 180 {lab=outn}
+C {ipin.sym} 20 -150 0 0 {name=p1 lab=inn}
+C {ipin.sym} 380 -150 0 1 {name=p2 lab=inp}
+C {ipin.sym} 120 -40 0 0 {name=p3 lab=bias}
+C {opin.sym} 1800 -280 0 0 {name=p4 lab=outp}
+C {opin.sym} 1800 180 0 0 {name=p5 lab=outn}
+C {iopin.sym} 20 -460 0 0 {name=p6 lab=VDDQ}
+C {iopin.sym} 20 -420 0 0 {name=p7 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 100 -300 0 0 {name=Rcp W=1 L=11 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 100 -330 0 0 {name=l1 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 80 -300 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rcn W=1 L=11 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 300 -330 0 0 {name=l3 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 280 -300 0 0 {name=l4 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 80 -150 0 0 {name=Mcin W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 600 0 0 0 {name=l_Mcip_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 720 0 0 0 {name=Mcin W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 100 -150 0 1 {name=l5 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -150 0 1 {name=Mcip W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 740 0 0 0 {name=l_Mcin_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 860 0 0 0 {name=Mctail W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 300 -150 0 0 {name=l6 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 180 -40 0 0 {name=Mctail W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 30 0 0 {name=l_Mctail_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 880 0 0 0 {name=l_Mctail_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 0 0 0 {name=Mfp W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 200 -10 0 1 {name=l7 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 200 -40 0 1 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 540 -300 0 0 {name=Mfp W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1020 -30 0 0 {name=l_Mfp_D sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 1020 0 0 0 {name=l_Mfp_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1140 0 0 0 {name=Mfn W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 560 -330 0 1 {name=l9 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 560 -300 0 1 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 540 -150 0 0 {name=Msp W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1160 -30 0 0 {name=l_Mfn_D sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 1160 0 0 0 {name=l_Mfn_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1280 0 0 0 {name=Msp W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 520 -150 0 0 {name=l11 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 560 -120 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 560 -150 0 1 {name=l13 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 740 -300 0 0 {name=Mfn W=10 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1300 30 0 0 {name=l_Msp_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1300 0 0 0 {name=l_Msp_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1420 0 0 0 {name=Msn W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 760 -330 0 1 {name=l14 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 760 -300 0 1 {name=l15 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 740 -150 0 0 {name=Msn W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1440 30 0 0 {name=l_Msn_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 1440 0 0 0 {name=l_Msn_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1560 0 0 0 {name=Map W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 720 -150 0 0 {name=l16 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 760 -120 0 1 {name=l17 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 760 -150 0 1 {name=l18 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 980 -420 0 1 {name=Mamd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1580 0 0 0 {name=l_Map_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1700 0 0 0 {name=Man W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 960 -450 0 0 {name=l19 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 960 -420 0 0 {name=l20 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 -420 0 0 {name=Mamo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1720 0 0 0 {name=l_Man_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1840 0 0 0 {name=Mamd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1140 -450 0 1 {name=l21 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1140 -420 0 1 {name=l22 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -260 0 0 {name=Map W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 1860 -30 0 0 {name=l_Mamd_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 1860 0 0 0 {name=l_Mamd_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8.sym} 1980 0 0 0 {name=Mamo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1000 -260 0 1 {name=l23 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -260 0 1 {name=Man W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2000 -30 0 0 {name=l_Mamo_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 2000 0 0 0 {name=l_Mamo_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 2120 0 0 0 {name=Matail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1100 -260 0 0 {name=l24 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 -110 0 0 {name=Matail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2140 30 0 0 {name=l_Matail_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2140 0 0 0 {name=l_Matail_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 0 0 0 {name=Mabd W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1010 -110 0 0 {name=l25 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1050 -80 0 1 {name=l26 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 -110 0 1 {name=l27 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 -310 0 1 {name=Mabd W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2280 30 0 0 {name=l_Mabd_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2280 0 0 0 {name=l_Mabd_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2400 0 0 0 {name=Mabo W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 900 -310 0 1 {name=l28 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 860 -280 0 0 {name=l29 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 -310 0 0 {name=l30 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -310 0 0 {name=Mabo W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2420 30 0 0 {name=l_Mabo_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 2420 0 0 0 {name=l_Mabo_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2540 0 0 0 {name=Mbp W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 1200 -310 0 0 {name=l31 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1240 -280 0 1 {name=l32 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 -310 0 1 {name=l33 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 980 40 0 1 {name=Mbmd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2560 0 0 0 {name=l_Mbp_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 2680 0 0 0 {name=Mbn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 960 10 0 0 {name=l34 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 960 40 0 0 {name=l35 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/pfet_01v8.sym} 1120 40 0 0 {name=Mbmo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2700 0 0 0 {name=l_Mbn_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2820 0 0 0 {name=Mbmd W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1140 10 0 1 {name=l36 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1140 40 0 1 {name=l37 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=Mbp W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2840 -30 0 0 {name=l_Mbmd_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 2840 0 0 0 {name=l_Mbmd_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8.sym} 2960 0 0 0 {name=Mbmo W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1000 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 200 0 1 {name=Mbn W=4 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 2980 -30 0 0 {name=l_Mbmo_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 2980 0 0 0 {name=l_Mbmo_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 3100 0 0 0 {name=Mbtail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1100 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=Mbtail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3120 30 0 0 {name=l_Mbtail_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3120 0 0 0 {name=l_Mbtail_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3240 0 0 0 {name=Mbbd W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1010 350 0 0 {name=l40 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1050 380 0 1 {name=l41 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1050 350 0 1 {name=l42 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 880 150 0 1 {name=Mbbd W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3260 30 0 0 {name=l_Mbbd_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3260 0 0 0 {name=l_Mbbd_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3380 0 0 0 {name=Mbbo W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 900 150 0 1 {name=l43 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 860 180 0 0 {name=l44 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 860 150 0 0 {name=l45 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 150 0 0 {name=Mbbo W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3400 30 0 0 {name=l_Mbbo_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3400 0 0 0 {name=l_Mbbo_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3520 0 0 0 {name=Mzap W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1200 150 0 0 {name=l46 sig_type=std_logic lab=bias}
+C {lab_pin.sym} 1240 180 0 1 {name=l47 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1240 150 0 1 {name=l48 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 -330 0 0 {name=Mzap W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3540 -30 0 0 {name=l_Mzap_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 3540 0 0 0 {name=l_Mzap_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 3660 0 0 0 {name=Mzan W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1420 -360 0 1 {name=l49 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1420 -330 0 1 {name=l50 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -230 0 0 {name=Mzan W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3680 30 0 0 {name=l_Mzan_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3680 0 0 0 {name=l_Mzan_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3800 0 0 0 {name=Mzbp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1420 -200 0 1 {name=l51 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 -230 0 1 {name=l52 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 130 0 0 {name=Mzbp W=4 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3820 -30 0 0 {name=l_Mzbp_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 3820 0 0 0 {name=l_Mzbp_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 3940 0 0 0 {name=Mzbn W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1420 100 0 1 {name=l53 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1420 130 0 1 {name=l54 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 230 0 0 {name=Mzbn W=1.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3960 30 0 0 {name=l_Mzbn_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3960 0 0 0 {name=l_Mzbn_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4080 0 0 0 {name=Mkap W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1420 260 0 1 {name=l55 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1420 230 0 1 {name=l56 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -330 0 0 {name=Mkbp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4100 -30 0 0 {name=l_Mkap_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 4100 0 0 0 {name=l_Mkap_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 4220 0 0 0 {name=Mkan W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1560 -360 0 1 {name=l57 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1560 -330 0 1 {name=l58 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -230 0 0 {name=Mkbn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4240 30 0 0 {name=l_Mkan_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4240 0 0 0 {name=l_Mkan_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4360 0 0 0 {name=Mkbp W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1560 -200 0 1 {name=l59 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 -230 0 1 {name=l60 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1540 130 0 0 {name=Mkap W=0.84 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4380 -30 0 0 {name=l_Mkbp_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 4380 0 0 0 {name=l_Mkbp_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 4500 0 0 0 {name=Mkbn W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1560 100 0 1 {name=l61 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1560 130 0 1 {name=l62 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 1540 230 0 0 {name=Mkan W=0.42 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4520 30 0 0 {name=l_Mkbn_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4520 0 0 0 {name=l_Mkbn_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4640 0 0 0 {name=Moutpp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1560 260 0 1 {name=l63 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1560 230 0 1 {name=l64 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -330 0 0 {name=Moutpp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4660 -30 0 0 {name=l_Moutpp_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 4660 0 0 0 {name=l_Moutpp_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 4780 0 0 0 {name=Moutpn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1720 -360 0 1 {name=l65 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1720 -330 0 1 {name=l66 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -230 0 0 {name=Moutpn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4800 30 0 0 {name=l_Moutpn_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 4800 0 0 0 {name=l_Moutpn_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 4920 0 0 0 {name=Moutnp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1720 -200 0 1 {name=l67 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 -230 0 1 {name=l68 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 1700 130 0 0 {name=Moutnp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 4940 -30 0 0 {name=l_Moutnp_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 4940 0 0 0 {name=l_Moutnp_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 5060 0 0 0 {name=Moutnn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 1720 100 0 1 {name=l69 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 1720 130 0 1 {name=l70 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/nfet_01v8.sym} 1700 230 0 0 {name=Moutnn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 5080 30 0 0 {name=l_Moutnn_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 5080 0 0 0 {name=l_Moutnn_B sig_type=std_logic lab=VSS}
-C {capa.sym} 5200 0 0 0 {name=cw_cp m=1 value=2f}
-C {lab_pin.sym} 5200 30 0 0 {name=l_cw_cp_m sig_type=std_logic lab=VSS}
-C {capa.sym} 5340 0 0 0 {name=cw_cn m=1 value=2f}
-C {lab_pin.sym} 5340 30 0 0 {name=l_cw_cn_m sig_type=std_logic lab=VSS}
-C {capa.sym} 5480 0 0 0 {name=cw_fp m=1 value=2f}
-C {lab_pin.sym} 5480 30 0 0 {name=l_cw_fp_m sig_type=std_logic lab=VSS}
-C {capa.sym} 5620 0 0 0 {name=cw_fn m=1 value=2f}
-C {lab_pin.sym} 5620 30 0 0 {name=l_cw_fn_m sig_type=std_logic lab=VSS}
-C {capa.sym} 5760 0 0 0 {name=cw_ya m=1 value=1f}
-C {lab_pin.sym} 5760 30 0 0 {name=l_cw_ya_m sig_type=std_logic lab=VSS}
-C {capa.sym} 5900 0 0 0 {name=cw_yb m=1 value=1f}
-C {lab_pin.sym} 5900 30 0 0 {name=l_cw_yb_m sig_type=std_logic lab=VSS}
-C {capa.sym} 6040 0 0 0 {name=cw_outp m=1 value=2f}
-C {lab_pin.sym} 6040 30 0 0 {name=l_cw_outp_m sig_type=std_logic lab=VSS}
-C {capa.sym} 6180 0 0 0 {name=cw_outn m=1 value=2f}
-C {lab_pin.sym} 6180 30 0 0 {name=l_cw_outn_m sig_type=std_logic lab=VSS}
-N 1580 -30 1580 -80 {}
-N 1820 0 1820 -80 {}
-N 1960 0 1960 -80 {}
-N 2280 -30 2280 -80 {}
-N 1860 30 1860 80 {}
-N 200 -80 200 80 {}
-N 200 -80 1580 -80 {}
-N 1580 -80 1820 -80 {}
-N 1820 -80 1960 -80 {}
-N 1960 -80 2280 -80 {}
-N 200 80 1860 80 {}
-N 2140 -30 2140 -100 {}
-N 1580 30 1580 100 {}
-N 1720 30 1720 100 {}
-N 180 -100 180 100 {}
-N 180 -100 2140 -100 {}
-N 180 100 1580 100 {}
-N 1580 100 1720 100 {}
-N 840 0 840 -120 {}
-N 1260 0 1260 -120 {}
-N 1400 0 1400 -120 {}
-N 2100 0 2100 -120 {}
-N 2240 0 2240 -120 {}
-N 2380 0 2380 -120 {}
-N 3080 0 3080 -120 {}
-N 3220 0 3220 -120 {}
-N 3360 0 3360 -120 {}
-C {ipin.sym} -240 -120 0 0 {name=p1 lab=bias}
-N -240 -120 840 -120 {}
-N 840 -120 1260 -120 {}
-N 1260 -120 1400 -120 {}
-N 1400 -120 2100 -120 {}
-N 2100 -120 2240 -120 {}
-N 2240 -120 2380 -120 {}
-N 2380 -120 3080 -120 {}
-N 3080 -120 3220 -120 {}
-N 3220 -120 3360 -120 {}
-N 2560 -30 2560 -140 {}
-N 2800 0 2800 -140 {}
-N 2940 0 2940 -140 {}
-N 3260 -30 3260 -140 {}
-N 2840 30 2840 120 {}
-N 160 -140 160 120 {}
-N 160 -140 2560 -140 {}
-N 2560 -140 2800 -140 {}
-N 2800 -140 2940 -140 {}
-N 2940 -140 3260 -140 {}
-N 160 120 2840 120 {}
-N 3120 -30 3120 -160 {}
-N 2560 30 2560 140 {}
-N 2700 30 2700 140 {}
-N 140 -160 140 140 {}
-N 140 -160 3120 -160 {}
-N 140 140 2560 140 {}
-N 2560 140 2700 140 {}
-N 600 -30 600 -180 {}
-N 1120 0 1120 -180 {}
-N 5340 -30 5340 -180 {}
-N 440 30 440 160 {}
-N 120 -180 120 160 {}
-N 120 -180 600 -180 {}
-N 600 -180 1120 -180 {}
-N 1120 -180 5340 -180 {}
-N 120 160 440 160 {}
-N 740 -30 740 -200 {}
-N 980 0 980 -200 {}
-N 5200 -30 5200 -200 {}
-N 300 30 300 180 {}
-N 100 -200 100 180 {}
-N 100 -200 740 -200 {}
-N 740 -200 980 -200 {}
-N 980 -200 5200 -200 {}
-N 100 180 300 180 {}
-N 880 -30 880 -220 {}
-N 600 30 600 200 {}
-N 740 30 740 200 {}
-N 80 -220 80 200 {}
-N 80 -220 880 -220 {}
-N 80 200 600 200 {}
-N 600 200 740 200 {}
-N 1440 -30 1440 -240 {}
-N 1680 0 1680 -240 {}
-N 2520 0 2520 -240 {}
-N 5620 -30 5620 -240 {}
-N 1160 30 1160 220 {}
-N 60 -240 60 220 {}
-N 60 -240 1440 -240 {}
-N 1440 -240 1680 -240 {}
-N 1680 -240 2520 -240 {}
-N 2520 -240 5620 -240 {}
-N 60 220 1160 220 {}
-N 1300 -30 1300 -260 {}
-N 1540 0 1540 -260 {}
-N 2660 0 2660 -260 {}
-N 5480 -30 5480 -260 {}
-N 1020 30 1020 240 {}
-N 40 -260 40 240 {}
-N 40 -260 1300 -260 {}
-N 1300 -260 1540 -260 {}
-N 1540 -260 2660 -260 {}
-N 2660 -260 5480 -260 {}
-N 40 240 1020 240 {}
-N 700 0 700 -280 {}
-C {ipin.sym} -200 -280 0 0 {name=p2 lab=inn}
-N -200 -280 700 -280 {}
-N 560 0 560 -300 {}
-C {ipin.sym} -160 -300 0 0 {name=p3 lab=inp}
-N -160 -300 560 -300 {}
-N 5080 -30 5080 -320 {}
-N 6180 -30 6180 -320 {}
-N 4940 30 4940 260 {}
-N 20 -320 20 260 {}
-C {opin.sym} -320 -320 0 0 {name=p4 lab=outn}
-N -320 -320 20 -320 {}
-N 20 -320 5080 -320 {}
-N 5080 -320 6180 -320 {}
-N 20 260 4940 260 {}
-N 4800 -30 4800 -340 {}
-N 6040 -30 6040 -340 {}
-N 4660 30 4660 280 {}
-N 0 -340 0 280 {}
-C {opin.sym} -280 -340 0 0 {name=p5 lab=outp}
-N -280 -340 0 -340 {}
-N 0 -340 4800 -340 {}
-N 4800 -340 6040 -340 {}
-N 0 280 4660 280 {}
-N 1720 -30 1720 -360 {}
-N 2420 -30 2420 -360 {}
-N 3500 0 3500 -360 {}
-N 3640 0 3640 -360 {}
-N 5760 -30 5760 -360 {}
-N 2000 30 2000 300 {}
-N -20 -360 -20 300 {}
-N -20 -360 1720 -360 {}
-N 1720 -360 2420 -360 {}
-N 2420 -360 3500 -360 {}
-N 3500 -360 3640 -360 {}
-N 3640 -360 5760 -360 {}
-N -20 300 2000 300 {}
-N 2700 -30 2700 -380 {}
-N 3400 -30 3400 -380 {}
-N 3780 0 3780 -380 {}
-N 3920 0 3920 -380 {}
-N 5900 -30 5900 -380 {}
-N 2980 30 2980 320 {}
-N -40 -380 -40 320 {}
-N -40 -380 2700 -380 {}
-N 2700 -380 3400 -380 {}
-N 3400 -380 3780 -380 {}
-N 3780 -380 3920 -380 {}
-N 3920 -380 5900 -380 {}
-N -40 320 2980 320 {}
-N 3680 -30 3680 -400 {}
-N 4060 0 4060 -400 {}
-N 4200 0 4200 -400 {}
-N 4520 -30 4520 -400 {}
-N 4620 0 4620 -400 {}
-N 4760 0 4760 -400 {}
-N 3540 30 3540 340 {}
-N 4380 30 4380 340 {}
-N -60 -400 -60 340 {}
-N -60 -400 3680 -400 {}
-N 3680 -400 4060 -400 {}
-N 4060 -400 4200 -400 {}
-N 4200 -400 4520 -400 {}
-N 4520 -400 4620 -400 {}
-N 4620 -400 4760 -400 {}
-N -60 340 3540 340 {}
-N 3540 340 4380 340 {}
-N 3960 -30 3960 -420 {}
-N 4240 -30 4240 -420 {}
-N 4340 0 4340 -420 {}
-N 4480 0 4480 -420 {}
-N 4900 0 4900 -420 {}
-N 5040 0 5040 -420 {}
-N 3820 30 3820 360 {}
-N 4100 30 4100 360 {}
-N -80 -420 -80 360 {}
-N -80 -420 3960 -420 {}
-N 3960 -420 4240 -420 {}
-N 4240 -420 4340 -420 {}
-N 4340 -420 4480 -420 {}
-N 4480 -420 4900 -420 {}
-N 4900 -420 5040 -420 {}
-N -80 360 3820 360 {}
-N 3820 360 4100 360 {}
-C {iopin.sym} -360 400 0 0 {name=p6 lab=VDDQ}
-C {iopin.sym} -400 400 0 0 {name=p7 lab=VSS}
-T {Rcp: about 0.35 v swing, keeps the shifters high} 300 440 0 0 0.25 0.25 {}
-T {Mcip, Mcin: matched input pair} 300 470 0 0 0.25 0.25 {}
-T {Mctail: input tail from the line bias} 300 500 0 0 0.25 0.25 {}
-T {Mfp, Mfn: wide followers, small shift} 300 530 0 0 0.25 0.25 {}
-T {Msp, Msn: follower sinks, fast falling edge} 300 560 0 0 0.25 0.25 {}
-T {Map: low threshold, low common mode} 300 590 0 0 0.25 0.25 {}
-T {Mamd: mirror, fast enough for 1 ghz} 300 620 0 0 0.25 0.25 {}
-T {Matail: 150 ua amplifier tail} 300 650 0 0 0.25 0.25 {}
-T {Mbp: twin of the other amplifier} 300 680 0 0 0.25 0.25 {}
-T {Mzap: balanced rise and fall} 300 710 0 0 0.25 0.25 {}
-T {Mkap: weak cross coupling, aligns edges} 300 740 0 0 0.25 0.25 {}
-T {Moutpp: drives a tap and a buffer} 300 770 0 0 0.25 0.25 {}
-T {cw_cp, cw_cn, cw_fp, cw_fn, cw_ya, cw_yb, cw_outp, cw_outn: estimated wire on each internal and output net} 300 800 0 0 0.25 0.25 {}
-T {Mabd, Mabo, Mbbd, Mbbo: bleed that keeps each mirror diode on when its pair steers fully, with its twin at the output} 300 830 0 0 0.25 0.25 {}
-T {drawn by xschem/draw.tcl from xschem/src/restore.tcl} 300 -500 0 0 0.25 0.25 {}
+C {lab_pin.sym} 1720 260 0 1 {name=l71 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 1720 230 0 1 {name=l72 sig_type=std_logic lab=VSS}
