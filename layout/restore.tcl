@@ -149,8 +149,8 @@ proc nmos_row {side} {
         set x [expr {[device $name$s nfet_01v8 1.5 0.15 $x $y $s] + $::gap}]
     }
     set x [expr {[device tail$s nfet_01v8 4 1 $x $y $s] + $::gap}]
-    foreach name {follower1 follower2} {
-        set x [expr {[device $name$s nfet_01v8_lvt 5 0.15 $x $y $s] + $::gap}]
+    foreach name {follower1 follower2 follower3} {
+        set x [expr {[device $name$s nfet_01v8_lvt 3.333 0.15 $x $y $s] + $::gap}]
     }
     foreach name {sink1 sink2} {
         set x [expr {[device $name$s nfet_01v8 4 1 $x $y $s] + $::gap}]
@@ -158,12 +158,11 @@ proc nmos_row {side} {
     foreach name {amp_tail1 amp_tail2 amp_tail3} {
         set x [expr {[device $name$s nfet_01v8 4 1 $x $y $s] + $::gap}]
     }
+    set x [expr {[device bleed_mirror$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
     foreach name {amp_mirror amp_out} {
         set x [expr {[device $name$s nfet_01v8_lvt 4 0.15 $x $y $s] + $::gap}]
     }
-    foreach name {bleed_mirror bleed_out} {
-        set x [expr {[device $name$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
-    }
+    set x [expr {[device bleed_out$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
     set x [expr {[device inv_n$s nfet_01v8 1.2 0.15 $x $y $s] + $::gap}]
     set x [expr {[device keep_n$s nfet_01v8 0.42 0.15 $x $y $s] + $::gap}]
     return [device drive_n$s nfet_01v8 1.5 0.15 $x $y $s]
@@ -203,7 +202,7 @@ proc pmos_row {side} {
     set x [expr {[device inv_p_a$s pfet_01v8 2 0.15 $x $y $s] + $::gap}]
     set x [device inv_p_b$s pfet_01v8 2 0.15 $x $y $s]
     set x [expr {max($x + $::gap, [lindex [dict get $::dev(keep_n$s) ring] 0])}]
-    set x [expr {[device keep_p$s pfet_01v8 0.84 0.15 $x $y $s] + $::gap}]
+    set x [expr {[device keep_p$s pfet_01v8 0.84 0.15 $x $y $s] + $::gap + [u 1.0]}]
     set x [expr {[device drive_p_a$s pfet_01v8 2.4 0.15 $x $y $s] + $::gap}]
     device drive_p_b$s pfet_01v8 2.4 0.15 $x $y $s
     # one well over the row
@@ -234,8 +233,8 @@ set x(cp) [expr {[center tail1] - [u 0.4]}]
 set x(cn) [expr {[center tail1] + [u 0.4]}]
 set x(fp) [center sink11]
 set x(fn) [center sink21]
-set x(za) [center keep_p1]
-set x(zb) [expr {[center keep_p1] + [u 1.2]}]
+set x(za) [expr {[center inv_p_b1] + [u 0.6]}]
+set x(zb) [expr {[lindex [dict get $dev(drive_p_a1) ring] 0] - [u 0.4]}]
 
 # one half of the cell; the half below the axis is the mirror image, with
 # the complementary nets
@@ -261,13 +260,13 @@ proc half {side} {
     track $y(gate1) [expr {$s > 0 ? $::x_inn : $::x_inp}] [pin quad_left$s gate $y(gate1)]
     track $y(gate2) [expr {$s > 0 ? $::x_inp : $::x_inn}] [pin quad_right$s gate $y(gate2)]
     drop $x_local $y(near1) $y(gate3)
-    track $y(gate3) $x_local $::x($c_own) [pin follower1$s gate $y(gate3)] [pin follower2$s gate $y(gate3)]
+    track $y(gate3) $x_local $::x($c_own) [pin follower1$s gate $y(gate3)] [pin follower2$s gate $y(gate3)] [pin follower3$s gate $y(gate3)]
 
     # followers and sinks
     set x_supply [expr {([right_edge follower1$s] + [lindex [dict get $::dev(follower2$s) ring] 0]) / 2}]
-    track $y(near1) [pin follower1$s left $y(near1)] [pin follower2$s left $y(near1)] $x_supply
+    track $y(near1) [pin follower1$s left $y(near1)] [pin follower2$s left $y(near1)] [pin follower3$s left $y(near1)] $x_supply
     drop $x_supply $y(near1) $y(vddq)
-    track $y(near2) [pin follower1$s right $y(near2)] [pin follower2$s right $y(near2)] \
+    track $y(near2) [pin follower1$s right $y(near2)] [pin follower2$s right $y(near2)] [pin follower3$s right $y(near2)] \
         [pin sink1$s right $y(near2)] [pin sink2$s right $y(near2)]
     foreach name {tail sink1 sink2 amp_tail1 amp_tail2 amp_tail3 bleed_mirror bleed_out} {
         pin $name$s gate $y(bias)
