@@ -602,3 +602,18 @@ Rail clamp fired on the supply ramp at ss
 
 Rail clamp lets go at the hot crossings
    Under the HBM-like event of ``bench/review/rail_clamp.sp`` the clamp held VDDQ near 1.5 V at the peak at every corner, but its 100 ns trigger timed out while the event still carried a third to a half of its peak current. At tt, ss and ff VDDQ then rose to 3.7 to 4.4 V until the clamp fired again. At ff_hot_low and ss_rc_low (``bench/crossed.tcl``) the trigger settled a little below VDDQ with the bigFET gate near 0.9 V, and VDDQ reached 10.9 and 7.4 V. A trigger of 200 ns fired on the 1 us ramp at ss (see "Rail clamp fired on the supply ramp at ss"). A first inverter skewed towards its PMOS (8 and 0.42 um) held VDDQ under 2.9 V at ss, ff_hot_low and ss_rc_low but drew 79 mA from the ramp at ss. The first stage is now a hold stage, in which a 16 um PMOS sets a node carrying 0.2 pF and a 0.42/10 um NMOS lets it fall slowly. The clamp now stays on through the decay, and VDDQ peaks at 3.5 to 3.9 V on the first edge at all seven corners while the ramp draws at most 0.018 mA. With 0.13 pF and a 0.42/16 um NMOS the clamp drew 105 mA from the ramp at ff_hot_low.
+
+Restore layout
+--------------
+
+Devices drawn at the origin
+   The first run of ``layout/restore.tcl`` drew every device of the kit on top of the others at the cell's origin, and Magic's DRC listed 883 errors there. The kit's ``_draw`` procedures draw at the origin of the edit cell whatever the box, so each device kind is now drawn once in a cell of its own, placed with ``getcell`` and flattened into ``restore`` at the end.
+
+Old cell read back
+   A rerun read the previous ``build/layout/restore.mag`` and drew the new cell over it. The script now deletes it before it starts.
+
+Via sizes
+   Vias drawn as bare cuts (0.15 and 0.2 um) broke Magic's via.1a and via2.1a, 793 and 288 times. Magic's via layers include their metal enclosure, so via1 is painted 0.26 um square and via2 0.28 um.
+
+Duty-cycle error after extraction
+   The duty deck (``bench/cells/restore.sp``, rising less falling delay from the restore's input crossing to half swing, worse output) gave 11.5, 24.3 and 4.2 ps at tt, ss and ff on the schematic without wire loads and 26.4, 55.7 and 9.4 ps on the extracted cell (``signoff run signoff/restore.toml`` on 578cc78). Both outputs move together, so the differential crossing keeps its timing. The drawn wiring is 12.9 fF on za, 13.6 fF on zb, 8.2 fF on ya and yb and 8.8 fF on the mirror nodes, where the schematic had estimated 1 fF on ya and yb and nothing on za and zb. On the schematic at ss, loads of that size on za and zb added 18 ps and on ya and yb 14 ps, while 16 fF on fp and fn added nothing. Moving the bleeds beside their pair, splitting the followers and drawing the za and zb drops 3 um apart took the extracted figure from 61.3 to 55.7 ps at ss. Wider track pitches gained only 1 ps and were not kept. The plan's 5 ps for the restore is met by neither view at tt and ss, so the row holds 70 ps until the output stage or its floorplan changes.
