@@ -5,10 +5,14 @@ V {}
 S {}
 E {}
 T {about 0.35 V swing, keeps the shifters high} 120 -330 0 0 0.2 0.2 {}
+T {about 0.35 V swing, keeps the shifters high} 320 -280 0 0 0.2 0.2 {}
 T {matched input pair} 130 -170 0 0 0.2 0.2 {}
+T {matched input pair} 340 -190 0 0 0.2 0.2 {}
 T {input tail from the line bias} 220 -50 0 0 0.2 0.2 {}
 T {wide followers, small shift} 580 -320 0 0 0.2 0.2 {}
 T {follower sinks, fast falling edge} 580 -160 0 0 0.2 0.2 {}
+T {wide followers, small shift} 780 -320 0 0 0.2 0.2 {}
+T {follower sinks, fast falling edge} 780 -160 0 0 0.2 0.2 {}
 T {mirror, fast enough for 1 GHz} 1160 -460 0 0 0.2 0.2 {}
 T {low threshold, low common mode} 1160 -270 0 0 0.2 0.2 {}
 T {150 uA amplifier tail} 1070 -120 0 0 0.2 0.2 {}
