@@ -602,3 +602,15 @@ Rail clamp fired on the supply ramp at ss
 
 Rail clamp lets go at the hot crossings
    Under the HBM-like event of ``bench/review/rail_clamp.sp`` the clamp held VDDQ near 1.5 V at the peak at every corner, but its 100 ns trigger timed out while the event still carried a third to a half of its peak current. At tt, ss and ff VDDQ then rose to 3.7 to 4.4 V until the clamp fired again. At ff_hot_low and ss_rc_low (``bench/crossed.tcl``) the trigger settled a little below VDDQ with the bigFET gate near 0.9 V, and VDDQ reached 10.9 and 7.4 V. A trigger of 200 ns fired on the 1 us ramp at ss (see "Rail clamp fired on the supply ramp at ss"). A first inverter skewed towards its PMOS (8 and 0.42 um) held VDDQ under 2.9 V at ss, ff_hot_low and ss_rc_low but drew 79 mA from the ramp at ss. The first stage is now a hold stage, in which a 16 um PMOS sets a node carrying 0.2 pF and a 0.42/10 um NMOS lets it fall slowly. The clamp now stays on through the decay, and VDDQ peaks at 3.5 to 3.9 V on the first edge at all seven corners while the ramp draws at most 0.018 mA. With 0.13 pF and a 0.42/16 um NMOS the clamp drew 105 mA from the ramp at ff_hot_low.
+
+Coarse buffer and mux layout
+----------------------------
+
+Devices drawn on top of each other
+   The kit's Magic procedure (``sky130::sky130_fd_pr__pfet_01v8_draw`` and the like) draws every device centred on the origin and ignores the box, so the first coarse_buf layout had all four transistors in one place (68 Magic DRC errors). Moving the selection afterwards did nothing in a headless run with ``-dnull``. Each device is now drawn in a cell of its own, placed with ``getcell NAME child 0 0 parent X Y`` and flattened into the layout cell.
+
+Tap contacts without enclosure
+   A tap strip painted only as ``psubdiffcont`` or ``nsubdiffcont`` broke licon.7 and li.5 at its ends. The tap diffusion now extends 0.12 um and the local interconnect 0.08 um past the contact at each end.
+
+Tap-to-tap spread of the drawn mux4
+   Every slice's inverter output (td) switches whenever its tap does, selected or not. In the drawn transmission gate the td and y strips face each other for the device's full width, which coupled 1.1 fF from every td into y, and the taps that switch just before and after the selected one then moved its delay. The spread from ``signoff run signoff/mux4.toml`` was 3.0 to 5.8 ps against 0.2 ps on the schematic. With metal1 kept on the half of each strip towards its own wiring the coupling fell to 0.7 to 0.8 fF and the spread to 2.2 to 4.2 ps, still over the 2 ps budget. Adding 1.1 fF from each td to y in the schematic alone gave 2.5 ps at tt, so the coupling is the cause. The remaining coupling is in the local interconnect over the gate's diffusion contacts; fewer contacts on the two strips, or tap inverters that only switch in the selected slice, are the next steps.

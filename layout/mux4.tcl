@@ -1,0 +1,255 @@
+# coordinates in internal units of 5 nm
+snap internal
+
+proc rect {layer x1 y1 x2 y2} {
+    box $x1 $y1 $x2 $y2
+    paint $layer
+}
+
+# The kit's procedure always draws at the origin, so each device is drawn
+# in a cell of its own, placed by its origin and flattened in the end. Only
+# the source and drain get metal1, so the gate pads stay in local
+# interconnect and metal1 runs over them.
+proc device {name kind x y w {metal 100}} {
+    load mux4_$name
+    box 0 0 0 0
+    set p [sky130::sky130_fd_pr__${kind}_defaults]
+    dict set p w $w
+    dict set p guard 0
+    dict set p viagate 0
+    dict set p viasrc $metal
+    dict set p viadrn $metal
+    sky130::sky130_fd_pr__${kind}_draw $p
+    load mux4_devices
+    box $x $y $x $y
+    getcell mux4_$name child 0 0 parent $x $y
+}
+
+# rows: p bottoms and n tops aligned, so all gate pads in the gap line up
+set ptop_of {}
+set nbottom_of {}
+proc column {x pname pw nname nw {metal 100}} {
+    global ptop_of nbottom_of
+    device $pname pfet_01v8 $x [expr {1404 + round($pw * 100)}] $pw $metal
+    device $nname nfet_01v8 $x [expr {460 - round($nw * 100)}] $nw $metal
+    dict set ptop_of $x [expr {1404 + round($pw * 200)}]
+    dict set nbottom_of $x [expr {460 - round($nw * 200)}]
+}
+
+# gate link from the n top pad to the p bottom pad
+proc link {x} {
+    rect locali [expr {$x - 17}] 498 [expr {$x + 17}] 1357
+}
+
+# local interconnect stub left of a gate, contact and metal1 pad, and a
+# via to metal2 when asked
+proc stack {x y {reach 140} {via 0}} {
+    rect locali [expr {$x - $reach - 12}] [expr {$y - 17}] $x [expr {$y + 17}]
+    rect viali [expr {$x - $reach}] [expr {$y - 17}] [expr {$x - $reach + 34}] [expr {$y + 17}]
+    if {$via} {
+        rect metal1 [expr {$x - $reach - 14}] [expr {$y - 30}] [expr {$x - $reach + 52}] [expr {$y + 30}]
+        rect via1 [expr {$x - $reach - 6}] [expr {$y - 26}] [expr {$x - $reach + 46}] [expr {$y + 26}]
+    } else {
+        rect metal1 [expr {$x - $reach - 12}] [expr {$y - 30}] [expr {$x - $reach + 46}] [expr {$y + 30}]
+    }
+}
+
+# drain strip widened to the right to carry a via to metal2
+proc drain_via {x y} {
+    rect metal1 [expr {$x + 21}] [expr {$y - 30}] [expr {$x + 100}] [expr {$y + 30}]
+    rect via1 [expr {$x + 30}] [expr {$y - 26}] [expr {$x + 82}] [expr {$y + 26}]
+}
+
+proc vdd_strap {x} {
+    global ptop_of
+    rect metal1 [expr {$x - 67}] [dict get $ptop_of $x] [expr {$x - 21}] 2420
+}
+
+proc vss_strap {x side} {
+    global nbottom_of
+    set x1 [expr {$side eq "left" ? $x - 67 : $x + 21}]
+    rect metal1 $x1 96 [expr {$x1 + 46}] [dict get $nbottom_of $x]
+}
+
+# p and n drains joined across the gap
+proc drains {x} {
+    rect metal1 [expr {$x + 21}] 460 [expr {$x + 67}] 1404
+}
+
+set width 7000
+set height 2580
+set s1 300
+set s0 560
+set pitch 1560
+
+# met2 levels: en at 520, selects at 620 to 980, y at 1100 and 1220, enb at 1340
+set track(s1) 620
+set track(s1b) 740
+set track(s0) 860
+set track(s0b) 980
+
+# select inverters
+column $s1 Ms1bp 1 Ms1bn 0.42
+column $s0 Ms0bp 1 Ms0bn 0.42
+
+# slices: decode, enable inverter, tap inverter, inverter and transmission gate
+for {set i 0} {$i < 4} {incr i} {
+    set a [expr {820 + $i * $pitch}]
+    column $a Md${i}pa 1.68 Md${i}na 0.42
+    column [expr {$a + 260}] Md${i}pb 1.68 Md${i}nb 0.42
+    column [expr {$a + 520}] Me${i}p 1 Me${i}n 0.42
+    column [expr {$a + 780}] Mb${i}p 2.2 Mb${i}n 0.65
+    column [expr {$a + 1040}] Mt${i}pa 4.5 Mt${i}na 1.3
+    column [expr {$a + 1300}] Mt${i}pe 4.5 Mt${i}ne 1.3 0
+}
+flatten mux4
+load mux4
+
+# well, taps and rails
+rect nwell 0 1200 $width $height
+foreach {diff contact y} {psubdiff psubdiffcont 31 nsubdiff nsubdiffcont 2450} {
+    rect $diff 46 $y [expr {$width - 46}] [expr {$y + 34}]
+    rect locali 54 $y [expr {$width - 54}] [expr {$y + 34}]
+    rect $contact 70 $y [expr {$width - 70}] [expr {$y + 34}]
+    rect viali 70 $y [expr {$width - 70}] [expr {$y + 34}]
+}
+rect metal1 0 0 $width 96
+rect metal1 0 2420 $width 2516
+
+# select inverters
+foreach {x in out} [list $s1 s1 s1b $s0 s0 s0b] {
+    vdd_strap $x
+    vss_strap $x left
+    link $x
+    drains $x
+    stack $x $track($in) 140 1
+    drain_via $x $track($out)
+}
+
+for {set i 0} {$i < 4} {incr i} {
+    set a [expr {820 + $i * $pitch}]
+    set b [expr {$a + 260}]
+    set c [expr {$a + 520}]
+    set d [expr {$a + 780}]
+    set e [expr {$a + 1040}]
+    set f [expr {$a + 1300}]
+
+    # supplies
+    foreach x [list $a $c $d $e] {
+        vdd_strap $x
+        vss_strap $x left
+    }
+    vss_strap $b right
+
+    # decode: dm bridge, en from the three drains to the enable inverter
+    link $a
+    link $b
+    link $c
+    rect metal1 [expr {$a + 21}] 1700 [expr {$b - 21}] 1760
+    stack $a $track([expr {$i < 2 ? "s1" : "s1b"}]) 140 1
+    stack $b $track([expr {$i % 2 ? "s0b" : "s0"}]) 140 1
+    rect metal1 [expr {$a + 21}] 460 [expr {$a + 67}] 550
+    rect metal1 [expr {$b - 67}] 460 [expr {$b - 21}] 550
+    rect metal1 [expr {$b + 21}] 490 [expr {$b + 67}] 1404
+    stack $c 520
+    rect metal1 [expr {$a + 21}] 490 [expr {$c - 92}] 550
+    rect via1 [expr {$c - 230}] 494 [expr {$c - 178}] 546
+    rect metal2 [expr {$c - 236}] 490 [expr {$f - 92}] 550
+
+    # enb to the transmission gate's p gate
+    drains $c
+    drain_via $c 1340
+    rect metal2 [expr {$c + 24}] 1310 [expr {$f - 92}] 1370
+
+    # tap input and inverter
+    link $d
+    drains $d
+    stack $d 520
+    rect metal1 [expr {$d - 152}] 480 [expr {$d - 94}] 560
+    link $e
+    stack $e 520
+    rect metal1 [expr {$d + 21}] 490 [expr {$e - 92}] 550
+
+    # td: inverter drains, bridged to the transmission gate at both rows
+    drains $e
+    rect metal1 [expr {$e + 21}] 2264 [expr {$f - 21}] 2324
+    rect metal1 [expr {$e + 21}] 200 [expr {$f - 21}] 260
+
+    # The transmission gate's td and y strips carry metal1 only on the half
+    # towards their own wiring, so that the two strips do not face each other
+    # in metal1. Full strips coupled 1.1 fF from every td into y, and the
+    # taps that switch next to the selected one then moved its delay.
+    rect viali [expr {$f - 61}] 1882 [expr {$f - 27}] 2292
+    rect metal1 [expr {$f - 67}] 1870 [expr {$f - 21}] 2304
+    rect viali [expr {$f + 27}] 1416 [expr {$f + 61}] 1826
+    rect metal1 [expr {$f + 21}] 1404 [expr {$f + 67}] 1838
+    rect viali [expr {$f + 27}] 350 [expr {$f + 61}] 448
+    rect metal1 [expr {$f + 21}] 338 [expr {$f + 67}] 460
+    rect viali [expr {$f - 61}] 212 [expr {$f - 27}] 310
+    rect metal1 [expr {$f - 67}] 200 [expr {$f - 21}] 322
+
+    # transmission gate: en and enb from met2, output strip down to the y tree
+    stack $f 520 150 1
+    stack $f 1340 150 1
+    drains $f
+    drain_via $f 1100
+}
+
+# y tree: each pair of slices joined at 1100, the pairs at 1220. Every
+# slice lies wholly under both levels and has its own drop, so each tap's
+# nets see the same output metal above them.
+set a0 820
+set f3 [expr {820 + 3 * $pitch + 1300}]
+set mid [expr {$a0 + 2 * $pitch - 130}]
+rect metal2 [expr {$a0 - 100}] 1070 [expr {$mid - 30}] 1130
+rect metal2 [expr {$mid + 30}] 1070 [expr {$f3 + 100}] 1130
+for {set i 0} {$i < 4} {incr i} {
+    set drop [expr {820 + $i * $pitch + 520 + 56}]
+    rect metal2 [expr {$drop - 30}] 1070 [expr {$drop + 30}] 1250
+}
+rect metal2 [expr {$a0 - 100}] 1190 [expr {$f3 + 100}] 1250
+
+# select tracks
+set b2 [expr {820 + 2 * $pitch + 260}]
+set b3 [expr {820 + 3 * $pitch + 260}]
+set a1 [expr {820 + $pitch}]
+set a3 [expr {820 + 3 * $pitch}]
+rect metal2 0 590 [expr {$a1 - 88}] 650
+rect metal2 [expr {$s1 + 24}] 710 [expr {$a3 - 88}] 770
+rect metal2 0 830 [expr {$b2 - 88}] 890
+rect metal2 [expr {$s0 + 24}] 950 [expr {$b3 - 88}] 1010
+
+# ports
+set number 1
+for {set i 3} {$i >= 0} {incr i -1} {
+    set d [expr {820 + $i * $pitch + 780}]
+    box [expr {$d - 152}] 480 [expr {$d - 94}] 560
+    label a\[$i\] c metal1
+    port make $number
+    incr number
+}
+box 0 590 60 650
+label s\[1\] c metal2
+port make 5
+box 0 830 60 890
+label s\[0\] c metal2
+port make 6
+set centre $mid
+box [expr {$centre - 30}] 1190 [expr {$centre + 30}] 1250
+label y c metal2
+port make 7
+box 0 2420 $width 2516
+label VDDQ c metal1
+port make 8
+box 0 0 $width 96
+label VSS c metal1
+port make 9
+
+select top cell
+drc check
+drc catchup
+puts "drc errors: [drc list count total]"
+foreach {why boxes} [drc listall why] { puts "DRC: $why : [lrange $boxes 0 2]" }
+save mux4
+gds write mux4
+quit -noprompt
