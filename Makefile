@@ -180,11 +180,13 @@ crossed: netlists
 results:
 	tclsh bench/results.tcl
 
-# a script draws into the current folder and writes CELL.mag and CELL.gds
+# a script draws into the current folder and writes CELL.mag and CELL.gds;
+# Magic exits 0 after a Tcl error, so the old views go first
 layout: $(LAYOUTS)
 
 build/layout/%.mag: layout/%.tcl $(wildcard layout/lib*.tcl)
 	@mkdir -p build/layout
+	@rm -f $@ build/layout/$*.gds
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< < /dev/null > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	@test -s $@ && test -s build/layout/$*.gds || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
 

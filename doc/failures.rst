@@ -613,4 +613,7 @@ Tap contacts without enclosure
    A tap strip painted only as ``psubdiffcont`` or ``nsubdiffcont`` broke licon.7 and li.5 at its ends. The tap diffusion now extends 0.12 um and the local interconnect 0.08 um past the contact at each end.
 
 Tap-to-tap spread of the drawn mux4
-   Every slice's inverter output (td) switches whenever its tap does, selected or not. In the drawn transmission gate the td and y strips face each other for the device's full width, which coupled 1.1 fF from every td into y, and the taps that switch just before and after the selected one then moved its delay. The spread from ``signoff run signoff/mux4.toml`` was 3.0 to 5.8 ps against 0.2 ps on the schematic. With metal1 kept on the half of each strip towards its own wiring the coupling fell to 0.7 to 0.8 fF and the spread to 2.2 to 4.2 ps, still over the 2 ps budget. Adding 1.1 fF from each td to y in the schematic alone gave 2.5 ps at tt, so the coupling is the cause. The remaining coupling is in the local interconnect over the gate's diffusion contacts; fewer contacts on the two strips, or tap inverters that only switch in the selected slice, are the next steps.
+   Every slice's inverter output (td) switches whenever its tap does, selected or not. In the drawn transmission gate the td and y strips face each other for the device's full width, and Magic extracts 1.2 fF from every td into y, most of it from the local interconnect and metal1 edges over the other terminal's diffusion. The taps that switch just before and after the selected one then move its delay, so the spread from ``signoff run signoff/mux4.toml`` is 3.0 ps at tt, 5.8 ps at ss and 4.0 ps at ff against 0.2 ps on the schematic, over the 2 ps budget. Adding 1.1 fF from each td to y in the schematic alone gave 2.5 ps at tt, which confirms the cause. Metal1 on only the half of each strip towards its own wiring cut the coupling to 0.8 fF and the spread to 2.2 to 4.2 ps, but left half of every strip on local interconnect alone, so it was not kept. A full y layer over every slice, to give each tap the same coupling, changed nothing (the spread follows the switching order, not the geometry) and added 2.6 fF to y. The budget needs a change to the circuit, for example tap inverters that switch only in the selected slice.
+
+Stale layout after a script error
+   Magic exits with status 0 when its Tcl script stops on an error, so ``make layout`` kept the previous mux4.mag and signoff judged the old cell. The rule now deletes the .mag and .gds before it runs Magic.

@@ -10,15 +10,13 @@ proc rect {layer x1 y1 x2 y2} {
 # in a cell of its own, placed by its origin and flattened in the end. Only
 # the source and drain get metal1, so the gate pads stay in local
 # interconnect and metal1 runs over them.
-proc device {name kind x y w {metal 100}} {
+proc device {name kind x y w} {
     load mux4_$name
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__${kind}_defaults]
     dict set p w $w
     dict set p guard 0
     dict set p viagate 0
-    dict set p viasrc $metal
-    dict set p viadrn $metal
     sky130::sky130_fd_pr__${kind}_draw $p
     load mux4_devices
     box $x $y $x $y
@@ -28,10 +26,10 @@ proc device {name kind x y w {metal 100}} {
 # rows: p bottoms and n tops aligned, so all gate pads in the gap line up
 set ptop_of {}
 set nbottom_of {}
-proc column {x pname pw nname nw {metal 100}} {
+proc column {x pname pw nname nw} {
     global ptop_of nbottom_of
-    device $pname pfet_01v8 $x [expr {1404 + round($pw * 100)}] $pw $metal
-    device $nname nfet_01v8 $x [expr {460 - round($nw * 100)}] $nw $metal
+    device $pname pfet_01v8 $x [expr {1404 + round($pw * 100)}] $pw
+    device $nname nfet_01v8 $x [expr {460 - round($nw * 100)}] $nw
     dict set ptop_of $x [expr {1404 + round($pw * 200)}]
     dict set nbottom_of $x [expr {460 - round($nw * 200)}]
 }
@@ -100,7 +98,7 @@ for {set i 0} {$i < 4} {incr i} {
     column [expr {$a + 520}] Me${i}p 1 Me${i}n 0.42
     column [expr {$a + 780}] Mb${i}p 2.2 Mb${i}n 0.65
     column [expr {$a + 1040}] Mt${i}pa 4.5 Mt${i}na 1.3
-    column [expr {$a + 1300}] Mt${i}pe 4.5 Mt${i}ne 1.3 0
+    column [expr {$a + 1300}] Mt${i}pe 4.5 Mt${i}ne 1.3
 }
 flatten mux4
 load mux4
@@ -175,19 +173,6 @@ for {set i 0} {$i < 4} {incr i} {
     rect metal1 [expr {$e + 21}] 2264 [expr {$f - 21}] 2324
     rect metal1 [expr {$e + 21}] 200 [expr {$f - 21}] 260
 
-    # The transmission gate's td and y strips carry metal1 only on the half
-    # towards their own wiring, so that the two strips do not face each other
-    # in metal1. Full strips coupled 1.1 fF from every td into y, and the
-    # taps that switch next to the selected one then moved its delay.
-    rect viali [expr {$f - 61}] 1882 [expr {$f - 27}] 2292
-    rect metal1 [expr {$f - 67}] 1870 [expr {$f - 21}] 2304
-    rect viali [expr {$f + 27}] 1416 [expr {$f + 61}] 1826
-    rect metal1 [expr {$f + 21}] 1404 [expr {$f + 67}] 1838
-    rect viali [expr {$f + 27}] 350 [expr {$f + 61}] 448
-    rect metal1 [expr {$f + 21}] 338 [expr {$f + 67}] 460
-    rect viali [expr {$f - 61}] 212 [expr {$f - 27}] 310
-    rect metal1 [expr {$f - 67}] 200 [expr {$f - 21}] 322
-
     # transmission gate: en and enb from met2, output strip down to the y tree
     stack $f 520 150 1
     stack $f 1340 150 1
@@ -195,19 +180,15 @@ for {set i 0} {$i < 4} {incr i} {
     drain_via $f 1100
 }
 
-# y tree: each pair of slices joined at 1100, the pairs at 1220. Every
-# slice lies wholly under both levels and has its own drop, so each tap's
-# nets see the same output metal above them.
-set a0 820
-set f3 [expr {820 + 3 * $pitch + 1300}]
-set mid [expr {$a0 + 2 * $pitch - 130}]
-rect metal2 [expr {$a0 - 100}] 1070 [expr {$mid - 30}] 1130
-rect metal2 [expr {$mid + 30}] 1070 [expr {$f3 + 100}] 1130
-for {set i 0} {$i < 4} {incr i} {
-    set drop [expr {820 + $i * $pitch + 520 + 56}]
-    rect metal2 [expr {$drop - 30}] 1070 [expr {$drop + 30}] 1250
-}
-rect metal2 [expr {$a0 - 100}] 1190 [expr {$f3 + 100}] 1250
+# y tree: pairs joined at 1100, pair centres joined at 1220
+set f0 [expr {820 + 1300}]
+set mid01 [expr {$f0 + $pitch / 2 + 56}]
+set mid23 [expr {$mid01 + 2 * $pitch}]
+rect metal2 [expr {$f0 + 24}] 1070 [expr {$f0 + $pitch + 100}] 1130
+rect metal2 [expr {$f0 + 2 * $pitch + 24}] 1070 [expr {$f0 + 3 * $pitch + 100}] 1130
+rect metal2 [expr {$mid01 - 30}] 1070 [expr {$mid01 + 30}] 1250
+rect metal2 [expr {$mid23 - 30}] 1070 [expr {$mid23 + 30}] 1250
+rect metal2 [expr {$mid01 - 30}] 1190 [expr {$mid23 + 30}] 1250
 
 # select tracks
 set b2 [expr {820 + 2 * $pitch + 260}]
@@ -234,7 +215,7 @@ port make 5
 box 0 830 60 890
 label s\[0\] c metal2
 port make 6
-set centre $mid
+set centre [expr {($mid01 + $mid23) / 2}]
 box [expr {$centre - 30}] 1190 [expr {$centre + 30}] 1250
 label y c metal2
 port make 7
