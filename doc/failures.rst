@@ -617,3 +617,18 @@ Via sizes
 
 Duty-cycle error after extraction
    The duty deck (``bench/cells/restore.sp``, rising less falling delay from the restore's input crossing to half swing, worse output) gave 11.5, 24.3 and 4.2 ps at tt, ss and ff on the schematic without wire loads and 26.4, 55.7 and 9.4 ps on the extracted cell (``signoff run signoff/restore.toml`` on 578cc78). The drawn wiring is 12.9 fF on za, 13.6 fF on zb, 8.2 fF on ya and yb and 8.8 fF on the mirror nodes, where the schematic had estimated 1 fF on ya and yb and nothing on za and zb. On the schematic at ss, loads of that size on za and zb added 18 ps and on ya and yb 14 ps, while 16 fF on fp and fn added nothing. Moving the bleeds beside their pair, splitting the followers and drawing the za and zb drops 3 um apart took the extracted figure from 61.3 to 55.7 ps at ss. Wider track pitches gained only 1 ps and were not kept. The plan's 5 ps for the restore is met by neither view at tt and ss, so the row holds 70 ps until the output stage or its floorplan changes.
+
+Coarse buffer and mux layout
+----------------------------
+
+Devices drawn on top of each other
+   The kit's Magic procedure (``sky130::sky130_fd_pr__pfet_01v8_draw`` and the like) draws every device centred on the origin and ignores the box, so the first coarse_buf layout had all four transistors in one place (68 Magic DRC errors). Moving the selection afterwards did nothing in a headless run with ``-dnull``. Each device is now drawn in a cell of its own, placed with ``getcell NAME child 0 0 parent X Y`` and flattened into the layout cell.
+
+Tap contacts without enclosure
+   A tap strip painted only as ``psubdiffcont`` or ``nsubdiffcont`` broke licon.7 and li.5 at its ends. The tap diffusion now extends 0.12 um and the local interconnect 0.08 um past the contact at each end.
+
+Tap-to-tap spread of the drawn mux4
+   Every slice's inverter output (td) switches whenever its tap does, selected or not. In the drawn transmission gate the td and y strips face each other for the device's full width, and Magic extracts 1.2 fF from every td into y, most of it from the local interconnect and metal1 edges over the other terminal's diffusion. The taps that switch just before and after the selected one then move its delay, so the spread from ``signoff run signoff/mux4.toml`` is 3.0 ps at tt, 5.8 ps at ss and 4.0 ps at ff against 0.2 ps on the schematic, over the 2 ps budget. Adding 1.1 fF from each td to y in the schematic alone gave 2.5 ps at tt, which confirms the cause. Metal1 on only the half of each strip towards its own wiring cut the coupling to 0.8 fF and the spread to 2.2 to 4.2 ps, but left half of every strip on local interconnect alone, so it was not kept. A full y layer over every slice, to give each tap the same coupling, changed nothing (the spread follows the switching order, not the geometry) and added 2.6 fF to y. The budget needs a change to the circuit, for example tap inverters that switch only in the selected slice.
+
+Stale layout after a script error
+   Magic exits with status 0 when its Tcl script stops on an error, so ``make layout`` kept the previous mux4.mag and signoff judged the old cell. The rule now deletes the .mag and .gds before it runs Magic.
