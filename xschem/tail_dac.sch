@@ -53,7 +53,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 2120 0 0 0 {name=Mdio W=2 L=4 nf=1 mult=40 model=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2140 30 0 0 {name=l_Mdio_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2140 0 0 0 {name=l_Mdio_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 2260 0 0 0 {name=Mbase W=2 L=4 nf=1 mult=40 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 2260 0 0 0 {name=Mbase W=2 L=4 nf=1 mult=43 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 2280 30 0 0 {name=l_Mbase_S sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2280 0 0 0 {name=l_Mbase_B sig_type=std_logic lab=VSS}
@@ -205,7 +205,7 @@ C {lab_pin.sym} 7040 0 0 0 {name=l_Mrload_B sig_type=std_logic lab=VDDQ}
 C {sky130_fd_pr/res_high_po.sym} 7160 0 0 0 {name=Rrload W=1 L=13 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 7160 -30 0 0 {name=l_Rrload_P sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 7140 0 0 0 {name=l_Rrload_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 7300 0 0 0 {name=Mrin W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 7300 0 0 0 {name=Mrin W=10 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 7280 0 0 0 {name=l_Mrin_G sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 7320 0 0 0 {name=l_Mrin_B sig_type=std_logic lab=VSS}
