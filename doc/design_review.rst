@@ -120,7 +120,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L5
      - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.
      - medium
-     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the present line it is coarse 1, fine 42 (mean of -21.8 ps at tt and -14.9 ps at ss), leaving 143.9/169.3 ps of early/late reach at tt and 158.3/205.0 ps at ss against needs of 38.2/81.8 and 45.1/74.9 ps (schematic). The ff path offset is not yet measured.
+     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the four-stage line it is coarse 1, fine 27 (mean of -44.3, -48.4 and -27.2 ps at tt, ss and ff), leaving 104.4/183.2 ps of early/late reach at tt, 127.6/225.9 ps at ss and 86.2/149.6 ps at ff against needs of 15.7/104.3, 11.6/108.4 and 32.8/87.2 ps (schematic, ``make tie-code`` with both lines of the path deck at fine 27, which kept it; from fine 42 it gave 28, and from 28 it gave 27).
      - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``); the path deck's offsets at each corner in ``doc/results/review.txt`` (path_offset)
    * - L6
      - No ``cw_*`` wire load stood on the fine-stage outputs, the taps, the mux inputs or the bias and swing lines.
@@ -210,5 +210,5 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - T7
      - No pending line for the jitter-injection port or the datasheet, four review decks naming the kit's path, the model's clock at 43 % duty, no symbols for esd_sec and rail_clamp, and dq_train falling back to coarse 1, fine 63.
      - low
-     - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback and the override registers' reset at the strobe's tie code (coarse 1, fine 42).
+     - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback and the override registers' reset at the strobe's tie code (coarse 1, fine 27 on the four-stage line).
      - ``signoff/pending``; ``make review``; the model bench's iq deck; ``make netlists``; ``make logic``

@@ -602,3 +602,9 @@ Rail clamp fired on the supply ramp at ss
 
 Rail clamp lets go at the hot crossings
    Under the HBM-like event of ``bench/review/rail_clamp.sp`` the clamp held VDDQ near 1.5 V at the peak at every corner, but its 100 ns trigger timed out while the event still carried a third to a half of its peak current. At tt, ss and ff VDDQ then rose to 3.7 to 4.4 V until the clamp fired again. At ff_hot_low and ss_rc_low (``bench/crossed.tcl``) the trigger settled a little below VDDQ with the bigFET gate near 0.9 V, and VDDQ reached 10.9 and 7.4 V. A trigger of 200 ns fired on the 1 us ramp at ss (see "Rail clamp fired on the supply ramp at ss"). A first inverter skewed towards its PMOS (8 and 0.42 um) held VDDQ under 2.9 V at ss, ff_hot_low and ss_rc_low but drew 79 mA from the ramp at ss. The first stage is now a hold stage, in which a 16 um PMOS sets a node carrying 0.2 pF and a 0.42/10 um NMOS lets it fall slowly. The clamp now stays on through the decay, and VDDQ peaks at 3.5 to 3.9 V on the first edge at all seven corners while the ramp draws at most 0.018 mA. With 0.13 pF and a 0.42/16 um NMOS the clamp drew 105 mA from the ramp at ff_hot_low.
+
+Deskew line sizing
+------------------
+
+Strobe tie code not settled after one pass
+   On the four-stage line ``make tie-code`` with both lines of the path deck still at fine 42 chose coarse 1, fine 28. With both lines at fine 28 the path offset at ss moved from -45.7 to -48.4 ps and the script chose fine 27, which a third pass kept (schematic, tt, ss and ff). The two lines of the path deck do not cancel exactly, so the offset moves with their common code by a few picoseconds at ss. After a change to the line, the tie code is rerun until the path deck's own code comes back.

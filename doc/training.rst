@@ -154,7 +154,7 @@ In step 3 each DQ votes on every transition of the known sequence. A sampled bit
 
 The tap search tests fine 63 of tap 0, 1, 2 and 3 in turn and stops at the first tap that is late there. If tap 3 is still early, the DQ keeps coarse 3, fine 63 with status 2. Fine 0 of the chosen tap is then tested. If it is late on tap 0, the DQ keeps coarse 0, fine 0 with status 1. Otherwise a binary search between fine 0 (early) and fine 63 (late) takes six tests. Of the last early and late codes, the one whose vote lies nearer an even split is kept.
 
-Out of reset, on a restart and after a deskew time-out a DQ holds the strobe line's tie code (coarse 1, fine 42), so an untrained DQ has the strobe's own delay.
+Out of reset, on a restart and after a deskew time-out a DQ holds the strobe line's tie code (coarse 1, fine 27), so an untrained DQ has the strobe's own delay.
 
 In step 4 each DQ is realigned in centred mode and compares 64 words with the known sequence.
 
@@ -178,7 +178,7 @@ In step 4 each DQ is realigned in centred mode and compares 64 words with the kn
      - unchanged
    * - 4
      - time-out, 1024 cycles in alignment, deskew or check
-     - coarse 1, fine 42 after a deskew time-out
+     - coarse 1, fine 27 after a deskew time-out
    * - 5
      - bit errors in the step-4 check
      - trained codes
@@ -246,7 +246,7 @@ Registers are 32 bits wide at byte addresses on the APB port, which runs on the 
      - DQ k: bits 1:0 coarse, bits 13:8 fine, bits 22:16 alignment offset
    * - 0x40 + 4k
      - RW
-     - DQ k: bit 0 override, bits 9:8 coarse, bits 21:16 fine (reset at the tie code, coarse 1, fine 42)
+     - DQ k: bit 0 override, bits 9:8 coarse, bits 21:16 fine (reset at the tie code, coarse 1, fine 27)
    * - 0x60 + 4k
      - R
      - DQ k: bits 15:0 PRBS errors, bits 31:16 step-4 check errors

@@ -7,7 +7,7 @@ module dq_train #(
     parameter int unsigned TIMEOUT_CYCLES = 1024,
     // the strobe line's tie code, so an untrained DQ waits at the strobe's own delay
     parameter logic [1:0]  TIE_COARSE = 2'd1,
-    parameter logic [5:0]  TIE_FINE = 6'd42
+    parameter logic [5:0]  TIE_FINE = 6'd27
 ) (
     input  logic        clk,
     input  logic        rst_n,

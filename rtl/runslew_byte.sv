@@ -1,7 +1,7 @@
 module runslew_byte #(
     // the strobe line's tie code
     parameter logic [1:0]  TIE_COARSE = 2'd1,
-    parameter logic [5:0]  TIE_FINE = 6'd42
+    parameter logic [5:0]  TIE_FINE = 6'd27
 ) (
     input  logic         clk,
     input  logic         rst_n,

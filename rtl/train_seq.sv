@@ -6,7 +6,7 @@ module train_seq #(
     parameter int unsigned DQ_TIMEOUT = 1024,
     parameter int unsigned BASE_WORDS = 4,
     parameter logic [1:0]  TIE_COARSE = 2'd1,
-    parameter logic [5:0]  TIE_FINE = 6'd42
+    parameter logic [5:0]  TIE_FINE = 6'd27
 ) (
     input  logic         clk,
     input  logic         rst_n,

@@ -290,7 +290,7 @@ module tb_byte;
                 for (int k = 0; k < 8; k++) begin
                     apb_read(8'h40 + 8'(4 * k), word);
                     check($sformatf("dq%0d_override_reset", k),
-                          word[0] == 0 && word[9:8] == 2'd1 && word[21:16] == 6'd42,
+                          word[0] == 0 && word[9:8] == 2'd1 && word[21:16] == 6'd27,
                           $sformatf("override %0d coarse %0d fine %0d", word[0], word[9:8], word[21:16]));
                 end
                 command(32'h1, finished);

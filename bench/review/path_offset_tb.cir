@@ -48,7 +48,7 @@ xreset sreset 0 0 vbench vbench rst_n sky130_fd_sc_hd__buf_2
 
 xbias 0 ib_pre_dq ib_pre_dqs ib_line_dq ib_line_dqs vddq 0 bias_gen
 * data line at the strobe's tie code, so that the two lines cancel
-xrxdq dq vddq 0 vddq vddq vddq 0 vddq 0 vddq 0 0 vddq 0 vddq 0 vddq 0 0 vddq
+xrxdq dq vddq 0 vddq vddq vddq 0 vddq 0 vddq 0 0 0 vddq vddq 0 vddq vddq 0 vddq
 + ib_pre_dq ib_line_dq clk clkb ck250 rst_n q7 q6 q5 q4 q3 q2 q1 q0 vddq 0 rx_dq
 xrxdqs dqs_t dqs_c vddq 0 vddq vddq vddq 0 ib_pre_dqs ib_line_dqs rst_n clk clkb ck250 vddq 0 rx_dqs
 

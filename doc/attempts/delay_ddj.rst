@@ -28,3 +28,48 @@ Narrower input pair in the fine stage
    Before the change these corners gave 11.84 and 3.55 ps at 2.093 and 2.380 coarse steps. The pattern ran at the tap ends only, and the codes between them were not patterned. Before the change the jitter at ss rose steadily with the fine code, so fine 63 is likely still the worst, but the full sweep was not run. How far the narrower pair steers its tail at the code-0 swing was not measured directly. The change was not kept in the product, because a kept change would have to rerun the lane and every bench at every corner.
 
 The three attempts show that a smaller top-code swing alone cannot meet the goal at ss, while a smaller capacitance on the fine stages' outputs meets it at every corner on the schematic, at the tap ends, with the fine range above the 1.2 steps required.
+
+Sizing sweep of the pair, the DAC and the stage count
+------------------------------------------------------
+
+The narrower pair met the jitter goal but left the code-0 swing at ff at 1.366 times the pair's full-switching voltage, so the pair width, the DAC's base, the bit weights and the stage count were then chosen together, holding three conditions on the schematic: a code-0 swing of at least 1.5 times the full-switching voltage at ff (``bench/review/fine_swing.sp``), a fine range of at least 1.3 coarse steps at ss, which leaves 0.1 of the specification's 1.2 for the layout's wiring, and at most 20 ps of data-dependent jitter at ss at every fine code of tap 0.
+
+The review deck was first run on copies of the netlists with other pair widths and base units (ff, schematic, 26 s a run). The full-switching voltage falls only slowly with width, because the pair at its 98 % point is in moderate inversion, and the DAC's base raises the code-0 and top-code swings together, so the bit weights keep the swing span and the fine range is hardly lost. The replica's input device (``Mrin``) was kept at the pair's width in every run.
+
+=========  =================  ==================  ============
+Pair (µm)  Base units (Mdio)  Full switching (V)  Swing ratio
+=========  =================  ==================  ============
+8          40 (40)            0.2317              1.368
+9          44 (40)            0.2303              1.516
+10         43 (40)            0.2257              1.511
+11         42 (40)            0.2219              1.501
+12         42 (40)            0.2193              1.519
+=========  =================  ==================  ============
+
+Three trials followed, each run with ``tclsh bench/delay.tcl -corner ss -sweep tap0 -pattern ends -jobs 3`` (schematic, every fine code of tap 0, both fine ends of the other taps, the pattern at the tap ends) in the worktree at 894e2c5 with the change not yet committed. The third is the product's line at 284e1b1, which differs from the trial only in comments.
+
+================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
+Trial                             DDJ (ps)  Fine range   Fine range  Range (ps)  Fine      Reversals  Swing ratio  CPU-s  Iterations (sweep,
+                                            (steps)      (ps)                    step (ps)            at ff               pattern)
+================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
+five stages, 9 µm pair, base 44   17.80     1.527        125.21      370.14      2.60      0          1.516        232.2  252,385, 68,954
+four stages, 10.5 µm, base 43     20.64     1.380        113.15      358.10      2.31      0          1.522        233.3  256,098, 69,715
+four stages, 10 µm, base 43       18.87     1.326        108.67      353.62      2.23      0          1.511        225.0  255,559, 69,571
+================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
+
+The jitter is the worst over every edge of both directions, at tap 0, fine 63 in every trial (14.41 and 14.40 ps, 16.68 and 16.70 ps, 15.08 and 15.10 ps for rising and falling edges alone). The coarse step is 81.98 ps in each. The swing ratio of the first trial is from the review deck on a copy of the netlists, and those of the others from ``make build/review/ff/fine_swing.log``.
+
+Five stages at 9 µm meet all three conditions with room in each, and four stages need about 10 µm to keep 1.3 coarse steps, because a stage's delay range is about its top-code R C less its code-0 R C and four stages share what five did. At 10.5 µm four stages miss the jitter goal by 0.64 ps. At 10 µm they meet all three, by 0.026 coarse steps, 0.011 of the swing ratio and 1.13 ps, so the line now has four fine stages, as the specification names, with a 10 µm pair and a 43-unit base.
+
+The third trial was confirmed with the pattern at every fine code of tap 0, ``tclsh bench/delay.tcl -corner ss -sweep tap0 -pattern all -jobs 3`` on 284e1b1 (schematic). The worst of the 70 patterned codes is still tap 0, fine 63 at 18.87 ps, and the jitter rises with the code, 9.50 ps at fine 0, 12.00 ps at fine 21 and 14.90 ps at fine 42. The pattern took 351.2 CPU-s and 606,390 iterations.
+
+The same line, run in the CI form of the bench at each corner (``tclsh bench/delay.tcl -corner C -sweep tap0 -pattern ends -jobs 3`` on 284e1b1, schematic), gave these figures.
+
+======  ========  ===========  ==========  ==========  ==============  =========  =====
+Corner  DDJ (ps)  Fine range   Fine range  Range (ps)  Fine step (ps)  Reversals  CPU-s
+                  (steps)      (ps)
+======  ========  ===========  ==========  ==========  ==============  =========  =====
+tt      6.70      1.486        95.71       287.85      1.86            0          171.4
+ss      18.87     1.326        108.67      353.62      2.23            0          220.9
+ff      1.25      1.693        85.54       236.27      1.59            0          188.4
+======  ========  ===========  ==========  ==========  ==============  =========  =====

@@ -48,11 +48,11 @@ foreach {corner values} $corners {
     }
     close $out
 
-    # data path less strobe path; the strobe sits at its tie code, coarse 1, fine 42
+    # data path less strobe path; the strobe sits at its tie code, coarse 1, fine 27
     set out [open [file join $folder delay.txt] w]
     header $out $corner "deskew delay, data less strobe: coarse, fine, ps"
     set range [expr {$ratio * $step}]
-    set tie [expr {42 / 63.0}]
+    set tie [expr {27 / 63.0}]
     for {set coarse 0} {$coarse < 4} {incr coarse} {
         for {set fine 0} {$fine < 64} {incr fine} {
             set x [expr {$fine / 63.0}]

@@ -18,7 +18,7 @@ The simulated slice is one DQ and its strobe pair, both chiplets at the same cor
  zq pin -- zq_cal (half-leg replicas, zq_next, two zq_cmp) -- runslew_byte (train_seq, gearboxes, PRBS, APB registers)
 ```
 
-The deskew line has five slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is VDDQ/2 across the same poly as the stage loads, so the swing holds over corners. The strobe passes an identical line tied at coarse 1, fine 42, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
+The deskew line has four slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is VDDQ/2 across the same poly as the stage loads, so the swing holds over corners. The strobe passes an identical line tied at coarse 1, fine 27, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
 
 Each receive pad reaches its preamp through a secondary ESD stage (esd_sec, about 200 Ohm of poly and two small diodes at the gate), the same on DQ, DQS_t and DQS_c, so its 4 to 6 ps delay cancels between data and strobe. An RC-triggered clamp with a hold stage ties VDDQ to VSS once a byte on each chiplet (`doc/esd.rst`). deser8 is a SPICE level over two latch cells, one set and one cleared by reset.
 
@@ -81,7 +81,7 @@ Four planted faults are in the sign-off, each a patch applied to a copy of the p
 | dac_bit_weight | tail DAC bit 4 drawn with 12 units instead of 16 | fine_monotonic (2 reversals at each corner, fine 15 to 16 and 47 to 48 of tap 0) |
 | zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
 
-The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 42). At tt training put run 1 at coarse 0, fine 50 and run 2 at coarse 2, fine 45.
+The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 27). At tt training put run 1 at coarse 0, fine 50 and run 2 at coarse 2, fine 45.
 
 The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt (0.874 and 0.961 V at ss and ff), so the Vref code is 20 or 21 rather than the nominal 15. The lane's energy figure is simulated with that channel, so the termination's share already carries it. `vref_code` resets to 20 and the host writes it from the pad levels (`doc/training.rst`). The offset bench measures at the code that the receive pad levels give at its corner or sample, code 20 in 15 of the 16 samples at tt and 21 in one.
 
@@ -91,12 +91,11 @@ The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a packa
 
 - The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.0 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
 - The delay rows are judged on the extracted line, which is not drawn. On the schematic every delay row is met at every corner. CI sweeps every fine code of tap 0 and the fine ends of taps 1 to 3. The recorded full sweeps at tt, ss and ff (`doc/results/delay_full.txt`) show the other taps' fine curves within 0.03 ps of tap 0's and the worst data-dependent jitter at a tap end.
-- The line's data-dependent jitter at ss (28.76 ps) misses the project's own goal of 20 ps. Giving up fine range for settling reached about 21.7 ps at the 1.2 coarse steps that the specification needs. A fine-stage input pair narrowed from 12 to 8 um gave 13.50, 4.10 and 0.42 ps at ss, tt and ff with 1.32 coarse steps of fine range on a trial copy, and goes in with the drawn fine stage (`doc/attempts/delay_ddj.rst`).
+- The four-stage line with a 10 um fine-stage pair meets the project's own jitter goal of 20 ps on the schematic, with 6.70, 18.87 and 1.25 ps at tt, ss and ff and 1.49, 1.33 and 1.69 coarse steps of fine range (`bench/delay.tcl -sweep tap0 -pattern ends` on 284e1b1), and 18.87 ps at ss over every fine code of tap 0. The figures in the table above are those of the five-stage line with a 12 um pair (`doc/attempts/delay_ddj.rst`).
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
 - The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.5 and 252.8 in the full runs).
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
 - At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
-- The fine stage's code-0 swing at ff is 1.456 times the pair's full-switching voltage in the review deck, under the 1.5 that design review L3 asked for.
 - Every block that failed at the crossed corners is mended (`doc/crossed.rst`). That file predates esd_sec, rail_clamp and the deser8 level, whose review decks ran at the same corners (`doc/esd.rst`, design review L14), and the delay bench's full sweep, which has not run there. The passive crossings run on the project's own headers, because `signoff sim --at res=high` kept the low resistor sections in its header.
 
 ## Building and checking
