@@ -632,3 +632,9 @@ Tap-to-tap spread of the drawn mux4
 
 Stale layout after a script error
    Magic exits with status 0 when its Tcl script stops on an error, so ``make layout`` kept the previous mux4.mag and signoff judged the old cell. The rule now deletes the .mag and .gds before it runs Magic.
+
+Deskew line sizing
+------------------
+
+Strobe tie code not settled after one pass
+   On the four-stage line ``make tie-code`` with both lines of the path deck still at fine 42 chose coarse 1, fine 28. With both lines at fine 28 the path offset at ss moved from -45.7 to -48.4 ps and the script chose fine 27, which a third pass kept (schematic, tt, ss and ff). The two lines of the path deck do not cancel exactly, so the offset moves with their common code by a few picoseconds at ss. After a change to the line, the tie code is rerun until the path deck's own code comes back.
