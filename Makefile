@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every configuration in signoff/ but the locked limits it includes
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists headers layout test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay schematics crossed results signoff check beside clean
+.PHONY: all netlists headers layout test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay crossed results signoff check beside clean
 
 all: netlists headers
 
@@ -166,11 +166,6 @@ delay: netlists headers
 # ff and the crossed corners
 review-deser8: netlists
 	tclsh bench/review/deser8.tcl
-
-# schematics drawn from their descriptions in xschem/src
-DRAWN := fine_stage tail_dac restore coarse_buf mux4 clkdiv_iq preamp latch_set latch_clear esd_sec rail_clamp
-schematics:
-	for cell in $(DRAWN); do tclsh xschem/draw.tcl $$cell || exit 1; done
 
 # each block's shortest bench at the crossed corners, outside CI; writes doc/crossed.rst
 crossed: netlists

@@ -142,7 +142,7 @@ The lane's iterations count its own decks only. The benches under nice wait for 
 
 | folder | contents |
 |---|---|
-| `xschem/` | leaf cells, one block a schematic and symbol; the deskew cells are drawn by `xschem/draw.tcl` from `xschem/src` |
+| `xschem/` | leaf cells, one block a schematic and symbol, drawn in xschem (the .sch files are the sources) |
 | `spice/` | hand-written levels above the leaf cells, and the package channel |
 | `rtl/` | the byte's SystemVerilog |
 | `tb/` | the analog twin, the Verilator bench, the Icarus reset test and the training runner |
