@@ -6,7 +6,7 @@ S {}
 E {}
 T {each latch takes both its clocks from one rail, so while the buffered pair
 is high together at a crossing both latches are shut instead of both open} 0 -440 0 0 0.3 0.3 {}
-T {the only load on each 2 ghz rail, 6 um of gate} 20 -200 0 0 0.25 0.25 {}
+T {the only load on each 2 ghz rail, 6 um of gate} 20 -170 0 0 0.25 0.25 {}
 T {nand that holds the master shut
 in reset, so no device fights it} 220 -240 0 0 0.25 0.25 {}
 T {pass gate about as slow as the nand, so pull-ups
@@ -29,7 +29,7 @@ T {keepers, clocked opposite their latch
 so they never fight it} 2360 -240 0 0 0.25 0.25 {}
 T {small first stages keep the latch nodes light
 second stages 3.25x nmos, drive about 35 ff of ser8 and strobe_ser
-cw_i to cw_qb: estimated wire to ser8 and strobe_ser} 2780 -200 0 0 0.25 0.25 {}
+cw_i to cw_qb are estimated wire to ser8 and strobe_ser} 2780 -200 0 0 0.25 0.25 {}
 N 20 0 80 0 {}
 N 80 -60 80 60 {}
 N 120 -30 120 0 {}
