@@ -108,10 +108,10 @@ if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 
 # rough top-code delay of tap 0 and coarse step, to size the windows
-# the ss reach is 1.15 ns because tap 0 at fine 63 takes 1.08 ns there with
-# the corner's high poly, and the output needs another 140 ps to settle
+# the extracted line's tap 0 takes 1.14 ns at fine 0 at ss, about 210 ps
+# more than the schematic, so the reaches carry that and the settling after it
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
-set reach [expr {[string match ss* $corner] ? 1.15e-9 : ([string match ff* $corner] ? 0.7e-9 : 0.82e-9)}]
+set reach [expr {[string match ss* $corner] ? 1.45e-9 : ([string match ff* $corner] ? 0.9e-9 : 1.05e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
 # maximum time steps of taps 0 to 3 and of the pattern, which kept every
 # delay within 0.05 ps and every jitter figure within 0.3 ps of the earlier
