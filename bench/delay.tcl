@@ -1,11 +1,12 @@
 #!/usr/bin/env tclsh
 # usage: tclsh bench/delay.tcl ?-corner tt|ss|ff? ?-dir DIR? ?-sweep all|tap0|ends|CODES? ?-pattern all|ends|none?
 #     ?-taps TAPS? ?-step SECONDS|{S0 S1 S2 S3}? ?-pattern-step SECONDS? ?-jobs N?
-#     ?-sample-sweep tap0|ends|all?
+#     ?-sample-sweep tap0|ends|all? ?-extracted DIR?
 # -sweep tap0 runs every fine code of tap 0 and fine 0 and 63 of the other
 # taps. A list of fine codes as -sweep runs those codes at every tap, and
 # -taps a shorter list of taps, for design work. -jobs (or DELAY_JOBS) caps
-# the ngspice runs at once.
+# the ngspice runs at once. -extracted takes each leaf from DIR/LEAF.spice
+# where that file exists (signoff extract writes build/extracted).
 # Under signoff the header, netlist, folder and corner come from SIGNOFF_*.
 
 set root [file dirname [file dirname [file normalize [info script]]]]
@@ -32,7 +33,7 @@ proc spit {path text} {
 }
 
 set jobs [expr {[info exists ::env(DELAY_JOBS)] ? $::env(DELAY_JOBS) : 4}]
-set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -pattern-step "" -jobs $jobs -sample-sweep tap0]
+set options [dict create -corner "" -dir "" -sweep all -pattern all -taps {0 1 2 3} -step "" -pattern-step "" -jobs $jobs -sample-sweep tap0 -extracted ""]
 foreach {key value} $argv {
     if {![dict exists $options $key] || $value eq ""} {fail "unknown option or missing value: $key"}
     dict set options $key $value
@@ -89,12 +90,29 @@ if {[info exists ::env(SIGNOFF_HEADER)]} {
 } elseif {$corner in {tt ss ff}} {
     set header [file join $root build hdr $corner.spice]
     set dir [file join $root build run delay $corner]
+    if {[dict get $options -dir] ne ""} {set dir [dict get $options -dir]}
     file mkdir $dir
     set netlist [file join $dir netlist.spice]
     set leaves {bias_gen preamp tail_dac fine_stage restore coarse_buf mux4 databuf}
-    spit $netlist [join [lmap leaf $leaves {slurp [file join $root build xschem $leaf.spice]}] \n]
+    set extracted [dict get $options -extracted]
+    set sources {}
+    set taken 0
+    foreach leaf $leaves {
+        set path [file join $root build xschem $leaf.spice]
+        if {$extracted ne "" && [file exists [file join $extracted $leaf.spice]]} {
+            set path [file join $extracted $leaf.spice]
+            incr taken
+            puts "extracted leaf: $leaf from [file normalize $path]"
+        }
+        lappend sources [slurp $path]
+    }
+    if {$extracted ne "" && $taken == 0} {fail "no leaf in $extracted"}
+    spit $netlist [join $sources \n]
 } else {
     fail "no SIGNOFF_HEADER, and -corner is not tt, ss or ff"
+}
+if {[info exists ::env(SIGNOFF_HEADER)] && [dict get $options -extracted] ne ""} {
+    fail "-extracted is for runs outside signoff, which supplies its own netlist"
 }
 if {[dict get $options -dir] ne ""} {set dir [dict get $options -dir]}
 foreach path [list $header $netlist] {

@@ -4,82 +4,67 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8.sym} 300 0 0 0 {name=Mip W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+T {Rln, Rlp: W 1 L 13, the poly sets the top-code load,
+so the slowest edge settles on an RC} 40 -520 0 0 0.25 0.25 {}
+T {Mln, Mlp: W 12 L 0.35 LVT, triode trim of the load set by
+the replica, nearly off at the top code} 440 -520 0 0 0.25 0.25 {}
+T {Mip, Min: W 12 L 0.15, wide enough to switch the
+tail fully on the code-0 swing at ff} 600 -220 0 0 0.25 0.25 {}
+T {Mtail: W 4.8 L 1, mult 2, fixed slew current, six times
+the bias diode; two units as the replica tail in the DAC} 480 -110 0 0 0.25 0.25 {}
+C {sky130_fd_pr/res_high_po.sym} 160 -340 0 0 {name=Rln W=1 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 160 -370 0 0 {name=l1 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 140 -340 0 0 {name=l2 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 320 -340 0 0 {name=Mln W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 320 0 0 0 {name=l_Mip_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 440 0 0 0 {name=Min W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 340 -370 0 0 {name=l3 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 340 -340 0 1 {name=l4 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 520 -340 0 1 {name=Mlp W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 460 0 0 0 {name=l_Min_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 580 0 0 0 {name=Mtail W=4.8 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
+C {lab_pin.sym} 500 -370 0 1 {name=l5 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 500 -340 0 0 {name=l6 sig_type=std_logic lab=VDDQ}
+C {sky130_fd_pr/res_high_po.sym} 680 -340 0 0 {name=Rlp W=1 L=13 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 680 -370 0 1 {name=l7 sig_type=std_logic lab=VDDQ}
+C {lab_pin.sym} 660 -340 0 0 {name=l8 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 320 -200 0 0 {name=Mip W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 600 30 0 0 {name=l_Mtail_S sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 600 0 0 0 {name=l_Mtail_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 720 0 0 0 {name=Mlp W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 340 -200 0 1 {name=l9 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 520 -200 0 1 {name=Min W=12 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 740 -30 0 0 {name=l_Mlp_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 740 0 0 0 {name=l_Mlp_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 860 0 0 0 {name=Mln W=12 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {lab_pin.sym} 500 -200 0 0 {name=l10 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/nfet_01v8.sym} 400 -110 0 0 {name=Mtail W=4.8 L=1 nf=1 mult=2 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 880 -30 0 0 {name=l_Mln_S sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 880 0 0 0 {name=l_Mln_B sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/res_high_po.sym} 1000 0 0 0 {name=Rlp W=1 L=13 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1000 -30 0 0 {name=l_Rlp_P sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 980 0 0 0 {name=l_Rlp_B sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 1140 0 0 0 {name=Rln W=1 L=13 model=res_high_po spiceprefix=X mult=1}
-C {lab_pin.sym} 1140 -30 0 0 {name=l_Rln_P sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 1120 0 0 0 {name=l_Rln_B sig_type=std_logic lab=VSS}
-C {capa.sym} 1280 0 0 0 {name=cw_outp m=1 value=4f}
-C {lab_pin.sym} 1280 30 0 0 {name=l_cw_outp_m sig_type=std_logic lab=VSS}
-C {capa.sym} 1420 0 0 0 {name=cw_outn m=1 value=4f}
-C {lab_pin.sym} 1420 30 0 0 {name=l_cw_outn_m sig_type=std_logic lab=VSS}
-N 560 0 560 -80 {}
-C {ipin.sym} 0 -80 0 0 {name=p1 lab=bias}
-N 0 -80 560 -80 {}
-N 420 0 420 -100 {}
-C {ipin.sym} 40 -100 0 0 {name=p2 lab=inn}
-N 40 -100 420 -100 {}
-N 280 0 280 -120 {}
-C {ipin.sym} 80 -120 0 0 {name=p3 lab=inp}
-N 80 -120 280 -120 {}
-N 320 -30 320 -140 {}
-N 1420 -30 1420 -140 {}
-N 880 30 880 80 {}
-N 1140 30 1140 80 {}
-N 200 -140 200 80 {}
-C {opin.sym} -120 -140 0 0 {name=p4 lab=outn}
-N -120 -140 200 -140 {}
-N 200 -140 320 -140 {}
-N 320 -140 1420 -140 {}
-N 200 80 880 80 {}
-N 880 80 1140 80 {}
-N 460 -30 460 -160 {}
-N 1280 -30 1280 -160 {}
-N 740 30 740 100 {}
-N 1000 30 1000 100 {}
-N 180 -160 180 100 {}
-C {opin.sym} -80 -160 0 0 {name=p5 lab=outp}
-N -80 -160 180 -160 {}
-N 180 -160 460 -160 {}
-N 460 -160 1280 -160 {}
-N 180 100 740 100 {}
-N 740 100 1000 100 {}
-N 600 -30 600 -180 {}
-N 320 30 320 120 {}
-N 460 30 460 120 {}
-N 160 -180 160 120 {}
-N 160 -180 600 -180 {}
-N 160 120 320 120 {}
-N 320 120 460 120 {}
-N 700 0 700 -200 {}
-N 840 0 840 -200 {}
-C {ipin.sym} -40 -200 0 0 {name=p6 lab=vswing}
-N -40 -200 700 -200 {}
-N 700 -200 840 -200 {}
-C {iopin.sym} -160 160 0 0 {name=p7 lab=VDDQ}
-C {iopin.sym} -200 160 0 0 {name=p8 lab=VSS}
-T {Mip, Min: wide enough to switch the tail fully on the code-0 swing at ff} 300 200 0 0 0.25 0.25 {}
-T {Mtail: fixed slew current, six times the bias diode} 300 230 0 0 0.25 0.25 {}
-T {Mlp, Mln: triode trim of the load, set by the replica; nearly off at the top code} 300 260 0 0 0.25 0.25 {}
-T {Rlp, Rln: poly sets the top-code load, so the slowest edge settles on an RC} 300 290 0 0 0.25 0.25 {}
-T {cw_outp, cw_outn: estimated wire to the next stage} 300 320 0 0 0.25 0.25 {}
-T {drawn by xschem/draw.tcl from xschem/src/fine_stage.tcl} 300 -280 0 0 0.25 0.25 {}
+C {lab_pin.sym} 420 -110 0 1 {name=l11 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 420 -60 0 1 {name=l12 sig_type=std_logic lab=VSS}
+C {ipin.sym} 120 -200 0 0 {name=p1 lab=inp}
+C {ipin.sym} 720 -200 0 1 {name=p2 lab=inn}
+C {ipin.sym} 240 -110 0 0 {name=p3 lab=bias}
+C {ipin.sym} 120 -420 0 0 {name=p4 lab=vswing}
+C {opin.sym} 800 -270 0 0 {name=p5 lab=outp}
+C {opin.sym} 40 -270 0 1 {name=p6 lab=outn}
+C {iopin.sym} 40 -60 0 1 {name=p7 lab=VDDQ}
+C {iopin.sym} 40 -30 0 1 {name=p8 lab=VSS}
+N 40 -270 160 -270 {}
+N 160 -310 160 -270 {}
+N 160 -270 340 -270 {}
+N 340 -310 340 -270 {}
+N 340 -270 340 -230 {}
+N 500 -310 500 -270 {}
+N 500 -270 680 -270 {}
+N 680 -310 680 -270 {}
+N 680 -270 800 -270 {}
+N 500 -270 500 -230 {}
+N 340 -170 340 -140 {}
+N 500 -170 500 -140 {}
+N 340 -140 420 -140 {}
+N 420 -140 500 -140 {}
+N 420 -80 420 -60 {}
+N 240 -110 380 -110 {}
+N 120 -200 300 -200 {}
+N 540 -200 720 -200 {}
+N 120 -420 280 -420 {}
+N 280 -420 280 -340 {}
+N 280 -340 300 -340 {}
+N 280 -420 560 -420 {}
+N 560 -420 560 -340 {}
+N 540 -340 560 -340 {}
