@@ -87,6 +87,7 @@ set x_turn [expr {$xc + $pair_half + 0.425}]
 set x_inp [expr {$xc - $pair_half - 0.325}]
 set res_y [expr {0.7 + 8.58}]
 set rail 0.5
+set half 0.1
 
 # pair: dummy, ABBA units of two fingers, dummy; A is Mip (inp, outn)
 proc finger_x {position} {
@@ -125,6 +126,27 @@ place poly [expr {$width - $res_x}] $res_y
 flatten fine_stage
 load fine_stage
 
+# The procedures run metal1 the full length of every source and drain, which
+# couples each output to the tail and VDDQ strips beside it. Strips of the
+# pair and the loads' drains keep their local interconnect, and metal1 only
+# at one contact under their via.
+proc bare {x y1 y2} {
+    box [um [expr {$x - 0.15}]] [um $y1] [um [expr {$x + 0.15}]] [um $y2]
+    erase metal1
+    erase viali
+}
+for {set index 0} {$index <= $positions} {incr index} {
+    bare [strip_x $index] [expr {$pair_bottom - 0.01}] [expr {$pair_top + 0.01}]
+}
+foreach x [list [expr {$xc - $load_dx}] [expr {$xc + $load_dx}]] {
+    foreach dx {-1.28 -0.64 0 0.64 1.28} {
+        bare [expr {$x + $dx}] [expr {$load_bottom - 0.01}] [expr {$load_top + 0.01}]
+    }
+}
+proc contact {x y} {
+    rect viali [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}]
+}
+
 # gate pads of each run of units of one device joined in poly, li and metal1
 set runs {}
 set start 0
@@ -153,39 +175,40 @@ rect metal1 [expr {$x_inp - 0.16}] [expr {$y_a - 0.115}] [expr {$a_last + 0.145}
 rect metal1 [expr {$b_first - 0.145}] [expr {$y_b - 0.115}] [expr {$b_last + 0.145}] [expr {$y_b + 0.115}]
 via1 $x_inp $y_a
 via1 $xc [expr {$y_b + 0.03}]
-rect metal2 0 [expr {$y_a - 0.15}] $x_inp [expr {$y_a + 0.15}]
-rect metal2 0 [expr {$y_b - 0.15}] $xc [expr {$y_b + 0.15}]
+rect metal2 0 [expr {$y_a - $half}] $x_inp [expr {$y_a + $half}]
+rect metal2 0 [expr {$y_b - $half}] $xc [expr {$y_b + $half}]
 
 # dummies' gates on the tail, so that all their terminals are one net
 foreach position [list 0 [expr {$positions - 1}]] {
     set x [finger_x $position]
-    rect metal1 [expr {$x - 0.335}] [expr {$pair_top - 0.1}] [expr {$x + 0.335}] [expr {$y_b + 0.115}]
+    rect metal1 [expr {$x - 0.4}] [expr {$pair_top - 0.35}] [expr {$x + 0.4}] [expr {$y_b + 0.115}]
+    contact [expr {$x - $pitch / 2}] [expr {$pair_top - 0.2}]
+    contact [expr {$x + $pitch / 2}] [expr {$pair_top - 0.2}]
 }
 
 # pair strips to the tail, outp and outn buses in metal2
 for {set index 1} {$index < $positions} {incr index 2} {
     via1 [strip_x $index] $y_tail
+    contact [strip_x $index] $y_tail
 }
 for {set index 2} {$index < $positions - 1} {incr index 2} {
-    if {[lindex $unit_of [expr {($index - 2) / 2}]] eq "A"} {
-        via1 [strip_x $index] $y_outn
-    } else {
-        via1 [strip_x $index] $y_outp
-    }
+    set y [expr {[lindex $unit_of [expr {($index - 2) / 2}]] eq "A" ? $y_outn : $y_outp}]
+    via1 [strip_x $index] $y
+    contact [strip_x $index] $y
 }
 rect metal2 [expr {[strip_x 1] - 0.16}] [expr {$y_tail - 0.16}] [expr {[strip_x [expr {$positions - 1}]] + 0.16}] [expr {$y_tail + 0.16}]
 set right_x [expr {$width - $res_x}]
-rect metal2 [expr {$res_x - 0.16}] [expr {$y_outp - 0.16}] [expr {$x_turn + 0.15}] [expr {$y_outp + 0.16}]
-rect metal2 [expr {[strip_x 2] - 0.16}] [expr {$y_outn - 0.16}] [expr {$right_x + 0.16}] [expr {$y_outn + 0.16}]
+rect metal2 [expr {$res_x - 0.16}] [expr {$y_outp - $half}] [expr {$x_turn + $half}] [expr {$y_outp + $half}]
+rect metal2 [expr {[strip_x 2] - 0.16}] [expr {$y_outn - $half}] [expr {$right_x + 0.16}] [expr {$y_outn + $half}]
 
 # outputs to the right edge at the inputs' heights
-rect metal2 [expr {$x_turn - 0.15}] [expr {$y_a - 0.15}] [expr {$x_turn + 0.15}] [expr {$y_outp + 0.15}]
-rect metal2 [expr {$x_turn - 0.15}] [expr {$y_a - 0.15}] $width [expr {$y_a + 0.15}]
-rect metal2 [expr {$right_x - 0.16}] [expr {$y_b - 0.15}] $width [expr {$y_b + 0.15}]
+rect metal2 [expr {$x_turn - $half}] [expr {$y_a - $half}] [expr {$x_turn + $half}] [expr {$y_outp + $half}]
+rect metal2 [expr {$x_turn - $half}] [expr {$y_a - $half}] $width [expr {$y_a + $half}]
+rect metal2 [expr {$right_x - 0.16}] [expr {$y_b - $half}] $width [expr {$y_b + $half}]
 
 # output columns in metal1 from the poly's lower head to the loads
 foreach x [list $res_x $right_x] {
-    rect metal1 [expr {$x - 0.2}] 2.0 [expr {$x + 0.2}] [expr {$y_load + 0.16}]
+    rect metal1 [expr {$x - 0.115}] 2.0 [expr {$x + 0.115}] [expr {$y_load + 0.16}]
     via1 $x $y_load
 }
 via1 $res_x $y_outp
@@ -214,14 +237,16 @@ foreach side {-1 1} {
     via1 $x $y_vswing
     via2 $x $y_vswing
     foreach dx {-1.28 0 1.28} {
-        rect metal1 [expr {$x + $dx - 0.115}] [expr {$load_top - 0.05}] [expr {$x + $dx + 0.115}] [expr {$height - $rail + 0.05}]
+        rect metal1 [expr {$x + $dx - 0.115}] [expr {$load_top - 0.3}] [expr {$x + $dx + 0.115}] [expr {$height - $rail + 0.05}]
+        contact [expr {$x + $dx}] [expr {$load_top - 0.15}]
     }
     foreach dx {-0.64 0.64} {
         via1 [expr {$x + $dx}] $y_load
+        contact [expr {$x + $dx}] $y_load
     }
     set column [expr {$side < 0 ? $res_x : $right_x}]
     set inner [expr {$x - $side * 0.64}]
-    rect metal2 [expr {min($column, $inner) - 0.16}] [expr {$y_load - 0.16}] [expr {max($column, $inner) + 0.16}] [expr {$y_load + 0.16}]
+    rect metal2 [expr {min($column, $inner) - 0.16}] [expr {$y_load - $half}] [expr {max($column, $inner) + 0.16}] [expr {$y_load + $half}]
 }
 rect metal3 0 [expr {$y_vswing - 0.2}] $width [expr {$y_vswing + 0.2}]
 
@@ -246,10 +271,10 @@ rect nsubdiffcont [expr {$xc - 3.28}] [expr {$height - 0.45}] [expr {$xc + 3.28}
 rect viali [expr {$xc - 3.0}] [expr {$height - 0.45}] [expr {$xc + 3.0}] [expr {$height - 0.28}]
 
 # ports
-pin inp metal2 0 [expr {$y_a - 0.15}] 0.3 [expr {$y_a + 0.15}]
-pin inn metal2 0 [expr {$y_b - 0.15}] 0.3 [expr {$y_b + 0.15}]
-pin outp metal2 [expr {$width - 0.3}] [expr {$y_a - 0.15}] $width [expr {$y_a + 0.15}]
-pin outn metal2 [expr {$width - 0.3}] [expr {$y_b - 0.15}] $width [expr {$y_b + 0.15}]
+pin inp metal2 0 [expr {$y_a - $half}] 0.3 [expr {$y_a + $half}]
+pin inn metal2 0 [expr {$y_b - $half}] 0.3 [expr {$y_b + $half}]
+pin outp metal2 [expr {$width - 0.3}] [expr {$y_a - $half}] $width [expr {$y_a + $half}]
+pin outn metal2 [expr {$width - 0.3}] [expr {$y_b - $half}] $width [expr {$y_b + $half}]
 pin bias metal3 0 [expr {$y_bias - 0.2}] 0.4 [expr {$y_bias + 0.2}]
 pin vswing metal3 0 [expr {$y_vswing - 0.2}] 0.4 [expr {$y_vswing + 0.2}]
 pin VDDQ metal1 0 [expr {$height - $rail}] 0.5 $height
