@@ -68,9 +68,10 @@ set res_x 1.2
 set xc [expr {$res_x + 1.45 + max($tap_dx + 0.205, 3.625)}]
 set width [expr {2 * $xc}]
 set height 18.1
-set tail_bottom 1.0
-set tail_top 3.4
+set tail_bottom 0.75
+set tail_top 3.15
 set y_bias [expr {$tail_top + 0.275}]
+set bias_rail 1.6
 set y_a 4.3
 set pair_bottom [expr {$y_a + 0.275}]
 set pair_top [expr {$pair_bottom + $finger_w}]
@@ -81,6 +82,7 @@ set y_outn [expr {$pair_top - 0.4}]
 set y_vswing [expr {$y_b + 0.75}]
 set load_bottom [expr {$y_vswing + 0.32}]
 set load_top [expr {$load_bottom + 3}]
+set vswing_rail [expr {$load_top + 1}]
 set y_load [expr {$load_bottom + 1.5}]
 set load_dx 1.8
 set x_turn [expr {$xc + $pair_half + 0.425}]
@@ -227,8 +229,9 @@ foreach dx {-1.29 1.29} {
 }
 rect metal1 [expr {$xc - 2.385}] [expr {$y_bias - 0.115}] [expr {$xc + 2.385}] [expr {$y_bias + 0.115}]
 via1 [expr {$xc + 0.645}] $y_bias
-via2 [expr {$xc + 0.645}] $y_bias
-rect metal3 0 [expr {$y_bias - 0.2}] $width [expr {$y_bias + 0.2}]
+rect metal2 [expr {$xc + 0.645 - 0.15}] $bias_rail [expr {$xc + 0.645 + 0.15}] $y_bias
+via2 [expr {$xc + 0.645}] $bias_rail
+rect metal3 0 [expr {$bias_rail - 0.2}] $width [expr {$bias_rail + 0.2}]
 
 # loads: sources up to VDDQ, drains to the output columns, gates on vswing
 foreach side {-1 1} {
@@ -236,6 +239,7 @@ foreach side {-1 1} {
     rect metal1 [expr {$x - 1.115}] [expr {$y_vswing - 0.115}] [expr {$x + 1.115}] [expr {$y_vswing + 0.115}]
     via1 $x $y_vswing
     via2 $x $y_vswing
+    rect metal3 [expr {$x - 0.17}] $y_vswing [expr {$x + 0.17}] $vswing_rail
     foreach dx {-1.28 0 1.28} {
         rect metal1 [expr {$x + $dx - 0.115}] [expr {$load_top - 0.3}] [expr {$x + $dx + 0.115}] [expr {$height - $rail + 0.05}]
         contact [expr {$x + $dx}] [expr {$load_top - 0.15}]
@@ -248,7 +252,7 @@ foreach side {-1 1} {
     set inner [expr {$x - $side * 0.64}]
     rect metal2 [expr {min($column, $inner) - 0.16}] [expr {$y_load - $half}] [expr {max($column, $inner) + 0.16}] [expr {$y_load + $half}]
 }
-rect metal3 0 [expr {$y_vswing - 0.2}] $width [expr {$y_vswing + 0.2}]
+rect metal3 0 [expr {$vswing_rail - 0.2}] $width [expr {$vswing_rail + 0.2}]
 
 # rails, substrate taps under VSS and up both sides of the pair, well tap under VDDQ
 rect metal1 0 0 $width $rail
@@ -275,8 +279,8 @@ pin inp metal2 0 [expr {$y_a - $half}] 0.3 [expr {$y_a + $half}]
 pin inn metal2 0 [expr {$y_b - $half}] 0.3 [expr {$y_b + $half}]
 pin outp metal2 [expr {$width - 0.3}] [expr {$y_a - $half}] $width [expr {$y_a + $half}]
 pin outn metal2 [expr {$width - 0.3}] [expr {$y_b - $half}] $width [expr {$y_b + $half}]
-pin bias metal3 0 [expr {$y_bias - 0.2}] 0.4 [expr {$y_bias + 0.2}]
-pin vswing metal3 0 [expr {$y_vswing - 0.2}] 0.4 [expr {$y_vswing + 0.2}]
+pin bias metal3 0 [expr {$bias_rail - 0.2}] 0.4 [expr {$bias_rail + 0.2}]
+pin vswing metal3 0 [expr {$vswing_rail - 0.2}] 0.4 [expr {$vswing_rail + 0.2}]
 pin VDDQ metal1 0 [expr {$height - $rail}] 0.5 $height
 pin VSS metal1 0 0 0.5 $rail
 
