@@ -64,10 +64,8 @@ set pitch 0.48
 set positions [expr {2 * $pair_nf + 2}]
 set pair_half [expr {($positions - 1) * $pitch / 2 + 0.365}]
 set tap_dx [expr {max(3.45, $pair_half + 0.925)}]
-set res_x 1.2
-set xc [expr {$res_x + 1.45 + max($tap_dx + 0.205, 3.625)}]
+set xc [expr {$tap_dx + 0.55}]
 set width [expr {2 * $xc}]
-set height 18.1
 set tail_bottom 0.75
 set tail_top 3.15
 set y_bias [expr {$tail_top + 0.275}]
@@ -82,12 +80,16 @@ set y_outn [expr {$pair_top - 0.4}]
 set y_vswing [expr {$y_b + 0.75}]
 set load_bottom [expr {$y_vswing + 0.32}]
 set load_top [expr {$load_bottom + 3}]
-set vswing_rail [expr {$load_top + 1}]
+set vddq_bottom [expr {$load_top + 0.5}]
+set vddq_top [expr {$vddq_bottom + 0.5}]
+set vswing_rail [expr {$vddq_bottom + 0.25}]
 set y_load [expr {$load_bottom + 1.5}]
 set load_dx 1.8
 set x_turn [expr {$xc + $pair_half + 0.425}]
 set x_inp [expr {$xc - $pair_half - 0.325}]
-set res_y [expr {0.7 + 8.58}]
+set x_outn [expr {$x_turn + 0.4}]
+set res_y [expr {$vddq_top + 0.8 + 8.58}]
+set height [expr {$res_y + 8.8}]
 set rail 0.5
 set half 0.1
 
@@ -122,8 +124,8 @@ for {set unit 0} {$unit < $units} {incr unit} {
 place tail $xc [expr {($tail_bottom + $tail_top) / 2 - $tail_dy}]
 place load [expr {$xc - $load_dx}] [expr {$y_load - $load_dy}]
 place load [expr {$xc + $load_dx}] [expr {$y_load - $load_dy}]
-place poly $res_x $res_y
-place poly [expr {$width - $res_x}] $res_y
+place poly [expr {$xc - $load_dx}] $res_y
+place poly [expr {$xc + $load_dx}] $res_y
 
 flatten fine_stage
 load fine_stage
@@ -199,23 +201,23 @@ for {set index 2} {$index < $positions - 1} {incr index 2} {
     contact [strip_x $index] $y
 }
 rect metal2 [expr {[strip_x 1] - 0.16}] [expr {$y_tail - 0.16}] [expr {[strip_x [expr {$positions - 1}]] + 0.16}] [expr {$y_tail + 0.16}]
-set right_x [expr {$width - $res_x}]
-rect metal2 [expr {$res_x - 0.16}] [expr {$y_outp - $half}] [expr {$x_turn + $half}] [expr {$y_outp + $half}]
-rect metal2 [expr {[strip_x 2] - 0.16}] [expr {$y_outn - $half}] [expr {$right_x + 0.16}] [expr {$y_outn + $half}]
+set link_p [strip_x [expr {$positions / 2 - 1}]]
+set link_n [strip_x [expr {$positions - 2}]]
+rect metal2 [expr {$link_p - 0.19}] [expr {$y_outp - $half}] [expr {$x_turn + $half}] [expr {$y_outp + $half}]
+rect metal2 [expr {[strip_x 2] - 0.16}] [expr {$y_outn - $half}] [expr {$x_outn + $half}] [expr {$y_outn + $half}]
 
 # outputs to the right edge at the inputs' heights
 rect metal2 [expr {$x_turn - $half}] [expr {$y_a - $half}] [expr {$x_turn + $half}] [expr {$y_outp + $half}]
 rect metal2 [expr {$x_turn - $half}] [expr {$y_a - $half}] $width [expr {$y_a + $half}]
-rect metal2 [expr {$right_x - 0.16}] [expr {$y_b - $half}] $width [expr {$y_b + $half}]
+rect metal2 [expr {$x_outn - $half}] [expr {$y_outn - $half}] [expr {$x_outn + $half}] [expr {$y_b + $half}]
+rect metal2 [expr {$x_outn - $half}] [expr {$y_b - $half}] $width [expr {$y_b + $half}]
 
-# output columns in metal1 from the poly's lower head to the loads
-foreach x [list $res_x $right_x] {
-    rect metal1 [expr {$x - 0.115}] 2.0 [expr {$x + 0.115}] [expr {$y_load + 0.16}]
-    via1 $x $y_load
+# outputs up to the loads in metal3, over the inn and outn wires
+foreach x [list $link_p $link_n] y [list $y_outp $y_outn] {
+    via2 $x $y
+    via2 $x $y_load
+    rect metal3 [expr {$x - 0.17}] $y [expr {$x + 0.17}] $y_load
 }
-via1 $res_x $y_outp
-via1 $right_x $y_outn
-via1 $right_x $y_b
 
 # tail: sources down to VSS, drains up to the pair's tail bus, gate on bias
 foreach dx {-2.58 0 2.58} {
@@ -233,30 +235,41 @@ rect metal2 [expr {$xc + 0.645 - 0.15}] $bias_rail [expr {$xc + 0.645 + 0.15}] $
 via2 [expr {$xc + 0.645}] $bias_rail
 rect metal3 0 [expr {$bias_rail - 0.2}] $width [expr {$bias_rail + 0.2}]
 
-# loads: sources up to VDDQ, drains to the output columns, gates on vswing
+# loads: sources up to VDDQ, drains to the outputs, gates on vswing
 foreach side {-1 1} {
     set x [expr {$xc + $side * $load_dx}]
     rect metal1 [expr {$x - 1.115}] [expr {$y_vswing - 0.115}] [expr {$x + 1.115}] [expr {$y_vswing + 0.115}]
-    via1 $x $y_vswing
-    via2 $x $y_vswing
-    rect metal3 [expr {$x - 0.17}] $y_vswing [expr {$x + 0.17}] $vswing_rail
+    set outer [expr {$x + $side * 0.96}]
+    via1 $outer $y_vswing
+    via2 $outer $y_vswing
+    rect metal3 [expr {$outer - 0.17}] $y_vswing [expr {$outer + 0.17}] $vswing_rail
     foreach dx {-1.28 0 1.28} {
-        rect metal1 [expr {$x + $dx - 0.115}] [expr {$load_top - 0.3}] [expr {$x + $dx + 0.115}] [expr {$height - $rail + 0.05}]
+        rect metal1 [expr {$x + $dx - 0.115}] [expr {$load_top - 0.3}] [expr {$x + $dx + 0.115}] [expr {$vddq_bottom + 0.05}]
         contact [expr {$x + $dx}] [expr {$load_top - 0.15}]
     }
     foreach dx {-0.64 0.64} {
         via1 [expr {$x + $dx}] $y_load
         contact [expr {$x + $dx}] $y_load
     }
-    set column [expr {$side < 0 ? $res_x : $right_x}]
-    set inner [expr {$x - $side * 0.64}]
-    rect metal2 [expr {min($column, $inner) - 0.16}] [expr {$y_load - $half}] [expr {max($column, $inner) + 0.16}] [expr {$y_load + $half}]
+    set ends [list [expr {$x - 0.64}] [expr {$x + 0.64}] [expr {$side < 0 ? $link_p : $link_n}]]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$ends] - 0.19}] [expr {$y_load - $half}] [expr {[tcl::mathfunc::max {*}$ends] + 0.19}] [expr {$y_load + $half}]
+
+    # up across VDDQ to the poly's lower head
+    set head [expr {$res_y - 7.5}]
+    set up [expr {$x - $side * 0.64}]
+    rect metal2 [expr {$up - $half}] $y_load [expr {$up + $half}] $head
+    via1 $up $head
+    rect metal1 [expr {min($x, $up)}] [expr {$head - 0.16}] [expr {max($x, $up)}] [expr {$head + 0.16}]
 }
+
+# the poly's upper heads to VDDQ
+rect metal1 [expr {$xc - $load_dx}] [expr {$res_y + 7.25}] [expr {$xc + $load_dx}] [expr {$res_y + 7.75}]
+rect metal1 [expr {$xc - 0.3}] [expr {$vddq_top - 0.1}] [expr {$xc + 0.3}] [expr {$res_y + 7.75}]
 rect metal3 0 [expr {$vswing_rail - 0.2}] $width [expr {$vswing_rail + 0.2}]
 
 # rails, substrate taps under VSS and up both sides of the pair, well tap under VDDQ
 rect metal1 0 0 $width $rail
-rect metal1 0 [expr {$height - $rail}] $width $height
+rect metal1 0 $vddq_bottom $width $vddq_top
 set tap_left [expr {$xc - $tap_dx}]
 set tap_right [expr {$xc + $tap_dx}]
 rect psubdiff [expr {$tap_left - 0.205}] 0.1 [expr {$tap_right + 0.205}] 0.4
@@ -268,11 +281,11 @@ foreach x [list $tap_left $tap_right] {
     rect locali [expr {$x - 0.085}] 0.085 [expr {$x + 0.085}] [expr {$y_b - 0.04}]
     rect psubdiffcont [expr {$x - 0.085}] 0.165 [expr {$x + 0.085}] [expr {$y_b - 0.12}]
 }
-rect nwell [expr {$xc - 3.625}] [expr {$y_vswing - 0.2}] [expr {$xc + 3.625}] $height
-rect nsubdiff [expr {$xc - 3.4}] [expr {$height - 0.515}] [expr {$xc + 3.4}] [expr {$height - 0.215}]
-rect locali [expr {$xc - 3.36}] [expr {$height - 0.45}] [expr {$xc + 3.36}] [expr {$height - 0.28}]
-rect nsubdiffcont [expr {$xc - 3.28}] [expr {$height - 0.45}] [expr {$xc + 3.28}] [expr {$height - 0.28}]
-rect viali [expr {$xc - 3.0}] [expr {$height - 0.45}] [expr {$xc + 3.0}] [expr {$height - 0.28}]
+rect nwell 0 [expr {$y_vswing - 0.2}] $width [expr {$vddq_top + 0.1}]
+rect nsubdiff [expr {$xc - 3.4}] [expr {$vddq_top - 0.515}] [expr {$xc + 3.4}] [expr {$vddq_top - 0.215}]
+rect locali [expr {$xc - 3.36}] [expr {$vddq_top - 0.45}] [expr {$xc + 3.36}] [expr {$vddq_top - 0.28}]
+rect nsubdiffcont [expr {$xc - 3.28}] [expr {$vddq_top - 0.45}] [expr {$xc + 3.28}] [expr {$vddq_top - 0.28}]
+rect viali [expr {$xc - 3.0}] [expr {$vddq_top - 0.45}] [expr {$xc + 3.0}] [expr {$vddq_top - 0.28}]
 
 # ports
 pin inp metal2 0 [expr {$y_a - $half}] 0.3 [expr {$y_a + $half}]
@@ -281,7 +294,7 @@ pin outp metal2 [expr {$width - 0.3}] [expr {$y_a - $half}] $width [expr {$y_a +
 pin outn metal2 [expr {$width - 0.3}] [expr {$y_b - $half}] $width [expr {$y_b + $half}]
 pin bias metal3 0 [expr {$bias_rail - 0.2}] 0.4 [expr {$bias_rail + 0.2}]
 pin vswing metal3 0 [expr {$vswing_rail - 0.2}] 0.4 [expr {$vswing_rail + 0.2}]
-pin VDDQ metal1 0 [expr {$height - $rail}] 0.5 $height
+pin VDDQ metal1 0 $vddq_bottom 0.5 $vddq_top
 pin VSS metal1 0 0 0.5 $rail
 
 select top cell
