@@ -602,3 +602,15 @@ Rail clamp fired on the supply ramp at ss
 
 Rail clamp lets go at the hot crossings
    Under the HBM-like event of ``bench/review/rail_clamp.sp`` the clamp held VDDQ near 1.5 V at the peak at every corner, but its 100 ns trigger timed out while the event still carried a third to a half of its peak current. At tt, ss and ff VDDQ then rose to 3.7 to 4.4 V until the clamp fired again. At ff_hot_low and ss_rc_low (``bench/crossed.tcl``) the trigger settled a little below VDDQ with the bigFET gate near 0.9 V, and VDDQ reached 10.9 and 7.4 V. A trigger of 200 ns fired on the 1 us ramp at ss (see "Rail clamp fired on the supply ramp at ss"). A first inverter skewed towards its PMOS (8 and 0.42 um) held VDDQ under 2.9 V at ss, ff_hot_low and ss_rc_low but drew 79 mA from the ramp at ss. The first stage is now a hold stage, in which a 16 um PMOS sets a node carrying 0.2 pF and a 0.42/10 um NMOS lets it fall slowly. The clamp now stays on through the decay, and VDDQ peaks at 3.5 to 3.9 V on the first edge at all seven corners while the ramp draws at most 0.018 mA. With 0.13 pF and a 0.42/16 um NMOS the clamp drew 105 mA from the ramp at ff_hot_low.
+
+Drawn fine stage
+----------------
+
+Output nodes twice the wiring budget
+   The first drawing of the fine stage (``layout/fine_stage.tcl`` at f394e43) extracted 8.54 fF on outp and 7.60 fF on outn, against a budget of 4 fF a node, and the ss jitter of tap 0 rose from 18.20 ps on the schematic to 36.20 ps (``bench/delay.tcl -corner ss -sweep tap0 -pattern all`` with the extracted stage). The kit's procedures run metal1 the whole length of every source and drain, so each drain strip lay beside tail and VDDQ strips over its full width, and the poly loads stood beside the core with their output heads at the bottom of the cell, 8 um of metal1 from the load transistors. The strips of the pair and of the loads now keep only their local interconnect with one contact under a via, and the poly loads stand above the load transistors, fed from their drains through a short metal2 rise. The outputs extract 5.01 and 4.84 fF, of which about 1.1 fF a node lies between each drain strip and the tail strips beside it.
+
+Magic crashed after the device cells were deleted
+   Deleting the per-device cells with ``cellname delete`` after ``flatten`` made Magic 8.3 crash at the next ``drc check``, with no message. The script now keeps those cells in memory and saves only ``fine_stage``.
+
+Via pads beside narrower wires
+   Magic's rules flagged met2.2 where a via pad of 0.32 um stood 0.02 um proud of a 0.30 um bus next to another pad of the same net, met1.2 where the inn via's pad came within 0.115 um of a tail strip's end, and via2.4a where a metal2 pad gave a via2 only 0.03 um of extra enclosure. Buses that carry several vias are now as wide as the pads, the inn via sits 0.03 um higher, and a via2's metal2 pad is 0.38 um long.

@@ -28,3 +28,69 @@ Narrower input pair in the fine stage
    Before the change these corners gave 11.84 and 3.55 ps at 2.093 and 2.380 coarse steps. The pattern ran at the tap ends only, and the codes between them were not patterned. Before the change the jitter at ss rose steadily with the fine code, so fine 63 is likely still the worst, but the full sweep was not run. How far the narrower pair steers its tail at the code-0 swing was not measured directly. The change was not kept in the product, because a kept change would have to rerun the lane and every bench at every corner.
 
 The three attempts show that a smaller top-code swing alone cannot meet the goal at ss, while a smaller capacitance on the fine stages' outputs meets it at every corner on the schematic, at the tap ends, with the fine range above the 1.2 steps required.
+
+Extracted fine stage
+--------------------
+
+The fine stage is drawn in ``layout/fine_stage.tcl`` and extracted by ``signoff extract signoff/fine_stage.toml fine_stage`` (Magic, capacitance only) into ``build/extracted/fine_stage.spice``. Each run below is ``tclsh bench/delay.tcl -corner ss -sweep tap0 -pattern all -extracted DIR`` (every fine code of tap 0 and the fine ends of the other taps, the 32-bit pattern at each of them), where DIR held a copy of that drawing's extraction, so the extracted stage stood in all five fine stages and the level stage and every other leaf came from its schematic. The schematic row is the same command without ``-extracted``. The runs took ``-jobs 1`` or ``-jobs 2``, which moves no figure. The schematic has no wire loads on the stage's outputs since it was drawn, so its row gives the stage with no wiring at all. The delay bench is that of 080b7ec in every run. The output and input columns give the extracted capacitance of each node to every other net, summed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine stage
+     - Layout commit
+     - outp / outn (fF)
+     - inp / inn (fF)
+     - DDJ (ps)
+     - Fine range (steps)
+     - Range (ps)
+     - Fine step (ps)
+     - Reversals
+     - CPU-s
+     - Iterations
+   * - Schematic, W 12
+     - (080b7ec)
+     - 0 / 0
+     - 0 / 0
+     - 18.20
+     - 1.560
+     - 372.86
+     - 2.74
+     - 0
+     - 555.0
+     - 847,482
+   * - Extracted, W 12, first drawing
+     - f394e43
+     - 8.54 / 7.60
+     - 2.52 / 2.24
+     - 36.20
+     - 1.775
+     - 390.44
+     - 3.38
+     - 0
+     - 798.6
+     - 831,025
+   * - Extracted, W 12, strips bare
+     - 518f6d9
+     - 5.57 / 4.92
+     - 2.30 / 1.99
+     - 26.70
+     - 1.596
+     - 375.81
+     - 3.14
+     - 0
+     - 813.8
+     - 831,854
+   * - Extracted, W 12, loads above
+     - 172bbb7
+     - 5.01 / 4.84
+     - 1.86 / 1.70
+     - 24.80
+     - 1.573
+     - 373.92
+     - 3.10
+     - 0
+     - 718.2
+     - 832,428
+
+The worst code was tap 0, fine 63 in every run, where the one-direction spreads were 14.16 and 14.20 ps on the schematic and 15.65 and 16.40 ps on the last drawing. The last drawing meets the specification's 30 ps at ss but not the project's goal of 20 ps. The first drawing showed how steep the slope is: about 3 ps of jitter for each femtofarad on an output node. About 1.1 fF of each output's 5 fF lies between its drain strips and the tail strips beside them, and about 0.6 fF in each poly load's lower head by the extraction's poly coefficients, so little more can be taken from the wiring at this pair width.
