@@ -52,6 +52,8 @@ device pad_below nfet_01v8 [list w $finger_w l 0.15 nf 1 topc 0 botc 1]
 device pad_above nfet_01v8 [list w $finger_w l 0.15 nf 1 topc 1 botc 0]
 device tail nfet_01v8 {w 2.4 l 1 nf 4 topc 1 botc 0}
 device load pfet_01v8_lvt {w 3 l 0.35 nf 4 topc 0 botc 1}
+# the 0p69 procedure draws any width, and Magic extracts a width that is
+# none of the kit's fixed ones as the plain res_high_po of the schematic
 device poly res_high_po_0p69 {w 1 l 13}
 
 # offsets of each drawing's diffusion centre from its origin
@@ -102,7 +104,7 @@ proc strip_x {index} {
     global xc pitch positions
     expr {$xc + ($index - $positions / 2.0) * $pitch}
 }
-set units [expr {$pair_nf}]
+set units $pair_nf
 set unit_of {}
 for {set unit 0} {$unit < $units} {incr unit} {
     lappend unit_of [expr {$unit % 4 == 0 || $unit % 4 == 3 ? "A" : "B"}]
@@ -132,8 +134,8 @@ load fine_stage
 
 # The procedures run metal1 the full length of every source and drain, which
 # couples each output to the tail and VDDQ strips beside it. Strips of the
-# pair and the loads' drains keep their local interconnect, and metal1 only
-# at one contact under their via.
+# pair and of the loads keep their local interconnect, and metal1 only at one
+# contact, under a via or at the end nearest VDDQ.
 proc bare {x y1 y2} {
     box [um [expr {$x - 0.15}]] [um $y1] [um [expr {$x + 0.15}]] [um $y2]
     erase metal1
@@ -182,7 +184,8 @@ via1 $xc [expr {$y_b + 0.03}]
 rect metal2 0 [expr {$y_a - $half}] $x_inp [expr {$y_a + $half}]
 rect metal2 0 [expr {$y_b - $half}] $xc [expr {$y_b + $half}]
 
-# dummies' gates on the tail, so that all their terminals are one net
+# dummies' gates on the tail: LVS drops a dummy only when its drain, gate
+# and source are one net
 foreach position [list 0 [expr {$positions - 1}]] {
     set x [finger_x $position]
     rect metal1 [expr {$x - 0.4}] [expr {$pair_top - 0.35}] [expr {$x + 0.4}] [expr {$y_b + 0.115}]
@@ -201,7 +204,7 @@ for {set index 2} {$index < $positions - 1} {incr index 2} {
     contact [strip_x $index] $y
 }
 rect metal2 [expr {[strip_x 1] - 0.16}] [expr {$y_tail - 0.16}] [expr {[strip_x [expr {$positions - 1}]] + 0.16}] [expr {$y_tail + 0.16}]
-set link_p [strip_x [expr {$positions / 2 - 1}]]
+set link_p [strip_x 4]
 set link_n [strip_x [expr {$positions - 2}]]
 rect metal2 [expr {$link_p - 0.19}] [expr {$y_outp - $half}] [expr {$x_turn + $half}] [expr {$y_outp + $half}]
 rect metal2 [expr {[strip_x 2] - 0.16}] [expr {$y_outn - $half}] [expr {$x_outn + $half}] [expr {$y_outn + $half}]
@@ -261,11 +264,11 @@ foreach side {-1 1} {
     via1 $up $head
     rect metal1 [expr {min($x, $up)}] [expr {$head - 0.16}] [expr {max($x, $up)}] [expr {$head + 0.16}]
 }
+rect metal3 0 [expr {$vswing_rail - 0.2}] $width [expr {$vswing_rail + 0.2}]
 
 # the poly's upper heads to VDDQ
 rect metal1 [expr {$xc - $load_dx}] [expr {$res_y + 7.25}] [expr {$xc + $load_dx}] [expr {$res_y + 7.75}]
 rect metal1 [expr {$xc - 0.3}] [expr {$vddq_top - 0.1}] [expr {$xc + 0.3}] [expr {$res_y + 7.75}]
-rect metal3 0 [expr {$vswing_rail - 0.2}] $width [expr {$vswing_rail + 0.2}]
 
 # rails, substrate taps under VSS and up both sides of the pair, well tap under VDDQ
 rect metal1 0 0 $width $rail
