@@ -115,7 +115,18 @@ The fine stage is drawn in ``layout/fine_stage.tcl`` and extracted by ``signoff 
      - 0
      - 710.4
      - 830,497
+   * - Extracted, W 10, loads above
+     - fd103e2
+     - 4.89 / 4.72
+     - 1.82 / 1.66
+     - 19.50
+     - 1.328
+     - 353.84
+     - 2.70
+     - 0
+     - 749.0
+     - 830,078
 
-The W 8 rows ran with ``set pair_w 8`` in a copy of the layout script and the pair's W set to 8 in a copy of the schematic's netlist, against which the drawing passed DRC and LVS. They were not kept, because the product's pair is still 12 um wide. The worst code was tap 0, fine 63 in every run, where the one-direction spreads were 14.16 and 14.20 ps on the schematic and 15.65 and 16.40 ps on the last drawing. The last drawing meets the specification's 30 ps at ss but not the project's goal of 20 ps. The first drawing showed how steep the slope is: about 3 ps of jitter for each femtofarad on an output node. About 1.1 fF of each output's 5 fF lies between its drain strips and the tail strips beside them, and about 0.6 fF in each poly load's lower head by the extraction's poly coefficients, so little more can be taken from the wiring at this pair width.
+The W 8 and W 10 rows ran with ``set pair_w`` changed in a copy of the layout script and the pair's W changed alike in a copy of the schematic's netlist, against which each drawing passed DRC and LVS. They were not kept, because the product's pair is still 12 um wide. The worst code was tap 0, fine 63 in every run, where the one-direction spreads were 14.16 and 14.20 ps on the schematic and 15.65 and 16.40 ps on the last drawing. The last drawing meets the specification's 30 ps at ss but not the project's goal of 20 ps. The first drawing showed how steep the slope is: about 3 ps of jitter for each femtofarad on an output node. About 1.1 fF of each output's 5 fF lies between its drain strips and the tail strips beside them, and about 0.6 fF in each poly load's lower head by the extraction's poly coefficients, so little more can be taken from the wiring at this pair width.
 
-At W 8 the extracted stage meets the goal of 20 ps, but its fine range of 1.082 coarse steps misses the specification's 1.2. The trial with an 8 um pair recorded above reached 1.323 steps with 4 fF of estimated wire on each output and the junction areas that the schematic computes for a single finger of the full width, in the pair and in the load PMOS. The drawn devices share each drain between two fingers, so their extracted drain junctions are smaller, which likely outweighs the extra wiring. On the extracted stage the pair width therefore trades fine range against jitter, with W 12 short of the goal and W 8 short of the range.
+At W 8 the extracted stage meets the goal of 20 ps, but its fine range of 1.082 coarse steps misses the specification's 1.2. The trial with an 8 um pair recorded above reached 1.323 steps with 4 fF of estimated wire on each output and the junction areas that the schematic computes for a single finger of the full width, in the pair and in the load PMOS. The drawn devices share each drain between two fingers, so their extracted drain junctions are smaller, which likely outweighs the extra wiring. On the extracted stage the pair width therefore trades fine range against jitter, with W 12 short of the goal and W 8 short of the range. W 10 meets both at ss (19.50 ps, 1.328 steps), with 0.5 ps to spare on the goal, and was run at ss only.
