@@ -638,3 +638,15 @@ Deskew line sizing
 
 Strobe tie code not settled after one pass
    On the four-stage line ``make tie-code`` with both lines of the path deck still at fine 42 chose coarse 1, fine 28. With both lines at fine 28 the path offset at ss moved from -45.7 to -48.4 ps and the script chose fine 27, which a third pass kept (schematic, tt, ss and ff). The two lines of the path deck do not cancel exactly, so the offset moves with their common code by a few picoseconds at ss. After a change to the line, the tie code is rerun until the path deck's own code comes back.
+
+Drawn fine stage
+----------------
+
+Output nodes twice the wiring budget
+   The first drawing of the fine stage (``layout/fine_stage.tcl`` at f394e43) extracted 8.54 fF on outp and 7.60 fF on outn, against a budget of 4 fF a node, and the ss jitter of tap 0 rose from 18.20 ps on the schematic to 36.20 ps (``bench/delay.tcl -corner ss -sweep tap0 -pattern all`` with the extracted stage). The kit's procedures run metal1 the whole length of every source and drain, so each drain strip lay beside tail and VDDQ strips over its full width, and the poly loads stood beside the core with their output heads at the bottom of the cell, 8 um of metal1 from the load transistors. The strips of the pair and of the loads now keep only their local interconnect with one contact under a via, and the poly loads stand above the load transistors, fed from their drains through a short metal2 rise. The outputs extract 5.01 and 4.84 fF, of which about 1.1 fF a node lies between each drain strip and the tail strips beside it.
+
+Magic crashed after the device cells were deleted
+   Deleting the per-device cells with ``cellname delete`` after ``flatten`` made Magic 8.3 crash at the next ``drc check``, with no message. The script now keeps those cells in memory and saves only ``fine_stage``.
+
+Via pads beside narrower wires
+   Magic's rules flagged met2.2 where a via pad of 0.32 um stood 0.02 um proud of a 0.30 um bus next to another pad of the same net, met1.2 where the inn via's pad came within 0.115 um of a tail strip's end, and via2.4a where a metal2 pad gave a via2 only 0.03 um of extra enclosure. Buses that carry several vias are now as wide as the pads, the inn via sits 0.03 um higher, and a via2's metal2 pad is 0.38 um long.

@@ -36,7 +36,7 @@ The narrower pair met the jitter goal but left the code-0 swing at ff at 1.366 t
 
 The review deck was first run on copies of the netlists with other pair widths and base units (ff, schematic, 26 s a run). The full-switching voltage falls only slowly with width, because the pair at its 98 % point is in moderate inversion, and the DAC's base raises the code-0 and top-code swings together, so the bit weights keep the swing span and the fine range is hardly lost. The replica's input device (``Mrin``) was kept at the pair's width in every run.
 
-=========  =================  ==================  ============
+=========  =================  ==================  =====
 Pair (µm)  Base units (Mdio)  Full switching (V)  Swing ratio
 =========  =================  ==================  ============
 8          40 (40)            0.2317              1.368
@@ -73,3 +73,105 @@ tt      6.70      1.486        95.71       287.85      1.86            0        
 ss      18.87     1.326        108.67      353.62      2.23            0          220.9
 ff      1.25      1.693        85.54       236.27      1.59            0          188.4
 ======  ========  ===========  ==========  ==========  ==============  =========  =====
+=======
+Extracted fine stage
+--------------------
+
+The fine stage is drawn in ``layout/fine_stage.tcl`` and extracted by ``signoff extract signoff/fine_stage.toml fine_stage`` (Magic, capacitance only) into ``build/extracted/fine_stage.spice``. Each run below is ``tclsh bench/delay.tcl -corner ss -sweep tap0 -pattern all -extracted DIR`` (every fine code of tap 0 and the fine ends of the other taps, the 32-bit pattern at each of them), where DIR held a copy of that drawing's extraction, so the extracted stage stood in all five fine stages and the level stage and every other leaf came from its schematic. The schematic row is the same command without ``-extracted``. The runs took ``-jobs 1`` or ``-jobs 2``, which moves no figure. The schematic has no wire loads on the stage's outputs since it was drawn, so its row gives the stage with no wiring at all. The delay bench is that of 080b7ec in every run. The output and input columns give the extracted capacitance of each node to every other net, summed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Fine stage
+     - Layout commit
+     - outp / outn (fF)
+     - inp / inn (fF)
+     - DDJ (ps)
+     - Fine range (steps)
+     - Range (ps)
+     - Fine step (ps)
+     - Reversals
+     - CPU-s
+     - Iterations
+   * - Schematic, W 12
+     - (080b7ec)
+     - 0 / 0
+     - 0 / 0
+     - 18.20
+     - 1.560
+     - 372.86
+     - 2.74
+     - 0
+     - 555.0
+     - 847,482
+   * - Extracted, W 12, first drawing
+     - f394e43
+     - 8.54 / 7.60
+     - 2.52 / 2.24
+     - 36.20
+     - 1.775
+     - 390.44
+     - 3.38
+     - 0
+     - 798.6
+     - 831,025
+   * - Extracted, W 12, strips bare
+     - 518f6d9
+     - 5.57 / 4.92
+     - 2.30 / 1.99
+     - 26.70
+     - 1.596
+     - 375.81
+     - 3.14
+     - 0
+     - 813.8
+     - 831,854
+   * - Extracted, W 12, loads above
+     - 172bbb7
+     - 5.01 / 4.84
+     - 1.86 / 1.70
+     - 24.80
+     - 1.573
+     - 373.92
+     - 3.10
+     - 0
+     - 718.2
+     - 832,428
+
+   * - Schematic, W 8
+     - (080b7ec)
+     - 0 / 0
+     - 0 / 0
+     - 8.60
+     - 1.021
+     - 328.68
+     - 1.94
+     - 0
+     - 515.3
+     - 847,895
+   * - Extracted, W 8, loads above
+     - fd103e2
+     - 4.83 / 4.65
+     - 1.78 / 1.62
+     - 15.80
+     - 1.082
+     - 333.68
+     - 2.29
+     - 0
+     - 710.4
+     - 830,497
+   * - Extracted, W 10, loads above
+     - fd103e2
+     - 4.89 / 4.72
+     - 1.82 / 1.66
+     - 19.50
+     - 1.328
+     - 353.84
+     - 2.70
+     - 0
+     - 749.0
+     - 830,078
+
+The W 8 and W 10 rows ran with ``set pair_w`` changed in a copy of the layout script and the pair's W changed alike in a copy of the schematic's netlist, against which each drawing passed DRC and LVS. They were not kept, because the product's pair is still 12 um wide. The worst code was tap 0, fine 63 in every run, where the one-direction spreads were 14.16 and 14.20 ps on the schematic and 15.65 and 16.40 ps on the last drawing. The last drawing meets the specification's 30 ps at ss but not the project's goal of 20 ps. The first drawing showed how steep the slope is: about 3 ps of jitter for each femtofarad on an output node. About 1.1 fF of each output's 5 fF lies between its drain strips and the tail strips beside them, and about 0.6 fF in each poly load's lower head by the extraction's poly coefficients, so little more can be taken from the wiring at this pair width.
+
+At W 8 the extracted stage meets the goal of 20 ps, but its fine range of 1.082 coarse steps misses the specification's 1.2. The trial with an 8 um pair recorded above reached 1.323 steps with 4 fF of estimated wire on each output and the junction areas that the schematic computes for a single finger of the full width, in the pair and in the load PMOS. The drawn devices share each drain between two fingers, so their extracted drain junctions are smaller, which likely outweighs the extra wiring. On the extracted stage the pair width therefore trades fine range against jitter, with W 12 short of the goal and W 8 short of the range. W 10 meets both at ss (19.50 ps, 1.328 steps), with 0.5 ps to spare on the goal, and was run at ss only.
