@@ -9,7 +9,7 @@ cw_vswing vswing VSS 15f $ swing line, kept at the five-stage estimate
 xfine1 inp inn bias vswing f1p f1n VDDQ VSS fine_stage $ takes the preamp output directly
 xfine2 f1p f1n bias vswing f2p f2n VDDQ VSS fine_stage
 xfine3 f2p f2n bias vswing f3p f3n VDDQ VSS fine_stage
-xfine4 f3p f3n bias vswing f4p f4n VDDQ VSS fine_stage $ four stages, as the specification names
+xfine4 f3p f3n bias vswing f4p f4n VDDQ VSS fine_stage
 xlevel f4p f4n bias VDDQ lvp lvn VDDQ VSS fine_stage $ load off: the poly alone sets a fixed swing into the restore
 xrestore lvp lvn bias tap0p tap0n VDDQ VSS restore $ true and complement at full swing
 

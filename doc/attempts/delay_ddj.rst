@@ -73,3 +73,5 @@ tt      6.70      1.486        95.71       287.85      1.86            0        
 ss      18.87     1.326        108.67      353.62      2.23            0          220.9
 ff      1.25      1.693        85.54       236.27      1.59            0          188.4
 ======  ========  ===========  ==========  ==========  ==============  =========  =====
+
+The full sweeps of ``DELAY_JOBS=3 make delay CORNER=C`` on 404ec41 (every code of every tap, the pattern at every fine code of tap 0 and the other taps' ends, schematic, ``doc/results/delay_full.txt``) give the same worst jitter, 6.70, 18.87 and 1.25 ps at tt, ss and ff, each at fine 63 of a tap end that CI runs, the largest fine step 1.86, 2.24 and 1.59 ps with no reversal, and the other taps' fine curves within 0.02 ps of tap 0's. They took 983.0, 1,015.4 and 1,054.2 CPU-s.
