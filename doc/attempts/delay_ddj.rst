@@ -48,14 +48,13 @@ Pair (µm)  Base units (Mdio)  Full switching (V)  Swing ratio
 
 Three trials followed, each run with ``tclsh bench/delay.tcl -corner ss -sweep tap0 -pattern ends -jobs 3`` (schematic, every fine code of tap 0, both fine ends of the other taps, the pattern at the tap ends) in the worktree at 894e2c5 with the change not yet committed. The third is the product's line at 284e1b1, which differs from the trial only in comments.
 
-================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
-Trial                             DDJ (ps)  Fine range   Fine range  Range (ps)  Fine      Reversals  Swing ratio  CPU-s  Iterations (sweep,
-                                            (steps)      (ps)                    step (ps)            at ff               pattern)
-================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
-five stages, 9 µm pair, base 44   17.80     1.527        125.21      370.14      2.60      0          1.516        232.2  252,385, 68,954
-four stages, 10.5 µm, base 43     20.64     1.380        113.15      358.10      2.31      0          1.522        233.3  256,098, 69,715
-four stages, 10 µm, base 43       18.87     1.326        108.67      353.62      2.23      0          1.511        225.0  255,559, 69,571
-================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
+==================================  ========  ==================  ===============  ==========  ==============  =========  =================  =====  ===========================
+Trial                               DDJ (ps)  Fine range (steps)  Fine range (ps)  Range (ps)  Fine step (ps)  Reversals  Swing ratio at ff  CPU-s  Iterations (sweep, pattern)
+==================================  ========  ==================  ===============  ==========  ==============  =========  =================  =====  ===========================
+five stages, 9 µm pair, base 44     17.80     1.527               125.21           370.14      2.60            0          1.516              232.2  252,385 and 68,954
+four stages, 10.5 µm pair, base 43  20.64     1.380               113.15           358.10      2.31            0          1.522              233.3  256,098 and 69,715
+four stages, 10 µm pair, base 43    18.87     1.326               108.67           353.62      2.23            0          1.511              225.0  255,559 and 69,571
+==================================  ========  ==================  ===============  ==========  ==============  =========  =================  =====  ===========================
 
 The jitter is the worst over every edge of both directions, at tap 0, fine 63 in every trial (14.41 and 14.40 ps, 16.68 and 16.70 ps, 15.08 and 15.10 ps for rising and falling edges alone). The coarse step is 81.98 ps in each. The swing ratio of the first trial is from the review deck on a copy of the netlists, and those of the others from ``make build/review/ff/fine_swing.log``.
 
@@ -65,13 +64,12 @@ The third trial was confirmed with the pattern at every fine code of tap 0, ``tc
 
 The same line, run in the CI form of the bench at each corner (``tclsh bench/delay.tcl -corner C -sweep tap0 -pattern ends -jobs 3`` on 284e1b1, schematic), gave these figures.
 
-======  ========  ===========  ==========  ==========  ==============  =========  =====
-Corner  DDJ (ps)  Fine range   Fine range  Range (ps)  Fine step (ps)  Reversals  CPU-s
-                  (steps)      (ps)
-======  ========  ===========  ==========  ==========  ==============  =========  =====
-tt      6.70      1.486        95.71       287.85      1.86            0          171.4
-ss      18.87     1.326        108.67      353.62      2.23            0          220.9
-ff      1.25      1.693        85.54       236.27      1.59            0          188.4
-======  ========  ===========  ==========  ==========  ==============  =========  =====
+======  ========  ==================  ===============  ==========  ==============  =========  =====
+Corner  DDJ (ps)  Fine range (steps)  Fine range (ps)  Range (ps)  Fine step (ps)  Reversals  CPU-s
+======  ========  ==================  ===============  ==========  ==============  =========  =====
+tt      6.70      1.486               95.71            287.85      1.86            0          171.4
+ss      18.87     1.326               108.67           353.62      2.23            0          220.9
+ff      1.25      1.693               85.54            236.27      1.59            0          188.4
+======  ========  ==================  ===============  ==========  ==============  =========  =====
 
 The full sweeps of ``DELAY_JOBS=3 make delay CORNER=C`` on 404ec41 (every code of every tap, the pattern at every fine code of tap 0 and the other taps' ends, schematic, ``doc/results/delay_full.txt``) give the same worst jitter, 6.70, 18.87 and 1.25 ps at tt, ss and ff, each at fine 63 of a tap end that CI runs, the largest fine step 1.86, 2.24 and 1.59 ps with no reversal, and the other taps' fine curves within 0.02 ps of tap 0's. They took 983.0, 1,015.4 and 1,054.2 CPU-s.
