@@ -28,15 +28,15 @@ set ptop_of {}
 set nbottom_of {}
 proc column {x pname pw nname nw} {
     global ptop_of nbottom_of
-    device $pname pfet_01v8 $x [expr {1404 + round($pw * 100)}] $pw
-    device $nname nfet_01v8 $x [expr {460 - round($nw * 100)}] $nw
-    dict set ptop_of $x [expr {1404 + round($pw * 200)}]
-    dict set nbottom_of $x [expr {460 - round($nw * 200)}]
+    device $pname pfet_01v8 $x [expr {1544 + round($pw * 100)}] $pw
+    device $nname nfet_01v8 $x [expr {600 - round($nw * 100)}] $nw
+    dict set ptop_of $x [expr {1544 + round($pw * 200)}]
+    dict set nbottom_of $x [expr {600 - round($nw * 200)}]
 }
 
 # gate link from the n top pad to the p bottom pad
 proc link {x} {
-    rect locali [expr {$x - 17}] 498 [expr {$x + 17}] 1357
+    rect locali [expr {$x - 17}] 638 [expr {$x + 17}] 1497
 }
 
 # local interconnect stub left of a gate, contact and metal1 pad, and a
@@ -60,7 +60,7 @@ proc drain_via {x y} {
 
 proc vdd_strap {x} {
     global ptop_of
-    rect metal1 [expr {$x - 67}] [dict get $ptop_of $x] [expr {$x - 21}] 2420
+    rect metal1 [expr {$x - 67}] [dict get $ptop_of $x] [expr {$x - 21}] 2560
 }
 
 proc vss_strap {x side} {
@@ -71,48 +71,50 @@ proc vss_strap {x side} {
 
 # p and n drains joined across the gap
 proc drains {x} {
-    rect metal1 [expr {$x + 21}] 460 [expr {$x + 67}] 1404
+    rect metal1 [expr {$x + 21}] 600 [expr {$x + 67}] 1544
 }
 
-set width 7000
-set height 2580
+set width 8040
+set height 2720
 set s1 300
 set s0 560
-set pitch 1560
+set pitch 1820
 
-# met2 levels: en at 520, selects at 620 to 980, y at 1100 and 1220, enb at 1340
-set track(s1) 620
-set track(s1b) 740
-set track(s0) 860
-set track(s0b) 980
+# met2 levels: en at 660, selects at 760 to 1120, y at 1240 and 1360, enb at 1480
+set track(s1) 760
+set track(s1b) 880
+set track(s0) 1000
+set track(s0b) 1120
 
 # select inverters
 column $s1 Ms1bp 1 Ms1bn 0.42
 column $s0 Ms0bp 1 Ms0bn 0.42
 
-# slices: decode, enable inverter, tap inverter, inverter and transmission gate
+# slices: decode, enable inverter, tap inverter, nand of en and of the tap,
+# transmission gate
 for {set i 0} {$i < 4} {incr i} {
     set a [expr {820 + $i * $pitch}]
     column $a Md${i}pa 1.68 Md${i}na 0.42
     column [expr {$a + 260}] Md${i}pb 1.68 Md${i}nb 0.42
     column [expr {$a + 520}] Me${i}p 1 Me${i}n 0.42
     column [expr {$a + 780}] Mb${i}p 2.2 Mb${i}n 0.65
-    column [expr {$a + 1040}] Mt${i}pa 4.5 Mt${i}na 1.3
-    column [expr {$a + 1300}] Mt${i}pe 4.5 Mt${i}ne 1.3
+    column [expr {$a + 1040}] Mt${i}pb 1 Mt${i}nb 2
+    column [expr {$a + 1300}] Mt${i}pa 4.5 Mt${i}na 2
+    column [expr {$a + 1560}] Mt${i}pe 4.5 Mt${i}ne 1.3
 }
 flatten mux4
 load mux4
 
 # well, taps and rails
-rect nwell 0 1200 $width $height
-foreach {diff contact y} {psubdiff psubdiffcont 31 nsubdiff nsubdiffcont 2450} {
+rect nwell 0 1340 $width $height
+foreach {diff contact y} {psubdiff psubdiffcont 31 nsubdiff nsubdiffcont 2590} {
     rect $diff 46 $y [expr {$width - 46}] [expr {$y + 34}]
     rect locali 54 $y [expr {$width - 54}] [expr {$y + 34}]
     rect $contact 70 $y [expr {$width - 70}] [expr {$y + 34}]
     rect viali 70 $y [expr {$width - 70}] [expr {$y + 34}]
 }
 rect metal1 0 0 $width 96
-rect metal1 0 2420 $width 2516
+rect metal1 0 2560 $width 2656
 
 # select inverters
 foreach {x in out} [list $s1 s1 s1b $s0 s0 s0b] {
@@ -129,12 +131,15 @@ for {set i 0} {$i < 4} {incr i} {
     set b [expr {$a + 260}]
     set c [expr {$a + 520}]
     set d [expr {$a + 780}]
-    set e [expr {$a + 1040}]
-    set f [expr {$a + 1300}]
+    set g [expr {$a + 1040}]
+    set e [expr {$a + 1300}]
+    set f [expr {$a + 1560}]
 
     # supplies
-    foreach x [list $a $c $d $e] {
+    foreach x [list $a $c $d $g $e] {
         vdd_strap $x
+    }
+    foreach x [list $a $c $d $g] {
         vss_strap $x left
     }
     vss_strap $b right
@@ -143,83 +148,95 @@ for {set i 0} {$i < 4} {incr i} {
     link $a
     link $b
     link $c
-    rect metal1 [expr {$a + 21}] 1700 [expr {$b - 21}] 1760
+    rect metal1 [expr {$a + 21}] 1840 [expr {$b - 21}] 1900
     stack $a $track([expr {$i < 2 ? "s1" : "s1b"}]) 140 1
     stack $b $track([expr {$i % 2 ? "s0b" : "s0"}]) 140 1
-    rect metal1 [expr {$a + 21}] 460 [expr {$a + 67}] 550
-    rect metal1 [expr {$b - 67}] 460 [expr {$b - 21}] 550
-    rect metal1 [expr {$b + 21}] 490 [expr {$b + 67}] 1404
-    stack $c 520
-    rect metal1 [expr {$a + 21}] 490 [expr {$c - 92}] 550
-    rect via1 [expr {$c - 230}] 494 [expr {$c - 178}] 546
-    rect metal2 [expr {$c - 236}] 490 [expr {$f - 92}] 550
+    rect metal1 [expr {$a + 21}] 600 [expr {$a + 67}] 690
+    rect metal1 [expr {$b - 67}] 600 [expr {$b - 21}] 690
+    rect metal1 [expr {$b + 21}] 630 [expr {$b + 67}] 1544
+    stack $c 660
+    rect metal1 [expr {$a + 21}] 630 [expr {$c - 92}] 690
+    rect via1 [expr {$c - 230}] 634 [expr {$c - 178}] 686
+    rect metal2 [expr {$c - 236}] 630 [expr {$f - 92}] 690
 
     # enb to the transmission gate's p gate
     drains $c
-    drain_via $c 1340
-    rect metal2 [expr {$c + 24}] 1310 [expr {$f - 92}] 1370
+    drain_via $c 1480
+    rect metal2 [expr {$c + 24}] 1450 [expr {$f - 92}] 1510
 
     # tap input and inverter
     link $d
     drains $d
-    stack $d 520
-    rect metal1 [expr {$d - 152}] 480 [expr {$d - 94}] 560
-    link $e
-    stack $e 520
-    rect metal1 [expr {$d + 21}] 490 [expr {$e - 92}] 550
+    stack $d 660
+    rect metal1 [expr {$d - 152}] 620 [expr {$d - 94}] 700
 
-    # td: inverter drains, bridged to the transmission gate at both rows
+    # nand: en half, gate from the en track
+    link $g
+    stack $g 660 140 1
+
+    # nand: tap half, its gate reached below the select tracks, away from y,
+    # because this node still switches in an unselected slice
+    link $e
+    stack $e 940
+    rect metal1 [expr {$d + 21}] 910 [expr {$e - 92}] 970
+
+    # series node between the two nmos
+    rect metal1 [expr {$g + 21}] 200 [expr {$e - 21}] 260
+
+    # td: nand drains, the en pmos over met2, bridged to the transmission
+    # gate at both rows
     drains $e
-    rect metal1 [expr {$e + 21}] 2264 [expr {$f - 21}] 2324
-    rect metal1 [expr {$e + 21}] 200 [expr {$f - 21}] 260
+    drain_via $g 1644
+    drain_via $e 1644
+    rect metal2 [expr {$g + 24}] 1614 [expr {$e + 88}] 1674
+    rect metal1 [expr {$e + 21}] 2404 [expr {$f - 21}] 2464
+    rect metal1 [expr {$e + 21}] 340 [expr {$f - 21}] 400
 
     # transmission gate: en and enb from met2, output strip down to the y tree
-    stack $f 520 150 1
-    stack $f 1340 150 1
+    stack $f 660 150 1
+    stack $f 1480 150 1
     drains $f
-    drain_via $f 1100
+    drain_via $f 1240
 }
 
-# y tree: pairs joined at 1100, pair centres joined at 1220
-set f0 [expr {820 + 1300}]
+# y tree: pairs joined at 1240, pair centres joined at 1360
+set f0 [expr {820 + 1560}]
 set mid01 [expr {$f0 + $pitch / 2 + 56}]
 set mid23 [expr {$mid01 + 2 * $pitch}]
-rect metal2 [expr {$f0 + 24}] 1070 [expr {$f0 + $pitch + 100}] 1130
-rect metal2 [expr {$f0 + 2 * $pitch + 24}] 1070 [expr {$f0 + 3 * $pitch + 100}] 1130
-rect metal2 [expr {$mid01 - 30}] 1070 [expr {$mid01 + 30}] 1250
-rect metal2 [expr {$mid23 - 30}] 1070 [expr {$mid23 + 30}] 1250
-rect metal2 [expr {$mid01 - 30}] 1190 [expr {$mid23 + 30}] 1250
+rect metal2 [expr {$f0 + 24}] 1210 [expr {$f0 + $pitch + 100}] 1270
+rect metal2 [expr {$f0 + 2 * $pitch + 24}] 1210 [expr {$f0 + 3 * $pitch + 100}] 1270
+rect metal2 [expr {$mid01 - 30}] 1210 [expr {$mid01 + 30}] 1390
+rect metal2 [expr {$mid23 - 30}] 1210 [expr {$mid23 + 30}] 1390
+rect metal2 [expr {$mid01 - 30}] 1330 [expr {$mid23 + 30}] 1390
 
-# select tracks
-set b2 [expr {820 + 2 * $pitch + 260}]
-set b3 [expr {820 + 3 * $pitch + 260}]
-set a1 [expr {820 + $pitch}]
-set a3 [expr {820 + 3 * $pitch}]
-rect metal2 0 590 [expr {$a1 - 88}] 650
-rect metal2 [expr {$s1 + 24}] 710 [expr {$a3 - 88}] 770
-rect metal2 0 830 [expr {$b2 - 88}] 890
-rect metal2 [expr {$s0 + 24}] 950 [expr {$b3 - 88}] 1010
+# select tracks, all run the full width so that every slice's tap nodes
+# cross the same metal and see the same load
+set end [expr {$width - 60}]
+rect metal2 0 730 $end 790
+rect metal2 [expr {$s1 + 24}] 850 $end 910
+rect metal2 0 970 $end 1030
+rect metal2 [expr {$s0 + 24}] 1090 $end 1150
 
 # ports
 set number 1
 for {set i 3} {$i >= 0} {incr i -1} {
     set d [expr {820 + $i * $pitch + 780}]
-    box [expr {$d - 152}] 480 [expr {$d - 94}] 560
+    box [expr {$d - 152}] 620 [expr {$d - 94}] 700
     label a\[$i\] c metal1
     port make $number
     incr number
 }
-box 0 590 60 650
+box 0 730 60 790
 label s\[1\] c metal2
 port make 5
-box 0 830 60 890
+box 0 970 60 1030
 label s\[0\] c metal2
 port make 6
 set centre [expr {($mid01 + $mid23) / 2}]
-box [expr {$centre - 30}] 1190 [expr {$centre + 30}] 1250
+box [expr {$centre - 30}] 1330 [expr {$centre + 30}] 1390
 label y c metal2
 port make 7
-box 0 2420 $width 2516
+box 0 2560 $width 2656
 label VDDQ c metal1
 port make 8
 box 0 0 $width 96
