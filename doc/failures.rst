@@ -613,7 +613,9 @@ Tap contacts without enclosure
    A tap strip painted only as ``psubdiffcont`` or ``nsubdiffcont`` broke licon.7 and li.5 at its ends. The tap diffusion now extends 0.12 um and the local interconnect 0.08 um past the contact at each end.
 
 Tap-to-tap spread of the drawn mux4
-   Every slice's inverter output (td) switches whenever its tap does, selected or not. In the drawn transmission gate the td and y strips face each other for the device's full width, and Magic extracts 1.2 fF from every td into y, most of it from the local interconnect and metal1 edges over the other terminal's diffusion. The taps that switch just before and after the selected one then move its delay, so the spread from ``signoff run signoff/mux4.toml`` is 3.0 ps at tt, 5.8 ps at ss and 4.0 ps at ff against 0.2 ps on the schematic, over the 2 ps budget. Adding 1.1 fF from each td to y in the schematic alone gave 2.5 ps at tt, which confirms the cause. Metal1 on only the half of each strip towards its own wiring cut the coupling to 0.8 fF and the spread to 2.2 to 4.2 ps, but left half of every strip on local interconnect alone, so it was not kept. A full y layer over every slice, to give each tap the same coupling, changed nothing (the spread follows the switching order, not the geometry) and added 2.6 fF to y. The budget needs a change to the circuit, for example tap inverters that switch only in the selected slice.
+   In the first drawn mux4 every slice's inverter output (td) switched whenever its tap did, selected or not. In the drawn transmission gate the td and y strips face each other for the device's full width, and Magic extracts 1.2 fF from every td into y, most of it from the local interconnect and metal1 edges over the other terminal's diffusion. The taps that switch just before and after the selected one then moved its delay, so the spread from ``signoff run signoff/mux4.toml`` was 3.0 ps at tt, 5.8 ps at ss and 4.0 ps at ff against 0.2 ps on the schematic, over the 2 ps budget. Adding 1.1 fF from each td to y in the schematic alone gave 2.5 ps at tt, which confirmed the cause. Metal1 on only half of each strip cut the coupling to 0.8 fF and the spread to 2.2 to 4.2 ps, and a full y layer over every slice changed nothing, because the spread followed the switching order, not the geometry.
+
+   The second stage of each slice is now a NAND of the tap inverter's output and the slice's enable, so td is held high in an unselected slice. Its series NMOS are 2 um each. At 2.6 um (twice the inverter's 1.3 um) the tap inverter's larger load left the rising edge 17 ps slower than the falling one on the schematic at tt. The tap input's load is unchanged. The NAND alone brought the extracted spread to 2.3, 4.1 and 3.1 ps at tt, ss and ff, now set by wiring. The select tracks stopped at their last user, so each slice's tap nodes crossed a different set of them (0.37 fF less on the fastest slice's NAND input). The four tracks now run the full width. ``signoff run signoff/mux4.toml`` on the extracted cell then gives 1.1, 1.6 and 0.8 ps at tt, ss and ff (0.08, 0.15 and 0.03 ps on the schematic), with DRC and LVS clean. The extracted tap-to-output delay rose from about 157 to 175 ps at tt (208 to 235 ps at ss, 119 to 131 ps at ff), and the cell grew from 452 to 547 um2.
 
 Stale layout after a script error
    Magic exits with status 0 when its Tcl script stops on an error, so ``make layout`` kept the previous mux4.mag and signoff judged the old cell. The rule now deletes the .mag and .gds before it runs Magic.
