@@ -616,7 +616,9 @@ Via sizes
    Vias drawn as bare cuts (0.15 and 0.2 um) broke Magic's via.1a and via2.1a, 793 and 288 times. Magic's via layers include their metal enclosure, so via1 is painted 0.26 um square and via2 0.28 um.
 
 Duty-cycle error after extraction
-   The duty deck (``bench/cells/restore.sp``, rising less falling delay from the restore's input crossing to half swing, worse output) gave 11.5, 24.3 and 4.2 ps at tt, ss and ff on the schematic without wire loads and 26.4, 55.7 and 9.4 ps on the extracted cell (``signoff run signoff/restore.toml`` on 578cc78). The drawn wiring is 12.9 fF on za, 13.6 fF on zb, 8.2 fF on ya and yb and 8.8 fF on the mirror nodes, where the schematic had estimated 1 fF on ya and yb and nothing on za and zb. On the schematic at ss, loads of that size on za and zb added 18 ps and on ya and yb 14 ps, while 16 fF on fp and fn added nothing. Moving the bleeds beside their pair, splitting the followers and drawing the za and zb drops 3 um apart took the extracted figure from 61.3 to 55.7 ps at ss. Wider track pitches gained only 1 ps and were not kept. The plan's 5 ps for the restore is met by neither view at tt and ss, so the row holds 70 ps until the output stage or its floorplan changes.
+   The duty deck (``bench/cells/restore.sp``, rising less falling delay from the restore's input crossing to half swing, worse output) gave 11.5, 24.3 and 4.2 ps at tt, ss and ff on the schematic without wire loads and 26.4, 55.7 and 9.4 ps on the extracted cell (``signoff run signoff/restore.toml`` on 578cc78). The drawn wiring is 12.9 fF on za, 13.6 fF on zb, 8.2 fF on ya and yb and 8.8 fF on the mirror nodes, where the schematic had estimated 1 fF on ya and yb and nothing on za and zb. On the schematic at ss, loads of that size on za and zb added 18 ps and on ya and yb 14 ps, while 16 fF on fp and fn added nothing. Moving the bleeds beside their pair, splitting the followers and drawing the za and zb drops 3 um apart took the extracted figure from 61.3 to 55.7 ps at ss. Wider track pitches gained only 1 ps and were not kept. The plan's 5 ps for the restore is met by neither view at tt and ss. The row holds the plan's 5 ps and stands in ``signoff/pending``.
+
+   In the deskew line the drawn restore costs more than its duty figure shows. The delay bench at ss (``signoff sim signoff/runslew.toml delay --corner ss_105C_1v71`` on copies of 79736a8, four fine stages) gave 29.7 ps of data-dependent jitter at tap 0, fine 0 with the restore extracted and 12.6 ps with its schematic, and tap 0 at fine 0 took 1,144.6 against 867.1 ps. Its wires slow every internal node, so each edge still carries the bit before it. The benches of ``signoff/runslew.toml`` simulate the restore's schematic until it is drawn again in a compact floorplan with short za, zb, ya and yb nodes.
 
 Coarse buffer and mux layout
 ----------------------------

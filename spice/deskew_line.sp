@@ -2,15 +2,16 @@
 
 * bias and swing
 xdac fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] ib swing_ref bias vswing VDDQ VSS tail_dac $ tails and swing from VDDQ/2 over the loads' poly
-cw_bias bias VSS 15f $ bias line along the stages and the restore, kept at the five-stage estimate
-cw_vswing vswing VSS 15f $ swing line, kept at the five-stage estimate
+cw_bias bias VSS 15f $ bias line along five stages and the restore
+cw_vswing vswing VSS 15f $ swing line along five stages
 
 * fine delay
 xfine1 inp inn bias vswing f1p f1n VDDQ VSS fine_stage $ takes the preamp output directly
 xfine2 f1p f1n bias vswing f2p f2n VDDQ VSS fine_stage
 xfine3 f2p f2n bias vswing f3p f3n VDDQ VSS fine_stage
 xfine4 f3p f3n bias vswing f4p f4n VDDQ VSS fine_stage
-xlevel f4p f4n bias VDDQ lvp lvn VDDQ VSS fine_stage $ load off: the poly alone sets a fixed swing into the restore
+xfine5 f4p f4n bias vswing f5p f5n VDDQ VSS fine_stage $ a fifth stage: four drawn stages give under 1.2 coarse steps at ss
+xlevel f5p f5n bias VDDQ lvp lvn VDDQ VSS fine_stage $ load off: the poly alone sets a fixed swing into the restore
 xrestore lvp lvn bias tap0p tap0n VDDQ VSS restore $ true and complement at full swing
 
 * coarse taps, true
