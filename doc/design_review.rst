@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work began. The table keeps each failing case found, its severity, the fix taken and the run or pending row that covers it. Cases S1 to S4 come from a second reading of the plan and the specification, made without simulation. Cases L1 to L14 come from the review of the first transistor lane at typical, made by reading its netlists, benches and measurement code and by short decks beside it. Runs named here are make targets or decks in ``bench/review``; a pending row is a line of ``signoff/pending``.
+The plan was reviewed before design work began. The table keeps each failing case found, its severity, the fix taken and the run or pending row that covers it. Cases S1 to S4 come from a second reading of the plan and the specification, made without simulation. Cases L1 to L14 come from the review of the first transistor lane at typical, made by reading its netlists, benches and measurement code and by short decks beside it. Cases D1 to D9 come from the review made before the deskew line was drawn, with a clean-clone CI run and a trial of the stock flow on the byte logic. Runs named here are make targets or decks in ``bench/review``; a pending row is a line of ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,48 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - low
      - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback and the override registers' reset at the strobe's tie code (coarse 1, fine 27 on the four-stage line).
      - ``signoff/pending``; ``make review``; the model bench's iq deck; ``make netlists``; ``make logic``
+   * - D1
+     - The narrower fine-stage pair (8 um) met the 20 ps jitter goal at ss but left the code-0 swing at ff at 1.366 times the pair's full-switching voltage, and buying 1.5 back from the swing left about 1.24 coarse steps of fine range at ss.
+     - high
+     - The pair, the DAC's base and the stage count were sized together: a 10 um pair (and replica input) and a 43-unit base give 1.511 times the full-switching voltage at ff. Four stages met every condition on the schematic with 4 fF wire estimates (18.87 ps, 1.326 steps at ss), but the drawn stage's output node is lighter than that estimate and four drawn stages gave 0.95 coarse steps at ss, so the line keeps five fine stages and a level stage.
+     - ``make build/review/ff/fine_swing.log``; bench ``delay`` (fine_range, delay_ddj); ``doc/attempts/delay_ddj.rst``; pending row ``runslew:goals:spec.delay_ddj`` (26.3 ps at ss with the drawn cells)
+   * - D2
+     - Layout capacitance on the fine-stage outputs takes back the jitter margin that the narrower pair bought, about 3 ps of jitter a femtofarad at ss.
+     - high
+     - The fine stage was drawn and extracted first: stages abut in one row, outputs leave in metal2 and metal3 at the height of the next stage's gates, and the pair's shared drains keep each output at 4.8 to 5.0 fF of wiring against the 4 fF budget. The ss pattern at every fine code of tap 0 ran on the extracted stage before the other cells were drawn.
+     - ``signoff run signoff/fine_stage.toml`` (rows fine_tuning and fine_delay_top); ``tclsh bench/delay.tcl -extracted DIR`` runs in ``doc/attempts/delay_ddj.rst``; bench ``delay`` on the extracted stage in CI
+   * - D3
+     - The transmit word hand-off from tx_gear to ser8 leaves the logic half a cycle less its clock tree, 0.05 ns of setup slack in the flow trial.
+     - medium
+     - Comes with the flow of the byte logic: ser8's capture timed in the constraints from a short deck at ss and ff, and the launch edge moved where setup misses.
+     - pending rows ``runslew:spec:flow_*`` until the flow script and bench exist
+   * - D4
+     - Jitter injection runs through the tail DAC's replica loop, whose step response no deck has measured.
+     - medium
+     - Comes with the jitter-injection port: a code-step deck at ss and ff on the extracted line, and the training's settle wait and the injection rates from it.
+     - pending row ``jitter_injection_port``
+   * - D5
+     - CI's cores were nearly all busy before the layout and the flow came in, and a layout fault aimed at a delay row would cost as much as dac_bit_weight.
+     - medium
+     - The layout fault leaves a source strap out of coarse_buf's output NMOS and is caught by LVS in the cell's own configuration in seconds. The drawn cells' configurations run DRC, LVS and short decks only.
+     - fault ``coarse_buf_source_open`` in ``signoff/coarse_buf.toml``; ``.ci/run`` prints ``make check``'s wall and CPU seconds
+   * - D6
+     - Twelve leaf schematics were written by a Tcl schematic writer from device lists, so the .sch files were generated.
+     - low
+     - The writer and its lists are gone. Every leaf .sch is drawn in xschem with wires, labels on ports and rails only, arrays for repeated devices and the size reasons as text beside the devices. The netlists of the redrawn cells were compared device by device with the generated ones, and the faults that patch schematics were rewritten against the drawings.
+     - ``make netlists``; review decks of preamp, clkdiv_iq, esd_sec, rail_clamp, strobe_ser, sampler and path_offset at tt printed the same figures before and after; faults ``clkdiv_q_wire`` and ``dac_bit_weight``
+   * - D7
+     - The model's transmitter edges hold two bits of history, so its width closure misses 20 % at tt and ss.
+     - medium
+     - Comes with the model's edge history, taken by up to four preceding bits from the de Bruijn launch word.
+     - pending row ``runslew:spec:model_width_agreement``
+   * - D8
+     - The lane's eye plot had no axes in ps or mV, no Vref line and no opening marked.
+     - low
+     - The eye is drawn by ``model/eye_plot.py`` from the lane's run folder, with time in ps, the pad in mV, Vref, the measured height and width, and the corner, source and commit in its caption. The channel and overlay plots carry their units and run the same way.
+     - ``tests/test_eye_plot.py`` (a synthetic eye of 600 mV and 480 ps, swapped levels and missing files fail); ``doc/img/channel_loss.png`` from ``make channel``; ``doc/img/deskew_cells.png`` from ``make layout-picture``; the lane and overlay pictures in ``doc/img`` still come from the earlier plotting code
+   * - D9
+     - The training's vote path takes two core cycles at the slow corner (-9.93 ns of setup slack in the flow trial).
+     - high
+     - Comes with the flow: the vote and check paths pipelined through registered adder trees.
+     - pending rows ``runslew:spec:flow_*``
