@@ -18,7 +18,7 @@ The simulated slice is one DQ and its strobe pair, both chiplets at the same cor
  zq pin -- zq_cal (half-leg replicas, zq_next, two zq_cmp) -- runslew_byte (train_seq, gearboxes, PRBS, APB registers)
 ```
 
-The deskew line has four slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is VDDQ/2 across the same poly as the stage loads, so the swing holds over corners. The strobe passes an identical line tied at coarse 1, fine 27, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
+The deskew line has five slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is VDDQ/2 across the same poly as the stage loads, so the swing holds over corners. The strobe passes an identical line tied at coarse 1, fine 27, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
 
 Each receive pad reaches its preamp through a secondary ESD stage (esd_sec, about 200 Ohm of poly and two small diodes at the gate), the same on DQ, DQS_t and DQS_c, so its 4 to 6 ps delay cancels between data and strobe. An RC-triggered clamp with a hold stage ties VDDQ to VSS once a byte on each chiplet (`doc/esd.rst`). deser8 is a SPICE level over two latch cells, one set and one cleared by reset.
 
@@ -85,15 +85,26 @@ The lane runs the model at its own corner and takes the pu, pd and ODT codes and
 
 The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt (0.874 and 0.961 V at ss and ff), so the Vref code is 20 or 21 rather than the nominal 15. The lane's energy figure is simulated with that channel, so the termination's share already carries it. `vref_code` resets to 20 and the host writes it from the pad levels (`doc/training.rst`). The offset bench measures at the code that the receive pad levels give at its corner or sample, code 20 in 15 of the 16 samples at tt and 21 in one.
 
+## Layout
+
+The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl script a cell in `layout/`, with the kit's own device procedures and wires, taps and guard rings placed by coordinates. `make layout` writes the views into `build/layout`, and each cell has a configuration of its own in `signoff/` that checks DRC, LVS and one row from a short deck in `bench/cells`. The figures below are from the clean-clone `.ci/run` of 9166d2a (extracted, capacitance only). `doc/img/deskew_cells.png` shows the four cells.
+
+| cell | size (um) | area (um2) | wiring (fF, all nets) | matching | own row, tt / ss / ff |
+|---|---|---|---|---|---|
+| fine_stage | 8.0 x 30.6 | 244.8 | 27.3, of which 4.8 to 5.0 on each output | pair in ABBA fingers with end dummies, loads mirrored about the pair's axis; inputs on the left edge and outputs on the right at the next stage's gate height, so stages abut in a row | tuning 23.0 / 25.5 / 20.4 ps (at least 10) |
+| restore | 61.6 x 37.2 | 2289.7 | 197.7 | halves mirrored about the horizontal axis, input pair in common centroid | duty error 26.4 / 55.7 / 9.4 ps against 5 (pending) |
+| coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2 / 86.5 / 52.2 ps |
+| mux4 | 40.2 x 13.6 | 546.7 | 130.5, mostly rails | four slices drawn alike, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 1.12 / 1.60 / 0.77 ps (at most 2) |
+
 ## What is open
 
 `signoff/pending` lists every row, cell and fault not yet met or built, each with its reason. In short:
 
 - The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.0 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
-- The delay rows are judged on the extracted line, which is not drawn. On the schematic every delay row is met at every corner. CI sweeps every fine code of tap 0 and the fine ends of taps 1 to 3. The recorded full sweeps at tt, ss and ff (`doc/results/delay_full.txt`) show the other taps' fine curves within 0.03 ps of tap 0's and the worst data-dependent jitter at a tap end.
-- The four-stage line with a 10 um fine-stage pair meets the project's own jitter goal of 20 ps on the schematic, with 6.70, 18.87 and 1.25 ps at tt, ss and ff and 1.49, 1.33 and 1.69 coarse steps of fine range (`bench/delay.tcl -sweep tap0 -pattern ends` on 284e1b1), and 18.87 ps at ss over every fine code of tap 0. The figures in the table above are those of the five-stage line with a 12 um pair (`doc/attempts/delay_ddj.rst`).
+- The fine stage, the coarse buffer and the mux are drawn in Magic and every bench simulates their extraction. The restore is drawn and passes DRC and LVS in its own configuration, but its wiring adds about 17 ps of data-dependent jitter and 277 ps of delay to the line at ss, so the benches still simulate its schematic, and its own duty-cycle row misses the plan's 5 ps (26.4, 55.7 and 9.4 ps extracted at tt, ss and ff). It is to be drawn again in a compact floorplan.
+- On the drawn fine stage, buffers and mux with the restore's schematic, the delay bench at ss met every delay row (range 380.8 ps, 1.262 coarse steps of fine range, largest fine step 2.80 ps, no reversal) with 26.3 ps of data-dependent jitter at tap 0, fine 63, inside the specification's 30 ps and over the project's goal of 20 ps (signoff sim of the delay bench at ss_105C_1v71 on 9166d2a's tree). Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`). The figures in the table above predate the drawn cells.
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
-- `doc/img/lane_eye_tt.png` and `doc/img/model_lane_pad_tt.png` predate the plots' axes and captions, and are to be drawn again from the next lane run at tt. `doc/img/deskew_cells.png` waits for the drawn cells.
+- `doc/img/lane_eye_tt.png` and `doc/img/model_lane_pad_tt.png` predate the plots' axes and captions, and are to be drawn again from the next lane run at tt. `doc/img/deskew_cells.png` shows the drawn cells at 9166d2a.
 - The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.5 and 252.8 in the full runs).
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
 - At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
