@@ -89,12 +89,12 @@ The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a packa
 
 The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl script a cell in `layout/`, with the kit's own device procedures and wires, taps and guard rings placed by coordinates. `make layout` writes the views into `build/layout`, and each cell has a configuration of its own in `signoff/` that checks DRC, LVS and one row from a short deck in `bench/cells`. The figures below are from the clean-clone `.ci/run` of 9166d2a (extracted, capacitance only). `doc/img/deskew_cells.png` shows the four cells.
 
-| cell | size (um) | area (um2) | wiring (fF, all nets) | matching | own row, tt / ss / ff |
+| cell | size (um) | area (um2) | wiring (fF, all nets) | matching | own row, worst of tt, ss and ff |
 |---|---|---|---|---|---|
-| fine_stage | 8.0 x 30.6 | 244.8 | 27.3, of which 4.8 to 5.0 on each output | pair in ABBA fingers with end dummies, loads mirrored about the pair's axis; inputs on the left edge and outputs on the right at the next stage's gate height, so stages abut in a row | tuning 23.0 / 25.5 / 20.4 ps (at least 10) |
-| restore | 61.6 x 37.2 | 2289.7 | 197.7 | halves mirrored about the horizontal axis, input pair in common centroid | duty error 26.4 / 55.7 / 9.4 ps against 5 (pending) |
-| coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2 / 86.5 / 52.2 ps |
-| mux4 | 40.2 x 13.6 | 546.7 | 130.5, mostly rails | four slices drawn alike, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 1.12 / 1.60 / 0.77 ps (at most 2) |
+| fine_stage | 8.0 x 30.6 | 244.8 | 27.3, of which 4.8 to 5.0 on each output | pair in ABBA fingers with end dummies, loads mirrored about the pair's axis; inputs on the left edge and outputs on the right at the next stage's gate height, so stages abut in a row | tuning 18.04 ps (at least 10), top-code delay 83.4 ps (at most 100) |
+| restore | 61.6 x 37.2 | 2289.7 | 197.7 | halves mirrored about the horizontal axis, input pair in common centroid | duty error 55.0 ps against 5 (pending) |
+| coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2, 86.5 and 52.2 ps at tt, ss and ff, each in its own band |
+| mux4 | 40.2 x 13.6 | 546.7 | 130.5, mostly rails | four slices drawn alike, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 1.60 ps (at most 2) |
 
 ## What is open
 
