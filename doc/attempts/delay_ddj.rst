@@ -175,3 +175,19 @@ The fine stage is drawn in ``layout/fine_stage.tcl`` and extracted by ``signoff 
 The W 8 and W 10 rows ran with ``set pair_w`` changed in a copy of the layout script and the pair's W changed alike in a copy of the schematic's netlist, against which each drawing passed DRC and LVS. They were not kept, because the product's pair is still 12 um wide. The worst code was tap 0, fine 63 in every run, where the one-direction spreads were 14.16 and 14.20 ps on the schematic and 15.65 and 16.40 ps on the last drawing. The last drawing meets the specification's 30 ps at ss but not the project's goal of 20 ps. The first drawing showed how steep the slope is: about 3 ps of jitter for each femtofarad on an output node. About 1.1 fF of each output's 5 fF lies between its drain strips and the tail strips beside them, and about 0.6 fF in each poly load's lower head by the extraction's poly coefficients, so little more can be taken from the wiring at this pair width.
 
 At W 8 the extracted stage meets the goal of 20 ps, but its fine range of 1.082 coarse steps misses the specification's 1.2. The trial with an 8 um pair recorded above reached 1.323 steps with 4 fF of estimated wire on each output and the junction areas that the schematic computes for a single finger of the full width, in the pair and in the load PMOS. The drawn devices share each drain between two fingers, so their extracted drain junctions are smaller, which likely outweighs the extra wiring. On the extracted stage the pair width therefore trades fine range against jitter, with W 12 short of the goal and W 8 short of the range. W 10 meets both at ss (19.50 ps, 1.328 steps), with 0.5 ps to spare on the goal, and was run at ss only.
+
+Four or five stages on the drawn cells
+--------------------------------------
+
+With the drawn fine stage, coarse buffer and mux extracted in the line, the delay bench was run as CI runs it at ss (``signoff sim signoff/runslew.toml delay --corner ss_105C_1v71``). The drawn pair's shared drains leave each output lighter than the schematic with its 4 fF wire estimates, so the four-stage line lost fine range.
+
+=======================================================  ========  ==================  ===============  ===================  ==========
+Line                                                      DDJ (ps)  Fine range (steps)  Fine range (ps)  Largest coarse step  Fine step
+=======================================================  ========  ==================  ===============  ===================  ==========
+four stages, drawn stage, drawn restore, first mux (79736a8)  36.65     0.954               88.8             93.03                2.19
+four stages, schematic restore, first mux (copy of 79736a8)   20.74     0.967               90.6             93.73                n/a
+four stages, drawn restore, schematic mux (copy of 79736a8)   31.98     1.009               88.8             87.97                n/a
+five stages, drawn stage, gated mux, schematic restore (9166d2a)  26.30     1.262               113.2            89.70                2.80
+=======================================================  ========  ==================  ===============  ===================  ==========
+
+The first mux let every unselected slice switch, which made its coarse steps unequal (85.6 to 93.0 ps), and the drawn restore added about 17 ps of jitter at every code. Four drawn stages miss the specification's 1.2 coarse steps whatever the restore and mux, so the line has five fine stages again, at the 10 µm pair and 43-unit base. It meets every delay row at ss and misses the project's 20 ps goal by 6.3 ps, of which the drawn stage's wiring takes about 5 ps (19.5 ps with the schematic buffers and mux in the extracted-stage runs above).
