@@ -181,13 +181,13 @@ Four or five stages on the drawn cells
 
 With the drawn fine stage, coarse buffer and mux extracted in the line, the delay bench was run as CI runs it at ss (``signoff sim signoff/runslew.toml delay --corner ss_105C_1v71``). The drawn pair's shared drains leave each output lighter than the schematic with its 4 fF wire estimates, so the four-stage line lost fine range.
 
-=======================================================  ========  ==================  ===============  ===================  ==========
-Line                                                      DDJ (ps)  Fine range (steps)  Fine range (ps)  Largest coarse step  Fine step
-=======================================================  ========  ==================  ===============  ===================  ==========
-four stages, drawn stage, drawn restore, first mux (79736a8)  36.65     0.954               88.8             93.03                2.19
-four stages, schematic restore, first mux (copy of 79736a8)   20.74     0.967               90.6             93.73                n/a
-four stages, drawn restore, schematic mux (copy of 79736a8)   31.98     1.009               88.8             87.97                n/a
-five stages, drawn stage, gated mux, schematic restore (9166d2a)  26.30     1.262               113.2            89.70                2.80
-=======================================================  ========  ==================  ===============  ===================  ==========
+==================================================================  ========  ==================  ===============  ===================  ==========
+Line                                                                DDJ (ps)  Fine range (steps)  Fine range (ps)  Largest coarse step  Fine step
+==================================================================  ========  ==================  ===============  ===================  ==========
+four stages, drawn stage, drawn restore, first mux (79736a8)        36.65     0.954               88.8             93.03                2.19
+four stages, schematic restore, first mux (copy of 79736a8)         20.74     0.967               90.6             93.73                n/a
+four stages, drawn restore, schematic mux (copy of 79736a8)         31.98     1.009               88.8             87.97                n/a
+five stages, drawn stage, gated mux, schematic restore (9166d2a)    26.30     1.262               113.2            89.70                2.80
+==================================================================  ========  ==================  ===============  ===================  ==========
 
 The first mux let every unselected slice switch, which made its coarse steps unequal (85.6 to 93.0 ps), and the drawn restore added about 17 ps of jitter at every code. Four drawn stages miss the specification's 1.2 coarse steps whatever the restore and mux, so the line has five fine stages again, at the 10 µm pair and 43-unit base. It meets every delay row at ss and misses the project's 20 ps goal by 6.3 ps, of which the drawn stage's wiring takes about 5 ps (19.5 ps with the schematic buffers and mux in the extracted-stage runs above).
