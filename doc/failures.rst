@@ -654,3 +654,6 @@ Magic crashed after the device cells were deleted
 
 Via pads beside narrower wires
    Magic's rules flagged met2.2 where a via pad of 0.32 um stood 0.02 um proud of a 0.30 um bus next to another pad of the same net, met1.2 where the inn via's pad came within 0.115 um of a tail strip's end, and via2.4a where a metal2 pad gave a via2 only 0.03 um of extra enclosure. Buses that carry several vias are now as wide as the pads, the inn via sits 0.03 um higher, and a via2's metal2 pad is 0.38 um long.
+
+Four drawn fine stages short of fine range
+   The four-stage line met every sizing condition on the schematic, where each stage output carried a 4 fF wire estimate and the junctions of a single-finger pair. The drawn pair has four fingers with shared drains, so its outputs are lighter, and with the drawn stage, buffers and mux the line gave 0.954 coarse steps of fine range at ss against the specification's 1.2 (``signoff sim signoff/runslew.toml delay --corner ss_105C_1v71`` on 79736a8). A fifth stage at the same pair and base brought it to 1.262.
