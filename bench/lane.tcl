@@ -992,6 +992,8 @@ proc lane::capture_check {table vdd name} {
 proc lane::netlist_source {text} {
     set cells {}
     foreach {-> cell} [regexp -all -inline -line {^\*.* created from (\S+)\.ext\M} $text] {lappend cells $cell}
+    # signoff heads each extracted cell of its netlist this way
+    foreach {-> cell} [regexp -all -inline -line {^\*\s*(\S+), extracted by Magic\s*$} $text] {lappend cells $cell}
     if {![llength $cells]} {return schematic}
     return "extracted layout of [join [lsort -unique $cells] {, }], schematic elsewhere"
 }

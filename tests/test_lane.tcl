@@ -374,6 +374,10 @@ same source_extracted [lane::netlist_source [join [list "* NGSPICE file created 
     ".subckt fine_stage a" ".ends" "* NGSPICE file created from coarse_buf.ext - technology: sky130A" \
     "* NGSPICE file created from fine_stage.ext - technology: sky130A"] \n]] \
     "extracted layout of coarse_buf, fine_stage, schematic elsewhere"
+same source_signoff [lane::netlist_source [join [list "* mux4, extracted by Magic" ".subckt mux4 a" ".ends" \
+    "* fine_stage, extracted by Magic" ".subckt fine_stage a" ".ends"] \n]] \
+    "extracted layout of fine_stage, mux4, schematic elsewhere"
+same source_signoff_other [lane::netlist_source "* mux4, extracted by hand\n"] schematic
 same source_other_comment [lane::netlist_source "* created from fine_stage.sch\n"] schematic
 same revision_form [regexp {^[0-9a-f]{12}( with uncommitted changes)?$} [lane::revision]] 1
 
