@@ -68,9 +68,9 @@ The agreement rows compare closures on the bits of the lane's run 2: the UI less
 | ss | 714.0 / 705.1 | 0.855 / 0.888 | 147.5 / 162.8 | 72.6 / 56.0 |
 | ff | 804.1 / 791.0 | 0.846 / 0.864 | 154.6 / 170.5 | 76.9 / 67.6 |
 
-The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, from a lane run at tt of eec0ac5 with the model of the third agreement attempt (`doc/attempts/model_agreement.rst`). `model/pad_overlay.py` now takes its caption from the run's `run2_eye.txt`, which that run predates, so the picture will gain it when it is next drawn. The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
+The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, drawn by `model/pad_overlay.py` from the lane's run folder at tt in the clean-clone `.ci/run` of 9166d2a (extracted fine stage, coarse buffers and mux, the other cells from their schematics). The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
 
-The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, from a lane run at tt in the clean-clone run of bc6cc89, whose lane figures the run of 719ef4e repeats. That picture was drawn before the plot carried axes, and it shows no Vref and no measured opening. The lane now writes run 2's eye figures, the Vref it sampled and the text of the caption to `run2_eye.txt` in its run folder, beside `run2_pad.txt` and `run2_bits.txt`. `python3 model/eye_plot.py --run DIR --out PNG` draws the eye from those three files, so the lane's folder of a `signoff run` can be drawn again without simulating. The plot spans 2 UI of time after the bit leaves the transmit pad in ps and the receive pad in mV, with the Vref line, the height as a bar at the sampling delay and the width as a bar at the mid level. Its caption gives the corner, the source (schematic, or the cells whose extracted layout the netlist holds), the commit and the command. The script measures the opening again on the pad and fails when it differs from the lane's figures by more than 1 mV or 1 ps. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
+The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, drawn by `model/eye_plot.py` from the same run folder, with Vref and the measured opening. The lane writes run 2's eye figures, the Vref it sampled and the caption to `run2_eye.txt` in its run folder, so `python3 model/eye_plot.py --run DIR --out PNG` draws the eye again without simulating. That run's caption file named the source as schematic, because the lane did not yet read signoff's marks of extracted cells, and the line was corrected by hand before drawing. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
 Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row at every corner.
 
@@ -104,7 +104,6 @@ The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl s
 - The fine stage, the coarse buffer and the mux are drawn in Magic and every bench simulates their extraction. The restore is drawn and passes DRC and LVS in its own configuration, but its wiring adds about 17 ps of data-dependent jitter and 277 ps of delay to the line at ss, so the benches still simulate its schematic, and its own duty-cycle row misses the plan's 5 ps (26.4, 55.7 and 9.4 ps extracted at tt, ss and ff). It is to be drawn again in a compact floorplan.
 - On the drawn fine stage, buffers and mux with the restore's schematic, the delay bench at ss met every delay row (range 380.8 ps, 1.262 coarse steps of fine range, largest fine step 2.80 ps, no reversal) with 26.3 ps of data-dependent jitter at tap 0, fine 63, inside the specification's 30 ps and over the project's goal of 20 ps (signoff sim of the delay bench at ss_105C_1v71 on 9166d2a's tree). Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`). The figures in the table above predate the drawn cells.
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
-- `doc/img/lane_eye_tt.png` and `doc/img/model_lane_pad_tt.png` predate the plots' axes and captions, and are to be drawn again from the next lane run at tt. `doc/img/deskew_cells.png` shows the drawn cells at 9166d2a.
 - The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.5 and 252.8 in the full runs).
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
 - At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
