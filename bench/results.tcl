@@ -64,6 +64,17 @@ if {$stopped eq ""} {
     set verdict "no verdict: $stopped"
 }
 
+# signoff writes an extracted cell's netlist as CELL.spice, a schematic as CELL.schematic.spice
+set netlists [file join $run netlists]
+if {![file isdirectory $netlists]} {fail "no netlists folder in $run"}
+set extracted [lsort [lmap path [glob -nocomplain -directory $netlists *.spice] {
+    if {[string match *.schematic.spice $path]} continue
+    file rootname [file tail $path]
+}]]
+set source [expr {[llength $extracted]
+    ? "extracted layout of [join $extracted {, }], schematic netlists elsewhere"
+    : "schematic netlists, no block extracted"}]
+
 file mkdir $out
 set written 0
 foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
@@ -75,7 +86,7 @@ foreach bench [lsort [glob -nocomplain -types d -directory $spec *]] {
         "date: $date" \
         "commit: $commit$dirty" \
         "command: $command ($verdict)" \
-        "source: schematic netlists, no block extracted" ""]
+        "source: $source" ""]
     set any 0
     foreach where [lsort [glob -nocomplain -types d -directory $bench *]] {
         set logs [glob -nocomplain -directory $where command.log run.log]
