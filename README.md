@@ -26,38 +26,38 @@ ZQ calibration compares a replica of two half legs against the 240 Ohm bench res
 
 ## Results
 
-All figures are from the schematic (no block is laid out yet) unless marked as the model. They come from one clean-clone `.ci/run` of commit b477e2d on 2026-12-22, whose `signoff run` ended SIGNOFF OPEN with every failing item in `signoff/pending`. The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run.
+The figures come from one clean-clone `.ci/run` of commit 9166d2a on 2026-12-22, whose `signoff run` of `signoff/runslew.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending`. In that run every bench simulated the extracted layout of the fine stage, the coarse buffer and the mux and the schematic of every other cell, the restore included ("line extracted" below). The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run. The drawn cells' own configurations are in the Layout section.
 
 | figure | tt / ss / ff | limit | bench | source |
 |---|---|---|---|---|
-| PRBS7 bit errors, both runs | 0 / 0 / 0 | 0 | lane | schematic |
-| PRBS7 bits checked, smaller of the two runs | 136 / 136 / 136 | at least 127 | lane | schematic |
-| data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic |
-| receiver pad eye height, antiphase neighbours (mV) | 761.8 / 714.0 / 804.1 | at least 450 | lane | schematic |
-| receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic |
-| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.28 | at most 20 | lane | model and schematic |
-| model's width closure error against the lane (%) | 28.47 / 22.95 / 12.13 | at most 20 (pending) | lane | model and schematic |
-| energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 17.453 / 15.713 / 19.664 | under 30 at tt (stretch) | lane | schematic |
-| lane solver iterations a simulated bit, largest deck | 219.6 / 209.9 / 252.8 | at most 250 (own goal, pending at ff) | lane | schematic |
-| lane transistors / peak memory of a deck (MB) | 2968 / 155 | 3,200 / 1,000 | lane at tt, ss and ff | schematic |
-| lane CPU-s a simulated bit | 4.301 / 4.188 / 5.132 |  | lane | schematic |
-| modelled byte eye width at 1e-12 (UI) | 0.6660 / 0.6260 / 0.6540 | at least 0.35 | model | model |
-| modelled byte eye height at 1e-12, pad-referred (mV) | 523.7 / 478.3 / 549.7 | at least 150 | model | model |
-| byte training on the twin (us) | 12.576 / 12.576 / 12.808 | under 100 (stretch) | model | model and logic |
+| PRBS7 bit errors, both runs | 0 / 0 / 0 | 0 | lane | schematic, line extracted |
+| PRBS7 bits checked, smaller of the two runs | 136 / 136 / 136 | at least 127 | lane | schematic, line extracted |
+| data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic, line extracted |
+| receiver pad eye height, antiphase neighbours (mV) | 761.8 / 714.0 / 804.0 | at least 450 | lane | schematic, line extracted |
+| receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic, line extracted |
+| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.18 | at most 20 | lane | model and schematic, line extracted |
+| model's width closure error against the lane (%) | 28.47 / 22.94 / 12.43 | at most 20 (pending) | lane | model and schematic, line extracted |
+| energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 17.534 / 15.724 / 19.811 | under 30 at tt (stretch) | lane | schematic, line extracted |
+| lane solver iterations a simulated bit, largest deck | 222.8 / 207.3 / 263.1 | at most 250 (own goal, pending at ff) | lane | schematic, line extracted |
+| lane transistors / peak memory of a deck (MB) | 3220 / 164 | 3,200 / 1,000 (own goal, pending) | lane at tt, ss and ff | schematic, line extracted |
+| lane CPU-s a simulated bit | 3.000 / 2.843 / 3.629 |  | lane | schematic, line extracted |
+| modelled byte eye width at 1e-12 (UI) | 0.6740 / 0.6300 / 0.6580 | at least 0.35 | model | model, blocks schematic, line extracted |
+| modelled byte eye height at 1e-12, pad-referred (mV) | 525.7 / 480.3 / 550.7 | at least 150 | model | model, blocks schematic, line extracted |
+| byte training on the twin (us) | 12.576 / 12.344 / 12.576 | under 100 (stretch) | model | model and logic |
 | transmit launch offset, DQ late against the strobe (ps) | 23.45 / 29.64 / 19.23 |  | model | schematic |
 | transmit clock quadrature error, I to Q less 250 ps (ps) | -0.18 / -4.78 / 0.21 | -5 to 5 (own row, from the plan) | txclock | schematic |
 | driver pull-up after ZQ (Ohm) | 40.112 / 40.042 / 39.937 | 36 to 44 | impedance | schematic |
 | driver pull-down after ZQ (Ohm) | 40.141 / 40.244 / 39.856 | 36 to 44 | impedance | schematic |
 | ODT after ZQ (Ohm) | 60.168 / 60.063 / 59.905 | 54 to 66 | impedance | schematic |
 | pull-up / pull-down / ODT over 8 mismatch samples at tt (Ohm) | 39.4-40.2 / 39.4-40.2 / 59.2-60.4 | as above | impedance | schematic |
-| deskew range (ps) | 326.89 / 398.17 / 271.00 | at least 150 (extracted) | delay | schematic |
-| fine range over coarse step | 2.092 / 1.869 / 2.380 | at least 1.2 (extracted) | delay | schematic |
-| largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.62 / 3.13 / 2.25 | at most 4 (extracted) | delay | schematic |
-| fine reversals, the same codes | 0 / 0 / 0 | 0 (extracted) | delay | schematic |
-| fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.74 ps) | 0 | delay | schematic |
-| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 11.91 / 28.76 / 3.75 | under 30 (extracted, every code); 20 (own goal, pending at ss) | delay | schematic |
-| coarse step, largest (ps) | 64.41 / 81.98 / 50.54 | 40 to 55 at ff, 110 or less at ss | delay | schematic |
-| receiver offset at the operating Vref code, pad-referred, mean and 3 sigma over 16 samples (mV) | -0.17 and 13.47 | +-30 | offset | schematic |
+| deskew range (ps) | 310.05 / 380.76 / 251.67 | at least 150 | delay | schematic, line extracted |
+| fine range over coarse step | 1.470 / 1.262 / 1.674 | at least 1.2 | delay | schematic, line extracted |
+| largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.34 / 2.80 / 1.89 | at most 4 | delay | schematic, line extracted |
+| fine reversals, the same codes | 0 / 0 / 0 | 0 | delay | schematic, line extracted |
+| fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.58 ps) | 0 | delay | schematic, line extracted |
+| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 10.00 / 26.30 / 3.57 | under 30; 20 (own goal, pending at ss) | delay | schematic, line extracted |
+| coarse step, largest (ps) | 69.74 / 89.70 / 54.14 | 40 to 55 at ff, 110 or less at ss | delay | schematic, line extracted |
+| receiver offset at the operating Vref code, pad-referred, mean and 3 sigma over 16 samples (mV) | 0.01 and 13.60 | +-30 | offset | schematic, line extracted |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 
 The agreement rows compare closures on the bits of the lane's run 2: the UI less the pad eye width, and the DC swing between the lane's own receive pad levels less the pad eye height. A model without a channel, or one with twice the lane's closure, misses both rows by 100 % (`tests/test_model.py`). On the same 136 bits the model and the lane stand as follows.
@@ -72,14 +72,15 @@ The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_la
 
 The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, drawn by `model/eye_plot.py` from the same run folder, with Vref and the measured opening. The lane writes run 2's eye figures, the Vref it sampled and the caption to `run2_eye.txt` in its run folder, so `python3 model/eye_plot.py --run DIR --out PNG` draws the eye again without simulating. That run's caption file named the source as schematic, because the lane did not yet read signoff's marks of extracted cells, and the line was corrected by hand before drawing. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
-Four planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the same run each patched copy failed its row at every corner.
+Five planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the clean-clone run of 9166d2a each patched copy failed its check.
 
-| fault | slip | row that catches it |
+| fault | slip | check that catches it |
 |---|---|---|
-| zq_divider_long | the pull-up comparator's VDDQ/2 divider drawn off size | driver_pullup (47.5, 47.1 and 46.3 Ohm at tt, ss and ff) |
+| zq_divider_long | the pull-up comparator's VDDQ/2 divider drawn off size | driver_pullup (46.3 to 47.5 Ohm at tt, ss and ff) |
 | clkdiv_q_wire | clkdiv_iq's Q buffer wired to the master latch, so I and Q are in phase | tx_quadrature (-250.2 ps at each corner) |
-| dac_bit_weight | tail DAC bit 4 drawn with 12 units instead of 16 | fine_monotonic (2 reversals at each corner, fine 15 to 16 and 47 to 48 of tap 0) |
+| dac_bit_weight | tail DAC bit 4 drawn with 12 units instead of 16 | fine_monotonic (2 reversals at each corner) |
 | zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
+| coarse_buf_source_open | the source strap of coarse_buf's output NMOS left out of the layout script | LVS of coarse_buf (the source is not on VSS) |
 
 The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 27). At tt training put run 1 at coarse 0, fine 50 and run 2 at coarse 2, fine 45.
 
@@ -104,7 +105,7 @@ The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl s
 - The fine stage, the coarse buffer and the mux are drawn in Magic and every bench simulates their extraction. The restore is drawn and passes DRC and LVS in its own configuration, but its wiring adds about 17 ps of data-dependent jitter and 277 ps of delay to the line at ss, so the benches still simulate its schematic, and its own duty-cycle row misses the plan's 5 ps (26.4, 55.7 and 9.4 ps extracted at tt, ss and ff). It is to be drawn again in a compact floorplan.
 - On the drawn fine stage, buffers and mux with the restore's schematic, the delay bench at ss met every delay row (range 380.8 ps, 1.262 coarse steps of fine range, largest fine step 2.80 ps, no reversal) with 26.3 ps of data-dependent jitter at tap 0, fine 63, inside the specification's 30 ps and over the project's goal of 20 ps (signoff sim of the delay bench at ss_105C_1v71 on 9166d2a's tree). Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`). The figures in the table above predate the drawn cells.
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
-- The lane's cost goal of 250 solver iterations a simulated bit is met at tt and ss and missed at ff (252.5 and 252.8 in the full runs).
+- The lane's cost goal of 250 solver iterations a simulated bit and 3,200 transistors is met at tt and ss for the iterations and missed at ff (263.1), and the extracted cells' dummies and the mux's hold devices bring the lane to 3,220 transistors.
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
 - At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
 - Every block that failed at the crossed corners is mended (`doc/crossed.rst`). That file predates esd_sec, rail_clamp and the deser8 level, whose review decks ran at the same corners (`doc/esd.rst`, design review L14), and the delay bench's full sweep, which has not run there. The passive crossings run on the project's own headers, because `signoff sim --at res=high` kept the low resistor sections in its header.
@@ -115,7 +116,7 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 
 | command | what it does |
 |---|---|
-| `make check` | the test command: netlists every schematic and runs `signoff run signoff/runslew.toml` whole, with the project's own tests, the channel check and the four review decks that guard what no sign-off bench covers beside it under nice |
+| `make check` | the test command: netlists every schematic, draws the layouts and runs `signoff run` whole on every configuration in `signoff/` (the four drawn cells first, then `runslew.toml`), with the project's own tests, the channel check and the four review decks that guard what no sign-off bench covers beside it under nice |
 | `make test` | the own tests of the measurement code, the twin's reader, the model and the header |
 | `make lane CORNER=tt` | the transistor lane at one corner, with its eye plot |
 | `make model CORNER=tt` | the block decks, the twin's tables, training on the twin and the model's byte eye |
@@ -130,24 +131,24 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make channel` | the ladder against the scikit-rf model, and the loss plot in `build/img`, of which `doc/img/channel_loss.png` is a copy |
 | `make layout-picture` | the drawn cells of `build/layout` side by side in the kit's colours, with their names and a scale bar, into `doc/img/deskew_cells.png` |
 
-`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of b477e2d on 8 cores took 2,717 s of wall time for `make check` (45 minutes) and 18,952 CPU-s (18,748 user and 204 system). Its `signoff run` took 2,323 s for the rows and 389 s for the faults. The lane is still the long pole, at 1,372 to 1,663 s a corner with the model at its corner inside, and the benches beside it, the tests and the review decks run under nice so that its decks keep their cores. A clean-clone `make check` of eec0ac5 on the same machine, started two hours earlier and timed the same way, took 8,602 s of wall time and 41,261 CPU-s (40,893 user and 368 system), so b477e2d takes 0.46 of its CPU seconds. Design runs of up to nine ngspice processes shared the machine during that run (load average up to 24), which can only have raised its CPU seconds and its wall time, and its last fault run shared the first ten minutes of the run of b477e2d. A second clean-clone run, of 2db7866 (the same decks, with the model's iq figures read by one shared procedure), took 3,024 s of wall time and 21,367 CPU-s (21,126 user and 241 system) alone on the machine about an hour later. Every bench printed the same solver iterations as in the run of b477e2d, and its CPU seconds were 13 % higher, so it takes 0.52 of eec0ac5's CPU seconds. The half aimed at is therefore met in one run and missed in the other, within the machine's hour-to-hour spread. The table gives each bench's runs in the run of b477e2d (`doc/results/cost.txt`); the benches' own CPU seconds count their ngspice, Verilator and Python children, the lane's include the model's decks at its corner, and the rest of `make check` is the tests, the channel check, the netlists and four review decks.
+`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of 9166d2a on 8 cores took 1,706 s of wall time for `make check` (28 minutes, within the 90 minutes allowed with the drawn cells in) and 12,148 CPU-s (11,974 user and 175 system). The drawn cells' four configurations took under a minute each. The earlier clean-clone run of b477e2d, before the drawn cells, took 2,717 s and 18,952 CPU-s on the same kind of machine. The table gives each bench's runs in the run of 9166d2a (`doc/results/cost.txt`).
 
 | run | bench | runs | CPU-s printed | solver iterations | longest run (s wall) |
 |---|---|---|---|---|---|
-| rows | delay | 7 | 3,342 | 1,779,383 | 874 |
-| rows | impedance | 11 | 972 | 140,333 | 685 |
-| rows | lane | 3 | 8,473 | 332,265 | 1,663 |
-| rows | logic | 1 | 25 | (RTL) | 28 |
-| rows | model | 3 | 2,553 | 241,777 | 486 |
-| rows | offset | 16 | 700 | 194,432 | 101 |
-| rows | txclock | 3 | 47 | 12,068 | 22 |
-| fault clkdiv_q_wire | txclock | 3 | 55 | 10,187 | 31 |
-| fault dac_bit_weight | delay | 3 | 1,688 | 985,662 | 241 |
-| fault zq_divider_long | impedance | 3 | 299 | 54,186 | 185 |
-| fault zq_search_short | logic | 1 | 29 | (RTL) | 46 |
-| all benches | | | 18,182 | 3,750,293 | |
+| rows | delay | 7 | 2,837 | 1,807,852 | 839 |
+| rows | impedance | 11 | 441 | 140,333 | 375 |
+| rows | lane | 3 | 5,316 | 345,101 | 1,023 |
+| rows | logic | 1 | 16 | (RTL) | 19 |
+| rows | model | 3 | 1,253 | 235,616 | 242 |
+| rows | offset | 16 | 472 | 186,032 | 75 |
+| rows | txclock | 3 | 24 | 12,068 | 11 |
+| fault clkdiv_q_wire | txclock | 3 | 17 | 10,332 | 8 |
+| fault dac_bit_weight | delay | 3 | 1,088 | 970,575 | 148 |
+| fault zq_divider_long | impedance | 3 | 114 | 54,186 | 72 |
+| fault zq_search_short | logic | 1 | 13 | (RTL) | 16 |
+| all benches | | | 11,592 | 3,762,095 | |
 
-The lane's iterations count its own decks only. The benches under nice wait for the lanes' decks, so their wall times run longer than their CPU seconds (the impedance runs at up to 685 s for about 90 CPU-s each).
+The lane's iterations count its own decks only. The benches under nice wait for the lanes' decks, so their wall times run longer than their CPU seconds (the impedance runs at up to 375 s for about 40 CPU-s each).
 
 ## Layout of the repository
 
