@@ -120,7 +120,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L5
      - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.
      - medium
-     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. On the four-stage line it is coarse 1, fine 27 (mean of -44.3, -48.4 and -27.2 ps at tt, ss and ff), leaving 104.4/183.2 ps of early/late reach at tt, 127.6/225.9 ps at ss and 86.2/149.6 ps at ff against needs of 15.7/104.3, 11.6/108.4 and 32.8/87.2 ps (schematic, ``make tie-code`` with both lines of the path deck at fine 27, which kept it; from fine 42 it gave 28, and from 28 it gave 27).
+     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. It is coarse 1, fine 27, found on the four-stage line (from fine 42 the script gave 28, and from 28 it gave 27). On the five-stage line at the 10 um pair, with both lines of the path deck at fine 27, the script gave fine 28 (mean of -40.2, -45.7 and -25.9 ps at tt, ss and ff), and fine 27 was kept, leaving 103.8/177.4 ps of early/late reach at tt, 127.3/219.7 ps at ss and 85.2/144.1 ps at ff against needs of 19.8/100.2, 14.3/105.7 and 34.1/85.9 ps (schematic, ``make tie-code``).
      - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``); the path deck's offsets at each corner in ``doc/results/review.txt`` (path_offset)
    * - L6
      - No ``cw_*`` wire load stood on the fine-stage outputs, the taps, the mux inputs or the bias and swing lines.
@@ -210,7 +210,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - T7
      - No pending line for the jitter-injection port or the datasheet, four review decks naming the kit's path, the model's clock at 43 % duty, no symbols for esd_sec and rail_clamp, and dq_train falling back to coarse 1, fine 63.
      - low
-     - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback and the override registers' reset at the strobe's tie code (coarse 1, fine 27 on the four-stage line).
+     - Pending lines for both, review decks including the standard cells from a generated file, the model's clock at 50.0 % at its source (56.8 % behind the kit's buf_4), symbols for both cells, and dq_train's fallback and the override registers' reset at the strobe's tie code (coarse 1, fine 27).
      - ``signoff/pending``; ``make review``; the model bench's iq deck; ``make netlists``; ``make logic``
    * - D1
      - The narrower fine-stage pair (8 um) met the 20 ps jitter goal at ss but left the code-0 swing at ff at 1.366 times the pair's full-switching voltage, and buying 1.5 back from the swing left about 1.24 coarse steps of fine range at ss.
