@@ -35,11 +35,8 @@ def read_eye_figures(path):
     if not path.is_file():
         raise PlotError(f"{path}: no such file")
     figures = {}
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        text = line.strip()
-        if not text or text.startswith("#"):
-            continue
-        name, equals, value = (part.strip() for part in text.partition("="))
+    for _, number, line, _ in eye.data_lines(path):
+        name, equals, value = (part.strip() for part in line.strip().partition("="))
         if not equals or not name or not value:
             raise PlotError(f"{path}:{number}: not 'name = value': {line!r}")
         if name in figures:
@@ -75,10 +72,7 @@ def read_pad(path):
         raise PlotError(f"{path}: no such file")
     header = None
     rows = []
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        fields = line.split()
-        if not fields or fields[0].startswith("#"):
-            continue
+    for _, number, line, fields in eye.data_lines(path):
         if header is None:
             if [field.lower() for field in fields] != ["time", "v(dq_rx)"]:
                 raise PlotError(f"{path}:{number}: header is not 'time v(dq_rx)': {line!r}")
