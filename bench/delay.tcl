@@ -126,8 +126,8 @@ if {[info exists ::env(SIGNOFF_VDD)]} {set vdd $::env(SIGNOFF_VDD)}
 set pattern [expr {!$sample && [dict get $options -pattern] ne "none"}]
 
 # rough top-code delay of tap 0 and coarse step, to size the windows
-# the extracted line's tap 0 takes 1.14 ns at fine 0 at ss, about 210 ps
-# more than the schematic, so the reaches carry that and the settling after it
+# the reaches leave room for the drawn restore, whose extraction put tap 0
+# at fine 0 at 1.14 ns at ss against 0.87 ns with its schematic
 set speed [expr {[string match ss* $corner] ? 1.35 : ([string match ff* $corner] ? 0.9 : 1.0)}]
 set reach [expr {[string match ss* $corner] ? 1.45e-9 : ([string match ff* $corner] ? 0.9e-9 : 1.05e-9)}]
 set step [expr {[string match ss* $corner] ? 0.1e-9 : ([string match ff* $corner] ? 0.05e-9 : 0.07e-9)}]
