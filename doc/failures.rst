@@ -657,3 +657,6 @@ Via pads beside narrower wires
 
 Four drawn fine stages short of fine range
    The four-stage line met every sizing condition on the schematic, where each stage output carried a 4 fF wire estimate and the junctions of a single-finger pair. The drawn pair has four fingers with shared drains, so its outputs are lighter, and with the drawn stage, buffers and mux the line gave 0.954 coarse steps of fine range at ss against the specification's 1.2 (``signoff sim signoff/runslew.toml delay --corner ss_105C_1v71`` on 79736a8). A fifth stage at the same pair and base brought it to 1.262.
+
+Launch deck without the compatibility mode
+   On another machine the model bench stopped at ss with "DQ runs -224.3 to 229.6 ps against the strobe's centre" (clean-clone CI of aeb3ac8), while the same commit passed here. The model rewrote its run folder's ``.spiceinit`` as it started each deck, and the launch deck, started just before the flip deck beside it, read the file truncated and ran without ``ngbehavior=hsa``. Run here by hand without that file, the launch deck at ss gives exactly the figures of that failure, with the strobe stuck near 1.4 V. The model now writes the file once and renames it into place, and a deck whose log lacks the hsa mode fails, as the lane's decks already did. The delay bench checks its logs the same way.

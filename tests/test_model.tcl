@@ -215,4 +215,19 @@ regexp -line {^LAUNCH_WINDOW = \(([^,]+), ([^)]+)\)} [model::slurp [file join $r
 same launch_window_in_eye [list $start $stop] $model::launch_window
 file delete -force $folder
 
+# run folder's ngspice set-up, and decks that ran without it
+set folder [file normalize [file join [file dirname [file tempfile probe]] model_init_[pid]]]
+file delete $probe
+file mkdir $folder
+model::spit [file join $folder .spiceinit] "set num_threads=1\n"
+model::spice_init $folder
+same spice_init_hsa [model::slurp [file join $folder .spiceinit]] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+same spice_init_no_leftover [file exists [file join $folder .spiceinit.new]] 0
+set ran "Note: Compatibility modes selected: hs a\nTotal iterations = 12\nhsa_deck_done\n"
+set job [model::start_child $folder hsa [list printf $ran]]
+same ngspice_hsa [string match *hsa_deck_done* [model::finish_ngspice $folder [list $job hsa 1]]] 1
+set job [model::start_child $folder plain [list printf "Total iterations = 12\nplain_deck_done\n"]]
+fails ngspice_without_hsa {model::finish_ngspice $folder [list $job plain 1]} "*hsa compatibility mode*"
+file delete -force $folder
+
 summary

@@ -237,13 +237,24 @@ proc model::ngspice {dir name {bits ""}} {
     return [finish_ngspice $dir [start_ngspice $dir $name $bits]]
 }
 
+# The kit's multi-finger models need the hsa behaviour.  The file is renamed
+# into place and left alone when it already holds the same text, because a
+# deck starting beside another read it truncated while it was rewritten.
+proc model::spice_init {dir} {
+    set path [file join $dir .spiceinit]
+    set text "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    if {[file exists $path] && [slurp $path] eq $text} return
+    spit $path.new $text
+    file rename -force $path.new $path
+}
+
 # the same in two halves, so that two decks can run side by side
 proc model::start_ngspice {dir name {bits ""}} {
     set deck [file join $dir $name.sp]
     set text [slurp $deck]
     if {$bits eq ""} {set bits [deck_bits $text]}
     spit $deck [count_iterations $text]
-    spit [file join $dir .spiceinit] "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n"
+    spice_init $dir
     return [list [start_child $dir $name [list ngspice -b $name.sp]] $name $bits]
 }
 
@@ -252,6 +263,9 @@ proc model::finish_ngspice {dir started} {
     lassign $started job name bits
     set log [finish_child $job]
     if {![string match "*${name}_deck_done*" $log]} {error "$name: the deck did not finish, see [file join $dir $name.log]"}
+    if {![string match "*Compatibility modes selected: hs a*" $log]} {
+        error "$name: ngspice ran without the kit's hsa compatibility mode, see [file join $dir $name.log]"
+    }
 
     # a deck's own `stop when` pauses its run and is no fault
     set checked [regsub -all -line {^doAnalyses: pause requested$} $log {}]
