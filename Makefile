@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every configuration in signoff/ but the locked limits it includes
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists headers layout layout-picture test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay crossed results signoff check beside clean
+.PHONY: all netlists headers layout layout-picture test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay extracted crossed results signoff check beside clean
 
 all: netlists headers
 
@@ -155,12 +155,22 @@ model: netlists headers
 	tclsh bench/model.tcl --corner $(CORNER)
 
 # the delay bench outside signoff over every code, into build/run/delay/$(CORNER);
-# bench/delay_full.tcl reads its tables into doc/results/delay_full.txt
-delay: netlists headers
+# bench/delay_full.tcl reads its tables into doc/results/delay_full.txt;
+# EXTRACTED=build/extracted runs the drawn leaves from their extraction
+delay: netlists headers $(if $(EXTRACTED),extracted)
 	@mkdir -p build/run/delay
 	git describe --always --dirty > build/run/delay/$(CORNER).commit
-	tclsh bench/delay.tcl -corner $(CORNER) -sweep all -pattern all > build/run/delay/$(CORNER).out || { cat build/run/delay/$(CORNER).out; exit 1; }
+	tclsh bench/delay.tcl -corner $(CORNER) -sweep all -pattern all $(if $(EXTRACTED),-extracted $(EXTRACTED)) > build/run/delay/$(CORNER).out || { cat build/run/delay/$(CORNER).out; exit 1; }
 	cat build/run/delay/$(CORNER).out
+
+# the drawn leaves of the line as each one's own signoff run extracted them
+LINE_DRAWN := fine_stage coarse_buf mux4
+
+extracted:
+	@mkdir -p $(or $(EXTRACTED),build/extracted)
+	@for cell in $(LINE_DRAWN); do path=build/signoff/$$cell/netlists/$$cell.spice; \
+	  grep -qs "extracted by Magic" $$path || { echo "no extraction of $$cell in $$path, run signoff run signoff/$$cell.toml"; exit 1; }; \
+	  cp $$path $(or $(EXTRACTED),build/extracted)/; done
 
 # deser8 of the history's flat schematic against its spice/ level at tt, ss,
 # ff and the crossed corners
