@@ -97,6 +97,19 @@ The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl s
 | coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2, 86.5 and 52.2 ps at tt, ss and ff, each in its own band |
 | mux4 | 40.2 x 13.6 | 546.7 | 130.5, mostly rails | four slices drawn alike, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 1.60 ps (at most 2) |
 
+The line on the schematic and with the drawn cells extracted stands as follows at each corner, schematic first. The schematic figures come from `signoff sim` of the delay bench at each corner on a copy of `signoff/runslew.toml` without the cells' layout keys, on the tree of 62b3356, whose deskew line and delay bench are those of 9166d2a. The extracted figures come from the clean-clone `.ci/run` of 9166d2a, with the fine stage, coarse buffer and mux extracted and the restore simulated from its schematic in both. Both are the CI's sweep (every fine code of tap 0, the other taps at fine 0 and 63, the jitter pattern at the tap ends).
+
+| figure | tt | ss | ff |
+|---|---|---|---|
+| deskew range (ps) | 281.17 / 310.05 | 346.86 / 380.76 | 229.49 / 251.67 |
+| coarse step, largest (ps) | 62.29 / 69.74 | 79.44 / 89.70 | 48.85 / 54.14 |
+| fine range (coarse steps) | 1.528 / 1.470 | 1.379 / 1.262 | 1.713 / 1.674 |
+| largest fine step (ps) | 1.96 / 2.34 | 2.39 / 2.80 | 1.64 / 1.89 |
+| data-dependent jitter, both edge directions (ps pp) | 4.00 / 10.00 | 12.80 / 26.30 | 0.55 / 3.57 |
+| wiring of each drawn cell, all nets (fF) | none / fine stage 27.3, coarse buffer 9.1, mux 130.5 | the same | the same |
+
+The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in both views, for the wiring between cells. The extraction adds about 10 % to every delay and doubles the jitter at ss. About half of that comes from the fine stages' outputs and half from the buffers and mux (19.5 ps with the drawn stage alone, `doc/attempts/delay_ddj.rst`).
+
 ## What is open
 
 `signoff/pending` lists every row, cell and fault not yet met or built, each with its reason. In short:
