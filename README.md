@@ -110,6 +110,8 @@ The line on the schematic and with the drawn cells extracted stands as follows a
 
 The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in both views, for the wiring between cells. The extraction adds about 10 % to every delay and doubles the jitter at ss. About half of that comes from the fine stages' outputs and half from the buffers and mux (19.5 ps with the drawn stage alone, `doc/attempts/delay_ddj.rst`).
 
+Full sweeps over every fine code of every tap with the jitter pattern at every code ran on the same extracted line at tt, ss and ff (`make delay CORNER=... EXTRACTED=build/extracted` on the trees of 62b3356 and 1abb17b, `doc/results/delay_full.txt`). No tap reverses a step, the taps' fine curves agree within 0.14 ps, and the worst jitter lies at codes that the CI's sweep runs (10.00, 26.30 and 3.57 ps at tap 0 fine 63, tap 0 fine 63 and tap 3 fine 63).
+
 ## What is open
 
 `signoff/pending` lists every row, cell and fault not yet met or built, each with its reason. In short:
