@@ -118,7 +118,7 @@ Full sweeps over every fine code of every tap with the jitter pattern at every c
 
 - The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.0 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
 - The fine stage, the coarse buffer and the mux are drawn in Magic and every bench simulates their extraction. The restore is drawn and passes DRC and LVS in its own configuration, but its wiring adds about 17 ps of data-dependent jitter and 277 ps of delay to the line at ss, so the benches still simulate its schematic, and its own duty-cycle row misses the plan's 5 ps (26.4, 55.7 and 9.4 ps extracted at tt, ss and ff). It is to be drawn again in a compact floorplan.
-- On the drawn fine stage, buffers and mux with the restore's schematic, the delay bench at ss met every delay row (range 380.8 ps, 1.262 coarse steps of fine range, largest fine step 2.80 ps, no reversal) with 26.3 ps of data-dependent jitter at tap 0, fine 63, inside the specification's 30 ps and over the project's goal of 20 ps (signoff sim of the delay bench at ss_105C_1v71 on 9166d2a's tree). Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`). The figures in the table above predate the drawn cells.
+- On the drawn fine stage, buffers and mux with the restore's schematic, the delay bench at ss met every delay row (range 380.8 ps, 1.262 coarse steps of fine range, largest fine step 2.80 ps, no reversal) with 26.3 ps of data-dependent jitter at tap 0, fine 63, inside the specification's 30 ps and over the project's goal of 20 ps (signoff sim of the delay bench at ss_105C_1v71 on 9166d2a's tree). Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`).
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
 - The lane's cost goal of 250 solver iterations a simulated bit and 3,200 transistors is met at tt and ss for the iterations and missed at ff (263.1), and the extracted cells' dummies and the mux's hold devices bring the lane to 3,220 transistors.
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
