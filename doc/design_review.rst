@@ -120,7 +120,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L5
      - The data path less the strobe path at mid code was -25.2 ps at tt against the budget's 15 ps, the path deck ran at tt only, and the early reach at ff was not checked against 60 ps plus the offset.
      - medium
-     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. It is coarse 1, fine 27, found on the four-stage line (from fine 42 the script gave 28, and from 28 it gave 27). On the five-stage line at the 10 um pair, with both lines of the path deck at fine 27, the script gave fine 28 (mean of -40.2, -45.7 and -25.9 ps at tt, ss and ff), and fine 27 was kept, leaving 103.8/177.4 ps of early/late reach at tt, 127.3/219.7 ps at ss and 85.2/144.1 ps at ff against needs of 19.8/100.2, 14.3/105.7 and 34.1/85.9 ps (schematic, ``make tie-code``). On the line with the fine stage, coarse buffer and mux extracted, the tie code sits at 0.553, 0.531 and 0.572 of the range above tap 0, fine 0 at tt, ss and ff, against 0.557, 0.542 and 0.574 on the schematic (``make delay`` with ``EXTRACTED``, and ``signoff sim`` of the delay bench without the layout keys), so the extraction moves it by at most 4 ps and the reach above still holds.
+     - The path deck runs at any corner. The strobe's tie code is chosen by a script from the path deck's offsets and the line's delay table at each corner, centred on their mean. It is coarse 1, fine 27, found on the four-stage line (from fine 42 the script gave 28, and from 28 it gave 27). On the five-stage line at the 10 um pair, with both lines of the path deck at fine 27, the script gave fine 28 (mean of -40.2, -45.7 and -25.9 ps at tt, ss and ff), and fine 27 was kept, leaving 103.8/177.4 ps of early/late reach at tt, 127.3/219.7 ps at ss and 85.2/144.1 ps at ff against needs of 19.8/100.2, 14.3/105.7 and 34.1/85.9 ps (schematic, ``make tie-code``). On the line with the fine stage, coarse buffer and mux extracted, the tie code sits at 0.553, 0.531 and 0.572 of the range above tap 0, fine 0 at tt, ss and ff, against 0.557, 0.542 and 0.574 on the schematic (``make delay`` with ``EXTRACTED``, and ``signoff sim`` of the delay bench without the layout keys), so the extraction moves it by at most 1.1 % of the range (4.2 ps at ss) and the reach above still holds.
      - ``make tie-code`` (``bench/review/path_offset.sp`` and ``bench/review/deskew_line.tcl -sweep ends`` at each corner, then ``bench/review/tie_code.tcl``); the path deck's offsets at each corner in ``doc/results/review.txt`` (path_offset)
    * - L6
      - No ``cw_*`` wire load stood on the fine-stage outputs, the taps, the mux inputs or the bias and swing lines.
