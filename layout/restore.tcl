@@ -144,7 +144,7 @@ proc nmos_row {side} {
     set s $side
     set y [expr {$::nmos_edge * $s}]
     set x [u 2.6]
-    set x [expr {[device R$s res_high_po_0p69 1 11 $x $y $s] + [u 1.0]}]
+    set x [expr {[device R$s res_high_po_0p69 1 7.5 $x $y $s] + [u 1.0]}]
     foreach name {quad_left quad_right} {
         set x [expr {[device $name$s nfet_01v8 1.5 0.15 $x $y $s] + $::gap}]
     }
@@ -155,17 +155,17 @@ proc nmos_row {side} {
     foreach name {sink1 sink2} {
         set x [expr {[device $name$s nfet_01v8 4 1 $x $y $s] + $::gap}]
     }
-    foreach name {amp_tail1 amp_tail2 amp_tail3} {
-        set x [expr {[device $name$s nfet_01v8 4 1 $x $y $s] + $::gap}]
+    foreach name {amp_tail1 amp_tail2 amp_tail3 amp_tail4 amp_tail5} {
+        set x [expr {[device $name$s nfet_01v8 8 1 $x $y $s] + $::gap}]
     }
     set x [expr {[device bleed_mirror$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
     foreach name {amp_mirror amp_out} {
-        set x [expr {[device $name$s nfet_01v8_lvt 4 0.15 $x $y $s] + $::gap}]
+        set x [expr {[device $name$s nfet_01v8_lvt 6 0.15 $x $y $s] + $::gap}]
     }
     set x [expr {[device bleed_out$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
-    set x [expr {[device inv_n$s nfet_01v8 1.2 0.15 $x $y $s] + $::gap}]
-    set x [expr {[device keep_n$s nfet_01v8 0.42 0.15 $x $y $s] + $::gap}]
-    return [device drive_n$s nfet_01v8 1.5 0.15 $x $y $s]
+    set x [expr {[device inv_n$s nfet_01v8 2.4 0.15 $x $y $s] + $::gap}]
+    set x [expr {[device keep_n$s nfet_01v8 3 0.15 $x $y $s] + $::gap}]
+    return [device drive_n$s nfet_01v8 2.5 0.15 $x $y $s]
 }
 
 set right [nmos_row 1]
@@ -195,16 +195,16 @@ proc pmos_row {side} {
     set s $side
     set y [expr {$::pmos_edge * $s}]
     set x [lindex [dict get $::dev(amp_mirror$s) ring] 0]
-    set x [expr {[device amp_diode$s pfet_01v8 3 0.15 $x $y $s] + $::gap}]
+    set x [expr {[device amp_diode$s pfet_01v8_lvt 8 0.35 $x $y $s] + $::gap}]
     set x [expr {max($x, [lindex [dict get $::dev(amp_out$s) ring] 0])}]
-    device amp_load$s pfet_01v8 3 0.15 $x $y $s
+    device amp_load$s pfet_01v8_lvt 8 0.35 $x $y $s
     set x [expr {max([right_edge amp_load$s] + $::gap, [lindex [dict get $::dev(inv_n$s) ring] 0])}]
-    set x [expr {[device inv_p_a$s pfet_01v8 2 0.15 $x $y $s] + $::gap}]
-    set x [device inv_p_b$s pfet_01v8 2 0.15 $x $y $s]
+    set x [expr {[device inv_p_a$s pfet_01v8 2.5 0.15 $x $y $s] + $::gap}]
+    set x [device inv_p_b$s pfet_01v8 2.5 0.15 $x $y $s]
     set x [expr {max($x + $::gap, [lindex [dict get $::dev(keep_n$s) ring] 0])}]
-    set x [expr {[device keep_p$s pfet_01v8 0.84 0.15 $x $y $s] + $::gap + [u 1.0]}]
-    set x [expr {[device drive_p_a$s pfet_01v8 2.4 0.15 $x $y $s] + $::gap}]
-    device drive_p_b$s pfet_01v8 2.4 0.15 $x $y $s
+    set x [expr {[device keep_p$s pfet_01v8 5 0.15 $x $y $s] + $::gap + [u 1.0]}]
+    set x [expr {[device drive_p_a$s pfet_01v8 2.1 0.15 $x $y $s] + $::gap}]
+    device drive_p_b$s pfet_01v8 2.1 0.15 $x $y $s
     # one well over the row
     set names [lmap name {amp_diode amp_load inv_p_a inv_p_b keep_p drive_p_a drive_p_b} {set name $name$s}]
     set x1 [tcl::mathfunc::min {*}[lmap name $names {lindex [dict get $::dev($name) ring] 0}]]
@@ -268,17 +268,18 @@ proc half {side} {
     drop $x_supply $y(near1) $y(vddq)
     track $y(near2) [pin follower1$s right $y(near2)] [pin follower2$s right $y(near2)] [pin follower3$s right $y(near2)] \
         [pin sink1$s right $y(near2)] [pin sink2$s right $y(near2)]
-    foreach name {tail sink1 sink2 amp_tail1 amp_tail2 amp_tail3 bleed_mirror bleed_out} {
+    foreach name {tail sink1 sink2 amp_tail1 amp_tail2 amp_tail3 amp_tail4 amp_tail5 bleed_mirror bleed_out} {
         pin $name$s gate $y(bias)
     }
-    foreach name {sink1 sink2 amp_tail1 amp_tail2 amp_tail3 bleed_mirror bleed_out inv_n keep_n drive_n} {
+    foreach name {sink1 sink2 amp_tail1 amp_tail2 amp_tail3 amp_tail4 amp_tail5 bleed_mirror bleed_out inv_n keep_n drive_n} {
         pin $name$s left $y(vss)
     }
 
     # amplifier
-    set x_mirror [center amp_tail3$s]
+    set x_mirror [center amp_tail5$s]
     set x_y [center bleed_out$s]
     track $y(near1) [pin amp_tail1$s right $y(near1)] [pin amp_tail2$s right $y(near1)] [pin amp_tail3$s right $y(near1)] \
+        [pin amp_tail4$s right $y(near1)] [pin amp_tail5$s right $y(near1)] \
         [pin amp_mirror$s left $y(near1)] [pin amp_out$s left $y(near1)]
     track $y(near2) $x_mirror [pin amp_mirror$s right $y(near2)] [pin bleed_mirror$s right $y(near2)]
     track $y(near3) [pin amp_out$s right $y(near3)] [pin bleed_out$s right $y(near3)] $x_y

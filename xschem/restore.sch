@@ -15,12 +15,12 @@ T {wide followers, small shift} 780 -320 0 0 0.2 0.2 {}
 T {follower sinks, fast falling edge} 780 -160 0 0 0.2 0.2 {}
 T {lvt mirror, small diode swing} 1160 -460 0 0 0.2 0.2 {}
 T {lvt pair, low common mode} 1160 -270 0 0 0.2 0.2 {}
-T {570 uA amplifier tail, fast output} 1070 -120 0 0 0.2 0.2 {}
+T {0.7 mA amplifier tail, fast output} 1070 -120 0 0 0.2 0.2 {}
 T {bleed that keeps each mirror diode on when its pair steers fully} 760 -400 0 0 0.2 0.2 {}
 T {with its twin at the output} 1260 -320 0 0 0.2 0.2 {}
 T {twin of the other amplifier} 1160 0 0 0 0.2 0.2 {}
 T {twin of the other amplifier} 1160 190 0 0 0.2 0.2 {}
-T {570 uA amplifier tail, fast output} 1070 340 0 0 0.2 0.2 {}
+T {0.7 mA amplifier tail, fast output} 1070 340 0 0 0.2 0.2 {}
 T {bleed, twin of the other amplifier} 760 70 0 0 0.2 0.2 {}
 T {bleed, twin of the other amplifier} 1260 140 0 0 0.2 0.2 {}
 T {drives the cross coupling} 1380 -400 0 0 0.2 0.2 {}
@@ -181,11 +181,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 720 -150 0 0 {name=l16 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 760 -120 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -150 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 1 {name=Mamd W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 1 {name=Mamd W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 960 -450 0 0 {name=l19 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 960 -420 0 0 {name=l20 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -420 0 0 {name=Mamo W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -420 0 0 {name=Mamo W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1140 -450 0 1 {name=l21 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1140 -420 0 1 {name=l22 sig_type=std_logic lab=VDDQ}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1000 -260 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -260 0 1 {name=Man W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1100 -260 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 -110 0 0 {name=Matail W=32 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1030 -110 0 0 {name=Matail W=40 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 -110 0 0 {name=l25 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 -80 0 1 {name=l26 sig_type=std_logic lab=VSS}
@@ -210,11 +210,11 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 1200 -310 0 0 {name=l31 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1240 -280 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 -310 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 40 0 1 {name=Mbmd W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 40 0 1 {name=Mbmd W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 960 10 0 0 {name=l34 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 960 40 0 0 {name=l35 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 40 0 0 {name=Mbmo W=6 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 40 0 0 {name=Mbmo W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1140 10 0 1 {name=l36 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1140 40 0 1 {name=l37 sig_type=std_logic lab=VDDQ}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1000 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 200 0 1 {name=Mbn W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1100 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=Mbtail W=32 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=Mbtail W=40 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 350 0 0 {name=l40 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 380 0 1 {name=l41 sig_type=std_logic lab=VSS}
@@ -243,7 +243,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1400 -330 0 0 {name=Mzap W=5 L=0.15 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -360 0 1 {name=l49 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1420 -330 0 1 {name=l50 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 -230 0 0 {name=Mzan W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 -230 0 0 {name=Mzan W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 -200 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 -230 0 1 {name=l52 sig_type=std_logic lab=VSS}
@@ -251,39 +251,39 @@ C {sky130_fd_pr/pfet_01v8.sym} 1400 130 0 0 {name=Mzbp W=5 L=0.15 nf=1 mult=1 mo
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 100 0 1 {name=l53 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1420 130 0 1 {name=l54 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 230 0 0 {name=Mzbn W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1400 230 0 0 {name=Mzbn W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1420 260 0 1 {name=l55 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1420 230 0 1 {name=l56 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 -330 0 0 {name=Mkbp W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1540 -330 0 0 {name=Mkbp W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1560 -360 0 1 {name=l57 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1560 -330 0 1 {name=l58 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 -230 0 0 {name=Mkbn W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1540 -230 0 0 {name=Mkbn W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1560 -200 0 1 {name=l59 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 -230 0 1 {name=l60 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1540 130 0 0 {name=Mkap W=3 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1540 130 0 0 {name=Mkap W=5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1560 100 0 1 {name=l61 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1560 130 0 1 {name=l62 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1540 230 0 0 {name=Mkan W=1.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1540 230 0 0 {name=Mkan W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1560 260 0 1 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1560 230 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 -330 0 0 {name=Moutpp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 -330 0 0 {name=Moutpp W=4.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -360 0 1 {name=l65 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1720 -330 0 1 {name=l66 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -230 0 0 {name=Moutpn W=2.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -230 0 0 {name=Moutpn W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -200 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -230 0 1 {name=l68 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 1700 130 0 0 {name=Moutnp W=4.8 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8.sym} 1700 130 0 0 {name=Moutnp W=4.2 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 100 0 1 {name=l69 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1720 130 0 1 {name=l70 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 230 0 0 {name=Moutnn W=2.2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 230 0 0 {name=Moutnn W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 260 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 230 0 1 {name=l72 sig_type=std_logic lab=VSS}
