@@ -14,8 +14,8 @@ proc paint_box {layer x1 y1 x2 y2} {
 # its contacts are read back from the saved file.
 set probes {}
 
-proc probe {kind w l gate_side} {
-    set key "$kind $w $l $gate_side"
+proc probe {kind w l gate_side {nf 1}} {
+    set key "$kind $w $l $gate_side $nf"
     if {[dict exists $::probes $key]} { return [dict get $::probes $key] }
     set cell restore_dev[dict size $::probes]
     load $cell
@@ -24,7 +24,7 @@ proc probe {kind w l gate_side} {
     if {[string match res_* $kind]} {
         dict set p wmax $w
     } else {
-        dict set p nf 1
+        dict set p nf $nf
         dict set p topc [expr {$gate_side > 0}]
         dict set p botc [expr {$gate_side < 0}]
     }
@@ -49,7 +49,13 @@ proc probe {kind w l gate_side} {
     } else {
         set contacts [concat {*}[lmap layer {ndiffc pdiffc} {expr {[dict exists $layers $layer] ? [dict get $layers $layer] : {}}}]]
         set strips [lsort -integer -index 0 $contacts]
-        set geometry [dict create cell $cell ring $ring left [lindex $strips 0] right [lindex $strips 1] gate [lindex [dict get $layers polycont] 0]]
+        set gates [lsort -integer -index 0 [dict get $layers polycont]]
+        if {[llength $strips] != $nf + 1 || [llength $gates] != $nf} {
+            error "$kind nf $nf: [llength $strips] contact strips and [llength $gates] gate contacts"
+        }
+        set geometry [dict create cell $cell ring $ring left [lindex $strips 0] right [lindex $strips end] gate [lindex $gates 0]]
+        for {set i 0} {$i <= $nf} {incr i} { dict set geometry s$i [lindex $strips $i] }
+        for {set i 0} {$i < $nf} {incr i} { dict set geometry g$i [lindex $gates $i] }
     }
     dict set ::probes $key $geometry
     load restore_build
@@ -59,8 +65,8 @@ proc probe {kind w l gate_side} {
 # Place a device with its ring's left edge at x and its ring's edge nearest
 # the axis at y; side is 1 above the axis and -1 below, where the device is
 # drawn upside down so that its gate contact faces away from the axis.
-proc device {name kind w l x y side} {
-    set g [probe $kind $w $l $side]
+proc device {name kind w l x y side {nf 1}} {
+    set g [probe $kind $w $l $side $nf]
     lassign [dict get $g ring] rx1 ry1 rx2 ry2
     set dx [expr {$x - $rx1}]
     set dy [expr {$side > 0 ? $y - $ry1 : $y - $ry2}]
@@ -71,6 +77,7 @@ proc device {name kind w l x y side} {
         lassign $r x1 y1 x2 y2
         dict set placed $key [list [expr {$x1 + $dx}] [expr {$y1 + $dy}] [expr {$x2 + $dx}] [expr {$y2 + $dy}]]
     }
+    dict set placed nf $nf
     set ::dev($name) $placed
     ring_tie $name
     return [expr {$rx2 + $dx}]
@@ -117,15 +124,29 @@ proc drop {x args} {
 proc pin {name terminal y} {
     lassign [dict get $::dev($name) $terminal] x1 y1 x2 y2
     set x [expr {($x1 + $x2) / 2}]
-    if {$terminal eq "gate"} {
+    if {$terminal eq "gate" || [string match g* $terminal]} {
         paint_box metal1 [expr {$x - 29}] $y [expr {$x + 29}] [expr {($y1 + $y2) / 2}]
-    } elseif {$terminal in {left right}} {
+    } elseif {$terminal in {left right} || [string match s* $terminal]} {
         paint_box metal1 [expr {$x1 - 6}] $y [expr {$x2 + 6}] [expr {($y1 + $y2) / 2}]
     } else {
         paint_box metal1 [expr {$x1 + 10}] $y [expr {$x2 - 10}] [expr {($y1 + $y2) / 2}]
     }
     via1 $x $y
     return $x
+}
+
+# every strip of one parity (0 even, 1 odd) or every gate to a track at y
+proc strips {name parity y} {
+    set nf [dict get $::dev($name) nf]
+    set xs {}
+    for {set i $parity} {$i <= $nf} {incr i 2} { lappend xs [pin $name s$i $y] }
+    return $xs
+}
+
+proc gates {name y} {
+    set xs {}
+    for {set i 0} {$i < [dict get $::dev($name) nf]} {incr i} { lappend xs [pin $name g$i $y] }
+    return $xs
 }
 
 file delete -force restore.mag restore.gds
@@ -136,15 +157,21 @@ set level(ctail) 0
 set level(near1) [u 0.5]
 set level(near2) [u 1.0]
 set level(near3) [u 1.5]
-set nmos_edge [u 2.0]
+set level(near4) [u 2.0]
+set nmos_edge [u 2.5]
 set gap [u 0.5]
 
-# input column, then the followers, the amplifier and the inverters
+# The amplifier tail sits at the far end with a track of its own, so that
+# the followers, the pair and the inverters stay side by side.
+set x_bias [u 0.4]
+
 proc nmos_row {side} {
     set s $side
     set y [expr {$::nmos_edge * $s}]
-    set x [u 2.6]
-    set x [expr {[device R$s res_high_po_0p69 1 7.5 $x $y $s] + [u 1.0]}]
+    set x [expr {[device amp_tail$s nfet_01v8 5 1 [u 0.9] $y $s 8] + [u 0.4]}]
+    set ::x_inn $x
+    set ::x_inp [expr {$x + [u 0.8]}]
+    set x [expr {[device R$s res_high_po_0p69 1 7.5 [expr {$x + [u 1.4]}] $y $s] + [u 1.0]}]
     foreach name {quad_left quad_right} {
         set x [expr {[device $name$s nfet_01v8 1.5 0.15 $x $y $s] + $::gap}]
     }
@@ -152,23 +179,16 @@ proc nmos_row {side} {
     foreach name {follower1 follower2 follower3} {
         set x [expr {[device $name$s nfet_01v8_lvt 3.333 0.15 $x $y $s] + $::gap}]
     }
-    foreach name {sink1 sink2} {
-        set x [expr {[device $name$s nfet_01v8 4 1 $x $y $s] + $::gap}]
-    }
-    foreach name {amp_tail1 amp_tail2 amp_tail3 amp_tail4 amp_tail5} {
-        set x [expr {[device $name$s nfet_01v8 8 1 $x $y $s] + $::gap}]
-    }
+    set x [expr {[device sink$s nfet_01v8 4 1 $x $y $s 2] + $::gap}]
     set x [expr {[device bleed_mirror$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
-    foreach name {amp_mirror amp_out} {
-        set x [expr {[device $name$s nfet_01v8_lvt 6 0.15 $x $y $s] + $::gap}]
+    foreach name {amp_mirror_a amp_mirror_b amp_out_a amp_out_b} {
+        set x [expr {[device $name$s nfet_01v8_lvt 3 0.15 $x $y $s] + $::gap}]
     }
     set x [expr {[device bleed_out$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
-    set x [expr {[device inv_n$s nfet_01v8 2.4 0.15 $x $y $s] + $::gap}]
-    set x [expr {[device keep_n$s nfet_01v8 3 0.15 $x $y $s] + $::gap}]
-    return [device drive_n$s nfet_01v8 2.5 0.15 $x $y $s]
+    return $x
 }
 
-set right [nmos_row 1]
+set x_y_drop [nmos_row 1]
 nmos_row -1
 
 proc center {name} {
@@ -180,6 +200,44 @@ proc far_edge {name} {
     lassign [dict get $::dev($name) ring] x1 y1 x2 y2
     expr {[dict get $::dev($name) side] > 0 ? $y2 : -$y1}
 }
+
+proc ring_width {kind w l nf} {
+    lassign [dict get [probe $kind $w $l 1 $nf] ring] x1 y1 x2 y2
+    expr {$x2 - $x1}
+}
+
+# mirror loads above the pair, then the ya drop and the inverters, cross
+# coupling and output drivers of both outputs above the axis
+set x_diode [lindex [dict get $dev(amp_mirror_a1) ring] 0]
+set x_load [expr {max($x_diode + [ring_width pfet_01v8_lvt 4 0.35 2] + $gap, [lindex [dict get $dev(amp_out_a1) ring] 0])}]
+set x_y [expr {max([center bleed_out1], $x_load + [ring_width pfet_01v8_lvt 4 0.35 2] + [u 0.4])}]
+
+# columns: name, nmos w, pmos w, the side of its drain and the room after it
+set columns {
+    drive_a 2.5 4.2 right 0.8
+    keep_a  3   5   right 0.8
+    inv_a   2.4 5   left  1.6
+    inv_b   2.4 5   right 0.8
+    keep_b  3   5   left  0.8
+    drive_b 2.5 4.2 left  0
+}
+set x_col [expr {max($x_y + [u 0.5], [right_edge bleed_out1] + $gap)}]
+foreach {name wn wp drain room} $columns {
+    set xcol($name) $x_col
+    set drain_of($name) $drain
+    set source_of($name) [expr {$drain eq "left" ? "right" : "left"}]
+    device ${name}_n1 nfet_01v8 $wn 0.15 $x_col $nmos_edge 1
+    set width [expr {max([right_edge ${name}_n1] - $x_col, [ring_width pfet_01v8 $wp 0.15 1])}]
+    set xend($name) [expr {$x_col + $width}]
+    set x_col [expr {$x_col + $width + $gap + [u $room]}]
+}
+set x_op [expr {$xend(drive_a) + [u 0.65]}]
+set x(za) [expr {$xend(keep_a) + [u 0.65]}]
+set x_ya [expr {$xend(inv_a) + [u 0.65]}]
+set x_yb [expr {$x_ya + [u 0.8]}]
+set x(zb) [expr {$xend(inv_b) + [u 0.65]}]
+set x_on [expr {$xend(keep_b) + [u 0.65]}]
+set z_end $x_col
 
 set nmos_top [tcl::mathfunc::max {*}[lmap name [array names dev *1] {expr {[string match R* $name] ? 0 : [far_edge $name]}}]]
 set level(bias) [expr {$nmos_top + [u 0.55]}]
@@ -194,19 +252,16 @@ set level(vddq) [expr {$pmos_edge + 17}]
 proc pmos_row {side} {
     set s $side
     set y [expr {$::pmos_edge * $s}]
-    set x [lindex [dict get $::dev(amp_mirror$s) ring] 0]
-    set x [expr {[device amp_diode$s pfet_01v8_lvt 8 0.35 $x $y $s] + $::gap}]
-    set x [expr {max($x, [lindex [dict get $::dev(amp_out$s) ring] 0])}]
-    device amp_load$s pfet_01v8_lvt 8 0.35 $x $y $s
-    set x [expr {max([right_edge amp_load$s] + $::gap, [lindex [dict get $::dev(inv_n$s) ring] 0])}]
-    set x [expr {[device inv_p_a$s pfet_01v8 2.5 0.15 $x $y $s] + $::gap}]
-    set x [device inv_p_b$s pfet_01v8 2.5 0.15 $x $y $s]
-    set x [expr {max($x + $::gap, [lindex [dict get $::dev(keep_n$s) ring] 0])}]
-    set x [expr {[device keep_p$s pfet_01v8 5 0.15 $x $y $s] + $::gap + [u 1.0]}]
-    set x [expr {[device drive_p_a$s pfet_01v8 2.1 0.15 $x $y $s] + $::gap}]
-    device drive_p_b$s pfet_01v8 2.1 0.15 $x $y $s
+    device amp_diode$s pfet_01v8_lvt 4 0.35 $::x_diode $y $s 2
+    device amp_load$s pfet_01v8_lvt 4 0.35 $::x_load $y $s 2
+    set names [list amp_diode$s amp_load$s]
+    if {$s > 0} {
+        foreach {name wn wp drain room} $::columns {
+            device ${name}_p1 pfet_01v8 $wp 0.15 $::xcol($name) $y 1
+            lappend names ${name}_p1
+        }
+    }
     # one well over the row
-    set names [lmap name {amp_diode amp_load inv_p_a inv_p_b keep_p drive_p_a drive_p_b} {set name $name$s}]
     set x1 [tcl::mathfunc::min {*}[lmap name $names {lindex [dict get $::dev($name) ring] 0}]]
     set x2 [tcl::mathfunc::max {*}[lmap name $names {lindex [dict get $::dev($name) ring] 2}]]
     set y1 [tcl::mathfunc::min {*}[lmap name $names {lindex [dict get $::dev($name) ring] 1}]]
@@ -216,34 +271,28 @@ proc pmos_row {side} {
 
 pmos_row 1
 pmos_row -1
-set pmos_top [tcl::mathfunc::max {*}[lmap name {amp_diode1 amp_load1 inv_p_a1 inv_p_b1 keep_p1 drive_p_a1 drive_p_b1} {far_edge $name}]]
+set pmos_top [tcl::mathfunc::max {*}[lmap name [array names dev *_p1] {far_edge $name}] [far_edge amp_diode1]]
 set level(pgate1) [expr {$pmos_top + [u 0.55]}]
 set level(pgate2) [expr {$level(pgate1) + [u 0.5]}]
-set top [expr {$level(pgate2) + [u 0.6]}]
+set level(pgate3) [expr {$level(pgate2) + [u 0.5]}]
 
 # vertical drops
-set x_bias [u 0.4]
-set x_inn [u 1.2]
-set x_inp [u 2.0]
-set x_out [expr {max([right_edge drive_n1], [right_edge drive_p_b1]) + [u 0.8]}]
-set x_vss [expr {$x_out + [u 0.8]}]
+set x_vss [expr {$z_end + [u 0.3]}]
 set x_vddq [expr {$x_vss + [u 0.8]}]
 set edge [expr {$x_vddq + [u 0.6]}]
 set x(cp) [expr {[center tail1] - [u 0.4]}]
 set x(cn) [expr {[center tail1] + [u 0.4]}]
-set x(fp) [center sink11]
-set x(fn) [center sink21]
-set x(za) [expr {[center inv_p_b1] + [u 0.6]}]
-set x(zb) [expr {[lindex [dict get $dev(drive_p_a1) ring] 0] - [u 0.4]}]
+set x(fp) [expr {[center sink1] - [u 0.4]}]
+set x(fn) [expr {[center sink-1] + [u 0.4]}]
 
-# one half of the cell; the half below the axis is the mirror image, with
-# the complementary nets
+# one half of the input stage, followers and amplifier; the half below the
+# axis is the mirror image, with the complementary nets
 proc half {side} {
     set s $side
     if {$s > 0} {
-        lassign {cp cn fp fn za zb inn inp} c_own c_other f_own f_other z_own z_other in_left in_right
+        lassign {cp cn fp fn} c_own c_other f_own f_other
     } else {
-        lassign {cn cp fn fp zb za inp inn} c_own c_other f_own f_other z_own z_other in_left in_right
+        lassign {cn cp fn fp} c_own c_other f_own f_other
     }
     foreach key [array names ::level] { set y($key) [expr {$::level($key) * $s}] }
 
@@ -267,49 +316,32 @@ proc half {side} {
     track $y(near1) [pin follower1$s left $y(near1)] [pin follower2$s left $y(near1)] [pin follower3$s left $y(near1)] $x_supply
     drop $x_supply $y(near1) $y(vddq)
     track $y(near2) [pin follower1$s right $y(near2)] [pin follower2$s right $y(near2)] [pin follower3$s right $y(near2)] \
-        [pin sink1$s right $y(near2)] [pin sink2$s right $y(near2)]
-    foreach name {tail sink1 sink2 amp_tail1 amp_tail2 amp_tail3 amp_tail4 amp_tail5 bleed_mirror bleed_out} {
+        {*}[strips sink$s 1 $y(near2)] $::x($f_own)
+    foreach name {tail bleed_mirror bleed_out} {
         pin $name$s gate $y(bias)
     }
-    foreach name {sink1 sink2 amp_tail1 amp_tail2 amp_tail3 amp_tail4 amp_tail5 bleed_mirror bleed_out inv_n keep_n drive_n} {
+    foreach name {sink amp_tail} {
+        gates $name$s $y(bias)
+        strips $name$s 0 $y(vss)
+    }
+    foreach name {bleed_mirror bleed_out} {
         pin $name$s left $y(vss)
     }
 
     # amplifier
-    set x_mirror [center amp_tail5$s]
-    set x_y [center bleed_out$s]
-    track $y(near1) [pin amp_tail1$s right $y(near1)] [pin amp_tail2$s right $y(near1)] [pin amp_tail3$s right $y(near1)] \
-        [pin amp_tail4$s right $y(near1)] [pin amp_tail5$s right $y(near1)] \
-        [pin amp_mirror$s left $y(near1)] [pin amp_out$s left $y(near1)]
-    track $y(near2) $x_mirror [pin amp_mirror$s right $y(near2)] [pin bleed_mirror$s right $y(near2)]
-    track $y(near3) [pin amp_out$s right $y(near3)] [pin bleed_out$s right $y(near3)] $x_y
-    track $y(gate1) $::x($f_own) [pin amp_mirror$s gate $y(gate1)]
-    track $y(gate2) $::x($f_other) [pin amp_out$s gate $y(gate2)]
-    track $y(pmos) $x_mirror [pin amp_diode$s right $y(pmos)]
-    track $y(pmos) [pin amp_load$s right $y(pmos)] $x_y
-    track $y(pgate1) $x_mirror [pin amp_diode$s gate $y(pgate1)] [pin amp_load$s gate $y(pgate1)]
+    set x_mirror [center bleed_mirror$s]
+    set pair {amp_mirror_a amp_mirror_b amp_out_a amp_out_b}
+    track $y(near4) {*}[strips amp_tail$s 1 $y(near4)] {*}[lmap name $pair {pin $name$s left $y(near4)}]
+    track $y(near2) $x_mirror [pin bleed_mirror$s right $y(near2)] [pin amp_mirror_a$s right $y(near2)] [pin amp_mirror_b$s right $y(near2)]
+    track $y(near3) [pin amp_out_a$s right $y(near3)] [pin amp_out_b$s right $y(near3)] [pin bleed_out$s right $y(near3)] $::x_y
+    track $y(gate1) $::x($f_own) [pin amp_mirror_a$s gate $y(gate1)] [pin amp_mirror_b$s gate $y(gate1)]
+    track $y(gate2) $::x($f_other) [pin amp_out_a$s gate $y(gate2)] [pin amp_out_b$s gate $y(gate2)]
+    track $y(pmos) $x_mirror [pin amp_diode$s s1 $y(pmos)]
+    track $y(pmos) [pin amp_load$s s1 $y(pmos)] $::x_y
+    track $y(pgate1) $x_mirror {*}[gates amp_diode$s $y(pgate1)] {*}[gates amp_load$s $y(pgate1)]
     drop $x_mirror $y(near2) $y(pmos) $y(pgate1)
-
-    # inverters and cross coupling
-    set x_z $::x($z_own)
-    track $y(gate1) $x_y [pin inv_n$s gate $y(gate1)]
-    track $y(pgate1) $x_y [pin inv_p_a$s gate $y(pgate1)] [pin inv_p_b$s gate $y(pgate1)]
-    drop $x_y $y(near3) $y(gate1) $y(pmos) $y(pgate1)
-    track $y(near1) [pin inv_n$s right $y(near1)] [pin keep_n$s right $y(near1)] $x_z
-    track $y(pmos) [pin inv_p_a$s right $y(pmos)] [pin inv_p_b$s right $y(pmos)] [pin keep_p$s right $y(pmos)] $x_z
-    track $y(gate1) $x_z [pin drive_n$s gate $y(gate1)]
-    track $y(pgate1) $x_z [pin drive_p_a$s gate $y(pgate1)] [pin drive_p_b$s gate $y(pgate1)]
-    track $y(gate2) $::x($z_other) [pin keep_n$s gate $y(gate2)]
-    track $y(pgate2) $::x($z_other) [pin keep_p$s gate $y(pgate2)]
-
-    # output
-    track $y(near2) [pin drive_n$s right $y(near2)] $::x_out
-    track $y(pmos) [pin drive_p_a$s right $y(pmos)] [pin drive_p_b$s right $y(pmos)] $::x_out
-    drop $::x_out $y(near2) $y(pmos)
-
-    # pmos sources
-    foreach name {amp_diode amp_load inv_p_a inv_p_b keep_p drive_p_a drive_p_b} {
-        pin $name$s left $y(vddq)
+    foreach name {amp_diode amp_load} {
+        strips $name$s 0 $y(vddq)
     }
 
     # rails
@@ -323,13 +355,58 @@ proc half {side} {
 half 1
 half -1
 
+# ya and yb along either side of the axis to the inverters in the middle of
+# the upper block, so that both outputs see the same wiring
+drop $x_y $level(near3) $level(pmos)
+drop $x_y -$level(near3) -$level(pmos)
+track $level(near3) $x_y $x_ya
+track -$level(near3) $x_y $x_yb
+drop $x_ya $level(near3) $level(gate1) $level(pgate1)
+drop $x_yb -$level(near3) $level(gate1) $level(pgate1)
+track $level(gate1) [pin inv_a_n1 gate $level(gate1)] $x_ya
+track $level(pgate1) {*}[gates inv_a_p1 $level(pgate1)] $x_ya
+track $level(gate1) $x_yb [pin inv_b_n1 gate $level(gate1)]
+track $level(pgate1) $x_yb {*}[gates inv_b_p1 $level(pgate1)]
+
+# za and zb: drains on near1 and pmos, gates of the drivers on gate1 and
+# pgate1, gates of the other side's cross coupling on gate2 and pgate2 (za)
+# or gate3 and pgate3 (zb)
+proc drain {name level} { pin $name $::drain_of([string range $name 0 end-3]) $level }
+proc source {name level} { pin $name $::source_of([string range $name 0 end-3]) $level }
+track $level(near1) [drain keep_a_n1 $level(near1)] $x(za) [drain inv_a_n1 $level(near1)]
+track $level(pmos) [drain keep_a_p1 $level(pmos)] $x(za) [drain inv_a_p1 $level(pmos)]
+track $level(gate1) [pin drive_a_n1 gate $level(gate1)] $x(za)
+track $level(pgate1) {*}[gates drive_a_p1 $level(pgate1)] $x(za)
+track $level(gate2) $x(za) [pin keep_b_n1 gate $level(gate2)]
+track $level(pgate2) $x(za) {*}[gates keep_b_p1 $level(pgate2)]
+drop $x(za) $level(near1) $level(pmos) $level(gate1) $level(pgate1) $level(gate2) $level(pgate2)
+track $level(near1) [drain inv_b_n1 $level(near1)] $x(zb) [drain keep_b_n1 $level(near1)]
+track $level(pmos) [drain inv_b_p1 $level(pmos)] $x(zb) [drain keep_b_p1 $level(pmos)]
+track $level(gate1) $x(zb) [pin drive_b_n1 gate $level(gate1)]
+track $level(pgate1) $x(zb) {*}[gates drive_b_p1 $level(pgate1)]
+track $level(gate3) [pin keep_a_n1 gate $level(gate3)] $x(zb)
+track $level(pgate3) {*}[gates keep_a_p1 $level(pgate3)] $x(zb)
+drop $x(zb) $level(near1) $level(pmos) $level(gate1) $level(pgate1) $level(gate3) $level(pgate3)
+
+# outputs
+track $level(near2) [drain drive_a_n1 $level(near2)] $x_op
+track $level(pmos) [drain drive_a_p1 $level(pmos)] $x_op
+drop $x_op $level(near2) $level(pmos)
+track $level(near2) $x_on [drain drive_b_n1 $level(near2)]
+track $level(pmos) $x_on [drain drive_b_p1 $level(pmos)]
+drop $x_on $level(near2) $level(pmos)
+
+# sources of the upper block
+foreach {name wn wp drain room} $columns {
+    source ${name}_n1 $level(vss)
+    source ${name}_p1 $level(vddq)
+}
+
 # drops across the axis
 drop $x(cp) -$level(near1) $level(gate3)
 drop $x(cn) $level(near1) -$level(gate3)
 drop $x(fp) $level(gate1) $level(near2) -$level(gate2)
 drop $x(fn) -$level(gate1) -$level(near2) $level(gate2)
-drop $x(za) -$level(pgate2) -$level(gate2) $level(near1) $level(gate1) $level(pmos) $level(pgate1)
-drop $x(zb) $level(pgate2) $level(gate2) -$level(near1) -$level(gate1) -$level(pmos) -$level(pgate1)
 drop $x_inn $level(gate1) -$level(gate2)
 drop $x_inp $level(gate2) -$level(gate1)
 drop $x_bias $level(bias) -$level(bias)
@@ -354,8 +431,8 @@ proc port_label {name layer x y} {
 port_label inp metal2 $x_inp $level(gate2)
 port_label inn metal2 $x_inn $level(gate1)
 port_label bias metal2 $x_bias $level(bias)
-port_label outp metal2 $x_out $level(near2)
-port_label outn metal2 $x_out -$level(near2)
+port_label outp metal2 $x_op $level(near2)
+port_label outn metal2 $x_on $level(near2)
 port_label VDDQ metal2 [u 0.3] $level(vddq)
 port_label VSS metal2 [u 0.3] $level(vss)
 
