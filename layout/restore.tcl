@@ -161,29 +161,30 @@ set level(near4) [u 2.0]
 set nmos_edge [u 2.5]
 set gap [u 0.5]
 
-# The amplifier tail sits at the far end with a track of its own, so that
-# the followers, the pair and the inverters stay side by side.
+# The amplifier tail is split either side of its pair, with the tail node
+# on a track of its own.
 set x_bias [u 0.4]
+set x_inn [u 1.2]
+set x_inp [u 2.0]
 
 proc nmos_row {side} {
     set s $side
     set y [expr {$::nmos_edge * $s}]
-    set x [expr {[device amp_tail$s nfet_01v8 5 1 [u 0.9] $y $s 8] + [u 0.4]}]
-    set ::x_inn $x
-    set ::x_inp [expr {$x + [u 0.8]}]
-    set x [expr {[device R$s res_high_po_0p69 1 7.5 [expr {$x + [u 1.4]}] $y $s] + [u 1.0]}]
+    set x [expr {[device R$s res_high_po_0p69 1 7.5 [u 2.6] $y $s] + [u 1.0]}]
     foreach name {quad_left quad_right} {
         set x [expr {[device $name$s nfet_01v8 1.5 0.15 $x $y $s] + $::gap}]
     }
-    set x [expr {[device tail$s nfet_01v8 4 1 $x $y $s] + $::gap}]
+    set x [expr {[device tail$s nfet_01v8 2 1 $x $y $s 2] + $::gap}]
     foreach name {follower1 follower2 follower3} {
         set x [expr {[device $name$s nfet_01v8_lvt 3.333 0.15 $x $y $s] + $::gap}]
     }
-    set x [expr {[device sink$s nfet_01v8 4 1 $x $y $s 2] + $::gap}]
+    set x [expr {[device sink$s nfet_01v8 2 1 $x $y $s 4] + $::gap}]
     set x [expr {[device bleed_mirror$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
+    set x [expr {[device amp_tail_l$s nfet_01v8 3 0.5 $x $y $s 4] + $::gap}]
     foreach name {amp_mirror_a amp_mirror_b amp_out_a amp_out_b} {
         set x [expr {[device $name$s nfet_01v8_lvt 3 0.15 $x $y $s] + $::gap}]
     }
+    set x [expr {[device amp_tail_r$s nfet_01v8 3 0.5 $x $y $s 4] + $::gap}]
     set x [expr {[device bleed_out$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
     return $x
 }
@@ -209,17 +210,17 @@ proc ring_width {kind w l nf} {
 # mirror loads above the pair, then the ya drop and the inverters, cross
 # coupling and output drivers of both outputs above the axis
 set x_diode [lindex [dict get $dev(amp_mirror_a1) ring] 0]
-set x_load [expr {max($x_diode + [ring_width pfet_01v8_lvt 4 0.35 2] + $gap, [lindex [dict get $dev(amp_out_a1) ring] 0])}]
-set x_y [expr {max([center bleed_out1], $x_load + [ring_width pfet_01v8_lvt 4 0.35 2] + [u 0.4])}]
+set x_load [expr {max($x_diode + [ring_width pfet_01v8_lvt 2 0.35 4] + $gap, [lindex [dict get $dev(amp_out_a1) ring] 0])}]
+set x_y [expr {max([center bleed_out1], $x_load + [ring_width pfet_01v8_lvt 2 0.35 4] + [u 0.4])}]
 
 # columns: name, nmos w, pmos w, the side of its drain and the room after it
 set columns {
-    drive_a 2.5 4.2 right 0.8
+    drive_a 2.4 4.2 right 0.8
     keep_a  3   5   right 0.8
     inv_a   2.4 5   left  1.6
     inv_b   2.4 5   right 0.8
     keep_b  3   5   left  0.8
-    drive_b 2.5 4.2 left  0
+    drive_b 2.4 4.2 left  0
 }
 set x_col [expr {max($x_y + [u 0.5], [right_edge bleed_out1] + $gap)}]
 foreach {name wn wp drain room} $columns {
@@ -252,8 +253,8 @@ set level(vddq) [expr {$pmos_edge + 17}]
 proc pmos_row {side} {
     set s $side
     set y [expr {$::pmos_edge * $s}]
-    device amp_diode$s pfet_01v8_lvt 4 0.35 $::x_diode $y $s 2
-    device amp_load$s pfet_01v8_lvt 4 0.35 $::x_load $y $s 2
+    device amp_diode$s pfet_01v8_lvt 2 0.35 $::x_diode $y $s 4
+    device amp_load$s pfet_01v8_lvt 2 0.35 $::x_load $y $s 4
     set names [list amp_diode$s amp_load$s]
     if {$s > 0} {
         foreach {name wn wp drain room} $::columns {
@@ -304,8 +305,8 @@ proc half {side} {
     set x_local [expr {[right_edge R$s] + [u 0.5]}]
     track $y(near1) $x_load $x_local [pin quad_left$s right $y(near1)]
     track $y(near1) [pin quad_right$s right $y(near1)] $::x($c_other)
-    track $y(ctail) [pin quad_left$s left $y(ctail)] [pin quad_right$s left $y(ctail)] [pin tail$s right $y(ctail)]
-    pin tail$s left $y(vss)
+    track $y(ctail) [pin quad_left$s left $y(ctail)] [pin quad_right$s left $y(ctail)] {*}[strips tail$s 1 $y(ctail)]
+    strips tail$s 0 $y(vss)
     track $y(gate1) [expr {$s > 0 ? $::x_inn : $::x_inp}] [pin quad_left$s gate $y(gate1)]
     track $y(gate2) [expr {$s > 0 ? $::x_inp : $::x_inn}] [pin quad_right$s gate $y(gate2)]
     drop $x_local $y(near1) $y(gate3)
@@ -317,10 +318,10 @@ proc half {side} {
     drop $x_supply $y(near1) $y(vddq)
     track $y(near2) [pin follower1$s right $y(near2)] [pin follower2$s right $y(near2)] [pin follower3$s right $y(near2)] \
         {*}[strips sink$s 1 $y(near2)] $::x($f_own)
-    foreach name {tail bleed_mirror bleed_out} {
+    foreach name {bleed_mirror bleed_out} {
         pin $name$s gate $y(bias)
     }
-    foreach name {sink amp_tail} {
+    foreach name {tail sink amp_tail_l amp_tail_r} {
         gates $name$s $y(bias)
         strips $name$s 0 $y(vss)
     }
@@ -331,13 +332,13 @@ proc half {side} {
     # amplifier
     set x_mirror [center bleed_mirror$s]
     set pair {amp_mirror_a amp_mirror_b amp_out_a amp_out_b}
-    track $y(near4) {*}[strips amp_tail$s 1 $y(near4)] {*}[lmap name $pair {pin $name$s left $y(near4)}]
+    track $y(near4) {*}[strips amp_tail_l$s 1 $y(near4)] {*}[lmap name $pair {pin $name$s left $y(near4)}] {*}[strips amp_tail_r$s 1 $y(near4)]
     track $y(near2) $x_mirror [pin bleed_mirror$s right $y(near2)] [pin amp_mirror_a$s right $y(near2)] [pin amp_mirror_b$s right $y(near2)]
     track $y(near3) [pin amp_out_a$s right $y(near3)] [pin amp_out_b$s right $y(near3)] [pin bleed_out$s right $y(near3)] $::x_y
     track $y(gate1) $::x($f_own) [pin amp_mirror_a$s gate $y(gate1)] [pin amp_mirror_b$s gate $y(gate1)]
     track $y(gate2) $::x($f_other) [pin amp_out_a$s gate $y(gate2)] [pin amp_out_b$s gate $y(gate2)]
-    track $y(pmos) $x_mirror [pin amp_diode$s s1 $y(pmos)]
-    track $y(pmos) [pin amp_load$s s1 $y(pmos)] $::x_y
+    track $y(pmos) $x_mirror {*}[strips amp_diode$s 1 $y(pmos)]
+    track $y(pmos) {*}[strips amp_load$s 1 $y(pmos)] $::x_y
     track $y(pgate1) $x_mirror {*}[gates amp_diode$s $y(pgate1)] {*}[gates amp_load$s $y(pgate1)]
     drop $x_mirror $y(near2) $y(pmos) $y(pgate1)
     foreach name {amp_diode amp_load} {

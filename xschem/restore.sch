@@ -15,12 +15,12 @@ T {wide followers, small shift} 780 -320 0 0 0.2 0.2 {}
 T {follower sinks, fast falling edge} 780 -160 0 0 0.2 0.2 {}
 T {lvt mirror, small diode swing} 1160 -460 0 0 0.2 0.2 {}
 T {lvt pair, low common mode} 1160 -270 0 0 0.2 0.2 {}
-T {0.7 mA amplifier tail, fast output} 1070 -120 0 0 0.2 0.2 {}
+T {0.7 mA amplifier tail, short channel for a small drawing} 1070 -120 0 0 0.2 0.2 {}
 T {bleed that keeps each mirror diode on when its pair steers fully} 760 -400 0 0 0.2 0.2 {}
 T {with its twin at the output} 1260 -320 0 0 0.2 0.2 {}
 T {twin of the other amplifier} 1160 0 0 0 0.2 0.2 {}
 T {twin of the other amplifier} 1160 190 0 0 0.2 0.2 {}
-T {0.7 mA amplifier tail, fast output} 1070 340 0 0 0.2 0.2 {}
+T {0.7 mA amplifier tail, short channel for a small drawing} 1070 340 0 0 0.2 0.2 {}
 T {bleed, twin of the other amplifier} 760 70 0 0 0.2 0.2 {}
 T {bleed, twin of the other amplifier} 1260 140 0 0 0.2 0.2 {}
 T {drives the cross coupling} 1380 -400 0 0 0.2 0.2 {}
@@ -195,7 +195,7 @@ C {lab_pin.sym} 1000 -260 0 1 {name=l23 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -260 0 1 {name=Man W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1100 -260 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 -110 0 0 {name=Matail W=40 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1030 -110 0 0 {name=Matail W=24 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 -110 0 0 {name=l25 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 -80 0 1 {name=l26 sig_type=std_logic lab=VSS}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 1000 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 200 0 1 {name=Mbn W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1100 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=Mbtail W=40 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=Mbtail W=24 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 350 0 0 {name=l40 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 380 0 1 {name=l41 sig_type=std_logic lab=VSS}
@@ -275,7 +275,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1700 -330 0 0 {name=Moutpp W=4.2 L=0.15 nf=1 mult
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -360 0 1 {name=l65 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1720 -330 0 1 {name=l66 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 -230 0 0 {name=Moutpn W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 -230 0 0 {name=Moutpn W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 -200 0 1 {name=l67 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 -230 0 1 {name=l68 sig_type=std_logic lab=VSS}
@@ -283,7 +283,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 1700 130 0 0 {name=Moutnp W=4.2 L=0.15 nf=1 mult=
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 100 0 1 {name=l69 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1720 130 0 1 {name=l70 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 1700 230 0 0 {name=Moutnn W=2.5 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1700 230 0 0 {name=Moutnn W=2.4 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1720 260 0 1 {name=l71 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1720 230 0 1 {name=l72 sig_type=std_logic lab=VSS}
