@@ -283,8 +283,8 @@ set x_vddq [expr {$x_vss + [u 0.8]}]
 set edge [expr {$x_vddq + [u 0.6]}]
 set x(cp) [expr {[center tail1] - [u 0.4]}]
 set x(cn) [expr {[center tail1] + [u 0.4]}]
-set x(fp) [expr {[center sink1] - [u 0.4]}]
-set x(fn) [expr {[center sink-1] + [u 0.4]}]
+set x(fp) [expr {[center sink1] - [u 1.5]}]
+set x(fn) [expr {[center sink-1] + [u 1.5]}]
 
 # one half of the input stage, followers and amplifier; the half below the
 # axis is the mirror image, with the complementary nets
