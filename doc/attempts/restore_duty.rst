@@ -38,4 +38,8 @@ Drawn in the earlier floorplan
    The sizes above in the earlier script's floorplan extracted 24 fF on fp and fn, 17 fF on the tail nodes, 16 fF on za and zb and 10 to 11 fF on the other internal nodes, and gave -3.0, 5.7 and -5.4 ps (321, 483, 227 ps). A trial netlist carrying the extracted capacitors came within 2 ps of the extracted cell, and a sweep on it set cross coupling 5/3 µm, za and zb NMOS 2.4 µm, outputs 4.2/2.5 µm, mirrors 8 µm and tails 40 µm, which extracted at -2.8, 1.8 and -2.3 ps (342, 514, 244 ps) at 32de42c.
 
 Drawn in the present floorplan
-   The amplifier tail beside the pair, both output blocks above the axis and the ya and yb routes matched, with tails of 24 µm at L 0.5 (the same current as 40 µm at L 1 on the schematic: 214, 326, 149 ps against 213, 324, 149 ps) and output NMOS of 2.4 µm: -0.8, 2.5 and -2.4 ps (355, 537, 244 ps), DRC clean and LVS matched at 4ca947f. A first version routed yb the long way round and gave opposite errors on the two outputs (-7.2 and 8.0 ps at tt), and one with the fp and fn drops moved apart lengthened fp and gave 8.6 ps at ss. Internal nodes still carry 10 to 19 fF of wiring, each with 4 to 7 fF to VSS and 3 to 5 fF to VDDQ from the rails and drops it crosses, which is three to four times the wiring budget.
+   The amplifier tail beside the pair, both output blocks above the axis and the ya and yb routes matched, with tails of 24 µm at L 0.5 (the same current as 40 µm at L 1 on the schematic: 214, 326, 149 ps against 213, 324, 149 ps) and output NMOS of 2.4 µm: -0.8, 2.5 and -2.4 ps (355, 537, 244 ps), DRC clean and LVS matched at 4ca947f, and -0.7, 2.4 and -2.2 ps (353, 535, 242 ps) at 5f6b386 with the fp and fn drops 3 µm apart. A first version routed yb the long way round and gave opposite errors on the two outputs (-7.2 and 8.0 ps at tt), and one with the fp and fn drops moved apart lengthened fp and gave 8.6 ps at ss. Internal nodes still carry 10 to 19 fF of wiring, each with 4 to 7 fF to VSS and 3 to 5 fF to VDDQ from the rails and drops it crosses, which is three to four times the wiring budget.
+
+The kept cell (5f6b386) has the same 33 transistors and two poly loads as before. Its schematic gives 1.6, 2.3 and 1.0 ps with rising delays of 214, 325 and 149 ps (at aeb3ac8: 214, 321 and 148 ps, with falling delays 24 ps shorter at ss). With the 32-bit pattern at the deck's levels the spread of one edge direction at ss is 0.16 ps on the schematic and 1.1 to 2.2 ps on the extracted cell, whose slow internal nodes still carry part of the previous bit.
+
+In the deskew line (``DELAY_JOBS=3 signoff sim signoff/runslew.toml delay --corner ss_105C_1v71 --samples 0``, fine stage, coarse buffer and mux extracted) the new restore's schematic gives a range of 379.86 ps, 1.257 coarse steps of fine range, a largest fine step of 2.81 ps, no reversal and 26.4 ps of data-dependent jitter at tap 0, fine 63, against 380.8 ps, 1.262 steps, 2.80 ps and 26.3 ps with the schematic at aeb3ac8. With the extracted restore added to the cells the bench stopped at tap 0, fine 0 because the edge left its window (doc/failures.rst, "Drawn restore too slow for the delay bench").
