@@ -24,6 +24,7 @@ proc probe {kind w l gate_side {nf 1}} {
     if {[string match res_* $kind]} {
         dict set p wmax $w
     } else {
+        dict set p guard 0
         dict set p nf $nf
         dict set p topc [expr {$gate_side > 0}]
         dict set p botc [expr {$gate_side < 0}]
@@ -40,7 +41,12 @@ proc probe {kind w l gate_side {nf 1}} {
         if {[lindex $line 0] eq "rect"} { dict lappend layers $section [lrange $line 1 4] }
     }
     close $file
-    set taps [concat {*}[lmap layer {psubdiffcont nsubdiffcont} {expr {[dict exists $layers $layer] ? [dict get $layers $layer] : {}}}]]
+    if {[string match res_* $kind]} {
+        set taps [concat {*}[lmap layer {psubdiffcont nsubdiffcont} {expr {[dict exists $layers $layer] ? [dict get $layers $layer] : {}}}]]
+    } else {
+        # no guard ring: the outline of everything but the well
+        set taps [concat {*}[dict values [dict remove $layers nwell checkpaint]]]
+    }
     set ring [list [tcl::mathfunc::min {*}[lmap r $taps {lindex $r 0}]] [tcl::mathfunc::min {*}[lmap r $taps {lindex $r 1}]] \
                   [tcl::mathfunc::max {*}[lmap r $taps {lindex $r 2}]] [tcl::mathfunc::max {*}[lmap r $taps {lindex $r 3}]]]
     if {[string match res_* $kind]} {
@@ -62,9 +68,11 @@ proc probe {kind w l gate_side {nf 1}} {
     return $geometry
 }
 
-# Place a device with its ring's left edge at x and its ring's edge nearest
-# the axis at y; side is 1 above the axis and -1 below, where the device is
-# drawn upside down so that its gate contact faces away from the axis.
+# Place a device with its outline's left edge at x and its outline's edge
+# nearest the axis at y; side is 1 above the axis and -1 below, where the
+# device is drawn upside down so that its gate contact faces away from the
+# axis. Transistors have no guard ring of their own and take their taps from
+# the strip under each rail; the outline of a poly load is its ring.
 proc device {name kind w l x y side {nf 1}} {
     set g [probe $kind $w $l $side $nf]
     lassign [dict get $g ring] rx1 ry1 rx2 ry2
@@ -79,13 +87,14 @@ proc device {name kind w l x y side {nf 1}} {
     }
     dict set placed nf $nf
     set ::dev($name) $placed
-    ring_tie $name
+    if {[string match res_* $kind]} { ring_tie $name }
     return [expr {$rx2 + $dx}]
 }
 
 proc right_edge {name} { lindex [dict get $::dev($name) ring] 2 }
 
-# ring tie: a contact on the ring's corner nearest the axis, under the rail
+# ring tie of a poly load: a contact on the ring's corner nearest the axis,
+# under the rail
 proc ring_tie {name} {
     lassign [dict get $::dev($name) ring] x1 y1 x2 y2
     set side [dict get $::dev($name) side]
@@ -159,7 +168,9 @@ set level(near2) [u 1.0]
 set level(near3) [u 1.5]
 set level(near4) [u 2.0]
 set nmos_edge [u 2.5]
-set gap [u 0.5]
+set tap_width 68
+set nmos_dev [expr {$nmos_edge + $tap_width + [u 0.3]}]
+set gap [u 0.8]
 
 # The amplifier tail is split either side of its pair, with the tail node
 # on a track of its own.
@@ -169,8 +180,8 @@ set x_inp [u 2.0]
 
 proc nmos_row {side} {
     set s $side
-    set y [expr {$::nmos_edge * $s}]
-    set x [expr {[device R$s res_high_po_0p69 1 7.5 [u 2.6] $y $s] + [u 1.0]}]
+    set x [expr {[device R$s res_high_po_0p69 1 7.5 [u 2.6] [expr {$::nmos_edge * $s}] $s] + [u 1.0]}]
+    set y [expr {$::nmos_dev * $s}]
     foreach name {quad_left quad_right} {
         set x [expr {[device $name$s nfet_01v8 1.5 0.15 $x $y $s] + $::gap}]
     }
@@ -227,7 +238,7 @@ foreach {name wn wp drain room} $columns {
     set xcol($name) $x_col
     set drain_of($name) $drain
     set source_of($name) [expr {$drain eq "left" ? "right" : "left"}]
-    device ${name}_n1 nfet_01v8 $wn 0.15 $x_col $nmos_edge 1
+    device ${name}_n1 nfet_01v8 $wn 0.15 $x_col $nmos_dev 1
     set width [expr {max([right_edge ${name}_n1] - $x_col, [ring_width pfet_01v8 $wp 0.15 1])}]
     set xend($name) [expr {$x_col + $width}]
     set x_col [expr {$x_col + $width + $gap + [u $room]}]
@@ -247,12 +258,13 @@ set level(gate2) [expr {$level(gate1) + [u 0.5]}]
 set level(gate3) [expr {$level(gate2) + [u 0.5]}]
 set level(pmos) [expr {$level(gate3) + [u 0.6]}]
 set pmos_edge [expr {$level(pmos) + [u 0.5]}]
-set level(vss) [expr {$nmos_edge + 17}]
-set level(vddq) [expr {$pmos_edge + 17}]
+set pmos_dev [expr {$pmos_edge + $tap_width + [u 0.3]}]
+set level(vss) [expr {$nmos_edge + $tap_width / 2}]
+set level(vddq) [expr {$pmos_edge + $tap_width / 2}]
 
 proc pmos_row {side} {
     set s $side
-    set y [expr {$::pmos_edge * $s}]
+    set y [expr {$::pmos_dev * $s}]
     device amp_diode$s pfet_01v8_lvt 2 0.35 $::x_diode $y $s 4
     device amp_load$s pfet_01v8_lvt 2 0.35 $::x_load $y $s 4
     set names [list amp_diode$s amp_load$s]
@@ -267,11 +279,62 @@ proc pmos_row {side} {
     set x2 [tcl::mathfunc::max {*}[lmap name $names {lindex [dict get $::dev($name) ring] 2}]]
     set y1 [tcl::mathfunc::min {*}[lmap name $names {lindex [dict get $::dev($name) ring] 1}]]
     set y2 [tcl::mathfunc::max {*}[lmap name $names {lindex [dict get $::dev($name) ring] 3}]]
+    set edge [expr {$::pmos_edge * $s}]
+    set y1 [expr {min($y1, $edge - 36, $edge + $s * $::tap_width - 36)}]
+    set y2 [expr {max($y2, $edge + 36, $edge + $s * $::tap_width + 36)}]
     paint_box nwell [expr {$x1 - 36}] [expr {$y1 - 36}] [expr {$x2 + 36}] [expr {$y2 + 36}]
+}
+
+# A tap strip runs under each rail; it reaches the rail through a contact
+# in every gap between devices, so that no drain or source stub crosses a
+# contact.
+proc tap_row {side kind names} {
+    set s $side
+    set edge [expr {($kind eq "p" ? $::pmos_edge : $::nmos_edge) * $s}]
+    set y1 [expr {min($edge, $edge + $s * $::tap_width)}]
+    set y2 [expr {max($edge, $edge + $s * $::tap_width)}]
+    set yc [expr {($y1 + $y2) / 2}]
+    set boxes [lsort -integer -index 0 [lmap name $names {dict get $::dev($name) ring}]]
+    set x1 [expr {[lindex $boxes 0 0] - [u 0.5]}]
+    set x2 [expr {[lindex $boxes end 2] + [u 0.5]}]
+    set diff [expr {$kind eq "p" ? "nsubdiff" : "psubdiff"}]
+    paint_box $diff $x1 $y1 $x2 $y2
+    paint_box locali $x1 $y1 $x2 $y2
+    set spots {}
+    if {$kind eq "p"} {
+        set top [tcl::mathfunc::max {*}[lmap box $boxes {expr {$s > 0 ? [lindex $box 3] : -[lindex $box 1]}}]]
+        set wy1 [expr {$s > 0 ? $y1 - 36 : -$top - 72}]
+        set wy2 [expr {$s > 0 ? $top + 72 : $y2 + 36}]
+        paint_box nwell [expr {$x1 - 36}] $wy1 [expr {$x2 + 36}] $wy2
+    }
+    for {set i 1} {$i < [llength $boxes]} {incr i} {
+        set left [lindex $boxes [expr {$i - 1}] 2]
+        set right [lindex $boxes $i 0]
+        if {$right - $left >= [u 0.7]} { lappend spots [expr {($left + $right) / 2}] }
+    }
+    foreach x $spots {
+        paint_box ${diff}cont [expr {$x - 17}] [expr {$yc - 17}] [expr {$x + 17}] [expr {$yc + 17}]
+        paint_box viali [expr {$x - 17}] [expr {$yc - 17}] [expr {$x + 17}] [expr {$yc + 17}]
+        via1 $x $yc
+    }
 }
 
 pmos_row 1
 pmos_row -1
+foreach s {1 -1} {
+    set nmos_names {}
+    set pmos_names {}
+    foreach name [array names dev] {
+        if {[dict get $dev($name) side] != $s || [string match R* $name]} { continue }
+        if {[string match *diode* $name] || [string match *load* $name] || [string match *_p1 $name]} {
+            lappend pmos_names $name
+        } else {
+            lappend nmos_names $name
+        }
+    }
+    tap_row $s n $nmos_names
+    tap_row $s p $pmos_names
+}
 set pmos_top [tcl::mathfunc::max {*}[lmap name [array names dev *_p1] {far_edge $name}] [far_edge amp_diode1]]
 set level(pgate1) [expr {$pmos_top + [u 0.55]}]
 set level(pgate2) [expr {$level(pgate1) + [u 0.5]}]
