@@ -13,6 +13,8 @@ proc paint_box {layer x1 y1 x2 y2} {
 # terminal list, so each device kind is drawn once in a cell of its own and
 # its contacts are read back from the saved file.
 set probes {}
+set bare {}
+set stubs {}
 
 proc probe {kind w l gate_side {nf 1}} {
     set key "$kind $w $l $gate_side $nf"
@@ -136,7 +138,20 @@ proc pin {name terminal y} {
     if {$terminal eq "gate" || [string match g* $terminal]} {
         paint_box metal1 [expr {$x - 29}] $y [expr {$x + 29}] [expr {($y1 + $y2) / 2}]
     } elseif {$terminal in {left right} || [string match s* $terminal]} {
-        paint_box metal1 [expr {$x1 - 6}] $y [expr {$x2 + 6}] [expr {($y1 + $y2) / 2}]
+        # The stub reaches 0.45 um into the strip, and the kit's metal1 over
+        # the rest of the strip is taken off once the cell is flat, so that
+        # a drain does not run beside its source for the device's whole width.
+        if {$y < $y1} {
+            set reach [expr {$y1 + 90}]
+            lappend ::bare viali [list [expr {$x1 - 20}] [expr {$reach - 20}] [expr {$x2 + 20}] [expr {$y2 + 20}]]
+            lappend ::bare metal1 [list [expr {$x1 - 20}] $reach [expr {$x2 + 20}] [expr {$y2 + 20}]]
+        } else {
+            set reach [expr {$y2 - 90}]
+            lappend ::bare viali [list [expr {$x1 - 20}] [expr {$y1 - 20}] [expr {$x2 + 20}] [expr {$reach + 20}]]
+            lappend ::bare metal1 [list [expr {$x1 - 20}] [expr {$y1 - 20}] [expr {$x2 + 20}] $reach]
+        }
+        paint_box metal1 [expr {$x1 - 6}] $y [expr {$x2 + 6}] $reach
+        lappend ::stubs [list [expr {$x1 - 6}] $y [expr {$x2 + 6}] $reach]
     } else {
         paint_box metal1 [expr {$x1 + 10}] $y [expr {$x2 - 10}] [expr {($y1 + $y2) / 2}]
     }
@@ -481,6 +496,14 @@ drop $x_vddq $level(vddq) -$level(vddq)
 select top cell
 flatten restore
 load restore
+foreach layer {viali metal1} {
+    foreach {kind strip} $bare {
+        if {$kind ne $layer} { continue }
+        box {*}$strip
+        erase $layer
+    }
+}
+foreach stub $stubs { paint_box metal1 {*}$stub }
 foreach cell [lmap {key geometry} $probes {dict get $geometry cell}] {
     file delete $cell.mag
 }
