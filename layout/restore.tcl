@@ -243,7 +243,7 @@ set x_y [expr {max([center bleed_out1], $x_load + [ring_width pfet_01v8_lvt 2 0.
 set columns {
     drive_a 2.4 4.2 right 0.8
     keep_a  3   5   right 0.8
-    inv_a   2.4 5   left  1.6
+    inv_a   2.4 5   left  3.2
     inv_b   2.4 5   right 0.8
     keep_b  3   5   left  0.8
     drive_b 2.4 4.2 left  0
@@ -261,7 +261,7 @@ foreach {name wn wp drain room} $columns {
 set x_op [expr {$xend(drive_a) + [u 0.65]}]
 set x(za) [expr {$xend(keep_a) + [u 0.65]}]
 set x_ya [expr {$xend(inv_a) + [u 0.65]}]
-set x_yb [expr {$x_ya + [u 0.8]}]
+set x_yb [expr {$x_ya + [u 2.4]}]
 set x(zb) [expr {$xend(inv_b) + [u 0.65]}]
 set x_on [expr {$xend(keep_b) + [u 0.65]}]
 set z_end $x_col
@@ -414,7 +414,7 @@ proc half {side} {
     track $y(near2) $x_mirror [pin bleed_mirror$s right $y(near2)] [pin amp_mirror_a$s right $y(near2)] [pin amp_mirror_b$s right $y(near2)]
     track $y(near3) [pin amp_out_a$s right $y(near3)] [pin amp_out_b$s right $y(near3)] [pin bleed_out$s right $y(near3)] $::x_y
     track $y(gate1) $::x($f_own) [pin amp_mirror_a$s gate $y(gate1)] [pin amp_mirror_b$s gate $y(gate1)]
-    track $y(gate2) $::x($f_other) [pin amp_out_a$s gate $y(gate2)] [pin amp_out_b$s gate $y(gate2)]
+    track $y(gate3) $::x($f_other) [pin amp_out_a$s gate $y(gate3)] [pin amp_out_b$s gate $y(gate3)]
     track $y(pmos) $x_mirror {*}[strips amp_diode$s 1 $y(pmos)]
     track $y(pmos) {*}[strips amp_load$s 1 $y(pmos)] $::x_y
     track $y(pgate1) $x_mirror {*}[gates amp_diode$s $y(pgate1)] {*}[gates amp_load$s $y(pgate1)]
@@ -484,8 +484,8 @@ foreach {name wn wp drain room} $columns {
 # drops across the axis
 drop $x(cp) -$level(near1) $level(gate3)
 drop $x(cn) $level(near1) -$level(gate3)
-drop $x(fp) $level(gate1) $level(near2) -$level(gate2)
-drop $x(fn) -$level(gate1) -$level(near2) $level(gate2)
+drop $x(fp) $level(gate1) $level(near2) -$level(gate3)
+drop $x(fn) -$level(gate1) -$level(near2) $level(gate3)
 drop $x_inn $level(gate1) -$level(gate2)
 drop $x_inp $level(gate2) -$level(gate1)
 drop $x_bias $level(bias) -$level(bias)
