@@ -662,7 +662,7 @@ Restore duty cycle
 ------------------
 
 Duty error spread over corners
-   With cross-coupling inverters of 0.84/0.42 µm the restore's two paths rose and fell apart by 10.6, 23.3 and 3.7 ps at tt, ss and ff on the schematic and 25.7, 55.0 and 9.0 ps extracted (aeb3ac8), the same on both outputs, because the PMOS-driven edges slow more at ss than the NMOS-driven ones. The cross coupling is now about as strong as the inverters that drive za and zb (5/3 against 5/2.4 µm), which ties the two nodes together and leaves 2 ps of spread over corners, and larger amplifier tails and lvt mirrors win back the speed the coupling costs. The schematic gives 1.6, 2.3 and 1.0 ps and the extracted cell -0.7, 2.4 and -2.2 ps (``signoff run signoff/restore.toml`` at 5f6b386). The trials are in doc/attempts/restore_duty.rst.
+   With cross-coupling inverters of 0.84/0.42 µm the restore's two paths rose and fell apart by 10.6, 23.3 and 3.7 ps at tt, ss and ff on the schematic and 25.7, 55.0 and 9.0 ps extracted (aeb3ac8), the same on both outputs, because the PMOS-driven edges slow more at ss than the NMOS-driven ones. The cross coupling is now about as strong as the inverters that drive za and zb (5/3 against 5/2.4 µm), which ties the two nodes together and leaves 2 ps of spread over corners, and larger amplifier tails and lvt mirrors win back the speed the coupling costs. The schematic gives 1.6, 2.3 and 1.0 ps and the extracted cell -0.5, 3.2 and -1.3 ps (``signoff run signoff/restore.toml`` at 996424a). The trials are in doc/attempts/restore_duty.rst.
 
 Gate contacts on both sides of short fingers
    The first extraction of the redrawn restore merged nearly every net into one. The kit's procedures place the gate contacts of L=0.15 devices with two or more fingers alternately above and below the channel, whatever ``topc`` and ``botc`` ask, so a stub from a lower contact to a gate track above ran across the device's drain strips. Devices at L=0.15 are drawn as single fingers side by side, and fingered devices are kept at L=0.35 and longer, where every contact lands on the requested side. The probe now fails when a device has other than one contact a finger.
@@ -674,4 +674,4 @@ Unmatched ya and yb routes
    With the output blocks above the axis, yb first ran under the whole block to the far end, so the two paths differed and the outputs had opposite errors (-7.2 and 8.0 ps at tt). ya and yb now run along either side of the axis to the middle of the block and extract at 14.8 and 14.7 fF.
 
 Drawn restore too slow for the delay bench
-   With the extracted restore in the cells of a copy of ``signoff/runslew.toml`` the delay bench at ss (``DELAY_JOBS=3 signoff sim COPY delay --corner ss_105C_1v71 --samples 0`` at 4ca947f) stopped with "edges not settled at 0:0", the output crossing 1.215 ns after the input at tap 0, fine 0. The extracted cell takes 535 ps at ss from its input crossing against 325 ps on the schematic, from 10 to 18 fF of wiring on each internal node. The line's benches keep the schematic restore until the cell is drawn within its 4 fF budget.
+   With the extracted restore in the cells of a copy of ``signoff/runslew.toml`` the delay bench at ss (``DELAY_JOBS=3 signoff sim COPY delay --corner ss_105C_1v71 --samples 0`` at 4ca947f) stopped with "edges not settled at 0:0", the output crossing 1.215 ns after the input at tap 0, fine 0. The cell then took 537 ps at ss from its input crossing against 325 ps on the schematic, with 10 to 19 fF of wiring on each internal node, much of it from every transistor's own guard ring and the kit's metal1 along each source and drain. Without guard rings and with that metal1 taken off, the cell takes 488 ps at ss (996424a) and the bench runs, but the line's data-dependent jitter rises to 30.87 ps against 30 ps, so the line's benches keep the schematic restore until the cell is drawn within its 4 fF budget.

@@ -38,8 +38,22 @@ Drawn in the earlier floorplan
    The sizes above in the earlier script's floorplan extracted 24 fF on fp and fn, 17 fF on the tail nodes, 16 fF on za and zb and 10 to 11 fF on the other internal nodes, and gave -3.0, 5.7 and -5.4 ps (321, 483, 227 ps). A trial netlist carrying the extracted capacitors came within 2 ps of the extracted cell, and a sweep on it set cross coupling 5/3 µm, za and zb NMOS 2.4 µm, outputs 4.2/2.5 µm, mirrors 8 µm and tails 40 µm, which extracted at -2.8, 1.8 and -2.3 ps (342, 514, 244 ps) at 32de42c.
 
 Drawn in the present floorplan
-   The amplifier tail beside the pair, both output blocks above the axis and the ya and yb routes matched, with tails of 24 µm at L 0.5 (the same current as 40 µm at L 1 on the schematic: 214, 326, 149 ps against 213, 324, 149 ps) and output NMOS of 2.4 µm: -0.8, 2.5 and -2.4 ps (355, 537, 244 ps), DRC clean and LVS matched at 4ca947f, and -0.7, 2.4 and -2.2 ps (353, 535, 242 ps) at 5f6b386 with the fp and fn drops 3 µm apart. A first version routed yb the long way round and gave opposite errors on the two outputs (-7.2 and 8.0 ps at tt), and one with the fp and fn drops moved apart lengthened fp and gave 8.6 ps at ss. Internal nodes still carry 10 to 19 fF of wiring, each with 4 to 7 fF to VSS and 3 to 5 fF to VDDQ from the rails and drops it crosses, which is three to four times the wiring budget.
+   The amplifier tail beside the pair, both output blocks above the axis and the ya and yb routes matched, with tails of 24 µm at L 0.5 (the same current as 40 µm at L 1 on the schematic: 214, 326, 149 ps against 213, 324, 149 ps) and output NMOS of 2.4 µm: -0.8, 2.5 and -2.4 ps (355, 537, 244 ps), DRC clean and LVS matched at 4ca947f. A first version routed yb the long way round and gave opposite errors on the two outputs (-7.2 and 8.0 ps at tt), and one with the fp and fn drops moved apart lengthened fp and gave 8.6 ps at ss.
 
-The kept cell (5f6b386) has the same 33 transistors and two poly loads as before. Its schematic gives 1.6, 2.3 and 1.0 ps with rising delays of 214, 325 and 149 ps (at aeb3ac8: 214, 321 and 148 ps, with falling delays 24 ps shorter at ss). With the 32-bit pattern at the deck's levels the spread of one edge direction at ss is 0.16 ps on the schematic and 1.1 to 2.2 ps on the extracted cell, whose slow internal nodes still carry part of the previous bit.
+Transistors without guard rings
+   Each transistor drawn without its own guard ring, with a tap strip under each rail reaching the rail in the gaps between devices: 2,686 to 2,086 µm² and 238 to 207 fF of wiring, 0.3, 3.0 and -1.3 ps (340, 516, 233 ps) at 616a686. The kit's metal1 taken off every source and drain strip except where its stub lands: 187 fF, 0.4, 3.0 and -1.2 ps (328, 498, 225 ps) at 55fe5ed. The amplifier's two inputs on tracks 1 µm apart and the ya and yb drops 2.4 µm apart: 188 fF, -0.5, 3.2 and -1.3 ps (322, 488, 221 ps) at 996424a, the kept cell. The inverters' PMOS split into two fingers each made the block wider, za and zb longer (16 fF) and the delay 12 ps longer at tt, and was not kept.
 
-In the deskew line (``DELAY_JOBS=3 signoff sim signoff/runslew.toml delay --corner ss_105C_1v71 --samples 0``, fine stage, coarse buffer and mux extracted) the new restore's schematic gives a range of 379.86 ps, 1.257 coarse steps of fine range, a largest fine step of 2.81 ps, no reversal and 26.4 ps of data-dependent jitter at tap 0, fine 63, against 380.8 ps, 1.262 steps, 2.80 ps and 26.3 ps with the schematic at aeb3ac8. With the extracted restore added to the cells the bench stopped at tap 0, fine 0 because the edge left its window (doc/failures.rst, "Drawn restore too slow for the delay bench").
+The kept cell (996424a) has the same 33 transistors and two poly loads as before and measures 60.5 by 35.4 µm. Its schematic gives 1.6, 2.3 and 1.0 ps with rising delays of 214, 325 and 149 ps (at aeb3ac8: 214, 321 and 148 ps, with falling delays 24 ps shorter at ss). Extracted, its internal nodes carry 6 to 14 fF of wiring (fp and fn 13.9 and 13.3 fF, za and zb 12.4 and 11.9 fF, ya and yb 11.1 and 11.3 fF), about three times the budget, of which 4 to 6 fF goes to VSS and 2 to 4 fF to VDDQ. With the 32-bit pattern at the deck's levels the spread of one edge direction at ss is 0.16 ps on the schematic and 0.12 to 0.30 ps on the extracted cell.
+
+In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v71 --samples 0``, fine stage, coarse buffer and mux extracted) the bench gave these figures.
+
+=========================  ==========  ==================  ===============  =========  ===========================  ==================
+Restore                    Range (ps)  Fine range (steps)  Fine step (ps)   Reversals  DDJ, tap 0, fine 0 / 63 (ps)  DDJ, worst (ps)
+=========================  ==========  ==================  ===============  =========  ===========================  ==================
+schematic, aeb3ac8         380.8       1.262               2.80             0          n/a / 26.3                   26.3
+schematic, 4ca947f         379.86      1.257               2.81             0          17.20 / 26.40                26.40
+extracted, 4ca947f         stopped: edges not settled at tap 0, fine 0
+extracted, 996424a         377.6       1.233               2.76             0          22.20 / 30.81                30.87 (tap 3, fine 63)
+=========================  ==========  ==================  ===============  =========  ===========================  ==================
+
+CONFIG is ``signoff/runslew.toml`` for the schematic rows and a copy of it with a ``[[cell]]`` entry for the restore's layout for the extracted ones. The extracted restore meets every delay row but ``delay_ddj``, which it misses by 0.87 ps against the specification's 30 ps, so ``signoff/runslew.toml`` keeps the restore's schematic. Its slower internal nodes add 5.0 ps at fine 0 and 4.4 ps at fine 63 of tap 0, and 6.6 ps to a single edge direction at fine 0.
