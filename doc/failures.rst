@@ -671,7 +671,7 @@ Drops of both halves at one place
    The fp and fn drops across the axis were both put at the centre of their half's sink, which is the same x in both halves, and LVS found fp and fn as one net. They now stand 0.8 µm apart.
 
 Unmatched ya and yb routes
-   With the output blocks above the axis, yb first ran under the whole block to the far end, so the two paths differed and the outputs had opposite errors (-7.2 and 8.0 ps at tt). ya and yb now run along either side of the axis to the middle of the block and extract at 14.8 and 14.7 fF.
+   With the output blocks above the axis, yb first ran under the whole block to the far end, so the two paths differed and the outputs had opposite errors (-7.2 and 8.0 ps at tt). ya and yb now run along either side of the axis to the middle of the block and extract at 11.1 and 11.3 fF (996424a).
 
 Drawn restore too slow for the delay bench
    With the extracted restore in the cells of a copy of ``signoff/runslew.toml`` the delay bench at ss (``DELAY_JOBS=3 signoff sim COPY delay --corner ss_105C_1v71 --samples 0`` at 4ca947f) stopped with "edges not settled at 0:0", the output crossing 1.215 ns after the input at tap 0, fine 0. The cell then took 537 ps at ss from its input crossing against 325 ps on the schematic, with 10 to 19 fF of wiring on each internal node, much of it from every transistor's own guard ring and the kit's metal1 along each source and drain. Without guard rings and with that metal1 taken off, the cell takes 488 ps at ss (996424a) and the bench runs, but the line's data-dependent jitter rises to 30.87 ps against 30 ps, so the line's benches keep the schematic restore until the cell is drawn within its 4 fF budget.

@@ -47,13 +47,43 @@ The kept cell (996424a) has the same 33 transistors and two poly loads as before
 
 In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v71 --samples 0``, fine stage, coarse buffer and mux extracted) the bench gave these figures.
 
-=========================  ==========  ==================  ===============  =========  ===========================  ==================
-Restore                    Range (ps)  Fine range (steps)  Fine step (ps)   Reversals  DDJ, tap 0, fine 0 / 63 (ps)  DDJ, worst (ps)
-=========================  ==========  ==================  ===============  =========  ===========================  ==================
-schematic, aeb3ac8         380.8       1.262               2.80             0          n/a / 26.3                   26.3
-schematic, 4ca947f         379.86      1.257               2.81             0          17.20 / 26.40                26.40
-extracted, 4ca947f         stopped: edges not settled at tap 0, fine 0
-extracted, 996424a         377.6       1.233               2.76             0          22.20 / 30.81                30.87 (tap 3, fine 63)
-=========================  ==========  ==================  ===============  =========  ===========================  ==================
+.. list-table::
+   :header-rows: 1
+
+   * - Restore
+     - Range (ps)
+     - Fine range (steps)
+     - Fine step (ps)
+     - Reversals
+     - DDJ at tap 0, fine 0 and 63 (ps)
+     - Worst DDJ (ps)
+   * - schematic, aeb3ac8
+     - 380.8
+     - 1.262
+     - 2.80
+     - 0
+     - 26.3 at fine 63
+     - 26.3
+   * - schematic, 4ca947f
+     - 379.86
+     - 1.257
+     - 2.81
+     - 0
+     - 17.20, 26.40
+     - 26.40
+   * - extracted, 4ca947f
+     - none
+     - none
+     - none
+     - none
+     - none
+     - none, the edge at tap 0, fine 0 did not settle in its window
+   * - extracted, 996424a
+     - 377.6
+     - 1.233
+     - 2.76
+     - 0
+     - 22.20, 30.81
+     - 30.87 at tap 3, fine 63
 
 CONFIG is ``signoff/runslew.toml`` for the schematic rows and a copy of it with a ``[[cell]]`` entry for the restore's layout for the extracted ones. The extracted restore meets every delay row but ``delay_ddj``, which it misses by 0.87 ps against the specification's 30 ps, so ``signoff/runslew.toml`` keeps the restore's schematic. Its slower internal nodes add 5.0 ps at fine 0 and 4.4 ps at fine 63 of tap 0, and 6.6 ps to a single edge direction at fine 0.
