@@ -195,22 +195,22 @@ set x_inp [u 2.0]
 
 proc nmos_row {side} {
     set s $side
-    set x [expr {[device R$s res_high_po_0p69 1 7.5 [u 2.6] [expr {$::nmos_edge * $s}] $s] + [u 1.0]}]
+    set x [expr {[device R$s res_high_po_0p69 1 5 [u 2.6] [expr {$::nmos_edge * $s}] $s] + [u 1.0]}]
     set y [expr {$::nmos_dev * $s}]
     foreach name {quad_left quad_right} {
         set x [expr {[device $name$s nfet_01v8 1.5 0.15 $x $y $s] + $::gap}]
     }
-    set x [expr {[device tail$s nfet_01v8 2 1 $x $y $s 2] + $::gap}]
+    set x [expr {[device tail$s nfet_01v8 3 1 $x $y $s 2] + $::gap}]
     foreach name {follower1 follower2 follower3} {
         set x [expr {[device $name$s nfet_01v8_lvt 3.333 0.15 $x $y $s] + $::gap}]
     }
     set x [expr {[device sink$s nfet_01v8 2 1 $x $y $s 4] + $::gap}]
     set x [expr {[device bleed_mirror$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
-    set x [expr {[device amp_tail_l$s nfet_01v8 3 0.5 $x $y $s 4] + $::gap}]
+    set x [expr {[device amp_tail_l$s nfet_01v8 4 0.5 $x $y $s 4] + $::gap}]
     foreach name {amp_mirror_a amp_mirror_b amp_out_a amp_out_b} {
-        set x [expr {[device $name$s nfet_01v8_lvt 3 0.15 $x $y $s] + $::gap}]
+        set x [expr {[device $name$s nfet_01v8_lvt 4 0.15 $x $y $s] + $::gap}]
     }
-    set x [expr {[device amp_tail_r$s nfet_01v8 3 0.5 $x $y $s 4] + $::gap}]
+    set x [expr {[device amp_tail_r$s nfet_01v8 4 0.5 $x $y $s 4] + $::gap}]
     set x [expr {[device bleed_out$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
     return $x
 }
@@ -236,8 +236,8 @@ proc ring_width {kind w l nf} {
 # mirror loads above the pair, then the ya drop and the inverters, cross
 # coupling and output drivers of both outputs above the axis
 set x_diode [lindex [dict get $dev(amp_mirror_a1) ring] 0]
-set x_load [expr {max($x_diode + [ring_width pfet_01v8_lvt 2 0.35 4] + $gap, [lindex [dict get $dev(amp_out_a1) ring] 0])}]
-set x_y [expr {max([center bleed_out1], $x_load + [ring_width pfet_01v8_lvt 2 0.35 4] + [u 0.4])}]
+set x_load [expr {max($x_diode + [ring_width pfet_01v8_lvt 2.5 0.35 4] + $gap, [lindex [dict get $dev(amp_out_a1) ring] 0])}]
+set x_y [expr {max([center bleed_out1], $x_load + [ring_width pfet_01v8_lvt 2.5 0.35 4] + [u 0.4])}]
 
 # columns: name, nmos w, pmos w, the side of its drain and the room after it
 set columns {
@@ -280,8 +280,8 @@ set level(vddq) [expr {$pmos_edge + $tap_width / 2}]
 proc pmos_row {side} {
     set s $side
     set y [expr {$::pmos_dev * $s}]
-    device amp_diode$s pfet_01v8_lvt 2 0.35 $::x_diode $y $s 4
-    device amp_load$s pfet_01v8_lvt 2 0.35 $::x_load $y $s 4
+    device amp_diode$s pfet_01v8_lvt 2.5 0.35 $::x_diode $y $s 4
+    device amp_load$s pfet_01v8_lvt 2.5 0.35 $::x_load $y $s 4
     set names [list amp_diode$s amp_load$s]
     if {$s > 0} {
         foreach {name wn wp drain room} $::columns {

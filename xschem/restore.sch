@@ -15,12 +15,12 @@ T {wide followers, small shift} 780 -320 0 0 0.2 0.2 {}
 T {follower sinks, fast falling edge} 780 -160 0 0 0.2 0.2 {}
 T {lvt mirror, small diode swing} 1160 -460 0 0 0.2 0.2 {}
 T {lvt pair, low common mode} 1160 -270 0 0 0.2 0.2 {}
-T {0.7 mA amplifier tail, short channel for a small drawing} 1070 -120 0 0 0.2 0.2 {}
+T {0.9 mA amplifier tail, short channel for a small drawing} 1070 -120 0 0 0.2 0.2 {}
 T {bleed that keeps each mirror diode on when its pair steers fully} 760 -400 0 0 0.2 0.2 {}
 T {with its twin at the output} 1260 -320 0 0 0.2 0.2 {}
 T {twin of the other amplifier} 1160 0 0 0 0.2 0.2 {}
 T {twin of the other amplifier} 1160 190 0 0 0.2 0.2 {}
-T {0.7 mA amplifier tail, short channel for a small drawing} 1070 340 0 0 0.2 0.2 {}
+T {0.9 mA amplifier tail, short channel for a small drawing} 1070 340 0 0 0.2 0.2 {}
 T {bleed, twin of the other amplifier} 760 70 0 0 0.2 0.2 {}
 T {bleed, twin of the other amplifier} 1260 140 0 0 0.2 0.2 {}
 T {drives the cross coupling} 1380 -400 0 0 0.2 0.2 {}
@@ -147,10 +147,10 @@ C {opin.sym} 1800 -280 0 0 {name=p4 lab=outp}
 C {opin.sym} 1800 180 0 0 {name=p5 lab=outn}
 C {iopin.sym} 20 -460 0 0 {name=p6 lab=VDDQ}
 C {iopin.sym} 20 -420 0 0 {name=p7 lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 100 -300 0 0 {name=Rcp W=1 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 100 -300 0 0 {name=Rcp W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 100 -330 0 0 {name=l1 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 80 -300 0 0 {name=l2 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rcn W=1 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 300 -300 0 0 {name=Rcn W=1 L=5 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 300 -330 0 0 {name=l3 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 280 -300 0 0 {name=l4 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 80 -150 0 0 {name=Mcin W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -159,7 +159,7 @@ C {lab_pin.sym} 100 -150 0 1 {name=l5 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 320 -150 0 1 {name=Mcip W=3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 300 -150 0 0 {name=l6 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 180 -40 0 0 {name=Mctail W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 180 -40 0 0 {name=Mctail W=12 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 200 -10 0 1 {name=l7 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 200 -40 0 1 {name=l8 sig_type=std_logic lab=VSS}
@@ -181,21 +181,21 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 720 -150 0 0 {name=l16 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 760 -120 0 1 {name=l17 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 760 -150 0 1 {name=l18 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 1 {name=Mamd W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 -420 0 1 {name=Mamd W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 960 -450 0 0 {name=l19 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 960 -420 0 0 {name=l20 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -420 0 0 {name=Mamo W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 -420 0 0 {name=Mamo W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1140 -450 0 1 {name=l21 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1140 -420 0 1 {name=l22 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -260 0 0 {name=Map W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 -260 0 0 {name=Map W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1000 -260 0 1 {name=l23 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -260 0 1 {name=Man W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 -260 0 1 {name=Man W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1100 -260 0 0 {name=l24 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 -110 0 0 {name=Matail W=24 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1030 -110 0 0 {name=Matail W=32 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 -110 0 0 {name=l25 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 -80 0 1 {name=l26 sig_type=std_logic lab=VSS}
@@ -210,21 +210,21 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 1200 -310 0 0 {name=l31 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1240 -280 0 1 {name=l32 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1240 -310 0 1 {name=l33 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 40 0 1 {name=Mbmd W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 980 40 0 1 {name=Mbmd W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 960 10 0 0 {name=l34 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 960 40 0 0 {name=l35 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 40 0 0 {name=Mbmo W=8 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1120 40 0 0 {name=Mbmo W=10 L=0.35 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1140 10 0 1 {name=l36 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 1140 40 0 1 {name=l37 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=Mbp W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 980 200 0 0 {name=Mbp W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1000 200 0 1 {name=l38 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 200 0 1 {name=Mbn W=6 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1120 200 0 1 {name=Mbn W=8 L=0.15 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1100 200 0 0 {name=l39 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=Mbtail W=24 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1030 350 0 0 {name=Mbtail W=32 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1010 350 0 0 {name=l40 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 380 0 1 {name=l41 sig_type=std_logic lab=VSS}
