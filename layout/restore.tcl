@@ -190,8 +190,6 @@ set gap [u 0.8]
 # The amplifier tail is split either side of its pair, with the tail node
 # on a track of its own.
 set x_bias [u 0.4]
-set x_inn [u 1.2]
-set x_inp [u 2.0]
 
 proc nmos_row {side} {
     set s $side
@@ -375,18 +373,18 @@ proc half {side} {
     }
     foreach key [array names ::level] { set y($key) [expr {$::level($key) * $s}] }
 
-    # input pair, tail and poly loads
+    # input pair, tail and poly loads; both fingers of one input device sit
+    # in one half, so that neither input crosses the axis
     set r_near [expr {$s > 0 ? "bottom" : "top"}]
     set r_far [expr {$s > 0 ? "top" : "bottom"}]
     set x_load [pin R$s $r_near $y(near1)]
     pin R$s $r_far $y(vddq)
     set x_local [expr {[right_edge R$s] + [u 0.5]}]
-    track $y(near1) $x_load $x_local [pin quad_left$s right $y(near1)]
-    track $y(near1) [pin quad_right$s right $y(near1)] $::x($c_other)
+    track $y(near1) $x_load $x_local
+    track $y(near1) [pin quad_left$s right $y(near1)] [pin quad_right$s right $y(near1)] $::x($c_other)
     track $y(ctail) [pin quad_left$s left $y(ctail)] [pin quad_right$s left $y(ctail)] {*}[strips tail$s 1 $y(ctail)]
     strips tail$s 0 $y(vss)
-    track $y(gate1) [expr {$s > 0 ? $::x_inn : $::x_inp}] [pin quad_left$s gate $y(gate1)]
-    track $y(gate2) [expr {$s > 0 ? $::x_inp : $::x_inn}] [pin quad_right$s gate $y(gate2)]
+    track $y(gate1) [pin quad_left$s gate $y(gate1)] [pin quad_right$s gate $y(gate1)]
     drop $x_local $y(near1) $y(gate3)
     track $y(gate3) $x_local $::x($c_own) [pin follower1$s gate $y(gate3)] [pin follower2$s gate $y(gate3)] [pin follower3$s gate $y(gate3)]
 
@@ -486,8 +484,6 @@ drop $x(cp) -$level(near1) $level(gate3)
 drop $x(cn) $level(near1) -$level(gate3)
 drop $x(fp) $level(gate1) $level(near2) -$level(gate3)
 drop $x(fn) -$level(gate1) -$level(near2) $level(gate3)
-drop $x_inn $level(gate1) -$level(gate2)
-drop $x_inp $level(gate2) -$level(gate1)
 drop $x_bias $level(bias) -$level(bias)
 drop $x_vss $level(vss) -$level(vss)
 drop $x_vddq $level(vddq) -$level(vddq)
@@ -515,8 +511,8 @@ proc port_label {name layer x y} {
     port make
 }
 
-port_label inp metal2 $x_inp $level(gate2)
-port_label inn metal2 $x_inn $level(gate1)
+port_label inp metal2 [center quad_left1] $level(gate1)
+port_label inn metal2 [center quad_left-1] -$level(gate1)
 port_label bias metal2 $x_bias $level(bias)
 port_label outp metal2 $x_op $level(near2)
 port_label outn metal2 $x_on $level(near2)
