@@ -41,9 +41,15 @@ Drawn in the present floorplan
    The amplifier tail beside the pair, both output blocks above the axis and the ya and yb routes matched, with tails of 24 µm at L 0.5 (the same current as 40 µm at L 1 on the schematic: 214, 326, 149 ps against 213, 324, 149 ps) and output NMOS of 2.4 µm: -0.8, 2.5 and -2.4 ps (355, 537, 244 ps), DRC clean and LVS matched at 4ca947f. A first version routed yb the long way round and gave opposite errors on the two outputs (-7.2 and 8.0 ps at tt), and one with the fp and fn drops moved apart lengthened fp and gave 8.6 ps at ss.
 
 Transistors without guard rings
-   Each transistor drawn without its own guard ring, with a tap strip under each rail reaching the rail in the gaps between devices: 2,686 to 2,086 µm² and 238 to 207 fF of wiring, 0.3, 3.0 and -1.3 ps (340, 516, 233 ps) at 616a686. The kit's metal1 taken off every source and drain strip except where its stub lands: 187 fF, 0.4, 3.0 and -1.2 ps (328, 498, 225 ps) at 55fe5ed. The amplifier's two inputs on tracks 1 µm apart and the ya and yb drops 2.4 µm apart: 188 fF, -0.5, 3.2 and -1.3 ps (322, 488, 221 ps) at 996424a, the kept cell. The inverters' PMOS split into two fingers each made the block wider, za and zb longer (16 fF) and the delay 12 ps longer at tt, and was not kept.
+   Each transistor drawn without its own guard ring, with a tap strip under each rail reaching the rail in the gaps between devices: 2,686 to 2,086 µm² and 238 to 207 fF of wiring, 0.3, 3.0 and -1.3 ps (340, 516, 233 ps) at 616a686. The kit's metal1 taken off every source and drain strip except where its stub lands: 187 fF, 0.4, 3.0 and -1.2 ps (328, 498, 225 ps) at 55fe5ed. The amplifier's two inputs on tracks 1 µm apart and the ya and yb drops 2.4 µm apart: 188 fF, -0.5, 3.2 and -1.3 ps (322, 488, 221 ps) at 996424a. The inverters' PMOS split into two fingers each made the block wider, za and zb longer (16 fF) and the delay 12 ps longer at tt, and was not kept.
 
-The kept cell (996424a) has the same 33 transistors and two poly loads as before and measures 60.5 by 35.4 µm. Its schematic gives 1.6, 2.3 and 1.0 ps with rising delays of 214, 325 and 149 ps (at aeb3ac8: 214, 321 and 148 ps, with falling delays 24 ps shorter at ss). Extracted, its internal nodes carry 6 to 14 fF of wiring (fp and fn 13.9 and 13.3 fF, za and zb 12.4 and 11.9 fF, ya and yb 11.1 and 11.3 fF), about three times the budget, of which 4 to 6 fF goes to VSS and 2 to 4 fF to VDDQ. With the 32-bit pattern at the deck's levels the spread of one edge direction at ss is 0.16 ps on the schematic and 0.12 to 0.30 ps on the extracted cell.
+Speed for the drawn wiring
+   On a trial netlist carrying the capacitors extracted at 996424a, amplifier pairs of 8 µm, mirrors of 10 µm, tails of 32 µm at L 0.5 and a CML tail of 12 µm with 5-square loads (the same swing) took 48 ps off at ss, while wider follower sinks made ss 23 ps slower by lowering the followers' level. Drawn at 911fbfd: -0.2, 2.3 and -1.3 ps (300, 445, 211 ps). In the line this restore raised the jitter (32.7 ps), although it is faster.
+
+Inputs in one half
+   The input pair was split across the axis in common centroid, so each input ran 18 µm of metal3 across the cell and carried about 7 fF of wiring, which loads the level stage's poly. Both fingers of Mcip now sit above the axis and both of Mcin below, and each input carries 1.5 fF: -0.3, 1.8 and -1.4 ps (297, 441, 209 ps) at b2cf3c8, the kept cell. Tails of 40 µm at L 0.5 gave 293, 433 and 208 ps and 29.1 ps of jitter in the line against 29.3 ps, and were not kept.
+
+The kept cell (b2cf3c8) has the same 33 transistors and two poly loads as before and measures 60.5 by 36.7 µm (2,223 µm²). Its schematic gives 1.6, 2.2 and 1.1 ps with rising and falling delays of 204 and 202, 308 and 305, and 145 and 144 ps at tt, ss and ff (at aeb3ac8: 214 and 203, 321 and 298, and 148 and 145 ps). Extracted, its internal nodes carry 6 to 14 fF of wiring (fp and fn 14.0 and 13.4 fF, za and zb 12.6 and 12.1 fF, ya and yb 11.7 and 11.8 fF, the mirror nodes 11.6 fF, cp and cn 8.8 and 9.0 fF), about three times the budget, of which 4 to 6 fF goes to VSS and 2 to 4 fF to VDDQ. With the 32-bit pattern at the deck's levels the spread of one edge direction at ss is 0.16 ps on the schematic and 1.5 to 1.6 ps on the extracted cell.
 
 In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v71 --samples 0``, fine stage, coarse buffer and mux extracted) the bench gave these figures.
 
@@ -71,6 +77,13 @@ In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v7
      - 0
      - 17.20, 26.40
      - 26.40
+   * - schematic, b2cf3c8
+     - 378.49
+     - 1.242
+     - 2.79
+     - 0
+     - 17.60, 26.70
+     - 26.70
    * - extracted, 4ca947f
      - none
      - none
@@ -85,5 +98,19 @@ In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v7
      - 0
      - 22.20, 30.81
      - 30.87 at tap 3, fine 63
+   * - extracted, 911fbfd
+     - 376.53
+     - 1.221
+     - 2.72
+     - 0
+     - 23.70, 32.70
+     - 32.70
+   * - extracted, b2cf3c8
+     - 379.8
+     - 1.258
+     - 2.81
+     - 0
+     - 20.40, 29.30
+     - 29.30
 
-CONFIG is ``signoff/runslew.toml`` for the schematic rows and a copy of it with a ``[[cell]]`` entry for the restore's layout for the extracted ones. The extracted restore meets every delay row but ``delay_ddj``, which it misses by 0.87 ps against the specification's 30 ps, so ``signoff/runslew.toml`` keeps the restore's schematic. Its slower internal nodes add 5.0 ps at fine 0 and 4.4 ps at fine 63 of tap 0, and 6.6 ps to a single edge direction at fine 0.
+CONFIG is ``signoff/runslew.toml`` for the schematic rows and a copy of it with a ``[[cell]]`` entry for the restore's layout for the extracted ones. With the kept drawing the line meets every delay row at ss, but its data-dependent jitter is 3.0 ps above the line with the schematic restore of aeb3ac8 and 2.6 ps above its own schematic, so ``signoff/runslew.toml`` keeps the restore's schematic. The drawn cell adds 2.8 ps at fine 0 and 2.6 ps at fine 63 of tap 0, and 2.7 ps to a single edge direction at fine 0.
