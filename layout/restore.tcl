@@ -203,13 +203,13 @@ proc nmos_row {side} {
         set x [expr {[device $name$s nfet_01v8_lvt 3.333 0.15 $x $y $s] + $::gap}]
     }
     set x [expr {[device sink$s nfet_01v8 2 1 $x $y $s 4] + $::gap}]
-    set x [expr {[device bleed_mirror$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
+    set x [expr {[device bleed_mirror$s nfet_01v8 3.2 1 $x $y $s] + $::gap}]
     set x [expr {[device amp_tail_l$s nfet_01v8 4 0.5 $x $y $s 4] + $::gap}]
     foreach name {amp_mirror_a amp_mirror_b amp_out_a amp_out_b} {
         set x [expr {[device $name$s nfet_01v8_lvt 4 0.15 $x $y $s] + $::gap}]
     }
     set x [expr {[device amp_tail_r$s nfet_01v8 4 0.5 $x $y $s 4] + $::gap}]
-    set x [expr {[device bleed_out$s nfet_01v8 1.6 1 $x $y $s] + $::gap}]
+    set x [expr {[device bleed_out$s nfet_01v8 3.2 1 $x $y $s] + $::gap}]
     return $x
 }
 

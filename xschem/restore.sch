@@ -200,12 +200,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 1010 -110 0 0 {name=l25 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 -80 0 1 {name=l26 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1050 -110 0 1 {name=l27 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 -310 0 1 {name=Mabd W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 880 -310 0 1 {name=Mabd W=3.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 900 -310 0 1 {name=l28 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 860 -280 0 0 {name=l29 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 -310 0 0 {name=l30 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 -310 0 0 {name=Mabo W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1220 -310 0 0 {name=Mabo W=3.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1200 -310 0 0 {name=l31 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1240 -280 0 1 {name=l32 sig_type=std_logic lab=VSS}
@@ -229,12 +229,12 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 1010 350 0 0 {name=l40 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1050 380 0 1 {name=l41 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1050 350 0 1 {name=l42 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 880 150 0 1 {name=Mbbd W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 880 150 0 1 {name=Mbbd W=3.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 900 150 0 1 {name=l43 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 860 180 0 0 {name=l44 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 860 150 0 0 {name=l45 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 150 0 0 {name=Mbbo W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 1220 150 0 0 {name=Mbbo W=3.2 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 1200 150 0 0 {name=l46 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 1240 180 0 1 {name=l47 sig_type=std_logic lab=VSS}
