@@ -662,7 +662,7 @@ Restore duty cycle
 ------------------
 
 Duty error spread over corners
-   With cross-coupling inverters of 0.84/0.42 µm the restore's two paths rose and fell apart by 10.6, 23.3 and 3.7 ps at tt, ss and ff on the schematic and 25.7, 55.0 and 9.0 ps extracted (aeb3ac8), the same on both outputs, because the PMOS-driven edges slow more at ss than the NMOS-driven ones. The cross coupling is now about as strong as the inverters that drive za and zb (5/3 against 5/2.4 µm), which ties the two nodes together and leaves 2 ps of spread over corners, and larger amplifier tails and lvt mirrors win back the speed the coupling costs. The schematic gives 1.6, 2.2 and 1.1 ps and the extracted cell -0.3, 1.8 and -1.4 ps (``signoff run signoff/restore.toml`` at b2cf3c8). The trials are in doc/attempts/restore_duty.rst.
+   With cross-coupling inverters of 0.84/0.42 µm the restore's two paths rose and fell apart by 10.6, 23.3 and 3.7 ps at tt, ss and ff on the schematic and 25.7, 55.0 and 9.0 ps extracted (aeb3ac8), the same on both outputs, because the PMOS-driven edges slow more at ss than the NMOS-driven ones. The cross coupling is now about as strong as the inverters that drive za and zb (5/3 against 5/2.4 µm), which ties the two nodes together and leaves 2 ps of spread over corners, and larger amplifier tails and lvt mirrors win back the speed the coupling costs. The schematic gives 1.9, 2.6 and 1.3 ps and the extracted cell 0.2, 2.3 and -1.1 ps (``signoff run signoff/restore.toml`` at 165e229). The trials are in doc/attempts/restore_duty.rst.
 
 Gate contacts on both sides of short fingers
    The first extraction of the redrawn restore merged nearly every net into one. The kit's procedures place the gate contacts of L=0.15 devices with two or more fingers alternately above and below the channel, whatever ``topc`` and ``botc`` ask, so a stub from a lower contact to a gate track above ran across the device's drain strips. Devices at L=0.15 are drawn as single fingers side by side, and fingered devices are kept at L=0.35 and longer, where every contact lands on the requested side. The probe now fails when a device has other than one contact a finger.
@@ -671,10 +671,10 @@ Drops of both halves at one place
    The fp and fn drops across the axis were both put at the centre of their half's sink, which is the same x in both halves, and LVS found fp and fn as one net. They now stand 0.8 µm apart.
 
 Unmatched ya and yb routes
-   With the output blocks above the axis, yb first ran under the whole block to the far end, so the two paths differed and the outputs had opposite errors (-7.2 and 8.0 ps at tt). ya and yb now run along either side of the axis to the middle of the block and extract at 11.7 and 11.8 fF (b2cf3c8).
+   With the output blocks above the axis, yb first ran under the whole block to the far end, so the two paths differed and the outputs had opposite errors (-7.2 and 8.0 ps at tt). ya and yb now run along either side of the axis to the middle of the block and extract at 11.8 and 12.0 fF (165e229).
 
 Drawn restore too slow for the delay bench
    With the extracted restore in the cells of a copy of ``signoff/runslew.toml`` the delay bench at ss (``DELAY_JOBS=3 signoff sim COPY delay --corner ss_105C_1v71 --samples 0`` at 4ca947f) stopped with "edges not settled at 0:0", the output crossing 1.215 ns after the input at tap 0, fine 0. The cell then took 537 ps at ss from its input crossing against 325 ps on the schematic, with 10 to 19 fF of wiring on each internal node, much of it from every transistor's own guard ring and the kit's metal1 along each source and drain. Without guard rings and with that metal1 taken off, the cell took 488 ps and the bench ran, with 30.87 ps of data-dependent jitter against 30 ps (996424a).
 
 Restore inputs loading the level stage
-   In the drawn restore each input reached its two pair fingers across the axis, one in each half, through 18 µm of metal3, and carried about 7 fF of wiring on the level stage's poly-loaded outputs. A faster restore with those inputs (911fbfd) raised the line's jitter to 32.7 ps. With both fingers of each input device in one half, each input carries 1.5 fF and the line gives 29.3 ps at ss (b2cf3c8), which meets the row but is 3.0 ps over the line with the schematic restore of aeb3ac8, so the line's benches keep the schematic restore until the cell is drawn within its 4 fF budget.
+   In the drawn restore each input reached its two pair fingers across the axis, one in each half, through 18 µm of metal3, and carried about 7 fF of wiring on the level stage's poly-loaded outputs. A faster restore with those inputs (911fbfd) raised the line's jitter to 32.7 ps. With both fingers of each input device in one half, each input carries 1.5 fF and the line gives 29.3 ps at ss (b2cf3c8), and 28.7 ps with bleeds of 3.2 µm (165e229). That meets the row but is 2.4 ps over the line with the schematic restore, so the line's benches keep the schematic restore until the cell is drawn within its 4 fF budget.

@@ -47,9 +47,12 @@ Speed for the drawn wiring
    On a trial netlist carrying the capacitors extracted at 996424a, amplifier pairs of 8 µm, mirrors of 10 µm, tails of 32 µm at L 0.5 and a CML tail of 12 µm with 5-square loads (the same swing) took 48 ps off at ss, while wider follower sinks made ss 23 ps slower by lowering the followers' level. Drawn at 911fbfd: -0.2, 2.3 and -1.3 ps (300, 445, 211 ps). In the line this restore raised the jitter (32.7 ps), although it is faster.
 
 Inputs in one half
-   The input pair was split across the axis in common centroid, so each input ran 18 µm of metal3 across the cell and carried about 7 fF of wiring, which loads the level stage's poly. Both fingers of Mcip now sit above the axis and both of Mcin below, and each input carries 1.5 fF: -0.3, 1.8 and -1.4 ps (297, 441, 209 ps) at b2cf3c8, the kept cell. Tails of 40 µm at L 0.5 gave 293, 433 and 208 ps and 29.1 ps of jitter in the line against 29.3 ps, and were not kept.
+   The input pair was split across the axis in common centroid, so each input ran 18 µm of metal3 across the cell and carried about 7 fF of wiring, which loads the level stage's poly. Both fingers of Mcip now sit above the axis and both of Mcin below, and each input carries 1.5 fF: -0.3, 1.8 and -1.4 ps (297, 441, 209 ps) at b2cf3c8. Tails of 40 µm at L 0.5 gave 293, 433 and 208 ps and 29.1 ps of jitter in the line against 29.3 ps, and were not kept.
 
-The kept cell (b2cf3c8) has the same 33 transistors and two poly loads as before and measures 60.5 by 36.7 µm (2,223 µm²). Its schematic gives 1.6, 2.2 and 1.1 ps with rising and falling delays of 204 and 202, 308 and 305, and 145 and 144 ps at tt, ss and ff (at aeb3ac8: 214 and 203, 321 and 298, and 148 and 145 ps). Extracted, its internal nodes carry 6 to 14 fF of wiring (fp and fn 14.0 and 13.4 fF, za and zb 12.6 and 12.1 fF, ya and yb 11.7 and 11.8 fF, the mirror nodes 11.6 fF, cp and cn 8.8 and 9.0 fF), about three times the budget, of which 4 to 6 fF goes to VSS and 2 to 4 fF to VDDQ. With the 32-bit pattern at the deck's levels the spread of one edge direction at ss is 0.16 ps on the schematic and 1.5 to 1.6 ps on the extracted cell.
+Wider bleeds
+   On a trial netlist carrying the capacitors extracted at b2cf3c8, the 32-bit pattern at ss spread one edge direction by 6.2 ps without the bleeds, 1.45 ps with 1.6 µm, 0.7 ps with 3.2 µm and 0.5 ps with 4.8 µm, each step adding 5 to 8 ps of delay. Drawn with 3.2 µm at 165e229, the kept cell: 0.2, 2.3 and -1.1 ps (302, 449, 213 ps), and 28.7 ps of jitter in the line. 4.8 µm gave 0.6, 3.1 and -0.8 ps and the same 28.7 ps, and was not kept.
+
+The kept cell (165e229) has the same 33 transistors and two poly loads as before and measures 60.5 by 36.7 µm (2,223 µm²). Its schematic gives 1.9, 2.6 and 1.3 ps with rising and falling delays of 209 and 207, 314 and 312, and 147 and 146 ps at tt, ss and ff (at aeb3ac8: 214 and 203, 321 and 298, and 148 and 145 ps). Extracted, its internal nodes carry 6 to 14 fF of wiring (fp and fn 14.0 and 13.4 fF, za and zb 12.6 and 12.1 fF, ya and yb 11.8 and 12.0 fF, the mirror nodes 11.8 fF, cp and cn 8.8 and 9.0 fF), about three times the budget, of which 4 to 6 fF goes to VSS and 2 to 4 fF to VDDQ, and each input 1.5 fF. With the 32-bit pattern at the deck's levels the spread of one edge direction at ss is 0.17 ps on the schematic and 0.9 ps on the extracted cell.
 
 In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v71 --samples 0``, fine stage, coarse buffer and mux extracted) the bench gave these figures.
 
@@ -84,6 +87,13 @@ In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v7
      - 0
      - 17.60, 26.70
      - 26.70
+   * - schematic, 165e229
+     - 378.62
+     - 1.243
+     - 2.79
+     - 0
+     - 17.20, 26.30
+     - 26.30
    * - extracted, 4ca947f
      - none
      - none
@@ -112,5 +122,12 @@ In the deskew line (``DELAY_JOBS=3 signoff sim CONFIG delay --corner ss_105C_1v7
      - 0
      - 20.40, 29.30
      - 29.30
+   * - extracted, 165e229
+     - 379.83
+     - 1.258
+     - 2.81
+     - 0
+     - 19.80, 28.70
+     - 28.70
 
-CONFIG is ``signoff/runslew.toml`` for the schematic rows and a copy of it with a ``[[cell]]`` entry for the restore's layout for the extracted ones. With the kept drawing the line meets every delay row at ss, but its data-dependent jitter is 3.0 ps above the line with the schematic restore of aeb3ac8 and 2.6 ps above its own schematic, so ``signoff/runslew.toml`` keeps the restore's schematic. The drawn cell adds 2.8 ps at fine 0 and 2.6 ps at fine 63 of tap 0, and 2.7 ps to a single edge direction at fine 0.
+CONFIG is ``signoff/runslew.toml`` for the schematic rows and a copy of it with a ``[[cell]]`` entry for the restore's layout for the extracted ones. With the kept drawing the line meets every delay row at ss, but its data-dependent jitter is 2.4 ps above the line with the schematic restore, of aeb3ac8 or of 165e229 alike, so ``signoff/runslew.toml`` keeps the restore's schematic. The drawn cell adds 2.6 ps at fine 0 and 2.4 ps at fine 63 of tap 0, and 2.3 ps to a single edge direction at fine 0.
