@@ -1,8 +1,19 @@
 # coordinates in internal units of 5 nm
 snap internal
 
+# slices 1 and 3 are drawn mirrored about their own axis, so that the
+# transmission gates meet in pairs and y stays short
+set mirror 0
+set axis 0
+proc mx {x} {
+    global mirror axis
+    expr {$mirror ? 2 * $axis - $x : $x}
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
+    set u [mx $x1]
+    set v [mx $x2]
+    box [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2
     paint $layer
 }
 
@@ -19,6 +30,7 @@ proc device {name kind x y w} {
     dict set p viagate 0
     sky130::sky130_fd_pr__${kind}_draw $p
     load mux4_devices
+    set x [mx $x]
     box $x $y $x $y
     getcell mux4_$name child 0 0 parent $x $y
 }
@@ -74,13 +86,24 @@ proc drains {x} {
     rect metal1 [expr {$x + 21}] 600 [expr {$x + 67}] 1544
 }
 
-set width 8040
+set width 8220
 set height 2720
 set s1 300
 set s0 560
-set pitch 1820
 
-# met2 levels: en at 660, selects at 760 to 1120, y at 1240 and 1360, enb at 1480
+# slice origins, nominal before mirroring; a mirrored slice's gate sits
+# one column from its neighbour's, and the decode columns of slices 1 and 2
+# keep 0.36 um between their stubs
+set origin {820 2640 4580 6400}
+proc slice {i} {
+    global origin mirror axis
+    set a [lindex $origin $i]
+    set mirror [expr {$i % 2}]
+    set axis [expr {$a + 780}]
+    return $a
+}
+
+# met2 levels: en at 660, selects at 760 to 1120, y at 1300, enb at 1480
 set track(s1) 760
 set track(s1b) 880
 set track(s0) 1000
@@ -93,7 +116,7 @@ column $s0 Ms0bp 1 Ms0bn 0.42
 # slices: decode, enable inverter, tap inverter, nand of en and of the tap,
 # transmission gate
 for {set i 0} {$i < 4} {incr i} {
-    set a [expr {820 + $i * $pitch}]
+    set a [slice $i]
     column $a Md${i}pa 1.68 Md${i}na 0.42
     column [expr {$a + 260}] Md${i}pb 1.68 Md${i}nb 0.42
     column [expr {$a + 520}] Me${i}p 1 Me${i}n 0.42
@@ -102,6 +125,7 @@ for {set i 0} {$i < 4} {incr i} {
     column [expr {$a + 1300}] Mt${i}pa 4.5 Mt${i}na 2
     column [expr {$a + 1560}] Mt${i}pe 4.5 Mt${i}ne 1.3
 }
+set mirror 0
 flatten mux4
 load mux4
 
@@ -127,7 +151,7 @@ foreach {x in out} [list $s1 s1 s1b $s0 s0 s0b] {
 }
 
 for {set i 0} {$i < 4} {incr i} {
-    set a [expr {820 + $i * $pitch}]
+    set a [slice $i]
     set b [expr {$a + 260}]
     set c [expr {$a + 520}]
     set d [expr {$a + 780}]
@@ -192,22 +216,26 @@ for {set i 0} {$i < 4} {incr i} {
     rect metal1 [expr {$e + 21}] 2404 [expr {$f - 21}] 2464
     rect metal1 [expr {$e + 21}] 340 [expr {$f - 21}] 400
 
-    # transmission gate: en and enb from met2, output strip down to the y tree
+    # transmission gate: en and enb from met2, output strip to its pair
     stack $f 660 150 1
     stack $f 1480 150 1
     drains $f
-    drain_via $f 1240
 }
+set mirror 0
 
-# y tree: pairs joined at 1240, pair centres joined at 1360
-set f0 [expr {820 + 1560}]
-set mid01 [expr {$f0 + $pitch / 2 + 56}]
-set mid23 [expr {$mid01 + 2 * $pitch}]
-rect metal2 [expr {$f0 + 24}] 1210 [expr {$f0 + $pitch + 100}] 1270
-rect metal2 [expr {$f0 + 2 * $pitch + 24}] 1210 [expr {$f0 + 3 * $pitch + 100}] 1270
-rect metal2 [expr {$mid01 - 30}] 1210 [expr {$mid01 + 30}] 1390
-rect metal2 [expr {$mid23 - 30}] 1210 [expr {$mid23 + 30}] 1390
-rect metal2 [expr {$mid01 - 30}] 1330 [expr {$mid23 + 30}] 1390
+# y: each pair of gates joined in metal1 between their output strips, the
+# two pairs by one metal2 link midway between the select and enb tracks
+set pairs {}
+foreach i {0 2} {
+    set left [expr {[lindex $origin $i] + 1560}]
+    set right [expr {$left + 260}]
+    set centre [expr {$left + 130}]
+    rect metal1 [expr {$left + 21}] 1270 [expr {$right - 21}] 1330
+    rect via1 [expr {$centre - 26}] 1274 [expr {$centre + 26}] 1326
+    lappend pairs $centre
+}
+lassign $pairs mid01 mid23
+rect metal2 [expr {$mid01 - 32}] 1270 [expr {$mid23 + 32}] 1330
 
 # select tracks, all run the full width so that every slice's tap nodes
 # cross the same metal and see the same load
@@ -220,8 +248,11 @@ rect metal2 [expr {$s0 + 24}] 1090 $end 1150
 # ports
 set number 1
 for {set i 3} {$i >= 0} {incr i -1} {
-    set d [expr {820 + $i * $pitch + 780}]
-    box [expr {$d - 152}] 620 [expr {$d - 94}] 700
+    set d [expr {[slice $i] + 780}]
+    set u [mx [expr {$d - 152}]]
+    set v [mx [expr {$d - 94}]]
+    set mirror 0
+    box [expr {min($u, $v)}] 620 [expr {max($u, $v)}] 700
     label a\[$i\] c metal1
     port make $number
     incr number
@@ -233,7 +264,7 @@ box 0 970 60 1030
 label s\[0\] c metal2
 port make 6
 set centre [expr {($mid01 + $mid23) / 2}]
-box [expr {$centre - 30}] 1330 [expr {$centre + 30}] 1390
+box [expr {$centre - 30}] 1270 [expr {$centre + 30}] 1330
 label y c metal2
 port make 7
 box 0 2560 $width 2656
