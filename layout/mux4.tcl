@@ -103,7 +103,7 @@ proc slice {i} {
     return $a
 }
 
-# met2 levels: en at 660, selects at 760 to 1120, y at 1300, enb at 1480
+# met2 levels: en at 660, selects at 760 to 1120, enb at 1480
 set track(s1) 760
 set track(s1b) 880
 set track(s0) 1000
@@ -128,6 +128,27 @@ for {set i 0} {$i < 4} {incr i} {
 set mirror 0
 flatten mux4
 load mux4
+
+# The kit runs metal1 the full length of both strips of a transmission gate,
+# 0.21 um apart, which put 1.1 fF from every td onto y. Each strip keeps its
+# local interconnect, and metal1 only at the end where it is wired.
+proc bare {x1 y1 x2 y2 kept} {
+    set u [mx $x1]
+    set v [mx $x2]
+    box [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2
+    erase metal1
+    erase viali
+    set y [expr {$kept eq "below" ? $y1 : $y2}]
+    rect metal1 [expr {$x1 + 6}] [expr {$y - 12}] [expr {$x2 - 6}] [expr {$y + 12}]
+}
+for {set i 0} {$i < 4} {incr i} {
+    set f [expr {[slice $i] + 1560}]
+    bare [expr {$f + 15}] 1640 [expr {$f + 73}] 2450 below
+    bare [expr {$f + 15}] 334 [expr {$f + 73}] 520 above
+    bare [expr {$f - 73}] 1538 [expr {$f - 15}] 2340 above
+    bare [expr {$f - 73}] 430 [expr {$f - 15}] 606 below
+}
+set mirror 0
 
 # well, taps and rails
 rect nwell 0 1340 $width $height
@@ -224,7 +245,7 @@ for {set i 0} {$i < 4} {incr i} {
 set mirror 0
 
 # y: each pair of gates joined in metal1 between their output strips, the
-# two pairs by one metal2 link midway between the select and enb tracks
+# two pairs by one metal3 link, above every other wire
 set pairs {}
 foreach i {0 2} {
     set left [expr {[lindex $origin $i] + 1560}]
@@ -232,10 +253,12 @@ foreach i {0 2} {
     set centre [expr {$left + 130}]
     rect metal1 [expr {$left + 21}] 1270 [expr {$right - 21}] 1330
     rect via1 [expr {$centre - 26}] 1274 [expr {$centre + 26}] 1326
+    rect metal2 [expr {$centre - 38}] 1266 [expr {$centre + 38}] 1334
+    rect via2 [expr {$centre - 28}] 1272 [expr {$centre + 28}] 1328
     lappend pairs $centre
 }
 lassign $pairs mid01 mid23
-rect metal2 [expr {$mid01 - 32}] 1270 [expr {$mid23 + 32}] 1330
+rect metal3 [expr {$mid01 - 34}] 1266 [expr {$mid23 + 34}] 1334
 
 # select tracks, all run the full width so that every slice's tap nodes
 # cross the same metal and see the same load
@@ -265,7 +288,7 @@ label s\[0\] c metal2
 port make 6
 set centre [expr {($mid01 + $mid23) / 2}]
 box [expr {$centre - 30}] 1270 [expr {$centre + 30}] 1330
-label y c metal2
+label y c metal3
 port make 7
 box 0 2560 $width 2656
 label VDDQ c metal1
