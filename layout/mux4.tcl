@@ -21,11 +21,12 @@ proc rect {layer x1 y1 x2 y2} {
 # in a cell of its own, placed by its origin and flattened in the end. Only
 # the source and drain get metal1, so the gate pads stay in local
 # interconnect and metal1 runs over them.
-proc device {name kind x y w} {
+proc device {name kind x y w nf} {
     load mux4_$name
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__${kind}_defaults]
     dict set p w $w
+    dict set p nf $nf
     dict set p guard 0
     dict set p viagate 0
     sky130::sky130_fd_pr__${kind}_draw $p
@@ -35,13 +36,14 @@ proc device {name kind x y w} {
     getcell mux4_$name child 0 0 parent $x $y
 }
 
-# rows: p bottoms and n tops aligned, so all gate pads in the gap line up
+# rows: p bottoms and n tops aligned, so all gate pads in the gap line up;
+# widths are a finger's
 set ptop_of {}
 set nbottom_of {}
-proc column {x pname pw nname nw} {
+proc column {x pname pw nname nw {nf 1}} {
     global ptop_of nbottom_of
-    device $pname pfet_01v8 $x [expr {1544 + round($pw * 100)}] $pw
-    device $nname nfet_01v8 $x [expr {600 - round($nw * 100)}] $nw
+    device $pname pfet_01v8 $x [expr {1544 + round($pw * 100)}] $pw $nf
+    device $nname nfet_01v8 $x [expr {600 - round($nw * 100)}] $nw $nf
     dict set ptop_of $x [expr {1544 + round($pw * 200)}]
     dict set nbottom_of $x [expr {600 - round($nw * 200)}]
 }
@@ -86,15 +88,15 @@ proc drains {x} {
     rect metal1 [expr {$x + 21}] 600 [expr {$x + 67}] 1544
 }
 
-set width 8220
+set width 7900
 set height 2720
 set s1 300
 set s0 560
 
-# slice origins, nominal before mirroring; a mirrored slice's gate sits
-# one column from its neighbour's, and the decode columns of slices 1 and 2
-# keep 0.36 um between their stubs
-set origin {820 2640 4580 6400}
+# slice origins, nominal before mirroring; the transmission gates of slices
+# 0 and 1, and of 2 and 3, are the two fingers of one device on each row,
+# and the decode columns of slices 1 and 2 keep 0.36 um between their stubs
+set origin {820 2476 4416 6072}
 proc slice {i} {
     global origin mirror axis
     set a [lindex $origin $i]
@@ -123,15 +125,20 @@ for {set i 0} {$i < 4} {incr i} {
     column [expr {$a + 780}] Mb${i}p 2.2 Mb${i}n 0.65
     column [expr {$a + 1040}] Mt${i}pb 1 Mt${i}nb 2
     column [expr {$a + 1300}] Mt${i}pa 4.5 Mt${i}na 2
-    column [expr {$a + 1560}] Mt${i}pe 4.5 Mt${i}ne 1.3
+    if {$i % 2 == 0} {
+        set x [expr {$a + 1608}]
+        device Mt${i}pe pfet_01v8 $x 1994 4.5 2
+        device Mt${i}ne nfet_01v8 $x 470 1.3 2
+    }
 }
 set mirror 0
 flatten mux4
 load mux4
 
-# The kit runs metal1 the full length of both strips of a transmission gate,
-# 0.21 um apart, which put 1.1 fF from every td onto y. Each strip keeps its
-# local interconnect, and metal1 only at the end where it is wired.
+# The kit runs metal1 the full length of every strip of a transmission
+# gate, 0.21 um from the next, which put 1.1 fF from every td onto y. Each
+# strip keeps its local interconnect, and metal1 only at the end where it is
+# wired.
 proc bare {x1 y1 x2 y2 kept} {
     set u [mx $x1]
     set v [mx $x2]
@@ -143,10 +150,10 @@ proc bare {x1 y1 x2 y2 kept} {
 }
 for {set i 0} {$i < 4} {incr i} {
     set f [expr {[slice $i] + 1560}]
-    bare [expr {$f + 15}] 1640 [expr {$f + 73}] 2450 below
-    bare [expr {$f + 15}] 334 [expr {$f + 73}] 520 above
-    bare [expr {$f - 73}] 1538 [expr {$f - 15}] 2340 above
-    bare [expr {$f - 73}] 430 [expr {$f - 15}] 606 below
+    bare [expr {$f + 19}] 1640 [expr {$f + 77}] 2450 below
+    bare [expr {$f + 19}] 334 [expr {$f + 77}] 520 above
+    bare [expr {$f - 77}] 1538 [expr {$f - 19}] 2340 above
+    bare [expr {$f - 77}] 430 [expr {$f - 19}] 606 below
 }
 set mirror 0
 
@@ -228,30 +235,44 @@ for {set i 0} {$i < 4} {incr i} {
     # series node between the two nmos
     rect metal1 [expr {$g + 21}] 200 [expr {$e - 21}] 260
 
-    # td: nand drains, the en pmos over met2, bridged to the transmission
-    # gate at both rows
+    # td: nand drains, the en pmos over met2, bridged to the gate's outer
+    # strip at both rows
     drains $e
     drain_via $g 1644
     drain_via $e 1644
     rect metal2 [expr {$g + 24}] 1614 [expr {$e + 88}] 1674
-    rect metal1 [expr {$e + 21}] 2404 [expr {$f - 21}] 2464
-    rect metal1 [expr {$e + 21}] 340 [expr {$f - 21}] 400
+    rect metal1 [expr {$e + 21}] 2404 [expr {$f - 25}] 2464
+    rect metal1 [expr {$e + 21}] 340 [expr {$f - 25}] 400
 
-    # transmission gate: en and enb from met2, output strip to its pair
+    # transmission gate, en and enb from met2: the kit pads the two fingers
+    # at opposite ends, so the outer end's pad of each slice is moved into
+    # the gap beside the other finger's
     stack $f 660 150 1
-    stack $f 1480 150 1
-    drains $f
+    if {$i % 2 == 0} {
+        rect poly [expr {$f - 15}] 600 [expr {$f + 15}] 740
+        rect poly [expr {$f - 33}] 734 [expr {$f + 33}] 800
+        rect polycont [expr {$f - 17}] 750 [expr {$f + 17}] 784
+        rect locali [expr {$f - 162}] 750 [expr {$f + 33}] 784
+        rect locali [expr {$f - 162}] 643 [expr {$f - 128}] 784
+        stack $f 1480 150 1
+    } else {
+        rect poly [expr {$f - 15}] 1374 [expr {$f + 15}] 1544
+        rect poly [expr {$f - 33}] 1314 [expr {$f + 33}] 1380
+        rect polycont [expr {$f - 17}] 1330 [expr {$f + 17}] 1364
+        rect locali [expr {$f - 33}] 1330 [expr {$f + 33}] 1364
+        stack $f 1347 150 1
+        rect metal2 [expr {$f - 164}] 1317 [expr {$f - 98}] 1510
+    }
+    rect metal1 [expr {$f + 25}] 600 [expr {$f + 71}] 1544
 }
 set mirror 0
 
-# y: each pair of gates joined in metal1 between their output strips, the
-# two pairs by one metal3 link, above every other wire
+# y: the shared middle strip of each pair, the two pairs joined by one
+# metal3 link above every other wire
 set pairs {}
 foreach i {0 2} {
-    set left [expr {[lindex $origin $i] + 1560}]
-    set right [expr {$left + 260}]
-    set centre [expr {$left + 130}]
-    rect metal1 [expr {$left + 21}] 1270 [expr {$right - 21}] 1330
+    set centre [expr {[lindex $origin $i] + 1608}]
+    rect metal1 [expr {$centre - 35}] 1270 [expr {$centre + 35}] 1330
     rect via1 [expr {$centre - 26}] 1274 [expr {$centre + 26}] 1326
     rect metal2 [expr {$centre - 38}] 1266 [expr {$centre + 38}] 1334
     rect via2 [expr {$centre - 28}] 1272 [expr {$centre + 28}] 1328
