@@ -42,9 +42,9 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {sky130_fd_pr/nfet_01v8.sym} 1560 160 0 0 {name=Mtnb[3:0] W=2 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -100 0 0 {name=Mtpe[3:0] W=4.5 L=0.15 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'W * 0.33 / 2'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'W + 0.33'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 100 0 0 {name=Mtne[3:0] W=1.3 L=0.15 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+ad="'W * 0.33 / 2'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'W + 0.33'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 220 -100 0 1 {name=l1 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 420 -100 0 1 {name=l2 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 620 -100 0 1 {name=l3 sig_type=std_logic lab=VDDQ}
@@ -171,6 +171,9 @@ that the series node stays discharged
 in the selected slice; Mtpb only holds
 td high, so 1 um} 1600 -460 0 0 0.25 0.25 {}
 T {Mtpe, Mtne: transmission gate to y,
-so no node between the devices floats} 1760 -320 0 0 0.25 0.25 {}
+so no node between the devices floats;
+the gates of slices 0 and 1, and of 2
+and 3, share one 0.33 um drain strip on
+y, so ad and pd are half that strip} 1840 -330 0 0 0.25 0.25 {}
 T {each array is one device for each of
 the four taps, index i for a[i]} 1160 400 0 0 0.25 0.25 {}
