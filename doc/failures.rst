@@ -660,3 +660,9 @@ Four drawn fine stages short of fine range
 
 Launch deck without the compatibility mode
    On another machine the model bench stopped at ss with "DQ runs -224.3 to 229.6 ps against the strobe's centre" (clean-clone CI of aeb3ac8), while the same commit passed here. The model rewrote its run folder's ``.spiceinit`` as it started each deck, and the launch deck, started just before the flip deck beside it, read the file truncated and ran without ``ngbehavior=hsa``. Run here by hand without that file, the launch deck at ss gives exactly the figures of that failure, with the strobe stuck near 1.4 V. The model now writes the file once and renames it into place, and a deck whose log lacks the hsa mode fails, as the lane's decks already did. The delay bench checks its logs the same way.
+
+Mux output settling
+-------------------
+
+Drawn mux4 output not settled within a bit
+   With only the mux extracted, the line's data-dependent jitter at ss rose from 12.80 to 18.70 ps at tap 0, fine 63 (``bench/delay.tcl -corner ss -sweep ends -pattern ends`` on 6a25973). The y tree crossed the whole 40 µm cell on metal2 beside the select tracks, and inside each transmission gate the td and y strips faced each other in metal1 0.21 µm apart, so y carried 14.5 fF of wiring that the schematic lacked. Driven through the NAND and the gate, y was still 115 mV from its rail half a nanosecond after an edge, so every edge began from a level set by the bits before. Slices 1 and 3 are now mirrored, the two transmission gates of each pair are the two fingers of one device on each row with y as their shared middle strip, the gate strips keep metal1 only at their wired ends, and the two pairs are joined by one metal3 link. The y wiring fell to 6.1 fF and each gate's drain junction to half, and the jitter to 13.20 ps at the same 60 transistors (c18f48d).

@@ -191,3 +191,35 @@ five stages, drawn stage, gated mux, schematic restore (9166d2a)    26.30     1.
 ==================================================================  ========  ==================  ===============  ===================  ==========
 
 The first mux let every unselected slice switch, which made its coarse steps unequal (85.6 to 93.0 ps), and the drawn restore added about 17 ps of jitter at every code. Four drawn stages miss the specification's 1.2 coarse steps whatever the restore and mux, so the line has five fine stages again, at the 10 µm pair and 43-unit base. It meets every delay row at ss and misses the project's 20 ps goal by 6.3 ps, of which the drawn stage's wiring takes about 5 ps (19.5 ps with the schematic buffers and mux in the extracted-stage runs above).
+
+Drawn mux output
+----------------
+
+With only the mux extracted, the line's jitter at ss rose from 7.40 and 12.80 ps (tap 0 at fine 0 and 63, every leaf from its schematic) to 13.00 and 18.70 ps. Every run below is ``DELAY_JOBS=1 tclsh bench/delay.tcl -corner CORNER -sweep ends -pattern ends -extracted DIR``, with DIR holding the mux's netlist from ``signoff run signoff/mux4.toml`` on the named commit and every other leaf from its schematic, unless a row says otherwise.
+
+A probe of the same deck at tap 0, fine 63 placed the loss in the mux's output stage. The tap crossings jittered by 11.3 ps peak to peak in both views, and the stage from the tap to the NAND output (td) added 1.3 ps on the schematic and 6.5 ps on the extraction. Half a nanosecond after an edge, y still sat 115 mV from its rail and td 68 mV (41 and 28 mV on the schematic), so each edge started from a level that the bits before had set. The extraction put 14.5 fF of wiring on y, of which 4.6 fF came from the four td strips facing y inside the transmission gates, 2.2 fF from the s0b track beside the y tree and 4.0 fF from the rails. Scaling y's wiring alone in a copy of that netlist gave 12.80 ps at none, 13.60 ps at a quarter and 14.80 ps at half of it. Wider output devices (transmission gate NMOS 2.6 µm, NAND NMOS 3 µm) gave 17.70 ps, because their junctions land on y and td too, so the fix had to come from the layout.
+
+=========================================================================  =============  =======================  ============================
+Mux layout                                                                 y wiring (fF)  DDJ at fine 0 / 63 (ps)  Tap spread tt / ss / ff (ps)
+=========================================================================  =============  =======================  ============================
+four slices drawn alike, y tree on metal2 (6a25973)                        14.5           13.00 / 18.70            1.12 / 1.60 / 0.77
+slices 1 and 3 mirrored, gates in pairs, one metal2 link (c9cd6e6)         9.8            10.20 / 15.80            1.02 / 1.46 / 0.76
+gate strips bare of metal1 but at their wired ends, metal3 link (97c4f95)  7.4            9.40 / 14.90             0.71 / 0.88 / 0.57
+each gate two fingers, y on the middle strip, schematic nf 2 as well       7.9            8.50 / 14.00             0.77 / 1.08 / 0.60
+each pair one two-finger device sharing y (e8a37cd, c18f48d)               6.1            7.70 / 13.20             0.62 / 0.83 / 0.50
+=========================================================================  =============  =======================  ============================
+
+The two-finger gates halved the drain junction of each gate on y, but Magic extracts every finger as a transistor, which would have added eight to each mux, so they were not kept. Drawing the two gates of a pair as the two fingers of one device gives each gate half of one shared drain strip, the same junction on y, at the same 60 transistors. Each slice's pad at the far end of its finger is moved into the gap beside the other finger's. The schematic now gives each gate's drain half of that 0.33 µm strip (ad and pd), which puts the all-schematic figures at ss at 6.70 and 12.10 ps (c18f48d). The cell shrank from 546.7 to 537.2 µm².
+
+On the kept layout the line gives the following with the mux extracted (c18f48d), against the mux of 6a25973 at tt and ff. The ss figures are in the table above.
+
+=======  ==================  =================  ==================  =================
+Corner   DDJ worst, before   DDJ worst, after   Coarse steps,       Coarse steps,
+         (ps)                (ps)               before (ps)         after (ps)
+=======  ==================  =================  ==================  =================
+tt       4.77                3.98               62.94 to 63.89      62.53 to 63.70
+ss       18.70               13.20              80.43 to 81.32      79.75 to 81.18
+ff       0.51                0.54               49.36 to 50.12      49.09 to 49.98
+=======  ==================  =================  ==================  =================
+
+With the fine stage, coarse buffer and mux all extracted (each from ``signoff extract`` of its own configuration on c18f48d's tree, the restore from its schematic), tap 0 at fine 63 gives 20.30 ps at ss with the new mux.

@@ -88,14 +88,14 @@ The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a packa
 
 ## Layout
 
-The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl script a cell in `layout/`, with the kit's own device procedures and wires, taps and guard rings placed by coordinates. `make layout` writes the views into `build/layout`, and each cell has a configuration of its own in `signoff/` that checks DRC, LVS and one row from a short deck in `bench/cells`. The figures below are from the clean-clone `.ci/run` of 9166d2a (extracted, capacitance only). `doc/img/deskew_cells.png` shows the four cells.
+The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl script a cell in `layout/`, with the kit's own device procedures and wires, taps and guard rings placed by coordinates. `make layout` writes the views into `build/layout`, and each cell has a configuration of its own in `signoff/` that checks DRC, LVS and one row from a short deck in `bench/cells`. The figures below are from the clean-clone `.ci/run` of 9166d2a (extracted, capacitance only), except the mux4 row, which comes from `signoff run signoff/mux4.toml` on c18f48d. `doc/img/deskew_cells.png` shows the four cells.
 
 | cell | size (um) | area (um2) | wiring (fF, all nets) | matching | own row, worst of tt, ss and ff |
 |---|---|---|---|---|---|
 | fine_stage | 8.0 x 30.6 | 244.8 | 27.3, of which 4.8 to 5.0 on each output | pair in ABBA fingers with end dummies, loads mirrored about the pair's axis; inputs on the left edge and outputs on the right at the next stage's gate height, so stages abut in a row | tuning 18.04 ps (at least 10), top-code delay 83.4 ps (at most 100) |
 | restore | 61.6 x 37.2 | 2289.7 | 197.7 | halves mirrored about the horizontal axis, input pair in common centroid | duty error 55.0 ps against 5 (pending) |
 | coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2, 86.5 and 52.2 ps at tt, ss and ff, each in its own band |
-| mux4 | 40.2 x 13.6 | 546.7 | 130.5, mostly rails | four slices drawn alike, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 1.60 ps (at most 2) |
+| mux4 | 39.5 x 13.6 | 537.2 | 122.9, mostly rails, 6.1 on y | slices 1 and 3 mirrored, the transmission gates of each pair drawn as one two-finger device with y on the shared middle strip, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 0.83 ps (at most 2) |
 
 The line on the schematic and with the drawn cells extracted stands as follows at each corner, schematic first. The schematic figures come from `signoff sim` of the delay bench at each corner on a copy of `signoff/runslew.toml` without the cells' layout keys, on the tree of 62b3356, whose deskew line and delay bench are those of 9166d2a. The extracted figures come from the clean-clone `.ci/run` of 9166d2a, with the fine stage, coarse buffer and mux extracted and the restore simulated from its schematic in both. Both are the CI's sweep (every fine code of tap 0, the other taps at fine 0 and 63, the jitter pattern at the tap ends).
 
