@@ -36,14 +36,13 @@ proc device {name kind x y w nf} {
     getcell mux4_$name child 0 0 parent $x $y
 }
 
-# rows: p bottoms and n tops aligned, so all gate pads in the gap line up;
-# widths are a finger's
+# rows: p bottoms and n tops aligned, so all gate pads in the gap line up
 set ptop_of {}
 set nbottom_of {}
-proc column {x pname pw nname nw {nf 1}} {
+proc column {x pname pw nname nw} {
     global ptop_of nbottom_of
-    device $pname pfet_01v8 $x [expr {1544 + round($pw * 100)}] $pw $nf
-    device $nname nfet_01v8 $x [expr {600 - round($nw * 100)}] $nw $nf
+    device $pname pfet_01v8 $x [expr {1544 + round($pw * 100)}] $pw 1
+    device $nname nfet_01v8 $x [expr {600 - round($nw * 100)}] $nw 1
     dict set ptop_of $x [expr {1544 + round($pw * 200)}]
     dict set nbottom_of $x [expr {600 - round($nw * 200)}]
 }
@@ -125,6 +124,9 @@ for {set i 0} {$i < 4} {incr i} {
     column [expr {$a + 780}] Mb${i}p 2.2 Mb${i}n 0.65
     column [expr {$a + 1040}] Mt${i}pb 1 Mt${i}nb 2
     column [expr {$a + 1300}] Mt${i}pa 4.5 Mt${i}na 2
+
+    # transmission gates of a pair: one device a row, a finger a slice (the
+    # kit's width is a finger's), y on the middle strip
     if {$i % 2 == 0} {
         set x [expr {$a + 1608}]
         device Mt${i}pe pfet_01v8 $x 1994 4.5 2
