@@ -222,4 +222,4 @@ ss       18.70               13.20              80.43 to 81.32      79.75 to 81.
 ff       0.51                0.54               49.36 to 50.12      49.09 to 49.98
 =======  ==================  =================  ==================  =================
 
-With the fine stage, coarse buffer and mux all extracted (each from ``signoff extract`` of its own configuration on c18f48d's tree, the restore from its schematic), tap 0 at fine 63 gives 20.30 ps at ss with the new mux.
+With the fine stage, coarse buffer and mux all extracted (each from ``signoff extract`` of its own configuration on c18f48d's tree, the restore from its schematic), as CI runs the line, the worst jitter at ss fell from 26.30 to 20.30 ps (tap 0, fine 63) and at ff from 3.57 to 3.50 ps. The coarse steps moved from 88.84 to 89.70 ps to 88.35 to 89.65 ps at ss and from 53.43 to 54.14 ps to 53.20 to 54.07 ps at ff.
