@@ -681,3 +681,9 @@ Drawn restore too slow for the delay bench
 
 Restore inputs loading the level stage
    In the drawn restore each input reached its two pair fingers across the axis, one in each half, through 18 µm of metal3, and carried about 7 fF of wiring on the level stage's poly-loaded outputs. A faster restore with those inputs (911fbfd) raised the line's jitter to 32.7 ps. With both fingers of each input device in one half, each input carries 1.5 fF and the line gives 29.3 ps at ss (b2cf3c8), and 28.7 ps with bleeds of 3.2 µm (165e229). That meets the row but is 2.4 ps over the line with the schematic restore, so the line's benches keep the schematic restore until the cell is drawn within its 4 fF budget.
+
+Mux output settling
+-------------------
+
+Drawn mux4 output not settled within a bit
+   With only the mux extracted, the line's data-dependent jitter at ss rose from 12.80 to 18.70 ps at tap 0, fine 63 (``bench/delay.tcl -corner ss -sweep ends -pattern ends`` on 6a25973). The y tree crossed the whole 40 µm cell on metal2 beside the select tracks, and inside each transmission gate the td and y strips faced each other in metal1 0.21 µm apart, so y carried 14.5 fF of wiring that the schematic lacked. Driven through the NAND and the gate, y was still 115 mV from its rail half a nanosecond after an edge, so every edge began from a level set by the bits before. Slices 1 and 3 are now mirrored, the two transmission gates of each pair are the two fingers of one device on each row with y as their shared middle strip, the gate strips keep metal1 only at their wired ends, and the two pairs are joined by one metal3 link. The y wiring fell to 6.1 fF and each gate's drain junction to half, and the jitter to 13.20 ps at the same 60 transistors (c18f48d).

@@ -1,8 +1,19 @@
 # coordinates in internal units of 5 nm
 snap internal
 
+# slices 1 and 3 are drawn mirrored about their own axis, so that the
+# transmission gates meet in pairs and y stays short
+set mirror 0
+set axis 0
+proc mx {x} {
+    global mirror axis
+    expr {$mirror ? 2 * $axis - $x : $x}
+}
+
 proc rect {layer x1 y1 x2 y2} {
-    box $x1 $y1 $x2 $y2
+    set u [mx $x1]
+    set v [mx $x2]
+    box [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2
     paint $layer
 }
 
@@ -10,15 +21,17 @@ proc rect {layer x1 y1 x2 y2} {
 # in a cell of its own, placed by its origin and flattened in the end. Only
 # the source and drain get metal1, so the gate pads stay in local
 # interconnect and metal1 runs over them.
-proc device {name kind x y w} {
+proc device {name kind x y w nf} {
     load mux4_$name
     box 0 0 0 0
     set p [sky130::sky130_fd_pr__${kind}_defaults]
     dict set p w $w
+    dict set p nf $nf
     dict set p guard 0
     dict set p viagate 0
     sky130::sky130_fd_pr__${kind}_draw $p
     load mux4_devices
+    set x [mx $x]
     box $x $y $x $y
     getcell mux4_$name child 0 0 parent $x $y
 }
@@ -28,8 +41,8 @@ set ptop_of {}
 set nbottom_of {}
 proc column {x pname pw nname nw} {
     global ptop_of nbottom_of
-    device $pname pfet_01v8 $x [expr {1544 + round($pw * 100)}] $pw
-    device $nname nfet_01v8 $x [expr {600 - round($nw * 100)}] $nw
+    device $pname pfet_01v8 $x [expr {1544 + round($pw * 100)}] $pw 1
+    device $nname nfet_01v8 $x [expr {600 - round($nw * 100)}] $nw 1
     dict set ptop_of $x [expr {1544 + round($pw * 200)}]
     dict set nbottom_of $x [expr {600 - round($nw * 200)}]
 }
@@ -74,13 +87,24 @@ proc drains {x} {
     rect metal1 [expr {$x + 21}] 600 [expr {$x + 67}] 1544
 }
 
-set width 8040
+set width 7900
 set height 2720
 set s1 300
 set s0 560
-set pitch 1820
 
-# met2 levels: en at 660, selects at 760 to 1120, y at 1240 and 1360, enb at 1480
+# slice origins, nominal before mirroring; the transmission gates of slices
+# 0 and 1, and of 2 and 3, are the two fingers of one device on each row,
+# and the decode columns of slices 1 and 2 keep 0.36 um between their stubs
+set origin {820 2476 4416 6072}
+proc slice {i} {
+    global origin mirror axis
+    set a [lindex $origin $i]
+    set mirror [expr {$i % 2}]
+    set axis [expr {$a + 780}]
+    return $a
+}
+
+# met2 levels: en at 660, selects at 760 to 1120, enb at 1480
 set track(s1) 760
 set track(s1b) 880
 set track(s0) 1000
@@ -93,17 +117,47 @@ column $s0 Ms0bp 1 Ms0bn 0.42
 # slices: decode, enable inverter, tap inverter, nand of en and of the tap,
 # transmission gate
 for {set i 0} {$i < 4} {incr i} {
-    set a [expr {820 + $i * $pitch}]
+    set a [slice $i]
     column $a Md${i}pa 1.68 Md${i}na 0.42
     column [expr {$a + 260}] Md${i}pb 1.68 Md${i}nb 0.42
     column [expr {$a + 520}] Me${i}p 1 Me${i}n 0.42
     column [expr {$a + 780}] Mb${i}p 2.2 Mb${i}n 0.65
     column [expr {$a + 1040}] Mt${i}pb 1 Mt${i}nb 2
     column [expr {$a + 1300}] Mt${i}pa 4.5 Mt${i}na 2
-    column [expr {$a + 1560}] Mt${i}pe 4.5 Mt${i}ne 1.3
+
+    # transmission gates of a pair: one device a row, a finger a slice (the
+    # kit's width is a finger's), y on the middle strip
+    if {$i % 2 == 0} {
+        set x [expr {$a + 1608}]
+        device Mt${i}pe pfet_01v8 $x 1994 4.5 2
+        device Mt${i}ne nfet_01v8 $x 470 1.3 2
+    }
 }
+set mirror 0
 flatten mux4
 load mux4
+
+# The kit runs metal1 the full length of every strip of a transmission
+# gate, 0.21 um from the next, which put 1.1 fF from every td onto y. Each
+# strip keeps its local interconnect, and metal1 only at the end where it is
+# wired.
+proc bare {x1 y1 x2 y2 kept} {
+    set u [mx $x1]
+    set v [mx $x2]
+    box [expr {min($u, $v)}] $y1 [expr {max($u, $v)}] $y2
+    erase metal1
+    erase viali
+    set y [expr {$kept eq "below" ? $y1 : $y2}]
+    rect metal1 [expr {$x1 + 6}] [expr {$y - 12}] [expr {$x2 - 6}] [expr {$y + 12}]
+}
+for {set i 0} {$i < 4} {incr i} {
+    set f [expr {[slice $i] + 1560}]
+    bare [expr {$f + 19}] 1640 [expr {$f + 77}] 2450 below
+    bare [expr {$f + 19}] 334 [expr {$f + 77}] 520 above
+    bare [expr {$f - 77}] 1538 [expr {$f - 19}] 2340 above
+    bare [expr {$f - 77}] 430 [expr {$f - 19}] 606 below
+}
+set mirror 0
 
 # well, taps and rails
 rect nwell 0 1340 $width $height
@@ -127,7 +181,7 @@ foreach {x in out} [list $s1 s1 s1b $s0 s0 s0b] {
 }
 
 for {set i 0} {$i < 4} {incr i} {
-    set a [expr {820 + $i * $pitch}]
+    set a [slice $i]
     set b [expr {$a + 260}]
     set c [expr {$a + 520}]
     set d [expr {$a + 780}]
@@ -183,31 +237,51 @@ for {set i 0} {$i < 4} {incr i} {
     # series node between the two nmos
     rect metal1 [expr {$g + 21}] 200 [expr {$e - 21}] 260
 
-    # td: nand drains, the en pmos over met2, bridged to the transmission
-    # gate at both rows
+    # td: nand drains, the en pmos over met2, bridged to the gate's outer
+    # strip at both rows
     drains $e
     drain_via $g 1644
     drain_via $e 1644
     rect metal2 [expr {$g + 24}] 1614 [expr {$e + 88}] 1674
-    rect metal1 [expr {$e + 21}] 2404 [expr {$f - 21}] 2464
-    rect metal1 [expr {$e + 21}] 340 [expr {$f - 21}] 400
+    rect metal1 [expr {$e + 21}] 2404 [expr {$f - 25}] 2464
+    rect metal1 [expr {$e + 21}] 340 [expr {$f - 25}] 400
 
-    # transmission gate: en and enb from met2, output strip down to the y tree
+    # transmission gate, en and enb from met2: the kit pads the two fingers
+    # at opposite ends, so the outer end's pad of each slice is moved into
+    # the gap beside the other finger's
     stack $f 660 150 1
-    stack $f 1480 150 1
-    drains $f
-    drain_via $f 1240
+    if {$i % 2 == 0} {
+        rect poly [expr {$f - 15}] 600 [expr {$f + 15}] 740
+        rect poly [expr {$f - 33}] 734 [expr {$f + 33}] 800
+        rect polycont [expr {$f - 17}] 750 [expr {$f + 17}] 784
+        rect locali [expr {$f - 162}] 750 [expr {$f + 33}] 784
+        rect locali [expr {$f - 162}] 643 [expr {$f - 128}] 784
+        stack $f 1480 150 1
+    } else {
+        rect poly [expr {$f - 15}] 1374 [expr {$f + 15}] 1544
+        rect poly [expr {$f - 33}] 1314 [expr {$f + 33}] 1380
+        rect polycont [expr {$f - 17}] 1330 [expr {$f + 17}] 1364
+        rect locali [expr {$f - 33}] 1330 [expr {$f + 33}] 1364
+        stack $f 1347 150 1
+        rect metal2 [expr {$f - 164}] 1317 [expr {$f - 98}] 1510
+    }
+    rect metal1 [expr {$f + 25}] 600 [expr {$f + 71}] 1544
 }
+set mirror 0
 
-# y tree: pairs joined at 1240, pair centres joined at 1360
-set f0 [expr {820 + 1560}]
-set mid01 [expr {$f0 + $pitch / 2 + 56}]
-set mid23 [expr {$mid01 + 2 * $pitch}]
-rect metal2 [expr {$f0 + 24}] 1210 [expr {$f0 + $pitch + 100}] 1270
-rect metal2 [expr {$f0 + 2 * $pitch + 24}] 1210 [expr {$f0 + 3 * $pitch + 100}] 1270
-rect metal2 [expr {$mid01 - 30}] 1210 [expr {$mid01 + 30}] 1390
-rect metal2 [expr {$mid23 - 30}] 1210 [expr {$mid23 + 30}] 1390
-rect metal2 [expr {$mid01 - 30}] 1330 [expr {$mid23 + 30}] 1390
+# y: the shared middle strip of each pair, the two pairs joined by one
+# metal3 link above every other wire
+set pairs {}
+foreach i {0 2} {
+    set centre [expr {[lindex $origin $i] + 1608}]
+    rect metal1 [expr {$centre - 35}] 1270 [expr {$centre + 35}] 1330
+    rect via1 [expr {$centre - 26}] 1274 [expr {$centre + 26}] 1326
+    rect metal2 [expr {$centre - 38}] 1266 [expr {$centre + 38}] 1334
+    rect via2 [expr {$centre - 28}] 1272 [expr {$centre + 28}] 1328
+    lappend pairs $centre
+}
+lassign $pairs mid01 mid23
+rect metal3 [expr {$mid01 - 34}] 1266 [expr {$mid23 + 34}] 1334
 
 # select tracks, all run the full width so that every slice's tap nodes
 # cross the same metal and see the same load
@@ -220,8 +294,11 @@ rect metal2 [expr {$s0 + 24}] 1090 $end 1150
 # ports
 set number 1
 for {set i 3} {$i >= 0} {incr i -1} {
-    set d [expr {820 + $i * $pitch + 780}]
-    box [expr {$d - 152}] 620 [expr {$d - 94}] 700
+    set d [expr {[slice $i] + 780}]
+    set u [mx [expr {$d - 152}]]
+    set v [mx [expr {$d - 94}]]
+    set mirror 0
+    box [expr {min($u, $v)}] 620 [expr {max($u, $v)}] 700
     label a\[$i\] c metal1
     port make $number
     incr number
@@ -233,8 +310,8 @@ box 0 970 60 1030
 label s\[0\] c metal2
 port make 6
 set centre [expr {($mid01 + $mid23) / 2}]
-box [expr {$centre - 30}] 1330 [expr {$centre + 30}] 1390
-label y c metal2
+box [expr {$centre - 30}] 1270 [expr {$centre + 30}] 1330
+label y c metal3
 port make 7
 box 0 2560 $width 2656
 label VDDQ c metal1
