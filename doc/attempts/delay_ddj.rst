@@ -36,7 +36,7 @@ The narrower pair met the jitter goal but left the code-0 swing at ff at 1.366 t
 
 The review deck was first run on copies of the netlists with other pair widths and base units (ff, schematic, 26 s a run). The full-switching voltage falls only slowly with width, because the pair at its 98 % point is in moderate inversion, and the DAC's base raises the code-0 and top-code swings together, so the bit weights keep the swing span and the fine range is hardly lost. The replica's input device (``Mrin``) was kept at the pair's width in every run.
 
-=========  =================  ==================  =====
+=========  =================  ==================  ============
 Pair (µm)  Base units (Mdio)  Full switching (V)  Swing ratio
 =========  =================  ==================  ============
 8          40 (40)            0.2317              1.368
@@ -48,14 +48,14 @@ Pair (µm)  Base units (Mdio)  Full switching (V)  Swing ratio
 
 Three trials followed, each run with ``tclsh bench/delay.tcl -corner ss -sweep tap0 -pattern ends -jobs 3`` (schematic, every fine code of tap 0, both fine ends of the other taps, the pattern at the tap ends) in the worktree at 894e2c5 with the change not yet committed. The third is the product's line at 284e1b1, which differs from the trial only in comments.
 
-================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
-Trial                             DDJ (ps)  Fine range   Fine range  Range (ps)  Fine      Reversals  Swing ratio  CPU-s  Iterations (sweep,
-                                            (steps)      (ps)                    step (ps)            at ff               pattern)
-================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
-five stages, 9 µm pair, base 44   17.80     1.527        125.21      370.14      2.60      0          1.516        232.2  252,385, 68,954
-four stages, 10.5 µm, base 43     20.64     1.380        113.15      358.10      2.31      0          1.522        233.3  256,098, 69,715
-four stages, 10 µm, base 43       18.87     1.326        108.67      353.62      2.23      0          1.511        225.0  255,559, 69,571
-================================  ========  ===========  ==========  ==========  ========  =========  ===========  =====  ===================
+===============================  ========  ==========  ==========  ==========  =========  =========  ===========  =====  ==================
+Trial                            DDJ (ps)  Fine range  Fine range  Range (ps)  Fine       Reversals  Swing ratio  CPU-s  Iterations (sweep,
+                                           (steps)     (ps)                    step (ps)             at ff               pattern)
+===============================  ========  ==========  ==========  ==========  =========  =========  ===========  =====  ==================
+five stages, 9 µm pair, base 44  17.80     1.527       125.21      370.14      2.60       0          1.516        232.2  252,385, 68,954
+four stages, 10.5 µm, base 43    20.64     1.380       113.15      358.10      2.31       0          1.522        233.3  256,098, 69,715
+four stages, 10 µm, base 43      18.87     1.326       108.67      353.62      2.23       0          1.511        225.0  255,559, 69,571
+===============================  ========  ==========  ==========  ==========  =========  =========  ===========  =====  ==================
 
 The jitter is the worst over every edge of both directions, at tap 0, fine 63 in every trial (14.41 and 14.40 ps, 16.68 and 16.70 ps, 15.08 and 15.10 ps for rising and falling edges alone). The coarse step is 81.98 ps in each. The swing ratio of the first trial is from the review deck on a copy of the netlists, and those of the others from ``make build/review/ff/fine_swing.log``.
 
@@ -73,7 +73,7 @@ tt      6.70      1.486        95.71       287.85      1.86            0        
 ss      18.87     1.326        108.67      353.62      2.23            0          220.9
 ff      1.25      1.693        85.54       236.27      1.59            0          188.4
 ======  ========  ===========  ==========  ==========  ==============  =========  =====
-=======
+
 Extracted fine stage
 --------------------
 
@@ -223,3 +223,27 @@ ff       0.51                0.54               49.36 to 50.12      49.09 to 49.
 =======  ==================  =================  ==================  =================
 
 With the fine stage, coarse buffer and mux all extracted (each from ``signoff extract`` of its own configuration on c18f48d's tree, the restore from its schematic), as CI runs the line, the worst jitter at ss fell from 26.30 to 20.30 ps (tap 0, fine 63) and at ff from 3.57 to 3.50 ps. The coarse steps moved from 88.84 to 89.70 ps to 88.35 to 89.65 ps at ss and from 53.43 to 54.14 ps to 53.20 to 54.07 ps at ff.
+
+Share of each drawn cell
+------------------------
+
+Before the mux was redrawn, each drawn cell was extracted alone in the line at ss, the others from their schematics (``tclsh bench/delay.tcl -corner ss -sweep "0 63" -taps 0 -pattern ends -extracted DIR`` on 62b3356's tree, DIR holding one cell's netlist from its own ``signoff run``, the pattern's spread read from the run's ``pattern.log``). The jitter at tap 0 is given at fine 0 and fine 63.
+
+================================  ============  =============
+Extracted cell                    Fine 0 (ps)   Fine 63 (ps)
+================================  ============  =============
+none                              7.40          12.80
+coarse buffer                     7.40          12.80
+mux                               13.00         18.70
+fine stage                        11.70         19.90
+fine stage, coarse buffer, mux                  26.30
+================================  ============  =============
+
+The mux and the fine stage each added about 6 ps, and the buffer nothing, which led to the mux's redraw above.
+
+Restore extracted in the line
+-----------------------------
+
+The restore resized for its drawing meets its duty row on its extraction (``restore_duty_error``). With it extracted beside the other three cells, the delay bench at ss (``DELAY_JOBS=3 signoff sim`` of the delay bench on a copy of ``signoff/runslew.toml`` with the restore's layout key, before the mux was redrawn) met every row, with 28.7 ps of jitter against 26.3 ps for its schematic. At ff the same configuration on 52a952c's cells gave 3 reversals and a fine step of 19.1 ps at tap 0. The operating point at fine 47 and 55 failed gmin and source stepping and fell back to ngspice's transient operating point, which left the tail DAC's replica loop at a second state (swing line at 1.313 V against 1.361 V, the first stage's low output at 1.204 against 1.128 V), and that state held over 40 ns of transient. With the restore's schematic every code converged, so the benches keep the restore's schematic until the DAC's operating point is made unique at ff.
+
+With the redrawn mux and the resized restore's schematic, the bench at ss (``signoff sim signoff/runslew.toml delay --corner ss_105C_1v71`` on 52a952c's tree) gave 20.5 ps at tap 0, fine 63, range 378.31 ps, 1.243 coarse steps of fine range and a largest fine step of 2.79 ps.
