@@ -216,7 +216,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
      - The narrower fine-stage pair (8 um) met the 20 ps jitter goal at ss but left the code-0 swing at ff at 1.366 times the pair's full-switching voltage, and buying 1.5 back from the swing left about 1.24 coarse steps of fine range at ss.
      - high
      - The pair, the DAC's base and the stage count were sized together: a 10 um pair (and replica input) and a 43-unit base give 1.511 times the full-switching voltage at ff. Four stages met every condition on the schematic with 4 fF wire estimates (18.87 ps, 1.326 steps at ss), but the drawn stage's output node is lighter than that estimate and four drawn stages gave 0.95 coarse steps at ss, so the line keeps five fine stages and a level stage.
-     - ``make build/review/ff/fine_swing.log``; bench ``delay`` (fine_range, delay_ddj); ``doc/attempts/delay_ddj.rst``; pending row ``runslew:goals:spec.delay_ddj`` (26.3 ps at ss with the drawn cells)
+     - ``make build/review/ff/fine_swing.log``; bench ``delay`` (fine_range, delay_ddj); ``doc/attempts/delay_ddj.rst``; pending row ``runslew:goals:spec.delay_ddj`` (20.5 ps at ss with the drawn cells and the redrawn mux)
    * - D2
      - Layout capacitance on the fine-stage outputs takes back the jitter margin that the narrower pair bought, about 3 ps of jitter a femtofarad at ss.
      - high

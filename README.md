@@ -88,12 +88,12 @@ The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a packa
 
 ## Layout
 
-The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl script a cell in `layout/`, with the kit's own device procedures and wires, taps and guard rings placed by coordinates. `make layout` writes the views into `build/layout`, and each cell has a configuration of its own in `signoff/` that checks DRC, LVS and one row from a short deck in `bench/cells`. The figures below are from the clean-clone `.ci/run` of 9166d2a (extracted, capacitance only), except the mux4 row, which comes from `signoff run signoff/mux4.toml` on c18f48d. `doc/img/deskew_cells.png` shows the four cells.
+The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl script a cell in `layout/`, with the kit's own device procedures and wires, taps and guard rings placed by coordinates. `make layout` writes the views into `build/layout`, and each cell has a configuration of its own in `signoff/` that checks DRC, LVS and one row from a short deck in `bench/cells`. The figures below are from the clean-clone `.ci/run` of 9166d2a (extracted, capacitance only), except the restore row, which comes from `signoff run signoff/restore.toml` on c9207f4, and the mux4 row, from `signoff run signoff/mux4.toml` on c18f48d. `doc/img/deskew_cells.png` shows the four cells.
 
 | cell | size (um) | area (um2) | wiring (fF, all nets) | matching | own row, worst of tt, ss and ff |
 |---|---|---|---|---|---|
 | fine_stage | 8.0 x 30.6 | 244.8 | 27.3, of which 4.8 to 5.0 on each output | pair in ABBA fingers with end dummies, loads mirrored about the pair's axis; inputs on the left edge and outputs on the right at the next stage's gate height, so stages abut in a row | tuning 18.04 ps (at least 10), top-code delay 83.4 ps (at most 100) |
-| restore | 61.6 x 37.2 | 2289.7 | 197.7 | halves mirrored about the horizontal axis, input pair in common centroid | duty error 55.0 ps against 5 (pending) |
+| restore | 60.5 x 36.7 | 2223.3 | 187.2 | the two amplifiers mirrored about the horizontal axis with matched ya and yb routes, each input's fingers in its own half so that no input crosses the axis | duty error 0.23, 2.30 and -1.08 ps at tt, ss and ff (within 5) |
 | coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2, 86.5 and 52.2 ps at tt, ss and ff, each in its own band |
 | mux4 | 39.5 x 13.6 | 537.2 | 122.9, mostly rails, 6.1 on y | slices 1 and 3 mirrored, the transmission gates of each pair drawn as one two-finger device with y on the shared middle strip, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 0.83 ps (at most 2) |
 
@@ -117,8 +117,8 @@ Full sweeps over every fine code of every tap with the jitter pattern at every c
 `signoff/pending` lists every row, cell and fault not yet met or built, each with its reason. In short:
 
 - The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.0 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
-- The fine stage, the coarse buffer and the mux are drawn in Magic and every bench simulates their extraction. The restore is drawn and passes DRC and LVS in its own configuration, but its wiring adds about 17 ps of data-dependent jitter and 277 ps of delay to the line at ss, so the benches still simulate its schematic, and its own duty-cycle row misses the plan's 5 ps (26.4, 55.7 and 9.4 ps extracted at tt, ss and ff). It is to be drawn again in a compact floorplan.
-- On the drawn fine stage, buffers and mux with the restore's schematic, the delay bench at ss met every delay row (range 380.8 ps, 1.262 coarse steps of fine range, largest fine step 2.80 ps, no reversal) with 26.3 ps of data-dependent jitter at tap 0, fine 63, inside the specification's 30 ps and over the project's goal of 20 ps (signoff sim of the delay bench at ss_105C_1v71 on 9166d2a's tree). Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`).
+- Every cell of the deskew line is drawn in Magic and passes DRC, LVS and its own row. Every bench simulates the extraction of the fine stage, the coarse buffer and the mux, and the restore's schematic. With the restore extracted too, the delay bench at ff found three reversals at tap 0, because the operating point at two fine codes fell back to ngspice's transient operating point and left the tail DAC's replica loop in a second state (`doc/attempts/delay_ddj.rst`, "Restore extracted in the line"). The restore stays on its schematic in the benches until the DAC's operating point is unique at ff.
+- With the mux's transmission gates paired on a short output, the line gives 20.5 ps of data-dependent jitter at ss at tap 0, fine 63 (signoff sim of the delay bench at ss_105C_1v71 on 52a952c's tree), inside the specification's 30 ps and 0.5 ps over the project's goal of 20 ps, with 1.243 coarse steps of fine range against 1.2. Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`).
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
 - The lane's cost goal of 250 solver iterations a simulated bit and 3,200 transistors is met at tt and ss for the iterations and missed at ff (263.1), and the extracted cells' dummies and the mux's hold devices bring the lane to 3,220 transistors.
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
