@@ -89,7 +89,7 @@ set header [list \
     "" \
     "date: [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1]" \
     "commit: [join $commits {, }]" \
-    "command: DELAY_JOBS=3 make delay CORNER=... EXTRACTED=build/extracted one corner at a time, then tclsh bench/delay_full.tcl [join $corners { }]" \
+    "command: make delay CORNER=... EXTRACTED=build/extracted at each corner, then tclsh bench/delay_full.tcl [join $corners { }]" \
     "extracted leaves (signoff's netlists of the drawn cells, the rest schematic): [join $extracted {; }]" \
     "corners not run: [expr {[llength $missing] ? [join $missing { }] : {none}}]" \
     "curve: a tap's delay less its fine-0 delay, against tap 0's; largest difference and its fine code" \

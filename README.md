@@ -97,20 +97,18 @@ The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl s
 | coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2, 86.5 and 52.2 ps at tt, ss and ff, each in its own band |
 | mux4 | 39.5 x 13.6 | 537.2 | 122.9, mostly rails, 6.1 on y | slices 1 and 3 mirrored, the transmission gates of each pair drawn as one two-finger device with y on the shared middle strip, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 0.83 ps (at most 2) |
 
-The line on the schematic and with the drawn cells extracted stands as follows at each corner, schematic first. The schematic figures come from `signoff sim` of the delay bench at each corner on a copy of `signoff/runslew.toml` without the cells' layout keys, on the tree of 62b3356, whose deskew line and delay bench are those of 9166d2a. The extracted figures come from the clean-clone `.ci/run` of 9166d2a, with the fine stage, coarse buffer and mux extracted and the restore simulated from its schematic in both. Both are the CI's sweep (every fine code of tap 0, the other taps at fine 0 and 63, the jitter pattern at the tap ends).
+The line on the schematic and with the drawn cells extracted stands as follows at each corner, schematic first. The schematic figures come from the CI's sweep outside signoff (`tclsh bench/delay.tcl -corner C -sweep tap0 -pattern ends`: every fine code of tap 0, the other taps at fine 0 and 63, the jitter pattern at the tap ends), the extracted figures from full sweeps over every code of every tap with the pattern at every code (`make delay CORNER=C EXTRACTED=build/extracted`, `doc/results/delay_full.txt`). Both ran on the tree of 52a952c, with the fine stage, coarse buffer and mux extracted in the second and the restore simulated from its schematic in both.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| deskew range (ps) | 281.17 / 310.05 | 346.86 / 380.76 | 229.49 / 251.67 |
-| coarse step, largest (ps) | 62.29 / 69.74 | 79.44 / 89.70 | 48.85 / 54.14 |
-| fine range (coarse steps) | 1.528 / 1.470 | 1.379 / 1.262 | 1.713 / 1.674 |
-| largest fine step (ps) | 1.96 / 2.34 | 2.39 / 2.80 | 1.64 / 1.89 |
-| data-dependent jitter, both edge directions (ps pp) | 4.00 / 10.00 | 12.80 / 26.30 | 0.55 / 3.57 |
-| wiring of each drawn cell, all nets (fF) | none / fine stage 27.3, coarse buffer 9.1, mux 130.5 | the same | the same |
+| deskew range (ps) | 280.20 / 308.95 | 344.92 / 378.31 | 229.48 / 251.50 |
+| coarse step, largest (ps) | 62.31 / 69.63 | 79.43 / 89.64 | 48.85 / 54.06 |
+| fine range (coarse steps) | 1.519 / 1.463 | 1.361 / 1.243 | 1.721 / 1.681 |
+| largest fine step (ps) | 1.95 / 2.33 | 2.38 / 2.79 | 1.63 / 1.88 |
+| data-dependent jitter, both edge directions (ps pp) | 2.95 / 8.60 | 12.20 / 20.50 | 0.85 / 3.91 |
+| wiring of each drawn cell, all nets (fF) | none / fine stage 27.3, coarse buffer 9.1, mux 122.9 | the same | the same |
 
-The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in both views, for the wiring between cells. The extraction adds about 10 % to every delay and doubles the jitter at ss. About half of that comes from the fine stages' outputs and half from the buffers and mux (19.5 ps with the drawn stage alone, `doc/attempts/delay_ddj.rst`).
-
-Full sweeps over every fine code of every tap with the jitter pattern at every code ran on the same extracted line at tt, ss and ff (`make delay CORNER=... EXTRACTED=build/extracted` on the trees of 62b3356 and 1abb17b, `doc/results/delay_full.txt`). No tap reverses a step, the taps' fine curves agree within 0.14 ps, and the worst jitter lies at codes that the CI's sweep runs (10.00, 26.30 and 3.57 ps at tap 0 fine 63, tap 0 fine 63 and tap 3 fine 63).
+The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in both views, for the wiring between cells. The extraction adds about 10 % to every delay and 8 ps of jitter at ss, most of it from the fine stages' outputs, and takes 0.12 coarse steps of fine range at ss. In the full sweeps no tap reverses a step, the taps' fine curves agree within 0.17 ps, and the worst jitter lies at codes that the CI's sweep runs (tap 0, fine 63 at tt and ss, tap 3, fine 63 at ff). Before the mux's transmission gates were paired on a short output, the extracted line gave 26.3 ps at ss, of which the mux took about 6 ps (`doc/attempts/delay_ddj.rst`, "Share of each drawn cell").
 
 ## What is open
 
