@@ -219,12 +219,8 @@ proc run_decks {decks costs} {
         set log [file join $dir $name.log]
         set text [slurp $log]
         if {![string match "*${name}_done*" $text]} {fail "$name: the deck did not finish, see $log"}
-        if {![string match "*Compatibility modes selected: hs a*" $text]} {
-            fail "$name: ngspice ran without the kit's hsa compatibility mode, see $log"
-        }
-        foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*Error:*} {*error:*}} {
-            if {[string match $pattern $text]} {fail "$name: ngspice reported [string trim $pattern *], see $log"}
-        }
+        set fault [deskew::log_fault $text]
+        if {$fault ne ""} {fail "$name: $fault, see $log"}
         lassign [slurp [file join $dir $name.time]] user system peak
         dict set results $name [list $text [expr {$user + $system}] $peak]
     }

@@ -687,3 +687,6 @@ Mux output settling
 
 Drawn mux4 output not settled within a bit
    With only the mux extracted, the line's data-dependent jitter at ss rose from 12.80 to 18.70 ps at tap 0, fine 63 (``bench/delay.tcl -corner ss -sweep ends -pattern ends`` on 6a25973). The y tree crossed the whole 40 µm cell on metal2 beside the select tracks, and inside each transmission gate the td and y strips faced each other in metal1 0.21 µm apart, so y carried 14.5 fF of wiring that the schematic lacked. Driven through the NAND and the gate, y was still 115 mV from its rail half a nanosecond after an edge, so every edge began from a level set by the bits before. Slices 1 and 3 are now mirrored, the two transmission gates of each pair are the two fingers of one device on each row with y as their shared middle strip, the gate strips keep metal1 only at their wired ends, and the two pairs are joined by one metal3 link. The y wiring fell to 6.1 fF and each gate's drain junction to half, and the jitter to 13.20 ps at the same 60 transistors (c18f48d).
+
+Operating point left on a second state
+   With the drawn restore extracted in the line, the delay bench at ff gave three reversals at tap 0 (fine 47 and 55 about 15 ps early). At those codes the operating point failed gmin and source stepping and ngspice fell back to its transient operating point, which held the tail DAC's replica loop at a second state (swing line 1.313 V against 1.361 V) for as long as the transient ran. The bench took the figures as they came. It now fails a deck whose log shows that fallback, and the benches keep the restore's schematic until the DAC's operating point is unique at ff.

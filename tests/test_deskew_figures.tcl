@@ -136,4 +136,11 @@ fails short_line {deskew::parse_points "point 0 1 5e-10"} "*garbled*"
 fails garbled_code {deskew::parse_points "point 0 x 5e-10 5e-10"} "*garbled*"
 fails missing_code {deskew::fine_figures [deskew::delays [deskew::parse_points "point 0 0 5e-10 5e-10"]] 0} "*no point*"
 
+# faults in a deck's log
+set clean "Note: Compatibility modes selected: hs a\nNote: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n"
+same log_clean [deskew::log_fault $clean] ""
+same log_no_hsa [string match "*hsa*" [deskew::log_fault "Note: Starting dynamic gmin stepping\n"]] 1
+same log_timestep [string match "*Timestep too small*" [deskew::log_fault "${clean}doAnalyses: Timestep too small\n"]] 1
+same log_transient_op [string match "*transient operating point*" [deskew::log_fault "${clean}Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n"]] 1
+
 summary

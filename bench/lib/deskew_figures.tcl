@@ -228,3 +228,19 @@ proc deskew::iterations {text count} {
     }
     return $total
 }
+
+# The first complaint about a finished deck's log, or "" for none.  An
+# operating point that fell back to ngspice's transient operating point can
+# leave the tail DAC's replica loop in a second state, so it is a fault too.
+proc deskew::log_fault {text} {
+    if {![string match "*Compatibility modes selected: hs a*" $text]} {
+        return "ngspice ran without the kit's hsa compatibility mode"
+    }
+    foreach pattern {{*Timestep too small*} {*simulation(s) aborted*} {*Error:*} {*error:*}} {
+        if {[string match $pattern $text]} {return "ngspice reported [string trim $pattern *]"}
+    }
+    if {[string match "*Transient op started*" $text]} {
+        return "an operating point failed its stepping and fell back to ngspice's transient operating point"
+    }
+    return ""
+}
