@@ -26,37 +26,37 @@ ZQ calibration compares a replica of two half legs against the 240 Ohm bench res
 
 ## Results
 
-The figures come from one clean-clone `.ci/run` of commit 9166d2a on 2026-12-22, whose `signoff run` of `signoff/runslew.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending`. In that run every bench simulated the extracted layout of the fine stage, the coarse buffer and the mux and the schematic of every other cell, the restore included ("line extracted" below). The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run. The drawn cells' own configurations are in the Layout section.
+The figures come from one clean-clone `.ci/run` of commit f022265 on 2026-12-23, whose `signoff run` of `signoff/runslew.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending`. In that run every bench simulated the extracted layout of the fine stage, the coarse buffer and the mux and the schematic of every other cell, the restore included ("line extracted" below). The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run. The drawn cells' own configurations are in the Layout section.
 
 | figure | tt / ss / ff | limit | bench | source |
 |---|---|---|---|---|
 | PRBS7 bit errors, both runs | 0 / 0 / 0 | 0 | lane | schematic, line extracted |
 | PRBS7 bits checked, smaller of the two runs | 136 / 136 / 136 | at least 127 | lane | schematic, line extracted |
 | data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic, line extracted |
-| receiver pad eye height, antiphase neighbours (mV) | 761.8 / 714.0 / 804.0 | at least 450 | lane | schematic, line extracted |
+| receiver pad eye height, antiphase neighbours (mV) | 761.8 / 714.0 / 804.1 | at least 450 | lane | schematic, line extracted |
 | receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic, line extracted |
-| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.18 | at most 20 | lane | model and schematic, line extracted |
-| model's width closure error against the lane (%) | 28.47 / 22.94 / 12.43 | at most 20 (pending) | lane | model and schematic, line extracted |
-| energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 17.534 / 15.724 / 19.811 | under 30 at tt (stretch) | lane | schematic, line extracted |
-| lane solver iterations a simulated bit, largest deck | 222.8 / 207.3 / 263.1 | at most 250 (own goal, pending at ff) | lane | schematic, line extracted |
+| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.28 | at most 20 | lane | model and schematic, line extracted |
+| model's width closure error against the lane (%) | 28.47 / 22.94 / 12.13 | at most 20 (pending) | lane | model and schematic, line extracted |
+| energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 18.376 / 16.265 / 21.415 | under 30 at tt (stretch) | lane | schematic, line extracted |
+| lane solver iterations a simulated bit, largest deck | 216.8 / 209.5 / 252.8 | at most 250 (own goal, pending at ff) | lane | schematic, line extracted |
 | lane transistors / peak memory of a deck (MB) | 3220 / 164 | 3,200 / 1,000 (own goal, pending) | lane at tt, ss and ff | schematic, line extracted |
-| lane CPU-s a simulated bit | 3.000 / 2.843 / 3.629 |  | lane | schematic, line extracted |
-| modelled byte eye width at 1e-12 (UI) | 0.6740 / 0.6300 / 0.6580 | at least 0.35 | model | model, blocks schematic, line extracted |
-| modelled byte eye height at 1e-12, pad-referred (mV) | 525.7 / 480.3 / 550.7 | at least 150 | model | model, blocks schematic, line extracted |
-| byte training on the twin (us) | 12.576 / 12.344 / 12.576 | under 100 (stretch) | model | model and logic |
+| lane CPU-s a simulated bit | 3.196 / 3.089 / 3.574 |  | lane | schematic, line extracted |
+| modelled byte eye width at 1e-12 (UI) | 0.6820 / 0.6420 / 0.6540 | at least 0.35 | model | model, blocks schematic, line extracted |
+| modelled byte eye height at 1e-12, pad-referred (mV) | 527.7 / 483.3 / 549.7 | at least 150 | model | model, blocks schematic, line extracted |
+| byte training on the twin (us) | 12.576 / 12.576 / 12.576 | under 100 (stretch) | model | model and logic |
 | transmit launch offset, DQ late against the strobe (ps) | 23.45 / 29.64 / 19.23 |  | model | schematic |
 | transmit clock quadrature error, I to Q less 250 ps (ps) | -0.18 / -4.78 / 0.21 | -5 to 5 (own row, from the plan) | txclock | schematic |
 | driver pull-up after ZQ (Ohm) | 40.112 / 40.042 / 39.937 | 36 to 44 | impedance | schematic |
 | driver pull-down after ZQ (Ohm) | 40.141 / 40.244 / 39.856 | 36 to 44 | impedance | schematic |
 | ODT after ZQ (Ohm) | 60.168 / 60.063 / 59.905 | 54 to 66 | impedance | schematic |
 | pull-up / pull-down / ODT over 8 mismatch samples at tt (Ohm) | 39.4-40.2 / 39.4-40.2 / 59.2-60.4 | as above | impedance | schematic |
-| deskew range (ps) | 310.05 / 380.76 / 251.67 | at least 150 | delay | schematic, line extracted |
-| fine range over coarse step | 1.470 / 1.262 / 1.674 | at least 1.2 | delay | schematic, line extracted |
-| largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.34 / 2.80 / 1.89 | at most 4 | delay | schematic, line extracted |
+| deskew range (ps) | 308.95 / 378.31 / 251.50 | at least 150 | delay | schematic, line extracted |
+| fine range over coarse step | 1.463 / 1.243 / 1.681 | at least 1.2 | delay | schematic, line extracted |
+| largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.33 / 2.79 / 1.88 | at most 4 | delay | schematic, line extracted |
 | fine reversals, the same codes | 0 / 0 / 0 | 0 | delay | schematic, line extracted |
-| fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.58 ps) | 0 | delay | schematic, line extracted |
-| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 10.00 / 26.30 / 3.57 | under 30; 20 (own goal, pending at ss) | delay | schematic, line extracted |
-| coarse step, largest (ps) | 69.74 / 89.70 / 54.14 | 40 to 55 at ff, 110 or less at ss | delay | schematic, line extracted |
+| fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.57 ps) | 0 | delay | schematic, line extracted |
+| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 8.60 / 20.50 / 3.91 | under 30; 20 (own goal, pending at ss) | delay | schematic, line extracted |
+| coarse step, largest (ps) | 69.63 / 89.64 / 54.06 | 40 to 55 at ff, 110 or less at ss | delay | schematic, line extracted |
 | receiver offset at the operating Vref code, pad-referred, mean and 3 sigma over 16 samples (mV) | 0.01 and 13.60 | +-30 | offset | schematic, line extracted |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 
@@ -72,7 +72,7 @@ The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_la
 
 The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, drawn by `model/eye_plot.py` from the same run folder, with Vref and the measured opening. The lane writes run 2's eye figures, the Vref it sampled and the caption to `run2_eye.txt` in its run folder, so `python3 model/eye_plot.py --run DIR --out PNG` draws the eye again without simulating. That run's caption file named the source as schematic, because the lane did not yet read signoff's marks of extracted cells, and the line was corrected by hand before drawing. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
-Five planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the clean-clone run of 9166d2a each patched copy failed its check.
+Five planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the clean-clone run of f022265 each patched copy failed its check.
 
 | fault | slip | check that catches it |
 |---|---|---|
@@ -82,7 +82,7 @@ Five planted faults are in the sign-off, each a patch applied to a copy of the p
 | zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
 | coarse_buf_source_open | the source strap of coarse_buf's output NMOS left out of the layout script | LVS of coarse_buf (the source is not on VSS) |
 
-The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 27). At tt training put run 1 at coarse 0, fine 50 and run 2 at coarse 2, fine 45.
+The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 27). At tt training put run 1 at coarse 0, fine 45 and run 2 at coarse 2, fine 33.
 
 The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt (0.874 and 0.961 V at ss and ff), so the Vref code is 20 or 21 rather than the nominal 15. The lane's energy figure is simulated with that channel, so the termination's share already carries it. `vref_code` resets to 20 and the host writes it from the pad levels (`doc/training.rst`). The offset bench measures at the code that the receive pad levels give at its corner or sample, code 20 in 15 of the 16 samples at tt and 21 in one.
 
@@ -144,24 +144,24 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make channel` | the ladder against the scikit-rf model, and the loss plot in `build/img`, of which `doc/img/channel_loss.png` is a copy |
 | `make layout-picture` | the drawn cells of `build/layout` side by side in the kit's colours, with their names and a scale bar, into `doc/img/deskew_cells.png` |
 
-`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of 9166d2a on 8 cores took 1,706 s of wall time for `make check` (28 minutes, within the 90 minutes allowed with the drawn cells in) and 12,148 CPU-s (11,974 user and 175 system). The drawn cells' four configurations took under a minute each. The earlier clean-clone run of b477e2d, before the drawn cells, took 2,717 s and 18,952 CPU-s on the same kind of machine. The table gives each bench's runs in the run of 9166d2a (`doc/results/cost.txt`).
+`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of f022265 on 8 cores took 1,748 s of wall time for `make check` (29 minutes, within the 90 minutes allowed with the drawn cells in) and 12,337 CPU-s (12,156 user and 181 system). The drawn cells' four configurations took under a minute each. The earlier clean-clone run of b477e2d, before the drawn cells, took 2,717 s and 18,952 CPU-s on the same kind of machine. The table gives each bench's runs in the run of f022265 (`doc/results/cost.txt`).
 
 | run | bench | runs | CPU-s printed | solver iterations | longest run (s wall) |
 |---|---|---|---|---|---|
-| rows | delay | 7 | 2,837 | 1,807,852 | 839 |
-| rows | impedance | 11 | 441 | 140,333 | 375 |
-| rows | lane | 3 | 5,316 | 345,101 | 1,023 |
-| rows | logic | 1 | 16 | (RTL) | 19 |
-| rows | model | 3 | 1,253 | 235,616 | 242 |
-| rows | offset | 16 | 472 | 186,032 | 75 |
-| rows | txclock | 3 | 24 | 12,068 | 11 |
-| fault clkdiv_q_wire | txclock | 3 | 17 | 10,332 | 8 |
-| fault dac_bit_weight | delay | 3 | 1,088 | 970,575 | 148 |
-| fault zq_divider_long | impedance | 3 | 114 | 54,186 | 72 |
-| fault zq_search_short | logic | 1 | 13 | (RTL) | 16 |
-| all benches | | | 11,592 | 3,762,095 | |
+| rows | delay | 7 | 2,962 | 1,904,303 | 905 |
+| rows | impedance | 11 | 436 | 140,333 | 407 |
+| rows | lane | 3 | 5,368 | 333,069 | 1,013 |
+| rows | logic | 1 | 15 | (RTL) | 17 |
+| rows | model | 3 | 1,261 | 231,061 | 248 |
+| rows | offset | 16 | 460 | 184,614 | 96 |
+| rows | txclock | 3 | 22 | 12,068 | 10 |
+| fault clkdiv_q_wire | txclock | 3 | 19 | 10,332 | 12 |
+| fault dac_bit_weight | delay | 3 | 1,112 | 1,069,069 | 146 |
+| fault zq_divider_long | impedance | 3 | 120 | 54,186 | 82 |
+| fault zq_search_short | logic | 1 | 13 | (RTL) | 18 |
+| all benches | | | 11,788 | 3,939,035 | |
 
-The lane's iterations count its own decks only. The benches under nice wait for the lanes' decks, so their wall times run longer than their CPU seconds (the impedance runs at up to 375 s for about 40 CPU-s each).
+The lane's iterations count its own decks only. The benches under nice wait for the lanes' decks, so their wall times run longer than their CPU seconds (the impedance runs at up to 407 s for about 40 CPU-s each).
 
 ## Layout of the repository
 
