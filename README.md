@@ -118,7 +118,7 @@ The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in 
 - Every cell of the deskew line is drawn in Magic and passes DRC, LVS and its own row. Every bench simulates the extraction of the fine stage, the coarse buffer and the mux, and the restore's schematic. With the restore extracted too, the delay bench at ff found three reversals at tap 0, because the operating point at two fine codes fell back to ngspice's transient operating point and left the tail DAC's replica loop in a second state (`doc/attempts/delay_ddj.rst`, "Restore extracted in the line"). The restore stays on its schematic in the benches until the DAC's operating point is unique at ff.
 - With the mux's transmission gates paired on a short output, the line gives 20.5 ps of data-dependent jitter at ss at tap 0, fine 63 (signoff sim of the delay bench at ss_105C_1v71 on 52a952c's tree), inside the specification's 30 ps and 0.5 ps over the project's goal of 20 ps, with 1.243 coarse steps of fine range against 1.2. Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`).
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
-- The lane's cost goal of 250 solver iterations a simulated bit and 3,200 transistors is met at tt and ss for the iterations and missed at ff (263.1), and the extracted cells' dummies and the mux's hold devices bring the lane to 3,220 transistors.
+- The lane's cost goal of 250 solver iterations a simulated bit and 3,200 transistors is met at tt and ss for the iterations and missed at ff (252.8, clean-clone run of f022265), and the extracted cells' dummies and the mux's hold devices bring the lane to 3,220 transistors.
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
 - At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
 - Every block that failed at the crossed corners is mended (`doc/crossed.rst`). That file predates esd_sec, rail_clamp and the deser8 level, whose review decks ran at the same corners (`doc/esd.rst`, design review L14), and the delay bench's full sweep, which has not run there. The passive crossings run on the project's own headers, because `signoff sim --at res=high` kept the low resistor sections in its header.
