@@ -16,7 +16,7 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # every configuration in signoff/ but the locked limits it includes
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists headers layout layout-picture test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay extracted crossed results signoff check beside clean
+.PHONY: all netlists headers layout layout-picture test review review-check channel lane logic twin_tables impedance review-corners review-deser8 tie-code model delay settle extracted crossed results signoff check beside clean
 
 all: netlists headers
 
@@ -49,6 +49,7 @@ test:
 	tclsh tests/test_review_results.tcl
 	tclsh tests/test_model.tcl
 	tclsh tests/test_edges.tcl
+	tclsh tests/test_settle.tcl
 	$(PYTHON) -m pytest -q tests
 
 channel: headers
@@ -162,6 +163,11 @@ delay: netlists headers $(if $(EXTRACTED),extracted)
 	git describe --always --dirty > build/run/delay/$(CORNER).commit
 	tclsh bench/delay.tcl -corner $(CORNER) -sweep all -pattern all $(if $(EXTRACTED),-extracted $(EXTRACTED)) > build/run/delay/$(CORNER).out || { cat build/run/delay/$(CORNER).out; exit 1; }
 	cat build/run/delay/$(CORNER).out
+
+# the line's delay while its fine code steps and after a supply ramp, on the
+# schematic, into build/run/settle/$(CORNER)
+settle: netlists headers
+	tclsh bench/settle.tcl --corner $(CORNER) --dir build/run/settle/$(CORNER)
 
 # the drawn leaves of the line as each one's own signoff run extracted them
 LINE_DRAWN := fine_stage coarse_buf mux4
