@@ -230,8 +230,8 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - D4
      - Jitter injection runs through the tail DAC's replica loop, whose step response no deck has measured.
      - medium
-     - Comes with the jitter-injection port: a code-step deck at ss and ff on the extracted line, and the training's settle wait and the injection rates from it.
-     - pending row ``jitter_injection_port``
+     - A settle bench steps the fine code on the extracted line at every corner. It found the replica amplifier starved behind level shifters, and its pair now takes the replica and iswing directly. Injection rates come with the port.
+     - rows ``code_settle`` and ``powerup_settle`` (``bench/settle.tcl``); pending row ``jitter_injection_port``
    * - D5
      - CI's cores were nearly all busy before the layout and the flow came in, and a layout fault aimed at a delay row would cost as much as dac_bit_weight.
      - medium

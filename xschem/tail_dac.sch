@@ -249,27 +249,18 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 2980 -50 0 0 {name=l60 sig_type=std_logic lab=bias}
 C {lab_pin.sym} 3020 -20 0 1 {name=l61 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3020 -50 0 1 {name=l62 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3300 -200 0 0 {name=Mfrep W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3320 -230 0 1 {name=l63 sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 3320 -200 0 1 {name=l64 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3300 -80 0 0 {name=Msrep W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3280 -80 0 0 {name=l65 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 3320 -50 0 1 {name=l66 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3320 -80 0 1 {name=l67 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3460 -280 0 0 {name=Mma W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3460 -280 0 0 {name=Mma W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3480 -310 0 1 {name=l68 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 3480 -280 0 1 {name=l69 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 3460 -140 0 0 {name=Moa W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3460 -140 0 0 {name=Moa W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3480 -140 0 1 {name=l70 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 3660 -280 0 0 {name=Mmb W=2 L=1 nf=1 mult=1 model=pfet_01v8 spiceprefix=X
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 3660 -280 0 0 {name=Mmb W=8 L=2 nf=1 mult=1 model=pfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3680 -310 0 1 {name=l71 sig_type=std_logic lab=VDDQ}
 C {lab_pin.sym} 3680 -280 0 1 {name=l72 sig_type=std_logic lab=VDDQ}
-C {sky130_fd_pr/nfet_01v8.sym} 3660 -140 0 1 {name=Mob W=4 L=0.5 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+C {sky130_fd_pr/nfet_01v8.sym} 3660 -140 0 1 {name=Mob W=8 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
 C {lab_pin.sym} 3640 -140 0 0 {name=l73 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 3540 -30 0 0 {name=Mot W=2 L=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
@@ -277,16 +268,7 @@ ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int
 C {lab_pin.sym} 3520 -30 0 0 {name=l74 sig_type=std_logic lab=ib}
 C {lab_pin.sym} 3560 0 0 1 {name=l75 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 3560 -30 0 1 {name=l76 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 3800 -120 0 0 {name=Mfref W=2 L=0.5 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3780 -120 0 0 {name=l77 sig_type=std_logic lab=iswing}
-C {lab_pin.sym} 3820 -150 0 1 {name=l78 sig_type=std_logic lab=VDDQ}
-C {lab_pin.sym} 3820 -120 0 1 {name=l79 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 3800 0 0 0 {name=Msref W=1.6 L=1 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" as="'int((nf+2)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {lab_pin.sym} 3780 0 0 0 {name=l80 sig_type=std_logic lab=bias}
-C {lab_pin.sym} 3820 30 0 1 {name=l81 sig_type=std_logic lab=VSS}
-C {lab_pin.sym} 3820 0 0 1 {name=l82 sig_type=std_logic lab=VSS}
+C {lab_pin.sym} 3720 -140 0 0 {name=l77 sig_type=std_logic lab=iswing}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 3920 -190 0 0 {name=Ccomp model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {lab_pin.sym} 3920 -160 0 1 {name=l83 sig_type=std_logic lab=VSS}
 N 3020 -270 3020 -230 {}
@@ -294,12 +276,9 @@ N 3020 -230 3020 -180 {}
 N 3020 -230 3140 -230 {}
 N 3140 -270 3140 -230 {}
 N 3140 -230 3260 -230 {}
-N 3260 -230 3260 -200 {}
-N 3260 -200 3280 -200 {}
+N 3260 -230 3260 -140 {}
+N 3260 -140 3440 -140 {}
 N 3020 -120 3020 -80 {}
-N 3320 -170 3320 -140 {}
-N 3320 -140 3320 -110 {}
-N 3320 -140 3440 -140 {}
 N 3480 -250 3480 -220 {}
 N 3480 -220 3480 -170 {}
 N 3440 -280 3420 -280 {}
@@ -319,13 +298,10 @@ N 3640 -220 3680 -220 {}
 N 3680 -250 3680 -220 {}
 N 3680 -220 3920 -220 {}
 N 3920 -220 3980 -220 {}
-N 3820 -90 3820 -60 {}
-N 3820 -60 3820 -30 {}
-N 3820 -60 3720 -60 {}
-N 3720 -60 3720 -140 {}
 N 3720 -140 3680 -140 {}
 T {Mrload, Rrload, Mrtail: one fine stage side, fully switched} 2960 60 0 0 0.2 0.2 {}
 T {Mrin: the fine stage's pair width} 2960 90 0 0 0.2 0.2 {}
-T {Mfrep, Mfref, Msrep, Msref: level shifters, so the amplifier's output reaches down to the code-0 gate voltage} 2960 120 0 0 0.2 0.2 {}
-T {Mot, Moa, Mob, Mma, Mmb: replica amplifier} 2960 150 0 0 0.2 0.2 {}
-T {Ccomp: dominant pole of the replica loop} 2960 180 0 0 0.2 0.2 {}
+T {Moa, Mob: gates straight on the replica and iswing, so the tail keeps its headroom at the top code} 2960 120 0 0 0.2 0.2 {}
+T {Mma, Mmb: lvt mirror, whose diode leaves the pair saturated at code 0 and Mmb at the top code} 2960 150 0 0 0.2 0.2 {}
+T {Mot: the amplifier's tail, one to one with Mib} 2960 180 0 0 0.2 0.2 {}
+T {Ccomp: dominant pole of the replica loop} 2960 210 0 0 0.2 0.2 {}
