@@ -12,6 +12,8 @@ A comparator offset larger than the true difference makes every pair of swapped 
 
 A search that ends at code 0 or 31 with the comparator still on the wrong side keeps that end code and raises a saturation status. A comparator that never answers within the time-out raises a time-out status and leaves the reset code.
 
+ZQ calibration is rerun (register 0x00, bit 1) after the temperature or the supply has moved.
+
 Deskew training
 ---------------
 

@@ -33,7 +33,7 @@ The figures come from one clean-clone `.ci/run` of commit f022265 on 2026-12-23,
 | PRBS7 bit errors, both runs | 0 / 0 / 0 | 0 | lane | schematic, line extracted |
 | PRBS7 bits checked, smaller of the two runs | 136 / 136 / 136 | at least 127 | lane | schematic, line extracted |
 | data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic, line extracted |
-| receiver pad eye height, antiphase neighbours (mV) | 761.8 / 714.0 / 804.1 | at least 450 | lane | schematic, line extracted |
+| receiver pad eye height, antiphase neighbours, DQ 60 ps early (bundle shortened by its skew) (mV) | 761.8 / 714.0 / 804.1 | at least 450 | lane | schematic, line extracted |
 | receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic, line extracted |
 | model's height closure error against the lane (%) | 10.52 / 10.34 / 10.28 | at most 20 | lane | model and schematic, line extracted |
 | model's width closure error against the lane (%) | 28.47 / 22.94 / 12.13 | at most 20 (pending) | lane | model and schematic, line extracted |
@@ -62,7 +62,7 @@ The figures come from one clean-clone `.ci/run` of commit f022265 on 2026-12-23,
 
 The agreement rows compare closures on the bits of the lane's run 2: the UI less the pad eye width, and the DC swing between the lane's own receive pad levels less the pad eye height. A model without a channel, or one with twice the lane's closure, misses both rows by 100 % (`tests/test_model.py`). On the same 136 bits the model and the lane stand as follows.
 
-| corner | pad eye height, lane / model (mV) | pad eye width, lane / model (UI) | height closure, lane / model (mV) | width closure, lane / model (ps) |
+| corner | pad eye height, antiphase neighbours, DQ 60 ps early, lane / model (mV) | pad eye width, lane / model (UI) | height closure, lane / model (mV) | width closure, lane / model (ps) |
 |---|---|---|---|---|
 | tt | 761.8 / 750.6 | 0.895 / 0.924 | 148.9 / 164.6 | 52.4 / 37.5 |
 | ss | 714.0 / 705.1 | 0.855 / 0.888 | 147.5 / 162.8 | 72.6 / 56.0 |
