@@ -148,7 +148,7 @@ Replica amplifier output range
    With a wider load PMOS the replica amplifier, a PMOS pair behind the level shifters, held vswing under about 1.0 V, so at ss and ff the top codes saturated the loop. The amplifier is now an NMOS pair behind the level shifters with a PMOS mirror, whose output reaches from about 0.5 V to within a saturation voltage of VDDQ.
 
 Replica loop slow to follow the code
-   Stepped in time rather than set by a fresh operating point, the line did not follow its fine code. 96 ns after a step from fine 0 to 63 it was 76.5 ps short of the new code at tt, and 10 us after a VDDQ ramp from zero the swing line at fine 63 was 78 mV short of its operating point (``bench/settle.tcl`` on the schematic). The replica amplifier took its inputs from lvt followers at 0.26 to 0.63 V, at or below its pair's threshold, so its tail node sat at a millivolt or less and the pair slewed the swing line's 1.2 pF on nanoamps, which fell further as the swing rose. The followers were there because a ``pfet_01v8`` mirror put its diode near 0.45 V, which left no room for the pair's inputs at the replica's own level. The pair's gates now sit on the replica node and on iswing (1.0 to 1.56 V), and the mirror is an lvt pair of 8/2 um whose diode sits near 1.0 V, so the tail node stays at 0.29 to 0.72 V with 16 to 20 uA. A full-scale step now comes within 1 ps of the new code in about 30 ns at ss.
+   Stepped in time rather than set by a fresh operating point, the line did not follow its fine code. 96 ns after a step from fine 0 to 63 it was 76.5 ps short of the new code at tt, and 10 us after a VDDQ ramp from zero the swing line at fine 63 was 78 mV short of its operating point (``bench/settle.tcl`` on the schematic). The replica amplifier took its inputs from lvt followers at 0.26 to 0.63 V, at or below its pair's threshold, so its tail node sat at a millivolt or less and the pair slewed the swing line's 1.2 pF on nanoamps, which fell further as the swing rose. The followers were there because a ``pfet_01v8`` mirror put its diode near 0.45 V, which left no room for the pair's inputs at the replica's own level. The pair's gates now sit on the replica node and on iswing (1.0 to 1.56 V), and the mirror is an lvt pair of 8/2 um whose diode sits near 1.0 V, so the tail node stays at 0.29 to 0.72 V with 16 to 20 uA. The line now lies within 0.08 ps of the new code 48 ns after every step of the settle bench at tt, ss and ff, and within 0.01 ps of its operating point 10 us after the ramp (fine stage, coarse buffer and mux extracted, clean-clone CI run of a105e14).
 
 Wire loads lengthened the coarse step
    With 8 fF of estimated wire on each tap the coarse step at ff was 67 ps against the 40 to 55 ps window, and doubling the output inverter alone moved it by 1 ps. The tap estimate is now 6 fF (a 20 to 40 um run to the mux), the first inverter is larger, the output PMOS has two fingers and the NMOS devices are ``nfet_01v8_lvt``. The ``pfet_01v8_lvt`` model has no bin at L=0.15, so the PMOS devices stay standard. The step at ff is now 50.4 ps.

@@ -17,6 +17,8 @@ ZQ calibration is rerun (register 0x00, bit 1) after the temperature or the supp
 Deskew training
 ---------------
 
+The host starts ZQ calibration and training no sooner than 10 us after VDDQ has reached its range. 10 us after a 1 us ramp from zero the line at fine 63 is within 0.01 ps of its operating point at tt, ss and ff (settle bench, same run).
+
 Training runs in four steps, with all eight DQ in parallel and a vote counter each.
 
 1. ZQ pull-up, then pull-down.
@@ -152,7 +154,9 @@ A strobe phase change runs as follows.
    * - 8
      - fill before the next step
 
-In step 3 each DQ votes on every transition of the known sequence. A sampled bit equal to the new bit is an early vote, meaning the data needs more delay. A test settles 12 cycles after a code change and then votes over 16 words (about 128 transitions). The data is early when more than half of the transitions voted early.
+In step 3 each DQ votes on every transition of the known sequence. A sampled bit equal to the new bit is an early vote, meaning the data needs more delay. A test waits 12 cycles (96 ns) after a code change and then votes over 16 words (about 128 transitions). The data is early when more than half of the transitions voted early.
+
+The line follows its code within that wait. 48 ns and 96 ns after a step of fine 27 to 63, 0 to 63, 63 to 0 or 31 to 32 its delay lies within 0.08 ps of the new code's, against a mean fine step of 1.43 to 1.70 ps (settle bench at tt, ss and ff, with the fine stage, coarse buffer and mux extracted, in the clean-clone CI run of a105e14, ``doc/results/settle.txt``). The votes of a test are therefore taken on the code under test.
 
 The tap search tests fine 63 of tap 0, 1, 2 and 3 in turn and stops at the first tap that is late there. If tap 3 is still early, the DQ keeps coarse 3, fine 63 with status 2. Fine 0 of the chosen tap is then tested. If it is late on tap 0, the DQ keeps coarse 0, fine 0 with status 1. Otherwise a binary search between fine 0 (early) and fine 63 (late) takes six tests. Of the last early and late codes, the one whose vote lies nearer an even split is kept.
 

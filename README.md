@@ -1,6 +1,6 @@
 # runslew
 
-runslew is a DDR-style byte-lane data slice for SKY130 at 1.8 V. It carries pseudo-open-drain (POD) data at 2 Gb/s per pin from a compute chiplet to a memory chiplet across an organic package, with a forwarded 1 GHz differential strobe sampling on both edges. Each DQ is deskewed by its own amplitude-controlled delay line, so bits that arrive up to 60 ps early or late land centred on the strobe edge without losing a coarse step from an eye that crosstalk has already narrowed.
+runslew is a DDR-style byte-lane data slice for SKY130 at 1.8 V. It carries pseudo-open-drain (POD) data at 2 Gb/s per pin from a compute chiplet to a memory chiplet across an organic package, with a forwarded 1 GHz differential strobe sampling on both edges. Each DQ is deskewed by its own amplitude-controlled delay line, which follows a change of its fine code well within the training's settle wait, so training on PRBS7 votes centres bits that arrive up to 60 ps early or late on the strobe edge without losing a coarse step from an eye that crosstalk has already narrowed.
 
 The simulated slice is one DQ and its strobe pair, both chiplets at the same corner, joined by the project's own package channel. The unit interval is 500 ps. The logic that trains the byte, its analog twin and the statistical eye model stand beside the transistor lane.
 
@@ -26,23 +26,23 @@ ZQ calibration compares a replica of two half legs against the 240 Ohm bench res
 
 ## Results
 
-The figures come from one clean-clone `.ci/run` of commit f022265 on 2026-12-23, whose `signoff run` of `signoff/runslew.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending`. In that run every bench simulated the extracted layout of the fine stage, the coarse buffer and the mux and the schematic of every other cell, the restore included ("line extracted" below). The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run. The drawn cells' own configurations are in the Layout section.
+The figures come from one clean-clone `.ci/run` of commit a105e14 on 2026-12-23, whose `signoff run` of `signoff/runslew.toml` ended SIGNOFF OPEN with every failing item in `signoff/pending`. In that run every bench simulated the extracted layout of the fine stage, the coarse buffer and the mux and the schematic of every other cell, the restore included ("line extracted" below). The files in `doc/results` (written by `bench/results.tcl`) hold every figure that the benches printed in that run, and `doc/results/cost.txt` the cost of each bench run. The drawn cells' own configurations are in the Layout section.
 
 | figure | tt / ss / ff | limit | bench | source |
 |---|---|---|---|---|
 | PRBS7 bit errors, both runs | 0 / 0 / 0 | 0 | lane | schematic, line extracted |
 | PRBS7 bits checked, smaller of the two runs | 136 / 136 / 136 | at least 127 | lane | schematic, line extracted |
 | data rate at the receiver (Gb/s) | 2.0000 / 2.0000 / 2.0000 | at least 2.0 | lane | schematic, line extracted |
-| receiver pad eye height, antiphase neighbours, DQ 60 ps early (bundle shortened by its skew) (mV) | 761.8 / 714.0 / 804.1 | at least 450 | lane | schematic, line extracted |
-| receiver pad eye width (UI) | 0.895 / 0.855 / 0.846 |  | lane | schematic, line extracted |
-| model's height closure error against the lane (%) | 10.52 / 10.34 / 10.28 | at most 20 | lane | model and schematic, line extracted |
-| model's width closure error against the lane (%) | 28.47 / 22.94 / 12.13 | at most 20 (pending) | lane | model and schematic, line extracted |
-| energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 18.376 / 16.265 / 21.415 | under 30 at tt (stretch) | lane | schematic, line extracted |
-| lane solver iterations a simulated bit, largest deck | 216.8 / 209.5 / 252.8 | at most 250 (own goal, pending at ff) | lane | schematic, line extracted |
-| lane transistors / peak memory of a deck (MB) | 3220 / 164 | 3,200 / 1,000 (own goal, pending) | lane at tt, ss and ff | schematic, line extracted |
-| lane CPU-s a simulated bit | 3.196 / 3.089 / 3.574 |  | lane | schematic, line extracted |
-| modelled byte eye width at 1e-12 (UI) | 0.6820 / 0.6420 / 0.6540 | at least 0.35 | model | model, blocks schematic, line extracted |
-| modelled byte eye height at 1e-12, pad-referred (mV) | 527.7 / 483.3 / 549.7 | at least 150 | model | model, blocks schematic, line extracted |
+| receiver pad eye height, antiphase neighbours, DQ 60 ps early (bundle shortened by its skew) (mV) | 761.8 / 714.1 / 804.1 | at least 450 | lane | schematic, line extracted |
+| receiver pad eye width (UI) | 0.895 / 0.854 / 0.846 |  | lane | schematic, line extracted |
+| model's height closure error against the lane (%) | 10.52 / 10.40 / 10.28 | at most 20 | lane | model and schematic, line extracted |
+| model's width closure error against the lane (%) | 28.47 / 23.14 / 12.13 | at most 20 (pending) | lane | model and schematic, line extracted |
+| energy per bit, DQ slice and an eighth of the strobe path and both clamps (pJ) | 18.334 / 16.235 / 21.364 | under 30 at tt (stretch) | lane | schematic, line extracted |
+| lane solver iterations a simulated bit, largest deck | 217.9 / 209.9 / 246.1 | at most 250 (own goal) | lane | schematic, line extracted |
+| lane transistors / peak memory of a deck (MB) | 3212 / 163 | 3,200 / 1,000 (own goal, pending) | lane at tt, ss and ff | schematic, line extracted |
+| lane CPU-s a simulated bit | 5.415 / 5.867 / 6.621 |  | lane | schematic, line extracted |
+| modelled byte eye width at 1e-12 (UI) | 0.6780 / 0.6420 / 0.6580 | at least 0.35 | model | model, blocks schematic, line extracted |
+| modelled byte eye height at 1e-12, pad-referred (mV) | 526.7 / 483.3 / 549.7 | at least 150 | model | model, blocks schematic, line extracted |
 | byte training on the twin (us) | 12.576 / 12.576 / 12.576 | under 100 (stretch) | model | model and logic |
 | transmit launch offset, DQ late against the strobe (ps) | 23.45 / 29.64 / 19.23 |  | model | schematic |
 | transmit clock quadrature error, I to Q less 250 ps (ps) | -0.18 / -4.78 / 0.21 | -5 to 5 (own row, from the plan) | txclock | schematic |
@@ -50,14 +50,17 @@ The figures come from one clean-clone `.ci/run` of commit f022265 on 2026-12-23,
 | driver pull-down after ZQ (Ohm) | 40.141 / 40.244 / 39.856 | 36 to 44 | impedance | schematic |
 | ODT after ZQ (Ohm) | 60.168 / 60.063 / 59.905 | 54 to 66 | impedance | schematic |
 | pull-up / pull-down / ODT over 8 mismatch samples at tt (Ohm) | 39.4-40.2 / 39.4-40.2 / 59.2-60.4 | as above | impedance | schematic |
-| deskew range (ps) | 308.95 / 378.31 / 251.50 | at least 150 | delay | schematic, line extracted |
-| fine range over coarse step | 1.463 / 1.243 / 1.681 | at least 1.2 | delay | schematic, line extracted |
-| largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.33 / 2.79 / 1.88 | at most 4 | delay | schematic, line extracted |
+| deskew range (ps) | 308.24 / 377.65 / 250.96 | at least 150 | delay | schematic, line extracted |
+| fine range over coarse step | 1.453 / 1.236 / 1.671 | at least 1.2 | delay | schematic, line extracted |
+| largest fine step, every fine code of tap 0 and the other taps' ends (ps) | 2.32 / 2.77 / 1.90 | at most 4 | delay | schematic, line extracted |
 | fine reversals, the same codes | 0 / 0 / 0 | 0 | delay | schematic, line extracted |
-| fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.57 ps) | 0 | delay | schematic, line extracted |
-| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 8.60 / 20.50 / 3.91 | under 30; 20 (own goal, pending at ss) | delay | schematic, line extracted |
-| coarse step, largest (ps) | 69.63 / 89.64 / 54.06 | 40 to 55 at ff, 110 or less at ss | delay | schematic, line extracted |
-| receiver offset at the operating Vref code, pad-referred, mean and 3 sigma over 16 samples (mV) | 0.01 and 13.60 | +-30 | offset | schematic, line extracted |
+| fine reversals over every fine code of tap 0, 4 mismatch samples at tt | 0 (steps up to 2.55 ps) | 0 | delay | schematic, line extracted |
+| data-dependent jitter over every edge of both directions, tap ends (ps pp) | 8.76 / 20.50 / 4.15 | under 30; 20 (own goal, pending at ss) | delay | schematic, line extracted |
+| coarse step, largest (ps) | 69.64 / 89.65 / 54.06 | 40 to 55 at ff, 110 or less at ss | delay | schematic, line extracted |
+| receiver offset at the operating Vref code, pad-referred, mean and 3 sigma over 16 samples (mV) | 0.67 and 12.55 | +-30 | offset | schematic, line extracted |
+| deskew line's delay error 96 ns after a fine code step (the training's settle wait), largest of 27 to 63, 0 to 63, 63 to 0 and 31 to 32 (fine steps) | 0.038 / 0.043 / 0.016 | at most 1 (own row) | settle | schematic, line extracted |
+| the same 48 ns after the step (fine steps) | 0.038 / 0.043 / 0.042 |  | settle | schematic, line extracted |
+| deskew line's delay error at fine 63, 10 us after a 1 us VDDQ ramp from zero (fine steps) | 0.001 / 0.003 / 0.005 | at most 1 (own row) | settle | schematic, line extracted |
 | logic bench failures / unknown outputs after reset | 0 / 0 | 0 / 0 | logic | RTL |
 
 The agreement rows compare closures on the bits of the lane's run 2: the UI less the pad eye width, and the DC swing between the lane's own receive pad levels less the pad eye height. A model without a channel, or one with twice the lane's closure, misses both rows by 100 % (`tests/test_model.py`). On the same 136 bits the model and the lane stand as follows.
@@ -65,14 +68,14 @@ The agreement rows compare closures on the bits of the lane's run 2: the UI less
 | corner | pad eye height, antiphase neighbours, DQ 60 ps early, lane / model (mV) | pad eye width, lane / model (UI) | height closure, lane / model (mV) | width closure, lane / model (ps) |
 |---|---|---|---|---|
 | tt | 761.8 / 750.6 | 0.895 / 0.924 | 148.9 / 164.6 | 52.4 / 37.5 |
-| ss | 714.0 / 705.1 | 0.855 / 0.888 | 147.5 / 162.8 | 72.6 / 56.0 |
+| ss | 714.1 / 705.1 | 0.854 / 0.888 | 147.4 / 162.8 | 72.8 / 56.0 |
 | ff | 804.1 / 791.0 | 0.846 / 0.864 | 154.6 / 170.5 | 76.9 / 67.6 |
 
 The overlay of the two receive pads over run 2's bits at tt is `doc/img/model_lane_pad_tt.png`, drawn by `model/pad_overlay.py` from the lane's run folder at tt in the clean-clone `.ci/run` of 9166d2a (extracted fine stage, coarse buffers and mux, the other cells from their schematics). The model loses too little of the UI at tt and ss because its transmitter timing comes from one rise and one fall of each run length in the launch deck, and the width row stands in `signoff/pending`.
 
 The eye of run 2 at tt (antiphase neighbours, DQ 60 ps early) is `doc/img/lane_eye_tt.png`, drawn by `model/eye_plot.py` from the same run folder, with Vref and the measured opening. The lane writes run 2's eye figures, the Vref it sampled and the caption to `run2_eye.txt` in its run folder, so `python3 model/eye_plot.py --run DIR --out PNG` draws the eye again without simulating. That run's caption file named the source as schematic, because the lane did not yet read signoff's marks of extracted cells, and the line was corrected by hand before drawing. The lane simulates about 470 bit times a corner, of which 372 are in its two full runs, and compares 136 PRBS7 bits in each run. That proves no error rate, and ngspice's devices are silent in transient, so no bit error rate is claimed from it. The model's eye width and height are estimates at a bit error rate of 1e-12, assuming 3 ps rms jitter on data and on strobe, 2 mV rms noise and the specification's 30 mV 3-sigma offset either way (`doc/model.rst`).
 
-Five planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the clean-clone run of f022265 each patched copy failed its check.
+Five planted faults are in the sign-off, each a patch applied to a copy of the project (`tests/faults`). In the clean-clone run of a105e14 each patched copy failed its check.
 
 | fault | slip | check that catches it |
 |---|---|---|
@@ -82,7 +85,7 @@ Five planted faults are in the sign-off, each a patch applied to a copy of the p
 | zq_search_short | the ZQ search stops one bit early | logic_bench (5 failed checks) |
 | coarse_buf_source_open | the source strap of coarse_buf's output NMOS left out of the layout script | LVS of coarse_buf (the source is not on VSS) |
 
-The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 27). At tt training put run 1 at coarse 0, fine 45 and run 2 at coarse 2, fine 33.
+The lane runs the model at its own corner and takes the pu, pd and ODT codes and each run's deskew code from the logic's training on the model's twin. The twin's skews include the transmitter's own launch offset of DQ against strobe, which the model measures in a launch deck on a de Bruijn word of order 5, led by its own last byte (23.45 ps at tt). The lane reads the same offset on one PRBS7 period of run 1 as 24.5, 26.6 and 20.3 ps at tt, ss and ff, so the two agree within 1.1 ps at tt and ff and differ by 3.0 ps at ss (`doc/failures.rst`, "Launch offset read on repeated words"). Vref is set from the lane's own pad levels at the trained trim codes, because the logic does not train Vref, and the strobe line keeps its tie code (coarse 1, fine 27). At tt training put run 1 at coarse 0, fine 46 and run 2 at coarse 2, fine 33.
 
 The channel's 21.5 Ohm of DC resistance, which 4 dB at 1 GHz implies for a package trace, raises the POD low at the receiver pad to 0.917 V at tt (0.874 and 0.961 V at ss and ff), so the Vref code is 20 or 21 rather than the nominal 15. The lane's energy figure is simulated with that channel, so the termination's share already carries it. `vref_code` resets to 20 and the host writes it from the pad levels (`doc/training.rst`). The offset bench measures at the code that the receive pad levels give at its corner or sample, code 20 in 15 of the 16 samples at tt and 21 in one.
 
@@ -114,13 +117,13 @@ The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in 
 
 `signoff/pending` lists every row, cell and fault not yet met or built, each with its reason. In short:
 
-- The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.0 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
-- Every cell of the deskew line is drawn in Magic and passes DRC, LVS and its own row. Every bench simulates the extraction of the fine stage, the coarse buffer and the mux, and the restore's schematic. With the restore extracted too, the delay bench at ff found three reversals at tap 0, because the operating point at two fine codes fell back to ngspice's transient operating point and left the tail DAC's replica loop in a second state (`doc/attempts/delay_ddj.rst`, "Restore extracted in the line"). The restore stays on its schematic in the benches until the DAC's operating point is unique at ff.
-- With the mux's transmission gates paired on a short output, the line gives 20.5 ps of data-dependent jitter at ss at tap 0, fine 63 (signoff sim of the delay bench at ss_105C_1v71 on 52a952c's tree), inside the specification's 30 ps and 0.5 ps over the project's goal of 20 ps, with 1.243 coarse steps of fine range against 1.2. Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`).
+- The lane passes at tt, ss and ff on trained codes. The model's height closure agrees with the lane's within 10.6 % at every corner, but its width closure misses 20 % at tt and ss (28.5 and 23.1 %), so the width row is pending with its attempts (`doc/attempts/model_agreement.rst`).
+- Every cell of the deskew line is drawn in Magic and passes DRC, LVS and its own row. Every bench simulates the extraction of the fine stage, the coarse buffer and the mux, and the restore's schematic. With the restore extracted too, the delay bench at ff found three reversals at tap 0, because the operating point at two fine codes fell back to ngspice's transient operating point and left the tail DAC's replica loop in a second state (`doc/attempts/delay_ddj.rst`, "Restore extracted in the line"). That run came before the replica loop's amplifier was mended and has not been repeated, so the restore stays on its schematic in the benches.
+- With the mux's transmission gates paired on a short output, the line gives 20.5 ps of data-dependent jitter at ss at tap 0, fine 63 (clean-clone run of a105e14), inside the specification's 30 ps and 0.5 ps over the project's goal of 20 ps, with 1.236 coarse steps of fine range against 1.2. Four fine stages, which met every condition on the schematic with 4 fF wire estimates, gave 0.95 coarse steps once drawn, so the line keeps five (`doc/attempts/delay_ddj.rst`).
 - The OpenROAD flow of the logic, the jitter-injection port and the datasheet are not built.
-- The lane's cost goal of 250 solver iterations a simulated bit and 3,200 transistors is met at tt and ss for the iterations and missed at ff (252.8, clean-clone run of f022265), and the extracted cells' dummies and the mux's hold devices bring the lane to 3,220 transistors.
+- The lane's cost goal of 250 solver iterations a simulated bit and 3,200 transistors is met at every corner for the iterations (246.1 at ff, clean-clone run of a105e14), and the extracted cells' dummies and the mux's hold devices bring the lane to 3,212 transistors.
 - The model bench takes 0.76 and 0.53 of its former solver iterations at tt and ff (69,121 and 104,337), not the third aimed at, after the driver deck and the launch word were added, and the model's launch offset is 3.0 ps late at ss against a PRBS7 period.
-- At ff the model's flip deck and the lane's path deck start from a transient operating point that leaves the line unsettled at the upper fine codes, so the path offset at ff is measured on an unsettled line.
+- At ff the model's flip deck and the lane's path deck start from a 10 us transient operating point. Since the replica loop's amplifier was mended that point leaves the receive line settled, and the model's path offset at ff is 26.03 ps against 23.00 and 28.31 ps at tt and ss.
 - Every block that failed at the crossed corners is mended (`doc/crossed.rst`). That file predates esd_sec, rail_clamp and the deser8 level, whose review decks ran at the same corners (`doc/esd.rst`, design review L14), and the delay bench's full sweep, which has not run there. The passive crossings run on the project's own headers, because `signoff sim --at res=high` kept the low resistor sections in its header.
 
 ## Building and checking
@@ -135,6 +138,7 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make model CORNER=tt` | the block decks, the twin's tables, training on the twin and the model's byte eye |
 | `tclsh bench/txclock.tcl --corner tt` | clkdiv_iq loaded by ser8 and strobe_ser: the I-to-Q spacing and the clock duty |
 | `make delay CORNER=tt` | the deskew line at every code of every tap, four decks at once, and the 32-bit pattern at every fine code of tap 0 (CI sweeps tap 0 and the other taps' fine ends, and the pattern at the fine ends only); `tclsh bench/delay_full.tcl` writes the runs into `doc/results/delay_full.txt` |
+| `make settle CORNER=tt` | the deskew line after fine code steps and after a VDDQ ramp from zero, on the schematic |
 | `make impedance CORNER=tt` | ZQ calibration and the driver and ODT at the codes found |
 | `make logic` | Verilator lint, the self-checking bench around the twin and the Icarus reset test |
 | `make review`, `make review-corners` | the short decks of the design review, at tt and at ss and ff, into `doc/results/review.txt` |
@@ -144,24 +148,25 @@ The project needs these tools on the path: ngspice 45, xschem 3.4, tclsh 8.6 wit
 | `make channel` | the ladder against the scikit-rf model, and the loss plot in `build/img`, of which `doc/img/channel_loss.png` is a copy |
 | `make layout-picture` | the drawn cells of `build/layout` side by side in the kit's colours, with their names and a scale bar, into `doc/img/deskew_cells.png` |
 
-`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of f022265 on 8 cores took 1,748 s of wall time for `make check` (29 minutes, within the 90 minutes allowed with the drawn cells in) and 12,337 CPU-s (12,156 user and 181 system). The drawn cells' four configurations took under a minute each. The earlier clean-clone run of b477e2d, before the drawn cells, took 2,717 s and 18,952 CPU-s on the same kind of machine. The table gives each bench's runs in the run of f022265 (`doc/results/cost.txt`).
+`.ci/run` installs what CI needs and runs `make check` under `/usr/bin/time`, which prints its wall time and the CPU seconds of every process under it. The clean-clone run of a105e14 on 8 cores took 4,138 s of wall time for `make check` (69 minutes, within the 90 minutes allowed with the drawn cells in) and 28,953 CPU-s (28,700 user and 253 system). Its benches took 4,340,148 solver iterations against 3,939,035 in the clean-clone run of f022265 (of which the settle bench, new since, took 362,021), but 27,887 CPU-s against 11,788, so the machine ran about 2.1 times slower per iteration that day. The run of f022265 took 1,748 s of wall time and 12,337 CPU-s. The drawn cells' four configurations took under a minute each. The table gives each bench's runs in the run of a105e14 (`doc/results/cost.txt`).
 
 | run | bench | runs | CPU-s printed | solver iterations | longest run (s wall) |
 |---|---|---|---|---|---|
-| rows | delay | 7 | 2,962 | 1,904,303 | 905 |
-| rows | impedance | 11 | 436 | 140,333 | 407 |
-| rows | lane | 3 | 5,368 | 333,069 | 1,013 |
-| rows | logic | 1 | 15 | (RTL) | 17 |
-| rows | model | 3 | 1,261 | 231,061 | 248 |
-| rows | offset | 16 | 460 | 184,614 | 96 |
-| rows | txclock | 3 | 22 | 12,068 | 10 |
-| fault clkdiv_q_wire | txclock | 3 | 19 | 10,332 | 12 |
-| fault dac_bit_weight | delay | 3 | 1,112 | 1,069,069 | 146 |
-| fault zq_divider_long | impedance | 3 | 120 | 54,186 | 82 |
-| fault zq_search_short | logic | 1 | 13 | (RTL) | 18 |
-| all benches | | | 11,788 | 3,939,035 | |
+| rows | delay | 7 | 6,598 | 1,925,661 | 2,003 |
+| rows | impedance | 11 | 910 | 140,333 | 653 |
+| rows | lane | 3 | 10,459 | 329,132 | 1,975 |
+| rows | logic | 1 | 32 | (RTL) | 43 |
+| rows | model | 3 | 3,004 | 237,864 | 781 |
+| rows | offset | 16 | 1,154 | 184,732 | 222 |
+| rows | settle | 3 | 1,752 | 362,021 | 493 |
+| rows | txclock | 3 | 55 | 12,068 | 63 |
+| fault clkdiv_q_wire | txclock | 3 | 51 | 10,332 | 32 |
+| fault dac_bit_weight | delay | 3 | 3,533 | 1,083,819 | 449 |
+| fault zq_divider_long | impedance | 3 | 315 | 54,186 | 183 |
+| fault zq_search_short | logic | 1 | 26 | (RTL) | 39 |
+| all benches | | | 27,887 | 4,340,148 | |
 
-The lane's iterations count its own decks only. The benches under nice wait for the lanes' decks, so their wall times run longer than their CPU seconds (the impedance runs at up to 407 s for about 40 CPU-s each).
+The lane's iterations count its own decks only. The benches under nice wait for the lanes' decks, so their wall times run longer than their CPU seconds (the impedance runs at up to 653 s for about 80 CPU-s each).
 
 ## Layout of the repository
 
