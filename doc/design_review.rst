@@ -110,7 +110,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - L3
      - The fine stage's code-0 swing was 0.185 V at ff and 0.345 V at ss, because the DAC current followed the beta multiplier, and at ff the pairs did not switch fully.
      - high
-     - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff was 1.54 times the pair's full-switching voltage when this fix went in. The review deck now prints 1.456 (``make review`` of f045f38), under the 1.5 that this finding asked for, and the row ``fine_swing_ff`` of ``signoff/pending`` keeps it open.
+     - The DAC unit current and the fine tails are VDDQ/2 across the loads' poly inside ``tail_dac``, so the swing depends on resistor ratios. The code-0 swing at ff was 1.54 times the pair's full-switching voltage when this fix went in. The review deck now prints 1.527 (``make build/review/ff/fine_swing.log`` of 59c6464), above the 1.5 that this finding asked for. The reference loop that sets the unit current sits out of regulation at every corner (pending row ``tail_dac_reference``).
      - ``bench/review/fine_swing.sp`` (``make review``) prints the code-0 and code-63 swings against the full-switching voltage at ff (``doc/results/review.txt``, fine_swing ff)
    * - L4
      - The preamp's falling pad edge came through 9.5 to 12.4 ps later than the rising one, because the common source of the pair, loaded by the tail mirror's drain, slewed on the tail current alone.
@@ -215,7 +215,7 @@ The plan was reviewed before design work began. The table keeps each failing cas
    * - D1
      - The narrower fine-stage pair (8 um) met the 20 ps jitter goal at ss but left the code-0 swing at ff at 1.366 times the pair's full-switching voltage, and buying 1.5 back from the swing left about 1.24 coarse steps of fine range at ss.
      - high
-     - The pair, the DAC's base and the stage count were sized together: a 10 um pair (and replica input) and a 43-unit base give 1.511 times the full-switching voltage at ff. Four stages met every condition on the schematic with 4 fF wire estimates (18.87 ps, 1.326 steps at ss), but the drawn stage's output node is lighter than that estimate and four drawn stages gave 0.95 coarse steps at ss, so the line keeps five fine stages and a level stage.
+     - The pair, the DAC's base and the stage count were sized together: a 10 um pair (and replica input) and a 43-unit base give 1.527 times the full-switching voltage at ff. Four stages met every condition on the schematic with 4 fF wire estimates (18.87 ps, 1.326 steps at ss), but the drawn stage's output node is lighter than that estimate and four drawn stages gave 0.95 coarse steps at ss, so the line keeps five fine stages and a level stage.
      - ``make build/review/ff/fine_swing.log``; bench ``delay`` (fine_range, delay_ddj); ``doc/attempts/delay_ddj.rst``; pending row ``runslew:goals:spec.delay_ddj`` (20.5 ps at ss with the drawn cells and the redrawn mux)
    * - D2
      - Layout capacitance on the fine-stage outputs takes back the jitter margin that the narrower pair bought, about 3 ps of jitter a femtofarad at ss.

@@ -136,7 +136,7 @@ Edges not settled
    Overlapping the rising and falling edges of successive codes to save CPU moved the fine range by 3 ps. The sweep uses fully settled edges again.
 
 Swing followed the bias core
-   The first stage's static swing at fine 0 was 0.345 V at ss, 0.245 V at tt and 0.185 V at ff, so at ff the pairs stayed in their linear region and the line split rise from fall. The DAC's unit current came from the beta multiplier, whose current falls as the poly resistance and mobility rise. The unit current is now VDDQ/2 across a ``res_high_po`` of the loads' width inside ``tail_dac``, and the reference resistor, the replica load and the fine-stage loads are the same poly, so the swing depends on resistor ratios and VDDQ. The fine stage's tails come from the same current. ``bench/review/fine_swing.sp`` (schematic, ff) gives a code-0 swing of 0.334 V against a full-switching voltage of 0.216 V (98 % of the tail on one side), a ratio of 1.54.
+   The first stage's static swing at fine 0 was 0.345 V at ss, 0.245 V at tt and 0.185 V at ff, so at ff the pairs stayed in their linear region and the line split rise from fall. The DAC's unit current came from the beta multiplier, whose current falls as the poly resistance and mobility rise. The unit current is now VDDQ/2 across a ``res_high_po`` of the loads' width inside ``tail_dac``, and the reference resistor, the replica load and the fine-stage loads are the same poly, so the swing depends on resistor ratios and VDDQ. The fine stage's tails come from the same current. ``bench/review/fine_swing.sp`` (schematic, ff) gives a code-0 swing of 0.334 V against a full-switching voltage of 0.216 V (98 % of the tail on one side), a ratio of 1.54. The reference loop inside ``tail_dac`` has since been found out of regulation at every corner, so the unit current follows its PMOS rather than the poly (``signoff/pending``, ``tail_dac_reference``).
 
 Top-code edges did not settle within a bit
    At tap 0, fine 63 the line added 31.4 ps of data-dependent jitter at tt and 39.3 ps at ss. At the top code the load was 9 kOhm of poly beside a PMOS driven into saturation, with a MIM capacitor, so one stage took 83 to 89 ps and its tail outlasted a bit. The load poly (13 squares) now sets the top-code resistance with the PMOS nearly off, the MIM capacitors are gone and the delay comes from the next pair's gate, and five stages share the range. A stage takes 50 to 57 ps at fine 0 and about 82 ps at fine 63 at ss.

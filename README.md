@@ -18,7 +18,7 @@ The simulated slice is one DQ and its strobe pair, both chiplets at the same cor
  zq pin -- zq_cal (half-leg replicas, zq_next, two zq_cmp) -- runslew_byte (train_seq, gearboxes, PRBS, APB registers)
 ```
 
-The deskew line has five slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is VDDQ/2 across the same poly as the stage loads, so the swing holds over corners. The strobe passes an identical line tied at coarse 1, fine 27, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
+The deskew line has five slew-limited differential fine stages whose swing is set by a 6-bit tail-current DAC through a replica, a level stage, a restore stage to full-swing CMOS, and four coarse taps one buffer apart selected by a balanced 4:1 mux. A fixed tail current slews each stage's load and the DAC-set swing fixes how far it slews, so delay rises with code in near-uniform steps. The DAC's unit current is meant to be VDDQ/2 across the same poly as the stage loads, so that the swing holds over corners, but the reference loop that sets it sits out of regulation at every corner and gives about 86 % of that current (`signoff/pending`, `tail_dac_reference`). The strobe passes an identical line tied at coarse 1, fine 27, and a clock tree that carries the samplers and deserialisers of all eight DQ of the byte.
 
 Each receive pad reaches its preamp through a secondary ESD stage (esd_sec, about 200 Ohm of poly and two small diodes at the gate), the same on DQ, DQS_t and DQS_c, so its 4 to 6 ps delay cancels between data and strobe. An RC-triggered clamp with a hold stage ties VDDQ to VSS once a byte on each chiplet (`doc/esd.rst`). deser8 is a SPICE level over two latch cells, one set and one cleared by reset.
 
@@ -100,18 +100,18 @@ The fine stage, restore, coarse buffer and 4:1 mux are drawn in Magic, one Tcl s
 | coarse_buf | 3.5 x 11.0 | 38.5 | 9.1 | input left, output right, so buffers chain by abutment | delay 67.2, 86.5 and 52.2 ps at tt, ss and ff, each in its own band |
 | mux4 | 39.5 x 13.6 | 537.2 | 122.9, mostly rails, 6.1 on y | slices 1 and 3 mirrored, the transmission gates of each pair drawn as one two-finger device with y on the shared middle strip, each tap's stage held quiet while unselected, select tracks across the whole width | tap spread 0.83 ps (at most 2) |
 
-The line on the schematic and with the drawn cells extracted stands as follows at each corner, schematic first. The schematic figures come from the CI's sweep outside signoff (`tclsh bench/delay.tcl -corner C -sweep tap0 -pattern ends`: every fine code of tap 0, the other taps at fine 0 and 63, the jitter pattern at the tap ends), the extracted figures from full sweeps over every code of every tap with the pattern at every code (`make delay CORNER=C EXTRACTED=build/extracted`, `doc/results/delay_full.txt`). Both ran on the tree of 52a952c, with the fine stage, coarse buffer and mux extracted in the second and the restore simulated from its schematic in both.
+The line on the schematic and with the drawn cells extracted stands as follows at each corner, schematic first. The schematic figures come from the CI's sweep outside signoff (`tclsh bench/delay.tcl -corner C -sweep tap0 -pattern ends`: every fine code of tap 0, the other taps at fine 0 and 63, the jitter pattern at the tap ends), the extracted figures from full sweeps over every code of every tap with the pattern at every code (`make delay CORNER=C EXTRACTED=build/extracted`, `doc/results/delay_full.txt`). Both ran on the circuits of a105e14 (the sweeps at commits 5b7a394 and 59c6464, which change documents only), with the fine stage, coarse buffer and mux extracted in the second and the restore simulated from its schematic in both.
 
 | figure | tt | ss | ff |
 |---|---|---|---|
-| deskew range (ps) | 280.20 / 308.95 | 344.92 / 378.31 | 229.48 / 251.50 |
-| coarse step, largest (ps) | 62.31 / 69.63 | 79.43 / 89.64 | 48.85 / 54.06 |
-| fine range (coarse steps) | 1.519 / 1.463 | 1.361 / 1.243 | 1.721 / 1.681 |
-| largest fine step (ps) | 1.95 / 2.33 | 2.38 / 2.79 | 1.63 / 1.88 |
-| data-dependent jitter, both edge directions (ps pp) | 2.95 / 8.60 | 12.20 / 20.50 | 0.85 / 3.91 |
+| deskew range (ps) | 279.58 / 308.24 | 344.19 / 377.65 | 228.98 / 250.96 |
+| coarse step, largest (ps) | 62.31 / 69.64 | 79.42 / 89.65 | 48.85 / 54.06 |
+| fine range (coarse steps) | 1.509 / 1.453 | 1.352 / 1.236 | 1.710 / 1.671 |
+| largest fine step (ps) | 1.94 / 2.33 | 2.36 / 2.77 | 1.65 / 1.90 |
+| data-dependent jitter, both edge directions (ps pp) | 2.85 / 8.76 | 12.20 / 20.50 | 0.90 / 4.15 |
 | wiring of each drawn cell, all nets (fF) | none / fine stage 27.3, coarse buffer 9.1, mux 122.9 | the same | the same |
 
-The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in both views, for the wiring between cells. The extraction adds about 10 % to every delay and 8 ps of jitter at ss, most of it from the fine stages' outputs, and takes 0.12 coarse steps of fine range at ss. In the full sweeps no tap reverses a step, the taps' fine curves agree within 0.17 ps, and the worst jitter lies at codes that the CI's sweep runs (tap 0, fine 63 at tt and ss, tap 3, fine 63 at ff). Before the mux's transmission gates were paired on a short output, the extracted line gave 26.3 ps at ss, of which the mux took about 6 ps (`doc/attempts/delay_ddj.rst`, "Share of each drawn cell").
+The schematic carries 6 fF on each tap and 15 fF on the bias and swing lines in both views, for the wiring between cells. The extraction adds about 10 % to every delay and 8 ps of jitter at ss, most of it from the fine stages' outputs, and takes 0.12 coarse steps of fine range at ss. In the full sweeps no tap reverses a step, the taps' fine curves agree within 0.01 ps, and the worst jitter lies at codes that the CI's sweep runs (tap 0, fine 63 at tt and ss, tap 3, fine 63 at ff). Before the mux's transmission gates were paired on a short output, the extracted line gave 26.3 ps at ss, of which the mux took about 6 ps (`doc/attempts/delay_ddj.rst`, "Share of each drawn cell").
 
 ## What is open
 
