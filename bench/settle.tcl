@@ -96,6 +96,8 @@ proc transient {name stop maximum burst_times probe_at start} {
     return $lines
 }
 
+proc ps {seconds} {format %.2f [expr {$seconds * 1e12}]}
+
 proc read_swing {log} {
     if {![regexp -line {^swing (\S+)\s*$} $log -> value] || ![string is double -strict $value] || $value <= 0} {
         error "no swing line voltage in the log"
@@ -229,7 +231,6 @@ proc main {argv} {
     }
     close $fh
 
-    proc ps {seconds} {format %.2f [expr {$seconds * 1e12}]}
     puts "settle bench at $corner"
     puts "odt_code = $odt"
     puts "coarse_code = $coarse"

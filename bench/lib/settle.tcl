@@ -142,7 +142,7 @@ proc settle::parse_edges {text bursts} {
 proc settle::burst_means {edges} {
     set means [dict create]
     dict for {index delays} $edges {
-        dict set means $index [expr {[tcl::mathop::+ {*}$delays] / [llength $delays]}]
+        dict set means $index [mean $delays]
     }
     return $means
 }
