@@ -6,6 +6,7 @@ lappend auto_path [file join $root bench lib]
 package require model
 package require settle
 package require padlevels
+package require deskew_figures
 
 proc fail {message} {
     puts stderr "settle: $message"
@@ -181,11 +182,8 @@ proc main {argv} {
             foreach job $started {
                 set name [lindex $job 1]
                 set log [model::finish_ngspice $dir $job]
-                # an operating point that fell back to the transient one may
-                # leave the replica loop in a second state
-                if {$name ne "powerup" && [string match "*Transient op started*" $log]} {
-                    error "$name: the operating point failed its stepping and fell back to ngspice's transient operating point"
-                }
+                set fault [deskew::log_fault $log]
+                if {$fault ne ""} {error "$name: $fault"}
                 dict set logs $name $log
             }
         }
@@ -213,7 +211,7 @@ proc main {argv} {
             lappend at_half [list ${from}_$to [dict get $errors $half_index]]
             lappend trace $name $errors
         }
-        lassign [settle::worst $at_wait] worst_step worst_error
+        lassign [settle::worst $at_wait] - worst_error
         lassign [settle::worst $at_half] - half_error
         set pu_errors [settle::errors [settle::parse_edges [dict get $logs powerup] [list $powerup_burst]] \
             [settle::parse_edges [dict get $logs powerup_held] [list $powerup_burst]]]
